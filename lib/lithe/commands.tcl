@@ -1,0 +1,233 @@
+# The LITHE command set, in one place.  Each command declares its arguments
+# once (define_cmd_args), parses them with parse_key_args, checks them and
+# raises numbered errors, after OpenSTA's tcl/Sta.tcl.  The commands live in
+# the global namespace of the user's script, as OpenSTA's do.
+package provide lithe::commands 0.1
+package require lithe::cmdargs
+package require lithe::work
+package require lithe::kit
+package require lithe::design
+package require lithe::extract
+package require lithe::char
+package require lithe::tables
+package require lithe::libwrite
+package require lithe::runner
+
+namespace eval lithe::commands {
+    namespace import ::lithe::cmdargs::*
+    variable arcs_senses {positive_unate negative_unate}
+}
+
+proc lithe::commands::log {msg} {
+    puts "lithe: $msg"
+    flush stdout
+}
+
+::lithe::cmdargs::define_cmd_args set_kit {kit_name [-corner corner] [-vdd volts] [-models model_lib]}
+proc set_kit {args} {
+    ::lithe::cmdargs::parse_key_args set_kit args keys {-corner -vdd -models}
+    ::lithe::cmdargs::check_argc set_kit $args 1
+    set corner [expr {[info exists keys(-corner)] ? $keys(-corner) : "tt"}]
+    set vdd [expr {[info exists keys(-vdd)] ? $keys(-vdd) : 1.80}]
+    ::lithe::cmdargs::check_float set_kit -vdd $vdd
+    if {$vdd <= 0} { ::lithe::cmdargs::lithe_error 1201 "set_kit -vdd must be positive, got $vdd" }
+    set models [expr {[info exists keys(-models)] ? $keys(-models) : ""}]
+    set k [lithe::kit::select [lindex $args 0] [string tolower $corner] $vdd $models]
+    lithe::commands::log "kit [dict get $k name] ($corner, $vdd V) models [dict get $k models]"
+}
+
+::lithe::cmdargs::define_cmd_args set_work_dir {dir}
+proc set_work_dir {args} {
+    ::lithe::cmdargs::check_argc set_work_dir $args 1
+    lithe::work::set_root [lindex $args 0]
+}
+
+::lithe::cmdargs::define_cmd_args define_cell {cell_name [-netlist extracted|plain]}
+proc define_cell {args} {
+    ::lithe::cmdargs::parse_key_args define_cell args keys {-netlist}
+    ::lithe::cmdargs::check_argc define_cell $args 1
+    set name [lindex $args 0]
+    set mode [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
+    ::lithe::cmdargs::check_member define_cell -netlist $mode {extracted plain}
+    lithe::kit::get name
+    set kit [lithe::design::kit_cell $name]
+    set net [lithe::commands::netlist $name $mode]
+    lithe::design::set_cell $name [dict create name $name kit $kit net $net \
+        area [lithe::design::lef_area $name] arcs {}]
+    lithe::commands::log "cell $name: $mode netlist [dict get $net netlist][expr {$mode eq "extracted" ? " (LVS: [dict get $net lvs])" : ""}]"
+}
+
+# The netlist a cell is simulated with: Magic extraction checked by Netgen
+# LVS, or the kit's netlist as shipped.
+proc lithe::commands::netlist {name mode} {
+    if {$mode eq "extracted"} {
+        set net [lithe::extract::extracted $name]
+    } else {
+        set net [lithe::extract::plain $name]
+    }
+    dict set net mode $mode
+    return $net
+}
+
+::lithe::cmdargs::define_cmd_args define_arc {cell_name -related_pin pin -pin pin -timing_sense positive_unate|negative_unate [-timing_type combinational] [-when condition]}
+proc define_arc {args} {
+    ::lithe::cmdargs::parse_key_args define_arc args keys {-related_pin -pin -timing_sense -timing_type -when}
+    ::lithe::cmdargs::check_argc define_arc $args 1
+    set name [lindex $args 0]
+    set cell [lithe::design::cell $name]
+    foreach k {-related_pin -pin -timing_sense} {
+        if {![info exists keys($k)]} {
+            ::lithe::cmdargs::lithe_error 1301 "define_arc $name: $k is required.\n  usage: [::lithe::cmdargs::cmd_usage define_arc]"
+        }
+    }
+    ::lithe::cmdargs::check_member define_arc -timing_sense $keys(-timing_sense) $lithe::commands::arcs_senses
+    set tt [expr {[info exists keys(-timing_type)] ? $keys(-timing_type) : "combinational"}]
+    ::lithe::cmdargs::check_member define_arc -timing_type $tt {combinational}
+    set pins {}
+    foreach p [lithe::liberty::groups [dict get $cell kit] pin] {
+        dict set pins [lindex [dict get $p args] 0] [lithe::liberty::attr $p direction]
+    }
+    foreach {k want} {-related_pin input -pin output} {
+        set p $keys($k)
+        if {![dict exists $pins $p] || [dict get $pins $p] ne $want} {
+            ::lithe::cmdargs::lithe_error 1302 "define_arc $name $k $p: the cell has no $want pin $p (pins: [dict keys $pins])"
+        }
+    }
+    set arc [dict create related_pin $keys(-related_pin) pin $keys(-pin) \
+        timing_sense $keys(-timing_sense) timing_type $tt \
+        when [expr {[info exists keys(-when)] ? $keys(-when) : ""}]]
+    set arcs [dict get $cell arcs]
+    if {$arc in $arcs} {
+        ::lithe::cmdargs::lithe_error 1303 "define_arc $name: arc $keys(-related_pin)->$keys(-pin) is already defined"
+    }
+    lithe::design::update_cell $name arcs [lappend arcs $arc]
+}
+
+::lithe::cmdargs::define_cmd_args set_grid {cell_name -from_kit | -index_1 slews_ns -index_2 loads_pf}
+proc set_grid {args} {
+    ::lithe::cmdargs::parse_key_args set_grid args keys {-index_1 -index_2} flags {-from_kit}
+    ::lithe::cmdargs::check_argc set_grid $args 1
+    set name [lindex $args 0]
+    set cell [lithe::design::cell $name]
+    if {[info exists flags(-from_kit)]} {
+        if {[info exists keys(-index_1)] || [info exists keys(-index_2)]} {
+            ::lithe::cmdargs::lithe_error 1401 "set_grid $name: give -from_kit or -index_1/-index_2, not both"
+        }
+        set grid [lithe::commands::kit_grid $name $cell]
+    } else {
+        foreach k {-index_1 -index_2} {
+            if {![info exists keys($k)]} {
+                ::lithe::cmdargs::lithe_error 1402 "set_grid $name: $k is required without -from_kit"
+            }
+            set prev -1
+            foreach v $keys($k) {
+                ::lithe::cmdargs::check_float set_grid $k $v
+                if {$v <= $prev || $v <= 0} {
+                    ::lithe::cmdargs::lithe_error 1403 "set_grid $name $k: indices must be positive and increasing ($keys($k))"
+                }
+                set prev $v
+            }
+        }
+        set grid [dict create index_1 $keys(-index_1) index_2 $keys(-index_2)]
+    }
+    lithe::design::update_cell $name grid $grid
+}
+
+# index_1/index_2 of the cell's delay tables in the kit's Liberty (the same
+# for every arc of a cell in the kit).
+proc lithe::commands::kit_grid {name cell} {
+    foreach pin [lithe::liberty::groups [dict get $cell kit] pin] {
+        foreach t [lithe::liberty::groups $pin timing] {
+            set tab [lithe::liberty::group $t cell_rise]
+            if {$tab ne {}} {
+                return [dict create \
+                    index_1 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_1]] \
+                    index_2 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_2]]]
+            }
+        }
+    }
+    ::lithe::cmdargs::lithe_error 1404 "set_grid $name -from_kit: the kit's Liberty has no delay table for $name"
+}
+
+::lithe::cmdargs::define_cmd_args set_temperature_sweep {{temperatures} | -from t0 -to t1 -step dt}
+proc set_temperature_sweep {args} {
+    ::lithe::cmdargs::parse_key_args set_temperature_sweep args keys {-from -to -step}
+    if {[info exists keys(-from)] || [info exists keys(-to)] || [info exists keys(-step)]} {
+        ::lithe::cmdargs::check_argc set_temperature_sweep $args 0
+        foreach k {-from -to -step} {
+            if {![info exists keys($k)]} {
+                ::lithe::cmdargs::lithe_error 1501 "set_temperature_sweep: $k is required with -from/-to/-step"
+            }
+            ::lithe::cmdargs::check_float set_temperature_sweep $k $keys($k)
+        }
+        if {$keys(-step) <= 0 || $keys(-to) < $keys(-from)} {
+            ::lithe::cmdargs::lithe_error 1502 "set_temperature_sweep: need -step > 0 and -to >= -from"
+        }
+        set temps {}
+        # by count, so float steps cannot drop the end point
+        set n [expr {int(round(($keys(-to) - $keys(-from)) / double($keys(-step))))}]
+        for {set i 0} {$i <= $n} {incr i} {
+            lappend temps [expr {$keys(-from) + $i * $keys(-step)}]
+        }
+    } else {
+        ::lithe::cmdargs::check_argc set_temperature_sweep $args 1
+        set temps [lindex $args 0]
+        if {![llength $temps]} {
+            ::lithe::cmdargs::lithe_error 1503 "set_temperature_sweep: the list of temperatures is empty"
+        }
+        foreach t $temps { ::lithe::cmdargs::check_float set_temperature_sweep temperature $t }
+    }
+    foreach t $temps {
+        if {$t < -273.15} {
+            ::lithe::cmdargs::lithe_error 1504 "set_temperature_sweep: $t C is below absolute zero"
+        }
+    }
+    lithe::design::set_temps $temps
+}
+
+::lithe::cmdargs::define_cmd_args set_sim_option {name value}
+proc set_sim_option {args} {
+    ::lithe::cmdargs::check_argc set_sim_option $args 2
+    lassign $args name value
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name] || [regexp {\s} $value] || $value eq ""} {
+        ::lithe::cmdargs::lithe_error 1601 "set_sim_option: '$name=$value' is not an ngspice option"
+    }
+    lithe::design::set_option $name $value
+}
+
+::lithe::cmdargs::define_cmd_args characterize {}
+proc characterize {args} {
+    ::lithe::cmdargs::check_argc characterize $args 0
+    lithe::runner::reset_stats
+    lithe::char::characterize
+    array set s [lithe::runner::stats]
+    lithe::commands::log "characterize: $s(decks) deck(s), $s(hits) from cache, $s(runs) ngspice run(s)"
+}
+
+::lithe::cmdargs::define_cmd_args write_liberty {-dir dir}
+proc write_liberty {args} {
+    ::lithe::cmdargs::parse_key_args write_liberty args keys {-dir}
+    ::lithe::cmdargs::check_argc write_liberty $args 0
+    if {![info exists keys(-dir)]} {
+        ::lithe::cmdargs::lithe_error 1701 "write_liberty: -dir is required"
+    }
+    foreach p [lithe::libwrite::write_all $keys(-dir)] {
+        lithe::commands::log "wrote $p"
+    }
+}
+
+::lithe::cmdargs::define_cmd_args verify {-dir dir}
+proc verify {args} {
+    ::lithe::cmdargs::parse_key_args verify args keys {-dir}
+    ::lithe::cmdargs::check_argc verify $args 0
+    if {![info exists keys(-dir)]} {
+        ::lithe::cmdargs::lithe_error 1801 "verify: -dir is required"
+    }
+    package require lithe::verify
+    set r [lithe::verify::run $keys(-dir)]
+    puts [lithe::work::read_file [dict get $r report]]
+    lithe::commands::log "verify: report [dict get $r report]"
+    if {![dict get $r pass]} {
+        ::lithe::cmdargs::lithe_error 1802 "verify: some figures miss their bound; see [dict get $r report]"
+    }
+}

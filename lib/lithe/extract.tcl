@@ -1,0 +1,233 @@
+# Netlists of a kit cell for simulation: the layout extracted by Magic (with
+# parasitic capacitances, checked by Netgen LVS against the kit's transistor
+# netlist) or the kit's own netlist as shipped.  The subckt is renamed
+# (CELL__ext, CELL__plain) so neither can clash with the kit's name in a deck.
+# All outputs go to run folders outside the repository.
+package provide lithe::extract 0.1
+package require lithe::cmdargs
+package require lithe::hash
+package require lithe::work
+package require lithe::kit
+
+namespace eval lithe::extract {
+    namespace import ::lithe::cmdargs::lithe_error
+    # Bump when the Magic/Netgen recipe or the canonical form changes, so
+    # that cached extractions made the old way are redone.
+    variable recipe 1
+    namespace export extracted plain subckt_ports
+}
+
+# Port names of subckt NAME in a SPICE file, in order ('+' lines joined).
+proc lithe::extract::subckt_ports {path name} {
+    set block [subckt_text [lithe::work::read_file $path] $name]
+    if {$block eq ""} {
+        lithe_error 3004 "subckt $name not found in $path"
+    }
+    set head ""
+    foreach line [split $block \n] {
+        set t [string trim $line]
+        if {$head eq ""} {
+            set head $t
+        } elseif {[string index $t 0] eq "+"} {
+            append head " " [string range $t 1 end]
+        } else {
+            break
+        }
+    }
+    set ports {}
+    foreach w [lrange [regexp -all -inline {\S+} $head] 2 end] {
+        # parameters (name=value) are not ports
+        if {[string first = $w] >= 0 || [string equal -nocase $w params:]} break
+        lappend ports $w
+    }
+    return $ports
+}
+
+# The lines from '.subckt NAME' to its '.ends', or "".
+proc lithe::extract::subckt_text {text name} {
+    set out {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trimright $line "\r"]
+        set w [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $w 0]]
+        if {!$inside} {
+            if {$first eq ".subckt" && [string equal -nocase [lindex $w 1] $name]} {
+                set inside 1
+                lappend out $line
+            }
+            continue
+        }
+        lappend out $line
+        if {$first eq ".ends"} {
+            return "[join $out \n]\n"
+        }
+    }
+    return ""
+}
+
+# Rename the subckt on its .subckt line (and a named .ends).
+proc lithe::extract::rename_subckt {block old new} {
+    set out {}
+    foreach line [split [string trimright $block \n] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $w 0]]
+        if {$first in {.subckt .ends} && [string equal -nocase [lindex $w 1] $old]} {
+            set line [join [lreplace $w 1 1 $new] " "]
+        }
+        lappend out $line
+    }
+    return "[join $out \n]\n"
+}
+
+# Canonical form of Magic's netlist: C lines come out in a different order
+# each run, so their nodes and the lines are sorted and renumbered; the
+# output text then depends on the layout only (it feeds cache keys).
+proc lithe::extract::canonical {block} {
+    set caps {}
+    set out {}
+    foreach line [split [string trimright $block \n] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string match -nocase c* [lindex $w 0]] && [llength $w] == 4} {
+            lappend caps [list {*}[lsort [lrange $w 1 2]] [lindex $w 3]]
+            continue
+        }
+        if {[string tolower [lindex $w 0]] eq ".ends"} {
+            set i 0
+            foreach c [lsort -dictionary $caps] {
+                lappend out "C$i [join $c " "]"
+                incr i
+            }
+        }
+        lappend out $line
+    }
+    return "[join $out \n]\n"
+}
+
+proc lithe::extract::kit_netlist {} {
+    set stdlib [lithe::kit::get stdlib]
+    return [file join [lithe::kit::stdlib_dir] spice $stdlib.spice]
+}
+
+# The kit's subckt block for CELL (error 3004 when absent).
+proc lithe::extract::kit_subckt {cell} {
+    set spice [kit_netlist]
+    set block [subckt_text [lithe::work::read_file $spice] $cell]
+    if {$block eq ""} {
+        lithe_error 3004 "cell $cell has no subckt in the kit netlist $spice"
+    }
+    return $block
+}
+
+# Write a file only when its text changes, so mtimes (and hash memos) of
+# unchanged outputs stay put.
+proc lithe::extract::write_if_changed {path text} {
+    if {[file exists $path] && [lithe::work::read_file $path] eq $text} return
+    lithe::work::write_atomic $path $text
+}
+
+proc lithe::extract::plain {cell} {
+    set dir [lithe::work::dir run plain $cell]
+    set subckt ${cell}__plain
+    set path [file join $dir $subckt.spice]
+    set text "* $cell from the kit netlist [file tail [kit_netlist]], renamed $subckt\n"
+    append text [rename_subckt [kit_subckt $cell] $cell $subckt]
+    write_if_changed $path $text
+    return [dict create netlist $path subckt $subckt \
+        ports [subckt_ports $path $subckt] lvs_report "" lvs "" run_dir $dir]
+}
+
+# Input hashes that decide whether a cached extraction is still valid.
+proc lithe::extract::stamp {mag} {
+    variable recipe
+    return [list recipe $recipe \
+        mag [lithe::hash::file $mag] \
+        magicrc [lithe::hash::file [lithe::kit::get magicrc]] \
+        spice [lithe::hash::file [kit_netlist]] \
+        netgen [lithe::hash::file [lithe::kit::get netgen]]]
+}
+
+proc lithe::extract::extracted {cell} {
+    set mag [file join [lithe::kit::stdlib_dir] mag $cell.mag]
+    if {![file exists $mag]} {
+        lithe_error 3003 "no layout for cell $cell: $mag is missing"
+    }
+    set dir [lithe::work::dir run extract $cell]
+    set subckt ${cell}__ext
+    set netlist [file join $dir $subckt.spice]
+    set report [file join $dir lvs.txt]
+    set stampfile [file join $dir stamp]
+    set result [dict create netlist $netlist subckt $subckt ports {} \
+        lvs_report $report lvs "Circuits match uniquely." run_dir $dir]
+
+    # Reuse when the inputs are unchanged and the outputs are intact.
+    set want [stamp $mag]
+    if {[file exists $stampfile] && [file exists $netlist] && [file exists $report]} {
+        set have [lithe::work::read_file $stampfile]
+        if {[dict exists $have inputs] && [dict get $have inputs] eq $want
+            && [dict get $have netlist] eq [lithe::hash::file $netlist]} {
+            dict set result ports [subckt_ports $netlist $subckt]
+            return $result
+        }
+    }
+    file delete $stampfile
+
+    # Magic: lvs-mode netlist first; then the simulation one.  'ext2spice lvs'
+    # resets cthresh, so it must come before the simulation settings.
+    set tag [pid]
+    set lvs_raw [file join $dir lvs.$tag.spice]
+    set sim_raw [file join $dir sim.$tag.spice]
+    set script [file join $dir extract.tcl]
+    set log [file join $dir magic.log]
+    lithe::work::write_atomic $script [join [list \
+        [list cd $dir] \
+        [list load $mag] \
+        "select top cell" \
+        "extract do local" \
+        "extract all" \
+        "ext2spice lvs" \
+        [list ext2spice -o $lvs_raw] \
+        "ext2spice format ngspice" \
+        "ext2spice scale off" \
+        "ext2spice cthresh 0" \
+        "ext2spice rthresh 0" \
+        "ext2spice subcircuit top on" \
+        [list ext2spice -o $sim_raw] \
+        "quit -noprompt"] \n]\n
+    set cmd [list magic -dnull -noconsole -rcfile [lithe::kit::get magicrc] $script]
+    set failed [catch {exec {*}$cmd < /dev/null > $log 2>@1} msg]
+    if {$failed || ![file exists $lvs_raw] || ![file exists $sim_raw]} {
+        file delete $lvs_raw $sim_raw
+        lithe_error 3001 "Magic failed to extract $cell: [join $cmd " "] (log $log)"
+    }
+    set block [subckt_text [lithe::work::read_file $sim_raw] $cell]
+    if {$block eq ""} {
+        file delete $lvs_raw $sim_raw
+        lithe_error 3001 "Magic's netlist for $cell has no subckt $cell: [join $cmd " "] (log $log)"
+    }
+
+    # Netgen against the kit's subckt alone: reading the whole kit netlist
+    # costs ~0.5 s, the one subckt ~0.03 s.
+    set ref [file join $dir ref.spice]
+    write_if_changed $ref [kit_subckt $cell]
+    set ncmd [list netgen -batch lvs "$lvs_raw $cell" "$ref $cell" \
+        [lithe::kit::get netgen] $report]
+    file delete $report
+    catch {exec {*}$ncmd < /dev/null > [file join $dir netgen.log] 2>@1}
+    file rename -force $lvs_raw [file join $dir lvs.spice]
+    if {![file exists $report]
+        || ![regexp {Final result:\s*Circuits match uniquely\.} [lithe::work::read_file $report]]} {
+        file delete $sim_raw
+        lithe_error 3002 "LVS of cell $cell: layout does not match the kit netlist (report $report)"
+    }
+
+    set text "* $cell extracted by Magic from [file tail $mag] (sha256 [dict get $want mag]);\n"
+    append text "* C only (cthresh 0, no R), C lines sorted; renamed $subckt\n"
+    append text [canonical [rename_subckt $block $cell $subckt]]
+    write_if_changed $netlist $text
+    file delete $sim_raw
+    lithe::work::write_atomic $stampfile \
+        [list inputs $want netlist [lithe::hash::file $netlist]]\n
+    dict set result ports [subckt_ports $netlist $subckt]
+    return $result
+}

@@ -1,0 +1,320 @@
+# Liberty I/O: a small reader (groups, simple and complex attributes) and
+# the writer primitives.  The reader is used on the kit's Liberty (header and
+# one cell at a time, located by text search since the file is 13 MB) and on
+# LITHE's own output by the verifier and the lint.
+#
+# A group is a dict: type, args (list), items (ordered list of
+# {simple NAME VALUE} | {complex NAME ARGS} | {group GROUP}), file, line.
+package provide lithe::liberty 0.1
+package require lithe::cmdargs
+
+namespace eval lithe::liberty {
+    namespace import ::lithe::cmdargs::lithe_error
+    namespace export quote fmt_num fmt_list emit_item emit_group emit_arg
+}
+
+# Tokens: {text line}.  Comments and line continuations are dropped.
+proc lithe::liberty::tokenize {text {line0 1}} {
+    set toks {}
+    set line $line0
+    set pos 0
+    set n [string length $text]
+    set re {\A(?:(\s+)|(/\*)|("(?:[^"\\]|\\.)*")|([(){}:;,])|(\\)|([^\s(){}:;,"\\]+))}
+    while {$pos < $n} {
+        if {![regexp -start $pos -indices $re $text all ws cm str punct bs word]} {
+            lithe_error 5001 "Liberty: cannot read text at line $line: [string range $text $pos [expr {$pos+30}]]"
+        }
+        lassign $all a b
+        if {[lindex $cm 0] >= 0} {
+            set e [string first "*/" $text [expr {$a + 2}]]
+            if {$e < 0} { lithe_error 5002 "Liberty: unterminated comment at line $line" }
+            set b [expr {$e + 1}]
+        } elseif {[lindex $ws 0] < 0 && [lindex $bs 0] < 0} {
+            set tok [string range $text $a $b]
+            if {[lindex $str 0] >= 0} {
+                lappend toks [list string [string range $tok 1 end-1] $line]
+            } elseif {[lindex $punct 0] >= 0} {
+                lappend toks [list [dict get {( lp ) rp \{ lb \} rb : colon ; semi , comma} $tok] $tok $line]
+            } else {
+                lappend toks [list word $tok $line]
+            }
+        }
+        incr line [regexp -all {\n} [string range $text $a $b]]
+        set pos [expr {$b + 1}]
+    }
+    return $toks
+}
+
+# Parse text holding one or more statements; returns the list of items.
+proc lithe::liberty::parse {text {file ""} {line0 1}} {
+    variable T
+    variable I
+    variable F $file
+    set T [tokenize $text $line0]
+    set I 0
+    set items [parse_items 0]
+    unset T
+    return $items
+}
+
+proc lithe::liberty::peek {} {
+    variable T
+    variable I
+    return [lindex $T $I]
+}
+
+proc lithe::liberty::next_tok {expect} {
+    variable T
+    variable I
+    variable F
+    set t [lindex $T $I]
+    if {$t eq ""} {
+        lithe_error 5003 "Liberty $F: unexpected end of file (wanted $expect)"
+    }
+    if {$expect ne "" && [lindex $t 0] ni $expect} {
+        lithe_error 5004 "Liberty $F line [lindex $t 2]: expected $expect, found '[lindex $t 1]'"
+    }
+    incr I
+    return $t
+}
+
+proc lithe::liberty::parse_items {nested} {
+    variable F
+    set items {}
+    while 1 {
+        set t [peek]
+        if {$t eq ""} {
+            if {$nested} { lithe_error 5003 "Liberty $F: unexpected end of file inside a group" }
+            break
+        }
+        if {[lindex $t 0] eq "rb"} {
+            if {!$nested} { lithe_error 5004 "Liberty $F line [lindex $t 2]: unmatched '\}'" }
+            next_tok rb
+            break
+        }
+        if {[lindex $t 0] eq "semi"} { next_tok semi; continue }
+        lappend items [parse_statement]
+    }
+    return $items
+}
+
+proc lithe::liberty::parse_statement {} {
+    variable F
+    set name_tok [next_tok {word string}]
+    set name [lindex $name_tok 1]
+    set line [lindex $name_tok 2]
+    set t [next_tok {colon lp}]
+    if {[lindex $t 0] eq "colon"} {
+        set parts {}
+        while {[lindex [peek] 0] ni {semi rb {}}} {
+            lappend parts [lindex [next_tok {word string}] 1]
+        }
+        if {[lindex [peek] 0] eq "semi"} { next_tok semi }
+        return [list simple $name [join $parts " "] $line]
+    }
+    set args {}
+    while {[lindex [peek] 0] ne "rp"} {
+        set a [next_tok {word string comma}]
+        if {[lindex $a 0] ne "comma"} { lappend args [lindex $a 1] }
+    }
+    next_tok rp
+    if {[lindex [peek] 0] eq "lb"} {
+        next_tok lb
+        set items [parse_items 1]
+        return [list group [dict create type $name args $args items $items file $F line $line]]
+    }
+    if {[lindex [peek] 0] eq "semi"} { next_tok semi }
+    return [list complex $name $args $line]
+}
+
+# --- queries on a group dict ---------------------------------------------
+proc lithe::liberty::groups {g {type ""} {name ""}} {
+    set out {}
+    foreach it [dict get $g items] {
+        if {[lindex $it 0] ne "group"} continue
+        set sub [lindex $it 1]
+        if {$type ne "" && [dict get $sub type] ne $type} continue
+        if {$name ne "" && [lindex [dict get $sub args] 0] ne $name} continue
+        lappend out $sub
+    }
+    return $out
+}
+
+proc lithe::liberty::group {g type {name ""}} {
+    set l [groups $g $type $name]
+    if {![llength $l]} { return {} }
+    return [lindex $l 0]
+}
+
+# Simple attribute value, or the default when absent.
+proc lithe::liberty::attr {g name {default ""}} {
+    foreach it [dict get $g items] {
+        if {[lindex $it 0] eq "simple" && [lindex $it 1] eq $name} {
+            return [lindex $it 2]
+        }
+    }
+    return $default
+}
+
+proc lithe::liberty::has_attr {g name} {
+    foreach it [dict get $g items] {
+        if {[lindex $it 0] in {simple complex} && [lindex $it 1] eq $name} { return 1 }
+    }
+    return 0
+}
+
+# Complex attribute args (list), or {} when absent.
+proc lithe::liberty::cattr {g name} {
+    foreach it [dict get $g items] {
+        if {[lindex $it 0] eq "complex" && [lindex $it 1] eq $name} {
+            return [lindex $it 2]
+        }
+    }
+    return {}
+}
+
+proc lithe::liberty::cattrs {g name} {
+    set out {}
+    foreach it [dict get $g items] {
+        if {[lindex $it 0] eq "complex" && [lindex $it 1] eq $name} {
+            lappend out [lindex $it 2]
+        }
+    }
+    return $out
+}
+
+# {"0.01, 0.02"} or "0.01, 0.02" -> {0.01 0.02}
+proc lithe::liberty::numbers {s} {
+    set out {}
+    foreach part $s {
+        foreach v [split [string map {"," " "} $part]] {
+            if {$v ne ""} { lappend out $v }
+        }
+    }
+    return $out
+}
+
+# Table values as a list of rows.
+proc lithe::liberty::table_values {tg} {
+    set rows {}
+    foreach r [cattr $tg values] { lappend rows [numbers $r] }
+    return $rows
+}
+
+# --- reading a whole file or parts of a large one -------------------------
+proc lithe::liberty::read_file {path} {
+    if {![file readable $path]} {
+        lithe_error 5005 "Liberty: cannot read $path"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set items [parse $text $path]
+    foreach it $items {
+        if {[lindex $it 0] eq "group" && [dict get [lindex $it 1] type] eq "library"} {
+            return [lindex $it 1]
+        }
+    }
+    lithe_error 5006 "Liberty $path: no library group"
+}
+
+# The library header: everything before the first cell group, as a library
+# group with no cells.  Avoids parsing the whole 13 MB kit file.
+proc lithe::liberty::read_header {path} {
+    set text [slurp $path]
+    if {![regexp -indices {\n\s*cell\s*\(} $text m]} {
+        return [read_file $path]
+    }
+    set head "[string range $text 0 [lindex $m 0]]\n\}\n"
+    set items [parse $head $path]
+    return [lindex [lindex $items 0] 1]
+}
+
+# One cell group of a library, found by name.  Returns {} when absent.
+proc lithe::liberty::read_cell {path cell} {
+    set text [slurp $path]
+    set re "\\n\\s*cell\\s*\\(\\s*\"?[regsub -all {\W} $cell {\\&}]\"?\\s*\\)\\s*\\\{"
+    if {![regexp -indices $re $text m]} {
+        return {}
+    }
+    set start [expr {[lindex $m 0] + 1}]
+    # match braces from the opening one
+    set depth 0
+    set i [lindex $m 1]
+    set n [string length $text]
+    for {} {$i < $n} {incr i} {
+        set c [string index $text $i]
+        if {$c eq "\{"} { incr depth } elseif {$c eq "\}"} {
+            incr depth -1
+            if {$depth == 0} break
+        }
+    }
+    set line0 [expr {[regexp -all {\n} [string range $text 0 $start]] + 1}]
+    set items [parse [string range $text $start $i] $path $line0]
+    return [lindex [lindex $items 0] 1]
+}
+
+proc lithe::liberty::slurp {path} {
+    variable slurped
+    if {![file readable $path]} {
+        lithe_error 5005 "Liberty: cannot read $path"
+    }
+    set key [list $path [file mtime $path] [file size $path]]
+    if {![info exists slurped] || [lindex $slurped 0] ne $key} {
+        set f [open $path r]
+        set slurped [list $key [read $f]]
+        close $f
+    }
+    return [lindex $slurped 1]
+}
+
+# --- writer primitives ------------------------------------------------------
+proc lithe::liberty::quote {v} {
+    return "\"$v\""
+}
+
+proc lithe::liberty::fmt_num {v} {
+    return [format %.10f $v]
+}
+
+proc lithe::liberty::fmt_list {vals} {
+    set out {}
+    foreach v $vals { lappend out [fmt_num $v] }
+    return [join $out ", "]
+}
+
+# Re-emit a parsed group (used for header groups taken from the kit).
+proc lithe::liberty::emit_group {g indent} {
+    set pad [string repeat " " $indent]
+    set args {}
+    foreach a [dict get $g args] { lappend args [emit_arg $a] }
+    set out "$pad[dict get $g type] ([join $args {, }]) \{\n"
+    foreach it [dict get $g items] {
+        append out [emit_item $it [expr {$indent + 4}]]
+    }
+    append out "$pad\}\n"
+    return $out
+}
+
+# Numbers bare, everything else quoted, as the kit writes them.
+proc lithe::liberty::emit_arg {a} {
+    if {[string is double -strict $a]} { return $a }
+    return [quote $a]
+}
+
+proc lithe::liberty::emit_item {it indent} {
+    set pad [string repeat " " $indent]
+    switch -- [lindex $it 0] {
+        simple {
+            return "$pad[lindex $it 1] : [emit_arg [lindex $it 2]];\n"
+        }
+        complex {
+            set args {}
+            foreach a [lindex $it 2] { lappend args [emit_arg $a] }
+            return "$pad[lindex $it 1]([join $args {, }]);\n"
+        }
+        group {
+            return [emit_group [lindex $it 1] $indent]
+        }
+    }
+}

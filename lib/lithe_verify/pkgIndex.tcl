@@ -1,0 +1,4 @@
+set d $dir
+foreach m {verify libinfo vdeck sta_query signoff report} {
+    package ifneeded lithe::$m 0.1 [list source [file join $d $m.tcl]]
+}
