@@ -1,0 +1,53 @@
+# Liberty I/O and the lint that catches what OpenSTA accepts silently
+# (../shared/facts.md), on a sample LITHE library and planted faults.
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+package require lithe::verify
+
+set dir [test_dir liberty]
+set sample [file join $::root tests cases lithe_sky130_fd_sc_hd__tt_150C_1v80.lib]
+set text [read_text $sample]
+
+proc variant {name from to} {
+    global dir text
+    if {[string first $from $text] < 0} { error "variant $name: '$from' not in the sample" }
+    set p [file join $dir $name.lib]
+    set f [open $p w]
+    puts -nonewline $f [string map [list $from $to] $text]
+    close $f
+    return $p
+}
+
+test liberty-1 {the verifier reads units, temperature and the extrapolation mark from the file} -body {
+    set i [lithe::libinfo::read $sample]
+    list [dict get $i tscale] [dict get $i cscale] [expr {[dict get $i temp]}] [dict get $i extrapolated] \
+        [llength [dict get $i cells sky130_fd_sc_hd__lpflow_clkinvkapwr_4 arcs]]
+} -result {1.0 1.0 150.0 1 1}
+
+test liberty-2 {the sample is lint-clean and OpenSTA reads it without a message} -body {
+    set s [lithe::signoff::sta_read $sample]
+    list [dict get [lithe::signoff::lint $sample] problems] [dict get $s ok]
+} -result {{} 1}
+
+foreach {name from to expect} {
+    no_voltage_map {voltage_map("KAPWR", 1.8000000000);} {} {*KAPWR*voltage_map*}
+    wrong_power_pin {related_power_pin : "KAPWR";} {related_power_pin : "VGND";} {*related_power_pin VGND*}
+    missing_semicolon {area : 8.7584000000;} {area : 8.7584000000} {*without ';'*}
+    unknown_pdf {power_down_function : "(!KAPWR+VGND)";} {power_down_function : "(!VDD+VGND)";} {*power_down_function*VDD*}
+    no_voltage_name {pg_type : "backup_power";
+            voltage_name : "KAPWR";} {pg_type : "backup_power";} {*KAPWR*voltage_name*}
+    time_unit_ps {time_unit : "1ns";} {time_unit : "1ps";} {*time_unit*}
+} {
+    test liberty-lint-$name "lint catches $name, which OpenSTA would accept" -body {
+        set p [variant $name $from $to]
+        join [dict get [lithe::signoff::lint $p] problems] \n
+    } -match glob -result $expect
+}
+
+test liberty-3 {reading a cell of the 13 MB kit Liberty finds its timing arc} -body {
+    set c [lithe::liberty::read_cell [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] sky130_fd_sc_hd__lpflow_clkinvkapwr_4]
+    set t [lithe::liberty::group [lithe::liberty::group $c pin Y] timing]
+    list [lithe::liberty::attr $t related_pin] [lithe::liberty::attr $t timing_sense] \
+        [llength [lithe::liberty::table_values [lithe::liberty::group $t cell_rise]]]
+} -result {A negative_unate 7}
+
+cleanupTests
