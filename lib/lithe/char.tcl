@@ -11,8 +11,6 @@ package require lithe::tables
 
 namespace eval lithe::char {
     namespace import ::lithe::cmdargs::lithe_error
-    variable include_memo
-    array set include_memo {}
 }
 
 # Trip points and slew derate from the kit's Liberty header; never retyped.
@@ -85,16 +83,6 @@ proc lithe::char::arc_name {arc} {
     return "[dict get $arc related_pin]->[dict get $arc pin]"
 }
 
-# The trimmed model include for a netlist (memoised: trimming reads 2 MB).
-proc lithe::char::models_for {netlist} {
-    variable include_memo
-    set key [list $netlist [file mtime $netlist] [lithe::kit::get models] [lithe::kit::get corner]]
-    if {![info exists include_memo($key)]} {
-        set include_memo($key) [lithe::kit::model_include [lithe::work::read_file $netlist]]
-    }
-    return $include_memo($key)
-}
-
 # Decks for one arc at one temperature, one per index_1 row: the models
 # load once per deck and the rows spread over the cores.
 proc lithe::char::arc_decks {cellname net arc grid temp} {
@@ -105,7 +93,7 @@ proc lithe::char::arc_decks {cellname net arc grid temp} {
         timing_sense [dict get $arc timing_sense] netlist_mode [dict get $net mode] \
         corner [lithe::kit::get corner] temp $temp vdd [lithe::kit::get vdd] \
         extrapolated [lithe::design::extrapolated $temp] \
-        models [models_for [dict get $net netlist]] netlist [dict get $net netlist] \
+        models [lithe::kit::model_include [lithe::work::read_file [dict get $net netlist]]] netlist [dict get $net netlist] \
         subckt [dict get $net subckt] ports [dict get $net ports] \
         options [lithe::design::option_line] \
         supplies [supplies $kitcell] side [side_levels $cellname $arc $kitcell] \

@@ -136,15 +136,11 @@ proc set_grid {args} {
 # index_1/index_2 of the cell's delay tables in the kit's Liberty (the same
 # for every arc of a cell in the kit).
 proc lithe::commands::kit_grid {name cell} {
-    foreach pin [lithe::liberty::groups [dict get $cell kit] pin] {
-        foreach t [lithe::liberty::groups $pin timing] {
-            set tab [lithe::liberty::group $t cell_rise]
-            if {$tab ne {}} {
-                return [dict create \
-                    index_1 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_1]] \
-                    index_2 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_2]]]
-            }
-        }
+    set tab [lithe::design::kit_delay_table [dict get $cell kit]]
+    if {$tab ne {}} {
+        return [dict create \
+            index_1 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_1]] \
+            index_2 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_2]]]
     }
     ::lithe::cmdargs::lithe_error 1404 "set_grid $name -from_kit: the kit's Liberty has no delay table for $name"
 }

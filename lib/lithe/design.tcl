@@ -88,6 +88,18 @@ proc lithe::design::kit_cell {name} {
     return $g
 }
 
+# The first delay table (cell_rise) of the kit's description of a cell: its
+# grid and template are what -from_kit follows.  {} when there is none.
+proc lithe::design::kit_delay_table {kitcell} {
+    foreach pin [lithe::liberty::groups $kitcell pin] {
+        foreach t [lithe::liberty::groups $pin timing] {
+            set tab [lithe::liberty::group $t cell_rise]
+            if {$tab ne {}} { return $tab }
+        }
+    }
+    return {}
+}
+
 # Cell area from the kit's LEF (SIZE w BY h), the layout's own figure.
 proc lithe::design::lef_area {name} {
     set lef [file join [lithe::kit::stdlib_dir] lef [lithe::kit::get stdlib].lef]

@@ -19,6 +19,8 @@ namespace eval lithe::kit {
         }
     }
     variable current {}
+    variable include_memo
+    array set include_memo {}
 }
 
 proc lithe::kit::pdk_root {} {
@@ -273,8 +275,18 @@ proc lithe::kit::trim {netlist_text} {
 }
 
 # The trimmed include for a netlist, written once under the work folder and
-# named by the hash of its content.
+# named by the hash of its content; trimming reads 2 MB of models, so the
+# path is remembered per netlist and model selection within a process.
 proc lithe::kit::model_include {netlist_text} {
+    variable include_memo
+    set key [list $netlist_text [get models] [get corner]]
+    if {![info exists include_memo($key)] || ![file exists $include_memo($key)]} {
+        set include_memo($key) [write_include $netlist_text]
+    }
+    return $include_memo($key)
+}
+
+proc lithe::kit::write_include {netlist_text} {
     set dir [lithe::work::dir models]
     set text [trim $netlist_text]
     set h [lithe::hash::text $text]

@@ -127,16 +127,10 @@ proc lithe::libwrite::library_text {temp} {
 # template LITHE writes: the kit's own when the grid has its size, else one
 # named like it for the grid's size with the kit's variables.
 proc lithe::libwrite::kit_template {cellname h} {
-    set kc [dict get [lithe::design::cell $cellname] kit]
-    foreach pin [lithe::liberty::groups $kc pin] {
-        foreach t [lithe::liberty::groups $pin timing] {
-            set tab [lithe::liberty::group $t cell_rise]
-            if {$tab ne {}} {
-                set tn [lindex [dict get $tab args] 0]
-                set tg [lithe::liberty::group $h lu_table_template $tn]
-                if {$tg ne {}} { return $tg }
-            }
-        }
+    set tab [lithe::design::kit_delay_table [dict get [lithe::design::cell $cellname] kit]]
+    if {$tab ne {}} {
+        set tg [lithe::liberty::group $h lu_table_template [lindex [dict get $tab args] 0]]
+        if {$tg ne {}} { return $tg }
     }
     lithe_error 5102 "cell $cellname: the kit gives no delay table template to follow"
 }

@@ -153,7 +153,10 @@ proc lithe::runner::on_output {ch} {
     set kept [filter_output $out]
     lithe::work::write_atomic [file join $dir ngspice.out] $out
     if {$status} {
-        lappend pool(failures) "$id: exit [lindex $::errorCode end] (run folder $dir, output in ngspice.out)"
+        # keep the deck and its output: the worker folder is reused
+        set keep [lithe::work::dir run failed [regsub -all {[^A-Za-z0-9_.-]+} $id _]]
+        file copy -force [file join $dir deck.sp] [file join $dir ngspice.out] $keep
+        lappend pool(failures) "$id: exit [lindex $::errorCode end] (deck and output in $keep)"
     } else {
         # Outputs with a failed measure are returned but not cached: the
         # measure step raises a named error for them.
