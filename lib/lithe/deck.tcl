@@ -168,8 +168,3 @@ proc lithe::deck::measure_name {quantity i1 i2} {
         fall_transition ft charge_rise qr charge_fall qf} $quantity]
     return ${abbrev}_${i1}_${i2}
 }
-
-proc lithe::deck::measure_quantity {abbrev} {
-    return [dict get {cr cell_rise cf cell_fall rt rise_transition
-        ft fall_transition qr charge_rise qf charge_fall} $abbrev]
-}
