@@ -94,4 +94,110 @@ characterize
     list $rc $decks [expr {$cached >= 2 && $cached < 7}] [expr {$hits == $cached}] [expr {$runs == 7 - $cached}]
 } -result {0 7 1 1 1}
 
+# --- Entries that prove themselves -----------------------------------------
+# A clean run in a work folder of its own (two decks), then each kind of
+# damage to the entry of one deck: the next run names the entry and its
+# deck (error 4104), moves it aside (kept), reruns that deck alone and writes
+# the same Liberty; the run after that is clean.
+set iwork [file join $dir intwork]
+set ibase [small_script integ.tcl {set_kit sky130A -corner tt -vdd 1.80}]
+lassign [run_lithe $dir $ibase $iwork] irc iout
+set ilib [file join $dir out integ.tcl lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]
+set iref [read_text $ilib]
+
+# The cache entry (path) of the deck whose id ends in row$n.
+proc entry_of {work n} {
+    foreach p [glob -nocomplain -directory [file join $work cache] ??/*.out] {
+        set d [read_text $p]
+        if {[string match */row$n [dict get $d deck]]} { return $p }
+    }
+    return ""
+}
+proc write_raw {path text} {
+    set f [open $path w]
+    fconfigure $f -translation binary
+    puts -nonewline $f $text
+    close $f
+}
+proc sha {text} { return [lindex [exec sha256sum << $text] 0] }
+
+test cache-8 {a run shows one progress line per batch on stderr, and every entry records key, deck, measures and hash} -body {
+    set e [read_text [entry_of $iwork 0]]
+    list $irc [regexp {lithe: characterize: 2/2 decks done \(0 from cache, 0 failed\), [0-9.]+ s} $iout] \
+        [lsort [dict keys $e]] [llength [dict get $e measures]] \
+        [expr {[sha [dict get $e output]] eq [dict get $e sha256]}] \
+        [expr {[file rootname [file tail [entry_of $iwork 0]]] eq [dict get $e key]}]
+} -result {0 1 {deck format key measures output sha256} 12 1 1}
+
+set good [read_text [entry_of $iwork 0]]
+set other [read_text [entry_of $iwork 1]]
+set gd [dict create {*}$good]
+# name -> {damaged entry text, the reason the run must give}
+set damage [dict create \
+    one_digit [list [string map {e-11 e-12} $good] {its content does not match its recorded sha256}] \
+    last_value_cut [list [dict replace $gd output [string range [dict get $gd output] 0 end-40]] {its content does not match its recorded sha256}] \
+    truncated [list [string range $good 0 [expr {[string length $good] / 2}]] {not a LITHE cache entry}] \
+    random_bytes [list [binary format c* [lmap i [lrange [lsearch -all [lrepeat 300 x] x] 0 299] {expr {($i * 73 + 41) % 256 - 128}}]] {not a LITHE cache entry}] \
+    non_numeric [list [dict replace $gd output [regsub {(cr_0_0\s+=\s+)\S+} [dict get $gd output] {\1nan(x)}] \
+        sha256 [sha [regsub {(cr_0_0\s+=\s+)\S+} [dict get $gd output] {\1nan(x)}]]] {measure cr_0_0 is not a number}] \
+    missing_measure [list [dict replace $gd output [regsub -line {^cr_0_0 .*$} [dict get $gd output] {}] \
+        sha256 [sha [regsub -line {^cr_0_0 .*$} [dict get $gd output] {}]]] {measure cr_0_0 is missing}] \
+    other_key [list $other {it belongs to key}] \
+    old_format [list [dict get $gd output] {not a LITHE cache entry}]]
+
+dict for {name dw} $damage {
+    lassign $dw text why
+    test cache-9-$name "a cache entry with $name is named with its deck, moved aside, rerun; same Liberty" -body {
+        set p [entry_of $iwork 0]
+        if {$p eq ""} { set p [file join $iwork cache [string range [dict get $gd key] 0 1] [dict get $gd key].out] }
+        write_raw $p $text
+        set before [llength [glob -nocomplain -directory [file join $iwork cache quarantine] *]]
+        lassign [run_lithe $dir $ibase $iwork] rc out
+        set after [llength [glob -nocomplain -directory [file join $iwork cache quarantine] *]]
+        lassign [run_lithe $dir $ibase $iwork] rc2 out2
+        list $rc [regexp -all {Error 4104} $out] \
+            [string match "*Error 4104: cache entry */[dict get $gd key].out (deck */row0): $why*moved aside to */quarantine/[dict get $gd key].*.out, the deck reruns*" $out] \
+            [char_counts $out] [expr {$after - $before}] [expr {[read_text $ilib] eq $iref}] \
+            $rc2 [regexp {Error 4104} $out2] [char_counts $out2]
+    } -result {0 1 1 {2 1 1} 1 1 0 0 {2 2 0}}
+}
+
+# A simulator that exits 0 and prints garbage (but gives the real version,
+# so its decks have the real keys): nothing is cached, the run fails naming
+# a measure, and the real simulator then runs with no manual deletion.
+proc fake_ngspice {name body} {
+    global dir
+    set bin [file join $dir $name]
+    file mkdir $bin
+    set real [auto_execok ngspice]
+    write_raw [file join $bin ngspice] "#!/bin/sh\nif \[ \"\$1\" = \"-v\" \]; then exec $real -v; fi\n$body\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    return $bin
+}
+proc run_with_path {bin script work} {
+    global dir
+    in_dir $dir {
+        set rc [catch {exec env PATH=$bin:$::env(PATH) LITHE_WORK=$work tclsh [file join $::root bin lithe] $script 2>@1} out]
+    }
+    return [list $rc $out]
+}
+
+test cache-10 {a fake ngspice that exits 0 with garbage: nothing cached, error 4201; the real one then recovers} -body {
+    set work [file join $dir fakework]
+    set bin [fake_ngspice fake1 {echo "Segmentation garbage %%% 42"; exit 0}]
+    lassign [run_with_path $bin $ibase $work] rc out
+    set cached [llength [glob -nocomplain -directory [file join $work cache] ??/*.out]]
+    lassign [run_lithe $dir $ibase $work] rc2 out2
+    list $rc [regexp {Error 4201: measure \S+ failed} $out] $cached $rc2 [char_counts $out2] [expr {[read_text $ilib] eq $iref}]
+} -result {1 1 0 0 {2 0 2} 1}
+
+test cache-11 {an output lacking one declared measure is never cached; the deck that had all is} -body {
+    set work [file join $dir fakework2]
+    set bin [fake_ngspice fake2 "[auto_execok ngspice] \"\$@\" | grep -v '^cr_0_1 '"]
+    lassign [run_with_path $bin $ibase $work] rc out
+    set cached [lmap p [glob -nocomplain -directory [file join $work cache] ??/*.out] { lindex [split [dict get [read_text $p] deck] /] end }]
+    lassign [run_lithe $dir $ibase $work] rc2 out2
+    list $rc [regexp {Error 4201: measure cr_0_1 failed} $out] $cached $rc2 [char_counts $out2]
+} -result {1 1 row1 0 {2 1 1}}
+
 cleanupTests

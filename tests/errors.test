@@ -1,5 +1,6 @@
 # Bad input: a clear, numbered error naming the file, line or object.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+package require lithe::libinfo
 
 set dir [test_dir errors]
 set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4
@@ -19,7 +20,7 @@ test errors-1 {an unknown kit name says nokit and where it looked} -body {
 test errors-2 {a kit that is not installed says nokit and the path} -body {
     set empty [test_dir empty_pdk]
     script_error nokit2.tcl "set_kit sky130A -corner tt -vdd 1.8\n" [list PDK_ROOT=$empty]
-} -match regexp -result "^1 .*Error 2001: nokit: .*[file join $dir .. empty_pdk]|^1 .*Error 2001: nokit: .*empty_pdk/sky130A"
+} -match regexp -result "^1 .*Error 2005: nokit: .*[file join $dir .. empty_pdk]|^1 .*Error 2005: nokit: .*empty_pdk/sky130A"
 
 test errors-3 {a corner the model library lacks} -body {
     script_error corner.tcl "set_kit sky130A -corner qq -vdd 1.8\n"
@@ -27,11 +28,11 @@ test errors-3 {a corner the model library lacks} -body {
 
 test errors-4 {an unknown option names the command, the script line and the usage} -body {
     script_error opt.tcl "set_kit sky130A -corner tt -vdd 1.8\nset_temperature_sweep {25} -bogus 3\n"
-} -match glob -result {1 *opt.tcl line 2*Error 1002: set_temperature_sweep: unknown option -bogus*usage: set_temperature_sweep*}
+} -match glob -result {1 *opt.tcl:2: Error 1002: set_temperature_sweep: unknown option -bogus*usage: set_temperature_sweep*}
 
 test errors-5 {an arc on a pin the cell lacks names the cell and the pin} -body {
     script_error pin.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $cell -netlist plain\ndefine_arc $cell -related_pin B -pin Y -timing_sense negative_unate\n"
-} -match glob -result "1 *pin.tcl line 3*Error 1302: define_arc $cell -related_pin B*no input pin B*"
+} -match glob -result "1 *pin.tcl:3: Error 1302: define_arc $cell -related_pin B*no input pin B*"
 
 test errors-6 {a cell the kit does not have} -body {
     script_error cell.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell sky130_fd_sc_hd__nosuch_1\n"
@@ -71,5 +72,92 @@ test errors-10 {a malformed Liberty names the file and line} -body {
     close $f
     list [catch {lithe::liberty::read_file $bad} msg] $msg
 } -match glob -result "1 {Error 5004: Liberty */bad.lib line 4: *}"
+
+# --- Rows of issue 5's table: each now a numbered error, or the right result.
+
+# Counts of the Error lines in text (each message once).
+proc count_of {pattern text} { return [regexp -all -- $pattern $text] }
+
+test errors-11 {PDK_ROOT unset: nokit, saying PDK_ROOT is not set, no built-in path} -body {
+    lassign [script_error nopdk.tcl "set_kit sky130A -corner tt -vdd 1.8\n" [list -u PDK_ROOT]] rc out
+    list $rc [regexp {nopdk.tcl:1: Error 2006: nokit: PDK_ROOT is not set} $out] [regexp {/opt/pdk} $out]
+} -result {1 1 0}
+
+test errors-12 {characterize before any define_cell: numbered error, not "0 deck(s)"} -body {
+    lassign [script_error early.tcl "set_kit sky130A -corner tt -vdd 1.8\nset_temperature_sweep {25}\ncharacterize\n"] rc out
+    list $rc [regexp {early.tcl:3: Error 4307: characterize: no cell is defined} $out] [regexp {deck\(s\)} $out]
+} -result {1 1 0}
+
+test errors-13 {temperatures {25 25.0}: the repeat is refused, naming both} -body {
+    script_error rep.tcl "set_kit sky130A -corner tt -vdd 1.8\nset_temperature_sweep {25 25.0}\n"
+} -match glob -result {1 *rep.tcl:2: Error 1505: set_temperature_sweep: temperature 25.0 repeats 25*}
+
+test errors-14 {temperatures whose library names would collide are refused, not overwritten} -body {
+    script_error coll.tcl "set_kit sky130A -corner tt -vdd 1.8\nset_temperature_sweep {25 25.00001}\n"
+} -match glob -result {1 *coll.tcl:2: Error 1506: set_temperature_sweep: 25 C and 25.00001 C would both be written as the library for 025C*}
+
+# Limits checked before any simulator starts: no progress line, no deck.
+proc limit_script {name grid} {
+    return "set_kit sky130A -corner tt -vdd 1.8
+define_cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -netlist plain
+define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
+set_grid sky130_fd_sc_hd__lpflow_clkinvkapwr_4 $grid
+set_temperature_sweep {25}
+characterize
+"
+}
+test errors-15 {a 5000 pF load is refused with its value and the cell's limit before any simulator starts} -body {
+    set work [test_dir errors_limit_work]
+    lassign [script_error bigload.tcl [limit_script bigload.tcl {-index_1 {0.05} -index_2 {0.01 5000}}] [list LITHE_WORK=$work]] rc out
+    list $rc [regexp {bigload.tcl:6: Error 4314: cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4 arc A->Y point \(0,1\): load 5000 pF is beyond the cell's max_capacitance 0.784617 pF} $out] \
+        [regexp {decks done} $out] [llength [glob -nocomplain -directory [file join $work cache] */*.out]]
+} -result {1 1 0 0}
+
+test errors-16 {an input transition beyond max_transition is refused with its value} -body {
+    lassign [script_error bigslew.tcl [limit_script bigslew.tcl {-index_1 {0.05 3.0} -index_2 {0.01}}]] rc out
+    list $rc [regexp {bigslew.tcl:6: Error 4313: cell \S+ arc A->Y point \(1,0\): input transition 3.0 ns is beyond the cell's max_transition 1.5 ns} $out] [regexp {decks done} $out]
+} -result {1 1 0}
+
+test errors-17 {a grid over the cap is refused naming the cell} -body {
+    set i1 [lmap k [lrange {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} 0 16] {expr {0.01 * $k}}]
+    set i2 [lmap k [lrange {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 0 15] {expr {0.001 * $k}}]
+    lassign [script_error biggrid.tcl [limit_script biggrid.tcl [list -index_1 $i1 -index_2 $i2]]] rc out
+    list $rc [regexp {biggrid.tcl:6: Error 4312: cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4: a grid of 17 x 16 = 272 points per table is more than the cap of 256} $out]
+} -result {1 1}
+
+# write_liberty under a regular file: a numbered error naming the folder;
+# nothing computed is lost: the rerun into a good folder is all cache.
+test errors-18 {write_liberty -dir under a regular file: numbered error, no trace; the rerun comes from the cache} -body {
+    set work [test_dir errors_write_work]
+    set f [open [file join $dir afile] w]; puts $f x; close $f
+    set body "set_kit sky130A -corner tt -vdd 1.8
+define_cell $cell -netlist plain
+define_arc $cell -related_pin A -pin Y -timing_sense negative_unate
+set_grid $cell -index_1 {0.05} -index_2 {0.01}
+set_temperature_sweep {25}
+characterize
+"
+    lassign [script_error wr1.tcl "${body}write_liberty -dir afile/out\n" [list LITHE_WORK=$work]] rc1 out1
+    lassign [script_error wr2.tcl "${body}write_liberty -dir out/wr2\n" [list LITHE_WORK=$work]] rc2 out2
+    list $rc1 [count_of {wr1.tcl:7: Error 5103: write_liberty -dir afile/out: cannot make the output folder} $out1] \
+        [regexp {while executing|invoked from} $out1] \
+        $rc2 [char_counts $out2] [file exists [file join $dir out wr2 lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]]
+} -result {1 1 0 0 {1 1 0} 1}
+
+# {25.5 26}: two libraries, each with its own temperature.
+test errors-19 {temperatures {25.5 26}: two libraries, neither overwritten, each with its temperature} -body {
+    lassign [script_error half.tcl "set_kit sky130A -corner tt -vdd 1.8
+define_cell $cell -netlist plain
+define_arc $cell -related_pin A -pin Y -timing_sense negative_unate
+set_grid $cell -index_1 {0.05} -index_2 {0.01}
+set_temperature_sweep {25.5 26}
+characterize
+write_liberty -dir out/half
+"] rc out
+    set libs [lsort [glob -nocomplain -tails -directory [file join $dir out half] *.lib]]
+    list $rc $libs [lmap l $libs {
+        expr {[dict get [lithe::libinfo::read [file join $dir out half $l]] temp]}
+    }]
+} -result {0 {lithe_sky130_fd_sc_hd__tt_025p5C_1v80.lib lithe_sky130_fd_sc_hd__tt_026C_1v80.lib} {25.5 26.0}}
 
 cleanupTests

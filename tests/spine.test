@@ -90,28 +90,50 @@ test spine-5.1 {the class bound is at most 10% and covers only delays} -body {
 
 # A row of tests/unmet.tsv leaves only when a test measures it met: while
 # the 5% figure is missed in the delay class, the row must be there.
-test spine-5.2 {tests/unmet.tsv holds the midpoint row while the delay class misses 5%} -body {
-    set worst 0
-    foreach r [dict get $R libs] {
-        dict for {key w} [dict get $r midpoints sky130_fd_sc_hd__lpflow_clkinvkapwr_4 0 worst] {
-            if {[lindex $key 1] ne "all"} { set worst [expr {max($worst, [lindex $w 1])}] }
+# A row of tests/unmet.tsv leaves only when a test measures it met: while
+# the 5% figure is missed in the delay class, the row must be there, and
+# what it says was measured is what this run measures.
+test spine-5.2 {tests/unmet.tsv holds the midpoint row, with the value this run measures, while the delay class misses 5%} -body {
+    set worst [midpoint_worst $R delay_slow_input]
+    set row [unmet_row "midpoint interpolation, cell_rise/cell_fall"]
+    list [expr {$worst > 0.05}] [llength $row] [expr {abs([first_pct [lindex $row 2]] - $worst) < 0.00006}]
+} -result {1 4 1}
+
+test spine-5.3 {every table entry agrees with the verifier's own run at its indices within max(0.1%, 0.01 ps): 196 per library} -body {
+    lmap r [dict get $R libs] {
+        set m [dict get $r entries sky130_fd_sc_hd__lpflow_clkinvkapwr_4 0]
+        list [dict get $m entries] [llength [dict get $m fails]]
+    }
+} -result [lrepeat 5 {196 0}]
+
+test spine-5.4 {pin A's capacitance, rise_capacitance and fall_capacitance agree with the verifier's runs within 0.5%} -body {
+    lmap r [dict get $R libs] {
+        lmap a {capacitance rise_capacitance fall_capacitance} {
+            lindex [dict get $r caps sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A $a] 0
         }
     }
-    set row [regexp -line {^midpoint interpolation} [read_text [file join $::root tests unmet.tsv]]]
-    list [expr {$worst > 0.05}] $row
-} -result {1 1}
+} -result [lrepeat 5 {1 1 1}]
 
-test spine-6 {a planted fault (cell_rise <-> cell_fall) is caught on this arc by the midpoint check} -body {
-    set p [dict get $R planted]
-    list [expr {[dict get $p caught] > 0}] [dict get $p other]
-} -result {1 0}
+# Planted faults: a swapped edge far past the tolerance, one entry and one
+# capacitance at 1.5x the allowed error (caught on that arc alone) and at
+# 0.5x (nothing reported).
+test spine-6 {planted faults: caught on the faulty arc or pin alone when past the tolerance, silent when inside} -body {
+    planted_summary $R
+} -result {{swap caught 1 1 0} {near_entry caught 1 1 0} {inside_entry clean 1 0 0} {near_cap caught 1 1 0} {inside_cap clean 1 0 0}}
+
+test spine-6.1 {characterize and verify report progress, one line per batch of decks} -body {
+    list [regexp {lithe: characterize: 35/35 decks done \(0 from cache, 0 failed\)} $out1] \
+        [regexp {lithe: verify: 65/65 decks done \(0 from cache, 0 failed\)} $out1] \
+        [expr {[regexp -all {lithe: verify: \d+/65 decks done} $out1] >= 2}]
+} -result {1 1 1}
 
 # 7. Rerun from the cache: zero ngspice runs, identical files.
 lassign [run_lithe $dir $spine_script] rc2 out2
 
-test spine-7 {a rerun makes zero ngspice runs} -body {
-    list $rc2 [lindex [char_counts $out2] 2] [regexp {This verify made 0 ngspice run} $out2]
-} -result {0 0 1}
+test spine-7 {a rerun makes zero ngspice runs, all from the cache} -body {
+    list $rc2 [char_counts $out2] [regexp {This verify made 0 ngspice run} $out2] \
+        [regexp {lithe: verify: 65/65 decks done \(65 from cache, 0 failed\)} $out2]
+} -result {0 {35 35 0} 1 1}
 
 test spine-7.1 {a rerun writes byte-identical Liberty} -body {
     set diff {}

@@ -57,3 +57,45 @@ proc write_script {dir name text} {
     close $f
     return $p
 }
+
+# The row of tests/unmet.tsv whose figure starts with prefix, as
+# {figure bound measured why}, or {}.
+proc unmet_row {prefix} {
+    foreach line [split [read_text [file join $::root tests unmet.tsv]] \n] {
+        if {[string match "$prefix*" $line]} { return [split $line \t] }
+    }
+    return {}
+}
+
+# The first percentage in text, as a fraction ("8.26% (cell_fall ..." -> 0.0826).
+proc first_pct {text} {
+    if {![regexp {([0-9.]+)%} $text -> p]} { return "" }
+    return [expr {$p / 100.0}]
+}
+
+# The worst relative midpoint error over every library and arc of verify
+# results R, for classes matching pattern ({all} or {delay_slow_input}).
+proc midpoint_worst {R {pattern *}} {
+    set worst 0.0
+    foreach r [dict get $R libs] {
+        dict for {cell per} [dict get $r midpoints] {
+            dict for {ai m} $per {
+                dict for {key w} [dict get $m worst] {
+                    if {[string match $pattern [lindex $key 1]]} {
+                        set worst [expr {max($worst, [lindex $w 1])}]
+                    }
+                }
+            }
+        }
+    }
+    return $worst
+}
+
+# Checks on verify's planted faults: per fault {name expect ok caught>0
+# elsewhere-count}.
+proc planted_summary {R} {
+    lmap f [dict get $R planted faults] {
+        list [dict get $f name] [dict get $f expect] [dict get $f ok] \
+            [expr {[dict get $f caught] > 0}] [llength [dict get $f elsewhere]]
+    }
+}

@@ -8,6 +8,7 @@ package require lithe::deck
 package require lithe::runner
 package require lithe::measure
 package require lithe::tables
+package require lithe::limits
 
 namespace eval lithe::char {
     namespace import ::lithe::cmdargs::lithe_error
@@ -115,38 +116,58 @@ proc lithe::char::arc_decks {cellname net arc grid temp} {
     return $decks
 }
 
-# Characterise arcs at temperatures with a netlist; returns a dict
-# {temp {arc_index tables}} (see lithe::tables::from_measures).
-proc lithe::char::run_arcs {cellname net arcs grid temps} {
-    set all {}
+# The plan for arcs of one cell at temperatures with a netlist: its decks,
+# each a dict temp ai id text spec.  Grid size, each point against the
+# cell's own limits and each deck's transient length are checked here,
+# before any simulator starts.
+proc lithe::char::plan_arcs {cellname net arcs grid temps} {
+    set cell [lithe::design::cell $cellname]
+    set kitcell [dict get $cell kit]
+    set header [lithe::liberty::read_header [lithe::kit::get header_lib]]
+    lithe::limits::check_grid $cellname [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
+    foreach arc $arcs {
+        set lim [lithe::limits::cell_limits $kitcell $header [dict get $arc related_pin] [dict get $arc pin]]
+        set i1 0
+        foreach slew [dict get $grid index_1] {
+            set i2 0
+            foreach load [dict get $grid index_2] {
+                lithe::limits::check_point $cellname [arc_name $arc] $i1 $i2 $slew $load $lim
+                incr i2
+            }
+            incr i1
+        }
+    }
+    set plan {}
     foreach temp $temps {
         set ai 0
         foreach arc $arcs {
             foreach d [arc_decks $cellname $net $arc $grid $temp] {
-                lappend all [list $temp $ai {*}$d]
+                lassign $d id text spec
+                lithe::limits::check_tran "cell $cellname arc [arc_name $arc] deck $id" $text
+                lappend plan [dict create temp $temp ai $ai id $id text $text spec $spec]
             }
             incr ai
         }
     }
-    set jobs {}
-    foreach d $all { lappend jobs [list [lindex $d 2] [lindex $d 3]] }
-    set outputs [lithe::runner::run $jobs]
+    return $plan
+}
+
+# Measures of a plan's decks -> dict {temp {arc_index tables}} (see
+# lithe::tables::from_measures).  A missing measure is error 4201.
+proc lithe::char::collect_arcs {cellname arcs grid plan outputs} {
     set result {}
-    foreach d $all {
-        lassign $d temp ai id text spec
-        set arc [lindex $arcs $ai]
-        set raw [dict get $outputs $id]
+    foreach d $plan {
+        set temp [dict get $d temp]
+        set arc [lindex $arcs [dict get $d ai]]
+        set raw [dict get $outputs [dict get $d id]]
         set values [lithe::measure::parse $raw]
-        foreach p [dict get $spec points] {
+        foreach p [dict get $d spec points] {
             lassign $p i1 i2 slew load
             foreach q {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall} {
                 set edge [expr {[string match *rise $q] ? "rise" : "fall"}]
-                set ctx [dict create cell $cellname arc "[arc_name $arc] ([dict get $arc timing_sense])" \
-                    edge [expr {[string match charge* $q] ? "input $edge" : "output $edge ($q)"}] \
-                    point "($i1,$i2) slew [lithe::deck::num $slew] ns load [lithe::deck::num $load] pF" \
-                    temp $temp]
+                set ctx [dict create cell $cellname arc "[arc_name $arc] ([dict get $arc timing_sense])"  edge [expr {[string match charge* $q] ? "input $edge" : "output $edge ($q)"}]  point "($i1,$i2) slew [lithe::deck::num $slew] ns load [lithe::deck::num $load] pF"  temp $temp]
                 set v [lithe::measure::require $values [lithe::deck::measure_name $q $i1 $i2] $ctx $raw]
-                dict set result $temp $ai $q $i1 $i2 $v
+                dict set result $temp [dict get $d ai] $q $i1 $i2 $v
             }
         }
     }
@@ -161,11 +182,32 @@ proc lithe::char::run_arcs {cellname net arcs grid temps} {
     return $out
 }
 
+# Plan, run and collect arcs of one cell (the verifier's reruns at the
+# kit's own points use this).
+proc lithe::char::run_arcs {cellname net arcs grid temps {label run}} {
+    set plan [plan_arcs $cellname $net $arcs $grid $temps]
+    set outputs [lithe::runner::run [jobs $plan] $label]
+    return [collect_arcs $cellname $arcs $grid $plan $outputs]
+}
+
+proc lithe::char::jobs {plan} {
+    set jobs {}
+    foreach d $plan { lappend jobs [list [dict get $d id] [dict get $d text]] }
+    return $jobs
+}
+
 # Characterise every defined cell and arc at every temperature, storing the
-# tables in lithe::tables.
+# tables in lithe::tables.  Every deck of every cell is planned (and every
+# limit checked) before the first simulator starts; they then run as one
+# batch over the cores.
 proc lithe::char::characterize {} {
+    set names [lithe::design::cell_names]
+    if {![llength $names]} {
+        lithe_error 4307 "characterize: no cell is defined (define_cell, define_arc and set_grid first)"
+    }
     set temps [lithe::design::temps]
-    foreach cellname [lithe::design::cell_names] {
+    set plans {}
+    foreach cellname $names {
         set cell [lithe::design::cell $cellname]
         if {![llength [dict get $cell arcs]]} {
             lithe_error 4305 "cell $cellname has no arcs: define_arc first"
@@ -173,7 +215,14 @@ proc lithe::char::characterize {} {
         if {![dict exists $cell grid]} {
             lithe_error 4306 "cell $cellname has no grid: set_grid first"
         }
-        set r [run_arcs $cellname [dict get $cell net] [dict get $cell arcs] [dict get $cell grid] $temps]
+        dict set plans $cellname [plan_arcs $cellname [dict get $cell net] [dict get $cell arcs] [dict get $cell grid] $temps]
+    }
+    set all {}
+    dict for {cellname plan} $plans { lappend all {*}[jobs $plan] }
+    set outputs [lithe::runner::run $all characterize]
+    dict for {cellname plan} $plans {
+        set cell [lithe::design::cell $cellname]
+        set r [collect_arcs $cellname [dict get $cell arcs] [dict get $cell grid] $plan $outputs]
         dict for {temp per_arc} $r {
             lithe::tables::store $cellname $temp $per_arc
         }

@@ -173,10 +173,22 @@ proc set_temperature_sweep {args} {
         }
         foreach t $temps { ::lithe::cmdargs::check_float set_temperature_sweep temperature $t }
     }
+    set seen {}
     foreach t $temps {
-        if {$t < -273.15} {
-            ::lithe::cmdargs::lithe_error 1504 "set_temperature_sweep: $t C is below absolute zero"
+        if {$t <= -273.15} {
+            ::lithe::cmdargs::lithe_error 1504 "set_temperature_sweep: $t C is at or below absolute zero (-273.15 C)"
         }
+        # one library per temperature: a repeat, or two temperatures whose
+        # library names collide, is refused rather than overwritten
+        set tag [lithe::kit::temp_tag $t]
+        if {[dict exists $seen $tag]} {
+            set other [dict get $seen $tag]
+            if {$other == $t} {
+                ::lithe::cmdargs::lithe_error 1505 "set_temperature_sweep: temperature $t repeats $other"
+            }
+            ::lithe::cmdargs::lithe_error 1506 "set_temperature_sweep: $other C and $t C would both be written as the library for ${tag}C; give temperatures that differ in the first four decimals"
+        }
+        dict set seen $tag $t
     }
     lithe::design::set_temps $temps
 }
@@ -197,7 +209,7 @@ proc characterize {args} {
     lithe::runner::reset_stats
     lithe::char::characterize
     array set s [lithe::runner::stats]
-    lithe::commands::log "characterize: $s(decks) deck(s), $s(hits) from cache, $s(runs) ngspice run(s)"
+    lithe::commands::log "characterize: $s(decks) deck(s), $s(hits) from cache, $s(runs) ngspice run(s)[expr {$s(bad_entries) ? ", $s(bad_entries) bad cache entr[expr {$s(bad_entries) == 1 ? "y" : "ies"}] moved aside and rerun" : ""}]"
 }
 
 ::lithe::cmdargs::define_cmd_args write_liberty {-dir dir}

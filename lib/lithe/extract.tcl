@@ -114,7 +114,7 @@ proc lithe::extract::kit_subckt {cell} {
     set spice [kit_netlist]
     set block [subckt_text [lithe::work::read_file $spice] $cell]
     if {$block eq ""} {
-        lithe_error 3004 "cell $cell has no subckt in the kit netlist $spice"
+        lithe_error 3006 "cell $cell has no subckt in the kit netlist $spice"
     }
     return $block
 }
@@ -203,7 +203,7 @@ proc lithe::extract::extracted {cell} {
     set block [subckt_text [lithe::work::read_file $sim_raw] $cell]
     if {$block eq ""} {
         file delete $lvs_raw $sim_raw
-        lithe_error 3001 "Magic's netlist for $cell has no subckt $cell: [join $cmd " "] (log $log)"
+        lithe_error 3005 "Magic's netlist for $cell has no subckt $cell: [join $cmd " "] (log $log)"
     }
 
     # Netgen against the kit's subckt alone: reading the whole kit netlist

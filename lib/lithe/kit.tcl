@@ -23,12 +23,13 @@ namespace eval lithe::kit {
     array set include_memo {}
 }
 
-proc lithe::kit::pdk_root {} {
+# The folder holding the kits: $PDK_ROOT, and nowhere else.
+proc lithe::kit::pdk_root {name} {
     global env
     if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
         return $env(PDK_ROOT)
     }
-    return /opt/pdk
+    lithe_error 2006 "nokit: PDK_ROOT is not set, so no kit '$name' can be looked for; set PDK_ROOT to the folder that holds $name (looked in: nothing)"
 }
 
 # Select the kit.  Error 2001 (nokit) when the name is unknown or the kit
@@ -36,7 +37,7 @@ proc lithe::kit::pdk_root {} {
 proc lithe::kit::select {name corner vdd {models ""}} {
     variable known
     variable current
-    set root [file join [pdk_root] $name]
+    set root [file join [pdk_root $name] $name]
     if {![info exists known($name)]} {
         lithe_error 2001 "nokit: LITHE does not know the kit '$name' (known: [join [array names known] {, }]); looked in $root"
     }
@@ -44,7 +45,7 @@ proc lithe::kit::select {name corner vdd {models ""}} {
     foreach f {models magicrc netgen header_lib} {
         set p [file join $root [dict get $k $f]]
         if {![file exists $p]} {
-            lithe_error 2001 "nokit: kit '$name' is not installed: $p is missing (looked in $root)"
+            lithe_error 2005 "nokit: kit '$name' is not installed: $p is missing (looked in $root)"
         }
         dict set k $f $p
     }
@@ -91,14 +92,20 @@ proc lithe::kit::reference_liberty {temp} {
 
 # Liberty corner names as the kit spells them: tt_025C_1v80, tt_n40C_1v80.
 proc lithe::kit::corner_name {corner temp vdd} {
-    set t [expr {round($temp)}]
-    if {$t < 0} {
-        set ts [format n%02d [expr {-$t}]]
-    } else {
-        set ts [format %03d $t]
-    }
     set v [format %.2f $vdd]
-    return "${corner}_${ts}C_[string map {. v} $v]"
+    return "${corner}_[temp_tag $temp]C_[string map {. v} $v]"
+}
+
+# The temperature part of a corner name: whole degrees as the kit writes
+# them (025, n40); a fraction keeps up to four decimals (025p5, n02p25), so
+# that 25.5 and 26 C get libraries of their own.
+proc lithe::kit::temp_tag {temp} {
+    set a [string trimright [string trimright [format %.4f [expr {abs(double($temp))}]] 0] .]
+    lassign [split $a .] whole frac
+    set neg [expr {$temp < 0 && $a ne "0"}]
+    set ts [format [expr {$neg ? "n%02d" : "%03d"}] [scan $whole %d]]
+    if {$frac ne ""} { append ts p$frac }
+    return $ts
 }
 
 proc lithe::kit::lib_sections {libfile} {
@@ -204,7 +211,7 @@ proc lithe::kit::trim {netlist_text} {
     set files {}
     set stmts [expand_section $libfile $corner files]
     if {![llength $stmts]} {
-        lithe_error 2002 "corner '$corner' has no statements in $libfile"
+        lithe_error 2007 "corner '$corner' has no statements in $libfile"
     }
     # Group into blocks: {kind name text}
     set blocks {}

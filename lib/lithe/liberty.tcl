@@ -84,11 +84,11 @@ proc lithe::liberty::parse_items {nested} {
     while 1 {
         set t [peek]
         if {$t eq ""} {
-            if {$nested} { lithe_error 5003 "Liberty $F: unexpected end of file inside a group" }
+            if {$nested} { lithe_error 5007 "Liberty $F: unexpected end of file inside a group" }
             break
         }
         if {[lindex $t 0] eq "rb"} {
-            if {!$nested} { lithe_error 5004 "Liberty $F line [lindex $t 2]: unmatched '\}'" }
+            if {!$nested} { lithe_error 5008 "Liberty $F line [lindex $t 2]: unmatched '\}'" }
             next_tok rb
             break
         }
@@ -257,7 +257,7 @@ proc lithe::liberty::read_cell {path cell} {
 proc lithe::liberty::slurp {path} {
     variable slurped
     if {![file readable $path]} {
-        lithe_error 5005 "Liberty: cannot read $path"
+        lithe_error 5009 "Liberty: cannot read $path"
     }
     set key [list $path [file mtime $path] [file size $path]]
     if {![info exists slurped] || [lindex $slurped 0] ne $key} {

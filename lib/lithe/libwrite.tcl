@@ -33,19 +33,32 @@ proc lithe::libwrite::extrapolation_note {temp} {
     return "EXTRAPOLATION: $temp C is at or above 125 C, beyond the temperatures the sky130 models were fitted for; these tables extrapolate the models."
 }
 
+# The library attribute that marks an extrapolation: a comment the verifier
+# and the reader of the file both see; "" within the models' range.
+proc lithe::libwrite::extrapolation_header {temp} {
+    if {![lithe::design::extrapolated $temp]} { return "" }
+    return "    comment : [quote [extrapolation_note $temp]];\n"
+}
+
 # Write one library per characterised temperature into dir; returns paths.
 proc lithe::libwrite::write_all {dir} {
     if {![lithe::tables::have]} {
         lithe_error 5101 "write_liberty: nothing characterised yet (run characterize)"
     }
-    file mkdir $dir
-    set paths {}
-    foreach temp [lithe::tables::temps] {
-        set path [file join $dir [library_name $temp].lib]
-        lithe::work::write_atomic $path [library_text $temp]
-        lappend paths $path
+    if {[catch {file mkdir $dir} msg] || ![file isdirectory $dir]} {
+        lithe_error 5103 "write_liberty -dir $dir: cannot make the output folder ($msg); the characterised tables are kept in the cache, a rerun with another -dir replays them"
     }
-    return $paths
+    # every text first: a fault in one library writes none
+    set texts {}
+    foreach temp [lithe::tables::temps] {
+        dict set texts [file join $dir [library_name $temp].lib] [library_text $temp]
+    }
+    dict for {path text} $texts {
+        if {[catch {lithe::work::write_atomic $path $text} msg]} {
+            lithe_error 5104 "write_liberty: cannot write $path ($msg)"
+        }
+    }
+    return [dict keys $texts]
 }
 
 proc lithe::libwrite::library_text {temp} {
@@ -66,9 +79,7 @@ proc lithe::libwrite::library_text {temp} {
     }
     append out " */\n"
     append out "library ([quote $name]) \{\n"
-    if {[lithe::design::extrapolated $temp]} {
-        append out "    comment : [quote [extrapolation_note $temp]];\n"
-    }
+    append out [extrapolation_header $temp]
     # templates the cells use, keyed by name
     set templates {}
     foreach c $cells {

@@ -8,13 +8,34 @@ namespace eval lithe::measure {
     namespace import ::lithe::cmdargs::lithe_error
 }
 
-# Filtered ngspice output -> dict name -> value (seconds, coulombs).
-proc lithe::measure::parse {text} {
+# The measures a deck declares: the name of every `meas` line, lower case
+# (ngspice prints them so).  The cache holds a deck's output only when each
+# of them is there with a number.
+proc lithe::measure::declared {deck} {
+    set out {}
+    foreach {- name} [regexp -all -inline -nocase -line {^\s*meas\s+\w+\s+(\w+)\s} $deck] {
+        lappend out [string tolower $name]
+    }
+    return $out
+}
+
+# Filtered ngspice output -> dict name -> value as printed (may be junk).
+proc lithe::measure::parse_all {text} {
     set values {}
     foreach line [split $text \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name v] && [string is double -strict $v]} {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name v]} {
             dict set values [string tolower $name] $v
         }
+    }
+    return $values
+}
+
+# Filtered ngspice output -> dict name -> value (seconds, coulombs); only
+# values that are numbers.
+proc lithe::measure::parse {text} {
+    set values {}
+    dict for {name v} [parse_all $text] {
+        if {[string is double -strict $v]} { dict set values $name $v }
     }
     return $values
 }

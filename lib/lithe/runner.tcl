@@ -5,12 +5,13 @@
 package provide lithe::runner 0.1
 package require lithe::cmdargs
 package require lithe::cache
+package require lithe::measure
 package require lithe::work
 
 namespace eval lithe::runner {
     namespace import ::lithe::cmdargs::lithe_error
     variable stats
-    array set stats {decks 0 hits 0 runs 0 run_ms 0 wall_ms 0}
+    array set stats {decks 0 hits 0 runs 0 run_ms 0 wall_ms 0 bad_entries 0 uncached 0}
     variable version ""
     variable jobs 0
 }
@@ -48,7 +49,7 @@ proc lithe::runner::simulator_version {} {
 
 proc lithe::runner::reset_stats {} {
     variable stats
-    array set stats {decks 0 hits 0 runs 0 run_ms 0 wall_ms 0}
+    array set stats {decks 0 hits 0 runs 0 run_ms 0 wall_ms 0 bad_entries 0 uncached 0}
 }
 
 proc lithe::runner::stats {} {
@@ -67,11 +68,15 @@ proc lithe::runner::filter_output {text} {
     return "[join $keep \n]\n"
 }
 
-# decks: list of {id text}.  Returns a dict id -> filtered ngspice output.
-# A deck whose run fails is not cached; after every other deck has finished
-# (and been cached) error 4103 names the failed ones and their run folders.
-proc lithe::runner::run {decks} {
+# decks: list of {id text}; label names the step in progress lines.
+# Returns a dict id -> filtered ngspice output.  A deck whose run fails is
+# not cached; after every other deck has finished (and been cached) error
+# 4103 names the failed ones and their run folders.  An output lacking a
+# declared measure is returned but not cached: the step that reads it names
+# the measure (error 4201).  Progress goes to stderr, one line per batch.
+proc lithe::runner::run {decks {label run}} {
     variable stats
+    variable progress
     set salt [simulator_version]
     set t_start [clock milliseconds]
     set results {}
@@ -80,14 +85,24 @@ proc lithe::runner::run {decks} {
         lassign $d id text
         incr stats(decks)
         set key [lithe::cache::key $text $salt]
-        lassign [lithe::cache::get $key] hit out
+        set measures [lithe::measure::declared $text]
+        lassign [lithe::cache::get $key $id $measures] hit out problem
+        if {$problem ne ""} {
+            incr stats(bad_entries)
+            note $problem
+        }
         if {$hit} {
             incr stats(hits)
             dict set results $id $out
         } else {
-            lappend queue [list $id $text $key]
+            lappend queue [list $id $text $key $measures]
         }
     }
+    set n [llength $decks]
+    array set progress [list label $label total $n done [expr {$n - [llength $queue]}] \
+        hits [expr {$n - [llength $queue]}] failed 0 t0 $t_start shown -1 \
+        batch [expr {max([jobs], ($n + 39) / 40)}]]
+    show_progress [expr {![llength $queue]}]
     if {[llength $queue]} {
         set failures [execute $queue results]
         if {[llength $failures]} {
@@ -96,6 +111,25 @@ proc lithe::runner::run {decks} {
     }
     incr stats(wall_ms) [expr {[clock milliseconds] - $t_start}]
     return $results
+}
+
+# A numbered message about a recovered fault, on stderr.
+proc lithe::runner::note {msg} {
+    puts stderr "lithe: $msg"
+    flush stderr
+}
+
+# One progress line when a batch of decks has finished (or all have).
+proc lithe::runner::show_progress {{force 0}} {
+    variable progress
+    if {!$force && $progress(done) < $progress(total)
+        && $progress(done) - max($progress(shown), 0) < $progress(batch)} return
+    if {$progress(shown) == $progress(done)} return
+    set progress(shown) $progress(done)
+    puts stderr [format "lithe: %s: %d/%d decks done (%d from cache, %d failed), %.1f s" \
+        $progress(label) $progress(done) $progress(total) $progress(hits) $progress(failed) \
+        [expr {([clock milliseconds] - $progress(t0)) / 1000.0}]]
+    flush stderr
 }
 
 proc lithe::runner::execute {queue results_var} {
@@ -126,13 +160,13 @@ proc lithe::runner::launch_more {} {
         set pool(queue) [lrange $pool(queue) 1 end]
         set dir [lindex $pool(free) 0]
         set pool(free) [lrange $pool(free) 1 end]
-        lassign $job id text key
+        lassign $job id text key measures
         lithe::work::write_atomic [file join $dir deck.sp] $text
         set cmd [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b deck.sp} lithe $dir]
         set ch [open |[concat $cmd [list 2>@1]] r]
         fconfigure $ch -blocking 0 -translation lf
         set pool(out,$ch) ""
-        set pool(job,$ch) [list $id $key $dir [clock milliseconds]]
+        set pool(job,$ch) [list $id $key $measures $dir [clock milliseconds]]
         fileevent $ch readable [list [namespace current]::on_output $ch]
         incr pool(active)
     }
@@ -141,30 +175,38 @@ proc lithe::runner::launch_more {} {
 proc lithe::runner::on_output {ch} {
     variable pool
     variable stats
+    variable progress
     append pool(out,$ch) [read $ch]
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
     set status [catch {close $ch} msg]
-    lassign $pool(job,$ch) id key dir t0
+    lassign $pool(job,$ch) id key measures dir t0
     set out $pool(out,$ch)
     unset pool(out,$ch) pool(job,$ch)
     incr stats(runs)
     incr stats(run_ms) [expr {[clock milliseconds] - $t0}]
     set kept [filter_output $out]
     lithe::work::write_atomic [file join $dir ngspice.out] $out
-    if {$status} {
+    set why ""
+    if {!$status} {
+        # An output lacking a declared measure is returned but never
+        # cached: the step that reads it names the measure (error 4201).
+        set why [lithe::cache::put $key $id $measures $kept]
+        dict set pool(results) $id $kept
+    }
+    if {$status || $why ne ""} {
         # keep the deck and its output: the worker folder is reused
         set keep [lithe::work::dir run failed [regsub -all {[^A-Za-z0-9_.-]+} $id _]]
         file copy -force [file join $dir deck.sp] [file join $dir ngspice.out] $keep
-        lappend pool(failures) "$id: exit [lindex $::errorCode end] (deck and output in $keep)"
-    } else {
-        # Outputs with a failed measure are returned but not cached: the
-        # measure step raises a named error for them.
-        if {![regexp -nocase {failed} $kept]} {
-            lithe::cache::put $key $kept
+        incr progress(failed)
+        if {$status} {
+            lappend pool(failures) "$id: exit [lindex $::errorCode end] (deck and output in $keep)"
+        } else {
+            incr stats(uncached)
         }
-        dict set pool(results) $id $kept
     }
+    incr progress(done)
+    show_progress
     lappend pool(free) $dir
     launch_more
     incr pool(active) -1

@@ -76,9 +76,20 @@ proc lithe::libinfo::cell_info {c vmap path} {
     }
     set inputs {}
     set arcs {}
+    set caps {}
     foreach pin [lithe::liberty::groups $c pin] {
         set pname [lindex [dict get $pin args] 0]
-        if {[lithe::liberty::attr $pin direction] eq "input"} { lappend inputs $pname }
+        if {[lithe::liberty::attr $pin direction] eq "input"} {
+            lappend inputs $pname
+            foreach a {capacitance rise_capacitance fall_capacitance} {
+                set v [lithe::liberty::attr $pin $a]
+                if {$v eq ""} continue
+                if {![string is double -strict $v]} {
+                    lithe_error 6006 "$path: cell $cname pin $pname: $a '$v' is not a number"
+                }
+                dict set caps $pname $a $v
+            }
+        }
         foreach t [lithe::liberty::groups $pin timing] {
             set arc [dict create pin $pname related_pin [lithe::liberty::attr $t related_pin] \
                 timing_sense [lithe::liberty::attr $t timing_sense] when [lithe::liberty::attr $t when]]
@@ -87,10 +98,18 @@ proc lithe::libinfo::cell_info {c vmap path} {
                 if {$tg eq {}} continue
                 dict set arc index_1 [lithe::liberty::numbers [lithe::liberty::cattr $tg index_1]]
                 dict set arc index_2 [lithe::liberty::numbers [lithe::liberty::cattr $tg index_2]]
-                dict set arc tables $q [lithe::liberty::table_values $tg]
+                set rows [lithe::liberty::table_values $tg]
+                foreach row $rows {
+                    foreach v $row {
+                        if {![string is double -strict $v]} {
+                            lithe_error 6007 "$path: cell $cname pin $pname: $q value '$v' is not a number"
+                        }
+                    }
+                }
+                dict set arc tables $q $rows
             }
             lappend arcs $arc
         }
     }
-    return [dict create supplies $supplies inputs $inputs arcs $arcs]
+    return [dict create supplies $supplies inputs $inputs arcs $arcs caps $caps]
 }

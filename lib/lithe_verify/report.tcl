@@ -23,8 +23,20 @@ proc lithe::report::figures {R} {
         dict for {cell per} [dict get $r kit] {
             dict for {ai modes} $per {
                 dict for {mode m} $modes {
-                    lassign $m med max n bound
-                    lappend f [list "kit $mode $n $cell $ai" [expr {$med <= $bound}]]
+                    lassign $m med max n bound where ok
+                    lappend f [list "kit $mode $n $cell $ai" $ok]
+                }
+            }
+        }
+        dict for {cell per} [dict get $r entries] {
+            dict for {ai m} $per {
+                lappend f [list "entries $n $cell $ai" [expr {![llength [dict get $m fails]]}]]
+            }
+        }
+        dict for {cell per} [dict get $r caps] {
+            dict for {pin attrs} $per {
+                dict for {a v} $attrs {
+                    lappend f [list "$a $n $cell $pin" [lindex $v 0]]
                 }
             }
         }
@@ -34,7 +46,10 @@ proc lithe::report::figures {R} {
             }
         }
     }
-    lappend f [list "planted fault" [dict get $R planted caught_ok]]
+    foreach p [dict get $R planted faults] {
+        lappend f [list "planted fault [dict get $p name]" [dict get $p ok]]
+    }
+    lappend f [list "planted faults" [dict get $R planted ok]]
     return $f
 }
 
@@ -87,16 +102,44 @@ proc lithe::report::markdown {R} {
             dict for {ai modes} $per {
                 set arc [dict get $r midpoints $cell $ai arc]
                 dict for {mode m} $modes {
-                    lassign $m med max n bound where
-                    append o "| [tc $r] C | $cell | $arc | $mode | [expr {$where eq "library" ? "the library's tables" : "LITHE run at the kit's points"}] | $n | [pct $med] | [pct $max] | [pct $bound] | [ok [expr {$med <= $bound}]] |\n"
+                    lassign $m med max n bound where pass
+                    append o "| [tc $r] C | $cell | $arc | $mode | [expr {$where eq "library" ? "the library's tables" : "LITHE run at the kit's points"}] | $n | [pct $med] | [pct $max] | [pct $bound] | [ok $pass] |\n"
                 }
             }
         }
     }
     append o "\nThe kit ships tt tables only at 25 and 100 C; other temperatures have no kit reference.\n"
 
-    append o "\n## 5. OpenSTA's interpolation vs direct transistor runs at midpoints the tables never saw\n\n"
-    append o "The verifier reads each library (units, temperature, trip points, sense), builds its own decks and compares ngspice with what OpenSTA computes at the arithmetic midpoints between adjacent indices. Bound: max(5%, 2 ps); class `delay_slow_input` (cell_rise/cell_fall in the slower half of the input-transition intervals): max([pct [lindex [dict get $R class_bound] 0]], 2 ps).\n\n"
+    lassign [dict get $R entry_bound] eb ef cb why
+    append o "\n## 5. Every table entry and pin capacitance against the verifier's own runs at the same indices\n\n"
+    append o "The verifier reads each library, builds its own decks at the tables' indices (a PULSE driver giving both input edges in one transient; the characteriser ran one PWL edge per transient) and compares every entry of cell_rise, cell_fall, rise_transition and fall_transition within max([pct $eb], [format %g [expr {$ef * 1000}]] ps), and each input pin's capacitance, rise_capacitance and fall_capacitance (charge drawn over an input edge / VDD, averaged over the grid, the largest over the pin's arcs) within [pct $cb].\n\n"
+    append o "Why these bounds: $why\n\n"
+    append o "| temperature | cell | arc | quantity | entries | worst error | at (slew ns, load pF) | library / SPICE (ns) | failing entries | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $libs {
+        dict for {cell per} [dict get $r entries] {
+            dict for {ai m} $per {
+                foreach q [lsort [dict keys [dict get $m worst]]] {
+                    lassign [dict get $m worst $q] share rel err s c got ref
+                    set nf [llength [lsearch -all -index 0 [dict get $m fails] $q]]
+                    append o "| [tc $r] C | $cell | [dict get $m arc] | $q | [expr {[dict get $m entries] / 4}] | [format %.3f%% [expr {$rel * 100}]] ([format %.3f [expr {$err * 1000}]] ps) | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | $nf | [ok [expr {$nf == 0}]] |\n"
+                }
+            }
+        }
+    }
+    append o "\n| temperature | cell | pin | attribute | library (pF) | SPICE (pF) | error | verdict |\n|---|---|---|---|---|---|---|---|\n"
+    foreach r $libs {
+        dict for {cell per} [dict get $r caps] {
+            dict for {pin attrs} $per {
+                dict for {a v} $attrs {
+                    lassign $v pass got ref rel
+                    append o "| [tc $r] C | $cell | $pin | $a | [expr {$got eq "" ? "missing" : [format %.6f $got]}] | [format %.6f $ref] | [expr {$rel eq "missing" || $rel eq "" ? "-" : [format %.3f%% [expr {$rel * 100}]]}] | [ok $pass] |\n"
+                }
+            }
+        }
+    }
+
+    append o "\n## 6. OpenSTA's interpolation vs direct transistor runs at midpoints the tables never saw\n\n"
+    append o "The verifier compares ngspice with what OpenSTA computes from each library at the arithmetic midpoints between adjacent indices. Bound: max(5%, 2 ps); class `delay_slow_input` (cell_rise/cell_fall in the slower half of the input-transition intervals): max([pct [lindex [dict get $R class_bound] 0]], 2 ps).\n\n"
     append o "Why the class bound: [lindex [dict get $R class_bound] 1]\n\n"
     append o "| temperature | cell | arc | quantity | class | points | worst error | at (slew ns, load pF) | STA / SPICE (ns) | bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $libs {
@@ -105,7 +148,6 @@ proc lithe::report::markdown {R} {
                 foreach key [lsort [dict keys [dict get $m worst]]] {
                     lassign $key q class
                     lassign [dict get $m worst $key] share rel err s c got ref bound
-                    set npts [llength [lsearch -all -index 0 [dict get $m fails] $q]]
                     append o "| [tc $r] C | $cell | [dict get $m arc] | $q | $class | [dict get $m points] | [pct $rel] ([format %.2f [expr {$err * 1000}]] ps) | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | [pct $bound] | [ok [expr {$share <= 1}]] |\n"
                 }
             }
@@ -113,8 +155,11 @@ proc lithe::report::markdown {R} {
     }
 
     set p [dict get $R planted]
-    append o "\n## 6. Planted fault\n\nA copy of [dict get $p library] with cell_rise and cell_fall swapped, checked as in step 5: [dict get $p caught] point(s) of cell_rise/cell_fall outside tolerance, [dict get $p other] elsewhere. [ok [dict get $p caught_ok]]\n"
+    append o "\n## 7. Planted faults\n\nCopies of [dict get $p library], each with one fault, checked as in steps 5 and 6 against the same runs. A fault is caught by failures that the library itself does not have, on the planted arc and quantity (or pin); a failure anywhere else is a false report. Faults planted at half the allowed error must raise nothing.\n\n| fault | change | expected | failures on the target | failures elsewhere | verdict |\n|---|---|---|---|---|---|\n"
+    foreach f [dict get $p faults] {
+        append o "| [dict get $f name] | [dict get $f what] | [dict get $f expect] | [dict get $f caught] | [llength [dict get $f elsewhere]] | [ok [dict get $f ok]] |\n"
+    }
 
-    append o "\n## 7. Cache\n\nThis verify made [dict get $R runs] ngspice run(s); [dict get $R hits] deck(s) came from the cache. A rerun of the same script makes none.\n"
+    append o "\n## 8. Cache\n\nThis verify made [dict get $R runs] ngspice run(s); [dict get $R hits] deck(s) came from the cache. A rerun of the same script makes none.\n"
     return $o
 }

@@ -9,10 +9,11 @@ package require lithe::liberty
 
 namespace eval lithe::signoff {
     namespace import ::lithe::cmdargs::lithe_error
-    # Tools, overridable for tests; a tool that hangs is killed after timeout s.
+    # Tools, overridable for tests.  No time limit: runs are bounded by
+    # their inputs (the one known hang, abc's with a long TMPDIR, is avoided
+    # by giving Yosys a short one).
     variable sta_cmd sta
     variable yosys_cmd yosys
-    variable timeout 600
     variable seq 0
 }
 
@@ -47,15 +48,9 @@ proc lithe::signoff::find_tool {cmd id} {
 }
 
 # Run a command with stdout+stderr into log; returns the exit status, with
-# 128+signal for a crash (OpenSTA segfaults on some malformed Liberty) and
-# 124 when timeout killed it.  Never raises for a failing child.
+# 128+signal for a crash (OpenSTA segfaults on some malformed Liberty).
+# Never raises for a failing child.
 proc lithe::signoff::run_logged {cmd log {envset {}}} {
-    variable timeout
-    set pre {}
-    set to [auto_execok timeout]
-    if {$to ne "" && $timeout > 0} {
-        set pre [list {*}$to -k 10 $timeout]
-    }
     # exec has no per-command environment; set and restore ::env around it.
     set saved {}
     foreach {k v} $envset {
@@ -63,7 +58,7 @@ proc lithe::signoff::run_logged {cmd log {envset {}}} {
         set ::env($k) $v
     }
     try {
-        exec {*}$pre {*}$cmd < /dev/null >& $log
+        exec {*}$cmd < /dev/null >& $log
         set code 0
     } trap CHILDSTATUS {msg opts} {
         set code [lindex [dict get $opts -errorcode] 2]
@@ -516,6 +511,7 @@ proc lithe::signoff::helper_cells {} {
 #    instances foreign helpers problems}
 proc lithe::signoff::yosys_map {lib} {
     variable yosys_cmd
+    variable seq
     set lib [check_lib $lib]
     set yosys [find_tool $yosys_cmd 6103]
     set text [lithe::work::read_file $lib]
@@ -550,8 +546,21 @@ proc lithe::signoff::yosys_map {lib} {
     append s "stat -liberty [{*}$q $maplib]\n"
     append s "write_verilog -noattr [{*}$q $net]\n"
     lithe::work::write_atomic $ys $s
-    # abc hangs when TMPDIR is long; Yosys also caches converted libs there.
-    set code [run_logged [list {*}$yosys -q -l $log -s $ys] $log.out [list TMPDIR /tmp]]
+    # abc hangs when TMPDIR is long, and Yosys caches converted libraries
+    # there: a short folder under the work root, else a fresh one in /tmp
+    # removed afterwards, so that nothing is left behind.
+    set tmp [file join [lithe::work::root] tmp]
+    set own ""
+    if {[string length $tmp] >= 40} {
+        set own [file join /tmp lithe-yosys-[pid]-[incr seq]]
+        set tmp $own
+    }
+    file mkdir $tmp
+    try {
+        set code [run_logged [list {*}$yosys -q -l $log -s $ys] $log.out [list TMPDIR $tmp]]
+    } finally {
+        if {$own ne ""} { file delete -force $own }
+    }
     set text [read_log $log]
     append text [read_log $log.out]
 

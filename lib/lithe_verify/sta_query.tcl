@@ -128,7 +128,7 @@ proc lithe::sta_query::arc_values {lib cell related_pin pin points} {
     foreach pt $points {
         if {[llength $pt] != 2 || ![string is double -strict [lindex $pt 0]]
             || ![string is double -strict [lindex $pt 1]]} {
-            lithe_error 6203 "sta_query: point '$pt' is not {slew_ns load_pf}."
+            lithe_error 6207 "sta_query: point '$pt' is not {slew_ns load_pf}."
         }
     }
     set dir [lithe::work::dir verify sta_query [pid]-[incr run_count]]
@@ -156,7 +156,7 @@ proc lithe::sta_query::arc_values {lib cell related_pin pin points} {
         lithe_error 6201 "sta_query: sta reported '$line' (log $log)"
     }
     if {$rc || ![regexp -line {^LITHE_DONE (\d+)$} $text -> n] || $n != [llength $points]} {
-        lithe_error 6204 "sta_query: sta run incomplete (log $log)"
+        lithe_error 6208 "sta_query: sta run incomplete (log $log)"
     }
 
     set out {}
@@ -165,7 +165,7 @@ proc lithe::sta_query::arc_values {lib cell related_pin pin points} {
             {^LITHE_PT (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $text] {
         lassign [lindex $points $i] s c
         if {$idx != $i} {
-            lithe_error 6204 "sta_query: result lines out of order (log $log)"
+            lithe_error 6209 "sta_query: result lines out of order (log $log)"
         }
         # No wire load or pin capacitance may add to the requested load.
         if {abs($cap - $c) > 1e-6 * max(abs($c), 1e-6)} {

@@ -8,6 +8,8 @@ package require lithe::cmdargs
 namespace eval lithe::vdeck {
     namespace import ::lithe::cmdargs::lithe_error
     variable dir [file join [file dirname [file normalize [info script]]] templates]
+    # time points per deck (its transients at 1 ps), as the characteriser's cap
+    variable max_points 400000
 }
 
 proc lithe::vdeck::fill {name fields} {
@@ -112,6 +114,9 @@ proc lithe::vdeck::deck {info cellname arc net models points} {
             dict set quantities [string tolower ${tag}_s$k] [list $tag ${o}_transition]
         }
         dict set quantities [string tolower ${tag}_vsettle] [list $tag settle_$o1]
+        # charge drawn from the driver over each input edge
+        dict set quantities [string tolower ${tag}_q1] [list $tag charge_rise]
+        dict set quantities [string tolower ${tag}_q2] [list $tag charge_fall]
         lappend blocks [fill check_point.sp $f]
     }
     set conn {}
@@ -121,7 +126,23 @@ proc lithe::vdeck::deck {info cellname arc net models points} {
         TEMP [g [dict get $info temp]] NETLIST [dict get $net netlist] MODELS $models \
         RAILS [join $rails \n] TIES [join $ties \n] V0 0 V1 [g $vdd] \
         CONNECTIONS [join $conn] SUBCKT [dict get $net subckt] POINTS [join $blocks \n]]]
+    check_length "verify [dict get $info name]: cell $cellname arc $rp->$pin" $text
     return [list $text $quantities]
+}
+
+# The verifier's own cap on a deck's transient time points (the sum of
+# tstop/tstep over its `tran 1p STOP` lines), checked before any simulator
+# starts: error 6016.
+proc lithe::vdeck::check_length {what text} {
+    variable max_points
+    set n 0.0
+    foreach {- stop} [regexp -all -inline -line {^tran 1p (\S+)$} $text] {
+        set n [expr {$n + $stop / 1e-12}]
+    }
+    if {$n > $max_points} {
+        lithe_error 6016 "$what: the deck asks for [expr {round($n)}] transient time points, more than the cap of $max_points; refused before any simulator starts"
+    }
+    return [expr {round($n)}]
 }
 
 # Measured values (SI) -> per tag: quantity -> value in library units.
@@ -142,6 +163,12 @@ proc lithe::vdeck::results {info cellname arc quantities values} {
             if {abs($v - $want) > 0.01 * $vdd} {
                 lithe_error 6015 "verify [dict get $info name]: cell $cellname point $tag: output at [format %.3f $v] V had not settled to [format %.2f $want] V before the second edge"
             }
+            continue
+        }
+        if {[string match charge_* $q]} {
+            # pin capacitance in library units: |Q| / VDD
+            set edge [string range $q 7 end]
+            dict set out $tag ${edge}_capacitance [expr {abs($v) / $vdd * 1e12 / [dict get $info cscale]}]
             continue
         }
         set scale [expr {[string match *transition $q] ? 1e9 / $ts / $derate : 1e9 / $ts}]

@@ -1,8 +1,10 @@
 # Sign-off of written libraries: reads each Liberty in a folder and checks
 # it against OpenSTA, Yosys/ABC, the kit's own tables and direct transistor
-# runs at points the tables never saw; plants a fault to prove the last
-# check has teeth; writes report.md.  Decks here are the verifier's own
-# (lithe::vdeck), built from the written Liberty, not from the definition.
+# runs -- at the tables' own indices (every entry, and each pin
+# capacitance) and at points the tables never saw (midpoints); plants
+# faults, far from and near the tolerances, to prove the checks have teeth;
+# writes report.md.  Decks here are the verifier's own (lithe::vdeck), built
+# from the written Liberty, not from the definition.
 package provide lithe::verify 0.1
 package require lithe::cmdargs
 package require lithe::liberty
@@ -14,6 +16,8 @@ package require lithe::runner
 package require lithe::measure
 package require lithe::kit
 package require lithe::design
+package require lithe::gates
+package require lithe::plant
 package require lithe::report
 
 namespace eval lithe::verify {
@@ -26,6 +30,13 @@ namespace eval lithe::verify {
     # slower half of the input-transition intervals.
     variable class_bound 0.10
     variable class_reason "OpenSTA interpolates bilinearly between table indices. On the kit's 7x7 grid the input-transition indices are 2.3x apart and cell_rise/cell_fall bend most where the input is slower than the output: there, at the arithmetic midpoints, the tables' own interpolation errs by more than 5% however exact their entries are (measured before this bound was set: up to 8.3% on cell_fall at -40 C, input 1.08 ns; 5.4% on cell_rise at 150 C, input 0.20 ns; transitions stay under 5%). The kit's grid is the default, so delays in the slower half of the input-transition intervals are held to one measured class bound of 10%; a finer grid is what would meet 5% there."
+    # Every table entry against the verifier's own run at the same indices
+    # (a PULSE stimulus with both edges in one transient, where the
+    # characteriser ran one PWL edge per transient).  See entry_reason.
+    variable entry_bound 0.001
+    variable entry_floor_ns 0.00001
+    variable cap_bound 0.005
+    variable entry_reason "The entries and the verifier's runs share the netlist, the models and tran 1p, and differ in stimulus and deck. Measured on the spine (clkinvkapwr_4, extracted and plain netlists, -40 to 150 C, 196 entries per library) before these bounds were set, they agree to 7.4e-7 of the value on every delay and transition entry (the 7 digits ngspice's meas prints) and to 0.051% on pin capacitance (the verifier integrates the second edge's charge over a longer settled window). The bounds, 0.1% with a 0.01 ps floor on entries and 0.5% on capacitance, leave that noise a tenth of the room at most and catch a fault of 0.15% on one entry; a factor of 2, a swapped edge or a min written for a max is far outside."
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
 }
 
@@ -46,6 +57,11 @@ proc lithe::verify::bound_of {class} {
 
 # Run every check on the libraries in dir; returns {pass 0|1 report PATH results R}.
 proc lithe::verify::run {dir} {
+    variable class_reason
+    variable entry_reason
+    variable entry_bound
+    variable entry_floor_ns
+    variable cap_bound
     set libs [lsort [glob -nocomplain -directory $dir *.lib]]
     if {![llength $libs]} {
         lithe_error 6020 "verify: no Liberty (*.lib) in $dir"
@@ -64,25 +80,29 @@ proc lithe::verify::run {dir} {
                 [expr {[dict get $net mode] ne "extracted" || [string match "*match uniquely*" [dict get $net lvs]]}]]
         }
     }
-    # 5. transistor runs at midpoints, all libraries' decks in one batch
-    set spice [midpoint_spice $infos]
+    # 5. transistor runs at the indices and the midpoints, all libraries'
+    # decks in one batch
+    set spice [spice_at $infos]
     foreach info $infos {
         set r [dict create path [dict get $info path] name [dict get $info name] \
-            temp [dict get $info temp] extrapolated [expr {[dict get $info temp] >= 125}] \
+            temp [dict get $info temp] extrapolated [lithe::gates::extrapolated [dict get $info temp]] \
             marked [dict get $info extrapolated]]
         dict set r sta [lithe::signoff::sta_read [dict get $info path]]
         dict set r lint [lithe::signoff::lint [dict get $info path]]
         dict set r yosys [lithe::signoff::yosys_map [dict get $info path]]
         dict set r kit [kit_agreement $info]
+        dict set r entries [entry_compare $info $spice]
+        dict set r caps [cap_compare $info $spice]
         dict set r midpoints [midpoint_compare $info [dict get $info path] $spice]
         dict lappend R libs $r
     }
-    # 6. planted fault: cell_rise and cell_fall swapped in a copy of one library
-    dict set R planted [planted_fault [lindex $infos 0] $spice]
+    # 6. planted faults in copies of one library
+    dict set R planted [planted_faults [lindex $infos 0] $spice [lindex [dict get $R libs] 0]]
     set stats1 [lithe::runner::stats]
     dict set R runs [expr {[dict get $stats1 runs] - [dict get $stats0 runs]}]
     dict set R hits [expr {[dict get $stats1 hits] - [dict get $stats0 hits]}]
-    dict set R class_bound [list [bound_of delay_slow_input] $lithe::verify::class_reason]
+    dict set R class_bound [list [bound_of delay_slow_input] $class_reason]
+    dict set R entry_bound [list $entry_bound $entry_floor_ns $cap_bound $entry_reason]
     set pass [lithe::report::passes $R]
     set report [file join $dir report.md]
     lithe::work::write_atomic $report [lithe::report::markdown $R]
@@ -98,9 +118,36 @@ proc lithe::verify::dut {cellname} {
     return [list $net $models]
 }
 
-# SPICE at the midpoints of every arc of every library:
+# The points of an arc the verifier simulates: at the tables' own indices
+# (tags g<i>_<j>) and at the arithmetic midpoints between them (m<i>_<j>),
+# as {tag slew load} rows, one list per input transition.
+proc lithe::verify::point_rows {arc} {
+    set rows {}
+    foreach kind {g m} {
+        set i1 [dict get $arc index_1]
+        set i2 [dict get $arc index_2]
+        if {$kind eq "m"} {
+            set i1 [lithe::vdeck::midpoints $i1]
+            set i2 [lithe::vdeck::midpoints $i2]
+        }
+        set i 0
+        foreach s $i1 {
+            set pts {}
+            set j 0
+            foreach c $i2 {
+                lappend pts [list $kind${i}_$j $s $c]
+                incr j
+            }
+            lappend rows $pts
+            incr i
+        }
+    }
+    return $rows
+}
+
+# SPICE at the indices and midpoints of every arc of every library:
 # dict libpath -> cell -> arc_index -> tag -> quantity -> value (lib units).
-proc lithe::verify::midpoint_spice {infos} {
+proc lithe::verify::spice_at {infos} {
     set jobs {}
     set meta {}
     foreach info $infos {
@@ -108,27 +155,18 @@ proc lithe::verify::midpoint_spice {infos} {
             lassign [dut $cellname] net models
             set ai 0
             foreach arc [dict get $cell arcs] {
-                set m1 [lithe::vdeck::midpoints [dict get $arc index_1]]
-                set m2 [lithe::vdeck::midpoints [dict get $arc index_2]]
-                set i 0
-                foreach s $m1 {
-                    set pts {}
-                    set j 0
-                    foreach c $m2 {
-                        lappend pts [list m${i}_$j $s $c]
-                        incr j
-                    }
+                set r 0
+                foreach pts [point_rows $arc] {
                     lassign [lithe::vdeck::deck $info $cellname $arc $net $models $pts] text qs
-                    set id "verify/[dict get $info name]/$cellname/$ai/row$i"
+                    set id "verify/[dict get $info name]/$cellname/$ai/[lindex $pts 0 0]"
                     lappend jobs [list $id $text]
                     dict set meta $id [list $info $cellname $ai $arc $qs]
-                    incr i
                 }
                 incr ai
             }
         }
     }
-    set outs [lithe::runner::run $jobs]
+    set outs [lithe::runner::run $jobs verify]
     set spice {}
     dict for {id m} $meta {
         lassign $m info cellname ai arc qs
@@ -141,12 +179,100 @@ proc lithe::verify::midpoint_spice {infos} {
     return $spice
 }
 
+# Every table entry of every arc against the verifier's run at the same
+# indices.  spice is keyed by the path of the library that was simulated
+# (ref_path; a planted copy is compared with its original's runs).
+proc lithe::verify::entry_compare {info spice {ref_path ""}} {
+    variable entry_bound
+    variable entry_floor_ns
+    variable quantities
+    if {$ref_path eq ""} { set ref_path [dict get $info path] }
+    set out {}
+    dict for {cellname cell} [dict get $info cells] {
+        set ai 0
+        foreach arc [dict get $cell arcs] {
+            set worst {}
+            set fails {}
+            set n 0
+            foreach q $quantities {
+                set i 0
+                foreach row [dict get $arc tables $q] {
+                    set j 0
+                    foreach got $row {
+                        set ref [dict get $spice $ref_path $cellname $ai g${i}_$j $q]
+                        set g [lithe::gates::within $got $ref $entry_bound $entry_floor_ns]
+                        if {![dict get $g ok]} { lappend fails [list $q $i $j $got $ref] }
+                        if {![dict exists $worst $q] || [dict get $g share] > [lindex [dict get $worst $q] 0]} {
+                            dict set worst $q [list [dict get $g share] [dict get $g rel] [dict get $g err] \
+                                [lindex [dict get $arc index_1] $i] [lindex [dict get $arc index_2] $j] $got $ref]
+                        }
+                        incr n
+                        incr j
+                    }
+                    incr i
+                }
+            }
+            dict set out $cellname $ai [dict create arc "[dict get $arc related_pin]->[dict get $arc pin]" \
+                entries $n worst $worst fails $fails]
+            incr ai
+        }
+    }
+    return $out
+}
+
+# Pin capacitance: LITHE writes, per input pin and edge, the charge the pin
+# draws over an input edge divided by VDD, averaged over an arc's grid, the
+# largest over the arcs from that pin; capacitance is the mean of the rise
+# and fall figures.  The same figure from the verifier's runs at the indices.
+proc lithe::verify::cap_compare {info spice {ref_path ""}} {
+    variable cap_bound
+    if {$ref_path eq ""} { set ref_path [dict get $info path] }
+    set out {}
+    dict for {cellname cell} [dict get $info cells] {
+        set per_pin {}
+        set ai 0
+        foreach arc [dict get $cell arcs] {
+            foreach e {rise fall} {
+                set sum 0.0
+                set n 0
+                dict for {tag qv} [dict get $spice $ref_path $cellname $ai] {
+                    if {![string match g* $tag]} continue
+                    set sum [expr {$sum + [dict get $qv ${e}_capacitance]}]
+                    incr n
+                }
+                dict lappend per_pin [dict get $arc related_pin] $e [expr {$sum / $n}]
+            }
+            incr ai
+        }
+        dict for {pin l} $per_pin {
+            set ref {}
+            foreach e {rise fall} {
+                set vals {}
+                foreach {k v} $l { if {$k eq $e} { lappend vals $v } }
+                dict set ref ${e}_capacitance [tcl::mathfunc::max {*}$vals]
+            }
+            dict set ref capacitance [expr {([dict get $ref rise_capacitance] + [dict get $ref fall_capacitance]) / 2.0}]
+            foreach a {capacitance rise_capacitance fall_capacitance} {
+                if {![dict exists $cell caps $pin $a]} {
+                    dict set out $cellname $pin $a [list 0 "" [dict get $ref $a] missing]
+                    continue
+                }
+                set got [dict get $cell caps $pin $a]
+                set g [lithe::gates::within $got [dict get $ref $a] $cap_bound 0.0]
+                dict set out $cellname $pin $a [list [dict get $g ok] $got [dict get $ref $a] [dict get $g rel]]
+            }
+        }
+    }
+    return $out
+}
+
 # Compare OpenSTA's interpolation from lib_path with the SPICE values of
 # the library described by info.  Returns per cell/arc: points and the
 # worst error per quantity and class.
-proc lithe::verify::midpoint_compare {info lib_path spice} {
+proc lithe::verify::midpoint_compare {info lib_path spice {ref_path ""}} {
     variable mid_floor_ns
     variable quantities
+    if {$ref_path eq ""} { set ref_path [dict get $info path] }
     set out {}
     dict for {cellname cell} [dict get $info cells] {
         set ai 0
@@ -173,22 +299,17 @@ proc lithe::verify::midpoint_compare {info lib_path spice} {
             foreach tg $tags v $sta {
                 lassign $tg i j s c
                 foreach q $quantities {
-                    set ref [dict get $spice [dict get $info path] $cellname $ai m${i}_$j $q]
+                    set ref [dict get $spice $ref_path $cellname $ai m${i}_$j $q]
                     set got [dict get $v $q]
-                    set err [expr {abs($got - $ref)}]
-                    set rel [expr {$err / abs($ref)}]
                     set class [point_class $q $i $n1]
                     set bound [bound_of $class]
-                    set limit [expr {max($bound * abs($ref), $mid_floor_ns)}]
-                    set ok [expr {$err <= $limit}]
-                    if {!$ok} { lappend fails [list $q $s $c $got $ref] }
+                    set g [lithe::gates::within $got $ref $bound $mid_floor_ns]
+                    if {![dict get $g ok]} { lappend fails [list $q $i $j $got $ref] }
                     set key [list $q $class]
                     # worst by share of the allowed error
-                    set share [expr {$err / $limit}]
-                    if {![dict exists $worst $key] || $share > [lindex [dict get $worst $key] 0]} {
-                        dict set worst $key [list $share $rel $err $s $c $got $ref $bound]
+                    if {![dict exists $worst $key] || [dict get $g share] > [lindex [dict get $worst $key] 0]} {
+                        dict set worst $key [list [dict get $g share] [dict get $g rel] [dict get $g err] $s $c $got $ref $bound]
                     }
-                    dict incr worst_n $key
                 }
             }
             dict set out $cellname $ai [dict create arc "[dict get $arc related_pin]->[dict get $arc pin]" \
@@ -206,6 +327,7 @@ proc lithe::verify::midpoint_compare {info lib_path spice} {
 # points, so that no interpolation enters the comparison.
 proc lithe::verify::kit_agreement {info} {
     variable kit_bound
+    variable quantities
     set ref [lithe::kit::reference_liberty [dict get $info temp]]
     if {$ref eq ""} { return {} }
     set out {}
@@ -226,8 +348,12 @@ proc lithe::verify::kit_agreement {info} {
                     set mine [char_tables $cellname $ai $m $kgrid [dict get $info temp]]
                     set where rerun
                 }
-                set e [table_errors $mine $kt]
-                dict set out $cellname $ai $m [list [median $e] [tcl::mathfunc::max {*}$e] [llength $e] [dict get $kit_bound $m] $where]
+                set e {}
+                foreach q $quantities {
+                    lappend e {*}[lithe::gates::rel_errors [dict get $mine $q] [dict get $kt $q]]
+                }
+                set g [lithe::gates::median_within $e [dict get $kit_bound $m]]
+                dict set out $cellname $ai $m [list [dict get $g median] [tcl::mathfunc::max {*}$e] [llength $e] [dict get $kit_bound $m] $where [dict get $g ok]]
             }
             incr ai
         }
@@ -260,28 +386,6 @@ proc lithe::verify::kit_tables {kc arc} {
     return {{} {}}
 }
 
-proc lithe::verify::table_errors {mine kit} {
-    variable quantities
-    set e {}
-    if {$kit eq {}} { return $e }
-    foreach q $quantities {
-        foreach rm [dict get $mine $q] rk [dict get $kit $q] {
-            foreach a $rm b $rk {
-                lappend e [expr {abs($a - $b) / abs($b)}]
-            }
-        }
-    }
-    return $e
-}
-
-proc lithe::verify::median {l} {
-    if {![llength $l]} { return "" }
-    set s [lsort -real $l]
-    set n [llength $s]
-    if {$n % 2} { return [lindex $s [expr {$n / 2}]] }
-    return [expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}]
-}
-
 # LITHE's tables for one arc with a netlist kind on a given grid.
 proc lithe::verify::char_tables {cellname ai mode grid temp} {
     package require lithe::char
@@ -289,25 +393,68 @@ proc lithe::verify::char_tables {cellname ai mode grid temp} {
     set net [expr {$mode eq "plain" ? [lithe::extract::plain $cellname] : [lithe::extract::extracted $cellname]}]
     dict set net mode $mode
     set g [dict create index_1 [lindex $grid 0] index_2 [lindex $grid 1]]
-    set r [lithe::char::run_arcs $cellname $net [list [lindex [dict get $cell arcs] $ai]] $g [list $temp]]
+    set r [lithe::char::run_arcs $cellname $net [list [lindex [dict get $cell arcs] $ai]] $g [list $temp] "verify (kit points)"]
     return [dict get $r $temp 0]
 }
 
-proc lithe::verify::planted_fault {info spice} {
-    set text [lithe::work::read_file [dict get $info path]]
-    set swapped [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $text]
-    set path [file join [lithe::work::dir run verify planted] "planted_[file tail [dict get $info path]]"]
-    lithe::work::write_atomic $path $swapped
-    set r [midpoint_compare $info $path $spice]
-    set n 0
-    set other 0
-    dict for {cellname per} $r {
+# Failing points of a checked library, each a key naming the check, cell,
+# arc (or pin), quantity and point.
+proc lithe::verify::fail_keys {entries caps mids} {
+    set keys {}
+    dict for {cellname per} $entries {
         dict for {ai m} $per {
             foreach f [dict get $m fails] {
-                if {[lindex $f 0] in {cell_rise cell_fall}} { incr n } else { incr other }
+                lappend keys [list entry $cellname $ai [lindex $f 0] [lindex $f 1] [lindex $f 2]]
             }
         }
     }
-    return [dict create library [dict get $info name] path $path caught $n other $other \
-        caught_ok [expr {$n > 0 && $other == 0}]]
+    dict for {cellname per} $caps {
+        dict for {pin attrs} $per {
+            dict for {a v} $attrs {
+                if {![lindex $v 0]} { lappend keys [list cap $cellname $pin $a] }
+            }
+        }
+    }
+    dict for {cellname per} $mids {
+        dict for {ai m} $per {
+            foreach f [dict get $m fails] {
+                lappend keys [list midpoint $cellname $ai [lindex $f 0] [lindex $f 1] [lindex $f 2]]
+            }
+        }
+    }
+    return $keys
+}
+
+# Planted faults in copies of one library (see lithe::plant), each checked
+# as the library itself was, against the same SPICE runs.  A fault counts as
+# caught when new failures (not failing in the library itself) appear on
+# the planted arc and quantity; any new failure elsewhere is reported.
+# Faults planted inside the tolerance must raise none.
+proc lithe::verify::planted_faults {info spice r} {
+    variable entry_bound
+    variable entry_floor_ns
+    variable cap_bound
+    set base [fail_keys [dict get $r entries] [dict get $r caps] [dict get $r midpoints]]
+    set out {}
+    foreach p [lithe::plant::faults $info $entry_bound $entry_floor_ns $cap_bound] {
+        set path [file join [lithe::work::dir run verify planted] "[dict get $p name]_[file tail [dict get $info path]]"]
+        lithe::work::write_atomic $path [dict get $p text]
+        set pi [lithe::libinfo::read $path]
+        set keys [fail_keys [entry_compare $pi $spice [dict get $info path]] \
+            [cap_compare $pi $spice [dict get $info path]] \
+            [midpoint_compare $pi $path $spice [dict get $info path]]]
+        set caught 0
+        set elsewhere {}
+        foreach k $keys {
+            if {$k in $base} continue
+            if {[lithe::plant::on_target $p $k]} { incr caught } else { lappend elsewhere $k }
+        }
+        set expect [dict get $p expect]
+        set ok [expr {($expect eq "caught" ? $caught > 0 : $caught == 0) && ![llength $elsewhere]}]
+        lappend out [dict create name [dict get $p name] what [dict get $p what] path $path \
+            expect $expect caught $caught elsewhere $elsewhere ok $ok]
+    }
+    set ok [expr {[llength $out] > 0}]
+    foreach f $out { if {![dict get $f ok]} { set ok 0 } }
+    return [dict create library [dict get $info name] faults $out ok $ok]
 }

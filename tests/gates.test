@@ -1,0 +1,149 @@
+# Every gate of the spine, just past its limit and just inside it, on each
+# side: a value 0.1% over and 0.1% under the bound (the ps floor and the
+# counts the same way) must fail or pass as the bound says.  The gates are
+# the functions the verifier's verdicts and the characteriser's checks use;
+# no simulator runs here.
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+package require lithe::verify
+
+set dir [test_dir gates]
+
+# got for an error of k times the allowed one, above (+1) or below (-1) ref.
+proc at_share {ref bound floor k side} {
+    set allowed [expr {max($bound * abs($ref), $floor)}]
+    return [expr {$ref + $side * $k * $allowed}]
+}
+
+# Verdicts {over-above over-below under-above under-below} for a bound
+# with a relative part (ref large enough that it rules) ...
+proc pct_cases {bound floor ref} {
+    set out {}
+    foreach k {1.001 0.999} {
+        foreach side {1 -1} {
+            lappend out [dict get [lithe::gates::within [at_share $ref $bound $floor $k $side] $ref $bound $floor] ok]
+        }
+    }
+    return $out
+}
+# ... and with the floor ruling: ref small enough that bound*ref < floor.
+proc floor_ref {bound floor} { return [expr {0.5 * $floor / $bound}] }
+
+# 1. Midpoints: max(5%, 2 ps), class delay_slow_input max(10%, 2 ps).
+foreach {name class} {midpoint all class delay_slow_input} {
+    set b [lithe::verify::bound_of $class]
+    set fl $lithe::verify::mid_floor_ns
+    test gates-$name-pct "$name bound [expr {$b * 100}]%: 0.1% past fails, 0.1% inside passes, above and below" -body {
+        pct_cases $b $fl 1.0
+    } -result {0 0 1 1}
+    test gates-$name-floor "$name floor 2 ps: 0.1% past fails, 0.1% inside passes, above and below" -body {
+        pct_cases $b $fl [floor_ref $b $fl]
+    } -result {0 0 1 1}
+}
+test gates-midpoint-values {the midpoint bounds are the brief's: 5%, 2 ps; the class bound 10% on delays only} -body {
+    list $lithe::verify::mid_bound $lithe::verify::mid_floor_ns [lithe::verify::bound_of delay_slow_input] \
+        [lithe::verify::point_class cell_rise 3 7] [lithe::verify::point_class cell_rise 2 7] \
+        [lithe::verify::point_class rise_transition 5 7]
+} -result {0.05 0.002 0.1 delay_slow_input all all}
+
+# 2. Table entries and pin capacitance against the verifier's own runs.
+test gates-entry-pct {entry bound 0.1%: past fails, inside passes, above and below} -body {
+    pct_cases $lithe::verify::entry_bound $lithe::verify::entry_floor_ns 0.3
+} -result {0 0 1 1}
+test gates-entry-floor {entry floor 0.01 ps: past fails, inside passes, above and below} -body {
+    pct_cases $lithe::verify::entry_bound $lithe::verify::entry_floor_ns \
+        [floor_ref $lithe::verify::entry_bound $lithe::verify::entry_floor_ns]
+} -result {0 0 1 1}
+test gates-cap-pct {pin capacitance bound 0.5%: past fails, inside passes, above and below} -body {
+    pct_cases $lithe::verify::cap_bound 0.0 0.011
+} -result {0 0 1 1}
+
+# 3. Median against the kit: 10% extracted, 25% plain.  LITHE's tables a
+# uniform factor off the kit's, above and below.
+foreach {mode} {extracted plain} {
+    set b [dict get $lithe::verify::kit_bound $mode]
+    test gates-kit-$mode "median vs kit ($mode, [expr {$b * 100}]%): 0.1% past fails, 0.1% inside passes, above and below" -body {
+        set kit {{0.1 0.2 0.3} {0.4 0.5 0.6}}
+        set out {}
+        foreach k {1.001 0.999} {
+            foreach side {1 -1} {
+                set f [expr {1 + $side * $k * $b}]
+                set mine [lmap row $kit {lmap v $row {expr {$v * $f}}}]
+                lappend out [dict get [lithe::gates::median_within [lithe::gates::rel_errors $mine $kit] $b] ok]
+            }
+        }
+        set out
+    } -result {0 0 1 1}
+}
+test gates-kit-values {the kit bounds are the brief's} -body {
+    set lithe::verify::kit_bound
+} -result {extracted 0.10 plain 0.25}
+test gates-median {the median of an even count is the mean of the middle two} -body {
+    list [lithe::gates::median {4 1 3 2}] [lithe::gates::median {5 1 3}]
+} -result {2.5 3}
+
+# 4. The 125 C extrapolation edge, in the characteriser (what libraries and
+# decks say) and in the verifier (what it expects the library to say).
+test gates-extrapolation {125 C: 0.1% under is within the models, at and 0.1% over extrapolate} -body {
+    lmap t {124.875 125 125.125} {
+        list [lithe::design::extrapolated $t] [lithe::gates::extrapolated $t]
+    }
+} -result {{0 0} {1 1} {1 1}}
+
+test gates-extrapolation-written {a library at 125.125 C says EXTRAPOLATION, one at 124.875 C does not} -body {
+    lmap t {124.875 125.125} {
+        string match *EXTRAPOLATION* [lithe::libwrite::extrapolation_header $t]
+    }
+} -result {0 1}
+
+# 5. Absolute zero and VDD > 0, at the command level (numbered errors).
+proc cmd_error {script} {
+    if {[catch {uplevel #0 $script} msg opts]} {
+        return [lindex [dict get $opts -errorcode] 1]
+    }
+    return ok
+}
+test gates-absolute-zero {-273.15 C: 0.1% colder and exactly at it are refused, 0.1% warmer accepted} -body {
+    lmap t {-273.42315 -273.15 -272.87685} { cmd_error [list set_temperature_sweep [list $t]] }
+} -result {1504 1504 ok}
+
+test gates-vdd {VDD > 0: zero and just below are refused, just above is accepted} -body {
+    lmap v {-0.0018 0 0.0018} { cmd_error [list set_kit sky130A -corner tt -vdd $v] }
+} -result {1201 1201 ok}
+
+# 6. Limits by count, before any simulator starts.
+set lim {max_slew 1.5 max_load 0.7846170}
+test gates-limit-load {load 0.1% over the cell's max_capacitance is refused (4314), 0.1% under accepted} -body {
+    lmap k {1.001 0.999} {
+        cmd_error [list lithe::limits::check_point cellX A->Y 0 6 0.1 [expr {0.784617 * $k}] $lim]
+    }
+} -result {4314 ok}
+test gates-limit-slew {input transition 0.1% over max_transition is refused (4313), 0.1% under accepted} -body {
+    lmap k {1.001 0.999} {
+        cmd_error [list lithe::limits::check_point cellX A->Y 6 0 [expr {1.5 * $k}] 0.1 $lim]
+    }
+} -result {4313 ok}
+test gates-limit-grid {a table of 257 entries is refused (4312), 256 accepted} -body {
+    list [cmd_error {lithe::limits::check_grid cellX 257 1}] [cmd_error {lithe::limits::check_grid cellX 16 16}]
+} -result {4312 ok}
+test gates-limit-tran {a deck asking for one time point over the cap is refused (4311), at the cap accepted} -body {
+    set cap $lithe::limits::max_tran_points
+    list [cmd_error [list lithe::limits::check_tran deckX "tran 1p [expr {$cap + 1}]p\n"]] \
+         [cmd_error [list lithe::limits::check_tran deckX "tran 1p 100n\ntran 1p [expr {$cap - 100000}]p\n"]] \
+         [lithe::limits::tran_points "tran 2p 7.5n\ntran 1p 0.5u\n"]
+} -result {4311 ok 503750}
+test gates-limit-verifier {the verifier's own cap on its decks: one point over is refused (6016)} -body {
+    set cap $lithe::vdeck::max_points
+    list [cmd_error [list lithe::vdeck::check_length deckX "tran 1p [expr {($cap + 1) * 1e-12}]\n"]] \
+         [cmd_error [list lithe::vdeck::check_length deckX "tran 1p [expr {$cap * 1e-12}]\n"]]
+} -result {6016 ok}
+
+# The kit's own limits, read from the cell: max_capacitance raised to the
+# kit's last load index (written a hair larger), max_transition 1.5 ns.
+test gates-kit-limits {clkinvkapwr_4 A->Y limits come from the kit's cell} -body {
+    set kc [lithe::liberty::read_cell [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib] sky130_fd_sc_hd__lpflow_clkinvkapwr_4]
+    set h [lithe::liberty::read_header [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set l [lithe::limits::cell_limits $kc $h A Y]
+    list [expr {[dict get $l max_slew]}] [expr {[dict get $l max_load]}]
+} -result {1.5 0.784617}
+
+cleanupTests
