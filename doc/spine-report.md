@@ -53,9 +53,56 @@ ABC will not map onto a library with fewer than three cell classes; the check ad
 
 The kit ships tt tables only at 25 and 100 C; other temperatures have no kit reference.
 
-## 5. OpenSTA's interpolation vs direct transistor runs at midpoints the tables never saw
+## 5. Every table entry and pin capacitance against the verifier's own runs at the same indices
 
-The verifier reads each library (units, temperature, trip points, sense), builds its own decks and compares ngspice with what OpenSTA computes at the arithmetic midpoints between adjacent indices. Bound: max(5%, 2 ps); class `delay_slow_input` (cell_rise/cell_fall in the slower half of the input-transition intervals): max(10.00%, 2 ps).
+The verifier reads each library, builds its own decks at the tables' indices (a PULSE driver giving both input edges in one transient; the characteriser ran one PWL edge per transient) and compares every entry of cell_rise, cell_fall, rise_transition and fall_transition within max(0.10%, 0.01 ps), and each input pin's capacitance, rise_capacitance and fall_capacitance (charge drawn over an input edge / VDD, averaged over the grid, the largest over the pin's arcs) within 0.50%.
+
+Why these bounds: The entries and the verifier's runs share the netlist, the models and tran 1p, and differ in stimulus and deck. Measured on the spine (clkinvkapwr_4, extracted and plain netlists, -40 to 150 C, 196 entries per library) before these bounds were set, they agree to 7.4e-7 of the value on every delay and transition entry (the 7 digits ngspice's meas prints) and to 0.051% on pin capacitance (the verifier integrates the second edge's charge over a longer settled window). The bounds, 0.1% with a 0.01 ps floor on entries and 0.5% on capacitance, leave that noise a tenth of the room at most and catch a fault of 0.15% on one entry; a factor of 2, a swapped edge or a min written for a max is far outside.
+
+| temperature | cell | arc | quantity | entries | worst error | at (slew ns, load pF) | library / SPICE (ns) | failing entries | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_fall | 49 | 0.000% (0.000 ps) | 0.05313, 0.00581 | 0.03815 / 0.03815 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_rise | 49 | 0.000% (0.000 ps) | 0.05313, 0.001704 | 0.03993 / 0.03993 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | fall_transition | 49 | 0.000% (0.000 ps) | 0.05313, 0.001704 | 0.01591 / 0.01591 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | rise_transition | 49 | 0.000% (0.000 ps) | 0.05313, 0.001704 | 0.01699 / 0.01699 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_fall | 49 | 0.000% (0.000 ps) | 0.05313, 0.001704 | 0.03171 / 0.03171 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_rise | 49 | 0.000% (0.000 ps) | 0.05313, 0.001704 | 0.03554 / 0.03554 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | fall_transition | 49 | 0.000% (0.000 ps) | 0.05313, 0.00581 | 0.02222 / 0.02222 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | rise_transition | 49 | 0.000% (0.000 ps) | 0.05313, 0.01981 | 0.04409 / 0.04409 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_fall | 49 | 0.000% (0.000 ps) | 0.05313, 0.00581 | 0.04083 / 0.04083 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_rise | 49 | 0.000% (0.000 ps) | 0.05313, 0.0005 | 0.02823 / 0.02823 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | fall_transition | 49 | 0.000% (0.000 ps) | 0.05313, 0.0005 | 0.01641 / 0.01641 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | rise_transition | 49 | 0.000% (0.000 ps) | 0.05313, 0.0005 | 0.01810 / 0.01810 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_fall | 49 | 0.000% (0.000 ps) | 0.05313, 0.0005 | 0.03039 / 0.03039 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_rise | 49 | 0.000% (0.000 ps) | 0.05313, 0.0005 | 0.02673 / 0.02673 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | fall_transition | 49 | 0.000% (0.000 ps) | 0.05313, 0.0005 | 0.01674 / 0.01674 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | rise_transition | 49 | 0.000% (0.000 ps) | 0.6507, 0.01981 | 0.14608 / 0.14608 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_fall | 49 | 0.000% (0.000 ps) | 0.05313, 0.001704 | 0.03363 / 0.03363 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_rise | 49 | 0.000% (0.000 ps) | 0.05313, 0.00581 | 0.03520 / 0.03520 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | fall_transition | 49 | 0.000% (0.000 ps) | 0.02305, 0.06752 | 0.14491 / 0.14491 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | rise_transition | 49 | 0.000% (0.000 ps) | 0.05313, 0.0005 | 0.01879 / 0.01879 | 0 | pass |
+
+| temperature | cell | pin | attribute | library (pF) | SPICE (pF) | error | verdict |
+|---|---|---|---|---|---|---|---|
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | capacitance | 0.01074 | 0.010737 | 0.028% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | rise_capacitance | 0.010739 | 0.010739 | 0.000% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | fall_capacitance | 0.01074 | 0.010734 | 0.055% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | capacitance | 0.011049 | 0.011047 | 0.026% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | rise_capacitance | 0.011049 | 0.011049 | 0.001% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | fall_capacitance | 0.01105 | 0.011044 | 0.053% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | capacitance | 0.011417 | 0.011414 | 0.025% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | rise_capacitance | 0.011417 | 0.011417 | 0.001% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | fall_capacitance | 0.011417 | 0.011412 | 0.050% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | capacitance | 0.011538 | 0.011535 | 0.025% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | rise_capacitance | 0.011538 | 0.011538 | 0.000% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | fall_capacitance | 0.011539 | 0.011533 | 0.050% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | capacitance | 0.011657 | 0.011654 | 0.024% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | rise_capacitance | 0.011657 | 0.011657 | 0.001% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | fall_capacitance | 0.011658 | 0.011652 | 0.049% | pass |
+
+## 6. OpenSTA's interpolation vs direct transistor runs at midpoints the tables never saw
+
+The verifier compares ngspice with what OpenSTA computes from each library at the arithmetic midpoints between adjacent indices. Bound: max(5%, 2 ps); class `delay_slow_input` (cell_rise/cell_fall in the slower half of the input-transition intervals): max(10.00%, 2 ps).
 
 Why the class bound: OpenSTA interpolates bilinearly between table indices. On the kit's 7x7 grid the input-transition indices are 2.3x apart and cell_rise/cell_fall bend most where the input is slower than the output: there, at the arithmetic midpoints, the tables' own interpolation errs by more than 5% however exact their entries are (measured before this bound was set: up to 8.3% on cell_fall at -40 C, input 1.08 ns; 5.4% on cell_rise at 150 C, input 0.20 ns; transitions stay under 5%). The kit's grid is the default, so delays in the slower half of the input-transition intervals are held to one measured class bound of 10%; a finer grid is what would meet 5% there.
 
@@ -92,10 +139,18 @@ Why the class bound: OpenSTA interpolates bilinearly between table indices. On t
 | 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | fall_transition | all | 36 | 4.09% (7.07 ps) | 0.4665, 0.04366 | 0.16581 / 0.17288 | 5.00% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | rise_transition | all | 36 | 4.81% (7.90 ps) | 0.4665, 0.04366 | 0.15633 / 0.16423 | 5.00% | pass |
 
-## 6. Planted fault
+## 7. Planted faults
 
-A copy of lithe_sky130_fd_sc_hd__tt_025C_1v80 with cell_rise and cell_fall swapped, checked as in step 5: 34 point(s) of cell_rise/cell_fall outside tolerance, 0 elsewhere. pass
+Copies of lithe_sky130_fd_sc_hd__tt_025C_1v80, each with one fault, checked as in steps 5 and 6 against the same runs. A fault is caught by failures that the library itself does not have, on the planted arc and quantity (or pin); a failure anywhere else is a false report. Faults planted at half the allowed error must raise nothing.
 
-## 7. Cache
+| fault | change | expected | failures on the target | failures elsewhere | verdict |
+|---|---|---|---|---|---|
+| swap | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y | caught | 132 | 0 | pass |
+| near_entry | fall_transition (5,5) of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y: 0.4378120000 -> 0.438469 ns (1.5 x the allowed error) | caught | 1 | 0 | pass |
+| inside_entry | fall_transition (5,5) of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y: 0.4378120000 -> 0.438031 ns (0.5 x the allowed error) | clean | 0 | 0 | pass |
+| near_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A: 0.0110490612 -> 0.0111319 pF (1.5 x the allowed error) | caught | 1 | 0 | pass |
+| inside_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A: 0.0110490612 -> 0.0110767 pF (0.5 x the allowed error) | clean | 0 | 0 | pass |
 
-This verify made 51 ngspice run(s); 0 deck(s) came from the cache. A rerun of the same script makes none.
+## 8. Cache
+
+This verify made 0 ngspice run(s); 86 deck(s) came from the cache. A rerun of the same script makes none.
