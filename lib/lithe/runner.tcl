@@ -11,7 +11,7 @@ package require lithe::work
 namespace eval lithe::runner {
     namespace import ::lithe::cmdargs::lithe_error
     variable stats
-    array set stats {decks 0 hits 0 runs 0 run_ms 0 wall_ms 0 bad_entries 0 uncached 0}
+    array set stats {decks 0 hits 0 runs 0 run_ms 0 wall_ms 0 bad_entries 0}
     variable version ""
     variable jobs 0
 }
@@ -49,7 +49,7 @@ proc lithe::runner::simulator_version {} {
 
 proc lithe::runner::reset_stats {} {
     variable stats
-    array set stats {decks 0 hits 0 runs 0 run_ms 0 wall_ms 0 bad_entries 0 uncached 0}
+    array set stats {decks 0 hits 0 runs 0 run_ms 0 wall_ms 0 bad_entries 0}
 }
 
 proc lithe::runner::stats {} {
@@ -201,8 +201,6 @@ proc lithe::runner::on_output {ch} {
         incr progress(failed)
         if {$status} {
             lappend pool(failures) "$id: exit [lindex $::errorCode end] (deck and output in $keep)"
-        } else {
-            incr stats(uncached)
         }
     }
     incr progress(done)
