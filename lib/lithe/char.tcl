@@ -165,7 +165,10 @@ proc lithe::char::collect_arcs {cellname arcs grid plan outputs} {
             lassign $p i1 i2 slew load
             foreach q {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall} {
                 set edge [expr {[string match *rise $q] ? "rise" : "fall"}]
-                set ctx [dict create cell $cellname arc "[arc_name $arc] ([dict get $arc timing_sense])"  edge [expr {[string match charge* $q] ? "input $edge" : "output $edge ($q)"}]  point "($i1,$i2) slew [lithe::deck::num $slew] ns load [lithe::deck::num $load] pF"  temp $temp]
+                set ctx [dict create cell $cellname arc "[arc_name $arc] ([dict get $arc timing_sense])" \
+                    edge [expr {[string match charge* $q] ? "input $edge" : "output $edge ($q)"}] \
+                    point "($i1,$i2) slew [lithe::deck::num $slew] ns load [lithe::deck::num $load] pF" \
+                    temp $temp]
                 set v [lithe::measure::require $values [lithe::deck::measure_name $q $i1 $i2] $ctx $raw]
                 dict set result $temp [dict get $d ai] $q $i1 $i2 $v
             }
