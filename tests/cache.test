@@ -35,28 +35,28 @@ set base [small_script base.tcl {set_kit sky130A -corner tt -vdd 1.80}]
 lassign [run_lithe $dir $base $work] rc0 out0
 lassign [run_lithe $dir $base $work] rc1 out1
 
-test cache-1 {first run simulates every deck} -body {
+test cache-1 {first run simulates every deck: two delay rows and one pin capacitance deck} -body {
     list $rc0 [char_counts $out0]
-} -result {0 {2 0 2}}
+} -result {0 {3 0 3}}
 
 test cache-2 {an unchanged rerun is all from the cache, zero ngspice runs, same Liberty} -body {
     list $rc1 [char_counts $out1]
-} -result {0 {2 2 0}}
+} -result {0 {3 3 0}}
 
 test cache-3 {another corner misses} -body {
     lassign [run_lithe $dir [small_script ss.tcl {set_kit sky130A -corner ss -vdd 1.80}] $work] rc out
     list $rc [char_counts $out]
-} -result {0 {2 0 2}}
+} -result {0 {3 0 3}}
 
 test cache-4 {another model file (a new revision) misses} -body {
     lassign [run_lithe $dir [small_script rev.tcl "set_kit sky130A -corner tt -vdd 1.80 -models $revised"] $work] rc out
     list $rc [char_counts $out]
-} -result {0 {2 0 2}}
+} -result {0 {3 0 3}}
 
 test cache-5 {another simulator option misses} -body {
     lassign [run_lithe $dir [small_script opt.tcl {set_kit sky130A -corner tt -vdd 1.80} {set_sim_option reltol 1e-4}] $work] rc out
     list $rc [char_counts $out]
-} -result {0 {2 0 2}}
+} -result {0 {3 0 3}}
 
 test cache-6 {a revision changed only in a comment still misses: the include records every source file's hash} -body {
     set f [open $revised a]
@@ -64,7 +64,7 @@ test cache-6 {a revision changed only in a comment still misses: the include rec
     close $f
     lassign [run_lithe $dir [small_script rev2.tcl "set_kit sky130A -corner tt -vdd 1.80 -models $revised"] $work] rc out
     list $rc [char_counts $out]
-} -result {0 {2 0 2}}
+} -result {0 {3 0 3}}
 
 # A killed run keeps every finished deck: kill after the cache holds two
 # results (by count), rerun, and only the rest is simulated.
@@ -91,8 +91,8 @@ characterize
     set cached [llength [glob -nocomplain -directory [file join $kwork cache] */*.out]]
     lassign [run_lithe $dir $s $kwork] rc out
     lassign [char_counts $out] decks hits runs
-    list $rc $decks [expr {$cached >= 2 && $cached < 7}] [expr {$hits == $cached}] [expr {$runs == 7 - $cached}]
-} -result {0 7 1 1 1}
+    list $rc $decks [expr {$cached >= 2 && $cached < 8}] [expr {$hits == $cached}] [expr {$runs == 8 - $cached}]
+} -result {0 8 1 1 1}
 
 # --- Entries that prove themselves -----------------------------------------
 # A clean run in a work folder of its own (two decks), then each kind of
@@ -123,11 +123,11 @@ proc sha {text} { return [lindex [exec sha256sum << $text] 0] }
 
 test cache-8 {a run shows one progress line per batch on stderr, and every entry records key, deck, measures and hash} -body {
     set e [read_text [entry_of $iwork 0]]
-    list $irc [regexp {lithe: characterize: 2/2 decks done \(0 from cache, 0 failed\), [0-9.]+ s} $iout] \
+    list $irc [regexp {lithe: characterize: 3/3 decks done \(0 from cache, 0 failed\), [0-9.]+ s} $iout] \
         [lsort [dict keys $e]] [llength [dict get $e measures]] \
         [expr {[sha [dict get $e output]] eq [dict get $e sha256]}] \
         [expr {[file rootname [file tail [entry_of $iwork 0]]] eq [dict get $e key]}]
-} -result {0 1 {deck format key measures output sha256} 12 1 1}
+} -result {0 1 {deck format key measures output sha256} 8 1 1}
 
 set good [read_text [entry_of $iwork 0]]
 set other [read_text [entry_of $iwork 1]]
@@ -159,7 +159,7 @@ dict for {name dw} $damage {
             [string match "*Error 4104: cache entry */[dict get $gd key].out (deck */row0): $why*moved aside to */quarantine/[dict get $gd key].*.out, the deck reruns*" $out] \
             [char_counts $out] [expr {$after - $before}] [expr {[read_text $ilib] eq $iref}] \
             $rc2 [regexp {Error 4104} $out2] [char_counts $out2]
-    } -result {0 1 1 {2 1 1} 1 1 0 0 {2 2 0}}
+    } -result {0 1 1 {3 2 1} 1 1 0 0 {3 3 0}}
 }
 
 # A simulator that exits 0 and prints garbage (but gives the real version,
@@ -189,15 +189,16 @@ test cache-10 {a fake ngspice that exits 0 with garbage: nothing cached, error 4
     set cached [llength [glob -nocomplain -directory [file join $work cache] ??/*.out]]
     lassign [run_lithe $dir $ibase $work] rc2 out2
     list $rc [regexp {Error 4201: measure \S+ failed} $out] $cached $rc2 [char_counts $out2] [expr {[read_text $ilib] eq $iref}]
-} -result {1 1 0 0 {2 0 2} 1}
+} -result {1 1 0 0 {3 0 3} 1}
 
 test cache-11 {an output lacking one declared measure is never cached; the deck that had all is} -body {
     set work [file join $dir fakework2]
-    set bin [fake_ngspice fake2 "[auto_execok ngspice] \"\$@\" | grep -v '^cr_0_1 '"]
+    set bin [fake_ngspice fake2 "[auto_execok ngspice] \"\$@\" | grep -v 'cr_0_1 '"]
     lassign [run_with_path $bin $ibase $work] rc out
-    set cached [lmap p [glob -nocomplain -directory [file join $work cache] ??/*.out] { lindex [split [dict get [read_text $p] deck] /] end }]
+    set cached [lmap p [glob -nocomplain -directory [file join $work cache] ??/*.out] { dict get [read_text $p] deck }]
     lassign [run_lithe $dir $ibase $work] rc2 out2
-    list $rc [regexp {Error 4201: measure cr_0_1 failed} $out] $cached $rc2 [char_counts $out2]
-} -result {1 1 row1 0 {2 1 1}}
+    list $rc [regexp {Error 4201: measure cr_0_1 failed} $out] [llength $cached] \
+        [llength [lsearch -all $cached */row0]] [llength [lsearch -all $cached */row1]] $rc2 [char_counts $out2]
+} -result {1 1 2 0 1 0 {3 2 1}}
 
 cleanupTests

@@ -60,10 +60,17 @@ test errors-8.1 {and writes no library} -body {
     file exists [file join $dir out lowv]
 } -result 0
 
-test errors-9 {verify on a folder with no Liberty names the folder} -body {
+test errors-9 {verify on a folder whose manifest lists a library that is not there names both} -body {
     file mkdir [file join $dir emptyout]
+    set f [open [file join $dir emptyout manifest.dict] w]
+    puts $f [list format lithe-manifest-1]
+    puts $f [list kit [list name sky130A corner tt vdd 1.8 models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] models_sha256 x]]
+    puts $f [list options {}]
+    puts $f [list libraries {lithe_x.lib {corner tt vdd 1.8 temp 25}}]
+    puts $f [list cells {}]
+    close $f
     script_error v.tcl "set_kit sky130A -corner tt -vdd 1.8\nverify -dir emptyout\n"
-} -match glob -result {1 *Error 6020: verify: no Liberty (*.lib) in emptyout*}
+} -match glob -result {1 *v.tcl:2: Error 6020: verify: the manifest lists lithe_x.lib, which is not in emptyout*}
 
 test errors-10 {a malformed Liberty names the file and line} -body {
     set bad [file join $dir bad.lib]
@@ -142,7 +149,7 @@ characterize
     list $rc1 [count_of {wr1.tcl:7: Error 5103: write_liberty -dir afile/out: cannot make the output folder} $out1] \
         [regexp {while executing|invoked from} $out1] \
         $rc2 [char_counts $out2] [file exists [file join $dir out wr2 lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]]
-} -result {1 1 0 0 {1 1 0} 1}
+} -result {1 1 0 0 {2 2 0} 1}
 
 # {25.5 26}: two libraries, each with its own temperature.
 test errors-19 {temperatures {25.5 26}: two libraries, neither overwritten, each with its temperature} -body {
@@ -159,5 +166,71 @@ write_liberty -dir out/half
         expr {[dict get [lithe::libinfo::read [file join $dir out half $l]] temp]}
     }]
 } -result {0 {lithe_sky130_fd_sc_hd__tt_025p5C_1v80.lib lithe_sky130_fd_sc_hd__tt_026C_1v80.lib} {25.5 26.0}}
+
+# --- Arcs checked against the cell's function (Boolean difference).
+set iso sky130_fd_sc_hd__lpflow_isobufsrc_1
+proc arc_script {name arc} {
+    global iso
+    return "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\n$arc\n"
+}
+test errors-20 {a -when under which the arc is masked names cell and arc} -body {
+    script_error mask.tcl [arc_script mask.tcl "define_arc $iso -related_pin A -pin X -timing_sense positive_unate -when \"SLEEP\""]
+} -match glob -result "1 *mask.tcl:3: Error 1306: define_arc $iso A->X -when \"SLEEP\": the arc is masked*"
+
+test errors-21 {a -timing_sense the function contradicts names cell, arc and the sense found} -body {
+    script_error sense.tcl [arc_script sense.tcl "define_arc $iso -related_pin A -pin X -timing_sense negative_unate -when \"!SLEEP\""]
+} -match glob -result "1 *sense.tcl:3: Error 1307: define_arc $iso A->X -timing_sense negative_unate: the function X = (A&!SLEEP) is positive_unate in A with !SLEEP*"
+
+test errors-22 {a -when naming a pin that is not a side input} -body {
+    script_error side.tcl [arc_script side.tcl "define_arc $iso -related_pin A -pin X -when \"A&!SLEEP\""]
+} -match glob -result "1 *side.tcl:3: Error 1305: define_arc $iso A->X -when \"A&!SLEEP\": A is not a side input of the arc*"
+
+test errors-23 {without -when and -timing_sense both come from the function: SLEEP->X is negative_unate with A high} -body {
+    lithe::design::reset
+    set_kit sky130A -corner tt -vdd 1.8
+    define_cell $iso -netlist plain
+    define_arc $iso -related_pin SLEEP -pin X
+    define_arc $iso -related_pin A -pin X -when "!SLEEP"
+    lmap a [dict get [lithe::design::cell $iso] arcs] { list [dict get $a timing_sense] [dict get $a side] [dict get $a when] }
+} -result {{negative_unate {A 1} {}} {positive_unate {SLEEP 0} !SLEEP}}
+
+test errors-24 {-refine takes two counts} -body {
+    script_error refine.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\nset_grid $iso -from_kit -refine {1}\n"
+} -match glob -result "1 *refine.tcl:3: Error 1405: set_grid $iso -refine '1': give two counts*"
+
+# One condition record per sweep point: -from 0 -to 1 -step 0.25 gives five
+# temperatures and five library names.
+test errors-25 {-from 0 -to 1 -step 0.25: five conditions, five library names} -body {
+    lithe::design::reset
+    set_kit sky130A -corner tt -vdd 1.8
+    set_temperature_sweep -from 0 -to 1 -step 0.25
+    set k [lithe::design::kit]
+    lmap c [lithe::design::conditions] { lithe::libwrite::library_name $k $c }
+} -result {lithe_sky130_fd_sc_hd__tt_000C_1v80 lithe_sky130_fd_sc_hd__tt_000p25C_1v80 lithe_sky130_fd_sc_hd__tt_000p5C_1v80 lithe_sky130_fd_sc_hd__tt_000p75C_1v80 lithe_sky130_fd_sc_hd__tt_001C_1v80}
+
+# write_liberty writes exactly the conditions of the current sweep: a
+# second sweep after characterize is an error for the new temperatures, and
+# the old ones are never written again.
+test errors-26 {a sweep changed after characterize: write_liberty refuses the new temperature, writes only the current ones} -body {
+    set work [test_dir errors_sweep_work]
+    set body "set_kit sky130A -corner tt -vdd 1.8
+define_cell $cell -netlist plain
+define_arc $cell -related_pin A -pin Y -timing_sense negative_unate
+set_grid $cell -index_1 {0.05} -index_2 {0.01}
+set_temperature_sweep {25 60}
+characterize
+"
+    lassign [script_error sw1.tcl "${body}set_temperature_sweep {25 70}\nwrite_liberty -dir out/sw1\n" [list LITHE_WORK=$work]] rc1 out1
+    lassign [script_error sw2.tcl "${body}set_temperature_sweep {60}\nwrite_liberty -dir out/sw2\n" [list LITHE_WORK=$work]] rc2 out2
+    list $rc1 [regexp {sw1.tcl:8: Error 5105: write_liberty: cell \S+ has no tables for tt/1.8V/70C} $out1] \
+        [file exists [file join $dir out sw1]] \
+        $rc2 [lsort [glob -nocomplain -tails -directory [file join $dir out sw2] *.lib]]
+} -result {1 1 0 0 lithe_sky130_fd_sc_hd__tt_060C_1v80.lib}
+
+test errors-27 {verify on a folder whose manifest is missing names the folder} -body {
+    file mkdir [file join $dir nomanifest]
+    file copy -force [file join $::root tests cases lithe_sky130_fd_sc_hd__tt_150C_1v80.lib] [file join $dir nomanifest]
+    script_error nm.tcl "set_kit sky130A -corner tt -vdd 1.8\nverify -dir nomanifest\n"
+} -match glob -result {1 *nm.tcl:2: Error 6021: verify: no manifest in nomanifest*}
 
 cleanupTests

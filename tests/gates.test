@@ -28,34 +28,40 @@ proc pct_cases {bound floor ref} {
 # ... and with the floor ruling: ref small enough that bound*ref < floor.
 proc floor_ref {bound floor} { return [expr {0.5 * $floor / $bound}] }
 
-# 1. Midpoints: max(5%, 2 ps), class delay_slow_input max(10%, 2 ps).
-foreach {name class} {midpoint all class delay_slow_input} {
-    set b [lithe::verify::bound_of $class]
-    set fl $lithe::verify::mid_floor_ns
-    test gates-$name-pct "$name bound [expr {$b * 100}]%: 0.1% past fails, 0.1% inside passes, above and below" -body {
-        pct_cases $b $fl 1.0
-    } -result {0 0 1 1}
-    test gates-$name-floor "$name floor 2 ps: 0.1% past fails, 0.1% inside passes, above and below" -body {
-        pct_cases $b $fl [floor_ref $b $fl]
-    } -result {0 0 1 1}
-}
-test gates-midpoint-values {the midpoint bounds are the brief's: 5%, 2 ps; the class bound 10% on delays only} -body {
-    list $lithe::verify::mid_bound $lithe::verify::mid_floor_ns [lithe::verify::bound_of delay_slow_input] \
-        [lithe::verify::point_class cell_rise 3 7] [lithe::verify::point_class cell_rise 2 7] \
-        [lithe::verify::point_class rise_transition 5 7]
-} -result {0.05 0.002 0.1 delay_slow_input all all}
+# 1. Points the tables never saw (midpoints, seeded random points):
+# max(5%, 2 ps) on OpenSTA against the verifier's run.
+set ub $lithe::verify::unseen_bound
+set uf $lithe::verify::unseen_floor
+test gates-unseen-pct "unseen points: 5%: 0.1% past fails, 0.1% inside passes, above and below" -body {
+    pct_cases $ub $uf 1e-9
+} -result {0 0 1 1}
+test gates-unseen-floor "unseen points: floor 2 ps: 0.1% past fails, 0.1% inside passes, above and below" -body {
+    pct_cases $ub $uf [floor_ref $ub $uf]
+} -result {0 0 1 1}
+test gates-unseen-values {the unseen-point bound is the brief's: 5% with a 2 ps floor, and no class bound} -body {
+    list $lithe::verify::unseen_bound $lithe::verify::unseen_floor [info exists lithe::verify::class_bound]
+} -result {0.05 2e-12 0}
 
-# 2. Table entries and pin capacitance against the verifier's own runs.
+# 2. Table entries against the verifier's own runs at their indices, and
+# pin capacitance against its constant-current measurement.
 test gates-entry-pct {entry bound 0.1%: past fails, inside passes, above and below} -body {
-    pct_cases $lithe::verify::entry_bound $lithe::verify::entry_floor_ns 0.3
+    pct_cases $lithe::verify::entry_bound $lithe::verify::entry_floor 0.3e-9
 } -result {0 0 1 1}
 test gates-entry-floor {entry floor 0.01 ps: past fails, inside passes, above and below} -body {
-    pct_cases $lithe::verify::entry_bound $lithe::verify::entry_floor_ns \
-        [floor_ref $lithe::verify::entry_bound $lithe::verify::entry_floor_ns]
+    pct_cases $lithe::verify::entry_bound $lithe::verify::entry_floor \
+        [floor_ref $lithe::verify::entry_bound $lithe::verify::entry_floor]
 } -result {0 0 1 1}
-test gates-cap-pct {pin capacitance bound 0.5%: past fails, inside passes, above and below} -body {
+test gates-cap-pct {pin capacitance against the verifier's run, 5%: past fails, inside passes, above and below} -body {
     pct_cases $lithe::verify::cap_bound 0.0 0.011
 } -result {0 0 1 1}
+test gates-cap-values {the capacitance bounds are the brief's: 5% against the verifier, 10% against the kit (25% for the plain netlist)} -body {
+    list $lithe::verify::cap_bound $lithe::verify::kit_cap_bound
+} -result {0.05 {extracted 0.10 plain 0.25}}
+foreach mode {extracted plain} {
+    test gates-kit-cap-$mode "pin capacitance against the kit ($mode): 0.1% past fails, 0.1% inside passes, above and below" -body {
+        pct_cases [dict get $lithe::verify::kit_cap_bound $mode] 0.0 0.0102
+    } -result {0 0 1 1}
+}
 
 # 3. Median against the kit: 10% extracted, 25% plain.  LITHE's tables a
 # uniform factor off the kit's, above and below.
@@ -85,15 +91,9 @@ test gates-median {the median of an even count is the mean of the middle two} -b
 # decks say) and in the verifier (what it expects the library to say).
 test gates-extrapolation {125 C: 0.1% under is within the models, at and 0.1% over extrapolate} -body {
     lmap t {124.875 125 125.125} {
-        list [lithe::design::extrapolated $t] [lithe::gates::extrapolated $t]
+        list [lithe::cond::extrapolated [lithe::cond::make tt 1.8 $t]] [lithe::gates::extrapolated $t]
     }
 } -result {{0 0} {1 1} {1 1}}
-
-test gates-extrapolation-written {a library at 125.125 C says EXTRAPOLATION, one at 124.875 C does not} -body {
-    lmap t {124.875 125.125} {
-        string match *EXTRAPOLATION* [lithe::libwrite::extrapolation_header $t]
-    }
-} -result {0 1}
 
 # 5. Absolute zero and VDD > 0, at the command level (numbered errors).
 proc cmd_error {script} {
@@ -145,5 +145,11 @@ test gates-kit-limits {clkinvkapwr_4 A->Y limits come from the kit's cell} -body
     set l [lithe::limits::cell_limits $kc $h A Y]
     list [expr {[dict get $l max_slew]}] [expr {[dict get $l max_load]}]
 } -result {1.5 0.784617}
+
+# 7. Grid refinement: every given index kept, n geometric points inserted.
+test gates-refine {-refine inserts geometric points into every interval and keeps the given indices} -body {
+    list [lithe::design::refine {0.01 0.04 0.16} 1] [lithe::design::refine {0.001 0.008} 2] \
+        [lithe::design::refine {0.01 0.04} 0] [lithe::design::refine {0 2} 1]
+} -result {{0.01 0.02 0.04 0.08 0.16} {0.001 0.002 0.004 0.008} {0.01 0.04} {0 1 2}}
 
 cleanupTests

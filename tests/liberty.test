@@ -17,11 +17,22 @@ proc variant {name from to} {
     return $p
 }
 
-test liberty-1 {the verifier reads units, temperature and the extrapolation mark from the file} -body {
+test liberty-1 {the verifier reads units, temperature, the extrapolation mark, functions and arcs from the file} -body {
     set i [lithe::libinfo::read $sample]
-    list [dict get $i tscale] [dict get $i cscale] [expr {[dict get $i temp]}] [dict get $i extrapolated] \
-        [llength [dict get $i cells sky130_fd_sc_hd__lpflow_clkinvkapwr_4 arcs]]
-} -result {1.0 1.0 150.0 1 1}
+    list [dict get $i units] [expr {[dict get $i temp]}] [dict get $i extrapolated] \
+        [llength [dict get $i cells sky130_fd_sc_hd__lpflow_clkinvkapwr_4 arcs]] \
+        [dict get $i cells sky130_fd_sc_hd__lpflow_isobufsrc_1 functions] \
+        [lmap a [dict get $i cells sky130_fd_sc_hd__lpflow_isobufsrc_1 arcs] { dict get $a when }]
+} -result {{time 1e-9 cap 1e-12} 150.0 1 1 {X (A&!SLEEP)} {!SLEEP A}}
+
+test liberty-1.1 {the sample's delay tables are 13 x 13 (the kit's grid refined {1 1}) and name their template} -body {
+    set lib [lithe::liberty::read_file $sample]
+    set t [lithe::liberty::group [lithe::liberty::group [lithe::liberty::group $lib cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4] pin Y] timing]
+    set tab [lithe::liberty::group $t cell_rise]
+    list [lindex [dict get $tab args] 0] [llength [lithe::liberty::table_values $tab]] \
+        [llength [lindex [lithe::liberty::table_values $tab] 0]] \
+        [lithe::liberty::attr [lithe::liberty::group $lib lu_table_template del_1_13_13] variable_1]
+} -result {del_1_13_13 13 13 input_net_transition}
 
 test liberty-2 {the sample is lint-clean and OpenSTA reads it without a message} -body {
     set s [lithe::signoff::sta_read $sample]

@@ -75,6 +75,11 @@ test script-2.2 {wrong # args is Error 0902 too} -body {
     run_script args.tcl "\n\nset a 1 2 3\n" "wrong # args"
 } -result {1 1 0 {lithe: args.tcl:3: Error 0902: wrong # args: should be "set varName ?newValue?"}}
 
+test script-2.3 {break or continue outside a loop: Error 0904; a bad return code: Error 0905} -body {
+    list [lindex [run_script brk.tcl "set a 1\nbreak\n" "Error 0904"] 3] \
+        [lindex [run_script code.tcl "set a 1\nreturn -code 7\n" "Error 0905"] 3]
+} -result {{lithe: brk.tcl:2: Error 0904: invoked "break" outside of a loop} {lithe: code.tcl:2: Error 0905: command returned bad code: 7}}
+
 test script-3 {an error on line 3 of a foreach body that starts on line 2 is reported at line 4} -body {
     run_script body.tcl {set total 0
 foreach t {25 100} {

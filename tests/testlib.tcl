@@ -13,11 +13,13 @@ proc test_dir {name} {
 }
 
 # Run bin/lithe on a script in folder dir; returns {exit output}.
-# work: the LITHE_WORK of the run (default: the shared one).
+# script "": no argument (the main job).  work: the LITHE_WORK of the run
+# (default: the shared one).
 proc run_lithe {dir script {work ""}} {
     set cmd [list env]
     if {$work ne ""} { lappend cmd LITHE_WORK=$work }
-    lappend cmd tclsh [file join $::root bin lithe] $script
+    lappend cmd tclsh [file join $::root bin lithe]
+    if {$script ne ""} { lappend cmd $script }
     in_dir $dir {
         set rc [catch {exec -ignorestderr {*}$cmd 2>@1} out opts]
     }
@@ -73,17 +75,15 @@ proc first_pct {text} {
     return [expr {$p / 100.0}]
 }
 
-# The worst relative midpoint error over every library and arc of verify
-# results R, for classes matching pattern ({all} or {delay_slow_input}).
-proc midpoint_worst {R {pattern *}} {
-    set worst 0.0
+# The worst point the tables never saw, over every library and arc of
+# verify results R: {share rel}, share the error over the allowed one.
+proc unseen_worst {R} {
+    set worst {0.0 0.0}
     foreach r [dict get $R libs] {
-        dict for {cell per} [dict get $r midpoints] {
+        dict for {cell per} [dict get $r unseen] {
             dict for {ai m} $per {
                 dict for {key w} [dict get $m worst] {
-                    if {[string match $pattern [lindex $key 1]]} {
-                        set worst [expr {max($worst, [lindex $w 1])}]
-                    }
+                    if {[lindex $w 0] > [lindex $worst 0]} { set worst [lrange $w 0 1] }
                 }
             }
         }

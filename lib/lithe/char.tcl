@@ -1,47 +1,50 @@
-# Characterisation: definition -> decks -> cache/ngspice -> measures -> tables.
+# Characterisation: the registry of procedures and the driver that runs
+# them.  A procedure (one file in procedures/) registers two steps:
+#   plan CTX STATE    -> {DECKS STATE}   the decks of the next round, each
+#                        a dict id text; none when the procedure is done
+#                        (a bisection plans round after round)
+#   collect CTX STATE -> CONTRIBUTION    Liberty groups for the cell
+# CTX describes one cell at one operating condition (see context); STATE is
+# the procedure's own, and the driver puts the outputs of its last round's
+# decks into it under `outputs` (id -> ngspice's filtered output) before
+# the next plan or the collect.  A contribution is a dict of:
+#   templates  name -> lu_table_template group (library level)
+#   cell       Liberty items for the cell group
+#   pins       pin -> Liberty items for that pin group
+# Every round runs the decks of every cell, condition and procedure as one
+# batch; the first round is planned whole, and every limit checked, before
+# any simulator starts.
 package provide lithe::char 0.1
 package require lithe::cmdargs
 package require lithe::kit
 package require lithe::liberty
 package require lithe::design
-package require lithe::deck
+package require lithe::cond
+package require lithe::thresholds
 package require lithe::runner
-package require lithe::measure
 package require lithe::tables
 package require lithe::limits
 
 namespace eval lithe::char {
     namespace import ::lithe::cmdargs::lithe_error
+    variable registry {}
 }
 
-# Trip points and slew derate from the kit's Liberty header; never retyped.
-proc lithe::char::thresholds {} {
-    set path [lithe::kit::get header_lib]
-    set h [lithe::liberty::read_header $path]
-    set map {
-        input_rise input_threshold_pct_rise input_fall input_threshold_pct_fall
-        output_rise output_threshold_pct_rise output_fall output_threshold_pct_fall
-        slew_lower_rise slew_lower_threshold_pct_rise slew_upper_rise slew_upper_threshold_pct_rise
-        slew_lower_fall slew_lower_threshold_pct_fall slew_upper_fall slew_upper_threshold_pct_fall
-        derate slew_derate_from_library
-    }
-    set thr {}
-    dict for {k attr} $map {
-        set v [lithe::liberty::attr $h $attr]
-        if {![string is double -strict $v]} {
-            lithe_error 4301 "kit Liberty $path has no numeric $attr in its header"
-        }
-        dict set thr $k $v
-    }
-    return $thr
+proc lithe::char::register {name plan collect} {
+    variable registry
+    dict set registry $name [dict create plan $plan collect $collect]
 }
 
-# Supply level of each pg_pin: its voltage_map entry, with every non-zero
-# level at the kit's VDD (set_kit -vdd).
-proc lithe::char::supplies {kitcell} {
-    set h [lithe::liberty::read_header [lithe::kit::get header_lib]]
+proc lithe::char::procedures {} {
+    variable registry
+    return [dict keys $registry]
+}
+
+# Supply level of each pg_pin of a kit cell: its voltage_map entry, every
+# non-zero level at the condition's VDD.
+proc lithe::char::supplies {header kitcell vdd} {
     set vmap {}
-    foreach vm [lithe::liberty::cattrs $h voltage_map] {
+    foreach vm [lithe::liberty::cattrs $header voltage_map] {
         dict set vmap [lindex $vm 0] [lindex $vm 1]
     }
     set out {}
@@ -51,183 +54,107 @@ proc lithe::char::supplies {kitcell} {
         if {![dict exists $vmap $vname]} {
             lithe_error 4302 "pg_pin $pin of [lindex [dict get $kitcell args] 0]: voltage_name '$vname' has no voltage_map"
         }
-        dict set out $pin [expr {[dict get $vmap $vname] > 0 ? [lithe::kit::get vdd] : 0.0}]
+        dict set out $pin [expr {[dict get $vmap $vname] > 0 ? $vdd : 0.0}]
     }
     return $out
 }
 
-# Side-input levels from the arc's when condition ("B&!C").  Every other
-# input must be named there: an unsensitised arc is an error, not a guess.
-proc lithe::char::side_levels {cellname arc kitcell} {
-    set vdd [lithe::kit::get vdd]
-    set levels {}
-    set when [dict get $arc when]
-    if {$when ne ""} {
-        foreach lit [split [string map {" " ""} $when] &] {
-            if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*)$} $lit -> neg p]} {
-                lithe_error 4303 "arc [arc_name $arc] of $cellname: when '$when' is not a conjunction of pins"
-            }
-            dict set levels $p [expr {$neg eq "!" ? 0.0 : $vdd}]
-        }
-    }
-    foreach pg [lithe::liberty::groups $kitcell pin] {
-        set p [lindex [dict get $pg args] 0]
-        if {[lithe::liberty::attr $pg direction] ne "input" || $p eq [dict get $arc related_pin]} continue
-        if {![dict exists $levels $p]} {
-            lithe_error 4304 "arc [arc_name $arc] of $cellname: input $p has no level; give define_arc -when"
-        }
-    }
-    return $levels
-}
-
-proc lithe::char::arc_name {arc} {
-    return "[dict get $arc related_pin]->[dict get $arc pin]"
-}
-
-# Decks for one arc at one temperature, one per index_1 row: the models
-# load once per deck and the rows spread over the cores.
-proc lithe::char::arc_decks {cellname net arc grid temp} {
-    set cell [lithe::design::cell $cellname]
-    set kitcell [dict get $cell kit]
-    set base [dict create \
-        cell $cellname related_pin [dict get $arc related_pin] pin [dict get $arc pin] \
-        timing_sense [dict get $arc timing_sense] netlist_mode [dict get $net mode] \
-        corner [lithe::kit::get corner] temp $temp vdd [lithe::kit::get vdd] \
-        extrapolated [lithe::design::extrapolated $temp] \
-        models [lithe::kit::model_include [lithe::work::read_file [dict get $net netlist]]] netlist [dict get $net netlist] \
-        subckt [dict get $net subckt] ports [dict get $net ports] \
+# What a procedure's steps see of one cell at one condition.
+#   cell def cond kit header thr   the cell's name and definition, the
+#                                  condition, the kit, its Liberty header
+#                                  and trip points
+#   models options supplies        the deck's includes and levels
+proc lithe::char::context {cellname cond} {
+    set kit [lithe::design::kit]
+    set def [lithe::design::cell $cellname]
+    set header [lithe::kit::header $kit]
+    set net [dict get $def net]
+    return [dict create cell $cellname def $def cond $cond kit $kit header $header \
+        thr [lithe::thresholds::from_header $header [dict get $kit header_lib]] \
+        models [lithe::kit::model_include $kit [lithe::work::read_file [dict get $net netlist]]] \
         options [lithe::design::option_line] \
-        supplies [supplies $kitcell] side [side_levels $cellname $arc $kitcell] \
-        thr [thresholds]]
-    set decks {}
-    set i1 0
-    foreach slew [dict get $grid index_1] {
-        set points {}
-        set i2 0
-        foreach load [dict get $grid index_2] {
-            lappend points [list $i1 $i2 $slew $load]
-            incr i2
-        }
-        set spec [dict replace $base points $points]
-        set id "$cellname/[arc_name $arc]/[dict get $net mode]/${temp}C/row$i1"
-        lappend decks [list $id [lithe::deck::delay_deck $spec] $spec]
-        incr i1
-    }
-    return $decks
+        supplies [supplies $header [dict get $def kit] [lithe::cond::vdd $cond]]]
 }
 
-# The plan for arcs of one cell at temperatures with a netlist: its decks,
-# each a dict temp ai id text spec.  Grid size, each point against the
-# cell's own limits and each deck's transient length are checked here,
-# before any simulator starts.
-proc lithe::char::plan_arcs {cellname net arcs grid temps} {
-    set cell [lithe::design::cell $cellname]
-    set kitcell [dict get $cell kit]
-    set header [lithe::liberty::read_header [lithe::kit::get header_lib]]
-    lithe::limits::check_grid $cellname [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
-    foreach arc $arcs {
-        set lim [lithe::limits::cell_limits $kitcell $header [dict get $arc related_pin] [dict get $arc pin]]
-        set i1 0
-        foreach slew [dict get $grid index_1] {
-            set i2 0
-            foreach load [dict get $grid index_2] {
-                lithe::limits::check_point $cellname [arc_name $arc] $i1 $i2 $slew $load $lim
-                incr i2
+# Run the registered procedures (all, or those named) on cells at
+# conditions; returns dict cell -> condkey -> procedure -> contribution.
+proc lithe::char::run {cells conds {procs ""} {label characterize}} {
+    variable registry
+    if {$procs eq ""} { set procs [procedures] }
+    set items {}
+    foreach cellname $cells {
+        foreach cond $conds {
+            set ctx [context $cellname $cond]
+            foreach p $procs {
+                lappend items [dict create cell $cellname cond $cond proc $p ctx $ctx state {} done 0]
             }
-            incr i1
         }
     }
-    set plan {}
-    foreach temp $temps {
-        set ai 0
-        foreach arc $arcs {
-            foreach d [arc_decks $cellname $net $arc $grid $temp] {
-                lassign $d id text spec
-                lithe::limits::check_tran "cell $cellname arc [arc_name $arc] deck $id" $text
-                lappend plan [dict create temp $temp ai $ai id $id text $text spec $spec]
+    for {set round 0} {1} {incr round} {
+        set jobs {}
+        set owner {}
+        set k 0
+        foreach it $items {
+            if {![dict get $it done]} {
+                set steps [dict get $registry [dict get $it proc]]
+                lassign [{*}[dict get $steps plan] [dict get $it ctx] [dict get $it state]] decks state
+                dict set it state $state
+                if {![llength $decks]} {
+                    dict set it done 1
+                } else {
+                    foreach d $decks {
+                        set id [dict get $d id]
+                        if {[dict exists $owner $id]} {
+                            lithe_error 4309 "two decks share the id $id"
+                        }
+                        lithe::limits::check_tran "deck $id" [dict get $d text]
+                        dict set owner $id $k
+                        lappend jobs [list $id [dict get $d text]]
+                    }
+                }
+                lset items $k $it
             }
-            incr ai
+            incr k
+        }
+        if {![llength $jobs]} break
+        set outputs [lithe::runner::run $jobs [expr {$round ? "$label (round [expr {$round + 1}])" : $label}]]
+        set per {}
+        dict for {id k} $owner { dict set per $k $id [dict get $outputs $id] }
+        dict for {k outs} $per {
+            set it [lindex $items $k]
+            dict set it state outputs $outs
+            lset items $k $it
         }
     }
-    return $plan
-}
-
-# Measures of a plan's decks -> dict {temp {arc_index tables}} (see
-# lithe::tables::from_measures).  A missing measure is error 4201.
-proc lithe::char::collect_arcs {cellname arcs grid plan outputs} {
     set result {}
-    foreach d $plan {
-        set temp [dict get $d temp]
-        set arc [lindex $arcs [dict get $d ai]]
-        set raw [dict get $outputs [dict get $d id]]
-        set values [lithe::measure::parse $raw]
-        foreach p [dict get $d spec points] {
-            lassign $p i1 i2 slew load
-            foreach q {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall} {
-                set edge [expr {[string match *rise $q] ? "rise" : "fall"}]
-                set ctx [dict create cell $cellname arc "[arc_name $arc] ([dict get $arc timing_sense])" \
-                    edge [expr {[string match charge* $q] ? "input $edge" : "output $edge ($q)"}] \
-                    point "($i1,$i2) slew [lithe::deck::num $slew] ns load [lithe::deck::num $load] pF" \
-                    temp $temp]
-                set v [lithe::measure::require $values [lithe::deck::measure_name $q $i1 $i2] $ctx $raw]
-                dict set result $temp [dict get $d ai] $q $i1 $i2 $v
-            }
-        }
+    foreach it $items {
+        set steps [dict get $registry [dict get $it proc]]
+        dict set result [dict get $it cell] [lithe::cond::key [dict get $it cond]] [dict get $it proc] \
+            [{*}[dict get $steps collect] [dict get $it ctx] [dict get $it state]]
     }
-    # seconds -> library units; transitions scaled back by the derate
-    set thr [thresholds]
-    set out {}
-    dict for {temp per_arc} $result {
-        dict for {ai m} $per_arc {
-            dict set out $temp $ai [lithe::tables::from_measures $m $grid $thr [lithe::kit::get vdd]]
-        }
-    }
-    return $out
+    return $result
 }
 
-# Plan, run and collect arcs of one cell (the verifier's reruns at the
-# kit's own points use this).
-proc lithe::char::run_arcs {cellname net arcs grid temps {label run}} {
-    set plan [plan_arcs $cellname $net $arcs $grid $temps]
-    set outputs [lithe::runner::run [jobs $plan] $label]
-    return [collect_arcs $cellname $arcs $grid $plan $outputs]
-}
-
-proc lithe::char::jobs {plan} {
-    set jobs {}
-    foreach d $plan { lappend jobs [list [dict get $d id] [dict get $d text]] }
-    return $jobs
-}
-
-# Characterise every defined cell and arc at every temperature, storing the
-# tables in lithe::tables.  Every deck of every cell is planned (and every
-# limit checked) before the first simulator starts; they then run as one
-# batch over the cores.
+# Characterise every defined cell at every condition of the sweep and
+# store the contributions under each cell's definition key.
 proc lithe::char::characterize {} {
     set names [lithe::design::cell_names]
     if {![llength $names]} {
         lithe_error 4307 "characterize: no cell is defined (define_cell, define_arc and set_grid first)"
     }
-    set temps [lithe::design::temps]
-    set plans {}
+    set conds [lithe::design::conditions]
     foreach cellname $names {
         set cell [lithe::design::cell $cellname]
         if {![llength [dict get $cell arcs]]} {
             lithe_error 4305 "cell $cellname has no arcs: define_arc first"
         }
-        if {![dict exists $cell grid]} {
-            lithe_error 4306 "cell $cellname has no grid: set_grid first"
-        }
-        dict set plans $cellname [plan_arcs $cellname [dict get $cell net] [dict get $cell arcs] [dict get $cell grid] $temps]
+        lithe::design::cell_key $cellname
     }
-    set all {}
-    dict for {cellname plan} $plans { lappend all {*}[jobs $plan] }
-    set outputs [lithe::runner::run $all characterize]
-    dict for {cellname plan} $plans {
-        set cell [lithe::design::cell $cellname]
-        set r [collect_arcs $cellname [dict get $cell arcs] [dict get $cell grid] $plan $outputs]
-        dict for {temp per_arc} $r {
-            lithe::tables::store $cellname $temp $per_arc
+    set r [run $names $conds]
+    foreach cellname $names {
+        set key [lithe::design::cell_key $cellname]
+        foreach cond $conds {
+            lithe::tables::store $key $cond [dict get $r $cellname [lithe::cond::key $cond]]
         }
     }
 }

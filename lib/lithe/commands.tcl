@@ -7,11 +7,14 @@ package require lithe::cmdargs
 package require lithe::work
 package require lithe::kit
 package require lithe::design
+package require lithe::cond
 package require lithe::extract
 package require lithe::char
 package require lithe::tables
 package require lithe::libwrite
 package require lithe::runner
+package require lithe::proc::comb_delay
+package require lithe::proc::pin_cap
 
 namespace eval lithe::commands {
     namespace import ::lithe::cmdargs::*
@@ -32,7 +35,8 @@ proc set_kit {args} {
     ::lithe::cmdargs::check_float set_kit -vdd $vdd
     if {$vdd <= 0} { ::lithe::cmdargs::lithe_error 1201 "set_kit -vdd must be positive, got $vdd" }
     set models [expr {[info exists keys(-models)] ? $keys(-models) : ""}]
-    set k [lithe::kit::select [lindex $args 0] [string tolower $corner] $vdd $models]
+    set k [lithe::kit::resolve [lindex $args 0] [string tolower $corner] $vdd $models]
+    lithe::design::set_kit $k
     lithe::commands::log "kit [dict get $k name] ($corner, $vdd V) models [dict get $k models]"
 }
 
@@ -49,63 +53,52 @@ proc define_cell {args} {
     set name [lindex $args 0]
     set mode [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
     ::lithe::cmdargs::check_member define_cell -netlist $mode {extracted plain}
-    lithe::kit::get name
-    set kit [lithe::design::kit_cell $name]
-    set net [lithe::commands::netlist $name $mode]
-    lithe::design::set_cell $name [dict create name $name kit $kit net $net \
-        area [lithe::design::lef_area $name] arcs {}]
+    set k [lithe::design::kit]
+    set kc [lithe::design::kit_cell $k $name]
+    set net [lithe::extract::netlist $k $name $mode]
+    lithe::design::set_cell $name [dict create name $name kit $kc net $net \
+        area [lithe::design::lef_area $k $name] arcs {}]
     lithe::commands::log "cell $name: $mode netlist [dict get $net netlist][expr {$mode eq "extracted" ? " (LVS: [dict get $net lvs])" : ""}]"
 }
 
-# The netlist a cell is simulated with: Magic extraction checked by Netgen
-# LVS, or the kit's netlist as shipped.
-proc lithe::commands::netlist {name mode} {
-    if {$mode eq "extracted"} {
-        set net [lithe::extract::extracted $name]
-    } else {
-        set net [lithe::extract::plain $name]
-    }
-    dict set net mode $mode
-    return $net
-}
-
-::lithe::cmdargs::define_cmd_args define_arc {cell_name -related_pin pin -pin pin -timing_sense positive_unate|negative_unate [-timing_type combinational] [-when condition]}
+::lithe::cmdargs::define_cmd_args define_arc {cell_name -related_pin pin -pin pin [-timing_sense positive_unate|negative_unate] [-timing_type combinational] [-when condition]}
 proc define_arc {args} {
     ::lithe::cmdargs::parse_key_args define_arc args keys {-related_pin -pin -timing_sense -timing_type -when}
     ::lithe::cmdargs::check_argc define_arc $args 1
     set name [lindex $args 0]
     set cell [lithe::design::cell $name]
-    foreach k {-related_pin -pin -timing_sense} {
+    foreach k {-related_pin -pin} {
         if {![info exists keys($k)]} {
             ::lithe::cmdargs::lithe_error 1301 "define_arc $name: $k is required.\n  usage: [::lithe::cmdargs::cmd_usage define_arc]"
         }
     }
-    ::lithe::cmdargs::check_member define_arc -timing_sense $keys(-timing_sense) $lithe::commands::arcs_senses
+    set sense [expr {[info exists keys(-timing_sense)] ? $keys(-timing_sense) : ""}]
+    if {$sense ne ""} {
+        ::lithe::cmdargs::check_member define_arc -timing_sense $sense $lithe::commands::arcs_senses
+    }
     set tt [expr {[info exists keys(-timing_type)] ? $keys(-timing_type) : "combinational"}]
     ::lithe::cmdargs::check_member define_arc -timing_type $tt {combinational}
-    set pins {}
-    foreach p [lithe::liberty::groups [dict get $cell kit] pin] {
-        dict set pins [lindex [dict get $p args] 0] [lithe::liberty::attr $p direction]
-    }
+    set kc [dict get $cell kit]
     foreach {k want} {-related_pin input -pin output} {
         set p $keys($k)
-        if {![dict exists $pins $p] || [dict get $pins $p] ne $want} {
-            ::lithe::cmdargs::lithe_error 1302 "define_arc $name $k $p: the cell has no $want pin $p (pins: [dict keys $pins])"
+        if {$p ni [lithe::design::pins $kc $want]} {
+            ::lithe::cmdargs::lithe_error 1302 "define_arc $name $k $p: the cell has no $want pin $p (inputs: [lithe::design::pins $kc input]; outputs: [lithe::design::pins $kc output])"
         }
     }
-    set arc [dict create related_pin $keys(-related_pin) pin $keys(-pin) \
-        timing_sense $keys(-timing_sense) timing_type $tt \
-        when [expr {[info exists keys(-when)] ? $keys(-when) : ""}]]
+    set arc [lithe::design::make_arc $name $kc $keys(-related_pin) $keys(-pin) $sense \
+        [expr {[info exists keys(-when)] ? $keys(-when) : ""}]]
     set arcs [dict get $cell arcs]
-    if {$arc in $arcs} {
-        ::lithe::cmdargs::lithe_error 1303 "define_arc $name: arc $keys(-related_pin)->$keys(-pin) is already defined"
+    foreach a $arcs {
+        if {[dict get $a related_pin] eq $keys(-related_pin) && [dict get $a pin] eq $keys(-pin)} {
+            ::lithe::cmdargs::lithe_error 1303 "define_arc $name: arc $keys(-related_pin)->$keys(-pin) is already defined"
+        }
     }
     lithe::design::update_cell $name arcs [lappend arcs $arc]
 }
 
-::lithe::cmdargs::define_cmd_args set_grid {cell_name -from_kit | -index_1 slews_ns -index_2 loads_pf}
+::lithe::cmdargs::define_cmd_args set_grid {cell_name -from_kit | -index_1 slews -index_2 loads [-refine {n1 n2}]}
 proc set_grid {args} {
-    ::lithe::cmdargs::parse_key_args set_grid args keys {-index_1 -index_2} flags {-from_kit}
+    ::lithe::cmdargs::parse_key_args set_grid args keys {-index_1 -index_2 -refine} flags {-from_kit}
     ::lithe::cmdargs::check_argc set_grid $args 1
     set name [lindex $args 0]
     set cell [lithe::design::cell $name]
@@ -129,6 +122,17 @@ proc set_grid {args} {
             }
         }
         set grid [dict create index_1 $keys(-index_1) index_2 $keys(-index_2)]
+    }
+    # -refine {n1 n2}: n1 geometric points into every index_1 interval, n2
+    # into every index_2 interval; every given index is kept
+    if {[info exists keys(-refine)]} {
+        set r $keys(-refine)
+        if {[llength $r] != 2 || ![string is integer -strict [lindex $r 0]] || ![string is integer -strict [lindex $r 1]]
+            || [lindex $r 0] < 0 || [lindex $r 1] < 0} {
+            ::lithe::cmdargs::lithe_error 1405 "set_grid $name -refine '$r': give two counts {n1 n2} >= 0"
+        }
+        dict set grid index_1 [lithe::design::refine [dict get $grid index_1] [lindex $r 0]]
+        dict set grid index_2 [lithe::design::refine [dict get $grid index_2] [lindex $r 1]]
     }
     lithe::design::update_cell $name grid $grid
 }
@@ -180,7 +184,7 @@ proc set_temperature_sweep {args} {
         }
         # one library per temperature: a repeat, or two temperatures whose
         # library names collide, is refused rather than overwritten
-        set tag [lithe::kit::temp_tag $t]
+        set tag [lithe::cond::temp_tag $t]
         if {[dict exists $seen $tag]} {
             set other [dict get $seen $tag]
             if {$other == $t} {
@@ -209,7 +213,7 @@ proc characterize {args} {
     lithe::runner::reset_stats
     lithe::char::characterize
     array set s [lithe::runner::stats]
-    lithe::commands::log "characterize: $s(decks) deck(s), $s(hits) from cache, $s(runs) ngspice run(s)[expr {$s(bad_entries) ? ", $s(bad_entries) bad cache entr[expr {$s(bad_entries) == 1 ? "y" : "ies"}] moved aside and rerun" : ""}]"
+    lithe::commands::log "characterize: $s(decks) deck(s), $s(hits) from cache, $s(runs) ngspice run(s) ([format %.0f [expr {$s(run_ms) / 1000.0}]] core-s)[expr {$s(bad_entries) ? ", $s(bad_entries) bad cache entr[expr {$s(bad_entries) == 1 ? "y" : "ies"}] moved aside and rerun" : ""}]"
 }
 
 ::lithe::cmdargs::define_cmd_args write_liberty {-dir dir}

@@ -1,53 +1,40 @@
-# SPICE decks from template files.  Templates live in templates/ and read
-# like hand-written SPICE; {{NAME}} marks a field.  One small emitter per
-# stimulus kind (supplies, ramps, DC levels), as OpenRAM's stimuli.py does.
+# SPICE decks from the characteriser's template files (templates/*.sp).
+# One small emitter per stimulus kind (supplies, DC levels, ramps, the stop
+# of a transient), as OpenRAM's stimuli.py keeps them; the procedures in
+# procedures/ put them together.
 package provide lithe::deck 0.1
 package require lithe::cmdargs
+package require lithe::template
 
 namespace eval lithe::deck {
     namespace import ::lithe::cmdargs::lithe_error
     variable dir [file join [file dirname [file normalize [info script]]] templates]
-    variable cache
-    array set cache {}
-    # Simulator settings that every delay deck carries.  tran 1p is within
-    # 0.1% of a reltol 1e-6 / 0.1 ps reference (../shared/facts.md).
+    # Every transient of the characteriser: tran 1p is within 0.1% of a
+    # reltol 1e-6 / 0.1 ps reference (../shared/facts.md); the input ramp
+    # starts t0_ns after 0.
     variable tstep 1p
     variable t0_ns 0.02
+    # The largest time step of a transient: steps_per_swing steps over the
+    # output's swing at the row's previous (lighter) load, between 1 and
+    # 10 ps.  Checked against tran 1p on fast and slow rows of clkinvkapwr_4,
+    # isobufsrc_1 and isobufsrc_8: at 800 the worst entry moved by 2.4% of
+    # the verifier's 0.1% tolerance (0.026 ps at 1 ns), at 400 by up to 30%
+    # of it; 10-25% fewer time points than a 1 ps step.
+    variable steps_per_swing 800
+    variable tmax_min 1e-12
+    variable tmax_max 1e-11
 }
 
-proc lithe::deck::template {name} {
-    variable dir
-    variable cache
-    if {![info exists cache($name)]} {
-        set path [file join $dir $name]
-        if {![file readable $path]} {
-            lithe_error 4001 "deck template $path is missing"
-        }
-        set f [open $path r]
-        set cache($name) [read $f]
-        close $f
-    }
-    return $cache($name)
-}
-
-# Fill {{NAME}} fields; a field left unfilled is a template error.
 proc lithe::deck::fill {name fields} {
-    set map {}
-    dict for {k v} $fields { lappend map "{{$k}}" $v }
-    set text [string map $map [template $name]]
-    if {[regexp {\{\{([A-Z0-9_]+)\}\}} $text -> missing]} {
-        lithe_error 4002 "deck template $name: field {{$missing}} has no value"
-    }
-    return $text
+    variable dir
+    return [lithe::template::fill [file join $dir $name] $fields]
 }
 
-# Numbers in decks: 7 significant digits, as ngspice's meas keeps.
 proc lithe::deck::num {v} {
-    return [format %.7g $v]
+    return [lithe::template::num $v]
 }
 
-# --- stimulus emitters ------------------------------------------------------
-# One DC source per supply pin.
+# One DC source per supply pin: levels is pin -> volts.
 proc lithe::deck::supplies {levels} {
     set out {}
     dict for {pin v} $levels {
@@ -56,9 +43,13 @@ proc lithe::deck::supplies {levels} {
     return [join $out \n]
 }
 
-# A DC level on a side input.
-proc lithe::deck::dc_level {pin v} {
-    return "V$pin $pin 0 [num $v]"
+# DC levels on side inputs: levels is pin -> 0|1 (logic), at vdd.
+proc lithe::deck::dc_levels {levels vdd} {
+    set out {}
+    dict for {pin b} $levels {
+        lappend out "V$pin $pin 0 [num [expr {$b ? $vdd : 0.0}]]"
+    }
+    return [join $out \n]
 }
 
 # A PWL source whose points alter replaces per point and edge.
@@ -66,89 +57,39 @@ proc lithe::deck::ramp_source {pin v0} {
     return "V$pin $pin 0 PWL(0 [num $v0] 1n [num $v0])"
 }
 
-# Breakpoints of a linear ramp from v0 to v1 starting at t0, lasting tramp
-# (ns), written for alter @V[pwl].
+# Breakpoints of a linear ramp from v0 to v1 starting at t0 (ns), lasting
+# tramp (ns), written for alter @V[pwl].
 proc lithe::deck::ramp_pwl {t0 tramp v0 v1} {
     return "0 [num $v0] [num $t0]n [num $v0] [num [expr {$t0 + $tramp}]]n [num $v1]"
 }
 
-# --- the delay deck --------------------------------------------------------
-# spec: dict with cell, related_pin, pin, timing_sense, netlist_mode, corner,
-# temp, vdd, extrapolated, models, netlist, subckt, ports, options, supplies
-# (pin -> V), side (pin -> V), thr (threshold dict, see lithe::char), points
-# (list of {i1 i2 slew load}).  Returns the deck text.
-proc lithe::deck::delay_deck {spec} {
-    variable tstep
-    variable t0_ns
-    set thr [dict get $spec thr]
-    set vdd [dict get $spec vdd]
-    set rp [dict get $spec related_pin]
-    set pin [dict get $spec pin]
-    set sense [dict get $spec timing_sense]
-    set vsrc V$rp
-    set blocks {}
-    foreach p [dict get $spec points] {
-        lassign $p i1 i2 slew load
-        # The ramp lasts the index slew scaled from the slew trip points to
-        # the full swing (slew_derate_from_library keeps table = measured/derate).
-        foreach in_edge {rise fall} {
-            set out_edge [output_edge $sense $in_edge]
-            set span [expr {([dict get $thr slew_upper_$in_edge] - [dict get $thr slew_lower_$in_edge]) / 100.0}]
-            set tramp [expr {$slew * [dict get $thr derate] / $span}]
-            lassign [expr {$in_edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
-            if {$out_edge eq "rise"} {
-                set vs_from [expr {$vdd * [dict get $thr slew_lower_rise] / 100.0}]
-                set vs_to [expr {$vdd * [dict get $thr slew_upper_rise] / 100.0}]
-            } else {
-                set vs_from [expr {$vdd * [dict get $thr slew_upper_fall] / 100.0}]
-                set vs_to [expr {$vdd * [dict get $thr slew_lower_fall] / 100.0}]
-            }
-            # Long enough for the output to pass its last trip point with a
-            # wide margin at 150 C; a miss is caught as a failed measure.
-            set tstop [expr {$t0_ns + $tramp + 0.5 + 8.0 * $load}]
-            lappend blocks [fill delay_edge.sp [dict create \
-                I1 $i1 I2 $i2 SLEW [num $slew] LOAD [num $load] \
-                RELATED_PIN $rp PIN $pin IN_EDGE $in_edge OUT_EDGE $out_edge \
-                VSRC $vsrc PWL [ramp_pwl $t0_ns $tramp $v0 $v1] \
-                TSTEP $tstep TSTOP [num $tstop] \
-                VIN_TH [num [expr {$vdd * [dict get $thr input_$in_edge] / 100.0}]] \
-                VOUT_TH [num [expr {$vdd * [dict get $thr output_$out_edge] / 100.0}]] \
-                VSLEW_FROM [num $vs_from] VSLEW_TO [num $vs_to] \
-                DELAY_NAME [measure_name cell_$out_edge $i1 $i2] \
-                SLEW_NAME [measure_name ${out_edge}_transition $i1 $i2] \
-                CHARGE_NAME [measure_name charge_$in_edge $i1 $i2]]]
-        }
-    }
-    set side {}
-    dict for {p v} [dict get $spec side] { lappend side [dc_level $p $v] }
-    set ports {}
-    foreach p [dict get $spec ports] { lappend ports $p }
-    return [fill delay.sp [dict create \
-        CELL [dict get $spec cell] RELATED_PIN $rp PIN $pin TIMING_SENSE $sense \
-        NETLIST_MODE [dict get $spec netlist_mode] CORNER [dict get $spec corner] \
-        TEMP [num [dict get $spec temp]] VDD [num $vdd] \
-        EXTRAPOLATION [expr {[dict get $spec extrapolated]
-            ? "EXTRAPOLATION: at or above 125 C, beyond the temperatures the models were fitted for"
-            : "within the models' fitted temperature range"}] \
-        NPOINTS [llength [dict get $spec points]] \
-        THRESHOLDS [threshold_note $thr] \
-        MODELS [dict get $spec models] NETLIST [dict get $spec netlist] \
-        OPTIONS [dict get $spec options] \
-        SUPPLIES [supplies [dict get $spec supplies]] \
-        STIMULUS [ramp_source $rp 0] \
-        SIDE_INPUTS [join $side \n] \
-        PORTS [join $ports] SUBCKT [dict get $spec subckt] \
-        LOAD0 [num [lindex [dict get $spec points] 0 3]]p \
-        POINTS [join $blocks \n]]]
+# The stop of a transient once node has passed level (volts) going edge:
+# the transient ends there, not at its nominal stop time (ngspice's
+# breakpoint; `delete all` after the tran clears it for the next point).
+proc lithe::deck::stop_when {node edge level} {
+    return "stop when v($node) [expr {$edge eq "rise" ? ">" : "<"}] [num $level]"
 }
 
-proc lithe::deck::threshold_note {thr} {
-    return [format "delay in %g/%g%% out %g/%g%%, slew rise %g-%g%% fall %g-%g%%, derate %g" \
-        [dict get $thr input_rise] [dict get $thr input_fall] \
-        [dict get $thr output_rise] [dict get $thr output_fall] \
-        [dict get $thr slew_lower_rise] [dict get $thr slew_upper_rise] \
-        [dict get $thr slew_lower_fall] [dict get $thr slew_upper_fall] \
-        [dict get $thr derate]]
+# The control variable holding the largest time step of the next transient
+# whose output goes edge, set to the smallest step first.
+proc lithe::deck::tmax_init {edges} {
+    variable tmax_min
+    return [join [lmap e $edges { format "set tmax_%s = %s" $e $tmax_min }] \n]
+}
+
+# Lines after a transient's measures: the next transient of the same
+# output edge steps at most 1/steps_per_swing of this one's swing, the swing
+# taken from its slew measure (vector, seconds, between trip points
+# spanning span of the swing).
+proc lithe::deck::next_tmax {edge vector span} {
+    variable steps_per_swing
+    variable tmax_min
+    variable tmax_max
+    set k [num [expr {$span * $steps_per_swing}]]
+    return [join [list "let tmx = $vector / $k" \
+        "if tmx < $tmax_min" "let tmx = $tmax_min" "end" \
+        "if tmx > $tmax_max" "let tmx = $tmax_max" "end" \
+        "set tmax_$edge = \"\$&tmx\""] \n]
 }
 
 # Output edge for an input edge under a timing sense.
@@ -162,9 +103,14 @@ proc lithe::deck::output_edge {sense in_edge} {
     }
 }
 
-# ngspice vector names: quantity abbreviation plus the grid point.
-proc lithe::deck::measure_name {quantity i1 i2} {
-    set abbrev [dict get {cell_rise cr cell_fall cf rise_transition rt
-        fall_transition ft charge_rise qr charge_fall qf} $quantity]
-    return ${abbrev}_${i1}_${i2}
+# Levels of the edge: {from to} in volts.
+proc lithe::deck::rails {edge vdd} {
+    return [expr {$edge eq "rise" ? [list 0.0 $vdd] : [list $vdd 0.0]}]
+}
+
+# The header lines every deck of the characteriser carries.
+proc lithe::deck::extrapolation_note {extrapolated} {
+    return [expr {$extrapolated
+        ? "EXTRAPOLATION: at or above 125 C, beyond the temperatures the models were fitted for"
+        : "within the models' fitted temperature range"}]
 }

@@ -1,21 +1,39 @@
 # The definition: kit, cells, arcs, grids, temperatures and simulator
-# options, as the user commands set them.  Everything downstream reads it.
+# options, as the user commands set them.  Everything downstream reads it;
+# the operating conditions of a run are made here, once per sweep point.
 package provide lithe::design 0.1
 package require lithe::cmdargs
 package require lithe::kit
 package require lithe::liberty
+package require lithe::cond
+package require lithe::func
+package require lithe::hash
 
 namespace eval lithe::design {
     namespace import ::lithe::cmdargs::lithe_error
+    variable kit {}
     variable cells {}
     variable temps {}
     variable options {}
 }
 
 proc lithe::design::reset {} {
+    variable kit {}
     variable cells {}
     variable temps {}
     variable options {}
+}
+
+proc lithe::design::set_kit {k} {
+    variable kit $k
+}
+
+proc lithe::design::kit {} {
+    variable kit
+    if {$kit eq {}} {
+        lithe_error 2004 "no kit selected: call set_kit first"
+    }
+    return $kit
 }
 
 proc lithe::design::cell {name} {
@@ -54,6 +72,13 @@ proc lithe::design::set_temps {list} {
     variable temps [lsort -real -unique $list]
 }
 
+# The operating conditions of the sweep: one {corner vdd temp} record per
+# temperature, at the kit's corner and VDD.
+proc lithe::design::conditions {} {
+    set k [kit]
+    return [lmap t [temps] { lithe::cond::make [dict get $k corner] [dict get $k vdd] $t }]
+}
+
 proc lithe::design::options {} {
     variable options
     return $options
@@ -72,18 +97,29 @@ proc lithe::design::option_line {} {
     return [join $out]
 }
 
-# Temperatures at or above 125 C lie beyond the range the sky130 models were
-# fitted for; decks and libraries there are marked as extrapolations.
-proc lithe::design::extrapolated {temp} {
-    return [expr {$temp >= 125}]
+# What decides the tables of one cell: the kit's models, corner and VDD, the
+# options, the netlist (by content), the arcs and the grid.  Results are
+# stored under its hash, so tables made for another definition are never
+# written for this one.
+proc lithe::design::cell_key {name} {
+    set k [kit]
+    set c [cell $name]
+    if {![dict exists $c grid]} {
+        lithe_error 4306 "cell $name has no grid: set_grid first"
+    }
+    return [lithe::hash::text [list \
+        [dict get $k name] [dict get $k models] [lithe::hash::file [dict get $k models]] \
+        [dict get $k corner] [dict get $k vdd] [options] \
+        $name [dict get $c net mode] [dict get $c net sha256] \
+        [dict get $c arcs] [dict get $c grid]]]
 }
 
 # The kit's Liberty description of a cell (pins, pg_pins, function), read
 # from the header library for its structure only: never its numbers.
-proc lithe::design::kit_cell {name} {
-    set g [lithe::liberty::read_cell [lithe::kit::get header_lib] $name]
+proc lithe::design::kit_cell {k name} {
+    set g [lithe::liberty::read_cell [dict get $k header_lib] $name]
     if {$g eq {}} {
-        lithe_error 1103 "cell $name is not in the kit's Liberty [lithe::kit::get header_lib]"
+        lithe_error 1103 "cell $name is not in the kit's Liberty [dict get $k header_lib]"
     }
     return $g
 }
@@ -101,12 +137,88 @@ proc lithe::design::kit_delay_table {kitcell} {
 }
 
 # Cell area from the kit's LEF (SIZE w BY h), the layout's own figure.
-proc lithe::design::lef_area {name} {
-    set lef [file join [lithe::kit::stdlib_dir] lef [lithe::kit::get stdlib].lef]
+proc lithe::design::lef_area {k name} {
+    set lef [file join [lithe::kit::stdlib_dir $k] lef [dict get $k stdlib].lef]
     set text [lithe::work::read_file $lef]
     set at [string first "MACRO $name\n" $text]
     if {$at < 0 || ![regexp -start $at {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> w h]} {
         lithe_error 1104 "cell $name has no MACRO SIZE in $lef"
     }
     return [expr {$w * $h}]
+}
+
+# Pins of a kit cell by direction, in the kit's order.
+proc lithe::design::pins {kitcell direction} {
+    set out {}
+    foreach p [lithe::liberty::groups $kitcell pin] {
+        if {[lithe::liberty::attr $p direction] eq $direction} {
+            lappend out [lindex [dict get $p args] 0]
+        }
+    }
+    return $out
+}
+
+# Refine a sorted index list: n points inserted into every interval,
+# geometric (the kit's indices are geometric), arithmetic where an end is 0.
+proc lithe::design::refine {indices n} {
+    if {$n <= 0 || [llength $indices] < 2} { return $indices }
+    set out [list [lindex $indices 0]]
+    foreach a [lrange $indices 0 end-1] b [lrange $indices 1 end] {
+        for {set k 1} {$k <= $n} {incr k} {
+            set f [expr {double($k) / ($n + 1)}]
+            if {$a > 0 && $b > 0} {
+                lappend out [format %.7g [expr {$a * pow($b / double($a), $f)}]]
+            } else {
+                lappend out [format %.7g [expr {$a + ($b - $a) * $f}]]
+            }
+        }
+        lappend out $b
+    }
+    return $out
+}
+
+# An arc of a combinational cell, checked against the cell's function and
+# completed: side is the level (0/1) of every other input.  when, when
+# given, fixes side inputs; the rest take the first non-masking state of the
+# Boolean difference.  A when under which the arc is masked, or a timing
+# sense the function contradicts, is an error naming cell and arc.
+proc lithe::design::make_arc {cellname kitcell related_pin pin sense when} {
+    set name "$related_pin->$pin"
+    set inputs [pins $kitcell input]
+    set opin [lithe::liberty::group $kitcell pin $pin]
+    set func [lithe::liberty::attr $opin function]
+    if {$func eq ""} {
+        lithe_error 1304 "define_arc $cellname $name: output $pin has no function in the kit's Liberty"
+    }
+    set given {}
+    if {$when ne ""} {
+        set given [lithe::func::when_parse $when]
+        dict for {p v} $given {
+            if {$p ni $inputs || $p eq $related_pin} {
+                lithe_error 1305 "define_arc $cellname $name -when \"$when\": $p is not a side input of the arc (side inputs: [join [lsearch -all -inline -not -exact $inputs $related_pin] {, }])"
+            }
+        }
+    }
+    set states [lithe::func::sensitizing $func $related_pin $inputs]
+    set side {}
+    foreach s $states {
+        set ok 1
+        dict for {p v} $given {
+            if {[dict get $s $p] != $v} { set ok 0; break }
+        }
+        if {$ok} { set side $s; break }
+    }
+    if {![llength $states] || ($side eq {} && [llength $inputs] > 1)} {
+        lithe_error 1306 "define_arc $cellname $name[expr {$when ne "" ? " -when \"$when\"" : ""}]: the arc is masked: $pin = $func does not depend on $related_pin[expr {$when ne "" ? " when $when" : ""}]"
+    }
+    set found [lithe::func::sense_under $func $related_pin $side]
+    if {$sense eq ""} {
+        set sense $found
+    } elseif {$sense ne $found} {
+        lithe_error 1307 "define_arc $cellname $name -timing_sense $sense: the function $pin = $func is $found in $related_pin[expr {[dict size $side] ? " with [lithe::func::when_string $side]" : ""}]"
+    }
+    # the written when: the full side state, when the user named one
+    set w [expr {$when ne "" ? [lithe::func::when_string $side] : ""}]
+    return [dict create related_pin $related_pin pin $pin timing_sense $sense \
+        timing_type combinational when $w side $side]
 }

@@ -8,6 +8,7 @@ package require lithe::cmdargs
 package require lithe::hash
 package require lithe::work
 package require lithe::kit
+package require lithe::tool
 
 namespace eval lithe::extract {
     namespace import ::lithe::cmdargs::lithe_error
@@ -104,14 +105,13 @@ proc lithe::extract::canonical {block} {
     return "[join $out \n]\n"
 }
 
-proc lithe::extract::kit_netlist {} {
-    set stdlib [lithe::kit::get stdlib]
-    return [file join [lithe::kit::stdlib_dir] spice $stdlib.spice]
+proc lithe::extract::kit_netlist {kit} {
+    return [file join [lithe::kit::stdlib_dir $kit] spice [dict get $kit stdlib].spice]
 }
 
 # The kit's subckt block for CELL (error 3004 when absent).
-proc lithe::extract::kit_subckt {cell} {
-    set spice [kit_netlist]
+proc lithe::extract::kit_subckt {kit cell} {
+    set spice [kit_netlist $kit]
     set block [subckt_text [lithe::work::read_file $spice] $cell]
     if {$block eq ""} {
         lithe_error 3006 "cell $cell has no subckt in the kit netlist $spice"
@@ -126,29 +126,29 @@ proc lithe::extract::write_if_changed {path text} {
     lithe::work::write_atomic $path $text
 }
 
-proc lithe::extract::plain {cell} {
+proc lithe::extract::plain {kit cell} {
     set dir [lithe::work::dir run plain $cell]
     set subckt ${cell}__plain
     set path [file join $dir $subckt.spice]
-    set text "* $cell from the kit netlist [file tail [kit_netlist]], renamed $subckt\n"
-    append text [rename_subckt [kit_subckt $cell] $cell $subckt]
+    set text "* $cell from the kit netlist [file tail [kit_netlist $kit]], renamed $subckt\n"
+    append text [rename_subckt [kit_subckt $kit $cell] $cell $subckt]
     write_if_changed $path $text
     return [dict create netlist $path subckt $subckt \
         ports [subckt_ports $path $subckt] lvs_report "" lvs "" run_dir $dir]
 }
 
 # Input hashes that decide whether a cached extraction is still valid.
-proc lithe::extract::stamp {mag} {
+proc lithe::extract::stamp {kit mag} {
     variable recipe
     return [list recipe $recipe \
         mag [lithe::hash::file $mag] \
-        magicrc [lithe::hash::file [lithe::kit::get magicrc]] \
-        spice [lithe::hash::file [kit_netlist]] \
-        netgen [lithe::hash::file [lithe::kit::get netgen]]]
+        magicrc [lithe::hash::file [dict get $kit magicrc]] \
+        spice [lithe::hash::file [kit_netlist $kit]] \
+        netgen [lithe::hash::file [dict get $kit netgen]]]
 }
 
-proc lithe::extract::extracted {cell} {
-    set mag [file join [lithe::kit::stdlib_dir] mag $cell.mag]
+proc lithe::extract::extracted {kit cell} {
+    set mag [file join [lithe::kit::stdlib_dir $kit] mag $cell.mag]
     if {![file exists $mag]} {
         lithe_error 3003 "no layout for cell $cell: $mag is missing"
     }
@@ -161,7 +161,7 @@ proc lithe::extract::extracted {cell} {
         lvs_report $report lvs "Circuits match uniquely." run_dir $dir]
 
     # Reuse when the inputs are unchanged and the outputs are intact.
-    set want [stamp $mag]
+    set want [stamp $kit $mag]
     if {[file exists $stampfile] && [file exists $netlist] && [file exists $report]} {
         set have [lithe::work::read_file $stampfile]
         if {[dict exists $have inputs] && [dict get $have inputs] eq $want
@@ -194,26 +194,25 @@ proc lithe::extract::extracted {cell} {
         "ext2spice subcircuit top on" \
         [list ext2spice -o $sim_raw] \
         "quit -noprompt"] \n]\n
-    set cmd [list magic -dnull -noconsole -rcfile [lithe::kit::get magicrc] $script]
-    set failed [catch {exec {*}$cmd < /dev/null > $log 2>@1} msg]
-    if {$failed || ![file exists $lvs_raw] || ![file exists $sim_raw]} {
+    set margs [list -dnull -noconsole -rcfile [dict get $kit magicrc] $script]
+    set code [lithe::tool::run magic $margs $log]
+    if {$code || ![file exists $lvs_raw] || ![file exists $sim_raw]} {
         file delete $lvs_raw $sim_raw
-        lithe_error 3001 "Magic failed to extract $cell: [join $cmd " "] (log $log)"
+        lithe_error 3001 "Magic failed to extract $cell (exit $code): magic [join $margs " "] (log $log)"
     }
     set block [subckt_text [lithe::work::read_file $sim_raw] $cell]
     if {$block eq ""} {
         file delete $lvs_raw $sim_raw
-        lithe_error 3005 "Magic's netlist for $cell has no subckt $cell: [join $cmd " "] (log $log)"
+        lithe_error 3005 "Magic's netlist for $cell has no subckt $cell (log $log)"
     }
 
     # Netgen against the kit's subckt alone: reading the whole kit netlist
     # costs ~0.5 s, the one subckt ~0.03 s.
     set ref [file join $dir ref.spice]
-    write_if_changed $ref [kit_subckt $cell]
-    set ncmd [list netgen -batch lvs "$lvs_raw $cell" "$ref $cell" \
-        [lithe::kit::get netgen] $report]
+    write_if_changed $ref [kit_subckt $kit $cell]
     file delete $report
-    catch {exec {*}$ncmd < /dev/null > [file join $dir netgen.log] 2>@1}
+    lithe::tool::run netgen [list -batch lvs "$lvs_raw $cell" "$ref $cell" \
+        [dict get $kit netgen] $report] [file join $dir netgen.log]
     file rename -force $lvs_raw [file join $dir lvs.spice]
     if {![file exists $report]
         || ![regexp {Final result:\s*Circuits match uniquely\.} [lithe::work::read_file $report]]} {
@@ -230,4 +229,18 @@ proc lithe::extract::extracted {cell} {
         [list inputs $want netlist [lithe::hash::file $netlist]]\n
     dict set result ports [subckt_ports $netlist $subckt]
     return $result
+}
+
+# The netlist a cell is simulated with, by mode: extracted (Magic, LVS
+# checked by Netgen) or plain (the kit's netlist as shipped).  Adds mode and
+# the netlist's sha256, which the manifest records.
+proc lithe::extract::netlist {kit cell mode} {
+    switch -- $mode {
+        extracted { set net [extracted $kit $cell] }
+        plain { set net [plain $kit $cell] }
+        default { lithe_error 3007 "netlist mode '$mode' of cell $cell is neither extracted nor plain" }
+    }
+    dict set net mode $mode
+    dict set net sha256 [lithe::hash::file [dict get $net netlist]]
+    return $net
 }

@@ -4,6 +4,8 @@ package provide lithe::kit 0.1
 package require lithe::cmdargs
 package require lithe::hash
 package require lithe::work
+package require lithe::liberty
+package require lithe::cond
 
 namespace eval lithe::kit {
     namespace import ::lithe::cmdargs::lithe_error
@@ -18,9 +20,10 @@ namespace eval lithe::kit {
             header_lib libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
         }
     }
-    variable current {}
     variable include_memo
     array set include_memo {}
+    variable header_memo
+    array set header_memo {}
 }
 
 # The folder holding the kits: $PDK_ROOT, and nowhere else.
@@ -32,11 +35,14 @@ proc lithe::kit::pdk_root {name} {
     lithe_error 2006 "nokit: PDK_ROOT is not set, so no kit '$name' can be looked for; set PDK_ROOT to the folder that holds $name (looked in: nothing)"
 }
 
-# Select the kit.  Error 2001 (nokit) when the name is unknown or the kit
-# is not where it should be; 2002 when the corner is not in the models.
-proc lithe::kit::select {name corner vdd {models ""}} {
+# The kit record: name, root, the paths of its model library, Magic and
+# Netgen set-up and reference Liberty, the corner (a .lib section of the
+# models) and VDD.  Error 2001 (nokit) when the name is unknown, 2005 when
+# the kit is not where it should be, 2002 when the corner is not in the
+# models.  No state: the definition keeps the record (lithe::design), the
+# verifier makes its own from a library's manifest.
+proc lithe::kit::resolve {name corner vdd {models ""}} {
     variable known
-    variable current
     set root [file join [pdk_root $name] $name]
     if {![info exists known($name)]} {
         lithe_error 2001 "nokit: LITHE does not know the kit '$name' (known: [join [array names known] {, }]); looked in $root"
@@ -61,51 +67,30 @@ proc lithe::kit::select {name corner vdd {models ""}} {
     dict set k name $name
     dict set k root $root
     dict set k corner $corner
-    dict set k vdd $vdd
-    set current $k
+    dict set k vdd [format %.6g $vdd]
     return $k
 }
 
-proc lithe::kit::get {key} {
-    variable current
-    if {$current eq {}} {
-        lithe_error 2004 "no kit selected: call set_kit first"
+proc lithe::kit::stdlib_dir {kit} {
+    return [file join [dict get $kit root] libs.ref [dict get $kit stdlib]]
+}
+
+# The parsed header of the kit's reference Liberty (units, trip points,
+# templates, voltage_map), read once per file.
+proc lithe::kit::header {kit} {
+    variable header_memo
+    set p [dict get $kit header_lib]
+    if {![info exists header_memo($p)]} {
+        set header_memo($p) [lithe::liberty::read_header $p]
     }
-    return [dict get $current $key]
+    return $header_memo($p)
 }
 
-proc lithe::kit::selected {} {
-    variable current
-    return [expr {$current ne {}}]
-}
-
-proc lithe::kit::stdlib_dir {} {
-    return [file join [get root] libs.ref [get stdlib]]
-}
-
-# The kit's own Liberty at a corner/temperature, or "" when it ships none.
-proc lithe::kit::reference_liberty {temp} {
-    set f [file join [stdlib_dir] lib "[get stdlib]__[corner_name [get corner] $temp [get vdd]].lib"]
+# The kit's own Liberty at a condition, or "" when it ships none.
+proc lithe::kit::reference_liberty {kit cond} {
+    set f [file join [stdlib_dir $kit] lib "[dict get $kit stdlib]__[lithe::cond::name $cond].lib"]
     if {[file exists $f]} { return $f }
     return ""
-}
-
-# Liberty corner names as the kit spells them: tt_025C_1v80, tt_n40C_1v80.
-proc lithe::kit::corner_name {corner temp vdd} {
-    set v [format %.2f $vdd]
-    return "${corner}_[temp_tag $temp]C_[string map {. v} $v]"
-}
-
-# The temperature part of a corner name: whole degrees as the kit writes
-# them (025, n40); a fraction keeps up to four decimals (025p5, n02p25), so
-# that 25.5 and 26 C get libraries of their own.
-proc lithe::kit::temp_tag {temp} {
-    set a [string trimright [string trimright [format %.4f [expr {abs(double($temp))}]] 0] .]
-    lassign [split $a .] whole frac
-    set neg [expr {$temp < 0 && $a ne "0"}]
-    set ts [format [expr {$neg ? "n%02d" : "%03d"}] [scan $whole %d]]
-    if {$frac ne ""} { append ts p$frac }
-    return $ts
 }
 
 proc lithe::kit::lib_sections {libfile} {
@@ -205,9 +190,9 @@ proc lithe::kit::tokens {text} {
     return $t
 }
 
-proc lithe::kit::trim {netlist_text} {
-    set libfile [get models]
-    set corner [get corner]
+proc lithe::kit::trim {kit netlist_text} {
+    set libfile [dict get $kit models]
+    set corner [dict get $kit corner]
     set files {}
     set stmts [expand_section $libfile $corner files]
     if {![llength $stmts]} {
@@ -284,20 +269,20 @@ proc lithe::kit::trim {netlist_text} {
 # The trimmed include for a netlist, written once under the work folder and
 # named by the hash of its content; trimming reads 2 MB of models, so the
 # path is remembered per netlist and model selection within a process.
-proc lithe::kit::model_include {netlist_text} {
+proc lithe::kit::model_include {kit netlist_text} {
     variable include_memo
-    set key [list $netlist_text [get models] [get corner]]
+    set key [list $netlist_text [dict get $kit models] [dict get $kit corner]]
     if {![info exists include_memo($key)] || ![file exists $include_memo($key)]} {
-        set include_memo($key) [write_include $netlist_text]
+        set include_memo($key) [write_include $kit $netlist_text]
     }
     return $include_memo($key)
 }
 
-proc lithe::kit::write_include {netlist_text} {
+proc lithe::kit::write_include {kit netlist_text} {
     set dir [lithe::work::dir models]
-    set text [trim $netlist_text]
+    set text [trim $kit $netlist_text]
     set h [lithe::hash::text $text]
-    set path [file join $dir "[get corner]_[string range $h 0 15].spice"]
+    set path [file join $dir "[dict get $kit corner]_[string range $h 0 15].spice"]
     if {![file exists $path]} {
         lithe::work::write_atomic $path $text
     }

@@ -10,7 +10,7 @@ package require lithe::cmdargs
 
 namespace eval lithe::liberty {
     namespace import ::lithe::cmdargs::lithe_error
-    namespace export quote fmt_num fmt_list emit_item emit_group emit_arg
+    namespace export quote fmt_num fmt_list emit_item emit_group emit_arg simple complex group_item table
 }
 
 # Tokens: {text line}.  Comments and line continuations are dropped.
@@ -268,7 +268,50 @@ proc lithe::liberty::slurp {path} {
     return [lindex $slurped 1]
 }
 
-# --- writer primitives ------------------------------------------------------
+# --- units ------------------------------------------------------------------
+# The library's time and capacitance units in SI: dict time (seconds per
+# unit) cap (farads per unit), from time_unit ("1ns") and
+# capacitive_load_unit (1, pf).  Error 5010/5011 naming the library.
+proc lithe::liberty::units {lib where} {
+    set u [attr $lib time_unit]
+    if {![regexp {^([0-9.]+)(ps|ns|us)$} $u -> n unit]} {
+        lithe_error 5010 "Liberty $where: time_unit '$u' not understood"
+    }
+    set time [expr {$n * [dict get {ps 1e-12 ns 1e-9 us 1e-6} $unit]}]
+    lassign [cattr $lib capacitive_load_unit] n unit
+    set unit [string tolower $unit]
+    if {![string is double -strict $n] || ![dict exists {ff 1 pf 1 nf 1} $unit]} {
+        lithe_error 5011 "Liberty $where: capacitive_load_unit '$n $unit' not understood"
+    }
+    set cap [expr {$n * [dict get {ff 1e-15 pf 1e-12 nf 1e-9} $unit]}]
+    return [dict create time $time cap $cap]
+}
+
+# --- groups as data ---------------------------------------------------------
+# Items as the reader makes them, so that written and read groups have one
+# shape: {simple NAME VALUE} {complex NAME ARGS} {group GROUP}.
+proc lithe::liberty::simple {name value} {
+    return [list simple $name $value]
+}
+
+proc lithe::liberty::complex {name args} {
+    return [list complex $name $args]
+}
+
+proc lithe::liberty::group_item {type gargs items} {
+    return [list group [dict create type $type args $gargs items $items]]
+}
+
+# A table group: type (cell_rise ...), template name, indices and rows of
+# values, numbers written with fmt_num.
+proc lithe::liberty::table {type template index_1 index_2 rows} {
+    set items [list [complex index_1 [fmt_list $index_1]]]
+    if {[llength $index_2]} { lappend items [complex index_2 [fmt_list $index_2]] }
+    lappend items [complex values {*}[lmap row $rows { fmt_list $row }]]
+    return [group_item $type [list $template] $items]
+}
+
+# --- the emitter -------------------------------------------------------------
 proc lithe::liberty::quote {v} {
     return "\"$v\""
 }
@@ -283,7 +326,9 @@ proc lithe::liberty::fmt_list {vals} {
     return [join $out ", "]
 }
 
-# Re-emit a parsed group (used for header groups taken from the kit).
+# The one emitter of Liberty text: a group (as read or as built) with its
+# items, four spaces per level.  Numbers bare, everything else quoted, as
+# the kit writes them; a table's values one row per line.
 proc lithe::liberty::emit_group {g indent} {
     set pad [string repeat " " $indent]
     set args {}
@@ -296,7 +341,6 @@ proc lithe::liberty::emit_group {g indent} {
     return $out
 }
 
-# Numbers bare, everything else quoted, as the kit writes them.
 proc lithe::liberty::emit_arg {a} {
     if {[string is double -strict $a]} { return $a }
     return [quote $a]
@@ -311,6 +355,9 @@ proc lithe::liberty::emit_item {it indent} {
         complex {
             set args {}
             foreach a [lindex $it 2] { lappend args [emit_arg $a] }
+            if {[lindex $it 1] eq "values" && [llength $args] > 1} {
+                return "$pad[lindex $it 1]([join $args ", \\\n$pad    "]);\n"
+            }
             return "$pad[lindex $it 1]([join $args {, }]);\n"
         }
         group {

@@ -1,58 +1,78 @@
-# Writing LITHE's Liberty: one library per temperature.  The header (units,
-# trip points, derate, table templates, voltage_map) is taken from the kit's
-# Liberty header; the cell's structure (pins, pg_pins, function, power
-# intent) from the kit's description of the cell; every number in a table,
-# and each pin capacitance, from LITHE's own runs.
+# Writing LITHE's Liberty: one library per operating condition of the
+# sweep, built as Liberty groups (data) and written through the one emitter
+# (lithe::liberty::emit_group).  The header (units, trip points, derate,
+# voltage_map) is the kit's; table templates are declared for the tables
+# written; each cell's structure (pins, pg_pins, function, power intent)
+# is the kit's cell's; every number in a table, and each pin capacitance,
+# comes from LITHE's own runs (the procedures' contributions).  Beside the
+# libraries, a manifest tells the verifier what it cannot read from them:
+# the kit, its models, the netlists and the simulator options.
 package provide lithe::libwrite 0.1
 package require lithe::cmdargs
 package require lithe::kit
 package require lithe::liberty
 package require lithe::design
 package require lithe::tables
+package require lithe::cond
+package require lithe::char
+package require lithe::runner
+package require lithe::hash
 
 namespace eval lithe::libwrite {
     namespace import ::lithe::cmdargs::lithe_error
-    namespace import ::lithe::liberty::fmt_list ::lithe::liberty::fmt_num \
-        ::lithe::liberty::quote ::lithe::liberty::emit_item ::lithe::liberty::emit_group
+    namespace import ::lithe::liberty::simple ::lithe::liberty::complex \
+        ::lithe::liberty::group_item ::lithe::liberty::fmt_num ::lithe::liberty::quote
     # Header items not carried over: LITHE characterises no wire loads,
-    # power or driver waveforms yet, and writes its own operating point.
+    # power or driver waveforms yet, writes its own operating point and
+    # declares the templates its tables use.
     variable drop_groups {wire_load power_lut_template normalized_driver_waveform operating_conditions lu_table_template}
     variable drop_simple {default_wire_load default_wire_load_mode default_operating_conditions
         nom_temperature nom_voltage nom_process}
-    # Structural, non-numeric attributes copied from the kit's cell and pins.
+    # Structural attributes copied from the kit's cell and pins.
     variable cell_attrs {cell_footprint always_on is_isolation_cell is_level_shifter dont_use dont_touch}
     variable pin_attrs {direction function power_down_function related_power_pin related_ground_pin
         clock isolation_cell_enable_pin isolation_cell_data_pin always_on three_state}
+    variable manifest_name manifest.dict
 }
 
-proc lithe::libwrite::library_name {temp} {
-    return "lithe_[lithe::kit::get stdlib]__[lithe::kit::corner_name [lithe::kit::get corner] $temp [lithe::kit::get vdd]]"
+proc lithe::libwrite::library_name {kit cond} {
+    return "lithe_[dict get $kit stdlib]__[lithe::cond::name $cond]"
 }
 
-proc lithe::libwrite::extrapolation_note {temp} {
-    return "EXTRAPOLATION: $temp C is at or above 125 C, beyond the temperatures the sky130 models were fitted for; these tables extrapolate the models."
+proc lithe::libwrite::extrapolation_note {cond} {
+    return "EXTRAPOLATION: [lithe::cond::temp $cond] C is at or above 125 C, beyond the temperatures the sky130 models were fitted for; these tables extrapolate the models."
 }
 
-# The library attribute that marks an extrapolation: a comment the verifier
-# and the reader of the file both see; "" within the models' range.
-proc lithe::libwrite::extrapolation_header {temp} {
-    if {![lithe::design::extrapolated $temp]} { return "" }
-    return "    comment : [quote [extrapolation_note $temp]];\n"
-}
-
-# Write one library per characterised temperature into dir; returns paths.
+# Write the library of every condition of the current sweep into dir, and
+# the manifest; returns the paths.  Every text is made first: a fault in one
+# library writes none.
 proc lithe::libwrite::write_all {dir} {
-    if {![lithe::tables::have]} {
-        lithe_error 5101 "write_liberty: nothing characterised yet (run characterize)"
+    set kit [lithe::design::kit]
+    set conds [lithe::design::conditions]
+    set cells [lsort [lithe::design::cell_names]]
+    if {![llength $cells]} {
+        lithe_error 5101 "write_liberty: no cell is defined"
+    }
+    set keys {}
+    foreach c $cells {
+        dict set keys $c [lithe::design::cell_key $c]
+        foreach cond $conds {
+            if {![lithe::tables::have [dict get $keys $c] $cond]} {
+                lithe_error 5105 "write_liberty: cell $c has no tables for [lithe::cond::key $cond] as now defined (kit, arcs, grid, options or sweep changed since characterize, or characterize not run); run characterize"
+            }
+        }
     }
     if {[catch {file mkdir $dir} msg] || ![file isdirectory $dir]} {
         lithe_error 5103 "write_liberty -dir $dir: cannot make the output folder ($msg); the characterised tables are kept in the cache, a rerun with another -dir replays them"
     }
-    # every text first: a fault in one library writes none
     set texts {}
-    foreach temp [lithe::tables::temps] {
-        dict set texts [file join $dir [library_name $temp].lib] [library_text $temp]
+    set libs {}
+    foreach cond $conds {
+        set file [library_name $kit $cond].lib
+        dict set texts [file join $dir $file] [library_text $kit $cond $cells $keys]
+        dict set libs $file $cond
     }
+    dict set texts [file join $dir $lithe::libwrite::manifest_name] [manifest $kit $cells $libs]
     dict for {path text} $texts {
         if {[catch {lithe::work::write_atomic $path $text} msg]} {
             lithe_error 5104 "write_liberty: cannot write $path ($msg)"
@@ -61,29 +81,49 @@ proc lithe::libwrite::write_all {dir} {
     return [dict keys $texts]
 }
 
-proc lithe::libwrite::library_text {temp} {
+# The manifest: a Tcl dict.  format, kit {name corner vdd models
+# models_sha256}, simulator, options, libraries {file cond ...}, cells
+# {cell {netlist_mode netlist netlist_sha256}}.
+proc lithe::libwrite::manifest {kit cells libs} {
+    set cm {}
+    foreach c $cells {
+        set net [dict get [lithe::design::cell $c] net]
+        dict set cm $c [dict create netlist_mode [dict get $net mode] \
+            netlist [dict get $net netlist] netlist_sha256 [dict get $net sha256]]
+    }
+    set m [dict create format lithe-manifest-1 \
+        kit [dict create name [dict get $kit name] corner [dict get $kit corner] vdd [dict get $kit vdd] \
+            models [dict get $kit models] models_sha256 [lithe::hash::file [dict get $kit models]]] \
+        simulator [lithe::runner::simulator_version] \
+        options [lithe::design::options] libraries $libs cells $cm]
+    set out "# LITHE manifest: what the verifier needs beside the libraries\n"
+    dict for {k v} $m { append out [list $k $v] \n }
+    return $out
+}
+
+proc lithe::libwrite::library_text {kit cond cells keys} {
     variable drop_groups
     variable drop_simple
-    set kitlib [lithe::kit::get header_lib]
-    set h [lithe::liberty::read_header $kitlib]
-    set vdd [lithe::kit::get vdd]
-    set opname [lithe::kit::corner_name [lithe::kit::get corner] $temp $vdd]
-    set name [library_name $temp]
-    set cells [lsort [lithe::design::cell_names]]
-
-    set out "/* $name: written by LITHE from its own ngspice runs\n"
-    append out " * kit [lithe::kit::get name], corner [lithe::kit::get corner], $temp C, VDD $vdd V\n"
-    append out " * header (units, trip points, derate, templates) from [file tail $kitlib]\n"
-    if {[lithe::design::extrapolated $temp]} {
-        append out " * [extrapolation_note $temp]\n"
-    }
-    append out " */\n"
-    append out "library ([quote $name]) \{\n"
-    append out [extrapolation_header $temp]
-    # templates the cells use, keyed by name
+    set h [lithe::kit::header $kit]
+    set vdd [lithe::cond::vdd $cond]
+    set temp [lithe::cond::temp $cond]
+    set opname [lithe::cond::name $cond]
+    set name [library_name $kit $cond]
+    # every procedure's contribution to every cell, and the templates used
+    set contrib {}
     set templates {}
     foreach c $cells {
-        dict set templates [template_name $c $h] [template_for $c $h]
+        set per [lithe::tables::get [dict get $keys $c] $cond]
+        dict set contrib $c $per
+        dict for {p cb} $per {
+            if {[dict exists $cb templates]} {
+                set templates [dict merge $templates [dict get $cb templates]]
+            }
+        }
+    }
+    set items {}
+    if {[lithe::cond::extrapolated $cond]} {
+        lappend items [simple comment [extrapolation_note $cond]]
     }
     set templates_written 0
     foreach it [dict get $h items] {
@@ -91,187 +131,90 @@ proc lithe::libwrite::library_text {temp} {
         switch -- $kind {
             simple {
                 if {$iname in $drop_simple} continue
-                append out [emit_item $it 4]
+                lappend items $it
             }
             complex {
                 if {$iname eq "voltage_map"} {
                     lassign [lindex $it 2] vn v
-                    set v [expr {$v > 0 ? $vdd : 0.0}]
-                    append out "    voltage_map([quote $vn], [fmt_num $v]);\n"
+                    lappend items [complex voltage_map $vn [fmt_num [expr {$v > 0 ? $vdd : 0.0}]]]
                 } else {
-                    append out [emit_item $it 4]
+                    lappend items $it
                 }
             }
             group {
                 set g [lindex $it 1]
                 set type [dict get $g type]
                 if {$type eq "operating_conditions"} {
-                    append out "    default_operating_conditions : [quote $opname];\n"
-                    append out "    operating_conditions ([quote $opname]) \{\n"
-                    append out "        voltage : [fmt_num $vdd];\n"
-                    append out "        process : [fmt_num [lithe::liberty::attr $g process 1.0]];\n"
-                    append out "        temperature : [fmt_num $temp];\n"
-                    append out "        tree_type : [quote [lithe::liberty::attr $g tree_type balanced_tree]];\n"
-                    append out "    \}\n"
-                    append out "    nom_process : [fmt_num [lithe::liberty::attr $g process 1.0]];\n"
-                    append out "    nom_temperature : [fmt_num $temp];\n"
-                    append out "    nom_voltage : [fmt_num $vdd];\n"
+                    set process [fmt_num [lithe::liberty::attr $g process 1.0]]
+                    lappend items [simple default_operating_conditions $opname] \
+                        [group_item operating_conditions [list $opname] [list \
+                            [simple voltage [fmt_num $vdd]] [simple process $process] \
+                            [simple temperature [fmt_num $temp]] \
+                            [simple tree_type [lithe::liberty::attr $g tree_type balanced_tree]]]] \
+                        [simple nom_process $process] [simple nom_temperature [fmt_num $temp]] \
+                        [simple nom_voltage [fmt_num $vdd]]
                     continue
                 }
                 if {$type eq "lu_table_template" && !$templates_written} {
-                    dict for {tn t} $templates { append out $t }
+                    dict for {tn tg} $templates { lappend items [list group $tg] }
                     set templates_written 1
                 }
                 if {$type in $drop_groups} continue
-                append out [emit_group $g 4]
+                lappend items $it
             }
         }
     }
     foreach c $cells {
-        append out [cell_text $c $temp $h]
+        lappend items [cell_group $kit $c [dict get $contrib $c]]
     }
-    append out "\}\n"
+    set out "/* $name: written by LITHE from its own ngspice runs\n"
+    append out " * kit [dict get $kit name], corner [lithe::cond::corner $cond], $temp C, VDD $vdd V\n"
+    append out " * header (units, trip points, derate, voltage_map) from [file tail [dict get $kit header_lib]]\n"
+    append out " * pin capacitance: charge drawn through the pin while its input ramp lasts, over VDD, averaged over the kit's grid of the cell\n"
+    if {[lithe::cond::extrapolated $cond]} {
+        append out " * [extrapolation_note $cond]\n"
+    }
+    append out " */\n"
+    append out [lithe::liberty::emit_group [dict create type library args [list $name] items $items] 0]
     return $out
 }
 
-# The kit template a cell's delay tables use (from the kit's cell), and the
-# template LITHE writes: the kit's own when the grid has its size, else one
-# named like it for the grid's size with the kit's variables.
-proc lithe::libwrite::kit_template {cellname h} {
-    set tab [lithe::design::kit_delay_table [dict get [lithe::design::cell $cellname] kit]]
-    if {$tab ne {}} {
-        set tg [lithe::liberty::group $h lu_table_template [lindex [dict get $tab args] 0]]
-        if {$tg ne {}} { return $tg }
-    }
-    lithe_error 5102 "cell $cellname: the kit gives no delay table template to follow"
-}
-
-proc lithe::libwrite::template_name {cellname h} {
-    set grid [dict get [lithe::design::cell $cellname] grid]
-    set kt [kit_template $cellname $h]
-    set n1 [llength [dict get $grid index_1]]
-    set n2 [llength [dict get $grid index_2]]
-    set kn1 [llength [lithe::liberty::numbers [lithe::liberty::cattr $kt index_1]]]
-    set kn2 [llength [lithe::liberty::numbers [lithe::liberty::cattr $kt index_2]]]
-    set kname [lindex [dict get $kt args] 0]
-    if {$n1 == $kn1 && $n2 == $kn2} { return $kname }
-    if {[regexp {^(.*_)\d+_\d+$} $kname -> stem]} { return "$stem${n1}_$n2" }
-    return "${kname}_${n1}_$n2"
-}
-
-proc lithe::libwrite::template_for {cellname h} {
-    set grid [dict get [lithe::design::cell $cellname] grid]
-    set kt [kit_template $cellname $h]
-    set n1 [llength [dict get $grid index_1]]
-    set n2 [llength [dict get $grid index_2]]
-    set idx1 {}
-    for {set i 1} {$i <= $n1} {incr i} { lappend idx1 $i }
-    set idx2 {}
-    for {set i 1} {$i <= $n2} {incr i} { lappend idx2 $i }
-    set out "    lu_table_template ([quote [template_name $cellname $h]]) \{\n"
-    append out "        variable_1 : [quote [lithe::liberty::attr $kt variable_1]];\n"
-    append out "        variable_2 : [quote [lithe::liberty::attr $kt variable_2]];\n"
-    append out "        index_1([quote [join $idx1 {, }]]);\n"
-    append out "        index_2([quote [join $idx2 {, }]]);\n"
-    append out "    \}\n"
-    return $out
-}
-
-proc lithe::libwrite::cell_text {cellname temp h} {
+# A cell: the kit's structure, then each procedure's contribution in the
+# registry's order.
+proc lithe::libwrite::cell_group {kit cellname per} {
     variable cell_attrs
     variable pin_attrs
     set cell [lithe::design::cell $cellname]
     set kc [dict get $cell kit]
-    set grid [dict get $cell grid]
-    set arcs [dict get $cell arcs]
-    set per_arc [lithe::tables::get $cellname $temp]
-    set tname [template_name $cellname $h]
-
-    set out "\n    cell ([quote $cellname]) \{\n"
-    append out "        area : [fmt_num [dict get $cell area]];\n"
+    set items [list [simple area [fmt_num [dict get $cell area]]]]
     foreach a $cell_attrs {
         if {[lithe::liberty::has_attr $kc $a]} {
-            append out "        $a : [quote [lithe::liberty::attr $kc $a]];\n"
+            lappend items [simple $a [lithe::liberty::attr $kc $a]]
         }
     }
     foreach pg [lithe::liberty::groups $kc pg_pin] {
-        append out [emit_group $pg 8]
+        lappend items [list group $pg]
+    }
+    set procs [lithe::char::procedures]
+    foreach p $procs {
+        if {[dict exists $per $p cell]} { lappend items {*}[dict get $per $p cell] }
     }
     foreach pin [lithe::liberty::groups $kc pin] {
         set pname [lindex [dict get $pin args] 0]
-        append out "        pin ([quote $pname]) \{\n"
+        set pitems {}
         foreach a $pin_attrs {
             if {[lithe::liberty::has_attr $pin $a]} {
-                append out "            $a : [quote [lithe::liberty::attr $pin $a]];\n"
+                lappend pitems [simple $a [lithe::liberty::attr $pin $a]]
             }
         }
-        set dir [lithe::liberty::attr $pin direction]
-        if {$dir eq "input"} {
-            # capacitance measured on the arcs this pin drives
-            set rc {}
-            set fc {}
-            set ai 0
-            foreach arc $arcs {
-                if {[dict get $arc related_pin] eq $pname} {
-                    lappend rc [dict get $per_arc $ai rise_capacitance]
-                    lappend fc [dict get $per_arc $ai fall_capacitance]
-                }
-                incr ai
-            }
-            if {[llength $rc]} {
-                set r [tcl::mathfunc::max {*}$rc]
-                set f [tcl::mathfunc::max {*}$fc]
-                append out "            capacitance : [fmt_num [expr {($r + $f) / 2.0}]];\n"
-                append out "            rise_capacitance : [fmt_num $r];\n"
-                append out "            fall_capacitance : [fmt_num $f];\n"
-            }
-            set mt [lithe::liberty::attr $h default_max_transition]
-            if {$mt ne ""} {
-                append out "            max_transition : [fmt_num $mt];\n"
-            }
+        # an input's max_transition is the cell's design limit, not a table
+        if {[lithe::liberty::attr $pin direction] eq "input" && [lithe::liberty::has_attr $pin max_transition]} {
+            lappend pitems [simple max_transition [fmt_num [lithe::liberty::attr $pin max_transition]]]
         }
-        set timing ""
-        set maxtr {}
-        set ai 0
-        foreach arc $arcs {
-            if {[dict get $arc pin] eq $pname} {
-                set t [dict get $per_arc $ai]
-                append timing "            timing () \{\n"
-                append timing "                related_pin : [quote [dict get $arc related_pin]];\n"
-                append timing "                timing_sense : [quote [dict get $arc timing_sense]];\n"
-                append timing "                timing_type : [quote [dict get $arc timing_type]];\n"
-                if {[dict get $arc when] ne ""} {
-                    append timing "                when : [quote [dict get $arc when]];\n"
-                }
-                foreach q {cell_rise rise_transition cell_fall fall_transition} {
-                    append timing [table_text $q $tname $grid [dict get $t $q] 16]
-                    if {[string match *transition $q]} {
-                        foreach row [dict get $t $q] { lappend maxtr {*}$row }
-                    }
-                }
-                append timing "            \}\n"
-            }
-            incr ai
+        foreach p $procs {
+            if {[dict exists $per $p pins $pname]} { lappend pitems {*}[dict get $per $p pins $pname] }
         }
-        if {$timing ne ""} {
-            append out "            max_capacitance : [fmt_num [lindex [dict get $grid index_2] end]];\n"
-            append out "            max_transition : [fmt_num [tcl::mathfunc::max {*}$maxtr]];\n"
-            append out $timing
-        }
-        append out "        \}\n"
+        lappend items [group_item pin [list $pname] $pitems]
     }
-    append out "    \}\n"
-    return $out
-}
-
-proc lithe::libwrite::table_text {q tname grid rows indent} {
-    set pad [string repeat " " $indent]
-    set out "$pad$q ([quote $tname]) \{\n"
-    append out "$pad    index_1([quote [fmt_list [dict get $grid index_1]]]);\n"
-    append out "$pad    index_2([quote [fmt_list [dict get $grid index_2]]]);\n"
-    set lines {}
-    foreach row $rows { lappend lines [quote [fmt_list $row]] }
-    append out "$pad    values([join $lines ", \\\n$pad        "]);\n"
-    append out "$pad\}\n"
-    return $out
+    return [group_item cell [list $cellname] $items]
 }

@@ -1,16 +1,79 @@
-# Measurement: ngspice meas output -> named values.  A measure that is
-# missing or failed is an error naming cell, arc, edge, point and
-# temperature; there are no default values.
+# Measurement objects, after OpenRAM's characterizer measurements: each
+# measure emits its own `meas` line and parses and scales its own value from
+# ngspice's output.  A measure is a dict:
+#   name   the ngspice vector (lower case: ngspice prints it so)
+#   kind   trig_targ | integ | find_at
+#   ...    the fields of its kind (see the makers below)
+#   scale  SI -> library unit (1e9 for ns; 1e12/VDD for charge as pF)
+#   abs    1 when the magnitude is what counts (charge drawn by a pin)
+#   what   dict cell arc edge point cond: what a failure names
+# A measure that is missing or failed is an error naming all of those;
+# there are no default values.
 package provide lithe::measure 0.1
 package require lithe::cmdargs
+package require lithe::template
 
 namespace eval lithe::measure {
     namespace import ::lithe::cmdargs::lithe_error
 }
 
-# The measures a deck declares: the name of every `meas` line, lower case
-# (ngspice prints them so).  The cache holds a deck's output only when each
-# of them is there with a number.
+# trig and targ: {vector level edge} with edge rise|fall (first crossing),
+# e.g. {v(A) 0.9 rise}.
+proc lithe::measure::trig_targ {name trig targ scale what} {
+    return [dict create name [string tolower $name] kind trig_targ trig $trig targ $targ \
+        scale $scale abs 0 what $what]
+}
+
+# The integral of vector (e.g. i(VA)) from..to (seconds).
+proc lithe::measure::integ {name vector from to scale what} {
+    return [dict create name [string tolower $name] kind integ vector $vector from $from to $to \
+        scale $scale abs 1 what $what]
+}
+
+# The value of vector at time at (seconds).
+proc lithe::measure::find_at {name vector at scale what} {
+    return [dict create name [string tolower $name] kind find_at vector $vector at $at \
+        scale $scale abs 0 what $what]
+}
+
+# The measure's line in a .control block.
+proc lithe::measure::emit {m} {
+    switch -- [dict get $m kind] {
+        trig_targ {
+            lassign [dict get $m trig] v1 l1 e1
+            lassign [dict get $m targ] v2 l2 e2
+            return "meas tran [dict get $m name] trig $v1 val=[lithe::template::num $l1] $e1=1 targ $v2 val=[lithe::template::num $l2] $e2=1"
+        }
+        integ {
+            return "meas tran [dict get $m name] integ [dict get $m vector] from=[lithe::template::num [dict get $m from]] to=[lithe::template::num [dict get $m to]]"
+        }
+        find_at {
+            return "meas tran [dict get $m name] find [dict get $m vector] at=[lithe::template::num [dict get $m at]]"
+        }
+    }
+}
+
+# The measure's value in library units, from a deck's parsed output
+# (parse) and its raw text (for ngspice's failure lines); error 4201.
+proc lithe::measure::value {m values raw} {
+    set name [dict get $m name]
+    if {![dict exists $values $name]} {
+        set why [lsearch -all -inline [failures $raw] *$name*]
+        if {![llength $why]} { set why [lrange [failures $raw] 0 2] }
+        set w [dict get $m what]
+        lithe_error 4201 [format "measure %s failed: cell %s, arc %s, edge %s, point %s, %s%s" \
+            $name [dict get $w cell] [dict get $w arc] [dict get $w edge] \
+            [dict get $w point] [dict get $w cond] \
+            [expr {[llength $why] ? "\n  ngspice: [join $why "\n  ngspice: "]" : ""}]]
+    }
+    set v [dict get $values $name]
+    if {[dict get $m abs]} { set v [expr {abs($v)}] }
+    return [expr {$v * [dict get $m scale]}]
+}
+
+# The measures a deck declares: the name of every `meas` line, lower case.
+# The cache holds a deck's output only when each of them is there with a
+# number.
 proc lithe::measure::declared {deck} {
     set out {}
     foreach {- name} [regexp -all -inline -nocase -line {^\s*meas\s+\w+\s+(\w+)\s} $deck] {
@@ -22,7 +85,7 @@ proc lithe::measure::declared {deck} {
 # Filtered ngspice output -> dict name -> value as printed (may be junk).
 proc lithe::measure::parse_all {text} {
     set values {}
-    foreach line [split $text \n] {
+    foreach line [split [string map {\r \n} $text] \n] {
         if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name v]} {
             dict set values [string tolower $name] $v
         }
@@ -30,8 +93,7 @@ proc lithe::measure::parse_all {text} {
     return $values
 }
 
-# Filtered ngspice output -> dict name -> value (seconds, coulombs); only
-# values that are numbers.
+# Filtered ngspice output -> dict name -> value (SI); only numbers.
 proc lithe::measure::parse {text} {
     set values {}
     dict for {name v} [parse_all $text] {
@@ -47,19 +109,4 @@ proc lithe::measure::failures {text} {
         if {[regexp -nocase {failed|error} $line]} { lappend out [string trim $line] }
     }
     return $out
-}
-
-# Value of one measure, or error 4201 with the context that names it.
-# context: dict cell arc edge point temp (all strings for the message).
-proc lithe::measure::require {values name context raw} {
-    set name [string tolower $name]
-    if {![dict exists $values $name]} {
-        set why [lsearch -all -inline [failures $raw] *$name*]
-        if {![llength $why]} { set why [lrange [failures $raw] 0 2] }
-        lithe_error 4201 [format "measure %s failed: cell %s, arc %s, edge %s, point %s, %s C%s" \
-            $name [dict get $context cell] [dict get $context arc] [dict get $context edge] \
-            [dict get $context point] [dict get $context temp] \
-            [expr {[llength $why] ? "\n  ngspice: [join $why "\n  ngspice: "]" : ""}]]
-    }
-    return [dict get $values $name]
 }

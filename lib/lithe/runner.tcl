@@ -1,12 +1,21 @@
-# Runs decks through the cache with ngspice in batch mode: at most one
-# process per core, each single-threaded and in a run folder of its own
-# (its .spiceinit sets num_threads=1; OMP_NUM_THREADS alone leaves 2 threads).
-# Job control stays thin: a pipe per process and Tcl's event loop.
+# Runs decks: the cache in front, an engine behind it.  A deck whose result
+# is cached is not run; the others go to the engine as one batch, and each
+# result is cached the moment it arrives, so a killed run resumes from the
+# decks it finished.  Engines are backends behind one interface
+# (lithe::backend::NAME):
+#   submit JOBS            -> BATCH   JOBS: list of {id text}
+#   collect BATCH ON_DONE            calls {*}ON_DONE id status output dir ms
+#                                    once per job (status 0: ngspice exited
+#                                    0; dir holds deck.sp and ngspice.out;
+#                                    ms the run's own time) and returns when
+#                                    all have reported
+# The local pool (backend_local.tcl) is the default engine.
 package provide lithe::runner 0.1
 package require lithe::cmdargs
 package require lithe::cache
 package require lithe::measure
 package require lithe::work
+package require lithe::backend::local
 
 namespace eval lithe::runner {
     namespace import ::lithe::cmdargs::lithe_error
@@ -14,6 +23,7 @@ namespace eval lithe::runner {
     array set stats {decks 0 hits 0 runs 0 run_ms 0 wall_ms 0 bad_entries 0}
     variable version ""
     variable jobs 0
+    variable engine local
 }
 
 proc lithe::runner::jobs {} {
@@ -58,9 +68,12 @@ proc lithe::runner::stats {} {
 }
 
 # Keep what the measures need: meas results, failures and errors.
+# ngspice's progress line ("Reference value : ...") ends in a carriage
+# return, not a newline, and would glue itself to the next line: it counts
+# as a line of its own.
 proc lithe::runner::filter_output {text} {
     set keep {}
-    foreach line [split $text \n] {
+    foreach line [split [string map {\r \n} $text] \n] {
         if {[regexp {^\w+\s+=\s+\S} $line] || [regexp -nocase {failed|error|warning: .*(timestep|singular|converge)} $line]} {
             lappend keep [string trimright $line]
         }
@@ -71,16 +84,20 @@ proc lithe::runner::filter_output {text} {
 # decks: list of {id text}; label names the step in progress lines.
 # Returns a dict id -> filtered ngspice output.  A deck whose run fails is
 # not cached; after every other deck has finished (and been cached) error
-# 4103 names the failed ones and their run folders.  An output lacking a
-# declared measure is returned but not cached: the step that reads it names
-# the measure (error 4201).  Progress goes to stderr, one line per batch.
+# 4103 names the failed ones and where their decks are kept.  An output
+# lacking a declared measure is returned but not cached: the step that reads
+# it names the measure (error 4201).  Progress goes to stderr, one line per
+# batch of finished decks.
 proc lithe::runner::run {decks {label run}} {
     variable stats
+    variable engine
     variable progress
+    variable pending
     set salt [simulator_version]
     set t_start [clock milliseconds]
     set results {}
     set queue {}
+    array unset pending
     foreach d $decks {
         lassign $d id text
         incr stats(decks)
@@ -95,22 +112,57 @@ proc lithe::runner::run {decks {label run}} {
             incr stats(hits)
             dict set results $id $out
         } else {
-            lappend queue [list $id $text $key $measures]
+            set pending($id) [list $key $measures]
+            lappend queue [list $id $text]
         }
     }
     set n [llength $decks]
     array set progress [list label $label total $n done [expr {$n - [llength $queue]}] \
         hits [expr {$n - [llength $queue]}] failed 0 t0 $t_start shown -1 \
-        batch [expr {max([jobs], ($n + 39) / 40)}]]
+        batch [expr {max([jobs], ($n + 39) / 40)}] failures {} results {}]
     show_progress [expr {![llength $queue]}]
     if {[llength $queue]} {
-        set failures [execute $queue results]
-        if {[llength $failures]} {
-            lithe_error 4103 "ngspice failed on [llength $failures] deck(s):\n  [join $failures "\n  "]"
+        set batch [lithe::backend::${engine}::submit $queue]
+        lithe::backend::${engine}::collect $batch [namespace current]::on_done
+        set results [dict merge $results $progress(results)]
+        if {[llength $progress(failures)]} {
+            lithe_error 4103 "ngspice failed on [llength $progress(failures)] deck(s):\n  [join $progress(failures) "\n  "]"
         }
     }
     incr stats(wall_ms) [expr {[clock milliseconds] - $t_start}]
     return $results
+}
+
+# One finished job: cache its output (when it has every declared measure),
+# or keep its deck and output under run/failed.
+proc lithe::runner::on_done {id status output dir ms} {
+    variable stats
+    variable progress
+    variable pending
+    lassign $pending($id) key measures
+    unset pending($id)
+    incr stats(runs)
+    incr stats(run_ms) $ms
+    set kept [filter_output $output]
+    set why ""
+    if {!$status} {
+        # An output lacking a declared measure is returned but never
+        # cached: the step that reads it names the measure (error 4201).
+        set why [lithe::cache::put $key $id $measures $kept]
+        dict set progress(results) $id $kept
+    }
+    if {$status || $why ne ""} {
+        set keep [lithe::work::dir run failed [regsub -all {[^A-Za-z0-9_.-]+} $id _]]
+        foreach f {deck.sp ngspice.out} {
+            if {[file exists [file join $dir $f]]} { file copy -force [file join $dir $f] $keep }
+        }
+        incr progress(failed)
+        if {$status} {
+            lappend progress(failures) "$id: exit $status (deck and output in $keep)"
+        }
+    }
+    incr progress(done)
+    show_progress
 }
 
 # A numbered message about a recovered fault, on stderr.
@@ -130,82 +182,4 @@ proc lithe::runner::show_progress {{force 0}} {
         $progress(label) $progress(done) $progress(total) $progress(hits) $progress(failed) \
         [expr {([clock milliseconds] - $progress(t0)) / 1000.0}]]
     flush stderr
-}
-
-proc lithe::runner::execute {queue results_var} {
-    upvar 1 $results_var results
-    variable pool
-    set pool(queue) $queue
-    set pool(free) {}
-    set pool(active) 0
-    set pool(failures) {}
-    set pool(results) {}
-    for {set w 0} {$w < [jobs]} {incr w} {
-        set dir [lithe::work::dir run ngspice w$w]
-        lithe::work::write_atomic [file join $dir .spiceinit] "set num_threads=1\n"
-        lappend pool(free) $dir
-    }
-    launch_more
-    while {$pool(active) > 0} {
-        vwait [namespace current]::pool(active)
-    }
-    set results [dict merge $results $pool(results)]
-    return $pool(failures)
-}
-
-proc lithe::runner::launch_more {} {
-    variable pool
-    while {[llength $pool(queue)] && [llength $pool(free)]} {
-        set job [lindex $pool(queue) 0]
-        set pool(queue) [lrange $pool(queue) 1 end]
-        set dir [lindex $pool(free) 0]
-        set pool(free) [lrange $pool(free) 1 end]
-        lassign $job id text key measures
-        lithe::work::write_atomic [file join $dir deck.sp] $text
-        set cmd [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b deck.sp} lithe $dir]
-        set ch [open |[concat $cmd [list 2>@1]] r]
-        fconfigure $ch -blocking 0 -translation lf
-        set pool(out,$ch) ""
-        set pool(job,$ch) [list $id $key $measures $dir [clock milliseconds]]
-        fileevent $ch readable [list [namespace current]::on_output $ch]
-        incr pool(active)
-    }
-}
-
-proc lithe::runner::on_output {ch} {
-    variable pool
-    variable stats
-    variable progress
-    append pool(out,$ch) [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set status [catch {close $ch} msg]
-    lassign $pool(job,$ch) id key measures dir t0
-    set out $pool(out,$ch)
-    unset pool(out,$ch) pool(job,$ch)
-    incr stats(runs)
-    incr stats(run_ms) [expr {[clock milliseconds] - $t0}]
-    set kept [filter_output $out]
-    lithe::work::write_atomic [file join $dir ngspice.out] $out
-    set why ""
-    if {!$status} {
-        # An output lacking a declared measure is returned but never
-        # cached: the step that reads it names the measure (error 4201).
-        set why [lithe::cache::put $key $id $measures $kept]
-        dict set pool(results) $id $kept
-    }
-    if {$status || $why ne ""} {
-        # keep the deck and its output: the worker folder is reused
-        set keep [lithe::work::dir run failed [regsub -all {[^A-Za-z0-9_.-]+} $id _]]
-        file copy -force [file join $dir deck.sp] [file join $dir ngspice.out] $keep
-        incr progress(failed)
-        if {$status} {
-            lappend pool(failures) "$id: exit [lindex $::errorCode end] (deck and output in $keep)"
-        }
-    }
-    incr progress(done)
-    show_progress
-    lappend pool(free) $dir
-    launch_more
-    incr pool(active) -1
 }

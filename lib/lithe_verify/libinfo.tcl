@@ -1,55 +1,28 @@
 # What the verifier needs from a written Liberty, read from the file itself:
-# units, temperature, trip points, supplies and each timing arc's tables.
-# Nothing here comes from the characteriser's state.
+# units, operating condition, trip points, supplies, each output's function
+# and each timing arc's when and tables.  Nothing here comes from the
+# characteriser's state.
 package provide lithe::libinfo 0.1
 package require lithe::cmdargs
 package require lithe::liberty
+package require lithe::thresholds
 
 namespace eval lithe::libinfo {
     namespace import ::lithe::cmdargs::lithe_error
+    variable quantities {cell_rise cell_fall rise_transition fall_transition}
 }
 
-# "1ns" -> 1.0 (ns), "1ps" -> 0.001
-proc lithe::libinfo::time_scale {lib} {
-    set u [lithe::liberty::attr $lib time_unit]
-    if {![regexp {^([0-9.]+)(ps|ns|us)$} $u -> n unit]} {
-        lithe_error 6001 "library [lindex [dict get $lib args] 0]: time_unit '$u' not understood"
-    }
-    return [expr {$n * [dict get {ps 0.001 ns 1.0 us 1000.0} $unit]}]
-}
-
-# capacitive_load_unit(1, pf) -> 1.0 (pF)
-proc lithe::libinfo::cap_scale {lib} {
-    lassign [lithe::liberty::cattr $lib capacitive_load_unit] n unit
-    set unit [string tolower $unit]
-    if {![string is double -strict $n] || ![dict exists {ff 1 pf 1 nf 1} $unit]} {
-        lithe_error 6002 "library [lindex [dict get $lib args] 0]: capacitive_load_unit '$n $unit' not understood"
-    }
-    return [expr {$n * [dict get {ff 0.001 pf 1.0 nf 1000.0} $unit]}]
-}
-
+# -> dict path name lib temp vdd units {time cap} thr cells extrapolated
 proc lithe::libinfo::read {path} {
     set lib [lithe::liberty::read_file $path]
     set name [lindex [dict get $lib args] 0]
     set oc [lithe::liberty::group $lib operating_conditions [lithe::liberty::attr $lib default_operating_conditions]]
     if {$oc eq {}} { set oc [lithe::liberty::group $lib operating_conditions] }
-    set temp [lithe::liberty::attr $oc temperature [lithe::liberty::attr $lib nom_temperature]]
-    set vdd [lithe::liberty::attr $oc voltage [lithe::liberty::attr $lib nom_voltage]]
+    set temp [expr {$oc ne {} ? [lithe::liberty::attr $oc temperature [lithe::liberty::attr $lib nom_temperature]] : [lithe::liberty::attr $lib nom_temperature]}]
+    set vdd [expr {$oc ne {} ? [lithe::liberty::attr $oc voltage [lithe::liberty::attr $lib nom_voltage]] : [lithe::liberty::attr $lib nom_voltage]}]
     if {![string is double -strict $temp] || ![string is double -strict $vdd]} {
         lithe_error 6003 "library $name ($path): no temperature or voltage in operating_conditions"
     }
-    set thr {}
-    foreach {k a} {in_rise input_threshold_pct_rise in_fall input_threshold_pct_fall
-                   out_rise output_threshold_pct_rise out_fall output_threshold_pct_fall
-                   lo_rise slew_lower_threshold_pct_rise hi_rise slew_upper_threshold_pct_rise
-                   lo_fall slew_lower_threshold_pct_fall hi_fall slew_upper_threshold_pct_fall} {
-        set v [lithe::liberty::attr $lib $a]
-        if {![string is double -strict $v]} {
-            lithe_error 6004 "library $name ($path): $a missing"
-        }
-        dict set thr $k [expr {$v / 100.0}]
-    }
-    dict set thr derate [lithe::liberty::attr $lib slew_derate_from_library 1.0]
     set vmap {}
     foreach vm [lithe::liberty::cattrs $lib voltage_map] {
         dict set vmap [lindex $vm 0] [lindex $vm 1]
@@ -59,11 +32,16 @@ proc lithe::libinfo::read {path} {
         dict set cells [lindex [dict get $c args] 0] [cell_info $c $vmap $path]
     }
     return [dict create path $path name $name lib $lib temp $temp vdd $vdd \
-        tscale [time_scale $lib] cscale [cap_scale $lib] thr $thr cells $cells \
+        units [lithe::liberty::units $lib $path] \
+        thr [lithe::thresholds::from_header $lib $path] cells $cells \
         extrapolated [string match "*EXTRAPOLATION*" [lithe::liberty::attr $lib comment]]]
 }
 
+# -> dict supplies {pg_pin volts} inputs {pin ...} functions {output func}
+#    arcs {{pin related_pin timing_sense when index_1 index_2 tables} ...}
+#    caps {pin {attr value}}
 proc lithe::libinfo::cell_info {c vmap path} {
+    variable quantities
     set cname [lindex [dict get $c args] 0]
     set supplies {}
     foreach pg [lithe::liberty::groups $c pg_pin] {
@@ -75,11 +53,13 @@ proc lithe::libinfo::cell_info {c vmap path} {
         dict set supplies $p [dict get $vmap $vn]
     }
     set inputs {}
+    set functions {}
     set arcs {}
     set caps {}
     foreach pin [lithe::liberty::groups $c pin] {
         set pname [lindex [dict get $pin args] 0]
-        if {[lithe::liberty::attr $pin direction] eq "input"} {
+        set dir [lithe::liberty::attr $pin direction]
+        if {$dir eq "input"} {
             lappend inputs $pname
             foreach a {capacitance rise_capacitance fall_capacitance} {
                 set v [lithe::liberty::attr $pin $a]
@@ -90,10 +70,14 @@ proc lithe::libinfo::cell_info {c vmap path} {
                 dict set caps $pname $a $v
             }
         }
+        if {$dir eq "output"} {
+            dict set functions $pname [lithe::liberty::attr $pin function]
+        }
         foreach t [lithe::liberty::groups $pin timing] {
             set arc [dict create pin $pname related_pin [lithe::liberty::attr $t related_pin] \
-                timing_sense [lithe::liberty::attr $t timing_sense] when [lithe::liberty::attr $t when]]
-            foreach q {cell_rise cell_fall rise_transition fall_transition} {
+                timing_sense [lithe::liberty::attr $t timing_sense] when [lithe::liberty::attr $t when] \
+                tables {}]
+            foreach q $quantities {
                 set tg [lithe::liberty::group $t $q]
                 if {$tg eq {}} continue
                 dict set arc index_1 [lithe::liberty::numbers [lithe::liberty::cattr $tg index_1]]
@@ -111,5 +95,9 @@ proc lithe::libinfo::cell_info {c vmap path} {
             lappend arcs $arc
         }
     }
-    return [dict create supplies $supplies inputs $inputs arcs $arcs caps $caps]
+    return [dict create supplies $supplies inputs $inputs functions $functions arcs $arcs caps $caps]
+}
+
+proc lithe::libinfo::arc_name {arc} {
+    return "[dict get $arc related_pin]->[dict get $arc pin]"
 }

@@ -1,9 +1,10 @@
 # Planted faults: copies of a written library with one deliberate change
-# each, as text edits confined to one arc's tables or one pin's
-# capacitance.  Some lie far past the verifier's tolerances (a swapped
-# edge), some just past them and some just inside, so that a check that
-# cannot see a small fault, or that reports faults where none were planted,
-# shows up.
+# each, as text edits confined to one arc's timing group or one pin.  The
+# four the brief names (rise and fall swapped where they differ, a delay
+# table off by 1000, a timing sense flipped, a pin capacitance doubled),
+# spread over different cells, and faults just past and just inside the
+# entry and capacitance tolerances, so that a check that cannot see a small
+# fault, or that reports faults where none were planted, shows up.
 package provide lithe::plant 0.1
 package require lithe::cmdargs
 package require lithe::work
@@ -52,8 +53,8 @@ proc lithe::plant::arc_range {text info cellname ai} {
     return $t
 }
 
-# Replace the values of table q in range r with script applied to its rows
-# (a lambda taking the rows, returning rows).
+# Replace the values of table q in range r with a lambda applied to its
+# rows (taking the rows, returning rows).
 proc lithe::plant::edit_table {text r q lambda} {
     set t [block $text "(?:^|\\W)$q\\s*\\(\[^)\]*\\)\\s*\\\{" {*}$r]
     if {$t eq {}} { lithe_error 6302 "plant: no $q table in the arc" }
@@ -76,6 +77,17 @@ proc lithe::plant::swap_tables {text r} {
     return [string replace $text {*}$r $body]
 }
 
+# Flip the timing_sense of one arc (positive <-> negative).
+proc lithe::plant::flip_sense {text r} {
+    set body [string range $text {*}$r]
+    if {![regexp {timing_sense\s*:\s*"?(positive_unate|negative_unate)"?} $body -> s]} {
+        lithe_error 6305 "plant: the arc has no unate timing_sense"
+    }
+    set to [expr {$s eq "positive_unate" ? "negative_unate" : "positive_unate"}]
+    regsub {(timing_sense\s*:\s*"?)(positive_unate|negative_unate)} $body "\\1$to" body
+    return [string replace $text {*}$r $body]
+}
+
 # Set one attribute of an input pin of a cell to value.
 proc lithe::plant::set_pin_attr {text cellname pin attr value} {
     set c [block $text [name_re cell $cellname] 0 [string length $text]]
@@ -86,21 +98,80 @@ proc lithe::plant::set_pin_attr {text cellname pin attr value} {
     return [string replace $text {*}$v [format %.10f $value]]
 }
 
-# The faults planted in a copy of the library info describes, on its first
-# cell's first arc and that arc's related pin.  entry_bound/floor and
-# cap_bound are the verifier's tolerances: 'near' faults move a value by
-# 1.5 times the allowed error, 'inside' faults by half of it.
-# Each: name, what, text, target ({entry|midpoint cell ai quantities} or
-# {cap cell pin attr}), expect (caught | clean).
+# The arc whose cell_rise and cell_fall differ most everywhere: the
+# largest smallest relative difference over its entries.  {cell ai}.
+proc lithe::plant::most_different {info} {
+    set best {}
+    set bd -1
+    dict for {cellname cell} [dict get $info cells] {
+        set ai 0
+        foreach arc [dict get $cell arcs] {
+            set d Inf
+            foreach rr [dict get $arc tables cell_rise] rf [dict get $arc tables cell_fall] {
+                foreach a $rr b $rf {
+                    set d [expr {min($d, abs($a - $b) / max(abs($a), abs($b)))}]
+                }
+            }
+            if {$d > $bd} { set bd $d; set best [list $cellname $ai] }
+            incr ai
+        }
+    }
+    return $best
+}
+
+# The faults planted in copies of the library info describes.  entry_bound
+# and floor (library time units) and cap_bound are the verifier's
+# tolerances: 'near' faults move a value by 1.5 times the allowed error,
+# 'inside' faults by half of it.  Each: name, what, text, target
+# ({arc CELL AI QUANTITIES} or {pin CELL PIN ATTRS}), expect (caught|clean).
 proc lithe::plant::faults {info entry_bound floor cap_bound} {
     set text [lithe::work::read_file [dict get $info path]]
-    set cellname [lindex [dict keys [dict get $info cells]] 0]
-    set arc [lindex [dict get $info cells $cellname arcs] 0]
-    set r [arc_range $text $info $cellname 0]
+    set cells [dict keys [dict get $info cells]]
     set out {}
-    lappend out [dict create name swap what "cell_rise and cell_fall swapped on $cellname [dict get $arc related_pin]->[dict get $arc pin]" \
-        text [swap_tables $text $r] target [list $cellname 0 {cell_rise cell_fall}] expect caught]
-    # one entry near the far corner of fall_transition, where values are large
+    # 1. rise and fall swapped where they differ most
+    lassign [most_different $info] sc sai
+    set used [list $sc]
+    set arc [lindex [dict get $info cells $sc arcs] $sai]
+    lappend out [dict create name swap_rise_fall \
+        what "cell_rise and cell_fall swapped on $sc [arc_label $arc]" \
+        text [swap_tables $text [arc_range $text $info $sc $sai]] \
+        target [list arc $sc $sai {cell_rise cell_fall}] expect caught]
+    # 2. a delay table off by 1000 (a unit), on another cell
+    set uc [other $cells $used]
+    lappend used $uc
+    set arc [lindex [dict get $info cells $uc arcs] 0]
+    lappend out [dict create name unit_1000 \
+        what "cell_rise of $uc [arc_label $arc] multiplied by 1000" \
+        text [edit_table $text [arc_range $text $info $uc 0] cell_rise {rows {lmap row $rows {lmap v $row {expr {$v * 1000}}}}}] \
+        target [list arc $uc 0 cell_rise] expect caught]
+    # 3. a positive_unate arc's sense flipped, on a third cell where one has it
+    set fc ""
+    foreach c [concat [lsearch -all -inline -not -regexp $cells "^([join $used |])\$"] $cells] {
+        set k [lsearch -exact [lmap a [dict get $info cells $c arcs] {dict get $a timing_sense}] positive_unate]
+        if {$k >= 0} { set fc $c; set fai $k; break }
+    }
+    if {$fc ne ""} {
+        lappend used $fc
+        set arc [lindex [dict get $info cells $fc arcs] $fai]
+        lappend out [dict create name sense_flipped \
+            what "timing_sense of $fc [arc_label $arc] flipped to negative_unate" \
+            text [flip_sense $text [arc_range $text $info $fc $fai]] \
+            target [list arc $fc $fai {cell_rise cell_fall rise_transition fall_transition}] expect caught]
+    }
+    # 4. a pin capacitance doubled, on a fourth cell
+    set cc [other $cells $used]
+    set pin [lindex [dict keys [dict get $info cells $cc caps]] 0]
+    set t2 $text
+    foreach a {capacitance rise_capacitance fall_capacitance} {
+        set t2 [set_pin_attr $t2 $cc $pin $a [expr {2 * [dict get $info cells $cc caps $pin $a]}]]
+    }
+    lappend out [dict create name cap_doubled \
+        what "capacitance, rise_capacitance and fall_capacitance of $cc pin $pin doubled" \
+        text $t2 target [list pin $cc $pin {capacitance rise_capacitance fall_capacitance}] expect caught]
+    # 5. one entry near the far corner of fall_transition, just past and
+    # just inside the entry tolerance
+    set ec [lindex $cells 0]
+    set arc [lindex [dict get $info cells $ec arcs] 0]
     set rows [dict get $arc tables fall_transition]
     set i [expr {max([llength $rows] - 2, 0)}]
     set j [expr {max([llength [lindex $rows 0]] - 2, 0)}]
@@ -109,27 +180,39 @@ proc lithe::plant::faults {info entry_bound floor cap_bound} {
     foreach {name k expect} {near_entry 1.5 caught inside_entry 0.5 clean} {
         set nv [expr {$v + $k * $allowed}]
         lappend out [dict create name $name \
-            what "fall_transition ($i,$j) of $cellname [dict get $arc related_pin]->[dict get $arc pin]: $v -> [format %.6g $nv] ns ($k x the allowed error)" \
-            text [edit_table $text $r fall_transition [list rows [list lset rows $i $j $nv]]] \
-            target [list $cellname 0 fall_transition] expect $expect]
+            what "fall_transition ($i,$j) of $ec [arc_label $arc]: $v -> [format %.6g $nv] ($k x the allowed error)" \
+            text [edit_table $text [arc_range $text $info $ec 0] fall_transition [list rows [list lset rows $i $j $nv]]] \
+            target [list arc $ec 0 fall_transition] expect $expect]
     }
-    set pin [dict get $arc related_pin]
-    set c [dict get $info cells $cellname caps $pin rise_capacitance]
+    # 6. one rise_capacitance just past and just inside its tolerance
+    set pin [lindex [dict keys [dict get $info cells $ec caps]] 0]
+    set c [dict get $info cells $ec caps $pin rise_capacitance]
     foreach {name k expect} {near_cap 1.5 caught inside_cap 0.5 clean} {
         set nv [expr {$c * (1 + $k * $cap_bound)}]
         lappend out [dict create name $name \
-            what "rise_capacitance of $cellname pin $pin: $c -> [format %.6g $nv] pF ($k x the allowed error)" \
-            text [set_pin_attr $text $cellname $pin rise_capacitance $nv] \
-            target [list $cellname $pin rise_capacitance] expect $expect]
+            what "rise_capacitance of $ec pin $pin: $c -> [format %.6g $nv] ($k x the allowed error)" \
+            text [set_pin_attr $text $ec $pin rise_capacitance $nv] \
+            target [list pin $ec $pin rise_capacitance] expect $expect]
     }
     return $out
 }
 
-# Whether a failure key (see lithe::verify::fail_keys) lies on the fault's
+proc lithe::plant::arc_label {arc} {
+    return "[dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_sense])"
+}
+
+# The first of cells not in used, else the first.
+proc lithe::plant::other {cells used} {
+    foreach c $cells { if {$c ni $used} { return $c } }
+    return [lindex $cells 0]
+}
+
+# Whether a failure key (lithe::verify::fail_keys) lies on the fault's
 # target: the planted arc and quantity, or the planted pin attribute.
 proc lithe::plant::on_target {p key} {
-    lassign [dict get $p target] cellname where what
+    lassign [dict get $p target] kind cellname where what
     lassign $key check kcell kwhere kq
     if {$kcell ne $cellname || $kwhere ne $where} { return 0 }
+    if {($kind eq "pin") != ($check eq "cap")} { return 0 }
     return [expr {$kq in $what}]
 }

@@ -1,18 +1,35 @@
 # report.md: per temperature, whether the library extrapolates the models,
-# and every sign-off figure with its bound and verdict.
+# and every sign-off figure with its bound and verdict; figures gives the
+# same verdicts as a list for tests and for comparing runs.
 package provide lithe::report 0.1
 
 namespace eval lithe::report {}
 
 proc lithe::report::pct {x} { return [format %.2f%% [expr {$x * 100}]] }
+proc lithe::report::spct {x} { return [format %+.2f%% [expr {$x * 100}]] }
 proc lithe::report::tc {r} { return [format %g [dict get $r temp]] }
 proc lithe::report::ok {b} { return [expr {$b ? "pass" : "**FAIL**"}] }
 
-# Verdict of every figure; the same rules as the markdown shows.
+# The key of a worst-dict ({key {share ...}}) with the largest share.
+proc lithe::report::worst_key {worst} {
+    set best ""
+    set bs -1
+    dict for {k v} $worst {
+        if {[lindex $v 0] > $bs} { set bs [lindex $v 0]; set best $k }
+    }
+    return $best
+}
+
+# Verdict of every figure: a list of {name pass}.
 proc lithe::report::figures {R} {
     set f {}
+    lassign [dict get $R models] path same
+    lappend f [list "models $path unchanged since characterisation" $same]
     dict for {cell l} [dict get $R lvs] {
         lappend f [list "LVS $cell" [lindex $l 2]]
+    }
+    dict for {cell l} [dict get $R netlists] {
+        lappend f [list "netlist $cell is the LVS-checked one" [lindex $l 2]]
     }
     foreach r [dict get $R libs] {
         set n [dict get $r name]
@@ -20,11 +37,19 @@ proc lithe::report::figures {R} {
         lappend f [list "OpenSTA read $n" [dict get $r sta ok]]
         lappend f [list "lint $n" [expr {![llength [dict get $r lint problems]]}]]
         lappend f [list "Yosys/ABC $n" [dict get $r yosys ok]]
-        dict for {cell per} [dict get $r kit] {
-            dict for {ai modes} $per {
-                dict for {mode m} $modes {
-                    lassign $m med max n bound where ok
-                    lappend f [list "kit $mode $n $cell $ai" $ok]
+        if {[dict size [dict get $r kit]]} {
+            dict for {cell per} [dict get $r kit arcs] {
+                dict for {ai modes} $per {
+                    dict for {mode m} $modes {
+                        lappend f [list "kit $mode $n $cell $ai" [lindex $m 5]]
+                    }
+                }
+            }
+            dict for {cell per} [dict get $r kit caps] {
+                dict for {pin attrs} $per {
+                    dict for {a v} $attrs {
+                        lappend f [list "kit $a $n $cell $pin" [lindex $v 0]]
+                    }
                 }
             }
         }
@@ -40,9 +65,9 @@ proc lithe::report::figures {R} {
                 }
             }
         }
-        dict for {cell per} [dict get $r midpoints] {
+        dict for {cell per} [dict get $r unseen] {
             dict for {ai m} $per {
-                lappend f [list "midpoints $n $cell $ai" [expr {![llength [dict get $m fails]]}]]
+                lappend f [list "unseen $n $cell $ai" [expr {![llength [dict get $m fails]]}]]
             }
         }
     }
@@ -70,10 +95,14 @@ proc lithe::report::markdown {R} {
     }
     append o "\nAt and above 125 C the sky130 models are used beyond the temperatures they were fitted for: those libraries extrapolate the models, and say so in their header.\n"
 
-    append o "\n## 1. LVS (Netgen, extracted layout vs kit netlist)\n\n| cell | netlist | result | verdict |\n|---|---|---|---|\n"
+    lassign [dict get $R models] mpath msame
+    append o "\n## 1. Netlists (the verifier's own Magic extraction, Netgen LVS against the kit netlist)\n\n"
+    append o "Models: `$mpath`, [expr {$msame ? "unchanged since characterisation" : "**changed since characterisation**"}].\n\n"
+    append o "| cell | netlist | LVS | the library's netlist is this one | verdict |\n|---|---|---|---|---|\n"
     dict for {cell l} [dict get $R lvs] {
         lassign $l mode res pass
-        append o "| $cell | $mode | [expr {$res eq "" ? "-" : $res}] | [ok $pass] |\n"
+        set same [lindex [dict get $R netlists $cell] 2]
+        append o "| $cell | $mode | [expr {$res eq "" ? "-" : $res}] | [expr {$same ? "yes" : "no"}] | [ok [expr {$pass && $same}]] |\n"
     }
 
     append o "\n## 2. OpenSTA reads every library; lint\n\n| library | exit | Warning/Error lines | sentinel | lint problems | verdict |\n|---|---|---|---|---|---|\n"
@@ -87,79 +116,107 @@ proc lithe::report::markdown {R} {
         foreach p [dict get $r lint notes] { append o "- note [dict get $r name]: $p\n" }
     }
 
-    append o "\n## 3. Yosys + ABC maps a clock inverter chain with a buffered output (check -assert)\n\n| library | cells used | verdict |\n|---|---|---|\n"
+    append o "\n## 3. Yosys + ABC map a design onto each library (check -assert, only the library's cells)\n\n| library | design | cells used | verdict |\n|---|---|---|---|\n"
     foreach r $libs {
         set y [dict get $r yosys]
         set cells {}
         dict for {c n} [dict get $y cells] { lappend cells "$n x $c" }
-        append o "| [dict get $r name] | [join $cells {, }] | [ok [dict get $y ok]] |\n"
+        append o "| [dict get $r name] | [dict get $y design] | [join $cells {, }] | [ok [dict get $y ok]] |\n"
     }
-    append o "\nABC will not map onto a library with fewer than three cell classes; the check adds costly helper cells (buffer, NAND2, NOR2) to a run-time copy, and fails if any of them is used.\n"
 
-    append o "\n## 4. Against the kit's tables (median |LITHE - kit| / kit over every point of cell_rise, cell_fall, rise_transition, fall_transition)\n\n| temperature | cell | arc | netlist | compared at | points | median | worst | bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    append o "\n## 4. Against the kit's tables and pin capacitances\n\n"
+    append o "Median of |LITHE - kit| / kit over every point of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points). The kit ships tt only at 25 and 100 C. Bounds: 10% extracted, 25% plain netlist.\n\n"
+    append o "| temperature | cell | arc | netlist | compared at | points | median | worst | bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $libs {
-        dict for {cell per} [dict get $r kit] {
+        if {![dict size [dict get $r kit]]} continue
+        dict for {cell per} [dict get $r kit arcs] {
             dict for {ai modes} $per {
-                set arc [dict get $r midpoints $cell $ai arc]
+                set arc [dict get $r entries $cell $ai arc]
                 dict for {mode m} $modes {
                     lassign $m med max n bound where pass
-                    append o "| [tc $r] C | $cell | $arc | $mode | [expr {$where eq "library" ? "the library's tables" : "LITHE run at the kit's points"}] | $n | [pct $med] | [pct $max] | [pct $bound] | [ok $pass] |\n"
+                    append o "| [tc $r] C | $cell | $arc | $mode | $where | $n | [pct $med] | [pct $max] | [pct $bound] | [ok $pass] |\n"
                 }
             }
         }
     }
-    append o "\nThe kit ships tt tables only at 25 and 100 C; other temperatures have no kit reference.\n"
+    append o "\nPin capacitance against the kit's (bound 10% extracted, 25% plain netlist), LITHE - kit:\n\n| temperature | cell | pin | capacitance | rise_capacitance | fall_capacitance | verdict |\n|---|---|---|---|---|---|---|\n"
+    foreach r $libs {
+        if {![dict size [dict get $r kit]]} continue
+        dict for {cell per} [dict get $r kit caps] {
+            dict for {pin attrs} $per {
+                set cols {}
+                set pass 1
+                foreach a {capacitance rise_capacitance fall_capacitance} {
+                    if {![dict exists $attrs $a]} { lappend cols "-"; continue }
+                    lassign [dict get $attrs $a] p got kv rel
+                    if {!$p} { set pass 0 }
+                    lappend cols "[format %.6f $got] / [format %.6f $kv] ([spct $rel])"
+                }
+                append o "| [tc $r] C | $cell | $pin | [join $cols { | }] | [ok $pass] |\n"
+            }
+        }
+    }
 
-    lassign [dict get $R entry_bound] eb ef cb why
-    append o "\n## 5. Every table entry and pin capacitance against the verifier's own runs at the same indices\n\n"
-    append o "The verifier reads each library, builds its own decks at the tables' indices (a PULSE driver giving both input edges in one transient; the characteriser ran one PWL edge per transient) and compares every entry of cell_rise, cell_fall, rise_transition and fall_transition within max([pct $eb], [format %g [expr {$ef * 1000}]] ps), and each input pin's capacitance, rise_capacitance and fall_capacitance (charge drawn over an input edge / VDD, averaged over the grid, the largest over the pin's arcs) within [pct $cb].\n\n"
-    append o "Why these bounds: $why\n\n"
-    append o "| temperature | cell | arc | quantity | entries | worst error | at (slew ns, load pF) | library / SPICE (ns) | failing entries | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    lassign [dict get $R entry_bound] eb ef why
+    append o "\n## 5. Every table entry against the verifier's own run at its indices\n\n"
+    append o "The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense). Bound: max([pct $eb], [format %g [expr {$ef * 1e12}]] ps).\n\n"
+    append o "Why this bound: $why\n\n"
+    append o "One row per arc and temperature, with the worst of its four tables.\n\n"
+    append o "| temperature | cell | arc | entries checked | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $libs {
         dict for {cell per} [dict get $r entries] {
             dict for {ai m} $per {
-                foreach q [lsort [dict keys [dict get $m worst]]] {
-                    lassign [dict get $m worst $q] share rel err s c got ref
-                    set nf [llength [lsearch -all -index 0 [dict get $m fails] $q]]
-                    append o "| [tc $r] C | $cell | [dict get $m arc] | $q | [expr {[dict get $m entries] / 4}] | [format %.3f%% [expr {$rel * 100}]] ([format %.3f [expr {$err * 1000}]] ps) | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | $nf | [ok [expr {$nf == 0}]] |\n"
-                }
-            }
-        }
-    }
-    append o "\n| temperature | cell | pin | attribute | library (pF) | SPICE (pF) | error | verdict |\n|---|---|---|---|---|---|---|---|\n"
-    foreach r $libs {
-        dict for {cell per} [dict get $r caps] {
-            dict for {pin attrs} $per {
-                dict for {a v} $attrs {
-                    lassign $v pass got ref rel
-                    append o "| [tc $r] C | $cell | $pin | $a | [expr {$got eq "" ? "missing" : [format %.6f $got]}] | [format %.6f $ref] | [expr {$rel eq "missing" || $rel eq "" ? "-" : [format %.3f%% [expr {$rel * 100}]]}] | [ok $pass] |\n"
-                }
+                set wq [worst_key [dict get $m worst]]
+                lassign [dict get $m worst $wq] share rel err s c got ref
+                set nf [llength [dict get $m fails]]
+                append o "| [tc $r] C | $cell | [dict get $m arc] | [dict get $m entries] | [format %.4f%% [expr {$rel * 100}]] | $wq | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | $nf | [ok [expr {$nf == 0}]] |\n"
             }
         }
     }
 
-    append o "\n## 6. OpenSTA's interpolation vs direct transistor runs at midpoints the tables never saw\n\n"
-    append o "The verifier compares ngspice with what OpenSTA computes from each library at the arithmetic midpoints between adjacent indices. Bound: max(5%, 2 ps); class `delay_slow_input` (cell_rise/cell_fall in the slower half of the input-transition intervals): max([pct [lindex [dict get $R class_bound] 0]], 2 ps).\n\n"
-    append o "Why the class bound: [lindex [dict get $R class_bound] 1]\n\n"
-    append o "| temperature | cell | arc | quantity | class | points | worst error | at (slew ns, load pF) | STA / SPICE (ns) | bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+    lassign [dict get $R cap_bound] cb cwhy
+    append o "\n## 6. Pin capacitance against the verifier's own constant-current measurement\n\nBound: [pct $cb]. $cwhy\n\n"
+    append o "| temperature | cell | pin | capacitance, library / verifier (pF) | rise | fall | worst error | verdict |\n|---|---|---|---|---|---|---|---|\n"
     foreach r $libs {
-        dict for {cell per} [dict get $r midpoints] {
-            dict for {ai m} $per {
-                foreach key [lsort [dict keys [dict get $m worst]]] {
-                    lassign $key q class
-                    lassign [dict get $m worst $key] share rel err s c got ref bound
-                    append o "| [tc $r] C | $cell | [dict get $m arc] | $q | $class | [dict get $m points] | [pct $rel] ([format %.2f [expr {$err * 1000}]] ps) | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | [pct $bound] | [ok [expr {$share <= 1}]] |\n"
+        dict for {cell per} [dict get $r caps] {
+            dict for {pin attrs} $per {
+                set cols {}
+                set worst 0.0
+                set pass 1
+                foreach a {capacitance rise_capacitance fall_capacitance} {
+                    if {![dict exists $attrs $a]} { lappend cols "-"; set pass 0; continue }
+                    lassign [dict get $attrs $a] p got ref rel
+                    if {!$p} { set pass 0 }
+                    if {$rel eq "missing" || $got eq ""} { lappend cols "missing"; continue }
+                    lappend cols "[format %.6f $got] / [format %.6f $ref]"
+                    set worst [expr {max($worst, $rel)}]
                 }
+                append o "| [tc $r] C | $cell | $pin | [join $cols { | }] | [pct $worst] | [ok $pass] |\n"
+            }
+        }
+    }
+
+    append o "\n## 7. OpenSTA's interpolation against direct runs at points the tables never saw\n\n"
+    append o "Every midpoint between adjacent indices (both indices) and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.\n\n"
+    append o "One row per arc and temperature, with its worst point over the four tables (by share of the allowed error).\n\n"
+    append o "| temperature | cell | arc | points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $libs {
+        dict for {cell per} [dict get $r unseen] {
+            dict for {ai m} $per {
+                set key [worst_key [dict get $m worst]]
+                lassign $key q kind
+                lassign [dict get $m worst $key] share rel err s c got ref bound
+                append o "| [tc $r] C | $cell | [dict get $m arc] | [dict get $m points] | $q ($kind) | [pct $rel] ([format %.2f [expr {$err * 1000}]] ps) | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | [format %.2f $share] | [ok [expr {[llength [dict get $m fails]] == 0}]] |\n"
             }
         }
     }
 
     set p [dict get $R planted]
-    append o "\n## 7. Planted faults\n\nCopies of [dict get $p library], each with one fault, checked as in steps 5 and 6 against the same runs. A fault is caught by failures that the library itself does not have, on the planted arc and quantity (or pin); a failure anywhere else is a false report. Faults planted at half the allowed error must raise nothing.\n\n| fault | change | expected | failures on the target | failures elsewhere | verdict |\n|---|---|---|---|---|---|\n"
+    append o "\n## 8. Planted faults\n\nCopies of [dict get $p library], each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy). A fault is caught by failures the library itself does not have, on the planted arc or pin; a failure anywhere else is a false report. Faults planted at half the allowed error must raise nothing.\n\n| fault | change | expected | failures on the target | failures elsewhere | verdict |\n|---|---|---|---|---|---|\n"
     foreach f [dict get $p faults] {
         append o "| [dict get $f name] | [dict get $f what] | [dict get $f expect] | [dict get $f caught] | [llength [dict get $f elsewhere]] | [ok [dict get $f ok]] |\n"
     }
 
-    append o "\n## 8. Cache\n\nThis verify made [dict get $R runs] ngspice run(s); [dict get $R hits] deck(s) came from the cache. A rerun of the same script makes none.\n"
+    append o "\n## 9. Cache\n\nThis verify asked for [dict get $R decks] deck(s): [dict get $R runs] ngspice run(s) ([format %.0f [dict get $R core_s]] core-s), [dict get $R hits] from the cache. A rerun of the same script makes none.\n"
     return $o
 }

@@ -6,14 +6,14 @@ package provide lithe::signoff 0.1
 package require lithe::cmdargs
 package require lithe::work
 package require lithe::liberty
+package require lithe::tool
+package require lithe::func
 
 namespace eval lithe::signoff {
     namespace import ::lithe::cmdargs::lithe_error
-    # Tools, overridable for tests.  No time limit: runs are bounded by
-    # their inputs (the one known hang, abc's with a long TMPDIR, is avoided
-    # by giving Yosys a short one).
-    variable sta_cmd sta
-    variable yosys_cmd yosys
+    # Tools run through lithe::tool, with no time limit: runs are bounded
+    # by their inputs (the one known hang, abc's with a long TMPDIR, is
+    # avoided by giving Yosys a short one).
     variable seq 0
 }
 
@@ -39,62 +39,11 @@ proc lithe::signoff::check_lib {lib} {
     return [file normalize $lib]
 }
 
-proc lithe::signoff::find_tool {cmd id} {
-    set exe [auto_execok $cmd]
-    if {$exe eq ""} {
-        lithe_error $id "signoff: $cmd not found on PATH"
-    }
-    return $exe
-}
-
-# Run a command with stdout+stderr into log; returns the exit status, with
-# 128+signal for a crash (OpenSTA segfaults on some malformed Liberty).
-# Never raises for a failing child.
-proc lithe::signoff::run_logged {cmd log {envset {}}} {
-    # exec has no per-command environment; set and restore ::env around it.
-    set saved {}
-    foreach {k v} $envset {
-        dict set saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : {0 {}}}]
-        set ::env($k) $v
-    }
-    try {
-        exec {*}$cmd < /dev/null >& $log
-        set code 0
-    } trap CHILDSTATUS {msg opts} {
-        set code [lindex [dict get $opts -errorcode] 2]
-    } trap CHILDKILLED {msg opts} {
-        set sig [lindex [dict get $opts -errorcode] 2]
-        set num {SIGHUP 1 SIGINT 2 SIGQUIT 3 SIGILL 4 SIGTRAP 5 SIGABRT 6 SIGBUS 7
-            SIGFPE 8 SIGKILL 9 SIGSEGV 11 SIGPIPE 13 SIGALRM 14 SIGTERM 15}
-        set code [expr {[dict exists $num $sig] ? 128 + [dict get $num $sig] : 255}]
-    } trap {POSIX} {msg} {
-        lithe_error 6104 "signoff: cannot run [lindex $cmd 0]: $msg"
-    } finally {
-        dict for {k sv} $saved {
-            lassign $sv had v
-            if {$had} { set ::env($k) $v } else { unset -nocomplain ::env($k) }
-        }
-    }
-    return $code
-}
-
-# Text of a tool log, tolerant of binary junk from a crashing tool.
-proc lithe::signoff::read_log {log} {
-    if {![file exists $log]} { return "" }
-    set f [open $log r]
-    fconfigure $f -encoding iso8859-1
-    set t [read $f]
-    close $f
-    return $t
-}
-
 # --- 1. OpenSTA reads the library cleanly -----------------------------------
 
 # -> dict ok exit messages sentinel log
 proc lithe::signoff::sta_read {lib} {
-    variable sta_cmd
     set lib [check_lib $lib]
-    set sta [find_tool $sta_cmd 6102]
     set dir [run_dir sta $lib]
     set script [file join $dir read.tcl]
     set log [file join $dir sta.log]
@@ -102,8 +51,8 @@ proc lithe::signoff::sta_read {lib} {
     # it an early error or crash could pass as a silent, clean read.
     lithe::work::write_atomic $script \
         "read_liberty [list $lib]\nputs \"LITHE_STA_DONE\"\n"
-    set code [run_logged [list {*}$sta -no_init -no_splash -exit $script] $log]
-    set text [read_log $log]
+    set code [lithe::tool::run sta [list -no_init -no_splash -exit $script] $log]
+    set text [lithe::tool::read_log $log]
     set messages {}
     set sentinel 0
     foreach line [split $text \n] {
@@ -411,12 +360,16 @@ proc lithe::signoff::lint_tables {g at templates problems_var notes_var} {
     }
 }
 
-# --- 3. Yosys + ABC map a small clock design onto the library ---------------
+# --- 3. Yosys + ABC map a small design onto the library ---------------------
 
-# Inverter chain with a buffered output (two inverters: the library may
-# have no buffer).  Each inverter sits in a kept module: (* keep *) on wires
-# or cells does not stop opt from folding ~~clk to clk; keep_hierarchy does,
-# and the module is flattened away after mapping.
+# tests/cases/iso_wrapper.v, the always-on/isolation boundary, for a library
+# that holds the functions it needs (an isolation AND-NOT, an OR-NOT, a
+# buffer and an inverter); else a clock inverter chain with a buffered
+# output.  Either keeps its clock cells in (* keep_hierarchy *) modules:
+# synth would remove a plain buffer and fold a double inversion; the
+# modules are flattened after mapping.
+variable lithe::signoff::iso_wrapper [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tests cases iso_wrapper.v]
+
 proc lithe::signoff::clk_chain_verilog {} {
     return {// LITHE sign-off design: clock inverter chain with a buffered output.
 (* keep_hierarchy *)
@@ -435,14 +388,15 @@ endmodule
 }
 
 # From the raw text (cheaper than parsing a 13 MB library): cell names,
-# whether any cell is sequential, and whether ABC can map with the library
-# alone.  ABC refuses a library with fewer than 3 combinational function
-# classes ("Library with only N cell classes cannot be used") and &nf dies
-# without a buffer, so a one-inverter library needs helper cells.
+# whether any cell is sequential, whether ABC can map with the library
+# alone, and whether it holds what iso_wrapper.v needs.  ABC refuses a
+# library with fewer than 3 combinational function classes ("Library with
+# only N cell classes cannot be used") and &nf dies without a buffer, so a
+# one-inverter library needs helper cells.  A class is a function's truth
+# table, the smallest over the orders of its inputs.
 proc lithe::signoff::lib_summary {text} {
     set cells {}
     set classes {}
-    set has_buf 0
     set has_seq 0
     set starts [regexp -all -indices -inline {\n\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)} $text]
     set n [llength $starts]
@@ -456,23 +410,44 @@ proc lithe::signoff::lib_summary {text} {
             continue
         }
         set funcs [regexp -all -inline {\n\s*function\s*:\s*"([^"]*)"} $body]
-        if {[llength $funcs] != 2} continue
-        # Rename inputs in order of appearance so INV(A) and INV(I) match.
-        set f [string map {" " ""} [lindex $funcs 1]]
-        set map {}
-        set key ""
-        foreach tok [regexp -all -inline {[A-Za-z_][\w\[\].]*|[^A-Za-z_]+} $f] {
-            if {[regexp {^[A-Za-z_]} $tok]} {
-                if {![dict exists $map $tok]} { dict set map $tok v[expr {[dict size $map] + 1}] }
-                set tok [dict get $map $tok]
-            }
-            append key $tok
-        }
-        dict set classes $key 1
-        if {[regexp {^\(*v1\)*$} $key]} { set has_buf 1 }
+        if {[llength $funcs] != 2 || [catch {function_class [lindex $funcs 1]} c]} continue
+        dict set classes $c 1
     }
+    set has_buf [dict exists $classes 01]
     set abc_alone [expr {$has_buf && [dict size $classes] >= 3}]
-    return [dict create cells $cells seq $has_seq abc_alone $abc_alone]
+    # buffer, inverter, A&!B (isobufsrc, inputiso0p), A|!B (inputiso1n)
+    set iso 1
+    foreach c {01 10 0010 1011} {
+        if {![dict exists $classes $c]} { set iso 0 }
+    }
+    return [dict create cells $cells seq $has_seq abc_alone $abc_alone iso $iso]
+}
+
+# The class of a Boolean function: its truth table as a bit string (inputs
+# counted in binary, first input most significant), the smallest over every
+# order of its inputs.
+proc lithe::signoff::function_class {func} {
+    set ast [lithe::func::parse $func]
+    set best ""
+    foreach order [permutations [lithe::func::vars $ast]] {
+        set bits ""
+        foreach a [lithe::func::assignments $order] {
+            append bits [lithe::func::eval $ast $a]
+        }
+        if {$best eq "" || [string compare $bits $best] < 0} { set best $bits }
+    }
+    return $best
+}
+
+proc lithe::signoff::permutations {l} {
+    if {[llength $l] <= 1} { return [list $l] }
+    set out {}
+    foreach x $l {
+        foreach p [permutations [lsearch -all -inline -not -exact $l $x]] {
+            lappend out [linsert $p 0 $x]
+        }
+    }
+    return $out
 }
 
 # Helper cells (BUF, NAND2, NOR2) appended to a copy of the library when ABC
@@ -510,19 +485,24 @@ proc lithe::signoff::helper_cells {} {
 # -> dict ok cells {name count ...} log PATH checks {exit check_assert
 #    instances foreign helpers problems}
 proc lithe::signoff::yosys_map {lib} {
-    variable yosys_cmd
     variable seq
+    variable iso_wrapper
     set lib [check_lib $lib]
-    set yosys [find_tool $yosys_cmd 6103]
     set text [lithe::work::read_file $lib]
     set sum [lib_summary $text]
     set libcells [dict get $sum cells]
     set dir [run_dir yosys $lib]
-    set v [file join $dir clk_chain.v]
     set ys [file join $dir map.ys]
     set net [file join $dir netlist.v]
     set log [file join $dir yosys.log]
-    lithe::work::write_atomic $v [clk_chain_verilog]
+    if {[dict get $sum iso]} {
+        set v $iso_wrapper
+        set top iso_wrapper
+    } else {
+        set v [file join $dir clk_chain.v]
+        set top clk_chain
+        lithe::work::write_atomic $v [clk_chain_verilog]
+    }
     set maplib $lib
     set helpers [expr {![dict get $sum abc_alone]}]
     if {$helpers} {
@@ -535,11 +515,14 @@ proc lithe::signoff::yosys_map {lib} {
     set q [list apply {{p} { return "\"$p\"" }}]
     set s "read_liberty -lib [{*}$q $maplib]\n"
     append s "read_verilog [{*}$q $v]\n"
-    append s "synth -top clk_chain -flatten\n"
-    # dfflibmap fails on a library without flops; the design has none anyway.
+    append s "synth -top $top -flatten\n"
+    # dfflibmap fails on a library without flops.
     if {[dict get $sum seq]} { append s "dfflibmap -liberty [{*}$q $lib]\n" }
+    # a kept buffer module is a bare port-to-port wire after synth: insbuf
+    # gives it a \$_BUF_ for ABC to map onto the library's buffer
+    append s "insbuf A:keep_hierarchy\n"
     append s "abc -liberty [{*}$q $maplib]\n"
-    append s "setattr -mod -unset keep_hierarchy lithe_inv\nflatten\nhierarchy -top clk_chain\n"
+    append s "setattr -mod -unset keep_hierarchy A:keep_hierarchy\nflatten\nhierarchy -top $top\n"
     append s "opt_clean -purge\n"
     # Markers around our check: synth runs its own CHECK pass earlier.
     append s "log LITHE_CHECK_START\ncheck -assert\nlog LITHE_CHECK_PASSED\n"
@@ -557,12 +540,12 @@ proc lithe::signoff::yosys_map {lib} {
     }
     file mkdir $tmp
     try {
-        set code [run_logged [list {*}$yosys -q -l $log -s $ys] $log.out [list TMPDIR $tmp]]
+        set code [lithe::tool::run yosys [list -q -l $log -s $ys] $log.out [list TMPDIR $tmp]]
     } finally {
         if {$own ne ""} { file delete -force $own }
     }
-    set text [read_log $log]
-    append text [read_log $log.out]
+    set text [lithe::tool::read_log $log]
+    append text [lithe::tool::read_log $log.out]
 
     set problems {}
     set check_assert not_run
@@ -580,7 +563,7 @@ proc lithe::signoff::yosys_map {lib} {
     set cells {}
     set foreign {}
     if {$code == 0 && [file exists $net]} {
-        dict for {c n} [netlist_cells [read_log $net]] {
+        dict for {c n} [netlist_cells [lithe::tool::read_log $net]] {
             dict set cells $c $n
             if {$c ni $libcells} { lappend foreign $c }
         }
@@ -592,7 +575,7 @@ proc lithe::signoff::yosys_map {lib} {
     set ok [expr {$code == 0 && $check_assert eq "pass" && $ninst > 0 && ![llength $foreign]}]
     set checks [dict create exit $code check_assert $check_assert instances $ninst \
                     foreign $foreign helpers $helpers problems $problems]
-    return [dict create ok $ok cells $cells log $log checks $checks]
+    return [dict create ok $ok design $top cells $cells log $log checks $checks]
 }
 
 # Instance counts by cell type from write_verilog -noattr output.

@@ -1,10 +1,16 @@
-# Sign-off of written libraries: reads each Liberty in a folder and checks
-# it against OpenSTA, Yosys/ABC, the kit's own tables and direct transistor
-# runs -- at the tables' own indices (every entry, and each pin
-# capacitance) and at points the tables never saw (midpoints); plants
-# faults, far from and near the tolerances, to prove the checks have teeth;
-# writes report.md.  Decks here are the verifier's own (lithe::vdeck), built
-# from the written Liberty, not from the definition.
+# Sign-off of written libraries, from the files alone: each Liberty in a
+# folder and the manifest written beside them (kit, models, netlist mode,
+# simulator options).  The verifier extracts and LVS-checks the netlists
+# itself, builds its own decks from what each library says, and checks:
+#   LVS; OpenSTA reads clean; lint; Yosys/ABC maps tests/cases/iso_wrapper.v
+#   the kit's tables and pin capacitances at 25 and 100 C (medians, per arc)
+#   every table entry against its own run at the same indices
+#   OpenSTA's interpolation against its own runs at points the tables never
+#     saw (every midpoint, and seeded random points inside the grid)
+#   every pin capacitance against its own constant-current measurement
+#   planted faults: each caught by value on its own arc or pin, and nowhere
+#     else; faults inside a tolerance raise nothing
+# and writes report.md and results.dict.
 package provide lithe::verify 0.1
 package require lithe::cmdargs
 package require lithe::liberty
@@ -15,178 +21,235 @@ package require lithe::signoff
 package require lithe::runner
 package require lithe::measure
 package require lithe::kit
-package require lithe::design
+package require lithe::extract
+package require lithe::cond
+package require lithe::hash
 package require lithe::gates
 package require lithe::plant
 package require lithe::report
 
 namespace eval lithe::verify {
     namespace import ::lithe::cmdargs::lithe_error
-    # Bounds from the brief.
-    variable mid_bound 0.05
-    variable mid_floor_ns 0.002
+    # Bounds from the brief.  Time floors in seconds.
+    variable unseen_bound 0.05
+    variable unseen_floor 2e-12
     variable kit_bound {extracted 0.10 plain 0.25}
-    # One measured class bound (see class_reason): delays at midpoints in the
-    # slower half of the input-transition intervals.
-    variable class_bound 0.10
-    variable class_reason "OpenSTA interpolates bilinearly between table indices. On the kit's 7x7 grid the input-transition indices are 2.3x apart and cell_rise/cell_fall bend most where the input is slower than the output: there, at the arithmetic midpoints, the tables' own interpolation errs by more than 5% however exact their entries are (measured before this bound was set: up to 8.3% on cell_fall at -40 C, input 1.08 ns; 5.4% on cell_rise at 150 C, input 0.20 ns; transitions stay under 5%). The kit's grid is the default, so delays in the slower half of the input-transition intervals are held to one measured class bound of 10%; a finer grid is what would meet 5% there."
+    variable kit_cap_bound {extracted 0.10 plain 0.25}
+    variable cap_bound 0.05
     # Every table entry against the verifier's own run at the same indices
-    # (a PULSE stimulus with both edges in one transient, where the
-    # characteriser ran one PWL edge per transient).  See entry_reason.
+    # (see entry_reason).
     variable entry_bound 0.001
-    variable entry_floor_ns 0.00001
-    variable cap_bound 0.005
-    variable entry_reason "The entries and the verifier's runs share the netlist, the models and tran 1p, and differ in stimulus and deck. Measured on the spine (clkinvkapwr_4, extracted and plain netlists, -40 to 150 C, 196 entries per library) before these bounds were set, they agree to 7.4e-7 of the value on every delay and transition entry (the 7 digits ngspice's meas prints) and to 0.051% on pin capacitance (the verifier integrates the second edge's charge over a longer settled window). The bounds, 0.1% with a 0.01 ps floor on entries and 0.5% on capacitance, leave that noise a tenth of the room at most and catch a fault of 0.15% on one entry; a factor of 2, a swapped edge or a min written for a max is far outside."
+    variable entry_floor 1e-14
+    variable entry_reason "The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry differs by 0.03% with the characteriser at 400 steps per swing and by far less at 800 (its setting). The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside."
+    variable cap_reason "LITHE's figure is the charge drawn through the pin while a linear input ramp lasts, over VDD, averaged over the kit's grid of the cell; the verifier's drives the pin with a constant current sized from the library's own figure and times the swing from rail to rail. The two stimuli split the Miller charge differently at single points (up to 7.5%) but their grid averages agree within 1% (measured on clkinvkapwr_4, isobufsrc_1/_8 and inputiso1n_1 at 25 C before the 5% bound was set); a doubled capacitance is far outside."
+    variable random_points 8
+    # Every entry is checked in the libraries the kit has a reference for
+    # (25 and 100 C, where the entries are compared with the kit's too), a
+    # seeded quarter of them in the others.
+    variable entry_sample 0.25
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
 }
 
-# Midpoint class of a point in input-transition interval i of n1-1:
-# 'delay_slow_input' (delays, slower half of the intervals) or 'all'.
-proc lithe::verify::point_class {q i n1} {
-    if {$q in {cell_rise cell_fall} && 2 * $i >= $n1 - 1} {
-        return delay_slow_input
-    }
-    return all
-}
+# --- the manifest ------------------------------------------------------------
 
-proc lithe::verify::bound_of {class} {
-    variable mid_bound
-    variable class_bound
-    return [expr {$class eq "all" ? $mid_bound : $class_bound}]
-}
-
-# Run every check on the libraries in dir; returns {pass 0|1 report PATH results R}.
-proc lithe::verify::run {dir} {
-    variable class_reason
-    variable entry_reason
-    variable entry_bound
-    variable entry_floor_ns
-    variable cap_bound
-    set libs [lsort [glob -nocomplain -directory $dir *.lib]]
-    if {![llength $libs]} {
-        lithe_error 6020 "verify: no Liberty (*.lib) in $dir"
+proc lithe::verify::read_manifest {dir} {
+    set p [file join $dir manifest.dict]
+    if {![file readable $p]} {
+        lithe_error 6021 "verify: no manifest in $dir ($p): write_liberty writes one beside the libraries"
     }
-    set stats0 [lithe::runner::stats]
-    set R [dict create dir $dir libs {} lvs {} planted {}]
-    set infos {}
-    foreach path $libs {
-        lappend infos [lithe::libinfo::read $path]
-    }
-    # 1. LVS of each extracted cell
-    foreach info $infos {
-        foreach cellname [dict keys [dict get $info cells]] {
-            set net [dict get [lithe::design::cell $cellname] net]
-            dict set R lvs $cellname [list [dict get $net mode] [dict get $net lvs] \
-                [expr {[dict get $net mode] ne "extracted" || [string match "*match uniquely*" [dict get $net lvs]]}]]
+    set m {}
+    foreach line [split [lithe::work::read_file $p] \n] {
+        if {[string match "#*" $line] || [string trim $line] eq ""} continue
+        if {[catch {lassign $line k v; dict set m $k $v}]} {
+            lithe_error 6022 "verify: manifest $p: line '$line' is not a key and a value"
         }
     }
-    # 5. transistor runs at the indices and the midpoints, all libraries'
-    # decks in one batch
-    set spice [spice_at $infos]
-    foreach info $infos {
-        set r [dict create path [dict get $info path] name [dict get $info name] \
-            temp [dict get $info temp] extrapolated [lithe::gates::extrapolated [dict get $info temp]] \
-            marked [dict get $info extrapolated]]
-        dict set r sta [lithe::signoff::sta_read [dict get $info path]]
-        dict set r lint [lithe::signoff::lint [dict get $info path]]
-        dict set r yosys [lithe::signoff::yosys_map [dict get $info path]]
-        dict set r kit [kit_agreement $info]
-        dict set r entries [entry_compare $info $spice]
-        dict set r caps [cap_compare $info $spice]
-        dict set r midpoints [midpoint_compare $info [dict get $info path] $spice]
-        dict lappend R libs $r
+    foreach k {format kit options libraries cells} {
+        if {![dict exists $m $k]} { lithe_error 6023 "verify: manifest $p lacks '$k'" }
     }
-    # 6. planted faults in copies of one library
-    dict set R planted [planted_faults [lindex $infos 0] $spice [lindex [dict get $R libs] 0]]
-    set stats1 [lithe::runner::stats]
-    dict set R runs [expr {[dict get $stats1 runs] - [dict get $stats0 runs]}]
-    dict set R hits [expr {[dict get $stats1 hits] - [dict get $stats0 hits]}]
-    dict set R class_bound [list [bound_of delay_slow_input] $class_reason]
-    dict set R entry_bound [list $entry_bound $entry_floor_ns $cap_bound $entry_reason]
-    set pass [lithe::report::passes $R]
-    set report [file join $dir report.md]
-    lithe::work::write_atomic $report [lithe::report::markdown $R]
-    # the same figures as a Tcl dict, for tests and for comparing runs
-    lithe::work::write_atomic [file join $dir results.dict] "[list figures [lithe::report::figures $R] results $R]\n"
-    return [dict create pass $pass report $report results $R]
+    if {[dict get $m format] ne "lithe-manifest-1"} {
+        lithe_error 6024 "verify: manifest $p is of format '[dict get $m format]', not lithe-manifest-1"
+    }
+    return $m
 }
 
-# The netlist the library was characterised from, and its model include.
-proc lithe::verify::dut {cellname} {
-    set net [dict get [lithe::design::cell $cellname] net]
-    set models [lithe::kit::model_include [lithe::work::read_file [dict get $net netlist]]]
-    return [list $net $models]
+proc lithe::verify::option_line {options} {
+    set out {noinit}
+    dict for {k v} $options { lappend out "$k=$v" }
+    return [join $out]
 }
 
-# The points of an arc the verifier simulates: at the tables' own indices
-# (tags g<i>_<j>) and at the arithmetic midpoints between them (m<i>_<j>),
-# as {tag slew load} rows, one list per input transition.
-proc lithe::verify::point_rows {arc} {
+# --- points ------------------------------------------------------------------
+
+# The points of an arc the verifier simulates, as {set rows}: at the tables'
+# indices (g<i>_<j>; all when full, else a seeded entry_sample of them), at
+# the midpoints between them (m<i>_<j>) and at seeded random points inside
+# the grid (r<k>), each set a list of rows of {tag slew load}.
+proc lithe::verify::point_sets {info cellname ai arc {full 1}} {
+    variable random_points
+    variable entry_sample
+    set i1 [dict get $arc index_1]
+    set i2 [dict get $arc index_2]
+    set sets {}
+    set g [grid_rows g $i1 $i2]
+    if {!$full} {
+        set seed [seed "[dict get $info name]/$cellname/$ai/entries"]
+        set g [lmap row $g {
+            set kept [lmap pt $row { expr {[lcg seed] < $entry_sample ? $pt : [continue]} }]
+            expr {[llength $kept] ? $kept : [continue]}
+        }]
+    }
+    dict set sets g $g
+    dict set sets m [grid_rows m [lithe::vdeck::midpoints $i1] [lithe::vdeck::midpoints $i2]]
+    # uniform in log(slew) x log(load), seeded by library, cell and arc
+    set seed [seed "[dict get $info name]/$cellname/$ai/random"]
+    set row {}
+    for {set k 0} {$k < $random_points} {incr k} {
+        set u [lcg seed]
+        set v [lcg seed]
+        set s [expr {exp(log([lindex $i1 0]) + $u * (log([lindex $i1 end]) - log([lindex $i1 0])))}]
+        set c [expr {exp(log([lindex $i2 0]) + $v * (log([lindex $i2 end]) - log([lindex $i2 0])))}]
+        lappend row [list r$k [format %.6g $s] [format %.6g $c]]
+    }
+    dict set sets r [list $row]
+    return $sets
+}
+
+proc lithe::verify::grid_rows {prefix i1 i2} {
     set rows {}
-    foreach kind {g m} {
-        set i1 [dict get $arc index_1]
-        set i2 [dict get $arc index_2]
-        if {$kind eq "m"} {
-            set i1 [lithe::vdeck::midpoints $i1]
-            set i2 [lithe::vdeck::midpoints $i2]
+    set i 0
+    foreach s $i1 {
+        set row {}
+        set j 0
+        foreach c $i2 {
+            lappend row [list $prefix${i}_$j $s $c]
+            incr j
         }
-        set i 0
-        foreach s $i1 {
-            set pts {}
-            set j 0
-            foreach c $i2 {
-                lappend pts [list $kind${i}_$j $s $c]
-                incr j
-            }
-            lappend rows $pts
-            incr i
-        }
+        lappend rows $row
+        incr i
     }
     return $rows
 }
 
-# SPICE at the indices and midpoints of every arc of every library:
-# dict libpath -> cell -> arc_index -> tag -> quantity -> value (lib units).
-proc lithe::verify::spice_at {infos} {
+# A seed from a text: the same points for the same library, cell and arc.
+proc lithe::verify::seed {text} {
+    return [scan [string range [lithe::hash::text $text] 0 6] %x]
+}
+
+# A fixed linear congruential generator in (0, 1): the same points every run.
+proc lithe::verify::lcg {var} {
+    upvar 1 $var x
+    set x [expr {(1103515245 * $x + 12345) % 2147483648}]
+    return [expr {($x + 0.5) / 2147483648.0}]
+}
+
+# --- simulation --------------------------------------------------------------
+
+# Decks for libraries: per arc the point sets (plus kit points where asked),
+# per input pin the capacitance deck; run as one batch.  extra: dict libpath
+# -> cell -> ai -> {set mode rows} for points at the kit's indices.
+# Returns dict libpath -> {delay {cell {ai {tag {q v}}}} cap {cell {pin {tag
+# {attr v}}}}}, with kit-point values under delay-<mode>.
+proc lithe::verify::simulate {V infos {extra {}} {label verify}} {
     set jobs {}
     set meta {}
     foreach info $infos {
+        set lp [dict get $info path]
+        set tag [file rootname [file tail $lp]]
         dict for {cellname cell} [dict get $info cells] {
-            lassign [dut $cellname] net models
             set ai 0
+            set full [expr {[kit_reference $V $info] ne ""}]
             foreach arc [dict get $cell arcs] {
-                set r 0
-                foreach pts [point_rows $arc] {
-                    lassign [lithe::vdeck::deck $info $cellname $arc $net $models $pts] text qs
-                    set id "verify/[dict get $info name]/$cellname/$ai/[lindex $pts 0 0]"
-                    lappend jobs [list $id $text]
-                    dict set meta $id [list $info $cellname $ai $arc $qs]
+                set sets [list [list [dict get $V cells $cellname mode] [point_sets $info $cellname $ai $arc $full]]]
+                if {[dict exists $extra $lp $cellname $ai]} {
+                    foreach {mode rows} [dict get $extra $lp $cellname $ai] {
+                        lappend sets [list $mode [dict create k $rows]]
+                    }
+                }
+                foreach ms $sets {
+                    lassign $ms mode psets
+                    set net [dict get $V cells $cellname nets $mode]
+                    set models [dict get $V cells $cellname models $mode]
+                    dict for {set rows} $psets {
+                        set r 0
+                        # table entries to 0.1% at 1 ps, the rest (5% and 10%
+                        # bounds) at 2 ps
+                        set tstep [expr {$set eq "g" ? "1p" : "2p"}]
+                        foreach row $rows {
+                            lassign [lithe::vdeck::delay_deck $info $cellname $arc $net $models [dict get $V options] $row $tstep] text plan
+                            set id "verify/$tag/$cellname/[lithe::libinfo::arc_name $arc]/$mode/$set$r"
+                            lappend jobs [list $id $text]
+                            dict set meta $id [list delay $info $cellname $ai $arc $plan $mode]
+                            incr r
+                        }
+                    }
                 }
                 incr ai
             }
+            # pin capacitance is averaged over the kit's grid of the cell
+            set kgrid [kit_grid $V $cellname]
+            foreach pin [dict get $cell inputs] {
+                if {![dict exists $cell caps $pin rise_capacitance] || ![dict exists $cell caps $pin fall_capacitance]} continue
+                if {$kgrid eq {}} continue
+                set mode [dict get $V cells $cellname mode]
+                set r 0
+                foreach row [grid_rows c {*}$kgrid] {
+                    lassign [lithe::vdeck::cap_deck $info $cellname $pin [dict get $V cells $cellname nets $mode] \
+                        [dict get $V cells $cellname models $mode] [dict get $V options] $row] text plan
+                    set id "verify/$tag/$cellname/$pin/capacitance/c$r"
+                    lappend jobs [list $id $text]
+                    dict set meta $id [list cap $info $cellname $pin {} $plan $mode]
+                    incr r
+                }
+            }
         }
     }
-    set outs [lithe::runner::run $jobs verify]
+    set outs [lithe::runner::run $jobs $label]
     set spice {}
     dict for {id m} $meta {
-        lassign $m info cellname ai arc qs
+        lassign $m kind info cellname which arc plan mode
         set vals [lithe::measure::parse [dict get $outs $id]]
-        set r [lithe::vdeck::results $info $cellname $arc $qs $vals]
-        dict for {tag qv} $r {
-            dict set spice [dict get $info path] $cellname $ai $tag $qv
+        set lp [dict get $info path]
+        if {$kind eq "cap"} {
+            dict for {t qv} [lithe::vdeck::cap_results $info $cellname $which $plan $vals] {
+                dict set spice $lp cap $cellname $which $t $qv
+            }
+            continue
+        }
+        set key [expr {$mode eq [dict get $V cells $cellname mode] ? "delay" : "delay-$mode"}]
+        dict for {t qv} [lithe::vdeck::delay_results $info $cellname $arc $plan $vals] {
+            # kit points of the library's own netlist go with its other runs
+            dict set spice $lp $key $cellname $which $t $qv
         }
     }
     return $spice
 }
 
-# Every table entry of every arc against the verifier's run at the same
-# indices.  spice is keyed by the path of the library that was simulated
-# (ref_path; a planted copy is compared with its original's runs).
-proc lithe::verify::entry_compare {info spice {ref_path ""}} {
+# The kit's own grid of a cell, {index_1 index_2} of the first delay table
+# of the kit's description of the cell (the manifest's kit), or {}.
+proc lithe::verify::kit_grid {V cellname} {
+    set kc [lithe::liberty::read_cell [dict get $V kit header_lib] $cellname]
+    if {$kc eq {}} { return {} }
+    foreach pin [lithe::liberty::groups $kc pin] {
+        foreach t [lithe::liberty::groups $pin timing] {
+            set tab [lithe::liberty::group $t cell_rise]
+            if {$tab ne {}} {
+                return [list [lithe::liberty::numbers [lithe::liberty::cattr $tab index_1]] \
+                    [lithe::liberty::numbers [lithe::liberty::cattr $tab index_2]]]
+            }
+        }
+    }
+    return {}
+}
+
+# --- checks of one library against its runs --------------------------------
+
+# Every table entry against the run at its indices.
+proc lithe::verify::entry_check {info spice} {
     variable entry_bound
-    variable entry_floor_ns
+    variable entry_floor
     variable quantities
-    if {$ref_path eq ""} { set ref_path [dict get $info path] }
+    set floor [expr {$entry_floor / [dict get $info units time]}]
     set out {}
     dict for {cellname cell} [dict get $info cells] {
         set ai 0
@@ -199,9 +262,10 @@ proc lithe::verify::entry_compare {info spice {ref_path ""}} {
                 foreach row [dict get $arc tables $q] {
                     set j 0
                     foreach got $row {
-                        set ref [dict get $spice $ref_path $cellname $ai g${i}_$j $q]
-                        set g [lithe::gates::within $got $ref $entry_bound $entry_floor_ns]
-                        if {![dict get $g ok]} { lappend fails [list $q $i $j $got $ref] }
+                        if {![dict exists $spice delay $cellname $ai g${i}_$j]} { incr j; continue }
+                        set ref [dict get $spice delay $cellname $ai g${i}_$j $q]
+                        set g [lithe::gates::within $got $ref $entry_bound $floor]
+                        if {![dict get $g ok]} { lappend fails [list $q g${i}_$j $got $ref] }
                         if {![dict exists $worst $q] || [dict get $g share] > [lindex [dict get $worst $q] 0]} {
                             dict set worst $q [list [dict get $g share] [dict get $g rel] [dict get $g err] \
                                 [lindex [dict get $arc index_1] $i] [lindex [dict get $arc index_2] $j] $got $ref]
@@ -212,7 +276,7 @@ proc lithe::verify::entry_compare {info spice {ref_path ""}} {
                     incr i
                 }
             }
-            dict set out $cellname $ai [dict create arc "[dict get $arc related_pin]->[dict get $arc pin]" \
+            dict set out $cellname $ai [dict create arc [lithe::libinfo::arc_name $arc] \
                 entries $n worst $worst fails $fails]
             incr ai
         }
@@ -220,37 +284,29 @@ proc lithe::verify::entry_compare {info spice {ref_path ""}} {
     return $out
 }
 
-# Pin capacitance: LITHE writes, per input pin and edge, the charge the pin
-# draws over an input edge divided by VDD, averaged over an arc's grid, the
-# largest over the arcs from that pin; capacitance is the mean of the rise
-# and fall figures.  The same figure from the verifier's runs at the indices.
-proc lithe::verify::cap_compare {info spice {ref_path ""}} {
+# Each input pin's capacitance, rise_capacitance and fall_capacitance
+# against the constant-current runs averaged over the pin's grid.
+proc lithe::verify::cap_check {info spice} {
     variable cap_bound
-    if {$ref_path eq ""} { set ref_path [dict get $info path] }
     set out {}
     dict for {cellname cell} [dict get $info cells] {
-        set per_pin {}
-        set ai 0
-        foreach arc [dict get $cell arcs] {
-            foreach e {rise fall} {
-                set sum 0.0
-                set n 0
-                dict for {tag qv} [dict get $spice $ref_path $cellname $ai] {
-                    if {![string match g* $tag]} continue
-                    set sum [expr {$sum + [dict get $qv ${e}_capacitance]}]
-                    incr n
+        foreach pin [dict get $cell inputs] {
+            if {![dict exists $spice cap $cellname $pin]} {
+                if {[dict exists $cell caps $pin]} {
+                    dict set out $cellname $pin capacitance [list 0 "" "" missing]
                 }
-                dict lappend per_pin [dict get $arc related_pin] $e [expr {$sum / $n}]
+                continue
             }
-            incr ai
-        }
-        dict for {pin l} $per_pin {
-            set ref {}
-            foreach e {rise fall} {
-                set vals {}
-                foreach {k v} $l { if {$k eq $e} { lappend vals $v } }
-                dict set ref ${e}_capacitance [tcl::mathfunc::max {*}$vals]
+            set sum {rise_capacitance 0.0 fall_capacitance 0.0}
+            set n 0
+            dict for {t v} [dict get $spice cap $cellname $pin] {
+                foreach a {rise_capacitance fall_capacitance} {
+                    dict set sum $a [expr {[dict get $sum $a] + [dict get $v $a]}]
+                }
+                incr n
             }
+            set ref [dict create rise_capacitance [expr {[dict get $sum rise_capacitance] / $n}] \
+                fall_capacitance [expr {[dict get $sum fall_capacitance] / $n}]]
             dict set ref capacitance [expr {([dict get $ref rise_capacitance] + [dict get $ref fall_capacitance]) / 2.0}]
             foreach a {capacitance rise_capacitance fall_capacitance} {
                 if {![dict exists $cell caps $pin $a]} {
@@ -266,145 +322,75 @@ proc lithe::verify::cap_compare {info spice {ref_path ""}} {
     return $out
 }
 
-# Compare OpenSTA's interpolation from lib_path with the SPICE values of
-# the library described by info.  Returns per cell/arc: points and the
-# worst error per quantity and class.
-proc lithe::verify::midpoint_compare {info lib_path spice {ref_path ""}} {
-    variable mid_floor_ns
+# OpenSTA's interpolation of the library at the midpoints and the random
+# points against the runs there: one sta run for every arc of the library.
+proc lithe::verify::unseen_check {info spice} {
+    variable unseen_bound
+    variable unseen_floor
     variable quantities
-    if {$ref_path eq ""} { set ref_path [dict get $info path] }
-    set out {}
+    set tu [expr {[dict get $info units time] / 1e-9}]
+    set floor [expr {$unseen_floor / [dict get $info units time]}]
+    set queries {}
+    set tags {}
     dict for {cellname cell} [dict get $info cells] {
         set ai 0
         foreach arc [dict get $cell arcs] {
-            set m1 [lithe::vdeck::midpoints [dict get $arc index_1]]
-            set m2 [lithe::vdeck::midpoints [dict get $arc index_2]]
-            set n1 [llength [dict get $arc index_1]]
             set pts {}
-            set tags {}
-            set i 0
-            foreach s $m1 {
-                set j 0
-                foreach c $m2 {
+            set sets [point_sets $info $cellname $ai $arc]
+            foreach row [concat [dict get $sets m] [dict get $sets r]] {
+                foreach pt $row {
+                    lassign $pt t s c
                     lappend pts [list $s $c]
-                    lappend tags [list $i $j $s $c]
-                    incr j
-                }
-                incr i
-            }
-            set sta [lithe::sta_query::arc_values $lib_path $cellname \
-                [dict get $arc related_pin] [dict get $arc pin] $pts]
-            set worst {}
-            set fails {}
-            foreach tg $tags v $sta {
-                lassign $tg i j s c
-                foreach q $quantities {
-                    set ref [dict get $spice $ref_path $cellname $ai m${i}_$j $q]
-                    set got [dict get $v $q]
-                    set class [point_class $q $i $n1]
-                    set bound [bound_of $class]
-                    set g [lithe::gates::within $got $ref $bound $mid_floor_ns]
-                    if {![dict get $g ok]} { lappend fails [list $q $i $j $got $ref] }
-                    set key [list $q $class]
-                    # worst by share of the allowed error
-                    if {![dict exists $worst $key] || [dict get $g share] > [lindex [dict get $worst $key] 0]} {
-                        dict set worst $key [list [dict get $g share] [dict get $g rel] [dict get $g err] $s $c $got $ref $bound]
-                    }
+                    lappend tags [list $cellname $ai $t $s $c]
                 }
             }
-            dict set out $cellname $ai [dict create arc "[dict get $arc related_pin]->[dict get $arc pin]" \
-                sense [dict get $arc timing_sense] points [llength $pts] worst $worst fails $fails]
+            lappend queries [list $cellname [dict get $arc related_pin] [dict get $arc pin] $pts]
             incr ai
         }
     }
-    return $out
-}
-
-# Median |LITHE - kit| / kit over every point of the four tables, at the
-# temperatures the kit ships; and the same for the kit's plain netlist.
-# Where the kit's grid at that temperature differs from the library's (the
-# kit's 100 C tables have other loads), LITHE is run at the kit's own
-# points, so that no interpolation enters the comparison.
-proc lithe::verify::kit_agreement {info} {
-    variable kit_bound
-    variable quantities
-    set ref [lithe::kit::reference_liberty [dict get $info temp]]
-    if {$ref eq ""} { return {} }
+    set sta [concat {*}[lithe::sta_query::lib_values [dict get $info path] $queries]]
     set out {}
-    dict for {cellname cell} [dict get $info cells] {
-        set kc [lithe::liberty::read_cell $ref $cellname]
-        if {$kc eq {}} continue
-        set ai 0
-        foreach arc [dict get $cell arcs] {
-            lassign [kit_tables $kc $arc] kgrid kt
-            if {$kt eq {}} { incr ai; continue }
-            set mode [dict get [lithe::design::cell $cellname] net mode]
-            set modes [lsort -unique [list $mode plain]]
-            foreach m $modes {
-                if {$m eq $mode && $kgrid eq [list [dict get $arc index_1] [dict get $arc index_2]]} {
-                    set mine [dict get $arc tables]
-                    set where library
-                } else {
-                    set mine [char_tables $cellname $ai $m $kgrid [dict get $info temp]]
-                    set where rerun
-                }
-                set e {}
-                foreach q $quantities {
-                    lappend e {*}[lithe::gates::rel_errors [dict get $mine $q] [dict get $kt $q]]
-                }
-                set g [lithe::gates::median_within $e [dict get $kit_bound $m]]
-                dict set out $cellname $ai $m [list [dict get $g median] [tcl::mathfunc::max {*}$e] [llength $e] [dict get $kit_bound $m] $where [dict get $g ok]]
-            }
-            incr ai
+    foreach tg $tags v $sta {
+        lassign $tg cellname ai t s c
+        if {![dict exists $out $cellname $ai]} {
+            set arc [lindex [dict get $info cells $cellname arcs] $ai]
+            dict set out $cellname $ai [dict create arc [lithe::libinfo::arc_name $arc] \
+                sense [dict get $arc timing_sense] points 0 worst {} fails {}]
         }
+        set m [dict get $out $cellname $ai]
+        dict incr m points
+        foreach q $quantities {
+            set ref [dict get $spice delay $cellname $ai $t $q]
+            # OpenSTA answers in ns
+            set got [expr {[dict get $v $q] / $tu}]
+            set g [lithe::gates::within $got $ref $unseen_bound $floor]
+            if {![dict get $g ok]} { dict lappend m fails [list $q $t $got $ref] }
+            set kind [expr {[string index $t 0] eq "m" ? "midpoint" : "random"}]
+            set key [list $q $kind]
+            if {![dict exists $m worst $key] || [dict get $g share] > [lindex [dict get $m worst $key] 0]} {
+                dict set m worst $key [list [dict get $g share] [dict get $g rel] [dict get $g err] $s $c $got $ref $unseen_bound]
+            }
+        }
+        dict set out $cellname $ai $m
     }
     return $out
 }
 
-# The kit's tables for an arc: {{index_1 index_2} {quantity rows ...}}.
-proc lithe::verify::kit_tables {kc arc} {
-    variable quantities
-    set pin [lithe::liberty::group $kc pin [dict get $arc pin]]
-    foreach t [lithe::liberty::groups $pin timing] {
-        if {[lithe::liberty::attr $t related_pin] ne [dict get $arc related_pin]} continue
-        if {[lithe::liberty::attr $t when] ne [dict get $arc when]} continue
-        set out {}
-        set grid {}
-        foreach q $quantities {
-            set tg [lithe::liberty::group $t $q]
-            set g [list [lithe::liberty::numbers [lithe::liberty::cattr $tg index_1]] \
-                        [lithe::liberty::numbers [lithe::liberty::cattr $tg index_2]]]
-            if {$grid ne {} && $g ne $grid} {
-                # the kit writes indices to differing digits per table
-                set g $grid
-            }
-            set grid $g
-            dict set out $q [lithe::liberty::table_values $tg]
-        }
-        return [list $grid $out]
-    }
-    return {{} {}}
+# The three checks by value, and their failures as keys naming the check,
+# cell, arc (or pin), quantity and point.
+proc lithe::verify::check_values {info spice} {
+    set e [entry_check $info $spice]
+    set c [cap_check $info $spice]
+    set u [unseen_check $info $spice]
+    return [dict create entries $e caps $c unseen $u keys [fail_keys $e $c $u]]
 }
 
-# LITHE's tables for one arc with a netlist kind on a given grid.
-proc lithe::verify::char_tables {cellname ai mode grid temp} {
-    package require lithe::char
-    set cell [lithe::design::cell $cellname]
-    set net [expr {$mode eq "plain" ? [lithe::extract::plain $cellname] : [lithe::extract::extracted $cellname]}]
-    dict set net mode $mode
-    set g [dict create index_1 [lindex $grid 0] index_2 [lindex $grid 1]]
-    set r [lithe::char::run_arcs $cellname $net [list [lindex [dict get $cell arcs] $ai]] $g [list $temp] "verify (kit points)"]
-    return [dict get $r $temp 0]
-}
-
-# Failing points of a checked library, each a key naming the check, cell,
-# arc (or pin), quantity and point.
-proc lithe::verify::fail_keys {entries caps mids} {
+proc lithe::verify::fail_keys {entries caps unseen} {
     set keys {}
     dict for {cellname per} $entries {
         dict for {ai m} $per {
             foreach f [dict get $m fails] {
-                lappend keys [list entry $cellname $ai [lindex $f 0] [lindex $f 1] [lindex $f 2]]
+                lappend keys [list entry $cellname $ai [lindex $f 0] [lindex $f 1]]
             }
         }
     }
@@ -415,34 +401,275 @@ proc lithe::verify::fail_keys {entries caps mids} {
             }
         }
     }
-    dict for {cellname per} $mids {
+    dict for {cellname per} $unseen {
         dict for {ai m} $per {
             foreach f [dict get $m fails] {
-                lappend keys [list midpoint $cellname $ai [lindex $f 0] [lindex $f 1] [lindex $f 2]]
+                lappend keys [list unseen $cellname $ai [lindex $f 0] [lindex $f 1]]
             }
         }
     }
     return $keys
 }
 
-# Planted faults in copies of one library (see lithe::plant), each checked
-# as the library itself was, against the same SPICE runs.  A fault counts as
-# caught when new failures (not failing in the library itself) appear on
-# the planted arc and quantity; any new failure elsewhere is reported.
-# Faults planted inside the tolerance must raise none.
-proc lithe::verify::planted_faults {info spice r} {
-    variable entry_bound
-    variable entry_floor_ns
-    variable cap_bound
-    set base [fail_keys [dict get $r entries] [dict get $r caps] [dict get $r midpoints]]
+# --- against the kit ---------------------------------------------------------
+
+# The kit's tables for an arc: {{index_1 index_2} {quantity rows ...}}, the
+# timing group found by related pin (and when, where the kit has one).
+proc lithe::verify::kit_tables {kc arc} {
+    variable quantities
+    set pin [lithe::liberty::group $kc pin [dict get $arc pin]]
+    if {$pin eq {}} { return {{} {}} }
+    foreach t [lithe::liberty::groups $pin timing] {
+        if {[lithe::liberty::attr $t related_pin] ne [dict get $arc related_pin]} continue
+        set kw [lithe::liberty::attr $t when]
+        if {$kw ne "" && $kw ne [dict get $arc when]} continue
+        set out {}
+        set grid {}
+        foreach q $quantities {
+            set tg [lithe::liberty::group $t $q]
+            if {$grid eq {}} {
+                set grid [list [lithe::liberty::numbers [lithe::liberty::cattr $tg index_1]] \
+                               [lithe::liberty::numbers [lithe::liberty::cattr $tg index_2]]]
+            }
+            dict set out $q [lithe::liberty::table_values $tg]
+        }
+        return [list $grid $out]
+    }
+    return {{} {}}
+}
+
+# Positions of the values of sub in full (relative 1e-6), or {} when one is
+# missing.
+proc lithe::verify::positions {sub full} {
     set out {}
-    foreach p [lithe::plant::faults $info $entry_bound $entry_floor_ns $cap_bound] {
+    foreach v $sub {
+        set k -1
+        set i 0
+        foreach f $full {
+            if {abs($f - $v) <= 1e-6 * abs($v)} { set k $i; break }
+            incr i
+        }
+        if {$k < 0} { return {} }
+        lappend out $k
+    }
+    return $out
+}
+
+# The kit's reference library at a library's condition (the manifest's),
+# or "".
+proc lithe::verify::kit_reference {V info} {
+    return [lithe::kit::reference_liberty [dict get $V kit] [dict get $info cond]]
+}
+
+# Points at the kit's indices that the verifier must simulate, for every
+# library with a kit reference: where the kit's grid is not inside the
+# library's, with the library's netlist; always with the plain netlist.
+proc lithe::verify::kit_points {V infos} {
+    set extra {}
+    foreach info $infos {
+        set ref [kit_reference $V $info]
+        if {$ref eq ""} continue
+        dict for {cellname cell} [dict get $info cells] {
+            set kc [lithe::liberty::read_cell $ref $cellname]
+            if {$kc eq {}} continue
+            set ai 0
+            foreach arc [dict get $cell arcs] {
+                lassign [kit_tables $kc $arc] kgrid kt
+                if {$kgrid ne {}} {
+                    set rows [grid_rows k {*}$kgrid]
+                    set mode [dict get $V cells $cellname mode]
+                    set inside [expr {[llength [positions [lindex $kgrid 0] [dict get $arc index_1]]]
+                        && [llength [positions [lindex $kgrid 1] [dict get $arc index_2]]]}]
+                    set l {}
+                    if {!$inside} { lappend l $mode $rows }
+                    if {$mode ne "plain"} { lappend l plain $rows }
+                    if {[llength $l]} { dict set extra [dict get $info path] $cellname $ai $l }
+                }
+                incr ai
+            }
+        }
+    }
+    return $extra
+}
+
+# Median |LITHE - kit| / kit over every point of the four tables at the
+# kit's own indices, per arc and netlist mode; and each pin capacitance.
+proc lithe::verify::kit_check {V info spice} {
+    variable kit_bound
+    variable kit_cap_bound
+    variable quantities
+    set ref [kit_reference $V $info]
+    if {$ref eq ""} { return {} }
+    set out {}
+    set caps {}
+    dict for {cellname cell} [dict get $info cells] {
+        set kc [lithe::liberty::read_cell $ref $cellname]
+        if {$kc eq {}} continue
+        set mode [dict get $V cells $cellname mode]
+        set ai 0
+        foreach arc [dict get $cell arcs] {
+            lassign [kit_tables $kc $arc] kgrid kt
+            if {$kt eq {}} { incr ai; continue }
+            set p1 [positions [lindex $kgrid 0] [dict get $arc index_1]]
+            set p2 [positions [lindex $kgrid 1] [dict get $arc index_2]]
+            foreach m [lsort -unique [list $mode plain]] {
+                set mine {}
+                if {$m eq $mode && [llength $p1] && [llength $p2]} {
+                    set where library
+                    foreach q $quantities {
+                        dict set mine $q [lmap i $p1 { lmap j $p2 { lindex [dict get $arc tables $q] $i $j } }]
+                    }
+                } else {
+                    set where "SPICE at the kit's points"
+                    set key [expr {$m eq $mode ? "delay" : "delay-$m"}]
+                    foreach q $quantities {
+                        set rows {}
+                        for {set i 0} {$i < [llength [lindex $kgrid 0]]} {incr i} {
+                            set row {}
+                            for {set j 0} {$j < [llength [lindex $kgrid 1]]} {incr j} {
+                                lappend row [dict get $spice $key $cellname $ai k${i}_$j $q]
+                            }
+                            lappend rows $row
+                        }
+                        dict set mine $q $rows
+                    }
+                }
+                set e {}
+                foreach q $quantities {
+                    lappend e {*}[lithe::gates::rel_errors [dict get $mine $q] [dict get $kt $q]]
+                }
+                set g [lithe::gates::median_within $e [dict get $kit_bound $m]]
+                dict set out $cellname $ai $m [list [dict get $g median] [tcl::mathfunc::max {*}$e] \
+                    [llength $e] [dict get $kit_bound $m] $where [dict get $g ok]]
+            }
+            incr ai
+        }
+        dict for {pin attrs} [dict get $cell caps] {
+            set kp [lithe::liberty::group $kc pin $pin]
+            foreach a {capacitance rise_capacitance fall_capacitance} {
+                if {![dict exists $attrs $a]} continue
+                set kv [lithe::liberty::attr $kp $a]
+                if {![string is double -strict $kv]} continue
+                set got [dict get $attrs $a]
+                set g [lithe::gates::within $got $kv [dict get $kit_cap_bound $mode] 0.0]
+                dict set caps $cellname $pin $a [list [dict get $g ok] $got $kv [expr {($got - $kv) / $kv}]]
+            }
+        }
+    }
+    return [dict create arcs $out caps $caps]
+}
+
+# --- the run -----------------------------------------------------------------
+
+# Run every check on the libraries of the manifest in dir; returns
+# {pass 0|1 report PATH results R}.
+proc lithe::verify::run {dir} {
+    variable entry_reason
+    variable cap_reason
+    variable entry_bound
+    variable entry_floor
+    variable cap_bound
+    set M [read_manifest $dir]
+    set stats0 [lithe::runner::stats]
+    set mk [dict get $M kit]
+    set kit [lithe::kit::resolve [dict get $mk name] [dict get $mk corner] [dict get $mk vdd] [dict get $mk models]]
+    set V [dict create kit $kit options [option_line [dict get $M options]] \
+        libraries [dict get $M libraries] cells {}]
+    set R [dict create dir $dir libs {} lvs {} netlists {} planted {} \
+        models [list [dict get $mk models] [expr {[lithe::hash::file [dict get $mk models]] eq [dict get $mk models_sha256]}]]]
+    # 1. the netlists: the verifier's own extraction, LVS-checked; the plain
+    # netlist too, for the kit comparison
+    dict for {cellname c} [dict get $M cells] {
+        set mode [dict get $c netlist_mode]
+        foreach m [lsort -unique [list $mode plain]] {
+            set net [lithe::extract::netlist $kit $cellname $m]
+            dict set V cells $cellname nets $m $net
+            dict set V cells $cellname models $m [lithe::kit::model_include $kit [lithe::work::read_file [dict get $net netlist]]]
+        }
+        dict set V cells $cellname mode $mode
+        set net [dict get $V cells $cellname nets $mode]
+        dict set R lvs $cellname [list $mode [dict get $net lvs] \
+            [expr {$mode ne "extracted" || [string match "*match uniquely*" [dict get $net lvs]]}]]
+        dict set R netlists $cellname [list [dict get $net sha256] [dict get $c netlist_sha256] \
+            [expr {[dict get $net sha256] eq [dict get $c netlist_sha256]}]]
+    }
+    set infos {}
+    dict for {file cond} [dict get $M libraries] {
+        set path [file join $dir $file]
+        if {![file readable $path]} {
+            lithe_error 6020 "verify: the manifest lists $file, which is not in $dir"
+        }
+        lappend infos [dict replace [lithe::libinfo::read $path] cond $cond]
+    }
+    # 2. every run of every library in one batch
+    set spice [simulate $V $infos [kit_points $V $infos]]
+    foreach info $infos {
+        set lp [dict get $info path]
+        set r [dict create path $lp name [dict get $info name] \
+            temp [dict get $info temp] extrapolated [lithe::gates::extrapolated [dict get $info temp]] \
+            marked [dict get $info extrapolated]]
+        dict set r sta [lithe::signoff::sta_read $lp]
+        dict set r lint [lithe::signoff::lint $lp]
+        dict set r yosys [lithe::signoff::yosys_map $lp]
+        dict set r kit [kit_check $V $info [dict get $spice $lp]]
+        set cv [check_values $info [dict get $spice $lp]]
+        dict set r entries [dict get $cv entries]
+        dict set r caps [dict get $cv caps]
+        dict set r unseen [dict get $cv unseen]
+        dict set r keys [dict get $cv keys]
+        dict lappend R libs $r
+    }
+    # 3. planted faults in copies of one library
+    dict set R planted [planted_faults $V $infos [dict get $R libs]]
+    set stats1 [lithe::runner::stats]
+    dict set R runs [expr {[dict get $stats1 runs] - [dict get $stats0 runs]}]
+    dict set R hits [expr {[dict get $stats1 hits] - [dict get $stats0 hits]}]
+    dict set R decks [expr {[dict get $stats1 decks] - [dict get $stats0 decks]}]
+    dict set R core_s [expr {([dict get $stats1 run_ms] - [dict get $stats0 run_ms]) / 1000.0}]
+    dict set R entry_bound [list $entry_bound $entry_floor $entry_reason]
+    dict set R cap_bound [list $cap_bound $cap_reason]
+    set pass [lithe::report::passes $R]
+    set report [file join $dir report.md]
+    lithe::work::write_atomic $report [lithe::report::markdown $R]
+    lithe::work::write_atomic [file join $dir results.dict] "[list figures [lithe::report::figures $R] results $R]\n"
+    return [dict create pass $pass report $report results $R]
+}
+
+# The library the faults are planted in: 25 C where there is one (it has
+# a kit reference), else the first.
+proc lithe::verify::plant_target {infos} {
+    foreach info $infos {
+        if {[dict get $info temp] == 25} { return $info }
+    }
+    return [lindex $infos 0]
+}
+
+# Planted faults (lithe::plant) in copies of one library, each verified as
+# any library is: its own decks (those of unchanged arcs come from the
+# cache), OpenSTA on the copy.  A fault is caught when failures the library
+# itself does not have appear on the planted arc or pin; any new failure
+# elsewhere is a false report.  Faults planted inside the tolerance must
+# raise none.
+proc lithe::verify::planted_faults {V infos libs} {
+    variable entry_bound
+    variable entry_floor
+    variable cap_bound
+    set info [plant_target $infos]
+    set base {}
+    foreach r $libs {
+        if {[dict get $r path] eq [dict get $info path]} { set base [dict get $r keys] }
+    }
+    set faults [lithe::plant::faults $info $entry_bound [expr {$entry_floor / [dict get $info units time]}] $cap_bound]
+    set pinfos {}
+    foreach p $faults {
         set path [file join [lithe::work::dir run verify planted] "[dict get $p name]_[file tail [dict get $info path]]"]
         lithe::work::write_atomic $path [dict get $p text]
-        set pi [lithe::libinfo::read $path]
-        set keys [fail_keys [entry_compare $pi $spice [dict get $info path]] \
-            [cap_compare $pi $spice [dict get $info path]] \
-            [midpoint_compare $pi $path $spice [dict get $info path]]]
+        lappend pinfos [dict replace [lithe::libinfo::read $path] cond [dict get $info cond]]
+    }
+    set spice [simulate $V $pinfos {} "verify (planted faults)"]
+    set out {}
+    foreach p $faults pi $pinfos {
+        set keys [dict get [check_values $pi [dict get $spice [dict get $pi path]]] keys]
         set caught 0
         set elsewhere {}
         foreach k $keys {
@@ -451,7 +678,7 @@ proc lithe::verify::planted_faults {info spice r} {
         }
         set expect [dict get $p expect]
         set ok [expr {($expect eq "caught" ? $caught > 0 : $caught == 0) && ![llength $elsewhere]}]
-        lappend out [dict create name [dict get $p name] what [dict get $p what] path $path \
+        lappend out [dict create name [dict get $p name] what [dict get $p what] target [dict get $p target] path [dict get $pi path] \
             expect $expect caught $caught elsewhere $elsewhere ok $ok]
     }
     set ok [expr {[llength $out] > 0}]

@@ -1,8 +1,8 @@
 set_kit sky130A -corner tt -vdd 1.80
-define_cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -netlist extracted
+define_cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -netlist plain
 define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
-set_grid sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -from_kit
+set_grid sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -from_kit -refine {1 1}
 set_temperature_sweep {-40 25 100 125 150}
 characterize
-write_liberty -dir out/spine
-verify -dir out/spine
+write_liberty -dir out/plain
+verify -dir out/plain

@@ -1,0 +1,147 @@
+# Pin capacitance: capacitance, rise_capacitance and fall_capacitance of
+# every input pin.  The figure is the charge drawn through the pin while its
+# input ramp lasts (from the ramp's start to its end), over VDD, averaged
+# over the kit's own grid of the cell (every input transition of its
+# index_1 into every load of its index_2 on the outputs; a refined grid does
+# not change it), with the other inputs at a non-masking state of the pin:
+# the Miller charge the output's switching pulls through the pin within the
+# ramp counts, as it does for the driver.  capacitance is the mean of the
+# rise and fall figures.  One deck per pin.
+package provide lithe::proc::pin_cap 0.1
+package require lithe::char
+package require lithe::deck
+package require lithe::measure
+package require lithe::thresholds
+package require lithe::cond
+package require lithe::func
+
+namespace eval lithe::proc::pin_cap {
+    namespace import ::lithe::cmdargs::lithe_error
+    lithe::char::register pin_cap [namespace current]::plan [namespace current]::collect
+}
+
+# The levels of the other inputs while pin switches: the side state of an
+# arc from the pin, else the first non-masking state of an output's
+# function in the pin, else all low.
+proc lithe::proc::pin_cap::side_state {def pin} {
+    foreach arc [dict get $def arcs] {
+        if {[dict get $arc related_pin] eq $pin} { return [dict get $arc side] }
+    }
+    set kitcell [dict get $def kit]
+    set inputs [lithe::design::pins $kitcell input]
+    foreach o [lithe::design::pins $kitcell output] {
+        set f [lithe::liberty::attr [lithe::liberty::group $kitcell pin $o] function]
+        if {$f eq ""} continue
+        set s [lithe::func::sensitizing $f $pin $inputs]
+        if {[llength $s]} { return [lindex $s 0] }
+    }
+    set out {}
+    foreach p $inputs { if {$p ne $pin} { dict set out $p 0 } }
+    return $out
+}
+
+# The kit's own indices of the cell's delay tables.
+proc lithe::proc::pin_cap::kit_grid {ctx} {
+    set tab [lithe::design::kit_delay_table [dict get $ctx def kit]]
+    if {$tab eq {}} {
+        lithe_error 4315 "cell [dict get $ctx cell]: the kit has no delay table whose grid the pin capacitance could be averaged over"
+    }
+    return [dict create index_1 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_1]] \
+        index_2 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_2]]]
+}
+
+proc lithe::proc::pin_cap::plan {ctx state} {
+    if {[dict exists $state outputs]} { return [list {} $state] }
+    set def [dict get $ctx def]
+    set decks {}
+    foreach pin [lithe::design::pins [dict get $def kit] input] {
+        lassign [pin_deck $ctx $pin] d ms
+        lappend decks $d
+        dict set state measures [dict get $d id] [list $pin $ms]
+    }
+    return [list $decks $state]
+}
+
+proc lithe::proc::pin_cap::pin_deck {ctx pin} {
+    set def [dict get $ctx def]
+    set net [dict get $def net]
+    set cond [dict get $ctx cond]
+    set thr [dict get $ctx thr]
+    set vdd [lithe::cond::vdd $cond]
+    set units [lithe::liberty::units [dict get $ctx header] [dict get $ctx kit header_lib]]
+    set tu [expr {[dict get $units time] / 1e-9}]
+    set cu [dict get $units cap]
+    set outs [lithe::design::pins [dict get $def kit] output]
+    set side [side_state $def $pin]
+    set t0 $lithe::deck::t0_ns
+    set grid [kit_grid $ctx]
+    set blocks {}
+    set ms {}
+    set i1 0
+    foreach slew [dict get $grid index_1] {
+        set i2 0
+        foreach load [dict get $grid index_2] {
+            foreach edge {rise fall} {
+                set tramp [expr {[lithe::thresholds::ramp $thr $edge $slew] * $tu}]
+                lassign [lithe::deck::rails $edge $vdd] v0 v1
+                set name [string index $edge 0]c_${i1}_$i2
+                set m [lithe::measure::integ $name i(V$pin) [expr {$t0 * 1e-9}] [expr {($t0 + $tramp) * 1e-9}] \
+                    [expr {1.0 / $vdd / $cu}] \
+                    [dict create cell [dict get $ctx cell] arc "pin $pin" edge "input $edge (charge)" \
+                        point "($i1,$i2) slew [lithe::deck::num $slew] ns load [lithe::deck::num $load] pF" \
+                        cond "[lithe::cond::temp $cond] C ([lithe::cond::corner $cond], $vdd V)"]]
+                lappend ms [list $edge $m]
+                lappend blocks [lithe::deck::fill pin_cap_point.sp [dict create \
+                    I1 $i1 I2 $i2 SLEW [lithe::deck::num $slew] LOAD [lithe::deck::num $load] \
+                    PIN $pin EDGE $edge VSRC V$pin \
+                    ALTER_LOADS [join [lmap o $outs { format "alter CLOAD_%s %s" $o [lithe::deck::num [expr {$load * $cu}]] }] \n] \
+                    PWL [lithe::deck::ramp_pwl $t0 $tramp $v0 $v1] \
+                    TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {$t0 + $tramp}]] \
+                    MEASURES [lithe::measure::emit $m]]]
+            }
+            incr i2
+        }
+        incr i1
+    }
+    set load0 [lithe::deck::num [expr {[lindex [dict get $grid index_2] 0] * $cu}]]
+    set text [lithe::deck::fill pin_cap.sp [dict create \
+        CELL [dict get $ctx cell] PIN $pin \
+        SIDE_NOTE [expr {[dict size $side] ? [lithe::func::when_string $side] : "(none)"}] \
+        NETLIST_MODE [dict get $net mode] COND [lithe::cond::key $cond] \
+        EXTRAPOLATION [lithe::deck::extrapolation_note [lithe::cond::extrapolated $cond]] \
+        NPOINTS [expr {[llength [dict get $grid index_1]] * [llength [dict get $grid index_2]]}] \
+        UNITS "library units: time [dict get $units time] s, capacitance [dict get $units cap] F" \
+        MODELS [dict get $ctx models] NETLIST [dict get $net netlist] \
+        OPTIONS [dict get $ctx options] TEMP [lithe::cond::temp $cond] \
+        SUPPLIES [lithe::deck::supplies [dict get $ctx supplies]] \
+        SIDE_INPUTS [lithe::deck::dc_levels $side $vdd] \
+        STIMULUS [lithe::deck::ramp_source $pin 0] \
+        PORTS [join [dict get $net ports]] SUBCKT [dict get $net subckt] \
+        LOADS [join [lmap o $outs { format "CLOAD_%s %s 0 %s" $o $o $load0 }] \n] \
+        POINTS [join $blocks \n]]]
+    set id "[dict get $ctx cell]/$pin/pin_cap/[dict get $net mode]/[lithe::cond::key $cond]"
+    return [list [dict create id $id text $text] $ms]
+}
+
+proc lithe::proc::pin_cap::collect {ctx state} {
+    set pins {}
+    dict for {id entry} [dict get $state measures] {
+        lassign $entry pin ms
+        set raw [dict get $state outputs $id]
+        set values [lithe::measure::parse $raw]
+        set sum {rise 0.0 fall 0.0}
+        set n {rise 0 fall 0}
+        foreach e $ms {
+            lassign $e edge m
+            dict set sum $edge [expr {[dict get $sum $edge] + [lithe::measure::value $m $values $raw]}]
+            dict incr n $edge
+        }
+        set r [expr {[dict get $sum rise] / [dict get $n rise]}]
+        set f [expr {[dict get $sum fall] / [dict get $n fall]}]
+        dict set pins $pin [list \
+            [lithe::liberty::simple capacitance [lithe::liberty::fmt_num [expr {($r + $f) / 2.0}]]] \
+            [lithe::liberty::simple rise_capacitance [lithe::liberty::fmt_num $r]] \
+            [lithe::liberty::simple fall_capacitance [lithe::liberty::fmt_num $f]]]
+    }
+    return [dict create pins $pins]
+}

@@ -1,0 +1,19 @@
+set_kit sky130A -corner tt -vdd 1.80
+foreach c {isobufsrc_1 isobufsrc_8 inputiso0p_1 inputiso1n_1 clkbufkapwr_2 clkinvkapwr_4} {
+    define_cell sky130_fd_sc_hd__lpflow_$c -netlist extracted
+    set_grid sky130_fd_sc_hd__lpflow_$c -from_kit -refine {1 1}
+}
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_1  -related_pin A     -pin X -timing_sense positive_unate -when "!SLEEP"
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_1  -related_pin SLEEP -pin X -timing_sense negative_unate -when "A"
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8  -related_pin A     -pin X -timing_sense positive_unate -when "!SLEEP"
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8  -related_pin SLEEP -pin X -timing_sense negative_unate -when "A"
+define_arc sky130_fd_sc_hd__lpflow_inputiso0p_1 -related_pin A     -pin X -timing_sense positive_unate -when "!SLEEP"
+define_arc sky130_fd_sc_hd__lpflow_inputiso0p_1 -related_pin SLEEP -pin X -timing_sense negative_unate -when "A"
+define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -related_pin A     -pin X -timing_sense positive_unate -when "SLEEP_B"
+define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -related_pin SLEEP_B -pin X -timing_sense negative_unate -when "!A"
+define_arc sky130_fd_sc_hd__lpflow_clkbufkapwr_2 -related_pin A -pin X -timing_sense positive_unate
+define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
+set_temperature_sweep {-40 25 100 125 150}
+characterize
+write_liberty -dir out/lpflow
+verify -dir out/lpflow

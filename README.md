@@ -14,7 +14,7 @@ sta, yosys) and `PDK_ROOT` pointing at the folder that holds the kit
 (`$PDK_ROOT/sky130A`; LITHE looks nowhere else, and says `nokit` with the path it
 looked in when the kit is not there), from the repository root:
 
-    bin/lithe                 # the main job: tests/cases/spine.tcl, writes out/spine/ and prints report.md
+    bin/lithe                 # the main job: tests/cases/lpflow.tcl, writes out/lpflow/ and prints report.md
     tclsh tests/all.tcl       # the tests (what .ci/run runs)
 
 `bin/lithe SCRIPT.tcl` runs any script written in the LITHE command set;
@@ -28,18 +28,32 @@ the tools a `TMPDIR` inside it, and after a green run deletes it and checks that
 nothing new is left in `/tmp`. `.ci/run` prints the unmet figures, runs it and
 ends with `N passed, N failed`.
 
-## The spine script (tests/cases/spine.tcl)
+## The main job (tests/cases/lpflow.tcl)
+
+The six combinational lpflow cells of the mission (isobufsrc_1/_8, inputiso0p_1,
+inputiso1n_1, clkbufkapwr_2, clkinvkapwr_4), every arc, five temperatures, on the
+kit's 7x7 grid refined to 13x13 (`-refine {1 1}`): the smallest refinement at which
+OpenSTA's interpolation of every delay and transition meets max(5%, 2 ps) against
+direct transistor runs at points the tables never saw (doc/grid-refinement.md:
+the kit's grid misses by up to 2.8 times the allowed error, `{1 0}` and `{2 0}` by
+up to 1.4 and 1.2 times, `{1 1}` stays at 0.90 of it):
 
 ```tcl
 set_kit sky130A -corner tt -vdd 1.80
-define_cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -netlist extracted
+foreach c {isobufsrc_1 isobufsrc_8 inputiso0p_1 inputiso1n_1 clkbufkapwr_2 clkinvkapwr_4} {
+    define_cell sky130_fd_sc_hd__lpflow_$c -netlist extracted
+    set_grid sky130_fd_sc_hd__lpflow_$c -from_kit -refine {1 1}
+}
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_1  -related_pin A     -pin X -timing_sense positive_unate -when "!SLEEP"
+...
 define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
-set_grid sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -from_kit
 set_temperature_sweep {-40 25 100 125 150}
 characterize
-write_liberty -dir out/spine
-verify -dir out/spine
+write_liberty -dir out/lpflow
+verify -dir out/lpflow
 ```
+
+`doc/lpflow-report.md` is the sign-off report of that run.
 
 ## Commands
 
@@ -48,18 +62,51 @@ verify -dir out/spine
 | `set_kit KIT [-corner c] [-vdd v] [-models lib]` | the kit under `$PDK_ROOT` (nowhere else); an unknown kit is error 2001 `nokit`, a kit missing from `$PDK_ROOT` 2005 `nokit`, both with the path looked in; `PDK_ROOT` unset is 2006 `nokit`; VDD must be > 0 |
 | `set_work_dir DIR` | where run folders and the cache live (default `$LITHE_WORK`, else `~/.cache/lithe`) |
 | `define_cell CELL [-netlist extracted\|plain]` | extracted: Magic extraction of the kit's layout with parasitic C, Netgen LVS against the kit netlist must say "Circuits match uniquely"; plain: the kit's netlist as shipped |
-| `define_arc CELL -related_pin P -pin Q -timing_sense s [-when cond]` | a combinational timing arc |
-| `set_grid CELL -from_kit \| -index_1 {ns} -index_2 {pF}` | table indices, by default the kit's |
+| `define_arc CELL -related_pin P -pin Q [-timing_sense s] [-when cond]` | a combinational timing arc. `-when` (a conjunction such as `"A&!B"`) sets side inputs in the deck and is written as `when` and `sdf_cond`; side inputs it leaves open take the first non-masking state of the Boolean difference of the pin's `function`. A `-when` that masks the arc (1306), or a `-timing_sense` the function contradicts (1307), is refused; without `-timing_sense` the function gives it |
+| `set_grid CELL -from_kit \| -index_1 {..} -index_2 {..} [-refine {n1 n2}]` | table indices, by default the kit's; `-refine` keeps every index and inserts n1 (n2) geometric points into each index_1 (index_2) interval; the template is named for the size (`del_1_13_13`) and declared in the header |
 | `set_temperature_sweep {T ...} \| -from -to -step` | temperatures in C, above absolute zero; a repeat (`{25 25.0}`) or two temperatures that would share a library name is refused; a fraction of a degree keeps its digits in the name (`025p5C`) |
 | `set_sim_option NAME VALUE` | an ngspice `.option` in every deck (and so in every cache key) |
-| `characterize` | plans every deck of every cell (from `lib/lithe/templates/`) and checks the limits before the first simulator starts, then runs them through the cache; one progress line per batch of decks on stderr |
-| `write_liberty -dir DIR` | `lithe_sky130_fd_sc_hd__tt_025C_1v80.lib` and so on; at or above 125 C the header says the tables extrapolate the models; a folder that cannot be made is error 5103 (the tables stay in the cache) |
-| `verify -dir DIR` | sign-off of the written libraries from the files alone: OpenSTA, lint, Yosys/ABC, the kit's tables, every table entry and pin capacitance against the verifier's own runs at the same indices, OpenSTA's interpolation against direct runs at midpoints, and planted faults far past, just past and just inside each tolerance; writes `DIR/report.md` and `DIR/results.dict`; one progress line per batch of decks |
+| `characterize` | one operating condition record `{corner vdd temp}` per sweep point; every registered procedure (comb_delay, pin_cap) plans its decks for every cell and condition, every limit is checked before the first simulator starts, the decks run through the cache; one progress line per batch of decks on stderr |
+| `write_liberty -dir DIR` | one library per condition of the current sweep, `lithe_sky130_fd_sc_hd__tt_025C_1v80.lib` and so on, and `manifest.dict`; at or above 125 C the header says the tables extrapolate the models. Tables made for another sweep, kit, arc set, grid or option set are never written: a condition without tables for the current definition is error 5105. A folder that cannot be made is error 5103 (the tables stay in the cache) |
+| `verify -dir DIR` | sign-off of the written libraries from the files and the manifest alone (below); writes `DIR/report.md` and `DIR/results.dict`; one progress line per batch of decks |
 
 Every error is one message on stderr, `lithe: SCRIPT:LINE: Error NNNN: ...`, naming
 the script line (inside loop bodies too) and the file or object at fault, with no
 stack trace; exit 1. Tcl's own errors in a script are 0902, a command left
-incomplete at the end of the script (a missing brace) 0901.
+incomplete at the end of the script (a missing brace) 0901. `doc/messages.md`
+lists every number; each is raised at one place.
+
+## What is measured
+
+- **Delay and transition** (procedures/comb_delay.tcl): per arc and index_1 row one
+  deck, per point and input edge one transient: a linear ramp on the related pin
+  (the slew trip points and derate of the kit's header), side inputs held, a load
+  capacitor; the transient stops once the output has passed its last trip point.
+- **Pin capacitance** (procedures/pin_cap.tcl): the charge drawn through the pin
+  while its input ramp lasts, over VDD, averaged over the cell's grid, other inputs
+  at a non-masking state; `capacitance` is the mean of rise and fall.
+
+## Sign-off (verify)
+
+The verifier reads each library and `manifest.dict` (kit, models, netlist mode,
+options), extracts and LVS-checks the netlists itself and builds its own decks from
+what the library says (a PULSE driver, the input's crossing from the stimulus, the
+output's direction from the library's `function`, the tables checked from its
+`timing_sense`; a constant current for pin capacitance):
+
+1. LVS of every cell; the library's netlist is the LVS-checked one.
+2. OpenSTA reads every library with no Warning/Error line; LITHE's lint passes.
+3. Yosys + ABC map `tests/cases/iso_wrapper.v` with each library, `check -assert`,
+   only the library's cells.
+4. Against the kit at 25 and 100 C, per arc: median |LITHE - kit| / kit at the kit's
+   own indices at most 10% (extracted), 25% (plain netlist); every pin capacitance
+   within 10% of the kit's.
+5. Every table entry against the verifier's run at its indices (0.1%); OpenSTA's
+   interpolation against direct runs at every midpoint and 8 seeded random points per
+   arc: max(5%, 2 ps); pin capacitance within 5% of the constant-current run.
+6. Planted faults in a copy of the 25 C library (rise/fall swapped, a table off by
+   1000, a timing sense flipped, a pin capacitance doubled, and faults just past and
+   just inside the tolerances), each caught by value on its own arc or pin alone.
 
 ## Limits, by count
 
@@ -73,13 +120,32 @@ Nothing is bounded by seconds.
 
 ## Layout of the code
 
-Data flows one way: definition -> decks -> cache -> measures -> tables -> Liberty -> checks.
+Data flows one way: definition -> decks -> cache -> measures -> tables -> Liberty ->
+checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`).
 
-- `lib/lithe/commands.tcl` — the user commands (argument declarations after OpenSTA's `define_cmd_args`/`parse_key_args`, in `cmdargs.tcl`)
-- `kit.tcl` (kit, model include trimmed to what a netlist uses), `extract.tcl` (Magic, Netgen), `design.tcl` (the definition)
-- `deck.tcl` + `templates/*.sp` (decks), `cache.tcl`, `runner.tcl` (ngspice, one single-threaded process per core, one run folder each), `measure.tcl`, `limits.tcl` (limits by count), `tables.tcl`, `char.tcl` (plan, run, collect)
-- `liberty.tcl` (reader, writer primitives), `libwrite.tcl` (libraries)
-- `lib/lithe_verify/` — the independent verifier: reads the written Liberty (`libinfo.tcl`), builds its own decks (`vdeck.tcl`, `templates/`), asks OpenSTA (`sta_query.tcl`), sign-off reads (`signoff.tcl`: OpenSTA, lint, Yosys/ABC), its gates (`gates.tcl`), planted faults (`plant.tcl`), `verify.tcl`, `report.tcl`
+- `lib/lithe/commands.tcl` — the user commands (arguments declared once, after
+  OpenSTA's `define_cmd_args`/`parse_key_args`, in `cmdargs.tcl`)
+- `design.tcl` (the definition: kit, cells, arcs, grids, sweep -> conditions),
+  `kit.tcl` (kit record, model include trimmed to what a netlist uses),
+  `extract.tcl` (Magic, Netgen), `func.tcl` (Liberty functions, Boolean difference, `when`)
+- `char.tcl` — the registry of characterisation procedures and the driver that runs
+  them in rounds; `procedures/comb_delay.tcl`, `procedures/pin_cap.tcl`, each a plan
+  step (decks for a round, none when done) and a collect step (Liberty groups)
+- `deck.tcl` + `templates/*.sp` (stimulus emitters, hand-written SPICE templates),
+  `measure.tcl` (measurement objects: each emits its `meas` and parses and scales its
+  own value), `limits.tcl` (limits by count)
+- `runner.tcl` (the cache in front of an engine), `backend_local.tcl` (the local pool,
+  one engine behind the backend interface), `cache.tcl`, `tool.tcl` (the one runner
+  for Magic, Netgen, OpenSTA and Yosys)
+- `tables.tcl` (results per cell definition and condition), `liberty.tcl` (reader,
+  groups as data, the one emitter), `libwrite.tcl` (libraries and manifest)
+- shared mechanics: `template.tcl` (template fill, number format), `thresholds.tcl`
+  (one trip-point record), `func.tcl`, `liberty.tcl`
+- `lib/lithe_verify/` — the independent verifier: `verify.tcl` (manifest, runs,
+  checks), `libinfo.tcl` (what a written Liberty says), `vdeck.tcl` + `templates/`
+  (its own decks), `sta_query.tcl` (OpenSTA's interpolation), `signoff.tcl` (OpenSTA
+  read, lint, Yosys/ABC), `gates.tcl` (every bound as one function), `plant.tcl`
+  (planted faults), `report.tcl`
 
 ## Cache and runs
 
@@ -100,9 +166,10 @@ measure; decks and outputs of such runs are kept under `run/failed/`).
 
 ## Benchmark
 
-    tclsh bench/characterize.tcl
+    tclsh bench/characterize.tcl ?temperatures?
 
-prints grid points and decks per core-second for characterize, the ratio to the
+characterizes the main job's cells, arcs and grids (default at 25 C) in a fresh work
+folder and prints grid points and decks per core-second, the ratio to the
 pure-analysis bound and the cache hit ratio of a rerun.
 
 ## Unmet figures

@@ -1,0 +1,148 @@
+# LITHE messages
+
+Every error LITHE raises is one line on stderr, `lithe: SCRIPT:LINE: Error NNNN: message`,
+naming the script line (inside loop bodies too) and the file, cell, arc, pin or point at
+fault. Each number is raised at exactly one place in the code (tests/messages.test checks
+that this table and the code agree). Numbers by range:
+
+- 09xx bin/lithe (the script itself), 10xx command arguments, 11xx-18xx the user commands
+- 20xx the kit, 30xx extraction and LVS
+- 40xx decks, 41xx cache and runner, 42xx measures, 43xx characterisation and limits
+- 50xx Liberty reading and units, 51xx writing, 52xx Boolean functions and `when`
+- 60xx the verifier: its decks and the manifest, 61xx tools, 62xx OpenSTA queries, 63xx planted faults
+
+Messages in `$name` form show what the message fills in.
+
+| number | raised in | message |
+|---|---|---|
+| 0901 | bin/lithe | end of script: the command starting at line $start is incomplete ([missing $chunk]) |
+| 0902 | bin/lithe | any other Tcl error in the script (Tcl's own message: unknown command, wrong # args, ...) |
+| 0903 | bin/lithe | cannot read the script |
+| 0904 | bin/lithe | invoked "$what" outside of a loop |
+| 0905 | bin/lithe | command returned bad code: $code |
+| 1001 | lib/lithe/cmdargs.tcl | $cmd $arg is missing its value.   usage: [cmd_usage $cmd] |
+| 1002 | lib/lithe/cmdargs.tcl | $cmd: unknown option $arg.   usage: [cmd_usage $cmd] |
+| 1003 | lib/lithe/cmdargs.tcl | $cmd takes [expr {$min == $max ? $min : "$min..$max"}] positional argument(s), got $n ($argv).   usage: [cmd_usage $cmd] |
+| 1004 | lib/lithe/cmdargs.tcl | $cmd $what '$value' is not a number. |
+| 1005 | lib/lithe/cmdargs.tcl | $cmd $what '$value' is not an integer. |
+| 1006 | lib/lithe/cmdargs.tcl | $cmd $what '$value' is not one of: [join $allowed {, }]. |
+| 1101 | lib/lithe/design.tcl | cell $name is not defined (define_cell first) |
+| 1102 | lib/lithe/design.tcl | no temperatures: call set_temperature_sweep first |
+| 1103 | lib/lithe/design.tcl | cell $name is not in the kit's Liberty [dict get $k header_lib] |
+| 1104 | lib/lithe/design.tcl | cell $name has no MACRO SIZE in $lef |
+| 1201 | lib/lithe/commands.tcl | set_kit -vdd must be positive, got $vdd |
+| 1301 | lib/lithe/commands.tcl | define_arc $name: $k is required.   usage: [::lithe::cmdargs::cmd_usage define_arc] |
+| 1302 | lib/lithe/commands.tcl | define_arc $name $k $p: the cell has no $want pin $p (inputs: [lithe::design::pins $kc input]; outputs: [lithe::design::pins $kc output]) |
+| 1303 | lib/lithe/commands.tcl | define_arc $name: arc $keys(-related_pin)->$keys(-pin) is already defined |
+| 1304 | lib/lithe/design.tcl | define_arc $cellname $name: output $pin has no function in the kit's Liberty |
+| 1305 | lib/lithe/design.tcl | define_arc $cellname $name -when "$when": $p is not a side input of the arc (side inputs: [join [lsearch -all -inline -not -exact $inputs $related_pin] {, }]) |
+| 1306 | lib/lithe/design.tcl | define_arc $cellname $name[expr {$when ne "" ? " -when "$when"" : ""}]: the arc is masked: $pin = $func does not depend on $related_pin[expr {$when ne "" ? " when $when" : ""}] |
+| 1307 | lib/lithe/design.tcl | define_arc $cellname $name -timing_sense $sense: the function $pin = $func is $found in $related_pin[expr {[dict size $side] ? " with [lithe::func::when_string $side]" : ""}] |
+| 1401 | lib/lithe/commands.tcl | set_grid $name: give -from_kit or -index_1/-index_2, not both |
+| 1402 | lib/lithe/commands.tcl | set_grid $name: $k is required without -from_kit |
+| 1403 | lib/lithe/commands.tcl | set_grid $name $k: indices must be positive and increasing ($keys($k)) |
+| 1404 | lib/lithe/commands.tcl | set_grid $name -from_kit: the kit's Liberty has no delay table for $name |
+| 1405 | lib/lithe/commands.tcl | set_grid $name -refine '$r': give two counts {n1 n2} >= 0 |
+| 1501 | lib/lithe/commands.tcl | set_temperature_sweep: $k is required with -from/-to/-step |
+| 1502 | lib/lithe/commands.tcl | set_temperature_sweep: need -step > 0 and -to >= -from |
+| 1503 | lib/lithe/commands.tcl | set_temperature_sweep: the list of temperatures is empty |
+| 1504 | lib/lithe/commands.tcl | set_temperature_sweep: $t C is at or below absolute zero (-273.15 C) |
+| 1505 | lib/lithe/commands.tcl | set_temperature_sweep: temperature $t repeats $other |
+| 1506 | lib/lithe/commands.tcl | set_temperature_sweep: $other C and $t C would both be written as the library for ${tag}C; give temperatures that differ in the first four decimals |
+| 1601 | lib/lithe/commands.tcl | set_sim_option: '$name=$value' is not an ngspice option |
+| 1701 | lib/lithe/commands.tcl | write_liberty: -dir is required |
+| 1801 | lib/lithe/commands.tcl | verify: -dir is required |
+| 1802 | lib/lithe/commands.tcl | verify: some figures miss their bound; see [dict get $r report] |
+| 2001 | lib/lithe/kit.tcl | nokit: LITHE does not know the kit '$name' (known: [join [array names known] {, }]); looked in $root |
+| 2002 | lib/lithe/kit.tcl | set_kit -corner: corner '$corner' is not a .lib section of [dict get $k models] |
+| 2003 | lib/lithe/kit.tcl | set_kit -models: cannot read model file $models |
+| 2004 | lib/lithe/design.tcl | no kit selected: call set_kit first |
+| 2005 | lib/lithe/kit.tcl | nokit: kit '$name' is not installed: $p is missing (looked in $root) |
+| 2006 | lib/lithe/kit.tcl | nokit: PDK_ROOT is not set, so no kit '$name' can be looked for; set PDK_ROOT to the folder that holds $name (looked in: nothing) |
+| 2007 | lib/lithe/kit.tcl | corner '$corner' has no statements in $libfile |
+| 3001 | lib/lithe/extract.tcl | Magic failed to extract $cell (exit $code): magic [join $margs " "] (log $log) |
+| 3002 | lib/lithe/extract.tcl | LVS of cell $cell: layout does not match the kit netlist (report $report) |
+| 3003 | lib/lithe/extract.tcl | no layout for cell $cell: $mag is missing |
+| 3004 | lib/lithe/extract.tcl | subckt $name not found in $path |
+| 3005 | lib/lithe/extract.tcl | Magic's netlist for $cell has no subckt $cell (log $log) |
+| 3006 | lib/lithe/extract.tcl | cell $cell has no subckt in the kit netlist $spice |
+| 3007 | lib/lithe/extract.tcl | netlist mode '$mode' of cell $cell is neither extracted nor plain |
+| 4001 | lib/lithe/template.tcl | deck template $path is missing |
+| 4002 | lib/lithe/template.tcl | deck template $path: field {{$missing}} has no value |
+| 4003 | lib/lithe/deck.tcl | timing_sense $sense has no single output edge per input edge |
+| 4101 | lib/lithe/cache.tcl | deck includes $path, which cannot be read |
+| 4102 | lib/lithe/runner.tcl | ngspice is not on PATH |
+| 4103 | lib/lithe/runner.tcl | ngspice failed on [llength $progress(failures)] deck(s):   [join $progress(failures) "   "] |
+| 4104 | lib/lithe/cache.tcl | cache entry $path (deck $id): why it cannot stand for its deck; moved aside to cache/quarantine, the deck reruns (a note, not a stop) |
+| 4201 | lib/lithe/measure.tcl | measure $name failed: cell $cell, arc $arc, edge $edge, point $point, $cond (and the lines ngspice printed about it) |
+| 4301 | lib/lithe/thresholds.tcl | Liberty $where has no numeric $a in its header |
+| 4302 | lib/lithe/char.tcl | pg_pin $pin of [lindex [dict get $kitcell args] 0]: voltage_name '$vname' has no voltage_map |
+| 4305 | lib/lithe/char.tcl | cell $cellname has no arcs: define_arc first |
+| 4306 | lib/lithe/design.tcl | cell $name has no grid: set_grid first |
+| 4307 | lib/lithe/char.tcl | characterize: no cell is defined (define_cell, define_arc and set_grid first) |
+| 4308 | lib/lithe/thresholds.tcl | Liberty $where: slew_derate_from_library '$d' is not a positive number |
+| 4309 | lib/lithe/char.tcl | two decks share the id $id |
+| 4310 | lib/lithe/limits.tcl | '$s' is not a SPICE number |
+| 4311 | lib/lithe/limits.tcl | $what: the deck asks for $n transient time points (tstop/tstep summed over its points), more than the cap of $max_tran_points; refused before any simulator starts |
+| 4312 | lib/lithe/limits.tcl | cell $cellname: a grid of $n1 x $n2 = [expr {$n1 * $n2}] points per table is more than the cap of $max_grid_points |
+| 4313 | lib/lithe/limits.tcl | cell $cellname arc $arcname point ($i1,$i2): input transition $slew ns is beyond the cell's max_transition $ms ns; refused before any simulator starts |
+| 4314 | lib/lithe/limits.tcl | cell $cellname arc $arcname point ($i1,$i2): load $load pF is beyond the cell's max_capacitance $ml pF; refused before any simulator starts |
+| 5001 | lib/lithe/liberty.tcl | Liberty: cannot read text at line $line: [string range $text $pos [expr {$pos+30}]] |
+| 5002 | lib/lithe/liberty.tcl | Liberty: unterminated comment at line $line |
+| 5003 | lib/lithe/liberty.tcl | Liberty $F: unexpected end of file (wanted $expect) |
+| 5004 | lib/lithe/liberty.tcl | Liberty $F line [lindex $t 2]: expected $expect, found '[lindex $t 1]' |
+| 5005 | lib/lithe/liberty.tcl | Liberty: cannot read $path |
+| 5006 | lib/lithe/liberty.tcl | Liberty $path: no library group |
+| 5007 | lib/lithe/liberty.tcl | Liberty $F: unexpected end of file inside a group |
+| 5008 | lib/lithe/liberty.tcl | Liberty $F line [lindex $t 2]: unmatched '\}' |
+| 5009 | lib/lithe/liberty.tcl | Liberty: cannot read $path |
+| 5010 | lib/lithe/liberty.tcl | Liberty $where: time_unit '$u' not understood |
+| 5011 | lib/lithe/liberty.tcl | Liberty $where: capacitive_load_unit '$n $unit' not understood |
+| 5101 | lib/lithe/libwrite.tcl | write_liberty: no cell is defined |
+| 5102 | lib/lithe/procedures/comb_delay.tcl | cell [dict get $ctx cell]: the kit gives no delay table template to follow |
+| 5103 | lib/lithe/libwrite.tcl | write_liberty -dir $dir: cannot make the output folder ($msg); the characterised tables are kept in the cache, a rerun with another -dir replays them |
+| 5104 | lib/lithe/libwrite.tcl | write_liberty: cannot write $path ($msg) |
+| 5105 | lib/lithe/libwrite.tcl | write_liberty: cell $c has no tables for [lithe::cond::key $cond] as now defined (kit, arcs, grid, options or sweep changed since characterize, or characterize not run); run characterize |
+| 5201 | lib/lithe/func.tcl | empty Boolean expression "$expr". |
+| 5202 | lib/lithe/func.tcl | "$expr": unexpected "$bad" at character [expr {$i + 1}]. |
+| 5203 | lib/lithe/func.tcl | "[dict get $s expr]": "(" at character $pos is never closed: found [where [tok s]]. |
+| 5204 | lib/lithe/func.tcl | "$expr": ")" without a matching "(", [where [tok s]]. |
+| 5205 | lib/lithe/func.tcl | "[dict get $s expr]": operand missing$after, found [where $t]. |
+| 5206 | lib/lithe/func.tcl | variable $v has no value in the assignment {$assignment}. |
+| 5207 | lib/lithe/func.tcl | function "$func" uses $v, which is neither the pin $pin nor among {$names}. |
+| 5208 | lib/lithe/func.tcl | when "$when" is not a conjunction of pins and negated pins. |
+| 5209 | lib/lithe/func.tcl | when "$when" asks for $name both 1 and 0. |
+| 6003 | lib/lithe_verify/libinfo.tcl | library $name ($path): no temperature or voltage in operating_conditions |
+| 6005 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pg_pin $p has no voltage_map for '$vn' |
+| 6006 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: $a '$v' is not a number |
+| 6007 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: $q value '$v' is not a number |
+| 6012 | lib/lithe_verify/vdeck.tcl | timing_sense '$sense' cannot be checked by edge |
+| 6013 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc $rp->$pin: the output's function $func does not depend on $rp[expr {$when ne "" ? " when $when" : ""}] |
+| 6014 | lib/lithe_verify/vdeck.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag input $in_edge at [dict get $info temp] C: measure ${name}_$s failed |
+| 6015 | lib/lithe_verify/vdeck.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag: output at [format %.3f [dict get $values ${name}_v0]] V, not [format %.2f $v_start] V, when the input edge starts |
+| 6016 | lib/lithe_verify/vdeck.tcl | $what: the deck asks for [expr {round($n)}] transient time points, more than the cap of $max_points; refused before any simulator starts |
+| 6017 | lib/lithe_verify/vdeck.tcl | verify [dict get $info name]: cell $cellname pin $pin point $tag $edge at [dict get $info temp] C: the constant current did not swing the pin rail to rail (measure ${name}_t failed) |
+| 6020 | lib/lithe_verify/verify.tcl | verify: the manifest lists $file, which is not in $dir |
+| 6021 | lib/lithe_verify/verify.tcl | verify: no manifest in $dir ($p): write_liberty writes one beside the libraries |
+| 6022 | lib/lithe_verify/verify.tcl | verify: manifest $p: line '$line' is not a key and a value |
+| 6023 | lib/lithe_verify/verify.tcl | verify: manifest $p lacks '$k' |
+| 6024 | lib/lithe_verify/verify.tcl | verify: manifest $p is of format '[dict get $m format]', not lithe-manifest-1 |
+| 6101 | lib/lithe_verify/signoff.tcl | signoff: cannot read Liberty file $lib |
+| 6102 | lib/lithe/tool.tcl | $name ($cmd) is not on PATH |
+| 6104 | lib/lithe/tool.tcl | cannot run $name ([lindex $cmd 0]): $msg |
+| 6105 | lib/lithe_verify/signoff.tcl | signoff: $lib has no closing brace |
+| 6106 | lib/lithe_verify/signoff.tcl | signoff: run folder '$d' has white space; set LITHE_WORK elsewhere |
+| 6201 | lib/lithe_verify/sta_query.tcl | sta_query: sta reported '$line' (log $log) |
+| 6202 | lib/lithe_verify/sta_query.tcl | sta_query: Liberty $lib is not readable. |
+| 6203 | lib/lithe_verify/sta_query.tcl | sta_query: no points given for [lrange $query 0 2]. |
+| 6205 | lib/lithe_verify/sta_query.tcl | sta_query: $why (log $log) |
+| 6206 | lib/lithe_verify/sta_query.tcl | sta_query: load on [lindex $queries $q 2] is $cap pF, not the $c pF set (wire load?) (log $log) |
+| 6207 | lib/lithe_verify/sta_query.tcl | sta_query: point '$pt' is not {slew_ns load_pf}. |
+| 6208 | lib/lithe_verify/sta_query.tcl | sta_query: sta run incomplete (log $log) |
+| 6209 | lib/lithe_verify/sta_query.tcl | sta_query: result lines out of order (log $log) |
+| 6210 | lib/lithe_verify/sta_query.tcl | sta_query: $seen of $total points came back (log $log) |
+| 6301 | lib/lithe_verify/plant.tcl | plant: arc $ai of $cellname not found |
+| 6302 | lib/lithe_verify/plant.tcl | plant: no $q table in the arc |
+| 6303 | lib/lithe_verify/plant.tcl | plant: $q has no values |
+| 6304 | lib/lithe_verify/plant.tcl | plant: pin $pin of $cellname has no $attr |
+| 6305 | lib/lithe_verify/plant.tcl | plant: the arc has no unate timing_sense |
