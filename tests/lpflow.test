@@ -4,6 +4,7 @@
 # the cache.  Bounds are the brief's; the figures come from verify's
 # results.dict, the structure from the written files.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+package require lithe::libinfo
 
 set dir [test_dir lpflow]
 set cells {isobufsrc_1 isobufsrc_8 inputiso0p_1 inputiso1n_1 clkbufkapwr_2 clkinvkapwr_4}
@@ -138,9 +139,10 @@ test lpflow-4.2 {every input pin's capacitance, rise_capacitance and fall_capaci
 test lpflow-5 {points the tables never saw (every midpoint and 8 seeded random points per arc): OpenSTA within max(5%, 2 ps) of direct runs, every delay and transition of every arc at every temperature} -body {
     set out {}
     foreach r [dict get $R libs] {
+        set info [lithe::libinfo::read [file join $dir [dict get $r path]]]
         dict for {cell per} [dict get $r unseen] {
             dict for {ai m} $per {
-                set arc [lindex [dict get [lithe::libinfo::read [dict get $r path]] cells $cell arcs] $ai]
+                set arc [lindex [dict get $info cells $cell arcs] $ai]
                 set want [expr {([llength [dict get $arc index_1]] - 1) * ([llength [dict get $arc index_2]] - 1) + 8}]
                 set worst 0
                 dict for {k w} [dict get $m worst] { set worst [expr {max($worst, [lindex $w 0])}] }
@@ -154,7 +156,7 @@ test lpflow-5 {points the tables never saw (every midpoint and 8 seeded random p
 test lpflow-5.1 {table entries agree with the verifier's own runs at their indices within max(0.1%, 0.01 ps): every entry at 25 and 100 C, a seeded sample at the other temperatures} -body {
     set out {}
     foreach r [dict get $R libs] {
-        set info [lithe::libinfo::read [dict get $r path]]
+        set info [lithe::libinfo::read [file join $dir [dict get $r path]]]
         set kit [expr {[dict get $r temp] == 25 || [dict get $r temp] == 100}]
         dict for {cell per} [dict get $r entries] {
             dict for {ai m} $per {

@@ -87,6 +87,7 @@ Messages in `$name` form show what the message fills in.
 | 4312 | lib/lithe/limits.tcl | cell $cellname: a grid of $n1 x $n2 = [expr {$n1 * $n2}] points per table is more than the cap of $max_grid_points |
 | 4313 | lib/lithe/limits.tcl | cell $cellname arc $arcname point ($i1,$i2): input transition $slew ns is beyond the cell's max_transition $ms ns; refused before any simulator starts |
 | 4314 | lib/lithe/limits.tcl | cell $cellname arc $arcname point ($i1,$i2): load $load pF is beyond the cell's max_capacitance $ml pF; refused before any simulator starts |
+| 4315 | lib/lithe/procedures/pin_cap.tcl | cell $cell: the kit has no delay table whose grid the pin capacitance could be averaged over |
 | 5001 | lib/lithe/liberty.tcl | Liberty: cannot read text at line $line: [string range $text $pos [expr {$pos+30}]] |
 | 5002 | lib/lithe/liberty.tcl | Liberty: unterminated comment at line $line |
 | 5003 | lib/lithe/liberty.tcl | Liberty $F: unexpected end of file (wanted $expect) |
