@@ -44,8 +44,10 @@ proc lithe::backend::local::launch_more {} {
         set pool(free) [lrange $pool(free) 1 end]
         lassign $job id text
         lithe::work::write_atomic [file join $dir deck.sp] $text
-        set cmd [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b deck.sp} lithe $dir]
-        set ch [open |[concat $cmd [list 2>@1]] r]
+        # stderr to a file of its own: in one pipe with stdout, ngspice's
+        # unbuffered warnings land inside its buffered meas lines
+        set cmd [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b deck.sp 2> ngspice.err} lithe $dir]
+        set ch [open |$cmd r]
         fconfigure $ch -blocking 0 -translation lf
         set pool(out,$ch) ""
         set pool(job,$ch) [list $id $dir [clock milliseconds]]
@@ -67,6 +69,12 @@ proc lithe::backend::local::on_output {ch} {
     lassign $pool(job,$ch) id dir t0
     set out $pool(out,$ch)
     unset pool(out,$ch) pool(job,$ch)
+    # stdout first, whole lines; then what ngspice said on stderr
+    set err [file join $dir ngspice.err]
+    if {[file exists $err]} {
+        append out "\n" [lithe::work::read_file $err]
+        file delete $err
+    }
     lithe::work::write_atomic [file join $dir ngspice.out] $out
     {*}$pool(on_done) $id $status $out $dir [expr {[clock milliseconds] - $t0}]
     lappend pool(free) $dir

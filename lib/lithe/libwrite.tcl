@@ -21,7 +21,7 @@ package require lithe::hash
 namespace eval lithe::libwrite {
     namespace import ::lithe::cmdargs::lithe_error
     namespace import ::lithe::liberty::simple ::lithe::liberty::complex \
-        ::lithe::liberty::group_item ::lithe::liberty::fmt_num ::lithe::liberty::quote
+        ::lithe::liberty::group_item ::lithe::liberty::fmt_num
     # Header items not carried over: LITHE characterises no wire loads,
     # power or driver waveforms yet, writes its own operating point and
     # declares the templates its tables use.

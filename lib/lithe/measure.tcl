@@ -2,7 +2,7 @@
 # measure emits its own `meas` line and parses and scales its own value from
 # ngspice's output.  A measure is a dict:
 #   name   the ngspice vector (lower case: ngspice prints it so)
-#   kind   trig_targ | integ | find_at
+#   kind   trig_targ | integ
 #   ...    the fields of its kind (see the makers below)
 #   scale  SI -> library unit (1e9 for ns; 1e12/VDD for charge as pF)
 #   abs    1 when the magnitude is what counts (charge drawn by a pin)
@@ -30,12 +30,6 @@ proc lithe::measure::integ {name vector from to scale what} {
         scale $scale abs 1 what $what]
 }
 
-# The value of vector at time at (seconds).
-proc lithe::measure::find_at {name vector at scale what} {
-    return [dict create name [string tolower $name] kind find_at vector $vector at $at \
-        scale $scale abs 0 what $what]
-}
-
 # The measure's line in a .control block.
 proc lithe::measure::emit {m} {
     switch -- [dict get $m kind] {
@@ -46,9 +40,6 @@ proc lithe::measure::emit {m} {
         }
         integ {
             return "meas tran [dict get $m name] integ [dict get $m vector] from=[lithe::template::num [dict get $m from]] to=[lithe::template::num [dict get $m to]]"
-        }
-        find_at {
-            return "meas tran [dict get $m name] find [dict get $m vector] at=[lithe::template::num [dict get $m at]]"
         }
     }
 }

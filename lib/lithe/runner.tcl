@@ -40,10 +40,6 @@ proc lithe::runner::jobs {} {
     return $jobs
 }
 
-proc lithe::runner::set_jobs {n} {
-    variable jobs $n
-}
-
 proc lithe::runner::simulator_version {} {
     variable version
     if {$version eq ""} {

@@ -158,8 +158,8 @@ proc lithe::report::markdown {R} {
     }
 
     lassign [dict get $R entry_bound] eb ef why
-    append o "\n## 5. Every table entry against the verifier's own run at its indices\n\n"
-    append o "The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense). Bound: max([pct $eb], [format %g [expr {$ef * 1e12}]] ps).\n\n"
+    append o "\n## 5. Table entries against the verifier's own runs at their indices\n\n"
+    append o "Every entry of the library the faults are planted in (25 C), a seeded quarter of the entries of the others. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense). Bound: max([pct $eb], [format %g [expr {$ef * 1e12}]] ps).\n\n"
     append o "Why this bound: $why\n\n"
     append o "One row per arc and temperature, with the worst of its four tables.\n\n"
     append o "| temperature | cell | arc | entries checked | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"

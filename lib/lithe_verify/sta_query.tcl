@@ -1,5 +1,5 @@
-# Ask OpenSTA what it computes from a Liberty for one timing arc at given
-# (input transition, load) points.  Part of the independent verifier: the
+# Ask OpenSTA what it computes from a Liberty for timing arcs at given
+# (input transition, load) points, every arc of a library in one run.  Part of the independent verifier: the
 # numbers come from OpenSTA's own table lookup and interpolation, not from
 # LITHE's Liberty reader, so the two can be compared.
 #
@@ -187,9 +187,4 @@ proc lithe::sta_query::lib_values {lib queries} {
         lithe_error 6210 "sta_query: $seen of $total points came back (log $log)"
     }
     return $out
-}
-
-# arc_values LIB CELL RELATED_PIN PIN POINTS: one query of lib_values.
-proc lithe::sta_query::arc_values {lib cell related_pin pin points} {
-    return [lindex [lib_values $lib [list [list $cell $related_pin $pin $points]]] 0]
 }

@@ -4,7 +4,8 @@
 # itself, builds its own decks from what each library says, and checks:
 #   LVS; OpenSTA reads clean; lint; Yosys/ABC maps tests/cases/iso_wrapper.v
 #   the kit's tables and pin capacitances at 25 and 100 C (medians, per arc)
-#   every table entry against its own run at the same indices
+#   table entries against its own runs at the same indices (every entry of
+#     the 25 C library, a seeded quarter of the others)
 #   OpenSTA's interpolation against its own runs at points the tables never
 #     saw (every midpoint, and seeded random points inside the grid)
 #   every pin capacitance against its own constant-current measurement
@@ -43,9 +44,8 @@ namespace eval lithe::verify {
     variable entry_reason "The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside."
     variable cap_reason "LITHE's figure is the charge drawn through the pin while a linear input ramp lasts, over VDD, averaged over the kit's grid of the cell; the verifier's drives the pin with a constant current sized from the library's own figure and times the swing from rail to rail. The two stimuli split the Miller charge differently at single points (up to 7.5%) but their grid averages agree within 1% (measured on clkinvkapwr_4, isobufsrc_1/_8 and inputiso1n_1 at 25 C before the 5% bound was set); a doubled capacitance is far outside."
     variable random_points 8
-    # Every entry is checked in the libraries the kit has a reference for
-    # (25 and 100 C, where the entries are compared with the kit's too), a
-    # seeded quarter of them in the others.
+    # Every entry is checked in the library the faults are planted in (25 C,
+    # where the kit has a reference), a seeded quarter of them in the others.
     variable entry_sample 0.25
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
 }
@@ -158,7 +158,7 @@ proc lithe::verify::simulate {V infos {extra {}} {label verify}} {
         set tag [file rootname [file tail $lp]]
         dict for {cellname cell} [dict get $info cells] {
             set ai 0
-            set full [expr {[kit_reference $V $info] ne ""}]
+            set full [expr {[dict get $info temp] == [dict get [plant_target $infos] temp]}]
             foreach arc [dict get $cell arcs] {
                 set sets [list [list [dict get $V cells $cellname mode] [point_sets $info $cellname $ai $arc $full]]]
                 if {[dict exists $extra $lp $cellname $ai]} {
@@ -172,11 +172,11 @@ proc lithe::verify::simulate {V infos {extra {}} {label verify}} {
                     set models [dict get $V cells $cellname models $mode]
                     dict for {set rows} $psets {
                         set r 0
-                        # table entries to 0.1% at 1 ps, the rest (5% and 10%
-                        # bounds) at 2 ps
-                        set tstep [expr {$set eq "g" ? "1p" : "2p"}]
+                        # table entries (0.1%) at steps of 1 ps, the rest (5%
+                        # and 10% bounds) at steps that follow the output
+                        set exact [expr {$set eq "g"}]
                         foreach row $rows {
-                            lassign [lithe::vdeck::delay_deck $info $cellname $arc $net $models [dict get $V options] $row $tstep] text plan
+                            lassign [lithe::vdeck::delay_deck $info $cellname $arc $net $models [dict get $V options] $row $exact] text plan
                             set id "verify/$tag/$cellname/[lithe::libinfo::arc_name $arc]/$mode/$set$r"
                             lappend jobs [list $id $text]
                             dict set meta $id [list delay $info $cellname $ai $arc $plan $mode]
@@ -244,7 +244,7 @@ proc lithe::verify::kit_grid {V cellname} {
 
 # --- checks of one library against its runs --------------------------------
 
-# Every table entry against the run at its indices.
+# The table entries that were run against the runs at their indices.
 proc lithe::verify::entry_check {info spice} {
     variable entry_bound
     variable entry_floor

@@ -96,7 +96,7 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
                     PIN $pin EDGE $edge VSRC V$pin \
                     ALTER_LOADS [join [lmap o $outs { format "alter CLOAD_%s %s" $o [lithe::deck::num [expr {$load * $cu}]] }] \n] \
                     PWL [lithe::deck::ramp_pwl $t0 $tramp $v0 $v1] \
-                    TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {$t0 + $tramp}]] \
+                    TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {$t0 + $tramp + 0.005}]] \
                     MEASURES [lithe::measure::emit $m]]]
             }
             incr i2

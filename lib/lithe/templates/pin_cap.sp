@@ -18,7 +18,8 @@
 XDUT {{PORTS}} {{SUBCKT}}
 {{LOADS}}
 
-* one transient per point and edge, ending with the ramp
+* one transient per point and edge, ending 5 ps after the ramp (the charge
+* is integrated over the ramp alone)
 .control
 {{POINTS}}
 .endc

@@ -2,7 +2,7 @@
 alter Cout {{LOAD_F}}
 alter @Vdrive[pulse] = [ {{V0}} {{V1}} {{TD}} {{TR}} {{TR}} 1 2 ]
 {{STOP}}
-tran {{TSTEP}} {{TSTOP}}
+tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
 delete all
 meas tran {{N}}_v0 find v({{PIN}}) at={{TD}}
 meas tran {{N}}_tm when v({{PIN}})={{VM}} {{OUT_DIR}}=1

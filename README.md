@@ -53,7 +53,11 @@ write_liberty -dir out/lpflow
 verify -dir out/lpflow
 ```
 
-`doc/lpflow-report.md` is the sign-off report of that run.
+`doc/lpflow-report.md` is the sign-off report of that run. Every figure meets its bound
+but the medians against the kit's tables of three arcs (inputiso1n_1 SLEEP_B->X,
+isobufsrc_8 A->X and SLEEP->X, 12-15% against 10%), whose kit tables were not made from
+the kit's own netlist (tests/unmet.tsv says how that was measured); verify reports them
+and, having written every library and the report, ends with error 1802.
 
 ## Commands
 
@@ -101,7 +105,8 @@ output's direction from the library's `function`, the tables checked from its
 4. Against the kit at 25 and 100 C, per arc: median |LITHE - kit| / kit at the kit's
    own indices at most 10% (extracted), 25% (plain netlist); every pin capacitance
    within 10% of the kit's.
-5. Every table entry against the verifier's run at its indices (0.1%); OpenSTA's
+5. Table entries against the verifier's run at their indices (0.1%): every entry of
+   the 25 C library, a seeded quarter of the others'; OpenSTA's
    interpolation against direct runs at every midpoint and 8 seeded random points per
    arc: max(5%, 2 ps); pin capacitance within 5% of the constant-current run.
 6. Planted faults in a copy of the 25 C library (rise/fall swapped, a table off by
@@ -170,7 +175,8 @@ measure; decks and outputs of such runs are kept under `run/failed/`).
 
 characterizes the main job's cells, arcs and grids (default at 25 C) in a fresh work
 folder and prints grid points and decks per core-second, the ratio to the
-pure-analysis bound and the cache hit ratio of a rerun.
+pure-analysis bound and the cache hit ratio of a rerun (doc/bench.md: 5.4 points per
+core-second, 0.94 of the bound).
 
 ## Unmet figures
 

@@ -87,7 +87,7 @@ Median of |LITHE - kit| / kit over every point of cell_rise, cell_fall, rise_tra
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 8.69% | 21.58% | 10.00% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 17.91% | 64.23% | 25.00% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | SPICE at the kit's points | 196 | 7.38% | 17.51% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | SPICE at the kit's points | 196 | 13.73% | 36.31% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | SPICE at the kit's points | 196 | 13.74% | 36.31% | 25.00% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | SPICE at the kit's points | 196 | 13.41% | 22.68% | 10.00% | **FAIL** |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | SPICE at the kit's points | 196 | 14.65% | 48.44% | 25.00% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | SPICE at the kit's points | 196 | 7.32% | 19.31% | 10.00% | pass |
@@ -97,36 +97,36 @@ Median of |LITHE - kit| / kit over every point of cell_rise, cell_fall, rise_tra
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | SPICE at the kit's points | 196 | 11.79% | 34.77% | 10.00% | **FAIL** |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | SPICE at the kit's points | 196 | 25.79% | 46.81% | 25.00% | **FAIL** |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 14.27% | 3399.88% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | SPICE at the kit's points | 196 | 25.43% | 794.17% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | SPICE at the kit's points | 196 | 25.44% | 794.17% | 25.00% | **FAIL** |
 
 Pin capacitance against the kit's (bound 10% extracted, 25% plain netlist), LITHE - kit:
 
 | temperature | cell | pin | capacitance | rise_capacitance | fall_capacitance | verdict |
 |---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002114 / 0.002170 (-2.59%) | 0.002160 / 0.002284 (-5.42%) | 0.002068 / 0.002056 (+0.56%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002114 / 0.002170 (-2.59%) | 0.002160 / 0.002284 (-5.42%) | 0.002067 / 0.002056 (+0.56%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009973 / 0.010249 (-2.69%) | 0.010169 / 0.010924 (-6.91%) | 0.009777 / 0.009576 (+2.10%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001641 (+2.76%) | 0.001736 / 0.001710 (+1.50%) | 0.001637 / 0.001572 (+4.14%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001558 (+4.88%) | 0.001685 / 0.001620 (+4.01%) | 0.001583 / 0.001496 (+5.82%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001730 (+2.55%) | 0.001821 / 0.001797 (+1.36%) | 0.001727 / 0.001662 (+3.90%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001418 (+0.29%) | 0.001462 / 0.001469 (-0.47%) | 0.001382 / 0.001368 (+1.02%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001641 (+2.76%) | 0.001736 / 0.001710 (+1.50%) | 0.001637 / 0.001572 (+4.13%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001558 (+4.88%) | 0.001685 / 0.001620 (+4.01%) | 0.001583 / 0.001496 (+5.81%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001730 (+2.55%) | 0.001821 / 0.001797 (+1.35%) | 0.001727 / 0.001662 (+3.90%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001418 (+0.28%) | 0.001462 / 0.001469 (-0.47%) | 0.001382 / 0.001368 (+1.02%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001490 (-1.07%) | 0.001512 / 0.001546 (-2.19%) | 0.001436 / 0.001434 (+0.13%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002367 (-6.38%) | 0.002253 / 0.002461 (-8.45%) | 0.002179 / 0.002273 (-4.13%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004504 / 0.004618 (-2.46%) | 0.004611 / 0.004835 (-4.63%) | 0.004398 / 0.004401 (-0.08%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016899 / 0.016797 (+0.61%) | 0.017851 / 0.017977 (-0.70%) | 0.015948 / 0.015617 (+2.12%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002239 (-2.85%) | 0.002215 / 0.002336 (-5.19%) | 0.002135 / 0.002142 (-0.31%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010328 / 0.010626 (-2.81%) | 0.010509 / 0.011257 (-6.64%) | 0.010147 / 0.009996 (+1.51%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001713 / 0.001675 (+2.27%) | 0.001759 / 0.001736 (+1.35%) | 0.001667 / 0.001615 (+3.21%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002367 (-6.38%) | 0.002253 / 0.002461 (-8.46%) | 0.002179 / 0.002273 (-4.13%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004504 / 0.004618 (-2.47%) | 0.004611 / 0.004835 (-4.64%) | 0.004397 / 0.004401 (-0.08%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016899 / 0.016797 (+0.60%) | 0.017850 / 0.017977 (-0.71%) | 0.015947 / 0.015617 (+2.12%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002239 (-2.86%) | 0.002215 / 0.002336 (-5.19%) | 0.002135 / 0.002142 (-0.31%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010328 / 0.010626 (-2.81%) | 0.010509 / 0.011257 (-6.65%) | 0.010146 / 0.009996 (+1.50%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001713 / 0.001675 (+2.27%) | 0.001759 / 0.001736 (+1.34%) | 0.001667 / 0.001615 (+3.20%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001591 (+4.33%) | 0.001705 / 0.001643 (+3.76%) | 0.001615 / 0.001538 (+5.00%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001761 (+2.28%) | 0.001843 / 0.001819 (+1.34%) | 0.001759 / 0.001702 (+3.34%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001449 (-0.12%) | 0.001483 / 0.001491 (-0.53%) | 0.001411 / 0.001406 (+0.39%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001521 (-1.42%) | 0.001534 / 0.001570 (-2.28%) | 0.001465 / 0.001472 (-0.50%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002282 / 0.002431 (-6.14%) | 0.002314 / 0.002517 (-8.06%) | 0.002249 / 0.002345 (-4.07%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004626 / 0.004737 (-2.34%) | 0.004724 / 0.004929 (-4.17%) | 0.004529 / 0.004544 (-0.33%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017366 / 0.017175 (+1.11%) | 0.018302 / 0.018333 (-0.17%) | 0.016430 / 0.016018 (+2.57%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001521 (-1.43%) | 0.001534 / 0.001570 (-2.29%) | 0.001465 / 0.001472 (-0.51%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002282 / 0.002431 (-6.14%) | 0.002314 / 0.002517 (-8.06%) | 0.002249 / 0.002345 (-4.08%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004626 / 0.004737 (-2.34%) | 0.004723 / 0.004929 (-4.17%) | 0.004529 / 0.004544 (-0.34%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017365 / 0.017175 (+1.11%) | 0.018301 / 0.018333 (-0.17%) | 0.016430 / 0.016018 (+2.57%) | pass |
 
-## 5. Every table entry against the verifier's own run at its indices
+## 5. Table entries against the verifier's own runs at their indices
 
-The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense). Bound: max(0.10%, 0.01 ps).
+Every entry of the library the faults are planted in (25 C), a seeded quarter of the entries of the others. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense). Bound: max(0.10%, 0.01 ps).
 
 Why this bound: The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside.
 
@@ -154,16 +154,16 @@ One row per arc and temperature, with the worst of its four tables.
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 | 0.0042% | cell_rise | 0.01, 0.08241 | 1.30885 / 1.30890 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 | 0.0017% | fall_transition | 0.988, 0.002692 | 0.04926 / 0.04926 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 | 0.0072% | cell_fall | 1.5, 0.00827 | -0.00515 / -0.00515 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 | 0.0018% | fall_transition | 1.5, 0.0005 | 0.04621 / 0.04621 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 | 0.0014% | cell_fall | 0.01, 0.7846 | 1.12460 / 1.12461 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 | 0.0029% | cell_rise | 0.01, 0.1694 | 1.24095 / 1.24099 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 | 0.0020% | rise_transition | 1.5, 0.0008124 | 0.03495 / 0.03495 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 | 0.0022% | cell_rise | 0.01, 0.1694 | 1.20634 / 1.20636 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 | 0.0022% | rise_transition | 0.988, 0.00132 | 0.03320 / 0.03320 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 | 0.0025% | cell_rise | 0.01, 0.08241 | 1.20397 / 1.20400 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 | 0.0028% | cell_rise | 0.01, 0.08241 | 1.18411 / 1.18414 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 | 0.0013% | fall_transition | 1.5, 0.0008764 | 0.06242 / 0.06242 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 | 0.0167% | cell_fall | 1.5, 0.00827 | -0.00078 / -0.00078 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 160 | 0.0012% | cell_rise | 0.01, 0.282 | 1.02363 / 1.02364 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 176 | 0.0009% | cell_rise | 0.01518, 0.7846 | 0.90031 / 0.90031 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 | 0.0016% | fall_transition | 0.988, 0.0008124 | 0.04796 / 0.04796 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 128 | 0.0010% | fall_transition | 1.5, 0.002145 | 0.03447 / 0.03447 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 172 | 0.0007% | fall_transition | 0.988, 0.005664 | 0.08445 / 0.08445 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 164 | 0.0005% | rise_transition | 0.988, 0.005664 | 0.07241 / 0.07241 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 180 | 0.0008% | rise_transition | 1.5, 0.0007651 | 0.07984 / 0.07984 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 208 | 0.0028% | cell_rise | 0.01, 0.08241 | 1.18411 / 1.18414 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 172 | 0.0012% | fall_transition | 0.988, 0.02541 | 0.07207 / 0.07207 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 156 | 0.0007% | cell_fall | 0.6507, 0.002692 | 0.02350 / 0.02350 | 0 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 148 | 0.0016% | fall_transition | 0.988, 0.0005 | 0.03870 / 0.03870 | 0 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 128 | 0.0015% | cell_fall | 0.01, 0.7846 | 1.15628 / 1.15630 | 0 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 204 | 0.0018% | rise_transition | 0.988, 0.0008124 | 0.04875 / 0.04875 | 0 | pass |
@@ -192,55 +192,55 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 | temperature | cell | pin | capacitance, library / verifier (pF) | rise | fall | worst error | verdict |
 |---|---|---|---|---|---|---|---|
 | -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002060 / 0.002073 | 0.002115 / 0.002116 | 0.002006 / 0.002030 | 1.17% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009670 / 0.009724 | 0.009883 / 0.009880 | 0.009458 / 0.009568 | 1.14% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009670 / 0.009724 | 0.009882 / 0.009880 | 0.009458 / 0.009568 | 1.15% | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001663 / 0.001669 | 0.001715 / 0.001719 | 0.001611 / 0.001619 | 0.52% | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001612 / 0.001624 | 0.001669 / 0.001680 | 0.001555 / 0.001568 | 0.85% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001751 / 0.001757 | 0.001803 / 0.001806 | 0.001699 / 0.001709 | 0.59% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001751 / 0.001757 | 0.001803 / 0.001806 | 0.001698 / 0.001709 | 0.60% | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001401 / 0.001409 | 0.001445 / 0.001451 | 0.001356 / 0.001367 | 0.80% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001453 / 0.001461 | 0.001494 / 0.001501 | 0.001411 / 0.001420 | 0.61% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002160 / 0.002165 | 0.002201 / 0.002202 | 0.002118 / 0.002128 | 0.47% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004400 / 0.004417 | 0.004517 / 0.004524 | 0.004282 / 0.004311 | 0.67% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016496 / 0.016614 | 0.017473 / 0.017530 | 0.015520 / 0.015698 | 1.14% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002114 / 0.002123 | 0.002160 / 0.002161 | 0.002068 / 0.002085 | 0.82% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001453 / 0.001461 | 0.001494 / 0.001501 | 0.001411 / 0.001420 | 0.62% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002159 / 0.002165 | 0.002201 / 0.002202 | 0.002118 / 0.002128 | 0.47% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004400 / 0.004418 | 0.004517 / 0.004524 | 0.004282 / 0.004311 | 0.67% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016496 / 0.016614 | 0.017473 / 0.017530 | 0.015519 / 0.015698 | 1.14% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002114 / 0.002123 | 0.002160 / 0.002161 | 0.002067 / 0.002085 | 0.83% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009973 / 0.010015 | 0.010169 / 0.010159 | 0.009777 / 0.009870 | 0.94% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001692 | 0.001736 / 0.001740 | 0.001637 / 0.001644 | 0.43% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001692 | 0.001736 / 0.001740 | 0.001637 / 0.001644 | 0.44% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001645 | 0.001685 / 0.001696 | 0.001583 / 0.001594 | 0.67% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001779 | 0.001821 / 0.001823 | 0.001727 / 0.001735 | 0.45% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001430 | 0.001462 / 0.001468 | 0.001382 / 0.001391 | 0.63% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001480 | 0.001512 / 0.001516 | 0.001436 / 0.001444 | 0.54% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001480 | 0.001512 / 0.001516 | 0.001436 / 0.001444 | 0.55% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002221 | 0.002253 / 0.002254 | 0.002179 / 0.002187 | 0.38% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004504 / 0.004518 | 0.004611 / 0.004616 | 0.004398 / 0.004420 | 0.51% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016899 / 0.016990 | 0.017851 / 0.017898 | 0.015948 / 0.016083 | 0.84% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004504 / 0.004518 | 0.004611 / 0.004616 | 0.004397 / 0.004420 | 0.51% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016899 / 0.016990 | 0.017850 / 0.017898 | 0.015947 / 0.016083 | 0.84% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002183 | 0.002215 / 0.002215 | 0.002135 / 0.002151 | 0.71% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010328 / 0.010362 | 0.010509 / 0.010497 | 0.010147 / 0.010228 | 0.79% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010328 / 0.010362 | 0.010509 / 0.010497 | 0.010146 / 0.010228 | 0.80% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001713 / 0.001718 | 0.001759 / 0.001763 | 0.001667 / 0.001673 | 0.38% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001669 | 0.001705 / 0.001714 | 0.001615 / 0.001623 | 0.53% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001669 | 0.001705 / 0.001714 | 0.001615 / 0.001623 | 0.54% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001805 | 0.001843 / 0.001845 | 0.001759 / 0.001765 | 0.34% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001454 | 0.001483 / 0.001489 | 0.001411 / 0.001418 | 0.48% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001504 | 0.001534 / 0.001536 | 0.001465 / 0.001471 | 0.46% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001504 | 0.001534 / 0.001536 | 0.001465 / 0.001471 | 0.47% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002282 / 0.002286 | 0.002314 / 0.002314 | 0.002249 / 0.002257 | 0.32% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004626 / 0.004638 | 0.004724 / 0.004726 | 0.004529 / 0.004550 | 0.47% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017366 / 0.017437 | 0.018302 / 0.018340 | 0.016430 / 0.016534 | 0.63% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002195 / 0.002203 | 0.002233 / 0.002233 | 0.002157 / 0.002173 | 0.70% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010444 / 0.010476 | 0.010620 / 0.010608 | 0.010267 / 0.010344 | 0.75% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001721 / 0.001726 | 0.001766 / 0.001770 | 0.001677 / 0.001683 | 0.36% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001668 / 0.001677 | 0.001712 / 0.001720 | 0.001625 / 0.001633 | 0.50% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001810 / 0.001813 | 0.001851 / 0.001853 | 0.001769 / 0.001774 | 0.31% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004626 / 0.004638 | 0.004723 / 0.004726 | 0.004529 / 0.004550 | 0.47% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017365 / 0.017437 | 0.018301 / 0.018340 | 0.016430 / 0.016534 | 0.63% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002195 / 0.002203 | 0.002233 / 0.002233 | 0.002157 / 0.002173 | 0.71% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010443 / 0.010476 | 0.010620 / 0.010608 | 0.010267 / 0.010344 | 0.75% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001721 / 0.001726 | 0.001766 / 0.001770 | 0.001676 / 0.001683 | 0.37% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001668 / 0.001677 | 0.001711 / 0.001720 | 0.001625 / 0.001633 | 0.50% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001810 / 0.001813 | 0.001851 / 0.001853 | 0.001769 / 0.001774 | 0.32% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001456 / 0.001462 | 0.001490 / 0.001496 | 0.001421 / 0.001427 | 0.43% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001508 / 0.001512 | 0.001541 / 0.001543 | 0.001474 / 0.001480 | 0.43% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002303 / 0.002306 | 0.002334 / 0.002334 | 0.002271 / 0.002278 | 0.30% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004666 / 0.004678 | 0.004761 / 0.004762 | 0.004572 / 0.004594 | 0.48% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017517 / 0.017588 | 0.018449 / 0.018486 | 0.016586 / 0.016690 | 0.62% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017517 / 0.017588 | 0.018448 / 0.018486 | 0.016585 / 0.016690 | 0.63% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002214 / 0.002222 | 0.002250 / 0.002251 | 0.002178 / 0.002194 | 0.69% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010556 / 0.010587 | 0.010728 / 0.010717 | 0.010384 / 0.010457 | 0.70% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001729 / 0.001734 | 0.001772 / 0.001775 | 0.001686 / 0.001692 | 0.35% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001729 / 0.001734 | 0.001772 / 0.001775 | 0.001686 / 0.001692 | 0.36% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001676 / 0.001684 | 0.001718 / 0.001726 | 0.001635 / 0.001643 | 0.47% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001818 / 0.001822 | 0.001857 / 0.001860 | 0.001778 / 0.001783 | 0.30% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001464 / 0.001469 | 0.001497 / 0.001503 | 0.001430 / 0.001436 | 0.40% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001516 / 0.001519 | 0.001548 / 0.001550 | 0.001483 / 0.001489 | 0.40% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002323 / 0.002326 | 0.002354 / 0.002354 | 0.002292 / 0.002299 | 0.28% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002323 / 0.002326 | 0.002354 / 0.002354 | 0.002292 / 0.002299 | 0.29% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004706 / 0.004718 | 0.004798 / 0.004799 | 0.004614 / 0.004636 | 0.49% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017664 / 0.017736 | 0.018592 / 0.018628 | 0.016737 / 0.016844 | 0.64% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017664 / 0.017736 | 0.018591 / 0.018628 | 0.016737 / 0.016844 | 0.64% | pass |
 
 ## 7. OpenSTA's interpolation against direct runs at points the tables never saw
 
@@ -313,9 +313,9 @@ Copies of lithe_sky130_fd_sc_hd__tt_025C_1v80, each with one fault, verified as 
 | cap_doubled | capacitance, rise_capacitance and fall_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A doubled | caught | 3 | 0 | pass |
 | near_entry | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate): 0.5730074000 -> 0.573867 (1.5 x the allowed error) | caught | 1 | 0 | pass |
 | inside_entry | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate): 0.5730074000 -> 0.573294 (0.5 x the allowed error) | clean | 0 | 0 | pass |
-| near_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021602316 -> 0.00232225 (1.5 x the allowed error) | caught | 1 | 0 | pass |
-| inside_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021602316 -> 0.00221424 (0.5 x the allowed error) | clean | 0 | 0 | pass |
+| near_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021601717 -> 0.00232218 (1.5 x the allowed error) | caught | 1 | 0 | pass |
+| inside_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021601717 -> 0.00221418 (0.5 x the allowed error) | clean | 0 | 0 | pass |
 
 ## 9. Cache
 
-This verify asked for 4492 deck(s): 0 ngspice run(s) (0 core-s), 4492 from the cache. A rerun of the same script makes none.
+This verify asked for 4489 deck(s): 0 ngspice run(s) (0 core-s), 4489 from the cache. A rerun of the same script makes none.
