@@ -25,7 +25,7 @@ foreach l [concat $libs [glob -nocomplain -directory $outdir manifest.dict]] {
 }
 puts "lpflow: first run [format %.0f $wall1] s"
 
-# The kit's tables disagree with the kit's own netlist on some arcs (see
+# The kit's tables disagree with the shipped layout on some arcs (see
 # tests/unmet.tsv): those figures, and no other, miss their bound, so verify
 # ends with error 1802 after writing every file and the report.
 test lpflow-0 {bin/lithe with no argument runs tests/cases/lpflow.tcl to the end; the only figures missed are the kit medians of tests/unmet.tsv} -body {

@@ -55,9 +55,10 @@ verify -dir out/lpflow
 
 `doc/lpflow-report.md` is the sign-off report of that run. Every figure meets its bound
 but the medians against the kit's tables of three arcs (inputiso1n_1 SLEEP_B->X,
-isobufsrc_8 A->X and SLEEP->X, 12-15% against 10%), whose kit tables were not made from
-the kit's own netlist (tests/unmet.tsv says how that was measured); verify reports them
-and, having written every library and the report, ends with error 1802.
+isobufsrc_8 A->X and SLEEP->X, 12-15% against 10%), where the kit's tables and its
+shipped layout disagree by more than LITHE's C-only extraction explains (tests/unmet.tsv
+says what was measured); verify reports them and, having written every library and the
+report, ends with error 1802.
 
 ## Commands
 
