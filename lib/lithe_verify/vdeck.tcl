@@ -100,16 +100,23 @@ proc lithe::vdeck::delay_deck {info cellname arc net models options points {exac
     set side [side_state $info $cellname $rp $pin [dict get $arc when]]
     set func [dict get $info cells $cellname functions $pin]
     set maxload [lindex [dict get $arc index_2] end]
+    # the output's level before and after each input edge, from the
+    # function, not from the sense: the same at every point
+    set ast [lithe::func::parse $func]
+    set before {}
+    set after {}
+    foreach in_edge {rise fall} {
+        dict set before $in_edge [lithe::func::eval $ast [dict replace $side $rp [expr {$in_edge eq "rise" ? 0 : 1}]]]
+        dict set after $in_edge [lithe::func::eval $ast [dict replace $side $rp [expr {$in_edge eq "rise" ? 1 : 0}]]]
+    }
     set blocks {}
     set plan {}
-    set k 0
     foreach pt $points {
         lassign $pt tag slew load
         foreach in_edge {rise fall} {
             set claimed [claimed_edge [dict get $arc timing_sense] $in_edge]
-            # the output's direction from the function, not from the sense
-            set f0 [lithe::func::eval [lithe::func::parse $func] [dict replace $side $rp [expr {$in_edge eq "rise" ? 0 : 1}]]]
-            set f1 [lithe::func::eval [lithe::func::parse $func] [dict replace $side $rp [expr {$in_edge eq "rise" ? 1 : 0}]]]
+            set f0 [dict get $before $in_edge]
+            set f1 [dict get $after $in_edge]
             set out_dir [expr {$f1 > $f0 ? "rise" : "fall"}]
             set tr [expr {[lithe::thresholds::ramp $thr $in_edge $slew] * $ts}]
             lassign [expr {$in_edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
