@@ -233,4 +233,64 @@ test errors-27 {verify on a folder whose manifest is missing names the folder} -
     script_error nm.tcl "set_kit sky130A -corner tt -vdd 1.8\nverify -dir nomanifest\n"
 } -match glob -result {1 *nm.tcl:2: Error 6021: verify: no manifest in nomanifest*}
 
+# --- The latch's arcs, checked against the kit's latch group.
+set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+proc latch_script {arc} {
+    global latch
+    return "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $latch -netlist plain\n$arc\n"
+}
+test errors-28 {a setup on the enable's opening edge names the latch and the arc type it closes on} -body {
+    script_error seq1.tcl [latch_script "define_arc $latch -related_pin SLEEP_B -pin D -timing_type setup_rising"]
+} -match glob -result "1 *seq1.tcl:3: Error 1310: define_arc $latch SLEEP_B->D -timing_type setup_rising: the latch (data_in D, enable SLEEP_B, output Q) opens on the enable's rising edge and closes on its falling edge; this arc type is -related_pin SLEEP_B -pin D -timing_type setup_falling*"
+
+test errors-29 {an edge arc from the data pin is refused: it belongs to the enable} -body {
+    script_error seq2.tcl [latch_script "define_arc $latch -related_pin D -pin Q -timing_type rising_edge"]
+} -match glob -result "1 *seq2.tcl:3: Error 1310: define_arc $latch D->Q -timing_type rising_edge: *this arc type is -related_pin SLEEP_B -pin Q -timing_type rising_edge*"
+
+test errors-30 {a sequential arc on a combinational cell names the cell} -body {
+    script_error seq3.tcl [arc_script seq3.tcl "define_arc $iso -related_pin SLEEP -pin A -timing_type setup_falling"]
+} -match glob -result "1 *seq3.tcl:3: Error 1309: define_arc $iso SLEEP->A -timing_type setup_falling: the kit's Liberty gives the cell no latch group*"
+
+test errors-31 {-when on a sequential arc is refused} -body {
+    script_error seq4.tcl [latch_script "define_arc $latch -related_pin SLEEP_B -pin Q -timing_type rising_edge -when D"]
+} -match glob -result "1 *seq4.tcl:3: Error 1311: define_arc $latch SLEEP_B->Q -timing_type rising_edge: -timing_sense and -when belong to combinational arcs*"
+
+test errors-32 {the transparent path D->Q is an arc of the latch's function: masked when the latch is closed} -body {
+    script_error seq5.tcl [latch_script "define_arc $latch -related_pin D -pin Q -when \"!SLEEP_B\""]
+} -match glob -result "1 *seq5.tcl:3: Error 1306: define_arc $latch D->Q -when \"!SLEEP_B\": the arc is masked: Q = ((SLEEP_B)&(D)) does not depend on D when !SLEEP_B*"
+
+test errors-33 {a latch's arcs: D->Q positive_unate with SLEEP_B high; the sequential arcs carry the latch's pins} -body {
+    lithe::design::reset
+    set_kit sky130A -corner tt -vdd 1.8
+    define_cell $latch -netlist plain
+    define_arc $latch -related_pin D -pin Q
+    define_arc $latch -related_pin SLEEP_B -pin Q -timing_type rising_edge
+    define_arc $latch -related_pin SLEEP_B -pin D -timing_type hold_falling
+    define_arc $latch -related_pin SLEEP_B -pin SLEEP_B -timing_type min_pulse_width
+    lmap a [dict get [lithe::design::cell $latch] arcs] {
+        list [dict get $a timing_type] [dict get $a timing_sense] [dict get $a side] \
+            [expr {[dict exists $a latch] ? [dict get $a latch] : {}}] }
+} -result {{combinational positive_unate {SLEEP_B 1} {}} {rising_edge non_unate {} {data_in D enable SLEEP_B active 1 output Q}} {hold_falling {} {} {data_in D enable SLEEP_B active 1 output Q}} {min_pulse_width {} {} {data_in D enable SLEEP_B active 1 output Q}}}
+
+# A bisection whose ends do not bracket is an error naming what the
+# caller passes: cell, arc, point and temperature.
+test errors-34 {a bisection whose relaxed end fails, or whose failing end passes, is an error naming its point} -body {
+    package require lithe::bisect
+    set b [lithe::bisect::new -0.5 1.25]
+    set w "cell C arc SLEEP_B->D (setup_falling, data rise) point (1,2) at 150 C"
+    list [catch {lithe::bisect::bracket $b 0 0 $w} m1] $m1 [catch {lithe::bisect::bracket $b 1 1 $w} m2] $m2 \
+        [lithe::bisect::bracket $b 1 0 $w]
+} -result {1 {Error 4320: cell C arc SLEEP_B->D (setup_falling, data rise) point (1,2) at 150 C: the relaxed end (1.25 ns) fails the criterion; the bisection does not bracket} 1 {Error 4321: cell C arc SLEEP_B->D (setup_falling, data rise) point (1,2) at 150 C: the failing end (-0.5 ns) passes the criterion; the bisection does not bracket} {lo -0.5 hi 1.25 iter 0}}
+
+test errors-35 {a bisection halves its bracket once per round, by count, and keeps the passing end} -body {
+    set b [lithe::bisect::new 0.0 4.096]
+    set rounds 0
+    # the threshold at 1.0 ns: above passes
+    while {![lithe::bisect::done $b]} {
+        set b [lithe::bisect::narrow $b [expr {[lithe::bisect::mid $b] >= 1.0}]]
+        incr rounds
+    }
+    list $rounds [expr {[lithe::bisect::result $b] >= 1.0 && [lithe::bisect::result $b] - 1.0 <= 4.096 / 4096}]
+} -result {12 1}
+
 cleanupTests

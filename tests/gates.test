@@ -152,4 +152,63 @@ test gates-refine {-refine inserts geometric points into every interval and keep
         [lithe::design::refine {0.01 0.04} 0] [lithe::design::refine {0 2} 1]
 } -result {{0.01 0.02 0.04 0.08 0.16} {0.001 0.002 0.004 0.008} {0.01 0.04} {0 1 2}}
 
+# 8. The latch's setup, hold and pulse-width entries (doc/latch-criterion.md):
+# an entry passes when the run at value - max(5%, 5 ps) fails the
+# criterion and the run at value + that margin passes.  A model latch whose
+# criterion flips at b (runs at b or later pass), b just past and just
+# inside the margin on each side of the value; the 5% ruling and the 5 ps
+# floor ruling, positive and negative values.  Values in ns.
+proc constraint_cases {value} {
+    set bound $lithe::vseq::margin_bound
+    set floor [expr {$lithe::vseq::margin_floor / 1e-9}]
+    set allowed [expr {max($bound * abs($value), $floor)}]
+    set p [lithe::gates::constraint_probes $value $bound $floor]
+    set out {}
+    foreach k {1.001 0.999} {
+        foreach side {1 -1} {
+            set b [expr {$value + $side * $k * $allowed}]
+            lappend out [dict get [lithe::gates::constraint_verdict \
+                [expr {[dict get $p lo] >= $b}] [expr {[dict get $p hi] >= $b}]] ok]
+        }
+    }
+    return $out
+}
+foreach {name value} {pct 0.3 pct-negative -0.3 floor 0.05 floor-negative -0.02 floor-zero 0.0} {
+    test gates-constraint-$name "latch constraint $value ns: the criterion's edge 0.1% past the margin fails, 0.1% inside passes, above and below" -body {
+        constraint_cases $value
+    } -result {0 0 1 1}
+}
+test gates-constraint-probes {the probes sit at the value -/+ max(5%, 5 ps): 0.3 ns -> 15 ps, 0.05 ns -> 5 ps} -body {
+    lmap v {0.3 0.05} {
+        set p [lithe::gates::constraint_probes $v 0.05 0.005]
+        format "%.4f %.4f" [dict get $p lo] [dict get $p hi]
+    }
+} -result {{0.2850 0.3150} {0.0450 0.0550}}
+test gates-constraint-values {the margin and the criterion are the specification's: 5% with a 5 ps floor; 10% of VDD, 1.10 times the relaxed delay, settled 2 ns after the last ramp} -body {
+    list $lithe::vseq::margin_bound $lithe::vseq::margin_floor $lithe::vseq::level $lithe::vseq::pushout $lithe::vseq::settle
+} -result {0.05 5e-12 0.10 1.10 2e-9}
+test gates-latch-level {the output's level when settled, within 10% of VDD: 0.1% past fails, 0.1% inside passes, above and below} -body {
+    set out {}
+    foreach k {1.001 0.999} {
+        foreach side {1 -1} {
+            set final [expr {1.8 + $side * $k * 0.1 * 1.8}]
+            lappend out [dict get [lithe::gates::latch_capture $final 1.8 1.8 0.1e-9 0.1e-9 0.10 1.10] ok]
+        }
+    }
+    set out
+} -result {0 0 1 1}
+test gates-latch-pushout {the delay at most 1.10 times the relaxed one: a pushout 0.1% past fails, 0.1% inside passes} -body {
+    lmap k {1.001 0.999} {
+        dict get [lithe::gates::latch_capture 0.0 0.0 1.8 [expr {0.2e-9 * (1 + 0.10 * $k)}] 0.2e-9 0.10 1.10] ok
+    }
+} -result {0 1}
+test gates-latch-glitch {hold: the output's excursion from the held level at most 10% of VDD: 0.1% past fails, 0.1% inside passes, up and down} -body {
+    set out {}
+    foreach k {1.001 0.999} {
+        lappend out [dict get [lithe::gates::latch_keep 0.0 [expr {$k * 0.18}] 0.0 1.8 0.10] ok]
+        lappend out [dict get [lithe::gates::latch_keep [expr {1.8 - $k * 0.18}] 1.8 1.8 1.8 0.10] ok]
+    }
+    set out
+} -result {0 0 1 1}
+
 cleanupTests

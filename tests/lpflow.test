@@ -1,4 +1,5 @@
-# The main job: the six combinational lpflow cells from layout to
+# The main job: the seven lpflow cells (six combinational, the isolation
+# latch) from layout to
 # signed-off libraries at five temperatures, run as a user runs it
 # (bin/lithe with no argument runs tests/cases/lpflow.tcl), then rerun from
 # the cache.  Bounds are the brief's; the figures come from verify's
@@ -7,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require lithe::libinfo
 
 set dir [test_dir lpflow]
-set cells {isobufsrc_1 isobufsrc_8 inputiso0p_1 inputiso1n_1 clkbufkapwr_2 clkinvkapwr_4}
+set cells {isobufsrc_1 isobufsrc_8 inputiso0p_1 inputiso1n_1 clkbufkapwr_2 clkinvkapwr_4 inputisolatch_1}
 set cells [lmap c $cells { string cat sky130_fd_sc_hd__lpflow_ $c }]
 set t0 [clock milliseconds]
 lassign [run_lithe $dir {}] rc1 out1
@@ -31,7 +32,7 @@ puts "lpflow: first run [format %.0f $wall1] s"
 test lpflow-0 {bin/lithe with no argument runs tests/cases/lpflow.tcl to the end; the only figures missed are the kit medians of tests/unmet.tsv} -body {
     set failing [lmap f [dict get $res figures] { expr {[lindex $f 1] ? [continue] : [lindex [lindex $f 0] 0]} }]
     list $rc1 [regexp {Error 1802: verify: some figures miss their bound} $out1] [lsort -unique $failing] \
-        [regexp {## 9. Cache} $out1]
+        [regexp {## 10. Cache} $out1]
 } -result {1 1 kit 1}
 
 test lpflow-0.1 {one library per temperature, named as the kit names them, and the manifest} -body {
@@ -43,7 +44,7 @@ test lpflow-1 {LVS: every extracted layout matches the kit netlist uniquely, and
         list [lrange [dict get $R lvs $c] 0 0] [string match *uniquely* [lindex [dict get $R lvs $c] 1]] \
             [lindex [dict get $R lvs $c] 2] [lindex [dict get $R netlists $c] 2]
     }
-} -result [lrepeat 6 {extracted 1 1 1}]
+} -result [lrepeat 7 {extracted 1 1 1}]
 
 test lpflow-1.1 {libraries at or above 125 C say they extrapolate the models; the others do not} -body {
     set bad {}
@@ -62,7 +63,7 @@ test lpflow-2 {OpenSTA reads every library: exit 0, no Warning/Error line, senti
     }
 } -result [lrepeat 5 {0 0 1 0}]
 
-test lpflow-3 {Yosys/ABC maps iso_wrapper.v with each library: check -assert, only lpflow cells, the buffer, inverter and both isolation senses used} -body {
+test lpflow-3 {Yosys/ABC maps iso_wrapper.v with each library: check -assert, only lpflow cells, the buffer, inverter, both isolation senses and the latch (dfflibmap) used} -body {
     lmap r [dict get $R libs] {
         set y [dict get $r yosys]
         set used [dict keys [dict get $y cells]]
@@ -71,12 +72,14 @@ test lpflow-3 {Yosys/ABC maps iso_wrapper.v with each library: check -assert, on
             [expr {"sky130_fd_sc_hd__lpflow_clkbufkapwr_2" in $used}] \
             [expr {"sky130_fd_sc_hd__lpflow_clkinvkapwr_4" in $used}] \
             [expr {"sky130_fd_sc_hd__lpflow_inputiso1n_1" in $used}] \
-            [expr {[llength [lsearch -all -regexp $used {isobufsrc|inputiso0p}]] > 0}]
+            [expr {[llength [lsearch -all -regexp $used {isobufsrc|inputiso0p}]] > 0}] \
+            [expr {"sky130_fd_sc_hd__lpflow_inputisolatch_1" in $used}]
     }
-} -result [lrepeat 5 {1 iso_wrapper pass {} 1 1 1 1}]
+} -result [lrepeat 5 {1 iso_wrapper_latch pass {} 1 1 1 1 1}]
 
 # Against the kit at 25 and 100 C: per arc, the median over every point of
-# the four tables at the kit's own indices.  Every arc meets the bound or
+# each of the four tables at the kit's own indices, the worst table's the
+# figure.  Every arc meets the bound or
 # is named, with the median measured here, in its row of tests/unmet.tsv.
 proc kit_arcs {R mode} {
     set out {}
@@ -85,38 +88,41 @@ proc kit_arcs {R mode} {
         dict for {cell per} [dict get $r kit arcs] {
             dict for {ai modes} $per {
                 lassign [dict get $modes $mode] med max n bound where ok
-                set arc [dict get $r entries $cell $ai arc]
-                lappend out [list [expr {round([dict get $r temp])}] $cell $arc $n $bound $ok $med]
+                set arc [string map {" " ""} [dict get $r entries $cell $ai arc]]
+                lappend out [list [expr {round([dict get $r temp])}] $cell $arc $n $bound $ok $med [lindex [dict get $modes $mode] 7]]
             }
         }
     }
     return $out
 }
-# The arcs of a kit row of tests/unmet.tsv: {temp cell arc median} from
-# its measured column, "15.07% inputiso1n_1 SLEEP_B->X 25 C; ...".
+# The arcs of a kit row of tests/unmet.tsv: {temp cell arc median table}
+# from its measured column, "22.98% isobufsrc_8 A->X rise_transition 100 C;
+# ..." (an arc's label without its spaces).
 proc unmet_arcs {prefix} {
     set out {}
     foreach part [split [lindex [unmet_row $prefix] 2] ";"] {
-        if {[regexp {([0-9.]+)% (\S+) (\S+) (-?\d+) C} $part -> pct cell arc temp]} {
-            lappend out [list $temp sky130_fd_sc_hd__lpflow_$cell $arc [expr {$pct / 100.0}]]
+        if {[regexp {([0-9.]+)% (\S+) (\S+) (\S+) (-?\d+) C} $part -> pct cell arc table temp]} {
+            lappend out [list $temp sky130_fd_sc_hd__lpflow_$cell $arc [expr {$pct / 100.0}] $table]
         }
     }
     return $out
 }
 foreach {mode bound prefix} {extracted 0.10 "kit agreement, extracted" plain 0.25 "kit agreement, plain netlist"} {
-    test lpflow-4-$mode "$mode: median |LITHE-kit|/kit per arc at 25 and 100 C, 196 points each, all ten arcs: within [expr {$bound * 100}]% or named with its value in tests/unmet.tsv" -body {
+    test lpflow-4-$mode "$mode: median |LITHE-kit|/kit per table at 25 and 100 C, 196 points per arc, all twelve delay arcs: within [expr {$bound * 100}]% or named with its value in tests/unmet.tsv" -body {
         set a [kit_arcs $R $mode]
         set listed [unmet_arcs $prefix]
         set bad {}
         foreach x $a {
-            lassign $x temp cell arc n b ok med
+            lassign $x temp cell arc n b ok med table
             set row [lsearch -inline -index 2 [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $listed $temp] $cell] $arc]
             if {$n != 196 || $b != $bound} { lappend bad "$x: points or bound" }
             if {$ok && $row ne {}} { lappend bad "$x: met but listed unmet" }
-            if {!$ok && ($row eq {} || abs([lindex $row 3] - $med) > 0.00006)} { lappend bad "$x: missed, not listed with [format %.2f%% [expr {$med * 100}]]" }
+            if {!$ok && ($row eq {} || abs([lindex $row 3] - $med) > 0.00006 || [lindex $row 4] ne $table)} {
+                lappend bad "$x: missed, not listed with [format %.2f%% [expr {$med * 100}]] $table"
+            }
         }
         list [llength $a] [expr {[llength $listed] == [llength [lsearch -all -index 5 $a 0]]}] $bad
-    } -result {20 1 {}}
+    } -result {24 1 {}}
 }
 
 test lpflow-4.2 {every input pin's capacitance, rise_capacitance and fall_capacitance within 10% of the kit's at 25 and 100 C} -body {
@@ -134,7 +140,7 @@ test lpflow-4.2 {every input pin's capacitance, rise_capacitance and fall_capaci
         }
     }
     list $n $bad
-} -result {60 {}}
+} -result {72 {}}
 
 test lpflow-5 {points the tables never saw (every midpoint and 8 seeded random points per arc): OpenSTA within max(5%, 2 ps) of direct runs, every delay and transition of every arc at every temperature} -body {
     set out {}
@@ -151,7 +157,7 @@ test lpflow-5 {points the tables never saw (every midpoint and 8 seeded random p
         }
     }
     list [llength $out] [lsort -unique $out]
-} -result {50 {{1 0 1}}}
+} -result {60 {{1 0 1}}}
 
 test lpflow-5.1 {table entries agree with the verifier's own runs at their indices within max(0.1%, 0.01 ps): every entry at 25 C (where the faults are planted), a seeded quarter at the other temperatures} -body {
     set out {}
@@ -168,7 +174,7 @@ test lpflow-5.1 {table entries agree with the verifier's own runs at their indic
         }
     }
     list [llength $out] [lsort -unique $out]
-} -result {50 {{0 1 0} {1 1 0}}}
+} -result {60 {{0 1 0} {1 1 0}}}
 
 test lpflow-5.2 {every pin capacitance agrees with the verifier's constant-current measurement within 5%} -body {
     set out {}
@@ -180,16 +186,16 @@ test lpflow-5.2 {every pin capacitance agrees with the verifier's constant-curre
         }
     }
     list [llength $out] [lsort -unique $out]
-} -result {150 1}
+} -result {180 1}
 
 # The class bound of 10% is gone with its row: the figure is met at 5%.
 test lpflow-5.3 {tests/unmet.tsv holds no midpoint row for the extracted cells, and no class bound is left in the verifier} -body {
     list [llength [unmet_row "midpoint interpolation, cell_rise/cell_fall"]] [info exists lithe::verify::class_bound]
 } -result {0 0}
 
-test lpflow-6 {planted faults: each caught by value on its own arc or pin alone; faults inside the tolerance raise nothing} -body {
+test lpflow-6 {planted faults: each caught by value on its own arc or pin alone (the latch's: its rising_edge rise/fall swapped, setup and hold swapped, setup rise/fall swapped, min_pulse_width halved); faults inside the tolerance raise nothing} -body {
     planted_summary $R
-} -result {{swap_rise_fall caught 1 1 0} {unit_1000 caught 1 1 0} {sense_flipped caught 1 1 0} {cap_doubled caught 1 1 0} {near_entry caught 1 1 0} {inside_entry clean 1 0 0} {near_cap caught 1 1 0} {inside_cap clean 1 0 0}}
+} -result {{swap_rise_fall caught 1 1 0} {swap_edge_rise_fall caught 1 1 0} {unit_1000 caught 1 1 0} {sense_flipped caught 1 1 0} {cap_doubled caught 1 1 0} {near_entry caught 1 1 0} {inside_entry clean 1 0 0} {near_cap caught 1 1 0} {inside_cap clean 1 0 0} {setup_hold_swapped caught 1 1 0} {setup_rise_fall_swapped caught 1 1 0} {mpw_halved caught 1 1 0} {setup_inside clean 1 0 0}}
 
 test lpflow-6.1 {the planted faults lie on four different cells} -body {
     llength [lsort -unique [lmap f [lrange [dict get $R planted faults] 0 3] { lindex [dict get $f target] 1 }]]
@@ -229,7 +235,7 @@ test lpflow-7.1 {KAPWR is a backup_power pg_pin of the two kapwr cells only, and
         list [expr {$kap ne {} ? [lithe::liberty::attr $kap pg_type] : "-"}] \
             [lsort -unique [lmap p [lithe::liberty::groups $w pin] { lithe::liberty::attr $p related_power_pin }]]
     }
-} -result {{- VPWR} {- VPWR} {- VPWR} {- VPWR} {backup_power KAPWR} {backup_power KAPWR}}
+} -result {{- VPWR} {- VPWR} {- VPWR} {- VPWR} {backup_power KAPWR} {backup_power KAPWR} {- VPWR}}
 
 test lpflow-7.2 {every arc given -when carries when and sdf_cond; each table uses the template named for the grid, declared in the header} -body {
     set out {}
@@ -239,6 +245,7 @@ test lpflow-7.2 {every arc given -when carries when and sdf_cond; each table use
         foreach p [lithe::liberty::groups $w pin] {
             foreach t [lithe::liberty::groups $p timing] {
                 set tab [lithe::liberty::group $t cell_rise]
+                if {$tab eq {}} continue
                 set n1 [llength [lithe::liberty::numbers [lithe::liberty::cattr $tab index_1]]]
                 set n2 [llength [lithe::liberty::numbers [lithe::liberty::cattr $tab index_2]]]
                 set tn [lindex [dict get $tab args] 0]
@@ -248,13 +255,96 @@ test lpflow-7.2 {every arc given -when carries when and sdf_cond; each table use
         }
     }
     set out
-} -result {{A !SLEEP {SLEEP == 1'b0} 1} {SLEEP A {A == 1'b1} 1} {A !SLEEP {SLEEP == 1'b0} 1} {SLEEP A {A == 1'b1} 1} {A !SLEEP {SLEEP == 1'b0} 1} {SLEEP A {A == 1'b1} 1} {A SLEEP_B {SLEEP_B == 1'b1} 1} {SLEEP_B !A {A == 1'b0} 1} {A {} {} 1} {A {} {} 1}}
+} -result {{A !SLEEP {SLEEP == 1'b0} 1} {SLEEP A {A == 1'b1} 1} {A !SLEEP {SLEEP == 1'b0} 1} {SLEEP A {A == 1'b1} 1} {A !SLEEP {SLEEP == 1'b0} 1} {SLEEP A {A == 1'b1} 1} {A SLEEP_B {SLEEP_B == 1'b1} 1} {SLEEP_B !A {A == 1'b0} 1} {A {} {} 1} {A {} {} 1} {D SLEEP_B {SLEEP_B == 1'b1} 1} {SLEEP_B {} {} 1}}
 
 test lpflow-8 {characterize and verify report progress, one line per batch of decks} -body {
     list [regexp {lithe: characterize: (\d+)/\1 decks done \(0 from cache, 0 failed\)} $out1] \
         [regexp {lithe: verify: (\d+)/\1 decks done \(0 from cache, 0 failed\)} $out1] \
         [expr {[regexp -all {lithe: verify: \d+/\d+ decks done} $out1] >= 2}]
 } -result {1 1 1}
+
+# --- The isolation latch: its structure, constraints and timed path.
+set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+
+test lpflow-10 {every library: the latch group, clock on SLEEP_B and the timing groups by Liberty's names, the constraints on the kit's indices, the criterion in the header} -body {
+    set kc [lithe::liberty::read_cell $kitlib $latch]
+    set kidx [lmap t [lithe::liberty::groups [lithe::liberty::group $kc pin D] timing] {
+        lithe::liberty::cattr [lithe::liberty::group $t rise_constraint] index_1 }]
+    set out {}
+    foreach f [lsort [dict keys $first]] {
+        if {![string match *.lib $f]} continue
+        set text [dict get $first $f]
+        set lib [lithe::liberty::read_file [file join $outdir $f]]
+        set w [lithe::liberty::group $lib cell $latch]
+        set lg [lithe::liberty::group $w latch]
+        set types {}
+        foreach p {D Q SLEEP_B} {
+            lappend types $p [lmap t [lithe::liberty::groups [lithe::liberty::group $w pin $p] timing] { lithe::liberty::attr $t timing_type }]
+        }
+        set setup [lindex [lithe::liberty::groups [lithe::liberty::group $w pin D] timing] 0]
+        lappend out [list [dict get $lg args] [lithe::liberty::attr $lg data_in] [lithe::liberty::attr $lg enable] \
+            [lithe::liberty::attr [lithe::liberty::group $w pin SLEEP_B] clock] $types \
+            [expr {[lithe::liberty::cattr [lithe::liberty::group $setup rise_constraint] index_1] eq [lindex $kidx 0]}] \
+            [regexp {setup/hold/min_pulse_width: setup: the latch keeps the new data .* at most 10% above the relaxed run's; hold: the output never moves more than 10% of VDD} $text]]
+    }
+    lsort -unique $out
+} -result {{{IQ IQ_N} D SLEEP_B true {D {setup_falling hold_falling} Q {combinational rising_edge} SLEEP_B min_pulse_width} 1 1}}
+
+# Sign-off 4: the verifier's own probes at each entry, value - margin must
+# fail the criterion and value + margin pass.
+test lpflow-10.1 {setup, hold and min_pulse_width: every entry checked fails at value - max(5%, 5 ps) and passes at value + it; all 39 entries at 25 C, at least one per table elsewhere} -body {
+    set out {}
+    foreach r [dict get $R libs] {
+        set kit [expr {[dict get $r temp] == 25}]
+        dict for {ci m} [dict get $r constraints $latch] {
+            set n [llength [dict get $m entries]]
+            set want [expr {[dict get $m kind] eq "mpw" ? 3 : 18}]
+            set tables [llength [lsort -unique [lmap e [dict get $m entries] { dict get $e q }]]]
+            lappend out [list [dict get $m timing_type] [expr {$kit ? $n == $want : $n >= $tables && $n < $want}] [dict get $m fails]]
+        }
+    }
+    list [llength $out] [lsort -unique $out]
+} -result {15 {{hold_falling 1 0} {min_pulse_width 1 0} {setup_falling 1 0}}}
+
+# A rising data edge may neither be taken before the closing edge nor leave
+# the old value after it: the window setup + hold of the same edge is
+# positive wherever the latch works.
+test lpflow-10.2 {setup + hold of the same data edge is positive at every entry and temperature} -body {
+    set bad {}
+    set n 0
+    foreach f [lsort [dict keys $first]] {
+        if {![string match *.lib $f]} continue
+        set c [dict get [lithe::libinfo::read [file join $outdir $f]] cells $latch]
+        set t {}
+        foreach con [dict get $c constraints] { dict set t [dict get $con timing_type] [dict get $con tables] }
+        foreach q {rise_constraint fall_constraint} {
+            foreach rs [dict get $t setup_falling $q] rh [dict get $t hold_falling $q] {
+                foreach a $rs b $rh {
+                    incr n
+                    if {$a + $b <= 0} { lappend bad "$f $q $a $b" }
+                }
+            }
+        }
+    }
+    list $n $bad
+} -result {90 {}}
+
+test lpflow-10.3 {OpenSTA times a path through the latch with every library: setup and hold checks from LITHE's tables, D rising and falling} -body {
+    lmap r [dict get $R libs] {
+        list [dict get $r latch ok] [lsort [dict keys [dict get $r latch checks]]]
+    }
+} -result [lrepeat 5 {1 {hold_fall hold_rise setup_fall setup_rise}}]
+
+test lpflow-10.4 {setup, hold and min_pulse_width beside the kit's at 25 and 100 C: every kit entry, with LITHE - kit} -body {
+    set out {}
+    foreach r [dict get $R libs] {
+        if {![dict size [dict get $r constraint_kit]]} continue
+        set rows [dict get $r constraint_kit $latch]
+        set arith [lsort -unique [lmap x $rows { expr {abs([lindex $x 5] - [lindex $x 6] - [lindex $x 7]) < 1e-9} }]]
+        lappend out [list [expr {round([dict get $r temp])}] [llength $rows] $arith]
+    }
+    set out
+} -result {{25 39 1} {100 39 1}}
 
 # Rerun from the cache: zero ngspice runs, identical files.
 lassign [run_lithe $dir {}] rc2 out2

@@ -26,7 +26,7 @@ test structure-2 {every characterisation procedure is a file of its own, registe
         lappend regs [list $p [llength [info commands [dict get $steps plan]]] [llength [info commands [dict get $steps collect]]]]
     }
     list $files $regs
-} -result {{comb_delay.tcl pin_cap.tcl} {{comb_delay 1 1} {pin_cap 1 1}}}
+} -result {{comb_delay.tcl latch_constraint.tcl latch_delay.tcl min_pulse_width.tcl pin_cap.tcl} {{comb_delay 1 1} {pin_cap 1 1} {latch_delay 1 1} {latch_constraint 1 1} {min_pulse_width 1 1}}}
 
 test structure-3 {every user command is defined in commands.tcl and declares its arguments once} -body {
     set text [read_text [file join $::root lib lithe commands.tcl]]

@@ -15,10 +15,15 @@ package require lithe::libwrite
 package require lithe::runner
 package require lithe::proc::comb_delay
 package require lithe::proc::pin_cap
+package require lithe::proc::latch_delay
+package require lithe::proc::latch_constraint
+package require lithe::proc::min_pulse_width
 
 namespace eval lithe::commands {
     namespace import ::lithe::cmdargs::*
     variable arcs_senses {positive_unate negative_unate}
+    variable timing_types {combinational rising_edge falling_edge setup_rising setup_falling
+        hold_rising hold_falling min_pulse_width}
 }
 
 proc lithe::commands::log {msg} {
@@ -61,7 +66,7 @@ proc define_cell {args} {
     lithe::commands::log "cell $name: $mode netlist [dict get $net netlist][expr {$mode eq "extracted" ? " (LVS: [dict get $net lvs])" : ""}]"
 }
 
-::lithe::cmdargs::define_cmd_args define_arc {cell_name -related_pin pin -pin pin [-timing_sense positive_unate|negative_unate] [-timing_type combinational] [-when condition]}
+::lithe::cmdargs::define_cmd_args define_arc {cell_name -related_pin pin -pin pin [-timing_sense positive_unate|negative_unate] [-timing_type combinational|rising_edge|falling_edge|setup_rising|setup_falling|hold_rising|hold_falling|min_pulse_width] [-when condition]}
 proc define_arc {args} {
     ::lithe::cmdargs::parse_key_args define_arc args keys {-related_pin -pin -timing_sense -timing_type -when}
     ::lithe::cmdargs::check_argc define_arc $args 1
@@ -77,20 +82,34 @@ proc define_arc {args} {
         ::lithe::cmdargs::check_member define_arc -timing_sense $sense $lithe::commands::arcs_senses
     }
     set tt [expr {[info exists keys(-timing_type)] ? $keys(-timing_type) : "combinational"}]
-    ::lithe::cmdargs::check_member define_arc -timing_type $tt {combinational}
+    ::lithe::cmdargs::check_member define_arc -timing_type $tt $lithe::commands::timing_types
+    set when [expr {[info exists keys(-when)] ? $keys(-when) : ""}]
     set kc [dict get $cell kit]
-    foreach {k want} {-related_pin input -pin output} {
+    if {$tt eq "combinational"} {
+        set dirs {-related_pin input -pin output}
+    } else {
+        # a latch's arcs: the sense and side state follow from the latch
+        if {$sense ne "" || $when ne ""} {
+            ::lithe::cmdargs::lithe_error 1311 "define_arc $name $keys(-related_pin)->$keys(-pin) -timing_type $tt: -timing_sense and -when belong to combinational arcs; a $tt arc's follow from the latch"
+        }
+        set dirs [list -related_pin input -pin [expr {$tt in {rising_edge falling_edge} ? "output" : "input"}]]
+    }
+    foreach {k want} $dirs {
         set p $keys($k)
         if {$p ni [lithe::design::pins $kc $want]} {
             ::lithe::cmdargs::lithe_error 1302 "define_arc $name $k $p: the cell has no $want pin $p (inputs: [lithe::design::pins $kc input]; outputs: [lithe::design::pins $kc output])"
         }
     }
-    set arc [lithe::design::make_arc $name $kc $keys(-related_pin) $keys(-pin) $sense \
-        [expr {[info exists keys(-when)] ? $keys(-when) : ""}]]
+    if {$tt eq "combinational"} {
+        set arc [lithe::design::make_arc $name $kc $keys(-related_pin) $keys(-pin) $sense $when]
+    } else {
+        set arc [lithe::design::make_seq_arc $name $kc $keys(-related_pin) $keys(-pin) $tt]
+    }
     set arcs [dict get $cell arcs]
     foreach a $arcs {
-        if {[dict get $a related_pin] eq $keys(-related_pin) && [dict get $a pin] eq $keys(-pin)} {
-            ::lithe::cmdargs::lithe_error 1303 "define_arc $name: arc $keys(-related_pin)->$keys(-pin) is already defined"
+        if {[dict get $a related_pin] eq $keys(-related_pin) && [dict get $a pin] eq $keys(-pin)
+            && [dict get $a timing_type] eq $tt} {
+            ::lithe::cmdargs::lithe_error 1303 "define_arc $name: arc $keys(-related_pin)->$keys(-pin) ($tt) is already defined"
         }
     }
     lithe::design::update_cell $name arcs [lappend arcs $arc]

@@ -177,6 +177,94 @@ proc lithe::design::refine {indices n} {
     return $out
 }
 
+# The kit cell's latch group: dict state state_n data_in enable, or {}.
+proc lithe::design::latch {kitcell} {
+    set g [lithe::liberty::group $kitcell latch]
+    if {$g eq {}} { return {} }
+    lassign [dict get $g args] state state_n
+    return [dict create state $state state_n $state_n \
+        data_in [lithe::liberty::attr $g data_in] enable [lithe::liberty::attr $g enable]]
+}
+
+# The function of an output as its inputs see it.  A latch's state
+# variables stand for what they hold while the latch is transparent
+# (enable & data_in, enable & !data_in): the Boolean difference then finds
+# the data path open exactly while the enable is active, and the arcs and
+# side states of the combinational code follow unchanged.
+proc lithe::design::output_function {kitcell pin} {
+    set func [lithe::liberty::attr [lithe::liberty::group $kitcell pin $pin] function]
+    set l [latch $kitcell]
+    if {$func eq "" || $l eq {}} { return $func }
+    set en [dict get $l enable]
+    set d [dict get $l data_in]
+    return [string map [list \
+        @S@ "(($en)&($d))" @N@ "(($en)&!($d))"] \
+        [regsub -all "\\m[dict get $l state_n]\\M" \
+            [regsub -all "\\m[dict get $l state]\\M" $func @S@] @N@]]
+}
+
+# The latch's enable as one pin and its active level: {pin 1} for "G",
+# {pin 0} for "!G"; an enable of several pins is an error naming the cell.
+proc lithe::design::enable_level {cellname kitcell} {
+    set en [dict get [latch $kitcell] enable]
+    set ast [lithe::func::parse $en]
+    if {[lindex $ast 0] eq "var"} { return [list [lindex $ast 1] 1] }
+    if {[lindex $ast 0] eq "not" && [lindex $ast 1 0] eq "var"} { return [list [lindex $ast 1 1] 0] }
+    lithe_error 1308 "cell $cellname: the latch's enable \"$en\" is not a single pin; LITHE times latches enabled by one pin"
+}
+
+# A sequential arc of a latch cell, checked against the kit's latch group:
+#   rising_edge/falling_edge  enable -> output, on the edge that opens it
+#   setup_*/hold_*            data_in against the edge that closes it
+#   min_pulse_width           the enable's active pulse
+# Completed with the latch's pins: data_in, enable, active (1 for an
+# enable active high), output (the pin whose function holds the state).
+proc lithe::design::make_seq_arc {cellname kitcell related_pin pin type} {
+    set name "$related_pin->$pin"
+    set l [latch $kitcell]
+    if {$l eq {}} {
+        lithe_error 1309 "define_arc $cellname $name -timing_type $type: the kit's Liberty gives the cell no latch group; $type arcs need one"
+    }
+    lassign [enable_level $cellname $kitcell] en active
+    set output {}
+    foreach o [pins $kitcell output] {
+        set f [lithe::liberty::attr [lithe::liberty::group $kitcell pin $o] function]
+        if {[regexp "\\m[dict get $l state]\\M|\\m[dict get $l state_n]\\M" $f]} { set output $o; break }
+    }
+    set open [expr {$active ? "rising" : "falling"}]
+    set close [expr {$active ? "falling" : "rising"}]
+    set d [dict get $l data_in]
+    switch -glob -- $type {
+        *_edge {
+            set want [list $en $output ${open}_edge]
+            set sense non_unate
+        }
+        setup_* - hold_* {
+            set want [list $en $d [lindex [split $type _] 0]_$close]
+            set sense ""
+        }
+        min_pulse_width {
+            set want [list $en $en min_pulse_width]
+            set sense ""
+        }
+    }
+    if {[list $related_pin $pin $type] ne $want} {
+        lithe_error 1310 "define_arc $cellname $name -timing_type $type: the latch (data_in $d, enable [dict get $l enable], output $output) opens on the enable's $open edge and closes on its $close edge; this arc type is -related_pin [lindex $want 0] -pin [lindex $want 1] -timing_type [lindex $want 2]"
+    }
+    return [dict create related_pin $related_pin pin $pin timing_sense $sense \
+        timing_type $type when "" side {} \
+        latch [dict create data_in $d enable $en active $active output $output]]
+}
+
+# The arcs of a cell definition whose timing_type is among types.
+proc lithe::design::arcs_of {def types} {
+    set out {}
+    foreach a [dict get $def arcs] {
+        if {[dict get $a timing_type] in $types} { lappend out $a }
+    }
+    return $out
+}
+
 # An arc of a combinational cell, checked against the cell's function and
 # completed: side is the level (0/1) of every other input.  when, when
 # given, fixes side inputs; the rest take the first non-masking state of the
@@ -185,8 +273,7 @@ proc lithe::design::refine {indices n} {
 proc lithe::design::make_arc {cellname kitcell related_pin pin sense when} {
     set name "$related_pin->$pin"
     set inputs [pins $kitcell input]
-    set opin [lithe::liberty::group $kitcell pin $pin]
-    set func [lithe::liberty::attr $opin function]
+    set func [output_function $kitcell $pin]
     if {$func eq ""} {
         lithe_error 1304 "define_arc $cellname $name: output $pin has no function in the kit's Liberty"
     }

@@ -112,12 +112,16 @@ proc lithe::libwrite::library_text {kit cond cells keys} {
     # every procedure's contribution to every cell, and the templates used
     set contrib {}
     set templates {}
+    set notes {}
     foreach c $cells {
         set per [lithe::tables::get [dict get $keys $c] $cond]
         dict set contrib $c $per
         dict for {p cb} $per {
             if {[dict exists $cb templates]} {
                 set templates [dict merge $templates [dict get $cb templates]]
+            }
+            if {[dict exists $cb notes]} {
+                foreach n [dict get $cb notes] { if {$n ni $notes} { lappend notes $n } }
             }
         }
     }
@@ -171,6 +175,7 @@ proc lithe::libwrite::library_text {kit cond cells keys} {
     append out " * kit [dict get $kit name], corner [lithe::cond::corner $cond], $temp C, VDD $vdd V\n"
     append out " * header (units, trip points, derate, voltage_map) from [file tail [dict get $kit header_lib]]\n"
     append out " * pin capacitance: charge drawn through the pin while its input ramp lasts, over VDD, averaged over the kit's grid of the cell\n"
+    foreach n $notes { append out " * $n\n" }
     if {[lithe::cond::extrapolated $cond]} {
         append out " * [extrapolation_note $cond]\n"
     }
@@ -195,7 +200,23 @@ proc lithe::libwrite::cell_group {kit cellname per} {
     foreach pg [lithe::liberty::groups $kc pg_pin] {
         lappend items [list group $pg]
     }
+    # the state of a sequential cell: the kit's latch group (structure)
+    foreach g [lithe::liberty::groups $kc latch] {
+        lappend items [list group $g]
+    }
     set procs [lithe::char::procedures]
+    # output limits: the largest over the procedures' tables
+    set limits {}
+    foreach p $procs {
+        if {![dict exists $per $p limits]} continue
+        dict for {pin lim} [dict get $per $p limits] {
+            dict for {a v} $lim {
+                if {![dict exists $limits $pin $a] || $v > [dict get $limits $pin $a]} {
+                    dict set limits $pin $a $v
+                }
+            }
+        }
+    }
     foreach p $procs {
         if {[dict exists $per $p cell]} { lappend items {*}[dict get $per $p cell] }
     }
@@ -210,6 +231,11 @@ proc lithe::libwrite::cell_group {kit cellname per} {
         # an input's max_transition is the cell's design limit, not a table
         if {[lithe::liberty::attr $pin direction] eq "input" && [lithe::liberty::has_attr $pin max_transition]} {
             lappend pitems [simple max_transition [fmt_num [lithe::liberty::attr $pin max_transition]]]
+        }
+        if {[dict exists $limits $pname]} {
+            foreach a {max_capacitance max_transition} {
+                lappend pitems [simple $a [fmt_num [dict get $limits $pname $a]]]
+            }
         }
         foreach p $procs {
             if {[dict exists $per $p pins $pname]} { lappend pitems {*}[dict get $per $p pins $pname] }

@@ -2,7 +2,7 @@
 # measure emits its own `meas` line and parses and scales its own value from
 # ngspice's output.  A measure is a dict:
 #   name   the ngspice vector (lower case: ngspice prints it so)
-#   kind   trig_targ | integ
+#   kind   trig_targ | integ | find_at | extreme
 #   ...    the fields of its kind (see the makers below)
 #   scale  SI -> library unit (1e9 for ns; 1e12/VDD for charge as pF)
 #   abs    1 when the magnitude is what counts (charge drawn by a pin)
@@ -30,6 +30,18 @@ proc lithe::measure::integ {name vector from to scale what} {
         scale $scale abs 1 what $what]
 }
 
+# The value of vector at time t (seconds): a level the run settles to.
+proc lithe::measure::find_at {name vector t scale what} {
+    return [dict create name [string tolower $name] kind find_at vector $vector at $t \
+        scale $scale abs 0 what $what]
+}
+
+# The largest (how max) or smallest (min) value of vector from..to.
+proc lithe::measure::extreme {name how vector from to scale what} {
+    return [dict create name [string tolower $name] kind extreme how $how vector $vector \
+        from $from to $to scale $scale abs 0 what $what]
+}
+
 # The measure's line in a .control block.
 proc lithe::measure::emit {m} {
     switch -- [dict get $m kind] {
@@ -40,6 +52,12 @@ proc lithe::measure::emit {m} {
         }
         integ {
             return "meas tran [dict get $m name] integ [dict get $m vector] from=[lithe::template::num [dict get $m from]] to=[lithe::template::num [dict get $m to]]"
+        }
+        find_at {
+            return "meas tran [dict get $m name] find [dict get $m vector] at=[lithe::template::num [dict get $m at]]"
+        }
+        extreme {
+            return "meas tran [dict get $m name] [dict get $m how] [dict get $m vector] from=[lithe::template::num [dict get $m from]] to=[lithe::template::num [dict get $m to]]"
         }
     }
 }
@@ -62,15 +80,36 @@ proc lithe::measure::value {m values raw} {
     return [expr {$v * [dict get $m scale]}]
 }
 
-# The measures a deck declares: the name of every `meas` line, lower case.
-# The cache holds a deck's output only when each of them is there with a
-# number.
+# The value of a measure that may rightly find nothing (an output that
+# never reaches its trip point when a constraint is violated): "" then.
+# The caller pairs it with a measure that must exist (find_at at the end
+# of the run), so a run that failed is never read as a violation.
+proc lithe::measure::optional {m values} {
+    set name [dict get $m name]
+    if {![dict exists $values $name]} { return "" }
+    return [expr {[dict get $values $name] * [dict get $m scale]}]
+}
+
+# The measures a deck declares: the name of every `meas` line, lower case,
+# but those its header lists as optional ("* optional measures: a b ...",
+# see optional_note).  The cache holds a deck's output only when each
+# declared measure is there with a number.
 proc lithe::measure::declared {deck} {
+    set opt {}
+    foreach {- names} [regexp -all -inline -nocase -line {^\*\s*optional measures[^:]*:(.*)$} $deck] {
+        lappend opt {*}[string tolower $names]
+    }
     set out {}
     foreach {- name} [regexp -all -inline -nocase -line {^\s*meas\s+\w+\s+(\w+)\s} $deck] {
-        lappend out [string tolower $name]
+        set name [string tolower $name]
+        if {$name ni $opt} { lappend out $name }
     }
     return $out
+}
+
+# The header line naming a deck's optional measures.
+proc lithe::measure::optional_note {measures} {
+    return "* optional measures (an output that never gets there violates the criterion; it is no failed run): [join [lmap m $measures { dict get $m name }]]"
 }
 
 # Filtered ngspice output -> dict name -> value as printed (may be junk).

@@ -47,3 +47,42 @@ proc lithe::gates::median_within {errors bound} {
 proc lithe::gates::extrapolated {temp} {
     return [expr {$temp >= 125}]
 }
+
+# --- the latch's constraints (doc/latch-criterion.md) -----------------------
+
+# The two probes of a setup, hold or pulse-width entry: the tabled value
+# minus and plus max(bound * |value|, floor) (same unit as value).
+# Returns a dict: margin, lo, hi.
+proc lithe::gates::constraint_probes {value bound floor} {
+    set m [expr {max($bound * abs($value), $floor)}]
+    return [dict create margin $m lo [expr {$value - $m}] hi [expr {$value + $m}]]
+}
+
+# An entry's verdict from the criterion's verdicts at its two probes: the
+# run at value - margin must fail (else the value is pessimistic by more
+# than the margin), the run at value + margin must pass (else it is
+# optimistic).  Returns a dict: ok, lo_ok, hi_ok.
+proc lithe::gates::constraint_verdict {pass_lo pass_hi} {
+    set lo_ok [expr {!$pass_lo}]
+    set hi_ok [expr {$pass_hi ? 1 : 0}]
+    return [dict create ok [expr {$lo_ok && $hi_ok}] lo_ok $lo_ok hi_ok $hi_ok]
+}
+
+# The criterion for a run that must bring Q to its new level (setup,
+# min_pulse_width): Q within level * VDD of target when settled, and the
+# delay at most pushout times the relaxed run's.  share: the larger of the
+# two figures as a share of its bound (> 1 fails).  Returns ok, share.
+proc lithe::gates::latch_capture {final target vdd delay relaxed level pushout} {
+    set s1 [expr {abs($final - $target) / ($level * $vdd)}]
+    set s2 [expr {$relaxed > 0 ? ($delay / $relaxed - 1.0) / ($pushout - 1.0) : Inf}]
+    set share [expr {max($s1, $s2)}]
+    return [dict create ok [expr {$share <= 1.0}] share $share]
+}
+
+# The criterion for a run in which Q must keep its level (hold): its
+# largest excursion from held (V) at most level * VDD.  Returns ok, share.
+proc lithe::gates::latch_keep {qmin qmax held vdd level} {
+    set ex [expr {max($qmax - $held, $held - $qmin)}]
+    set share [expr {$ex / ($level * $vdd)}]
+    return [dict create ok [expr {$share <= 1.0}] share $share]
+}

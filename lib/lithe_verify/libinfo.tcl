@@ -56,6 +56,14 @@ proc lithe::libinfo::cell_info {c vmap path} {
     set functions {}
     set arcs {}
     set caps {}
+    set constraints {}
+    set latch {}
+    set lg [lithe::liberty::group $c latch]
+    if {$lg ne {}} {
+        lassign [dict get $lg args] state state_n
+        set latch [dict create state $state state_n $state_n \
+            data_in [lithe::liberty::attr $lg data_in] enable [lithe::liberty::attr $lg enable]]
+    }
     foreach pin [lithe::liberty::groups $c pin] {
         set pname [lindex [dict get $pin args] 0]
         set dir [lithe::liberty::attr $pin direction]
@@ -74,9 +82,32 @@ proc lithe::libinfo::cell_info {c vmap path} {
             dict set functions $pname [lithe::liberty::attr $pin function]
         }
         foreach t [lithe::liberty::groups $pin timing] {
+            set ttype [lithe::liberty::attr $t timing_type combinational]
+            if {[lithe::liberty::group $t rise_constraint] ne {} || [lithe::liberty::group $t fall_constraint] ne {}} {
+                set con [dict create pin $pname related_pin [lithe::liberty::attr $t related_pin] \
+                    timing_type $ttype related_output_pin [lithe::liberty::attr $t related_output_pin] \
+                    index_1 {} index_2 {} tables {}]
+                foreach q {rise_constraint fall_constraint} {
+                    set tg [lithe::liberty::group $t $q]
+                    if {$tg eq {}} continue
+                    dict set con index_1 [lithe::liberty::numbers [lithe::liberty::cattr $tg index_1]]
+                    dict set con index_2 [lithe::liberty::numbers [lithe::liberty::cattr $tg index_2]]
+                    set rows [lithe::liberty::table_values $tg]
+                    foreach row $rows {
+                        foreach v $row {
+                            if {![string is double -strict $v]} {
+                                lithe_error 6008 "$path: cell $cname pin $pname: $ttype $q value '$v' is not a number"
+                            }
+                        }
+                    }
+                    dict set con tables $q $rows
+                }
+                lappend constraints $con
+                continue
+            }
             set arc [dict create pin $pname related_pin [lithe::liberty::attr $t related_pin] \
-                timing_sense [lithe::liberty::attr $t timing_sense] when [lithe::liberty::attr $t when] \
-                tables {}]
+                timing_sense [lithe::liberty::attr $t timing_sense] timing_type $ttype \
+                when [lithe::liberty::attr $t when] tables {}]
             foreach q $quantities {
                 set tg [lithe::liberty::group $t $q]
                 if {$tg eq {}} continue
@@ -95,7 +126,8 @@ proc lithe::libinfo::cell_info {c vmap path} {
             lappend arcs $arc
         }
     }
-    return [dict create supplies $supplies inputs $inputs functions $functions arcs $arcs caps $caps]
+    return [dict create supplies $supplies inputs $inputs functions $functions arcs $arcs \
+        constraints $constraints latch $latch caps $caps]
 }
 
 proc lithe::libinfo::arc_name {arc} {

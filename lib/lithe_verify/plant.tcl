@@ -100,12 +100,15 @@ proc lithe::plant::set_pin_attr {text cellname pin attr value} {
 
 # The arc whose cell_rise and cell_fall differ most everywhere: the
 # largest smallest relative difference over its entries.  {cell ai}.
-proc lithe::plant::most_different {info} {
+# Arcs from an enable's edge have a fault of their own (swap_edge_rise_fall)
+# and are chosen here only where there is no other.
+proc lithe::plant::most_different {info {edges 0}} {
     set best {}
     set bd -1
     dict for {cellname cell} [dict get $info cells] {
         set ai 0
         foreach arc [dict get $cell arcs] {
+            if {[edge_arc $arc] && !$edges} { incr ai; continue }
             set d Inf
             foreach rr [dict get $arc tables cell_rise] rf [dict get $arc tables cell_fall] {
                 foreach a $rr b $rf {
@@ -116,6 +119,7 @@ proc lithe::plant::most_different {info} {
             incr ai
         }
     }
+    if {$best eq {} && !$edges} { return [most_different $info 1] }
     return $best
 }
 
@@ -136,6 +140,19 @@ proc lithe::plant::faults {info entry_bound floor cap_bound} {
         what "cell_rise and cell_fall swapped on $sc [arc_label $arc]" \
         text [swap_tables $text [arc_range $text $info $sc $sai]] \
         target [list arc $sc $sai {cell_rise cell_fall}] expect caught]
+    # 1b. the same on the first arc from a latch's enable (rising_edge,
+    # falling_edge), where rise and fall are the value the latch takes, not
+    # the input's edge: its own deck must tell them apart
+    foreach c $cells {
+        set k [lsearch -exact [lmap a [dict get $info cells $c arcs] { edge_arc $a }] 1]
+        if {$k < 0} continue
+        set arc [lindex [dict get $info cells $c arcs] $k]
+        lappend out [dict create name swap_edge_rise_fall \
+            what "cell_rise and cell_fall swapped on $c [arc_label $arc]" \
+            text [swap_tables $text [arc_range $text $info $c $k]] \
+            target [list arc $c $k {cell_rise cell_fall}] expect caught]
+        break
+    }
     # 2. a delay table off by 1000 (a unit), on another cell
     set uc [other $cells $used]
     lappend used $uc
@@ -198,7 +215,13 @@ proc lithe::plant::faults {info entry_bound floor cap_bound} {
 }
 
 proc lithe::plant::arc_label {arc} {
-    return "[dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_sense])"
+    set type [expr {[edge_arc $arc] ? "[dict get $arc timing_type] " : ""}]
+    return "[dict get $arc related_pin]->[dict get $arc pin] ($type[dict get $arc timing_sense])"
+}
+
+# Whether an arc is timed from a clock's or enable's edge.
+proc lithe::plant::edge_arc {arc} {
+    return [expr {[dict exists $arc timing_type] && [dict get $arc timing_type] in {rising_edge falling_edge}}]
 }
 
 # The first of cells not in used, else the first.

@@ -2,6 +2,7 @@
 # and every sign-off figure with its bound and verdict; figures gives the
 # same verdicts as a list for tests and for comparing runs.
 package provide lithe::report 0.1
+package require lithe::vseq
 
 namespace eval lithe::report {}
 
@@ -37,6 +38,7 @@ proc lithe::report::figures {R} {
         lappend f [list "OpenSTA read $n" [dict get $r sta ok]]
         lappend f [list "lint $n" [expr {![llength [dict get $r lint problems]]}]]
         lappend f [list "Yosys/ABC $n" [dict get $r yosys ok]]
+        if {[dict exists $r latch]} { lappend f [list "OpenSTA latch setup/hold $n" [dict get $r latch ok]] }
         if {[dict size [dict get $r kit]]} {
             dict for {cell per} [dict get $r kit arcs] {
                 dict for {ai modes} $per {
@@ -70,6 +72,8 @@ proc lithe::report::figures {R} {
                 lappend f [list "unseen $n $cell $ai" [expr {![llength [dict get $m fails]]}]]
             }
         }
+        # the latch's setup, hold and pulse-width entries (lithe::vseq)
+        lappend f {*}[lithe::vseq::figures $r]
     }
     foreach p [dict get $R planted faults] {
         lappend f [list "planted fault [dict get $p name]" [dict get $p ok]]
@@ -122,19 +126,21 @@ proc lithe::report::markdown {R} {
         set cells {}
         dict for {c n} [dict get $y cells] { lappend cells "$n x $c" }
         append o "| [dict get $r name] | [dict get $y design] | [join $cells {, }] | [ok [dict get $y ok]] |\n"
+        if {[dict exists $r latch]} { append o "| [dict get $r name] | OpenSTA [dict get $r latch design]: setup/hold at the latch's D, library time / its table at OpenSTA's slews | [dict get $r latch summary] | [ok [dict get $r latch ok]] |\n" }
     }
 
     append o "\n## 4. Against the kit's tables and pin capacitances\n\n"
-    append o "Median of |LITHE - kit| / kit over every point of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points). The kit ships tt only at 25 and 100 C. Bounds: 10% extracted, 25% plain netlist.\n\n"
-    append o "| temperature | cell | arc | netlist | compared at | points | median | worst | bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    append o "Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the worst of the four tables' medians. The kit ships tt only at 25 and 100 C. Bounds: 10% extracted, 25% plain netlist.\n\n"
+    append o "| temperature | cell | arc | netlist | compared at | points | median per table (cell_rise, cell_fall, rise_transition, fall_transition) | figure (worst table) | worst point | bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $libs {
         if {![dict size [dict get $r kit]]} continue
         dict for {cell per} [dict get $r kit arcs] {
             dict for {ai modes} $per {
                 set arc [dict get $r entries $cell $ai arc]
                 dict for {mode m} $modes {
-                    lassign $m med max n bound where pass
-                    append o "| [tc $r] C | $cell | $arc | $mode | $where | $n | [pct $med] | [pct $max] | [pct $bound] | [ok $pass] |\n"
+                    lassign $m med max n bound where pass per_table worst_q
+                    set pt [join [lmap q {cell_rise cell_fall rise_transition fall_transition} { pct [dict get $per_table $q] }] ", "]
+                    append o "| [tc $r] C | $cell | $arc | $mode | $where | $n | $pt | [pct $med] ($worst_q) | [pct $max] | [pct $bound] | [ok $pass] |\n"
                 }
             }
         }
@@ -159,7 +165,7 @@ proc lithe::report::markdown {R} {
 
     lassign [dict get $R entry_bound] eb ef why
     append o "\n## 5. Table entries against the verifier's own runs at their indices\n\n"
-    append o "Every entry of the library the faults are planted in (25 C), a seeded quarter of the entries of the others. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense). Bound: max([pct $eb], [format %g [expr {$ef * 1e12}]] ps).\n\n"
+    append o "Every entry of the library the faults are planted in (25 C), a seeded quarter of the entries of the others. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max([pct $eb], [format %g [expr {$ef * 1e12}]] ps).\n\n"
     append o "Why this bound: $why\n\n"
     append o "One row per arc and temperature, with the worst of its four tables.\n\n"
     append o "| temperature | cell | arc | entries checked | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
@@ -211,12 +217,15 @@ proc lithe::report::markdown {R} {
         }
     }
 
+    # the latch's setup, hold and pulse-width entries (lithe::vseq)
+    append o [lithe::vseq::markdown $libs]
+
     set p [dict get $R planted]
-    append o "\n## 8. Planted faults\n\nCopies of [dict get $p library], each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy). A fault is caught by failures the library itself does not have, on the planted arc or pin; a failure anywhere else is a false report. Faults planted at half the allowed error must raise nothing.\n\n| fault | change | expected | failures on the target | failures elsewhere | verdict |\n|---|---|---|---|---|---|\n"
+    append o "\n## 9. Planted faults\n\nCopies of [dict get $p library], each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy). A fault is caught by failures the library itself does not have, on the planted arc or pin; a failure anywhere else is a false report. Faults planted at half the allowed error must raise nothing.\n\n| fault | change | expected | failures on the target | failures elsewhere | verdict |\n|---|---|---|---|---|---|\n"
     foreach f [dict get $p faults] {
         append o "| [dict get $f name] | [dict get $f what] | [dict get $f expect] | [dict get $f caught] | [llength [dict get $f elsewhere]] | [ok [dict get $f ok]] |\n"
     }
 
-    append o "\n## 9. Cache\n\nThis verify asked for [dict get $R decks] deck(s): [dict get $R runs] ngspice run(s) ([format %.0f [dict get $R core_s]] core-s), [dict get $R hits] from the cache. A rerun of the same script makes none.\n"
+    append o "\n## 10. Cache\n\nThis verify asked for [dict get $R decks] deck(s): [dict get $R runs] ngspice run(s) ([format %.0f [dict get $R core_s]] core-s), [dict get $R hits] from the cache. A rerun of the same script makes none.\n"
     return $o
 }

@@ -8,7 +8,10 @@
 #    arc_delay and the vertex's slew give full precision in seconds.
 #  - define_scene must come before set_input_transition/set_load.
 #  - the arc's to_edge (^/v) is the output edge, so cell_rise is the arc
-#    ending in ^ whatever the unateness.
+#    ending in ^ whatever the unateness; a latch's rising_edge arc is
+#    keyed by the enable's edge (^ -> ^ and ^ -> v) and asked the same way.
+#  - a latch's D -> Q arcs leave Q's slew to the enable's arcs: their
+#    transition is read from their own delay calculation (report_dcalc's).
 #  - the output pin's slew is the worst over all arcs into it, so arcs from
 #    the cell's other inputs are disabled.
 #  - the kit header names a default wire load; the net capacitance is read
@@ -99,23 +102,38 @@ foreach query $queries {
         # conditions or non_unate), the same worst case the slew reflects.
         set d(^) {}
         set d(v) {}
+        set sl(^) {}
+        set sl(v) {}
         foreach e $edges {
+            # A latch's D -> Q arcs give their output no slew in OpenSTA's
+            # delay calculation (Q's slew comes from the enable's arcs);
+            # their own table lookup, as report_dcalc shows it, does.
+            set dq [expr {[$e role] eq "Latch D to Q"}]
             foreach a [$e timing_arcs] {
                 set to [$a to_edge]
                 if {$to ni {^ v}} continue
                 lappend d($to) [$e arc_delay $a $scene max]
+                if {$dq} {
+                    if {![regexp -line {^Slew = (\S+)$} [sta::report_delay_calc_cmd $e $a $scene max 12] -> s]} {
+                        lithe_fail "no slew in the delay calculation of $cell_name $related_pin -> $out_pin"
+                    }
+                    lappend sl($to) [sta::time_ui_sta $s]
+                }
             }
         }
         if {![llength $d(^)] || ![llength $d(v)]} {
             lithe_fail "arc $related_pin -> $out_pin lacks a rising or falling output"
+        }
+        foreach to {^ v} rf {rise fall} {
+            if {![llength $sl($to)]} { set sl($to) [list [$vertex slew $rf max]] }
         }
         set cap [sta::Net_capacitance $out_net $scene max]
         puts [format "LITHE_PT %d %d %.12g %.12g %.12g %.12g %.12g" $q $i \
             [expr {$cap * 1e12}] \
             [expr {[tcl::mathfunc::max {*}$d(^)] * 1e9}] \
             [expr {[tcl::mathfunc::max {*}$d(v)] * 1e9}] \
-            [expr {[$vertex slew rise max] * 1e9}] \
-            [expr {[$vertex slew fall max] * 1e9}]]
+            [expr {[tcl::mathfunc::max {*}$sl(^)] * 1e9}] \
+            [expr {[tcl::mathfunc::max {*}$sl(v)] * 1e9}]]
         incr i
     }
     incr q

@@ -27,6 +27,7 @@ package require lithe::cond
 package require lithe::hash
 package require lithe::gates
 package require lithe::plant
+package require lithe::vseq
 package require lithe::report
 
 namespace eval lithe::verify {
@@ -204,6 +205,9 @@ proc lithe::verify::simulate {V infos {extra {}} {label verify}} {
             }
         }
     }
+    # the latch's setup, hold and pulse-width probes (lithe::vseq), same batch
+    set vs [lithe::vseq::jobs $V $infos [plant_target $infos]]
+    lappend jobs {*}[dict get $vs jobs]
     set outs [lithe::runner::run $jobs $label]
     set spice {}
     dict for {id m} $meta {
@@ -222,7 +226,7 @@ proc lithe::verify::simulate {V infos {extra {}} {label verify}} {
             dict set spice $lp $key $cellname $which $t $qv
         }
     }
-    return $spice
+    return [lithe::vseq::collect $infos $vs $outs $spice]
 }
 
 # The kit's own grid of a cell, {index_1 index_2} of the first delay table
@@ -243,6 +247,13 @@ proc lithe::verify::kit_grid {V cellname} {
 }
 
 # --- checks of one library against its runs --------------------------------
+
+# An arc as the report names it: an arc from a latch's enable with its
+# timing_type (its tables are keyed by the value the latch takes).
+proc lithe::verify::arc_label {arc} {
+    set t [lithe::vdeck::arc_type $arc]
+    return "[lithe::libinfo::arc_name $arc][expr {$t eq "combinational" ? "" : " ($t)"}]"
+}
 
 # The table entries that were run against the runs at their indices.
 proc lithe::verify::entry_check {info spice} {
@@ -276,7 +287,7 @@ proc lithe::verify::entry_check {info spice} {
                     incr i
                 }
             }
-            dict set out $cellname $ai [dict create arc [lithe::libinfo::arc_name $arc] \
+            dict set out $cellname $ai [dict create arc [arc_label $arc] \
                 entries $n worst $worst fails $fails]
             incr ai
         }
@@ -354,7 +365,7 @@ proc lithe::verify::unseen_check {info spice} {
         lassign $tg cellname ai t s c
         if {![dict exists $out $cellname $ai]} {
             set arc [lindex [dict get $info cells $cellname arcs] $ai]
-            dict set out $cellname $ai [dict create arc [lithe::libinfo::arc_name $arc] \
+            dict set out $cellname $ai [dict create arc [arc_label $arc] \
                 sense [dict get $arc timing_sense] points 0 worst {} fails {}]
         }
         set m [dict get $out $cellname $ai]
@@ -382,7 +393,10 @@ proc lithe::verify::check_values {info spice} {
     set e [entry_check $info $spice]
     set c [cap_check $info $spice]
     set u [unseen_check $info $spice]
-    return [dict create entries $e caps $c unseen $u keys [fail_keys $e $c $u]]
+    # the latch's constraints against their criterion (lithe::vseq)
+    set s [lithe::vseq::check $info $spice]
+    return [dict create entries $e caps $c unseen $u constraints [dict get $s results] \
+        keys [concat [fail_keys $e $c $u] [dict get $s keys]]]
 }
 
 proc lithe::verify::fail_keys {entries caps unseen} {
@@ -414,13 +428,17 @@ proc lithe::verify::fail_keys {entries caps unseen} {
 # --- against the kit ---------------------------------------------------------
 
 # The kit's tables for an arc: {{index_1 index_2} {quantity rows ...}}, the
-# timing group found by related pin (and when, where the kit has one).
+# timing group with delay tables found by related pin and timing_type (and
+# when, where the kit has one: the kit's latch D -> Q has none, LITHE's
+# when "SLEEP_B" names the phase it was measured in).
 proc lithe::verify::kit_tables {kc arc} {
     variable quantities
     set pin [lithe::liberty::group $kc pin [dict get $arc pin]]
     if {$pin eq {}} { return {{} {}} }
     foreach t [lithe::liberty::groups $pin timing] {
         if {[lithe::liberty::attr $t related_pin] ne [dict get $arc related_pin]} continue
+        if {[lithe::liberty::attr $t timing_type combinational] ne [lithe::vdeck::arc_type $arc]} continue
+        if {[lithe::liberty::group $t cell_rise] eq {}} continue
         set kw [lithe::liberty::attr $t when]
         if {$kw ne "" && $kw ne [dict get $arc when]} continue
         set out {}
@@ -534,13 +552,19 @@ proc lithe::verify::kit_check {V info spice} {
                         dict set mine $q $rows
                     }
                 }
+                # the figure is the median of each table, the worst of the
+                # four gated: every delay and transition table within bound
                 set e {}
+                set per_table {}
                 foreach q $quantities {
-                    lappend e {*}[lithe::gates::rel_errors [dict get $mine $q] [dict get $kt $q]]
+                    set eq [lithe::gates::rel_errors [dict get $mine $q] [dict get $kt $q]]
+                    dict set per_table $q [lithe::gates::median $eq]
+                    lappend e {*}$eq
                 }
-                set g [lithe::gates::median_within $e [dict get $kit_bound $m]]
+                set worst_q [lindex [lsort -real -decreasing -stride 2 -index 1 $per_table] 0]
+                set g [lithe::gates::median_within [list [dict get $per_table $worst_q]] [dict get $kit_bound $m]]
                 dict set out $cellname $ai $m [list [dict get $g median] [tcl::mathfunc::max {*}$e] \
-                    [llength $e] [dict get $kit_bound $m] $where [dict get $g ok]]
+                    [llength $e] [dict get $kit_bound $m] $where [dict get $g ok] $per_table $worst_q]
             }
             incr ai
         }
@@ -611,12 +635,16 @@ proc lithe::verify::run {dir} {
         dict set r sta [lithe::signoff::sta_read $lp]
         dict set r lint [lithe::signoff::lint $lp]
         dict set r yosys [lithe::signoff::yosys_map $lp]
+        # OpenSTA's setup/hold through the latch against its own tables
+        if {[lithe::signoff::has_latch $lp]} { dict set r latch [lithe::signoff::latch_path $lp] }
         dict set r kit [kit_check $V $info [dict get $spice $lp]]
         set cv [check_values $info [dict get $spice $lp]]
         dict set r entries [dict get $cv entries]
         dict set r caps [dict get $cv caps]
         dict set r unseen [dict get $cv unseen]
         dict set r keys [dict get $cv keys]
+        dict set r constraints [dict get $cv constraints]
+        dict set r constraint_kit [lithe::vseq::kit_compare $info [kit_reference $V $info]]
         dict lappend R libs $r
     }
     # 3. planted faults in copies of one library
@@ -660,6 +688,7 @@ proc lithe::verify::planted_faults {V infos libs} {
         if {[dict get $r path] eq [dict get $info path]} { set base [dict get $r keys] }
     }
     set faults [lithe::plant::faults $info $entry_bound [expr {$entry_floor / [dict get $info units time]}] $cap_bound]
+    lappend faults {*}[lithe::vseq::faults $info]
     set pinfos {}
     foreach p $faults {
         set path [file join [lithe::work::dir run verify planted] "[dict get $p name]_[file tail [dict get $info path]]"]

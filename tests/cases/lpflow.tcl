@@ -13,6 +13,14 @@ define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -related_pin A     -pin X -timin
 define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -related_pin SLEEP_B -pin X -timing_sense negative_unate -when "!A"
 define_arc sky130_fd_sc_hd__lpflow_clkbufkapwr_2 -related_pin A -pin X -timing_sense positive_unate
 define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
+# the isolation latch: transparent while SLEEP_B is high, closes on its fall
+define_cell sky130_fd_sc_hd__lpflow_inputisolatch_1 -netlist extracted
+set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -from_kit -refine {1 0}
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin D -pin Q -timing_sense positive_unate -when "SLEEP_B"
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin Q -timing_type rising_edge
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin D -timing_type setup_falling
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin D -timing_type hold_falling
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin SLEEP_B -timing_type min_pulse_width
 set_temperature_sweep {-40 25 100 125 150}
 characterize
 write_liberty -dir out/lpflow

@@ -43,7 +43,7 @@ proc lithe::proc::comb_delay::plan {ctx state} {
     lithe::limits::check_grid $cellname [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
     set decks {}
     set ai 0
-    foreach arc [dict get $def arcs] {
+    foreach arc [lithe::design::arcs_of $def combinational] {
         set lim [lithe::limits::cell_limits $kitcell [dict get $ctx header] \
             [dict get $arc related_pin] [dict get $arc pin]]
         set i1 0
@@ -146,37 +146,11 @@ proc lithe::proc::comb_delay::row_deck {ctx arc i1 slew lim units} {
     return [list [dict create id $id text $text] $ms]
 }
 
-# The table template for the cell's grid: the kit's delay template when the
-# grid has its size, else one named for the size (del_1_13_7) with the
-# kit's variables.  {name group}.
-proc lithe::proc::comb_delay::template {ctx} {
-    set grid [dict get $ctx def grid]
-    set tab [lithe::design::kit_delay_table [dict get $ctx def kit]]
-    set kt {}
-    if {$tab ne {}} {
-        set kt [lithe::liberty::group [dict get $ctx header] lu_table_template [lindex [dict get $tab args] 0]]
-    }
-    if {$kt eq {}} {
-        lithe_error 5102 "cell [dict get $ctx cell]: the kit gives no delay table template to follow"
-    }
-    set n1 [llength [dict get $grid index_1]]
-    set n2 [llength [dict get $grid index_2]]
-    set kname [lindex [dict get $kt args] 0]
-    set name [expr {[regexp {^(.*_)\d+_\d+$} $kname -> stem] ? "$stem${n1}_$n2" : "${kname}_${n1}_$n2"}]
-    set seq {apply {{n} { set l {}; for {set i 1} {$i <= $n} {incr i} { lappend l $i }; join $l {, } }}}
-    set g [dict create type lu_table_template args [list $name] items [list \
-        [lithe::liberty::simple variable_1 [lithe::liberty::attr $kt variable_1]] \
-        [lithe::liberty::simple variable_2 [lithe::liberty::attr $kt variable_2]] \
-        [lithe::liberty::complex index_1 [{*}$seq $n1]] \
-        [lithe::liberty::complex index_2 [{*}$seq $n2]]]]
-    return [list $name $g]
-}
-
 proc lithe::proc::comb_delay::collect {ctx state} {
     variable quantities
     set def [dict get $ctx def]
     set grid [dict get $def grid]
-    set arcs [dict get $def arcs]
+    set arcs [lithe::design::arcs_of $def combinational]
     # measured values: arc -> quantity -> i1 -> i2 -> value (library units)
     set m {}
     dict for {id entry} [dict get $state measures] {
@@ -188,7 +162,7 @@ proc lithe::proc::comb_delay::collect {ctx state} {
             dict set m $ai $q $i1 $i2 [lithe::measure::value $meas $values $raw]
         }
     }
-    lassign [template $ctx] tname tgroup
+    lassign [lithe::char::delay_template $ctx] tname tgroup
     set n1 [llength [dict get $grid index_1]]
     set n2 [llength [dict get $grid index_2]]
     set pins {}
@@ -217,14 +191,6 @@ proc lithe::proc::comb_delay::collect {ctx state} {
         dict lappend pins $pin [lithe::liberty::group_item timing {} $items]
         incr ai
     }
-    # limits of each output pin: the grid's largest load, the tables'
-    # largest transition; before the pin's timing groups
-    set out {}
-    dict for {pin timings} $pins {
-        dict set out $pin [list \
-            [lithe::liberty::simple max_capacitance [lithe::liberty::fmt_num [lindex [dict get $grid index_2] end]]] \
-            [lithe::liberty::simple max_transition [lithe::liberty::fmt_num [tcl::mathfunc::max {*}[dict get $maxtr $pin]]]] \
-            {*}$timings]
-    }
-    return [dict create templates [dict create $tname $tgroup] pins $out]
+    return [dict create templates [dict create $tname $tgroup] pins $pins \
+        limits [lithe::char::output_limits $grid $maxtr]]
 }

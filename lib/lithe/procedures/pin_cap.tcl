@@ -6,7 +6,10 @@
 # not change it), with the other inputs at a non-masking state of the pin:
 # the Miller charge the output's switching pulls through the pin within the
 # ramp counts, as it does for the driver.  capacitance is the mean of the
-# rise and fall figures.  One deck per pin.
+# rise and fall figures.  One deck per pin.  A latch's enable opening it
+# (the enable's side state holds data at D) finds the latch holding !D, set
+# by the circuit first (lithe::deck::latch_prelude): Q switches, as the
+# outputs of the combinational cells do; closing it switches nothing.
 package provide lithe::proc::pin_cap 0.1
 package require lithe::char
 package require lithe::deck
@@ -24,13 +27,13 @@ namespace eval lithe::proc::pin_cap {
 # arc from the pin, else the first non-masking state of an output's
 # function in the pin, else all low.
 proc lithe::proc::pin_cap::side_state {def pin} {
-    foreach arc [dict get $def arcs] {
+    foreach arc [lithe::design::arcs_of $def combinational] {
         if {[dict get $arc related_pin] eq $pin} { return [dict get $arc side] }
     }
     set kitcell [dict get $def kit]
     set inputs [lithe::design::pins $kitcell input]
     foreach o [lithe::design::pins $kitcell output] {
-        set f [lithe::liberty::attr [lithe::liberty::group $kitcell pin $o] function]
+        set f [lithe::design::output_function $kitcell $o]
         if {$f eq ""} continue
         set s [lithe::func::sensitizing $f $pin $inputs]
         if {[llength $s]} { return [lindex $s 0] }
@@ -73,8 +76,23 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
     set cu [dict get $units cap]
     set outs [lithe::design::pins [dict get $def kit] output]
     set side [side_state $def $pin]
-    set t0 $lithe::deck::t0_ns
+    set note [expr {[dict size $side] ? [lithe::func::when_string $side] : "(none)"}]
     set grid [kit_grid $ctx]
+    # a latch's enable: its opening edge starts from the state the prelude
+    # sets; data then moves by PWL rather than sitting on a DC source
+    set latch [lithe::design::latch [dict get $def kit]]
+    set prelude {}
+    if {$latch ne {}} {
+        lassign [lithe::design::enable_level [dict get $ctx cell] [dict get $def kit]] en active
+        if {$en eq $pin} {
+            set d [dict get $latch data_in]
+            set dv [dict get $side $d]
+            set prelude [lithe::deck::latch_prelude $vdd $active [expr {!$dv}] $dv]
+            set open [expr {$active ? "rise" : "fall"}]
+            set side [dict remove $side $d]
+            append note "; the latch holds [expr {$dv ? "!$d" : $d}] when the $open edge opens it"
+        }
+    }
     set blocks {}
     set ms {}
     set i1 0
@@ -84,6 +102,19 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
             foreach edge {rise fall} {
                 set tramp [expr {[lithe::thresholds::ramp $thr $edge $slew] * $tu}]
                 lassign [lithe::deck::rails $edge $vdd] v0 v1
+                set t0 $lithe::deck::t0_ns
+                set pwl [lithe::deck::ramp_pwl $t0 $tramp $v0 $v1]
+                set alter_data ""
+                if {$prelude ne {}} {
+                    if {$edge eq $open} {
+                        set t0 [dict get $prelude ready]
+                        set pwl [lithe::deck::pwl_points [concat [dict get $prelude enable] [list $t0 $v0 [expr {$t0 + $tramp}] $v1]]]
+                        set dpts [dict get $prelude data]
+                    } else {
+                        set dpts [list 0 [expr {$dv ? $vdd : 0.0}]]
+                    }
+                    set alter_data "alter @V$d\[pwl\] = \[ [lithe::deck::pwl_points $dpts] \]"
+                }
                 set name [string index $edge 0]c_${i1}_$i2
                 set m [lithe::measure::integ $name i(V$pin) [expr {$t0 * 1e-9}] [expr {($t0 + $tramp) * 1e-9}] \
                     [expr {1.0 / $vdd / $cu}] \
@@ -94,8 +125,9 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
                 lappend blocks [lithe::deck::fill pin_cap_point.sp [dict create \
                     I1 $i1 I2 $i2 SLEW [lithe::deck::num $slew] LOAD [lithe::deck::num $load] \
                     PIN $pin EDGE $edge VSRC V$pin \
-                    ALTER_LOADS [join [lmap o $outs { format "alter CLOAD_%s %s" $o [lithe::deck::num [expr {$load * $cu}]] }] \n] \
-                    PWL [lithe::deck::ramp_pwl $t0 $tramp $v0 $v1] \
+                    ALTER_LOADS [join [concat [lmap o $outs { format "alter CLOAD_%s %s" $o [lithe::deck::num [expr {$load * $cu}]] }] \
+                        [expr {$alter_data ne "" ? [list $alter_data] : {}}]] \n] \
+                    PWL $pwl \
                     TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {$t0 + $tramp + 0.005}]] \
                     MEASURES [lithe::measure::emit $m]]]
             }
@@ -106,7 +138,7 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
     set load0 [lithe::deck::num [expr {[lindex [dict get $grid index_2] 0] * $cu}]]
     set text [lithe::deck::fill pin_cap.sp [dict create \
         CELL [dict get $ctx cell] PIN $pin \
-        SIDE_NOTE [expr {[dict size $side] ? [lithe::func::when_string $side] : "(none)"}] \
+        SIDE_NOTE $note \
         NETLIST_MODE [dict get $net mode] COND [lithe::cond::key $cond] \
         EXTRAPOLATION [lithe::deck::extrapolation_note [lithe::cond::extrapolated $cond]] \
         NPOINTS [expr {[llength [dict get $grid index_1]] * [llength [dict get $grid index_2]]}] \
@@ -115,7 +147,8 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
         OPTIONS [dict get $ctx options] TEMP [lithe::cond::temp $cond] \
         SUPPLIES [lithe::deck::supplies [dict get $ctx supplies]] \
         SIDE_INPUTS [lithe::deck::dc_levels $side $vdd] \
-        STIMULUS [lithe::deck::ramp_source $pin 0] \
+        STIMULUS [join [concat [list [lithe::deck::ramp_source $pin 0]] \
+            [expr {$prelude ne {} ? [list [lithe::deck::ramp_source $d 0]] : {}}]] \n] \
         PORTS [join [dict get $net ports]] SUBCKT [dict get $net subckt] \
         LOADS [join [lmap o $outs { format "CLOAD_%s %s 0 %s" $o $o $load0 }] \n] \
         POINTS [join $blocks \n]]]

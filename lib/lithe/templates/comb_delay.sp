@@ -21,6 +21,7 @@ CLOAD {{PIN}} 0 {{LOAD0}}
 * one transient per point and input edge; each stops once the output is 2%
 * of the swing past its last trip point
 .control
+{{TMAX_INIT}}
 {{POINTS}}
 .endc
 .end

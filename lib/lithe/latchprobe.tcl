@@ -1,0 +1,150 @@
+# Probe decks of a latch's constraints (doc/latch-criterion.md): one deck
+# per arc and bisection round, one transient per probe, each ending
+# settled; the data and enable sources are PWLs set per probe by alter.
+# The criterion is the pushout OpenRAM uses and the kit states
+# (violation_delay_degrade_pct 10): a probe passes when the output settles
+# within band of VDD of the level it must hold and, where an output edge is
+# timed, its delay is at most pushout times the relaxed run's.
+package provide lithe::latchprobe 0.1
+package require lithe::cmdargs
+package require lithe::deck
+package require lithe::measure
+package require lithe::thresholds
+package require lithe::cond
+package require lithe::liberty
+
+namespace eval lithe::latchprobe {
+    namespace import ::lithe::cmdargs::lithe_error
+    variable settle 2.0
+    variable pushout 1.10
+    variable band 0.10
+    # largest time step of a probe (ngspice's truncation-error control
+    # takes smaller ones on the edges), and of its rerun when it stopped
+    # short; doc/latch-criterion.md compares the results with 1 ps runs
+    variable tmax 5p
+    variable tmax_retry 3.3p
+}
+
+# The criterion, for deck headers, the library's header comment and the
+# report.
+proc lithe::latchprobe::criterion {} {
+    variable settle
+    variable pushout
+    variable band
+    set pct [format %g [expr {($pushout - 1.0) * 100}]]
+    set b [format %g [expr {$band * 100}]]
+    return [join [list \
+        "setup: the latch keeps the new data (output within $b% of VDD of it ${settle} ns after the last edge) and the data -> output delay is at most $pct% above the relaxed run's;" \
+        "hold: the output never moves more than $b% of VDD from the old value;" \
+        "min_pulse_width: the pulse lets new data through within the setup criterion (enable -> output delay);" \
+        "each the smallest passing value found by bisection (lithe::bisect, by count), the passing end written;" \
+        "load on the output: the grid's smallest index_2"] " "]
+}
+
+# Ramps of the run in ns: the full swing of an edge with table index slew
+# (ns, library units as the header gives them).
+proc lithe::latchprobe::ramp {ctx edge slew} {
+    set units [lithe::liberty::units [dict get $ctx header] [dict get $ctx kit header_lib]]
+    return [expr {[lithe::thresholds::ramp [dict get $ctx thr] $edge $slew] * [dict get $units time] / 1e-9}]
+}
+
+# What a failure names: cell, arc, point and condition.
+proc lithe::latchprobe::what {ctx arcname point edge} {
+    set cond [dict get $ctx cond]
+    return [dict create cell [dict get $ctx cell] arc $arcname edge $edge point $point \
+        cond "[lithe::cond::temp $cond] C ([lithe::cond::corner $cond], [lithe::cond::vdd $cond] V)"]
+}
+
+# The measures every probe has: the output's level when settled at t (ns);
+# it must exist, so a failed run is never read as a violation.
+proc lithe::latchprobe::settled {name output t what} {
+    return [lithe::measure::find_at $name v($output) [expr {$t * 1e-9}] 1.0 $what]
+}
+
+# A probe: dict tag note data_pwl enable_pwl tstop (ns) measures optional
+# (measure objects; optional ones may find nothing).  -> deck dict id text.
+proc lithe::latchprobe::deck {ctx arc kind round probes} {
+    variable tmax
+    variable tmax_retry
+    set def [dict get $ctx def]
+    set net [dict get $def net]
+    set cond [dict get $ctx cond]
+    set l [dict get $arc latch]
+    set units [lithe::liberty::units [dict get $ctx header] [dict get $ctx kit header_lib]]
+    set blocks {}
+    set optional {}
+    foreach p $probes {
+        lappend optional {*}[dict get $p optional]
+        lappend blocks [lithe::deck::fill latch_probe_point.sp [dict create \
+            TAG [dict get $p tag] NOTE [dict get $p note] \
+            DATA [dict get $l data_in] ENABLE [dict get $l enable] \
+            DATA_PWL [lithe::deck::pwl_points [dict get $p data_pwl]] \
+            ENABLE_PWL [lithe::deck::pwl_points [dict get $p enable_pwl]] \
+            TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [dict get $p tstop]] TMAX $tmax \
+            TSTOP_S [lithe::deck::num [expr {([dict get $p tstop] - 0.0001) * 1e-9}]] TMAX_RETRY $tmax_retry \
+            MEASURES [join [lmap m [concat [dict get $p measures] [dict get $p optional]] {
+                lithe::measure::emit $m }] \n]]]
+    }
+    set arcname "[dict get $arc related_pin]->[dict get $arc pin]"
+    set text [lithe::deck::fill latch_probe.sp [dict create \
+        KIND $kind ROUND $round CELL [dict get $ctx cell] ARC "$arcname ([dict get $arc timing_type])" \
+        NETLIST_MODE [dict get $net mode] COND [lithe::cond::key $cond] \
+        EXTRAPOLATION [lithe::deck::extrapolation_note [lithe::cond::extrapolated $cond]] \
+        CRITERION [criterion] NPROBES [llength $probes] \
+        UNITS "library units: time [dict get $units time] s, capacitance [dict get $units cap] F" \
+        THRESHOLDS [lithe::thresholds::note [dict get $ctx thr]] \
+        OPTIONAL [lithe::measure::optional_note $optional] \
+        MODELS [dict get $ctx models] NETLIST [dict get $net netlist] \
+        OPTIONS [dict get $ctx options] TEMP [lithe::cond::temp $cond] \
+        SUPPLIES [lithe::deck::supplies [dict get $ctx supplies]] \
+        DATA [dict get $l data_in] ENABLE [dict get $l enable] OUTPUT [dict get $l output] \
+        PORTS [join [dict get $net ports]] SUBCKT [dict get $net subckt] \
+        LOAD [lithe::deck::num [expr {[load $ctx] * [dict get $units cap]}]] \
+        PROBES [join $blocks \n]]]
+    set id "[dict get $ctx cell]/$arcname/[dict get $arc timing_type]/[dict get $net mode]/[lithe::cond::key $cond]/round$round"
+    return [dict create id $id text $text]
+}
+
+# The output load of every probe (library units): the grid's smallest.
+proc lithe::latchprobe::load {ctx} {
+    return [lindex [dict get $ctx def grid index_2] 0]
+}
+
+# Whether a settled level is within band of VDD of the rail of logic v.
+proc lithe::latchprobe::holds {ctx level v} {
+    variable band
+    set vdd [lithe::cond::vdd [dict get $ctx cond]]
+    return [expr {abs($level - ($v ? $vdd : 0.0)) <= $band * $vdd}]
+}
+
+# Whether a delay ("" when the output never got there) is within the
+# pushout of the relaxed one.
+proc lithe::latchprobe::in_time {delay ref} {
+    variable pushout
+    return [expr {$delay ne "" && $delay <= $pushout * $ref}]
+}
+
+# The kit's table template of a constraint of the cell (the first of
+# types found in the kit's description): {name group index_1 index_2}.
+# LITHE runs the kit's indices; the numbers are its own.
+proc lithe::latchprobe::kit_template {ctx types} {
+    set kc [dict get $ctx def kit]
+    foreach pin [lithe::liberty::groups $kc pin] {
+        foreach t [lithe::liberty::groups $pin timing] {
+            if {[lithe::liberty::attr $t timing_type] ni $types} continue
+            foreach q {rise_constraint fall_constraint} {
+                set tab [lithe::liberty::group $t $q]
+                if {$tab eq {}} continue
+                set name [lindex [dict get $tab args] 0]
+                set g [lithe::liberty::group [dict get $ctx header] lu_table_template $name]
+                if {$g eq {}} {
+                    lithe_error 4323 "cell [dict get $ctx cell]: the kit's $q table of [join $types /] uses template $name, which its header does not declare"
+                }
+                return [list $name $g \
+                    [lithe::liberty::numbers [lithe::liberty::cattr $tab index_1]] \
+                    [lithe::liberty::numbers [lithe::liberty::cattr $tab index_2]]]
+            }
+        }
+    }
+    lithe_error 4322 "cell [dict get $ctx cell]: the kit's Liberty has no [join $types /] table whose indices LITHE could run"
+}

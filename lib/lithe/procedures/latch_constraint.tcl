@@ -1,0 +1,230 @@
+# Latch constraints: setup and hold of the data pin against the enable's
+# closing edge (setup_falling/hold_falling for an enable active high),
+# rise_constraint (data rising) and fall_constraint (data falling) tables on
+# the kit's indices: index_1 the enable's transition, index_2 the data's.
+# Each entry is a bisection (lithe::bisect) on the time between the two
+# edges' delay trip points, setup s = t(enable) - t(data), hold
+# h = t(data) - t(enable), under the criterion of lithe::latchprobe
+# (doc/latch-criterion.md).  One deck per arc and round holds a probe for
+# every entry; the first round runs both ends of every bracket.
+package provide lithe::proc::latch_constraint 0.1
+package require lithe::char
+package require lithe::deck
+package require lithe::measure
+package require lithe::bisect
+package require lithe::latchprobe
+package require lithe::cond
+
+namespace eval lithe::proc::latch_constraint {
+    namespace import ::lithe::cmdargs::lithe_error
+    variable types {setup_rising setup_falling hold_rising hold_falling}
+    lithe::char::register latch_constraint [namespace current]::plan [namespace current]::collect
+}
+
+proc lithe::proc::latch_constraint::plan {ctx state} {
+    variable types
+    set arcs [lithe::design::arcs_of [dict get $ctx def] $types]
+    if {![llength $arcs]} { return [list {} $state] }
+    if {![dict exists $state items]} {
+        lassign [lithe::latchprobe::kit_template $ctx $types] tname tgroup i1s i2s
+        set items {}
+        set ai 0
+        foreach arc $arcs {
+            set kind [lindex [split [dict get $arc timing_type] _] 0]
+            foreach edge {rise fall} {
+                set i1 0
+                foreach sc $i1s {
+                    set i2 0
+                    foreach sd $i2s {
+                        lassign [bracket $ctx $arc $kind $edge $sc $sd] lo hi
+                        lappend items [dict create ai $ai kind $kind edge $edge i1 $i1 i2 $i2 \
+                            sc $sc sd $sd b [lithe::bisect::new $lo $hi] ref {}]
+                        incr i2
+                    }
+                    incr i1
+                }
+            }
+            incr ai
+        }
+        dict set state items $items
+        dict set state grid [list $tname $tgroup $i1s $i2s]
+        dict set state round 0
+        return [list [decks $ctx $arcs $state] $state]
+    }
+    # the outputs of the last round move every bisection on
+    set round [dict get $state round]
+    set items {}
+    set k 0
+    foreach it [dict get $state items] {
+        set arc [lindex $arcs [dict get $it ai]]
+        set id [deck_id $ctx $arc $round]
+        set raw [dict get $state outputs $id]
+        set values [lithe::measure::parse $raw]
+        set b [dict get $it b]
+        if {$round == 0} {
+            lassign [outcome $ctx $arc $it [tag $k hi] $values $raw {}] hi_pass ref
+            dict set it ref $ref
+            lassign [outcome $ctx $arc $it [tag $k lo] $values $raw $ref] lo_pass
+            set b [lithe::bisect::bracket $b $hi_pass $lo_pass [describe $ctx $arc $it]]
+        } else {
+            lassign [outcome $ctx $arc $it [tag $k mid] $values $raw [dict get $it ref]] pass
+            set b [lithe::bisect::narrow $b $pass]
+        }
+        dict set it b $b
+        lappend items $it
+        incr k
+    }
+    dict set state items $items
+    dict set state round [incr round]
+    if {[lithe::bisect::done [dict get [lindex $items 0] b]]} { return [list {} $state] }
+    return [list [decks $ctx $arcs $state] $state]
+}
+
+proc lithe::proc::latch_constraint::tag {k role} { return p${k}_$role }
+
+proc lithe::proc::latch_constraint::describe {ctx arc it} {
+    set cond [dict get $ctx cond]
+    return "cell [dict get $ctx cell] arc [dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_type], data [dict get $it edge]) point ([dict get $it i1],[dict get $it i2]) enable transition [dict get $it sc] ns, data transition [dict get $it sd] ns, at [lithe::cond::temp $cond] C"
+}
+
+proc lithe::proc::latch_constraint::deck_id {ctx arc round} {
+    set net [dict get $ctx def net]
+    return "[dict get $ctx cell]/[dict get $arc related_pin]->[dict get $arc pin]/[dict get $arc timing_type]/[dict get $net mode]/[lithe::cond::key [dict get $ctx cond]]/round$round"
+}
+
+# The decks of the next round: per arc, the probes of its entries.
+proc lithe::proc::latch_constraint::decks {ctx arcs state} {
+    set round [dict get $state round]
+    set per {}
+    set k 0
+    foreach it [dict get $state items] {
+        set arc [lindex $arcs [dict get $it ai]]
+        set b [dict get $it b]
+        if {$round == 0} {
+            dict lappend per [dict get $it ai] [probe $ctx $arc $it [dict get $b hi] [tag $k hi]] \
+                [probe $ctx $arc $it [dict get $b lo] [tag $k lo]]
+        } else {
+            dict lappend per [dict get $it ai] [probe $ctx $arc $it [lithe::bisect::mid $b] [tag $k mid]]
+        }
+        incr k
+    }
+    set out {}
+    dict for {ai probes} $per {
+        set arc [lindex $arcs $ai]
+        set d [lithe::latchprobe::deck $ctx $arc [dict get $arc timing_type] $round $probes]
+        if {[dict get $d id] ne [deck_id $ctx $arc $round]} { error "latch_constraint: deck id mismatch" }
+        lappend out $d
+    }
+    return $out
+}
+
+# The bracket {lo hi} (ns) of an entry: at hi the data's ramp ends 1 ns
+# before the enable's starts (setup), or starts 0.3 ns after it ends
+# (hold); at lo the other way round.  Width: both ramps + 1.3 ns.
+proc lithe::proc::latch_constraint::bracket {ctx arc kind edge sc sd} {
+    set thr [dict get $ctx thr]
+    set close [expr {[dict get $arc latch active] ? "fall" : "rise"}]
+    set rc [lithe::latchprobe::ramp $ctx $close $sc]
+    set rd [lithe::latchprobe::ramp $ctx $edge $sd]
+    # the fraction of each ramp before its trip point
+    set fc [expr {$close eq "rise" ? [dict get $thr in_rise] : 1.0 - [dict get $thr in_fall]}]
+    set fd [expr {$edge eq "rise" ? [dict get $thr in_rise] : 1.0 - [dict get $thr in_fall]}]
+    if {$kind eq "setup"} {
+        return [list [expr {-((1.0 - $fc) * $rc + $fd * $rd + 0.3)}] [expr {(1.0 - $fd) * $rd + $fc * $rc + 1.0}]]
+    }
+    return [list [expr {-((1.0 - $fd) * $rd + $fc * $rc + 1.0)}] [expr {(1.0 - $fc) * $rc + $fd * $rd + 0.3}]]
+}
+
+# One probe of an entry at value x (ns): the enable closes the latch, the
+# data moves from !V to V (V = 1 for a rising data edge) x before (setup)
+# or after (hold) it, the earlier ramp starting at 0.1 ns.
+proc lithe::proc::latch_constraint::probe {ctx arc it x tag} {
+    set thr [dict get $ctx thr]
+    set vdd [lithe::cond::vdd [dict get $ctx cond]]
+    set l [dict get $arc latch]
+    set active [dict get $l active]
+    set close [expr {$active ? "fall" : "rise"}]
+    set edge [dict get $it edge]
+    set v [expr {$edge eq "rise"}]
+    set rc [lithe::latchprobe::ramp $ctx $close [dict get $it sc]]
+    set rd [lithe::latchprobe::ramp $ctx $edge [dict get $it sd]]
+    set td [expr {[dict get $it kind] eq "setup" ? -$x : $x}]
+    lassign [lithe::deck::ramp_at $close [dict get $thr in_$close] 0.0 $rc] cs ce
+    lassign [lithe::deck::ramp_at $edge [dict get $thr in_$edge] $td $rd] ds de
+    set shift [expr {0.1 - min($cs, $ds)}]
+    foreach t {cs ce ds de} { set $t [expr {[set $t] + $shift}] }
+    set tend [expr {max($ce, $de) + $lithe::latchprobe::settle}]
+    set on [expr {$active ? $vdd : 0.0}]
+    set off [expr {$vdd - $on}]
+    set vn [expr {$v ? $vdd : 0.0}]
+    set vo [expr {$vdd - $vn}]
+    set out [dict get $l output]
+    set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_type])" \
+        "([dict get $it i1],[dict get $it i2]) at [format %.5f $x] ns" "data $edge"]
+    set measures [list [lithe::latchprobe::settled ${tag}_q $out $tend $what]]
+    set optional {}
+    if {[dict get $it kind] eq "setup"} {
+        lappend optional [lithe::measure::trig_targ ${tag}_d \
+            [list v([dict get $l data_in]) [expr {$vdd * [dict get $thr in_$edge]}] $edge] \
+            [list v($out) [expr {$vdd * [dict get $thr out_$edge]}] $edge] 1e9 $what]
+    } else {
+        lappend measures [lithe::measure::extreme ${tag}_x [expr {$v ? "max" : "min"}] v($out) \
+            [expr {min($cs, $ds) * 1e-9}] [expr {$tend * 1e-9}] 1.0 $what]
+    }
+    return [dict create tag $tag \
+        note "[dict get $it kind] [format %.5f $x] ns, data $edge, enable transition [dict get $it sc], data transition [dict get $it sd]" \
+        data_pwl [list 0 $vo $ds $vo $de $vn] enable_pwl [list 0 $on $cs $on $ce $off] \
+        tstop [expr {$tend + 0.01}] measures $measures optional $optional]
+}
+
+# A probe's verdict: {pass delay}.  Setup: the output settles at the new
+# level and its delay is within the pushout of ref ("" for the relaxed run
+# itself, which gives ref).  Hold: the output never leaves the old level's
+# band.
+proc lithe::proc::latch_constraint::outcome {ctx arc it tag values raw ref} {
+    set v [expr {[dict get $it edge] eq "rise"}]
+    set out [dict get $arc latch output]
+    set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_type])" \
+        "([dict get $it i1],[dict get $it i2])" "data [dict get $it edge]"]
+    set q [lithe::measure::value [lithe::latchprobe::settled ${tag}_q $out 0 $what] $values $raw]
+    if {[dict get $it kind] eq "setup"} {
+        set d [lithe::measure::optional [lithe::measure::trig_targ ${tag}_d {} {} 1e9 $what] $values]
+        if {$ref eq ""} {
+            return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && $d ne ""}] $d]
+        }
+        return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && [lithe::latchprobe::in_time $d $ref]}] $d]
+    }
+    set x [lithe::measure::value [lithe::measure::extreme ${tag}_x max v($out) 0 0 1.0 $what] $values $raw]
+    return [list [expr {[lithe::latchprobe::holds $ctx $q [expr {!$v}]] && [lithe::latchprobe::holds $ctx $x [expr {!$v}]]}] ""]
+}
+
+proc lithe::proc::latch_constraint::collect {ctx state} {
+    variable types
+    set arcs [lithe::design::arcs_of [dict get $ctx def] $types]
+    if {![llength $arcs]} { return {} }
+    lassign [dict get $state grid] tname tgroup i1s i2s
+    set val {}
+    foreach it [dict get $state items] {
+        dict set val [dict get $it ai] [dict get $it edge] [dict get $it i1] [dict get $it i2] \
+            [lithe::bisect::result [dict get $it b]]
+    }
+    set pins {}
+    set ai 0
+    foreach arc $arcs {
+        set items [list [lithe::liberty::simple related_pin [dict get $arc related_pin]] \
+            [lithe::liberty::simple timing_type [dict get $arc timing_type]]]
+        foreach edge {rise fall} {
+            set rows {}
+            for {set i 0} {$i < [llength $i1s]} {incr i} {
+                set row {}
+                for {set j 0} {$j < [llength $i2s]} {incr j} { lappend row [dict get $val $ai $edge $i $j] }
+                lappend rows $row
+            }
+            lappend items [lithe::liberty::table ${edge}_constraint $tname $i1s $i2s $rows]
+        }
+        dict lappend pins [dict get $arc pin] [lithe::liberty::group_item timing {} $items]
+        incr ai
+    }
+    return [dict create templates [dict create $tname $tgroup] pins $pins \
+        notes [list "setup/hold/min_pulse_width: [lithe::latchprobe::criterion]"]]
+}

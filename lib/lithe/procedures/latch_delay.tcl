@@ -1,0 +1,185 @@
+# Latch delay: the enable -> output arc of a latch (rising_edge for an
+# enable active high), non_unate: cell_rise and rise_transition when the
+# opening edge lets a 1 through, cell_fall and fall_transition for a 0, on
+# the cell's grid.  One deck per arc and index_1 row, one transient per
+# point and data level V: the latch is first set to !V by the circuit
+# (lithe::deck::latch_prelude), data moves to V while it is closed, and
+# the enable opens it with the point's transition; delay from the enable's
+# to the output's delay trip point, transition between the output's slew
+# trip points scaled by the derate, as for the combinational arcs.
+package provide lithe::proc::latch_delay 0.1
+package require lithe::char
+package require lithe::deck
+package require lithe::measure
+package require lithe::limits
+package require lithe::thresholds
+package require lithe::cond
+
+namespace eval lithe::proc::latch_delay {
+    namespace import ::lithe::cmdargs::lithe_error
+    variable quantities {cell_rise rise_transition cell_fall fall_transition}
+    variable abbrev {cell_rise cr cell_fall cf rise_transition rt fall_transition ft}
+    lithe::char::register latch_delay [namespace current]::plan [namespace current]::collect
+}
+
+proc lithe::proc::latch_delay::arcs {def} {
+    return [lithe::design::arcs_of $def {rising_edge falling_edge}]
+}
+
+proc lithe::proc::latch_delay::plan {ctx state} {
+    if {[dict exists $state outputs]} { return [list {} $state] }
+    set def [dict get $ctx def]
+    set arcs [arcs $def]
+    if {![llength $arcs]} { return [list {} $state] }
+    set cellname [dict get $ctx cell]
+    set grid [dict get $def grid]
+    set units [lithe::liberty::units [dict get $ctx header] [dict get $ctx kit header_lib]]
+    lithe::limits::check_grid $cellname [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
+    set decks {}
+    set ai 0
+    foreach arc $arcs {
+        set lim [lithe::limits::cell_limits [dict get $def kit] [dict get $ctx header] \
+            [dict get $arc related_pin] [dict get $arc pin]]
+        set i1 0
+        foreach slew [dict get $grid index_1] {
+            set i2 0
+            foreach load [dict get $grid index_2] {
+                lithe::limits::check_point $cellname "[dict get $arc related_pin]->[dict get $arc pin]" $i1 $i2 $slew $load $lim
+                incr i2
+            }
+            lassign [row_deck $ctx $arc $i1 $slew $lim $units] d ms
+            lappend decks $d
+            dict set state measures [dict get $d id] [list $ai $ms]
+            incr i1
+        }
+        incr ai
+    }
+    return [list $decks $state]
+}
+
+proc lithe::proc::latch_delay::row_deck {ctx arc i1 slew lim units} {
+    variable abbrev
+    set def [dict get $ctx def]
+    set net [dict get $def net]
+    set cond [dict get $ctx cond]
+    set thr [dict get $ctx thr]
+    set vdd [lithe::cond::vdd $cond]
+    set rp [dict get $arc related_pin]
+    set pin [dict get $arc pin]
+    set l [dict get $arc latch]
+    set data [dict get $l data_in]
+    set active [dict get $l active]
+    set open [expr {$active ? "rise" : "fall"}]
+    set tu [expr {[dict get $units time] / 1e-9}]
+    set cu [dict get $units cap]
+    set maxload [dict get $lim max_load]
+    set blocks {}
+    set ms {}
+    set i2 0
+    foreach load [dict get $def grid index_2] {
+        set what [dict create cell [dict get $ctx cell] arc "$rp->$pin ([dict get $arc timing_type])" \
+            point "($i1,$i2) slew [lithe::deck::num $slew] ns load [lithe::deck::num $load] pF" \
+            cond "[lithe::cond::temp $cond] C ([lithe::cond::corner $cond], $vdd V)"]
+        foreach v {1 0} {
+            set out_edge [expr {$v ? "rise" : "fall"}]
+            set pre [lithe::deck::latch_prelude $vdd $active [expr {!$v}] $v]
+            set t0 [dict get $pre ready]
+            set tramp [expr {[lithe::thresholds::ramp $thr $open $slew] * $tu}]
+            lassign [lithe::deck::rails $open $vdd] v0 v1
+            lassign [lithe::thresholds::slew_levels $thr $out_edge] s_from s_to
+            set stop [expr {$out_edge eq "rise" ? $s_to + 0.02 : $s_to - 0.02}]
+            # as comb_delay: a bound the stop never comes near
+            set tail [expr {$maxload ne "" && $maxload > 0 ? 2.0 + 6.0 * $load / $maxload : 2.0 + 8.0 * $load * $cu / 1e-12}]
+            set tstop [expr {$t0 + $tramp + $tail}]
+            set dq cell_$out_edge
+            set sq ${out_edge}_transition
+            # the enable's first crossing of its trip point in the opening
+            # direction is the measured edge (the prelude only closes it)
+            set md [lithe::measure::trig_targ [dict get $abbrev $dq]_${i1}_$i2 \
+                [list v($rp) [expr {$vdd * [dict get $thr in_$open]}] $open] \
+                [list v($pin) [expr {$vdd * [dict get $thr out_$out_edge]}] $out_edge] \
+                [expr {1.0 / [dict get $units time]}] \
+                [dict replace $what edge "output $out_edge ($dq)"]]
+            set mt [lithe::measure::trig_targ [dict get $abbrev $sq]_${i1}_$i2 \
+                [list v($pin) [expr {$vdd * $s_from}] $out_edge] \
+                [list v($pin) [expr {$vdd * $s_to}] $out_edge] \
+                [expr {1.0 / [dict get $units time] / [dict get $thr derate]}] \
+                [dict replace $what edge "output $out_edge ($sq)"]]
+            lappend ms [list $dq $i1 $i2 $md] [list $sq $i1 $i2 $mt]
+            lappend blocks [lithe::deck::fill latch_delay_point.sp [dict create \
+                I1 $i1 I2 $i2 SLEW [lithe::deck::num $slew] LOAD [lithe::deck::num $load] \
+                LOAD_F [lithe::deck::num [expr {$load * $cu}]] \
+                DATA $data V $v RELATED_PIN $rp PIN $pin OUT_EDGE $out_edge \
+                DATA_PWL [lithe::deck::pwl_points [dict get $pre data]] \
+                ENABLE_PWL [lithe::deck::pwl_points [concat [dict get $pre enable] \
+                    [list $t0 $v0 [expr {$t0 + $tramp}] $v1]]] \
+                STOP [lithe::deck::stop_when $pin $out_edge [expr {$vdd * $stop}]] \
+                TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num $tstop] TMAX tmax_$out_edge \
+                MEASURES [join [list [lithe::measure::emit $md] [lithe::measure::emit $mt]] \n] \
+                NEXT_TMAX [lithe::deck::next_tmax $out_edge [dict get $mt name] [expr {abs($s_to - $s_from)}]]]]
+        }
+        incr i2
+    }
+    set text [lithe::deck::fill latch_delay.sp [dict create \
+        CELL [dict get $ctx cell] RELATED_PIN $rp PIN $pin TIMING_TYPE [dict get $arc timing_type] \
+        DATA $data OPEN "${open}ing edge" \
+        NETLIST_MODE [dict get $net mode] COND [lithe::cond::key $cond] \
+        EXTRAPOLATION [lithe::deck::extrapolation_note [lithe::cond::extrapolated $cond]] \
+        NPOINTS [llength [dict get $def grid index_2]] \
+        UNITS "library units: time [dict get $units time] s, capacitance [dict get $units cap] F" \
+        THRESHOLDS [lithe::thresholds::note $thr] \
+        MODELS [dict get $ctx models] NETLIST [dict get $net netlist] \
+        OPTIONS [dict get $ctx options] TEMP [lithe::cond::temp $cond] \
+        SUPPLIES [lithe::deck::supplies [dict get $ctx supplies]] \
+        PORTS [join [dict get $net ports]] SUBCKT [dict get $net subckt] \
+        LOAD0 [lithe::deck::num [expr {[lindex [dict get $def grid index_2] 0] * $cu}]] \
+        TMAX_INIT [lithe::deck::tmax_init {rise fall}] \
+        POINTS [join $blocks \n]]]
+    set id "[dict get $ctx cell]/$rp->$pin/[dict get $arc timing_type]/[dict get $net mode]/[lithe::cond::key $cond]/row$i1"
+    return [list [dict create id $id text $text] $ms]
+}
+
+proc lithe::proc::latch_delay::collect {ctx state} {
+    variable quantities
+    set def [dict get $ctx def]
+    set arcs [arcs $def]
+    if {![llength $arcs]} { return {} }
+    set grid [dict get $def grid]
+    set m {}
+    dict for {id entry} [dict get $state measures] {
+        lassign $entry ai ms
+        set raw [dict get $state outputs $id]
+        set values [lithe::measure::parse $raw]
+        foreach e $ms {
+            lassign $e q i1 i2 meas
+            dict set m $ai $q $i1 $i2 [lithe::measure::value $meas $values $raw]
+        }
+    }
+    lassign [lithe::char::delay_template $ctx] tname tgroup
+    set n1 [llength [dict get $grid index_1]]
+    set n2 [llength [dict get $grid index_2]]
+    set pins {}
+    set maxtr {}
+    set ai 0
+    foreach arc $arcs {
+        set pin [dict get $arc pin]
+        set items [list \
+            [lithe::liberty::simple related_pin [dict get $arc related_pin]] \
+            [lithe::liberty::simple timing_sense non_unate] \
+            [lithe::liberty::simple timing_type [dict get $arc timing_type]]]
+        foreach q $quantities {
+            set rows {}
+            for {set i 0} {$i < $n1} {incr i} {
+                set row {}
+                for {set j 0} {$j < $n2} {incr j} { lappend row [dict get $m $ai $q $i $j] }
+                lappend rows $row
+            }
+            lappend items [lithe::liberty::table $q $tname [dict get $grid index_1] [dict get $grid index_2] $rows]
+            if {[string match *transition $q]} { dict lappend maxtr $pin {*}[concat {*}$rows] }
+        }
+        dict lappend pins $pin [lithe::liberty::group_item timing {} $items]
+        incr ai
+    }
+    return [dict create templates [dict create $tname $tgroup] pins $pins \
+        limits [lithe::char::output_limits $grid $maxtr]]
+}

@@ -1,0 +1,198 @@
+# Minimum pulse width of a latch's enable: the narrowest active pulse
+# (between its two delay trip points, both edges of the table's
+# transition) that still lets new data through to the output under the
+# criterion of lithe::latchprobe: the latch holds !V, data is at V, the
+# pulse opens and closes it; the output must settle at V with its
+# enable -> output delay within the pushout of a wide pulse's.  The table
+# holds the larger result of V = 1 and V = 0; rise_constraint for an enable
+# active high (a high pulse), fall_constraint for one active low.  Found by
+# bisection between no pulse (width 0: the edges meet at the trip point)
+# and a pulse that stays open 2 ns beyond its ramp.
+package provide lithe::proc::min_pulse_width 0.1
+package require lithe::char
+package require lithe::deck
+package require lithe::measure
+package require lithe::bisect
+package require lithe::latchprobe
+package require lithe::cond
+
+namespace eval lithe::proc::min_pulse_width {
+    namespace import ::lithe::cmdargs::lithe_error
+    lithe::char::register min_pulse_width [namespace current]::plan [namespace current]::collect
+}
+
+proc lithe::proc::min_pulse_width::arcs {def} {
+    return [lithe::design::arcs_of $def min_pulse_width]
+}
+
+proc lithe::proc::min_pulse_width::plan {ctx state} {
+    set arcs [arcs [dict get $ctx def]]
+    if {![llength $arcs]} { return [list {} $state] }
+    if {![dict exists $state items]} {
+        lassign [lithe::latchprobe::kit_template $ctx min_pulse_width] tname tgroup i1s
+        set items {}
+        set ai 0
+        foreach arc $arcs {
+            set open [expr {[dict get $arc latch active] ? "rise" : "fall"}]
+            foreach v {1 0} {
+                set i1 0
+                foreach sc $i1s {
+                    set r [lithe::latchprobe::ramp $ctx $open $sc]
+                    lappend items [dict create ai $ai v $v i1 $i1 sc $sc \
+                        b [lithe::bisect::new 0.0 [expr {$r + 2.0}]] ref {}]
+                    incr i1
+                }
+            }
+            incr ai
+        }
+        dict set state items $items
+        dict set state grid [list $tname $tgroup $i1s]
+        dict set state round 0
+        return [list [decks $ctx $arcs $state] $state]
+    }
+    set round [dict get $state round]
+    set items {}
+    set k 0
+    foreach it [dict get $state items] {
+        set arc [lindex $arcs [dict get $it ai]]
+        set raw [dict get $state outputs [deck_id $ctx $arc $round]]
+        set values [lithe::measure::parse $raw]
+        set b [dict get $it b]
+        if {$round == 0} {
+            lassign [outcome $ctx $arc $it p${k}_hi $values $raw {}] hi_pass ref
+            dict set it ref $ref
+            lassign [outcome $ctx $arc $it p${k}_lo $values $raw $ref] lo_pass
+            set b [lithe::bisect::bracket $b $hi_pass $lo_pass [describe $ctx $arc $it]]
+        } else {
+            lassign [outcome $ctx $arc $it p${k}_mid $values $raw [dict get $it ref]] pass
+            set b [lithe::bisect::narrow $b $pass]
+        }
+        dict set it b $b
+        lappend items $it
+        incr k
+    }
+    dict set state items $items
+    dict set state round [incr round]
+    if {[lithe::bisect::done [dict get [lindex $items 0] b]]} { return [list {} $state] }
+    return [list [decks $ctx $arcs $state] $state]
+}
+
+proc lithe::proc::min_pulse_width::describe {ctx arc it} {
+    return "cell [dict get $ctx cell] arc [dict get $arc related_pin] (min_pulse_width, data [dict get $it v]) point ([dict get $it i1]) transition [dict get $it sc] ns, at [lithe::cond::temp [dict get $ctx cond]] C"
+}
+
+proc lithe::proc::min_pulse_width::deck_id {ctx arc round} {
+    return "[dict get $ctx cell]/[dict get $arc related_pin]->[dict get $arc pin]/min_pulse_width/[dict get $ctx def net mode]/[lithe::cond::key [dict get $ctx cond]]/round$round"
+}
+
+proc lithe::proc::min_pulse_width::decks {ctx arcs state} {
+    set round [dict get $state round]
+    set per {}
+    set k 0
+    foreach it [dict get $state items] {
+        set arc [lindex $arcs [dict get $it ai]]
+        set b [dict get $it b]
+        if {$round == 0} {
+            dict lappend per [dict get $it ai] [probe $ctx $arc $it [dict get $b hi] p${k}_hi] \
+                [probe $ctx $arc $it [dict get $b lo] p${k}_lo]
+        } else {
+            dict lappend per [dict get $it ai] [probe $ctx $arc $it [lithe::bisect::mid $b] p${k}_mid]
+        }
+        incr k
+    }
+    set out {}
+    dict for {ai probes} $per {
+        lappend out [lithe::latchprobe::deck $ctx [lindex $arcs $ai] min_pulse_width $round $probes]
+    }
+    return $out
+}
+
+# One probe at width w (ns): after the prelude (the latch holds !V, data
+# at V) the pulse's opening ramp starts 0.05 ns after the prelude is
+# ready.  A pulse narrower than its ramps is a triangle whose edges still
+# cross their trip points w apart.
+proc lithe::proc::min_pulse_width::probe {ctx arc it w tag} {
+    set thr [dict get $ctx thr]
+    set vdd [lithe::cond::vdd [dict get $ctx cond]]
+    set l [dict get $arc latch]
+    set active [dict get $l active]
+    set open [expr {$active ? "rise" : "fall"}]
+    set close [expr {$active ? "fall" : "rise"}]
+    set v [dict get $it v]
+    set r [lithe::latchprobe::ramp $ctx $open [dict get $it sc]]
+    set rf [lithe::latchprobe::ramp $ctx $close [dict get $it sc]]
+    set pre [lithe::deck::latch_prelude $vdd $active [expr {!$v}] $v]
+    set rs [expr {[dict get $pre ready] + 0.05}]
+    set fo [expr {$open eq "rise" ? [dict get $thr in_rise] : 1.0 - [dict get $thr in_fall]}]
+    set t_open [expr {$rs + $fo * $r}]
+    lassign [lithe::deck::ramp_at $close [dict get $thr in_$close] [expr {$t_open + $w}] $rf] fs fe
+    set on [expr {$active ? $vdd : 0.0}]
+    set off [expr {$vdd - $on}]
+    set re [expr {$rs + $r}]
+    if {$fs >= $re} {
+        set pulse [list $rs $off $re $on $fs $on $fe $off]
+    } else {
+        # the two ramps meet at their crossing, below the full swing
+        set tx [expr {($r * $fs + $rf * $rs + $r * $rf) / ($r + $rf)}]
+        set px [expr {($tx - $rs) / $r}]
+        if {$px <= 0} {
+            set pulse [list $rs $off]
+        } else {
+            set pulse [list $rs $off $tx [expr {$off + $px * ($on - $off)}] $fe $off]
+        }
+    }
+    set tend [expr {max($fe, $re) + $lithe::latchprobe::settle}]
+    set out [dict get $l output]
+    set edge [expr {$v ? "rise" : "fall"}]
+    set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin] (min_pulse_width)" \
+        "([dict get $it i1]) at [format %.5f $w] ns" "data $v"]
+    return [dict create tag $tag \
+        note "pulse [format %.5f $w] ns, transition [dict get $it sc], data $v" \
+        data_pwl [dict get $pre data] enable_pwl [concat [dict get $pre enable] $pulse] \
+        tstop [expr {$tend + 0.01}] \
+        measures [list [lithe::latchprobe::settled ${tag}_q $out $tend $what]] \
+        optional [list [lithe::measure::trig_targ ${tag}_d \
+            [list v([dict get $l enable]) [expr {$vdd * [dict get $thr in_$open]}] $open] \
+            [list v($out) [expr {$vdd * [dict get $thr out_$edge]}] $edge] 1e9 $what]]]
+}
+
+# {pass delay}: the output settles at V, its delay within the pushout of
+# ref ("" for the wide pulse, which gives ref).
+proc lithe::proc::min_pulse_width::outcome {ctx arc it tag values raw ref} {
+    set v [dict get $it v]
+    set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin] (min_pulse_width)" \
+        "([dict get $it i1])" "data $v"]
+    set q [lithe::measure::value [lithe::latchprobe::settled ${tag}_q [dict get $arc latch output] 0 $what] $values $raw]
+    set d [lithe::measure::optional [lithe::measure::trig_targ ${tag}_d {} {} 1e9 $what] $values]
+    if {$ref eq ""} {
+        return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && $d ne ""}] $d]
+    }
+    return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && [lithe::latchprobe::in_time $d $ref]}] $d]
+}
+
+proc lithe::proc::min_pulse_width::collect {ctx state} {
+    set arcs [arcs [dict get $ctx def]]
+    if {![llength $arcs]} { return {} }
+    lassign [dict get $state grid] tname tgroup i1s
+    set val {}
+    foreach it [dict get $state items] {
+        set key [list [dict get $it ai] [dict get $it i1]]
+        set w [lithe::bisect::result [dict get $it b]]
+        if {![dict exists $val $key] || $w > [dict get $val $key]} { dict set val $key $w }
+    }
+    set pins {}
+    set ai 0
+    foreach arc $arcs {
+        set q [expr {[dict get $arc latch active] ? "rise_constraint" : "fall_constraint"}]
+        set row {}
+        for {set i 0} {$i < [llength $i1s]} {incr i} { lappend row [dict get $val [list $ai $i]] }
+        set items [list [lithe::liberty::simple related_pin [dict get $arc related_pin]] \
+            [lithe::liberty::simple related_output_pin [dict get $arc latch output]] \
+            [lithe::liberty::simple timing_type min_pulse_width] \
+            [lithe::liberty::table $q $tname $i1s {} [list $row]]]
+        dict lappend pins [dict get $arc pin] [lithe::liberty::group_item timing {} $items]
+        incr ai
+    }
+    return [dict create templates [dict create $tname $tgroup] pins $pins \
+        notes [list "setup/hold/min_pulse_width: [lithe::latchprobe::criterion]"]]
+}

@@ -1,0 +1,10 @@
+* {{TAG}}: {{NOTE}}
+alter @Venable[pwl] = [ {{ENABLE_PWL}} ]
+alter @Vdata[pwl] = [ {{DATA_PWL}} ]
+alter @Vguard[pwl] = [ {{GUARD_PWL}} ]
+tran {{TSTEP}} {{TSTOP}}
+meas tran {{N}}_tq when v(qx)={{VM}} {{DIR}}=1
+meas tran {{N}}_qe find v({{OUT}}) at={{TSETTLE}}
+meas tran {{N}}_qmin min v({{OUT}}) from={{TFROM}} to={{TSETTLE}}
+meas tran {{N}}_qmax max v({{OUT}}) from={{TFROM}} to={{TSETTLE}}
+destroy all

@@ -30,13 +30,16 @@ ends with `N passed, N failed`.
 
 ## The main job (tests/cases/lpflow.tcl)
 
-The six combinational lpflow cells of the mission (isobufsrc_1/_8, inputiso0p_1,
-inputiso1n_1, clkbufkapwr_2, clkinvkapwr_4), every arc, five temperatures, on the
+The seven lpflow cells of the mission: six combinational (isobufsrc_1/_8,
+inputiso0p_1, inputiso1n_1, clkbufkapwr_2, clkinvkapwr_4) and the isolation latch
+inputisolatch_1, every arc, five temperatures. The combinational cells run on the
 kit's 7x7 grid refined to 13x13 (`-refine {1 1}`): the smallest refinement at which
 OpenSTA's interpolation of every delay and transition meets max(5%, 2 ps) against
 direct transistor runs at points the tables never saw (doc/grid-refinement.md:
 the kit's grid misses by up to 2.8 times the allowed error, `{1 0}` and `{2 0}` by
-up to 1.4 and 1.2 times, `{1 1}` stays at 0.90 of it):
+up to 1.4 and 1.2 times, `{1 1}` stays at 0.90 of it). The latch runs on `-refine {1 0}`
+(13x7) for its two delay arcs; its setup, hold and minimum pulse width on the kit's
+indices (doc/latch-criterion.md):
 
 ```tcl
 set_kit sky130A -corner tt -vdd 1.80
@@ -47,6 +50,13 @@ foreach c {isobufsrc_1 isobufsrc_8 inputiso0p_1 inputiso1n_1 clkbufkapwr_2 clkin
 define_arc sky130_fd_sc_hd__lpflow_isobufsrc_1  -related_pin A     -pin X -timing_sense positive_unate -when "!SLEEP"
 ...
 define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
+define_cell sky130_fd_sc_hd__lpflow_inputisolatch_1 -netlist extracted
+set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -from_kit -refine {1 0}
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin D -pin Q -timing_sense positive_unate -when "SLEEP_B"
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin Q -timing_type rising_edge
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin D -timing_type setup_falling
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin D -timing_type hold_falling
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin SLEEP_B -timing_type min_pulse_width
 set_temperature_sweep {-40 25 100 125 150}
 characterize
 write_liberty -dir out/lpflow
@@ -54,10 +64,11 @@ verify -dir out/lpflow
 ```
 
 `doc/lpflow-report.md` is the sign-off report of that run. Every figure meets its bound
-but the medians against the kit's tables of three arcs (inputiso1n_1 SLEEP_B->X,
-isobufsrc_8 A->X and SLEEP->X, 12-15% against 10%), where the kit's tables and its
-shipped layout disagree by more than LITHE's C-only extraction explains (tests/unmet.tsv
-says what was measured); verify reports them and, having written every library and the
+but medians against the kit's tables: per table, the kit's rise_transition of the
+isolation cells is 15-23% below LITHE's (10.4% for the latch at 25 C), with the
+plain netlist as with the extracted one, and isobufsrc_8's tables disagree with its
+shipped layout by more than LITHE's C-only extraction explains (tests/unmet.tsv says
+what was measured); verify reports them and, having written every library and the
 report, ends with error 1802.
 
 ## Commands
@@ -67,11 +78,11 @@ report, ends with error 1802.
 | `set_kit KIT [-corner c] [-vdd v] [-models lib]` | the kit under `$PDK_ROOT` (nowhere else); an unknown kit is error 2001 `nokit`, a kit missing from `$PDK_ROOT` 2005 `nokit`, both with the path looked in; `PDK_ROOT` unset is 2006 `nokit`; VDD must be > 0 |
 | `set_work_dir DIR` | where run folders and the cache live (default `$LITHE_WORK`, else `~/.cache/lithe`) |
 | `define_cell CELL [-netlist extracted\|plain]` | extracted: Magic extraction of the kit's layout with parasitic C, Netgen LVS against the kit netlist must say "Circuits match uniquely"; plain: the kit's netlist as shipped |
-| `define_arc CELL -related_pin P -pin Q [-timing_sense s] [-when cond]` | a combinational timing arc. `-when` (a conjunction such as `"A&!B"`) sets side inputs in the deck and is written as `when` and `sdf_cond`; side inputs it leaves open take the first non-masking state of the Boolean difference of the pin's `function`. A `-when` that masks the arc (1306), or a `-timing_sense` the function contradicts (1307), is refused; without `-timing_sense` the function gives it |
+| `define_arc CELL -related_pin P -pin Q [-timing_sense s] [-when cond] [-timing_type t]` | a timing arc. `combinational` (the default): `-when` (a conjunction such as `"A&!B"`) sets side inputs in the deck and is written as `when` and `sdf_cond`; side inputs it leaves open take the first non-masking state of the Boolean difference of the pin's `function`. A `-when` that masks the arc (1306), or a `-timing_sense` the function contradicts (1307), is refused; without `-timing_sense` the function gives it. A latch's state variable (`IQ`) stands for what it holds while transparent, so D->Q is an arc of `SLEEP_B&D`. A latch cell also takes `rising_edge`/`falling_edge` (enable -> output, the edge that opens it), `setup_*`/`hold_*` (data against the edge that closes it) and `min_pulse_width` (the enable's active pulse), checked against the kit's `latch` group (1309, 1310; no `-when`/`-timing_sense`, 1311) |
 | `set_grid CELL -from_kit \| -index_1 {..} -index_2 {..} [-refine {n1 n2}]` | table indices, by default the kit's; `-refine` keeps every index and inserts n1 (n2) geometric points into each index_1 (index_2) interval; the template is named for the size (`del_1_13_13`) and declared in the header |
 | `set_temperature_sweep {T ...} \| -from -to -step` | temperatures in C, above absolute zero; a repeat (`{25 25.0}`) or two temperatures that would share a library name is refused; a fraction of a degree keeps its digits in the name (`025p5C`) |
 | `set_sim_option NAME VALUE` | an ngspice `.option` in every deck (and so in every cache key) |
-| `characterize` | one operating condition record `{corner vdd temp}` per sweep point; every registered procedure (comb_delay, pin_cap) plans its decks for every cell and condition, every limit is checked before the first simulator starts, the decks run through the cache; one progress line per batch of decks on stderr |
+| `characterize` | one operating condition record `{corner vdd temp}` per sweep point; every registered procedure (comb_delay, pin_cap, latch_delay, latch_constraint, min_pulse_width) plans its decks for every cell and condition, every limit is checked before the first simulator starts, the decks run through the cache; one progress line per batch of decks on stderr |
 | `write_liberty -dir DIR` | one library per condition of the current sweep, `lithe_sky130_fd_sc_hd__tt_025C_1v80.lib` and so on, and `manifest.dict`; at or above 125 C the header says the tables extrapolate the models. Tables made for another sweep, kit, arc set, grid or option set are never written: a condition without tables for the current definition is error 5105. A folder that cannot be made is error 5103 (the tables stay in the cache) |
 | `verify -dir DIR` | sign-off of the written libraries from the files and the manifest alone (below); writes `DIR/report.md` and `DIR/results.dict`; one progress line per batch of decks |
 
@@ -89,7 +100,22 @@ lists every number; each is raised at one place.
   capacitor; the transient stops once the output has passed its last trip point.
 - **Pin capacitance** (procedures/pin_cap.tcl): the charge drawn through the pin
   while its input ramp lasts, over VDD, averaged over the cell's grid, other inputs
-  at a non-masking state; `capacitance` is the mean of rise and fall.
+  at a non-masking state; `capacitance` is the mean of rise and fall. A latch's
+  enable opens it with the latch holding the opposite of D, set by the circuit.
+- **A latch's opening arc** (procedures/latch_delay.tcl): per point and data level V
+  the latch is set to !V while transparent, closed, D moves to V, and the enable's
+  measured edge opens it (2 ns to settle after each preparing edge); V = 1 gives
+  cell_rise/rise_transition, V = 0 cell_fall/fall_transition.
+- **Setup, hold and minimum pulse width** (procedures/latch_constraint.tcl,
+  procedures/min_pulse_width.tcl, lib/lithe/latchprobe.tcl, lib/lithe/bisect.tcl): by
+  bisection, 12 iterations by count, every iteration one cached deck per arc holding
+  a probe per table entry; the criterion is OpenRAM's pushout (the kit's
+  `violation_delay_degrade_pct 10`): setup passes when the latch keeps the new data
+  and D -> Q is at most 10% above the relaxed run's, hold when Q never moves more
+  than 10% of VDD from the old value, the pulse width when new data gets through
+  within the setup criterion (doc/latch-criterion.md, and the library's header).
+  The passing end is written; a bisection that does not bracket is error 4320/4321
+  naming cell, arc, point and temperature.
 
 ## Sign-off (verify)
 
@@ -101,17 +127,26 @@ output's direction from the library's `function`, the tables checked from its
 
 1. LVS of every cell; the library's netlist is the LVS-checked one.
 2. OpenSTA reads every library with no Warning/Error line; LITHE's lint passes.
-3. Yosys + ABC map `tests/cases/iso_wrapper.v` with each library, `check -assert`,
-   only the library's cells.
-4. Against the kit at 25 and 100 C, per arc: median |LITHE - kit| / kit at the kit's
-   own indices at most 10% (extracted), 25% (plain netlist); every pin capacitance
-   within 10% of the kit's.
+3. Yosys + ABC map `tests/cases/iso_wrapper.v` with each library (`dfflibmap` maps
+   its `$_DLATCH_P_` onto inputisolatch_1), `check -assert`, only the library's cells;
+   OpenSTA times `tests/cases/latch_path.v` (an inputiso1n_1 launching into the latch,
+   SLEEP_B the clock, `latch_path.sdc`) and its library setup and hold times equal the
+   tables at OpenSTA's slews within max(1%, 1 ps).
+4. Against the kit at 25 and 100 C, per arc and table: median |LITHE - kit| / kit at
+   the kit's own indices at most 10% (extracted), 25% (plain netlist); every pin
+   capacitance within 10% of the kit's; setup, hold and min_pulse_width beside the
+   kit's with the signed difference (reported: the kit's criterion is unpublished).
 5. Table entries against the verifier's run at their indices (0.1%): every entry of
    the 25 C library, a seeded quarter of the others'; OpenSTA's
    interpolation against direct runs at every midpoint and 8 seeded random points per
-   arc: max(5%, 2 ps); pin capacitance within 5% of the constant-current run.
+   arc: max(5%, 2 ps); pin capacitance within 5% of the constant-current run; every
+   setup, hold and pulse-width entry of the 25 C library (a seeded quarter of the
+   others') run by the verifier's own probes (lib/lithe_verify/vseq.tcl) at the value
+   minus max(5%, 5 ps), which must fail the criterion, and plus it, which must pass.
 6. Planted faults in a copy of the 25 C library (rise/fall swapped, a table off by
-   1000, a timing sense flipped, a pin capacitance doubled, and faults just past and
+   1000, a timing sense flipped, a pin capacitance doubled, the latch's rising_edge
+   cell_rise/cell_fall swapped, its setup and hold tables swapped, setup
+   rise/fall_constraint swapped, min_pulse_width halved, and faults just past and
    just inside the tolerances), each caught by value on its own arc or pin alone.
 
 ## Limits, by count
@@ -135,8 +170,11 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   `kit.tcl` (kit record, model include trimmed to what a netlist uses),
   `extract.tcl` (Magic, Netgen), `func.tcl` (Liberty functions, Boolean difference, `when`)
 - `char.tcl` — the registry of characterisation procedures and the driver that runs
-  them in rounds; `procedures/comb_delay.tcl`, `procedures/pin_cap.tcl`, each a plan
-  step (decks for a round, none when done) and a collect step (Liberty groups)
+  them in rounds; `procedures/comb_delay.tcl`, `pin_cap.tcl`, `latch_delay.tcl`,
+  `latch_constraint.tcl`, `min_pulse_width.tcl`, each a plan step (decks for a
+  round, none when done: a bisection plans round after round) and a collect step
+  (Liberty groups); `bisect.tcl` (bisection by count), `latchprobe.tcl` (the latch's
+  probe decks and criterion)
 - `deck.tcl` + `templates/*.sp` (stimulus emitters, hand-written SPICE templates),
   `measure.tcl` (measurement objects: each emits its `meas` and parses and scales its
   own value), `limits.tcl` (limits by count)
@@ -149,9 +187,10 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   (one trip-point record), `func.tcl`, `liberty.tcl`
 - `lib/lithe_verify/` — the independent verifier: `verify.tcl` (manifest, runs,
   checks), `libinfo.tcl` (what a written Liberty says), `vdeck.tcl` + `templates/`
-  (its own decks), `sta_query.tcl` (OpenSTA's interpolation), `signoff.tcl` (OpenSTA
-  read, lint, Yosys/ABC), `gates.tcl` (every bound as one function), `plant.tcl`
-  (planted faults), `report.tcl`
+  (its own decks), `vseq.tcl` (setup, hold and pulse width by the criterion, its own
+  probes), `sta_query.tcl` (OpenSTA's interpolation), `signoff.tcl` (OpenSTA read,
+  lint, Yosys/ABC, the latch path), `gates.tcl` (every bound as one function),
+  `plant.tcl` (planted faults), `report.tcl`
 
 ## Cache and runs
 

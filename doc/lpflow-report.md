@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Libraries in `out/lpflow` (the main job, `bin/lithe`). Verdict: **some figures miss their bound** (marked FAIL).
+Libraries in `out/lpflow`. Verdict: **some figures miss their bound** (marked FAIL).
 
 ## Temperatures
 
@@ -24,6 +24,7 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | extracted | Circuits match uniquely. | yes | pass |
 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | extracted | Circuits match uniquely. | yes | pass |
 | sky130_fd_sc_hd__lpflow_inputiso1n_1 | extracted | Circuits match uniquely. | yes | pass |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | extracted | Circuits match uniquely. | yes | pass |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | extracted | Circuits match uniquely. | yes | pass |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | extracted | Circuits match uniquely. | yes | pass |
 
@@ -36,68 +37,81 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 | lithe_sky130_fd_sc_hd__tt_100C_1v80 | 0 | 0 | 1 | 0 | pass |
 | lithe_sky130_fd_sc_hd__tt_125C_1v80 | 0 | 0 | 1 | 0 | pass |
 | lithe_sky130_fd_sc_hd__tt_150C_1v80 | 0 | 0 | 1 | 0 | pass |
-- note lithe_sky130_fd_sc_hd__tt_n40C_1v80: line 1104: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.03114359)
-- note lithe_sky130_fd_sc_hd__tt_025C_1v80: line 1104: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 9 negative delays (min -0.04569916)
-- note lithe_sky130_fd_sc_hd__tt_100C_1v80: line 1104: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 8 negative delays (min -0.03739082)
-- note lithe_sky130_fd_sc_hd__tt_125C_1v80: line 1106: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.03212828)
-- note lithe_sky130_fd_sc_hd__tt_150C_1v80: line 1106: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.02617364)
+- note lithe_sky130_fd_sc_hd__tt_n40C_1v80: line 1374: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.03114359)
+- note lithe_sky130_fd_sc_hd__tt_025C_1v80: line 1374: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 9 negative delays (min -0.04569916)
+- note lithe_sky130_fd_sc_hd__tt_100C_1v80: line 1374: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 8 negative delays (min -0.03739082)
+- note lithe_sky130_fd_sc_hd__tt_125C_1v80: line 1376: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.03212828)
+- note lithe_sky130_fd_sc_hd__tt_150C_1v80: line 1376: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.02617364)
 
 ## 3. Yosys + ABC map a design onto each library (check -assert, only the library's cells)
 
 | library | design | cells used | verdict |
 |---|---|---|---|
-| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | iso_wrapper | 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | iso_wrapper | 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | iso_wrapper | 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_125C_1v80 | iso_wrapper | 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_150C_1v80 | iso_wrapper | 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
+| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
+| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.15783 / -0.15783 (0.00 of the bound); setup_fall 0.15137 / 0.15137 (0.00 of the bound); hold_rise 0.17482 / 0.17482 (0.00 of the bound); hold_fall -0.09501 / -0.09501 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.12834 / -0.12834 (0.00 of the bound); setup_fall 0.15753 / 0.15753 (0.00 of the bound); hold_rise 0.14560 / 0.14560 (0.00 of the bound); hold_fall -0.10240 / -0.10240 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.09915 / -0.09915 (0.00 of the bound); setup_fall 0.16367 / 0.16367 (0.00 of the bound); hold_rise 0.11654 / 0.11654 (0.00 of the bound); hold_fall -0.10779 / -0.10779 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_125C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
+| lithe_sky130_fd_sc_hd__tt_125C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.09107 / -0.09107 (0.00 of the bound); setup_fall 0.16547 / 0.16547 (0.00 of the bound); hold_rise 0.10821 / 0.10821 (0.00 of the bound); hold_fall -0.10864 / -0.10864 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_150C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
+| lithe_sky130_fd_sc_hd__tt_150C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.08359 / -0.08359 (0.00 of the bound); setup_fall 0.16705 / 0.16705 (0.00 of the bound); hold_rise 0.10119 / 0.10119 (0.00 of the bound); hold_fall -0.10897 / -0.10897 (0.00 of the bound) | pass |
 
 ## 4. Against the kit's tables and pin capacitances
 
-Median of |LITHE - kit| / kit over every point of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points). The kit ships tt only at 25 and 100 C. Bounds: 10% extracted, 25% plain netlist.
+Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the worst of the four tables' medians. The kit ships tt only at 25 and 100 C. Bounds: 10% extracted, 25% plain netlist.
 
-| temperature | cell | arc | netlist | compared at | points | median | worst | bound | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | extracted | library | 196 | 2.80% | 14.81% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | SPICE at the kit's points | 196 | 11.15% | 38.94% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | extracted | library | 196 | 4.23% | 28.84% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | SPICE at the kit's points | 196 | 10.83% | 161.28% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | extracted | library | 196 | 3.83% | 20.15% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | SPICE at the kit's points | 196 | 16.10% | 35.18% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | library | 196 | 9.49% | 20.28% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 18.68% | 61.56% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | library | 196 | 9.45% | 20.49% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | SPICE at the kit's points | 196 | 13.75% | 31.30% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | library | 196 | 15.07% | 23.68% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | SPICE at the kit's points | 196 | 15.35% | 44.75% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | library | 196 | 8.48% | 22.36% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | SPICE at the kit's points | 196 | 14.12% | 48.12% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | library | 196 | 4.30% | 22.50% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 9.17% | 86.45% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | library | 196 | 12.19% | 36.03% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | SPICE at the kit's points | 196 | 25.36% | 47.61% | 25.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | library | 196 | 13.25% | 11495.45% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | SPICE at the kit's points | 196 | 23.83% | 224.51% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | extracted | SPICE at the kit's points | 196 | 3.48% | 16.53% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | SPICE at the kit's points | 196 | 11.90% | 37.86% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | extracted | SPICE at the kit's points | 196 | 4.63% | 11.65% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | SPICE at the kit's points | 196 | 11.38% | 61.07% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | extracted | SPICE at the kit's points | 196 | 4.01% | 17.40% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | SPICE at the kit's points | 196 | 15.45% | 38.63% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 8.69% | 21.58% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 17.91% | 64.23% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | SPICE at the kit's points | 196 | 7.38% | 17.51% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | SPICE at the kit's points | 196 | 13.74% | 36.31% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | SPICE at the kit's points | 196 | 13.41% | 22.68% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | SPICE at the kit's points | 196 | 14.65% | 48.44% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | SPICE at the kit's points | 196 | 7.32% | 19.31% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | SPICE at the kit's points | 196 | 13.52% | 53.83% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 5.09% | 19.79% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 9.02% | 69.85% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | SPICE at the kit's points | 196 | 11.79% | 34.77% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | SPICE at the kit's points | 196 | 25.79% | 46.81% | 25.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 14.27% | 3399.88% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | SPICE at the kit's points | 196 | 25.44% | 794.17% | 25.00% | **FAIL** |
+| temperature | cell | arc | netlist | compared at | points | median per table (cell_rise, cell_fall, rise_transition, fall_transition) | figure (worst table) | worst point | bound | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | extracted | library | 196 | 3.20%, 4.75%, 0.65%, 4.46% | 4.75% (cell_fall) | 14.81% | 10.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | SPICE at the kit's points | 196 | 18.63%, 7.92%, 7.70%, 13.37% | 18.63% (cell_rise) | 38.94% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | extracted | library | 196 | 3.16%, 5.61%, 3.53%, 4.41% | 5.61% (cell_fall) | 28.84% | 10.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | SPICE at the kit's points | 196 | 8.22%, 12.47%, 9.47%, 11.37% | 12.47% (cell_fall) | 161.28% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | extracted | library | 196 | 6.68%, 1.22%, 18.86%, 3.22% | 18.86% (rise_transition) | 20.15% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | SPICE at the kit's points | 196 | 16.35%, 13.48%, 17.60%, 16.92% | 17.60% (rise_transition) | 35.18% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | library | 196 | 12.36%, 3.19%, 19.17%, 2.77% | 19.17% (rise_transition) | 20.28% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 15.20%, 31.78%, 17.88%, 18.10% | 31.78% (cell_fall) | 61.56% | 25.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | library | 196 | 8.90%, 6.35%, 19.46%, 5.02% | 19.46% (rise_transition) | 20.49% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | SPICE at the kit's points | 196 | 14.40%, 11.01%, 16.09%, 13.66% | 16.09% (rise_transition) | 31.30% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | library | 196 | 18.10%, 7.60%, 19.94%, 5.31% | 19.94% (rise_transition) | 23.68% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | SPICE at the kit's points | 196 | 9.51%, 17.66%, 16.18%, 14.00% | 17.66% (cell_fall) | 44.75% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | extracted | library | 196 | 3.24%, 6.45%, 10.43%, 4.95% | 10.43% (rise_transition) | 14.71% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | SPICE at the kit's points | 196 | 15.63%, 11.72%, 13.86%, 17.80% | 17.80% (fall_transition) | 35.80% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | library | 196 | 4.52%, 2.26%, 10.39%, 5.43% | 10.39% (rise_transition) | 14.87% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | SPICE at the kit's points | 196 | 29.71%, 20.92%, 13.79%, 18.63% | 29.71% (cell_rise) | 49.56% | 25.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | library | 196 | 9.76%, 7.02%, 19.12%, 2.45% | 19.12% (rise_transition) | 22.36% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | SPICE at the kit's points | 196 | 14.76%, 11.05%, 15.54%, 17.72% | 17.72% (fall_transition) | 48.12% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | library | 196 | 13.79%, 1.72%, 18.41%, 1.66% | 18.41% (rise_transition) | 22.50% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 8.49%, 6.21%, 12.22%, 5.44% | 12.22% (rise_transition) | 86.45% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | library | 196 | 11.64%, 6.11%, 21.79%, 12.19% | 21.79% (rise_transition) | 36.03% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | SPICE at the kit's points | 196 | 23.74%, 8.98%, 30.13%, 31.71% | 31.71% (fall_transition) | 47.61% | 25.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | library | 196 | 14.38%, 11.87%, 21.25%, 6.97% | 21.25% (rise_transition) | 11495.45% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | SPICE at the kit's points | 196 | 24.95%, 18.69%, 26.61%, 18.48% | 26.61% (rise_transition) | 224.51% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | extracted | SPICE at the kit's points | 196 | 3.59%, 4.12%, 3.32%, 4.04% | 4.12% (cell_fall) | 16.53% | 10.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | SPICE at the kit's points | 196 | 20.11%, 8.35%, 11.07%, 13.13% | 20.11% (cell_rise) | 37.86% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | extracted | SPICE at the kit's points | 196 | 4.08%, 5.46%, 4.06%, 4.43% | 5.46% (cell_fall) | 11.65% | 10.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | SPICE at the kit's points | 196 | 9.96%, 13.01%, 9.85%, 11.48% | 13.01% (cell_fall) | 61.07% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | extracted | SPICE at the kit's points | 196 | 5.46%, 1.23%, 15.49%, 3.33% | 15.49% (rise_transition) | 17.40% | 10.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | SPICE at the kit's points | 196 | 14.00%, 14.99%, 15.46%, 17.24% | 17.24% (fall_transition) | 38.63% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 10.93%, 3.78%, 15.78%, 3.52% | 15.78% (rise_transition) | 21.58% | 10.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 14.98%, 32.06%, 15.73%, 17.84% | 32.06% (cell_fall) | 64.23% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | SPICE at the kit's points | 196 | 7.54%, 5.13%, 16.63%, 5.10% | 16.63% (rise_transition) | 17.51% | 10.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | SPICE at the kit's points | 196 | 13.97%, 12.29%, 15.37%, 13.95% | 15.37% (rise_transition) | 36.31% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | SPICE at the kit's points | 196 | 16.25%, 5.67%, 16.95%, 5.14% | 16.95% (rise_transition) | 22.68% | 10.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | SPICE at the kit's points | 196 | 10.58%, 18.43%, 15.17%, 14.60% | 18.43% (cell_fall) | 48.44% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | extracted | SPICE at the kit's points | 196 | 3.42%, 3.06%, 7.55%, 3.52% | 7.55% (rise_transition) | 12.57% | 10.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | SPICE at the kit's points | 196 | 16.78%, 13.61%, 11.67%, 18.63% | 18.63% (fall_transition) | 35.66% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | SPICE at the kit's points | 196 | 3.46%, 0.78%, 7.60%, 3.92% | 7.60% (rise_transition) | 12.52% | 10.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | SPICE at the kit's points | 196 | 30.37%, 23.18%, 11.71%, 18.54% | 30.37% (cell_rise) | 50.11% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | SPICE at the kit's points | 196 | 8.97%, 6.06%, 16.71%, 2.25% | 16.71% (rise_transition) | 19.31% | 10.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | SPICE at the kit's points | 196 | 13.54%, 11.66%, 13.58%, 17.71% | 17.71% (fall_transition) | 53.83% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 12.85%, 1.39%, 16.27%, 1.01% | 16.27% (rise_transition) | 19.79% | 10.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 8.22%, 6.85%, 11.52%, 5.14% | 11.52% (rise_transition) | 69.85% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | SPICE at the kit's points | 196 | 11.08%, 4.87%, 22.98%, 14.69% | 22.98% (rise_transition) | 34.77% | 10.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | SPICE at the kit's points | 196 | 23.84%, 10.75%, 31.06%, 32.30% | 32.30% (fall_transition) | 46.81% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 16.36%, 11.58%, 21.74%, 6.90% | 21.74% (rise_transition) | 3399.88% | 10.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | SPICE at the kit's points | 196 | 27.29%, 18.92%, 27.57%, 18.32% | 27.57% (rise_transition) | 794.17% | 25.00% | **FAIL** |
 
 Pin capacitance against the kit's (bound 10% extracted, 25% plain netlist), LITHE - kit:
 
@@ -109,6 +123,8 @@ Pin capacitance against the kit's (bound 10% extracted, 25% plain netlist), LITH
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001558 (+4.88%) | 0.001685 / 0.001620 (+4.01%) | 0.001583 / 0.001496 (+5.81%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001730 (+2.55%) | 0.001821 / 0.001797 (+1.35%) | 0.001727 / 0.001662 (+3.90%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001418 (+0.28%) | 0.001462 / 0.001469 (-0.47%) | 0.001382 / 0.001368 (+1.02%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001620 (-0.53%) | 0.001645 / 0.001676 (-1.87%) | 0.001578 / 0.001564 (+0.90%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001708 / 0.001652 (+3.37%) | 0.001757 / 0.001731 (+1.51%) | 0.001658 / 0.001573 (+5.42%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001490 (-1.07%) | 0.001512 / 0.001546 (-2.19%) | 0.001436 / 0.001434 (+0.13%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002367 (-6.38%) | 0.002253 / 0.002461 (-8.46%) | 0.002179 / 0.002273 (-4.13%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004504 / 0.004618 (-2.47%) | 0.004611 / 0.004835 (-4.64%) | 0.004397 / 0.004401 (-0.08%) | pass |
@@ -119,6 +135,8 @@ Pin capacitance against the kit's (bound 10% extracted, 25% plain netlist), LITH
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001591 (+4.33%) | 0.001705 / 0.001643 (+3.76%) | 0.001615 / 0.001538 (+5.00%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001761 (+2.28%) | 0.001843 / 0.001819 (+1.34%) | 0.001759 / 0.001702 (+3.34%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001449 (-0.12%) | 0.001483 / 0.001491 (-0.53%) | 0.001411 / 0.001406 (+0.39%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001655 / 0.001681 (-1.56%) | 0.001688 / 0.001733 (-2.62%) | 0.001622 / 0.001628 (-0.36%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001699 (+2.57%) | 0.001787 / 0.001761 (+1.47%) | 0.001699 / 0.001638 (+3.70%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001521 (-1.43%) | 0.001534 / 0.001570 (-2.29%) | 0.001465 / 0.001472 (-0.51%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002282 / 0.002431 (-6.14%) | 0.002314 / 0.002517 (-8.06%) | 0.002249 / 0.002345 (-4.08%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004626 / 0.004737 (-2.34%) | 0.004723 / 0.004929 (-4.17%) | 0.004529 / 0.004544 (-0.34%) | pass |
@@ -126,7 +144,7 @@ Pin capacitance against the kit's (bound 10% extracted, 25% plain netlist), LITH
 
 ## 5. Table entries against the verifier's own runs at their indices
 
-Every entry of the library the faults are planted in (25 C), a seeded quarter of the entries of the others. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense). Bound: max(0.10%, 0.01 ps).
+Every entry of the library the faults are planted in (25 C), a seeded quarter of the entries of the others. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
 
 Why this bound: The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside.
 
@@ -140,6 +158,8 @@ One row per arc and temperature, with the worst of its four tables.
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 204 | 0.0023% | fall_transition | 0.988, 0.00132 | 0.02593 / 0.02593 | 0 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 176 | 0.0017% | fall_transition | 0.6507, 0.0008124 | 0.04260 / 0.04260 | 0 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 148 | 0.0040% | cell_rise | 0.01, 0.1694 | 1.51229 / 1.51236 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 96 | 0.0011% | rise_transition | 0.988, 0.003435 | 0.07481 / 0.07481 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 104 | 0.0024% | rise_transition | 0.6507, 0.0005 | 0.03109 / 0.03108 | 0 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 160 | 0.0009% | cell_rise | 1.5, 0.03519 | 0.81115 / 0.81116 | 0 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 164 | 0.0053% | cell_rise | 0.01, 0.08241 | 1.45777 / 1.45784 | 0 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 192 | 0.0009% | cell_rise | 0.01, 0.4202 | 0.99890 / 0.99891 | 0 | pass |
@@ -150,6 +170,8 @@ One row per arc and temperature, with the worst of its four tables.
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 | 0.0037% | fall_transition | 1.5, 0.0005 | 0.02393 / 0.02393 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 | 0.0026% | cell_rise | 0.01, 0.1694 | 1.30818 / 1.30821 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 | 0.0024% | cell_rise | 0.01, 0.1694 | 1.38338 / 1.38341 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 | 0.0015% | rise_transition | 1.5, 0.0005 | 0.05562 / 0.05562 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 | 0.0022% | rise_transition | 0.01518, 0.0005 | 0.03265 / 0.03265 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 | 0.0030% | cell_rise | 0.01, 0.08241 | 1.32672 / 1.32676 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 | 0.0042% | cell_rise | 0.01, 0.08241 | 1.30885 / 1.30890 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 | 0.0017% | fall_transition | 0.988, 0.002692 | 0.04926 / 0.04926 | 0 | pass |
@@ -160,6 +182,8 @@ One row per arc and temperature, with the worst of its four tables.
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 128 | 0.0010% | fall_transition | 1.5, 0.002145 | 0.03447 / 0.03447 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 172 | 0.0007% | fall_transition | 0.988, 0.005664 | 0.08445 / 0.08445 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 164 | 0.0005% | rise_transition | 0.988, 0.005664 | 0.07241 / 0.07241 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 68 | 0.0004% | fall_transition | 1.5, 0.003435 | 0.09999 / 0.09999 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 88 | 0.0015% | fall_transition | 0.1859, 0.00131 | 0.06045 / 0.06045 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 180 | 0.0008% | rise_transition | 1.5, 0.0007651 | 0.07984 / 0.07984 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 208 | 0.0028% | cell_rise | 0.01, 0.08241 | 1.18411 / 1.18414 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 172 | 0.0012% | fall_transition | 0.988, 0.02541 | 0.07207 / 0.07207 | 0 | pass |
@@ -170,6 +194,8 @@ One row per arc and temperature, with the worst of its four tables.
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 148 | 0.0012% | rise_transition | 1.5, 0.002145 | 0.04702 / 0.04702 | 0 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 172 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.18046 / 1.18048 | 0 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 160 | 0.0022% | rise_transition | 1.5, 0.0008124 | 0.03064 / 0.03064 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 112 | 0.0003% | fall_transition | 0.6507, 0.009002 | 0.11831 / 0.11831 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 76 | 0.0017% | cell_fall | 0.08067, 0.00131 | 0.30287 / 0.30287 | 0 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 160 | 0.0013% | fall_transition | 1.5, 0.0007651 | 0.05901 / 0.05901 | 0 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 176 | 0.0027% | cell_rise | 0.01, 0.08241 | 1.15084 / 1.15087 | 0 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 156 | 0.0003% | rise_transition | 0.988, 0.02541 | 0.10743 / 0.10742 | 0 | pass |
@@ -180,6 +206,8 @@ One row per arc and temperature, with the worst of its four tables.
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 180 | 0.0021% | fall_transition | 1.5, 0.002145 | 0.03603 / 0.03603 | 0 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 184 | 0.0008% | rise_transition | 1.5, 0.0008124 | 0.05575 / 0.05575 | 0 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 160 | 0.0011% | fall_transition | 0.988, 0.003486 | 0.05975 / 0.05975 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 92 | 0.0008% | fall_transition | 0.6507, 0.0005 | 0.05851 / 0.05851 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 72 | 0.0024% | cell_fall | 0.01518, 0.0005 | 0.26819 / 0.26818 | 0 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 172 | 0.0010% | rise_transition | 1.5, 0.0005 | 0.07678 / 0.07678 | 0 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 172 | 0.0010% | cell_rise | 0.01, 0.05385 | 0.75238 / 0.75239 | 0 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 176 | 0.0016% | fall_transition | 0.988, 0.0008764 | 0.05570 / 0.05570 | 0 | pass |
@@ -197,6 +225,8 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001612 / 0.001624 | 0.001669 / 0.001680 | 0.001555 / 0.001568 | 0.85% | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001751 / 0.001757 | 0.001803 / 0.001806 | 0.001698 / 0.001709 | 0.60% | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001401 / 0.001409 | 0.001445 / 0.001451 | 0.001356 / 0.001367 | 0.80% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001573 / 0.001575 | 0.001606 / 0.001606 | 0.001541 / 0.001544 | 0.20% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001677 / 0.001684 | 0.001732 / 0.001736 | 0.001622 / 0.001632 | 0.63% | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001453 / 0.001461 | 0.001494 / 0.001501 | 0.001411 / 0.001420 | 0.62% | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002159 / 0.002165 | 0.002201 / 0.002202 | 0.002118 / 0.002128 | 0.47% | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004400 / 0.004418 | 0.004517 / 0.004524 | 0.004282 / 0.004311 | 0.67% | pass |
@@ -207,6 +237,8 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001645 | 0.001685 / 0.001696 | 0.001583 / 0.001594 | 0.67% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001779 | 0.001821 / 0.001823 | 0.001727 / 0.001735 | 0.45% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001430 | 0.001462 / 0.001468 | 0.001382 / 0.001391 | 0.63% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001613 | 0.001645 / 0.001645 | 0.001578 / 0.001582 | 0.22% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001708 / 0.001715 | 0.001757 / 0.001760 | 0.001658 / 0.001670 | 0.72% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001480 | 0.001512 / 0.001516 | 0.001436 / 0.001444 | 0.55% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002221 | 0.002253 / 0.002254 | 0.002179 / 0.002187 | 0.38% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004504 / 0.004518 | 0.004611 / 0.004616 | 0.004397 / 0.004420 | 0.51% | pass |
@@ -217,6 +249,8 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001669 | 0.001705 / 0.001714 | 0.001615 / 0.001623 | 0.54% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001805 | 0.001843 / 0.001845 | 0.001759 / 0.001765 | 0.34% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001454 | 0.001483 / 0.001489 | 0.001411 / 0.001418 | 0.48% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001655 / 0.001656 | 0.001688 / 0.001687 | 0.001622 / 0.001626 | 0.21% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001750 | 0.001787 / 0.001789 | 0.001699 / 0.001711 | 0.74% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001504 | 0.001534 / 0.001536 | 0.001465 / 0.001471 | 0.47% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002282 / 0.002286 | 0.002314 / 0.002314 | 0.002249 / 0.002257 | 0.32% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004626 / 0.004638 | 0.004723 / 0.004726 | 0.004529 / 0.004550 | 0.47% | pass |
@@ -227,6 +261,8 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001668 / 0.001677 | 0.001711 / 0.001720 | 0.001625 / 0.001633 | 0.50% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001810 / 0.001813 | 0.001851 / 0.001853 | 0.001769 / 0.001774 | 0.32% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001456 / 0.001462 | 0.001490 / 0.001496 | 0.001421 / 0.001427 | 0.43% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001668 / 0.001669 | 0.001700 / 0.001699 | 0.001636 / 0.001639 | 0.20% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001754 / 0.001761 | 0.001797 / 0.001798 | 0.001711 / 0.001724 | 0.71% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001508 / 0.001512 | 0.001541 / 0.001543 | 0.001474 / 0.001480 | 0.43% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002303 / 0.002306 | 0.002334 / 0.002334 | 0.002271 / 0.002278 | 0.30% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004666 / 0.004678 | 0.004761 / 0.004762 | 0.004572 / 0.004594 | 0.48% | pass |
@@ -237,6 +273,8 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001676 / 0.001684 | 0.001718 / 0.001726 | 0.001635 / 0.001643 | 0.47% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001818 / 0.001822 | 0.001857 / 0.001860 | 0.001778 / 0.001783 | 0.30% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001464 / 0.001469 | 0.001497 / 0.001503 | 0.001430 / 0.001436 | 0.40% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001680 / 0.001681 | 0.001711 / 0.001710 | 0.001649 / 0.001652 | 0.19% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001765 / 0.001772 | 0.001806 / 0.001808 | 0.001724 / 0.001735 | 0.67% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001516 / 0.001519 | 0.001548 / 0.001550 | 0.001483 / 0.001489 | 0.40% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002323 / 0.002326 | 0.002354 / 0.002354 | 0.002292 / 0.002299 | 0.29% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004706 / 0.004718 | 0.004798 / 0.004799 | 0.004614 / 0.004636 | 0.49% | pass |
@@ -256,6 +294,8 @@ One row per arc and temperature, with its worst point over the four tables (by s
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 | cell_fall (midpoint) | 0.62% (1.71 ps) | 1.244, 0.004575 | 0.27576 / 0.27747 | 0.12 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 | cell_rise (midpoint) | 0.91% (2.01 ps) | 1.244, 0.001066 | 0.21770 / 0.21970 | 0.18 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 | cell_fall (midpoint) | 0.51% (1.84 ps) | 1.244, 0.007433 | 0.36221 / 0.36405 | 0.10 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 | fall_transition (midpoint) | 1.80% (1.61 ps) | 0.3555, 0.006218 | 0.08787 / 0.08948 | 0.36 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 | fall_transition (midpoint) | 1.84% (1.65 ps) | 0.5397, 0.006218 | 0.08765 / 0.08930 | 0.37 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 | fall_transition (midpoint) | 1.38% (0.34 ps) | 0.2341, 0.0006326 | 0.02479 / 0.02445 | 0.17 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 2.10% (1.46 ps) | 1.244, 0.0006326 | 0.06801 / 0.06947 | 0.42 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | fall_transition (midpoint) | 1.46% (0.48 ps) | 0.3555, 0.01138 | 0.03332 / 0.03285 | 0.24 | pass |
@@ -266,6 +306,8 @@ One row per arc and temperature, with its worst point over the four tables (by s
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 | cell_fall (midpoint) | 0.65% (1.55 ps) | 1.244, 0.002815 | 0.23803 / 0.23958 | 0.13 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 | fall_transition (midpoint) | 1.48% (0.59 ps) | 0.3555, 0.0006562 | 0.04022 / 0.03964 | 0.29 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 | cell_fall (midpoint) | 0.52% (1.71 ps) | 1.244, 0.007433 | 0.32908 / 0.33079 | 0.10 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 | fall_transition (midpoint) | 1.90% (2.04 ps) | 1.244, 0.006218 | 0.10568 / 0.10772 | 0.38 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 | fall_transition (midpoint) | 1.88% (1.75 ps) | 0.5397, 0.006218 | 0.09167 / 0.09342 | 0.38 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 | fall_transition (midpoint) | 1.38% (0.39 ps) | 0.2341, 0.0009679 | 0.02865 / 0.02826 | 0.19 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 2.20% (1.24 ps) | 1.244, 0.0006326 | 0.05498 / 0.05621 | 0.44 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | cell_rise (midpoint) | 0.77% (2.13 ps) | 1.244, 0.0006882 | 0.27625 / 0.27838 | 0.15 | pass |
@@ -276,6 +318,8 @@ One row per arc and temperature, with its worst point over the four tables (by s
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 | cell_fall (midpoint) | 0.63% (1.39 ps) | 1.244, 0.002815 | 0.22010 / 0.22149 | 0.13 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 | cell_rise (midpoint) | 1.08% (1.97 ps) | 1.244, 0.002815 | 0.18158 / 0.18355 | 0.22 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 | cell_fall (midpoint) | 0.50% (1.66 ps) | 1.244, 0.01208 | 0.33345 / 0.33511 | 0.10 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 | fall_transition (midpoint) | 2.08% (2.37 ps) | 1.244, 0.006218 | 0.11182 / 0.11419 | 0.42 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 | fall_transition (midpoint) | 1.92% (1.86 ps) | 0.5397, 0.006218 | 0.09503 / 0.09689 | 0.38 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 | cell_rise (midpoint) | 0.95% (1.52 ps) | 1.244, 0.0006326 | 0.15800 / 0.15952 | 0.19 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 1.61% (0.99 ps) | 1.244, 0.0006326 | 0.06020 / 0.06119 | 0.32 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | fall_transition (midpoint) | 1.31% (0.41 ps) | 0.2341, 0.001206 | 0.03155 / 0.03114 | 0.20 | pass |
@@ -286,6 +330,8 @@ One row per arc and temperature, with its worst point over the four tables (by s
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 | cell_fall (midpoint) | 0.62% (1.36 ps) | 1.244, 0.002815 | 0.21706 / 0.21842 | 0.12 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 | cell_rise (midpoint) | 1.08% (1.92 ps) | 1.244, 0.002815 | 0.17608 / 0.17800 | 0.22 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 | cell_fall (midpoint) | 0.49% (1.63 ps) | 1.244, 0.01208 | 0.33019 / 0.33182 | 0.10 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 | fall_transition (midpoint) | 2.02% (2.34 ps) | 1.244, 0.006218 | 0.11332 / 0.11566 | 0.40 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 | fall_transition (midpoint) | 1.86% (1.82 ps) | 0.5397, 0.006218 | 0.09600 / 0.09782 | 0.37 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 | cell_rise (midpoint) | 0.94% (1.46 ps) | 1.244, 0.0006326 | 0.15317 / 0.15463 | 0.19 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 1.42% (0.93 ps) | 1.244, 0.0006326 | 0.06458 / 0.06551 | 0.28 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | fall_transition (midpoint) | 0.88% (0.35 ps) | 0.2341, 0.01138 | 0.04030 / 0.03995 | 0.18 | pass |
@@ -296,18 +342,126 @@ One row per arc and temperature, with its worst point over the four tables (by s
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 | cell_fall (midpoint) | 0.61% (1.32 ps) | 1.244, 0.002815 | 0.21509 / 0.21641 | 0.12 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 | fall_transition (midpoint) | 1.08% (0.47 ps) | 0.3555, 0.0006562 | 0.04293 / 0.04340 | 0.22 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 | cell_fall (midpoint) | 0.48% (1.59 ps) | 1.244, 0.01208 | 0.32809 / 0.32968 | 0.10 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 | fall_transition (midpoint) | 1.94% (2.27 ps) | 1.244, 0.006218 | 0.11483 / 0.11709 | 0.39 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 | fall_transition (midpoint) | 1.79% (1.76 ps) | 0.5397, 0.006218 | 0.09702 / 0.09878 | 0.36 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 | cell_rise (midpoint) | 0.92% (1.39 ps) | 1.244, 0.0006326 | 0.14944 / 0.15083 | 0.18 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 1.25% (6.55 ps) | 1.244, 0.04452 | 0.51837 / 0.52492 | 0.25 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | fall_transition (midpoint) | 0.70% (0.29 ps) | 0.2341, 0.01138 | 0.04180 / 0.04151 | 0.14 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 | cell_fall (midpoint) | 3.50% (1.12 ps) | 1.244, 0.01138 | 0.03089 / 0.03201 | 0.56 | pass |
 
-## 8. Planted faults
+## 8. Latch constraints: setup, hold and min_pulse_width against their criterion
+
+The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 2 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry checked (all of the 25 C library's, a seeded quarter of the others', at least one per table) the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
+
+| temperature | cell | constraint | arc | entries checked | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 6 | 6/6 | 6/6 | 1.09 (fall at (1.5, 0.5)) | 0.92 (fall at (1.5, 0.5)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 3 | 3/3 | 3/3 | 1.73 (fall at (1.5, 0.01)) | 0.45 (fall at (1.5, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 2 | 2/2 | 2/2 | 10.00 (rise at (0.01)) | 0.48 (rise at (0.5)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 18 | 18/18 | 18/18 | 1.07 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 18 | 18/18 | 18/18 | 1.30 (fall at (1.5, 0.01)) | 0.68 (fall at (1.5, 0.5)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 3 | 3/3 | 3/3 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 6 | 6/6 | 6/6 | 1.05 (fall at (1.5, 0.01)) | 0.94 (fall at (1.5, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 2 | 2/2 | 2/2 | 1.56 (fall at (0.5, 0.5)) | 0.66 (fall at (0.5, 0.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 10.00 (rise at (0.5)) | 0.56 (rise at (0.5)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 5 | 5/5 | 5/5 | 10.00 (fall at (0.5, 0.01)) | 0.83 (fall at (0.5, 0.01)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 5 | 5/5 | 5/5 | 1.32 (rise at (0.01, 1.5)) | 0.77 (rise at (0.01, 1.5)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 64.02 (rise at (0.5)) | 0.57 (rise at (0.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 3 | 3/3 | 3/3 | 10.00 (fall at (0.5, 0.5)) | 0.43 (fall at (0.5, 0.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 7 | 7/7 | 7/7 | 1.19 (fall at (1.5, 0.5)) | 0.82 (fall at (1.5, 0.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 64.60 (rise at (0.5)) | 0.59 (rise at (0.5)) | pass |
+
+Beside the kit's tables at the kit's indices (LITHE's entry where the kit's index is one of LITHE's, else LITHE's table interpolated linearly). Reported only, no bound: the kit's criterion is unpublished.
+
+| temperature | cell | constraint | table | transition (related, constrained) | LITHE | kit | LITHE - kit | LITHE's from |
+|---|---|---|---|---|---|---|---|---|
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | -0.0230 | 0.0008 | -0.0238 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.0865 | 0.1210 | -0.0345 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1711 | 0.2203 | -0.0492 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.2101 | -0.1707 | -0.0393 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.1128 | -0.0603 | -0.0526 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0346 | 0.0329 | -0.0675 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.4281 | -0.3420 | -0.0860 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3491 | -0.2474 | -0.1016 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2822 | -0.1652 | -0.1169 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.2214 | 0.3035 | -0.0821 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.3883 | 0.4360 | -0.0476 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.6528 | 0.6097 | +0.0431 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.0938 | 0.2187 | -0.1248 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.2551 | 0.3621 | -0.1070 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5118 | 0.5835 | -0.0717 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0276 | 0.1511 | -0.1235 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.1441 | 0.2885 | -0.1443 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.3592 | 0.5123 | -0.1530 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0387 | 0.0130 | +0.0257 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0618 | -0.1060 | +0.0442 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1282 | -0.2090 | +0.0807 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.2274 | 0.1857 | +0.0417 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1360 | 0.0752 | +0.0608 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0742 | -0.0240 | +0.0982 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.4541 | 0.3619 | +0.0923 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.3740 | 0.2649 | +0.1091 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | 0.3206 | 0.1766 | +0.1440 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | -0.1622 | -0.1994 | +0.0372 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.3269 | -0.3526 | +0.0257 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | -0.5699 | -0.5764 | +0.0065 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0419 | -0.0975 | +0.0556 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.2001 | -0.2482 | +0.0482 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.4348 | -0.4623 | +0.0274 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0963 | -0.0116 | +0.1080 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0593 | -0.1514 | +0.0921 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2839 | -0.3605 | +0.0767 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2240 | 0.3115 | -0.0875 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2608 | 0.8333 | -0.5726 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3505 | 2.5000 | -2.1495 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | -0.0126 | 0.0105 | -0.0232 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.0854 | 0.1173 | -0.0319 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1534 | 0.1995 | -0.0462 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1670 | -0.1280 | -0.0390 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0809 | -0.0334 | -0.0475 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0188 | 0.0451 | -0.0639 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.3293 | -0.2541 | -0.0751 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2620 | -0.1730 | -0.0890 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2068 | -0.1042 | -0.1026 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.2126 | 0.2950 | -0.0823 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.3432 | 0.3993 | -0.0562 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5382 | 0.5157 | +0.0225 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.1138 | 0.2419 | -0.1281 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.2399 | 0.3536 | -0.1137 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.4281 | 0.5139 | -0.0858 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0872 | 0.2085 | -0.1213 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.1645 | 0.3141 | -0.1496 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.3162 | 0.4805 | -0.1644 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0289 | 0.0032 | +0.0257 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0592 | -0.1048 | +0.0456 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1077 | -0.1919 | +0.0841 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.1838 | 0.1430 | +0.0408 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1063 | 0.0459 | +0.0604 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0618 | -0.0375 | +0.0992 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.3526 | 0.2740 | +0.0786 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.2857 | 0.1880 | +0.0978 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | 0.2483 | 0.1119 | +0.1365 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | -0.1521 | -0.1994 | +0.0473 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.2781 | -0.3209 | +0.0428 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | -0.4516 | -0.4873 | +0.0357 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0618 | -0.1231 | +0.0613 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.1820 | -0.2421 | +0.0602 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.3489 | -0.4012 | +0.0524 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0348 | -0.0678 | +0.1026 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0774 | -0.1770 | +0.0997 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2393 | -0.3300 | +0.0908 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2201 | 0.3049 | -0.0848 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2580 | 0.8333 | -0.5753 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3373 | 2.5000 | -2.1627 | entry |
+
+## 9. Planted faults
 
 Copies of lithe_sky130_fd_sc_hd__tt_025C_1v80, each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy). A fault is caught by failures the library itself does not have, on the planted arc or pin; a failure anywhere else is a false report. Faults planted at half the allowed error must raise nothing.
 
 | fault | change | expected | failures on the target | failures elsewhere | verdict |
 |---|---|---|---|---|---|
 | swap_rise_fall | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 642 | 0 | pass |
+| swap_edge_rise_fall | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 342 | 0 | pass |
 | unit_1000 | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 321 | 0 | pass |
 | sense_flipped | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 1250 | 0 | pass |
 | cap_doubled | capacitance, rise_capacitance and fall_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A doubled | caught | 3 | 0 | pass |
@@ -315,7 +469,11 @@ Copies of lithe_sky130_fd_sc_hd__tt_025C_1v80, each with one fault, verified as 
 | inside_entry | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate): 0.5730074000 -> 0.573294 (0.5 x the allowed error) | clean | 0 | 0 | pass |
 | near_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021601717 -> 0.00232218 (1.5 x the allowed error) | caught | 1 | 0 | pass |
 | inside_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021601717 -> 0.00221418 (0.5 x the allowed error) | clean | 0 | 0 | pass |
+| setup_hold_swapped | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 36 | 0 | pass |
+| setup_rise_fall_swapped | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 18 | 0 | pass |
+| mpw_halved | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 3 | 0 | pass |
+| setup_inside | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0230468750 -> -0.0240469 (1 ps earlier, inside the margin) | clean | 0 | 0 | pass |
 
-## 9. Cache
+## 10. Cache
 
-This verify asked for 4489 deck(s): 0 ngspice run(s) (0 core-s), 4489 from the cache. A rerun of the same script makes none.
+This verify asked for 7410 deck(s): 0 ngspice run(s) (0 core-s), 7410 from the cache. A rerun of the same script makes none.

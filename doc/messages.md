@@ -9,7 +9,8 @@ that this table and the code agree). Numbers by range:
 - 20xx the kit, 30xx extraction and LVS
 - 40xx decks, 41xx cache and runner, 42xx measures, 43xx characterisation and limits
 - 50xx Liberty reading and units, 51xx writing, 52xx Boolean functions and `when`
-- 60xx the verifier: its decks and the manifest, 61xx tools, 62xx OpenSTA queries, 63xx planted faults
+- 60xx the verifier: its decks and the manifest, 61xx tools, 62xx OpenSTA queries, 63xx planted faults,
+  64xx the latch's setup, hold and pulse-width checks (lithe_verify/vseq.tcl)
 
 Messages in `$name` form show what the message fills in.
 
@@ -33,11 +34,15 @@ Messages in `$name` form show what the message fills in.
 | 1201 | lib/lithe/commands.tcl | set_kit -vdd must be positive, got $vdd |
 | 1301 | lib/lithe/commands.tcl | define_arc $name: $k is required.   usage: [::lithe::cmdargs::cmd_usage define_arc] |
 | 1302 | lib/lithe/commands.tcl | define_arc $name $k $p: the cell has no $want pin $p (inputs: [lithe::design::pins $kc input]; outputs: [lithe::design::pins $kc output]) |
-| 1303 | lib/lithe/commands.tcl | define_arc $name: arc $keys(-related_pin)->$keys(-pin) is already defined |
+| 1303 | lib/lithe/commands.tcl | define_arc $name: arc $keys(-related_pin)->$keys(-pin) ($tt) is already defined |
 | 1304 | lib/lithe/design.tcl | define_arc $cellname $name: output $pin has no function in the kit's Liberty |
 | 1305 | lib/lithe/design.tcl | define_arc $cellname $name -when "$when": $p is not a side input of the arc (side inputs: [join [lsearch -all -inline -not -exact $inputs $related_pin] {, }]) |
 | 1306 | lib/lithe/design.tcl | define_arc $cellname $name[expr {$when ne "" ? " -when "$when"" : ""}]: the arc is masked: $pin = $func does not depend on $related_pin[expr {$when ne "" ? " when $when" : ""}] |
 | 1307 | lib/lithe/design.tcl | define_arc $cellname $name -timing_sense $sense: the function $pin = $func is $found in $related_pin[expr {[dict size $side] ? " with [lithe::func::when_string $side]" : ""}] |
+| 1308 | lib/lithe/design.tcl | cell $cellname: the latch's enable "$en" is not a single pin; LITHE times latches enabled by one pin |
+| 1309 | lib/lithe/design.tcl | define_arc $cellname $name -timing_type $type: the kit's Liberty gives the cell no latch group; $type arcs need one |
+| 1310 | lib/lithe/design.tcl | define_arc $cellname $name -timing_type $type: the latch (data_in $d, enable [dict get $l enable], output $output) opens on the enable's $open edge and closes on its $close edge; this arc type is -related_pin [lindex $want 0] -pin [lindex $want 1] -timing_type [lindex $want 2] |
+| 1311 | lib/lithe/commands.tcl | define_arc $name $keys(-related_pin)->$keys(-pin) -timing_type $tt: -timing_sense and -when belong to combinational arcs; a $tt arc's follow from the latch |
 | 1401 | lib/lithe/commands.tcl | set_grid $name: give -from_kit or -index_1/-index_2, not both |
 | 1402 | lib/lithe/commands.tcl | set_grid $name: $k is required without -from_kit |
 | 1403 | lib/lithe/commands.tcl | set_grid $name $k: indices must be positive and increasing ($keys($k)) |
@@ -88,6 +93,10 @@ Messages in `$name` form show what the message fills in.
 | 4313 | lib/lithe/limits.tcl | cell $cellname arc $arcname point ($i1,$i2): input transition $slew ns is beyond the cell's max_transition $ms ns; refused before any simulator starts |
 | 4314 | lib/lithe/limits.tcl | cell $cellname arc $arcname point ($i1,$i2): load $load pF is beyond the cell's max_capacitance $ml pF; refused before any simulator starts |
 | 4315 | lib/lithe/procedures/pin_cap.tcl | cell $cell: the kit has no delay table whose grid the pin capacitance could be averaged over |
+| 4320 | lib/lithe/bisect.tcl | $what: the relaxed end ([format %.4g [dict get $b hi]] ns) fails the criterion; the bisection does not bracket |
+| 4321 | lib/lithe/bisect.tcl | $what: the failing end ([format %.4g [dict get $b lo]] ns) passes the criterion; the bisection does not bracket |
+| 4322 | lib/lithe/latchprobe.tcl | cell [dict get $ctx cell]: the kit's Liberty has no [join $types /] table whose indices LITHE could run |
+| 4323 | lib/lithe/latchprobe.tcl | cell [dict get $ctx cell]: the kit's $q table of [join $types /] uses template $name, which its header does not declare |
 | 5001 | lib/lithe/liberty.tcl | Liberty: cannot read text at line $line: [string range $text $pos [expr {$pos+30}]] |
 | 5002 | lib/lithe/liberty.tcl | Liberty: unterminated comment at line $line |
 | 5003 | lib/lithe/liberty.tcl | Liberty $F: unexpected end of file (wanted $expect) |
@@ -100,7 +109,7 @@ Messages in `$name` form show what the message fills in.
 | 5010 | lib/lithe/liberty.tcl | Liberty $where: time_unit '$u' not understood |
 | 5011 | lib/lithe/liberty.tcl | Liberty $where: capacitive_load_unit '$n $unit' not understood |
 | 5101 | lib/lithe/libwrite.tcl | write_liberty: no cell is defined |
-| 5102 | lib/lithe/procedures/comb_delay.tcl | cell [dict get $ctx cell]: the kit gives no delay table template to follow |
+| 5102 | lib/lithe/char.tcl | cell [dict get $ctx cell]: the kit gives no delay table template to follow |
 | 5103 | lib/lithe/libwrite.tcl | write_liberty -dir $dir: cannot make the output folder ($msg); the characterised tables are kept in the cache, a rerun with another -dir replays them |
 | 5104 | lib/lithe/libwrite.tcl | write_liberty: cannot write $path ($msg) |
 | 5105 | lib/lithe/libwrite.tcl | write_liberty: cell $c has no tables for [lithe::cond::key $cond] as now defined (kit, arcs, grid, options or sweep changed since characterize, or characterize not run); run characterize |
@@ -117,12 +126,18 @@ Messages in `$name` form show what the message fills in.
 | 6005 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pg_pin $p has no voltage_map for '$vn' |
 | 6006 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: $a '$v' is not a number |
 | 6007 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: $q value '$v' is not a number |
+| 6008 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: $ttype $q value '$v' is not a number |
 | 6012 | lib/lithe_verify/vdeck.tcl | timing_sense '$sense' cannot be checked by edge |
 | 6013 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc $rp->$pin: the output's function $func does not depend on $rp[expr {$when ne "" ? " when $when" : ""}] |
 | 6014 | lib/lithe_verify/vdeck.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag input $in_edge at [dict get $info temp] C: measure ${name}_$s failed |
 | 6015 | lib/lithe_verify/vdeck.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag: output at [format %.3f [dict get $values ${name}_v0]] V, not [format %.2f $v_start] V, when the input edge starts |
 | 6016 | lib/lithe_verify/vdeck.tcl | $what: the deck asks for [expr {round($n)}] transient time points, more than the cap of $max_points; refused before any simulator starts |
 | 6017 | lib/lithe_verify/vdeck.tcl | verify [dict get $info name]: cell $cellname pin $pin point $tag $edge at [dict get $info temp] C: the constant current did not swing the pin rail to rail (measure ${name}_t failed) |
+| 6041 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc $rp->$pin[expr {$when ne "" ? " when $when" : ""}]: a combinational arc of a latch needs its enable [dict get $latch enable] active, which this arc contradicts |
+| 6042 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin]: timing_type $ttype has no deck in the verifier |
+| 6043 | lib/lithe_verify/vdeck.tcl | $what: the cell has no latch that $rp opens on its $open_edge (latch: [expr {[dict size $latch] ? "enable [dict get $latch enable]" : "none"}]) |
+| 6044 | lib/lithe_verify/vdeck.tcl | $what: the latch's data_in [dict get $latch data_in] is never $b with {[dict get $arc when]} held |
+| 6045 | lib/lithe_verify/vdeck.tcl | $what: the output's function [dict get $cell functions $pin] does not follow the latch's state [dict get $latch state] |
 | 6020 | lib/lithe_verify/verify.tcl | verify: the manifest lists $file, which is not in $dir |
 | 6021 | lib/lithe_verify/verify.tcl | verify: no manifest in $dir ($p): write_liberty writes one beside the libraries |
 | 6022 | lib/lithe_verify/verify.tcl | verify: manifest $p: line '$line' is not a key and a value |
@@ -133,6 +148,7 @@ Messages in `$name` form show what the message fills in.
 | 6104 | lib/lithe/tool.tcl | cannot run $name ([lindex $cmd 0]): $msg |
 | 6105 | lib/lithe_verify/signoff.tcl | signoff: $lib has no closing brace |
 | 6106 | lib/lithe_verify/signoff.tcl | signoff: run folder '$d' has white space; set LITHE_WORK elsewhere |
+| 6110 | lib/lithe_verify/signoff.tcl | signoff: $ref has no cell $latch_cell to time a latch path on |
 | 6201 | lib/lithe_verify/sta_query.tcl | sta_query: sta reported '$line' (log $log) |
 | 6202 | lib/lithe_verify/sta_query.tcl | sta_query: Liberty $lib is not readable. |
 | 6203 | lib/lithe_verify/sta_query.tcl | sta_query: no points given for [lrange $query 0 2]. |
@@ -147,3 +163,13 @@ Messages in `$name` form show what the message fills in.
 | 6303 | lib/lithe_verify/plant.tcl | plant: $q has no values |
 | 6304 | lib/lithe_verify/plant.tcl | plant: pin $pin of $cellname has no $attr |
 | 6305 | lib/lithe_verify/plant.tcl | plant: the arc has no unate timing_sense |
+| 6401 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname pin [dict get $con pin]: timing_type $t has no criterion in doc/latch-criterion.md (setup_falling, hold_falling, min_pulse_width) |
+| 6402 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname has setup, hold or pulse-width tables but no latch group: the criterion is a latch's |
+| 6403 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname: the latch's enable or data_in '$p' is not an input pin (inputs [dict get $cell inputs]); the criterion needs an active-high enable pin |
+| 6404 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname: inputs [join $others {, }] besides the latch's enable and data; the criterion gives them no level |
+| 6405 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname: no output whose function is the latch's state [join $st {, }] |
+| 6406 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname: no delay table with loads; the load on $out is the smallest index_2 of the cell's delay tables |
+| 6407 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname pin [dict get $con pin]: min_pulse_width $q (a low pulse) has no criterion in doc/latch-criterion.md |
+| 6408 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure ${name}_$m failed |
+| 6409 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] at [dict get $info temp] C: the relaxed run ([dict get $p stim note]) leaves the output at [format %.3f $qe] V, not within [expr {$level * 100}]% of VDD of [format %.2f [dict get $p target]] V: the deck cannot judge the criterion |
+| 6410 | lib/lithe_verify/vseq.tcl | plant: no [dict get $con timing_type] group on pin [dict get $con pin] of $cellname |
