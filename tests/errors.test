@@ -198,6 +198,10 @@ test errors-24 {-refine takes two counts} -body {
     script_error refine.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\nset_grid $iso -from_kit -refine {1}\n"
 } -match glob -result "1 *refine.tcl:3: Error 1405: set_grid $iso -refine '1': give two counts*"
 
+test errors-24.1 {-constraint_refine takes two counts} -body {
+    script_error crefine.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\nset_grid $iso -from_kit -constraint_refine {1 -1}\n"
+} -match glob -result "1 *crefine.tcl:3: Error 1405: set_grid $iso -constraint_refine '1 -1': give two counts*"
+
 # One condition record per sweep point: -from 0 -to 1 -step 0.25 gives five
 # temperatures and five library names.
 test errors-25 {-from 0 -to 1 -step 0.25: five conditions, five library names} -body {

@@ -187,6 +187,58 @@ test gates-constraint-probes {the probes sit at the value -/+ max(5%, 5 ps): 0.3
 test gates-constraint-values {the margin and the criterion are the specification's: 5% with a 5 ps floor; 10% of VDD, 1.10 times the relaxed delay, settled 2 ns after the last ramp} -body {
     list $lithe::vseq::margin_bound $lithe::vseq::margin_floor $lithe::vseq::level $lithe::vseq::pushout $lithe::vseq::settle
 } -result {0.05 5e-12 0.10 1.10 2e-9}
+# 8b. The unseen points of the constraint tables: every arithmetic midpoint
+# between adjacent indices, the value there the table's bilinear
+# interpolation (at a cell's centre the mean of its four corners, of its
+# two ends on one axis), checked by the same margin as the entries.
+proc unseen_con {tt tables {i2 {0.01 0.5 1.5}}} {
+    return [dict create timing_type $tt related_pin SLEEP_B pin D index_1 {0.01 0.5 1.5} index_2 $i2 tables $tables]
+}
+set unseen_info [dict create name gates_unseen]
+# rows whose (0,0) cell interpolates to 0.3 ns (5% rules) and (1,1) cell to
+# 0.05 ns (the 5 ps floor rules)
+set unseen_rows {{0.2 0.4 0.1} {0.2 0.4 0.1} {0.1 -0.2 -0.1}}
+test gates-constraint-unseen-points {unseen points: (n1-1)(n2-1) midpoints per table (n1-1 on index_1 alone), the value the mean of the cell's corners} -body {
+    set out {}
+    foreach con [list [unseen_con setup_falling [dict create rise_constraint $unseen_rows fall_constraint $unseen_rows]] \
+                      [unseen_con min_pulse_width [dict create rise_constraint {{0.2 0.3 0.5}}] {}]] {
+        set pts [lithe::vseq::unseen_points $unseen_info cell $con 1]
+        set rows [dict get $con tables rise_constraint]
+        set bad 0
+        foreach p $pts {
+            lassign $p q tag s1 s2 v i j
+            if {$s2 eq ""} {
+                set want [expr {([lindex $rows 0 $j] + [lindex $rows 0 $j+1]) / 2.0}]
+                set ws [expr {([lindex [dict get $con index_1] $j] + [lindex [dict get $con index_1] $j+1]) / 2.0}]
+            } else {
+                set want [expr {([lindex $rows $i $j] + [lindex $rows $i $j+1] + [lindex $rows $i+1 $j] + [lindex $rows $i+1 $j+1]) / 4.0}]
+                set ws [expr {([lindex [dict get $con index_1] $i] + [lindex [dict get $con index_1] $i+1]) / 2.0}]
+            }
+            if {abs($v - $want) > 1e-12 || abs($s1 - $ws) > 1e-12} { incr bad }
+        }
+        lappend out [llength $pts] [lsort -unique [lmap p $pts { lindex $p 0 }]] [lmap p $pts { lindex $p 1 }] $bad
+    }
+    set out
+} -result {8 {fall_constraint rise_constraint} {m0_0 m0_1 m1_0 m1_1 m0_0 m0_1 m1_0 m1_1} 0 2 rise_constraint {m0 m1} 0}
+test gates-constraint-unseen-sample {unseen points outside the planted library: a seeded quarter, at least one per table, the same every run} -body {
+    set con [unseen_con hold_falling [dict create rise_constraint $unseen_rows fall_constraint $unseen_rows]]
+    set a [lithe::vseq::unseen_points $unseen_info cell $con 0]
+    set b [lithe::vseq::unseen_points $unseen_info cell $con 0]
+    list [expr {$a eq $b}] [llength [lsort -unique [lmap p $a { lindex $p 0 }]]] [expr {[llength $a] < 8}]
+} -result {1 2 1}
+test gates-constraint-unseen-margin {an unseen point's interpolated value 0.3 ns (5%) and 0.05 ns (5 ps floor): the criterion's edge 0.1% past the margin fails, 0.1% inside passes, above and below} -body {
+    set con [unseen_con setup_falling [dict create rise_constraint $unseen_rows]]
+    set out {}
+    foreach p [lithe::vseq::unseen_points $unseen_info cell $con 1] {
+        lassign $p q tag s1 s2 v
+        if {$tag in {m0_0 m1_1}} { lappend out $tag [format %.4f $v] [constraint_cases $v] }
+    }
+    set out
+} -result {m0_0 0.3000 {0 0 1 1} m1_1 0.0500 {0 0 1 1}}
+test gates-constraint-unseen-figure {the unseen points are a figure of their own: one missing point fails it, the entries' figure stays} -body {
+    set m [dict create timing_type setup_falling arc SLEEP_B->D kind setup entries {} fails 0 unseen [dict create entries {} fails 1]]
+    lithe::vseq::figures [dict create name lib constraints [dict create cell [dict create 0 $m]]]
+} -result {{{constraints lib cell setup_falling SLEEP_B->D} 1} {{constraints unseen lib cell setup_falling SLEEP_B->D} 0}}
 test gates-latch-level {the output's level when settled, within 10% of VDD: 0.1% past fails, 0.1% inside passes, above and below} -body {
     set out {}
     foreach k {1.001 0.999} {

@@ -266,10 +266,7 @@ test lpflow-8 {characterize and verify report progress, one line per batch of de
 # --- The isolation latch: its structure, constraints and timed path.
 set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
 
-test lpflow-10 {every library: the latch group, clock on SLEEP_B and the timing groups by Liberty's names, the constraints on the kit's indices, the criterion in the header} -body {
-    set kc [lithe::liberty::read_cell $kitlib $latch]
-    set kidx [lmap t [lithe::liberty::groups [lithe::liberty::group $kc pin D] timing] {
-        lithe::liberty::cattr [lithe::liberty::group $t rise_constraint] index_1 }]
+test lpflow-10 {every library: the latch group, clock on SLEEP_B and the timing groups by Liberty's names, the constraints on the 7x7 grid of tests/cases/lpflow.tcl (template declared), the criterion in the header} -body {
     set out {}
     foreach f [lsort [dict keys $first]] {
         if {![string match *.lib $f]} continue
@@ -281,26 +278,43 @@ test lpflow-10 {every library: the latch group, clock on SLEEP_B and the timing 
         foreach p {D Q SLEEP_B} {
             lappend types $p [lmap t [lithe::liberty::groups [lithe::liberty::group $w pin $p] timing] { lithe::liberty::attr $t timing_type }]
         }
-        set setup [lindex [lithe::liberty::groups [lithe::liberty::group $w pin D] timing] 0]
+        set setup [lithe::liberty::group [lindex [lithe::liberty::groups [lithe::liberty::group $w pin D] timing] 0] rise_constraint]
+        set mpw [lithe::liberty::group [lindex [lithe::liberty::groups [lithe::liberty::group $w pin SLEEP_B] timing] 0] rise_constraint]
         lappend out [list [dict get $lg args] [lithe::liberty::attr $lg data_in] [lithe::liberty::attr $lg enable] \
             [lithe::liberty::attr [lithe::liberty::group $w pin SLEEP_B] clock] $types \
-            [expr {[lithe::liberty::cattr [lithe::liberty::group $setup rise_constraint] index_1] eq [lindex $kidx 0]}] \
+            [lithe::liberty::numbers [lithe::liberty::cattr $setup index_1]] [lithe::liberty::numbers [lithe::liberty::cattr $setup index_2]] \
+            [lithe::liberty::numbers [lithe::liberty::cattr $mpw index_1]] \
+            [lmap t [list $setup $mpw] { expr {[lithe::liberty::group $lib lu_table_template [lindex [dict get $t args] 0]] ne {} ? [lindex [dict get $t args] 0] : "undeclared"} }] \
             [regexp {setup/hold/min_pulse_width: setup: the latch keeps the new data .* at most 10% above the relaxed run's; hold: the output never moves more than 10% of VDD} $text]]
     }
     lsort -unique $out
-} -result {{{IQ IQ_N} D SLEEP_B true {D {setup_falling hold_falling} Q {combinational rising_edge} SLEEP_B min_pulse_width} 1 1}}
+} -result {{{IQ IQ_N} D SLEEP_B true {D {setup_falling hold_falling} Q {combinational rising_edge} SLEEP_B min_pulse_width} {0.0100000000 0.1300000000 0.2500000000 0.5000000000 0.7500000000 1.0000000000 1.5000000000} {0.0100000000 0.1300000000 0.2500000000 0.5000000000 0.7500000000 1.0000000000 1.5000000000} {0.0100000000 0.1300000000 0.2500000000 0.5000000000 0.7500000000 1.0000000000 1.5000000000} {vio_7_7_1 constraint_7_0_1} 1}}
 
 # Sign-off 4: the verifier's own probes at each entry, value - margin must
 # fail the criterion and value + margin pass.
-test lpflow-10.1 {setup, hold and min_pulse_width: every entry checked fails at value - max(5%, 5 ps) and passes at value + it; all 39 entries at 25 C, at least one per table elsewhere} -body {
+test lpflow-10.1 {setup, hold and min_pulse_width: every entry checked fails at value - max(5%, 5 ps) and passes at value + it; all 203 entries at 25 C, at least one per table elsewhere} -body {
     set out {}
     foreach r [dict get $R libs] {
         set kit [expr {[dict get $r temp] == 25}]
         dict for {ci m} [dict get $r constraints $latch] {
             set n [llength [dict get $m entries]]
-            set want [expr {[dict get $m kind] eq "mpw" ? 3 : 18}]
+            set want [expr {[dict get $m kind] eq "mpw" ? 7 : 98}]
             set tables [llength [lsort -unique [lmap e [dict get $m entries] { dict get $e q }]]]
             lappend out [list [dict get $m timing_type] [expr {$kit ? $n == $want : $n >= $tables && $n < $want}] [dict get $m fails]]
+        }
+    }
+    list [llength $out] [lsort -unique $out]
+} -result {15 {{hold_falling 1 0} {min_pulse_width 1 0} {setup_falling 1 0}}}
+
+test lpflow-10.1.1 {setup, hold and min_pulse_width at every midpoint of their tables (the 25 C library; a seeded quarter elsewhere): the bilinear value minus max(5%, 5 ps) fails, plus it passes} -body {
+    set out {}
+    foreach r [dict get $R libs] {
+        set kit [expr {[dict get $r temp] == 25}]
+        dict for {ci m} [dict get $r constraints $latch] {
+            set u [dict get $m unseen]
+            set n [llength [dict get $u entries]]
+            set want [expr {[dict get $m kind] eq "mpw" ? 6 : 72}]
+            lappend out [list [dict get $m timing_type] [expr {$kit ? $n == $want : $n >= 2 && $n < $want}] [dict get $u fails]]
         }
     }
     list [llength $out] [lsort -unique $out]
@@ -327,7 +341,7 @@ test lpflow-10.2 {setup + hold of the same data edge is positive at every entry 
         }
     }
     list $n $bad
-} -result {90 {}}
+} -result {490 {}}
 
 test lpflow-10.3 {OpenSTA times a path through the latch with every library: setup and hold checks from LITHE's tables, D rising and falling} -body {
     lmap r [dict get $R libs] {

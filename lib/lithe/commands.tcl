@@ -115,9 +115,9 @@ proc define_arc {args} {
     lithe::design::update_cell $name arcs [lappend arcs $arc]
 }
 
-::lithe::cmdargs::define_cmd_args set_grid {cell_name -from_kit | -index_1 slews -index_2 loads [-refine {n1 n2}]}
+::lithe::cmdargs::define_cmd_args set_grid {cell_name -from_kit | -index_1 slews -index_2 loads [-refine {n1 n2}] [-constraint_refine {n1 n2} | -constraint_index_1 slews -constraint_index_2 slews]}
 proc set_grid {args} {
-    ::lithe::cmdargs::parse_key_args set_grid args keys {-index_1 -index_2 -refine} flags {-from_kit}
+    ::lithe::cmdargs::parse_key_args set_grid args keys {-index_1 -index_2 -refine -constraint_refine -constraint_index_1 -constraint_index_2} flags {-from_kit}
     ::lithe::cmdargs::check_argc set_grid $args 1
     set name [lindex $args 0]
     set cell [lithe::design::cell $name]
@@ -131,29 +131,57 @@ proc set_grid {args} {
             if {![info exists keys($k)]} {
                 ::lithe::cmdargs::lithe_error 1402 "set_grid $name: $k is required without -from_kit"
             }
-            set prev -1
-            foreach v $keys($k) {
-                ::lithe::cmdargs::check_float set_grid $k $v
-                if {$v <= $prev || $v <= 0} {
-                    ::lithe::cmdargs::lithe_error 1403 "set_grid $name $k: indices must be positive and increasing ($keys($k))"
-                }
-                set prev $v
-            }
+            lithe::commands::check_indices $name $k $keys($k)
         }
         set grid [dict create index_1 $keys(-index_1) index_2 $keys(-index_2)]
     }
     # -refine {n1 n2}: n1 geometric points into every index_1 interval, n2
     # into every index_2 interval; every given index is kept
     if {[info exists keys(-refine)]} {
-        set r $keys(-refine)
-        if {[llength $r] != 2 || ![string is integer -strict [lindex $r 0]] || ![string is integer -strict [lindex $r 1]]
-            || [lindex $r 0] < 0 || [lindex $r 1] < 0} {
-            ::lithe::cmdargs::lithe_error 1405 "set_grid $name -refine '$r': give two counts {n1 n2} >= 0"
-        }
+        set r [lithe::commands::refine_counts set_grid $name -refine $keys(-refine)]
         dict set grid index_1 [lithe::design::refine [dict get $grid index_1] [lindex $r 0]]
         dict set grid index_2 [lithe::design::refine [dict get $grid index_2] [lindex $r 1]]
     }
+    # -constraint_refine {n1 n2}: the same for the kit's indices of a
+    # latch's setup, hold (n1 the enable's transition, n2 the data's) and
+    # pulse-width tables (n1)
+    if {[info exists keys(-constraint_refine)]} {
+        dict set grid constraint_refine [lithe::commands::refine_counts set_grid $name -constraint_refine $keys(-constraint_refine)]
+    }
+    # or the constraint tables' indices themselves: index_1 the enable's
+    # transition (and the pulse width's), index_2 the data's
+    if {[info exists keys(-constraint_index_1)] || [info exists keys(-constraint_index_2)]} {
+        foreach k {-constraint_index_1 -constraint_index_2} {
+            if {![info exists keys($k)] || [info exists keys(-constraint_refine)]} {
+                ::lithe::cmdargs::lithe_error 1406 "set_grid $name: give -constraint_index_1 and -constraint_index_2 together, without -constraint_refine"
+            }
+            lithe::commands::check_indices $name $k $keys($k)
+        }
+        dict set grid constraint_index_1 $keys(-constraint_index_1)
+        dict set grid constraint_index_2 $keys(-constraint_index_2)
+    }
     lithe::design::update_cell $name grid $grid
+}
+
+# Table indices: numbers, positive and increasing, or error 1403.
+proc lithe::commands::check_indices {name key values} {
+    set prev -1
+    foreach v $values {
+        ::lithe::cmdargs::check_float set_grid $key $v
+        if {$v <= $prev || $v <= 0} {
+            ::lithe::cmdargs::lithe_error 1403 "set_grid $name $key: indices must be positive and increasing ($values)"
+        }
+        set prev $v
+    }
+}
+
+# Two refinement counts {n1 n2} >= 0, or error 1405.
+proc lithe::commands::refine_counts {cmd name key r} {
+    if {[llength $r] != 2 || ![string is integer -strict [lindex $r 0]] || ![string is integer -strict [lindex $r 1]]
+        || [lindex $r 0] < 0 || [lindex $r 1] < 0} {
+        ::lithe::cmdargs::lithe_error 1405 "$cmd $name $key '$r': give two counts {n1 n2} >= 0"
+    }
+    return $r
 }
 
 # index_1/index_2 of the cell's delay tables in the kit's Liberty (the same

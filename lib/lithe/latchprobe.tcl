@@ -12,6 +12,8 @@ package require lithe::measure
 package require lithe::thresholds
 package require lithe::cond
 package require lithe::liberty
+package require lithe::limits
+package require lithe::design
 
 namespace eval lithe::latchprobe {
     namespace import ::lithe::cmdargs::lithe_error
@@ -61,9 +63,41 @@ proc lithe::latchprobe::settled {name output t what} {
     return [lithe::measure::find_at $name v($output) [expr {$t * 1e-9}] 1.0 $what]
 }
 
+# The decks of an arc's round: its probes in as few decks as the cap on
+# transient time points allows (lithe::limits; a probe asks for its tstop
+# twice, the rerun counted).  -> {decks where}: deck dicts, and tag -> id
+# of the deck that holds the probe.
+proc lithe::latchprobe::decks {ctx arc kind round probes} {
+    set parts {}
+    set cur {}
+    set n 0.0
+    set step [lithe::limits::spice_number $lithe::deck::tstep]
+    foreach p $probes {
+        set np [expr {2.0 * [dict get $p tstop] * 1e-9 / $step}]
+        if {[llength $cur] && $n + $np > $lithe::limits::max_tran_points} {
+            lappend parts $cur
+            set cur {}
+            set n 0.0
+        }
+        lappend cur $p
+        set n [expr {$n + $np}]
+    }
+    lappend parts $cur
+    set decks {}
+    set where {}
+    set k 0
+    foreach part $parts {
+        set d [deck $ctx $arc $kind $round $k $part]
+        lappend decks $d
+        foreach p $part { dict set where [dict get $p tag] [dict get $d id] }
+        incr k
+    }
+    return [list $decks $where]
+}
+
 # A probe: dict tag note data_pwl enable_pwl tstop (ns) measures optional
 # (measure objects; optional ones may find nothing).  -> deck dict id text.
-proc lithe::latchprobe::deck {ctx arc kind round probes} {
+proc lithe::latchprobe::deck {ctx arc kind round part probes} {
     variable tmax
     variable tmax_retry
     set def [dict get $ctx def]
@@ -87,7 +121,7 @@ proc lithe::latchprobe::deck {ctx arc kind round probes} {
     }
     set arcname "[dict get $arc related_pin]->[dict get $arc pin]"
     set text [lithe::deck::fill latch_probe.sp [dict create \
-        KIND $kind ROUND $round CELL [dict get $ctx cell] ARC "$arcname ([dict get $arc timing_type])" \
+        KIND $kind ROUND "$round, part [expr {$part + 1}]" CELL [dict get $ctx cell] ARC "$arcname ([dict get $arc timing_type])" \
         NETLIST_MODE [dict get $net mode] COND [lithe::cond::key $cond] \
         EXTRAPOLATION [lithe::deck::extrapolation_note [lithe::cond::extrapolated $cond]] \
         CRITERION [criterion] NPROBES [llength $probes] \
@@ -101,7 +135,7 @@ proc lithe::latchprobe::deck {ctx arc kind round probes} {
         PORTS [join [dict get $net ports]] SUBCKT [dict get $net subckt] \
         LOAD [lithe::deck::num [expr {[load $ctx] * [dict get $units cap]}]] \
         PROBES [join $blocks \n]]]
-    set id "[dict get $ctx cell]/$arcname/[dict get $arc timing_type]/[dict get $net mode]/[lithe::cond::key $cond]/round$round"
+    set id "[dict get $ctx cell]/[dict get $arc related_pin]->[dict get $arc pin]/[dict get $arc timing_type]/[dict get $net mode]/[lithe::cond::key $cond]/round$round/part$part"
     return [dict create id $id text $text]
 }
 
@@ -124,11 +158,18 @@ proc lithe::latchprobe::in_time {delay ref} {
     return [expr {$delay ne "" && $delay <= $pushout * $ref}]
 }
 
-# The kit's table template of a constraint of the cell (the first of
-# types found in the kit's description): {name group index_1 index_2}.
-# LITHE runs the kit's indices; the numbers are its own.
-proc lithe::latchprobe::kit_template {ctx types} {
+# The grid and template of a constraint of the cell: the kit's indices of
+# the first of types found in the kit's description, refined as set_grid
+# -constraint_refine asks (geometric points into every interval, as for the
+# delay grid), or set_grid's -constraint_index_1/_2 (a pulse width's table
+# takes index_1).  The kit's template where the size is the kit's, else one
+# named for the size after it (vio_5_5_1, constraint_5_0_1).
+# -> {name group index_1 index_2}.  LITHE runs these indices; the numbers
+# are its own.
+proc lithe::latchprobe::grid {ctx types} {
     set kc [dict get $ctx def kit]
+    set refine {0 0}
+    if {[dict exists $ctx def grid constraint_refine]} { set refine [dict get $ctx def grid constraint_refine] }
     foreach pin [lithe::liberty::groups $kc pin] {
         foreach t [lithe::liberty::groups $pin timing] {
             if {[lithe::liberty::attr $t timing_type] ni $types} continue
@@ -140,9 +181,26 @@ proc lithe::latchprobe::kit_template {ctx types} {
                 if {$g eq {}} {
                     lithe_error 4323 "cell [dict get $ctx cell]: the kit's $q table of [join $types /] uses template $name, which its header does not declare"
                 }
-                return [list $name $g \
-                    [lithe::liberty::numbers [lithe::liberty::cattr $tab index_1]] \
-                    [lithe::liberty::numbers [lithe::liberty::cattr $tab index_2]]]
+                set k1 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_1]]
+                set k2 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_2]]
+                set i1 [lithe::design::refine $k1 [lindex $refine 0]]
+                set i2 [lithe::design::refine $k2 [lindex $refine 1]]
+                if {[dict exists $ctx def grid constraint_index_1]} {
+                    set i1 [dict get $ctx def grid constraint_index_1]
+                    set i2 [expr {[llength $k2] ? [dict get $ctx def grid constraint_index_2] : {}}]
+                }
+                if {[llength $i1] == [llength $k1] && [llength $i2] == [llength $k2]} {
+                    return [list $name $g $i1 $i2]
+                }
+                set n2 [llength $i2]
+                set tn [expr {[regexp {^(.*?)_\d+_\d+_(\d+)$} $name -> stem last]
+                    ? "${stem}_[llength $i1]_${n2}_$last" : "${name}_[llength $i1]_$n2"}]
+                set seq {apply {{n} { set l {}; for {set i 1} {$i <= $n} {incr i} { lappend l $i }; join $l {, } }}}
+                set items [list [lithe::liberty::simple variable_1 [lithe::liberty::attr $g variable_1]]]
+                if {$n2} { lappend items [lithe::liberty::simple variable_2 [lithe::liberty::attr $g variable_2]] }
+                lappend items [lithe::liberty::complex index_1 [{*}$seq [llength $i1]]]
+                if {$n2} { lappend items [lithe::liberty::complex index_2 [{*}$seq $n2]] }
+                return [list $tn [dict create type lu_table_template args [list $tn] items $items] $i1 $i2]
             }
         }
     }

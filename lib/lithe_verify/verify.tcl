@@ -151,7 +151,7 @@ proc lithe::verify::lcg {var} {
 # -> cell -> ai -> {set mode rows} for points at the kit's indices.
 # Returns dict libpath -> {delay {cell {ai {tag {q v}}}} cap {cell {pin {tag
 # {attr v}}}}}, with kit-point values under delay-<mode>.
-proc lithe::verify::simulate {V infos {extra {}} {label verify}} {
+proc lithe::verify::simulate {V infos {extra {}} {label verify} {planted 0}} {
     set jobs {}
     set meta {}
     foreach info $infos {
@@ -206,7 +206,9 @@ proc lithe::verify::simulate {V infos {extra {}} {label verify}} {
         }
     }
     # the latch's setup, hold and pulse-width probes (lithe::vseq), same batch
-    set vs [lithe::vseq::jobs $V $infos [plant_target $infos]]
+    # (the planted copies: a seeded quarter of each constraint table, as
+    # outside 25 C; a fault on a whole table is caught in any quarter)
+    set vs [lithe::vseq::jobs $V $infos [expr {$planted ? {} : [plant_target $infos]}]]
     lappend jobs {*}[dict get $vs jobs]
     set outs [lithe::runner::run $jobs $label]
     set spice {}
@@ -695,7 +697,7 @@ proc lithe::verify::planted_faults {V infos libs} {
         lithe::work::write_atomic $path [dict get $p text]
         lappend pinfos [dict replace [lithe::libinfo::read $path] cond [dict get $info cond]]
     }
-    set spice [simulate $V $pinfos {} "verify (planted faults)"]
+    set spice [simulate $V $pinfos {} "verify (planted faults)" 1]
     set out {}
     foreach p $faults pi $pinfos {
         set keys [dict get [check_values $pi [dict get $spice [dict get $pi path]]] keys]

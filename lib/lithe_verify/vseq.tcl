@@ -2,13 +2,16 @@
 # the written library alone: for each setup_falling, hold_falling and
 # min_pulse_width entry checked, a run at the tabled value minus
 # max(5% of it, 5 ps) must fail the criterion and a run at the value plus
-# that margin must pass.  The stimulus is the verifier's own (a PWL per
-# probe on the enable and the data pin, the stored value set by the
-# circuit), as are the relaxed runs setup and min_pulse_width compare
-# their delay with.  Also: the library's entries beside the kit's at the
-# kit's indices (reported, no bound: the kit's criterion is unpublished),
-# the planted faults of the latch's constraint arcs, and the report's
-# section.
+# that margin must pass.  The same two runs at points the tables never saw
+# (every midpoint between adjacent indices, the value there the table's
+# bilinear interpolation, which is what OpenSTA uses): whether the grid is
+# fine enough, a figure apart from the entries'.  The stimulus is the
+# verifier's own (a PWL per probe on the enable and the data pin, the
+# stored value set by the circuit), as are the relaxed runs setup and
+# min_pulse_width compare their delay with.  Also: the library's entries
+# beside the kit's at the kit's indices (reported, no bound: the kit's
+# criterion is unpublished), the planted faults of the latch's constraint
+# arcs, and the report's section.
 package provide lithe::vseq 0.1
 package require lithe::cmdargs
 package require lithe::template
@@ -17,6 +20,7 @@ package require lithe::func
 package require lithe::liberty
 package require lithe::libinfo
 package require lithe::vdeck
+package require lithe::signoff
 package require lithe::gates
 package require lithe::plant
 package require lithe::work
@@ -36,9 +40,13 @@ namespace eval lithe::vseq {
     # pulse-width probe (gaps of 1 and 2 ns give the same delays within
     # 0.1 ps, 0.3 ns within 0.4 ps: extracted latch, 25 C, transition 0.01)
     variable t0 100e-12
+    # largest time step of a probe: steps of 0.5, 1 and 2 ps give the same
+    # verdicts on the extracted latch at 25 C; a probe that stops short of
+    # its end ("timestep too small") runs again at 1 ps
+    variable tmax 2p
     variable prep 1e-9
-    # a seeded quarter of the entries outside the library the faults are
-    # planted in, at least one per table
+    # a seeded quarter of the entries (and of the unseen points) outside
+    # the library the faults are planted in, at least one per table
     variable sample 0.25
     variable kinds {setup_falling setup hold_falling hold min_pulse_width mpw}
 }
@@ -127,7 +135,6 @@ proc lithe::vseq::latch {info cellname {out ""}} {
 # verifier's seed and generator (lithe::verify, which loads this package),
 # as its delay points are: the same entries every run.
 proc lithe::vseq::entries {info cellname con full} {
-    variable sample
     set out {}
     set seed [lithe::verify::seed "[dict get $info name]/$cellname/[dict get $con timing_type]/[arc_name $con]/constraints"]
     foreach q {rise_constraint fall_constraint} {
@@ -139,12 +146,7 @@ proc lithe::vseq::entries {info cellname con full} {
             foreach v $row { lappend all [list $q $i $j $v]; incr j }
             incr i
         }
-        if {$full} { lappend out {*}$all; continue }
-        set kept [lmap e $all { expr {[lithe::verify::lcg seed] < $sample ? $e : [continue]} }]
-        if {![llength $kept]} {
-            set kept [list [lindex $all [expr {int([lithe::verify::lcg seed] * [llength $all])}]]]
-        }
-        lappend out {*}$kept
+        lappend out {*}[sample $all $full seed]
     }
     return $out
 }
@@ -159,6 +161,55 @@ proc lithe::vseq::slews {con i j} {
 
 proc lithe::vseq::point_tag {con i j} {
     return [expr {[llength [dict get $con index_2]] ? "g${i}_$j" : "g$j"}]
+}
+
+# A seeded sample of each table's points (all when full): at least one.
+proc lithe::vseq::sample {all full seedvar} {
+    variable sample
+    upvar 1 $seedvar seed
+    if {$full || ![llength $all]} { return $all }
+    set kept [lmap e $all { expr {[lithe::verify::lcg seed] < $sample ? $e : [continue]} }]
+    if {![llength $kept]} {
+        set kept [list [lindex $all [expr {int([lithe::verify::lcg seed] * [llength $all])}]]]
+    }
+    return $kept
+}
+
+# The points the tables never saw: every arithmetic midpoint between
+# adjacent indices, in both indices ((n1-1)(n2-1) a table; n1-1 for a table
+# on index_1 alone), as lithe::vdeck::midpoints gives the delay tables'.
+# The value there is the table's bilinear interpolation on its index axes
+# (linear for one axis), OpenSTA's for constraint tables
+# (lithe::signoff::bilinear, checked against OpenSTA's setup and hold on
+# the latch path).  All when full, else a seeded quarter of each table (at
+# least one).  A list of {q tag s1 s2 value i j}, tag m<i>_<j> (m<j> for one
+# axis).
+proc lithe::vseq::unseen_points {info cellname con full} {
+    set out {}
+    set seed [lithe::verify::seed "[dict get $info name]/$cellname/[dict get $con timing_type]/[arc_name $con]/unseen"]
+    set i1 [dict get $con index_1]
+    set i2 [dict get $con index_2]
+    foreach q {rise_constraint fall_constraint} {
+        if {![dict exists $con tables $q]} continue
+        set rows [dict get $con tables $q]
+        set all {}
+        set i 0
+        foreach s1 [lithe::vdeck::midpoints $i1] {
+            if {[llength $i2]} {
+                set j 0
+                foreach s2 [lithe::vdeck::midpoints $i2] {
+                    lappend all [list $q m${i}_$j $s1 $s2 [lithe::signoff::bilinear $i1 $i2 $rows $s1 $s2] $i $j]
+                    incr j
+                }
+            } else {
+                # one row along index_1: an axis of one point is constant
+                lappend all [list $q m$i $s1 "" [lithe::signoff::bilinear {0} $i1 $rows 0 $s1] 0 $i]
+            }
+            incr i
+        }
+        lappend out {*}[sample $all $full seed]
+    }
+    return $out
 }
 
 # --- stimulus ------------------------------------------------------------------
@@ -259,24 +310,46 @@ proc lithe::vseq::mpw_stim {info V slew fast w role} {
 
 # --- decks -------------------------------------------------------------------
 
-# The probes of one constraint arc: per entry checked its runs at value -
+# The probes of one constraint arc: per point checked its runs at value -
 # margin (lo) and + margin (hi), for V by the table (setup, hold) or both V
-# (min_pulse_width), plus the relaxed runs.  -> dict entries probes; an
-# entry {q i j value tag margin lo hi runs {lo {name ...} hi {name ...}}},
-# a probe name -> {kind V role stim target held relaxed}.
+# (min_pulse_width), plus the relaxed runs; the table's entries (probes
+# p<k>) and its unseen points (u<k>) apart, each set with its own relaxed
+# runs, so that each set's decks stand alone.  -> dict entries unseen
+# probes names; an entry or unseen point {q i j value tag margin lo hi runs
+# {lo {name ...} hi {name ...}}}, a probe name -> {kind V role stim target
+# held relaxed}, names {entries {name ...} unseen {name ...}}.
 proc lithe::vseq::plan {info cellname con L full} {
-    variable margin_bound
-    variable margin_floor
     set kind [kind $info $cellname $con]
-    set floor [expr {$margin_floor / [dict get $info units time]}]
-    set fast [tcl::mathfunc::min {*}[dict get $con index_1]]
-    set entries {}
-    set probes {}
-    set relaxed {}
-    set k 0
+    set pts {}
     foreach e [entries $info $cellname $con $full] {
         lassign $e q i j value
-        lassign [slews $con $i $j] s1 s2
+        lappend pts [list $q [point_tag $con $i $j] {*}[slews $con $i $j] $value $i $j]
+    }
+    set probes {}
+    set names {}
+    set sets {}
+    foreach {which prefix points} [list entries p $pts unseen u [unseen_points $info $cellname $con $full]] {
+        set n0 [dict size $probes]
+        dict set sets $which [plan_points $info $cellname $con $L $kind $prefix $points probes]
+        dict set names $which [lrange [dict keys $probes] $n0 end]
+    }
+    return [dict create kind $kind arc [arc_name $con] timing_type [dict get $con timing_type] \
+        entries [dict get $sets entries] unseen [dict get $sets unseen] probes $probes names $names]
+}
+
+# The probes of a list of points {q tag s1 s2 value i j}, named prefix<k>
+# and added to the caller's probes; -> the points as plan gives them.
+proc lithe::vseq::plan_points {info cellname con L kind prefix points probesvar} {
+    variable margin_bound
+    variable margin_floor
+    upvar 1 $probesvar probes
+    set floor [expr {$margin_floor / [dict get $info units time]}]
+    set fast [tcl::mathfunc::min {*}[dict get $con index_1]]
+    set out {}
+    set relaxed {}
+    set k 0
+    foreach pt $points {
+        lassign $pt q tag s1 s2 value i j
         if {$kind eq "mpw"} {
             if {$q ne "rise_constraint"} {
                 lithe_error 6407 "verify [dict get $info name]: cell $cellname pin [dict get $con pin]: min_pulse_width $q (a low pulse) has no criterion in doc/latch-criterion.md"
@@ -292,28 +365,27 @@ proc lithe::vseq::plan {info cellname con L full} {
             foreach V $vs {
                 set rname ""
                 if {$kind ne "hold"} {
-                    # setup: one relaxed run per entry; pulse width: per transition
+                    # setup: one relaxed run per point; pulse width: per transition
                     set rk [expr {$kind eq "setup" ? [list $V $s1 $s2] : [list $V $s1]}]
                     if {![dict exists $relaxed $rk]} {
-                        set rname p$k
+                        set rname $prefix$k
                         incr k
                         dict set relaxed $rk $rname
                         dict set probes $rname [probe $info $kind $V $s1 $s2 $fast 0 relaxed $L ""]
                     }
                     set rname [dict get $relaxed $rk]
                 }
-                set name p$k
+                set name $prefix$k
                 incr k
                 dict set probes $name [probe $info $kind $V $s1 $s2 $fast [dict get $p $role] $role $L $rname]
                 lappend names $name
             }
             dict set runs $role $names
         }
-        lappend entries [dict create q $q i $i j $j s1 $s1 s2 $s2 value $value tag [point_tag $con $i $j] \
+        lappend out [dict create q $q i $i j $j s1 $s1 s2 $s2 value $value tag $tag \
             margin [dict get $p margin] lo [dict get $p lo] hi [dict get $p hi] runs $runs]
     }
-    return [dict create kind $kind arc [arc_name $con] timing_type [dict get $con timing_type] \
-        entries $entries probes $probes]
+    return $out
 }
 
 # One probe: its stimulus, Q's level it must reach (target, for setup and
@@ -339,22 +411,24 @@ proc lithe::vseq::probe_block {info L name p} {
     set end [dict get $s settle]
     set gv [expr {($dir eq "rise" ? 2 : -2) * $vdd}]
     set tstop [expr {$end + 10e-12}]
+    variable tmax
     set text [fill check_latch_probe.sp [dict create TAG $name NOTE [dict get $s note] \
         ENABLE_PWL [join [lmap v [dict get $s en] {g $v}]] DATA_PWL [join [lmap v [dict get $s d] {g $v}]] \
         GUARD_PWL [join [lmap v [list 0 0 [expr {$end + 2e-12}] 0 [expr {$end + 3e-12}] $gv] {g $v}]] \
-        TSTEP 1p TSTOP [g $tstop] N $name VM [g [expr {$vdd * [dict get $thr out_$dir]}]] DIR $dir \
+        TSTEP 1p TSTOP [g $tstop] TMAX $tmax TSHORT [g [expr {$tstop - 0.5e-12}]] N $name VM [g [expr {$vdd * [dict get $thr out_$dir]}]] DIR $dir \
         OUT [dict get $L out] TSETTLE [g $end] TFROM [g [dict get $s from]]]]
     return [list $text [expr {$tstop / 1e-12}]]
 }
 
-# The decks of one constraint arc: its probes in as few decks as the
-# verifier's cap on time points allows (lithe::vdeck::max_points).
-proc lithe::vseq::decks {info cellname con L net models options plan} {
+# The decks of one set of probes of a constraint arc (the names given, in
+# order): as few as the verifier's cap on time points allows
+# (lithe::vdeck::max_points).
+proc lithe::vseq::decks {info cellname con L net models options plan names} {
     set blocks {}
     set n 0
     set parts {}
-    dict for {name p} [dict get $plan probes] {
-        lassign [probe_block $info $L $name $p] text pts
+    foreach name $names {
+        lassign [probe_block $info $L $name [dict get $plan probes $name]] text pts
         if {[llength $blocks] && $n + $pts > $lithe::vdeck::max_points} {
             lappend parts $blocks
             set blocks {}
@@ -380,7 +454,8 @@ proc lithe::vseq::decks {info cellname con L net models options plan} {
 }
 
 # Every constraint deck of the libraries, for the verifier's batch: every
-# entry in the library at target's temperature, a seeded subset elsewhere.
+# entry and unseen point in the library at target's temperature, a seeded
+# subset elsewhere.
 # V: the verifier's record (cells nets/models/mode, options).  -> dict jobs
 # {{id text} ...} cons {id {lp cellname ci}} plans {lp {cellname {ci plan}}}.
 proc lithe::vseq::jobs {V infos target} {
@@ -390,7 +465,9 @@ proc lithe::vseq::jobs {V infos target} {
     foreach info $infos {
         set lp [dict get $info path]
         set tag [file rootname [file tail $lp]]
-        set full [expr {[dict get $info temp] == [dict get $target temp]}]
+        # every entry and point of the library the faults are planted in,
+        # a seeded quarter elsewhere (target {}: everywhere)
+        set full [expr {$target ne {} && [dict get $info temp] == [dict get $target temp]}]
         dict for {cellname cell} [dict get $info cells] {
             if {![dict exists $cell constraints] || ![llength [dict get $cell constraints]]} continue
             set mode [dict get $V cells $cellname mode]
@@ -401,12 +478,15 @@ proc lithe::vseq::jobs {V infos target} {
                 set L [latch $info $cellname [dict get $con related_output_pin]]
                 set plan [plan $info $cellname $con $L $full]
                 dict set plans $lp $cellname $ci [dict replace $plan latch $L]
-                set k 0
-                foreach text [decks $info $cellname $con $L $net $models [dict get $V options] $plan] {
-                    set id "verify/$tag/$cellname/[dict get $con timing_type]/[arc_name $con]/d$k"
-                    lappend jobs [list $id $text]
-                    dict set cons $id [list $lp $cellname $ci]
-                    incr k
+                # the entries' decks (d<k>) and the unseen points' (u<k>)
+                foreach {which dp} {entries d unseen u} {
+                    set k 0
+                    foreach text [decks $info $cellname $con $L $net $models [dict get $V options] $plan [dict get $plan names $which]] {
+                        set id "verify/$tag/$cellname/[dict get $con timing_type]/[arc_name $con]/$dp$k"
+                        lappend jobs [list $id $text]
+                        dict set cons $id [list $lp $cellname $ci]
+                        incr k
+                    }
                 }
                 incr ci
             }
@@ -476,13 +556,14 @@ proc lithe::vseq::judge {info plan values name} {
     return [list [dict get $g ok] [dict get $g share] $delay $rdelay [dict get $v qe]]
 }
 
-# Every checked entry of a library's constraint arcs against the criterion
-# at value -/+ margin.  -> dict results {cellname {ci R}} keys {...}; R:
-# timing_type arc kind entries {{q tag s1 s2 value margin lo hi pass_lo
-# share_lo pass_hi share_hi ok detail} ...} fails n.  Failure keys:
-# {constraint CELL ARC QUANTITY TAG:minus|plus} (minus: the run at value -
-# margin passes, the value is pessimistic; plus: the run at value + margin
-# fails, it is optimistic).
+# Every checked entry and unseen point of a library's constraint arcs
+# against the criterion at value -/+ margin.  -> dict results {cellname {ci
+# R}} keys {...}; R: timing_type arc kind entries {{q tag s1 s2 value
+# margin lo hi pass_lo share_lo pass_hi share_hi ok detail} ...} fails n
+# unseen {entries {...} fails n} (the unseen points, tags m<i>_<j>, a figure
+# of their own).  Failure keys: {constraint CELL ARC QUANTITY TAG:minus|plus}
+# (minus: the run at value - margin passes, the value is pessimistic; plus:
+# the run at value + margin fails, it is optimistic).
 proc lithe::vseq::check {info spice} {
     set results {}
     set keys {}
@@ -491,38 +572,54 @@ proc lithe::vseq::check {info spice} {
         dict for {ci c} $cons {
             set plan [dict get $c plan]
             set values [dict get $c values]
-            set rows {}
-            set nf 0
-            foreach e [dict get $plan entries] {
-                set row [dict create q [dict get $e q] tag [dict get $e tag] s1 [dict get $e s1] s2 [dict get $e s2] \
-                    value [dict get $e value] margin [dict get $e margin] lo [dict get $e lo] hi [dict get $e hi]]
-                set detail {}
-                foreach role {lo hi} {
-                    set pass 1
-                    set share -Inf
-                    foreach name [dict get $e runs $role] {
-                        set j [judge $info $plan $values $name]
-                        if {![lindex $j 0]} { set pass 0 }
-                        set share [expr {max($share, [lindex $j 1])}]
-                        lappend detail [list $role [dict get $plan probes $name V] {*}$j]
-                    }
-                    dict set row pass_$role $pass
-                    dict set row share_$role $share
+            set R [dict create timing_type [dict get $plan timing_type] arc [dict get $plan arc] kind [dict get $plan kind]]
+            foreach which {entries unseen} {
+                lassign [check_points $info $cellname $plan $values $which] rows nf k
+                lappend keys {*}$k
+                if {$which eq "entries"} {
+                    dict set R entries $rows
+                    dict set R fails $nf
+                } else {
+                    dict set R unseen [dict create entries $rows fails $nf]
                 }
-                set vd [lithe::gates::constraint_verdict [dict get $row pass_lo] [dict get $row pass_hi]]
-                dict set row ok [dict get $vd ok]
-                dict set row detail $detail
-                set qn [quantity [dict get $plan kind] [dict get $e q]]
-                if {![dict get $vd lo_ok]} { lappend keys [list constraint $cellname [dict get $plan arc] $qn [dict get $e tag]:minus] }
-                if {![dict get $vd hi_ok]} { lappend keys [list constraint $cellname [dict get $plan arc] $qn [dict get $e tag]:plus] }
-                if {![dict get $vd ok]} { incr nf }
-                lappend rows $row
             }
-            dict set results $cellname $ci [dict create timing_type [dict get $plan timing_type] arc [dict get $plan arc] \
-                kind [dict get $plan kind] entries $rows fails $nf]
+            dict set results $cellname $ci $R
         }
     }
     return [dict create results $results keys $keys]
+}
+
+# The points of one set of a plan (entries, unseen) judged: {rows fails keys}.
+proc lithe::vseq::check_points {info cellname plan values which} {
+    set rows {}
+    set keys {}
+    set nf 0
+    foreach e [dict get $plan $which] {
+        set row [dict create q [dict get $e q] tag [dict get $e tag] s1 [dict get $e s1] s2 [dict get $e s2] \
+            value [dict get $e value] margin [dict get $e margin] lo [dict get $e lo] hi [dict get $e hi]]
+        set detail {}
+        foreach role {lo hi} {
+            set pass 1
+            set share -Inf
+            foreach name [dict get $e runs $role] {
+                set j [judge $info $plan $values $name]
+                if {![lindex $j 0]} { set pass 0 }
+                set share [expr {max($share, [lindex $j 1])}]
+                lappend detail [list $role [dict get $plan probes $name V] {*}$j]
+            }
+            dict set row pass_$role $pass
+            dict set row share_$role $share
+        }
+        set vd [lithe::gates::constraint_verdict [dict get $row pass_lo] [dict get $row pass_hi]]
+        dict set row ok [dict get $vd ok]
+        dict set row detail $detail
+        set qn [quantity [dict get $plan kind] [dict get $e q]]
+        if {![dict get $vd lo_ok]} { lappend keys [list constraint $cellname [dict get $plan arc] $qn [dict get $e tag]:minus] }
+        if {![dict get $vd hi_ok]} { lappend keys [list constraint $cellname [dict get $plan arc] $qn [dict get $e tag]:plus] }
+        if {![dict get $vd ok]} { incr nf }
+        lappend rows $row
+    }
+    return [list $rows $nf $keys]
 }
 
 # --- against the kit -----------------------------------------------------------
@@ -632,7 +729,9 @@ proc lithe::vseq::group_range {text cellname con} {
 # and hold swapped, setup's rise and fall swapped, min_pulse_width halved
 # (caught), and one setup entry moved 1 ps toward failing: less than the
 # bisection's resolution, inside the margin (clean where the written passing
-# end lies within 6 ps of the criterion's edge).
+# end lies within 6 ps of the criterion's edge); the unseen point of the
+# cell it is a corner of moves by a quarter of that (bilinear weight at the
+# centre), 0.25 ps, and stays clean too.
 proc lithe::vseq::faults {info} {
     set text [lithe::work::read_file [dict get $info path]]
     set out {}
@@ -695,13 +794,18 @@ proc lithe::vseq::faults {info} {
 
 # --- report ----------------------------------------------------------------------
 
-# Verdicts for lithe::report::figures: one per library and constraint arc.
+# Verdicts for lithe::report::figures: per library and constraint arc one
+# for its entries and one for its unseen points.
 proc lithe::vseq::figures {r} {
     set f {}
     if {![dict exists $r constraints]} { return $f }
     dict for {cell per} [dict get $r constraints] {
         dict for {ci m} $per {
-            lappend f [list "constraints [dict get $r name] $cell [dict get $m timing_type] [dict get $m arc]" [expr {[dict get $m fails] == 0}]]
+            set what "[dict get $r name] $cell [dict get $m timing_type] [dict get $m arc]"
+            lappend f [list "constraints $what" [expr {[dict get $m fails] == 0}]]
+            if {[dict exists $m unseen]} {
+                lappend f [list "constraints unseen $what" [expr {[dict get $m unseen fails] == 0}]]
+            }
         }
     }
     return $f
@@ -715,7 +819,8 @@ proc lithe::vseq::fmt_share {s} {
 
 # The report's section: per library and constraint arc the entries checked,
 # how many fail at value - margin and pass at value + margin, the worst of
-# each; every entry that misses; then the kit's entries beside LITHE's.
+# each; the same for the unseen points; every point that misses; then the
+# kit's entries beside LITHE's.
 proc lithe::vseq::markdown {libs} {
     variable margin_bound
     variable margin_floor
@@ -726,36 +831,19 @@ proc lithe::vseq::markdown {libs} {
     if {!$any} { return "" }
     set o "\n## 8. Latch constraints: setup, hold and min_pulse_width against their criterion\n\n"
     append o "The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within [expr {$level * 100}]% of VDD of its new level 2 ns after the last ramp and its delay is at most [format %.2f $pushout] times the verifier's relaxed run's; hold passes when Q never moves more than [expr {$level * 100}]% of VDD from the level it holds. For every entry checked (all of the 25 C library's, a seeded quarter of the others', at least one per table) the run at the value minus max([expr {$margin_bound * 100}]%, [format %g [expr {$margin_floor * 1e12}]] ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.\n\n"
-    append o "| temperature | cell | constraint | arc | entries checked | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
     set misses {}
-    foreach r $libs {
-        if {![dict exists $r constraints]} continue
-        dict for {cell per} [dict get $r constraints] {
-            dict for {ci m} $per {
-                set n [llength [dict get $m entries]]
-                set nlo 0
-                set nhi 0
-                set wlo {}
-                set whi {}
-                foreach e [dict get $m entries] {
-                    if {![dict get $e pass_lo]} { incr nlo }
-                    if {[dict get $e pass_hi]} { incr nhi }
-                    if {$wlo eq {} || [dict get $e share_lo] < [dict get $wlo share_lo]} { set wlo $e }
-                    if {$whi eq {} || [dict get $e share_hi] > [dict get $whi share_hi]} { set whi $e }
-                    if {![dict get $e ok]} { lappend misses [list $r $cell $m $e] }
-                }
-                append o "| [format %g [dict get $r temp]] C | $cell | [dict get $m timing_type] | [dict get $m arc] | $n | $nlo/$n | $nhi/$n | [worst_text $wlo lo] | [worst_text $whi hi] | [expr {[dict get $m fails] ? "**FAIL**" : "pass"}] |\n"
-            }
-        }
-    }
+    append o [arc_rows $libs entries "entries checked" misses]
+    append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs (all of the 25 C library's points, a seeded quarter of the others', at least one per table). It measures whether the grid is fine enough for the criterion between its entries.\n\n"
+    append o [arc_rows $libs unseen "unseen points checked" misses]
     if {[llength $misses]} {
-        append o "\nEntries that miss (pessimistic: the run at - margin passes; optimistic: the run at + margin fails):\n\n"
+        append o "\nPoints that miss (pessimistic: the run at - margin passes; optimistic: the run at + margin fails):\n\n"
         foreach x $misses {
-            lassign $x r cell m e
+            lassign $x r cell m e which
             set why {}
             if {[dict get $e pass_lo]} { lappend why "pessimistic: passes at [format %.4f [dict get $e lo]] (share [fmt_share [dict get $e share_lo]])" }
             if {![dict get $e pass_hi]} { lappend why "optimistic: fails at [format %.4f [dict get $e hi]] (share [fmt_share [dict get $e share_hi]])" }
-            append o "- [format %g [dict get $r temp]] C $cell [dict get $m timing_type] [dict get $e q] at [point_text $e]: value [format %.4f [dict get $e value]], [join $why {; }]\n"
+            set where [expr {$which eq "unseen" ? "unseen point [dict get $e tag] " : ""}]
+            append o "- [format %g [dict get $r temp]] C $cell [dict get $m timing_type] [dict get $e q] at $where[point_text $e]: [expr {$which eq "unseen" ? "interpolated " : ""}]value [format %.4f [dict get $e value]], [join $why {; }]\n"
         }
     }
     set kit 0
@@ -770,6 +858,41 @@ proc lithe::vseq::markdown {libs} {
                     lassign $row tt arc q s1 s2 mine kv diff how
                     append o "| [format %g [dict get $r temp]] C | $cell | $tt $arc | $q | [format %g $s1][expr {$s2 ne "" ? ", [format %g $s2]" : ""}] | [format %.4f $mine] | [format %.4f $kv] | [format %+.4f $diff] | $how |\n"
                 }
+            }
+        }
+    }
+    return $o
+}
+
+# The table of one set (entries, unseen) per library and constraint arc;
+# the points that miss are added to the caller's misses.
+proc lithe::vseq::arc_rows {libs which label missesvar} {
+    upvar 1 $missesvar misses
+    set o "| temperature | cell | constraint | arc | $label | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $libs {
+        if {![dict exists $r constraints]} continue
+        dict for {cell per} [dict get $r constraints] {
+            dict for {ci m} $per {
+                if {$which eq "entries"} {
+                    set s $m
+                } elseif {[dict exists $m unseen]} {
+                    set s [dict get $m unseen]
+                } else {
+                    continue
+                }
+                set n [llength [dict get $s entries]]
+                set nlo 0
+                set nhi 0
+                set wlo {}
+                set whi {}
+                foreach e [dict get $s entries] {
+                    if {![dict get $e pass_lo]} { incr nlo }
+                    if {[dict get $e pass_hi]} { incr nhi }
+                    if {$wlo eq {} || [dict get $e share_lo] < [dict get $wlo share_lo]} { set wlo $e }
+                    if {$whi eq {} || [dict get $e share_hi] > [dict get $whi share_hi]} { set whi $e }
+                    if {![dict get $e ok]} { lappend misses [list $r $cell $m $e $which] }
+                }
+                append o "| [format %g [dict get $r temp]] C | $cell | [dict get $m timing_type] | [dict get $m arc] | $n | $nlo/$n | $nhi/$n | [worst_text $wlo lo] | [worst_text $whi hi] | [expr {[dict get $s fails] ? "**FAIL**" : "pass"}] |\n"
             }
         }
     }

@@ -1,5 +1,5 @@
 # LITHE test case: constraints for latch_path.v (OpenSTA).  Every value is
-# stated once in latch_path.spec; tests/latch_signoff.test compares them.
+# stated once in latch_path.spec; tests/signoff_latch.test compares them.
 # Times in ns, capacitance in pF (the library's units).
 
 # SLEEP_B high from 0 to 5 ns (transparent), closing at 5 ns.

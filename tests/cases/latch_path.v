@@ -1,5 +1,5 @@
 // LITHE test case: a path into the isolation latch, for OpenSTA's setup and
-// hold checks at its D (lithe::signoff::latch_path, tests/latch_signoff.test).
+// hold checks at its D (lithe::signoff::latch_path, tests/signoff_latch.test).
 // The latch's enable SLEEP_B comes straight from the clock port clk_sb
 // (latch_path.sdc: a propagated clock, so that the slew at SLEEP_B is the
 // port's input transition); D comes from an inputiso1n, launched from the

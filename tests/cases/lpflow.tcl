@@ -15,7 +15,8 @@ define_arc sky130_fd_sc_hd__lpflow_clkbufkapwr_2 -related_pin A -pin X -timing_s
 define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
 # the isolation latch: transparent while SLEEP_B is high, closes on its fall
 define_cell sky130_fd_sc_hd__lpflow_inputisolatch_1 -netlist extracted
-set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -from_kit -refine {1 0}
+set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -from_kit -refine {1 0} \
+    -constraint_index_1 {0.01 0.13 0.25 0.5 0.75 1.0 1.5} -constraint_index_2 {0.01 0.13 0.25 0.5 0.75 1.0 1.5}
 define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin D -pin Q -timing_sense positive_unate -when "SLEEP_B"
 define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin Q -timing_type rising_edge
 define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin D -timing_type setup_falling

@@ -151,6 +151,7 @@ proc lithe::proc::comb_delay::collect {ctx state} {
     set def [dict get $ctx def]
     set grid [dict get $def grid]
     set arcs [lithe::design::arcs_of $def combinational]
+    if {![llength $arcs]} { return {} }
     # measured values: arc -> quantity -> i1 -> i2 -> value (library units)
     set m {}
     dict for {id entry} [dict get $state measures] {

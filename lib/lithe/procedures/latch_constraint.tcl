@@ -26,7 +26,7 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
     set arcs [lithe::design::arcs_of [dict get $ctx def] $types]
     if {![llength $arcs]} { return [list {} $state] }
     if {![dict exists $state items]} {
-        lassign [lithe::latchprobe::kit_template $ctx $types] tname tgroup i1s i2s
+        lassign [lithe::latchprobe::grid $ctx $types] tname tgroup i1s i2s
         set items {}
         set ai 0
         foreach arc $arcs {
@@ -49,7 +49,7 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
         dict set state items $items
         dict set state grid [list $tname $tgroup $i1s $i2s]
         dict set state round 0
-        return [list [decks $ctx $arcs $state] $state]
+        return [decks $ctx $arcs $state]
     }
     # the outputs of the last round move every bisection on
     set round [dict get $state round]
@@ -57,17 +57,14 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
     set k 0
     foreach it [dict get $state items] {
         set arc [lindex $arcs [dict get $it ai]]
-        set id [deck_id $ctx $arc $round]
-        set raw [dict get $state outputs $id]
-        set values [lithe::measure::parse $raw]
         set b [dict get $it b]
         if {$round == 0} {
-            lassign [outcome $ctx $arc $it [tag $k hi] $values $raw {}] hi_pass ref
+            lassign [outcome $ctx $arc $it [tag $k hi] $state {}] hi_pass ref
             dict set it ref $ref
-            lassign [outcome $ctx $arc $it [tag $k lo] $values $raw $ref] lo_pass
+            lassign [outcome $ctx $arc $it [tag $k lo] $state $ref] lo_pass
             set b [lithe::bisect::bracket $b $hi_pass $lo_pass [describe $ctx $arc $it]]
         } else {
-            lassign [outcome $ctx $arc $it [tag $k mid] $values $raw [dict get $it ref]] pass
+            lassign [outcome $ctx $arc $it [tag $k mid] $state [dict get $it ref]] pass
             set b [lithe::bisect::narrow $b $pass]
         }
         dict set it b $b
@@ -77,7 +74,7 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
     dict set state items $items
     dict set state round [incr round]
     if {[lithe::bisect::done [dict get [lindex $items 0] b]]} { return [list {} $state] }
-    return [list [decks $ctx $arcs $state] $state]
+    return [decks $ctx $arcs $state]
 }
 
 proc lithe::proc::latch_constraint::tag {k role} { return p${k}_$role }
@@ -87,12 +84,8 @@ proc lithe::proc::latch_constraint::describe {ctx arc it} {
     return "cell [dict get $ctx cell] arc [dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_type], data [dict get $it edge]) point ([dict get $it i1],[dict get $it i2]) enable transition [dict get $it sc] ns, data transition [dict get $it sd] ns, at [lithe::cond::temp $cond] C"
 }
 
-proc lithe::proc::latch_constraint::deck_id {ctx arc round} {
-    set net [dict get $ctx def net]
-    return "[dict get $ctx cell]/[dict get $arc related_pin]->[dict get $arc pin]/[dict get $arc timing_type]/[dict get $net mode]/[lithe::cond::key [dict get $ctx cond]]/round$round"
-}
-
-# The decks of the next round: per arc, the probes of its entries.
+# The decks of the next round: per arc, the probes of its entries; where
+# each probe's output will be kept in the state.  -> {decks state}.
 proc lithe::proc::latch_constraint::decks {ctx arcs state} {
     set round [dict get $state round]
     set per {}
@@ -109,13 +102,14 @@ proc lithe::proc::latch_constraint::decks {ctx arcs state} {
         incr k
     }
     set out {}
+    dict set state where {}
     dict for {ai probes} $per {
         set arc [lindex $arcs $ai]
-        set d [lithe::latchprobe::deck $ctx $arc [dict get $arc timing_type] $round $probes]
-        if {[dict get $d id] ne [deck_id $ctx $arc $round]} { error "latch_constraint: deck id mismatch" }
-        lappend out $d
+        lassign [lithe::latchprobe::decks $ctx $arc [dict get $arc timing_type] $round $probes] d w
+        lappend out {*}$d
+        dict set state where [dict merge [dict get $state where] $w]
     }
-    return $out
+    return [list $out $state]
 }
 
 # The bracket {lo hi} (ns) of an entry: at hi the data's ramp ends 1 ns
@@ -177,11 +171,14 @@ proc lithe::proc::latch_constraint::probe {ctx arc it x tag} {
         tstop [expr {$tend + 0.01}] measures $measures optional $optional]
 }
 
-# A probe's verdict: {pass delay}.  Setup: the output settles at the new
+# A probe's verdict, from the output of the deck that held it: {pass
+# delay}.  Setup: the output settles at the new
 # level and its delay is within the pushout of ref ("" for the relaxed run
 # itself, which gives ref).  Hold: the output never leaves the old level's
 # band.
-proc lithe::proc::latch_constraint::outcome {ctx arc it tag values raw ref} {
+proc lithe::proc::latch_constraint::outcome {ctx arc it tag state ref} {
+    set raw [dict get $state outputs [dict get $state where $tag]]
+    set values [lithe::measure::parse $raw]
     set v [expr {[dict get $it edge] eq "rise"}]
     set out [dict get $arc latch output]
     set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_type])" \

@@ -29,7 +29,7 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
     set arcs [arcs [dict get $ctx def]]
     if {![llength $arcs]} { return [list {} $state] }
     if {![dict exists $state items]} {
-        lassign [lithe::latchprobe::kit_template $ctx min_pulse_width] tname tgroup i1s
+        lassign [lithe::latchprobe::grid $ctx min_pulse_width] tname tgroup i1s
         set items {}
         set ai 0
         foreach arc $arcs {
@@ -48,23 +48,21 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
         dict set state items $items
         dict set state grid [list $tname $tgroup $i1s]
         dict set state round 0
-        return [list [decks $ctx $arcs $state] $state]
+        return [decks $ctx $arcs $state]
     }
     set round [dict get $state round]
     set items {}
     set k 0
     foreach it [dict get $state items] {
         set arc [lindex $arcs [dict get $it ai]]
-        set raw [dict get $state outputs [deck_id $ctx $arc $round]]
-        set values [lithe::measure::parse $raw]
         set b [dict get $it b]
         if {$round == 0} {
-            lassign [outcome $ctx $arc $it p${k}_hi $values $raw {}] hi_pass ref
+            lassign [outcome $ctx $arc $it p${k}_hi $state {}] hi_pass ref
             dict set it ref $ref
-            lassign [outcome $ctx $arc $it p${k}_lo $values $raw $ref] lo_pass
+            lassign [outcome $ctx $arc $it p${k}_lo $state $ref] lo_pass
             set b [lithe::bisect::bracket $b $hi_pass $lo_pass [describe $ctx $arc $it]]
         } else {
-            lassign [outcome $ctx $arc $it p${k}_mid $values $raw [dict get $it ref]] pass
+            lassign [outcome $ctx $arc $it p${k}_mid $state [dict get $it ref]] pass
             set b [lithe::bisect::narrow $b $pass]
         }
         dict set it b $b
@@ -74,15 +72,11 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
     dict set state items $items
     dict set state round [incr round]
     if {[lithe::bisect::done [dict get [lindex $items 0] b]]} { return [list {} $state] }
-    return [list [decks $ctx $arcs $state] $state]
+    return [decks $ctx $arcs $state]
 }
 
 proc lithe::proc::min_pulse_width::describe {ctx arc it} {
     return "cell [dict get $ctx cell] arc [dict get $arc related_pin] (min_pulse_width, data [dict get $it v]) point ([dict get $it i1]) transition [dict get $it sc] ns, at [lithe::cond::temp [dict get $ctx cond]] C"
-}
-
-proc lithe::proc::min_pulse_width::deck_id {ctx arc round} {
-    return "[dict get $ctx cell]/[dict get $arc related_pin]->[dict get $arc pin]/min_pulse_width/[dict get $ctx def net mode]/[lithe::cond::key [dict get $ctx cond]]/round$round"
 }
 
 proc lithe::proc::min_pulse_width::decks {ctx arcs state} {
@@ -101,10 +95,13 @@ proc lithe::proc::min_pulse_width::decks {ctx arcs state} {
         incr k
     }
     set out {}
+    dict set state where {}
     dict for {ai probes} $per {
-        lappend out [lithe::latchprobe::deck $ctx [lindex $arcs $ai] min_pulse_width $round $probes]
+        lassign [lithe::latchprobe::decks $ctx [lindex $arcs $ai] min_pulse_width $round $probes] d w
+        lappend out {*}$d
+        dict set state where [dict merge [dict get $state where] $w]
     }
-    return $out
+    return [list $out $state]
 }
 
 # One probe at width w (ns): after the prelude (the latch holds !V, data
@@ -158,7 +155,9 @@ proc lithe::proc::min_pulse_width::probe {ctx arc it w tag} {
 
 # {pass delay}: the output settles at V, its delay within the pushout of
 # ref ("" for the wide pulse, which gives ref).
-proc lithe::proc::min_pulse_width::outcome {ctx arc it tag values raw ref} {
+proc lithe::proc::min_pulse_width::outcome {ctx arc it tag state ref} {
+    set raw [dict get $state outputs [dict get $state where $tag]]
+    set values [lithe::measure::parse $raw]
     set v [dict get $it v]
     set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin] (min_pulse_width)" \
         "([dict get $it i1])" "data $v"]

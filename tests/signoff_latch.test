@@ -7,7 +7,7 @@
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require lithe::verify
 
-set dir [test_dir latch_signoff]
+set dir [test_dir signoff_latch]
 set cases [file join $::root tests cases]
 set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
 # the spec: a dict, with comment lines

@@ -38,8 +38,10 @@ OpenSTA's interpolation of every delay and transition meets max(5%, 2 ps) agains
 direct transistor runs at points the tables never saw (doc/grid-refinement.md:
 the kit's grid misses by up to 2.8 times the allowed error, `{1 0}` and `{2 0}` by
 up to 1.4 and 1.2 times, `{1 1}` stays at 0.90 of it). The latch runs on `-refine {1 0}`
-(13x7) for its two delay arcs; its setup, hold and minimum pulse width on the kit's
-indices (doc/latch-criterion.md):
+(13x7) for its two delay arcs, and its setup, hold and minimum pulse width on a 7x7
+grid that holds the kit's 3x3 indices: on the kit's own the tables miss the
+criterion at their midpoints by up to 1.4 times max(5%, 5 ps), on 7x7 at none
+(doc/latch-criterion.md):
 
 ```tcl
 set_kit sky130A -corner tt -vdd 1.80
@@ -51,7 +53,8 @@ define_arc sky130_fd_sc_hd__lpflow_isobufsrc_1  -related_pin A     -pin X -timin
 ...
 define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
 define_cell sky130_fd_sc_hd__lpflow_inputisolatch_1 -netlist extracted
-set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -from_kit -refine {1 0}
+set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -from_kit -refine {1 0} \
+    -constraint_index_1 {0.01 0.13 0.25 0.5 0.75 1.0 1.5} -constraint_index_2 {0.01 0.13 0.25 0.5 0.75 1.0 1.5}
 define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin D -pin Q -timing_sense positive_unate -when "SLEEP_B"
 define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin Q -timing_type rising_edge
 define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin D -timing_type setup_falling
@@ -79,7 +82,7 @@ report, ends with error 1802.
 | `set_work_dir DIR` | where run folders and the cache live (default `$LITHE_WORK`, else `~/.cache/lithe`) |
 | `define_cell CELL [-netlist extracted\|plain]` | extracted: Magic extraction of the kit's layout with parasitic C, Netgen LVS against the kit netlist must say "Circuits match uniquely"; plain: the kit's netlist as shipped |
 | `define_arc CELL -related_pin P -pin Q [-timing_sense s] [-when cond] [-timing_type t]` | a timing arc. `combinational` (the default): `-when` (a conjunction such as `"A&!B"`) sets side inputs in the deck and is written as `when` and `sdf_cond`; side inputs it leaves open take the first non-masking state of the Boolean difference of the pin's `function`. A `-when` that masks the arc (1306), or a `-timing_sense` the function contradicts (1307), is refused; without `-timing_sense` the function gives it. A latch's state variable (`IQ`) stands for what it holds while transparent, so D->Q is an arc of `SLEEP_B&D`. A latch cell also takes `rising_edge`/`falling_edge` (enable -> output, the edge that opens it), `setup_*`/`hold_*` (data against the edge that closes it) and `min_pulse_width` (the enable's active pulse), checked against the kit's `latch` group (1309, 1310; no `-when`/`-timing_sense`, 1311) |
-| `set_grid CELL -from_kit \| -index_1 {..} -index_2 {..} [-refine {n1 n2}]` | table indices, by default the kit's; `-refine` keeps every index and inserts n1 (n2) geometric points into each index_1 (index_2) interval; the template is named for the size (`del_1_13_13`) and declared in the header |
+| `set_grid CELL -from_kit \| -index_1 {..} -index_2 {..} [-refine {n1 n2}] [-constraint_refine {n1 n2} \| -constraint_index_1 {..} -constraint_index_2 {..}]` | table indices, by default the kit's; `-refine` keeps every index and inserts n1 (n2) geometric points into each index_1 (index_2) interval; the template is named for the size (`del_1_13_13`) and declared in the header. A latch's setup, hold and pulse-width tables run the kit's indices of those tables, refined the same way by `-constraint_refine`, or the indices given (index_1 the enable's transition, index_2 the data's; templates `vio_7_7_1`, `constraint_7_0_1`) |
 | `set_temperature_sweep {T ...} \| -from -to -step` | temperatures in C, above absolute zero; a repeat (`{25 25.0}`) or two temperatures that would share a library name is refused; a fraction of a degree keeps its digits in the name (`025p5C`) |
 | `set_sim_option NAME VALUE` | an ngspice `.option` in every deck (and so in every cache key) |
 | `characterize` | one operating condition record `{corner vdd temp}` per sweep point; every registered procedure (comb_delay, pin_cap, latch_delay, latch_constraint, min_pulse_width) plans its decks for every cell and condition, every limit is checked before the first simulator starts, the decks run through the cache; one progress line per batch of decks on stderr |
@@ -142,7 +145,8 @@ output's direction from the library's `function`, the tables checked from its
    arc: max(5%, 2 ps); pin capacitance within 5% of the constant-current run; every
    setup, hold and pulse-width entry of the 25 C library (a seeded quarter of the
    others') run by the verifier's own probes (lib/lithe_verify/vseq.tcl) at the value
-   minus max(5%, 5 ps), which must fail the criterion, and plus it, which must pass.
+   minus max(5%, 5 ps), which must fail the criterion, and plus it, which must pass;
+   the same at every midpoint of those tables, around their bilinear interpolation.
 6. Planted faults in a copy of the 25 C library (rise/fall swapped, a table off by
    1000, a timing sense flipped, a pin capacitance doubled, the latch's rising_edge
    cell_rise/cell_fall swapped, its setup and hold tables swapped, setup

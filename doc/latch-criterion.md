@@ -61,7 +61,9 @@ temperature.
 ## What the verifier checks
 For each setup, hold and pulse-width entry at seeded points, a run at the tabled
 value minus max(5% of its magnitude, 5 ps) must fail the criterion above, and a
-run at the tabled value plus that margin must pass.
+run at the tabled value plus that margin must pass; and at every midpoint between
+adjacent indices (a seeded quarter outside 25 C) the same two runs around the
+table's bilinear interpolation there, which is what OpenSTA computes.
 
 ## Resolution and time step (measured)
 - 12 bisection iterations halve brackets of 1.3 to 6.3 ns (both ramps plus
@@ -76,3 +78,36 @@ run at the tabled value plus that margin must pass.
   steps against 1 ps steps (0.7 ps on rerun): largest difference 0.93 ps
   (setup_falling fall_constraint, slowest ramps, one final bracket), at 4.2
   times fewer core-seconds (114 against 482 for both temperatures).
+
+## The constraint grid (measured at 25 C, extracted netlist)
+OpenSTA interpolates a constraint table bilinearly on its indices. The tables were
+bisected on 9x9 grids, the kit's three indices (0.01, 0.5, 1.5 ns) with three points
+inserted into every interval, geometrically and arithmetically; a candidate grid made
+of some of those points is then interpolated at all the others and compared with the
+value bisected there, as a share of max(5%, 5 ps) (worst over the setup and hold
+tables, both edges, and the pulse width):
+
+| grid (index_1 x index_2) | entries | worst share |
+|---|---|---|
+| the kit's 3x3 | 9 | 3.13 (3.21 at the geometric points) |
+| kit refined {1 1}, geometric (0.0707, 0.866 added) | 25 | 1.96 |
+| kit refined {1 1}, arithmetic (0.255, 1.0 added) | 25 | 1.21 |
+| best 5x5 of the arithmetic points | 25 | 1.19 |
+| best 6x5 | 30 | 1.08 |
+| best 6x6: {0.01 0.1325 0.255 0.5 0.75 1.5} x {0.01 0.1325 0.255 0.5 1.0 1.5} | 36 | 0.83 |
+
+The tables curve most at small transitions (setup and hold move like the square root
+of the enable's and the data's transition), so points are needed there, not a finer
+geometric spacing. The verifier then checks a written grid at every midpoint of its
+indices (section 8 of the report), run against the criterion at the bilinear value
+minus and plus max(5%, 5 ps). At 25 C:
+
+| grid | entries | midpoints missed | core-s (characterise, 25 C) |
+|---|---|---|---|
+| the kit's 3x3 | 39 | 3 of 18 (worst 1.41 times the margin, min_pulse_width) | 50 |
+| 6x6 rounded, {0.01 0.13 0.25 0.5 0.75 1.5} x {0.01 0.13 0.25 0.5 1.0 1.5} | 150 | 1 of 105: hold rise_constraint at (0.07, 0.75), 0.97 | 160 |
+| 7x7, {0.01 0.13 0.25 0.5 0.75 1.0 1.5} on both | 203 | none of 150 | 255 |
+
+The main job uses the 7x7 grid:
+`-constraint_index_1 {0.01 0.13 0.25 0.5 0.75 1.0 1.5} -constraint_index_2 {0.01
+0.13 0.25 0.5 0.75 1.0 1.5}`.

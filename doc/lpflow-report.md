@@ -37,26 +37,26 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 | lithe_sky130_fd_sc_hd__tt_100C_1v80 | 0 | 0 | 1 | 0 | pass |
 | lithe_sky130_fd_sc_hd__tt_125C_1v80 | 0 | 0 | 1 | 0 | pass |
 | lithe_sky130_fd_sc_hd__tt_150C_1v80 | 0 | 0 | 1 | 0 | pass |
-- note lithe_sky130_fd_sc_hd__tt_n40C_1v80: line 1374: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.03114359)
-- note lithe_sky130_fd_sc_hd__tt_025C_1v80: line 1374: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 9 negative delays (min -0.04569916)
-- note lithe_sky130_fd_sc_hd__tt_100C_1v80: line 1374: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 8 negative delays (min -0.03739082)
-- note lithe_sky130_fd_sc_hd__tt_125C_1v80: line 1376: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.03212828)
-- note lithe_sky130_fd_sc_hd__tt_150C_1v80: line 1376: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.02617364)
+- note lithe_sky130_fd_sc_hd__tt_n40C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.03114359)
+- note lithe_sky130_fd_sc_hd__tt_025C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 9 negative delays (min -0.04569916)
+- note lithe_sky130_fd_sc_hd__tt_100C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 8 negative delays (min -0.03739082)
+- note lithe_sky130_fd_sc_hd__tt_125C_1v80: line 1392: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.03212828)
+- note lithe_sky130_fd_sc_hd__tt_150C_1v80: line 1392: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.02617364)
 
 ## 3. Yosys + ABC map a design onto each library (check -assert, only the library's cells)
 
 | library | design | cells used | verdict |
 |---|---|---|---|
 | lithe_sky130_fd_sc_hd__tt_n40C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.15783 / -0.15783 (0.00 of the bound); setup_fall 0.15137 / 0.15137 (0.00 of the bound); hold_rise 0.17482 / 0.17482 (0.00 of the bound); hold_fall -0.09501 / -0.09501 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.16159 / -0.16159 (0.00 of the bound); setup_fall 0.13791 / 0.13791 (0.00 of the bound); hold_rise 0.17821 / 0.17821 (0.00 of the bound); hold_fall -0.08319 / -0.08319 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_025C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.12834 / -0.12834 (0.00 of the bound); setup_fall 0.15753 / 0.15753 (0.00 of the bound); hold_rise 0.14560 / 0.14560 (0.00 of the bound); hold_fall -0.10240 / -0.10240 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.13559 / -0.13559 (0.00 of the bound); setup_fall 0.14460 / 0.14460 (0.00 of the bound); hold_rise 0.15278 / 0.15278 (0.00 of the bound); hold_fall -0.09132 / -0.09132 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_100C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.09915 / -0.09915 (0.00 of the bound); setup_fall 0.16367 / 0.16367 (0.00 of the bound); hold_rise 0.11654 / 0.11654 (0.00 of the bound); hold_fall -0.10779 / -0.10779 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.10888 / -0.10888 (0.00 of the bound); setup_fall 0.15209 / 0.15209 (0.00 of the bound); hold_rise 0.12542 / 0.12542 (0.00 of the bound); hold_fall -0.09799 / -0.09799 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_125C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_125C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.09107 / -0.09107 (0.00 of the bound); setup_fall 0.16547 / 0.16547 (0.00 of the bound); hold_rise 0.10821 / 0.10821 (0.00 of the bound); hold_fall -0.10864 / -0.10864 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_125C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.10098 / -0.10098 (0.00 of the bound); setup_fall 0.15416 / 0.15416 (0.00 of the bound); hold_rise 0.11771 / 0.11771 (0.00 of the bound); hold_fall -0.09956 / -0.09956 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_150C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_150C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.08359 / -0.08359 (0.00 of the bound); setup_fall 0.16705 / 0.16705 (0.00 of the bound); hold_rise 0.10119 / 0.10119 (0.00 of the bound); hold_fall -0.10897 / -0.10897 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_150C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.09326 / -0.09326 (0.00 of the bound); setup_fall 0.15626 / 0.15626 (0.00 of the bound); hold_rise 0.11073 / 0.11073 (0.00 of the bound); hold_fall -0.10034 / -0.10034 (0.00 of the bound) | pass |
 
 ## 4. Against the kit's tables and pin capacitances
 
@@ -355,21 +355,41 @@ The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per 
 
 | temperature | cell | constraint | arc | entries checked | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 6 | 6/6 | 6/6 | 1.09 (fall at (1.5, 0.5)) | 0.92 (fall at (1.5, 0.5)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 3 | 3/3 | 3/3 | 1.73 (fall at (1.5, 0.01)) | 0.45 (fall at (1.5, 0.01)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 2 | 2/2 | 2/2 | 10.00 (rise at (0.01)) | 0.48 (rise at (0.5)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 18 | 18/18 | 18/18 | 1.07 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 18 | 18/18 | 18/18 | 1.30 (fall at (1.5, 0.01)) | 0.68 (fall at (1.5, 0.5)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 3 | 3/3 | 3/3 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 6 | 6/6 | 6/6 | 1.05 (fall at (1.5, 0.01)) | 0.94 (fall at (1.5, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 2 | 2/2 | 2/2 | 1.56 (fall at (0.5, 0.5)) | 0.66 (fall at (0.5, 0.5)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 10.00 (rise at (0.5)) | 0.56 (rise at (0.5)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 5 | 5/5 | 5/5 | 10.00 (fall at (0.5, 0.01)) | 0.83 (fall at (0.5, 0.01)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 5 | 5/5 | 5/5 | 1.32 (rise at (0.01, 1.5)) | 0.77 (rise at (0.01, 1.5)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 64.02 (rise at (0.5)) | 0.57 (rise at (0.5)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 3 | 3/3 | 3/3 | 10.00 (fall at (0.5, 0.5)) | 0.43 (fall at (0.5, 0.5)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 7 | 7/7 | 7/7 | 1.19 (fall at (1.5, 0.5)) | 0.82 (fall at (1.5, 0.5)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 64.60 (rise at (0.5)) | 0.59 (rise at (0.5)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 23 | 23/23 | 23/23 | 1.05 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.13)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 23 | 23/23 | 23/23 | 1.35 (fall at (1.5, 0.5)) | 0.64 (fall at (0.5, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 3 | 3/3 | 3/3 | 1.51 (rise at (1.5)) | 0.65 (rise at (1.5)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 | 98/98 | 98/98 | 1.30 (fall at (1.5, 0.01)) | 0.71 (fall at (1.5, 0.13)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 | 7/7 | 7/7 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 23 | 23/23 | 23/23 | 10.00 (rise at (0.5, 1)) | 0.82 (fall at (1.5, 1)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 22 | 22/22 | 22/22 | 1.20 (fall at (1.5, 0.5)) | 0.77 (fall at (1.5, 0.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 1.54 (rise at (1)) | 0.66 (rise at (1)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 14 | 14/14 | 14/14 | 1.05 (fall at (1.5, 0.01)) | 0.94 (fall at (1.5, 0.01)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 24 | 24/24 | 24/24 | 1.32 (rise at (0.5, 1.5)) | 0.77 (rise at (0.5, 1.5)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 3 | 3/3 | 3/3 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 16 | 16/16 | 16/16 | 1.11 (fall at (1.5, 0.5)) | 0.88 (fall at (1.5, 0.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 26 | 26/26 | 26/26 | 1.18 (fall at (1.5, 0.75)) | 0.79 (fall at (1.5, 0.75)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 10.00 (rise at (0.13)) | 0.01 (rise at (0.13)) | pass |
+
+Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs (all of the 25 C library's points, a seeded quarter of the others', at least one per table). It measures whether the grid is fine enough for the criterion between its entries.
+
+| temperature | cell | constraint | arc | unseen points checked | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 16 | 16/16 | 16/16 | 1.10 (fall at (0.875, 0.19)) | 0.95 (fall at (0.875, 0.07)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 16 | 16/16 | 16/16 | 1.19 (rise at (0.07, 1.25)) | 0.73 (rise at (0.375, 0.875)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 3 | 3/3 | 3/3 | 1.83 (rise at (0.875)) | 0.55 (rise at (0.875)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 | 72/72 | 72/72 | 1.07 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 | 72/72 | 72/72 | 1.10 (rise at (0.07, 1.25)) | 0.77 (rise at (0.375, 0.875)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 | 6/6 | 6/6 | 1.56 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 19 | 19/19 | 19/19 | 10.00 (rise at (0.375, 1.25)) | 0.63 (fall at (0.625, 0.375)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 14 | 14/14 | 14/14 | 1.22 (rise at (0.07, 0.375)) | 0.77 (fall at (0.625, 0.19)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 2 | 2/2 | 2/2 | 1.52 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 20 | 20/20 | 20/20 | 1.09 (fall at (1.25, 0.19)) | 0.90 (fall at (1.25, 0.19)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 16 | 16/16 | 16/16 | 1.10 (fall at (1.25, 0.07)) | 0.79 (fall at (0.625, 0.19)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 10.00 (rise at (0.07)) | 0.01 (rise at (0.07)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 18 | 18/18 | 18/18 | 1.11 (fall at (1.25, 0.07)) | 0.94 (fall at (1.25, 0.07)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 21 | 21/21 | 21/21 | 1.08 (fall at (1.25, 0.07)) | 0.83 (rise at (0.375, 1.25)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 1.64 (rise at (0.875)) | 0.67 (rise at (0.875)) | pass |
 
 Beside the kit's tables at the kit's indices (LITHE's entry where the kit's index is one of LITHE's, else LITHE's table interpolated linearly). Reported only, no bound: the kit's criterion is unpublished.
 
@@ -469,11 +489,11 @@ Copies of lithe_sky130_fd_sc_hd__tt_025C_1v80, each with one fault, verified as 
 | inside_entry | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate): 0.5730074000 -> 0.573294 (0.5 x the allowed error) | clean | 0 | 0 | pass |
 | near_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021601717 -> 0.00232218 (1.5 x the allowed error) | caught | 1 | 0 | pass |
 | inside_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021601717 -> 0.00221418 (0.5 x the allowed error) | clean | 0 | 0 | pass |
-| setup_hold_swapped | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 36 | 0 | pass |
-| setup_rise_fall_swapped | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 18 | 0 | pass |
-| mpw_halved | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 3 | 0 | pass |
+| setup_hold_swapped | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 81 | 0 | pass |
+| setup_rise_fall_swapped | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 33 | 0 | pass |
+| mpw_halved | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 4 | 0 | pass |
 | setup_inside | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0230468750 -> -0.0240469 (1 ps earlier, inside the margin) | clean | 0 | 0 | pass |
 
 ## 10. Cache
 
-This verify asked for 7410 deck(s): 0 ngspice run(s) (0 core-s), 7410 from the cache. A rerun of the same script makes none.
+This verify asked for 7471 deck(s): 115 ngspice run(s) (821 core-s), 7356 from the cache. A rerun of the same script makes none.

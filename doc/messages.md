@@ -45,9 +45,10 @@ Messages in `$name` form show what the message fills in.
 | 1311 | lib/lithe/commands.tcl | define_arc $name $keys(-related_pin)->$keys(-pin) -timing_type $tt: -timing_sense and -when belong to combinational arcs; a $tt arc's follow from the latch |
 | 1401 | lib/lithe/commands.tcl | set_grid $name: give -from_kit or -index_1/-index_2, not both |
 | 1402 | lib/lithe/commands.tcl | set_grid $name: $k is required without -from_kit |
-| 1403 | lib/lithe/commands.tcl | set_grid $name $k: indices must be positive and increasing ($keys($k)) |
+| 1403 | lib/lithe/commands.tcl | set_grid $name $key: indices must be positive and increasing ($values) |
 | 1404 | lib/lithe/commands.tcl | set_grid $name -from_kit: the kit's Liberty has no delay table for $name |
-| 1405 | lib/lithe/commands.tcl | set_grid $name -refine '$r': give two counts {n1 n2} >= 0 |
+| 1405 | lib/lithe/commands.tcl | $cmd $name $key '$r': give two counts {n1 n2} >= 0 |
+| 1406 | lib/lithe/commands.tcl | set_grid $name: give -constraint_index_1 and -constraint_index_2 together, without -constraint_refine |
 | 1501 | lib/lithe/commands.tcl | set_temperature_sweep: $k is required with -from/-to/-step |
 | 1502 | lib/lithe/commands.tcl | set_temperature_sweep: need -step > 0 and -to >= -from |
 | 1503 | lib/lithe/commands.tcl | set_temperature_sweep: the list of temperatures is empty |
