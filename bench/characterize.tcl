@@ -63,8 +63,13 @@ foreach c [lithe::design::cell_names] {
     set cell [lithe::design::cell $c]
     set n [llength [lithe::design::arcs_of $cell {combinational rising_edge falling_edge}]]
     incr points [expr {$n * [llength [dict get $cell grid index_1]] * [llength [dict get $cell grid index_2]] * [llength $temps]}]
-    incr entries [expr {[llength [lithe::design::arcs_of $cell {setup_rising setup_falling hold_rising hold_falling}]] * 18 * [llength $temps]}]
-    incr entries [expr {[llength [lithe::design::arcs_of $cell min_pulse_width]] * 3 * [llength $temps]}]
+    set sh [llength [lithe::design::arcs_of $cell {setup_rising setup_falling hold_rising hold_falling}]]
+    set mpw [llength [lithe::design::arcs_of $cell min_pulse_width]]
+    if {$sh || $mpw} {
+        set ctx [lithe::char::context $c [lindex [lithe::design::conditions] 0]]
+        lassign [lithe::latchprobe::grid $ctx {setup_rising setup_falling hold_rising hold_falling min_pulse_width}] - - i1 i2
+        incr entries [expr {($sh * 2 * [llength $i1] * max(1, [llength $i2]) + $mpw * [llength $i1]) * [llength $temps]}]
+    }
 }
 set probes_per_entry [expr {2 + $lithe::bisect::iterations}]
 set core_s [expr {[dict get $cold run_ms] / 1000.0}]

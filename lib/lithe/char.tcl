@@ -11,7 +11,8 @@
 #   templates  name -> lu_table_template group (library level)
 #   cell       Liberty items for the cell group
 #   pins       pin -> Liberty items for that pin group
-#   limits     pin -> {max_capacitance v max_transition v} (output_limits)
+#   limits     pin -> {max_capacitance v max_transition v}
+#              (lithe::delaytab::output_limits)
 #   notes      lines for the library's header comment (how a figure is
 #              defined)
 # Every round runs the decks of every cell, condition and procedure as one
@@ -77,45 +78,6 @@ proc lithe::char::context {cellname cond} {
         models [lithe::kit::model_include $kit [lithe::work::read_file [dict get $net netlist]]] \
         options [lithe::design::option_line] \
         supplies [supplies $header [dict get $def kit] [lithe::cond::vdd $cond]]]
-}
-
-# The table template for the cell's grid: the kit's delay template when the
-# grid has its size, else one named for the size (del_1_13_7) with the
-# kit's variables.  {name group}.
-proc lithe::char::delay_template {ctx} {
-    set grid [dict get $ctx def grid]
-    set tab [lithe::design::kit_delay_table [dict get $ctx def kit]]
-    set kt {}
-    if {$tab ne {}} {
-        set kt [lithe::liberty::group [dict get $ctx header] lu_table_template [lindex [dict get $tab args] 0]]
-    }
-    if {$kt eq {}} {
-        lithe_error 5102 "cell [dict get $ctx cell]: the kit gives no delay table template to follow"
-    }
-    set n1 [llength [dict get $grid index_1]]
-    set n2 [llength [dict get $grid index_2]]
-    set kname [lindex [dict get $kt args] 0]
-    set name [expr {[regexp {^(.*_)\d+_\d+$} $kname -> stem] ? "$stem${n1}_$n2" : "${kname}_${n1}_$n2"}]
-    set seq {apply {{n} { set l {}; for {set i 1} {$i <= $n} {incr i} { lappend l $i }; join $l {, } }}}
-    set g [dict create type lu_table_template args [list $name] items [list \
-        [lithe::liberty::simple variable_1 [lithe::liberty::attr $kt variable_1]] \
-        [lithe::liberty::simple variable_2 [lithe::liberty::attr $kt variable_2]] \
-        [lithe::liberty::complex index_1 [{*}$seq $n1]] \
-        [lithe::liberty::complex index_2 [{*}$seq $n2]]]]
-    return [list $name $g]
-}
-
-# The limits of output pins from a procedure's tables: max_capacitance the
-# grid's largest load, max_transition the largest transition in them.
-# maxtr: pin -> transitions.  -> pin -> {attr value}; libwrite takes the
-# largest over the procedures.
-proc lithe::char::output_limits {grid maxtr} {
-    set out {}
-    dict for {pin trs} $maxtr {
-        dict set out $pin [dict create max_capacitance [lindex [dict get $grid index_2] end] \
-            max_transition [tcl::mathfunc::max {*}$trs]]
-    }
-    return $out
 }
 
 # Run the registered procedures (all, or those named) on cells at

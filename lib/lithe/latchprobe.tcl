@@ -14,6 +14,7 @@ package require lithe::cond
 package require lithe::liberty
 package require lithe::limits
 package require lithe::design
+package require lithe::bisect
 
 namespace eval lithe::latchprobe {
     namespace import ::lithe::cmdargs::lithe_error
@@ -61,6 +62,76 @@ proc lithe::latchprobe::what {ctx arcname point edge} {
 # it must exist, so a failed run is never read as a violation.
 proc lithe::latchprobe::settled {name output t what} {
     return [lithe::measure::find_at $name v($output) [expr {$t * 1e-9}] 1.0 $what]
+}
+
+# The rounds of a procedure's bisections, one per plan step.  state holds
+# items (each with ai, the arc's index in arcs, b, its lithe::bisect
+# record, and ref, the relaxed run's delay), round, and the outputs and
+# where of the last round; steps names the procedure's own:
+#   probe ctx arc item value tag        -> a probe (see deck)
+#   outcome ctx arc item tag state ref  -> {pass delay}
+#   describe ctx arc item               -> cell, arc, point, temperature
+# Round 0 runs both ends of every bracket (the passing end also the relaxed
+# run: its delay is ref) and checks that they bracket; each later round
+# runs every midpoint.  -> {decks state}, no decks once every bisection has
+# its count.
+proc lithe::latchprobe::rounds {ctx arcs state steps} {
+    set round [dict get $state round]
+    if {[dict exists $state outputs]} {
+        # the outputs of the last round move every bisection on
+        set items {}
+        set k 0
+        foreach it [dict get $state items] {
+            set arc [lindex $arcs [dict get $it ai]]
+            set b [dict get $it b]
+            if {$round == 0} {
+                lassign [{*}[dict get $steps outcome] $ctx $arc $it p${k}_hi $state {}] hi_pass ref
+                dict set it ref $ref
+                lassign [{*}[dict get $steps outcome] $ctx $arc $it p${k}_lo $state $ref] lo_pass
+                set b [lithe::bisect::bracket $b $hi_pass $lo_pass [{*}[dict get $steps describe] $ctx $arc $it]]
+            } else {
+                lassign [{*}[dict get $steps outcome] $ctx $arc $it p${k}_mid $state [dict get $it ref]] pass
+                set b [lithe::bisect::narrow $b $pass]
+            }
+            dict set it b $b
+            lappend items $it
+            incr k
+        }
+        dict set state items $items
+        dict set state round [incr round]
+        dict unset state outputs
+        if {[lithe::bisect::done [dict get [lindex $items 0] b]]} { return [list {} $state] }
+    }
+    # the next round's probes, per arc; where each one's output will be
+    set per {}
+    set k 0
+    foreach it [dict get $state items] {
+        set arc [lindex $arcs [dict get $it ai]]
+        set b [dict get $it b]
+        set probe [dict get $steps probe]
+        if {$round == 0} {
+            dict lappend per [dict get $it ai] [{*}$probe $ctx $arc $it [dict get $b hi] p${k}_hi] \
+                [{*}$probe $ctx $arc $it [dict get $b lo] p${k}_lo]
+        } else {
+            dict lappend per [dict get $it ai] [{*}$probe $ctx $arc $it [lithe::bisect::mid $b] p${k}_mid]
+        }
+        incr k
+    }
+    set out {}
+    dict set state where {}
+    dict for {ai probes} $per {
+        set arc [lindex $arcs $ai]
+        lassign [decks $ctx $arc [dict get $arc timing_type] $round $probes] d w
+        lappend out {*}$d
+        dict set state where [dict merge [dict get $state where] $w]
+    }
+    return [list $out $state]
+}
+
+# The raw output and parsed values of the deck that held a probe.
+proc lithe::latchprobe::output {state tag} {
+    set raw [dict get $state outputs [dict get $state where $tag]]
+    return [list $raw [lithe::measure::parse $raw]]
 }
 
 # The decks of an arc's round: its probes in as few decks as the cap on

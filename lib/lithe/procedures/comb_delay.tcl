@@ -8,6 +8,7 @@
 # transition between the output's slew trip points scaled by the derate.
 package provide lithe::proc::comb_delay 0.1
 package require lithe::char
+package require lithe::delaytab
 package require lithe::deck
 package require lithe::measure
 package require lithe::limits
@@ -17,8 +18,6 @@ package require lithe::func
 
 namespace eval lithe::proc::comb_delay {
     namespace import ::lithe::cmdargs::lithe_error
-    variable quantities {cell_rise rise_transition cell_fall fall_transition}
-    variable abbrev {cell_rise cr cell_fall cf rise_transition rt fall_transition ft}
     lithe::char::register comb_delay [namespace current]::plan [namespace current]::collect
 }
 
@@ -26,47 +25,14 @@ proc lithe::proc::comb_delay::arc_name {arc} {
     return "[dict get $arc related_pin]->[dict get $arc pin]"
 }
 
-# The measure name of a quantity at a grid point.
-proc lithe::proc::comb_delay::mname {q i1 i2} {
-    variable abbrev
-    return [dict get $abbrev $q]_${i1}_$i2
-}
-
 proc lithe::proc::comb_delay::plan {ctx state} {
-    if {[dict exists $state outputs]} { return [list {} $state] }
-    set cellname [dict get $ctx cell]
-    set def [dict get $ctx def]
-    set grid [dict get $def grid]
-    set kitcell [dict get $def kit]
-    set cond [dict get $ctx cond]
-    set units [lithe::liberty::units [dict get $ctx header] [dict get $ctx kit header_lib]]
-    lithe::limits::check_grid $cellname [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
-    set decks {}
-    set ai 0
-    foreach arc [lithe::design::arcs_of $def combinational] {
-        set lim [lithe::limits::cell_limits $kitcell [dict get $ctx header] \
-            [dict get $arc related_pin] [dict get $arc pin]]
-        set i1 0
-        foreach slew [dict get $grid index_1] {
-            set i2 0
-            foreach load [dict get $grid index_2] {
-                lithe::limits::check_point $cellname [arc_name $arc] $i1 $i2 $slew $load $lim
-                incr i2
-            }
-            lassign [row_deck $ctx $arc $i1 $slew $lim $units] d ms
-            lappend decks $d
-            dict set state measures [dict get $d id] [list $ai $ms]
-            incr i1
-        }
-        incr ai
-    }
-    return [list $decks $state]
+    return [lithe::delaytab::plan $ctx $state [lithe::design::arcs_of [dict get $ctx def] combinational] \
+        [namespace current]::row_deck]
 }
 
 # The deck of one index_1 row of an arc: {deck measures}, measures a list
 # of {quantity i1 i2 measure}.
 proc lithe::proc::comb_delay::row_deck {ctx arc i1 slew lim units} {
-    variable quantities
     set def [dict get $ctx def]
     set net [dict get $def net]
     set cond [dict get $ctx cond]
@@ -90,36 +56,17 @@ proc lithe::proc::comb_delay::row_deck {ctx arc i1 slew lim units} {
             set out_edge [lithe::deck::output_edge $sense $in_edge]
             set tramp [expr {[lithe::thresholds::ramp $thr $in_edge $slew] * $tu}]
             lassign [lithe::deck::rails $in_edge $vdd] v0 v1
-            lassign [lithe::thresholds::slew_levels $thr $out_edge] s_from s_to
-            # the transient ends once the output is 2% of the swing past its
-            # last trip point: the slow tail of a heavy load is not simulated
-            set stop [expr {$out_edge eq "rise" ? $s_to + 0.02 : $s_to - 0.02}]
-            # a bound the stop never comes near: a slow input into the
-            # cell's largest load takes ~3 ns from the ramp's end at 150 C
-            set tail [expr {$maxload ne "" && $maxload > 0 ? 2.0 + 6.0 * $load / $maxload : 2.0 + 8.0 * $load * $cu / 1e-12}]
-            set tstop [expr {$t0 + $tramp + $tail}]
-            set dq [expr {$out_edge eq "rise" ? "cell_rise" : "cell_fall"}]
-            set sq ${out_edge}_transition
-            set md [lithe::measure::trig_targ [mname $dq $i1 $i2] \
-                [list v($rp) [expr {$vdd * [dict get $thr in_$in_edge]}] $in_edge] \
-                [list v($pin) [expr {$vdd * [dict get $thr out_$out_edge]}] $out_edge] \
-                [expr {1.0 / [dict get $units time]}] \
-                [dict replace $what edge "output $out_edge ($dq)"]]
-            set mt [lithe::measure::trig_targ [mname $sq $i1 $i2] \
-                [list v($pin) [expr {$vdd * $s_from}] $out_edge] \
-                [list v($pin) [expr {$vdd * $s_to}] $out_edge] \
-                [expr {1.0 / [dict get $units time] / [dict get $thr derate]}] \
-                [dict replace $what edge "output $out_edge ($sq)"]]
-            lappend ms [list $dq $i1 $i2 $md] [list $sq $i1 $i2 $mt]
+            set pt [lithe::delaytab::point $ctx $units $what $i1 $i2 $rp $in_edge $pin $out_edge $t0 $tramp $load $maxload]
+            lappend ms {*}[dict get $pt entries]
             lappend blocks [lithe::deck::fill comb_delay_point.sp [dict create \
                 I1 $i1 I2 $i2 SLEW [lithe::deck::num $slew] LOAD [lithe::deck::num $load] \
                 LOAD_F [lithe::deck::num [expr {$load * $cu}]] \
                 RELATED_PIN $rp PIN $pin IN_EDGE $in_edge OUT_EDGE $out_edge \
                 VSRC V$rp PWL [lithe::deck::ramp_pwl $t0 $tramp $v0 $v1] \
-                STOP [lithe::deck::stop_when $pin $out_edge [expr {$vdd * $stop}]] \
-                TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num $tstop] TMAX tmax_$out_edge \
-                MEASURES [join [list [lithe::measure::emit $md] [lithe::measure::emit $mt]] \n] \
-                NEXT_TMAX [lithe::deck::next_tmax $out_edge [dict get $mt name] [expr {abs($s_to - $s_from)}]]]]
+                STOP [lithe::deck::stop_when $pin $out_edge [expr {$vdd * [dict get $pt stop]}]] \
+                TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [dict get $pt tstop]] TMAX tmax_$out_edge \
+                MEASURES [join [list [lithe::measure::emit [dict get $pt md]] [lithe::measure::emit [dict get $pt mt]]] \n] \
+                NEXT_TMAX [lithe::deck::next_tmax $out_edge [dict get $pt mt name] [dict get $pt swing]]]]
         }
         incr i2
     }
@@ -147,51 +94,20 @@ proc lithe::proc::comb_delay::row_deck {ctx arc i1 slew lim units} {
 }
 
 proc lithe::proc::comb_delay::collect {ctx state} {
-    variable quantities
-    set def [dict get $ctx def]
-    set grid [dict get $def grid]
-    set arcs [lithe::design::arcs_of $def combinational]
-    if {![llength $arcs]} { return {} }
-    # measured values: arc -> quantity -> i1 -> i2 -> value (library units)
-    set m {}
-    dict for {id entry} [dict get $state measures] {
-        lassign $entry ai ms
-        set raw [dict get $state outputs $id]
-        set values [lithe::measure::parse $raw]
-        foreach e $ms {
-            lassign $e q i1 i2 meas
-            dict set m $ai $q $i1 $i2 [lithe::measure::value $meas $values $raw]
-        }
+    return [lithe::delaytab::collect $ctx $state [lithe::design::arcs_of [dict get $ctx def] combinational] \
+        [namespace current]::header]
+}
+
+# A timing group's leading items: the arc, its sense, and its when (with
+# the sdf_cond of the same side state) where the user gave one.
+proc lithe::proc::comb_delay::header {arc} {
+    set items [list \
+        [lithe::liberty::simple related_pin [dict get $arc related_pin]] \
+        [lithe::liberty::simple timing_sense [dict get $arc timing_sense]] \
+        [lithe::liberty::simple timing_type [dict get $arc timing_type]]]
+    if {[dict get $arc when] ne ""} {
+        lappend items [lithe::liberty::simple when [dict get $arc when]] \
+            [lithe::liberty::simple sdf_cond [lithe::func::sdf_cond [dict get $arc side]]]
     }
-    lassign [lithe::char::delay_template $ctx] tname tgroup
-    set n1 [llength [dict get $grid index_1]]
-    set n2 [llength [dict get $grid index_2]]
-    set pins {}
-    set maxtr {}
-    set ai 0
-    foreach arc $arcs {
-        set pin [dict get $arc pin]
-        set items [list \
-            [lithe::liberty::simple related_pin [dict get $arc related_pin]] \
-            [lithe::liberty::simple timing_sense [dict get $arc timing_sense]] \
-            [lithe::liberty::simple timing_type [dict get $arc timing_type]]]
-        if {[dict get $arc when] ne ""} {
-            lappend items [lithe::liberty::simple when [dict get $arc when]] \
-                [lithe::liberty::simple sdf_cond [lithe::func::sdf_cond [dict get $arc side]]]
-        }
-        foreach q $quantities {
-            set rows {}
-            for {set i 0} {$i < $n1} {incr i} {
-                set row {}
-                for {set j 0} {$j < $n2} {incr j} { lappend row [dict get $m $ai $q $i $j] }
-                lappend rows $row
-            }
-            lappend items [lithe::liberty::table $q $tname [dict get $grid index_1] [dict get $grid index_2] $rows]
-            if {[string match *transition $q]} { dict lappend maxtr $pin {*}[concat {*}$rows] }
-        }
-        dict lappend pins $pin [lithe::liberty::group_item timing {} $items]
-        incr ai
-    }
-    return [dict create templates [dict create $tname $tgroup] pins $pins \
-        limits [lithe::char::output_limits $grid $maxtr]]
+    return $items
 }

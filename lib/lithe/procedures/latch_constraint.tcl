@@ -49,67 +49,15 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
         dict set state items $items
         dict set state grid [list $tname $tgroup $i1s $i2s]
         dict set state round 0
-        return [decks $ctx $arcs $state]
     }
-    # the outputs of the last round move every bisection on
-    set round [dict get $state round]
-    set items {}
-    set k 0
-    foreach it [dict get $state items] {
-        set arc [lindex $arcs [dict get $it ai]]
-        set b [dict get $it b]
-        if {$round == 0} {
-            lassign [outcome $ctx $arc $it [tag $k hi] $state {}] hi_pass ref
-            dict set it ref $ref
-            lassign [outcome $ctx $arc $it [tag $k lo] $state $ref] lo_pass
-            set b [lithe::bisect::bracket $b $hi_pass $lo_pass [describe $ctx $arc $it]]
-        } else {
-            lassign [outcome $ctx $arc $it [tag $k mid] $state [dict get $it ref]] pass
-            set b [lithe::bisect::narrow $b $pass]
-        }
-        dict set it b $b
-        lappend items $it
-        incr k
-    }
-    dict set state items $items
-    dict set state round [incr round]
-    if {[lithe::bisect::done [dict get [lindex $items 0] b]]} { return [list {} $state] }
-    return [decks $ctx $arcs $state]
+    return [lithe::latchprobe::rounds $ctx $arcs $state [dict create \
+        probe [namespace current]::probe outcome [namespace current]::outcome \
+        describe [namespace current]::describe]]
 }
-
-proc lithe::proc::latch_constraint::tag {k role} { return p${k}_$role }
 
 proc lithe::proc::latch_constraint::describe {ctx arc it} {
     set cond [dict get $ctx cond]
     return "cell [dict get $ctx cell] arc [dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_type], data [dict get $it edge]) point ([dict get $it i1],[dict get $it i2]) enable transition [dict get $it sc] ns, data transition [dict get $it sd] ns, at [lithe::cond::temp $cond] C"
-}
-
-# The decks of the next round: per arc, the probes of its entries; where
-# each probe's output will be kept in the state.  -> {decks state}.
-proc lithe::proc::latch_constraint::decks {ctx arcs state} {
-    set round [dict get $state round]
-    set per {}
-    set k 0
-    foreach it [dict get $state items] {
-        set arc [lindex $arcs [dict get $it ai]]
-        set b [dict get $it b]
-        if {$round == 0} {
-            dict lappend per [dict get $it ai] [probe $ctx $arc $it [dict get $b hi] [tag $k hi]] \
-                [probe $ctx $arc $it [dict get $b lo] [tag $k lo]]
-        } else {
-            dict lappend per [dict get $it ai] [probe $ctx $arc $it [lithe::bisect::mid $b] [tag $k mid]]
-        }
-        incr k
-    }
-    set out {}
-    dict set state where {}
-    dict for {ai probes} $per {
-        set arc [lindex $arcs $ai]
-        lassign [lithe::latchprobe::decks $ctx $arc [dict get $arc timing_type] $round $probes] d w
-        lappend out {*}$d
-        dict set state where [dict merge [dict get $state where] $w]
-    }
-    return [list $out $state]
 }
 
 # The bracket {lo hi} (ns) of an entry: at hi the data's ramp ends 1 ns
@@ -177,8 +125,7 @@ proc lithe::proc::latch_constraint::probe {ctx arc it x tag} {
 # itself, which gives ref).  Hold: the output never leaves the old level's
 # band.
 proc lithe::proc::latch_constraint::outcome {ctx arc it tag state ref} {
-    set raw [dict get $state outputs [dict get $state where $tag]]
-    set values [lithe::measure::parse $raw]
+    lassign [lithe::latchprobe::output $state $tag] raw values
     set v [expr {[dict get $it edge] eq "rise"}]
     set out [dict get $arc latch output]
     set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_type])" \

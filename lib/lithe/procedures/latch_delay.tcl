@@ -9,6 +9,7 @@
 # trip points scaled by the derate, as for the combinational arcs.
 package provide lithe::proc::latch_delay 0.1
 package require lithe::char
+package require lithe::delaytab
 package require lithe::deck
 package require lithe::measure
 package require lithe::limits
@@ -17,8 +18,6 @@ package require lithe::cond
 
 namespace eval lithe::proc::latch_delay {
     namespace import ::lithe::cmdargs::lithe_error
-    variable quantities {cell_rise rise_transition cell_fall fall_transition}
-    variable abbrev {cell_rise cr cell_fall cf rise_transition rt fall_transition ft}
     lithe::char::register latch_delay [namespace current]::plan [namespace current]::collect
 }
 
@@ -27,38 +26,10 @@ proc lithe::proc::latch_delay::arcs {def} {
 }
 
 proc lithe::proc::latch_delay::plan {ctx state} {
-    if {[dict exists $state outputs]} { return [list {} $state] }
-    set def [dict get $ctx def]
-    set arcs [arcs $def]
-    if {![llength $arcs]} { return [list {} $state] }
-    set cellname [dict get $ctx cell]
-    set grid [dict get $def grid]
-    set units [lithe::liberty::units [dict get $ctx header] [dict get $ctx kit header_lib]]
-    lithe::limits::check_grid $cellname [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
-    set decks {}
-    set ai 0
-    foreach arc $arcs {
-        set lim [lithe::limits::cell_limits [dict get $def kit] [dict get $ctx header] \
-            [dict get $arc related_pin] [dict get $arc pin]]
-        set i1 0
-        foreach slew [dict get $grid index_1] {
-            set i2 0
-            foreach load [dict get $grid index_2] {
-                lithe::limits::check_point $cellname "[dict get $arc related_pin]->[dict get $arc pin]" $i1 $i2 $slew $load $lim
-                incr i2
-            }
-            lassign [row_deck $ctx $arc $i1 $slew $lim $units] d ms
-            lappend decks $d
-            dict set state measures [dict get $d id] [list $ai $ms]
-            incr i1
-        }
-        incr ai
-    }
-    return [list $decks $state]
+    return [lithe::delaytab::plan $ctx $state [arcs [dict get $ctx def]] [namespace current]::row_deck]
 }
 
 proc lithe::proc::latch_delay::row_deck {ctx arc i1 slew lim units} {
-    variable abbrev
     set def [dict get $ctx def]
     set net [dict get $def net]
     set cond [dict get $ctx cond]
@@ -86,26 +57,10 @@ proc lithe::proc::latch_delay::row_deck {ctx arc i1 slew lim units} {
             set t0 [dict get $pre ready]
             set tramp [expr {[lithe::thresholds::ramp $thr $open $slew] * $tu}]
             lassign [lithe::deck::rails $open $vdd] v0 v1
-            lassign [lithe::thresholds::slew_levels $thr $out_edge] s_from s_to
-            set stop [expr {$out_edge eq "rise" ? $s_to + 0.02 : $s_to - 0.02}]
-            # as comb_delay: a bound the stop never comes near
-            set tail [expr {$maxload ne "" && $maxload > 0 ? 2.0 + 6.0 * $load / $maxload : 2.0 + 8.0 * $load * $cu / 1e-12}]
-            set tstop [expr {$t0 + $tramp + $tail}]
-            set dq cell_$out_edge
-            set sq ${out_edge}_transition
             # the enable's first crossing of its trip point in the opening
             # direction is the measured edge (the prelude only closes it)
-            set md [lithe::measure::trig_targ [dict get $abbrev $dq]_${i1}_$i2 \
-                [list v($rp) [expr {$vdd * [dict get $thr in_$open]}] $open] \
-                [list v($pin) [expr {$vdd * [dict get $thr out_$out_edge]}] $out_edge] \
-                [expr {1.0 / [dict get $units time]}] \
-                [dict replace $what edge "output $out_edge ($dq)"]]
-            set mt [lithe::measure::trig_targ [dict get $abbrev $sq]_${i1}_$i2 \
-                [list v($pin) [expr {$vdd * $s_from}] $out_edge] \
-                [list v($pin) [expr {$vdd * $s_to}] $out_edge] \
-                [expr {1.0 / [dict get $units time] / [dict get $thr derate]}] \
-                [dict replace $what edge "output $out_edge ($sq)"]]
-            lappend ms [list $dq $i1 $i2 $md] [list $sq $i1 $i2 $mt]
+            set pt [lithe::delaytab::point $ctx $units $what $i1 $i2 $rp $open $pin $out_edge $t0 $tramp $load $maxload]
+            lappend ms {*}[dict get $pt entries]
             lappend blocks [lithe::deck::fill latch_delay_point.sp [dict create \
                 I1 $i1 I2 $i2 SLEW [lithe::deck::num $slew] LOAD [lithe::deck::num $load] \
                 LOAD_F [lithe::deck::num [expr {$load * $cu}]] \
@@ -113,10 +68,10 @@ proc lithe::proc::latch_delay::row_deck {ctx arc i1 slew lim units} {
                 DATA_PWL [lithe::deck::pwl_points [dict get $pre data]] \
                 ENABLE_PWL [lithe::deck::pwl_points [concat [dict get $pre enable] \
                     [list $t0 $v0 [expr {$t0 + $tramp}] $v1]]] \
-                STOP [lithe::deck::stop_when $pin $out_edge [expr {$vdd * $stop}]] \
-                TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num $tstop] TMAX tmax_$out_edge \
-                MEASURES [join [list [lithe::measure::emit $md] [lithe::measure::emit $mt]] \n] \
-                NEXT_TMAX [lithe::deck::next_tmax $out_edge [dict get $mt name] [expr {abs($s_to - $s_from)}]]]]
+                STOP [lithe::deck::stop_when $pin $out_edge [expr {$vdd * [dict get $pt stop]}]] \
+                TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [dict get $pt tstop]] TMAX tmax_$out_edge \
+                MEASURES [join [list [lithe::measure::emit [dict get $pt md]] [lithe::measure::emit [dict get $pt mt]]] \n] \
+                NEXT_TMAX [lithe::deck::next_tmax $out_edge [dict get $pt mt name] [dict get $pt swing]]]]
         }
         incr i2
     }
@@ -140,46 +95,12 @@ proc lithe::proc::latch_delay::row_deck {ctx arc i1 slew lim units} {
 }
 
 proc lithe::proc::latch_delay::collect {ctx state} {
-    variable quantities
-    set def [dict get $ctx def]
-    set arcs [arcs $def]
-    if {![llength $arcs]} { return {} }
-    set grid [dict get $def grid]
-    set m {}
-    dict for {id entry} [dict get $state measures] {
-        lassign $entry ai ms
-        set raw [dict get $state outputs $id]
-        set values [lithe::measure::parse $raw]
-        foreach e $ms {
-            lassign $e q i1 i2 meas
-            dict set m $ai $q $i1 $i2 [lithe::measure::value $meas $values $raw]
-        }
-    }
-    lassign [lithe::char::delay_template $ctx] tname tgroup
-    set n1 [llength [dict get $grid index_1]]
-    set n2 [llength [dict get $grid index_2]]
-    set pins {}
-    set maxtr {}
-    set ai 0
-    foreach arc $arcs {
-        set pin [dict get $arc pin]
-        set items [list \
-            [lithe::liberty::simple related_pin [dict get $arc related_pin]] \
-            [lithe::liberty::simple timing_sense non_unate] \
-            [lithe::liberty::simple timing_type [dict get $arc timing_type]]]
-        foreach q $quantities {
-            set rows {}
-            for {set i 0} {$i < $n1} {incr i} {
-                set row {}
-                for {set j 0} {$j < $n2} {incr j} { lappend row [dict get $m $ai $q $i $j] }
-                lappend rows $row
-            }
-            lappend items [lithe::liberty::table $q $tname [dict get $grid index_1] [dict get $grid index_2] $rows]
-            if {[string match *transition $q]} { dict lappend maxtr $pin {*}[concat {*}$rows] }
-        }
-        dict lappend pins $pin [lithe::liberty::group_item timing {} $items]
-        incr ai
-    }
-    return [dict create templates [dict create $tname $tgroup] pins $pins \
-        limits [lithe::char::output_limits $grid $maxtr]]
+    return [lithe::delaytab::collect $ctx $state [arcs [dict get $ctx def]] [namespace current]::header]
+}
+
+proc lithe::proc::latch_delay::header {arc} {
+    return [list \
+        [lithe::liberty::simple related_pin [dict get $arc related_pin]] \
+        [lithe::liberty::simple timing_sense non_unate] \
+        [lithe::liberty::simple timing_type [dict get $arc timing_type]]]
 }

@@ -48,60 +48,14 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
         dict set state items $items
         dict set state grid [list $tname $tgroup $i1s]
         dict set state round 0
-        return [decks $ctx $arcs $state]
     }
-    set round [dict get $state round]
-    set items {}
-    set k 0
-    foreach it [dict get $state items] {
-        set arc [lindex $arcs [dict get $it ai]]
-        set b [dict get $it b]
-        if {$round == 0} {
-            lassign [outcome $ctx $arc $it p${k}_hi $state {}] hi_pass ref
-            dict set it ref $ref
-            lassign [outcome $ctx $arc $it p${k}_lo $state $ref] lo_pass
-            set b [lithe::bisect::bracket $b $hi_pass $lo_pass [describe $ctx $arc $it]]
-        } else {
-            lassign [outcome $ctx $arc $it p${k}_mid $state [dict get $it ref]] pass
-            set b [lithe::bisect::narrow $b $pass]
-        }
-        dict set it b $b
-        lappend items $it
-        incr k
-    }
-    dict set state items $items
-    dict set state round [incr round]
-    if {[lithe::bisect::done [dict get [lindex $items 0] b]]} { return [list {} $state] }
-    return [decks $ctx $arcs $state]
+    return [lithe::latchprobe::rounds $ctx $arcs $state [dict create \
+        probe [namespace current]::probe outcome [namespace current]::outcome \
+        describe [namespace current]::describe]]
 }
 
 proc lithe::proc::min_pulse_width::describe {ctx arc it} {
     return "cell [dict get $ctx cell] arc [dict get $arc related_pin] (min_pulse_width, data [dict get $it v]) point ([dict get $it i1]) transition [dict get $it sc] ns, at [lithe::cond::temp [dict get $ctx cond]] C"
-}
-
-proc lithe::proc::min_pulse_width::decks {ctx arcs state} {
-    set round [dict get $state round]
-    set per {}
-    set k 0
-    foreach it [dict get $state items] {
-        set arc [lindex $arcs [dict get $it ai]]
-        set b [dict get $it b]
-        if {$round == 0} {
-            dict lappend per [dict get $it ai] [probe $ctx $arc $it [dict get $b hi] p${k}_hi] \
-                [probe $ctx $arc $it [dict get $b lo] p${k}_lo]
-        } else {
-            dict lappend per [dict get $it ai] [probe $ctx $arc $it [lithe::bisect::mid $b] p${k}_mid]
-        }
-        incr k
-    }
-    set out {}
-    dict set state where {}
-    dict for {ai probes} $per {
-        lassign [lithe::latchprobe::decks $ctx [lindex $arcs $ai] min_pulse_width $round $probes] d w
-        lappend out {*}$d
-        dict set state where [dict merge [dict get $state where] $w]
-    }
-    return [list $out $state]
 }
 
 # One probe at width w (ns): after the prelude (the latch holds !V, data
@@ -156,8 +110,7 @@ proc lithe::proc::min_pulse_width::probe {ctx arc it w tag} {
 # {pass delay}: the output settles at V, its delay within the pushout of
 # ref ("" for the wide pulse, which gives ref).
 proc lithe::proc::min_pulse_width::outcome {ctx arc it tag state ref} {
-    set raw [dict get $state outputs [dict get $state where $tag]]
-    set values [lithe::measure::parse $raw]
+    lassign [lithe::latchprobe::output $state $tag] raw values
     set v [dict get $it v]
     set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin] (min_pulse_width)" \
         "([dict get $it i1])" "data $v"]

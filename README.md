@@ -177,8 +177,10 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   them in rounds; `procedures/comb_delay.tcl`, `pin_cap.tcl`, `latch_delay.tcl`,
   `latch_constraint.tcl`, `min_pulse_width.tcl`, each a plan step (decks for a
   round, none when done: a bisection plans round after round) and a collect step
-  (Liberty groups); `bisect.tcl` (bisection by count), `latchprobe.tcl` (the latch's
-  probe decks and criterion)
+  (Liberty groups); `delaytab.tcl` (what the two delay procedures share: the row
+  decks' loop, a point's measures, the tables and their template), `bisect.tcl`
+  (bisection by count), `latchprobe.tcl` (the latch's probe decks, criterion and
+  bisection rounds)
 - `deck.tcl` + `templates/*.sp` (stimulus emitters, hand-written SPICE templates),
   `measure.tcl` (measurement objects: each emits its `meas` and parses and scales its
   own value), `limits.tcl` (limits by count)

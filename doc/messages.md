@@ -110,7 +110,7 @@ Messages in `$name` form show what the message fills in.
 | 5010 | lib/lithe/liberty.tcl | Liberty $where: time_unit '$u' not understood |
 | 5011 | lib/lithe/liberty.tcl | Liberty $where: capacitive_load_unit '$n $unit' not understood |
 | 5101 | lib/lithe/libwrite.tcl | write_liberty: no cell is defined |
-| 5102 | lib/lithe/char.tcl | cell [dict get $ctx cell]: the kit gives no delay table template to follow |
+| 5102 | lib/lithe/delaytab.tcl | cell [dict get $ctx cell]: the kit gives no delay table template to follow |
 | 5103 | lib/lithe/libwrite.tcl | write_liberty -dir $dir: cannot make the output folder ($msg); the characterised tables are kept in the cache, a rerun with another -dir replays them |
 | 5104 | lib/lithe/libwrite.tcl | write_liberty: cannot write $path ($msg) |
 | 5105 | lib/lithe/libwrite.tcl | write_liberty: cell $c has no tables for [lithe::cond::key $cond] as now defined (kit, arcs, grid, options or sweep changed since characterize, or characterize not run); run characterize |
