@@ -184,9 +184,9 @@ test gates-constraint-probes {the probes sit at the value -/+ max(5%, 5 ps): 0.3
         format "%.4f %.4f" [dict get $p lo] [dict get $p hi]
     }
 } -result {{0.2850 0.3150} {0.0450 0.0550}}
-test gates-constraint-values {the margin and the criterion are the specification's: 5% with a 5 ps floor; 10% of VDD, 1.10 times the relaxed delay, settled 2 ns after the last ramp} -body {
+test gates-constraint-values {the margin and the criterion are the specification's: 5% with a 5 ps floor; 10% of VDD, 1.10 times the relaxed delay, settled 1 ns after the last ramp} -body {
     list $lithe::vseq::margin_bound $lithe::vseq::margin_floor $lithe::vseq::level $lithe::vseq::pushout $lithe::vseq::settle
-} -result {0.05 5e-12 0.10 1.10 2e-9}
+} -result {0.05 5e-12 0.10 1.10 1e-9}
 # 8b. The unseen points of the constraint tables: every arithmetic midpoint
 # between adjacent indices, the value there the table's bilinear
 # interpolation (at a cell's centre the mean of its four corners, of its

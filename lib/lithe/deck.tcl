@@ -137,8 +137,9 @@ proc lithe::deck::ramp_at {edge level t50 tramp} {
 # new at prelude(data) while the latch holds old; measured edges start at
 # prelude(ready) or later.  Edges of the prelude last prelude(edge); each
 # is followed by 2 ns to settle: a node inside the keeper's stack still
-# drifts 0.6 ns after the latch closes and moves the opening delay by 0.4 ps
-# (0.13%, more than the verifier's 0.1%), by nothing more after 2 ns.
+# drifts after the latch closes, and moves the opening delay by 0.4 ps
+# (0.13%, more than the verifier's 0.1%) 0.6 ns after it at 25 C, and by
+# 0.14% still 1 ns after it at 150 C; by nothing more after 2 ns.
 # -> dict enable {t v ...} data {t v ...} ready t (ns).
 namespace eval lithe::deck {
     variable prelude

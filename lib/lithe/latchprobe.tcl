@@ -18,14 +18,13 @@ package require lithe::bisect
 
 namespace eval lithe::latchprobe {
     namespace import ::lithe::cmdargs::lithe_error
-    variable settle 2.0
+    variable settle 1.0
     variable pushout 1.10
     variable band 0.10
     # largest time step of a probe (ngspice's truncation-error control
-    # takes smaller ones on the edges), and of its rerun when it stopped
-    # short; doc/latch-criterion.md compares the results with 1 ps runs
+    # takes smaller ones on the edges); doc/latch-criterion.md compares the
+    # results with 1 ps runs
     variable tmax 5p
-    variable tmax_retry 3.3p
 }
 
 # The criterion, for deck headers, the library's header comment and the
@@ -135,8 +134,7 @@ proc lithe::latchprobe::output {state tag} {
 }
 
 # The decks of an arc's round: its probes in as few decks as the cap on
-# transient time points allows (lithe::limits; a probe asks for its tstop
-# twice, the rerun counted).  -> {decks where}: deck dicts, and tag -> id
+# transient time points allows (lithe::limits).  -> {decks where}: deck dicts, and tag -> id
 # of the deck that holds the probe.
 proc lithe::latchprobe::decks {ctx arc kind round probes} {
     set parts {}
@@ -144,7 +142,7 @@ proc lithe::latchprobe::decks {ctx arc kind round probes} {
     set n 0.0
     set step [lithe::limits::spice_number $lithe::deck::tstep]
     foreach p $probes {
-        set np [expr {2.0 * [dict get $p tstop] * 1e-9 / $step}]
+        set np [expr {([dict get $p tstop] + 0.05) * 1e-9 / $step}]
         if {[llength $cur] && $n + $np > $lithe::limits::max_tran_points} {
             lappend parts $cur
             set cur {}
@@ -166,11 +164,11 @@ proc lithe::latchprobe::decks {ctx arc kind round probes} {
     return [list $decks $where]
 }
 
-# A probe: dict tag note data_pwl enable_pwl tstop (ns) measures optional
-# (measure objects; optional ones may find nothing).  -> deck dict id text.
+# A probe: dict tag note data_pwl enable_pwl tstop (ns: the run stops just
+# after it) measures optional (measure objects; optional ones may find
+# nothing).  -> deck dict id text.
 proc lithe::latchprobe::deck {ctx arc kind round part probes} {
     variable tmax
-    variable tmax_retry
     set def [dict get $ctx def]
     set net [dict get $def net]
     set cond [dict get $ctx cond]
@@ -185,8 +183,8 @@ proc lithe::latchprobe::deck {ctx arc kind round part probes} {
             DATA [dict get $l data_in] ENABLE [dict get $l enable] \
             DATA_PWL [lithe::deck::pwl_points [dict get $p data_pwl]] \
             ENABLE_PWL [lithe::deck::pwl_points [dict get $p enable_pwl]] \
-            TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [dict get $p tstop]] TMAX $tmax \
-            TSTOP_S [lithe::deck::num [expr {([dict get $p tstop] - 0.0001) * 1e-9}]] TMAX_RETRY $tmax_retry \
+            TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {[dict get $p tstop] + 0.05}]] TMAX $tmax \
+            TEND [lithe::deck::num [dict get $p tstop]] \
             MEASURES [join [lmap m [concat [dict get $p measures] [dict get $p optional]] {
                 lithe::measure::emit $m }] \n]]]
     }

@@ -203,7 +203,7 @@ proc lithe::report::markdown {R} {
     }
 
     append o "\n## 7. OpenSTA's interpolation against direct runs at points the tables never saw\n\n"
-    append o "Every midpoint between adjacent indices (both indices) and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.\n\n"
+    append o "Every midpoint between adjacent indices (both indices) in the library the faults are planted in, a seeded quarter of them (at least one a row) in the others, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.\n\n"
     append o "One row per arc and temperature, with its worst point over the four tables (by share of the allowed error).\n\n"
     append o "| temperature | cell | arc | points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $libs {

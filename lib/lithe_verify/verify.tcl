@@ -45,8 +45,9 @@ namespace eval lithe::verify {
     variable entry_reason "The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside."
     variable cap_reason "LITHE's figure is the charge drawn through the pin while a linear input ramp lasts, over VDD, averaged over the kit's grid of the cell; the verifier's drives the pin with a constant current sized from the library's own figure and times the swing from rail to rail. The two stimuli split the Miller charge differently at single points (up to 7.5%) but their grid averages agree within 1% (measured on clkinvkapwr_4, isobufsrc_1/_8 and inputiso1n_1 at 25 C before the 5% bound was set); a doubled capacitance is far outside."
     variable random_points 8
-    # Every entry is checked in the library the faults are planted in (25 C,
-    # where the kit has a reference), a seeded quarter of them in the others.
+    # Every entry and midpoint is checked in the library the faults are
+    # planted in (25 C, where the kit has a reference), a seeded quarter of
+    # them in the others.
     variable entry_sample 0.25
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
 }
@@ -101,7 +102,17 @@ proc lithe::verify::point_sets {info cellname ai arc {full 1}} {
         }]
     }
     dict set sets g $g
-    dict set sets m [grid_rows m [lithe::vdeck::midpoints $i1] [lithe::vdeck::midpoints $i2]]
+    # the midpoints: every one in the library the faults are planted in, a
+    # seeded quarter (at least one a row) in the others
+    set m [grid_rows m [lithe::vdeck::midpoints $i1] [lithe::vdeck::midpoints $i2]]
+    if {!$full} {
+        set seed [seed "[dict get $info name]/$cellname/$ai/midpoints"]
+        set m [lmap row $m {
+            set kept [lmap pt $row { expr {[lcg seed] < $entry_sample ? $pt : [continue]} }]
+            expr {[llength $kept] ? $kept : [list [lindex $row [expr {int([lcg seed] * [llength $row])}]]]}
+        }]
+    }
+    dict set sets m $m
     # uniform in log(slew) x log(load), seeded by library, cell and arc
     set seed [seed "[dict get $info name]/$cellname/$ai/random"]
     set row {}
@@ -151,7 +162,7 @@ proc lithe::verify::lcg {var} {
 # -> cell -> ai -> {set mode rows} for points at the kit's indices.
 # Returns dict libpath -> {delay {cell {ai {tag {q v}}}} cap {cell {pin {tag
 # {attr v}}}}}, with kit-point values under delay-<mode>.
-proc lithe::verify::simulate {V infos {extra {}} {label verify} {planted 0}} {
+proc lithe::verify::simulate {V infos {extra {}} {label verify}} {
     set jobs {}
     set meta {}
     foreach info $infos {
@@ -206,9 +217,11 @@ proc lithe::verify::simulate {V infos {extra {}} {label verify} {planted 0}} {
         }
     }
     # the latch's setup, hold and pulse-width probes (lithe::vseq), same batch
-    # (the planted copies: a seeded quarter of each constraint table, as
-    # outside 25 C; a fault on a whole table is caught in any quarter)
-    set vs [lithe::vseq::jobs $V $infos [expr {$planted ? {} : [plant_target $infos]}]]
+    # a seeded quarter of each constraint table's entries and midpoints, in
+    # every library and planted copy: a fault on a whole table is caught in
+    # any quarter, and the bisected tables have no entry of their own to
+    # single out (the delay tables' every entry is run at 25 C)
+    set vs [lithe::vseq::jobs $V $infos {}]
     lappend jobs {*}[dict get $vs jobs]
     set outs [lithe::runner::run $jobs $label]
     set spice {}
@@ -353,6 +366,9 @@ proc lithe::verify::unseen_check {info spice} {
             foreach row [concat [dict get $sets m] [dict get $sets r]] {
                 foreach pt $row {
                     lassign $pt t s c
+                    # the points simulated (a sample of the midpoints
+                    # outside the library the faults are planted in)
+                    if {![dict exists $spice delay $cellname $ai $t]} continue
                     lappend pts [list $s $c]
                     lappend tags [list $cellname $ai $t $s $c]
                 }
@@ -697,7 +713,7 @@ proc lithe::verify::planted_faults {V infos libs} {
         lithe::work::write_atomic $path [dict get $p text]
         lappend pinfos [dict replace [lithe::libinfo::read $path] cond [dict get $info cond]]
     }
-    set spice [simulate $V $pinfos {} "verify (planted faults)" 1]
+    set spice [simulate $V $pinfos {} "verify (planted faults)"]
     set out {}
     foreach p $faults pi $pinfos {
         set keys [dict get [check_values $pi [dict get $spice [dict get $pi path]]] keys]

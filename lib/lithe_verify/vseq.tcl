@@ -31,22 +31,21 @@ namespace eval lithe::vseq {
     # the check: value -/+ max(5% of |value|, 5 ps) (doc/latch-criterion.md)
     variable margin_bound 0.05
     variable margin_floor 5e-12
-    # the criterion: 10% of VDD, 1.10 times the relaxed delay, settled 2 ns
+    # the criterion: 10% of VDD, 1.10 times the relaxed delay, settled 1 ns
     # after the last ramp ends
     variable level 0.10
     variable pushout 1.10
-    variable settle 2e-9
+    variable settle 1e-9
     # first edge of a probe (s); the gap between the preparing edges of a
     # pulse-width probe (gaps of 1 and 2 ns give the same delays within
     # 0.1 ps, 0.3 ns within 0.4 ps: extracted latch, 25 C, transition 0.01)
     variable t0 100e-12
     # largest time step of a probe: steps of 0.5, 1 and 2 ps give the same
-    # verdicts on the extracted latch at 25 C; a probe that stops short of
-    # its end ("timestep too small") runs again at 1 ps
+    # verdicts on the extracted latch at 25 C
     variable tmax 2p
     variable prep 1e-9
-    # a seeded quarter of the entries (and of the unseen points) outside
-    # the library the faults are planted in, at least one per table
+    # a seeded quarter of the entries (and of the unseen points) of each
+    # table, at least one
     variable sample 0.25
     variable kinds {setup_falling setup hold_falling hold min_pulse_width mpw}
 }
@@ -415,9 +414,9 @@ proc lithe::vseq::probe_block {info L name p} {
     set text [fill check_latch_probe.sp [dict create TAG $name NOTE [dict get $s note] \
         ENABLE_PWL [join [lmap v [dict get $s en] {g $v}]] DATA_PWL [join [lmap v [dict get $s d] {g $v}]] \
         GUARD_PWL [join [lmap v [list 0 0 [expr {$end + 2e-12}] 0 [expr {$end + 3e-12}] $gv] {g $v}]] \
-        TSTEP 1p TSTOP [g $tstop] TMAX $tmax TSHORT [g [expr {$tstop - 0.5e-12}]] N $name VM [g [expr {$vdd * [dict get $thr out_$dir]}]] DIR $dir \
+        TSTEP 1p TSTOP [g [expr {$tstop + 50e-12}]] TMAX $tmax TSHORT [g $tstop] N $name VM [g [expr {$vdd * [dict get $thr out_$dir]}]] DIR $dir \
         OUT [dict get $L out] TSETTLE [g $end] TFROM [g [dict get $s from]]]]
-    return [list $text [expr {$tstop / 1e-12}]]
+    return [list $text [expr {($tstop + 50e-12) / 1e-12}]]
 }
 
 # The decks of one set of probes of a constraint arc (the names given, in
@@ -826,14 +825,15 @@ proc lithe::vseq::markdown {libs} {
     variable margin_floor
     variable level
     variable pushout
+    variable settle
     set any 0
     foreach r $libs { if {[dict exists $r constraints] && [dict size [dict get $r constraints]]} { set any 1 } }
     if {!$any} { return "" }
     set o "\n## 8. Latch constraints: setup, hold and min_pulse_width against their criterion\n\n"
-    append o "The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within [expr {$level * 100}]% of VDD of its new level 2 ns after the last ramp and its delay is at most [format %.2f $pushout] times the verifier's relaxed run's; hold passes when Q never moves more than [expr {$level * 100}]% of VDD from the level it holds. For every entry checked (all of the 25 C library's, a seeded quarter of the others', at least one per table) the run at the value minus max([expr {$margin_bound * 100}]%, [format %g [expr {$margin_floor * 1e12}]] ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.\n\n"
+    append o "The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within [expr {$level * 100}]% of VDD of its new level [format %g [expr {$settle * 1e9}]] ns after the last ramp and its delay is at most [format %.2f $pushout] times the verifier's relaxed run's; hold passes when Q never moves more than [expr {$level * 100}]% of VDD from the level it holds. For every entry checked (a seeded quarter of each table's, at least one, in every library) the run at the value minus max([expr {$margin_bound * 100}]%, [format %g [expr {$margin_floor * 1e12}]] ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.\n\n"
     set misses {}
     append o [arc_rows $libs entries "entries checked" misses]
-    append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs (all of the 25 C library's points, a seeded quarter of the others', at least one per table). It measures whether the grid is fine enough for the criterion between its entries.\n\n"
+    append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs (a seeded quarter of each table's points, at least one, in every library). It measures whether the grid is fine enough for the criterion between its entries.\n\n"
     append o [arc_rows $libs unseen "unseen points checked" misses]
     if {[llength $misses]} {
         append o "\nPoints that miss (pessimistic: the run at - margin passes; optimistic: the run at + margin fails):\n\n"

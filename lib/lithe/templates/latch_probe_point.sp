@@ -1,12 +1,9 @@
 * probe {{TAG}}: {{NOTE}}
 alter @V{{DATA}}[pwl] = [ {{DATA_PWL}} ]
 alter @V{{ENABLE}}[pwl] = [ {{ENABLE_PWL}} ]
+* the run ends settled by a stop, short of tstop: closing in on tstop by
+* rounding, ngspice can fail with "timestep too small"
+stop when time > {{TEND}}n
 tran {{TSTEP}} {{TSTOP}}n 0 {{TMAX}}
-* a transient that stops short of its end (ngspice's "timestep too small"
-* when its time points close in on a breakpoint by rounding) runs again
-* with another largest step
-let tlast = time[length(time) - 1]
-if tlast < {{TSTOP_S}}
-  tran {{TSTEP}} {{TSTOP}}n 0 {{TMAX_RETRY}}
-end
+delete all
 {{MEASURES}}

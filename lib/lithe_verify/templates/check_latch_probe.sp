@@ -2,11 +2,11 @@
 alter @Venable[pwl] = [ {{ENABLE_PWL}} ]
 alter @Vdata[pwl] = [ {{DATA_PWL}} ]
 alter @Vguard[pwl] = [ {{GUARD_PWL}} ]
+* ends by a stop just after the guard step: a run that closes in on its
+* tstop can stop short of it ("timestep too small")
+stop when time > {{TSHORT}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
-let tlast = time[length(time) - 1]
-if tlast < {{TSHORT}}
-  tran {{TSTEP}} {{TSTOP}}
-end
+delete all
 meas tran {{N}}_tq when v(qx)={{VM}} {{DIR}}=1
 meas tran {{N}}_qe find v({{OUT}}) at={{TSETTLE}}
 meas tran {{N}}_qmin min v({{OUT}}) from={{TFROM}} to={{TSETTLE}}

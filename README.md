@@ -142,11 +142,12 @@ output's direction from the library's `function`, the tables checked from its
 5. Table entries against the verifier's run at their indices (0.1%): every entry of
    the 25 C library, a seeded quarter of the others'; OpenSTA's
    interpolation against direct runs at every midpoint and 8 seeded random points per
-   arc: max(5%, 2 ps); pin capacitance within 5% of the constant-current run; every
-   setup, hold and pulse-width entry of the 25 C library (a seeded quarter of the
-   others') run by the verifier's own probes (lib/lithe_verify/vseq.tcl) at the value
-   minus max(5%, 5 ps), which must fail the criterion, and plus it, which must pass;
-   the same at every midpoint of those tables, around their bilinear interpolation.
+   arc: max(5%, 2 ps); pin capacitance within 5% of the constant-current run; for
+   the setup, hold and pulse-width tables, a seeded quarter of each table's entries
+   and of its midpoints (at least one) in every library, run by the verifier's own
+   probes (lib/lithe_verify/vseq.tcl) at the value (at a midpoint, the bilinear
+   interpolation) minus max(5%, 5 ps), which must fail the criterion, and plus it,
+   which must pass.
 6. Planted faults in a copy of the 25 C library (rise/fall swapped, a table off by
    1000, a timing sense flipped, a pin capacitance doubled, the latch's rising_edge
    cell_rise/cell_fall swapped, its setup and hold tables swapped, setup

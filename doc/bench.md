@@ -23,7 +23,7 @@ gave 4.70 points per core-second: the figure moves by some 10% with the load on 
 memory the cores share. The latch's delay arcs cost about twice a combinational arc
 per point: each transient first sets the latch's state (2 ns to settle after each
 preparing edge, doc/latch-criterion.md). A constraint probe is one transient that ends
-2 ns after its last edge, at steps of at most 5 ps; 12 halvings by count give 1.5 ps
+1 ns after its last edge, at steps of at most 5 ps; 12 halvings by count give 1.5 ps
 or better on brackets of up to 6.3 ns.
 
 The same definition before the per-point stop and time step (each transient ran to a

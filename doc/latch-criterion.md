@@ -13,14 +13,16 @@ Common to every deck:
   rail to rail; edge times below are the 50% (input threshold) crossings.
 - The load on Q for constraint and pulse-width runs is the smallest index_2 of the
   cell's delay tables (the kit's 0.0005 pF).
-- "Settled": 2 ns after the last ramp of the run ends.
+- "Settled": 1 ns after the last ramp of the run ends (the latch resolves within
+  0.3 ns of its closing edge but at the bisection's threshold itself).
 - The latch's stored value is set by the circuit, not by `.ic`: each run starts
   transparent (SLEEP_B high, the DC operating point is then unique), D at the
   level the latch must hold, and closes the latch with SLEEP_B falling before
   the edges that are measured. Where D must then move while the latch is
   closed (the rising_edge arc, the pulse width), each preparing edge is followed
-  by 2 ns to settle: a node inside the keeper's stack still drifts 0.6 ns after
-  closing, enough to move the opening delay by 0.4 ps (0.13%).
+  by 2 ns to settle: a node inside the keeper's stack still drifts after
+  closing, enough to move the opening delay by 0.4 ps (0.13%) 0.6 ns after it at
+  25 C and by 0.14% 1 ns after it at 150 C; after 2 ns by nothing more.
 
 ## Arcs with tables on the delay grid (index_1 input transition, index_2 load)
 - D -> Q, combinational, positive_unate, `when : "SLEEP_B"`: SLEEP_B held high,
@@ -61,9 +63,11 @@ temperature.
 ## What the verifier checks
 For each setup, hold and pulse-width entry at seeded points, a run at the tabled
 value minus max(5% of its magnitude, 5 ps) must fail the criterion above, and a
-run at the tabled value plus that margin must pass; and at every midpoint between
-adjacent indices (a seeded quarter outside 25 C) the same two runs around the
-table's bilinear interpolation there, which is what OpenSTA computes.
+run at the tabled value plus that margin must pass; and at the midpoints between
+adjacent indices the same two runs around the table's bilinear interpolation there,
+which is what OpenSTA computes. The main job checks a seeded quarter of each table's
+entries and of its midpoints (at least one) in every library; the grid study below
+checked every one at 25 C.
 
 ## Resolution and time step (measured)
 - 12 bisection iterations halve brackets of 1.3 to 6.3 ns (both ramps plus

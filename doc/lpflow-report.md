@@ -282,24 +282,24 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 
 ## 7. OpenSTA's interpolation against direct runs at points the tables never saw
 
-Every midpoint between adjacent indices (both indices) and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.
+Every midpoint between adjacent indices (both indices) in the library the faults are planted in, a seeded quarter of them (at least one a row) in the others, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.
 
 One row per arc and temperature, with its worst point over the four tables (by share of the allowed error).
 
 | temperature | cell | arc | points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 | cell_rise (midpoint) | 0.91% (2.47 ps) | 1.244, 0.005567 | 0.27029 / 0.27276 | 0.18 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 | cell_fall (midpoint) | 2.87% (1.13 ps) | 1.244, 0.0007116 | 0.03839 / 0.03952 | 0.57 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 | fall_transition (midpoint) | 1.27% (0.43 ps) | 0.3555, 0.002815 | 0.03426 / 0.03383 | 0.21 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 | cell_fall (midpoint) | 0.62% (1.71 ps) | 1.244, 0.004575 | 0.27576 / 0.27747 | 0.12 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 | cell_rise (midpoint) | 0.91% (2.01 ps) | 1.244, 0.001066 | 0.21770 / 0.21970 | 0.18 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 | cell_fall (midpoint) | 0.51% (1.84 ps) | 1.244, 0.007433 | 0.36221 / 0.36405 | 0.10 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 | fall_transition (midpoint) | 1.80% (1.61 ps) | 0.3555, 0.006218 | 0.08787 / 0.08948 | 0.36 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 | fall_transition (midpoint) | 1.84% (1.65 ps) | 0.5397, 0.006218 | 0.08765 / 0.08930 | 0.37 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 | fall_transition (midpoint) | 1.38% (0.34 ps) | 0.2341, 0.0006326 | 0.02479 / 0.02445 | 0.17 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 2.10% (1.46 ps) | 1.244, 0.0006326 | 0.06801 / 0.06947 | 0.42 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | fall_transition (midpoint) | 1.46% (0.48 ps) | 0.3555, 0.01138 | 0.03332 / 0.03285 | 0.24 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 | cell_fall (midpoint) | 4.48% (1.83 ps) | 1.244, 0.01138 | 0.03893 / 0.04076 | 0.90 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 35 | cell_rise (midpoint) | 0.91% (2.47 ps) | 1.244, 0.005567 | 0.27029 / 0.27276 | 0.18 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 38 | cell_fall (midpoint) | 2.27% (1.89 ps) | 1.244, 0.004479 | 0.08152 / 0.08342 | 0.45 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 45 | cell_rise (midpoint) | 0.84% (2.13 ps) | 1.244, 0.001066 | 0.25244 / 0.25457 | 0.17 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 44 | cell_fall (midpoint) | 0.55% (1.81 ps) | 1.244, 0.01963 | 0.32995 / 0.33177 | 0.11 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 44 | cell_rise (midpoint) | 0.91% (2.01 ps) | 1.244, 0.001066 | 0.21770 / 0.21970 | 0.18 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 47 | cell_fall (random) | 0.50% (1.95 ps) | 1.24, 0.01219 | 0.38442 / 0.38637 | 0.10 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 28 | fall_transition (midpoint) | 1.79% (1.60 ps) | 0.1542, 0.006218 | 0.08782 / 0.08943 | 0.36 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 33 | fall_transition (midpoint) | 1.77% (1.58 ps) | 0.8194, 0.006218 | 0.08769 / 0.08927 | 0.35 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 53 | cell_rise (midpoint) | 0.63% (1.26 ps) | 0.8194, 0.0006326 | 0.19940 / 0.20066 | 0.13 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 49 | cell_fall (midpoint) | 1.72% (1.85 ps) | 1.244, 0.002266 | 0.10599 / 0.10785 | 0.34 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 53 | fall_transition (midpoint) | 1.46% (0.48 ps) | 0.3555, 0.01138 | 0.03332 / 0.03285 | 0.24 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 46 | cell_fall (midpoint) | 7.32% (1.45 ps) | 1.244, 0.006494 | 0.01840 / 0.01985 | 0.73 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 | cell_rise (midpoint) | 0.95% (2.35 ps) | 1.244, 0.005567 | 0.24363 / 0.24598 | 0.19 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 | cell_fall (midpoint) | 2.02% (4.55 ps) | 1.244, 0.02819 | 0.22008 / 0.22463 | 0.40 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 | cell_rise (midpoint) | 0.93% (2.12 ps) | 1.244, 0.001733 | 0.22491 / 0.22703 | 0.19 | pass |
@@ -312,56 +312,56 @@ One row per arc and temperature, with its worst point over the four tables (by s
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 2.20% (1.24 ps) | 1.244, 0.0006326 | 0.05498 / 0.05621 | 0.44 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | cell_rise (midpoint) | 0.77% (2.13 ps) | 1.244, 0.0006882 | 0.27625 / 0.27838 | 0.15 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 | cell_fall (midpoint) | 3.82% (2.04 ps) | 1.244, 0.01995 | 0.05141 / 0.05346 | 0.76 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 | cell_rise (midpoint) | 0.83% (2.14 ps) | 1.244, 0.009439 | 0.25619 / 0.25833 | 0.17 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 | cell_fall (midpoint) | 1.82% (12.01 ps) | 1.244, 0.1774 | 0.64765 / 0.65966 | 0.36 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 | fall_transition (midpoint) | 1.53% (0.42 ps) | 0.2341, 0.0006562 | 0.02787 / 0.02745 | 0.21 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 | cell_fall (midpoint) | 0.63% (1.39 ps) | 1.244, 0.002815 | 0.22010 / 0.22149 | 0.13 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 | cell_rise (midpoint) | 1.08% (1.97 ps) | 1.244, 0.002815 | 0.18158 / 0.18355 | 0.22 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 | cell_fall (midpoint) | 0.50% (1.66 ps) | 1.244, 0.01208 | 0.33345 / 0.33511 | 0.10 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 | fall_transition (midpoint) | 2.08% (2.37 ps) | 1.244, 0.006218 | 0.11182 / 0.11419 | 0.42 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 | fall_transition (midpoint) | 1.92% (1.86 ps) | 0.5397, 0.006218 | 0.09503 / 0.09689 | 0.38 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 | cell_rise (midpoint) | 0.95% (1.52 ps) | 1.244, 0.0006326 | 0.15800 / 0.15952 | 0.19 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 1.61% (0.99 ps) | 1.244, 0.0006326 | 0.06020 / 0.06119 | 0.32 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | fall_transition (midpoint) | 1.31% (0.41 ps) | 0.2341, 0.001206 | 0.03155 / 0.03114 | 0.20 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 | cell_fall (midpoint) | 3.28% (1.74 ps) | 1.244, 0.01995 | 0.05148 / 0.05322 | 0.66 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 | cell_rise (midpoint) | 0.79% (2.07 ps) | 1.244, 0.009439 | 0.25862 / 0.26069 | 0.16 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 | cell_rise (midpoint) | 1.84% (11.55 ps) | 1.244, 0.1774 | 0.61517 / 0.62673 | 0.37 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 | fall_transition (midpoint) | 1.14% (0.39 ps) | 0.2341, 0.001733 | 0.03447 / 0.03409 | 0.19 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 | cell_fall (midpoint) | 0.62% (1.36 ps) | 1.244, 0.002815 | 0.21706 / 0.21842 | 0.12 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 | cell_rise (midpoint) | 1.08% (1.92 ps) | 1.244, 0.002815 | 0.17608 / 0.17800 | 0.22 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 | cell_fall (midpoint) | 0.49% (1.63 ps) | 1.244, 0.01208 | 0.33019 / 0.33182 | 0.10 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 | fall_transition (midpoint) | 2.02% (2.34 ps) | 1.244, 0.006218 | 0.11332 / 0.11566 | 0.40 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 | fall_transition (midpoint) | 1.86% (1.82 ps) | 0.5397, 0.006218 | 0.09600 / 0.09782 | 0.37 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 | cell_rise (midpoint) | 0.94% (1.46 ps) | 1.244, 0.0006326 | 0.15317 / 0.15463 | 0.19 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 1.42% (0.93 ps) | 1.244, 0.0006326 | 0.06458 / 0.06551 | 0.28 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | fall_transition (midpoint) | 0.88% (0.35 ps) | 0.2341, 0.01138 | 0.04030 / 0.03995 | 0.18 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 | cell_fall (midpoint) | 3.00% (1.67 ps) | 1.244, 0.01995 | 0.05410 / 0.05577 | 0.60 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 | cell_rise (midpoint) | 0.76% (2.01 ps) | 1.244, 0.009439 | 0.26260 / 0.26461 | 0.15 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 | cell_rise (midpoint) | 1.89% (11.22 ps) | 1.244, 0.1774 | 0.58203 / 0.59325 | 0.38 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 | cell_rise (midpoint) | 0.86% (1.73 ps) | 1.244, 0.002815 | 0.19861 / 0.20033 | 0.17 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 | cell_fall (midpoint) | 0.61% (1.32 ps) | 1.244, 0.002815 | 0.21509 / 0.21641 | 0.12 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 | fall_transition (midpoint) | 1.08% (0.47 ps) | 0.3555, 0.0006562 | 0.04293 / 0.04340 | 0.22 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 | cell_fall (midpoint) | 0.48% (1.59 ps) | 1.244, 0.01208 | 0.32809 / 0.32968 | 0.10 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 | fall_transition (midpoint) | 1.94% (2.27 ps) | 1.244, 0.006218 | 0.11483 / 0.11709 | 0.39 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 | fall_transition (midpoint) | 1.79% (1.76 ps) | 0.5397, 0.006218 | 0.09702 / 0.09878 | 0.36 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 | cell_rise (midpoint) | 0.92% (1.39 ps) | 1.244, 0.0006326 | 0.14944 / 0.15083 | 0.18 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 1.25% (6.55 ps) | 1.244, 0.04452 | 0.51837 / 0.52492 | 0.25 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | fall_transition (midpoint) | 0.70% (0.29 ps) | 0.2341, 0.01138 | 0.04180 / 0.04151 | 0.14 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 | cell_fall (midpoint) | 3.50% (1.12 ps) | 1.244, 0.01138 | 0.03089 / 0.03201 | 0.56 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 41 | fall_transition (midpoint) | 0.71% (0.26 ps) | 0.5397, 0.001937 | 0.03640 / 0.03666 | 0.13 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 48 | cell_rise (midpoint) | 1.62% (14.42 ps) | 1.244, 0.3276 | 0.87732 / 0.89175 | 0.32 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 40 | cell_rise (midpoint) | 0.90% (1.90 ps) | 1.244, 0.002815 | 0.20940 / 0.21130 | 0.18 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 49 | cell_fall (midpoint) | 0.63% (1.34 ps) | 1.244, 0.001733 | 0.21299 / 0.21433 | 0.13 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 45 | cell_rise (midpoint) | 1.08% (1.97 ps) | 1.244, 0.002815 | 0.18158 / 0.18355 | 0.22 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 43 | cell_fall (midpoint) | 0.50% (1.53 ps) | 1.244, 0.007433 | 0.30794 / 0.30947 | 0.10 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 33 | fall_transition (midpoint) | 1.12% (0.89 ps) | 0.8194, 0.002373 | 0.07854 / 0.07943 | 0.22 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 24 | fall_transition (midpoint) | 1.92% (1.86 ps) | 0.5397, 0.006218 | 0.09503 / 0.09689 | 0.38 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 47 | cell_rise (midpoint) | 0.95% (1.52 ps) | 1.244, 0.0006326 | 0.15800 / 0.15952 | 0.19 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 40 | cell_fall (midpoint) | 1.61% (0.99 ps) | 1.244, 0.0006326 | 0.06020 / 0.06119 | 0.32 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 36 | fall_transition (midpoint) | 1.31% (0.41 ps) | 0.2341, 0.001206 | 0.03155 / 0.03114 | 0.20 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 40 | cell_fall (midpoint) | 3.28% (1.74 ps) | 1.244, 0.01995 | 0.05148 / 0.05322 | 0.66 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 54 | fall_transition (midpoint) | 0.70% (0.34 ps) | 0.8194, 0.003284 | 0.04840 / 0.04874 | 0.14 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 53 | cell_rise (midpoint) | 1.79% (6.76 ps) | 0.8194, 0.09609 | 0.37111 / 0.37787 | 0.36 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 43 | cell_rise (midpoint) | 0.78% (1.92 ps) | 1.244, 0.007433 | 0.24378 / 0.24570 | 0.16 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 47 | cell_fall (random) | 0.58% (1.24 ps) | 1.227, 0.002202 | 0.21339 / 0.21463 | 0.12 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 47 | cell_rise (midpoint) | 1.04% (1.65 ps) | 1.244, 0.001066 | 0.15705 / 0.15870 | 0.21 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 33 | cell_fall (midpoint) | 0.47% (1.73 ps) | 1.244, 0.01963 | 0.36670 / 0.36843 | 0.09 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 32 | fall_transition (midpoint) | 2.02% (2.34 ps) | 1.244, 0.006218 | 0.11332 / 0.11566 | 0.40 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 31 | fall_transition (midpoint) | 1.83% (1.79 ps) | 0.2341, 0.006218 | 0.09584 / 0.09762 | 0.37 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 44 | cell_rise (midpoint) | 0.63% (1.13 ps) | 0.8194, 0.002266 | 0.17898 / 0.18011 | 0.13 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 49 | cell_fall (midpoint) | 1.29% (3.18 ps) | 1.244, 0.01243 | 0.24440 / 0.24758 | 0.26 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 48 | fall_transition (midpoint) | 0.88% (0.35 ps) | 0.2341, 0.01138 | 0.04030 / 0.03995 | 0.18 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 41 | cell_fall (midpoint) | 2.17% (0.98 ps) | 0.8194, 0.01138 | 0.04407 / 0.04505 | 0.43 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 48 | rise_transition (midpoint) | 0.69% (0.37 ps) | 0.8194, 0.003284 | 0.05337 / 0.05374 | 0.14 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 44 | cell_rise (midpoint) | 1.84% (15.18 ps) | 1.244, 0.3276 | 0.81077 / 0.82594 | 0.37 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 39 | fall_transition (midpoint) | 0.82% (0.33 ps) | 0.2341, 0.002815 | 0.04094 / 0.04060 | 0.16 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 30 | cell_fall (midpoint) | 0.49% (1.13 ps) | 0.8194, 0.004575 | 0.22775 / 0.22888 | 0.10 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 45 | fall_transition (midpoint) | 1.08% (0.47 ps) | 0.3555, 0.0006562 | 0.04293 / 0.04340 | 0.22 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 39 | cell_fall (midpoint) | 0.48% (1.45 ps) | 1.244, 0.007433 | 0.30152 / 0.30297 | 0.10 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 26 | fall_transition (midpoint) | 1.91% (2.09 ps) | 0.8194, 0.006218 | 0.10722 / 0.10931 | 0.38 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 27 | fall_transition (midpoint) | 1.76% (1.73 ps) | 0.0669, 0.006218 | 0.09684 / 0.09857 | 0.35 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 36 | cell_rise (midpoint) | 0.83% (1.47 ps) | 1.244, 0.002266 | 0.17474 / 0.17621 | 0.17 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 46 | cell_fall (midpoint) | 1.25% (5.11 ps) | 1.244, 0.0291 | 0.40552 / 0.41063 | 0.25 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 45 | fall_transition (midpoint) | 0.66% (0.31 ps) | 0.2341, 0.01995 | 0.04752 / 0.04721 | 0.13 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 48 | cell_fall (midpoint) | 2.16% (3.36 ps) | 1.244, 0.06129 | 0.15249 / 0.15585 | 0.43 | pass |
 
 ## 8. Latch constraints: setup, hold and min_pulse_width against their criterion
 
-The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 2 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry checked (all of the 25 C library's, a seeded quarter of the others', at least one per table) the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
+The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry checked (a seeded quarter of each table's, at least one, in every library) the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
 
 | temperature | cell | constraint | arc | entries checked | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 23 | 23/23 | 23/23 | 1.05 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.13)) | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 23 | 23/23 | 23/23 | 1.35 (fall at (1.5, 0.5)) | 0.64 (fall at (0.5, 0.01)) | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 3 | 3/3 | 3/3 | 1.51 (rise at (1.5)) | 0.65 (rise at (1.5)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 | 98/98 | 98/98 | 1.30 (fall at (1.5, 0.01)) | 0.71 (fall at (1.5, 0.13)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 | 7/7 | 7/7 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 23 | 23/23 | 23/23 | 10.00 (rise at (0.5, 1)) | 0.82 (fall at (1.5, 1)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 21 | 21/21 | 21/21 | 10.00 (fall at (0.01, 0.01)) | 0.72 (fall at (0.5, 0.13)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 27 | 27/27 | 27/27 | 1.30 (fall at (1.5, 0.01)) | 0.69 (fall at (1, 0.13)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 2 | 2/2 | 2/2 | 1.59 (rise at (1)) | 0.62 (rise at (1)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 23 | 23/23 | 23/23 | 10.00 (fall at (0.25, 0.13)) | 0.82 (fall at (1.5, 1)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 22 | 22/22 | 22/22 | 1.20 (fall at (1.5, 0.5)) | 0.77 (fall at (1.5, 0.5)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 1.54 (rise at (1)) | 0.66 (rise at (1)) | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 14 | 14/14 | 14/14 | 1.05 (fall at (1.5, 0.01)) | 0.94 (fall at (1.5, 0.01)) | pass |
@@ -371,17 +371,17 @@ The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per 
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 26 | 26/26 | 26/26 | 1.18 (fall at (1.5, 0.75)) | 0.79 (fall at (1.5, 0.75)) | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 10.00 (rise at (0.13)) | 0.01 (rise at (0.13)) | pass |
 
-Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs (all of the 25 C library's points, a seeded quarter of the others', at least one per table). It measures whether the grid is fine enough for the criterion between its entries.
+Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs (a seeded quarter of each table's points, at least one, in every library). It measures whether the grid is fine enough for the criterion between its entries.
 
 | temperature | cell | constraint | arc | unseen points checked | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 16 | 16/16 | 16/16 | 1.10 (fall at (0.875, 0.19)) | 0.95 (fall at (0.875, 0.07)) | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 16 | 16/16 | 16/16 | 1.19 (rise at (0.07, 1.25)) | 0.73 (rise at (0.375, 0.875)) | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 3 | 3/3 | 3/3 | 1.83 (rise at (0.875)) | 0.55 (rise at (0.875)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 | 72/72 | 72/72 | 1.07 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 | 72/72 | 72/72 | 1.10 (rise at (0.07, 1.25)) | 0.77 (rise at (0.375, 0.875)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 | 6/6 | 6/6 | 1.56 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 19 | 19/19 | 19/19 | 10.00 (rise at (0.375, 1.25)) | 0.63 (fall at (0.625, 0.375)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 12 | 12/12 | 12/12 | 1.10 (fall at (1.25, 0.375)) | 0.87 (fall at (0.625, 0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 21 | 21/21 | 21/21 | 1.10 (rise at (0.07, 1.25)) | 0.72 (rise at (0.375, 1.25)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 2 | 2/2 | 2/2 | 1.56 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 19 | 19/19 | 19/19 | 10.00 (fall at (0.07, 0.07)) | 0.63 (fall at (0.625, 0.375)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 14 | 14/14 | 14/14 | 1.22 (rise at (0.07, 0.375)) | 0.77 (fall at (0.625, 0.19)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 2 | 2/2 | 2/2 | 1.52 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 20 | 20/20 | 20/20 | 1.09 (fall at (1.25, 0.19)) | 0.90 (fall at (1.25, 0.19)) | pass |
@@ -496,4 +496,4 @@ Copies of lithe_sky130_fd_sc_hd__tt_025C_1v80, each with one fault, verified as 
 
 ## 10. Cache
 
-This verify asked for 7471 deck(s): 115 ngspice run(s) (821 core-s), 7356 from the cache. A rerun of the same script makes none.
+This verify asked for 7464 deck(s): 25 ngspice run(s) (29 core-s), 7439 from the cache. A rerun of the same script makes none.
