@@ -200,4 +200,30 @@ test ci-12 {.ci/run with no all.tcl counts line says 0 passed, 1 failed and exit
     list [expr {[dict get $r rc] != 0}] [dict get $r last]
 } -result {1 {0 passed, 1 failed}}
 
+proc second_last {text} {
+    lindex [split [string trimright $text \n] \n] end-1
+}
+
+# The rows of an unmet list, counted here: lines neither blank nor comments.
+proc unmet_rows {path} {
+    llength [lsearch -all -inline -not -regexp [split [read_text $path] \n] {^\s*(#|$)}]
+}
+
+test ci-13 {.ci/run prints every row of tests/unmet.tsv and, above its last line, "unmet: N rows"} -body {
+    set r [ci_run green {green.test}]
+    set n [unmet_rows [file join $::root tests unmet.tsv]]
+    set printed 1
+    foreach line [split [read_text [file join $::root tests unmet.tsv]] \n] {
+        if {$line ne "" && [string first $line [dict get $r out]] < 0} { set printed 0 }
+    }
+    list [expr {$n > 0}] [second_last [dict get $r out]] $printed [dict get $r last]
+} -result [list 1 "unmet: [unmet_rows [file join $::root tests unmet.tsv]] rows" 1 {2 passed, 0 failed}]
+
+test ci-14 {a list of two rows and a comment: "unmet: 2 rows"} -body {
+    set d [make_copy unmet2 {green.test}]
+    write_script [file join $d tests] unmet.tsv "# figure\tbound\tmeasured\twhy\nrow one\t1%\t2%\twhy\n\nrow two\t1%\t3%\twhy\n"
+    set r [run_in $d unmet2 {bash .ci/run}]
+    list [second_last [dict get $r out]] [dict get $r last]
+} -result {{unmet: 2 rows} {2 passed, 0 failed}}
+
 cleanupTests

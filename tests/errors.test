@@ -14,8 +14,8 @@ proc script_error {name text {envs {}}} {
 }
 
 test errors-1 {an unknown kit name says nokit and where it looked} -body {
-    script_error nokit1.tcl "set_kit sky999Z -corner tt -vdd 1.8\n"
-} -match regexp -result {^1 .*Error 2001: nokit: .*sky999Z.*looked in /.*/sky999Z}
+    script_error nokit1.tcl "set_kit nokit -corner tt -vdd 1.8\n"
+} -match regexp -result {^1 .*Error 2001: nokit: .*nokit.*looked in /.*/nokit}
 
 test errors-2 {a kit that is not installed says nokit and the path} -body {
     set empty [test_dir empty_pdk]
@@ -80,7 +80,7 @@ test errors-10 {a malformed Liberty names the file and line} -body {
     list [catch {lithe::liberty::read_file $bad} msg] $msg
 } -match glob -result "1 {Error 5004: Liberty */bad.lib line 4: *}"
 
-# --- Rows of issue 5's table: each now a numbered error, or the right result.
+# --- Bad input and faults: each a numbered error, or the right result.
 
 # Counts of the Error lines in text (each message once).
 proc count_of {pattern text} { return [regexp -all -- $pattern $text] }

@@ -38,9 +38,10 @@ test gates-unseen-pct "unseen points: 5%: 0.1% past fails, 0.1% inside passes, a
 test gates-unseen-floor "unseen points: floor 2 ps: 0.1% past fails, 0.1% inside passes, above and below" -body {
     pct_cases $ub $uf [floor_ref $ub $uf]
 } -result {0 0 1 1}
-test gates-unseen-values {the unseen-point bound is the brief's: 5% with a 2 ps floor, and no class bound} -body {
-    list $lithe::verify::unseen_bound $lithe::verify::unseen_floor [info exists lithe::verify::class_bound]
-} -result {0.05 2e-12 0}
+test gates-unseen-values {the unseen-point bound is the specification's, and no class bound} -body {
+    list [expr {$lithe::verify::unseen_bound == [lithe::spec::get figure unseen bound]}] \
+        [expr {$lithe::verify::unseen_floor == [lithe::spec::get figure unseen floor]}] [info exists lithe::verify::class_bound]
+} -result {1 1 0}
 
 # 2. Table entries against the verifier's own runs at their indices, and
 # pin capacitance against its constant-current measurement.
@@ -54,9 +55,11 @@ test gates-entry-floor {entry floor 0.01 ps: past fails, inside passes, above an
 test gates-cap-pct {pin capacitance against the verifier's run, 5%: past fails, inside passes, above and below} -body {
     pct_cases $lithe::verify::cap_bound 0.0 0.011
 } -result {0 0 1 1}
-test gates-cap-values {the capacitance bounds are the brief's: 5% against the verifier, 10% against the kit (25% for the plain netlist)} -body {
-    list $lithe::verify::cap_bound $lithe::verify::kit_cap_bound
-} -result {0.05 {extracted 0.10 plain 0.25}}
+test gates-cap-values {the capacitance bounds are the specification's: against the verifier, and against the kit with each netlist} -body {
+    list [expr {$lithe::verify::cap_bound == [lithe::spec::get figure pin_cap bound]}] \
+        [expr {[dict get $lithe::verify::kit_cap_bound extracted] == [lithe::spec::get figure kit_cap_extracted bound]}] \
+        [expr {[dict get $lithe::verify::kit_cap_bound plain] == [lithe::spec::get figure kit_cap_plain bound]}]
+} -result {1 1 1}
 foreach mode {extracted plain} {
     test gates-kit-cap-$mode "pin capacitance against the kit ($mode): 0.1% past fails, 0.1% inside passes, above and below" -body {
         pct_cases [dict get $lithe::verify::kit_cap_bound $mode] 0.0 0.0102
@@ -80,9 +83,10 @@ foreach {mode} {extracted plain} {
         set out
     } -result {0 0 1 1}
 }
-test gates-kit-values {the kit bounds are the brief's} -body {
-    set lithe::verify::kit_bound
-} -result {extracted 0.10 plain 0.25}
+test gates-kit-values {the kit bounds are the specification's} -body {
+    list [expr {[dict get $lithe::verify::kit_bound extracted] == [lithe::spec::get figure kit_extracted bound]}] \
+        [expr {[dict get $lithe::verify::kit_bound plain] == [lithe::spec::get figure kit_plain bound]}]
+} -result {1 1}
 test gates-median {the median of an even count is the mean of the middle two} -body {
     list [lithe::gates::median {4 1 3 2}] [lithe::gates::median {5 1 3}]
 } -result {2.5 3}
@@ -194,7 +198,6 @@ test gates-constraint-values {the margin and the criterion are the specification
 proc unseen_con {tt tables {i2 {0.01 0.5 1.5}}} {
     return [dict create timing_type $tt related_pin SLEEP_B pin D index_1 {0.01 0.5 1.5} index_2 $i2 tables $tables]
 }
-set unseen_info [dict create name gates_unseen]
 # rows whose (0,0) cell interpolates to 0.3 ns (5% rules) and (1,1) cell to
 # 0.05 ns (the 5 ps floor rules)
 set unseen_rows {{0.2 0.4 0.1} {0.2 0.4 0.1} {0.1 -0.2 -0.1}}
@@ -202,7 +205,7 @@ test gates-constraint-unseen-points {unseen points: (n1-1)(n2-1) midpoints per t
     set out {}
     foreach con [list [unseen_con setup_falling [dict create rise_constraint $unseen_rows fall_constraint $unseen_rows]] \
                       [unseen_con min_pulse_width [dict create rise_constraint {{0.2 0.3 0.5}}] {}]] {
-        set pts [lithe::vseq::unseen_points $unseen_info cell $con 1]
+        set pts [lithe::vseq::unseen_points $con]
         set rows [dict get $con tables rise_constraint]
         set bad 0
         foreach p $pts {
@@ -220,16 +223,16 @@ test gates-constraint-unseen-points {unseen points: (n1-1)(n2-1) midpoints per t
     }
     set out
 } -result {8 {fall_constraint rise_constraint} {m0_0 m0_1 m1_0 m1_1 m0_0 m0_1 m1_0 m1_1} 0 2 rise_constraint {m0 m1} 0}
-test gates-constraint-unseen-sample {unseen points outside the planted library: a seeded quarter, at least one per table, the same every run} -body {
+test gates-constraint-unseen-all {unseen points: every midpoint of every table, the same every run} -body {
     set con [unseen_con hold_falling [dict create rise_constraint $unseen_rows fall_constraint $unseen_rows]]
-    set a [lithe::vseq::unseen_points $unseen_info cell $con 0]
-    set b [lithe::vseq::unseen_points $unseen_info cell $con 0]
-    list [expr {$a eq $b}] [llength [lsort -unique [lmap p $a { lindex $p 0 }]]] [expr {[llength $a] < 8}]
-} -result {1 2 1}
+    set a [lithe::vseq::unseen_points $con]
+    set b [lithe::vseq::unseen_points $con]
+    list [expr {$a eq $b}] [llength [lsort -unique [lmap p $a { lindex $p 0 }]]] [llength $a]
+} -result {1 2 8}
 test gates-constraint-unseen-margin {an unseen point's interpolated value 0.3 ns (5%) and 0.05 ns (5 ps floor): the criterion's edge 0.1% past the margin fails, 0.1% inside passes, above and below} -body {
     set con [unseen_con setup_falling [dict create rise_constraint $unseen_rows]]
     set out {}
-    foreach p [lithe::vseq::unseen_points $unseen_info cell $con 1] {
+    foreach p [lithe::vseq::unseen_points $con] {
         lassign $p q tag s1 s2 v
         if {$tag in {m0_0 m1_1}} { lappend out $tag [format %.4f $v] [constraint_cases $v] }
     }

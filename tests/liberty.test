@@ -1,5 +1,7 @@
-# Liberty I/O and the lint that catches what OpenSTA accepts silently
-# (../shared/facts.md), on a sample LITHE library and planted faults.
+# Liberty I/O and the lint that catches what OpenSTA 3.1.0 accepts silently
+# (a missing voltage_map, a pg_pin without voltage_name, negative delays,
+# time_unit 1ps among others, each read with exit 0), on a sample LITHE
+# library and planted faults.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require lithe::verify
 

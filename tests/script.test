@@ -116,8 +116,8 @@ test script-4.1 {the message is not wrapped in another number} -body {
 } -result {1 1 1}
 
 test script-4.2 {an unknown kit: Error 2001 at its line} -body {
-    run_script nokit.tcl "puts start\nset_kit sky999Z -corner tt -vdd 1.8\nputs never\n" "Error 2001"
-} -match glob -result {1 1 0 {lithe: nokit.tcl:2: Error 2001: nokit: *sky999Z*}}
+    run_script nokit.tcl "puts start\nset_kit nokit -corner tt -vdd 1.8\nputs never\n" "Error 2001"
+} -match glob -result {1 1 0 {lithe: nokit.tcl:2: Error 2001: nokit: *nokit*}}
 
 test script-4.3 {a LITHE error inside a loop body names the body's line} -body {
     run_script loop.tcl "set_kit sky130A -corner tt -vdd 1.8\nforeach t {25 x} \{\n    puts \$t\n    set_temperature_sweep \[list \$t\]\n\}\n" "Error 1004"

@@ -1,17 +1,17 @@
-# Sign-off of the isolation latch (issue 7) on a library LITHE wrote:
-# Yosys + ABC map the design's latch onto inputisolatch_1; OpenSTA's setup
-# and hold times at the latch's D are the library's own tables at the slews
-# and edges OpenSTA reports, within 1% or 1 ps; copies whose tables OpenSTA
-# reads shifted just past that bound fail, a shift inside it passes; and
-# tests/cases/latch_path.sdc says what latch_path.spec says.
+# Sign-off of the isolation latch on a library LITHE wrote: Yosys + ABC map
+# the design's latch onto inputisolatch_1; OpenSTA's setup and hold times at
+# the latch's D are the library's own tables at the slews and edges OpenSTA
+# reports, within the specification's max(1%, 1 ps); copies whose tables
+# OpenSTA reads shifted just past that bound fail, a shift inside it passes.
+# (tests/spec.test holds latch_path.sdc to the specification's values.)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require lithe::verify
 
 set dir [test_dir signoff_latch]
 set cases [file join $::root tests cases]
 set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
-# the spec: a dict, with comment lines
-set spec [join [lsearch -all -inline -not -regexp [split [read_text [file join $cases latch_path.spec]] \n] {^\s*#}] \n]
+# the test case's constraints, as the specification states them
+set spec [lithe::spec::get case latch_path]
 set bound [list $lithe::signoff::latch_bound $lithe::signoff::latch_floor]
 
 # --- library text helpers --------------------------------------------------
@@ -261,104 +261,5 @@ test latch-signoff-interp {bilinear interpolation and extrapolation reproduce f 
     }
     expr {$worst <= 1e-12}
 } -result 1
-
-# --- (d) the SDC against its spec -------------------------------------------
-
-# latch_path.sdc run in an interpreter whose SDC commands only record their
-# values; a command or option not known here is an error, so no value of
-# the SDC escapes the comparison.
-proc sdc_values {path} {
-    set i [interp create -safe]
-    $i eval {
-        set rec {}
-        proc get_ports {p} { return $p }
-        proc get_clocks {c} { return $c }
-        proc opts {argl known} {
-            set o {}
-            set pos {}
-            for {set k 0} {$k < [llength $argl]} {incr k} {
-                set a [lindex $argl $k]
-                if {[string match -* $a] && ![string is double -strict $a]} {
-                    if {![dict exists $known $a]} { error "unknown option $a" }
-                    if {[dict get $known $a]} { dict set o $a [lindex $argl [incr k]] } else { dict set o $a 1 }
-                } else {
-                    lappend pos $a
-                }
-            }
-            list $o $pos
-        }
-        proc create_clock {args} {
-            lassign [opts $args {-name 1 -period 1 -waveform 1}] o pos
-            dict set ::rec clock [list name [dict get $o -name] port [lindex $pos 0] \
-                period [dict get $o -period] waveform [dict get $o -waveform]]
-        }
-        proc set_propagated_clock {c} { dict set ::rec propagated $c 1 }
-        proc set_input_transition {args} {
-            lassign [opts $args {-rise 0 -fall 0}] o pos
-            lassign $pos v ports
-            set edges [lmap e {rise fall} { expr {[dict exists $o -$e] || ![dict size $o] ? $e : [continue]} }]
-            foreach p $ports { foreach e $edges { dict set ::rec transition $p $e $v } }
-        }
-        proc set_input_delay {args} {
-            lassign [opts $args {-clock 1}] o pos
-            lassign $pos v ports
-            foreach p $ports { dict set ::rec input_delay $p [list [dict get $o -clock] $v] }
-        }
-        proc set_load {v ports} { foreach p $ports { dict set ::rec load $p $v } }
-        proc set_timing_derate {args} {
-            lassign [opts $args {-early 0 -late 0 -cell_delay 0 -cell_check 0 -net_delay 0}] o pos
-            set el [expr {[dict exists $o -early] ? "early" : "late"}]
-            foreach t {cell_delay cell_check net_delay} {
-                if {[dict exists $o -$t]} { dict set ::rec derate $t $el [lindex $pos 0] }
-            }
-        }
-    }
-    $i eval [read_text $path]
-    set r [$i eval { set rec }]
-    interp delete $i
-    return $r
-}
-
-test latch-signoff-d {every value of latch_path.sdc is the spec's: clock, waveform, transitions, input delays, load, derates} -body {
-    set s [sdc_values [file join $cases latch_path.sdc]]
-    set S $spec
-    set bad {}
-    proc same {what got want} {
-        upvar bad bad
-        if {[llength $got] != [llength $want]} { lappend bad "$what: $got, spec $want"; return }
-        foreach g $got w $want {
-            if {[string is double -strict $w] ? !([string is double -strict $g] && $g == $w) : $g ne $w} {
-                lappend bad "$what: $got, spec $want"
-                return
-            }
-        }
-    }
-    set cp [dict get $S clock_port]
-    same "clock name" [dict get $s clock name] [dict get $S clock_name]
-    same "clock port" [dict get $s clock port] $cp
-    same period [dict get $s clock period] [dict get $S period]
-    same waveform [dict get $s clock waveform] [dict get $S waveform]
-    same propagated [dict exists $s propagated [dict get $S clock_name]] [dict get $S propagated]
-    foreach e {rise fall} {
-        same "clock transition $e" [dict get $s transition $cp $e] [dict get $S clock_transition $e]
-    }
-    same "ports with a transition" [lsort [dict keys [dict get $s transition]]] [lsort [concat $cp [dict get $S input_ports]]]
-    foreach p [dict get $S input_ports] {
-        foreach e {rise fall} { same "transition $p $e" [dict get $s transition $p $e] [dict get $S input_transition] }
-    }
-    same "ports with an input delay" [lsort [dict keys [dict get $s input_delay]]] [lsort [dict get $S input_ports]]
-    dict for {p cv} [dict get $s input_delay] {
-        same "input delay $p" $cv [list [dict get $S clock_name] [dict get $S input_delay]]
-    }
-    same "ports with a load" [dict keys [dict get $s load]] [list [dict get $S output_port]]
-    same load [dict get $s load [dict get $S output_port]] [dict get $S load]
-    same "derated" [lsort [dict keys [dict get $s derate]]] [lsort [dict keys [dict get $S derate]]]
-    dict for {t v} [dict get $S derate] {
-        foreach el {early late} { same "derate $t $el" [dict get $s derate $t $el] $v }
-    }
-    # the spec holds nothing the SDC does not use
-    same "spec keys" [lsort [dict keys $S]] [lsort {clock_port clock_name period waveform propagated clock_transition input_ports input_delay input_transition output_port load derate}]
-    set bad
-} -result {}
 
 cleanupTests

@@ -1,9 +1,9 @@
 # The shape of the code that the data flow relies on: the verifier takes
-# nothing from the characteriser's session, procedures are registered with
+# nothing from the characteriser's definition and state, procedures are registered with
 # a plan and a collect step, every user command declares its arguments.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
-test structure-1 {the verifier uses none of the characteriser's session packages (definition, procedures, tables, writer, commands)} -body {
+test structure-1 {the verifier uses none of the characteriser's stateful packages (definition, procedures, tables, writer, commands)} -body {
     set hits {}
     foreach f [glob -directory [file join $::root lib lithe_verify] *.tcl] {
         set n 0

@@ -99,3 +99,45 @@ proc planted_summary {R} {
             [expr {[dict get $f caught] > 0}] [llength [dict get $f elsewhere]]
     }
 }
+
+# Two numbers equal within a relative 1e-9.
+proc close_to {a b} {
+    expr {[string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-30)}
+}
+
+# Every limit of a written library against the specification: each input's
+# max_transition, each output's max_capacitance, and each output's
+# max_transition the largest transition of its own tables.  -> differences.
+proc limit_diffs {libpath} {
+    package require lithe::spec
+    set lib [lithe::liberty::read_file $libpath]
+    set caps [lithe::spec::get library max_capacitance]
+    set mt [expr {[lithe::spec::get library max_transition value] / 1e-9}]
+    set bad {}
+    set n 0
+    foreach c [lithe::liberty::groups $lib cell] {
+        set cell [lindex [dict get $c args] 0]
+        foreach p [lithe::liberty::groups $c pin] {
+            set pin [lindex [dict get $p args] 0]
+            set dir [lithe::liberty::attr $p direction]
+            if {$dir eq "input"} {
+                incr n
+                if {![close_to [lithe::liberty::attr $p max_transition] $mt]} { lappend bad "$cell/$pin max_transition [lithe::liberty::attr $p max_transition]" }
+            } elseif {$dir eq "output"} {
+                incr n 2
+                set want [expr {[dict exists $caps $cell/$pin] ? [dict get $caps $cell/$pin] / 1e-12 : ""}]
+                if {![close_to [lithe::liberty::attr $p max_capacitance] $want]} { lappend bad "$cell/$pin max_capacitance [lithe::liberty::attr $p max_capacitance], spec $want" }
+                set trs {}
+                foreach t [lithe::liberty::groups $p timing] {
+                    foreach q {rise_transition fall_transition} {
+                        set g [lithe::liberty::group $t $q]
+                        if {$g ne {}} { lappend trs {*}[concat {*}[lithe::liberty::table_values $g]] }
+                    }
+                }
+                if {![close_to [lithe::liberty::attr $p max_transition] [tcl::mathfunc::max {*}$trs]]} { lappend bad "$cell/$pin max_transition [lithe::liberty::attr $p max_transition], its tables' largest [tcl::mathfunc::max {*}$trs]" }
+            }
+        }
+    }
+    return [list $n $bad]
+}
+

@@ -8,12 +8,13 @@
 # The passing end is the result: a value that was seen to pass.
 package provide lithe::bisect 0.1
 package require lithe::cmdargs
+package require lithe::spec
 
 namespace eval lithe::bisect {
     namespace import ::lithe::cmdargs::lithe_error
     # 12 halvings of brackets of 1.3 to 6.3 ns: 0.3 to 1.5 ps, under a
     # third of the verifier's 5 ps margin
-    variable iterations 12
+    variable iterations [lithe::spec::get criterion bisection iterations]
 }
 
 proc lithe::bisect::new {lo hi} {

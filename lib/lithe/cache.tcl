@@ -18,6 +18,10 @@ package require lithe::measure
 
 namespace eval lithe::cache {
     variable format lithe-cache-2
+    # path -> {stamp replacement}: what an include stands for in a key,
+    # kept while the file's mtime and size stay the same
+    variable memo
+    array set memo {}
 }
 
 proc lithe::cache::includes {text} {
@@ -35,21 +39,45 @@ proc lithe::cache::canonical {text {seen {}}} {
         if {![file readable $path]} {
             lithe::cmdargs::lithe_error 4101 "deck includes $path, which cannot be read"
         }
-        set sub ""
-        if {$path ni $seen && [file size $path] < 4000000} {
-            # files included by the include also count
-            set inner [includes [lithe::work::read_file $path]]
-            if {[llength $inner]} {
-                set sub "([lithe::hash::text [canonical [lithe::work::read_file $path] [concat $seen $path]]])"
-            }
-        }
-        lappend map $path "sha256:[lithe::hash::file $path]$sub"
+        lappend map $path [include_hash $path $seen]
     }
     return [string map $map $text]
 }
 
+# What an include path stands for in a key: the sha256 of its content, and
+# of what it includes in turn (recursively).  Decks share a few includes
+# (the models, a netlist): each is read once while it stays unchanged.
+proc lithe::cache::include_hash {path seen} {
+    variable memo
+    set stamp [list [file mtime $path] [file size $path] $seen]
+    if {[info exists memo($path)] && [lindex $memo($path) 0] eq $stamp} {
+        return [lindex $memo($path) 1]
+    }
+    set sub ""
+    if {$path ni $seen && [file size $path] < 4000000} {
+        # files included by the include also count
+        set inner [includes [lithe::work::read_file $path]]
+        if {[llength $inner]} {
+            set sub "([lithe::hash::text [canonical [lithe::work::read_file $path] [concat $seen $path]]])"
+        }
+    }
+    set r "sha256:[lithe::hash::file $path]$sub"
+    set memo($path) [list $stamp $r]
+    return $r
+}
+
 proc lithe::cache::key {text salt} {
-    return [lithe::hash::text "$salt\n[canonical $text]"]
+    return [lithe::hash::text [key_text $text $salt]]
+}
+
+# What a key hashes.
+proc lithe::cache::key_text {text salt} {
+    return "$salt\n[canonical $text]"
+}
+
+# The keys of many decks at once (lithe::hash::texts): the same as key.
+proc lithe::cache::keys {texts salt} {
+    return [lithe::hash::texts [lmap t $texts { key_text $t $salt }] [lithe::work::dir run hash-[pid]]]
 }
 
 proc lithe::cache::path {key} {
@@ -70,7 +98,8 @@ proc lithe::cache::incomplete {output measures} {
 }
 
 # Why an entry's text is not a valid entry for key and measures, or "".
-proc lithe::cache::fault {text key measures} {
+# sha: the sha256 of its output when the caller has it already.
+proc lithe::cache::fault {text key measures {sha ""}} {
     variable format
     if {[catch {dict size $text}] || [catch {dict get $text format} f] || $f ne $format} {
         return "not a LITHE cache entry (unreadable, truncated or of another format)"
@@ -81,7 +110,8 @@ proc lithe::cache::fault {text key measures} {
     if {[dict get $text key] ne $key} {
         return "it belongs to key [dict get $text key]"
     }
-    if {[lithe::hash::text [dict get $text output]] ne [dict get $text sha256]} {
+    if {$sha eq ""} { set sha [lithe::hash::text [dict get $text output]] }
+    if {$sha ne [dict get $text sha256]} {
         return "its content does not match its recorded sha256"
     }
     if {[lsort [dict get $text measures]] ne [lsort $measures]} {
@@ -94,16 +124,50 @@ proc lithe::cache::fault {text key measures} {
 # output; or hit 0, with problem "" on a plain miss, or a numbered message
 # naming the entry and the deck when a bad entry was moved aside.
 proc lithe::cache::get {key deck_id measures} {
-    set p [path $key]
-    if {![file exists $p]} { return [list 0 "" ""] }
-    if {[catch {lithe::work::read_file $p} text]} { set text "" }
-    set why [fault $text $key $measures]
-    if {$why eq ""} {
-        return [list 1 [dict get $text output] ""]
+    return [lindex [get_many [list [list $key $deck_id $measures]]] 0]
+}
+
+# get for many decks, each {key deck_id measures}, the entries' hashes
+# checked in one batch (lithe::hash::texts): a list of {hit output problem}.
+proc lithe::cache::get_many {asks} {
+    set texts {}
+    set outputs {}
+    foreach a $asks {
+        lassign $a key
+        set p [path $key]
+        set text ""
+        if {[file exists $p] && [catch {lithe::work::read_file $p} text]} { set text "" }
+        lappend texts $text
+        # the output whose recorded sha256 the entry must match
+        lappend outputs [expr {![catch {dict get $text output} o] ? $o : ""}]
     }
-    set aside [quarantine $p $key]
-    return [list 0 "" [format "Error 4104: cache entry %s (deck %s): %s; moved aside to %s, the deck reruns" \
-        $p $deck_id $why $aside]]
+    set found [lsearch -all -not -exact $texts ""]
+    set hashes {}
+    if {[llength $found]} {
+        foreach i $found h [lithe::hash::texts [lmap i $found { lindex $outputs $i }] [lithe::work::dir run hash-[pid]]] {
+            dict set hashes $i $h
+        }
+    }
+    set out {}
+    set i 0
+    foreach a $asks text $texts {
+        lassign $a key deck_id measures
+        set p [path $key]
+        if {![file exists $p]} {
+            lappend out [list 0 "" ""]
+        } else {
+            set why [fault $text $key $measures [expr {[dict exists $hashes $i] ? [dict get $hashes $i] : ""}]]
+            if {$why eq ""} {
+                lappend out [list 1 [dict get $text output] ""]
+            } else {
+                set aside [quarantine $p $key]
+                lappend out [list 0 "" [format "Error 4104: cache entry %s (deck %s): %s; moved aside to %s, the deck reruns" \
+                    $p $deck_id $why $aside]]
+            }
+        }
+        incr i
+    }
+    return $out
 }
 
 # Move a bad entry aside under the next free number; never overwrite one.

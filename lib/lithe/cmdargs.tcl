@@ -13,7 +13,8 @@ namespace eval lithe::cmdargs {
 # Raise a numbered LITHE error.  The errorCode is {LITHE NNNN} so callers
 # can tell our errors from Tcl's own.
 proc lithe::cmdargs::lithe_error {id msg} {
-    return -code error -errorcode [list LITHE $id] [format "Error %04d: %s" $id $msg]
+    # scan reads 0701 as decimal, where format would take it for octal
+    return -code error -errorcode [list LITHE $id] [format "Error %04d: %s" [scan $id %d] $msg]
 }
 
 proc lithe::cmdargs::define_cmd_args {cmd arglist} {

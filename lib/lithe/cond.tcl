@@ -3,8 +3,12 @@
 # names.  Numbers are kept canonical (%.6g) so that two records of the same
 # point compare equal as strings.
 package provide lithe::cond 0.1
+package require lithe::spec
 
-namespace eval lithe::cond {}
+namespace eval lithe::cond {
+    # the models were fitted below this temperature (C)
+    variable extrapolation_from [lithe::spec::get limit extrapolation from]
+}
 
 proc lithe::cond::make {corner vdd temp} {
     return [dict create corner $corner vdd [format %.6g $vdd] temp [format %.6g $temp]]
@@ -22,7 +26,8 @@ proc lithe::cond::key {c} {
 # Temperatures at or above 125 C lie beyond the range the sky130 models were
 # fitted for; decks and libraries there are marked as extrapolations.
 proc lithe::cond::extrapolated {c} {
-    return [expr {[dict get $c temp] >= 125}]
+    variable extrapolation_from
+    return [expr {[dict get $c temp] >= $extrapolation_from}]
 }
 
 # Liberty corner names as the kit spells them: tt_025C_1v80, tt_n40C_1v80.

@@ -10,8 +10,8 @@ namespace eval lithe::deck {
     namespace import ::lithe::cmdargs::lithe_error
     variable dir [file join [file dirname [file normalize [info script]]] templates]
     # Every transient of the characteriser: tran 1p is within 0.1% of a
-    # reltol 1e-6 / 0.1 ps reference (../shared/facts.md); the input ramp
-    # starts t0_ns after 0.
+    # reltol 1e-6 / 0.1 ps reference (measured on clkinvkapwr_4, tt, 1.80 V,
+    # reltol 1e-3 to 1e-5); the input ramp starts t0_ns after 0.
     variable tstep 1p
     variable t0_ns 0.02
     # The largest time step of a transient: steps_per_swing steps over the

@@ -107,7 +107,7 @@ proc lithe::kit::lib_sections {libfile} {
 # Trimmed model include.  Loading the whole combined library costs ~4 s per
 # ngspice process; an include with every .param/.option of the corner but
 # only the .subckt/.model blocks the netlist reaches loads in ~0.2 s and gives
-# identical waveforms (../shared/facts.md).  Its header lists the sha256 of
+# bit-identical waveforms (measured on clkinvkapwr_4, tt, 1.80 V).  Its header lists the sha256 of
 # every source file it was cut from, so a change to any model file changes
 # the include and so every cache key that hashes it.
 

@@ -15,12 +15,14 @@ package require lithe::liberty
 package require lithe::limits
 package require lithe::design
 package require lithe::bisect
+package require lithe::spec
 
 namespace eval lithe::latchprobe {
     namespace import ::lithe::cmdargs::lithe_error
-    variable settle 1.0
-    variable pushout 1.10
-    variable band 0.10
+    # the criterion (spec/bounds.tcl); settle in ns, as the decks count time
+    variable settle [expr {[lithe::spec::get criterion latch settle] / 1e-9}]
+    variable pushout [lithe::spec::get criterion latch pushout]
+    variable band [lithe::spec::get criterion latch band]
     # largest time step of a probe (ngspice's truncation-error control
     # takes smaller ones on the edges); doc/latch-criterion.md compares the
     # results with 1 ps runs

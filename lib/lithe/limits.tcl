@@ -5,15 +5,16 @@
 package provide lithe::limits 0.1
 package require lithe::cmdargs
 package require lithe::liberty
+package require lithe::spec
 
 namespace eval lithe::limits {
     namespace import ::lithe::cmdargs::lithe_error
     # Per deck, the sum over its transients of tstop/tstep.  The largest
     # delay deck of the mission's cells (kit grid, 1.5 ns input, the largest
     # kit load) asks for about 60 000; a 5000 pF load would ask for 3e8.
-    variable max_tran_points 400000
+    variable max_tran_points [lithe::spec::get limit tran_points max]
     # Entries per table (index_1 x index_2).
-    variable max_grid_points 256
+    variable max_grid_points [lithe::spec::get limit grid_points max]
 }
 
 # A SPICE number with its scale suffix ("7.02n", "1p", "2meg") -> float.

@@ -94,12 +94,14 @@ proc lithe::runner::run {decks {label run}} {
     set results {}
     set queue {}
     array unset pending
-    foreach d $decks {
+    # keys and cache entries in batches: a hash is a process of its own
+    set keys [lithe::cache::keys [lmap d $decks { lindex $d 1 }] $salt]
+    set measures_of [lmap d $decks { lithe::measure::declared [lindex $d 1] }]
+    set found [lithe::cache::get_many [lmap d $decks k $keys m $measures_of { list $k [lindex $d 0] $m }]]
+    foreach d $decks key $keys measures $measures_of f $found {
         lassign $d id text
         incr stats(decks)
-        set key [lithe::cache::key $text $salt]
-        set measures [lithe::measure::declared $text]
-        lassign [lithe::cache::get $key $id $measures] hit out problem
+        lassign $f hit out problem
         if {$problem ne ""} {
             incr stats(bad_entries)
             note $problem

@@ -2,8 +2,12 @@
 # that every verdict in the report and every test of a limit goes through
 # the same code.  Pure functions of their arguments.
 package provide lithe::gates 0.1
+package require lithe::spec
 
-namespace eval lithe::gates {}
+namespace eval lithe::gates {
+    # the models were fitted below this temperature (C)
+    variable extrapolation_from [lithe::spec::get limit extrapolation from]
+}
 
 # A value against its reference with a relative bound and an absolute floor
 # (same unit as the values): |got - ref| <= max(bound * |ref|, floor).
@@ -45,7 +49,8 @@ proc lithe::gates::median_within {errors bound} {
 # Whether a library at temp (C) extrapolates the sky130 models, which were
 # fitted up to 125 C exclusive: at or above 125 C it does.
 proc lithe::gates::extrapolated {temp} {
-    return [expr {$temp >= 125}]
+    variable extrapolation_from
+    return [expr {$temp >= $extrapolation_from}]
 }
 
 # --- the latch's constraints (doc/latch-criterion.md) -----------------------

@@ -1,16 +1,21 @@
 # Planted faults: copies of a written library with one deliberate change
 # each, as text edits confined to one arc's timing group or one pin.  The
-# four the brief names (rise and fall swapped where they differ, a delay
-# table off by 1000, a timing sense flipped, a pin capacitance doubled),
+# four the specification names (rise and fall swapped where they differ, a
+# delay table off by 1000, a timing sense flipped, a pin capacitance doubled),
 # spread over different cells, and faults just past and just inside the
 # entry and capacitance tolerances, so that a check that cannot see a small
 # fault, or that reports faults where none were planted, shows up.
 package provide lithe::plant 0.1
 package require lithe::cmdargs
 package require lithe::work
+package require lithe::spec
 
 namespace eval lithe::plant {
     namespace import ::lithe::cmdargs::lithe_error
+    # a fault just past a tolerance moves a value by near times the allowed
+    # error, one just inside by inside times it
+    variable near [lithe::spec::get sample planted near]
+    variable inside [lithe::spec::get sample planted inside]
 }
 
 # The range {start end} of the first group matching re (a regexp ending at
@@ -187,24 +192,47 @@ proc lithe::plant::faults {info entry_bound floor cap_bound} {
         text $t2 target [list pin $cc $pin {capacitance rise_capacitance fall_capacitance}] expect caught]
     # 5. one entry near the far corner of fall_transition, just past and
     # just inside the entry tolerance
+    variable near
+    variable inside
     set ec [lindex $cells 0]
-    set arc [lindex [dict get $info cells $ec arcs] 0]
-    set rows [dict get $arc tables fall_transition]
-    set i [expr {max([llength $rows] - 2, 0)}]
-    set j [expr {max([llength [lindex $rows 0]] - 2, 0)}]
-    set v [lindex $rows $i $j]
-    set allowed [expr {max($entry_bound * abs($v), $floor)}]
-    foreach {name k expect} {near_entry 1.5 caught inside_entry 0.5 clean} {
-        set nv [expr {$v + $k * $allowed}]
-        lappend out [dict create name $name \
-            what "fall_transition ($i,$j) of $ec [arc_label $arc]: $v -> [format %.6g $nv] ($k x the allowed error)" \
-            text [edit_table $text [arc_range $text $info $ec 0] fall_transition [list rows [list lset rows $i $j $nv]]] \
-            target [list arc $ec 0 fall_transition] expect $expect]
+    foreach {name k expect} [list near_entry $near caught inside_entry $inside clean] {
+        lappend out [entry_fault $info $text $name $ec fall_transition $k $expect $entry_bound $floor]
+    }
+    # 5b. where an entry is small enough that the floor rules (|v| * bound
+    # below the floor: delays near zero), one such entry just past the floor
+    set best {}
+    foreach c $cells {
+        set ai 0
+        foreach arc [dict get $info cells $c arcs] {
+            foreach q {cell_rise cell_fall} {
+                set i 0
+                foreach row [dict get $arc tables $q] {
+                    set j 0
+                    foreach v $row {
+                        if {$entry_bound * abs($v) < $floor && ($best eq {} || abs($v) < abs([lindex $best 0]))} {
+                            set best [list $v $c $ai $q $i $j]
+                        }
+                        incr j
+                    }
+                    incr i
+                }
+            }
+            incr ai
+        }
+    }
+    if {$best ne {}} {
+        lassign $best v c ai q i j
+        set arc [lindex [dict get $info cells $c arcs] $ai]
+        set nv [expr {$v - $near * $floor}]
+        lappend out [dict create name near_entry_floor \
+            what "$q ($i,$j) of $c [arc_label $arc] at [dict get $info temp] C: $v -> [format %.6g $nv] ($near x the floor, which rules there)" \
+            text [edit_table $text [arc_range $text $info $c $ai] $q [list rows [list lset rows $i $j $nv]]] \
+            target [list arc $c $ai $q g${i}_$j] expect caught]
     }
     # 6. one rise_capacitance just past and just inside its tolerance
     set pin [lindex [dict keys [dict get $info cells $ec caps]] 0]
     set c [dict get $info cells $ec caps $pin rise_capacitance]
-    foreach {name k expect} {near_cap 1.5 caught inside_cap 0.5 clean} {
+    foreach {name k expect} [list near_cap $near caught inside_cap $inside clean] {
         set nv [expr {$c * (1 + $k * $cap_bound)}]
         lappend out [dict create name $name \
             what "rise_capacitance of $ec pin $pin: $c -> [format %.6g $nv] ($k x the allowed error)" \
@@ -212,6 +240,37 @@ proc lithe::plant::faults {info entry_bound floor cap_bound} {
             target [list pin $ec $pin rise_capacitance] expect $expect]
     }
     return $out
+}
+
+# One table entry of arc 0 of cell moved by k times the entry tolerance
+# (above for k > 0, below for k < 0), the entry near the far corner of
+# table q: a fault on that entry alone.  Its target names the entry.
+proc lithe::plant::entry_fault {info text name cellname q k expect entry_bound floor} {
+    set arc [lindex [dict get $info cells $cellname arcs] 0]
+    set rows [dict get $arc tables $q]
+    set i [expr {max([llength $rows] - 2, 0)}]
+    set j [expr {max([llength [lindex $rows 0]] - 2, 0)}]
+    set v [lindex $rows $i $j]
+    set nv [expr {$v + $k * max($entry_bound * abs($v), $floor)}]
+    return [dict create name $name \
+        what "$q ($i,$j) of $cellname [arc_label $arc] at [dict get $info temp] C: $v -> [format %.6g $nv] ($k x the allowed error)" \
+        text [edit_table $text [arc_range $text $info $cellname 0] $q [list rows [list lset rows $i $j $nv]]] \
+        target [list arc $cellname 0 $q g${i}_$j] expect $expect]
+}
+
+# The faults planted in a library other than the one that holds the full
+# set: one entry just past the entry tolerance, on cell number n of the
+# library (in its order) and on the side sign gives (+1 above, -1 below),
+# so that a fault on one entry at one temperature is seen among all the
+# others.
+proc lithe::plant::temperature_fault {info n sign entry_bound floor} {
+    variable near
+    set text [lithe::work::read_file [dict get $info path]]
+    set cells [dict keys [dict get $info cells]]
+    set c [lindex $cells [expr {$n % [llength $cells]}]]
+    set t [string map {- n . p} [format %g [dict get $info temp]]]
+    set side [expr {$sign > 0 ? "above" : "below"}]
+    return [entry_fault $info $text near_entry_${side}_${t}C $c cell_rise [expr {$sign * $near}] caught $entry_bound $floor]
 }
 
 proc lithe::plant::arc_label {arc} {
@@ -231,11 +290,13 @@ proc lithe::plant::other {cells used} {
 }
 
 # Whether a failure key (lithe::verify::fail_keys) lies on the fault's
-# target: the planted arc and quantity, or the planted pin attribute.
+# target: the planted arc and quantity (and the planted entry, where the
+# target names one), or the planted pin attribute.
 proc lithe::plant::on_target {p key} {
-    lassign [dict get $p target] kind cellname where what
-    lassign $key check kcell kwhere kq
+    lassign [dict get $p target] kind cellname where what tags
+    lassign $key check kcell kwhere kq ktag
     if {$kcell ne $cellname || $kwhere ne $where} { return 0 }
     if {($kind eq "pin") != ($check eq "cap")} { return 0 }
+    if {$tags ne "" && $check eq "entry" && $ktag ni $tags} { return 0 }
     return [expr {$kq in $what}]
 }

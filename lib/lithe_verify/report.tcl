@@ -3,6 +3,7 @@
 # same verdicts as a list for tests and for comparing runs.
 package provide lithe::report 0.1
 package require lithe::vseq
+package require lithe::provenance
 
 namespace eval lithe::report {}
 
@@ -92,6 +93,7 @@ proc lithe::report::passes {R} {
 proc lithe::report::markdown {R} {
     set libs [lsort -command {apply {{a b} {expr {[dict get $a temp] < [dict get $b temp] ? -1 : [dict get $a temp] > [dict get $b temp]}}}} [dict get $R libs]]
     set o "# LITHE sign-off report\n\n"
+    append o "[lithe::provenance::line [dict get $R provenance]]\n\n"
     append o "Libraries in `[dict get $R dir]`. Verdict: [expr {[passes $R] ? "every figure within its bound" : "**some figures miss their bound** (marked FAIL)"}].\n\n"
     append o "## Temperatures\n\n| temperature | library | extrapolation of the models | marked in the library |\n|---|---|---|---|\n"
     foreach r $libs {
@@ -165,17 +167,17 @@ proc lithe::report::markdown {R} {
 
     lassign [dict get $R entry_bound] eb ef why
     append o "\n## 5. Table entries against the verifier's own runs at their indices\n\n"
-    append o "Every entry of the library the faults are planted in (25 C), a seeded quarter of the entries of the others. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max([pct $eb], [format %g [expr {$ef * 1e12}]] ps).\n\n"
+    append o "Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max([pct $eb], [format %g [expr {$ef * 1e12}]] ps).\n\n"
     append o "Why this bound: $why\n\n"
     append o "One row per arc and temperature, with the worst of its four tables.\n\n"
-    append o "| temperature | cell | arc | entries checked | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    append o "| temperature | cell | arc | entries checked / in the tables | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $libs {
         dict for {cell per} [dict get $r entries] {
             dict for {ai m} $per {
                 set wq [worst_key [dict get $m worst]]
                 lassign [dict get $m worst $wq] share rel err s c got ref
                 set nf [llength [dict get $m fails]]
-                append o "| [tc $r] C | $cell | [dict get $m arc] | [dict get $m entries] | [format %.4f%% [expr {$rel * 100}]] | $wq | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | $nf | [ok [expr {$nf == 0}]] |\n"
+                append o "| [tc $r] C | $cell | [dict get $m arc] | [dict get $m entries] / [dict get $m in_tables] | [format %.4f%% [expr {$rel * 100}]] | $wq | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | $nf | [ok [expr {$nf == 0}]] |\n"
             }
         }
     }
@@ -203,16 +205,16 @@ proc lithe::report::markdown {R} {
     }
 
     append o "\n## 7. OpenSTA's interpolation against direct runs at points the tables never saw\n\n"
-    append o "Every midpoint between adjacent indices (both indices) in the library the faults are planted in, a seeded quarter of them (at least one a row) in the others, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.\n\n"
+    append o "Every midpoint between adjacent indices (both indices) of every library, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.\n\n"
     append o "One row per arc and temperature, with its worst point over the four tables (by share of the allowed error).\n\n"
-    append o "| temperature | cell | arc | points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    append o "| temperature | cell | arc | points checked / midpoints and random points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $libs {
         dict for {cell per} [dict get $r unseen] {
             dict for {ai m} $per {
                 set key [worst_key [dict get $m worst]]
                 lassign $key q kind
                 lassign [dict get $m worst $key] share rel err s c got ref bound
-                append o "| [tc $r] C | $cell | [dict get $m arc] | [dict get $m points] | $q ($kind) | [pct $rel] ([format %.2f [expr {$err * 1000}]] ps) | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | [format %.2f $share] | [ok [expr {[llength [dict get $m fails]] == 0}]] |\n"
+                append o "| [tc $r] C | $cell | [dict get $m arc] | [dict get $m points] / [dict get $m in_tables] | $q ($kind) | [pct $rel] ([format %.2f [expr {$err * 1000}]] ps) | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | [format %.2f $share] | [ok [expr {[llength [dict get $m fails]] == 0}]] |\n"
             }
         }
     }
@@ -221,9 +223,9 @@ proc lithe::report::markdown {R} {
     append o [lithe::vseq::markdown $libs]
 
     set p [dict get $R planted]
-    append o "\n## 9. Planted faults\n\nCopies of [dict get $p library], each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy). A fault is caught by failures the library itself does not have, on the planted arc or pin; a failure anywhere else is a false report. Faults planted at half the allowed error must raise nothing.\n\n| fault | change | expected | failures on the target | failures elsewhere | verdict |\n|---|---|---|---|---|---|\n"
+    append o "\n## 9. Planted faults\n\nCopies of a library, each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy): the full set in [dict get $p library], and in every other library one table entry just past the entry tolerance, on alternating sides. A fault is caught by failures its library itself does not have, on the planted arc, entry or pin; a failure anywhere else is a false report. Faults planted inside a tolerance must raise nothing. Every point a fault touches is one the check simulates (points: touched / simulated).\n\n| fault | library | change | expected | failures on the target | failures elsewhere | points | verdict |\n|---|---|---|---|---|---|---|---|\n"
     foreach f [dict get $p faults] {
-        append o "| [dict get $f name] | [dict get $f what] | [dict get $f expect] | [dict get $f caught] | [llength [dict get $f elsewhere]] | [ok [dict get $f ok]] |\n"
+        append o "| [dict get $f name] | [format %g [dict get $f temp]] C | [dict get $f what] | [dict get $f expect] | [dict get $f caught] | [llength [dict get $f elsewhere]] | [dict get $f points] / [dict get $f simulated] | [ok [dict get $f ok]] |\n"
     }
 
     append o "\n## 10. Cache\n\nThis verify asked for [dict get $R decks] deck(s): [dict get $R runs] ngspice run(s) ([format %.0f [dict get $R core_s]] core-s), [dict get $R hits] from the cache. A rerun of the same script makes none.\n"

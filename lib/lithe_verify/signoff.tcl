@@ -10,6 +10,7 @@ package require lithe::liberty
 package require lithe::tool
 package require lithe::func
 package require lithe::gates
+package require lithe::spec
 
 namespace eval lithe::signoff {
     namespace import ::lithe::cmdargs::lithe_error
@@ -412,7 +413,7 @@ endmodule
 # library alone, and whether it holds what iso_wrapper.v needs.  ABC refuses a
 # library with fewer than 3 combinational function classes ("Library with
 # only N cell classes cannot be used") and &nf dies without a buffer, so a
-# one-inverter library needs helper cells.  A class is a function's truth
+# one-inverter library needs stand-in cells.  A class is a function's truth
 # table, the smallest over the orders of its inputs.
 proc lithe::signoff::lib_summary {text} {
     set cells {}
@@ -488,16 +489,16 @@ proc lithe::signoff::permutations {l} {
     return $out
 }
 
-# Helper cells (BUF, NAND2, NOR2) appended to a copy of the library when ABC
+# Stand-in cells (BUF, NAND2, NOR2) appended to a copy of the library when ABC
 # cannot use it alone.  Area and delay are huge so ABC never picks them for
 # an inverter chain; if it does, the foreign-cell check fails the run.
-proc lithe::signoff::helper_cells {} {
-    set t {        cell_rise (lithe_abc_helper_2x2) { values ("100, 100", "100, 100"); }
-        cell_fall (lithe_abc_helper_2x2) { values ("100, 100", "100, 100"); }
-        rise_transition (lithe_abc_helper_2x2) { values ("100, 100", "100, 100"); }
-        fall_transition (lithe_abc_helper_2x2) { values ("100, 100", "100, 100"); }}
-    set s "  /* LITHE sign-off: ABC helper cells, never part of a result */\n"
-    append s {  lu_table_template (lithe_abc_helper_2x2) {
+proc lithe::signoff::standin_cells {} {
+    set t {        cell_rise (lithe_abc_standin_2x2) { values ("100, 100", "100, 100"); }
+        cell_fall (lithe_abc_standin_2x2) { values ("100, 100", "100, 100"); }
+        rise_transition (lithe_abc_standin_2x2) { values ("100, 100", "100, 100"); }
+        fall_transition (lithe_abc_standin_2x2) { values ("100, 100", "100, 100"); }}
+    set s "  /* LITHE sign-off: cells standing in for what ABC needs, never part of a result */\n"
+    append s {  lu_table_template (lithe_abc_standin_2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 1");
@@ -505,9 +506,9 @@ proc lithe::signoff::helper_cells {} {
   }
 }
     foreach {name ins func sense} {
-        lithe_abc_helper_buf {A} "A" positive_unate
-        lithe_abc_helper_nand2 {A B} "!(A&B)" negative_unate
-        lithe_abc_helper_nor2 {A B} "!(A|B)" negative_unate
+        lithe_abc_standin_buf {A} "A" positive_unate
+        lithe_abc_standin_nand2 {A B} "!(A&B)" negative_unate
+        lithe_abc_standin_nor2 {A B} "!(A|B)" negative_unate
     } {
         append s "  cell ($name) {\n    area : 1000;\n"
         foreach i $ins { append s "    pin ($i) { direction : input; capacitance : 1; }\n" }
@@ -521,7 +522,7 @@ proc lithe::signoff::helper_cells {} {
 }
 
 # -> dict ok design TOP cells {name count ...} log PATH checks {exit
-#    check_assert instances foreign helpers latches problems}; latches is
+#    check_assert instances foreign standins latches problems}; latches is
 #    {expected N found M}: the design's latches against the instances of the
 #    library's latch cells in the mapped netlist.
 proc lithe::signoff::yosys_map {lib} {
@@ -551,13 +552,13 @@ proc lithe::signoff::yosys_map {lib} {
         lithe::work::write_atomic $v [clk_chain_verilog]
     }
     set maplib $lib
-    set helpers [expr {![dict get $sum abc_alone]}]
-    if {$helpers} {
+    set standins [expr {![dict get $sum abc_alone]}]
+    if {$standins} {
         set e [string last "\}" $text]
         if {$e < 0} { lithe_error 6105 "signoff: $lib has no closing brace" }
-        set maplib [file join $dir with_helpers.lib]
+        set maplib [file join $dir with_standins.lib]
         lithe::work::write_atomic $maplib \
-            "[string range $text 0 [expr {$e - 1}]][helper_cells]\}\n"
+            "[string range $text 0 [expr {$e - 1}]][standin_cells]\}\n"
     }
     set q [list apply {{p} { return "\"$p\"" }}]
     set s "read_liberty -lib [{*}$q $maplib]\n"
@@ -631,7 +632,7 @@ proc lithe::signoff::yosys_map {lib} {
     set ok [expr {$code == 0 && $check_assert eq "pass" && $ninst > 0 && ![llength $foreign]
                   && $nlatch == $want_latches}]
     set checks [dict create exit $code check_assert $check_assert instances $ninst \
-                    foreign $foreign helpers $helpers \
+                    foreign $foreign standins $standins \
                     latches [dict create expected $want_latches found $nlatch] problems $problems]
     return [dict create ok $ok design $top cells $cells log $log checks $checks]
 }
@@ -660,8 +661,8 @@ namespace eval lithe::signoff {
     variable latch_launch sky130_fd_sc_hd__lpflow_inputiso1n_1
     # OpenSTA interpolates the same tables bilinearly; what is left is its
     # 6-digit report and float slews, far inside 1% or 1 ps.
-    variable latch_bound 0.01
-    variable latch_floor 1e-12
+    variable latch_bound [lithe::spec::get figure latch_path bound]
+    variable latch_floor [lithe::spec::get figure latch_path floor]
 }
 
 # Whether the library holds the latch the path is built on.

@@ -3,7 +3,7 @@
 # numbers come from OpenSTA's own table lookup and interpolation, not from
 # LITHE's Liberty reader, so the two can be compared.
 #
-# Findings on sta 3.1.0 that shape the script (see also facts.md):
+# Findings on sta 3.1.0 that shape the script, measured here:
 #  - get_property on edges/pins rounds to 6 digits; the edge's
 #    arc_delay and the vertex's slew give full precision in seconds.
 #  - define_scene must come before set_input_transition/set_load.

@@ -10,12 +10,13 @@ package require lithe::cmdargs
 package require lithe::template
 package require lithe::func
 package require lithe::thresholds
+package require lithe::spec
 
 namespace eval lithe::vdeck {
     namespace import ::lithe::cmdargs::lithe_error
     variable dir [file join [file dirname [file normalize [info script]]] templates]
     # time points per deck (its transients at 1 ps), as the characteriser's cap
-    variable max_points 400000
+    variable max_points [lithe::spec::get limit tran_points max]
     # the driver's edge starts here (s)
     variable td 50e-12
     # a latch's preparing edges (they set its state and are not measured),

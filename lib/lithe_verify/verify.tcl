@@ -5,7 +5,7 @@
 #   LVS; OpenSTA reads clean; lint; Yosys/ABC maps tests/cases/iso_wrapper.v
 #   the kit's tables and pin capacitances at 25 and 100 C (medians, per arc)
 #   table entries against its own runs at the same indices (every entry of
-#     the 25 C library, a seeded quarter of the others)
+#     every library)
 #   OpenSTA's interpolation against its own runs at points the tables never
 #     saw (every midpoint, and seeded random points inside the grid)
 #   every pin capacitance against its own constant-current measurement
@@ -29,26 +29,27 @@ package require lithe::gates
 package require lithe::plant
 package require lithe::vseq
 package require lithe::report
+package require lithe::spec
+package require lithe::provenance
 
 namespace eval lithe::verify {
     namespace import ::lithe::cmdargs::lithe_error
-    # Bounds from the brief.  Time floors in seconds.
-    variable unseen_bound 0.05
-    variable unseen_floor 2e-12
-    variable kit_bound {extracted 0.10 plain 0.25}
-    variable kit_cap_bound {extracted 0.10 plain 0.25}
-    variable cap_bound 0.05
+    # Bounds from the specification (spec/bounds.tcl).  Time floors in
+    # seconds.
+    variable unseen_bound [lithe::spec::get figure unseen bound]
+    variable unseen_floor [lithe::spec::get figure unseen floor]
+    variable kit_bound [dict create extracted [lithe::spec::get figure kit_extracted bound] \
+        plain [lithe::spec::get figure kit_plain bound]]
+    variable kit_cap_bound [dict create extracted [lithe::spec::get figure kit_cap_extracted bound] \
+        plain [lithe::spec::get figure kit_cap_plain bound]]
+    variable cap_bound [lithe::spec::get figure pin_cap bound]
     # Every table entry against the verifier's own run at the same indices
     # (see entry_reason).
-    variable entry_bound 0.001
-    variable entry_floor 1e-14
+    variable entry_bound [lithe::spec::get figure entry bound]
+    variable entry_floor [lithe::spec::get figure entry floor]
     variable entry_reason "The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside."
     variable cap_reason "LITHE's figure is the charge drawn through the pin while a linear input ramp lasts, over VDD, averaged over the kit's grid of the cell; the verifier's drives the pin with a constant current sized from the library's own figure and times the swing from rail to rail. The two stimuli split the Miller charge differently at single points (up to 7.5%) but their grid averages agree within 1% (measured on clkinvkapwr_4, isobufsrc_1/_8 and inputiso1n_1 at 25 C before the 5% bound was set); a doubled capacitance is far outside."
-    variable random_points 8
-    # Every entry and midpoint is checked in the library the faults are
-    # planted in (25 C, where the kit has a reference), a seeded quarter of
-    # them in the others.
-    variable entry_sample 0.25
+    variable random_points [lithe::spec::get sample random_points count]
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
 }
 
@@ -83,36 +84,17 @@ proc lithe::verify::option_line {options} {
 
 # --- points ------------------------------------------------------------------
 
-# The points of an arc the verifier simulates, as {set rows}: at the tables'
-# indices (g<i>_<j>; all when full, else a seeded entry_sample of them), at
-# the midpoints between them (m<i>_<j>) and at seeded random points inside
-# the grid (r<k>), each set a list of rows of {tag slew load}.
-proc lithe::verify::point_sets {info cellname ai arc {full 1}} {
+# The points of an arc the verifier simulates, as {set rows}: every entry
+# at the tables' indices (g<i>_<j>), every midpoint between adjacent
+# indices (m<i>_<j>) and seeded random points inside the grid (r<k>), each
+# set a list of rows of {tag slew load}.
+proc lithe::verify::point_sets {info cellname ai arc} {
     variable random_points
-    variable entry_sample
     set i1 [dict get $arc index_1]
     set i2 [dict get $arc index_2]
     set sets {}
-    set g [grid_rows g $i1 $i2]
-    if {!$full} {
-        set seed [seed "[dict get $info name]/$cellname/$ai/entries"]
-        set g [lmap row $g {
-            set kept [lmap pt $row { expr {[lcg seed] < $entry_sample ? $pt : [continue]} }]
-            expr {[llength $kept] ? $kept : [continue]}
-        }]
-    }
-    dict set sets g $g
-    # the midpoints: every one in the library the faults are planted in, a
-    # seeded quarter (at least one a row) in the others
-    set m [grid_rows m [lithe::vdeck::midpoints $i1] [lithe::vdeck::midpoints $i2]]
-    if {!$full} {
-        set seed [seed "[dict get $info name]/$cellname/$ai/midpoints"]
-        set m [lmap row $m {
-            set kept [lmap pt $row { expr {[lcg seed] < $entry_sample ? $pt : [continue]} }]
-            expr {[llength $kept] ? $kept : [list [lindex $row [expr {int([lcg seed] * [llength $row])}]]]}
-        }]
-    }
-    dict set sets m $m
+    dict set sets g [grid_rows g $i1 $i2]
+    dict set sets m [grid_rows m [lithe::vdeck::midpoints $i1] [lithe::vdeck::midpoints $i2]]
     # uniform in log(slew) x log(load), seeded by library, cell and arc
     set seed [seed "[dict get $info name]/$cellname/$ai/random"]
     set row {}
@@ -170,9 +152,8 @@ proc lithe::verify::simulate {V infos {extra {}} {label verify}} {
         set tag [file rootname [file tail $lp]]
         dict for {cellname cell} [dict get $info cells] {
             set ai 0
-            set full [expr {[dict get $info temp] == [dict get [plant_target $infos] temp]}]
             foreach arc [dict get $cell arcs] {
-                set sets [list [list [dict get $V cells $cellname mode] [point_sets $info $cellname $ai $arc $full]]]
+                set sets [list [list [dict get $V cells $cellname mode] [point_sets $info $cellname $ai $arc]]]
                 if {[dict exists $extra $lp $cellname $ai]} {
                     foreach {mode rows} [dict get $extra $lp $cellname $ai] {
                         lappend sets [list $mode [dict create k $rows]]
@@ -216,12 +197,9 @@ proc lithe::verify::simulate {V infos {extra {}} {label verify}} {
             }
         }
     }
-    # the latch's setup, hold and pulse-width probes (lithe::vseq), same batch
-    # a seeded quarter of each constraint table's entries and midpoints, in
-    # every library and planted copy: a fault on a whole table is caught in
-    # any quarter, and the bisected tables have no entry of their own to
-    # single out (the delay tables' every entry is run at 25 C)
-    set vs [lithe::vseq::jobs $V $infos {}]
+    # the latch's setup, hold and pulse-width probes (lithe::vseq), same
+    # batch: every entry and midpoint of each constraint table
+    set vs [lithe::vseq::jobs $V $infos]
     lappend jobs {*}[dict get $vs jobs]
     set outs [lithe::runner::run $jobs $label]
     set spice {}
@@ -303,7 +281,8 @@ proc lithe::verify::entry_check {info spice} {
                 }
             }
             dict set out $cellname $ai [dict create arc [arc_label $arc] \
-                entries $n worst $worst fails $fails]
+                entries $n in_tables [expr {[llength $quantities] * [llength [dict get $arc index_1]] * [llength [dict get $arc index_2]]}] \
+                worst $worst fails $fails]
             incr ai
         }
     }
@@ -351,6 +330,7 @@ proc lithe::verify::cap_check {info spice} {
 # OpenSTA's interpolation of the library at the midpoints and the random
 # points against the runs there: one sta run for every arc of the library.
 proc lithe::verify::unseen_check {info spice} {
+    variable random_points
     variable unseen_bound
     variable unseen_floor
     variable quantities
@@ -366,9 +346,9 @@ proc lithe::verify::unseen_check {info spice} {
             foreach row [concat [dict get $sets m] [dict get $sets r]] {
                 foreach pt $row {
                     lassign $pt t s c
-                    # the points simulated (a sample of the midpoints
-                    # outside the library the faults are planted in)
-                    if {![dict exists $spice delay $cellname $ai $t]} continue
+                    if {![dict exists $spice delay $cellname $ai $t]} {
+                        lithe_error 6025 "verify [dict get $info name]: cell $cellname arc [arc_label $arc]: no run at point $t ($s, $c)"
+                    }
                     lappend pts [list $s $c]
                     lappend tags [list $cellname $ai $t $s $c]
                 }
@@ -384,7 +364,9 @@ proc lithe::verify::unseen_check {info spice} {
         if {![dict exists $out $cellname $ai]} {
             set arc [lindex [dict get $info cells $cellname arcs] $ai]
             dict set out $cellname $ai [dict create arc [arc_label $arc] \
-                sense [dict get $arc timing_sense] points 0 worst {} fails {}]
+                sense [dict get $arc timing_sense] points 0 \
+                in_tables [expr {([llength [dict get $arc index_1]] - 1) * ([llength [dict get $arc index_2]] - 1) + $random_points}] \
+                worst {} fails {}]
         }
         set m [dict get $out $cellname $ai]
         dict incr m points
@@ -672,6 +654,8 @@ proc lithe::verify::run {dir} {
     dict set R hits [expr {[dict get $stats1 hits] - [dict get $stats0 hits]}]
     dict set R decks [expr {[dict get $stats1 decks] - [dict get $stats0 decks]}]
     dict set R core_s [expr {([dict get $stats1 run_ms] - [dict get $stats0 run_ms]) / 1000.0}]
+    dict set R provenance [lithe::provenance::record]
+    dict set R bounds [bounds_in_use]
     dict set R entry_bound [list $entry_bound $entry_floor $entry_reason]
     dict set R cap_bound [list $cap_bound $cap_reason]
     set pass [lithe::report::passes $R]
@@ -679,6 +663,22 @@ proc lithe::verify::run {dir} {
     lithe::work::write_atomic $report [lithe::report::markdown $R]
     lithe::work::write_atomic [file join $dir results.dict] "[list figures [lithe::report::figures $R] results $R]\n"
     return [dict create pass $pass report $report results $R]
+}
+
+# Every bound this run applied, as the specification names them: dict
+# section -> id -> key -> value (tests compare them with spec/bounds.tcl).
+proc lithe::verify::bounds_in_use {} {
+    set out {}
+    foreach u [lithe::spec::uses] {
+        lassign $u section id key var
+        # the first variable named: the verifier's own
+        if {[dict exists $out $section $id $key]} continue
+        set v [lithe::spec::in_use $var]
+        set opts [lrange $var 1 end]
+        if {[dict exists $opts scale] && $v ne ""} { set v [expr {$v / [dict get $opts scale]}] }
+        dict set out $section $id $key $v
+    }
+    return $out
 }
 
 # The library the faults are planted in: 25 C where there is one (it has
@@ -690,25 +690,38 @@ proc lithe::verify::plant_target {infos} {
     return [lindex $infos 0]
 }
 
-# Planted faults (lithe::plant) in copies of one library, each verified as
-# any library is: its own decks (those of unchanged arcs come from the
-# cache), OpenSTA on the copy.  A fault is caught when failures the library
-# itself does not have appear on the planted arc or pin; any new failure
-# elsewhere is a false report.  Faults planted inside the tolerance must
-# raise none.
+# Planted faults (lithe::plant): the full set in copies of one library,
+# and in each other library one entry just past the entry tolerance (on
+# alternating sides and cells), each copy verified as any library is: its
+# own decks (those of unchanged arcs come from the cache), OpenSTA on the
+# copy.  A fault is caught when failures its library itself does not have
+# appear on the planted arc, entry or pin; any new failure elsewhere is a
+# false report.  Faults planted inside the tolerance must raise none.  Each
+# fault also says whether every point it touches was simulated: a fault is
+# only ever caught on points the check runs.
 proc lithe::verify::planted_faults {V infos libs} {
     variable entry_bound
     variable entry_floor
     variable cap_bound
-    set info [plant_target $infos]
+    set target [plant_target $infos]
     set base {}
-    foreach r $libs {
-        if {[dict get $r path] eq [dict get $info path]} { set base [dict get $r keys] }
+    foreach r $libs { dict set base [dict get $r path] [dict get $r keys] }
+    set floor [expr {$entry_floor / [dict get $target units time]}]
+    set faults {}
+    foreach p [concat [lithe::plant::faults $target $entry_bound $floor $cap_bound] [lithe::vseq::faults $target]] {
+        lappend faults [dict replace $p info $target]
     }
-    set faults [lithe::plant::faults $info $entry_bound [expr {$entry_floor / [dict get $info units time]}] $cap_bound]
-    lappend faults {*}[lithe::vseq::faults $info]
+    set n 0
+    foreach info $infos {
+        if {[dict get $info path] eq [dict get $target path]} continue
+        set floor [expr {$entry_floor / [dict get $info units time]}]
+        set p [lithe::plant::temperature_fault $info $n [expr {$n % 2 ? -1 : 1}] $entry_bound $floor]
+        lappend faults [dict replace $p info $info]
+        incr n
+    }
     set pinfos {}
     foreach p $faults {
+        set info [dict get $p info]
         set path [file join [lithe::work::dir run verify planted] "[dict get $p name]_[file tail [dict get $info path]]"]
         lithe::work::write_atomic $path [dict get $p text]
         lappend pinfos [dict replace [lithe::libinfo::read $path] cond [dict get $info cond]]
@@ -716,19 +729,76 @@ proc lithe::verify::planted_faults {V infos libs} {
     set spice [simulate $V $pinfos {} "verify (planted faults)"]
     set out {}
     foreach p $faults pi $pinfos {
-        set keys [dict get [check_values $pi [dict get $spice [dict get $pi path]]] keys]
+        set sp [dict get $spice [dict get $pi path]]
+        set keys [dict get [check_values $pi $sp] keys]
+        set own [dict get $base [dict get $p info path]]
         set caught 0
         set elsewhere {}
         foreach k $keys {
-            if {$k in $base} continue
+            if {$k in $own} continue
             if {[lithe::plant::on_target $p $k]} { incr caught } else { lappend elsewhere $k }
         }
+        lassign [fault_points $p $pi $sp] npoints nrun
         set expect [dict get $p expect]
-        set ok [expr {($expect eq "caught" ? $caught > 0 : $caught == 0) && ![llength $elsewhere]}]
-        lappend out [dict create name [dict get $p name] what [dict get $p what] target [dict get $p target] path [dict get $pi path] \
-            expect $expect caught $caught elsewhere $elsewhere ok $ok]
+        set ok [expr {($expect eq "caught" ? $caught > 0 : $caught == 0) && ![llength $elsewhere] && $npoints > 0 && $nrun == $npoints}]
+        lappend out [dict create name [dict get $p name] what [dict get $p what] target [dict get $p target] \
+            library [dict get $p info name] temp [dict get $p info temp] path [dict get $pi path] \
+            expect $expect caught $caught elsewhere $elsewhere points $npoints simulated $nrun ok $ok]
     }
     set ok [expr {[llength $out] > 0}]
     foreach f $out { if {![dict get $f ok]} { set ok 0 } }
-    return [dict create library [dict get $info name] faults $out ok $ok]
+    return [dict create library [dict get $target name] faults $out ok $ok]
+}
+
+# The points a planted fault touches and how many of them the check ran:
+# {touched run}.  A pin's capacitance runs; a delay arc's entries (the
+# target's, or all of them) at their indices; a constraint arc's entries
+# (the target's tags, or every entry of its tables) among the probes
+# planned.
+proc lithe::verify::fault_points {p pi spice} {
+    lassign [dict get $p target] kind cellname where what tags
+    if {$kind eq "pin"} {
+        return [list 1 [dict exists $spice cap $cellname $where]]
+    }
+    if {[string is integer -strict $where]} {
+        set arc [lindex [dict get $pi cells $cellname arcs] $where]
+        if {$tags eq ""} {
+            set tags [lmap pt [concat {*}[grid_rows g [dict get $arc index_1] [dict get $arc index_2]]] { lindex $pt 0 }]
+        }
+        set run 0
+        foreach t $tags { if {[dict exists $spice delay $cellname $where $t]} { incr run } }
+        return [list [llength $tags] $run]
+    }
+    # a constraint arc: its tables' entries against the probes planned
+    set touched 0
+    set run 0
+    set ci 0
+    foreach con [dict get $pi cells $cellname constraints] {
+        if {[lithe::vseq::arc_name $con] eq $where} {
+            set planned {}
+            if {[dict exists $spice constraints $cellname $ci]} {
+                foreach e [dict get $spice constraints $cellname $ci plan entries] {
+                    lappend planned [list [dict get $e q] [dict get $e tag]]
+                }
+            }
+            foreach q {rise_constraint fall_constraint} {
+                if {![dict exists $con tables $q]} continue
+                set i 0
+                foreach row [dict get $con tables $q] {
+                    set j 0
+                    foreach v $row {
+                        set tag [lithe::vseq::point_tag $con $i $j]
+                        if {$tags eq "" || $tag in $tags} {
+                            incr touched
+                            if {[list $q $tag] in $planned} { incr run }
+                        }
+                        incr j
+                    }
+                    incr i
+                }
+            }
+        }
+        incr ci
+    }
+    return [list $touched $run]
 }

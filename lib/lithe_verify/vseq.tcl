@@ -24,29 +24,29 @@ package require lithe::signoff
 package require lithe::gates
 package require lithe::plant
 package require lithe::work
+package require lithe::spec
 
 namespace eval lithe::vseq {
     namespace import ::lithe::cmdargs::lithe_error
     variable dir [file join [file dirname [file normalize [info script]]] templates]
     # the check: value -/+ max(5% of |value|, 5 ps) (doc/latch-criterion.md)
-    variable margin_bound 0.05
-    variable margin_floor 5e-12
+    variable margin_bound [lithe::spec::get figure constraint_margin bound]
+    variable margin_floor [lithe::spec::get figure constraint_margin floor]
     # the criterion: 10% of VDD, 1.10 times the relaxed delay, settled 1 ns
-    # after the last ramp ends
-    variable level 0.10
-    variable pushout 1.10
-    variable settle 1e-9
+    # after the last ramp
+    variable level [lithe::spec::get criterion latch band]
+    variable pushout [lithe::spec::get criterion latch pushout]
+    variable settle [lithe::spec::get criterion latch settle]
     # first edge of a probe (s); the gap between the preparing edges of a
     # pulse-width probe (gaps of 1 and 2 ns give the same delays within
     # 0.1 ps, 0.3 ns within 0.4 ps: extracted latch, 25 C, transition 0.01)
     variable t0 100e-12
     # largest time step of a probe: steps of 0.5, 1 and 2 ps give the same
-    # verdicts on the extracted latch at 25 C
-    variable tmax 2p
+    # verdicts on the extracted latch at 25 C; 5 ps the same as 2 ps on all
+    # 706 probes of every entry and midpoint at -40 and at 150 C (shares
+    # within 0.08 wherever one is below 2), at 2.4 times fewer core-seconds
+    variable tmax 5p
     variable prep 1e-9
-    # a seeded quarter of the entries (and of the unseen points) of each
-    # table, at least one
-    variable sample 0.25
     variable kinds {setup_falling setup hold_falling hold min_pulse_width mpw}
 }
 
@@ -128,24 +128,19 @@ proc lithe::vseq::latch {info cellname {out ""}} {
     return [dict create enable $en data $d out $out qlevel $qlevel load [tcl::mathfunc::min {*}$loads]]
 }
 
-# The entries checked: every entry when full, else a seeded quarter of each
-# table (at least one).  A list of {q i j value}; for a table on index_1
-# alone (min_pulse_width) i is 0 and j indexes index_1.  Drawn with the
-# verifier's seed and generator (lithe::verify, which loads this package),
-# as its delay points are: the same entries every run.
-proc lithe::vseq::entries {info cellname con full} {
+# The entries checked: every entry of each table.  A list of {q i j
+# value}; for a table on index_1 alone (min_pulse_width) i is 0 and j
+# indexes index_1.
+proc lithe::vseq::entries {con} {
     set out {}
-    set seed [lithe::verify::seed "[dict get $info name]/$cellname/[dict get $con timing_type]/[arc_name $con]/constraints"]
     foreach q {rise_constraint fall_constraint} {
         if {![dict exists $con tables $q]} continue
-        set all {}
         set i 0
         foreach row [dict get $con tables $q] {
             set j 0
-            foreach v $row { lappend all [list $q $i $j $v]; incr j }
+            foreach v $row { lappend out [list $q $i $j $v]; incr j }
             incr i
         }
-        lappend out {*}[sample $all $full seed]
     }
     return $out
 }
@@ -162,51 +157,35 @@ proc lithe::vseq::point_tag {con i j} {
     return [expr {[llength [dict get $con index_2]] ? "g${i}_$j" : "g$j"}]
 }
 
-# A seeded sample of each table's points (all when full): at least one.
-proc lithe::vseq::sample {all full seedvar} {
-    variable sample
-    upvar 1 $seedvar seed
-    if {$full || ![llength $all]} { return $all }
-    set kept [lmap e $all { expr {[lithe::verify::lcg seed] < $sample ? $e : [continue]} }]
-    if {![llength $kept]} {
-        set kept [list [lindex $all [expr {int([lithe::verify::lcg seed] * [llength $all])}]]]
-    }
-    return $kept
-}
-
 # The points the tables never saw: every arithmetic midpoint between
 # adjacent indices, in both indices ((n1-1)(n2-1) a table; n1-1 for a table
 # on index_1 alone), as lithe::vdeck::midpoints gives the delay tables'.
 # The value there is the table's bilinear interpolation on its index axes
 # (linear for one axis), OpenSTA's for constraint tables
 # (lithe::signoff::bilinear, checked against OpenSTA's setup and hold on
-# the latch path).  All when full, else a seeded quarter of each table (at
-# least one).  A list of {q tag s1 s2 value i j}, tag m<i>_<j> (m<j> for one
-# axis).
-proc lithe::vseq::unseen_points {info cellname con full} {
+# the latch path).  A list of {q tag s1 s2 value i j}, tag m<i>_<j> (m<j>
+# for one axis).
+proc lithe::vseq::unseen_points {con} {
     set out {}
-    set seed [lithe::verify::seed "[dict get $info name]/$cellname/[dict get $con timing_type]/[arc_name $con]/unseen"]
     set i1 [dict get $con index_1]
     set i2 [dict get $con index_2]
     foreach q {rise_constraint fall_constraint} {
         if {![dict exists $con tables $q]} continue
         set rows [dict get $con tables $q]
-        set all {}
         set i 0
         foreach s1 [lithe::vdeck::midpoints $i1] {
             if {[llength $i2]} {
                 set j 0
                 foreach s2 [lithe::vdeck::midpoints $i2] {
-                    lappend all [list $q m${i}_$j $s1 $s2 [lithe::signoff::bilinear $i1 $i2 $rows $s1 $s2] $i $j]
+                    lappend out [list $q m${i}_$j $s1 $s2 [lithe::signoff::bilinear $i1 $i2 $rows $s1 $s2] $i $j]
                     incr j
                 }
             } else {
                 # one row along index_1: an axis of one point is constant
-                lappend all [list $q m$i $s1 "" [lithe::signoff::bilinear {0} $i1 $rows 0 $s1] 0 $i]
+                lappend out [list $q m$i $s1 "" [lithe::signoff::bilinear {0} $i1 $rows 0 $s1] 0 $i]
             }
             incr i
         }
-        lappend out {*}[sample $all $full seed]
     }
     return $out
 }
@@ -317,17 +296,17 @@ proc lithe::vseq::mpw_stim {info V slew fast w role} {
 # probes names; an entry or unseen point {q i j value tag margin lo hi runs
 # {lo {name ...} hi {name ...}}}, a probe name -> {kind V role stim target
 # held relaxed}, names {entries {name ...} unseen {name ...}}.
-proc lithe::vseq::plan {info cellname con L full} {
+proc lithe::vseq::plan {info cellname con L} {
     set kind [kind $info $cellname $con]
     set pts {}
-    foreach e [entries $info $cellname $con $full] {
+    foreach e [entries $con] {
         lassign $e q i j value
         lappend pts [list $q [point_tag $con $i $j] {*}[slews $con $i $j] $value $i $j]
     }
     set probes {}
     set names {}
     set sets {}
-    foreach {which prefix points} [list entries p $pts unseen u [unseen_points $info $cellname $con $full]] {
+    foreach {which prefix points} [list entries p $pts unseen u [unseen_points $con]] {
         set n0 [dict size $probes]
         dict set sets $which [plan_points $info $cellname $con $L $kind $prefix $points probes]
         dict set names $which [lrange [dict keys $probes] $n0 end]
@@ -453,20 +432,16 @@ proc lithe::vseq::decks {info cellname con L net models options plan names} {
 }
 
 # Every constraint deck of the libraries, for the verifier's batch: every
-# entry and unseen point in the library at target's temperature, a seeded
-# subset elsewhere.
+# entry and unseen point of every table.
 # V: the verifier's record (cells nets/models/mode, options).  -> dict jobs
 # {{id text} ...} cons {id {lp cellname ci}} plans {lp {cellname {ci plan}}}.
-proc lithe::vseq::jobs {V infos target} {
+proc lithe::vseq::jobs {V infos} {
     set jobs {}
     set cons {}
     set plans {}
     foreach info $infos {
         set lp [dict get $info path]
         set tag [file rootname [file tail $lp]]
-        # every entry and point of the library the faults are planted in,
-        # a seeded quarter elsewhere (target {}: everywhere)
-        set full [expr {$target ne {} && [dict get $info temp] == [dict get $target temp]}]
         dict for {cellname cell} [dict get $info cells] {
             if {![dict exists $cell constraints] || ![llength [dict get $cell constraints]]} continue
             set mode [dict get $V cells $cellname mode]
@@ -475,7 +450,7 @@ proc lithe::vseq::jobs {V infos target} {
             set ci 0
             foreach con [dict get $cell constraints] {
                 set L [latch $info $cellname [dict get $con related_output_pin]]
-                set plan [plan $info $cellname $con $L $full]
+                set plan [plan $info $cellname $con $L]
                 dict set plans $lp $cellname $ci [dict replace $plan latch $L]
                 # the entries' decks (d<k>) and the unseen points' (u<k>)
                 foreach {which dp} {entries d unseen u} {
@@ -572,20 +547,40 @@ proc lithe::vseq::check {info spice} {
             set plan [dict get $c plan]
             set values [dict get $c values]
             set R [dict create timing_type [dict get $plan timing_type] arc [dict get $plan arc] kind [dict get $plan kind]]
+            # how many entries and midpoints the library's tables hold
+            set con [lindex [dict get $info cells $cellname constraints] $ci]
+            lassign [table_points $con] nentries nunseen
             foreach which {entries unseen} {
                 lassign [check_points $info $cellname $plan $values $which] rows nf k
                 lappend keys {*}$k
                 if {$which eq "entries"} {
                     dict set R entries $rows
                     dict set R fails $nf
+                    dict set R in_tables $nentries
                 } else {
-                    dict set R unseen [dict create entries $rows fails $nf]
+                    dict set R unseen [dict create entries $rows fails $nf in_tables $nunseen]
                 }
             }
             dict set results $cellname $ci $R
         }
     }
     return [dict create results $results keys $keys]
+}
+
+# The entries of a constraint arc's tables and the midpoints between them:
+# {entries midpoints}.
+proc lithe::vseq::table_points {con} {
+    set ne 0
+    set nm 0
+    foreach q {rise_constraint fall_constraint} {
+        if {![dict exists $con tables $q]} continue
+        set rows [dict get $con tables $q]
+        set n1 [llength $rows]
+        set n2 [llength [lindex $rows 0]]
+        incr ne [expr {$n1 * $n2}]
+        incr nm [expr {$n1 > 1 ? ($n1 - 1) * ($n2 - 1) : $n2 - 1}]
+    }
+    return [list $ne $nm]
 }
 
 # The points of one set of a plan (entries, unseen) judged: {rows fails keys}.
@@ -783,7 +778,7 @@ proc lithe::vseq::faults {info} {
             lappend out [dict create name setup_inside \
                 what "setup_falling $q (0,0) of $cellname [arc_name $su]: $v -> [format %.6g $nv] (1 ps earlier, inside the margin)" \
                 text [lithe::plant::edit_table $text [group_range $text $cellname $su] $q [list rows [list lset rows 0 0 $nv]]] \
-                target [list arc $cellname [arc_name $su] [quantity setup $q]] expect clean]
+                target [list arc $cellname [arc_name $su] [quantity setup $q] [point_tag $su 0 0]] expect clean]
         }
         # the first latch only: one set of faults is enough to prove the check
         break
@@ -830,11 +825,11 @@ proc lithe::vseq::markdown {libs} {
     foreach r $libs { if {[dict exists $r constraints] && [dict size [dict get $r constraints]]} { set any 1 } }
     if {!$any} { return "" }
     set o "\n## 8. Latch constraints: setup, hold and min_pulse_width against their criterion\n\n"
-    append o "The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within [expr {$level * 100}]% of VDD of its new level [format %g [expr {$settle * 1e9}]] ns after the last ramp and its delay is at most [format %.2f $pushout] times the verifier's relaxed run's; hold passes when Q never moves more than [expr {$level * 100}]% of VDD from the level it holds. For every entry checked (a seeded quarter of each table's, at least one, in every library) the run at the value minus max([expr {$margin_bound * 100}]%, [format %g [expr {$margin_floor * 1e12}]] ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.\n\n"
+    append o "The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within [expr {$level * 100}]% of VDD of its new level [format %g [expr {$settle * 1e9}]] ns after the last ramp and its delay is at most [format %.2f $pushout] times the verifier's relaxed run's; hold passes when Q never moves more than [expr {$level * 100}]% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max([expr {$margin_bound * 100}]%, [format %g [expr {$margin_floor * 1e12}]] ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.\n\n"
     set misses {}
-    append o [arc_rows $libs entries "entries checked" misses]
-    append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs (a seeded quarter of each table's points, at least one, in every library). It measures whether the grid is fine enough for the criterion between its entries.\n\n"
-    append o [arc_rows $libs unseen "unseen points checked" misses]
+    append o [arc_rows $libs entries "entries checked / in the tables" misses]
+    append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.\n\n"
+    append o [arc_rows $libs unseen "midpoints checked / in the tables" misses]
     if {[llength $misses]} {
         append o "\nPoints that miss (pessimistic: the run at - margin passes; optimistic: the run at + margin fails):\n\n"
         foreach x $misses {
@@ -892,7 +887,7 @@ proc lithe::vseq::arc_rows {libs which label missesvar} {
                     if {$whi eq {} || [dict get $e share_hi] > [dict get $whi share_hi]} { set whi $e }
                     if {![dict get $e ok]} { lappend misses [list $r $cell $m $e $which] }
                 }
-                append o "| [format %g [dict get $r temp]] C | $cell | [dict get $m timing_type] | [dict get $m arc] | $n | $nlo/$n | $nhi/$n | [worst_text $wlo lo] | [worst_text $whi hi] | [expr {[dict get $s fails] ? "**FAIL**" : "pass"}] |\n"
+                append o "| [format %g [dict get $r temp]] C | $cell | [dict get $m timing_type] | [dict get $m arc] | $n / [dict get $s in_tables] | $nlo/$n | $nhi/$n | [worst_text $wlo lo] | [worst_text $whi hi] | [expr {[dict get $s fails] ? "**FAIL**" : "pass"}] |\n"
             }
         }
     }

@@ -129,6 +129,7 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
                         [expr {$alter_data ne "" ? [list $alter_data] : {}}]] \n] \
                     PWL $pwl \
                     TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {$t0 + $tramp + 0.005}]] \
+                    TMAX [lithe::deck::num [step $tramp]] \
                     MEASURES [lithe::measure::emit $m]]]
             }
             incr i2
@@ -154,6 +155,16 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
         POINTS [join $blocks \n]]]
     set id "[dict get $ctx cell]/$pin/pin_cap/[dict get $net mode]/[lithe::cond::key $cond]"
     return [list [dict create id $id text $text] $ms]
+}
+
+# The largest time step (ns) of a transient whose input ramp lasts tramp
+# ns: 1/100 of the ramp, between 1 and 10 ps.  The charge is an integral
+# over the ramp, which ngspice's truncation-error control resolves at any
+# step: against steps of 1 ps every pin of isobufsrc_8, inputiso1n_1 and
+# inputisolatch_1 moves by at most 0.02% (25 C), at 2.3 times fewer
+# core-seconds.
+proc lithe::proc::pin_cap::step {tramp} {
+    return [expr {min(0.01, max(0.001, $tramp / 100.0))}]
 }
 
 proc lithe::proc::pin_cap::collect {ctx state} {

@@ -1,0 +1,140 @@
+# LITHE specification, the machine-readable part: every bound the sign-off
+# applies, the criterion both sides build the latch's constraints from, the
+# limits by count, the libraries' limits, every value of the test cases'
+# constraints, the CI budget and the parts not built yet.  doc/specification.md
+# states each with its reason; tests/spec.test holds the two equal, every
+# bound in use equal to its value here, and every part not built listed in
+# tests/unmet.tsv.
+#
+# Each entry: SECTION ID {key value ...}.  Times in seconds, capacitances in
+# farads, temperatures in C, fractions as fractions (0.05 is 5%).
+#   figure: bound (relative), floor (absolute, in unit), fails (the sides on
+#     which a value fails), state (built|unbuilt), use (where a built
+#     figure's bound and floor live in the code: key -> variables, each
+#     VARIABLE, or {VARIABLE key K} for the entry K of a dict, or
+#     {VARIABLE scale S} where the code keeps the value times S),
+#     unmet (the row of tests/unmet.tsv, by its start, of an unbuilt one
+#     or of a built one whose measured value misses its bound).
+
+# --- the sign-off of every library (verify) ---------------------------------
+figure entry {bound 0.001 floor 1e-14 unit s fails {above below} state built
+    use {bound lithe::verify::entry_bound floor lithe::verify::entry_floor}}
+figure unseen {bound 0.05 floor 2e-12 unit s fails {above below} state built
+    use {bound lithe::verify::unseen_bound floor lithe::verify::unseen_floor}}
+figure pin_cap {bound 0.05 floor 0 unit F fails {above below} state built
+    use {bound lithe::verify::cap_bound}}
+figure kit_extracted {bound 0.10 floor 0 unit 1 fails above state built
+    use {bound {{lithe::verify::kit_bound key extracted}}}
+    unmet "kit agreement, extracted"}
+figure kit_plain {bound 0.25 floor 0 unit 1 fails above state built
+    use {bound {{lithe::verify::kit_bound key plain}}}
+    unmet "kit agreement, plain netlist"}
+figure kit_cap_extracted {bound 0.10 floor 0 unit F fails {above below} state built
+    use {bound {{lithe::verify::kit_cap_bound key extracted}}}}
+figure kit_cap_plain {bound 0.25 floor 0 unit F fails {above below} state built
+    use {bound {{lithe::verify::kit_cap_bound key plain}}}}
+figure constraint_margin {bound 0.05 floor 5e-12 unit s fails {pessimistic optimistic} state built
+    use {bound lithe::vseq::margin_bound floor lithe::vseq::margin_floor}}
+figure latch_path {bound 0.01 floor 1e-12 unit s fails {above below} state built
+    use {bound lithe::signoff::latch_bound floor lithe::signoff::latch_floor}}
+
+# --- figures of parts not built yet -----------------------------------------
+figure path_delay {bound 0.10 floor 0 unit s fails {above below} state unbuilt
+    unmet "monitor versus path"}
+figure sdf_iopath {bound 0.001 floor 0 unit s fails {above below} state unbuilt
+    unmet "SPEF and SDF"}
+figure leakage {bound 0.05 floor 1e-12 unit W fails {above below} state unbuilt
+    unmet "leakage power"}
+figure internal_power {bound 0.10 floor 1e-15 unit J fails {above below} state unbuilt
+    unmet "internal power"}
+figure guardband {bound 0.001 floor 0 unit s fails {above below} state unbuilt
+    unmet "guardband table"}
+
+# --- the latch's constraints: the criterion both sides use ------------------
+# pushout: the data -> output delay at most pushout times the relaxed run's;
+# band: the output within band x VDD of its level; settle: when "settled" is
+# read, after the last ramp ends.
+criterion latch {pushout 1.10 band 0.10 settle 1e-9
+    use {pushout {lithe::vseq::pushout lithe::latchprobe::pushout}
+         band {lithe::vseq::level lithe::latchprobe::band}
+         settle {lithe::vseq::settle {lithe::latchprobe::settle scale 1e9}}}}
+# bisection by count: the passing end after this many halvings is written
+criterion bisection {iterations 12 use {iterations lithe::bisect::iterations}}
+
+# --- limits by count, checked before any simulator starts -------------------
+limit tran_points {max 400000
+    use {max {lithe::vdeck::max_points lithe::limits::max_tran_points}}}
+limit grid_points {max 256 use {max lithe::limits::max_grid_points}}
+
+# --- what the sign-off samples beyond the grid, and the planted faults ------
+sample random_points {count 8 use {count lithe::verify::random_points}}
+# a fault just past a tolerance moves a value by near x the allowed error, one
+# just inside by inside x it
+sample planted {near 1.5 inside 0.5 use {near lithe::plant::near inside lithe::plant::inside}}
+
+# --- temperatures ----------------------------------------------------------
+# The sky130 models were fitted below 125 C: at or above it every deck and
+# library is marked as an extrapolation of the models.
+limit extrapolation {from 125
+    use {from {lithe::gates::extrapolation_from lithe::cond::extrapolation_from}}}
+sweep ci {temperatures {-40 25 100 125 150}}
+sweep full {from -40 to 150 step 5}
+sweep kit {corner tt vdd 1.80 temperatures {25 100}}
+
+# --- the libraries' limits (written by the characteriser, read by STA) -------
+# every input pin's max_transition; each output pin's max_capacitance (the
+# largest load of its tables); an output's max_transition is the largest
+# transition in its own tables
+library max_transition {value 1.5e-9 pins input}
+library max_capacitance {
+    sky130_fd_sc_hd__lpflow_isobufsrc_1/X      0.0824074e-12
+    sky130_fd_sc_hd__lpflow_isobufsrc_8/X      0.420237e-12
+    sky130_fd_sc_hd__lpflow_inputiso0p_1/X     0.169383e-12
+    sky130_fd_sc_hd__lpflow_inputiso1n_1/X     0.169383e-12
+    sky130_fd_sc_hd__lpflow_clkbufkapwr_2/X    0.281992e-12
+    sky130_fd_sc_hd__lpflow_clkinvkapwr_4/Y    0.784617e-12
+    sky130_fd_sc_hd__lpflow_inputisolatch_1/Q  0.162058e-12
+}
+
+# --- the test cases' constraints (tests/cases/NAME.sdc and NAME.spec) -------
+# times in ns and capacitance in pF, as the SDC states them
+case latch_path {
+    clock_port       clk_sb
+    clock_name       clk_sb
+    period           10.0
+    waveform         {0.0 5.0}
+    propagated       1
+    clock_transition {rise 0.15 fall 0.3}
+    input_ports      {a iso_sb}
+    input_delay      1.0
+    input_transition 0.2
+    output_port      q
+    load             0.005
+    derate           {cell_delay 1.0 cell_check 1.0 net_delay 1.0}
+}
+
+# --- the CI budget ---------------------------------------------------------
+budget ci_sample {minutes 35 cores 2 job tests/cases/ci_sample.tcl}
+budget ci {minutes 60 cores 2}
+
+# --- parts of the specification not built yet ------------------------------
+# Each has its row in tests/unmet.tsv, starting with unmet.
+part full_sweep {state unbuilt unmet "full sweep"}
+part interpolation_audit {state unbuilt unmet "interpolation audit"}
+part monitor_path {state unbuilt unmet "monitor versus path"}
+part spef_sdf {state unbuilt unmet "SPEF and SDF"}
+part diff_run {state unbuilt unmet "diff_run: the command"}
+part diff_run_rerun {state unbuilt unmet "diff_run: an unchanged rerun"}
+part diff_run_models {state unbuilt unmet "diff_run: a model revision"}
+part diff_run_options {state unbuilt unmet "diff_run: simulator options"}
+part diff_run_corner {state unbuilt unmet "diff_run: a corner"}
+part diff_run_temp {state unbuilt unmet "diff_run: a deck at the wrong temperature"}
+part diff_run_edges {state unbuilt unmet "diff_run: tolerance edges"}
+part corners {state unbuilt unmet "ss and ff corners"}
+part inversion {state unbuilt unmet "temperature inversion"}
+part guardband {state unbuilt unmet "guardband table"}
+part leakage {state unbuilt unmet "leakage power"}
+part internal_power {state unbuilt unmet "internal power"}
+part slurm {state unbuilt unmet "Slurm engine"}
+part metastability {state unbuilt unmet "metastability"}
+part fault_length {state unbuilt unmet "planted fault: one transistor's length doubled"}

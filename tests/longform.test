@@ -1,0 +1,141 @@
+# The long form: the main job (bin/lithe with no argument runs
+# tests/cases/lpflow.tcl, all seven cells) runs outside CI, and its report,
+# doc/lpflow-report.md, is committed.  The report must describe the code
+# beside it: the tree hash of lib/, the sha256 of the job script and of the
+# specification it names are the checkout's; every entry, midpoint and
+# constraint point of every library was checked; and the kit medians it
+# measured that miss their bound are the ones tests/unmet.tsv lists, with
+# the same values.  No simulator runs here.
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+package require lithe::provenance
+package require lithe::spec
+
+set report [file join $::root doc lpflow-report.md]
+set text [read_text $report]
+
+# The "Made from" line: dict lib_tree spec spec_sha256 job job_sha256.
+proc made_from {text} {
+    set r {}
+    if {[regexp {Made from: lib/ tree `([0-9a-f]{40})`[^,]*, specification `([^`]+)` \(sha256 `([0-9a-f]{64})`\), job `([^`]+)` \(sha256 `([0-9a-f]{64})`\)\.} $text -> t s ss j js]} {
+        set r [dict create lib_tree $t spec $s spec_sha256 $ss job $j job_sha256 $js]
+    }
+    return $r
+}
+
+# The cells of a markdown table row.
+proc cells {line} {
+    lmap c [lrange [split $line |] 1 end-1] { string trim $c }
+}
+
+# The rows of the report's section whose heading starts with "## N." and
+# whose table header holds column: {column-value row}.
+proc section_rows {text n column} {
+    set out {}
+    set in 0
+    set col -1
+    foreach l [split $text \n] {
+        if {[string match "## *" $l]} { set in [string match "## $n. *" $l]; set col -1; continue }
+        if {!$in || ![string match "|*" $l]} continue
+        set c [cells $l]
+        set k [lsearch -exact $c $column]
+        if {$k >= 0} { set col $k; continue }
+        if {$col < 0 || [string match -* [lindex $c 0]]} continue
+        lappend out [list [lindex $c $col] $c]
+    }
+    return $out
+}
+
+set M [made_from $text]
+
+test longform-0 {the report names what it was made from: lib/ tree, specification and job, each with its hash} -body {
+    list [dict size $M] [dict get $M job] [dict get $M spec]
+} -result {5 tests/cases/lpflow.tcl spec/bounds.tcl}
+
+test longform-1 {the report's lib/ tree is the checkout's} -body {
+    expr {[dict get $M lib_tree] eq [lithe::hash::git_tree [file join $::root lib]]}
+} -result 1
+
+test longform-2 {the report's job script and specification are the checkout's, by sha256} -body {
+    list [expr {[dict get $M job_sha256] eq [lithe::hash::file [file join $::root [dict get $M job]]]}] \
+        [expr {[dict get $M spec_sha256] eq [lithe::spec::sha256]}]
+} -result {1 1}
+
+# The tree hash is Git's: where the checkout is a Git work tree whose lib/
+# is committed unchanged, git rev-parse HEAD:lib prints the same hash.
+test longform-3 {the tree hash of lib/ is Git's own for a committed, unchanged lib/} -body {
+    if {[auto_execok git] eq "" || [catch {exec git -C $::root rev-parse HEAD:lib} head]} {
+        return "no git work tree at $::root"
+    }
+    set dirty [exec git -C $::root status --porcelain --untracked-files=all -- lib]
+    if {$dirty ne ""} { return "lib/ has changes not committed: $dirty" }
+    expr {$head eq [lithe::hash::git_tree [file join $::root lib]]}
+} -result 1
+
+test longform-4 {bin/lithe with no argument runs the job the report names} -body {
+    regexp {set args \[list \[file join \$here tests cases lpflow\.tcl\]\]} [read_text [file join $::root bin lithe]]
+} -result 1
+
+# "checked / in the tables": every one of them.
+proc coverage {rows k} {
+    set out {}
+    foreach r $rows {
+        lassign $r v
+        if {![regexp {^(\d+) / (\d+)$} $v -> a b]} { lappend out "unreadable: $v"; continue }
+        lappend out [expr {$a == $b && $a > 0}]
+    }
+    return [list [llength $out] [lsort -unique $out]]
+}
+
+test longform-5 {every table entry of every arc of the five libraries checked against the verifier's runs (section 5)} -body {
+    coverage [section_rows $text 5 "entries checked / in the tables"] entries
+} -result {{75 1}}
+
+test longform-6 {every midpoint and random point of every arc checked against OpenSTA (section 7)} -body {
+    coverage [section_rows $text 7 "points checked / midpoints and random points"] points
+} -result {{75 1}}
+
+test longform-7 {every setup, hold and pulse-width entry and midpoint of every library checked by the criterion (section 8)} -body {
+    list [coverage [section_rows $text 8 "entries checked / in the tables"] e] \
+        [coverage [section_rows $text 8 "midpoints checked / in the tables"] m]
+} -result {{15 1} {15 1}}
+
+# The kit medians that miss their bound: in tests/unmet.tsv with the same
+# value and table, and every listed one missing in the report.
+proc report_misses {text mode} {
+    set out {}
+    foreach r [section_rows $text 4 "figure (worst table)"] {
+        lassign $r fig c
+        lassign $c temp cell arc netlist
+        if {$netlist ne $mode || [lindex $c end] eq "pass"} continue
+        regexp {^([0-9.]+)% \((\S+)\)$} $fig -> pct table
+        lappend out [list [string map {" C" ""} $temp] [string map {sky130_fd_sc_hd__lpflow_ ""} $cell] [string map {" " ""} $arc] $pct $table]
+    }
+    return [lsort $out]
+}
+proc listed {prefix} {
+    set out {}
+    foreach part [split [lindex [unmet_row $prefix] 2] ";"] {
+        if {[regexp {([0-9.]+)% (\S+) (\S+) (\S+) (-?\d+) C} $part -> pct cell arc table temp]} {
+            lappend out [list $temp $cell $arc $pct $table]
+        }
+    }
+    return [lsort $out]
+}
+foreach {mode prefix} {extracted "kit agreement, extracted" plain "kit agreement, plain netlist"} {
+    test longform-8-$mode "the kit medians ($mode) the report finds missing are exactly the ones tests/unmet.tsv lists, with the same value and table" -body {
+        set r [report_misses $text $mode]
+        list [expr {[llength $r] > 0}] [expr {$r eq [listed $prefix]}]
+    } -result {1 1}
+}
+
+test longform-9 {every planted fault of the report caught or clean as expected, on points the check simulated} -body {
+    set out {}
+    foreach r [section_rows $text 9 "points"] {
+        lassign $r pts c
+        regexp {^(\d+) / (\d+)$} $pts -> a b
+        lappend out [list [expr {$a == $b && $a > 0}] [lindex $c end]]
+    }
+    list [expr {[llength $out] >= 18}] [lsort -unique $out]
+} -result {1 {{1 pass}}}
+
+cleanupTests

@@ -7,6 +7,13 @@ always-on cells. Every number in a library comes from LITHE's own runs; the kit'
 Liberty is read for its header (units, trip points, derate, templates), for each
 cell's structure (pins, pg_pins, function), and as the reference to compare against.
 
+`doc/specification.md` states every figure LITHE signs off against, with its bound,
+and the acceptance of each use case; `spec/bounds.tcl` is the same in the form the
+code reads (the verifier's gates and the latch criterion take their values from it).
+`tests/unmet.tsv` is the one list of what is not met: every figure measured outside
+its bound and every part of the specification not built yet. No release is cut while
+it holds a row.
+
 ## The two commands
 
 On a machine with the tools in place (tclsh 8.6 + tcllib, ngspice, magic, netgen,
@@ -14,8 +21,8 @@ sta, yosys) and `PDK_ROOT` pointing at the folder that holds the kit
 (`$PDK_ROOT/sky130A`; LITHE looks nowhere else, and says `nokit` with the path it
 looked in when the kit is not there), from the repository root:
 
-    bin/lithe                 # the main job: tests/cases/lpflow.tcl, writes out/lpflow/ and prints report.md
-    tclsh tests/all.tcl       # the tests (what .ci/run runs)
+    bin/lithe                 # the main job (the long form): tests/cases/lpflow.tcl, writes out/lpflow/
+    tclsh tests/all.tcl       # the tests (what .ci/run runs), with the CI sample
 
 `bin/lithe SCRIPT.tcl` runs any script written in the LITHE command set;
 `bin/lithe -debug SCRIPT.tcl` adds Tcl's stack trace to an error.
@@ -25,8 +32,26 @@ ends with tcltest's `all.tcl: Total N Passed N Skipped N Failed N`; it exits
 non-zero when a test fails, is skipped, or a file fails to load (which counts as a
 failed test). It works in a fresh `/tmp/lithe-test-PID` (or `$LITHE_WORK`), gives
 the tools a `TMPDIR` inside it, and after a green run deletes it and checks that
-nothing new is left in `/tmp`. `.ci/run` prints the unmet figures, runs it and
-ends with `N passed, N failed`.
+nothing new is left in `/tmp`. `.ci/run` prints tests/unmet.tsv, runs it and ends
+with `unmet: N rows` and, last, `N passed, N failed`.
+
+## The CI sample and the long form
+
+CI characterises and signs off a fixed sample, `tests/cases/ci_sample.tcl`: the cells
+that between them hold every kind of arc and supply (clkinvkapwr_4: the always-on
+KAPWR supply; inputiso1n_1: SLEEP_B isolation, arcs with `when`; isobufsrc_8: the
+worst grid point, negative delays at slow inputs; inputisolatch_1: latch arcs, setup,
+hold, minimum pulse width) on the main job's grids at the five CI temperatures, and
+verifies it in full: every table entry, every midpoint and the seeded random points
+of every arc, and every constraint entry and midpoint, at every temperature
+(tests/ci_sample.test asserts the counts equal the table sizes). The specification's
+budget for it is 35 minutes on 2 cores.
+
+The long form is the main job, `bin/lithe` with no argument (all seven cells,
+verified in full, outside CI). Its report, `doc/lpflow-report.md`, names the Git tree
+hash of lib/, the sha256 of the job script and of spec/bounds.tcl it was made from;
+tests/longform.test fails when any differs from the checkout, so a change to the
+characteriser or the verifier lands with a fresh long-form run and report.
 
 ## The main job (tests/cases/lpflow.tcl)
 
@@ -130,8 +155,10 @@ output's direction from the library's `function`, the tables checked from its
 
 1. LVS of every cell; the library's netlist is the LVS-checked one.
 2. OpenSTA reads every library with no Warning/Error line; LITHE's lint passes.
-3. Yosys + ABC map `tests/cases/iso_wrapper.v` with each library (`dfflibmap` maps
-   its `$_DLATCH_P_` onto inputisolatch_1), `check -assert`, only the library's cells;
+3. Yosys + ABC map `tests/cases/iso_wrapper.v` with each library that holds its
+   functions (`dfflibmap` maps its `$_DLATCH_P_` onto inputisolatch_1; a library
+   without a buffer, as the CI sample's, maps a lone latch with cells standing in
+   for what ABC needs, none of them used), `check -assert`, only the library's cells;
    OpenSTA times `tests/cases/latch_path.v` (an inputiso1n_1 launching into the latch,
    SLEEP_B the clock, `latch_path.sdc`) and its library setup and hold times equal the
    tables at OpenSTA's slews within max(1%, 1 ps).
@@ -139,20 +166,25 @@ output's direction from the library's `function`, the tables checked from its
    the kit's own indices at most 10% (extracted), 25% (plain netlist); every pin
    capacitance within 10% of the kit's; setup, hold and min_pulse_width beside the
    kit's with the signed difference (reported: the kit's criterion is unpublished).
-5. Table entries against the verifier's run at their indices (0.1%): every entry of
-   the 25 C library, a seeded quarter of the others'; OpenSTA's
-   interpolation against direct runs at every midpoint and 8 seeded random points per
-   arc: max(5%, 2 ps); pin capacitance within 5% of the constant-current run; for
-   the setup, hold and pulse-width tables, a seeded quarter of each table's entries
-   and of its midpoints (at least one) in every library, run by the verifier's own
-   probes (lib/lithe_verify/vseq.tcl) at the value (at a midpoint, the bilinear
+5. Every table entry of every library against the verifier's run at its indices
+   (max(0.1%, 0.01 ps)); OpenSTA's interpolation against direct runs at every
+   midpoint and 8 seeded random points per arc: max(5%, 2 ps); pin capacitance within
+   5% of the constant-current run; every entry and every midpoint of the setup, hold
+   and pulse-width tables of every library, run by the verifier's own probes
+   (lib/lithe_verify/vseq.tcl) at the value (at a midpoint, the bilinear
    interpolation) minus max(5%, 5 ps), which must fail the criterion, and plus it,
-   which must pass.
-6. Planted faults in a copy of the 25 C library (rise/fall swapped, a table off by
+   which must pass. The report gives, per arc, the points checked beside the points
+   the tables hold.
+6. Planted faults in copies of the 25 C library (rise/fall swapped, a table off by
    1000, a timing sense flipped, a pin capacitance doubled, the latch's rising_edge
    cell_rise/cell_fall swapped, its setup and hold tables swapped, setup
    rise/fall_constraint swapped, min_pulse_width halved, and faults just past and
-   just inside the tolerances), each caught by value on its own arc or pin alone.
+   just inside the tolerances, one where the 0.01 ps floor rules) and of every other
+   library (one entry 1.5 times the entry tolerance off, on alternating sides), each
+   caught by value on its own arc, entry or pin alone, on points the check simulates.
+
+Every bound comes from `spec/bounds.tcl`; the results record the bounds applied, and
+tests/spec.test holds them to the specification.
 
 ## Limits, by count
 
@@ -191,7 +223,9 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
 - `tables.tcl` (results per cell definition and condition), `liberty.tcl` (reader,
   groups as data, the one emitter), `libwrite.tcl` (libraries and manifest)
 - shared mechanics: `template.tcl` (template fill, number format), `thresholds.tcl`
-  (one trip-point record), `func.tcl`, `liberty.tcl`
+  (one trip-point record), `func.tcl`, `liberty.tcl`, `spec.tcl` (reads
+  spec/bounds.tcl: every bound and criterion both sides use), `provenance.tcl` (what a
+  report was made from: the tree hash of lib/, the job script, the specification)
 - `lib/lithe_verify/` — the independent verifier: `verify.tcl` (manifest, runs,
   checks), `libinfo.tcl` (what a written Liberty says), `vdeck.tcl` + `templates/`
   (its own decks), `vseq.tcl` (setup, hold and pulse width by the criterion, its own
@@ -222,9 +256,13 @@ measure; decks and outputs of such runs are kept under `run/failed/`).
 
 characterizes the main job's cells, arcs and grids (default at 25 C) in a fresh work
 folder and prints grid points and decks per core-second, the ratio to the
-pure-analysis bound and the cache hit ratio of a rerun (doc/bench.md: 5.4 points per
-core-second, 0.94 of the bound).
+pure-analysis bound and the cache hit ratio of a rerun (doc/bench.md: 7.35 points
+per core-second, 0.88 of the bound).
 
-## Unmet figures
+## What is not met
 
-`tests/unmet.tsv` lists every figure not yet met (CI prints it).
+`tests/unmet.tsv` is the one list: every figure measured outside its bound, with the
+measured value, and every part of the specification not built yet, with what is
+missing (tests/spec.test fails when an unbuilt part of spec/bounds.tcl has no row).
+CI prints it and `unmet: N rows`. No release is cut while it holds a row; a row
+leaves only when a test shows the figure met or the part built.

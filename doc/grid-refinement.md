@@ -20,9 +20,11 @@ indices), on delays, where the output switches while a slow input still ramps an
 delay bends in both input transition and load; transitions never missed. Refining the
 input transition alone is not enough: at {2 0} the misses sit between loads 3.3 times
 apart. `{1 1}` is the smallest refinement that meets the bound everywhere, so the main
-job (tests/cases/lpflow.tcl) uses it, and every CI run checks it again at all five
-temperatures, with seeded random points besides the midpoints (the sign-off report,
-doc/lpflow-report.md, section 7: worst share 0.90 at -40 C, the point above).
+job (tests/cases/lpflow.tcl) uses it. Every CI run checks it again: the CI sample
+(tests/cases/ci_sample.tcl) holds isobufsrc_8 and checks every midpoint of every arc
+at all five temperatures, with seeded random points besides the midpoints (the
+sign-off report, doc/lpflow-report.md, section 7: worst share 0.90 at -40 C, the
+point above).
 
 The relative errors of isobufsrc_8 SLEEP->X cell_fall look large at slow inputs and
 light loads (up to 233% at 150 C on the kit's grid) because the delay there is near

@@ -61,13 +61,13 @@ failing, or the failing end passing) is an error naming cell, arc, point and
 temperature.
 
 ## What the verifier checks
-For each setup, hold and pulse-width entry at seeded points, a run at the tabled
+For every setup, hold and pulse-width entry of every library, a run at the tabled
 value minus max(5% of its magnitude, 5 ps) must fail the criterion above, and a
-run at the tabled value plus that margin must pass; and at the midpoints between
+run at the tabled value plus that margin must pass; and at every midpoint between
 adjacent indices the same two runs around the table's bilinear interpolation there,
-which is what OpenSTA computes. The main job checks a seeded quarter of each table's
-entries and of its midpoints (at least one) in every library; the grid study below
-checked every one at 25 C.
+which is what OpenSTA computes. The verifier's probes step at most 5 ps, as the
+characteriser's: against 2 ps they give the same verdict on all 706 probes of every
+entry and midpoint at -40 and at 150 C (shares within 0.08 wherever one is below 2).
 
 ## Resolution and time step (measured)
 - 12 bisection iterations halve brackets of 1.3 to 6.3 ns (both ramps plus

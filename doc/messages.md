@@ -5,7 +5,8 @@ naming the script line (inside loop bodies too) and the file, cell, arc, pin or 
 fault. Each number is raised at exactly one place in the code (tests/messages.test checks
 that this table and the code agree). Numbers by range:
 
-- 09xx bin/lithe (the script itself), 10xx command arguments, 11xx-18xx the user commands
+- 07xx the specification (spec/bounds.tcl), 09xx bin/lithe (the script itself), 10xx command
+  arguments, 11xx-18xx the user commands
 - 20xx the kit, 30xx extraction and LVS
 - 40xx decks, 41xx cache and runner, 42xx measures, 43xx characterisation and limits
 - 50xx Liberty reading and units, 51xx writing, 52xx Boolean functions and `when`
@@ -16,6 +17,12 @@ Messages in `$name` form show what the message fills in.
 
 | number | raised in | message |
 |---|---|---|
+| 0701 | lib/lithe/spec.tcl | specification $file cannot be read: $msg |
+| 0702 | lib/lithe/spec.tcl | specification $file line $start: $msg (each entry is SECTION ID {key value ...}, SECTION one of: $sections) |
+| 0703 | lib/lithe/spec.tcl | specification $file line $start: $section $id is given twice |
+| 0704 | lib/lithe/spec.tcl | specification [path] has no $section $id |
+| 0705 | lib/lithe/spec.tcl | specification [path] has no $key in $section $id |
+| 0706 | lib/lithe/spec.tcl | specification $file line $start: the entry is not complete (a missing brace?) |
 | 0901 | bin/lithe | end of script: the command starting at line $start is incomplete ([missing $chunk]) |
 | 0902 | bin/lithe | any other Tcl error in the script (Tcl's own message: unknown command, wrong # args, ...) |
 | 0903 | bin/lithe | cannot read the script |
@@ -144,6 +151,7 @@ Messages in `$name` form show what the message fills in.
 | 6022 | lib/lithe_verify/verify.tcl | verify: manifest $p: line '$line' is not a key and a value |
 | 6023 | lib/lithe_verify/verify.tcl | verify: manifest $p lacks '$k' |
 | 6024 | lib/lithe_verify/verify.tcl | verify: manifest $p is of format '[dict get $m format]', not lithe-manifest-1 |
+| 6025 | lib/lithe_verify/verify.tcl | verify [dict get $info name]: cell $cellname arc [arc_label $arc]: no run at point $t ($s, $c) |
 | 6101 | lib/lithe_verify/signoff.tcl | signoff: cannot read Liberty file $lib |
 | 6102 | lib/lithe/tool.tcl | $name ($cmd) is not on PATH |
 | 6104 | lib/lithe/tool.tcl | cannot run $name ([lindex $cmd 0]): $msg |

@@ -1,0 +1,179 @@
+# LITHE specification
+
+Every figure LITHE signs off against, with its bound, the side on which a value
+fails, and where it is checked; the acceptance of each use case; the limits, the
+test cases' constraints and the CI budget. `spec/bounds.tcl` is the same
+specification in a form the code reads: the verifier's gates and the
+characteriser's criterion take their values from it, never from constants of
+their own, and `tests/spec.test` holds this page, that file and every bound the
+code uses equal (a bound 0.1% away from its value here, on either side, fails the
+test). A figure or part not met or not built yet has its row in `tests/unmet.tsv`
+with what was measured or what is missing; no release is cut while that list
+holds a row.
+
+## The use cases and their acceptance
+
+1. **Libraries every 5 C from -40 to 150 C** for the lpflow isolation and
+   always-on cells (isobufsrc_1/_8, inputiso0p_1, inputiso1n_1, clkbufkapwr_2,
+   clkinvkapwr_4, inputisolatch_1), one Liberty file per temperature, named as
+   the kit names its own (`lithe_sky130_fd_sc_hd__tt_025C_1v80.lib`). Accepted
+   when every figure of the table below is met at every temperature of the run,
+   OpenSTA reads each library with no warning, Yosys maps a design with it, and
+   every deck and library at or above 125 C says it extrapolates the models. CI
+   checks the CI sample at five temperatures; the long form checks the main job
+   (all seven cells) and, once built, the full sweep of 39 temperatures.
+2. **Interpolation audit** (not built): linear interpolation between the 25 and
+   100 C libraries against LITHE's direct runs, per arc class; the report names
+   the points that under- and over-guardband. Accepted when a planted library
+   that is the exact interpolation shows zero error and a planted bump of 8% at
+   one entry is named first on its side.
+3. **Monitor versus path** (not built): a 15-stage ring oscillator of
+   clkinvkapwr_4 against two timed paths from 50 to 150 C. Accepted when
+   OpenSTA's path delay from LITHE's libraries is within `path_delay` of the
+   transistor-level run for both paths, both edges, every CI temperature.
+4. **Regression watch** (not built): `diff_run` between two runs. Accepted when
+   an unchanged rerun shows zero diffs with every deck from the cache, and each
+   planted change (a model revision, simulator options, a corner, a deck at the
+   wrong temperature) is flagged where values moved and nowhere else.
+5. **Temperature inversion** (not built): the reduced VDD at which delay stops
+   rising with temperature, per arc and edge, or "none in range". Accepted when
+   the sign of each delay change agrees with the kit's ss and ff tables wherever
+   the kit's change exceeds 2%, and two direct runs one bisection step either
+   side of the reported VDD have slopes of opposite sign.
+
+Next release: metastability (tau and the MTBF constants against temperature).
+
+## Figures
+
+A value meets a bound with a floor when the difference from its reference is at
+most max(bound x the reference's magnitude, floor). "fails" says on which side a value fails: above and below
+for a two-sided tolerance; above for a median of absolute errors; for the
+latch's constraints, pessimistic (the run at value - margin passes) and
+optimistic (the run at value + margin fails).
+
+| id | figure | bound | floor | fails | state | checked |
+|---|---|---|---|---|---|---|
+| entry | every table entry (cell_rise, cell_fall, rise_transition, fall_transition) of every arc of every library against the verifier's own run at its indices | 0.1% | 0.01 ps | above, below | built | verify, report section 5 |
+| unseen | OpenSTA's interpolation of each library against the verifier's direct run at every midpoint of every table and 8 seeded random points per arc | 5% | 2 ps | above, below | built | verify, report section 7 |
+| pin_cap | capacitance, rise_capacitance and fall_capacitance of every input pin against the verifier's constant-current measurement | 5% | 0 | above, below | built | verify, report section 6 |
+| kit_extracted | median of \|LITHE - kit\| / kit over each table at the kit's indices, the worst of the four tables per arc, 25 and 100 C, extracted netlist | 10% | 0 | above | built | verify, report section 4 |
+| kit_plain | the same with the kit's netlist as shipped (no parasitics) | 25% | 0 | above | built | verify, report section 4 |
+| kit_cap_extracted | every pin capacitance against the kit's, extracted netlist | 10% | 0 | above, below | built | verify, report section 4 |
+| kit_cap_plain | every pin capacitance against the kit's, netlist as shipped | 25% | 0 | above, below | built | verify, report section 4 |
+| constraint_margin | every setup, hold and min_pulse_width entry and every midpoint of those tables: a run at value - margin must fail the criterion, a run at value + margin must pass | 5% | 5 ps | pessimistic, optimistic | built | verify, report section 8 |
+| latch_path | OpenSTA's setup and hold at the latch's D on tests/cases/latch_path.v against the library's table at OpenSTA's slews | 1% | 1 ps | above, below | built | verify, report section 3 |
+| path_delay | OpenSTA's path delay against the transistor-level run of the same path | 10% | 0 | above, below | unbuilt | monitor versus path |
+| sdf_iopath | every IOPATH of a written SDF against OpenSTA's arc delay | 0.1% | 0 | above, below | unbuilt | SPEF and SDF |
+| leakage | every leakage value against the verifier's own run | 5% | 1 pW | above, below | unbuilt | leakage power |
+| internal_power | internal energy at unseen points against the verifier's own run | 10% | 1 fJ | above, below | unbuilt | internal power |
+| guardband | every worst path delay of the guardband table against OpenSTA's own report | 0.1% | 0 | above, below | unbuilt | guardband table |
+
+Why these bounds: the entry bound is the agreement of two simulations of the
+same netlist and models that differ in stimulus, measurement and deck; a factor
+of 2, a swapped edge, a flipped sense or a min written for a max lies far
+outside it, and a fault of 1.5 times it on one entry is caught. The unseen bound
+is what STA's bilinear interpolation must achieve between grid points; the grid
+is refined until it does (doc/grid-refinement.md). The kit bounds compare with
+another characterisation of the same cells and are reported per table.
+
+## The latch's constraints: the criterion
+
+Both the characteriser and the verifier build setup, hold and minimum pulse
+width from this criterion (doc/latch-criterion.md): a run passes when the
+output is within the band of its level when settled and, where an output edge
+is timed, its delay is at most the pushout times the relaxed run's; hold passes
+when the output never leaves the band around the held level.
+
+| id | value |
+|---|---|
+| pushout | 1.10 (10% above the relaxed delay, the kit's violation_delay_degrade_pct) |
+| band | 0.10 of VDD |
+| settle | 1 ns after the last ramp |
+| iterations | 12 halvings by count, the passing end written |
+
+## Limits by count
+
+Checked before any simulator starts; nothing is bounded by seconds.
+
+| id | value |
+|---|---|
+| tran_points | 400000 transient time points per deck (the sum of tstop / tstep), characteriser and verifier |
+| grid_points | 256 entries per table |
+
+## Temperatures
+
+| id | value |
+|---|---|
+| extrapolation | at or above 125 C every deck and library is marked as an extrapolation of the models |
+| ci | -40, 25, 100, 125, 150 C |
+| full | -40 to 150 C in steps of 5 C (39 libraries) |
+| kit | tt, 1.80 V, at 25 and 100 C: the kit's own corners, the reference of the kit figures |
+
+## The libraries' limits
+
+Every input pin's `max_transition` is 1.5 ns. Each output pin's
+`max_capacitance` is the largest load of its tables, the kit's last load index:
+
+| pin | max_capacitance |
+|---|---|
+| sky130_fd_sc_hd__lpflow_isobufsrc_1/X | 0.0824074 pF |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8/X | 0.420237 pF |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1/X | 0.169383 pF |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1/X | 0.169383 pF |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2/X | 0.281992 pF |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4/Y | 0.784617 pF |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1/Q | 0.162058 pF |
+
+An output's `max_transition` is the largest transition in its own tables.
+
+## The test cases' constraints
+
+`tests/cases/latch_path.sdc` (an inputiso1n_1 launching into the latch, SLEEP_B
+the clock), in ns and pF: clock clk_sb on port clk_sb, period 10.0, waveform
+0.0 5.0, propagated; clock transition 0.15 rising, 0.3 falling; inputs a and
+iso_sb with input delay 1.0 and transition 0.2; output q with load 0.005; every
+derate (cell delay, cell check, net delay, early and late) 1.0.
+
+## Planted faults
+
+Each must be caught by a value outside its tolerance on the faulty item alone,
+on a point the check simulates, never by a simulator error:
+
+- cell_rise and cell_fall swapped where they differ most; the same on the
+  latch's rising_edge arc;
+- a delay table off by 1000 (a unit);
+- a timing sense flipped;
+- a pin capacitance doubled;
+- one table entry 1.5 times the entry tolerance off, and one 0.5 times (which
+  must raise nothing); one pin capacitance the same way; one near-zero delay
+  1.5 times the floor off, where the floor rules;
+- in every library other than the one holding the set above, one entry 1.5
+  times the tolerance off, on alternating sides;
+- the latch's setup and hold tables swapped; setup rise_constraint and
+  fall_constraint swapped; min_pulse_width halved; a setup entry 1 ps earlier
+  (inside the margin: nothing);
+- one transistor's length doubled in the netlist the characteriser simulates
+  (not built).
+
+## CI budget and the long form
+
+| id | value |
+|---|---|
+| ci_sample | the CI sample (`tests/cases/ci_sample.tcl`: clkinvkapwr_4, inputiso1n_1, isobufsrc_8 and inputisolatch_1 on the main job's grids at the five CI temperatures), characterised and verified in full, at most 35 minutes on 2 cores |
+| ci | all of CI at most 60 minutes on 2 cores |
+
+The long form, the main job (`bin/lithe`, all seven cells), runs outside CI; its
+report, doc/lpflow-report.md, names the tree hash of lib/, the sha256 of its job
+script and of spec/bounds.tcl, and a CI test fails when any of them differs from
+the checkout.
+
+## Parts not built yet
+
+Each is a row of `tests/unmet.tsv` until a test shows it built and its figures
+met: the full sweep; the interpolation audit; monitor versus path; SPEF and SDF;
+diff_run and each of its acceptance cases (an unchanged rerun, a model revision,
+simulator options, a corner, a deck at the wrong temperature, the tolerance
+edges); ss and ff corners at the kit's voltages; the temperature inversion
+search; the guardband table; leakage and internal power; the Slurm engine;
+metastability (next release); the planted fault of one transistor's length
+doubled.
