@@ -130,9 +130,10 @@ proc lithe::plant::most_different {info {edges 0}} {
 
 # The faults planted in copies of the library info describes.  entry_bound
 # and floor (library time units) and cap_bound are the verifier's
-# tolerances: 'near' faults move a value by 1.5 times the allowed error,
-# 'inside' faults by half of it.  Each: name, what, text, target
-# ({arc CELL AI QUANTITIES} or {pin CELL PIN ATTRS}), expect (caught|clean).
+# tolerances: 'near' faults move a value by the specification's near times
+# the allowed error, 'inside' faults by its inside times.  Each: name,
+# what, text, target ({arc CELL AI QUANTITIES ?TAGS?} or {pin CELL PIN
+# ATTRS}), expect (caught|clean).
 proc lithe::plant::faults {info entry_bound floor cap_bound} {
     set text [lithe::work::read_file [dict get $info path]]
     set cells [dict keys [dict get $info cells]]
@@ -222,12 +223,7 @@ proc lithe::plant::faults {info entry_bound floor cap_bound} {
     }
     if {$best ne {}} {
         lassign $best v c ai q i j
-        set arc [lindex [dict get $info cells $c arcs] $ai]
-        set nv [expr {$v - $near * $floor}]
-        lappend out [dict create name near_entry_floor \
-            what "$q ($i,$j) of $c [arc_label $arc] at [dict get $info temp] C: $v -> [format %.6g $nv] ($near x the floor, which rules there)" \
-            text [edit_table $text [arc_range $text $info $c $ai] $q [list rows [list lset rows $i $j $nv]]] \
-            target [list arc $c $ai $q g${i}_$j] expect caught]
+        lappend out [entry_fault $info $text near_entry_floor $c $q -$near caught $entry_bound $floor [list $ai $i $j]]
     }
     # 6. one rise_capacitance just past and just inside its tolerance
     set pin [lindex [dict keys [dict get $info cells $ec caps]] 0]
@@ -242,20 +238,24 @@ proc lithe::plant::faults {info entry_bound floor cap_bound} {
     return $out
 }
 
-# One table entry of arc 0 of cell moved by k times the entry tolerance
-# (above for k > 0, below for k < 0), the entry near the far corner of
-# table q: a fault on that entry alone.  Its target names the entry.
-proc lithe::plant::entry_fault {info text name cellname q k expect entry_bound floor} {
-    set arc [lindex [dict get $info cells $cellname arcs] 0]
-    set rows [dict get $arc tables $q]
-    set i [expr {max([llength $rows] - 2, 0)}]
-    set j [expr {max([llength [lindex $rows 0]] - 2, 0)}]
-    set v [lindex $rows $i $j]
-    set nv [expr {$v + $k * max($entry_bound * abs($v), $floor)}]
+# One table entry moved by k times the entry tolerance (above for k > 0,
+# below for k < 0): a fault on that entry alone, its target naming it.  at:
+# {ai i j}, by default the entry near the far corner of table q of arc 0.
+proc lithe::plant::entry_fault {info text name cellname q k expect entry_bound floor {at {}}} {
+    if {$at eq {}} {
+        set rows [dict get [lindex [dict get $info cells $cellname arcs] 0] tables $q]
+        set at [list 0 [expr {max([llength $rows] - 2, 0)}] [expr {max([llength [lindex $rows 0]] - 2, 0)}]]
+    }
+    lassign $at ai i j
+    set arc [lindex [dict get $info cells $cellname arcs] $ai]
+    set v [lindex [dict get $arc tables $q] $i $j]
+    set allowed [expr {max($entry_bound * abs($v), $floor)}]
+    set nv [expr {$v + $k * $allowed}]
+    set rules [expr {$allowed == $floor ? ", the floor ruling" : ""}]
     return [dict create name $name \
-        what "$q ($i,$j) of $cellname [arc_label $arc] at [dict get $info temp] C: $v -> [format %.6g $nv] ($k x the allowed error)" \
-        text [edit_table $text [arc_range $text $info $cellname 0] $q [list rows [list lset rows $i $j $nv]]] \
-        target [list arc $cellname 0 $q g${i}_$j] expect $expect]
+        what "$q ($i,$j) of $cellname [arc_label $arc] at [dict get $info temp] C: $v -> [format %.6g $nv] ($k x the allowed error$rules)" \
+        text [edit_table $text [arc_range $text $info $cellname $ai] $q [list rows [list lset rows $i $j $nv]]] \
+        target [list arc $cellname $ai $q g${i}_$j] expect $expect]
 }
 
 # The faults planted in a library other than the one that holds the full
