@@ -201,4 +201,25 @@ test cache-11 {an output lacking one declared measure is never cached; the deck 
         [llength [lsearch -all $cached */row0]] [llength [lsearch -all $cached */row1]] $rc2 [char_counts $out2]
 } -result {1 1 2 0 1 0 {3 2 1}}
 
+# Keys and entry checks are hashed in batches, one sha256sum process for
+# many texts: the same hashes as one at a time, in order.
+test cache-12 {batch hashing gives each text the hash it has alone: empty, one line, non-ASCII, large, repeated} -body {
+    set texts [list "" "tran 1p 2n\n" "µ (SLEEP_B) ≥ 1.8 V" [string repeat "abc\n" 20000] "tran 1p 2n\n" "x"]
+    set batch [lithe::hash::texts $texts [file join $dir hashbatch]]
+    list [llength $batch] [expr {$batch eq [lmap t $texts { lithe::hash::text $t }]}] \
+        [llength [lsort -unique $batch]] [file exists [file join $dir hashbatch]]
+} -result {6 1 5 0}
+
+test cache-13 {a deck's key is the same from the batch as alone, and changes with an included file's content} -body {
+    set inc [file join $dir keyinc.spice]
+    write_script $dir keyinc.spice "* one\n"
+    set deck ".include \"$inc\"\ntran 1p 1n\n"
+    set k1 [lindex [lithe::cache::keys [list $deck] salt] 0]
+    set k1s [lithe::cache::key $deck salt]
+    after 1100
+    write_script $dir keyinc.spice "* two\n"
+    set k2 [lindex [lithe::cache::keys [list $deck $deck] salt] 1]
+    list [expr {$k1 eq $k1s}] [expr {$k1 ne $k2}] [expr {$k2 eq [lithe::cache::key $deck salt]}]
+} -result {1 1 1}
+
 cleanupTests

@@ -9,10 +9,17 @@ namespace eval lithe::hash {
     array set memo {}
 }
 
+# The sha256 of a text's UTF-8 bytes (whatever the system encoding).
 proc lithe::hash::text {text} {
     variable tool
     if {$tool ne ""} {
-        return [lindex [exec {*}$tool << [encoding convertto utf-8 $text]] 0]
+        set ch [open |[list {*}$tool] r+]
+        fconfigure $ch -translation binary
+        puts -nonewline $ch [encoding convertto utf-8 $text]
+        chan close $ch write
+        set out [read $ch]
+        close $ch
+        return [lindex $out 0]
     }
     package require sha256
     return [sha2::sha256 -hex [encoding convertto utf-8 $text]]

@@ -91,13 +91,12 @@ write_liberty -dir out/lpflow
 verify -dir out/lpflow
 ```
 
-`doc/lpflow-report.md` is the sign-off report of that run. Every figure meets its bound
-but medians against the kit's tables: per table, the kit's rise_transition of the
-isolation cells is 15-23% below LITHE's (10.4% for the latch at 25 C), with the
-plain netlist as with the extracted one, and isobufsrc_8's tables disagree with its
-shipped layout by more than LITHE's C-only extraction explains (tests/unmet.tsv says
-what was measured); verify reports them and, having written every library and the
-report, ends with error 1802.
+`doc/lpflow-report.md` is the sign-off report of that run, verified in full, with the
+lib/ tree, job script and specification it was made from. Every figure meets its bound
+but medians against the kit's tables: in every arc that misses, the worst table is
+rise_transition, the kit's below LITHE's (tests/unmet.tsv lists each with its
+value); verify reports them and, having written every library and the report, ends
+with error 1802.
 
 ## Commands
 
