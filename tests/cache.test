@@ -222,4 +222,28 @@ test cache-13 {a deck's key is the same from the batch as alone, and changes wit
     list [expr {$k1 eq $k1s}] [expr {$k1 ne $k2}] [expr {$k2 eq [lithe::cache::key $deck salt]}]
 } -result {1 1 1}
 
+# Two jobs at once in one work folder: each runs its own decks in folders
+# of its own, and each writes what it writes alone.
+test cache-14 {two jobs started together in one work folder: neither fails, each library is byte-identical to the same job run alone} -body {
+    set w2 [file join $dir conc_work]
+    set a [small_script conc_a.tcl {set_kit sky130A -corner tt -vdd 1.80} {set_sim_option reltol 1e-4}]
+    set b [small_script conc_b.tcl {set_kit sky130A -corner tt -vdd 1.80} {set_sim_option reltol 2e-4}]
+    set cmd [list env LITHE_WORK=$w2 LITHE_JOBS=2 tclsh [file join $::root bin lithe]]
+    in_dir $dir {
+        set pa [open "|$cmd $a 2>@1" r]
+        set pb [open "|$cmd $b 2>@1" r]
+        set oa [read $pa]; set ra [catch {close $pa}]
+        set ob [read $pb]; set rb [catch {close $pb}]
+    }
+    set la [read_text [file join $dir out conc_a.tcl lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    set lb [read_text [file join $dir out conc_b.tcl lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    # the same jobs alone, each in a fresh work folder
+    lassign [run_lithe $dir $a [file join $dir alone_a]] - -
+    set la1 [read_text [file join $dir out conc_a.tcl lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    lassign [run_lithe $dir $b [file join $dir alone_b]] - -
+    set lb1 [read_text [file join $dir out conc_b.tcl lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]]
+    list $ra $rb [expr {$la eq $la1}] [expr {$lb eq $lb1}] [expr {$la ne $lb}] \
+        [llength [glob -nocomplain -directory [file join $w2 run ngspice] *]]
+} -result {0 0 1 1 1 0}
+
 cleanupTests

@@ -1,7 +1,10 @@
 # The local engine: a pool of ngspice processes, at most one per core
 # (lithe::runner::jobs), each single-threaded and in a run folder of its own
 # (its .spiceinit sets num_threads=1; OMP_NUM_THREADS alone leaves 2
-# threads).  Job control stays thin: a pipe per process and Tcl's event loop.
+# threads).  The run folders are this process's own (run/ngspice/p<pid>):
+# two LITHE jobs sharing a work folder share the cache, never a deck's
+# folder, where one would run the other's deck under its own key.  Job
+# control stays thin: a pipe per process and Tcl's event loop.
 package provide lithe::backend::local 0.1
 package require lithe::work
 package require lithe::limits
@@ -24,14 +27,20 @@ proc lithe::backend::local::collect {batch on_done} {
     set pool(free) {}
     set pool(active) 0
     set pool(on_done) $on_done
+    set mine [lithe::work::dir run ngspice p[pid]]
     for {set w 0} {$w < [lithe::runner::jobs]} {incr w} {
-        set dir [lithe::work::dir run ngspice w$w]
+        set dir [lithe::work::dir run ngspice p[pid] w$w]
         lithe::work::write_atomic [file join $dir .spiceinit] "set num_threads=1\n"
         lappend pool(free) $dir
     }
-    launch_more
-    while {$pool(active) > 0} {
-        vwait [namespace current]::pool(active)
+    try {
+        launch_more
+        while {$pool(active) > 0} {
+            vwait [namespace current]::pool(active)
+        }
+    } finally {
+        # a failed deck's folder is kept under run/failed (lithe::runner)
+        file delete -force $mine
     }
 }
 
