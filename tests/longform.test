@@ -27,20 +27,26 @@ proc cells {line} {
     lmap c [lrange [split $line |] 1 end-1] { string trim $c }
 }
 
-# The rows of the report's section whose heading starts with "## N." and
-# whose table header holds column: {column-value row}.
+# The rows of the tables of the report's section "## N." whose header holds
+# column: {column-value row}.  A table is a run of lines starting with "|":
+# its header, a rule, then its rows.
 proc section_rows {text n column} {
     set out {}
     set in 0
-    set col -1
-    foreach l [split $text \n] {
-        if {[string match "## *" $l]} { set in [string match "## $n. *" $l]; set col -1; continue }
-        if {!$in || ![string match "|*" $l]} continue
-        set c [cells $l]
-        set k [lsearch -exact $c $column]
-        if {$k >= 0} { set col $k; continue }
-        if {$col < 0 || [string match -* [lindex $c 0]]} continue
-        lappend out [list [lindex $c $col] $c]
+    set table {}
+    foreach l [concat [split $text \n] {""}] {
+        if {[string match "## *" $l]} { set in [string match "## $n. *" $l] }
+        if {$in && [string match "|*" $l]} {
+            lappend table [cells $l]
+            continue
+        }
+        if {[llength $table] > 2} {
+            set col [lsearch -exact [lindex $table 0] $column]
+            if {$col >= 0} {
+                foreach c [lrange $table 2 end] { lappend out [list [lindex $c $col] $c] }
+            }
+        }
+        set table {}
     }
     return $out
 }
@@ -88,11 +94,11 @@ proc coverage {rows k} {
 
 test longform-5 {every table entry of every arc of the five libraries checked against the verifier's runs (section 5)} -body {
     coverage [section_rows $text 5 "entries checked / in the tables"] entries
-} -result {{75 1}}
+} -result {60 1}
 
 test longform-6 {every midpoint and random point of every arc checked against OpenSTA (section 7)} -body {
     coverage [section_rows $text 7 "points checked / midpoints and random points"] points
-} -result {{75 1}}
+} -result {60 1}
 
 test longform-7 {every setup, hold and pulse-width entry and midpoint of every library checked by the criterion (section 8)} -body {
     list [coverage [section_rows $text 8 "entries checked / in the tables"] e] \

@@ -51,7 +51,9 @@ The long form is the main job, `bin/lithe` with no argument (all seven cells,
 verified in full, outside CI). Its report, `doc/lpflow-report.md`, names the Git tree
 hash of lib/, the sha256 of the job script and of spec/bounds.tcl it was made from;
 tests/longform.test fails when any differs from the checkout, so a change to the
-characteriser or the verifier lands with a fresh long-form run and report.
+characteriser or the verifier lands with a fresh long-form run and report. On 8 cores
+the long form takes 15 minutes (2026-12-17, a fresh work folder: characterize 2731 and
+verify 3272 core-seconds of ngspice).
 
 ## The main job (tests/cases/lpflow.tcl)
 

@@ -1,5 +1,7 @@
 # LITHE sign-off report
 
+Made from: lib/ tree `04157d097cca4b8d2891420a126f94c8bda248f0` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `8713de2bc15d5177be449010671d534b5e5188ada092e52f18e328900fd880a8`), job `tests/cases/lpflow.tcl` (sha256 `3d91a94d8bfcc899908981ac63f03ed05a4c5ef261938232226d7041b415e0f5`).
+
 Libraries in `out/lpflow`. Verdict: **some figures miss their bound** (marked FAIL).
 
 ## Temperatures
@@ -48,9 +50,9 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 | library | design | cells used | verdict |
 |---|---|---|---|
 | lithe_sky130_fd_sc_hd__tt_n40C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.16159 / -0.16159 (0.00 of the bound); setup_fall 0.13791 / 0.13791 (0.00 of the bound); hold_rise 0.17821 / 0.17821 (0.00 of the bound); hold_fall -0.08319 / -0.08319 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.16159 / -0.16159 (0.00 of the bound); setup_fall 0.13791 / 0.13791 (0.00 of the bound); hold_rise 0.17821 / 0.17821 (0.00 of the bound); hold_fall -0.08318 / -0.08318 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_025C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.13559 / -0.13559 (0.00 of the bound); setup_fall 0.14460 / 0.14460 (0.00 of the bound); hold_rise 0.15278 / 0.15278 (0.00 of the bound); hold_fall -0.09132 / -0.09132 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.13559 / -0.13559 (0.00 of the bound); setup_fall 0.14460 / 0.14460 (0.00 of the bound); hold_rise 0.15279 / 0.15279 (0.00 of the bound); hold_fall -0.09131 / -0.09131 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_100C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
 | lithe_sky130_fd_sc_hd__tt_100C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.10888 / -0.10888 (0.00 of the bound); setup_fall 0.15209 / 0.15209 (0.00 of the bound); hold_rise 0.12542 / 0.12542 (0.00 of the bound); hold_fall -0.09799 / -0.09799 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_125C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
@@ -117,101 +119,101 @@ Pin capacitance against the kit's (bound 10% extracted, 25% plain netlist), LITH
 
 | temperature | cell | pin | capacitance | rise_capacitance | fall_capacitance | verdict |
 |---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002114 / 0.002170 (-2.59%) | 0.002160 / 0.002284 (-5.42%) | 0.002067 / 0.002056 (+0.56%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009973 / 0.010249 (-2.69%) | 0.010169 / 0.010924 (-6.91%) | 0.009777 / 0.009576 (+2.10%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001641 (+2.76%) | 0.001736 / 0.001710 (+1.50%) | 0.001637 / 0.001572 (+4.13%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001558 (+4.88%) | 0.001685 / 0.001620 (+4.01%) | 0.001583 / 0.001496 (+5.81%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001730 (+2.55%) | 0.001821 / 0.001797 (+1.35%) | 0.001727 / 0.001662 (+3.90%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001418 (+0.28%) | 0.001462 / 0.001469 (-0.47%) | 0.001382 / 0.001368 (+1.02%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001620 (-0.53%) | 0.001645 / 0.001676 (-1.87%) | 0.001578 / 0.001564 (+0.90%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001708 / 0.001652 (+3.37%) | 0.001757 / 0.001731 (+1.51%) | 0.001658 / 0.001573 (+5.42%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001490 (-1.07%) | 0.001512 / 0.001546 (-2.19%) | 0.001436 / 0.001434 (+0.13%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002367 (-6.38%) | 0.002253 / 0.002461 (-8.46%) | 0.002179 / 0.002273 (-4.13%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004504 / 0.004618 (-2.47%) | 0.004611 / 0.004835 (-4.64%) | 0.004397 / 0.004401 (-0.08%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016899 / 0.016797 (+0.60%) | 0.017850 / 0.017977 (-0.71%) | 0.015947 / 0.015617 (+2.12%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002239 (-2.86%) | 0.002215 / 0.002336 (-5.19%) | 0.002135 / 0.002142 (-0.31%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010328 / 0.010626 (-2.81%) | 0.010509 / 0.011257 (-6.65%) | 0.010146 / 0.009996 (+1.50%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001713 / 0.001675 (+2.27%) | 0.001759 / 0.001736 (+1.34%) | 0.001667 / 0.001615 (+3.20%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001591 (+4.33%) | 0.001705 / 0.001643 (+3.76%) | 0.001615 / 0.001538 (+5.00%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001761 (+2.28%) | 0.001843 / 0.001819 (+1.34%) | 0.001759 / 0.001702 (+3.34%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001449 (-0.12%) | 0.001483 / 0.001491 (-0.53%) | 0.001411 / 0.001406 (+0.39%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001655 / 0.001681 (-1.56%) | 0.001688 / 0.001733 (-2.62%) | 0.001622 / 0.001628 (-0.36%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001699 (+2.57%) | 0.001787 / 0.001761 (+1.47%) | 0.001699 / 0.001638 (+3.70%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001521 (-1.43%) | 0.001534 / 0.001570 (-2.29%) | 0.001465 / 0.001472 (-0.51%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002282 / 0.002431 (-6.14%) | 0.002314 / 0.002517 (-8.06%) | 0.002249 / 0.002345 (-4.08%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004626 / 0.004737 (-2.34%) | 0.004723 / 0.004929 (-4.17%) | 0.004529 / 0.004544 (-0.34%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017365 / 0.017175 (+1.11%) | 0.018301 / 0.018333 (-0.17%) | 0.016430 / 0.016018 (+2.57%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002113 / 0.002170 (-2.61%) | 0.002160 / 0.002284 (-5.44%) | 0.002067 / 0.002056 (+0.54%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009971 / 0.010249 (-2.71%) | 0.010167 / 0.010924 (-6.93%) | 0.009775 / 0.009576 (+2.08%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001641 (+2.74%) | 0.001735 / 0.001710 (+1.47%) | 0.001637 / 0.001572 (+4.11%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001558 (+4.85%) | 0.001685 / 0.001620 (+3.98%) | 0.001583 / 0.001496 (+5.79%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001730 (+2.53%) | 0.001821 / 0.001797 (+1.34%) | 0.001726 / 0.001662 (+3.88%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001418 (+0.27%) | 0.001462 / 0.001469 (-0.48%) | 0.001382 / 0.001368 (+1.00%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001620 (-0.55%) | 0.001644 / 0.001676 (-1.89%) | 0.001578 / 0.001564 (+0.88%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001707 / 0.001652 (+3.36%) | 0.001757 / 0.001731 (+1.50%) | 0.001658 / 0.001573 (+5.40%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001490 (-1.09%) | 0.001512 / 0.001546 (-2.21%) | 0.001436 / 0.001434 (+0.11%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002367 (-6.40%) | 0.002252 / 0.002461 (-8.48%) | 0.002179 / 0.002273 (-4.15%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004503 / 0.004618 (-2.49%) | 0.004610 / 0.004835 (-4.66%) | 0.004396 / 0.004401 (-0.10%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016895 / 0.016797 (+0.58%) | 0.017846 / 0.017977 (-0.73%) | 0.015944 / 0.015617 (+2.09%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002239 (-2.87%) | 0.002214 / 0.002336 (-5.21%) | 0.002135 / 0.002142 (-0.33%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010326 / 0.010626 (-2.83%) | 0.010507 / 0.011257 (-6.67%) | 0.010145 / 0.009996 (+1.49%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001713 / 0.001675 (+2.25%) | 0.001759 / 0.001736 (+1.32%) | 0.001666 / 0.001615 (+3.18%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001591 (+4.31%) | 0.001704 / 0.001643 (+3.74%) | 0.001615 / 0.001538 (+4.98%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001761 (+2.25%) | 0.001843 / 0.001819 (+1.32%) | 0.001758 / 0.001702 (+3.31%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001449 (-0.14%) | 0.001483 / 0.001491 (-0.54%) | 0.001411 / 0.001406 (+0.37%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001654 / 0.001681 (-1.58%) | 0.001687 / 0.001733 (-2.64%) | 0.001622 / 0.001628 (-0.38%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001699 (+2.56%) | 0.001787 / 0.001761 (+1.46%) | 0.001698 / 0.001638 (+3.69%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001521 (-1.44%) | 0.001534 / 0.001570 (-2.30%) | 0.001464 / 0.001472 (-0.53%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002281 / 0.002431 (-6.16%) | 0.002314 / 0.002517 (-8.08%) | 0.002249 / 0.002345 (-4.10%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004625 / 0.004737 (-2.36%) | 0.004722 / 0.004929 (-4.20%) | 0.004528 / 0.004544 (-0.36%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017362 / 0.017175 (+1.09%) | 0.018298 / 0.018333 (-0.19%) | 0.016426 / 0.016018 (+2.55%) | pass |
 
 ## 5. Table entries against the verifier's own runs at their indices
 
-Every entry of the library the faults are planted in (25 C), a seeded quarter of the entries of the others. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
+Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
 
 Why this bound: The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside.
 
 One row per arc and temperature, with the worst of its four tables.
 
-| temperature | cell | arc | entries checked | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |
+| temperature | cell | arc | entries checked / in the tables | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 176 | 0.0011% | rise_transition | 1.5, 0.004131 | 0.06345 / 0.06345 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 188 | 0.0016% | cell_rise | 0.01518, 0.7846 | 1.08174 / 1.08176 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 164 | 0.0046% | cell_rise | 0.01, 0.1694 | 1.46072 / 1.46079 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 204 | 0.0023% | fall_transition | 0.988, 0.00132 | 0.02593 / 0.02593 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 176 | 0.0017% | fall_transition | 0.6507, 0.0008124 | 0.04260 / 0.04260 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 148 | 0.0040% | cell_rise | 0.01, 0.1694 | 1.51229 / 1.51236 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 96 | 0.0011% | rise_transition | 0.988, 0.003435 | 0.07481 / 0.07481 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 104 | 0.0024% | rise_transition | 0.6507, 0.0005 | 0.03109 / 0.03108 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 160 | 0.0009% | cell_rise | 1.5, 0.03519 | 0.81115 / 0.81116 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 164 | 0.0053% | cell_rise | 0.01, 0.08241 | 1.45777 / 1.45784 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 192 | 0.0009% | cell_rise | 0.01, 0.4202 | 0.99890 / 0.99891 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 160 | 0.0023% | cell_fall | 1.5, 0.002692 | -0.01697 / -0.01697 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 | 0.0023% | fall_transition | 0.988, 0.0005 | 0.03854 / 0.03854 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 | 0.0017% | cell_fall | 1.5, 0.0005 | 0.02173 / 0.02173 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 | 0.0029% | cell_rise | 0.01, 0.1694 | 1.33944 / 1.33948 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 | 0.0037% | fall_transition | 1.5, 0.0005 | 0.02393 / 0.02393 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 | 0.0026% | cell_rise | 0.01, 0.1694 | 1.30818 / 1.30821 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 | 0.0024% | cell_rise | 0.01, 0.1694 | 1.38338 / 1.38341 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 | 0.0015% | rise_transition | 1.5, 0.0005 | 0.05562 / 0.05562 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 | 0.0022% | rise_transition | 0.01518, 0.0005 | 0.03265 / 0.03265 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 | 0.0030% | cell_rise | 0.01, 0.08241 | 1.32672 / 1.32676 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 | 0.0042% | cell_rise | 0.01, 0.08241 | 1.30885 / 1.30890 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 | 0.0017% | fall_transition | 0.988, 0.002692 | 0.04926 / 0.04926 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 | 0.0072% | cell_fall | 1.5, 0.00827 | -0.00515 / -0.00515 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 160 | 0.0012% | cell_rise | 0.01, 0.282 | 1.02363 / 1.02364 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 176 | 0.0009% | cell_rise | 0.01518, 0.7846 | 0.90031 / 0.90031 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 | 0.0016% | fall_transition | 0.988, 0.0008124 | 0.04796 / 0.04796 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 128 | 0.0010% | fall_transition | 1.5, 0.002145 | 0.03447 / 0.03447 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 172 | 0.0007% | fall_transition | 0.988, 0.005664 | 0.08445 / 0.08445 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 164 | 0.0005% | rise_transition | 0.988, 0.005664 | 0.07241 / 0.07241 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 68 | 0.0004% | fall_transition | 1.5, 0.003435 | 0.09999 / 0.09999 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 88 | 0.0015% | fall_transition | 0.1859, 0.00131 | 0.06045 / 0.06045 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 180 | 0.0008% | rise_transition | 1.5, 0.0007651 | 0.07984 / 0.07984 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 208 | 0.0028% | cell_rise | 0.01, 0.08241 | 1.18411 / 1.18414 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 172 | 0.0012% | fall_transition | 0.988, 0.02541 | 0.07207 / 0.07207 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 156 | 0.0007% | cell_fall | 0.6507, 0.002692 | 0.02350 / 0.02350 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 148 | 0.0016% | fall_transition | 0.988, 0.0005 | 0.03870 / 0.03870 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 128 | 0.0015% | cell_fall | 0.01, 0.7846 | 1.15628 / 1.15630 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 204 | 0.0018% | rise_transition | 0.988, 0.0008124 | 0.04875 / 0.04875 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 148 | 0.0012% | rise_transition | 1.5, 0.002145 | 0.04702 / 0.04702 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 172 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.18046 / 1.18048 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 160 | 0.0022% | rise_transition | 1.5, 0.0008124 | 0.03064 / 0.03064 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 112 | 0.0003% | fall_transition | 0.6507, 0.009002 | 0.11831 / 0.11831 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 76 | 0.0017% | cell_fall | 0.08067, 0.00131 | 0.30287 / 0.30287 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 160 | 0.0013% | fall_transition | 1.5, 0.0007651 | 0.05901 / 0.05901 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 176 | 0.0027% | cell_rise | 0.01, 0.08241 | 1.15084 / 1.15087 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 156 | 0.0003% | rise_transition | 0.988, 0.02541 | 0.10743 / 0.10742 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 164 | 0.0019% | cell_fall | 1.5, 0.004719 | -0.01174 / -0.01174 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 160 | 0.0010% | fall_transition | 0.988, 0.001437 | 0.04384 / 0.04384 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 200 | 0.0006% | cell_fall | 0.02305, 0.7846 | 1.19182 / 1.19183 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 180 | 0.0013% | rise_transition | 1.5, 0.0005 | 0.05308 / 0.05308 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 180 | 0.0021% | fall_transition | 1.5, 0.002145 | 0.03603 / 0.03603 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 184 | 0.0008% | rise_transition | 1.5, 0.0008124 | 0.05575 / 0.05575 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 160 | 0.0011% | fall_transition | 0.988, 0.003486 | 0.05975 / 0.05975 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 92 | 0.0008% | fall_transition | 0.6507, 0.0005 | 0.05851 / 0.05851 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 72 | 0.0024% | cell_fall | 0.01518, 0.0005 | 0.26819 / 0.26818 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 172 | 0.0010% | rise_transition | 1.5, 0.0005 | 0.07678 / 0.07678 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 172 | 0.0010% | cell_rise | 0.01, 0.05385 | 0.75238 / 0.75239 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 176 | 0.0016% | fall_transition | 0.988, 0.0008764 | 0.05570 / 0.05570 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 188 | 0.0032% | cell_fall | 1.5, 0.002692 | -0.01551 / -0.01551 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0022% | fall_transition | 0.988, 0.001437 | 0.03871 / 0.03871 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.7846 | 1.07908 / 1.07911 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0046% | cell_rise | 0.01, 0.1694 | 1.46072 / 1.46079 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0039% | cell_rise | 0.01, 0.1694 | 1.54440 / 1.54446 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0031% | cell_rise | 0.01, 0.1694 | 1.43313 / 1.43318 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0040% | cell_rise | 0.01, 0.1694 | 1.51229 / 1.51236 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0013% | fall_transition | 0.6507, 0.00131 | 0.06029 / 0.06029 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0024% | rise_transition | 0.6507, 0.0005 | 0.03109 / 0.03108 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0037% | cell_rise | 0.01, 0.08241 | 1.47378 / 1.47384 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0053% | cell_rise | 0.01, 0.08241 | 1.45777 / 1.45784 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0022% | fall_transition | 0.988, 0.0008764 | 0.04075 / 0.04075 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0023% | cell_fall | 1.5, 0.002692 | -0.01697 / -0.01697 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0023% | fall_transition | 0.988, 0.0005 | 0.03854 / 0.03854 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0017% | cell_fall | 1.5, 0.0005 | 0.02173 / 0.02173 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 0.01, 0.1694 | 1.33944 / 1.33948 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0037% | fall_transition | 1.5, 0.0005 | 0.02393 / 0.02393 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0026% | cell_rise | 0.01, 0.1694 | 1.30818 / 1.30821 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.1694 | 1.38338 / 1.38341 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0015% | rise_transition | 1.5, 0.0005 | 0.05562 / 0.05562 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0022% | rise_transition | 0.01518, 0.0005 | 0.03265 / 0.03265 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0030% | cell_rise | 0.01, 0.08241 | 1.32672 / 1.32676 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0042% | cell_rise | 0.01, 0.08241 | 1.30885 / 1.30890 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0017% | fall_transition | 0.988, 0.002692 | 0.04926 / 0.04926 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0072% | cell_fall | 1.5, 0.00827 | -0.00515 / -0.00515 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0018% | fall_transition | 1.5, 0.0005 | 0.04621 / 0.04621 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0014% | cell_fall | 0.01, 0.7846 | 1.12460 / 1.12461 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 0.01, 0.1694 | 1.24095 / 1.24099 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0020% | rise_transition | 1.5, 0.0008124 | 0.03495 / 0.03495 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.1694 | 1.20634 / 1.20636 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0022% | rise_transition | 0.988, 0.00132 | 0.03320 / 0.03320 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0010% | rise_transition | 1.5, 0.0005 | 0.05756 / 0.05756 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0023% | rise_transition | 0.035, 0.0005 | 0.03489 / 0.03489 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0025% | cell_rise | 0.01, 0.08241 | 1.20397 / 1.20400 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0028% | cell_rise | 0.01, 0.08241 | 1.18411 / 1.18414 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0013% | fall_transition | 1.5, 0.0008764 | 0.06242 / 0.06242 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0167% | cell_fall | 1.5, 0.00827 | -0.00078 / -0.00078 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0005 | 0.03870 / 0.03870 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0015% | cell_fall | 0.01, 0.7846 | 1.15628 / 1.15630 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.1694 | 1.21594 / 1.21597 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | fall_transition | 0.988, 0.00132 | 0.03007 / 0.03007 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.18046 / 1.18048 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0025% | rise_transition | 1.5, 0.00132 | 0.03470 / 0.03470 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0009% | fall_transition | 1.5, 0.003435 | 0.10067 / 0.10067 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0023% | rise_transition | 1.5, 0.0005 | 0.03573 / 0.03573 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.08241 | 1.17143 / 1.17146 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0027% | cell_rise | 0.01, 0.08241 | 1.15084 / 1.15087 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0011% | rise_transition | 1.5, 0.0008764 | 0.06826 / 0.06826 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0019% | cell_fall | 1.5, 0.004719 | -0.01174 / -0.01174 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0020% | fall_transition | 0.988, 0.002437 | 0.04859 / 0.04859 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0016% | cell_fall | 0.01, 0.7846 | 1.18734 / 1.18735 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.19437 / 1.19440 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | rise_transition | 1.5, 0.0005 | 0.03293 / 0.03293 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0020% | cell_rise | 0.01, 0.1694 | 1.15816 / 1.15819 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0020% | rise_transition | 1.5, 0.0005 | 0.02848 / 0.02848 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0008% | fall_transition | 0.6507, 0.0005 | 0.05851 / 0.05851 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0024% | cell_fall | 0.01518, 0.0005 | 0.26819 / 0.26818 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.08241 | 1.14241 / 1.14243 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0023% | cell_rise | 0.01, 0.08241 | 1.12108 / 1.12110 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0008764 | 0.05570 / 0.05570 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0065% | cell_fall | 1.5, 0.004719 | -0.00632 / -0.00632 | 0 | pass |
 
 ## 6. Pin capacitance against the verifier's own constant-current measurement
 
@@ -219,177 +221,177 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 
 | temperature | cell | pin | capacitance, library / verifier (pF) | rise | fall | worst error | verdict |
 |---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002060 / 0.002073 | 0.002115 / 0.002116 | 0.002006 / 0.002030 | 1.17% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009670 / 0.009724 | 0.009882 / 0.009880 | 0.009458 / 0.009568 | 1.15% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001663 / 0.001669 | 0.001715 / 0.001719 | 0.001611 / 0.001619 | 0.52% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001612 / 0.001624 | 0.001669 / 0.001680 | 0.001555 / 0.001568 | 0.85% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001751 / 0.001757 | 0.001803 / 0.001806 | 0.001698 / 0.001709 | 0.60% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001401 / 0.001409 | 0.001445 / 0.001451 | 0.001356 / 0.001367 | 0.80% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001573 / 0.001575 | 0.001606 / 0.001606 | 0.001541 / 0.001544 | 0.20% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001677 / 0.001684 | 0.001732 / 0.001736 | 0.001622 / 0.001632 | 0.63% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001453 / 0.001461 | 0.001494 / 0.001501 | 0.001411 / 0.001420 | 0.62% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002159 / 0.002165 | 0.002201 / 0.002202 | 0.002118 / 0.002128 | 0.47% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004400 / 0.004418 | 0.004517 / 0.004524 | 0.004282 / 0.004311 | 0.67% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016496 / 0.016614 | 0.017473 / 0.017530 | 0.015519 / 0.015698 | 1.14% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002114 / 0.002123 | 0.002160 / 0.002161 | 0.002067 / 0.002085 | 0.83% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009973 / 0.010015 | 0.010169 / 0.010159 | 0.009777 / 0.009870 | 0.94% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001692 | 0.001736 / 0.001740 | 0.001637 / 0.001644 | 0.44% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001645 | 0.001685 / 0.001696 | 0.001583 / 0.001594 | 0.67% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001779 | 0.001821 / 0.001823 | 0.001727 / 0.001735 | 0.45% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001430 | 0.001462 / 0.001468 | 0.001382 / 0.001391 | 0.63% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001613 | 0.001645 / 0.001645 | 0.001578 / 0.001582 | 0.22% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001708 / 0.001715 | 0.001757 / 0.001760 | 0.001658 / 0.001670 | 0.72% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001480 | 0.001512 / 0.001516 | 0.001436 / 0.001444 | 0.55% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002221 | 0.002253 / 0.002254 | 0.002179 / 0.002187 | 0.38% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004504 / 0.004518 | 0.004611 / 0.004616 | 0.004397 / 0.004420 | 0.51% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016899 / 0.016990 | 0.017850 / 0.017898 | 0.015947 / 0.016083 | 0.84% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002183 | 0.002215 / 0.002215 | 0.002135 / 0.002151 | 0.71% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010328 / 0.010362 | 0.010509 / 0.010497 | 0.010146 / 0.010228 | 0.80% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001713 / 0.001718 | 0.001759 / 0.001763 | 0.001667 / 0.001673 | 0.38% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001669 | 0.001705 / 0.001714 | 0.001615 / 0.001623 | 0.54% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001805 | 0.001843 / 0.001845 | 0.001759 / 0.001765 | 0.34% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001454 | 0.001483 / 0.001489 | 0.001411 / 0.001418 | 0.48% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001655 / 0.001656 | 0.001688 / 0.001687 | 0.001622 / 0.001626 | 0.21% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001750 | 0.001787 / 0.001789 | 0.001699 / 0.001711 | 0.74% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001504 | 0.001534 / 0.001536 | 0.001465 / 0.001471 | 0.47% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002282 / 0.002286 | 0.002314 / 0.002314 | 0.002249 / 0.002257 | 0.32% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004626 / 0.004638 | 0.004723 / 0.004726 | 0.004529 / 0.004550 | 0.47% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017365 / 0.017437 | 0.018301 / 0.018340 | 0.016430 / 0.016534 | 0.63% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002195 / 0.002203 | 0.002233 / 0.002233 | 0.002157 / 0.002173 | 0.71% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010443 / 0.010476 | 0.010620 / 0.010608 | 0.010267 / 0.010344 | 0.75% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001721 / 0.001726 | 0.001766 / 0.001770 | 0.001676 / 0.001683 | 0.37% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001668 / 0.001677 | 0.001711 / 0.001720 | 0.001625 / 0.001633 | 0.50% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001810 / 0.001813 | 0.001851 / 0.001853 | 0.001769 / 0.001774 | 0.32% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001456 / 0.001462 | 0.001490 / 0.001496 | 0.001421 / 0.001427 | 0.43% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001668 / 0.001669 | 0.001700 / 0.001699 | 0.001636 / 0.001639 | 0.20% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001754 / 0.001761 | 0.001797 / 0.001798 | 0.001711 / 0.001724 | 0.71% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001508 / 0.001512 | 0.001541 / 0.001543 | 0.001474 / 0.001480 | 0.43% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002303 / 0.002306 | 0.002334 / 0.002334 | 0.002271 / 0.002278 | 0.30% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004666 / 0.004678 | 0.004761 / 0.004762 | 0.004572 / 0.004594 | 0.48% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017517 / 0.017588 | 0.018448 / 0.018486 | 0.016585 / 0.016690 | 0.63% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002214 / 0.002222 | 0.002250 / 0.002251 | 0.002178 / 0.002194 | 0.69% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010556 / 0.010587 | 0.010728 / 0.010717 | 0.010384 / 0.010457 | 0.70% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001729 / 0.001734 | 0.001772 / 0.001775 | 0.001686 / 0.001692 | 0.36% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001676 / 0.001684 | 0.001718 / 0.001726 | 0.001635 / 0.001643 | 0.47% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001818 / 0.001822 | 0.001857 / 0.001860 | 0.001778 / 0.001783 | 0.30% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001464 / 0.001469 | 0.001497 / 0.001503 | 0.001430 / 0.001436 | 0.40% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001680 / 0.001681 | 0.001711 / 0.001710 | 0.001649 / 0.001652 | 0.19% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001765 / 0.001772 | 0.001806 / 0.001808 | 0.001724 / 0.001735 | 0.67% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001516 / 0.001519 | 0.001548 / 0.001550 | 0.001483 / 0.001489 | 0.40% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002323 / 0.002326 | 0.002354 / 0.002354 | 0.002292 / 0.002299 | 0.29% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004706 / 0.004718 | 0.004798 / 0.004799 | 0.004614 / 0.004636 | 0.49% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017664 / 0.017736 | 0.018591 / 0.018628 | 0.016737 / 0.016844 | 0.64% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002060 / 0.002073 | 0.002114 / 0.002116 | 0.002006 / 0.002030 | 1.19% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009668 / 0.009724 | 0.009880 / 0.009880 | 0.009456 / 0.009568 | 1.17% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001662 / 0.001669 | 0.001714 / 0.001719 | 0.001610 / 0.001619 | 0.55% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001612 / 0.001624 | 0.001669 / 0.001680 | 0.001554 / 0.001568 | 0.87% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001750 / 0.001757 | 0.001802 / 0.001806 | 0.001698 / 0.001709 | 0.62% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001400 / 0.001409 | 0.001445 / 0.001451 | 0.001356 / 0.001367 | 0.82% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001573 / 0.001575 | 0.001606 / 0.001606 | 0.001540 / 0.001544 | 0.23% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001677 / 0.001684 | 0.001732 / 0.001736 | 0.001621 / 0.001632 | 0.65% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001452 / 0.001461 | 0.001494 / 0.001501 | 0.001411 / 0.001420 | 0.64% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002159 / 0.002165 | 0.002200 / 0.002202 | 0.002118 / 0.002128 | 0.50% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004399 / 0.004418 | 0.004516 / 0.004524 | 0.004281 / 0.004311 | 0.69% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016492 / 0.016614 | 0.017469 / 0.017530 | 0.015515 / 0.015699 | 1.17% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002113 / 0.002123 | 0.002160 / 0.002161 | 0.002067 / 0.002085 | 0.85% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009971 / 0.010015 | 0.010167 / 0.010159 | 0.009775 / 0.009870 | 0.96% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001692 | 0.001735 / 0.001740 | 0.001637 / 0.001644 | 0.46% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001645 | 0.001685 / 0.001696 | 0.001583 / 0.001594 | 0.69% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001779 | 0.001821 / 0.001823 | 0.001726 / 0.001735 | 0.47% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001430 | 0.001462 / 0.001468 | 0.001382 / 0.001391 | 0.66% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001613 | 0.001644 / 0.001645 | 0.001578 / 0.001582 | 0.25% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001707 / 0.001715 | 0.001757 / 0.001760 | 0.001658 / 0.001670 | 0.75% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001480 | 0.001512 / 0.001516 | 0.001436 / 0.001444 | 0.57% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002221 | 0.002252 / 0.002254 | 0.002179 / 0.002187 | 0.40% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004503 / 0.004518 | 0.004610 / 0.004616 | 0.004396 / 0.004420 | 0.53% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016895 / 0.016990 | 0.017846 / 0.017898 | 0.015944 / 0.016083 | 0.87% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002183 | 0.002214 / 0.002215 | 0.002135 / 0.002151 | 0.73% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010326 / 0.010362 | 0.010507 / 0.010497 | 0.010145 / 0.010228 | 0.81% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001713 / 0.001718 | 0.001759 / 0.001763 | 0.001666 / 0.001673 | 0.40% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001669 | 0.001704 / 0.001714 | 0.001615 / 0.001623 | 0.56% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001805 | 0.001843 / 0.001845 | 0.001758 / 0.001765 | 0.36% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001454 | 0.001483 / 0.001489 | 0.001411 / 0.001418 | 0.50% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001654 / 0.001656 | 0.001687 / 0.001687 | 0.001622 / 0.001626 | 0.23% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001750 | 0.001787 / 0.001789 | 0.001698 / 0.001711 | 0.76% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001504 | 0.001534 / 0.001536 | 0.001464 / 0.001471 | 0.49% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002281 / 0.002286 | 0.002314 / 0.002314 | 0.002249 / 0.002257 | 0.34% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004625 / 0.004638 | 0.004722 / 0.004726 | 0.004528 / 0.004550 | 0.49% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017362 / 0.017437 | 0.018298 / 0.018340 | 0.016426 / 0.016534 | 0.65% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002195 / 0.002203 | 0.002232 / 0.002233 | 0.002157 / 0.002173 | 0.72% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010441 / 0.010476 | 0.010618 / 0.010608 | 0.010265 / 0.010344 | 0.76% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001721 / 0.001726 | 0.001766 / 0.001770 | 0.001676 / 0.001683 | 0.39% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001668 / 0.001677 | 0.001711 / 0.001720 | 0.001625 / 0.001633 | 0.52% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001809 / 0.001813 | 0.001850 / 0.001853 | 0.001768 / 0.001774 | 0.34% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001455 / 0.001462 | 0.001490 / 0.001496 | 0.001421 / 0.001427 | 0.45% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001667 / 0.001669 | 0.001699 / 0.001699 | 0.001635 / 0.001639 | 0.22% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001754 / 0.001761 | 0.001796 / 0.001798 | 0.001711 / 0.001724 | 0.73% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001507 / 0.001512 | 0.001541 / 0.001543 | 0.001474 / 0.001480 | 0.46% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002302 / 0.002306 | 0.002334 / 0.002334 | 0.002271 / 0.002278 | 0.32% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004665 / 0.004678 | 0.004760 / 0.004762 | 0.004571 / 0.004594 | 0.50% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017513 / 0.017588 | 0.018445 / 0.018486 | 0.016582 / 0.016690 | 0.65% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002214 / 0.002222 | 0.002250 / 0.002251 | 0.002178 / 0.002194 | 0.71% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010554 / 0.010587 | 0.010726 / 0.010717 | 0.010382 / 0.010457 | 0.72% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001729 / 0.001734 | 0.001771 / 0.001775 | 0.001686 / 0.001692 | 0.38% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001676 / 0.001684 | 0.001718 / 0.001726 | 0.001634 / 0.001643 | 0.49% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001817 / 0.001822 | 0.001857 / 0.001860 | 0.001778 / 0.001784 | 0.32% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001463 / 0.001469 | 0.001497 / 0.001503 | 0.001430 / 0.001436 | 0.42% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001679 / 0.001681 | 0.001710 / 0.001710 | 0.001648 / 0.001652 | 0.21% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001765 / 0.001772 | 0.001806 / 0.001808 | 0.001723 / 0.001735 | 0.69% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001515 / 0.001519 | 0.001548 / 0.001550 | 0.001483 / 0.001489 | 0.42% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002322 / 0.002326 | 0.002353 / 0.002354 | 0.002292 / 0.002299 | 0.31% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004705 / 0.004718 | 0.004797 / 0.004799 | 0.004613 / 0.004636 | 0.51% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017661 / 0.017736 | 0.018588 / 0.018628 | 0.016733 / 0.016845 | 0.66% | pass |
 
 ## 7. OpenSTA's interpolation against direct runs at points the tables never saw
 
-Every midpoint between adjacent indices (both indices) in the library the faults are planted in, a seeded quarter of them (at least one a row) in the others, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.
+Every midpoint between adjacent indices (both indices) of every library, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.
 
 One row per arc and temperature, with its worst point over the four tables (by share of the allowed error).
 
-| temperature | cell | arc | points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |
+| temperature | cell | arc | points checked / midpoints and random points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 35 | cell_rise (midpoint) | 0.91% (2.47 ps) | 1.244, 0.005567 | 0.27029 / 0.27276 | 0.18 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 38 | cell_fall (midpoint) | 2.27% (1.89 ps) | 1.244, 0.004479 | 0.08152 / 0.08342 | 0.45 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 45 | cell_rise (midpoint) | 0.84% (2.13 ps) | 1.244, 0.001066 | 0.25244 / 0.25457 | 0.17 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 44 | cell_fall (midpoint) | 0.55% (1.81 ps) | 1.244, 0.01963 | 0.32995 / 0.33177 | 0.11 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 44 | cell_rise (midpoint) | 0.91% (2.01 ps) | 1.244, 0.001066 | 0.21770 / 0.21970 | 0.18 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 47 | cell_fall (random) | 0.50% (1.95 ps) | 1.24, 0.01219 | 0.38442 / 0.38637 | 0.10 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 28 | fall_transition (midpoint) | 1.79% (1.60 ps) | 0.1542, 0.006218 | 0.08782 / 0.08943 | 0.36 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 33 | fall_transition (midpoint) | 1.77% (1.58 ps) | 0.8194, 0.006218 | 0.08769 / 0.08927 | 0.35 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 53 | cell_rise (midpoint) | 0.63% (1.26 ps) | 0.8194, 0.0006326 | 0.19940 / 0.20066 | 0.13 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 49 | cell_fall (midpoint) | 1.72% (1.85 ps) | 1.244, 0.002266 | 0.10599 / 0.10785 | 0.34 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 53 | fall_transition (midpoint) | 1.46% (0.48 ps) | 0.3555, 0.01138 | 0.03332 / 0.03285 | 0.24 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 46 | cell_fall (midpoint) | 7.32% (1.45 ps) | 1.244, 0.006494 | 0.01840 / 0.01985 | 0.73 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 | cell_rise (midpoint) | 0.95% (2.35 ps) | 1.244, 0.005567 | 0.24363 / 0.24598 | 0.19 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 | cell_fall (midpoint) | 2.02% (4.55 ps) | 1.244, 0.02819 | 0.22008 / 0.22463 | 0.40 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 | cell_rise (midpoint) | 0.93% (2.12 ps) | 1.244, 0.001733 | 0.22491 / 0.22703 | 0.19 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 | cell_fall (midpoint) | 0.65% (1.55 ps) | 1.244, 0.002815 | 0.23803 / 0.23958 | 0.13 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 | fall_transition (midpoint) | 1.48% (0.59 ps) | 0.3555, 0.0006562 | 0.04022 / 0.03964 | 0.29 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 | cell_fall (midpoint) | 0.52% (1.71 ps) | 1.244, 0.007433 | 0.32908 / 0.33079 | 0.10 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 | fall_transition (midpoint) | 1.90% (2.04 ps) | 1.244, 0.006218 | 0.10568 / 0.10772 | 0.38 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 | fall_transition (midpoint) | 1.88% (1.75 ps) | 0.5397, 0.006218 | 0.09167 / 0.09342 | 0.38 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 | fall_transition (midpoint) | 1.38% (0.39 ps) | 0.2341, 0.0009679 | 0.02865 / 0.02826 | 0.19 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 | cell_fall (midpoint) | 2.20% (1.24 ps) | 1.244, 0.0006326 | 0.05498 / 0.05621 | 0.44 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 | cell_rise (midpoint) | 0.77% (2.13 ps) | 1.244, 0.0006882 | 0.27625 / 0.27838 | 0.15 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 | cell_fall (midpoint) | 3.82% (2.04 ps) | 1.244, 0.01995 | 0.05141 / 0.05346 | 0.76 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 41 | fall_transition (midpoint) | 0.71% (0.26 ps) | 0.5397, 0.001937 | 0.03640 / 0.03666 | 0.13 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 48 | cell_rise (midpoint) | 1.62% (14.42 ps) | 1.244, 0.3276 | 0.87732 / 0.89175 | 0.32 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 40 | cell_rise (midpoint) | 0.90% (1.90 ps) | 1.244, 0.002815 | 0.20940 / 0.21130 | 0.18 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 49 | cell_fall (midpoint) | 0.63% (1.34 ps) | 1.244, 0.001733 | 0.21299 / 0.21433 | 0.13 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 45 | cell_rise (midpoint) | 1.08% (1.97 ps) | 1.244, 0.002815 | 0.18158 / 0.18355 | 0.22 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 43 | cell_fall (midpoint) | 0.50% (1.53 ps) | 1.244, 0.007433 | 0.30794 / 0.30947 | 0.10 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 33 | fall_transition (midpoint) | 1.12% (0.89 ps) | 0.8194, 0.002373 | 0.07854 / 0.07943 | 0.22 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 24 | fall_transition (midpoint) | 1.92% (1.86 ps) | 0.5397, 0.006218 | 0.09503 / 0.09689 | 0.38 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 47 | cell_rise (midpoint) | 0.95% (1.52 ps) | 1.244, 0.0006326 | 0.15800 / 0.15952 | 0.19 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 40 | cell_fall (midpoint) | 1.61% (0.99 ps) | 1.244, 0.0006326 | 0.06020 / 0.06119 | 0.32 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 36 | fall_transition (midpoint) | 1.31% (0.41 ps) | 0.2341, 0.001206 | 0.03155 / 0.03114 | 0.20 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 40 | cell_fall (midpoint) | 3.28% (1.74 ps) | 1.244, 0.01995 | 0.05148 / 0.05322 | 0.66 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 54 | fall_transition (midpoint) | 0.70% (0.34 ps) | 0.8194, 0.003284 | 0.04840 / 0.04874 | 0.14 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 53 | cell_rise (midpoint) | 1.79% (6.76 ps) | 0.8194, 0.09609 | 0.37111 / 0.37787 | 0.36 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 43 | cell_rise (midpoint) | 0.78% (1.92 ps) | 1.244, 0.007433 | 0.24378 / 0.24570 | 0.16 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 47 | cell_fall (random) | 0.58% (1.24 ps) | 1.227, 0.002202 | 0.21339 / 0.21463 | 0.12 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 47 | cell_rise (midpoint) | 1.04% (1.65 ps) | 1.244, 0.001066 | 0.15705 / 0.15870 | 0.21 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 33 | cell_fall (midpoint) | 0.47% (1.73 ps) | 1.244, 0.01963 | 0.36670 / 0.36843 | 0.09 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 32 | fall_transition (midpoint) | 2.02% (2.34 ps) | 1.244, 0.006218 | 0.11332 / 0.11566 | 0.40 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 31 | fall_transition (midpoint) | 1.83% (1.79 ps) | 0.2341, 0.006218 | 0.09584 / 0.09762 | 0.37 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 44 | cell_rise (midpoint) | 0.63% (1.13 ps) | 0.8194, 0.002266 | 0.17898 / 0.18011 | 0.13 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 49 | cell_fall (midpoint) | 1.29% (3.18 ps) | 1.244, 0.01243 | 0.24440 / 0.24758 | 0.26 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 48 | fall_transition (midpoint) | 0.88% (0.35 ps) | 0.2341, 0.01138 | 0.04030 / 0.03995 | 0.18 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 41 | cell_fall (midpoint) | 2.17% (0.98 ps) | 0.8194, 0.01138 | 0.04407 / 0.04505 | 0.43 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 48 | rise_transition (midpoint) | 0.69% (0.37 ps) | 0.8194, 0.003284 | 0.05337 / 0.05374 | 0.14 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 44 | cell_rise (midpoint) | 1.84% (15.18 ps) | 1.244, 0.3276 | 0.81077 / 0.82594 | 0.37 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 39 | fall_transition (midpoint) | 0.82% (0.33 ps) | 0.2341, 0.002815 | 0.04094 / 0.04060 | 0.16 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 30 | cell_fall (midpoint) | 0.49% (1.13 ps) | 0.8194, 0.004575 | 0.22775 / 0.22888 | 0.10 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 45 | fall_transition (midpoint) | 1.08% (0.47 ps) | 0.3555, 0.0006562 | 0.04293 / 0.04340 | 0.22 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 39 | cell_fall (midpoint) | 0.48% (1.45 ps) | 1.244, 0.007433 | 0.30152 / 0.30297 | 0.10 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 26 | fall_transition (midpoint) | 1.91% (2.09 ps) | 0.8194, 0.006218 | 0.10722 / 0.10931 | 0.38 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 27 | fall_transition (midpoint) | 1.76% (1.73 ps) | 0.0669, 0.006218 | 0.09684 / 0.09857 | 0.35 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 36 | cell_rise (midpoint) | 0.83% (1.47 ps) | 1.244, 0.002266 | 0.17474 / 0.17621 | 0.17 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 46 | cell_fall (midpoint) | 1.25% (5.11 ps) | 1.244, 0.0291 | 0.40552 / 0.41063 | 0.25 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 45 | fall_transition (midpoint) | 0.66% (0.31 ps) | 0.2341, 0.01995 | 0.04752 / 0.04721 | 0.13 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 48 | cell_fall (midpoint) | 2.16% (3.36 ps) | 1.244, 0.06129 | 0.15249 / 0.15585 | 0.43 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.91% (2.47 ps) | 1.244, 0.005567 | 0.27029 / 0.27276 | 0.18 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 2.87% (1.13 ps) | 1.244, 0.0007116 | 0.03839 / 0.03952 | 0.57 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.27% (0.43 ps) | 0.3555, 0.002815 | 0.03426 / 0.03383 | 0.21 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.62% (1.71 ps) | 1.244, 0.004575 | 0.27576 / 0.27747 | 0.12 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.91% (2.01 ps) | 1.244, 0.001066 | 0.21770 / 0.21970 | 0.18 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.51% (1.84 ps) | 1.244, 0.007433 | 0.36221 / 0.36405 | 0.10 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.80% (1.61 ps) | 0.3555, 0.006218 | 0.08787 / 0.08948 | 0.36 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.84% (1.65 ps) | 0.5397, 0.006218 | 0.08765 / 0.08930 | 0.37 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.38% (0.34 ps) | 0.2341, 0.0006326 | 0.02479 / 0.02445 | 0.17 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.10% (1.46 ps) | 1.244, 0.0006326 | 0.06801 / 0.06947 | 0.42 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.46% (0.48 ps) | 0.3555, 0.01138 | 0.03332 / 0.03285 | 0.24 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 4.48% (1.83 ps) | 1.244, 0.01138 | 0.03893 / 0.04076 | 0.90 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (2.35 ps) | 1.244, 0.005567 | 0.24363 / 0.24598 | 0.19 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 2.02% (4.55 ps) | 1.244, 0.02819 | 0.22008 / 0.22463 | 0.40 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.93% (2.12 ps) | 1.244, 0.001733 | 0.22491 / 0.22703 | 0.19 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.65% (1.55 ps) | 1.244, 0.002815 | 0.23803 / 0.23958 | 0.13 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.48% (0.59 ps) | 0.3555, 0.0006562 | 0.04022 / 0.03964 | 0.29 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.52% (1.71 ps) | 1.244, 0.007433 | 0.32908 / 0.33079 | 0.10 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.90% (2.04 ps) | 1.244, 0.006218 | 0.10568 / 0.10772 | 0.38 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.88% (1.75 ps) | 0.5397, 0.006218 | 0.09167 / 0.09342 | 0.38 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.38% (0.39 ps) | 0.2341, 0.0009679 | 0.02865 / 0.02826 | 0.19 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.20% (1.24 ps) | 1.244, 0.0006326 | 0.05498 / 0.05621 | 0.44 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | cell_rise (midpoint) | 0.77% (2.13 ps) | 1.244, 0.0006882 | 0.27625 / 0.27838 | 0.15 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.82% (2.04 ps) | 1.244, 0.01995 | 0.05141 / 0.05346 | 0.76 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.83% (2.14 ps) | 1.244, 0.009439 | 0.25619 / 0.25833 | 0.17 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 1.82% (12.01 ps) | 1.244, 0.1774 | 0.64765 / 0.65966 | 0.36 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.53% (0.42 ps) | 0.2341, 0.0006562 | 0.02787 / 0.02745 | 0.21 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.63% (1.39 ps) | 1.244, 0.002815 | 0.22010 / 0.22149 | 0.13 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.08% (1.97 ps) | 1.244, 0.002815 | 0.18158 / 0.18355 | 0.22 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.50% (1.66 ps) | 1.244, 0.01208 | 0.33345 / 0.33511 | 0.10 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.08% (2.37 ps) | 1.244, 0.006218 | 0.11182 / 0.11419 | 0.42 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.92% (1.86 ps) | 0.5397, 0.006218 | 0.09503 / 0.09689 | 0.38 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (1.52 ps) | 1.244, 0.0006326 | 0.15800 / 0.15952 | 0.19 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.61% (0.99 ps) | 1.244, 0.0006326 | 0.06020 / 0.06119 | 0.32 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.31% (0.41 ps) | 0.2341, 0.001206 | 0.03155 / 0.03114 | 0.20 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.28% (1.74 ps) | 1.244, 0.01995 | 0.05148 / 0.05322 | 0.66 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.79% (2.07 ps) | 1.244, 0.009439 | 0.25862 / 0.26069 | 0.16 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_rise (midpoint) | 1.84% (11.55 ps) | 1.244, 0.1774 | 0.61517 / 0.62673 | 0.37 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.14% (0.39 ps) | 0.2341, 0.001733 | 0.03447 / 0.03409 | 0.19 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.62% (1.36 ps) | 1.244, 0.002815 | 0.21706 / 0.21842 | 0.12 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.08% (1.92 ps) | 1.244, 0.002815 | 0.17608 / 0.17800 | 0.22 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.49% (1.63 ps) | 1.244, 0.01208 | 0.33019 / 0.33182 | 0.10 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.02% (2.34 ps) | 1.244, 0.006218 | 0.11332 / 0.11566 | 0.40 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.86% (1.82 ps) | 0.5397, 0.006218 | 0.09600 / 0.09782 | 0.37 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.94% (1.46 ps) | 1.244, 0.0006326 | 0.15317 / 0.15463 | 0.19 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.42% (0.93 ps) | 1.244, 0.0006326 | 0.06458 / 0.06551 | 0.28 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 0.88% (0.35 ps) | 0.2341, 0.01138 | 0.04030 / 0.03995 | 0.18 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.00% (1.67 ps) | 1.244, 0.01995 | 0.05410 / 0.05577 | 0.60 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.76% (2.01 ps) | 1.244, 0.009439 | 0.26260 / 0.26461 | 0.15 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_rise (midpoint) | 1.89% (11.22 ps) | 1.244, 0.1774 | 0.58203 / 0.59325 | 0.38 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.86% (1.73 ps) | 1.244, 0.002815 | 0.19861 / 0.20033 | 0.17 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.61% (1.32 ps) | 1.244, 0.002815 | 0.21509 / 0.21641 | 0.12 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.08% (0.47 ps) | 0.3555, 0.0006562 | 0.04293 / 0.04340 | 0.22 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.48% (1.59 ps) | 1.244, 0.01208 | 0.32809 / 0.32968 | 0.10 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.94% (2.27 ps) | 1.244, 0.006218 | 0.11483 / 0.11709 | 0.39 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.79% (1.76 ps) | 0.5397, 0.006218 | 0.09702 / 0.09878 | 0.36 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.92% (1.39 ps) | 1.244, 0.0006326 | 0.14944 / 0.15083 | 0.18 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.25% (6.55 ps) | 1.244, 0.04452 | 0.51837 / 0.52492 | 0.25 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 0.70% (0.29 ps) | 0.2341, 0.01138 | 0.04180 / 0.04151 | 0.14 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.50% (1.12 ps) | 1.244, 0.01138 | 0.03089 / 0.03201 | 0.56 | pass |
 
 ## 8. Latch constraints: setup, hold and min_pulse_width against their criterion
 
-The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry checked (a seeded quarter of each table's, at least one, in every library) the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
+The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
 
-| temperature | cell | constraint | arc | entries checked | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
+| temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 23 | 23/23 | 23/23 | 1.05 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.13)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 23 | 23/23 | 23/23 | 1.35 (fall at (1.5, 0.5)) | 0.64 (fall at (0.5, 0.01)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 3 | 3/3 | 3/3 | 1.51 (rise at (1.5)) | 0.65 (rise at (1.5)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 21 | 21/21 | 21/21 | 10.00 (fall at (0.01, 0.01)) | 0.72 (fall at (0.5, 0.13)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 27 | 27/27 | 27/27 | 1.30 (fall at (1.5, 0.01)) | 0.69 (fall at (1, 0.13)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 2 | 2/2 | 2/2 | 1.59 (rise at (1)) | 0.62 (rise at (1)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 23 | 23/23 | 23/23 | 10.00 (fall at (0.25, 0.13)) | 0.82 (fall at (1.5, 1)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 22 | 22/22 | 22/22 | 1.20 (fall at (1.5, 0.5)) | 0.77 (fall at (1.5, 0.5)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 1.54 (rise at (1)) | 0.66 (rise at (1)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 14 | 14/14 | 14/14 | 1.05 (fall at (1.5, 0.01)) | 0.94 (fall at (1.5, 0.01)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 24 | 24/24 | 24/24 | 1.32 (rise at (0.5, 1.5)) | 0.77 (rise at (0.5, 1.5)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 3 | 3/3 | 3/3 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 16 | 16/16 | 16/16 | 1.11 (fall at (1.5, 0.5)) | 0.88 (fall at (1.5, 0.5)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 26 | 26/26 | 26/26 | 1.18 (fall at (1.5, 0.75)) | 0.79 (fall at (1.5, 0.75)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 10.00 (rise at (0.13)) | 0.01 (rise at (0.13)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (fall at (1.5, 0.75)) | 0.68 (fall at (0.25, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.50 (rise at (1.5)) | 0.65 (rise at (1.5)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (rise at (0.25, 1.5)) | 0.71 (fall at (1.5, 0.13)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.20 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.25)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.37 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.94 (fall at (1.5, 0.01)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.21 (fall at (1.5, 0.5)) | 0.80 (fall at (1.5, 0.5)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.18 (fall at (1.5, 0.75)) | 0.82 (fall at (1.5, 0.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
 
-Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs (a seeded quarter of each table's points, at least one, in every library). It measures whether the grid is fine enough for the criterion between its entries.
+Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.
 
-| temperature | cell | constraint | arc | unseen points checked | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
+| temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 16 | 16/16 | 16/16 | 1.10 (fall at (0.875, 0.19)) | 0.95 (fall at (0.875, 0.07)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 16 | 16/16 | 16/16 | 1.19 (rise at (0.07, 1.25)) | 0.73 (rise at (0.375, 0.875)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 3 | 3/3 | 3/3 | 1.83 (rise at (0.875)) | 0.55 (rise at (0.875)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 12 | 12/12 | 12/12 | 1.10 (fall at (1.25, 0.375)) | 0.87 (fall at (0.625, 0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 21 | 21/21 | 21/21 | 1.10 (rise at (0.07, 1.25)) | 0.72 (rise at (0.375, 1.25)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 2 | 2/2 | 2/2 | 1.56 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 19 | 19/19 | 19/19 | 10.00 (fall at (0.07, 0.07)) | 0.63 (fall at (0.625, 0.375)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 14 | 14/14 | 14/14 | 1.22 (rise at (0.07, 0.375)) | 0.77 (fall at (0.625, 0.19)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 2 | 2/2 | 2/2 | 1.52 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 20 | 20/20 | 20/20 | 1.09 (fall at (1.25, 0.19)) | 0.90 (fall at (1.25, 0.19)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 16 | 16/16 | 16/16 | 1.10 (fall at (1.25, 0.07)) | 0.79 (fall at (0.625, 0.19)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 10.00 (rise at (0.07)) | 0.01 (rise at (0.07)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 18 | 18/18 | 18/18 | 1.11 (fall at (1.25, 0.07)) | 0.94 (fall at (1.25, 0.07)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 21 | 21/21 | 21/21 | 1.08 (fall at (1.25, 0.07)) | 0.83 (rise at (0.375, 1.25)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 1 | 1/1 | 1/1 | 1.64 (rise at (0.875)) | 0.67 (rise at (0.875)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.06 (fall at (1.25, 0.375)) | 0.97 (fall at (1.25, 0.07)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.17 (fall at (0.625, 0.07)) | 0.72 (rise at (0.375, 0.875)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.69 (rise at (1.25)) | 0.66 (rise at (1.25)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.07 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (rise at (0.07, 1.25)) | 0.76 (rise at (0.375, 0.875)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.56 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.07)) | 0.80 (rise at (0.375, 0.875)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.52 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.94 (fall at (1.25, 0.07)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.51 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.94 (fall at (1.25, 0.07)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.08 (fall at (1.25, 0.07)) | 0.83 (rise at (0.375, 0.875)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.51 (rise at (1.25)) | 0.74 (rise at (1.25)) | pass |
 
 Beside the kit's tables at the kit's indices (LITHE's entry where the kit's index is one of LITHE's, else LITHE's table interpolated linearly). Reported only, no bound: the kit's criterion is unpublished.
 
@@ -476,24 +478,29 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 
 ## 9. Planted faults
 
-Copies of lithe_sky130_fd_sc_hd__tt_025C_1v80, each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy). A fault is caught by failures the library itself does not have, on the planted arc or pin; a failure anywhere else is a false report. Faults planted at half the allowed error must raise nothing.
+Copies of a library, each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy): the full set in lithe_sky130_fd_sc_hd__tt_025C_1v80, and in every other library one table entry just past the entry tolerance, on alternating sides. A fault is caught by failures its library itself does not have, on the planted arc, entry or pin; a failure anywhere else is a false report. Faults planted inside a tolerance must raise nothing. Every point a fault touches is one the check simulates (points: touched / simulated).
 
-| fault | change | expected | failures on the target | failures elsewhere | verdict |
-|---|---|---|---|---|---|
-| swap_rise_fall | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 642 | 0 | pass |
-| swap_edge_rise_fall | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 342 | 0 | pass |
-| unit_1000 | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 321 | 0 | pass |
-| sense_flipped | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 1250 | 0 | pass |
-| cap_doubled | capacitance, rise_capacitance and fall_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A doubled | caught | 3 | 0 | pass |
-| near_entry | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate): 0.5730074000 -> 0.573867 (1.5 x the allowed error) | caught | 1 | 0 | pass |
-| inside_entry | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate): 0.5730074000 -> 0.573294 (0.5 x the allowed error) | clean | 0 | 0 | pass |
-| near_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021601717 -> 0.00232218 (1.5 x the allowed error) | caught | 1 | 0 | pass |
-| inside_cap | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021601717 -> 0.00221418 (0.5 x the allowed error) | clean | 0 | 0 | pass |
-| setup_hold_swapped | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 81 | 0 | pass |
-| setup_rise_fall_swapped | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 33 | 0 | pass |
-| mpw_halved | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 4 | 0 | pass |
-| setup_inside | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0230468750 -> -0.0240469 (1 ps earlier, inside the margin) | clean | 0 | 0 | pass |
+| fault | library | change | expected | failures on the target | failures elsewhere | points | verdict |
+|---|---|---|---|---|---|---|---|
+| swap_rise_fall | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 642 | 0 | 169 / 169 | pass |
+| swap_edge_rise_fall | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 342 | 0 | 91 / 91 | pass |
+| unit_1000 | 25 C | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 321 | 0 | 169 / 169 | pass |
+| sense_flipped | 25 C | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 1250 | 0 | 169 / 169 | pass |
+| cap_doubled | 25 C | capacitance, rise_capacitance and fall_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A doubled | caught | 3 | 0 | 1 / 1 | pass |
+| near_entry | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5730074000 -> 0.573867 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| inside_entry | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5730074000 -> 0.573294 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
+| near_entry_floor | 25 C | cell_fall (11,2) of sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP->X (negative_unate) at 25.0 C: -0.0014861990 -> -0.0015012 (-1.5 x the allowed error, the floor ruling) | caught | 1 | 0 | 1 / 1 | pass |
+| near_cap | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021597050 -> 0.00232168 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| inside_cap | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021597050 -> 0.0022137 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
+| setup_hold_swapped | 25 C | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 340 | 0 | 196 / 196 | pass |
+| setup_rise_fall_swapped | 25 C | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 170 | 0 | 196 / 196 | pass |
+| mpw_halved | 25 C | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 13 | 0 | 7 / 7 | pass |
+| setup_inside | 25 C | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0230468750 -> -0.0240469 (1 ps earlier, inside the margin) | clean | 0 | 0 | 4 / 4 | pass |
+| near_entry_above_n40C | -40 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at -40.0 C: 0.9125838000 -> 0.913953 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_below_100C | 100 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y (negative_unate) at 100.0 C: 0.9038505000 -> 0.902495 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_above_125C | 125 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) at 125.0 C: 0.8858499000 -> 0.887179 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_below_150C | 150 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_inputiso1n_1 A->X (positive_unate) at 150.0 C: 0.8367510000 -> 0.835496 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
 
 ## 10. Cache
 
-This verify asked for 7464 deck(s): 25 ngspice run(s) (29 core-s), 7439 from the cache. A rerun of the same script makes none.
+This verify asked for 9590 deck(s): 2348 ngspice run(s) (3272 core-s), 7242 from the cache. A rerun of the same script makes none.
