@@ -114,8 +114,9 @@ case latch_path {
 }
 
 # --- the CI budget ---------------------------------------------------------
-budget ci_sample {minutes 35 cores 2 job tests/cases/ci_sample.tcl}
-budget ci {minutes 60 cores 2}
+# .ci/run on a clean clone pinned to 2 cores, the CI sample inside it: at
+# most minutes, the rest of CI's hour left for what comes
+budget ci {minutes 35 cores 2 hour 60 sample tests/cases/ci_sample.tcl unmet "CI budget"}
 
 # --- parts of the specification not built yet ------------------------------
 # Each has its row in tests/unmet.tsv, starting with unmet.

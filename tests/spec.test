@@ -113,13 +113,14 @@ test spec-doc-library {the libraries' limits of the page are spec/bounds.tcl's: 
         [regexp "input pin's `max_transition` is [format %g [expr {[lithe::spec::get library max_transition value] / 1e-9}]] ns" $text]
 } -result {7 7 {} 1}
 
-test spec-doc-budget {the CI budget of the page is spec/bounds.tcl's} -body {
+test spec-doc-budget {the CI budget of the page is spec/bounds.tcl's, the CI sample named in it} -body {
     lmap row [doc_table "CI budget"] {
         lassign $row id text
         set b [lithe::spec::get budget $id]
-        regexp "at most [dict get $b minutes] minutes on [dict get $b cores] cores" $text
+        list $id [regexp "at most [dict get $b minutes] minutes on [dict get $b cores] cores" $text] \
+            [expr {[string first [dict get $b sample] $text] >= 0}] [file exists [file join $::root [dict get $b sample]]]
     }
-} -result {1 1}
+} -result {{ci 1 1 1}}
 
 # --- every bound the code uses ----------------------------------------------
 
@@ -331,9 +332,10 @@ test spec-unmet {every figure and part the specification has not built has its r
     set missing {}
     set want {}
     set named {}
-    foreach section {figure part} {
-        dict for {id attrs} [dict get $S $section] {
+    dict for {section entries} $S {
+        dict for {id attrs} $entries {
             if {[dict exists $attrs unmet]} { lappend named [dict get $attrs unmet] }
+            if {$section ni {figure part}} continue
             if {[dict get $attrs state] eq "built"} continue
             lappend want [dict get $attrs unmet]
             if {![llength [unmet_row [dict get $attrs unmet]]]} { lappend missing "$section $id" }

@@ -45,7 +45,7 @@ hold, minimum pulse width) on the main job's grids at the five CI temperatures, 
 verifies it in full: every table entry, every midpoint and the seeded random points
 of every arc, and every constraint entry and midpoint, at every temperature
 (tests/ci_sample.test asserts the counts equal the table sizes). The specification's
-budget for it is 35 minutes on 2 cores.
+budget for all of CI is 35 minutes on 2 cores (`taskset -c 0,1`).
 
 The long form is the main job, `bin/lithe` with no argument (all seven cells,
 verified in full, outside CI). Its report, `doc/lpflow-report.md`, names the Git tree
