@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `04157d097cca4b8d2891420a126f94c8bda248f0` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `8713de2bc15d5177be449010671d534b5e5188ada092e52f18e328900fd880a8`), job `tests/cases/lpflow.tcl` (sha256 `3d91a94d8bfcc899908981ac63f03ed05a4c5ef261938232226d7041b415e0f5`).
+Made from: lib/ tree `04157d097cca4b8d2891420a126f94c8bda248f0` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `1ce5d117e0a8ada2dd072f1bbbaf4725ba5b8a8aa883658179f14e152c3fe7e4`), job `tests/cases/lpflow.tcl` (sha256 `3d91a94d8bfcc899908981ac63f03ed05a4c5ef261938232226d7041b415e0f5`).
 
 Libraries in `out/lpflow`. Verdict: **some figures miss their bound** (marked FAIL).
 
@@ -503,4 +503,4 @@ Copies of a library, each with one fault, verified as any library is (the verifi
 
 ## 10. Cache
 
-This verify asked for 9590 deck(s): 2348 ngspice run(s) (3272 core-s), 7242 from the cache. A rerun of the same script makes none.
+This verify asked for 9590 deck(s): 0 ngspice run(s) (0 core-s), 9590 from the cache. A rerun of the same script makes none.
