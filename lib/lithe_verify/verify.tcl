@@ -753,8 +753,8 @@ proc lithe::verify::planted_faults {V infos libs} {
 # The points a planted fault touches and how many of them the check ran:
 # {touched run}.  A pin's capacitance runs; a delay arc's entries (the
 # target's, or all of them) at their indices; a constraint arc's entries
-# (the target's tags, or every entry of its tables) among the probes
-# planned.
+# (the target's tags, or every entry of the tables it names) among the
+# probes planned.
 proc lithe::verify::fault_points {p pi spice} {
     lassign [dict get $p target] kind cellname where what tags
     if {$kind eq "pin"} {
@@ -775,6 +775,7 @@ proc lithe::verify::fault_points {p pi spice} {
     set ci 0
     foreach con [dict get $pi cells $cellname constraints] {
         if {[lithe::vseq::arc_name $con] eq $where} {
+            set kind [lithe::vseq::kind $pi $cellname $con]
             set planned {}
             if {[dict exists $spice constraints $cellname $ci]} {
                 foreach e [dict get $spice constraints $cellname $ci plan entries] {
@@ -782,7 +783,8 @@ proc lithe::verify::fault_points {p pi spice} {
                 }
             }
             foreach q {rise_constraint fall_constraint} {
-                if {![dict exists $con tables $q]} continue
+                # the tables the fault names (setup_rise, hold_fall, ...)
+                if {![dict exists $con tables $q] || [lithe::vseq::quantity $kind $q] ni $what} continue
                 set i 0
                 foreach row [dict get $con tables $q] {
                     set j 0
