@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `04157d097cca4b8d2891420a126f94c8bda248f0` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `1ce5d117e0a8ada2dd072f1bbbaf4725ba5b8a8aa883658179f14e152c3fe7e4`), job `tests/cases/lpflow.tcl` (sha256 `3d91a94d8bfcc899908981ac63f03ed05a4c5ef261938232226d7041b415e0f5`).
+Made from: lib/ tree `6fd851bbe0623722b1ae1ee9f757be57623b04f2` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `1ce5d117e0a8ada2dd072f1bbbaf4725ba5b8a8aa883658179f14e152c3fe7e4`), job `tests/cases/lpflow.tcl` (sha256 `3d91a94d8bfcc899908981ac63f03ed05a4c5ef261938232226d7041b415e0f5`).
 
 Libraries in `out/lpflow`. Verdict: **some figures miss their bound** (marked FAIL).
 
@@ -493,9 +493,9 @@ Copies of a library, each with one fault, verified as any library is (the verifi
 | near_cap | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021597050 -> 0.00232168 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
 | inside_cap | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021597050 -> 0.0022137 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
 | setup_hold_swapped | 25 C | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 340 | 0 | 196 / 196 | pass |
-| setup_rise_fall_swapped | 25 C | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 170 | 0 | 196 / 196 | pass |
+| setup_rise_fall_swapped | 25 C | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 170 | 0 | 98 / 98 | pass |
 | mpw_halved | 25 C | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 13 | 0 | 7 / 7 | pass |
-| setup_inside | 25 C | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0230468750 -> -0.0240469 (1 ps earlier, inside the margin) | clean | 0 | 0 | 4 / 4 | pass |
+| setup_inside | 25 C | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0230468750 -> -0.0240469 (1 ps earlier, inside the margin) | clean | 0 | 0 | 1 / 1 | pass |
 | near_entry_above_n40C | -40 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at -40.0 C: 0.9125838000 -> 0.913953 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
 | near_entry_below_100C | 100 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y (negative_unate) at 100.0 C: 0.9038505000 -> 0.902495 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
 | near_entry_above_125C | 125 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) at 125.0 C: 0.8858499000 -> 0.887179 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
