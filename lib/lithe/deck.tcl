@@ -63,11 +63,16 @@ proc lithe::deck::ramp_pwl {t0 tramp v0 v1} {
     return "0 [num $v0] [num $t0]n [num $v0] [num [expr {$t0 + $tramp}]]n [num $v1]"
 }
 
-# The stop of a transient once node has passed level (volts) going edge:
-# the transient ends there, not at its nominal stop time (ngspice's
-# breakpoint; `delete all` after the tran clears it for the next point).
-proc lithe::deck::stop_when {node edge level} {
-    return "stop when v($node) [expr {$edge eq "rise" ? ">" : "<"}] [num $level]"
+# The stop of a transient once node has passed level (volts) going edge
+# and the input's ramp has ended at after (ns): the transient ends there,
+# not at its nominal stop time (ngspice's breakpoint, its two conditions
+# joined by and; `delete all` after the tran clears it for the next
+# point).  The ramp's end matters where the output passes its last trip
+# point before the input reaches its delay trip point (a negative delay:
+# a slow input into a fast cell); the input's trip point lies inside the
+# ramp, so the delay's trigger is always simulated.
+proc lithe::deck::stop_when {node edge level after} {
+    return "stop when v($node) [expr {$edge eq "rise" ? ">" : "<"}] [num $level] when time > [num $after]n"
 }
 
 # The control variable holding the largest time step of the next transient

@@ -55,8 +55,8 @@ proc lithe::delaytab::plan {ctx state arcs row_deck} {
 # the output pin going out_edge into load (library units, maxload the
 # cell's largest or "").  -> dict md mt (the delay and transition measures,
 # named like cr_I1_I2), entries (their {quantity i1 i2 measure}), stop (the
-# output's level, a fraction of VDD, at which the transient ends) and tstop
-# (ns).
+# output's level, a fraction of VDD, past which the transient ends once the
+# input's ramp has ended at ramp_end, ns) and tstop (ns).
 proc lithe::delaytab::point {ctx units what i1 i2 in_node in_edge pin out_edge t0 tramp load maxload} {
     set thr [dict get $ctx thr]
     set vdd [lithe::cond::vdd [dict get $ctx cond]]
@@ -81,7 +81,7 @@ proc lithe::delaytab::point {ctx units what i1 i2 in_node in_edge pin out_edge t
         [expr {1.0 / [dict get $units time] / [dict get $thr derate]}] \
         [dict replace $what edge "output $out_edge ($sq)"]]
     return [dict create md $md mt $mt entries [list [list $dq $i1 $i2 $md] [list $sq $i1 $i2 $mt]] \
-        stop $stop tstop [expr {$t0 + $tramp + $tail}] swing [expr {abs($s_to - $s_from)}]]
+        stop $stop ramp_end [expr {$t0 + $tramp}] tstop [expr {$t0 + $tramp + $tail}] swing [expr {abs($s_to - $s_from)}]]
 }
 
 # The measure name of a quantity at a grid point.

@@ -63,7 +63,7 @@ proc lithe::proc::comb_delay::row_deck {ctx arc i1 slew lim units} {
                 LOAD_F [lithe::deck::num [expr {$load * $cu}]] \
                 RELATED_PIN $rp PIN $pin IN_EDGE $in_edge OUT_EDGE $out_edge \
                 VSRC V$rp PWL [lithe::deck::ramp_pwl $t0 $tramp $v0 $v1] \
-                STOP [lithe::deck::stop_when $pin $out_edge [expr {$vdd * [dict get $pt stop]}]] \
+                STOP [lithe::deck::stop_when $pin $out_edge [expr {$vdd * [dict get $pt stop]}] [dict get $pt ramp_end]] \
                 TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [dict get $pt tstop]] TMAX tmax_$out_edge \
                 MEASURES [join [list [lithe::measure::emit [dict get $pt md]] [lithe::measure::emit [dict get $pt mt]]] \n] \
                 NEXT_TMAX [lithe::deck::next_tmax $out_edge [dict get $pt mt name] [dict get $pt swing]]]]

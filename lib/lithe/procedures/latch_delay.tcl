@@ -68,7 +68,7 @@ proc lithe::proc::latch_delay::row_deck {ctx arc i1 slew lim units} {
                 DATA_PWL [lithe::deck::pwl_points [dict get $pre data]] \
                 ENABLE_PWL [lithe::deck::pwl_points [concat [dict get $pre enable] \
                     [list $t0 $v0 [expr {$t0 + $tramp}] $v1]]] \
-                STOP [lithe::deck::stop_when $pin $out_edge [expr {$vdd * [dict get $pt stop]}]] \
+                STOP [lithe::deck::stop_when $pin $out_edge [expr {$vdd * [dict get $pt stop]}] [dict get $pt ramp_end]] \
                 TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [dict get $pt tstop]] TMAX tmax_$out_edge \
                 MEASURES [join [list [lithe::measure::emit [dict get $pt md]] [lithe::measure::emit [dict get $pt mt]]] \n] \
                 NEXT_TMAX [lithe::deck::next_tmax $out_edge [dict get $pt mt name] [dict get $pt swing]]]]

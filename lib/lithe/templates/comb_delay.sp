@@ -18,8 +18,8 @@
 XDUT {{PORTS}} {{SUBCKT}}
 CLOAD {{PIN}} 0 {{LOAD0}}
 
-* one transient per point and input edge; each stops once the output is 2%
-* of the swing past its last trip point
+* one transient per point and input edge; each stops once the input ramp has
+* ended and the output is 2% of the swing past its last trip point
 .control
 {{TMAX_INIT}}
 {{POINTS}}

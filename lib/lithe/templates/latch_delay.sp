@@ -20,8 +20,8 @@ V{{RELATED_PIN}} {{RELATED_PIN}} 0 PWL(0 0 1n 0)
 XDUT {{PORTS}} {{SUBCKT}}
 CLOAD {{PIN}} 0 {{LOAD0}}
 
-* one transient per point and V; each stops once the output is 2% of the
-* swing past its last trip point
+* one transient per point and V; each stops once the enable's ramp has ended
+* and the output is 2% of the swing past its last trip point
 .control
 {{TMAX_INIT}}
 {{POINTS}}
