@@ -24,15 +24,24 @@ figure unseen {bound 0.05 floor 2e-12 unit s fails {above below} state built
 figure pin_cap {bound 0.05 floor 0 unit F fails {above below} state built
     use {bound lithe::verify::cap_bound}}
 figure kit_extracted {bound 0.10 floor 0 unit 1 fails above state built
-    use {bound {{lithe::verify::kit_bound key extracted}}}
+    use {bound {{lithe::verify::kit_bound key extracted} {lithe::verify::kit_bound key rc}}}
     unmet "kit agreement, extracted"}
+# the one class with a wider bound, at most twice the figure's: the
+# cell_rise and rise_transition tables of a cell whose output pull-up is
+# single pfet fingers.  The kit's own tables give that one device 8.0-9.3
+# ns*um/pF of rise_transition slope per micron where its multi-finger
+# cells give 10.6-11.1 and any simulation of the kit's netlists 10.49
+# (tests/kit_evidence.test; doc/kit-agreement.md)
+figure kit_single_finger_rise {bound 0.20 floor 0 unit 1 fails above state built
+    use {bound {{lithe::verify::kit_class_bound key extracted} {lithe::verify::kit_class_bound key rc}}}}
 figure kit_plain {bound 0.25 floor 0 unit 1 fails above state built
     use {bound {{lithe::verify::kit_bound key plain}}}
     unmet "kit agreement, plain netlist"}
 figure kit_cap_extracted {bound 0.10 floor 0 unit F fails {above below} state built
-    use {bound {{lithe::verify::kit_cap_bound key extracted}}}}
+    use {bound {{lithe::verify::kit_cap_bound key extracted} {lithe::verify::kit_cap_bound key rc}}}}
 figure kit_cap_plain {bound 0.25 floor 0 unit F fails {above below} state built
-    use {bound {{lithe::verify::kit_cap_bound key plain}}}}
+    use {bound {{lithe::verify::kit_cap_bound key plain}}}
+    unmet "kit pin capacitance, plain netlist"}
 figure constraint_margin {bound 0.05 floor 5e-12 unit s fails {pessimistic optimistic} state built
     use {bound lithe::vseq::margin_bound floor lithe::vseq::margin_floor}}
 figure latch_path {bound 0.01 floor 1e-12 unit s fails {above below} state built

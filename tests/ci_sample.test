@@ -88,9 +88,9 @@ proc kit_arcs {R mode} {
         if {![dict size [dict get $r kit]]} continue
         dict for {cell per} [dict get $r kit arcs] {
             dict for {ai modes} $per {
-                lassign [dict get $modes $mode] med max n bound where ok
+                lassign [dict get $modes $mode] med max n bound where ok per_table table class
                 set arc [string map {" " ""} [dict get $r entries $cell $ai arc]]
-                lappend out [list [expr {round([dict get $r temp])}] $cell $arc $n $bound $ok $med [lindex [dict get $modes $mode] 7]]
+                lappend out [list [expr {round([dict get $r temp])}] $cell $arc $n $bound $ok $med $table $class]
             }
         }
     }
@@ -108,16 +108,24 @@ proc unmet_arcs {prefix} {
     }
     return $out
 }
+# the bound of a table: the figure's, or on the extracted netlist the class
+# bound for the rise tables of a cell with single-finger pull-ups
+proc kit_table_bound {fig mode class table} {
+    if {$mode eq "extracted" && $class && $table in {cell_rise rise_transition}} {
+        return [lithe::spec::get figure kit_single_finger_rise bound]
+    }
+    return [lithe::spec::get figure $fig bound]
+}
 foreach {mode fig prefix} {extracted kit_extracted "kit agreement, extracted" plain kit_plain "kit agreement, plain netlist"} {
     set bound [lithe::spec::get figure $fig bound]
-    test ci-sample-4-$mode "$mode: median |LITHE-kit|/kit per table at 25 and 100 C, 196 points per arc, all seven delay arcs: within [expr {$bound * 100}]% or named with its value in tests/unmet.tsv" -body {
+    test ci-sample-4-$mode "$mode: median |LITHE-kit|/kit per table at 25 and 100 C, 196 points per arc, all seven delay arcs: within [expr {$bound * 100}]% (the class's tables their own bound) or named with its value in tests/unmet.tsv" -body {
         set a [kit_arcs $R $mode]
         set listed [unmet_arcs $prefix]
         set bad {}
         foreach x $a {
-            lassign $x temp cell arc n b ok med table
+            lassign $x temp cell arc n b ok med table class
             set row [lsearch -inline -index 2 [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $listed $temp] $cell] $arc]
-            if {$n != 196 || $b != $bound} { lappend bad "$x: points or bound" }
+            if {$n != 196 || $b != [kit_table_bound $fig $mode $class $table]} { lappend bad "$x: points or bound" }
             if {$ok && $row ne {}} { lappend bad "$x: met but listed unmet" }
             if {!$ok && ($row eq {} || abs([lindex $row 3] - $med) > 0.00006 || [lindex $row 4] ne $table)} {
                 lappend bad "$x: missed, not listed with [format %.2f%% [expr {$med * 100}]] $table"

@@ -83,10 +83,60 @@ foreach {mode} {extracted plain} {
         set out
     } -result {0 0 1 1}
 }
-test gates-kit-values {the kit bounds are the specification's} -body {
+test gates-kit-values {the kit bounds are the specification's, the class bound on the extracted netlist alone} -body {
     list [expr {[dict get $lithe::verify::kit_bound extracted] == [lithe::spec::get figure kit_extracted bound]}] \
-        [expr {[dict get $lithe::verify::kit_bound plain] == [lithe::spec::get figure kit_plain bound]}]
-} -result {1 1}
+        [expr {[dict get $lithe::verify::kit_bound plain] == [lithe::spec::get figure kit_plain bound]}] \
+        [expr {[dict get $lithe::verify::kit_class_bound extracted] == [lithe::spec::get figure kit_single_finger_rise bound]}] \
+        [dict keys $lithe::verify::kit_class_bound] $lithe::verify::kit_class_tables
+} -result {1 1 1 extracted {cell_rise rise_transition}}
+
+# The class bound, on the kit's own tables of an arc: LITHE's tables the
+# kit's with one table a factor off.  inputiso1n_1's output pull-up is one
+# pfet finger (the class), clkinvkapwr_4's six in parallel (not).
+set kit [lithe::kit::resolve sky130A tt 1.80]
+set kitlib25 [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+proc kit_four {cell related pin} {
+    set c [lithe::liberty::read_cell $::kitlib25 $cell]
+    foreach t [lithe::liberty::groups [lithe::liberty::group $c pin $pin] timing] {
+        if {[lithe::liberty::attr $t related_pin] ne $related} continue
+        set out {}
+        foreach q {cell_rise cell_fall rise_transition fall_transition} {
+            dict set out $q [lithe::liberty::table_values [lithe::liberty::group $t $q]]
+        }
+        return $out
+    }
+}
+# the arc's verdict with table q of LITHE's at f times the kit's
+proc class_verdict {cell related pin mode q f} {
+    set kt [kit_four $cell $related $pin]
+    set mine [dict replace $kt $q [lmap row [dict get $kt $q] { lmap v $row { expr {$v * $f} } }]]
+    set class [lithe::pullup::single_finger [lithe::pullup::of_kit_cell $::kit $cell $pin]]
+    set g [lithe::verify::kit_arc_verdict $mine $kt [lithe::verify::kit_table_bounds $mode $class]]
+    return [list $class [dict get $g ok]]
+}
+test gates-kit-class {rise_transition of a single-finger cell: 20.1% off fails, 19.9% passes, above and below} -body {
+    lmap f {1.201 0.799 1.199 0.801} { class_verdict sky130_fd_sc_hd__lpflow_inputiso1n_1 A X extracted rise_transition $f }
+} -result {{1 0} {1 0} {1 1} {1 1}}
+test gates-kit-class-cell-rise {cell_rise of a single-finger cell: 20.1% off fails, 19.9% passes} -body {
+    lmap f {1.201 1.199} { class_verdict sky130_fd_sc_hd__lpflow_inputiso1n_1 A X extracted cell_rise $f }
+} -result {{1 0} {1 1}}
+test gates-kit-class-other-tables {cell_fall and fall_transition of a single-finger cell keep 10%: 10.1% off fails, 9.9% passes} -body {
+    concat [lmap f {1.101 1.099} { class_verdict sky130_fd_sc_hd__lpflow_inputiso1n_1 A X extracted cell_fall $f }] \
+        [lmap f {1.101 1.099} { class_verdict sky130_fd_sc_hd__lpflow_inputiso1n_1 A X extracted fall_transition $f }]
+} -result {{1 0} {1 1} {1 0} {1 1}}
+test gates-kit-class-outside {rise_transition of a cell with parallel fingers keeps 10%: 10.1% off fails, 9.9% passes, above and below} -body {
+    lmap f {1.101 0.899 1.099 0.901} { class_verdict sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A Y extracted rise_transition $f }
+} -result {{0 0} {0 0} {0 1} {0 1}}
+test gates-kit-class-plain {the plain netlist has no class bound: a single-finger cell's rise_transition 25.1% off fails, 24.9% passes} -body {
+    lmap f {1.251 1.249} { class_verdict sky130_fd_sc_hd__lpflow_inputiso1n_1 A X plain rise_transition $f }
+} -result {{1 0} {1 1}}
+test gates-kit-class-one-arc {one table of one arc past its bound fails that arc alone; the figure names that table} -body {
+    set kt [kit_four sky130_fd_sc_hd__lpflow_inputiso1n_1 A X]
+    set mine [dict replace $kt rise_transition [lmap row [dict get $kt rise_transition] { lmap v $row { expr {$v * 1.201} } }]]
+    set mine [dict replace $mine cell_fall [lmap row [dict get $kt cell_fall] { lmap v $row { expr {$v * 1.099} } }]]
+    set g [lithe::verify::kit_arc_verdict $mine $kt [lithe::verify::kit_table_bounds extracted 1]]
+    list [dict get $g ok] [dict get $g worst] [format %.3f [dict get $g median]] [dict get $g bound]
+} -result {0 rise_transition 0.201 0.2}
 test gates-median {the median of an even count is the mean of the middle two} -body {
     list [lithe::gates::median {4 1 3 2}] [lithe::gates::median {5 1 3}]
 } -result {2.5 3}

@@ -51,19 +51,19 @@ proc set_work_dir {args} {
     lithe::work::set_root [lindex $args 0]
 }
 
-::lithe::cmdargs::define_cmd_args define_cell {cell_name [-netlist extracted|plain]}
+::lithe::cmdargs::define_cmd_args define_cell {cell_name [-netlist extracted|rc|plain]}
 proc define_cell {args} {
     ::lithe::cmdargs::parse_key_args define_cell args keys {-netlist}
     ::lithe::cmdargs::check_argc define_cell $args 1
     set name [lindex $args 0]
     set mode [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
-    ::lithe::cmdargs::check_member define_cell -netlist $mode {extracted plain}
+    ::lithe::cmdargs::check_member define_cell -netlist $mode {extracted rc plain}
     set k [lithe::design::kit]
     set kc [lithe::design::kit_cell $k $name]
     set net [lithe::extract::netlist $k $name $mode]
     lithe::design::set_cell $name [dict create name $name kit $kc net $net \
         area [lithe::design::lef_area $k $name] arcs {}]
-    lithe::commands::log "cell $name: $mode netlist [dict get $net netlist][expr {$mode eq "extracted" ? " (LVS: [dict get $net lvs])" : ""}]"
+    lithe::commands::log "cell $name: $mode netlist [dict get $net netlist][expr {$mode ne "plain" ? " (LVS: [dict get $net lvs])" : ""}]"
 }
 
 ::lithe::cmdargs::define_cmd_args define_arc {cell_name -related_pin pin -pin pin [-timing_sense positive_unate|negative_unate] [-timing_type combinational|rising_edge|falling_edge|setup_rising|setup_falling|hold_rising|hold_falling|min_pulse_width] [-when condition]}

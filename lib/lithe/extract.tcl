@@ -1,8 +1,10 @@
-# Netlists of a kit cell for simulation: the layout extracted by Magic (with
-# parasitic capacitances, checked by Netgen LVS against the kit's transistor
-# netlist) or the kit's own netlist as shipped.  The subckt is renamed
-# (CELL__ext, CELL__plain) so neither can clash with the kit's name in a deck.
-# All outputs go to run folders outside the repository.
+# Netlists of a kit cell for simulation: the layout extracted by Magic, with
+# its parasitic capacitances (extracted) or with its capacitances and its
+# wiring's resistance (rc), each checked by Netgen LVS against the kit's
+# transistor netlist; or the kit's own netlist as shipped (plain).  The
+# subckt is renamed (CELL__ext, CELL__rc, CELL__plain) so none can clash
+# with the kit's name in a deck.  All outputs go to run folders outside the
+# repository.
 package provide lithe::extract 0.1
 package require lithe::cmdargs
 package require lithe::hash
@@ -15,6 +17,27 @@ namespace eval lithe::extract {
     # Bump when the Magic/Netgen recipe or the canonical form changes, so
     # that cached extractions made the old way are redone.
     variable recipe 2
+    variable fixup [file join [file dirname [file normalize [info script]]] magic extresist_fixup.tcl]
+    # The resistance of the rc netlist is the wiring's: poly, local
+    # interconnect, metal and their vias.  The diffusion and its contacts
+    # carry none: the sky130 models put a source and drain resistance on
+    # every device (nrs, nrd times rsh, fitted on measured transistors with
+    # their contacts), which Magic's diffusion and contact resistance would
+    # count a second time.  The wells carry none either: a cell's wells are
+    # tied by tap cells outside it, not at its labels.  The lines of the
+    # kit's Magic tech file set to 1 mOhm for the rc extraction:
+    variable device_resist {
+        {resist\s+\(\*ndiff,nsd\)/active}
+        {resist\s+\(\*pdiff,\*psd\)/active}
+        {resist\s+\(\*mvndiff,mvnsd\)/active}
+        {resist\s+\(\*mvpdiff,\*mvpsd\)/active}
+        {contact\s+ndc,nsc}
+        {contact\s+ndic,ndilvtc,nndic}
+        {contact\s+pdc,psc}
+        {contact\s+pdic,pdilvtc,pdihvtc}
+        {contact\s+mvndc,mvnsc,mvndic}
+        {contact\s+mvpdc,mvpsc,mvpdic}
+    }
     namespace export extracted plain subckt_ports
 }
 
@@ -183,13 +206,44 @@ proc lithe::extract::stamp {kit mag} {
         netgen [lithe::hash::file [dict get $kit netgen]]]
 }
 
-proc lithe::extract::extracted {kit cell} {
+# The kit's Magic tech file with the devices' own resistance taken out
+# (device_resist), written once per source text into the run folder; its
+# header names the file it was made from and that file's sha256.
+proc lithe::extract::wire_tech {kit} {
+    variable device_resist
+    set src [dict get $kit magictech]
+    set out {}
+    set hits 0
+    foreach line [split [lithe::work::read_file $src] \n] {
+        foreach re $device_resist {
+            if {[regexp "^\\s*$re\\s+\\d+(\\s.*)?$" $line]} {
+                regsub {^(\s*\S+\s+\S+\s+)\d+} $line {\11} line
+                incr hits
+                break
+            }
+        }
+        lappend out $line
+    }
+    if {$hits < [llength $device_resist]} {
+        lithe_error 3008 "Magic tech file $src: only $hits of the [llength $device_resist] diffusion and diffusion-contact resistances found; the rc extraction cannot take the devices' own resistance out"
+    }
+    set text "# [file tail $src] ([lithe::hash::file $src]) with the diffusion and\n# diffusion-contact resistance at 1 mOhm: the models carry it\n[join $out \n]"
+    set path [file join [lithe::work::dir run rc_tech] [file tail $src]]
+    write_if_changed $path $text
+    return $path
+}
+
+# Magic's netlist of CELL, checked by Netgen against the kit's netlist:
+# variant c (capacitance only) or rc (and the wiring's resistance, from
+# extresist on a tech file without the devices' own resistance).
+proc lithe::extract::extracted {kit cell {variant c}} {
+    variable fixup
     set mag [file join [lithe::kit::stdlib_dir $kit] mag $cell.mag]
     if {![file exists $mag]} {
         lithe_error 3003 "no layout for cell $cell: $mag is missing"
     }
-    set dir [lithe::work::dir run extract $cell]
-    set subckt ${cell}__ext
+    set dir [lithe::work::dir run [expr {$variant eq "rc" ? "extract_rc" : "extract"}] $cell]
+    set subckt ${cell}__[expr {$variant eq "rc" ? "rc" : "ext"}]
     set netlist [file join $dir $subckt.spice]
     set report [file join $dir lvs.txt]
     set stampfile [file join $dir stamp]
@@ -198,6 +252,10 @@ proc lithe::extract::extracted {kit cell} {
 
     # Reuse when the inputs are unchanged and the outputs are intact.
     set want [stamp $kit $mag]
+    if {$variant eq "rc"} {
+        set tech [wire_tech $kit]
+        lappend want tech [lithe::hash::file $tech] fixup [lithe::hash::file $fixup]
+    }
     if {[file exists $stampfile] && [file exists $netlist] && [file exists $report]} {
         set have [lithe::work::read_file $stampfile]
         if {[dict exists $have inputs] && [dict get $have inputs] eq $want
@@ -215,9 +273,12 @@ proc lithe::extract::extracted {kit cell} {
     set sim_raw [file join $dir sim.$tag.spice]
     set script [file join $dir extract.tcl]
     set log [file join $dir magic.log]
-    lithe::work::write_atomic $script [join [list \
-        [list cd $dir] \
-        [list load $mag] \
+    set lines [list [list cd $dir]]
+    if {$variant eq "rc"} {
+        # the magicrc's set-up after its own tech load
+        lappend lines [list tech load $tech] "scalegrid 1 2" "snap lambda"
+    }
+    lappend lines [list load $mag] \
         "select top cell" \
         "extract do local" \
         "extract all" \
@@ -227,9 +288,14 @@ proc lithe::extract::extracted {kit cell} {
         "ext2spice scale off" \
         "ext2spice cthresh 0" \
         "ext2spice rthresh 0" \
-        "ext2spice subcircuit top on" \
-        [list ext2spice -o $sim_raw] \
-        "quit -noprompt"] \n]\n
+        "ext2spice subcircuit top on"
+    if {$variant eq "rc"} {
+        foreach w [bulk_nets $kit $cell] { lappend lines [list extresist ignore $w] }
+        lappend lines "extresist all" [list source $fixup] [list lithe_extresist_fixup $cell.res.ext] \
+            "ext2spice extresist on"
+    }
+    lappend lines [list ext2spice -o $sim_raw] "quit -noprompt"
+    lithe::work::write_atomic $script [join $lines \n]\n
     set margs [list -dnull -noconsole -rcfile [dict get $kit magicrc] $script]
     set code [lithe::tool::run magic $margs $log]
     if {$code || ![file exists $lvs_raw] || ![file exists $sim_raw]} {
@@ -257,7 +323,11 @@ proc lithe::extract::extracted {kit cell} {
     }
 
     set text "* $cell extracted by Magic from [file tail $mag] (sha256 [dict get $want mag]);\n"
-    append text "* C only (cthresh 0, no R), C lines sorted, identical devices in parallel as one with m=N; renamed $subckt\n"
+    if {$variant eq "rc"} {
+        append text "* C (cthresh 0) and the wiring's R (extresist; no diffusion, contact or well R), C lines sorted; renamed $subckt\n"
+    } else {
+        append text "* C only (cthresh 0, no R), C lines sorted, identical devices in parallel as one with m=N; renamed $subckt\n"
+    }
     append text [canonical [rename_subckt $block $cell $subckt]]
     write_if_changed $netlist $text
     file delete $sim_raw
@@ -267,14 +337,29 @@ proc lithe::extract::extracted {kit cell} {
     return $result
 }
 
-# The netlist a cell is simulated with, by mode: extracted (Magic, LVS
-# checked by Netgen) or plain (the kit's netlist as shipped).  Adds mode and
-# the netlist's sha256, which the manifest records.
+# The nets of a kit cell that are a device's bulk (the wells).
+proc lithe::extract::bulk_nets {kit cell} {
+    set out {}
+    foreach line [split [kit_subckt $kit $cell] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $w 0]] && [llength $w] >= 6} {
+            set b [lindex $w 4]
+            if {$b ni $out} { lappend out $b }
+        }
+    }
+    return $out
+}
+
+# The netlist a cell is simulated with, by mode: extracted (Magic, C only,
+# LVS checked by Netgen), rc (Magic, C and the wiring's R, LVS checked) or
+# plain (the kit's netlist as shipped).  Adds mode and the netlist's
+# sha256, which the manifest records.
 proc lithe::extract::netlist {kit cell mode} {
     switch -- $mode {
         extracted { set net [extracted $kit $cell] }
+        rc { set net [extracted $kit $cell rc] }
         plain { set net [plain $kit $cell] }
-        default { lithe_error 3007 "netlist mode '$mode' of cell $cell is neither extracted nor plain" }
+        default { lithe_error 3007 "netlist mode '$mode' of cell $cell is none of extracted, rc and plain" }
     }
     dict set net mode $mode
     dict set net sha256 [lithe::hash::file [dict get $net netlist]]

@@ -16,6 +16,7 @@ namespace eval lithe::kit {
             models     libs.tech/combined/sky130.lib.spice
             stdlib     sky130_fd_sc_hd
             magicrc    libs.tech/magic/sky130A.magicrc
+            magictech  libs.tech/magic/sky130A.tech
             netgen     libs.tech/netgen/sky130A_setup.tcl
             header_lib libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
         }
@@ -48,7 +49,7 @@ proc lithe::kit::resolve {name corner vdd {models ""}} {
         lithe_error 2001 "nokit: LITHE does not know the kit '$name' (known: [join [array names known] {, }]); looked in $root"
     }
     set k $known($name)
-    foreach f {models magicrc netgen header_lib} {
+    foreach f {models magicrc magictech netgen header_lib} {
         set p [file join $root [dict get $k $f]]
         if {![file exists $p]} {
             lithe_error 2005 "nokit: kit '$name' is not installed: $p is missing (looked in $root)"

@@ -46,6 +46,21 @@ proc lithe::gates::median_within {errors bound} {
     return [dict create ok [expr {$m ne "" && $m <= $bound}] median $m]
 }
 
+# Per-table figures against per-table bounds (both table -> value): every
+# figure at most its bound.  -> dict ok, worst (the table with the largest
+# share of its bound), median and bound (the worst table's figure and
+# bound), share.
+proc lithe::gates::tables_within {figures bounds} {
+    set worst ""
+    set share -1.0
+    dict for {q v} $figures {
+        set s [expr {$v / [dict get $bounds $q]}]
+        if {$s > $share} { set share $s; set worst $q }
+    }
+    return [dict create ok [expr {$share <= 1.0}] worst $worst median [dict get $figures $worst] \
+        bound [dict get $bounds $worst] share $share]
+}
+
 # Whether a library at temp (C) extrapolates the sky130 models, which were
 # fitted up to 125 C exclusive: at or above 125 C it does.
 proc lithe::gates::extrapolated {temp} {

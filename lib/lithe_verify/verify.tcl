@@ -31,6 +31,7 @@ package require lithe::vseq
 package require lithe::report
 package require lithe::spec
 package require lithe::provenance
+package require lithe::pullup
 
 namespace eval lithe::verify {
     namespace import ::lithe::cmdargs::lithe_error
@@ -38,9 +39,18 @@ namespace eval lithe::verify {
     # seconds.
     variable unseen_bound [lithe::spec::get figure unseen bound]
     variable unseen_floor [lithe::spec::get figure unseen floor]
+    # the rc netlist is an extracted one: the same bounds
     variable kit_bound [dict create extracted [lithe::spec::get figure kit_extracted bound] \
+        rc [lithe::spec::get figure kit_extracted bound] \
         plain [lithe::spec::get figure kit_plain bound]]
+    # the one class of tables with a wider bound: cell_rise and
+    # rise_transition of a cell whose output pull-up is single pfet
+    # fingers (doc/kit-agreement.md), on the extracted netlist
+    variable kit_class_bound [dict create extracted [lithe::spec::get figure kit_single_finger_rise bound] \
+        rc [lithe::spec::get figure kit_single_finger_rise bound]]
+    variable kit_class_tables {cell_rise rise_transition}
     variable kit_cap_bound [dict create extracted [lithe::spec::get figure kit_cap_extracted bound] \
+        rc [lithe::spec::get figure kit_cap_extracted bound] \
         plain [lithe::spec::get figure kit_cap_plain bound]]
     variable cap_bound [lithe::spec::get figure pin_cap bound]
     # Every table entry against the verifier's own run at the same indices
@@ -510,10 +520,43 @@ proc lithe::verify::kit_points {V infos} {
     return $extra
 }
 
+# The bound of each of the four tables of an arc against the kit's, for
+# netlist mode m: the mode's bound, and the class bound on the rise tables
+# where the arc's cell is of the class (class 1) and the mode has one.
+proc lithe::verify::kit_table_bounds {m class} {
+    variable kit_bound
+    variable kit_class_bound
+    variable kit_class_tables
+    variable quantities
+    set out {}
+    foreach q $quantities {
+        dict set out $q [expr {$class && [dict exists $kit_class_bound $m] && $q in $kit_class_tables
+            ? [dict get $kit_class_bound $m] : [dict get $kit_bound $m]}]
+    }
+    return $out
+}
+
+# An arc's four tables against the kit's at the kit's points (mine and
+# kit: quantity -> rows): the median |mine - kit| / kit of each table, each
+# within its bound (bounds: quantity -> bound).  -> dict ok, per_table,
+# worst (the table with the largest share of its bound), median and bound
+# (the worst table's), max (the largest error of any point), points.
+proc lithe::verify::kit_arc_verdict {mine kit bounds} {
+    variable quantities
+    set e {}
+    set per_table {}
+    foreach q $quantities {
+        set eq [lithe::gates::rel_errors [dict get $mine $q] [dict get $kit $q]]
+        dict set per_table $q [lithe::gates::median $eq]
+        lappend e {*}$eq
+    }
+    set g [lithe::gates::tables_within $per_table $bounds]
+    return [dict replace $g per_table $per_table max [tcl::mathfunc::max {*}$e] points [llength $e]]
+}
+
 # Median |LITHE - kit| / kit over every point of the four tables at the
 # kit's own indices, per arc and netlist mode; and each pin capacitance.
 proc lithe::verify::kit_check {V info spice} {
-    variable kit_bound
     variable kit_cap_bound
     variable quantities
     set ref [kit_reference $V $info]
@@ -528,6 +571,8 @@ proc lithe::verify::kit_check {V info spice} {
         foreach arc [dict get $cell arcs] {
             lassign [kit_tables $kc $arc] kgrid kt
             if {$kt eq {}} { incr ai; continue }
+            set class [lithe::pullup::single_finger \
+                [lithe::pullup::of_kit_cell [dict get $V kit] $cellname [dict get $arc pin]]]
             set p1 [positions [lindex $kgrid 0] [dict get $arc index_1]]
             set p2 [positions [lindex $kgrid 1] [dict get $arc index_2]]
             foreach m [lsort -unique [list $mode plain]] {
@@ -552,19 +597,11 @@ proc lithe::verify::kit_check {V info spice} {
                         dict set mine $q $rows
                     }
                 }
-                # the figure is the median of each table, the worst of the
-                # four gated: every delay and transition table within bound
-                set e {}
-                set per_table {}
-                foreach q $quantities {
-                    set eq [lithe::gates::rel_errors [dict get $mine $q] [dict get $kt $q]]
-                    dict set per_table $q [lithe::gates::median $eq]
-                    lappend e {*}$eq
-                }
-                set worst_q [lindex [lsort -real -decreasing -stride 2 -index 1 $per_table] 0]
-                set g [lithe::gates::median_within [list [dict get $per_table $worst_q]] [dict get $kit_bound $m]]
-                dict set out $cellname $ai $m [list [dict get $g median] [tcl::mathfunc::max {*}$e] \
-                    [llength $e] [dict get $kit_bound $m] $where [dict get $g ok] $per_table $worst_q]
+                set bounds [kit_table_bounds $m $class]
+                set g [kit_arc_verdict $mine $kt $bounds]
+                dict set out $cellname $ai $m [list [dict get $g median] [dict get $g max] \
+                    [dict get $g points] [dict get $g bound] $where [dict get $g ok] \
+                    [dict get $g per_table] [dict get $g worst] $class $bounds]
             }
             incr ai
         }
@@ -613,7 +650,7 @@ proc lithe::verify::run {dir} {
         dict set V cells $cellname mode $mode
         set net [dict get $V cells $cellname nets $mode]
         dict set R lvs $cellname [list $mode [dict get $net lvs] \
-            [expr {$mode ne "extracted" || [string match "*match uniquely*" [dict get $net lvs]]}]]
+            [expr {$mode eq "plain" || [string match "*match uniquely*" [dict get $net lvs]]}]]
         dict set R netlists $cellname [list [dict get $net sha256] [dict get $c netlist_sha256] \
             [expr {[dict get $net sha256] eq [dict get $c netlist_sha256]}]]
     }

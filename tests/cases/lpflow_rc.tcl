@@ -1,0 +1,31 @@
+# The main job on the rc netlist (the layout's capacitance and its wiring's
+# resistance) at the kit's own temperatures, for the kit comparison of
+# doc/kit-agreement.md beside the main job's C-only extraction.
+set_kit sky130A -corner tt -vdd 1.80
+foreach c {isobufsrc_1 isobufsrc_8 inputiso0p_1 inputiso1n_1 clkbufkapwr_2 clkinvkapwr_4} {
+    define_cell sky130_fd_sc_hd__lpflow_$c -netlist rc
+    set_grid sky130_fd_sc_hd__lpflow_$c -from_kit -refine {1 1}
+}
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_1  -related_pin A     -pin X -timing_sense positive_unate -when "!SLEEP"
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_1  -related_pin SLEEP -pin X -timing_sense negative_unate -when "A"
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8  -related_pin A     -pin X -timing_sense positive_unate -when "!SLEEP"
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8  -related_pin SLEEP -pin X -timing_sense negative_unate -when "A"
+define_arc sky130_fd_sc_hd__lpflow_inputiso0p_1 -related_pin A     -pin X -timing_sense positive_unate -when "!SLEEP"
+define_arc sky130_fd_sc_hd__lpflow_inputiso0p_1 -related_pin SLEEP -pin X -timing_sense negative_unate -when "A"
+define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -related_pin A     -pin X -timing_sense positive_unate -when "SLEEP_B"
+define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -related_pin SLEEP_B -pin X -timing_sense negative_unate -when "!A"
+define_arc sky130_fd_sc_hd__lpflow_clkbufkapwr_2 -related_pin A -pin X -timing_sense positive_unate
+define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
+# the isolation latch: transparent while SLEEP_B is high, closes on its fall
+define_cell sky130_fd_sc_hd__lpflow_inputisolatch_1 -netlist rc
+set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -from_kit -refine {1 0} \
+    -constraint_index_1 {0.01 0.13 0.25 0.5 0.75 1.0 1.5} -constraint_index_2 {0.01 0.13 0.25 0.5 0.75 1.0 1.5}
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin D -pin Q -timing_sense positive_unate -when "SLEEP_B"
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin Q -timing_type rising_edge
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin D -timing_type setup_falling
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin D -timing_type hold_falling
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin SLEEP_B -timing_type min_pulse_width
+set_temperature_sweep {25 100}
+characterize
+write_liberty -dir out/lpflow_rc
+verify -dir out/lpflow_rc

@@ -7,7 +7,7 @@ that this table and the code agree). Numbers by range:
 
 - 07xx the specification (spec/bounds.tcl), 09xx bin/lithe (the script itself), 10xx command
   arguments, 11xx-18xx the user commands
-- 20xx the kit, 30xx extraction and LVS
+- 20xx the kit, 30xx extraction and LVS, 31xx the kit's netlists read as data (devices, twins, the output pull-up)
 - 40xx decks, 41xx cache and runner, 42xx measures, 43xx characterisation and limits
 - 50xx Liberty reading and units, 51xx writing, 52xx Boolean functions and `when`
 - 60xx the verifier: its decks and the manifest, 61xx tools, 62xx OpenSTA queries, 63xx planted faults,
@@ -80,6 +80,16 @@ Messages in `$name` form show what the message fills in.
 | 3005 | lib/lithe/extract.tcl | Magic's netlist for $cell has no subckt $cell (log $log) |
 | 3006 | lib/lithe/extract.tcl | cell $cell has no subckt in the kit netlist $spice |
 | 3007 | lib/lithe/extract.tcl | netlist mode '$mode' of cell $cell is neither extracted nor plain |
+| 3101 | lib/lithe/devices.tcl | $where: device [lindex $w 0]: $k=[dict get $params $k] is not a number |
+| 3102 | lib/lithe/twins.tcl | cell $cell has no subckt in the kit netlist [lithe::extract::kit_netlist $kit] |
+| 3103 | lib/lithe/twins.tcl | Liberty $lib: cell $cell arc $rp->$pname: a pin the twin $twin has no counterpart for |
+| 3104 | lib/lithe/twins.tcl | Liberty $lib: no cell [expr {$ca eq {} ? $cell : $twin}] |
+| 3105 | lib/lithe/twins.tcl | Liberty $lib: cell $cell arc $rp->$pname has no timing group $trp->$tp in its twin $twin |
+| 3111 | lib/lithe/pullup.tcl | $where: no pfet joins output $out to a supply ([join $supplies {, }]) |
+| 3112 | lib/lithe/pullup.tcl | $where: every pull-up path is off with the side inputs [list $side] |
+| 3113 | lib/lithe/pullup.tcl | cell $cell is not in the kit's Liberty [dict get $kit header_lib] |
+| 3114 | lib/lithe/pullup.tcl | Liberty $lib: cell $cell has no rise_transition for $related->$pin |
+| 3115 | lib/lithe/pullup.tcl | $where: pull-up paths of different heights ($heights) conduct together |
 | 4001 | lib/lithe/template.tcl | deck template $path is missing |
 | 4002 | lib/lithe/template.tcl | deck template $path: field {{$missing}} has no value |
 | 4003 | lib/lithe/deck.tcl | timing_sense $sense has no single output edge per input edge |

@@ -57,6 +57,7 @@ optimistic (the run at value + margin fails).
 | unseen | OpenSTA's interpolation of each library against the verifier's direct run at every midpoint of every table and 8 seeded random points per arc | 5% | 2 ps | above, below | built | verify, report section 7 |
 | pin_cap | capacitance, rise_capacitance and fall_capacitance of every input pin against the verifier's constant-current measurement | 5% | 0 | above, below | built | verify, report section 6 |
 | kit_extracted | median of \|LITHE - kit\| / kit over each table at the kit's indices, the worst of the four tables per arc, 25 and 100 C, extracted netlist | 10% | 0 | above | built | verify, report section 4 |
+| kit_single_finger_rise | kit_extracted's cell_rise and rise_transition tables of a cell whose output pull-up is single pfet fingers (every position of every path from the output to a supply one device); the other tables of those cells keep kit_extracted's bound | 20% | 0 | above | built | verify, report section 4 |
 | kit_plain | the same with the kit's netlist as shipped (no parasitics) | 25% | 0 | above | built | verify, report section 4 |
 | kit_cap_extracted | every pin capacitance against the kit's, extracted netlist | 10% | 0 | above, below | built | verify, report section 4 |
 | kit_cap_plain | every pin capacitance against the kit's, netlist as shipped | 25% | 0 | above, below | built | verify, report section 4 |
@@ -74,7 +75,16 @@ of 2, a swapped edge, a flipped sense or a min written for a max lies far
 outside it, and a fault of 1.5 times it on one entry is caught. The unseen bound
 is what STA's bilinear interpolation must achieve between grid points; the grid
 is refined until it does (doc/grid-refinement.md). The kit bounds compare with
-another characterisation of the same cells and are reported per table.
+another characterisation of the same cells and are reported per table. One
+class of tables carries a wider bound, twice kit_extracted's, for a measured
+reason (doc/kit-agreement.md, checked by tests/kit_evidence.test): the kit's
+own tables give one pfet_01v8_hvt finger of 1 um a drive (the heavy-load
+rise_transition slope times the pull-up's width) of 8.0-9.3 ns·um/pF in its
+single-finger cells and 10.6-11.1 in its clock cells' parallel fingers of the
+same device, while LITHE's runs of the kit's netlists give 10.49 in every one
+of them, within 0.01%. The kit's rise tables of single-finger cells are 11-24%
+faster at heavy load than their own netlists; the class is found from the
+netlist, not named by hand.
 
 ## The latch's constraints: the criterion
 
