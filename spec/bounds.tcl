@@ -148,3 +148,4 @@ part internal_power {state unbuilt unmet "internal power"}
 part slurm {state unbuilt unmet "Slurm engine"}
 part metastability {state unbuilt unmet "metastability"}
 part fault_length {state unbuilt unmet "planted fault: one transistor's length doubled"}
+part rc_main {state unbuilt unmet "the main job on the rc netlist"}

@@ -83,12 +83,12 @@ foreach {mode} {extracted plain} {
         set out
     } -result {0 0 1 1}
 }
-test gates-kit-values {the kit bounds are the specification's, the class bound on the extracted netlist alone} -body {
+test gates-kit-values {the kit bounds are the specification's, the class bound on the extracted netlists (C only and rc) alone} -body {
     list [expr {[dict get $lithe::verify::kit_bound extracted] == [lithe::spec::get figure kit_extracted bound]}] \
         [expr {[dict get $lithe::verify::kit_bound plain] == [lithe::spec::get figure kit_plain bound]}] \
         [expr {[dict get $lithe::verify::kit_class_bound extracted] == [lithe::spec::get figure kit_single_finger_rise bound]}] \
         [dict keys $lithe::verify::kit_class_bound] $lithe::verify::kit_class_tables
-} -result {1 1 1 extracted {cell_rise rise_transition}}
+} -result {1 1 1 {extracted rc} {cell_rise rise_transition}}
 
 # The class bound, on the kit's own tables of an arc: LITHE's tables the
 # kit's with one table a factor off.  inputiso1n_1's output pull-up is one

@@ -71,7 +71,7 @@ test spec-doc-figures {every figure of the specification's table is spec/bounds.
     }
     foreach id [dict keys [dict get $S figure]] { if {$id ni $ids} { lappend bad "$id: not in doc/specification.md" } }
     list [llength $ids] $bad
-} -result {14 {}}
+} -result {15 {}}
 
 test spec-doc-criterion {the latch criterion and the bisection count of the page are spec/bounds.tcl's} -body {
     set t [doc_table "The latch's constraints"]
@@ -350,7 +350,7 @@ test spec-unmet {every figure and part the specification has not built has its r
         if {!$known} { lappend orphans $fig }
     }
     list [llength [lsort -unique $want]] $missing $orphans
-} -result {19 {} {}}
+} -result {20 {} {}}
 
 test spec-unmet-missing {a copy of the list without one part's row fails the check on that part alone} -body {
     set rows [split [read_text [file join $::root tests unmet.tsv]] \n]

@@ -132,7 +132,7 @@ proc lithe::report::markdown {R} {
     }
 
     append o "\n## 4. Against the kit's tables and pin capacitances\n\n"
-    append o "Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the table whose median takes the largest share of its bound, and every table must be within its own. The kit ships tt only at 25 and 100 C. Bounds: 10% extracted, 25% plain netlist; on the extracted netlist, 20% for cell_rise and rise_transition of a cell whose output pull-up is single pfet fingers (the kit's own tables give that device less drive than its multi-finger cells give it: doc/kit-agreement.md).\n\n"
+    append o "Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the table whose median takes the largest share of its bound, and every table must be within its own. The kit ships tt only at 25 and 100 C. Bounds: 10% extracted and rc, 25% plain netlist; on the extracted and rc netlists, 20% for cell_rise and rise_transition of a cell whose output pull-up is single pfet fingers (the kit's own tables give that device less drive than its multi-finger cells give it: doc/kit-agreement.md).\n\n"
     append o "| temperature | cell | arc | netlist | output pull-up | compared at | points | median per table (cell_rise, cell_fall, rise_transition, fall_transition) | figure (worst table) | worst point | bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $libs {
         if {![dict size [dict get $r kit]]} continue
@@ -147,7 +147,7 @@ proc lithe::report::markdown {R} {
             }
         }
     }
-    append o "\nPin capacitance against the kit's (bound 10% extracted, 25% plain netlist), LITHE - kit:\n\n| temperature | cell | pin | capacitance | rise_capacitance | fall_capacitance | verdict |\n|---|---|---|---|---|---|---|\n"
+    append o "\nPin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist), LITHE - kit:\n\n| temperature | cell | pin | capacitance | rise_capacitance | fall_capacitance | verdict |\n|---|---|---|---|---|---|---|\n"
     foreach r $libs {
         if {![dict size [dict get $r kit]]} continue
         dict for {cell per} [dict get $r kit caps] {

@@ -106,7 +106,7 @@ with error 1802.
 |---|---|
 | `set_kit KIT [-corner c] [-vdd v] [-models lib]` | the kit under `$PDK_ROOT` (nowhere else); an unknown kit is error 2001 `nokit`, a kit missing from `$PDK_ROOT` 2005 `nokit`, both with the path looked in; `PDK_ROOT` unset is 2006 `nokit`; VDD must be > 0 |
 | `set_work_dir DIR` | where run folders and the cache live (default `$LITHE_WORK`, else `~/.cache/lithe`) |
-| `define_cell CELL [-netlist extracted\|plain]` | extracted: Magic extraction of the kit's layout with parasitic C, Netgen LVS against the kit netlist must say "Circuits match uniquely"; plain: the kit's netlist as shipped |
+| `define_cell CELL [-netlist extracted\|rc\|plain]` | extracted: Magic extraction of the kit's layout with parasitic C, Netgen LVS against the kit netlist must say "Circuits match uniquely"; rc: the same with the wiring's resistance (Magic's extresist on the kit's tech file with the diffusion, diffusion-contact and well resistance taken out, which the models and tap cells carry; its capacitors are exactly the C-only netlist's), LVS-checked the same way; plain: the kit's netlist as shipped |
 | `define_arc CELL -related_pin P -pin Q [-timing_sense s] [-when cond] [-timing_type t]` | a timing arc. `combinational` (the default): `-when` (a conjunction such as `"A&!B"`) sets side inputs in the deck and is written as `when` and `sdf_cond`; side inputs it leaves open take the first non-masking state of the Boolean difference of the pin's `function`. A `-when` that masks the arc (1306), or a `-timing_sense` the function contradicts (1307), is refused; without `-timing_sense` the function gives it. A latch's state variable (`IQ`) stands for what it holds while transparent, so D->Q is an arc of `SLEEP_B&D`. A latch cell also takes `rising_edge`/`falling_edge` (enable -> output, the edge that opens it), `setup_*`/`hold_*` (data against the edge that closes it) and `min_pulse_width` (the enable's active pulse), checked against the kit's `latch` group (1309, 1310; no `-when`/`-timing_sense`, 1311) |
 | `set_grid CELL -from_kit \| -index_1 {..} -index_2 {..} [-refine {n1 n2}] [-constraint_refine {n1 n2} \| -constraint_index_1 {..} -constraint_index_2 {..}]` | table indices, by default the kit's; `-refine` keeps every index and inserts n1 (n2) geometric points into each index_1 (index_2) interval; the template is named for the size (`del_1_13_13`) and declared in the header. A latch's setup, hold and pulse-width tables run the kit's indices of those tables, refined the same way by `-constraint_refine`, or the indices given (index_1 the enable's transition, index_2 the data's; templates `vio_7_7_1`, `constraint_7_0_1`) |
 | `set_temperature_sweep {T ...} \| -from -to -step` | temperatures in C, above absolute zero; a repeat (`{25 25.0}`) or two temperatures that would share a library name is refused; a fraction of a degree keeps its digits in the name (`025p5C`) |
@@ -126,7 +126,9 @@ lists every number; each is raised at one place.
 - **Delay and transition** (procedures/comb_delay.tcl): per arc and index_1 row one
   deck, per point and input edge one transient: a linear ramp on the related pin
   (the slew trip points and derate of the kit's header), side inputs held, a load
-  capacitor; the transient stops once the output has passed its last trip point.
+  capacitor; the transient stops once the input's ramp has ended and the output
+  has passed its last trip point (a slow input into a fast cell gives a negative
+  delay: the output passes its trip points before the input reaches its own).
 - **Pin capacitance** (procedures/pin_cap.tcl): the charge drawn through the pin
   while its input ramp lasts, over VDD, averaged over the cell's grid, other inputs
   at a non-masking state; `capacitance` is the mean of rise and fall. A latch's
@@ -164,7 +166,9 @@ output's direction from the library's `function`, the tables checked from its
    SLEEP_B the clock, `latch_path.sdc`) and its library setup and hold times equal the
    tables at OpenSTA's slews within max(1%, 1 ps).
 4. Against the kit at 25 and 100 C, per arc and table: median |LITHE - kit| / kit at
-   the kit's own indices at most 10% (extracted), 25% (plain netlist); every pin
+   the kit's own indices at most 10% (extracted and rc), 25% (plain netlist), and 20%
+   for cell_rise and rise_transition of a cell whose output pull-up is single pfet
+   fingers (found from the netlist; why: doc/kit-agreement.md); every pin
    capacitance within 10% of the kit's; setup, hold and min_pulse_width beside the
    kit's with the signed difference (reported: the kit's criterion is unpublished).
 5. Every table entry of every library against the verifier's run at its indices

@@ -79,7 +79,8 @@ Messages in `$name` form show what the message fills in.
 | 3004 | lib/lithe/extract.tcl | subckt $name not found in $path |
 | 3005 | lib/lithe/extract.tcl | Magic's netlist for $cell has no subckt $cell (log $log) |
 | 3006 | lib/lithe/extract.tcl | cell $cell has no subckt in the kit netlist $spice |
-| 3007 | lib/lithe/extract.tcl | netlist mode '$mode' of cell $cell is neither extracted nor plain |
+| 3007 | lib/lithe/extract.tcl | netlist mode '$mode' of cell $cell is none of extracted, rc and plain |
+| 3008 | lib/lithe/extract.tcl | Magic tech file $src: only $hits of the [llength $device_resist] diffusion and diffusion-contact resistances found; the rc extraction cannot take the devices' own resistance out |
 | 3101 | lib/lithe/devices.tcl | $where: device [lindex $w 0]: $k=[dict get $params $k] is not a number |
 | 3102 | lib/lithe/twins.tcl | cell $cell has no subckt in the kit netlist [lithe::extract::kit_netlist $kit] |
 | 3103 | lib/lithe/twins.tcl | Liberty $lib: cell $cell arc $rp->$pname: a pin the twin $twin has no counterpart for |

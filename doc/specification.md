@@ -185,4 +185,6 @@ simulator options, a corner, a deck at the wrong temperature, the tolerance
 edges); ss and ff corners at the kit's voltages; the temperature inversion
 search; the guardband table; leakage and internal power; the Slurm engine;
 metastability (next release); the planted fault of one transistor's length
-doubled.
+doubled; the main job on the rc netlist (the layout's wiring resistance, which
+moves isobufsrc_8's tables by 5-13% on average and every other cell's by at most
+2%; doc/kit-agreement.md).
