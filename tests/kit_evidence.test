@@ -208,4 +208,72 @@ test kit-drive-4 {the class is found from the netlist: single fingers in isobufs
     }
 } -result {1 1 1 1 0 0 0}
 
+
+# --- doc/kit-agreement.md: its tables are these measurements -----------------
+# The rows of the first table under the heading "## N. ...": lists of cells.
+proc doc_rows {n} {
+    set out {}
+    set in 0
+    set seen 0
+    foreach l [split [read_text [file join $::root doc kit-agreement.md]] \n] {
+        if {[string match "## *" $l]} { set in [string match "## $n. *" $l]; continue }
+        if {!$in} continue
+        if {[string match "|*" $l]} {
+            incr seen
+            if {$seen > 2} { lappend out [lmap c [lrange [split $l |] 1 end-1] { string trim $c }] }
+        } elseif {$seen} {
+            break
+        }
+    }
+    return $out
+}
+proc pct_or_zero {x} { expr {$x == 0 ? "0" : [format %.2f%% [expr {100.0 * $x}]]} }
+
+test kit-doc-1 {doc/kit-agreement.md section 1: every twin, its pins and the largest difference at 25 and 100 C as measured here} -body {
+    set bad {}
+    set rows [doc_rows 1]
+    foreach row $rows {
+        lassign $row c twin pins d25 d100 idx
+        lassign [lindex [lithe::twins::find $kit $lp$c] 0] t map
+        set want {}
+        set same 1
+        foreach T {25 100} {
+            set w 0.0
+            foreach a [lithe::twins::compare [dict get $kitlibs $T] $lp$c $t $map] {
+                set w [expr {max($w, [dict get $a worst])}]
+                set same [expr {$same && [dict get $a same_index]}]
+            }
+            lappend want [pct_or_zero $w]
+        }
+        set mine [lsort [lmap p [split $pins ,] { string trim $p }]]
+        set theirs [lsort [lmap {a b} $map { expr {$a ne $b && $a ni {VPB VNB VGND} ? "$a on $b" : [continue]} }]]
+        if {"$hd$twin" ne $t || $mine ne $theirs || [list $d25 $d100] ne $want
+            || $idx ne [expr {$same ? "the same" : "different"}]} {
+            lappend bad [list $row [string map [list $hd ""] $t] $theirs $want $same]
+        }
+    }
+    list [llength $rows] $bad
+} -result {5 {}}
+
+test kit-doc-2 {doc/kit-agreement.md section 2: every cell's pull-up, width, height and drive per micron, LITHE's at 25 C and the kit's at 25 and 100 C, as measured here} -body {
+    set bad {}
+    set rows [doc_rows 2]
+    foreach row $rows {
+        lassign $row c class width height mine k25 k100
+        set g {}
+        foreach {cell rp pin side} [concat $single $stacks] {
+            if {[string map {lpflow_ ""} $cell] eq $c} { set g [list $cell $rp $pin $side] }
+        }
+        lassign $g cell rp pin side
+        set m [lithe::pullup::drive_per_micron $kit $mylib $hd$cell $rp $pin $side]
+        set want [list [expr {[lithe::pullup::single_finger [lithe::pullup::of_kit_cell $kit $hd$cell $pin]] ? "single fingers" : "parallel fingers"}] \
+            [format %.0f [dict get $m width]] [dict get $m height] [format %.2f [dict get $m drive]]]
+        foreach T {25 100} {
+            lappend want [format %.2f [dict get [lithe::pullup::drive_per_micron $kit [dict get $kitlibs $T] $hd$cell $rp $pin $side] drive]]
+        }
+        if {[list $class $width $height $mine $k25 $k100] ne $want} { lappend bad [list $row $want] }
+    }
+    list [llength $rows] $bad
+} -result {8 {}}
+
 cleanupTests

@@ -1,6 +1,7 @@
 # The long form: the main job (bin/lithe with no argument runs
-# tests/cases/lpflow.tcl, all seven cells) runs outside CI, and its report,
-# doc/lpflow-report.md, is committed.  The report must describe the code
+# tests/cases/lpflow.tcl, all seven cells) and the rc job (the same on the rc
+# netlist at 25 and 100 C) run outside CI, and their reports,
+# doc/lpflow-report.md and doc/lpflow-rc-report.md, are committed.  The report must describe the code
 # beside it: the tree hash of lib/, the sha256 of the job script and of the
 # specification it names are the checkout's; every entry, midpoint and
 # constraint point of every library was checked; and the kit medians it
@@ -133,6 +134,71 @@ foreach {mode prefix} {extracted "kit agreement, extracted" plain "kit agreement
         list [expr {[llength $r] > 0}] [expr {$r eq [listed $prefix]}]
     } -result {1 1}
 }
+
+# --- the rc job: the main job on the rc netlist at the kit's temperatures --
+set rc_report [file join $::root doc lpflow-rc-report.md]
+set rc_text [read_text $rc_report]
+set RM [made_from $rc_text]
+
+test longform-rc-1 {the rc job's report names the checkout's lib/ tree, specification and job script} -body {
+    list [dict get $RM job] [expr {[dict get $RM lib_tree] eq [lithe::hash::git_tree [file join $::root lib]]}] \
+        [expr {[dict get $RM job_sha256] eq [lithe::hash::file [file join $::root [dict get $RM job]]]}] \
+        [expr {[dict get $RM spec_sha256] eq [lithe::spec::sha256]}]
+} -result {tests/cases/lpflow_rc.tcl 1 1 1}
+
+test longform-rc-2 {the rc job's libraries: every entry, midpoint and constraint point checked; every figure met but the kit's} -body {
+    set failing {}
+    foreach line [split $rc_text \n] {
+        if {[string match "|*" $line] && [string match "*| \*\*FAIL\*\* |" $line]} {
+            set c [cells $line]
+            if {[lsearch -glob $c "SPICE at the kit's points"] < 0 && [lsearch -glob $c "library"] < 0} { lappend failing $line }
+        }
+    }
+    list [coverage [section_rows $rc_text 5 "entries checked / in the tables"] e] \
+        [coverage [section_rows $rc_text 7 "points checked / midpoints and random points"] p] \
+        [coverage [section_rows $rc_text 8 "entries checked / in the tables"] c] $failing
+} -result {{24 1} {24 1} {6 1} {}}
+
+test longform-rc-3 {the rc libraries' kit medians that miss their bound are exactly the ones the row of the main job on the rc netlist lists; its plain-netlist ones those of the plain row} -body {
+    set r [report_misses $rc_text rc]
+    list [expr {[llength $r] > 0}] [expr {$r eq [listed "the main job on the rc netlist"]}] \
+        [expr {[report_misses $rc_text plain] eq [listed "kit agreement, plain netlist"]}]
+} -result {1 1 1}
+
+# doc/kit-agreement.md section 4: each row the two reports' figure and verdict.
+proc kit_doc_rows {} {
+    set out {}
+    set in 0
+    set seen 0
+    foreach l [split [read_text [file join $::root doc kit-agreement.md]] \n] {
+        if {[string match "## *" $l]} { set in [string match "## 4. *" $l]; continue }
+        if {!$in || ![string match "|*" $l]} continue
+        incr seen
+        if {$seen > 2} { lappend out [cells $l] }
+    }
+    return $out
+}
+proc report_figure {text temp cell arc mode} {
+    foreach r [section_rows $text 4 "figure (worst table)"] {
+        lassign $r fig c
+        lassign $c t cl a m
+        if {$t eq $temp && $cl eq "sky130_fd_sc_hd__lpflow_$cell" && $a eq $arc && $m eq $mode} {
+            return "$fig [string map {** ""} [lindex $c end]]"
+        }
+    }
+    return "none"
+}
+test longform-kit-doc {doc/kit-agreement.md section 4: every arc at 25 and 100 C with the C-only and rc figures and verdicts of the two reports, made from the checkout's lib/ tree} -body {
+    set bad {}
+    set rows [kit_doc_rows]
+    foreach row $rows {
+        lassign $row temp cell arc class conly rc
+        set want [list [report_figure $text $temp $cell $arc extracted] [report_figure $rc_text $temp $cell $arc rc]]
+        if {[list $conly $rc] ne $want} { lappend bad [list $row $want] }
+    }
+    set doc [read_text [file join $::root doc kit-agreement.md]]
+    list [llength $rows] $bad [expr {[regexp {lib/ tree `([0-9a-f]{40})`} $doc -> t] && $t eq [dict get $M lib_tree]}]
+} -result {24 {} 1}
 
 test longform-9 {every planted fault of the report caught or clean as expected, on points the check simulated} -body {
     set out {}

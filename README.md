@@ -48,10 +48,13 @@ of every arc, and every constraint entry and midpoint, at every temperature
 budget for all of CI is 35 minutes on 2 cores (`taskset -c 0,1`).
 
 The long form is the main job, `bin/lithe` with no argument (all seven cells,
-verified in full, outside CI). Its report, `doc/lpflow-report.md`, names the Git tree
-hash of lib/, the sha256 of the job script and of spec/bounds.tcl it was made from;
-tests/longform.test fails when any differs from the checkout, so a change to the
-characteriser or the verifier lands with a fresh long-form run and report. On 8 cores
+verified in full, outside CI), and beside it the rc job, `bin/lithe
+tests/cases/lpflow_rc.tcl` (the same cells on the rc netlist at the kit's 25 and
+100 C, report `doc/lpflow-rc-report.md`, for the kit comparison of
+doc/kit-agreement.md). Each report names the Git tree hash of lib/, the sha256 of
+its job script and of spec/bounds.tcl it was made from; tests/longform.test fails
+when any differs from the checkout, so a change to the characteriser or the
+verifier lands with fresh long-form runs and reports. On 8 cores
 the long form takes 15 minutes (2026-12-17, a fresh work folder: characterize 2731 and
 verify 3272 core-seconds of ngspice).
 
@@ -95,10 +98,13 @@ verify -dir out/lpflow
 
 `doc/lpflow-report.md` is the sign-off report of that run, verified in full, with the
 lib/ tree, job script and specification it was made from. Every figure meets its bound
-but medians against the kit's tables: in every arc that misses, the worst table is
-rise_transition, the kit's below LITHE's (tests/unmet.tsv lists each with its
-value); verify reports them and, having written every library and the report, ends
-with error 1802.
+but isobufsrc_8's medians against the kit's tables (rise_transition 21-23%, the kit's
+above LITHE's; tests/unmet.tsv lists each with its value); verify reports them and,
+having written every library and the report, ends with error 1802.
+doc/kit-agreement.md explains the kit's tables by measurement: three isolation cells
+are ordinary cells whose kit tables are copies, the kit's tables give one pull-up
+finger drives 38% apart where LITHE's runs give one, and the wiring's resistance
+(the rc netlist) against the C-only extraction.
 
 ## Commands
 

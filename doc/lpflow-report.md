@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `6fd851bbe0623722b1ae1ee9f757be57623b04f2` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `1ce5d117e0a8ada2dd072f1bbbaf4725ba5b8a8aa883658179f14e152c3fe7e4`), job `tests/cases/lpflow.tcl` (sha256 `3d91a94d8bfcc899908981ac63f03ed05a4c5ef261938232226d7041b415e0f5`).
+Made from: lib/ tree `4e1121fcb1e8c253f84d4424a8e5c675b0663920` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `cfa20fb4b608f6de5c25d3d588171bafdef5204655c344dd5aa38a36341d636e`), job `tests/cases/lpflow.tcl` (sha256 `3d91a94d8bfcc899908981ac63f03ed05a4c5ef261938232226d7041b415e0f5`).
 
 Libraries in `out/lpflow`. Verdict: **some figures miss their bound** (marked FAIL).
 
@@ -62,60 +62,60 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 
 ## 4. Against the kit's tables and pin capacitances
 
-Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the worst of the four tables' medians. The kit ships tt only at 25 and 100 C. Bounds: 10% extracted, 25% plain netlist.
+Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the table whose median takes the largest share of its bound, and every table must be within its own. The kit ships tt only at 25 and 100 C. Bounds: 10% extracted and rc, 25% plain netlist; on the extracted and rc netlists, 20% for cell_rise and rise_transition of a cell whose output pull-up is single pfet fingers (the kit's own tables give that device less drive than its multi-finger cells give it: doc/kit-agreement.md).
 
-| temperature | cell | arc | netlist | compared at | points | median per table (cell_rise, cell_fall, rise_transition, fall_transition) | figure (worst table) | worst point | bound | verdict |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | extracted | library | 196 | 3.20%, 4.75%, 0.65%, 4.46% | 4.75% (cell_fall) | 14.81% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | SPICE at the kit's points | 196 | 18.63%, 7.92%, 7.70%, 13.37% | 18.63% (cell_rise) | 38.94% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | extracted | library | 196 | 3.16%, 5.61%, 3.53%, 4.41% | 5.61% (cell_fall) | 28.84% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | SPICE at the kit's points | 196 | 8.22%, 12.47%, 9.47%, 11.37% | 12.47% (cell_fall) | 161.28% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | extracted | library | 196 | 6.68%, 1.22%, 18.86%, 3.22% | 18.86% (rise_transition) | 20.15% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | SPICE at the kit's points | 196 | 16.35%, 13.48%, 17.60%, 16.92% | 17.60% (rise_transition) | 35.18% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | library | 196 | 12.36%, 3.19%, 19.17%, 2.77% | 19.17% (rise_transition) | 20.28% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 15.20%, 31.78%, 17.88%, 18.10% | 31.78% (cell_fall) | 61.56% | 25.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | library | 196 | 8.90%, 6.35%, 19.46%, 5.02% | 19.46% (rise_transition) | 20.49% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | SPICE at the kit's points | 196 | 14.40%, 11.01%, 16.09%, 13.66% | 16.09% (rise_transition) | 31.30% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | library | 196 | 18.10%, 7.60%, 19.94%, 5.31% | 19.94% (rise_transition) | 23.68% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | SPICE at the kit's points | 196 | 9.51%, 17.66%, 16.18%, 14.00% | 17.66% (cell_fall) | 44.75% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | extracted | library | 196 | 3.24%, 6.45%, 10.43%, 4.95% | 10.43% (rise_transition) | 14.71% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | SPICE at the kit's points | 196 | 15.63%, 11.72%, 13.86%, 17.80% | 17.80% (fall_transition) | 35.80% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | library | 196 | 4.52%, 2.26%, 10.39%, 5.43% | 10.39% (rise_transition) | 14.87% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | SPICE at the kit's points | 196 | 29.71%, 20.92%, 13.79%, 18.63% | 29.71% (cell_rise) | 49.56% | 25.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | library | 196 | 9.76%, 7.02%, 19.12%, 2.45% | 19.12% (rise_transition) | 22.36% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | SPICE at the kit's points | 196 | 14.76%, 11.05%, 15.54%, 17.72% | 17.72% (fall_transition) | 48.12% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | library | 196 | 13.79%, 1.72%, 18.41%, 1.66% | 18.41% (rise_transition) | 22.50% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 8.49%, 6.21%, 12.22%, 5.44% | 12.22% (rise_transition) | 86.45% | 25.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | library | 196 | 11.64%, 6.11%, 21.79%, 12.19% | 21.79% (rise_transition) | 36.03% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | SPICE at the kit's points | 196 | 23.74%, 8.98%, 30.13%, 31.71% | 31.71% (fall_transition) | 47.61% | 25.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | library | 196 | 14.38%, 11.87%, 21.25%, 6.97% | 21.25% (rise_transition) | 11495.45% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | SPICE at the kit's points | 196 | 24.95%, 18.69%, 26.61%, 18.48% | 26.61% (rise_transition) | 224.51% | 25.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | extracted | SPICE at the kit's points | 196 | 3.59%, 4.12%, 3.32%, 4.04% | 4.12% (cell_fall) | 16.53% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | SPICE at the kit's points | 196 | 20.11%, 8.35%, 11.07%, 13.13% | 20.11% (cell_rise) | 37.86% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | extracted | SPICE at the kit's points | 196 | 4.08%, 5.46%, 4.06%, 4.43% | 5.46% (cell_fall) | 11.65% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | SPICE at the kit's points | 196 | 9.96%, 13.01%, 9.85%, 11.48% | 13.01% (cell_fall) | 61.07% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | extracted | SPICE at the kit's points | 196 | 5.46%, 1.23%, 15.49%, 3.33% | 15.49% (rise_transition) | 17.40% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | SPICE at the kit's points | 196 | 14.00%, 14.99%, 15.46%, 17.24% | 17.24% (fall_transition) | 38.63% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 10.93%, 3.78%, 15.78%, 3.52% | 15.78% (rise_transition) | 21.58% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 14.98%, 32.06%, 15.73%, 17.84% | 32.06% (cell_fall) | 64.23% | 25.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | SPICE at the kit's points | 196 | 7.54%, 5.13%, 16.63%, 5.10% | 16.63% (rise_transition) | 17.51% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | SPICE at the kit's points | 196 | 13.97%, 12.29%, 15.37%, 13.95% | 15.37% (rise_transition) | 36.31% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | SPICE at the kit's points | 196 | 16.25%, 5.67%, 16.95%, 5.14% | 16.95% (rise_transition) | 22.68% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | SPICE at the kit's points | 196 | 10.58%, 18.43%, 15.17%, 14.60% | 18.43% (cell_fall) | 48.44% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | extracted | SPICE at the kit's points | 196 | 3.42%, 3.06%, 7.55%, 3.52% | 7.55% (rise_transition) | 12.57% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | SPICE at the kit's points | 196 | 16.78%, 13.61%, 11.67%, 18.63% | 18.63% (fall_transition) | 35.66% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | SPICE at the kit's points | 196 | 3.46%, 0.78%, 7.60%, 3.92% | 7.60% (rise_transition) | 12.52% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | SPICE at the kit's points | 196 | 30.37%, 23.18%, 11.71%, 18.54% | 30.37% (cell_rise) | 50.11% | 25.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | SPICE at the kit's points | 196 | 8.97%, 6.06%, 16.71%, 2.25% | 16.71% (rise_transition) | 19.31% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | SPICE at the kit's points | 196 | 13.54%, 11.66%, 13.58%, 17.71% | 17.71% (fall_transition) | 53.83% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 12.85%, 1.39%, 16.27%, 1.01% | 16.27% (rise_transition) | 19.79% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | SPICE at the kit's points | 196 | 8.22%, 6.85%, 11.52%, 5.14% | 11.52% (rise_transition) | 69.85% | 25.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | SPICE at the kit's points | 196 | 11.08%, 4.87%, 22.98%, 14.69% | 22.98% (rise_transition) | 34.77% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | SPICE at the kit's points | 196 | 23.84%, 10.75%, 31.06%, 32.30% | 32.30% (fall_transition) | 46.81% | 25.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | SPICE at the kit's points | 196 | 16.36%, 11.58%, 21.74%, 6.90% | 21.74% (rise_transition) | 3399.88% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | SPICE at the kit's points | 196 | 27.29%, 18.92%, 27.57%, 18.32% | 27.57% (rise_transition) | 794.17% | 25.00% | **FAIL** |
+| temperature | cell | arc | netlist | output pull-up | compared at | points | median per table (cell_rise, cell_fall, rise_transition, fall_transition) | figure (worst table) | worst point | bound | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | extracted | parallel fingers | library | 196 | 3.20%, 4.75%, 0.65%, 4.46% | 4.75% (cell_fall) | 14.81% | 10.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 18.63%, 7.92%, 7.70%, 13.37% | 18.63% (cell_rise) | 38.94% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | extracted | parallel fingers | library | 196 | 3.16%, 5.61%, 3.53%, 4.41% | 5.61% (cell_fall) | 28.84% | 10.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | parallel fingers | SPICE at the kit's points | 196 | 8.22%, 12.47%, 9.47%, 11.37% | 12.47% (cell_fall) | 161.28% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | extracted | single fingers | library | 196 | 6.68%, 1.22%, 18.86%, 3.22% | 18.86% (rise_transition) | 20.15% | 20.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 16.35%, 13.48%, 17.60%, 16.92% | 17.60% (rise_transition) | 35.18% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | single fingers | library | 196 | 12.36%, 3.19%, 19.17%, 2.77% | 19.17% (rise_transition) | 20.28% | 20.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 15.20%, 31.78%, 17.88%, 18.10% | 31.78% (cell_fall) | 61.56% | 25.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | single fingers | library | 196 | 8.90%, 6.35%, 19.46%, 5.02% | 19.46% (rise_transition) | 20.49% | 20.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.40%, 11.01%, 16.09%, 13.66% | 16.09% (rise_transition) | 31.30% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | single fingers | library | 196 | 18.10%, 7.60%, 19.94%, 5.31% | 19.94% (rise_transition) | 23.68% | 20.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | single fingers | SPICE at the kit's points | 196 | 9.51%, 17.66%, 16.18%, 14.00% | 17.66% (cell_fall) | 44.75% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | extracted | single fingers | library | 196 | 3.24%, 6.45%, 10.43%, 4.95% | 6.45% (cell_fall) | 14.71% | 10.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 15.63%, 11.72%, 13.86%, 17.80% | 17.80% (fall_transition) | 35.80% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | single fingers | library | 196 | 4.52%, 2.26%, 10.39%, 5.43% | 5.43% (fall_transition) | 14.87% | 10.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 29.71%, 20.92%, 13.79%, 18.63% | 29.71% (cell_rise) | 49.56% | 25.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | single fingers | library | 196 | 9.76%, 7.02%, 19.12%, 2.45% | 19.12% (rise_transition) | 22.36% | 20.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.76%, 11.05%, 15.54%, 17.72% | 17.72% (fall_transition) | 48.12% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | single fingers | library | 196 | 13.79%, 1.72%, 18.41%, 1.66% | 18.41% (rise_transition) | 22.50% | 20.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 8.49%, 6.21%, 12.22%, 5.44% | 12.22% (rise_transition) | 86.45% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | parallel fingers | library | 196 | 11.64%, 6.11%, 21.79%, 12.19% | 21.79% (rise_transition) | 36.03% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 23.74%, 8.98%, 30.13%, 31.71% | 31.71% (fall_transition) | 47.61% | 25.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | parallel fingers | library | 196 | 14.38%, 11.87%, 21.25%, 6.97% | 21.25% (rise_transition) | 11495.45% | 10.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | parallel fingers | SPICE at the kit's points | 196 | 24.95%, 18.69%, 26.61%, 18.48% | 26.61% (rise_transition) | 224.51% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | extracted | parallel fingers | SPICE at the kit's points | 196 | 3.59%, 4.12%, 3.32%, 4.04% | 4.12% (cell_fall) | 16.53% | 10.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 20.11%, 8.35%, 11.07%, 13.13% | 20.11% (cell_rise) | 37.86% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | extracted | parallel fingers | SPICE at the kit's points | 196 | 4.08%, 5.46%, 4.06%, 4.43% | 5.46% (cell_fall) | 11.65% | 10.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | parallel fingers | SPICE at the kit's points | 196 | 9.96%, 13.01%, 9.85%, 11.48% | 13.01% (cell_fall) | 61.07% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | extracted | single fingers | SPICE at the kit's points | 196 | 5.46%, 1.23%, 15.49%, 3.33% | 15.49% (rise_transition) | 17.40% | 20.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.00%, 14.99%, 15.46%, 17.24% | 17.24% (fall_transition) | 38.63% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | single fingers | SPICE at the kit's points | 196 | 10.93%, 3.78%, 15.78%, 3.52% | 15.78% (rise_transition) | 21.58% | 20.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 14.98%, 32.06%, 15.73%, 17.84% | 32.06% (cell_fall) | 64.23% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | single fingers | SPICE at the kit's points | 196 | 7.54%, 5.13%, 16.63%, 5.10% | 16.63% (rise_transition) | 17.51% | 20.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 13.97%, 12.29%, 15.37%, 13.95% | 15.37% (rise_transition) | 36.31% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | single fingers | SPICE at the kit's points | 196 | 16.25%, 5.67%, 16.95%, 5.14% | 16.95% (rise_transition) | 22.68% | 20.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | single fingers | SPICE at the kit's points | 196 | 10.58%, 18.43%, 15.17%, 14.60% | 18.43% (cell_fall) | 48.44% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | extracted | single fingers | SPICE at the kit's points | 196 | 3.42%, 3.06%, 7.55%, 3.52% | 7.55% (rise_transition) | 12.57% | 20.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 16.78%, 13.61%, 11.67%, 18.63% | 18.63% (fall_transition) | 35.66% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | single fingers | SPICE at the kit's points | 196 | 3.46%, 0.78%, 7.60%, 3.92% | 3.92% (fall_transition) | 12.52% | 10.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 30.37%, 23.18%, 11.71%, 18.54% | 30.37% (cell_rise) | 50.11% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | single fingers | SPICE at the kit's points | 196 | 8.97%, 6.06%, 16.71%, 2.25% | 16.71% (rise_transition) | 19.31% | 20.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 13.54%, 11.66%, 13.58%, 17.71% | 17.71% (fall_transition) | 53.83% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | single fingers | SPICE at the kit's points | 196 | 12.85%, 1.39%, 16.27%, 1.01% | 16.27% (rise_transition) | 19.79% | 20.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 8.22%, 6.85%, 11.52%, 5.14% | 11.52% (rise_transition) | 69.85% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | parallel fingers | SPICE at the kit's points | 196 | 11.08%, 4.87%, 22.98%, 14.69% | 22.98% (rise_transition) | 34.77% | 10.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 23.84%, 10.75%, 31.06%, 32.30% | 32.30% (fall_transition) | 46.81% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | parallel fingers | SPICE at the kit's points | 196 | 16.36%, 11.58%, 21.74%, 6.90% | 21.74% (rise_transition) | 3399.88% | 10.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | parallel fingers | SPICE at the kit's points | 196 | 27.29%, 18.92%, 27.57%, 18.32% | 27.57% (rise_transition) | 794.17% | 25.00% | **FAIL** |
 
-Pin capacitance against the kit's (bound 10% extracted, 25% plain netlist), LITHE - kit:
+Pin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist), LITHE - kit:
 
 | temperature | cell | pin | capacitance | rise_capacitance | fall_capacitance | verdict |
 |---|---|---|---|---|---|---|
