@@ -82,7 +82,7 @@ own tables give one pfet_01v8_hvt finger of 1 um a drive (the heavy-load
 rise_transition slope times the pull-up's width) of 8.0-9.3 ns·um/pF in its
 single-finger cells and 10.6-11.1 in its clock cells' parallel fingers of the
 same device, while LITHE's runs of the kit's netlists give 10.49 in every one
-of them, within 0.01%. The kit's rise tables of single-finger cells are 11-24%
+of them, within 0.01%. The kit's rise tables of single-finger cells are 14-23%
 faster at heavy load than their own netlists; the class is found from the
 netlist, not named by hand.
 
