@@ -45,7 +45,11 @@ hold, minimum pulse width) on the main job's grids at the five CI temperatures, 
 verifies it in full: every table entry, every midpoint and the seeded random points
 of every arc, and every constraint entry and midpoint, at every temperature
 (tests/ci_sample.test asserts the counts equal the table sizes). The specification's
-budget for all of CI is 35 minutes on 2 cores (`taskset -c 0,1`).
+budget for all of CI is 35 minutes on 2 cores (`taskset -c 0,1`). Beside it CI runs
+small cases of its own, each signed off by verify: the kit's netlist as shipped
+(plain.tcl), negative delays at the 1.5 ns row (negative_delay.tcl), the rc netlist
+(rc.tcl), the drive per micron of one pull-up finger in eight cells (drive.tcl, with
+the kit's twin tables: tests/kit_evidence.test) and the latch alone (latch.tcl).
 
 The long form is the main job, `bin/lithe` with no argument (all seven cells,
 verified in full, outside CI), and beside it the rc job, `bin/lithe
@@ -216,7 +220,7 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   OpenSTA's `define_cmd_args`/`parse_key_args`, in `cmdargs.tcl`)
 - `design.tcl` (the definition: kit, cells, arcs, grids, sweep -> conditions),
   `kit.tcl` (kit record, model include trimmed to what a netlist uses),
-  `extract.tcl` (Magic, Netgen), `func.tcl` (Liberty functions, Boolean difference, `when`)
+  `extract.tcl` (Magic, Netgen; the C-only, rc and plain netlists), `func.tcl` (Liberty functions, Boolean difference, `when`)
 - `char.tcl` — the registry of characterisation procedures and the driver that runs
   them in rounds; `procedures/comb_delay.tcl`, `pin_cap.tcl`, `latch_delay.tcl`,
   `latch_constraint.tcl`, `min_pulse_width.tcl`, each a plan step (decks for a
@@ -233,6 +237,11 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   for Magic, Netgen, OpenSTA and Yosys)
 - `tables.tcl` (results per cell definition and condition), `liberty.tcl` (reader,
   groups as data, the one emitter), `libwrite.tcl` (libraries and manifest)
+- the kit's netlists read as data: `devices.tcl` (a subckt's transistors),
+  `twins.tcl` (cells that are the same circuit under other pin names, and their kit
+  tables side by side), `pullup.tcl` (an output's pull-up paths, the single-finger
+  class, the drive per micron of a rise_transition table); `magic/extresist_fixup.tcl`
+  (run inside Magic: the rc netlist's capacitance put right)
 - shared mechanics: `template.tcl` (template fill, number format), `thresholds.tcl`
   (one trip-point record), `func.tcl`, `liberty.tcl`, `spec.tcl` (reads
   spec/bounds.tcl: every bound and criterion both sides use), `provenance.tcl` (what a
