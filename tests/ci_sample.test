@@ -118,7 +118,7 @@ proc kit_table_bound {fig mode class table} {
 }
 foreach {mode fig prefix} {extracted kit_extracted "kit agreement, extracted" plain kit_plain "kit agreement, plain netlist"} {
     set bound [lithe::spec::get figure $fig bound]
-    test ci-sample-4-$mode "$mode: median |LITHE-kit|/kit per table at 25 and 100 C, 196 points per arc, all seven delay arcs: within [expr {$bound * 100}]% (the class's tables their own bound) or named with its value in tests/unmet.tsv" -body {
+    test ci-sample-4-$mode "$mode: median |LITHE-kit|/kit per table at 25 and 100 C, 196 points per arc, all six delay arcs: within [expr {$bound * 100}]% (the class's tables their own bound) or named with its value in tests/unmet.tsv" -body {
         set a [kit_arcs $R $mode]
         set listed [unmet_arcs $prefix]
         set bad {}
@@ -132,7 +132,7 @@ foreach {mode fig prefix} {extracted kit_extracted "kit agreement, extracted" pl
             }
         }
         list [llength $a] $bad
-    } -result {14 {}}
+    } -result {12 {}}
 }
 
 test ci-sample-4.2 {every input pin's capacitance, rise_capacitance and fall_capacitance within the specification's 10% of the kit's at 25 and 100 C} -body {
@@ -171,7 +171,7 @@ test ci-sample-5 {points the tables never saw, every midpoint and 8 seeded rando
         }
     }
     list [llength $out] [lsort -unique $out]
-} -result {35 {{1 0 1}}}
+} -result {30 {{1 0 1}}}
 
 test ci-sample-5.1 {every table entry of every arc at every temperature simulated by the verifier at its indices (count = 4 tables x index_1 x index_2), within max(0.1%, 0.01 ps)} -body {
     set out {}
@@ -189,7 +189,7 @@ test ci-sample-5.1 {every table entry of every arc at every temperature simulate
         }
     }
     list [llength $out] [lsort -unique $out]
-} -result {35 {{1 0}}}
+} -result {30 {{1 0}}}
 
 test ci-sample-5.2 {every pin capacitance agrees with the verifier's constant-current measurement within 5%} -body {
     set out {}
@@ -291,7 +291,7 @@ test ci-sample-7.2 {every arc given -when carries when and sdf_cond; each table 
         }
     }
     set out
-} -result {{A {} {} 1} {A SLEEP_B {SLEEP_B == 1'b1} 1} {SLEEP_B !A {A == 1'b0} 1} {A !SLEEP {SLEEP == 1'b0} 1} {SLEEP A {A == 1'b1} 1} {D SLEEP_B {SLEEP_B == 1'b1} 1} {SLEEP_B {} {} 1}}
+} -result {{A {} {} 1} {A SLEEP_B {SLEEP_B == 1'b1} 1} {SLEEP_B !A {A == 1'b0} 1} {SLEEP A {A == 1'b1} 1} {D SLEEP_B {SLEEP_B == 1'b1} 1} {SLEEP_B {} {} 1}}
 
 test ci-sample-8 {characterize and verify report progress, one line per batch of decks} -body {
     list [regexp {lithe: characterize: (\d+)/\1 decks done \(0 from cache, 0 failed\)} $out1] \

@@ -3,8 +3,10 @@
 # grids at its five temperatures, verified in full.
 #   clkinvkapwr_4    the always-on supply (KAPWR), an inverting clock arc
 #   inputiso1n_1     SLEEP_B isolation: arcs with when and sdf_cond
-#   isobufsrc_8      the worst grid point of the refinement study, and
-#                    negative delays at slow input slews
+#   isobufsrc_8      SLEEP->X alone: the worst grid point of the refinement
+#                    study, negative and near-zero delays at slow input
+#                    slews, the kit's tables on the slower side (its A->X
+#                    arc is the main job's: CI's hour does not hold it)
 #   inputisolatch_1  latch arcs, setup, hold and minimum pulse width
 set_kit sky130A -corner tt -vdd 1.80
 foreach c {clkinvkapwr_4 inputiso1n_1 isobufsrc_8} {
@@ -14,7 +16,6 @@ foreach c {clkinvkapwr_4 inputiso1n_1 isobufsrc_8} {
 define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
 define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -related_pin A     -pin X -timing_sense positive_unate -when "SLEEP_B"
 define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -related_pin SLEEP_B -pin X -timing_sense negative_unate -when "!A"
-define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8  -related_pin A     -pin X -timing_sense positive_unate -when "!SLEEP"
 define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8  -related_pin SLEEP -pin X -timing_sense negative_unate -when "A"
 # the isolation latch: transparent while SLEEP_B is high, closes on its fall
 define_cell sky130_fd_sc_hd__lpflow_inputisolatch_1 -netlist extracted

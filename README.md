@@ -39,10 +39,11 @@ with `unmet: N rows` and, last, `N passed, N failed`.
 
 CI characterises and signs off a fixed sample, `tests/cases/ci_sample.tcl`: the cells
 that between them hold every kind of arc and supply (clkinvkapwr_4: the always-on
-KAPWR supply; inputiso1n_1: SLEEP_B isolation, arcs with `when`; isobufsrc_8: the
-worst grid point, negative delays at slow inputs; inputisolatch_1: latch arcs, setup,
-hold, minimum pulse width) on the main job's grids at the five CI temperatures, and
-verifies it in full: every table entry, every midpoint and the seeded random points
+KAPWR supply; inputiso1n_1: SLEEP_B isolation, arcs with `when`; isobufsrc_8's
+SLEEP->X arc: the worst grid point, negative and near-zero delays at slow inputs,
+the kit's worst medians (its A->X arc is left to the long form, for CI's hour);
+inputisolatch_1: latch arcs, setup, hold, minimum pulse width) on the main job's
+grids at the five CI temperatures, and verifies it in full: every table entry, every midpoint and the seeded random points
 of every arc, and every constraint entry and midpoint, at every temperature
 (tests/ci_sample.test asserts the counts equal the table sizes). The specification's
 budget for all of CI is 35 minutes on 2 cores (`taskset -c 0,1`). Beside it CI runs
