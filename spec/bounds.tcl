@@ -18,13 +18,13 @@
 
 # --- the sign-off of every library (verify) ---------------------------------
 figure entry {bound 0.001 floor 1e-14 unit s fails {above below} state built
-    use {bound lithe::verify::entry_bound floor lithe::verify::entry_floor}}
+    use {bound lithe_verify::gates::entry_bound floor lithe_verify::gates::entry_floor}}
 figure unseen {bound 0.05 floor 2e-12 unit s fails {above below} state built
-    use {bound lithe::verify::unseen_bound floor lithe::verify::unseen_floor}}
+    use {bound lithe_verify::gates::unseen_bound floor lithe_verify::gates::unseen_floor}}
 figure pin_cap {bound 0.05 floor 0 unit F fails {above below} state built
-    use {bound lithe::verify::cap_bound}}
+    use {bound lithe_verify::gates::cap_bound}}
 figure kit_extracted {bound 0.10 floor 0 unit 1 fails above state built
-    use {bound {{lithe::verify::kit_bound key extracted} {lithe::verify::kit_bound key rc}}}
+    use {bound {{lithe_verify::gates::kit_bound key extracted} {lithe_verify::gates::kit_bound key rc}}}
     unmet "kit agreement, extracted"}
 # the one class with a wider bound, at most twice the figure's: the
 # cell_rise and rise_transition tables of a cell whose output pull-up is
@@ -33,19 +33,19 @@ figure kit_extracted {bound 0.10 floor 0 unit 1 fails above state built
 # cells give 10.6-11.1 and any simulation of the kit's netlists 10.49
 # (tests/kit_evidence.test; doc/kit-agreement.md)
 figure kit_single_finger_rise {bound 0.20 floor 0 unit 1 fails above state built
-    use {bound {{lithe::verify::kit_class_bound key extracted} {lithe::verify::kit_class_bound key rc}}}}
+    use {bound {{lithe_verify::gates::kit_class_bound key extracted} {lithe_verify::gates::kit_class_bound key rc}}}}
 figure kit_plain {bound 0.25 floor 0 unit 1 fails above state built
-    use {bound {{lithe::verify::kit_bound key plain}}}
+    use {bound {{lithe_verify::gates::kit_bound key plain}}}
     unmet "kit agreement, plain netlist"}
 figure kit_cap_extracted {bound 0.10 floor 0 unit F fails {above below} state built
-    use {bound {{lithe::verify::kit_cap_bound key extracted} {lithe::verify::kit_cap_bound key rc}}}}
+    use {bound {{lithe_verify::gates::kit_cap_bound key extracted} {lithe_verify::gates::kit_cap_bound key rc}}}}
 figure kit_cap_plain {bound 0.25 floor 0 unit F fails {above below} state built
-    use {bound {{lithe::verify::kit_cap_bound key plain}}}
+    use {bound {{lithe_verify::gates::kit_cap_bound key plain}}}
     unmet "kit pin capacitance, plain netlist"}
 figure constraint_margin {bound 0.05 floor 5e-12 unit s fails {pessimistic optimistic} state built
-    use {bound lithe::vseq::margin_bound floor lithe::vseq::margin_floor}}
+    use {bound lithe_verify::gates::margin_bound floor lithe_verify::gates::margin_floor}}
 figure latch_path {bound 0.01 floor 1e-12 unit s fails {above below} state built
-    use {bound lithe::signoff::latch_bound floor lithe::signoff::latch_floor}}
+    use {bound lithe_verify::gates::latch_bound floor lithe_verify::gates::latch_floor}}
 
 # --- figures of parts not built yet -----------------------------------------
 figure path_delay {bound 0.10 floor 0 unit s fails {above below} state unbuilt
@@ -64,28 +64,28 @@ figure guardband {bound 0.001 floor 0 unit s fails {above below} state unbuilt
 # band: the output within band x VDD of its level; settle: when "settled" is
 # read, after the last ramp ends.
 criterion latch {pushout 1.10 band 0.10 settle 1e-9
-    use {pushout {lithe::vseq::pushout lithe::latchprobe::pushout}
-         band {lithe::vseq::level lithe::latchprobe::band}
-         settle {lithe::vseq::settle {lithe::latchprobe::settle scale 1e9}}}}
+    use {pushout {lithe_verify::gates::pushout lithe::latchprobe::pushout}
+         band {lithe_verify::gates::level lithe::latchprobe::band}
+         settle {lithe_verify::gates::settle {lithe::latchprobe::settle scale 1e9}}}}
 # bisection by count: the passing end after this many halvings is written
 criterion bisection {iterations 12 use {iterations lithe::bisect::iterations}}
 
 # --- limits by count, checked before any simulator starts -------------------
 limit tran_points {max 400000
-    use {max {lithe::vdeck::max_points lithe::limits::max_tran_points}}}
+    use {max {lithe_verify::gates::max_points lithe::limits::max_tran_points}}}
 limit grid_points {max 256 use {max lithe::limits::max_grid_points}}
 
 # --- what the sign-off samples beyond the grid, and the planted faults ------
-sample random_points {count 8 use {count lithe::verify::random_points}}
+sample random_points {count 8 use {count lithe_verify::gates::random_points}}
 # a fault just past a tolerance moves a value by near x the allowed error, one
 # just inside by inside x it
-sample planted {near 1.5 inside 0.5 use {near lithe::plant::near inside lithe::plant::inside}}
+sample planted {near 1.5 inside 0.5 use {near lithe_verify::gates::near inside lithe_verify::gates::inside}}
 
 # --- temperatures ----------------------------------------------------------
 # The sky130 models were fitted below 125 C: at or above it every deck and
 # library is marked as an extrapolation of the models.
 limit extrapolation {from 125
-    use {from {lithe::gates::extrapolation_from lithe::cond::extrapolation_from}}}
+    use {from {lithe_verify::gates::extrapolation_from lithe::cond::extrapolation_from}}}
 sweep ci {temperatures {-40 25 100 125 150}}
 sweep full {from -40 to 150 step 5}
 sweep kit {corner tt vdd 1.80 temperatures {25 100}}

@@ -6,7 +6,7 @@
 # specification's; the figures come from verify's results.dict, the
 # structure from the written files.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
-package require lithe::libinfo
+package require lithe_verify::libinfo
 package require lithe::spec
 
 set dir [test_dir ci_sample]
@@ -35,7 +35,7 @@ puts "ci_sample: first run [format %.0f $wall1] s"
 test ci-sample-0 {bin/lithe runs tests/cases/ci_sample.tcl to the end; the only figures missed are the kit medians of tests/unmet.tsv} -body {
     set failing [lmap f [dict get $res figures] { expr {[lindex $f 1] ? [continue] : [lindex [lindex $f 0] 0]} }]
     list $rc1 [regexp {Error 1802: verify: some figures miss their bound} $out1] [lsort -unique $failing] \
-        [regexp {## 10. Cache} $out1]
+        [regexp {## 12. Cache} $out1]
 } -result {1 1 kit 1}
 
 test ci-sample-0.1 {one library per temperature, named as the kit names them, and the manifest} -body {
@@ -156,7 +156,7 @@ test ci-sample-5 {points the tables never saw, every midpoint and 8 seeded rando
     set out {}
     set nr [lithe::spec::get sample random_points count]
     foreach r [dict get $R libs] {
-        set info [lithe::libinfo::read [file join $dir [dict get $r path]]]
+        set info [lithe_verify::libinfo::read [file join $dir [dict get $r path]]]
         foreach cell [dict keys [dict get $info cells]] {
             set ai 0
             foreach arc [dict get $info cells $cell arcs] {
@@ -176,7 +176,7 @@ test ci-sample-5 {points the tables never saw, every midpoint and 8 seeded rando
 test ci-sample-5.1 {every table entry of every arc at every temperature simulated by the verifier at its indices (count = 4 tables x index_1 x index_2), within max(0.1%, 0.01 ps)} -body {
     set out {}
     foreach r [dict get $R libs] {
-        set info [lithe::libinfo::read [file join $dir [dict get $r path]]]
+        set info [lithe_verify::libinfo::read [file join $dir [dict get $r path]]]
         foreach cell [dict keys [dict get $info cells]] {
             set ai 0
             foreach arc [dict get $info cells $cell arcs] {
@@ -223,19 +223,61 @@ test ci-sample-5.4 {every library's limits are the specification's: input max_tr
 
 test ci-sample-6 {planted faults: each caught by value on its own arc, entry or pin alone (the latch's: its rising_edge rise/fall swapped, setup and hold swapped, setup rise/fall swapped, min_pulse_width halved); faults inside the tolerance raise nothing} -body {
     planted_summary $R
-} -result {{swap_rise_fall caught 1 1 0} {swap_edge_rise_fall caught 1 1 0} {unit_1000 caught 1 1 0} {sense_flipped caught 1 1 0} {cap_doubled caught 1 1 0} {near_entry caught 1 1 0} {inside_entry clean 1 0 0} {near_entry_floor caught 1 1 0} {near_cap caught 1 1 0} {inside_cap clean 1 0 0} {setup_hold_swapped caught 1 1 0} {setup_rise_fall_swapped caught 1 1 0} {mpw_halved caught 1 1 0} {setup_inside clean 1 0 0} {near_entry_above_n40C caught 1 1 0} {near_entry_below_100C caught 1 1 0} {near_entry_above_125C caught 1 1 0} {near_entry_below_150C caught 1 1 0}}
+} -result {{swap_rise_fall caught 1 1 0} {swap_edge_rise_fall caught 1 1 0} {unit_1000 caught 1 1 0} {sense_flipped caught 1 1 0} {near_entry caught 1 1 0} {inside_entry clean 1 0 0} {near_entry_floor caught 1 1 0} {near_entry_above_n40C caught 1 1 0} {near_entry_below_100C caught 1 1 0} {near_entry_above_125C caught 1 1 0} {near_entry_below_150C caught 1 1 0} {cap_doubled caught 1 1 0} {near_cap caught 1 1 0} {inside_cap clean 1 0 0} {setup_hold_swapped caught 1 1 0} {setup_rise_fall_swapped caught 1 1 0} {mpw_halved caught 1 1 0} {setup_inside clean 1 0 0}}
 
 test ci-sample-6.1 {the four named faults lie on four different cells; one entry fault in every library but the one holding the set, on alternating sides, each on its own temperature} -body {
     set f [dict get $R planted faults]
-    list [llength [lsort -unique [lmap x [lrange $f 0 4] { expr {[string match *swap_edge* [dict get $x name]] ? [continue] : [lindex [dict get $x target] 1]} }]]] \
+    set named [lmap x $f { expr {[dict get $x name] in {swap_rise_fall unit_1000 sense_flipped cap_doubled} ? [lindex [dict get $x target] 1] : [continue]} }]
+    list [llength $named] [llength [lsort -unique $named]] \
         [lmap x [lsearch -all -inline -regexp [lmap x $f { list [dict get $x name] [dict get $x temp] }] {^near_entry_(above|below)}] { lindex $x 1 }]
-} -result {4 {-40.0 100.0 125.0 150.0}}
+} -result {4 4 {-40.0 100.0 125.0 150.0}}
 
 test ci-sample-6.2 {every planted fault sits on points the check simulates: every point it touches was run} -body {
     lmap x [dict get $R planted faults] {
-        list [dict get $x name] [expr {[dict get $x points] > 0 && [dict get $x simulated] == [dict get $x points]}]
+        list [dict get $x name] [dict get $x check] [expr {[dict get $x points] > 0 && [dict get $x simulated] == [dict get $x points]}]
     }
-} -result {{swap_rise_fall 1} {swap_edge_rise_fall 1} {unit_1000 1} {sense_flipped 1} {cap_doubled 1} {near_entry 1} {inside_entry 1} {near_entry_floor 1} {near_cap 1} {inside_cap 1} {setup_hold_swapped 1} {setup_rise_fall_swapped 1} {mpw_halved 1} {setup_inside 1} {near_entry_above_n40C 1} {near_entry_below_100C 1} {near_entry_above_125C 1} {near_entry_below_150C 1}}
+} -result {{swap_rise_fall entries 1} {swap_edge_rise_fall entries 1} {unit_1000 entries 1} {sense_flipped entries 1} {near_entry entries 1} {inside_entry entries 1} {near_entry_floor entries 1} {near_entry_above_n40C entries 1} {near_entry_below_100C entries 1} {near_entry_above_125C entries 1} {near_entry_below_150C entries 1} {cap_doubled caps 1} {near_cap caps 1} {inside_cap caps 1} {setup_hold_swapped constraints 1} {setup_rise_fall_swapped constraints 1} {mpw_halved constraints 1} {setup_inside constraints 1}}
+
+# The same sample verified before the verifier's checks were files of their
+# own behind a registry (tests/cases/ci_sample_before.dict.gz: that run's
+# results.dict and report.md): the same figures, section order and wording
+# apart.
+set before {}
+if {![catch {open [file join $::root tests cases ci_sample_before.dict.gz] rb} fh]} {
+    set before [encoding convertfrom utf-8 [zlib gunzip [read $fh]]]
+    close $fh
+}
+test ci-sample-6.3 {every number of the results as verified before the checks became files agrees within 1e-9, every figure has its verdict, and the results hold nothing else new but the kit check's arc labels} -body {
+    set old [dict get $before results]
+    set a [result_numbers [dict get $old results]]
+    set b [result_numbers [dict get $res results]]
+    # the run's own counts and records of the machine; the enable's slew is
+    # named for its role, no longer for the latch's pin
+    lassign [compare_numbers $a $b 1e-9 {^/(runs|hits|core_s|provenance)(/|$)} {sleep_b_slew enable_slew}] n missing differing extra
+    set fa [lsort -index 0 [dict get $old figures]]
+    set fb [lsort -index 0 [dict get $res figures]]
+    list [expr {$n > 40000}] [lrange $missing 0 5] [lrange $differing 0 5] \
+        [lsearch -all -inline -not -regexp $extra {^/libs/[^/]+/kit/labels/}] [llength $fa] [expr {$fa eq $fb}]
+} -result {1 {} {} {} 314 1}
+
+# Each table row of the report before: in the report now as it was, but for
+# the two tables split in two (OpenSTA's read and lint; Yosys and the latch
+# path) and the planted faults' (a column naming the check).
+proc report_rows {text} {
+    lmap l [split $text \n] { expr {[string match "| *" $l] && ![string match "|---*" $l] ? $l : [continue]} }
+}
+test ci-sample-6.4 {every row of the report's tables as verified before the checks became files is in the report now, but for the three tables whose columns changed, whose figures ci-sample-6.3 compares} -body {
+    set now [report_rows [read_text [file join $outdir report.md]]]
+    # the planted faults' rows without the column naming the check
+    set now [concat $now [lmap l $now { expr {[regexp {^\| (\S+) \| (entries|caps|constraints) \| (.*)$} $l -> f c rest] ? "| $f | $rest" : [continue]} }]]
+    set old [report_rows [dict get $before report]]
+    set gone [lmap l $old { expr {$l in $now ? [continue] : $l} }]
+    set other [lmap l $gone {
+        expr {[regexp {^\| lithe_\S+ \| (0 \| 0 \| 1 \| 0 \| pass|OpenSTA latch_path: .*) \|$} $l]
+            || $l in {{| library | exit | Warning/Error lines | sentinel | lint problems | verdict |} {| fault | library | change | expected | failures on the target | failures elsewhere | points | verdict |}} ? [continue] : $l}
+    }]
+    list [expr {[llength $old] > 250}] [llength $gone] $other
+} -result {1 12 {}}
 
 # Structure from the kit's cell, never its tables.
 set kitlib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
@@ -361,7 +403,7 @@ test ci-sample-10.2 {setup + hold of the same data edge is positive at every ent
     set n 0
     foreach f [lsort [dict keys $first]] {
         if {![string match *.lib $f]} continue
-        set c [dict get [lithe::libinfo::read [file join $outdir $f]] cells $latch]
+        set c [dict get [lithe_verify::libinfo::read [file join $outdir $f]] cells $latch]
         set t {}
         foreach con [dict get $c constraints] { dict set t [dict get $con timing_type] [dict get $con tables] }
         foreach q {rise_constraint fall_constraint} {

@@ -1,6 +1,6 @@
 # Bad input: a clear, numbered error naming the file, line or object.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
-package require lithe::libinfo
+package require lithe_verify::libinfo
 
 set dir [test_dir errors]
 set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4
@@ -71,6 +71,12 @@ test errors-9 {verify on a folder whose manifest lists a library that is not the
     close $f
     script_error v.tcl "set_kit sky130A -corner tt -vdd 1.8\nverify -dir emptyout\n"
 } -match glob -result {1 *v.tcl:2: Error 6020: verify: the manifest lists lithe_x.lib, which is not in emptyout*}
+
+test errors-9.1 {verify's designs: not a key-value list, a key missing, a file that cannot be read; each refused before any check starts, naming the option} -body {
+    list [script_error v1.tcl "verify -dir emptyout -synth_design {verilog}\n"] \
+        [script_error v2.tcl "verify -dir emptyout -latch_path {verilog x.v sdc x.sdc top t port_top p}\n"] \
+        [script_error v3.tcl "verify -dir emptyout -synth_design {verilog nowhere.v top t functions A}\n"]
+} -match glob -result {{1 *v1.tcl:1: Error 1803: verify: -synth_design 'verilog' is not a list of keys and values*} {1 *v2.tcl:1: Error 1804: verify: -latch_path lacks 'instance' (it needs verilog, sdc, top, port_top, instance)*} {1 *v3.tcl:1: Error 1805: verify: -synth_design verilog nowhere.v cannot be read*}}
 
 test errors-10 {a malformed Liberty names the file and line} -body {
     set bad [file join $dir bad.lib]
@@ -163,7 +169,7 @@ write_liberty -dir out/half
 "] rc out
     set libs [lsort [glob -nocomplain -tails -directory [file join $dir out half] *.lib]]
     list $rc $libs [lmap l $libs {
-        expr {[dict get [lithe::libinfo::read [file join $dir out half $l]] temp]}
+        expr {[dict get [lithe_verify::libinfo::read [file join $dir out half $l]] temp]}
     }]
 } -result {0 {lithe_sky130_fd_sc_hd__tt_025p5C_1v80.lib lithe_sky130_fd_sc_hd__tt_026C_1v80.lib} {25.5 26.0}}
 

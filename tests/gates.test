@@ -4,7 +4,7 @@
 # the functions the verifier's verdicts and the characteriser's checks use;
 # no simulator runs here.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
-package require lithe::verify
+package require lithe_verify::verify
 
 set dir [test_dir gates]
 
@@ -20,7 +20,7 @@ proc pct_cases {bound floor ref} {
     set out {}
     foreach k {1.001 0.999} {
         foreach side {1 -1} {
-            lappend out [dict get [lithe::gates::within [at_share $ref $bound $floor $k $side] $ref $bound $floor] ok]
+            lappend out [dict get [lithe_verify::gates::within [at_share $ref $bound $floor $k $side] $ref $bound $floor] ok]
         }
     }
     return $out
@@ -30,8 +30,8 @@ proc floor_ref {bound floor} { return [expr {0.5 * $floor / $bound}] }
 
 # 1. Points the tables never saw (midpoints, seeded random points):
 # max(5%, 2 ps) on OpenSTA against the verifier's run.
-set ub $lithe::verify::unseen_bound
-set uf $lithe::verify::unseen_floor
+set ub $lithe_verify::gates::unseen_bound
+set uf $lithe_verify::gates::unseen_floor
 test gates-unseen-pct "unseen points: 5%: 0.1% past fails, 0.1% inside passes, above and below" -body {
     pct_cases $ub $uf 1e-9
 } -result {0 0 1 1}
@@ -39,37 +39,37 @@ test gates-unseen-floor "unseen points: floor 2 ps: 0.1% past fails, 0.1% inside
     pct_cases $ub $uf [floor_ref $ub $uf]
 } -result {0 0 1 1}
 test gates-unseen-values {the unseen-point bound is the specification's, and no class bound} -body {
-    list [expr {$lithe::verify::unseen_bound == [lithe::spec::get figure unseen bound]}] \
-        [expr {$lithe::verify::unseen_floor == [lithe::spec::get figure unseen floor]}] [info exists lithe::verify::class_bound]
+    list [expr {$lithe_verify::gates::unseen_bound == [lithe::spec::get figure unseen bound]}] \
+        [expr {$lithe_verify::gates::unseen_floor == [lithe::spec::get figure unseen floor]}] [info exists lithe_verify::gates::class_bound]
 } -result {1 1 0}
 
 # 2. Table entries against the verifier's own runs at their indices, and
 # pin capacitance against its constant-current measurement.
 test gates-entry-pct {entry bound 0.1%: past fails, inside passes, above and below} -body {
-    pct_cases $lithe::verify::entry_bound $lithe::verify::entry_floor 0.3e-9
+    pct_cases $lithe_verify::gates::entry_bound $lithe_verify::gates::entry_floor 0.3e-9
 } -result {0 0 1 1}
 test gates-entry-floor {entry floor 0.01 ps: past fails, inside passes, above and below} -body {
-    pct_cases $lithe::verify::entry_bound $lithe::verify::entry_floor \
-        [floor_ref $lithe::verify::entry_bound $lithe::verify::entry_floor]
+    pct_cases $lithe_verify::gates::entry_bound $lithe_verify::gates::entry_floor \
+        [floor_ref $lithe_verify::gates::entry_bound $lithe_verify::gates::entry_floor]
 } -result {0 0 1 1}
 test gates-cap-pct {pin capacitance against the verifier's run, 5%: past fails, inside passes, above and below} -body {
-    pct_cases $lithe::verify::cap_bound 0.0 0.011
+    pct_cases $lithe_verify::gates::cap_bound 0.0 0.011
 } -result {0 0 1 1}
 test gates-cap-values {the capacitance bounds are the specification's: against the verifier, and against the kit with each netlist} -body {
-    list [expr {$lithe::verify::cap_bound == [lithe::spec::get figure pin_cap bound]}] \
-        [expr {[dict get $lithe::verify::kit_cap_bound extracted] == [lithe::spec::get figure kit_cap_extracted bound]}] \
-        [expr {[dict get $lithe::verify::kit_cap_bound plain] == [lithe::spec::get figure kit_cap_plain bound]}]
+    list [expr {$lithe_verify::gates::cap_bound == [lithe::spec::get figure pin_cap bound]}] \
+        [expr {[dict get $lithe_verify::gates::kit_cap_bound extracted] == [lithe::spec::get figure kit_cap_extracted bound]}] \
+        [expr {[dict get $lithe_verify::gates::kit_cap_bound plain] == [lithe::spec::get figure kit_cap_plain bound]}]
 } -result {1 1 1}
 foreach mode {extracted plain} {
     test gates-kit-cap-$mode "pin capacitance against the kit ($mode): 0.1% past fails, 0.1% inside passes, above and below" -body {
-        pct_cases [dict get $lithe::verify::kit_cap_bound $mode] 0.0 0.0102
+        pct_cases [dict get $lithe_verify::gates::kit_cap_bound $mode] 0.0 0.0102
     } -result {0 0 1 1}
 }
 
 # 3. Median against the kit: 10% extracted, 25% plain.  LITHE's tables a
 # uniform factor off the kit's, above and below.
 foreach {mode} {extracted plain} {
-    set b [dict get $lithe::verify::kit_bound $mode]
+    set b [dict get $lithe_verify::gates::kit_bound $mode]
     test gates-kit-$mode "median vs kit ($mode, [expr {$b * 100}]%): 0.1% past fails, 0.1% inside passes, above and below" -body {
         set kit {{0.1 0.2 0.3} {0.4 0.5 0.6}}
         set out {}
@@ -77,17 +77,17 @@ foreach {mode} {extracted plain} {
             foreach side {1 -1} {
                 set f [expr {1 + $side * $k * $b}]
                 set mine [lmap row $kit {lmap v $row {expr {$v * $f}}}]
-                lappend out [dict get [lithe::gates::median_within [lithe::gates::rel_errors $mine $kit] $b] ok]
+                lappend out [dict get [lithe_verify::gates::median_within [lithe_verify::gates::rel_errors $mine $kit] $b] ok]
             }
         }
         set out
     } -result {0 0 1 1}
 }
 test gates-kit-values {the kit bounds are the specification's, the class bound on the extracted netlists (C only and rc) alone} -body {
-    list [expr {[dict get $lithe::verify::kit_bound extracted] == [lithe::spec::get figure kit_extracted bound]}] \
-        [expr {[dict get $lithe::verify::kit_bound plain] == [lithe::spec::get figure kit_plain bound]}] \
-        [expr {[dict get $lithe::verify::kit_class_bound extracted] == [lithe::spec::get figure kit_single_finger_rise bound]}] \
-        [dict keys $lithe::verify::kit_class_bound] $lithe::verify::kit_class_tables
+    list [expr {[dict get $lithe_verify::gates::kit_bound extracted] == [lithe::spec::get figure kit_extracted bound]}] \
+        [expr {[dict get $lithe_verify::gates::kit_bound plain] == [lithe::spec::get figure kit_plain bound]}] \
+        [expr {[dict get $lithe_verify::gates::kit_class_bound extracted] == [lithe::spec::get figure kit_single_finger_rise bound]}] \
+        [dict keys $lithe_verify::gates::kit_class_bound] $lithe_verify::gates::kit_class_tables
 } -result {1 1 1 {extracted rc} {cell_rise rise_transition}}
 
 # The class bound, on the kit's own tables of an arc: LITHE's tables the
@@ -111,7 +111,7 @@ proc class_verdict {cell related pin mode q f} {
     set kt [kit_four $cell $related $pin]
     set mine [dict replace $kt $q [lmap row [dict get $kt $q] { lmap v $row { expr {$v * $f} } }]]
     set class [lithe::pullup::single_finger [lithe::pullup::of_kit_cell $::kit $cell $pin]]
-    set g [lithe::verify::kit_arc_verdict $mine $kt [lithe::verify::kit_table_bounds $mode $class]]
+    set g [lithe_verify::check::kit::arc_verdict $mine $kt [lithe_verify::check::kit::table_bounds $mode $class]]
     return [list $class [dict get $g ok]]
 }
 test gates-kit-class {rise_transition of a single-finger cell: 20.1% off fails, 19.9% passes, above and below} -body {
@@ -134,18 +134,18 @@ test gates-kit-class-one-arc {one table of one arc past its bound fails that arc
     set kt [kit_four sky130_fd_sc_hd__lpflow_inputiso1n_1 A X]
     set mine [dict replace $kt rise_transition [lmap row [dict get $kt rise_transition] { lmap v $row { expr {$v * 1.201} } }]]
     set mine [dict replace $mine cell_fall [lmap row [dict get $kt cell_fall] { lmap v $row { expr {$v * 1.099} } }]]
-    set g [lithe::verify::kit_arc_verdict $mine $kt [lithe::verify::kit_table_bounds extracted 1]]
+    set g [lithe_verify::check::kit::arc_verdict $mine $kt [lithe_verify::check::kit::table_bounds extracted 1]]
     list [dict get $g ok] [dict get $g worst] [format %.3f [dict get $g median]] [dict get $g bound]
 } -result {0 rise_transition 0.201 0.2}
 test gates-median {the median of an even count is the mean of the middle two} -body {
-    list [lithe::gates::median {4 1 3 2}] [lithe::gates::median {5 1 3}]
+    list [lithe_verify::gates::median {4 1 3 2}] [lithe_verify::gates::median {5 1 3}]
 } -result {2.5 3}
 
 # 4. The 125 C extrapolation edge, in the characteriser (what libraries and
 # decks say) and in the verifier (what it expects the library to say).
 test gates-extrapolation {125 C: 0.1% under is within the models, at and 0.1% over extrapolate} -body {
     lmap t {124.875 125 125.125} {
-        list [lithe::cond::extrapolated [lithe::cond::make tt 1.8 $t]] [lithe::gates::extrapolated $t]
+        list [lithe::cond::extrapolated [lithe::cond::make tt 1.8 $t]] [lithe_verify::gates::extrapolated $t]
     }
 } -result {{0 0} {1 1} {1 1}}
 
@@ -186,9 +186,9 @@ test gates-limit-tran {a deck asking for one time point over the cap is refused 
          [lithe::limits::tran_points "tran 2p 7.5n\ntran 1p 0.5u\n"]
 } -result {4311 ok 503750}
 test gates-limit-verifier {the verifier's own cap on its decks: one point over is refused (6016)} -body {
-    set cap $lithe::vdeck::max_points
-    list [cmd_error [list lithe::vdeck::check_length deckX "tran 1p [expr {($cap + 1) * 1e-12}]\n"]] \
-         [cmd_error [list lithe::vdeck::check_length deckX "tran 1p [expr {$cap * 1e-12}]\n"]]
+    set cap $lithe_verify::gates::max_points
+    list [cmd_error [list lithe_verify::vdeck::check_length deckX "tran 1p [expr {($cap + 1) * 1e-12}]\n"]] \
+         [cmd_error [list lithe_verify::vdeck::check_length deckX "tran 1p [expr {$cap * 1e-12}]\n"]]
 } -result {6016 ok}
 
 # The kit's own limits, read from the cell: max_capacitance raised to the
@@ -213,15 +213,15 @@ test gates-refine {-refine inserts geometric points into every interval and keep
 # inside the margin on each side of the value; the 5% ruling and the 5 ps
 # floor ruling, positive and negative values.  Values in ns.
 proc constraint_cases {value} {
-    set bound $lithe::vseq::margin_bound
-    set floor [expr {$lithe::vseq::margin_floor / 1e-9}]
+    set bound $lithe_verify::gates::margin_bound
+    set floor [expr {$lithe_verify::gates::margin_floor / 1e-9}]
     set allowed [expr {max($bound * abs($value), $floor)}]
-    set p [lithe::gates::constraint_probes $value $bound $floor]
+    set p [lithe_verify::gates::constraint_probes $value $bound $floor]
     set out {}
     foreach k {1.001 0.999} {
         foreach side {1 -1} {
             set b [expr {$value + $side * $k * $allowed}]
-            lappend out [dict get [lithe::gates::constraint_verdict \
+            lappend out [dict get [lithe_verify::gates::constraint_verdict \
                 [expr {[dict get $p lo] >= $b}] [expr {[dict get $p hi] >= $b}]] ok]
         }
     }
@@ -234,12 +234,12 @@ foreach {name value} {pct 0.3 pct-negative -0.3 floor 0.05 floor-negative -0.02 
 }
 test gates-constraint-probes {the probes sit at the value -/+ max(5%, 5 ps): 0.3 ns -> 15 ps, 0.05 ns -> 5 ps} -body {
     lmap v {0.3 0.05} {
-        set p [lithe::gates::constraint_probes $v 0.05 0.005]
+        set p [lithe_verify::gates::constraint_probes $v 0.05 0.005]
         format "%.4f %.4f" [dict get $p lo] [dict get $p hi]
     }
 } -result {{0.2850 0.3150} {0.0450 0.0550}}
 test gates-constraint-values {the margin and the criterion are the specification's: 5% with a 5 ps floor; 10% of VDD, 1.10 times the relaxed delay, settled 1 ns after the last ramp} -body {
-    list $lithe::vseq::margin_bound $lithe::vseq::margin_floor $lithe::vseq::level $lithe::vseq::pushout $lithe::vseq::settle
+    list $lithe_verify::gates::margin_bound $lithe_verify::gates::margin_floor $lithe_verify::gates::level $lithe_verify::gates::pushout $lithe_verify::gates::settle
 } -result {0.05 5e-12 0.10 1.10 1e-9}
 # 8b. The unseen points of the constraint tables: every arithmetic midpoint
 # between adjacent indices, the value there the table's bilinear
@@ -255,7 +255,7 @@ test gates-constraint-unseen-points {unseen points: (n1-1)(n2-1) midpoints per t
     set out {}
     foreach con [list [unseen_con setup_falling [dict create rise_constraint $unseen_rows fall_constraint $unseen_rows]] \
                       [unseen_con min_pulse_width [dict create rise_constraint {{0.2 0.3 0.5}}] {}]] {
-        set pts [lithe::vseq::unseen_points $con]
+        set pts [lithe_verify::latchstim::unseen_points $con]
         set rows [dict get $con tables rise_constraint]
         set bad 0
         foreach p $pts {
@@ -275,14 +275,14 @@ test gates-constraint-unseen-points {unseen points: (n1-1)(n2-1) midpoints per t
 } -result {8 {fall_constraint rise_constraint} {m0_0 m0_1 m1_0 m1_1 m0_0 m0_1 m1_0 m1_1} 0 2 rise_constraint {m0 m1} 0}
 test gates-constraint-unseen-all {unseen points: every midpoint of every table, the same every run} -body {
     set con [unseen_con hold_falling [dict create rise_constraint $unseen_rows fall_constraint $unseen_rows]]
-    set a [lithe::vseq::unseen_points $con]
-    set b [lithe::vseq::unseen_points $con]
+    set a [lithe_verify::latchstim::unseen_points $con]
+    set b [lithe_verify::latchstim::unseen_points $con]
     list [expr {$a eq $b}] [llength [lsort -unique [lmap p $a { lindex $p 0 }]]] [llength $a]
 } -result {1 2 8}
 test gates-constraint-unseen-margin {an unseen point's interpolated value 0.3 ns (5%) and 0.05 ns (5 ps floor): the criterion's edge 0.1% past the margin fails, 0.1% inside passes, above and below} -body {
     set con [unseen_con setup_falling [dict create rise_constraint $unseen_rows]]
     set out {}
-    foreach p [lithe::vseq::unseen_points $con] {
+    foreach p [lithe_verify::latchstim::unseen_points $con] {
         lassign $p q tag s1 s2 v
         if {$tag in {m0_0 m1_1}} { lappend out $tag [format %.4f $v] [constraint_cases $v] }
     }
@@ -290,28 +290,28 @@ test gates-constraint-unseen-margin {an unseen point's interpolated value 0.3 ns
 } -result {m0_0 0.3000 {0 0 1 1} m1_1 0.0500 {0 0 1 1}}
 test gates-constraint-unseen-figure {the unseen points are a figure of their own: one missing point fails it, the entries' figure stays} -body {
     set m [dict create timing_type setup_falling arc SLEEP_B->D kind setup entries {} fails 0 unseen [dict create entries {} fails 1]]
-    lithe::vseq::figures [dict create name lib constraints [dict create cell [dict create 0 $m]]]
+    lithe_verify::check::constraints::figures [dict create libs [list [dict create name lib constraints [dict create cell [dict create 0 $m]]]]]
 } -result {{{constraints lib cell setup_falling SLEEP_B->D} 1} {{constraints unseen lib cell setup_falling SLEEP_B->D} 0}}
 test gates-latch-level {the output's level when settled, within 10% of VDD: 0.1% past fails, 0.1% inside passes, above and below} -body {
     set out {}
     foreach k {1.001 0.999} {
         foreach side {1 -1} {
             set final [expr {1.8 + $side * $k * 0.1 * 1.8}]
-            lappend out [dict get [lithe::gates::latch_capture $final 1.8 1.8 0.1e-9 0.1e-9 0.10 1.10] ok]
+            lappend out [dict get [lithe_verify::gates::latch_capture $final 1.8 1.8 0.1e-9 0.1e-9 0.10 1.10] ok]
         }
     }
     set out
 } -result {0 0 1 1}
 test gates-latch-pushout {the delay at most 1.10 times the relaxed one: a pushout 0.1% past fails, 0.1% inside passes} -body {
     lmap k {1.001 0.999} {
-        dict get [lithe::gates::latch_capture 0.0 0.0 1.8 [expr {0.2e-9 * (1 + 0.10 * $k)}] 0.2e-9 0.10 1.10] ok
+        dict get [lithe_verify::gates::latch_capture 0.0 0.0 1.8 [expr {0.2e-9 * (1 + 0.10 * $k)}] 0.2e-9 0.10 1.10] ok
     }
 } -result {0 1}
 test gates-latch-glitch {hold: the output's excursion from the held level at most 10% of VDD: 0.1% past fails, 0.1% inside passes, up and down} -body {
     set out {}
     foreach k {1.001 0.999} {
-        lappend out [dict get [lithe::gates::latch_keep 0.0 [expr {$k * 0.18}] 0.0 1.8 0.10] ok]
-        lappend out [dict get [lithe::gates::latch_keep [expr {1.8 - $k * 0.18}] 1.8 1.8 1.8 0.10] ok]
+        lappend out [dict get [lithe_verify::gates::latch_keep 0.0 [expr {$k * 0.18}] 0.0 1.8 0.10] ok]
+        lappend out [dict get [lithe_verify::gates::latch_keep [expr {1.8 - $k * 0.18}] 1.8 1.8 1.8 0.10] ok]
     }
     set out
 } -result {0 0 1 1}

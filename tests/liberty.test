@@ -3,7 +3,7 @@
 # time_unit 1ps among others, each read with exit 0), on a sample LITHE
 # library and planted faults.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
-package require lithe::verify
+package require lithe_verify::verify
 
 set dir [test_dir liberty]
 set sample [file join $::root tests cases lithe_sky130_fd_sc_hd__tt_150C_1v80.lib]
@@ -20,7 +20,7 @@ proc variant {name from to} {
 }
 
 test liberty-1 {the verifier reads units, temperature, the extrapolation mark, functions and arcs from the file} -body {
-    set i [lithe::libinfo::read $sample]
+    set i [lithe_verify::libinfo::read $sample]
     list [dict get $i units] [expr {[dict get $i temp]}] [dict get $i extrapolated] \
         [llength [dict get $i cells sky130_fd_sc_hd__lpflow_clkinvkapwr_4 arcs]] \
         [dict get $i cells sky130_fd_sc_hd__lpflow_isobufsrc_1 functions] \
@@ -37,8 +37,8 @@ test liberty-1.1 {the sample's delay tables are 13 x 13 (the kit's grid refined 
 } -result {del_1_13_13 13 13 input_net_transition}
 
 test liberty-2 {the sample is lint-clean and OpenSTA reads it without a message} -body {
-    set s [lithe::signoff::sta_read $sample]
-    list [dict get [lithe::signoff::lint $sample] problems] [dict get $s ok]
+    set s [lithe_verify::check::sta_read::read_lib $sample]
+    list [dict get [lithe_verify::check::lint::lint $sample] problems] [dict get $s ok]
 } -result {{} 1}
 
 foreach {name from to expect} {
@@ -52,7 +52,7 @@ foreach {name from to expect} {
 } {
     test liberty-lint-$name "lint catches $name, which OpenSTA would accept" -body {
         set p [variant $name $from $to]
-        join [dict get [lithe::signoff::lint $p] problems] \n
+        join [dict get [lithe_verify::check::lint::lint $p] problems] \n
     } -match glob -result $expect
 }
 

@@ -28,15 +28,15 @@ proc cells {line} {
     lmap c [lrange [split $line |] 1 end-1] { string trim $c }
 }
 
-# The rows of the tables of the report's section "## N." whose header holds
-# column: {column-value row}.  A table is a run of lines starting with "|":
+# The rows of the tables of the report's section whose title starts with
+# title ("## N. title..."), whose header holds column: {column-value row}.  A table is a run of lines starting with "|":
 # its header, a rule, then its rows.
-proc section_rows {text n column} {
+proc section_rows {text title column} {
     set out {}
     set in 0
     set table {}
     foreach l [concat [split $text \n] {""}] {
-        if {[string match "## *" $l]} { set in [string match "## $n. *" $l] }
+        if {[string match "## *" $l]} { set in [string match "## *. $title*" $l] }
         if {$in && [string match "|*" $l]} {
             lappend table [cells $l]
             continue
@@ -93,24 +93,24 @@ proc coverage {rows k} {
     return [list [llength $out] [lsort -unique $out]]
 }
 
-test longform-5 {every table entry of every arc of the five libraries checked against the verifier's runs (section 5)} -body {
-    coverage [section_rows $text 5 "entries checked / in the tables"] entries
+test longform-5 {every table entry of every arc of the five libraries checked against the verifier's runs} -body {
+    coverage [section_rows $text {Table entries} "entries checked / in the tables"] entries
 } -result {60 1}
 
-test longform-6 {every midpoint and random point of every arc checked against OpenSTA (section 7)} -body {
-    coverage [section_rows $text 7 "points checked / midpoints and random points"] points
+test longform-6 {every midpoint and random point of every arc checked against OpenSTA} -body {
+    coverage [section_rows $text {OpenSTA's interpolation} "points checked / midpoints and random points"] points
 } -result {60 1}
 
-test longform-7 {every setup, hold and pulse-width entry and midpoint of every library checked by the criterion (section 8)} -body {
-    list [coverage [section_rows $text 8 "entries checked / in the tables"] e] \
-        [coverage [section_rows $text 8 "midpoints checked / in the tables"] m]
+test longform-7 {every setup, hold and pulse-width entry and midpoint of every library checked by the criterion} -body {
+    list [coverage [section_rows $text {Latch constraints} "entries checked / in the tables"] e] \
+        [coverage [section_rows $text {Latch constraints} "midpoints checked / in the tables"] m]
 } -result {{15 1} {15 1}}
 
 # The kit medians that miss their bound: in tests/unmet.tsv with the same
 # value and table, and every listed one missing in the report.
 proc report_misses {text mode} {
     set out {}
-    foreach r [section_rows $text 4 "figure (worst table)"] {
+    foreach r [section_rows $text {Against the kit} "figure (worst table)"] {
         lassign $r fig c
         lassign $c temp cell arc netlist
         if {$netlist ne $mode || [lindex $c end] eq "pass"} continue
@@ -154,9 +154,9 @@ test longform-rc-2 {the rc job's libraries: every entry, midpoint and constraint
             if {[lsearch -glob $c "SPICE at the kit's points"] < 0 && [lsearch -glob $c "library"] < 0} { lappend failing $line }
         }
     }
-    list [coverage [section_rows $rc_text 5 "entries checked / in the tables"] e] \
-        [coverage [section_rows $rc_text 7 "points checked / midpoints and random points"] p] \
-        [coverage [section_rows $rc_text 8 "entries checked / in the tables"] c] $failing
+    list [coverage [section_rows $rc_text {Table entries} "entries checked / in the tables"] e] \
+        [coverage [section_rows $rc_text {OpenSTA's interpolation} "points checked / midpoints and random points"] p] \
+        [coverage [section_rows $rc_text {Latch constraints} "entries checked / in the tables"] c] $failing
 } -result {{24 1} {24 1} {6 1} {}}
 
 test longform-rc-3 {the rc libraries' kit medians that miss their bound are exactly the ones the row of the main job on the rc netlist lists; its plain-netlist ones those of the plain row} -body {
@@ -179,7 +179,7 @@ proc kit_doc_rows {} {
     return $out
 }
 proc report_figure {text temp cell arc mode} {
-    foreach r [section_rows $text 4 "figure (worst table)"] {
+    foreach r [section_rows $text {Against the kit} "figure (worst table)"] {
         lassign $r fig c
         lassign $c t cl a m
         if {$t eq $temp && $cl eq "sky130_fd_sc_hd__lpflow_$cell" && $a eq $arc && $m eq $mode} {
@@ -202,7 +202,7 @@ test longform-kit-doc {doc/kit-agreement.md section 4: every arc at 25 and 100 C
 
 test longform-9 {every planted fault of the report caught or clean as expected, on points the check simulated} -body {
     set out {}
-    foreach r [section_rows $text 9 "points"] {
+    foreach r [section_rows $text {Planted faults} "points"] {
         lassign $r pts c
         regexp {^(\d+) / (\d+)$} $pts -> a b
         lappend out [list [expr {$a == $b && $a > 0}] [lindex $c end]]

@@ -10,6 +10,7 @@ proc error_sites {} {
     set files [concat [glob -directory [file join $::root lib lithe] *.tcl] \
         [glob -directory [file join $::root lib lithe procedures] *.tcl] \
         [glob -directory [file join $::root lib lithe_verify] *.tcl] \
+        [glob -directory [file join $::root lib lithe_verify checks] *.tcl] \
         [list [file join $::root bin lithe]]]
     foreach f $files {
         set rel [string range $f [string length $::root/] end]

@@ -29,7 +29,7 @@ test plain-1 {points the tables never saw: within max(5%, 2 ps) at every tempera
 
 test plain-2 {planted faults on the plain libraries: caught on the faulty arc, entry or pin alone, nothing elsewhere; one entry fault at every temperature but 25 C} -body {
     planted_summary $R
-} -result {{swap_rise_fall caught 1 1 0} {unit_1000 caught 1 1 0} {cap_doubled caught 1 1 0} {near_entry caught 1 1 0} {inside_entry clean 1 0 0} {near_entry_floor caught 1 1 0} {near_cap caught 1 1 0} {inside_cap clean 1 0 0} {near_entry_above_n40C caught 1 1 0} {near_entry_below_100C caught 1 1 0} {near_entry_above_125C caught 1 1 0} {near_entry_below_150C caught 1 1 0}}
+} -result {{swap_rise_fall caught 1 1 0} {unit_1000 caught 1 1 0} {near_entry caught 1 1 0} {inside_entry clean 1 0 0} {near_entry_floor caught 1 1 0} {near_entry_above_n40C caught 1 1 0} {near_entry_below_100C caught 1 1 0} {near_entry_above_125C caught 1 1 0} {near_entry_below_150C caught 1 1 0} {cap_doubled caught 1 1 0} {near_cap caught 1 1 0} {inside_cap clean 1 0 0}}
 
 test plain-2.1 {every planted fault sits on points the check simulates} -body {
     lsort -unique [lmap x [dict get $R planted faults] { expr {[dict get $x points] > 0 && [dict get $x simulated] == [dict get $x points]} }]

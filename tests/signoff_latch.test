@@ -5,14 +5,16 @@
 # OpenSTA reads shifted just past that bound fail, a shift inside it passes.
 # (tests/spec.test holds latch_path.sdc to the specification's values.)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
-package require lithe::verify
+package require lithe_verify::verify
 
 set dir [test_dir signoff_latch]
 set cases [file join $::root tests cases]
 set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
 # the test case's constraints, as the specification states them
 set spec [lithe::spec::get case latch_path]
-set bound [list $lithe::signoff::latch_bound $lithe::signoff::latch_floor]
+set bound [list $lithe_verify::gates::latch_bound $lithe_verify::gates::latch_floor]
+# the designs the job scripts give verify: $iso_wrapper, $latch_path
+source [file join $cases designs.tcl]
 
 # --- library text helpers --------------------------------------------------
 
@@ -135,23 +137,23 @@ set have [file exists $lithelib]
 # the verifier's report on it: latch.tcl's own verify, or one run here
 set vrc ""
 if {$have && ![file exists [file join $outdir results.dict]]} {
-    lassign [run_lithe $dir [write_script $dir verify_latch.tcl "verify -dir out/latch\n"]] vrc vout
+    lassign [run_lithe $dir [write_script $dir verify_latch.tcl "source [list [file join $cases designs.tcl]]\nverify -dir out/latch -synth_design \$iso_wrapper -latch_path \$latch_path\n"]] vrc vout
 }
 set withcells ""
 if {$have} { set withcells [merged latch_with_iso $lithelib $sample] }
 
 test latch-signoff-0 {LITHE wrote the latch's library at 25 C with the latch and its setup and hold tables} -body {
     if {!$have} { return "no $lithelib; lithe exit $rc: [string range $out end-600 end]" }
-    set s [lithe::signoff::lib_summary [read_text $lithelib]]
+    set s [lithe_verify::check::synth::lib_summary [read_text $lithelib]]
     set probs {}
-    set t [lithe::signoff::latch_tables $lithelib probs]
-    list [dict get $s latches] [lsort [dict keys $t]] $probs
-} -result [list $latch {{hold_falling fall_constraint} {hold_falling rise_constraint} {setup_falling fall_constraint} {setup_falling rise_constraint}} {}]
+    lassign [lithe_verify::check::latch_path::latch_tables $lithelib $latch probs] din en t
+    list [dict get $s latches] $din $en [lsort [dict keys $t]] $probs
+} -result [list $latch D SLEEP_B {{hold_falling fall_constraint} {hold_falling rise_constraint} {setup_falling fall_constraint} {setup_falling rise_constraint}} {}]
 
 # --- (a) Yosys + ABC --------------------------------------------------------
 
 test latch-signoff-a1 {Yosys maps iso_wrapper_latch: the latch onto inputisolatch_1 (count >= 1), the rest by ABC, check -assert passes} -body {
-    set r [lithe::signoff::yosys_map $withcells]
+    set r [lithe_verify::check::synth::yosys_map $withcells $iso_wrapper]
     set n [expr {[dict exists $r cells $latch] ? [dict get $r cells $latch] : 0}]
     list [dict get $r design] [expr {$n >= 1}] [dict get $r checks latches] \
         [dict get $r checks check_assert] [dict get $r checks foreign] [dict get $r ok] \
@@ -159,7 +161,7 @@ test latch-signoff-a1 {Yosys maps iso_wrapper_latch: the latch onto inputisolatc
 } -result {iso_wrapper_latch 1 {expected 1 found 1} pass {} 1 1}
 
 test latch-signoff-a2 {the library as LITHE wrote it: the latch mapped onto inputisolatch_1 (count >= 1), check -assert passes} -body {
-    set r [lithe::signoff::yosys_map $lithelib]
+    set r [lithe_verify::check::synth::yosys_map $lithelib $iso_wrapper]
     set n [expr {[dict exists $r cells $latch] ? [dict get $r cells $latch] : 0}]
     list [expr {$n >= 1}] [dict get $r checks check_assert] [dict get $r ok]
 } -result {1 pass 1}
@@ -170,7 +172,7 @@ test latch-signoff-a3 {a library with the isolation functions and no latch maps 
     # the sample without its latch cell
     set text [read_text $sample]
     lassign [dict get [spans $text cell] $latch] cs ce
-    set r [lithe::signoff::yosys_map [write_lib nolatch "[string range $text 0 [expr {$cs - 1}]][string range $text [expr {$ce + 1}] end]"]]
+    set r [lithe_verify::check::synth::yosys_map [write_lib nolatch "[string range $text 0 [expr {$cs - 1}]][string range $text [expr {$ce + 1}] end]"] $iso_wrapper]
     list [dict get $r design] [dict get $r checks latches] [dict get $r checks check_assert] [dict get $r ok]
 } -result {iso_wrapper {expected 0 found 0} pass 1}
 
@@ -178,28 +180,28 @@ test latch-signoff-a4 {a latch whose enable is inverted is not taken for the act
     set text [read_text $withcells]
     if {![regexp {enable\s*:\s*"?SLEEP_B"?\s*;} $text m]} { return "no enable in $withcells" }
     set p [write_lib latch_inverted [string map [list $m {enable : "!SLEEP_B";}] $text]]
-    list [dict get [lithe::signoff::lib_summary [read_text $p]] latches] [dict get [lithe::signoff::yosys_map $p] design]
+    list [dict get [lithe_verify::check::synth::lib_summary [read_text $p]] latches] [dict get [lithe_verify::check::synth::yosys_map $p $iso_wrapper] design]
 } -result {{} iso_wrapper}
 
 # --- (b) OpenSTA through the latch ------------------------------------------
 
 test latch-signoff-b1 {OpenSTA reports setup and hold at the latch's D, D rising and falling, each within 1% or 1 ps of the library's table at OpenSTA's slews} -body {
-    set r [lithe::signoff::latch_path $withcells]
+    set r [lithe_verify::check::latch_path::latch_path $latch_path $withcells]
     list [dict get $r design] [verdicts $r] [dict get $r problems] [dict get $r ok]
 } -result {latch_path {{setup_rise 1 1 1} {setup_fall 1 1 1} {hold_rise 1 1 1} {hold_fall 1 1 1}} {} 1}
 
 test latch-signoff-b2 {the checks read the closing (falling) SLEEP_B edge at the spec's falling transition, and D's slew from the launching inputiso1n} -body {
-    set r [lithe::signoff::latch_path $withcells]
+    set r [lithe_verify::check::latch_path::latch_path $latch_path $withcells]
     set fall [dict get $spec clock_transition fall]
     lmap {k c} [dict get $r checks] {
         list $k [dict get $c timing_type] [dict get $c clock_edge] \
-            [expr {abs([dict get $c sleep_b_slew] - $fall) <= 1e-6}] \
+            [expr {abs([dict get $c enable_slew] - $fall) <= 1e-6}] \
             [expr {[dict get $c d_slew] > 0 && [dict get $c d_slew] != [dict get $spec input_transition]}]
     }
 } -result {{setup_rise setup_falling fall 1 1} {setup_fall setup_falling fall 1 1} {hold_rise hold_falling fall 1 1} {hold_fall hold_falling fall 1 1}}
 
 test latch-signoff-b3 {the library as LITHE wrote it: the checks agree within the bound whatever drives D} -body {
-    set r [lithe::signoff::latch_path $lithelib]
+    set r [lithe_verify::check::latch_path::latch_path $latch_path $lithelib]
     list [verdicts $r] [dict get $r ok]
 } -result {{{setup_rise 1 1 1} {setup_fall 1 1 1} {hold_rise 1 1 1} {hold_fall 1 1 1}} 1}
 
@@ -228,7 +230,7 @@ foreach {type kind} {setup_falling setup hold_falling hold} {
     } {
         test latch-signoff-c-$kind-$tag "$type tables shifted by [expr {$amount * 100}]% or [expr {$floor * 1000}] ps, whichever is more: its two checks fail by a share >= $least, the $other checks pass" -body {
             set p [shifted ${kind}_$tag $withcells $type past $amount $floor]
-            set r [lithe::signoff::latch_path $p $withcells]
+            set r [lithe_verify::check::latch_path::latch_path $latch_path $p $withcells]
             set out {}
             dict for {k c} [dict get $r checks] {
                 lappend out [list $k [dict get $c ok] [expr {[string match $kind* $k] ? [dict get $c share] >= $least : [dict get $c share] <= 0.01}]]
@@ -240,7 +242,7 @@ foreach {type kind} {setup_falling setup hold_falling hold} {
     foreach {tag amount most} {plus0.5 0.005 0.51 minus0.9 -0.009 0.91} {
         test latch-signoff-c-$kind-$tag "$type tables shifted by [expr {$amount * 100}]%: every check passes, the shifted ones at a share <= $most" -body {
             set p [shifted ${kind}_$tag $withcells $type rel $amount]
-            set r [lithe::signoff::latch_path $p $withcells]
+            set r [lithe_verify::check::latch_path::latch_path $latch_path $p $withcells]
             list [verdicts $r $most] [dict get $r ok]
         } -result {{{setup_rise 1 1 1} {setup_fall 1 1 1} {hold_rise 1 1 1} {hold_fall 1 1 1}} 1}
     }
@@ -256,7 +258,7 @@ test latch-signoff-interp {bilinear interpolation and extrapolation reproduce f 
     set rows [lmap x $xs { lmap y $ys { expr {1 + 2*$x - 3*$y + 4*$x*$y} } }]
     set worst 0.0
     foreach {x y} {0.3 0.03 0.01 0.02 1.5 1.5 0.7 1.0 0.001 0.01 2.0 0.1 0.2 3.0} {
-        set got [lithe::signoff::bilinear $xs $ys $rows $x $y]
+        set got [lithe_verify::table::bilinear $xs $ys $rows $x $y]
         set worst [expr {max($worst, abs($got - (1 + 2*$x - 3*$y + 4*$x*$y)))}]
     }
     expr {$worst <= 1e-12}

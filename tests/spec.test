@@ -7,12 +7,12 @@
 # numbered errors.  No simulator runs here.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require lithe::spec
-package require lithe::verify
+package require lithe_verify::verify
 package require lithe::latchprobe
 package require lithe::bisect
 package require lithe::limits
 package require lithe::cond
-package require lithe::libinfo
+package require lithe_verify::libinfo
 
 set dir [test_dir spec]
 set cases [file join $::root tests cases]

@@ -3,9 +3,15 @@
 # a plan and a collect step, every user command declares its arguments.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 
+# Every file of the verifier: its folder and its checks.
+proc verifier_files {} {
+    return [lsort [concat [glob -directory [file join $::root lib lithe_verify] *.tcl] \
+        [glob -directory [file join $::root lib lithe_verify checks] *.tcl]]]
+}
+
 test structure-1 {the verifier uses none of the characteriser's stateful packages (definition, procedures, tables, writer, commands)} -body {
     set hits {}
-    foreach f [glob -directory [file join $::root lib lithe_verify] *.tcl] {
+    foreach f [verifier_files] {
         set n 0
         foreach line [split [read_text $f] \n] {
             incr n
@@ -37,5 +43,142 @@ test structure-3 {every user command is defined in commands.tcl and declares its
     }
     set out
 } -result {{set_kit 1 1} {set_work_dir 1 1} {define_cell 1 1} {define_arc 1 1} {set_grid 1 1} {set_temperature_sweep 1 1} {set_sim_option 1 1} {characterize 1 1} {write_liberty 1 1} {verify 1 1}}
+
+# --- the verifier's own package tree -----------------------------------------
+
+package require lithe_verify::verify
+
+test structure-4 {every file of lib/lithe_verify/checks is a registered check, and every registered check a file} -body {
+    set files [lsort [lmap f [glob -tails -directory [file join $::root lib lithe_verify checks] *.tcl] { file rootname $f }]]
+    set names [lithe_verify::registry::names]
+    list [expr {[llength $files] >= 11}] [expr {$files eq [lsort $names]}] \
+        [lmap n $names { expr {[lithe_verify::registry::has $n markdown] ? [continue] : $n} }]
+} -result {1 1 {}}
+
+test structure-4.1 {the report numbers its sections by the registry's order, one per check and the cache last} -body {
+    set titles [lmap n [lithe_verify::registry::names] { lithe_verify::registry::attr $n title }]
+    set orders [lmap n [lithe_verify::registry::names] { lithe_verify::registry::attr $n order }]
+    list [expr {$orders eq [lsort -integer -unique $orders]}] [llength [lsort -unique $titles]] [llength $titles]
+} -result [list 1 [llength [lithe_verify::registry::names]] [llength [lithe_verify::registry::names]]]
+
+test structure-4.2 {a check registering without its order, title or report section, or with a step the registry does not know, is refused by number; two checks' decks with one id too} -body {
+    set out {}
+    foreach attrs {{title t markdown m} {order 1 markdown m} {order 1 title t} {order 1 title t markdown m judgement j}} {
+        catch {lithe_verify::registry::register planted $attrs} msg
+        lappend out [string range $msg 0 10]
+    }
+    # two planted checks giving one deck id: refused before any run
+    set saved $lithe_verify::registry::checks
+    try {
+        set lithe_verify::registry::checks {}
+        foreach n {one two} {
+            lithe_verify::registry::register $n {order 1 title t markdown m jobs {apply {{V infos} { return {jobs {{verify/x "* deck"}} plan {}} }}}}
+        }
+        catch {lithe_verify::rounds::run {} {} {one two} planted} msg
+        lappend out $msg
+    } finally {
+        set lithe_verify::registry::checks $saved
+    }
+    list $out [llength [lithe_verify::registry::names]]
+} -result [list {{Error 6501:} {Error 6501:} {Error 6501:} {Error 6502:} {Error 6503: verify: checks one and two both have a deck verify/x}} [llength [lsort [glob -directory [file join $::root lib lithe_verify checks] *.tcl]]]]
+
+# The package graph of lib/: package -> the packages its file requires; a
+# name built at run time (lithe_verify::check::[...], lithe::proc::[...])
+# stands for every package it can name.
+proc package_graph {} {
+    set files [concat [glob -directory [file join $::root lib lithe] *.tcl] \
+        [glob -directory [file join $::root lib lithe procedures] *.tcl] [verifier_files]]
+    set provides {}
+    set texts {}
+    foreach f $files {
+        set t [read_text $f]
+        if {![regexp -line {^package provide (\S+)} $t -> p]} continue
+        dict set provides $p $f
+        dict set texts $p $t
+    }
+    set g {}
+    dict for {p t} $texts {
+        dict set g $p {}
+        foreach {- r} [regexp -all -inline -line {^\s*package require (\S+)} $t] {
+            if {[regexp {^(.*::)\[} $r -> prefix]} {
+                foreach q [dict keys $provides] {
+                    if {[string match $prefix* $q]} { dict lappend g $p $q }
+                }
+            } elseif {[dict exists $provides $r]} {
+                dict lappend g $p $r
+            }
+        }
+    }
+    return $g
+}
+
+# The cycles of a graph (dict node -> successors), each as a path.
+proc cycles {g} {
+    set out {}
+    set state {}
+    proc visit {n g statevar outvar path} {
+        upvar 1 $statevar state $outvar out
+        dict set state $n 1
+        foreach m [expr {[dict exists $g $n] ? [dict get $g $n] : {}}] {
+            if {[dict exists $state $m] && [dict get $state $m] == 1} {
+                lappend out [concat [lrange $path [lsearch -exact $path $m] end] $n $m]
+            } elseif {![dict exists $state $m]} {
+                visit $m $g state out [concat $path $n]
+            }
+        }
+        dict set state $n 2
+    }
+    foreach n [dict keys $g] {
+        if {![dict exists $state $n]} { visit $n $g state out {} }
+    }
+    return $out
+}
+
+test structure-5 {no package of lib/ requires itself through others: the require graph has no cycle; a planted cycle is found} -body {
+    set g [package_graph]
+    set planted [dict replace $g lithe_verify::gates [concat [dict get $g lithe_verify::gates] lithe_verify::verify]]
+    list [expr {[dict size $g] > 50}] [cycles $g] [expr {[llength [cycles $planted]] > 0}]
+} -result {1 {} 1}
+
+test structure-6 {library code names no lpflow cell and no tests/ path: the designs and cells come from the job script} -body {
+    set hits {}
+    foreach f [concat [glob -directory [file join $::root lib lithe] *.tcl] \
+            [glob -directory [file join $::root lib lithe procedures] *.tcl] [verifier_files]] {
+        set n 0
+        foreach line [split [read_text $f] \n] {
+            incr n
+            if {[regexp {lpflow|tests/} $line]} { lappend hits "[file tail $f]:$n" }
+        }
+    }
+    set hits
+} -result {}
+
+test structure-7 {the verifier is in its own namespace tree: every package and proc of lib/lithe_verify is lithe_verify::*} -body {
+    set bad {}
+    foreach f [verifier_files] {
+        set t [read_text $f]
+        if {[file tail $f] eq "pkgIndex.tcl"} continue
+        if {![regexp -line {^package provide lithe_verify::\S+} $t]} { lappend bad "[file tail $f]: package" }
+        # scripts run inside a tool (set NAME { ... }) define that tool's procs
+        regsub -all -line {^set \S+ \{\n(.*\n)*?\}$} $t {} t
+        foreach {- p} [regexp -all -inline -line {^proc (\S+)} $t] {
+            if {![string match lithe_verify::* $p]} { lappend bad "[file tail $f]: $p" }
+        }
+    }
+    set bad
+} -result {}
+
+test structure-8 {every bound the verifier applies is read in one place: lithe::spec::get only in gates.tcl} -body {
+    lmap f [verifier_files] {
+        expr {[file tail $f] ne "gates.tcl" && [string match *lithe::spec::get* [read_text $f]] ? [file tail $f] : [continue]}
+    }
+} -result {}
+
+test structure-9 {no verifier file is over 400 lines} -body {
+    lmap f [verifier_files] {
+        set n [llength [split [read_text $f] \n]]
+        expr {$n > 400 ? "[file tail $f] $n" : [continue]}
+    }
+} -result {}
 
 cleanupTests

@@ -141,3 +141,62 @@ proc limit_diffs {libpath} {
     return [list $n $bad]
 }
 
+
+# The numbers of a value of results.dict as a dict path -> number: dicts
+# whose keys are words by key, lists of records with a name by name, other
+# lists by index.
+proc result_numbers {v {path ""}} {
+    set out {}
+    result_numbers_into $v $path out
+    return $out
+}
+proc result_numbers_into {v path outvar} {
+    upvar 1 $outvar out
+    if {[string is double -strict $v]} { dict set out $path $v; return }
+    if {[catch {llength $v} n] || $n <= 1} return
+    set named 1
+    foreach e $v {
+        if {[catch {expr {[llength $e] % 2 == 0 && [dict exists $e name]}} x] || !$x} { set named 0; break }
+    }
+    if {$named} {
+        foreach e $v { result_numbers_into $e $path/[dict get $e name] out }
+        return
+    }
+    if {$n % 2 == 0 && ![catch {dict size $v} sz] && $sz == $n / 2} {
+        set words 1
+        foreach k [dict keys $v] {
+            if {[string is double -strict $k] || [llength $k] != 1} { set words 0; break }
+        }
+        if {$words} {
+            dict for {k x} $v { result_numbers_into $x $path/$k out }
+            return
+        }
+    }
+    set i 0
+    foreach e $v { result_numbers_into $e $path/$i out; incr i }
+}
+
+# Two results.dict numbers dicts (result_numbers) compared: every number of
+# before in after within rel (relative), paths renamed by map (before ->
+# after names) and those matching skip left out.  -> {compared missing
+# differing extra}: counts, and the first paths of each kind.
+proc compare_numbers {before after rel skip map} {
+    set n 0
+    set missing {}
+    set differing {}
+    set seen {}
+    dict for {p x} $before {
+        if {[regexp $skip $p]} continue
+        set q [string map $map $p]
+        dict set seen $q 1
+        if {![dict exists $after $q]} { lappend missing $p; continue }
+        set y [dict get $after $q]
+        incr n
+        if {abs($x - $y) > $rel * max(abs($x), abs($y))} { lappend differing "$p $x $y" }
+    }
+    set extra {}
+    dict for {q y} $after {
+        if {![regexp $skip $q] && ![dict exists $seen $q]} { lappend extra $q }
+    }
+    return [list $n $missing $differing $extra]
+}

@@ -275,15 +275,39 @@ proc write_liberty {args} {
     }
 }
 
-::lithe::cmdargs::define_cmd_args verify {-dir dir}
+::lithe::cmdargs::define_cmd_args verify {-dir dir [-synth_design {verilog file top module ?latch_top module? functions {function ...}}] [-latch_path {verilog file sdc file top module port_top module instance name}]}
 proc verify {args} {
-    ::lithe::cmdargs::parse_key_args verify args keys {-dir}
+    ::lithe::cmdargs::parse_key_args verify args keys {-dir -synth_design -latch_path}
     ::lithe::cmdargs::check_argc verify $args 0
     if {![info exists keys(-dir)]} {
         ::lithe::cmdargs::lithe_error 1801 "verify: -dir is required"
     }
-    package require lithe::verify
-    set r [lithe::verify::run $keys(-dir)]
+    # the designs the tool checks map and time, each a dict whose files
+    # must be there before any check starts
+    set designs {}
+    foreach {opt k need files} {
+        -synth_design synth {verilog top functions} {verilog}
+        -latch_path latch_path {verilog sdc top port_top instance} {verilog sdc}
+    } {
+        if {![info exists keys($opt)]} continue
+        set d $keys($opt)
+        if {[catch {dict size $d}]} {
+            ::lithe::cmdargs::lithe_error 1803 "verify: $opt '$d' is not a list of keys and values"
+        }
+        foreach n $need {
+            if {![dict exists $d $n]} {
+                ::lithe::cmdargs::lithe_error 1804 "verify: $opt lacks '$n' (it needs [join $need {, }])"
+            }
+        }
+        foreach n $files {
+            if {![file readable [dict get $d $n]]} {
+                ::lithe::cmdargs::lithe_error 1805 "verify: $opt $n [dict get $d $n] cannot be read"
+            }
+        }
+        dict set designs $k $d
+    }
+    package require lithe_verify::verify
+    set r [lithe_verify::verify::run $keys(-dir) $designs]
     puts [lithe::work::read_file [dict get $r report]]
     lithe::commands::log "verify: report [dict get $r report]"
     if {![dict get $r pass]} {

@@ -1,10 +1,54 @@
-# The verifier's gates: each bound on a figure as one small function, so
-# that every verdict in the report and every test of a limit goes through
-# the same code.  Pure functions of their arguments.
-package provide lithe::gates 0.1
+# The verifier's gates: every bound and count it applies, read here from
+# the specification (spec/bounds.tcl) and nowhere else, and each bound on a
+# figure as one small function, so that every verdict in the report and
+# every test of a limit goes through the same code.  The functions are
+# pure functions of their arguments.  Times in seconds.
+package provide lithe_verify::gates 0.1
 package require lithe::spec
 
-namespace eval lithe::gates {
+namespace eval lithe_verify::gates {
+    # table entries against the verifier's own runs at their indices
+    variable entry_bound [lithe::spec::get figure entry bound]
+    variable entry_floor [lithe::spec::get figure entry floor]
+    # OpenSTA's interpolation against runs at points the tables never saw
+    variable unseen_bound [lithe::spec::get figure unseen bound]
+    variable unseen_floor [lithe::spec::get figure unseen floor]
+    # pin capacitance against the verifier's constant-current runs
+    variable cap_bound [lithe::spec::get figure pin_cap bound]
+    # against the kit, per netlist mode (the rc netlist is an extracted one)
+    variable kit_bound [dict create extracted [lithe::spec::get figure kit_extracted bound] \
+        rc [lithe::spec::get figure kit_extracted bound] \
+        plain [lithe::spec::get figure kit_plain bound]]
+    # the one class of tables with a wider bound: cell_rise and
+    # rise_transition of a cell whose output pull-up is single pfet
+    # fingers (doc/kit-agreement.md), on the extracted and rc netlists
+    variable kit_class_bound [dict create extracted [lithe::spec::get figure kit_single_finger_rise bound] \
+        rc [lithe::spec::get figure kit_single_finger_rise bound]]
+    variable kit_class_tables {cell_rise rise_transition}
+    variable kit_cap_bound [dict create extracted [lithe::spec::get figure kit_cap_extracted bound] \
+        rc [lithe::spec::get figure kit_cap_extracted bound] \
+        plain [lithe::spec::get figure kit_cap_plain bound]]
+    # the latch's constraints: value -/+ max(margin_bound x |value|,
+    # margin_floor), by the criterion (doc/latch-criterion.md): the output
+    # within level x VDD of its level, its delay at most pushout times the
+    # relaxed run's, read settle after the last ramp
+    variable margin_bound [lithe::spec::get figure constraint_margin bound]
+    variable margin_floor [lithe::spec::get figure constraint_margin floor]
+    variable level [lithe::spec::get criterion latch band]
+    variable pushout [lithe::spec::get criterion latch pushout]
+    variable settle [lithe::spec::get criterion latch settle]
+    # OpenSTA's setup and hold on a path through the latch against the
+    # library's tables
+    variable latch_bound [lithe::spec::get figure latch_path bound]
+    variable latch_floor [lithe::spec::get figure latch_path floor]
+    # transient time points per deck, checked before any simulator starts
+    variable max_points [lithe::spec::get limit tran_points max]
+    # seeded random points per arc, beyond the midpoints
+    variable random_points [lithe::spec::get sample random_points count]
+    # a planted fault just past a tolerance moves a value by near times the
+    # allowed error, one just inside by inside times it
+    variable near [lithe::spec::get sample planted near]
+    variable inside [lithe::spec::get sample planted inside]
     # the models were fitted below this temperature (C)
     variable extrapolation_from [lithe::spec::get limit extrapolation from]
 }
@@ -13,7 +57,7 @@ namespace eval lithe::gates {
 # (same unit as the values): |got - ref| <= max(bound * |ref|, floor).
 # Returns a dict: ok, err (absolute), rel (err / |ref|), limit, share
 # (err / limit, > 1 outside).
-proc lithe::gates::within {got ref bound floor} {
+proc lithe_verify::gates::within {got ref bound floor} {
     set err [expr {abs($got - $ref)}]
     set limit [expr {max($bound * abs($ref), $floor)}]
     set rel [expr {$ref == 0 ? ($err == 0 ? 0.0 : Inf) : $err / abs($ref)}]
@@ -22,7 +66,7 @@ proc lithe::gates::within {got ref bound floor} {
 }
 
 # |a - b| / |b| for every pair of two equally shaped row lists.
-proc lithe::gates::rel_errors {mine ref} {
+proc lithe_verify::gates::rel_errors {mine ref} {
     set e {}
     foreach rm $mine rr $ref {
         foreach a $rm b $rr {
@@ -32,7 +76,7 @@ proc lithe::gates::rel_errors {mine ref} {
     return $e
 }
 
-proc lithe::gates::median {l} {
+proc lithe_verify::gates::median {l} {
     if {![llength $l]} { return "" }
     set s [lsort -real $l]
     set n [llength $s]
@@ -41,7 +85,7 @@ proc lithe::gates::median {l} {
 }
 
 # The median of relative errors against a bound: {ok median}.
-proc lithe::gates::median_within {errors bound} {
+proc lithe_verify::gates::median_within {errors bound} {
     set m [median $errors]
     return [dict create ok [expr {$m ne "" && $m <= $bound}] median $m]
 }
@@ -50,7 +94,7 @@ proc lithe::gates::median_within {errors bound} {
 # figure at most its bound.  -> dict ok, worst (the table with the largest
 # share of its bound), median and bound (the worst table's figure and
 # bound), share.
-proc lithe::gates::tables_within {figures bounds} {
+proc lithe_verify::gates::tables_within {figures bounds} {
     set worst ""
     set share -1.0
     dict for {q v} $figures {
@@ -63,7 +107,7 @@ proc lithe::gates::tables_within {figures bounds} {
 
 # Whether a library at temp (C) extrapolates the sky130 models, which were
 # fitted up to 125 C exclusive: at or above 125 C it does.
-proc lithe::gates::extrapolated {temp} {
+proc lithe_verify::gates::extrapolated {temp} {
     variable extrapolation_from
     return [expr {$temp >= $extrapolation_from}]
 }
@@ -73,7 +117,7 @@ proc lithe::gates::extrapolated {temp} {
 # The two probes of a setup, hold or pulse-width entry: the tabled value
 # minus and plus max(bound * |value|, floor) (same unit as value).
 # Returns a dict: margin, lo, hi.
-proc lithe::gates::constraint_probes {value bound floor} {
+proc lithe_verify::gates::constraint_probes {value bound floor} {
     set m [expr {max($bound * abs($value), $floor)}]
     return [dict create margin $m lo [expr {$value - $m}] hi [expr {$value + $m}]]
 }
@@ -82,7 +126,7 @@ proc lithe::gates::constraint_probes {value bound floor} {
 # run at value - margin must fail (else the value is pessimistic by more
 # than the margin), the run at value + margin must pass (else it is
 # optimistic).  Returns a dict: ok, lo_ok, hi_ok.
-proc lithe::gates::constraint_verdict {pass_lo pass_hi} {
+proc lithe_verify::gates::constraint_verdict {pass_lo pass_hi} {
     set lo_ok [expr {!$pass_lo}]
     set hi_ok [expr {$pass_hi ? 1 : 0}]
     return [dict create ok [expr {$lo_ok && $hi_ok}] lo_ok $lo_ok hi_ok $hi_ok]
@@ -92,7 +136,7 @@ proc lithe::gates::constraint_verdict {pass_lo pass_hi} {
 # min_pulse_width): Q within level * VDD of target when settled, and the
 # delay at most pushout times the relaxed run's.  share: the larger of the
 # two figures as a share of its bound (> 1 fails).  Returns ok, share.
-proc lithe::gates::latch_capture {final target vdd delay relaxed level pushout} {
+proc lithe_verify::gates::latch_capture {final target vdd delay relaxed level pushout} {
     set s1 [expr {abs($final - $target) / ($level * $vdd)}]
     set s2 [expr {$relaxed > 0 ? ($delay / $relaxed - 1.0) / ($pushout - 1.0) : Inf}]
     set share [expr {max($s1, $s2)}]
@@ -101,7 +145,7 @@ proc lithe::gates::latch_capture {final target vdd delay relaxed level pushout} 
 
 # The criterion for a run in which Q must keep its level (hold): its
 # largest excursion from held (V) at most level * VDD.  Returns ok, share.
-proc lithe::gates::latch_keep {qmin qmax held vdd level} {
+proc lithe_verify::gates::latch_keep {qmin qmax held vdd level} {
     set ex [expr {max($qmax - $held, $held - $qmin)}]
     set share [expr {$ex / ($level * $vdd)}]
     return [dict create ok [expr {$share <= 1.0}] share $share]

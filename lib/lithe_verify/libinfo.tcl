@@ -2,18 +2,18 @@
 # units, operating condition, trip points, supplies, each output's function
 # and each timing arc's when and tables.  Nothing here comes from the
 # characteriser's state.
-package provide lithe::libinfo 0.1
+package provide lithe_verify::libinfo 0.1
 package require lithe::cmdargs
 package require lithe::liberty
 package require lithe::thresholds
 
-namespace eval lithe::libinfo {
+namespace eval lithe_verify::libinfo {
     namespace import ::lithe::cmdargs::lithe_error
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
 }
 
 # -> dict path name lib temp vdd units {time cap} thr cells extrapolated
-proc lithe::libinfo::read {path} {
+proc lithe_verify::libinfo::read {path} {
     set lib [lithe::liberty::read_file $path]
     set name [lindex [dict get $lib args] 0]
     set oc [lithe::liberty::group $lib operating_conditions [lithe::liberty::attr $lib default_operating_conditions]]
@@ -40,7 +40,7 @@ proc lithe::libinfo::read {path} {
 # -> dict supplies {pg_pin volts} inputs {pin ...} functions {output func}
 #    arcs {{pin related_pin timing_sense when index_1 index_2 tables} ...}
 #    caps {pin {attr value}}
-proc lithe::libinfo::cell_info {c vmap path} {
+proc lithe_verify::libinfo::cell_info {c vmap path} {
     variable quantities
     set cname [lindex [dict get $c args] 0]
     set supplies {}
@@ -130,6 +130,13 @@ proc lithe::libinfo::cell_info {c vmap path} {
         constraints $constraints latch $latch caps $caps]
 }
 
-proc lithe::libinfo::arc_name {arc} {
+proc lithe_verify::libinfo::arc_name {arc} {
     return "[dict get $arc related_pin]->[dict get $arc pin]"
+}
+
+# An arc as the report names it: an arc from a latch's enable with its
+# timing_type (its tables are keyed by the value the latch takes).
+proc lithe_verify::libinfo::arc_label {arc} {
+    set t [expr {[dict exists $arc timing_type] ? [dict get $arc timing_type] : ""}]
+    return "[arc_name $arc][expr {$t in {"" combinational} ? "" : " ($t)"}]"
 }

@@ -16,12 +16,12 @@
 #    the cell's other inputs are disabled.
 #  - the kit header names a default wire load; the net capacitance is read
 #    back at every point and must equal set_load, so none is added.
-package provide lithe::sta_query 0.1
+package provide lithe_verify::sta_query 0.1
 package require lithe::cmdargs
 package require lithe::work
 package require lithe::tool
 
-namespace eval lithe::sta_query {
+namespace eval lithe_verify::sta_query {
     namespace import ::lithe::cmdargs::lithe_error
     variable run_count 0
 }
@@ -30,7 +30,7 @@ namespace eval lithe::sta_query {
 # to it; results are LITHE_PT lines, problems LITHE_FAIL lines.  One
 # instance per query (cell, related pin, output pin), each with ports of its
 # own, so that every arc of a library is asked in one run.
-set lithe::sta_query::script_body {
+set lithe_verify::sta_query::script_body {
 proc lithe_fail {msg} {
     puts "LITHE_FAIL $msg"
     exit 1
@@ -144,7 +144,7 @@ puts "LITHE_DONE $q"
 # lib_values LIB QUERIES: QUERIES a list of {cell related_pin pin points},
 # points a list of {slew_ns load_pf}.  Returns, per query, one dict per
 # point: slew load cell_rise cell_fall rise_transition fall_transition (ns).
-proc lithe::sta_query::lib_values {lib queries} {
+proc lithe_verify::sta_query::lib_values {lib queries} {
     variable script_body
     variable run_count
     if {![file readable $lib]} {

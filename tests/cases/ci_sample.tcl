@@ -29,4 +29,5 @@ define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin SLE
 set_temperature_sweep {-40 25 100 125 150}
 characterize
 write_liberty -dir out/ci_sample
-verify -dir out/ci_sample
+source [file join [file dirname [info script]] designs.tcl]
+verify -dir out/ci_sample -synth_design $iso_wrapper -latch_path $latch_path

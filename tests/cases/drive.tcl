@@ -27,4 +27,5 @@ foreach {cell rp pin sense when loads} {
 set_temperature_sweep {25}
 characterize
 write_liberty -dir out/drive
-verify -dir out/drive
+source [file join [file dirname [info script]] designs.tcl]
+verify -dir out/drive -synth_design $iso_wrapper -latch_path $latch_path

@@ -28,4 +28,5 @@ define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin SLE
 set_temperature_sweep {25 100}
 characterize
 write_liberty -dir out/lpflow_rc
-verify -dir out/lpflow_rc
+source [file join [file dirname [info script]] designs.tcl]
+verify -dir out/lpflow_rc -synth_design $iso_wrapper -latch_path $latch_path

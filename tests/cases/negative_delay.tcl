@@ -28,4 +28,5 @@ set_grid sky130_fd_sc_hd__lpflow_isobufsrc_8 -index_1 {1.5} -refine {0 1} \
 set_temperature_sweep {30}
 characterize
 write_liberty -dir out/negative_delay
-verify -dir out/negative_delay
+source [file join [file dirname [info script]] designs.tcl]
+verify -dir out/negative_delay -synth_design $iso_wrapper -latch_path $latch_path

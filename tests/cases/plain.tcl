@@ -5,4 +5,5 @@ set_grid sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -from_kit -refine {1 1}
 set_temperature_sweep {-40 25 100 125 150}
 characterize
 write_liberty -dir out/plain
-verify -dir out/plain
+source [file join [file dirname [info script]] designs.tcl]
+verify -dir out/plain -synth_design $iso_wrapper -latch_path $latch_path

@@ -16,4 +16,5 @@ define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_s
 set_temperature_sweep {30}
 characterize
 write_liberty -dir out/rc
-verify -dir out/rc
+source [file join [file dirname [info script]] designs.tcl]
+verify -dir out/rc -synth_design $iso_wrapper -latch_path $latch_path

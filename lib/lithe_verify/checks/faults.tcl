@@ -1,0 +1,105 @@
+# Planted faults: every check that plants faults (its faults step) plants
+# them in copies of one library (25 C where there is one: it has a kit
+# reference), and the entries check one more in each other library; each
+# copy is verified as any library is, by every check that gives failure
+# keys: its own decks (those of unchanged arcs come from the cache),
+# OpenSTA on the copy.  A fault is caught when failures its library itself
+# does not have appear on the planted arc, entry or pin; any new failure
+# elsewhere is a false report.  Faults planted inside a tolerance must
+# raise none.  Each fault also says whether every point it touches was
+# simulated (the planting check's points step): a fault is only ever
+# caught on points the check runs.
+package provide lithe_verify::check::faults 0.1
+package require lithe::work
+package require lithe_verify::registry
+package require lithe_verify::rounds
+package require lithe_verify::libinfo
+package require lithe_verify::plant
+package require lithe_verify::fmt
+
+namespace eval lithe_verify::check::faults {
+    namespace import ::lithe_verify::fmt::*
+}
+
+lithe_verify::registry::register faults {
+    order 110
+    title "Planted faults"
+    run lithe_verify::check::faults::run
+    figures lithe_verify::check::faults::figures
+    markdown lithe_verify::check::faults::markdown
+}
+
+# The library the faults are planted in: 25 C where there is one, else the
+# first.
+proc lithe_verify::check::faults::target {infos} {
+    foreach info $infos {
+        if {[dict get $info temp] == 25} { return $info }
+    }
+    return [lindex $infos 0]
+}
+
+# -> planted: dict library faults ok; each fault name what target library
+# temp path expect caught elsewhere points simulated ok.
+proc lithe_verify::check::faults::run {V infos libs} {
+    set target [target $infos]
+    set base {}
+    foreach r $libs { dict set base [dict get $r path] [dict get $r keys] }
+    set faults {}
+    set claimed {}
+    foreach name [lithe_verify::registry::with faults] {
+        set ctx [dict create target $target infos $infos claimed $claimed]
+        foreach p [lithe_verify::registry::call $name faults $ctx] {
+            if {[dict exists $p claims]} { lappend claimed [dict get $p claims] }
+            lappend faults [dict replace $p check $name]
+        }
+    }
+    set pinfos {}
+    foreach p $faults {
+        set info [dict get $p info]
+        set path [file join [lithe::work::dir run verify planted] "[dict get $p name]_[file tail [dict get $info path]]"]
+        lithe::work::write_atomic $path [dict get $p text]
+        lappend pinfos [dict replace [lithe_verify::libinfo::read $path] cond [dict get $info cond]]
+    }
+    set res [lithe_verify::rounds::run $V $pinfos [lithe_verify::registry::with keys] "verify (planted faults)"]
+    set out {}
+    foreach p $faults pi $pinfos {
+        set pp [dict get $pi path]
+        set keys [dict get $res results $pp keys]
+        set own [dict get $base [dict get $p info path]]
+        set caught 0
+        set elsewhere {}
+        foreach k $keys {
+            if {$k in $own} continue
+            if {[lithe_verify::plant::on_target $p $k]} { incr caught } else { lappend elsewhere $k }
+        }
+        set check [dict get $p check]
+        set D [expr {[dict exists $res data $check $pp] ? [dict get $res data $check $pp] : {}}]
+        lassign [lithe_verify::registry::call $check points $V $p $pi $D] npoints nrun
+        set expect [dict get $p expect]
+        set ok [expr {($expect eq "caught" ? $caught > 0 : $caught == 0) && ![llength $elsewhere] && $npoints > 0 && $nrun == $npoints}]
+        lappend out [dict create name [dict get $p name] check $check what [dict get $p what] target [dict get $p target] \
+            library [dict get $p info name] temp [dict get $p info temp] path $pp \
+            expect $expect caught $caught elsewhere $elsewhere points $npoints simulated $nrun ok $ok]
+    }
+    set ok [expr {[llength $out] > 0}]
+    foreach f $out { if {![dict get $f ok]} { set ok 0 } }
+    return [dict create planted [dict create library [dict get $target name] faults $out ok $ok]]
+}
+
+proc lithe_verify::check::faults::figures {R} {
+    set f {}
+    foreach p [dict get $R planted faults] {
+        lappend f [list "planted fault [dict get $p name]" [dict get $p ok]]
+    }
+    lappend f [list "planted faults" [dict get $R planted ok]]
+    return $f
+}
+
+proc lithe_verify::check::faults::markdown {R libs} {
+    set p [dict get $R planted]
+    set o "Copies of a library, each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy): the full set in [dict get $p library], and in every other library one table entry just past the entry tolerance, on alternating sides. A fault is caught by failures its library itself does not have, on the planted arc, entry or pin; a failure anywhere else is a false report. Faults planted inside a tolerance must raise nothing. Every point a fault touches is one the check simulates (points: touched / simulated).\n\n| fault | check | library | change | expected | failures on the target | failures elsewhere | points | verdict |\n|---|---|---|---|---|---|---|---|---|\n"
+    foreach f [dict get $p faults] {
+        append o "| [dict get $f name] | [dict get $f check] | [format %g [dict get $f temp]] C | [dict get $f what] | [dict get $f expect] | [dict get $f caught] | [llength [dict get $f elsewhere]] | [dict get $f points] / [dict get $f simulated] | [ok [dict get $f ok]] |\n"
+    }
+    return $o
+}

@@ -1,0 +1,251 @@
+# The latch's constraints as the written library states them, and the
+# verifier's own stimulus for probing them (doc/latch-criterion.md): the
+# latch's pins and output from its latch group and functions, every entry
+# and every midpoint of each constraint table, and the PWLs on the enable
+# and the data pin of a setup, hold or pulse-width probe.
+package provide lithe_verify::latchstim 0.1
+package require lithe::cmdargs
+package require lithe::func
+package require lithe::thresholds
+package require lithe::template
+package require lithe_verify::gates
+package require lithe_verify::sample
+package require lithe_verify::table
+
+namespace eval lithe_verify::latchstim {
+    namespace import ::lithe::cmdargs::lithe_error
+    # first edge of a probe (s); the gap between the preparing edges of a
+    # pulse-width probe (gaps of 1 and 2 ns give the same delays within
+    # 0.1 ps, 0.3 ns within 0.4 ps: extracted latch, 25 C, transition 0.01)
+    variable t0 100e-12
+    variable prep 1e-9
+    variable kinds {setup_falling setup hold_falling hold min_pulse_width mpw}
+    namespace export kind arc_name quantity latch entries slews point_tag unseen_points ramp at_in edge setup_hold_stim mpw_stim g
+}
+
+proc lithe_verify::latchstim::g {v} { return [lithe::template::num $v] }
+
+# A constraint's kind (setup, hold, mpw), or error 6401 for a timing_type
+# the criterion does not cover.
+proc lithe_verify::latchstim::kind {info cellname con} {
+    variable kinds
+    set t [dict get $con timing_type]
+    if {![dict exists $kinds $t]} {
+        lithe_error 6401 "verify [dict get $info name]: cell $cellname pin [dict get $con pin]: timing_type $t has no criterion in doc/latch-criterion.md (setup_falling, hold_falling, min_pulse_width)"
+    }
+    return [dict get $kinds $t]
+}
+
+proc lithe_verify::latchstim::arc_name {con} {
+    return "[dict get $con related_pin]->[dict get $con pin]"
+}
+
+# The quantity of a table in failure keys: setup_rise, hold_fall, mpw_rise.
+proc lithe_verify::latchstim::quantity {kind q} {
+    return "${kind}_[lindex [split $q _] 0]"
+}
+
+# The latch as the cell's description gives it: enable and data pins, the
+# output and its level for each stored value V, the load on it.  dict
+# enable data out qlevel {0 l0 1 l1} load (library units).
+proc lithe_verify::latchstim::latch {info cellname {out ""}} {
+    set cell [dict get $info cells $cellname]
+    set l [dict get $cell latch]
+    set where "verify [dict get $info name]: cell $cellname"
+    if {$l eq {}} {
+        lithe_error 6402 "$where has setup, hold or pulse-width tables but no latch group: the criterion is a latch's"
+    }
+    set en [dict get $l enable]
+    set d [dict get $l data_in]
+    foreach p [list $en $d] {
+        if {$p ni [dict get $cell inputs]} {
+            lithe_error 6403 "$where: the latch's enable or data_in '$p' is not an input pin (inputs [dict get $cell inputs]); the criterion needs an active-high enable pin"
+        }
+    }
+    set others [lsearch -all -inline -not -regexp [dict get $cell inputs] "^($en|$d)\$"]
+    if {[llength $others]} {
+        lithe_error 6404 "$where: inputs [join $others {, }] besides the latch's enable and data; the criterion gives them no level"
+    }
+    # the output: the one named (related_output_pin), else the first whose
+    # function is the latch's state
+    set st [list [dict get $l state] [dict get $l state_n]]
+    set qlevel {}
+    dict for {pin func} [dict get $cell functions] {
+        if {$out ne "" && $pin ne $out} continue
+        set ast [lithe::func::parse $func]
+        set vars [lithe::func::vars $ast]
+        if {![llength $vars] || [llength [lsearch -all -inline -not -regexp $vars "^([join $st |])\$"]]} continue
+        set out $pin
+        foreach v {0 1} {
+            dict set qlevel $v [lithe::func::eval $ast [dict create [lindex $st 0] $v [lindex $st 1] [expr {!$v}]]]
+        }
+        break
+    }
+    if {$qlevel eq {}} {
+        lithe_error 6405 "$where: no output whose function is the latch's state [join $st {, }]"
+    }
+    set loads {}
+    foreach arc [dict get $cell arcs] {
+        if {[llength [dict get $arc index_2]]} { lappend loads [tcl::mathfunc::min {*}[dict get $arc index_2]] }
+    }
+    if {![llength $loads]} {
+        lithe_error 6406 "$where: no delay table with loads; the load on $out is the smallest index_2 of the cell's delay tables"
+    }
+    return [dict create enable $en data $d out $out qlevel $qlevel load [tcl::mathfunc::min {*}$loads]]
+}
+
+# The entries checked: every entry of each table.  A list of {q i j
+# value}; for a table on index_1 alone (min_pulse_width) i is 0 and j
+# indexes index_1.
+proc lithe_verify::latchstim::entries {con} {
+    set out {}
+    foreach q {rise_constraint fall_constraint} {
+        if {![dict exists $con tables $q]} continue
+        set i 0
+        foreach row [dict get $con tables $q] {
+            set j 0
+            foreach v $row { lappend out [list $q $i $j $v]; incr j }
+            incr i
+        }
+    }
+    return $out
+}
+
+# The transitions of an entry: {index_1 value, index_2 value or ""}.
+proc lithe_verify::latchstim::slews {con i j} {
+    if {![llength [dict get $con index_2]]} {
+        return [list [lindex [dict get $con index_1] $j] ""]
+    }
+    return [list [lindex [dict get $con index_1] $i] [lindex [dict get $con index_2] $j]]
+}
+
+proc lithe_verify::latchstim::point_tag {con i j} {
+    return [expr {[llength [dict get $con index_2]] ? "g${i}_$j" : "g$j"}]
+}
+
+# The points the tables never saw: every arithmetic midpoint between
+# adjacent indices, in both indices ((n1-1)(n2-1) a table; n1-1 for a table
+# on index_1 alone), as lithe_verify::sample::midpoints gives the delay tables'.
+# The value there is the table's bilinear interpolation on its index axes
+# (linear for one axis), OpenSTA's for constraint tables
+# (lithe_verify::table::bilinear, checked against OpenSTA's setup and hold on
+# the latch path).  A list of {q tag s1 s2 value i j}, tag m<i>_<j> (m<j>
+# for one axis).
+proc lithe_verify::latchstim::unseen_points {con} {
+    set out {}
+    set i1 [dict get $con index_1]
+    set i2 [dict get $con index_2]
+    foreach q {rise_constraint fall_constraint} {
+        if {![dict exists $con tables $q]} continue
+        set rows [dict get $con tables $q]
+        set i 0
+        foreach s1 [lithe_verify::sample::midpoints $i1] {
+            if {[llength $i2]} {
+                set j 0
+                foreach s2 [lithe_verify::sample::midpoints $i2] {
+                    lappend out [list $q m${i}_$j $s1 $s2 [lithe_verify::table::bilinear $i1 $i2 $rows $s1 $s2] $i $j]
+                    incr j
+                }
+            } else {
+                # one row along index_1: an axis of one point is constant
+                lappend out [list $q m$i $s1 "" [lithe_verify::table::bilinear {0} $i1 $rows 0 $s1] 0 $i]
+            }
+            incr i
+        }
+    }
+    return $out
+}
+
+# The full-swing ramp (s) of an edge whose table index is slew.
+proc lithe_verify::latchstim::ramp {info edge slew} {
+    return [expr {[lithe::thresholds::ramp [dict get $info thr] $edge $slew] * [dict get $info units time]}]
+}
+
+# Where in its ramp an edge crosses the input threshold (fraction of the
+# ramp's duration).
+proc lithe_verify::latchstim::at_in {info edge} {
+    set thr [dict get $info thr]
+    return [expr {$edge eq "rise" ? [dict get $thr in_rise] : 1.0 - [dict get $thr in_fall]}]
+}
+
+proc lithe_verify::latchstim::edge {v} { return [expr {$v ? "rise" : "fall"}] }
+
+# Setup (D moves to V, its crossing s before the enable's falling one) and
+# hold (the latch holds !V; D moves to V, its crossing h after the
+# enable's).  x in library units.  role relaxed: D's ramp ends `settle`
+# before the enable starts to fall.  -> dict en d tref from settle note.
+proc lithe_verify::latchstim::setup_hold_stim {info kind V sc sd x role} {
+    variable t0
+    set settle $lithe_verify::gates::settle
+    set ts [dict get $info units time]
+    set vdd [dict get $info vdd]
+    set de [edge $V]
+    set rd [ramp $info $de $sd]
+    set rc [ramp $info fall $sc]
+    set ad [at_in $info $de]
+    set ac [at_in $info fall]
+    if {$role eq "relaxed"} {
+        set d0 $t0
+        set td [expr {$d0 + $rd * $ad}]
+        set c0 [expr {$d0 + $rd + $settle}]
+        set note "relaxed: D settled before the enable falls"
+    } else {
+        # the enable's crossing tc, D's td = tc - s (setup) or tc + h (hold)
+        set off [expr {($kind eq "setup" ? -1 : 1) * $x * $ts}]
+        set tc [expr {$t0 + max($rc * $ac, $rd * $ad - $off)}]
+        set td [expr {$tc + $off}]
+        set c0 [expr {$tc - $rc * $ac}]
+        set d0 [expr {$td - $rd * $ad}]
+        set note "$kind [g $x] ($role)"
+    }
+    lassign [expr {$V ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+    set end [expr {max($c0 + $rc, $d0 + $rd) + $settle}]
+    return [dict create en [list 0 $vdd $c0 $vdd [expr {$c0 + $rc}] 0] \
+        d [list 0 $v0 $d0 $v0 [expr {$d0 + $rd}] $v1] \
+        tref $td from [expr {min($c0, $d0)}] settle $end \
+        note "$note; enable falls with transition [g $sc], D [expr {$V ? "rises" : "falls"}] with [g $sd]"]
+}
+
+# Min pulse width: transparent with D at !V, the enable falls (the
+# fastest transition of the table), D moves to V, then the enable pulses
+# high for w between its crossings, both edges with transition slew.  role
+# relaxed: the pulse falls `settle` after its rising ramp ends.  Pulses
+# narrower than their ramps are clipped where the two ramps meet.
+proc lithe_verify::latchstim::mpw_stim {info V slew fast w role} {
+    variable t0
+    set settle $lithe_verify::gates::settle
+    variable prep
+    set ts [dict get $info units time]
+    set vdd [dict get $info vdd]
+    set de [edge $V]
+    set rcf [ramp $info fall $fast]
+    set rdf [ramp $info $de $fast]
+    set rr [ramp $info rise $slew]
+    set rf [ramp $info fall $slew]
+    set c1 [expr {$t0 + $rcf}]
+    set d0 [expr {$c1 + $prep}]
+    set d1 [expr {$d0 + $rdf}]
+    set a [expr {$d1 + $prep}]
+    set tr [expr {$a + $rr * [at_in $info rise]}]
+    if {$role eq "relaxed"} {
+        set f0 [expr {$a + $rr + $settle}]
+        set note "relaxed: a pulse wide enough that the output settles before it ends"
+    } else {
+        set f0 [expr {$tr + $w * $ts - $rf * [at_in $info fall]}]
+        set note "min_pulse_width [g $w] ($role)"
+    }
+    set en [list 0 $vdd $t0 $vdd $c1 0]
+    if {$a + $rr < $f0} {
+        lappend en $a 0 [expr {$a + $rr}] $vdd $f0 $vdd [expr {$f0 + $rf}] 0
+    } else {
+        # the rising and the falling line meet at tp
+        set tp [expr {(1.0 + $a / $rr + $f0 / $rf) / (1.0 / $rr + 1.0 / $rf)}]
+        if {$tp > $a} {
+            lappend en $a 0 $tp [expr {$vdd * ($tp - $a) / $rr}] [expr {$f0 + $rf}] 0
+        }
+    }
+    lassign [expr {$V ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
+    return [dict create en $en d [list 0 $v0 $d0 $v0 $d1 $v1] tref $tr from $t0 \
+        settle [expr {max($f0 + $rf, $a + $rr) + $settle}] \
+        note "$note; transition [g $slew], D [expr {$V ? "rises" : "falls"}] while closed"]
+}

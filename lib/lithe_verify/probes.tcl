@@ -1,0 +1,268 @@
+# The verifier's probes of a latch's constraints (doc/latch-criterion.md):
+# for each entry and unseen point checked, a run at the value minus the
+# margin and one at the value plus it, with the relaxed runs setup and
+# min_pulse_width compare their delay with; the decks for the batch, their
+# values once run, and the criterion's verdict on each run.
+package provide lithe_verify::probes 0.1
+package require lithe::cmdargs
+package require lithe::template
+package require lithe::measure
+package require lithe_verify::gates
+package require lithe_verify::latchstim
+package require lithe_verify::vdeck
+
+namespace eval lithe_verify::probes {
+    namespace import ::lithe::cmdargs::lithe_error
+    namespace import ::lithe_verify::latchstim::*
+    variable dir [file join [file dirname [file normalize [info script]]] templates]
+    # largest time step of a probe: steps of 0.5, 1 and 2 ps give the same
+    # verdicts on the extracted latch at 25 C; 5 ps the same as 2 ps on all
+    # 706 probes of every entry and midpoint at -40 and at 150 C (shares
+    # within 0.08 wherever one is below 2), at 2.4 times fewer core-seconds
+    variable tmax 5p
+}
+
+proc lithe_verify::probes::fill {name fields} {
+    variable dir
+    return [lithe::template::fill [file join $dir $name] $fields]
+}
+
+# The probes of one constraint arc: per point checked its runs at value -
+# margin (lo) and + margin (hi), for V by the table (setup, hold) or both V
+# (min_pulse_width), plus the relaxed runs; the table's entries (probes
+# p<k>) and its unseen points (u<k>) apart, each set with its own relaxed
+# runs, so that each set's decks stand alone.  -> dict entries unseen
+# probes names; an entry or unseen point {q i j value tag margin lo hi runs
+# {lo {name ...} hi {name ...}}}, a probe name -> {kind V role stim target
+# held relaxed}, names {entries {name ...} unseen {name ...}}.
+proc lithe_verify::probes::plan {info cellname con L} {
+    set kind [kind $info $cellname $con]
+    set pts {}
+    foreach e [entries $con] {
+        lassign $e q i j value
+        lappend pts [list $q [point_tag $con $i $j] {*}[slews $con $i $j] $value $i $j]
+    }
+    set probes {}
+    set names {}
+    set sets {}
+    foreach {which prefix points} [list entries p $pts unseen u [unseen_points $con]] {
+        set n0 [dict size $probes]
+        dict set sets $which [plan_points $info $cellname $con $L $kind $prefix $points probes]
+        dict set names $which [lrange [dict keys $probes] $n0 end]
+    }
+    return [dict create kind $kind arc [arc_name $con] timing_type [dict get $con timing_type] \
+        entries [dict get $sets entries] unseen [dict get $sets unseen] probes $probes names $names]
+}
+
+# The probes of a list of points {q tag s1 s2 value i j}, named prefix<k>
+# and added to the caller's probes; -> the points as plan gives them.
+proc lithe_verify::probes::plan_points {info cellname con L kind prefix points probesvar} {
+    set margin_bound $lithe_verify::gates::margin_bound
+    set margin_floor $lithe_verify::gates::margin_floor
+    upvar 1 $probesvar probes
+    set floor [expr {$margin_floor / [dict get $info units time]}]
+    set fast [tcl::mathfunc::min {*}[dict get $con index_1]]
+    set out {}
+    set relaxed {}
+    set k 0
+    foreach pt $points {
+        lassign $pt q tag s1 s2 value i j
+        if {$kind eq "mpw"} {
+            if {$q ne "rise_constraint"} {
+                lithe_error 6407 "verify [dict get $info name]: cell $cellname pin [dict get $con pin]: min_pulse_width $q (a low pulse) has no criterion in doc/latch-criterion.md"
+            }
+            set vs {1 0}
+        } else {
+            set vs [expr {$q eq "rise_constraint" ? 1 : 0}]
+        }
+        set p [lithe_verify::gates::constraint_probes $value $margin_bound $floor]
+        set runs {}
+        foreach role {lo hi} {
+            set names {}
+            foreach V $vs {
+                set rname ""
+                if {$kind ne "hold"} {
+                    # setup: one relaxed run per point; pulse width: per transition
+                    set rk [expr {$kind eq "setup" ? [list $V $s1 $s2] : [list $V $s1]}]
+                    if {![dict exists $relaxed $rk]} {
+                        set rname $prefix$k
+                        incr k
+                        dict set relaxed $rk $rname
+                        dict set probes $rname [probe $info $kind $V $s1 $s2 $fast 0 relaxed $L ""]
+                    }
+                    set rname [dict get $relaxed $rk]
+                }
+                set name $prefix$k
+                incr k
+                dict set probes $name [probe $info $kind $V $s1 $s2 $fast [dict get $p $role] $role $L $rname]
+                lappend names $name
+            }
+            dict set runs $role $names
+        }
+        lappend out [dict create q $q i $i j $j s1 $s1 s2 $s2 value $value tag $tag \
+            margin [dict get $p margin] lo [dict get $p lo] hi [dict get $p hi] runs $runs]
+    }
+    return $out
+}
+
+# One probe: its stimulus, Q's level it must reach (target, for setup and
+# pulse width) or keep (held, for hold), and its relaxed run.
+proc lithe_verify::probes::probe {info kind V s1 s2 fast x role L rname} {
+    if {$kind eq "mpw"} {
+        set stim [mpw_stim $info $V $s1 $fast $x $role]
+    } else {
+        set stim [setup_hold_stim $info $kind $V $s1 $s2 $x $role]
+    }
+    set vdd [dict get $info vdd]
+    return [dict create kind $kind V $V role $role stim $stim relaxed $rname \
+        target [expr {[dict get $L qlevel $V] * $vdd}] held [expr {[dict get $L qlevel [expr {!$V}]] * $vdd}]]
+}
+
+# The probe's block of a deck, and its transient time points.
+proc lithe_verify::probes::probe_block {info L name p} {
+    set vdd [dict get $info vdd]
+    set thr [dict get $info thr]
+    set s [dict get $p stim]
+    # the output's first crossing toward the level it must reach
+    set dir [expr {[dict get $p target] > [dict get $p held] ? "rise" : "fall"}]
+    set end [dict get $s settle]
+    set gv [expr {($dir eq "rise" ? 2 : -2) * $vdd}]
+    set tstop [expr {$end + 10e-12}]
+    variable tmax
+    set text [fill check_latch_probe.sp [dict create TAG $name NOTE [dict get $s note] \
+        ENABLE_PWL [join [lmap v [dict get $s en] {g $v}]] DATA_PWL [join [lmap v [dict get $s d] {g $v}]] \
+        GUARD_PWL [join [lmap v [list 0 0 [expr {$end + 2e-12}] 0 [expr {$end + 3e-12}] $gv] {g $v}]] \
+        TSTEP 1p TSTOP [g [expr {$tstop + 50e-12}]] TMAX $tmax TSHORT [g $tstop] N $name VM [g [expr {$vdd * [dict get $thr out_$dir]}]] DIR $dir \
+        OUT [dict get $L out] TSETTLE [g $end] TFROM [g [dict get $s from]]]]
+    return [list $text [expr {($tstop + 50e-12) / 1e-12}]]
+}
+
+# The decks of one set of probes of a constraint arc (the names given, in
+# order): as few as the verifier's cap on time points allows
+# (lithe_verify::vdeck::max_points).
+proc lithe_verify::probes::decks {info cellname con L net models options plan names} {
+    set blocks {}
+    set n 0
+    set parts {}
+    foreach name $names {
+        lassign [probe_block $info $L $name [dict get $plan probes $name]] text pts
+        if {[llength $blocks] && $n + $pts > $lithe_verify::gates::max_points} {
+            lappend parts $blocks
+            set blocks {}
+            set n 0
+        }
+        lappend blocks $text
+        set n [expr {$n + $pts}]
+    }
+    if {[llength $blocks]} { lappend parts $blocks }
+    set out {}
+    foreach blocks $parts {
+        set text [fill check_latch_deck.sp [dict create TIMING_TYPE [dict get $con timing_type] \
+            LIBRARY [dict get $info name] CELL $cellname PIN [dict get $con pin] RELATED_PIN [dict get $con related_pin] \
+            STATE [dict get $info cells $cellname latch state] DATA [dict get $L data] ENABLE [dict get $L enable] \
+            TEMP [g [dict get $info temp]] NETLIST [dict get $net netlist] MODELS $models OPTIONS $options \
+            RAILS [lithe_verify::vdeck::rails $info $cellname] VDD [g [dict get $info vdd]] OUT [dict get $L out] \
+            LOAD_F [g [expr {[dict get $L load] * [dict get $info units cap]}]] \
+            CONNECTIONS [join [dict get $net ports]] SUBCKT [dict get $net subckt] PROBES [join $blocks \n]]]
+        lithe_verify::vdeck::check_length "verify [dict get $info name]: cell $cellname [dict get $con timing_type] [arc_name $con]" $text
+        lappend out $text
+    }
+    return $out
+}
+
+# Every constraint deck of the libraries, for the verifier's batch: every
+# entry and unseen point of every table.
+# V: the verifier's record (cells nets/models/mode, options).  -> dict jobs
+# {{id text} ...} cons {id {lp cellname ci}} plans {lp {cellname {ci plan}}}.
+proc lithe_verify::probes::jobs {V infos} {
+    set jobs {}
+    set cons {}
+    set plans {}
+    foreach info $infos {
+        set lp [dict get $info path]
+        set tag [file rootname [file tail $lp]]
+        dict for {cellname cell} [dict get $info cells] {
+            if {![dict exists $cell constraints] || ![llength [dict get $cell constraints]]} continue
+            set mode [dict get $V cells $cellname mode]
+            set net [dict get $V cells $cellname nets $mode]
+            set models [dict get $V cells $cellname models $mode]
+            set ci 0
+            foreach con [dict get $cell constraints] {
+                set L [latch $info $cellname [dict get $con related_output_pin]]
+                set plan [plan $info $cellname $con $L]
+                dict set plans $lp $cellname $ci [dict replace $plan latch $L]
+                # the entries' decks (d<k>) and the unseen points' (u<k>)
+                foreach {which dp} {entries d unseen u} {
+                    set k 0
+                    foreach text [decks $info $cellname $con $L $net $models [dict get $V options] $plan [dict get $plan names $which]] {
+                        set id "verify/$tag/$cellname/[dict get $con timing_type]/[arc_name $con]/$dp$k"
+                        lappend jobs [list $id $text]
+                        dict set cons $id [list $lp $cellname $ci]
+                        incr k
+                    }
+                }
+                incr ci
+            }
+        }
+    }
+    return [dict create jobs $jobs cons $cons plans $plans]
+}
+
+# The runs' values into spice (simulate's result): per library
+# constraints {cellname {ci {plan P values {probe {tq qe qmin qmax}}}}}.
+# A missing measure is error 6408; a relaxed run that does not bring the
+# output to its level, 6409 (the deck cannot judge the criterion).
+proc lithe_verify::probes::collect {infos vs outs spice} {
+    set level $lithe_verify::gates::level
+    set byid {}
+    foreach info $infos { dict set byid [dict get $info path] $info }
+    set raw {}
+    dict for {id where} [dict get $vs cons] {
+        lassign $where lp cellname ci
+        set vals [lithe::measure::parse [dict get $outs $id]]
+        dict for {k v} $vals { dict set raw $lp $cellname $ci $k $v }
+    }
+    dict for {lp per} [dict get $vs plans] {
+        set info [dict get $byid $lp]
+        set vdd [dict get $info vdd]
+        dict for {cellname cons} $per {
+            dict for {ci plan} $cons {
+                set values {}
+                dict for {name p} [dict get $plan probes] {
+                    foreach m {tq qe qmin qmax} {
+                        if {![dict exists $raw $lp $cellname $ci ${name}_$m]} {
+                            lithe_error 6408 "verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure ${name}_$m failed"
+                        }
+                        dict set values $name $m [dict get $raw $lp $cellname $ci ${name}_$m]
+                    }
+                    if {[dict get $p role] eq "relaxed"} {
+                        set qe [dict get $values $name qe]
+                        if {abs($qe - [dict get $p target]) > $level * $vdd} {
+                            lithe_error 6409 "verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] at [dict get $info temp] C: the relaxed run ([dict get $p stim note]) leaves the output at [format %.3f $qe] V, not within [expr {$level * 100}]% of VDD of [format %.2f [dict get $p target]] V: the deck cannot judge the criterion"
+                        }
+                    }
+                }
+                dict set spice $lp constraints $cellname $ci [dict create plan $plan values $values]
+            }
+        }
+    }
+    return $spice
+}
+
+# The criterion on one probe's values: {ok share delay relaxed final}.
+proc lithe_verify::probes::judge {info plan values name} {
+    set level $lithe_verify::gates::level
+    set pushout $lithe_verify::gates::pushout
+    set p [dict get $plan probes $name]
+    set v [dict get $values $name]
+    set vdd [dict get $info vdd]
+    if {[dict get $p kind] eq "hold"} {
+        set g [lithe_verify::gates::latch_keep [dict get $v qmin] [dict get $v qmax] [dict get $p held] $vdd $level]
+        return [list [dict get $g ok] [dict get $g share] "" "" [dict get $v qe]]
+    }
+    set delay [expr {[dict get $v tq] - [dict get $p stim tref]}]
+    set r [dict get $p relaxed]
+    set rdelay [expr {[dict get $values $r tq] - [dict get $plan probes $r stim tref]}]
+    set g [lithe_verify::gates::latch_capture [dict get $v qe] [dict get $p target] $vdd $delay $rdelay $level $pushout]
+    return [list [dict get $g ok] [dict get $g share] $delay $rdelay [dict get $v qe]]
+}

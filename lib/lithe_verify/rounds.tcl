@@ -1,0 +1,62 @@
+# The rounds the checks run in on a set of libraries: every check's decks
+# in one batch, then each check's collect on its runs, then its judgement
+# of each library in the checks' order, and the library's failure keys
+# from every check that has them.  The driver runs it on the libraries,
+# the planted faults on their copies.
+package provide lithe_verify::rounds 0.1
+package require lithe::cmdargs
+package require lithe::runner
+package require lithe_verify::registry
+
+namespace eval lithe_verify::rounds {
+    namespace import ::lithe::cmdargs::lithe_error
+}
+
+# V: the verifier's record of the run; infos: lithe_verify::libinfo's, each
+# with cond; names: the checks to run, in order; label: the batch's name in
+# progress lines.  -> dict results (libpath -> the library's record of the
+# checks' judgements, with keys) data (check -> libpath -> its data).
+proc lithe_verify::rounds::run {V infos names label} {
+    set jobs {}
+    set plans {}
+    set seen {}
+    foreach name $names {
+        if {![lithe_verify::registry::has $name jobs]} continue
+        set p [lithe_verify::registry::call $name jobs $V $infos]
+        foreach j [dict get $p jobs] {
+            set id [lindex $j 0]
+            if {[dict exists $seen $id]} {
+                lithe_error 6503 "verify: checks [dict get $seen $id] and $name both have a deck $id"
+            }
+            dict set seen $id $name
+            lappend jobs $j
+        }
+        dict set plans $name [dict get $p plan]
+    }
+    set outs [lithe::runner::run $jobs $label]
+    set data {}
+    dict for {name plan} $plans {
+        if {[lithe_verify::registry::has $name collect]} {
+            dict set data $name [lithe_verify::registry::call $name collect $V $infos $plan $outs]
+        }
+    }
+    set results {}
+    foreach info $infos {
+        set lp [dict get $info path]
+        set r {}
+        foreach name $names {
+            if {![lithe_verify::registry::has $name judge]} continue
+            set D [expr {[dict exists $data $name $lp] ? [dict get $data $name $lp] : {}}]
+            set r [dict merge $r [lithe_verify::registry::call $name judge $V $info $D]]
+        }
+        set keys {}
+        foreach name $names {
+            if {[lithe_verify::registry::has $name keys]} {
+                lappend keys {*}[lithe_verify::registry::call $name keys $r]
+            }
+        }
+        dict set r keys $keys
+        dict set results $lp $r
+    }
+    return [dict create results $results data $data]
+}

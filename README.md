@@ -124,7 +124,7 @@ finger drives 38% apart where LITHE's runs give one, and the wiring's resistance
 | `set_sim_option NAME VALUE` | an ngspice `.option` in every deck (and so in every cache key) |
 | `characterize` | one operating condition record `{corner vdd temp}` per sweep point; every registered procedure (comb_delay, pin_cap, latch_delay, latch_constraint, min_pulse_width) plans its decks for every cell and condition, every limit is checked before the first simulator starts, the decks run through the cache; one progress line per batch of decks on stderr |
 | `write_liberty -dir DIR` | one library per condition of the current sweep, `lithe_sky130_fd_sc_hd__tt_025C_1v80.lib` and so on, and `manifest.dict`; at or above 125 C the header says the tables extrapolate the models. Tables made for another sweep, kit, arc set, grid or option set are never written: a condition without tables for the current definition is error 5105. A folder that cannot be made is error 5103 (the tables stay in the cache) |
-| `verify -dir DIR` | sign-off of the written libraries from the files and the manifest alone (below); writes `DIR/report.md` and `DIR/results.dict`; one progress line per batch of decks |
+| `verify -dir DIR [-synth_design {verilog F top M ?latch_top M? functions {..}}] [-latch_path {verilog F sdc F top M port_top M instance I}]` | sign-off of the written libraries from the files and the manifest alone (below); writes `DIR/report.md` and `DIR/results.dict`; one progress line per batch of decks. The designs the tool checks map and time are the job's (`tests/cases/designs.tcl` gives the job scripts theirs): without `-synth_design` a library maps a lone latch or a clock inverter chain; without `-latch_path` no latch path is timed. A design that is not a key-value list, lacks a key or names a file that cannot be read is 1803, 1804, 1805 |
 
 Every error is one message on stderr, `lithe: SCRIPT:LINE: Error NNNN: ...`, naming
 the script line (inside loop bodies too) and the file or object at fault, with no
@@ -165,39 +165,46 @@ The verifier reads each library and `manifest.dict` (kit, models, netlist mode,
 options), extracts and LVS-checks the netlists itself and builds its own decks from
 what the library says (a PULSE driver, the input's crossing from the stimulus, the
 output's direction from the library's `function`, the tables checked from its
-`timing_sense`; a constant current for pin capacitance):
+`timing_sense`; a constant current for pin capacitance). Its checks are files of
+their own (lib/lithe_verify/checks/), run in the registry's order, and the report
+numbers its sections by it:
 
-1. LVS of every cell; the library's netlist is the LVS-checked one.
-2. OpenSTA reads every library with no Warning/Error line; LITHE's lint passes.
-3. Yosys + ABC map `tests/cases/iso_wrapper.v` with each library that holds its
-   functions (`dfflibmap` maps its `$_DLATCH_P_` onto inputisolatch_1; a library
-   without a buffer, as the CI sample's, maps a lone latch with cells standing in
-   for what ABC needs, none of them used), `check -assert`, only the library's cells;
-   OpenSTA times `tests/cases/latch_path.v` (an inputiso1n_1 launching into the latch,
-   SLEEP_B the clock, `latch_path.sdc`) and its library setup and hold times equal the
-   tables at OpenSTA's slews within max(1%, 1 ps).
-4. Against the kit at 25 and 100 C, per arc and table: median |LITHE - kit| / kit at
-   the kit's own indices at most 10% (extracted and rc), 25% (plain netlist), and 20%
-   for cell_rise and rise_transition of a cell whose output pull-up is single pfet
-   fingers (found from the netlist; why: doc/kit-agreement.md); every pin
+1. `lvs`: LVS of every cell; the library's netlist is the LVS-checked one.
+2. `sta_read`: OpenSTA reads every library with no Warning/Error line.
+3. `lint`: what OpenSTA accepts silently (units, pg pins, names, tables).
+4. `synth`: Yosys + ABC map the job's design (`verify -synth_design`: the job scripts
+   give `tests/cases/iso_wrapper.v`) with each library that holds the functions it
+   names (`dfflibmap` maps its `$_DLATCH_P_` onto the library's latch; a library
+   without them maps a lone latch, or a clock inverter chain, with cells standing in
+   for what ABC needs, none of them used), `check -assert`, only the library's cells.
+5. `latch_path`: OpenSTA times the job's latch path (`verify -latch_path`: the job
+   scripts give `tests/cases/latch_path.v`, an inputiso1n_1 launching into the latch,
+   SLEEP_B the clock, `latch_path.sdc`) and its library setup and hold times equal
+   the tables at OpenSTA's slews within max(1%, 1 ps).
+6. `kit`: against the kit at 25 and 100 C, per arc and table: median |LITHE - kit| /
+   kit at the kit's own indices at most 10% (extracted and rc), 25% (plain netlist),
+   and 20% for cell_rise and rise_transition of a cell whose output pull-up is single
+   pfet fingers (found from the netlist; why: doc/kit-agreement.md); every pin
    capacitance within 10% of the kit's; setup, hold and min_pulse_width beside the
    kit's with the signed difference (reported: the kit's criterion is unpublished).
-5. Every table entry of every library against the verifier's run at its indices
-   (max(0.1%, 0.01 ps)); OpenSTA's interpolation against direct runs at every
-   midpoint and 8 seeded random points per arc: max(5%, 2 ps); pin capacitance within
-   5% of the constant-current run; every entry and every midpoint of the setup, hold
-   and pulse-width tables of every library, run by the verifier's own probes
-   (lib/lithe_verify/vseq.tcl) at the value (at a midpoint, the bilinear
-   interpolation) minus max(5%, 5 ps), which must fail the criterion, and plus it,
-   which must pass. The report gives, per arc, the points checked beside the points
-   the tables hold.
-6. Planted faults in copies of the 25 C library (rise/fall swapped, a table off by
-   1000, a timing sense flipped, a pin capacitance doubled, the latch's rising_edge
-   cell_rise/cell_fall swapped, its setup and hold tables swapped, setup
-   rise/fall_constraint swapped, min_pulse_width halved, and faults just past and
-   just inside the tolerances, one where the 0.01 ps floor rules) and of every other
-   library (one entry 1.5 times the entry tolerance off, on alternating sides), each
-   caught by value on its own arc, entry or pin alone, on points the check simulates.
+7. `entries`: every table entry of every library against the verifier's run at its
+   indices (max(0.1%, 0.01 ps)).
+8. `caps`: pin capacitance within 5% of the constant-current run.
+9. `unseen`: OpenSTA's interpolation against direct runs at every midpoint and 8
+   seeded random points per arc: max(5%, 2 ps).
+10. `constraints`: every entry and every midpoint of the setup, hold and pulse-width
+   tables of every library, run by the verifier's own probes at the value (at a
+   midpoint, the bilinear interpolation) minus max(5%, 5 ps), which must fail the
+   criterion, and plus it, which must pass. The report gives, per arc, the points
+   checked beside the points the tables hold.
+11. `faults`: the faults each check plants, in copies of the 25 C library (rise/fall
+   swapped, a table off by 1000, a timing sense flipped, a pin capacitance doubled,
+   the latch's rising_edge cell_rise/cell_fall swapped, its setup and hold tables
+   swapped, setup rise/fall_constraint swapped, min_pulse_width halved, and faults
+   just past and just inside the tolerances, one where the 0.01 ps floor rules) and
+   of every other library (one entry 1.5 times the entry tolerance off, on
+   alternating sides), each caught by value on its own arc, entry or pin alone, on
+   points the check simulates.
 
 Every bound comes from `spec/bounds.tcl`; the results record the bounds applied, and
 tests/spec.test holds them to the specification.
@@ -247,12 +254,19 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   (one trip-point record), `func.tcl`, `liberty.tcl`, `spec.tcl` (reads
   spec/bounds.tcl: every bound and criterion both sides use), `provenance.tcl` (what a
   report was made from: the tree hash of lib/, the job script, the specification)
-- `lib/lithe_verify/` — the independent verifier: `verify.tcl` (manifest, runs,
-  checks), `libinfo.tcl` (what a written Liberty says), `vdeck.tcl` + `templates/`
-  (its own decks), `vseq.tcl` (setup, hold and pulse width by the criterion, its own
-  probes), `sta_query.tcl` (OpenSTA's interpolation), `signoff.tcl` (OpenSTA read,
-  lint, Yosys/ABC, the latch path), `gates.tcl` (every bound as one function),
-  `plant.tcl` (planted faults), `report.tcl`
+- `lib/lithe_verify/` — the independent verifier, a package tree of its own
+  (`lithe_verify::*`): `registry.tcl` (the checks and their steps: prepare, jobs,
+  collect, judge, run, keys, figures, markdown, faults, points), `checks/` (one file
+  per check, found by folder), `verify.tcl` (the driver), `rounds.tcl` (every check's
+  decks in one batch, then each check's judgement of each library), `gates.tcl` (every
+  bound it applies, read from the specification, and each as one function),
+  `manifest.tcl`, `libinfo.tcl` (what a written Liberty says), `sample.tcl` (the
+  points: entries, midpoints, seeded random points), `vdeck*.tcl` + `templates/` (its
+  own delay and capacitance decks), `delays.tcl` (an arc's delay runs),
+  `latchstim.tcl` and `probes.tcl` (the latch's constraints and the probes by the
+  criterion), `kitref.tcl` (the kit's tables), `table.tcl` (OpenSTA's interpolation),
+  `sta_query.tcl` (OpenSTA asked at points), `tools.tcl`, `plant.tcl` (the text
+  edits faults are planted with), `report.tcl`, `fmt.tcl`
 
 ## Cache and runs
 

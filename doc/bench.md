@@ -56,5 +56,5 @@ brackets of up to 6.3 ns.
 A transient ends once the output is 2% of the swing past its last trip point, and its
 largest step follows the output's swing at the row's previous load (1/800 of it,
 between 1 and 10 ps); entries stay within 5.3% of the verifier's 0.1% tolerance of a
-1 ps run (doc/lpflow-report.md, section 5). The model include, trimmed to the models a
+1 ps run (doc/lpflow-report.md, the table entries' section). The model include, trimmed to the models a
 netlist uses, keeps the start-up to 6% of the run.

@@ -23,7 +23,7 @@ apart. `{1 1}` is the smallest refinement that meets the bound everywhere, so th
 job (tests/cases/lpflow.tcl) uses it. Every CI run checks it again: the CI sample
 (tests/cases/ci_sample.tcl) holds isobufsrc_8 and checks every midpoint of every arc
 at all five temperatures, with seeded random points besides the midpoints (the
-sign-off report, doc/lpflow-report.md, section 7: worst share 0.90 at -40 C, the
+sign-off report, doc/lpflow-report.md, the section on OpenSTA's interpolation: worst share 0.90 at -40 C, the
 point above).
 
 The relative errors of isobufsrc_8 SLEEP->X cell_fall look large at slow inputs and

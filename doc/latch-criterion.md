@@ -103,7 +103,7 @@ tables, both edges, and the pulse width):
 The tables curve most at small transitions (setup and hold move like the square root
 of the enable's and the data's transition), so points are needed there, not a finer
 geometric spacing. The verifier then checks a written grid at every midpoint of its
-indices (section 8 of the report), run against the criterion at the bilinear value
+indices (the report's section on the latch constraints), run against the criterion at the bilinear value
 minus and plus max(5%, 5 ps). At 25 C:
 
 | grid | entries | midpoints missed | core-s (characterise, 25 C) |

@@ -11,7 +11,7 @@ that this table and the code agree). Numbers by range:
 - 40xx decks, 41xx cache and runner, 42xx measures, 43xx characterisation and limits
 - 50xx Liberty reading and units, 51xx writing, 52xx Boolean functions and `when`
 - 60xx the verifier: its decks and the manifest, 61xx tools, 62xx OpenSTA queries, 63xx planted faults,
-  64xx the latch's setup, hold and pulse-width checks (lithe_verify/vseq.tcl)
+  64xx the latch's setup, hold and pulse-width checks, 65xx the registry of checks and its rounds
 
 Messages in `$name` form show what the message fills in.
 
@@ -66,6 +66,9 @@ Messages in `$name` form show what the message fills in.
 | 1701 | lib/lithe/commands.tcl | write_liberty: -dir is required |
 | 1801 | lib/lithe/commands.tcl | verify: -dir is required |
 | 1802 | lib/lithe/commands.tcl | verify: some figures miss their bound; see [dict get $r report] |
+| 1803 | lib/lithe/commands.tcl | verify: $opt '$d' is not a list of keys and values |
+| 1804 | lib/lithe/commands.tcl | verify: $opt lacks '$n' (it needs [join $need {, }]) |
+| 1805 | lib/lithe/commands.tcl | verify: $opt $n [dict get $d $n] cannot be read |
 | 2001 | lib/lithe/kit.tcl | nokit: LITHE does not know the kit '$name' (known: [join [array names known] {, }]); looked in $root |
 | 2002 | lib/lithe/kit.tcl | set_kit -corner: corner '$corner' is not a .lib section of [dict get $k models] |
 | 2003 | lib/lithe/kit.tcl | set_kit -models: cannot read model file $models |
@@ -148,27 +151,28 @@ Messages in `$name` form show what the message fills in.
 | 6008 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: $ttype $q value '$v' is not a number |
 | 6012 | lib/lithe_verify/vdeck.tcl | timing_sense '$sense' cannot be checked by edge |
 | 6013 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc $rp->$pin: the output's function $func does not depend on $rp[expr {$when ne "" ? " when $when" : ""}] |
-| 6014 | lib/lithe_verify/vdeck.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag input $in_edge at [dict get $info temp] C: measure ${name}_$s failed |
-| 6015 | lib/lithe_verify/vdeck.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag: output at [format %.3f [dict get $values ${name}_v0]] V, not [format %.2f $v_start] V, when the input edge starts |
+| 6014 | lib/lithe_verify/vdeck_delay.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag input $in_edge at [dict get $info temp] C: measure ${name}_$s failed |
+| 6015 | lib/lithe_verify/vdeck_delay.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag: output at [format %.3f [dict get $values ${name}_v0]] V, not [format %.2f $v_start] V, when the input edge starts |
 | 6016 | lib/lithe_verify/vdeck.tcl | $what: the deck asks for [expr {round($n)}] transient time points, more than the cap of $max_points; refused before any simulator starts |
-| 6017 | lib/lithe_verify/vdeck.tcl | verify [dict get $info name]: cell $cellname pin $pin point $tag $edge at [dict get $info temp] C: the constant current did not swing the pin rail to rail (measure ${name}_t failed) |
-| 6041 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc $rp->$pin[expr {$when ne "" ? " when $when" : ""}]: a combinational arc of a latch needs its enable [dict get $latch enable] active, which this arc contradicts |
-| 6042 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin]: timing_type $ttype has no deck in the verifier |
-| 6043 | lib/lithe_verify/vdeck.tcl | $what: the cell has no latch that $rp opens on its $open_edge (latch: [expr {[dict size $latch] ? "enable [dict get $latch enable]" : "none"}]) |
-| 6044 | lib/lithe_verify/vdeck.tcl | $what: the latch's data_in [dict get $latch data_in] is never $b with {[dict get $arc when]} held |
-| 6045 | lib/lithe_verify/vdeck.tcl | $what: the output's function [dict get $cell functions $pin] does not follow the latch's state [dict get $latch state] |
+| 6017 | lib/lithe_verify/vdeck_cap.tcl | verify [dict get $info name]: cell $cellname pin $pin point $tag $edge at [dict get $info temp] C: the constant current did not swing the pin rail to rail (measure ${name}_t failed) |
 | 6020 | lib/lithe_verify/verify.tcl | verify: the manifest lists $file, which is not in $dir |
-| 6021 | lib/lithe_verify/verify.tcl | verify: no manifest in $dir ($p): write_liberty writes one beside the libraries |
-| 6022 | lib/lithe_verify/verify.tcl | verify: manifest $p: line '$line' is not a key and a value |
-| 6023 | lib/lithe_verify/verify.tcl | verify: manifest $p lacks '$k' |
-| 6024 | lib/lithe_verify/verify.tcl | verify: manifest $p is of format '[dict get $m format]', not lithe-manifest-1 |
-| 6025 | lib/lithe_verify/verify.tcl | verify [dict get $info name]: cell $cellname arc [arc_label $arc]: no run at point $t ($s, $c) |
-| 6101 | lib/lithe_verify/signoff.tcl | signoff: cannot read Liberty file $lib |
+| 6021 | lib/lithe_verify/manifest.tcl | verify: no manifest in $dir ($p): write_liberty writes one beside the libraries |
+| 6022 | lib/lithe_verify/manifest.tcl | verify: manifest $p: line '$line' is not a key and a value |
+| 6023 | lib/lithe_verify/manifest.tcl | verify: manifest $p lacks '$k' |
+| 6024 | lib/lithe_verify/manifest.tcl | verify: manifest $p is of format '[dict get $m format]', not lithe-manifest-1 |
+| 6025 | lib/lithe_verify/checks/unseen.tcl | verify [dict get $info name]: cell $cellname arc [arc_label $arc]: no run at point $t ($s, $c) |
+| 6041 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc $rp->$pin[expr {$when ne "" ? " when $when" : ""}]: a combinational arc of a latch needs its enable [dict get $latch enable] active, which this arc contradicts |
+| 6042 | lib/lithe_verify/vdeck_delay.tcl | [dict get $info path]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin]: timing_type $ttype has no deck in the verifier |
+| 6043 | lib/lithe_verify/vdeck_delay.tcl | $what: the cell has no latch that $rp opens on its $open_edge (latch: [expr {[dict size $latch] ? "enable [dict get $latch enable]" : "none"}]) |
+| 6044 | lib/lithe_verify/vdeck_delay.tcl | $what: the latch's data_in [dict get $latch data_in] is never $b with {[dict get $arc when]} held |
+| 6045 | lib/lithe_verify/vdeck_delay.tcl | $what: the output's function [dict get $cell functions $pin] does not follow the latch's state [dict get $latch state] |
+| 6101 | lib/lithe_verify/tools.tcl | signoff: cannot read Liberty file $lib |
 | 6102 | lib/lithe/tool.tcl | $name ($cmd) is not on PATH |
 | 6104 | lib/lithe/tool.tcl | cannot run $name ([lindex $cmd 0]): $msg |
-| 6105 | lib/lithe_verify/signoff.tcl | signoff: $lib has no closing brace |
-| 6106 | lib/lithe_verify/signoff.tcl | signoff: run folder '$d' has white space; set LITHE_WORK elsewhere |
-| 6110 | lib/lithe_verify/signoff.tcl | signoff: $ref has no cell $latch_cell to time a latch path on |
+| 6105 | lib/lithe_verify/checks/synth.tcl | signoff: $lib has no closing brace |
+| 6106 | lib/lithe_verify/tools.tcl | signoff: run folder '$d' has white space; set LITHE_WORK elsewhere |
+| 6110 | lib/lithe_verify/checks/latch_path.tcl | signoff: $ref has no cell $latch_cell to time a latch path on |
+| 6111 | lib/lithe_verify/checks/latch_path.tcl | verify -latch_path: [dict get $design verilog] has no instance $inst in module $top |
 | 6201 | lib/lithe_verify/sta_query.tcl | sta_query: sta reported '$line' (log $log) |
 | 6202 | lib/lithe_verify/sta_query.tcl | sta_query: Liberty $lib is not readable. |
 | 6203 | lib/lithe_verify/sta_query.tcl | sta_query: no points given for [lrange $query 0 2]. |
@@ -183,13 +187,16 @@ Messages in `$name` form show what the message fills in.
 | 6303 | lib/lithe_verify/plant.tcl | plant: $q has no values |
 | 6304 | lib/lithe_verify/plant.tcl | plant: pin $pin of $cellname has no $attr |
 | 6305 | lib/lithe_verify/plant.tcl | plant: the arc has no unate timing_sense |
-| 6401 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname pin [dict get $con pin]: timing_type $t has no criterion in doc/latch-criterion.md (setup_falling, hold_falling, min_pulse_width) |
-| 6402 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname has setup, hold or pulse-width tables but no latch group: the criterion is a latch's |
-| 6403 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname: the latch's enable or data_in '$p' is not an input pin (inputs [dict get $cell inputs]); the criterion needs an active-high enable pin |
-| 6404 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname: inputs [join $others {, }] besides the latch's enable and data; the criterion gives them no level |
-| 6405 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname: no output whose function is the latch's state [join $st {, }] |
-| 6406 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname: no delay table with loads; the load on $out is the smallest index_2 of the cell's delay tables |
-| 6407 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname pin [dict get $con pin]: min_pulse_width $q (a low pulse) has no criterion in doc/latch-criterion.md |
-| 6408 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure ${name}_$m failed |
-| 6409 | lib/lithe_verify/vseq.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] at [dict get $info temp] C: the relaxed run ([dict get $p stim note]) leaves the output at [format %.3f $qe] V, not within [expr {$level * 100}]% of VDD of [format %.2f [dict get $p target]] V: the deck cannot judge the criterion |
-| 6410 | lib/lithe_verify/vseq.tcl | plant: no [dict get $con timing_type] group on pin [dict get $con pin] of $cellname |
+| 6401 | lib/lithe_verify/latchstim.tcl | verify [dict get $info name]: cell $cellname pin [dict get $con pin]: timing_type $t has no criterion in doc/latch-criterion.md (setup_falling, hold_falling, min_pulse_width) |
+| 6402 | lib/lithe_verify/latchstim.tcl | verify [dict get $info name]: cell $cellname has setup, hold or pulse-width tables but no latch group: the criterion is a latch's |
+| 6403 | lib/lithe_verify/latchstim.tcl | verify [dict get $info name]: cell $cellname: the latch's enable or data_in '$p' is not an input pin (inputs [dict get $cell inputs]); the criterion needs an active-high enable pin |
+| 6404 | lib/lithe_verify/latchstim.tcl | verify [dict get $info name]: cell $cellname: inputs [join $others {, }] besides the latch's enable and data; the criterion gives them no level |
+| 6405 | lib/lithe_verify/latchstim.tcl | verify [dict get $info name]: cell $cellname: no output whose function is the latch's state [join $st {, }] |
+| 6406 | lib/lithe_verify/latchstim.tcl | verify [dict get $info name]: cell $cellname: no delay table with loads; the load on $out is the smallest index_2 of the cell's delay tables |
+| 6407 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname pin [dict get $con pin]: min_pulse_width $q (a low pulse) has no criterion in doc/latch-criterion.md |
+| 6408 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure ${name}_$m failed |
+| 6409 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] at [dict get $info temp] C: the relaxed run ([dict get $p stim note]) leaves the output at [format %.3f $qe] V, not within [expr {$level * 100}]% of VDD of [format %.2f [dict get $p target]] V: the deck cannot judge the criterion |
+| 6410 | lib/lithe_verify/plant.tcl | plant: no [dict get $con timing_type] group on pin [dict get $con pin] of $cellname |
+| 6501 | lib/lithe_verify/registry.tcl | verify: check $name registers no $k |
+| 6502 | lib/lithe_verify/registry.tcl | verify: check $name registers '$k', which is not a step ([join $steps {, }]) or an attribute (order, title) |
+| 6503 | lib/lithe_verify/rounds.tcl | verify: checks [dict get $seen $id] and $name both have a deck $id |

@@ -53,16 +53,16 @@ optimistic (the run at value + margin fails).
 
 | id | figure | bound | floor | fails | state | checked |
 |---|---|---|---|---|---|---|
-| entry | every table entry (cell_rise, cell_fall, rise_transition, fall_transition) of every arc of every library against the verifier's own run at its indices | 0.1% | 0.01 ps | above, below | built | verify, report section 5 |
-| unseen | OpenSTA's interpolation of each library against the verifier's direct run at every midpoint of every table and 8 seeded random points per arc | 5% | 2 ps | above, below | built | verify, report section 7 |
-| pin_cap | capacitance, rise_capacitance and fall_capacitance of every input pin against the verifier's constant-current measurement | 5% | 0 | above, below | built | verify, report section 6 |
-| kit_extracted | median of \|LITHE - kit\| / kit over each of the four tables of an arc at the kit's indices, every table within its bound (the one with the largest share of it reported), 25 and 100 C, extracted netlist (C only or rc) | 10% | 0 | above | built | verify, report section 4 |
-| kit_single_finger_rise | kit_extracted's cell_rise and rise_transition tables of a cell whose output pull-up is single pfet fingers (every position of every path from the output to a supply one device); the other tables of those cells keep kit_extracted's bound | 20% | 0 | above | built | verify, report section 4 |
-| kit_plain | the same with the kit's netlist as shipped (no parasitics) | 25% | 0 | above | built | verify, report section 4 |
-| kit_cap_extracted | every pin capacitance against the kit's, extracted netlist (C only or rc) | 10% | 0 | above, below | built | verify, report section 4 |
-| kit_cap_plain | every pin capacitance against the kit's, netlist as shipped | 25% | 0 | above, below | built | verify, report section 4 |
-| constraint_margin | every setup, hold and min_pulse_width entry and every midpoint of those tables: a run at value - margin must fail the criterion, a run at value + margin must pass | 5% | 5 ps | pessimistic, optimistic | built | verify, report section 8 |
-| latch_path | OpenSTA's setup and hold at the latch's D on tests/cases/latch_path.v against the library's table at OpenSTA's slews | 1% | 1 ps | above, below | built | verify, report section 3 |
+| entry | every table entry (cell_rise, cell_fall, rise_transition, fall_transition) of every arc of every library against the verifier's own run at its indices | 0.1% | 0.01 ps | above, below | built | verify, check `entries` (lib/lithe_verify/checks/entries.tcl) |
+| unseen | OpenSTA's interpolation of each library against the verifier's direct run at every midpoint of every table and 8 seeded random points per arc | 5% | 2 ps | above, below | built | verify, check `unseen` (lib/lithe_verify/checks/unseen.tcl) |
+| pin_cap | capacitance, rise_capacitance and fall_capacitance of every input pin against the verifier's constant-current measurement | 5% | 0 | above, below | built | verify, check `caps` (lib/lithe_verify/checks/caps.tcl) |
+| kit_extracted | median of \|LITHE - kit\| / kit over each of the four tables of an arc at the kit's indices, every table within its bound (the one with the largest share of it reported), 25 and 100 C, extracted netlist (C only or rc) | 10% | 0 | above | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
+| kit_single_finger_rise | kit_extracted's cell_rise and rise_transition tables of a cell whose output pull-up is single pfet fingers (every position of every path from the output to a supply one device); the other tables of those cells keep kit_extracted's bound | 20% | 0 | above | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
+| kit_plain | the same with the kit's netlist as shipped (no parasitics) | 25% | 0 | above | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
+| kit_cap_extracted | every pin capacitance against the kit's, extracted netlist (C only or rc) | 10% | 0 | above, below | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
+| kit_cap_plain | every pin capacitance against the kit's, netlist as shipped | 25% | 0 | above, below | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
+| constraint_margin | every setup, hold and min_pulse_width entry and every midpoint of those tables: a run at value - margin must fail the criterion, a run at value + margin must pass | 5% | 5 ps | pessimistic, optimistic | built | verify, check `constraints` (lib/lithe_verify/checks/constraints.tcl) |
+| latch_path | OpenSTA's setup and hold at the latch's D on the job's latch path (tests/cases/latch_path.v) against the library's table at OpenSTA's slews | 1% | 1 ps | above, below | built | verify, check `latch_path` (lib/lithe_verify/checks/latch_path.tcl) |
 | path_delay | OpenSTA's path delay against the transistor-level run of the same path | 10% | 0 | above, below | unbuilt | monitor versus path |
 | sdf_iopath | every IOPATH of a written SDF against OpenSTA's arc delay | 0.1% | 0 | above, below | unbuilt | SPEF and SDF |
 | leakage | every leakage value against the verifier's own run | 5% | 1 pW | above, below | unbuilt | leakage power |
