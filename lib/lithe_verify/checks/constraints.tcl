@@ -45,7 +45,7 @@ proc lithe_verify::check::constraints::collect {V infos vs outs} {
 }
 
 proc lithe_verify::check::constraints::judge {V info D} {
-    return [dict create constraints [dict get [check $info $D] results]]
+    return [dict create constraints [check $info $D]]
 }
 
 # {constraint CELL ARC QUANTITY TAG:minus|plus} per point whose run at value
@@ -59,8 +59,9 @@ proc lithe_verify::check::constraints::keys {r} {
             foreach rows [list [dict get $R entries] [dict get $R unseen entries]] {
                 foreach e $rows {
                     set qn [quantity [dict get $R kind] [dict get $e q]]
-                    if {[dict get $e pass_lo]} { lappend keys [list constraint $cellname [dict get $R arc] $qn [dict get $e tag]:minus] }
-                    if {![dict get $e pass_hi]} { lappend keys [list constraint $cellname [dict get $R arc] $qn [dict get $e tag]:plus] }
+                    set vd [lithe_verify::gates::constraint_verdict [dict get $e pass_lo] [dict get $e pass_hi]]
+                    if {![dict get $vd lo_ok]} { lappend keys [list constraint $cellname [dict get $R arc] $qn [dict get $e tag]:minus] }
+                    if {![dict get $vd hi_ok]} { lappend keys [list constraint $cellname [dict get $R arc] $qn [dict get $e tag]:plus] }
                 }
             }
         }
@@ -128,17 +129,13 @@ proc lithe_verify::check::constraints::points {V p info D} {
 }
 
 # Every checked entry and unseen point of a library's constraint arcs
-# against the criterion at value -/+ margin.  -> dict results {cellname {ci
-# R}} keys {...}; R: timing_type arc kind entries {{q tag s1 s2 value
-# margin lo hi pass_lo share_lo pass_hi share_hi ok detail} ...} fails n
-# unseen {entries {...} fails n} (the unseen points, tags m<i>_<j>, a figure
-# of their own).  Failure keys: {constraint CELL ARC QUANTITY TAG:minus|plus}
-# (minus: the run at value - margin passes, the value is pessimistic; plus:
-# the run at value + margin fails, it is optimistic).
+# against the criterion at value -/+ margin.  -> dict cellname -> ci -> R;
+# R: timing_type arc kind entries {{q tag s1 s2 value margin lo hi pass_lo
+# share_lo pass_hi share_hi ok detail} ...} fails n unseen {entries {...}
+# fails n} (the unseen points, tags m<i>_<j>, a figure of their own).
 proc lithe_verify::check::constraints::check {info spice} {
     set results {}
-    set keys {}
-    if {![dict exists $spice constraints]} { return [dict create results {} keys {}] }
+    if {![dict exists $spice constraints]} { return {} }
     dict for {cellname cons} [dict get $spice constraints] {
         dict for {ci c} $cons {
             set plan [dict get $c plan]
@@ -148,8 +145,7 @@ proc lithe_verify::check::constraints::check {info spice} {
             set con [lindex [dict get $info cells $cellname constraints] $ci]
             lassign [table_points $con] nentries nunseen
             foreach which {entries unseen} {
-                lassign [check_points $info $cellname $plan $values $which] rows nf k
-                lappend keys {*}$k
+                lassign [check_points $info $cellname $plan $values $which] rows nf
                 if {$which eq "entries"} {
                     dict set R entries $rows
                     dict set R fails $nf
@@ -161,7 +157,7 @@ proc lithe_verify::check::constraints::check {info spice} {
             dict set results $cellname $ci $R
         }
     }
-    return [dict create results $results keys $keys]
+    return $results
 }
 
 # The entries of a constraint arc's tables and the midpoints between them:
@@ -180,10 +176,9 @@ proc lithe_verify::check::constraints::table_points {con} {
     return [list $ne $nm]
 }
 
-# The points of one set of a plan (entries, unseen) judged: {rows fails keys}.
+# The points of one set of a plan (entries, unseen) judged: {rows fails}.
 proc lithe_verify::check::constraints::check_points {info cellname plan values which} {
     set rows {}
-    set keys {}
     set nf 0
     foreach e [dict get $plan $which] {
         set row [dict create q [dict get $e q] tag [dict get $e tag] s1 [dict get $e s1] s2 [dict get $e s2] \
@@ -204,13 +199,10 @@ proc lithe_verify::check::constraints::check_points {info cellname plan values w
         set vd [lithe_verify::gates::constraint_verdict [dict get $row pass_lo] [dict get $row pass_hi]]
         dict set row ok [dict get $vd ok]
         dict set row detail $detail
-        set qn [quantity [dict get $plan kind] [dict get $e q]]
-        if {![dict get $vd lo_ok]} { lappend keys [list constraint $cellname [dict get $plan arc] $qn [dict get $e tag]:minus] }
-        if {![dict get $vd hi_ok]} { lappend keys [list constraint $cellname [dict get $plan arc] $qn [dict get $e tag]:plus] }
         if {![dict get $vd ok]} { incr nf }
         lappend rows $row
     }
-    return [list $rows $nf $keys]
+    return [list $rows $nf]
 }
 
 # The report's section: per library and constraint arc the entries checked,
