@@ -112,26 +112,27 @@ proc package_graph {} {
     return $g
 }
 
-# The cycles of a graph (dict node -> successors), each as a path.
+# The cycles of a graph (dict node -> successors), each as a path: a
+# depth-first walk, a node on the walk's path (state 1) met again closes one.
 proc cycles {g} {
     set out {}
     set state {}
-    proc visit {n g statevar outvar path} {
-        upvar 1 $statevar state $outvar out
-        dict set state $n 1
-        foreach m [expr {[dict exists $g $n] ? [dict get $g $n] : {}}] {
-            if {[dict exists $state $m] && [dict get $state $m] == 1} {
-                lappend out [concat [lrange $path [lsearch -exact $path $m] end] $n $m]
-            } elseif {![dict exists $state $m]} {
-                visit $m $g state out [concat $path $n]
-            }
-        }
-        dict set state $n 2
-    }
     foreach n [dict keys $g] {
         if {![dict exists $state $n]} { visit $n $g state out {} }
     }
     return $out
+}
+proc visit {n g statevar outvar path} {
+    upvar 1 $statevar state $outvar out
+    dict set state $n 1
+    foreach m [expr {[dict exists $g $n] ? [dict get $g $n] : {}}] {
+        if {[dict exists $state $m] && [dict get $state $m] == 1} {
+            lappend out [concat [lrange $path [lsearch -exact $path $m] end] $n $m]
+        } elseif {![dict exists $state $m]} {
+            visit $m $g state out [concat $path $n]
+        }
+    }
+    dict set state $n 2
 }
 
 test structure-5 {no package of lib/ requires itself through others: the require graph has no cycle; a planted cycle is found} -body {

@@ -8,7 +8,7 @@ isolation cells' rise tables are 15-20% slower than the kit's and isobufsrc_8's
 21-23% faster. This page says why, by measurement: each table below is checked by
 a test against LITHE's own runs or the kit's files (tests/kit_evidence.test for
 sections 1 and 2, tests/longform.test for section 4 against the two long-form
-reports, both made from lib/ tree `4e1121fcb1e8c253f84d4424a8e5c675b0663920`; the
+reports, both made from lib/ tree `41d4e13bbe0eb7c6d0ce351a85c3f619da25077f`; the
 wiring's effect in section 4 was taken from their libraries).
 
 LITHE's own entries are not in question: the verifier's independent decks agree

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `4e1121fcb1e8c253f84d4424a8e5c675b0663920` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `cfa20fb4b608f6de5c25d3d588171bafdef5204655c344dd5aa38a36341d636e`), job `tests/cases/lpflow_rc.tcl` (sha256 `ae75d0147d10080c7d7f0d6cdd42b3602460d1894a05d008d79895bb9e06f623`).
+Made from: lib/ tree `41d4e13bbe0eb7c6d0ce351a85c3f619da25077f` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `c9fabe488775f3580f3953d4b4c4601924f1ae97814f4a1f3696daa162221ae4`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
 
 Libraries in `out/lpflow_rc`. Verdict: **some figures miss their bound** (marked FAIL).
 
@@ -27,25 +27,39 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | rc | Circuits match uniquely. | yes | pass |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | rc | Circuits match uniquely. | yes | pass |
 
-## 2. OpenSTA reads every library; lint
+## 2. OpenSTA reads every library
 
-| library | exit | Warning/Error lines | sentinel | lint problems | verdict |
-|---|---|---|---|---|---|
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | 0 | 0 | 1 | 0 | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | 0 | 0 | 1 | 0 | pass |
+| library | exit | Warning/Error lines | sentinel | verdict |
+|---|---|---|---|---|
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | 0 | 0 | 1 | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | 0 | 0 | 1 | pass |
+
+## 3. Lint
+
+| library | problems | notes | verdict |
+|---|---|---|---|
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | 0 | 1 | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | 0 | 1 | pass |
 - note lithe_sky130_fd_sc_hd__tt_025C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 8 negative delays (min -0.04320001)
 - note lithe_sky130_fd_sc_hd__tt_100C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.03627949)
 
-## 3. Yosys + ABC map a design onto each library (check -assert, only the library's cells)
+## 4. Yosys + ABC map a design onto each library (check -assert, only the library's cells)
 
 | library | design | cells used | verdict |
 |---|---|---|---|
 | lithe_sky130_fd_sc_hd__tt_025C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.13521 / -0.13521 (0.00 of the bound); setup_fall 0.14465 / 0.14465 (0.00 of the bound); hold_rise 0.15269 / 0.15269 (0.00 of the bound); hold_fall -0.09141 / -0.09140 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_100C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.10882 / -0.10882 (0.00 of the bound); setup_fall 0.15209 / 0.15209 (0.00 of the bound); hold_rise 0.12536 / 0.12536 (0.00 of the bound); hold_fall -0.09803 / -0.09803 (0.00 of the bound) | pass |
 
-## 4. Against the kit's tables and pin capacitances
+## 5. OpenSTA's setup and hold on a path through the latch
+
+Setup and hold at the latch's data pin: OpenSTA's library time against the library's own table at OpenSTA's slews. Bound: max(1.00%, 1 ps).
+
+| library | design | setup/hold: OpenSTA / table | verdict |
+|---|---|---|---|
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.13521 / -0.13521 (0.00 of the bound); setup_fall 0.14465 / 0.14465 (0.00 of the bound); hold_rise 0.15269 / 0.15269 (0.00 of the bound); hold_fall -0.09141 / -0.09140 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.10882 / -0.10882 (0.00 of the bound); setup_fall 0.15209 / 0.15209 (0.00 of the bound); hold_rise 0.12536 / 0.12536 (0.00 of the bound); hold_fall -0.09803 / -0.09803 (0.00 of the bound) | pass |
+
+## 6. Against the kit's tables and pin capacitances
 
 Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the table whose median takes the largest share of its bound, and every table must be within its own. The kit ships tt only at 25 and 100 C. Bounds: 10% extracted and rc, 25% plain netlist; on the extracted and rc netlists, 20% for cell_rise and rise_transition of a cell whose output pull-up is single pfet fingers (the kit's own tables give that device less drive than its multi-finger cells give it: doc/kit-agreement.md).
 
@@ -128,129 +142,6 @@ Pin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002269 / 0.002431 (-6.68%) | 0.002303 / 0.002517 (-8.50%) | 0.002234 / 0.002345 (-4.73%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004583 / 0.004737 (-3.25%) | 0.004686 / 0.004929 (-4.93%) | 0.004480 / 0.004544 (-1.41%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017097 / 0.017175 (-0.45%) | 0.018062 / 0.018333 (-1.48%) | 0.016132 / 0.016018 (+0.71%) | pass |
-
-## 5. Table entries against the verifier's own runs at their indices
-
-Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
-
-Why this bound: The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside.
-
-One row per arc and temperature, with the worst of its four tables.
-
-| temperature | cell | arc | entries checked / in the tables | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0015% | cell_rise | 0.01, 0.282 | 1.11297 / 1.11299 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0021% | cell_fall | 1.5, 0.0005 | 0.02308 / 0.02308 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0027% | cell_rise | 0.01, 0.1694 | 1.34184 / 1.34188 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0030% | rise_transition | 0.988, 0.0005 | 0.02961 / 0.02961 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0025% | cell_rise | 0.01, 0.1694 | 1.31636 / 1.31640 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0026% | cell_rise | 0.01, 0.1694 | 1.39162 / 1.39165 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0011% | rise_transition | 1.5, 0.0005 | 0.05603 / 0.05603 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0021% | rise_transition | 0.1859, 0.00131 | 0.04231 / 0.04231 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0030% | cell_rise | 0.01, 0.08241 | 1.33093 / 1.33097 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0042% | cell_rise | 0.01, 0.08241 | 1.31286 / 1.31292 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0005 | 0.04895 / 0.04895 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0159% | cell_fall | 1.5, 0.00827 | -0.00204 / -0.00204 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0018% | rise_transition | 0.988, 0.0008477 | 0.04430 / 0.04430 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0015% | cell_fall | 0.01, 0.7846 | 1.14000 / 1.14002 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.24328 / 1.24330 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | fall_transition | 1.5, 0.00132 | 0.03039 / 0.03039 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.1694 | 1.21394 / 1.21397 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0027% | rise_transition | 0.988, 0.0005 | 0.02656 / 0.02656 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0010% | fall_transition | 1.5, 0.00131 | 0.07936 / 0.07936 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0025% | rise_transition | 0.2823, 0.0005 | 0.03550 / 0.03550 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 1.5, 0.05385 | 0.89300 / 0.89298 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0031% | cell_rise | 0.01, 0.08241 | 1.18784 / 1.18788 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0013% | fall_transition | 0.988, 0.00827 | 0.06277 / 0.06277 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0024% | cell_fall | 1.5, 0.004719 | -0.01489 / -0.01489 | 0 | pass |
-
-## 6. Pin capacitance against the verifier's own constant-current measurement
-
-Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear input ramp lasts, over VDD, averaged over the kit's grid of the cell; the verifier's drives the pin with a constant current sized from the library's own figure and times the swing from rail to rail. The two stimuli split the Miller charge differently at single points (up to 7.5%) but their grid averages agree within 1% (measured on clkinvkapwr_4, isobufsrc_1/_8 and inputiso1n_1 at 25 C before the 5% bound was set); a doubled capacitance is far outside.
-
-| temperature | cell | pin | capacitance, library / verifier (pF) | rise | fall | worst error | verdict |
-|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002105 / 0.002113 | 0.002154 / 0.002153 | 0.002056 / 0.002074 | 0.85% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009923 / 0.009963 | 0.010136 / 0.010118 | 0.009710 / 0.009808 | 1.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001682 / 0.001688 | 0.001730 / 0.001734 | 0.001634 / 0.001641 | 0.43% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001629 / 0.001640 | 0.001680 / 0.001691 | 0.001579 / 0.001590 | 0.66% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001765 / 0.001770 | 0.001811 / 0.001813 | 0.001719 / 0.001727 | 0.43% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001418 / 0.001426 | 0.001458 / 0.001464 | 0.001378 / 0.001387 | 0.62% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001605 / 0.001607 | 0.001640 / 0.001639 | 0.001571 / 0.001575 | 0.23% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001702 / 0.001709 | 0.001752 / 0.001754 | 0.001653 / 0.001664 | 0.70% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001470 / 0.001475 | 0.001508 / 0.001511 | 0.001433 / 0.001440 | 0.53% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002203 / 0.002207 | 0.002242 / 0.002241 | 0.002164 / 0.002173 | 0.39% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004461 / 0.004471 | 0.004573 / 0.004571 | 0.004349 / 0.004370 | 0.47% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016645 / 0.016728 | 0.017627 / 0.017664 | 0.015662 / 0.015792 | 0.82% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002166 / 0.002173 | 0.002208 / 0.002207 | 0.002124 / 0.002139 | 0.70% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010277 / 0.010309 | 0.010475 / 0.010454 | 0.010079 / 0.010164 | 0.84% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001709 / 0.001714 | 0.001754 / 0.001758 | 0.001664 / 0.001670 | 0.37% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001655 / 0.001664 | 0.001700 / 0.001709 | 0.001611 / 0.001619 | 0.53% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001792 / 0.001795 | 0.001833 / 0.001834 | 0.001751 / 0.001757 | 0.32% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001444 / 0.001450 | 0.001479 / 0.001485 | 0.001408 / 0.001414 | 0.47% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001648 / 0.001650 | 0.001682 / 0.001681 | 0.001615 / 0.001618 | 0.21% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001738 / 0.001744 | 0.001782 / 0.001783 | 0.001693 / 0.001705 | 0.72% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001495 / 0.001499 | 0.001530 / 0.001531 | 0.001461 / 0.001468 | 0.45% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002269 / 0.002271 | 0.002303 / 0.002302 | 0.002234 / 0.002241 | 0.31% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004583 / 0.004589 | 0.004686 / 0.004680 | 0.004480 / 0.004499 | 0.41% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017097 / 0.017160 | 0.018062 / 0.018095 | 0.016132 / 0.016224 | 0.57% | pass |
-
-## 7. OpenSTA's interpolation against direct runs at points the tables never saw
-
-Every midpoint between adjacent indices (both indices) of every library, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.
-
-One row per arc and temperature, with its worst point over the four tables (by share of the allowed error).
-
-| temperature | cell | arc | points checked / midpoints and random points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (2.35 ps) | 1.244, 0.005567 | 0.24558 / 0.24794 | 0.19 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 2.01% (4.57 ps) | 1.244, 0.02819 | 0.22220 / 0.22677 | 0.40 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.93% (2.12 ps) | 1.244, 0.001733 | 0.22616 / 0.22829 | 0.19 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.65% (1.56 ps) | 1.244, 0.002815 | 0.24007 / 0.24162 | 0.13 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.47% (0.59 ps) | 0.3555, 0.0006562 | 0.04044 / 0.03985 | 0.29 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.52% (1.72 ps) | 1.244, 0.007433 | 0.33080 / 0.33253 | 0.10 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.84% (2.00 ps) | 1.244, 0.006218 | 0.10630 / 0.10829 | 0.37 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.83% (1.72 ps) | 0.5397, 0.006218 | 0.09239 / 0.09411 | 0.37 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.41% (0.40 ps) | 0.2341, 0.0009679 | 0.02890 / 0.02850 | 0.20 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.14% (1.24 ps) | 1.244, 0.0006326 | 0.05650 / 0.05773 | 0.43 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | cell_rise (midpoint) | 0.75% (2.12 ps) | 1.244, 0.0006882 | 0.28158 / 0.28370 | 0.15 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 5.57% (1.50 ps) | 1.244, 0.01138 | 0.02551 / 0.02701 | 0.75 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.82% (2.13 ps) | 1.244, 0.009439 | 0.25825 / 0.26038 | 0.16 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 1.82% (12.07 ps) | 1.244, 0.1774 | 0.65240 / 0.66448 | 0.36 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.62% (0.45 ps) | 0.2341, 0.0006562 | 0.02804 / 0.02759 | 0.22 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.62% (1.39 ps) | 1.244, 0.002815 | 0.22209 / 0.22349 | 0.12 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.06% (1.98 ps) | 1.244, 0.002815 | 0.18377 / 0.18574 | 0.21 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.50% (1.68 ps) | 1.244, 0.01208 | 0.33531 / 0.33699 | 0.10 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.04% (2.34 ps) | 1.244, 0.006218 | 0.11252 / 0.11486 | 0.41 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.87% (1.83 ps) | 0.5397, 0.006218 | 0.09585 / 0.09768 | 0.37 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (1.53 ps) | 1.244, 0.0006326 | 0.15974 / 0.16127 | 0.19 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.58% (0.99 ps) | 1.244, 0.0006326 | 0.06182 / 0.06281 | 0.32 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.17% (0.40 ps) | 0.2341, 0.001206 | 0.03425 / 0.03385 | 0.20 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.18% (1.79 ps) | 1.244, 0.01995 | 0.05435 / 0.05614 | 0.64 | pass |
-
-## 8. Latch constraints: setup, hold and min_pulse_width against their criterion
-
-The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
-
-| temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.13)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.33 (fall at (1.5, 0.5)) | 0.72 (fall at (1.5, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.22 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
-
-Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.
-
-| temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.07 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (rise at (0.07, 1.25)) | 0.74 (rise at (0.375, 0.875)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.57 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (rise at (0.07, 1.25)) | 0.79 (rise at (0.375, 0.875)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.53 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
 
 Beside the kit's tables at the kit's indices (LITHE's entry where the kit's index is one of LITHE's, else LITHE's table interpolated linearly). Reported only, no bound: the kit's criterion is unpublished.
 
@@ -335,28 +226,151 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2587 | 0.8333 | -0.5746 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3384 | 2.5000 | -2.1616 | entry |
 
-## 9. Planted faults
+## 7. Table entries against the verifier's own runs at their indices
+
+Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
+
+Why this bound: The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside.
+
+One row per arc and temperature, with the worst of its four tables.
+
+| temperature | cell | arc | entries checked / in the tables | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0015% | cell_rise | 0.01, 0.282 | 1.11297 / 1.11299 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0021% | cell_fall | 1.5, 0.0005 | 0.02308 / 0.02308 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0027% | cell_rise | 0.01, 0.1694 | 1.34184 / 1.34188 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0030% | rise_transition | 0.988, 0.0005 | 0.02961 / 0.02961 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0025% | cell_rise | 0.01, 0.1694 | 1.31636 / 1.31640 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0026% | cell_rise | 0.01, 0.1694 | 1.39162 / 1.39165 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0011% | rise_transition | 1.5, 0.0005 | 0.05603 / 0.05603 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0021% | rise_transition | 0.1859, 0.00131 | 0.04231 / 0.04231 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0030% | cell_rise | 0.01, 0.08241 | 1.33093 / 1.33097 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0042% | cell_rise | 0.01, 0.08241 | 1.31286 / 1.31292 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0005 | 0.04895 / 0.04895 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0159% | cell_fall | 1.5, 0.00827 | -0.00204 / -0.00204 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0018% | rise_transition | 0.988, 0.0008477 | 0.04430 / 0.04430 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0015% | cell_fall | 0.01, 0.7846 | 1.14000 / 1.14002 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.24328 / 1.24330 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | fall_transition | 1.5, 0.00132 | 0.03039 / 0.03039 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.1694 | 1.21394 / 1.21397 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0027% | rise_transition | 0.988, 0.0005 | 0.02656 / 0.02656 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0010% | fall_transition | 1.5, 0.00131 | 0.07936 / 0.07936 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0025% | rise_transition | 0.2823, 0.0005 | 0.03550 / 0.03550 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 1.5, 0.05385 | 0.89300 / 0.89298 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0031% | cell_rise | 0.01, 0.08241 | 1.18784 / 1.18788 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0013% | fall_transition | 0.988, 0.00827 | 0.06277 / 0.06277 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0024% | cell_fall | 1.5, 0.004719 | -0.01489 / -0.01489 | 0 | pass |
+
+## 8. Pin capacitance against the verifier's own constant-current measurement
+
+Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear input ramp lasts, over VDD, averaged over the kit's grid of the cell; the verifier's drives the pin with a constant current sized from the library's own figure and times the swing from rail to rail. The two stimuli split the Miller charge differently at single points (up to 7.5%) but their grid averages agree within 1% (measured on clkinvkapwr_4, isobufsrc_1/_8 and inputiso1n_1 at 25 C before the 5% bound was set); a doubled capacitance is far outside.
+
+| temperature | cell | pin | capacitance, library / verifier (pF) | rise | fall | worst error | verdict |
+|---|---|---|---|---|---|---|---|
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002105 / 0.002113 | 0.002154 / 0.002153 | 0.002056 / 0.002074 | 0.85% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009923 / 0.009963 | 0.010136 / 0.010118 | 0.009710 / 0.009808 | 1.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001682 / 0.001688 | 0.001730 / 0.001734 | 0.001634 / 0.001641 | 0.43% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001629 / 0.001640 | 0.001680 / 0.001691 | 0.001579 / 0.001590 | 0.66% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001765 / 0.001770 | 0.001811 / 0.001813 | 0.001719 / 0.001727 | 0.43% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001418 / 0.001426 | 0.001458 / 0.001464 | 0.001378 / 0.001387 | 0.62% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001605 / 0.001607 | 0.001640 / 0.001639 | 0.001571 / 0.001575 | 0.23% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001702 / 0.001709 | 0.001752 / 0.001754 | 0.001653 / 0.001664 | 0.70% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001470 / 0.001475 | 0.001508 / 0.001511 | 0.001433 / 0.001440 | 0.53% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002203 / 0.002207 | 0.002242 / 0.002241 | 0.002164 / 0.002173 | 0.39% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004461 / 0.004471 | 0.004573 / 0.004571 | 0.004349 / 0.004370 | 0.47% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016645 / 0.016728 | 0.017627 / 0.017664 | 0.015662 / 0.015792 | 0.82% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002166 / 0.002173 | 0.002208 / 0.002207 | 0.002124 / 0.002139 | 0.70% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010277 / 0.010309 | 0.010475 / 0.010454 | 0.010079 / 0.010164 | 0.84% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001709 / 0.001714 | 0.001754 / 0.001758 | 0.001664 / 0.001670 | 0.37% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001655 / 0.001664 | 0.001700 / 0.001709 | 0.001611 / 0.001619 | 0.53% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001792 / 0.001795 | 0.001833 / 0.001834 | 0.001751 / 0.001757 | 0.32% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001444 / 0.001450 | 0.001479 / 0.001485 | 0.001408 / 0.001414 | 0.47% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001648 / 0.001650 | 0.001682 / 0.001681 | 0.001615 / 0.001618 | 0.21% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001738 / 0.001744 | 0.001782 / 0.001783 | 0.001693 / 0.001705 | 0.72% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001495 / 0.001499 | 0.001530 / 0.001531 | 0.001461 / 0.001468 | 0.45% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002269 / 0.002271 | 0.002303 / 0.002302 | 0.002234 / 0.002241 | 0.31% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004583 / 0.004589 | 0.004686 / 0.004680 | 0.004480 / 0.004499 | 0.41% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017097 / 0.017160 | 0.018062 / 0.018095 | 0.016132 / 0.016224 | 0.57% | pass |
+
+## 9. OpenSTA's interpolation against direct runs at points the tables never saw
+
+Every midpoint between adjacent indices (both indices) of every library, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.
+
+One row per arc and temperature, with its worst point over the four tables (by share of the allowed error).
+
+| temperature | cell | arc | points checked / midpoints and random points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (2.35 ps) | 1.244, 0.005567 | 0.24558 / 0.24794 | 0.19 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 2.01% (4.57 ps) | 1.244, 0.02819 | 0.22220 / 0.22677 | 0.40 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.93% (2.12 ps) | 1.244, 0.001733 | 0.22616 / 0.22829 | 0.19 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.65% (1.56 ps) | 1.244, 0.002815 | 0.24007 / 0.24162 | 0.13 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.47% (0.59 ps) | 0.3555, 0.0006562 | 0.04044 / 0.03985 | 0.29 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.52% (1.72 ps) | 1.244, 0.007433 | 0.33080 / 0.33253 | 0.10 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.84% (2.00 ps) | 1.244, 0.006218 | 0.10630 / 0.10829 | 0.37 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.83% (1.72 ps) | 0.5397, 0.006218 | 0.09239 / 0.09411 | 0.37 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.41% (0.40 ps) | 0.2341, 0.0009679 | 0.02890 / 0.02850 | 0.20 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.14% (1.24 ps) | 1.244, 0.0006326 | 0.05650 / 0.05773 | 0.43 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | cell_rise (midpoint) | 0.75% (2.12 ps) | 1.244, 0.0006882 | 0.28158 / 0.28370 | 0.15 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 5.57% (1.50 ps) | 1.244, 0.01138 | 0.02551 / 0.02701 | 0.75 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.82% (2.13 ps) | 1.244, 0.009439 | 0.25825 / 0.26038 | 0.16 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 1.82% (12.07 ps) | 1.244, 0.1774 | 0.65240 / 0.66448 | 0.36 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.62% (0.45 ps) | 0.2341, 0.0006562 | 0.02804 / 0.02759 | 0.22 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.62% (1.39 ps) | 1.244, 0.002815 | 0.22209 / 0.22349 | 0.12 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.06% (1.98 ps) | 1.244, 0.002815 | 0.18377 / 0.18574 | 0.21 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.50% (1.68 ps) | 1.244, 0.01208 | 0.33531 / 0.33699 | 0.10 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.04% (2.34 ps) | 1.244, 0.006218 | 0.11252 / 0.11486 | 0.41 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.87% (1.83 ps) | 0.5397, 0.006218 | 0.09585 / 0.09768 | 0.37 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (1.53 ps) | 1.244, 0.0006326 | 0.15974 / 0.16127 | 0.19 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.58% (0.99 ps) | 1.244, 0.0006326 | 0.06182 / 0.06281 | 0.32 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.17% (0.40 ps) | 0.2341, 0.001206 | 0.03425 / 0.03385 | 0.20 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.18% (1.79 ps) | 1.244, 0.01995 | 0.05435 / 0.05614 | 0.64 | pass |
+
+## 10. Latch constraints: setup, hold and min_pulse_width against their criterion
+
+The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
+
+| temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.13)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.33 (fall at (1.5, 0.5)) | 0.72 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.22 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+
+Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.
+
+| temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.07 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (rise at (0.07, 1.25)) | 0.74 (rise at (0.375, 0.875)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.57 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (rise at (0.07, 1.25)) | 0.79 (rise at (0.375, 0.875)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.53 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
+
+## 11. Planted faults
 
 Copies of a library, each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy): the full set in lithe_sky130_fd_sc_hd__tt_025C_1v80, and in every other library one table entry just past the entry tolerance, on alternating sides. A fault is caught by failures its library itself does not have, on the planted arc, entry or pin; a failure anywhere else is a false report. Faults planted inside a tolerance must raise nothing. Every point a fault touches is one the check simulates (points: touched / simulated).
 
-| fault | library | change | expected | failures on the target | failures elsewhere | points | verdict |
-|---|---|---|---|---|---|---|---|
-| swap_rise_fall | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 642 | 0 | 169 / 169 | pass |
-| swap_edge_rise_fall | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 342 | 0 | 91 / 91 | pass |
-| unit_1000 | 25 C | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 321 | 0 | 169 / 169 | pass |
-| sense_flipped | 25 C | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 1248 | 0 | 169 / 169 | pass |
-| cap_doubled | 25 C | capacitance, rise_capacitance and fall_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A doubled | caught | 3 | 0 | 1 / 1 | pass |
-| near_entry | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5788418000 -> 0.57971 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
-| inside_entry | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5788418000 -> 0.579131 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
-| near_entry_floor | 25 C | cell_fall (11,2) of sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP->X (negative_unate) at 25.0 C: 0.0012382700 -> 0.00122327 (-1.5 x the allowed error, the floor ruling) | caught | 1 | 0 | 1 / 1 | pass |
-| near_cap | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021538121 -> 0.00231535 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
-| inside_cap | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021538121 -> 0.00220766 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
-| setup_hold_swapped | 25 C | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 340 | 0 | 196 / 196 | pass |
-| setup_rise_fall_swapped | 25 C | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 170 | 0 | 98 / 98 | pass |
-| mpw_halved | 25 C | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 13 | 0 | 7 / 7 | pass |
-| setup_inside | 25 C | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0227213542 -> -0.0237214 (1 ps earlier, inside the margin) | clean | 0 | 0 | 1 / 1 | pass |
-| near_entry_above_100C | 100 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 100.0 C: 0.7856278000 -> 0.786806 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| fault | check | library | change | expected | failures on the target | failures elsewhere | points | verdict |
+|---|---|---|---|---|---|---|---|---|
+| swap_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 642 | 0 | 169 / 169 | pass |
+| swap_edge_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 342 | 0 | 91 / 91 | pass |
+| unit_1000 | entries | 25 C | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 321 | 0 | 169 / 169 | pass |
+| sense_flipped | entries | 25 C | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 1248 | 0 | 169 / 169 | pass |
+| near_entry | entries | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5788418000 -> 0.57971 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| inside_entry | entries | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5788418000 -> 0.579131 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
+| near_entry_floor | entries | 25 C | cell_fall (11,2) of sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP->X (negative_unate) at 25.0 C: 0.0012382700 -> 0.00122327 (-1.5 x the allowed error, the floor ruling) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_above_100C | entries | 100 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 100.0 C: 0.7856278000 -> 0.786806 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| cap_doubled | caps | 25 C | capacitance, rise_capacitance and fall_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A doubled | caught | 3 | 0 | 1 / 1 | pass |
+| near_cap | caps | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021538121 -> 0.00231535 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| inside_cap | caps | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021538121 -> 0.00220766 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
+| setup_hold_swapped | constraints | 25 C | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 340 | 0 | 196 / 196 | pass |
+| setup_rise_fall_swapped | constraints | 25 C | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 170 | 0 | 98 / 98 | pass |
+| mpw_halved | constraints | 25 C | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 13 | 0 | 7 / 7 | pass |
+| setup_inside | constraints | 25 C | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0227213542 -> -0.0237214 (1 ps earlier, inside the margin) | clean | 0 | 0 | 1 / 1 | pass |
 
-## 10. Cache
+## 12. Cache
 
-This verify asked for 7154 deck(s): 0 ngspice run(s) (0 core-s), 7154 from the cache. A rerun of the same script makes none.
+This verify asked for 7154 deck(s): 1130 ngspice run(s) (5134 core-s), 6024 from the cache. A rerun of the same script makes none.

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `4e1121fcb1e8c253f84d4424a8e5c675b0663920` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `cfa20fb4b608f6de5c25d3d588171bafdef5204655c344dd5aa38a36341d636e`), job `tests/cases/lpflow.tcl` (sha256 `3d91a94d8bfcc899908981ac63f03ed05a4c5ef261938232226d7041b415e0f5`).
+Made from: lib/ tree `41d4e13bbe0eb7c6d0ce351a85c3f619da25077f` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `c9fabe488775f3580f3953d4b4c4601924f1ae97814f4a1f3696daa162221ae4`), job `tests/cases/lpflow.tcl` (sha256 `7287ee35e91235e01a1b31b69d0d2edd45548c18b40d404a0cbb3a611e21e1c5`).
 
 Libraries in `out/lpflow`. Verdict: **some figures miss their bound** (marked FAIL).
 
@@ -30,37 +30,54 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | extracted | Circuits match uniquely. | yes | pass |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | extracted | Circuits match uniquely. | yes | pass |
 
-## 2. OpenSTA reads every library; lint
+## 2. OpenSTA reads every library
 
-| library | exit | Warning/Error lines | sentinel | lint problems | verdict |
-|---|---|---|---|---|---|
-| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | 0 | 0 | 1 | 0 | pass |
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | 0 | 0 | 1 | 0 | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | 0 | 0 | 1 | 0 | pass |
-| lithe_sky130_fd_sc_hd__tt_125C_1v80 | 0 | 0 | 1 | 0 | pass |
-| lithe_sky130_fd_sc_hd__tt_150C_1v80 | 0 | 0 | 1 | 0 | pass |
+| library | exit | Warning/Error lines | sentinel | verdict |
+|---|---|---|---|---|
+| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | 0 | 0 | 1 | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | 0 | 0 | 1 | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | 0 | 0 | 1 | pass |
+| lithe_sky130_fd_sc_hd__tt_125C_1v80 | 0 | 0 | 1 | pass |
+| lithe_sky130_fd_sc_hd__tt_150C_1v80 | 0 | 0 | 1 | pass |
+
+## 3. Lint
+
+| library | problems | notes | verdict |
+|---|---|---|---|
+| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | 0 | 1 | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | 0 | 1 | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | 0 | 1 | pass |
+| lithe_sky130_fd_sc_hd__tt_125C_1v80 | 0 | 1 | pass |
+| lithe_sky130_fd_sc_hd__tt_150C_1v80 | 0 | 1 | pass |
 - note lithe_sky130_fd_sc_hd__tt_n40C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.03114359)
 - note lithe_sky130_fd_sc_hd__tt_025C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 9 negative delays (min -0.04569916)
 - note lithe_sky130_fd_sc_hd__tt_100C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 8 negative delays (min -0.03739082)
 - note lithe_sky130_fd_sc_hd__tt_125C_1v80: line 1392: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.03212828)
 - note lithe_sky130_fd_sc_hd__tt_150C_1v80: line 1392: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.02617364)
 
-## 3. Yosys + ABC map a design onto each library (check -assert, only the library's cells)
+## 4. Yosys + ABC map a design onto each library (check -assert, only the library's cells)
 
 | library | design | cells used | verdict |
 |---|---|---|---|
 | lithe_sky130_fd_sc_hd__tt_n40C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.16159 / -0.16159 (0.00 of the bound); setup_fall 0.13791 / 0.13791 (0.00 of the bound); hold_rise 0.17821 / 0.17821 (0.00 of the bound); hold_fall -0.08318 / -0.08318 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_025C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.13559 / -0.13559 (0.00 of the bound); setup_fall 0.14460 / 0.14460 (0.00 of the bound); hold_rise 0.15279 / 0.15279 (0.00 of the bound); hold_fall -0.09131 / -0.09131 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_100C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.10888 / -0.10888 (0.00 of the bound); setup_fall 0.15209 / 0.15209 (0.00 of the bound); hold_rise 0.12542 / 0.12542 (0.00 of the bound); hold_fall -0.09799 / -0.09799 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_125C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_125C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.10098 / -0.10098 (0.00 of the bound); setup_fall 0.15416 / 0.15416 (0.00 of the bound); hold_rise 0.11771 / 0.11771 (0.00 of the bound); hold_fall -0.09956 / -0.09956 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_150C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
-| lithe_sky130_fd_sc_hd__tt_150C_1v80 | OpenSTA latch_path: setup/hold at the latch's D, library time / its table at OpenSTA's slews | setup_rise -0.09326 / -0.09326 (0.00 of the bound); setup_fall 0.15626 / 0.15626 (0.00 of the bound); hold_rise 0.11073 / 0.11073 (0.00 of the bound); hold_fall -0.10034 / -0.10034 (0.00 of the bound) | pass |
 
-## 4. Against the kit's tables and pin capacitances
+## 5. OpenSTA's setup and hold on a path through the latch
+
+Setup and hold at the latch's data pin: OpenSTA's library time against the library's own table at OpenSTA's slews. Bound: max(1.00%, 1 ps).
+
+| library | design | setup/hold: OpenSTA / table | verdict |
+|---|---|---|---|
+| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | latch_path | setup_rise -0.16159 / -0.16159 (0.00 of the bound); setup_fall 0.13791 / 0.13791 (0.00 of the bound); hold_rise 0.17821 / 0.17821 (0.00 of the bound); hold_fall -0.08318 / -0.08318 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.13559 / -0.13559 (0.00 of the bound); setup_fall 0.14460 / 0.14460 (0.00 of the bound); hold_rise 0.15279 / 0.15279 (0.00 of the bound); hold_fall -0.09131 / -0.09131 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.10888 / -0.10888 (0.00 of the bound); setup_fall 0.15209 / 0.15209 (0.00 of the bound); hold_rise 0.12542 / 0.12542 (0.00 of the bound); hold_fall -0.09799 / -0.09799 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_125C_1v80 | latch_path | setup_rise -0.10098 / -0.10098 (0.00 of the bound); setup_fall 0.15416 / 0.15416 (0.00 of the bound); hold_rise 0.11771 / 0.11771 (0.00 of the bound); hold_fall -0.09956 / -0.09956 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_150C_1v80 | latch_path | setup_rise -0.09326 / -0.09326 (0.00 of the bound); setup_fall 0.15626 / 0.15626 (0.00 of the bound); hold_rise 0.11073 / 0.11073 (0.00 of the bound); hold_fall -0.10034 / -0.10034 (0.00 of the bound) | pass |
+
+## 6. Against the kit's tables and pin capacitances
 
 Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the table whose median takes the largest share of its bound, and every table must be within its own. The kit ships tt only at 25 and 100 C. Bounds: 10% extracted and rc, 25% plain netlist; on the extracted and rc netlists, 20% for cell_rise and rise_transition of a cell whose output pull-up is single pfet fingers (the kit's own tables give that device less drive than its multi-finger cells give it: doc/kit-agreement.md).
 
@@ -143,255 +160,6 @@ Pin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002281 / 0.002431 (-6.16%) | 0.002314 / 0.002517 (-8.08%) | 0.002249 / 0.002345 (-4.10%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004625 / 0.004737 (-2.36%) | 0.004722 / 0.004929 (-4.20%) | 0.004528 / 0.004544 (-0.36%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017362 / 0.017175 (+1.09%) | 0.018298 / 0.018333 (-0.19%) | 0.016426 / 0.016018 (+2.55%) | pass |
-
-## 5. Table entries against the verifier's own runs at their indices
-
-Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
-
-Why this bound: The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside.
-
-One row per arc and temperature, with the worst of its four tables.
-
-| temperature | cell | arc | entries checked / in the tables | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0022% | fall_transition | 0.988, 0.001437 | 0.03871 / 0.03871 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.7846 | 1.07908 / 1.07911 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0046% | cell_rise | 0.01, 0.1694 | 1.46072 / 1.46079 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0039% | cell_rise | 0.01, 0.1694 | 1.54440 / 1.54446 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0031% | cell_rise | 0.01, 0.1694 | 1.43313 / 1.43318 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0040% | cell_rise | 0.01, 0.1694 | 1.51229 / 1.51236 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0013% | fall_transition | 0.6507, 0.00131 | 0.06029 / 0.06029 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0024% | rise_transition | 0.6507, 0.0005 | 0.03109 / 0.03108 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0037% | cell_rise | 0.01, 0.08241 | 1.47378 / 1.47384 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0053% | cell_rise | 0.01, 0.08241 | 1.45777 / 1.45784 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0022% | fall_transition | 0.988, 0.0008764 | 0.04075 / 0.04075 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0023% | cell_fall | 1.5, 0.002692 | -0.01697 / -0.01697 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0023% | fall_transition | 0.988, 0.0005 | 0.03854 / 0.03854 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0017% | cell_fall | 1.5, 0.0005 | 0.02173 / 0.02173 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 0.01, 0.1694 | 1.33944 / 1.33948 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0037% | fall_transition | 1.5, 0.0005 | 0.02393 / 0.02393 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0026% | cell_rise | 0.01, 0.1694 | 1.30818 / 1.30821 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.1694 | 1.38338 / 1.38341 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0015% | rise_transition | 1.5, 0.0005 | 0.05562 / 0.05562 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0022% | rise_transition | 0.01518, 0.0005 | 0.03265 / 0.03265 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0030% | cell_rise | 0.01, 0.08241 | 1.32672 / 1.32676 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0042% | cell_rise | 0.01, 0.08241 | 1.30885 / 1.30890 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0017% | fall_transition | 0.988, 0.002692 | 0.04926 / 0.04926 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0072% | cell_fall | 1.5, 0.00827 | -0.00515 / -0.00515 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0018% | fall_transition | 1.5, 0.0005 | 0.04621 / 0.04621 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0014% | cell_fall | 0.01, 0.7846 | 1.12460 / 1.12461 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 0.01, 0.1694 | 1.24095 / 1.24099 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0020% | rise_transition | 1.5, 0.0008124 | 0.03495 / 0.03495 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.1694 | 1.20634 / 1.20636 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0022% | rise_transition | 0.988, 0.00132 | 0.03320 / 0.03320 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0010% | rise_transition | 1.5, 0.0005 | 0.05756 / 0.05756 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0023% | rise_transition | 0.035, 0.0005 | 0.03489 / 0.03489 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0025% | cell_rise | 0.01, 0.08241 | 1.20397 / 1.20400 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0028% | cell_rise | 0.01, 0.08241 | 1.18411 / 1.18414 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0013% | fall_transition | 1.5, 0.0008764 | 0.06242 / 0.06242 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0167% | cell_fall | 1.5, 0.00827 | -0.00078 / -0.00078 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0005 | 0.03870 / 0.03870 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0015% | cell_fall | 0.01, 0.7846 | 1.15628 / 1.15630 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.1694 | 1.21594 / 1.21597 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | fall_transition | 0.988, 0.00132 | 0.03007 / 0.03007 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.18046 / 1.18048 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0025% | rise_transition | 1.5, 0.00132 | 0.03470 / 0.03470 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0009% | fall_transition | 1.5, 0.003435 | 0.10067 / 0.10067 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0023% | rise_transition | 1.5, 0.0005 | 0.03573 / 0.03573 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.08241 | 1.17143 / 1.17146 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0027% | cell_rise | 0.01, 0.08241 | 1.15084 / 1.15087 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0011% | rise_transition | 1.5, 0.0008764 | 0.06826 / 0.06826 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0019% | cell_fall | 1.5, 0.004719 | -0.01174 / -0.01174 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0020% | fall_transition | 0.988, 0.002437 | 0.04859 / 0.04859 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0016% | cell_fall | 0.01, 0.7846 | 1.18734 / 1.18735 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.19437 / 1.19440 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | rise_transition | 1.5, 0.0005 | 0.03293 / 0.03293 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0020% | cell_rise | 0.01, 0.1694 | 1.15816 / 1.15819 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0020% | rise_transition | 1.5, 0.0005 | 0.02848 / 0.02848 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0008% | fall_transition | 0.6507, 0.0005 | 0.05851 / 0.05851 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0024% | cell_fall | 0.01518, 0.0005 | 0.26819 / 0.26818 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.08241 | 1.14241 / 1.14243 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0023% | cell_rise | 0.01, 0.08241 | 1.12108 / 1.12110 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0008764 | 0.05570 / 0.05570 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0065% | cell_fall | 1.5, 0.004719 | -0.00632 / -0.00632 | 0 | pass |
-
-## 6. Pin capacitance against the verifier's own constant-current measurement
-
-Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear input ramp lasts, over VDD, averaged over the kit's grid of the cell; the verifier's drives the pin with a constant current sized from the library's own figure and times the swing from rail to rail. The two stimuli split the Miller charge differently at single points (up to 7.5%) but their grid averages agree within 1% (measured on clkinvkapwr_4, isobufsrc_1/_8 and inputiso1n_1 at 25 C before the 5% bound was set); a doubled capacitance is far outside.
-
-| temperature | cell | pin | capacitance, library / verifier (pF) | rise | fall | worst error | verdict |
-|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002060 / 0.002073 | 0.002114 / 0.002116 | 0.002006 / 0.002030 | 1.19% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009668 / 0.009724 | 0.009880 / 0.009880 | 0.009456 / 0.009568 | 1.17% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001662 / 0.001669 | 0.001714 / 0.001719 | 0.001610 / 0.001619 | 0.55% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001612 / 0.001624 | 0.001669 / 0.001680 | 0.001554 / 0.001568 | 0.87% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001750 / 0.001757 | 0.001802 / 0.001806 | 0.001698 / 0.001709 | 0.62% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001400 / 0.001409 | 0.001445 / 0.001451 | 0.001356 / 0.001367 | 0.82% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001573 / 0.001575 | 0.001606 / 0.001606 | 0.001540 / 0.001544 | 0.23% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001677 / 0.001684 | 0.001732 / 0.001736 | 0.001621 / 0.001632 | 0.65% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001452 / 0.001461 | 0.001494 / 0.001501 | 0.001411 / 0.001420 | 0.64% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002159 / 0.002165 | 0.002200 / 0.002202 | 0.002118 / 0.002128 | 0.50% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004399 / 0.004418 | 0.004516 / 0.004524 | 0.004281 / 0.004311 | 0.69% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016492 / 0.016614 | 0.017469 / 0.017530 | 0.015515 / 0.015699 | 1.17% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002113 / 0.002123 | 0.002160 / 0.002161 | 0.002067 / 0.002085 | 0.85% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009971 / 0.010015 | 0.010167 / 0.010159 | 0.009775 / 0.009870 | 0.96% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001692 | 0.001735 / 0.001740 | 0.001637 / 0.001644 | 0.46% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001645 | 0.001685 / 0.001696 | 0.001583 / 0.001594 | 0.69% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001779 | 0.001821 / 0.001823 | 0.001726 / 0.001735 | 0.47% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001430 | 0.001462 / 0.001468 | 0.001382 / 0.001391 | 0.66% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001613 | 0.001644 / 0.001645 | 0.001578 / 0.001582 | 0.25% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001707 / 0.001715 | 0.001757 / 0.001760 | 0.001658 / 0.001670 | 0.75% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001480 | 0.001512 / 0.001516 | 0.001436 / 0.001444 | 0.57% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002221 | 0.002252 / 0.002254 | 0.002179 / 0.002187 | 0.40% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004503 / 0.004518 | 0.004610 / 0.004616 | 0.004396 / 0.004420 | 0.53% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016895 / 0.016990 | 0.017846 / 0.017898 | 0.015944 / 0.016083 | 0.87% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002183 | 0.002214 / 0.002215 | 0.002135 / 0.002151 | 0.73% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010326 / 0.010362 | 0.010507 / 0.010497 | 0.010145 / 0.010228 | 0.81% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001713 / 0.001718 | 0.001759 / 0.001763 | 0.001666 / 0.001673 | 0.40% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001669 | 0.001704 / 0.001714 | 0.001615 / 0.001623 | 0.56% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001805 | 0.001843 / 0.001845 | 0.001758 / 0.001765 | 0.36% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001454 | 0.001483 / 0.001489 | 0.001411 / 0.001418 | 0.50% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001654 / 0.001656 | 0.001687 / 0.001687 | 0.001622 / 0.001626 | 0.23% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001750 | 0.001787 / 0.001789 | 0.001698 / 0.001711 | 0.76% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001504 | 0.001534 / 0.001536 | 0.001464 / 0.001471 | 0.49% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002281 / 0.002286 | 0.002314 / 0.002314 | 0.002249 / 0.002257 | 0.34% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004625 / 0.004638 | 0.004722 / 0.004726 | 0.004528 / 0.004550 | 0.49% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017362 / 0.017437 | 0.018298 / 0.018340 | 0.016426 / 0.016534 | 0.65% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002195 / 0.002203 | 0.002232 / 0.002233 | 0.002157 / 0.002173 | 0.72% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010441 / 0.010476 | 0.010618 / 0.010608 | 0.010265 / 0.010344 | 0.76% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001721 / 0.001726 | 0.001766 / 0.001770 | 0.001676 / 0.001683 | 0.39% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001668 / 0.001677 | 0.001711 / 0.001720 | 0.001625 / 0.001633 | 0.52% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001809 / 0.001813 | 0.001850 / 0.001853 | 0.001768 / 0.001774 | 0.34% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001455 / 0.001462 | 0.001490 / 0.001496 | 0.001421 / 0.001427 | 0.45% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001667 / 0.001669 | 0.001699 / 0.001699 | 0.001635 / 0.001639 | 0.22% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001754 / 0.001761 | 0.001796 / 0.001798 | 0.001711 / 0.001724 | 0.73% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001507 / 0.001512 | 0.001541 / 0.001543 | 0.001474 / 0.001480 | 0.46% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002302 / 0.002306 | 0.002334 / 0.002334 | 0.002271 / 0.002278 | 0.32% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004665 / 0.004678 | 0.004760 / 0.004762 | 0.004571 / 0.004594 | 0.50% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017513 / 0.017588 | 0.018445 / 0.018486 | 0.016582 / 0.016690 | 0.65% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002214 / 0.002222 | 0.002250 / 0.002251 | 0.002178 / 0.002194 | 0.71% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010554 / 0.010587 | 0.010726 / 0.010717 | 0.010382 / 0.010457 | 0.72% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001729 / 0.001734 | 0.001771 / 0.001775 | 0.001686 / 0.001692 | 0.38% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001676 / 0.001684 | 0.001718 / 0.001726 | 0.001634 / 0.001643 | 0.49% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001817 / 0.001822 | 0.001857 / 0.001860 | 0.001778 / 0.001784 | 0.32% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001463 / 0.001469 | 0.001497 / 0.001503 | 0.001430 / 0.001436 | 0.42% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001679 / 0.001681 | 0.001710 / 0.001710 | 0.001648 / 0.001652 | 0.21% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001765 / 0.001772 | 0.001806 / 0.001808 | 0.001723 / 0.001735 | 0.69% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001515 / 0.001519 | 0.001548 / 0.001550 | 0.001483 / 0.001489 | 0.42% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002322 / 0.002326 | 0.002353 / 0.002354 | 0.002292 / 0.002299 | 0.31% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004705 / 0.004718 | 0.004797 / 0.004799 | 0.004613 / 0.004636 | 0.51% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017661 / 0.017736 | 0.018588 / 0.018628 | 0.016733 / 0.016845 | 0.66% | pass |
-
-## 7. OpenSTA's interpolation against direct runs at points the tables never saw
-
-Every midpoint between adjacent indices (both indices) of every library, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.
-
-One row per arc and temperature, with its worst point over the four tables (by share of the allowed error).
-
-| temperature | cell | arc | points checked / midpoints and random points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.91% (2.47 ps) | 1.244, 0.005567 | 0.27029 / 0.27276 | 0.18 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 2.87% (1.13 ps) | 1.244, 0.0007116 | 0.03839 / 0.03952 | 0.57 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.27% (0.43 ps) | 0.3555, 0.002815 | 0.03426 / 0.03383 | 0.21 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.62% (1.71 ps) | 1.244, 0.004575 | 0.27576 / 0.27747 | 0.12 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.91% (2.01 ps) | 1.244, 0.001066 | 0.21770 / 0.21970 | 0.18 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.51% (1.84 ps) | 1.244, 0.007433 | 0.36221 / 0.36405 | 0.10 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.80% (1.61 ps) | 0.3555, 0.006218 | 0.08787 / 0.08948 | 0.36 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.84% (1.65 ps) | 0.5397, 0.006218 | 0.08765 / 0.08930 | 0.37 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.38% (0.34 ps) | 0.2341, 0.0006326 | 0.02479 / 0.02445 | 0.17 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.10% (1.46 ps) | 1.244, 0.0006326 | 0.06801 / 0.06947 | 0.42 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.46% (0.48 ps) | 0.3555, 0.01138 | 0.03332 / 0.03285 | 0.24 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 4.48% (1.83 ps) | 1.244, 0.01138 | 0.03893 / 0.04076 | 0.90 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (2.35 ps) | 1.244, 0.005567 | 0.24363 / 0.24598 | 0.19 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 2.02% (4.55 ps) | 1.244, 0.02819 | 0.22008 / 0.22463 | 0.40 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.93% (2.12 ps) | 1.244, 0.001733 | 0.22491 / 0.22703 | 0.19 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.65% (1.55 ps) | 1.244, 0.002815 | 0.23803 / 0.23958 | 0.13 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.48% (0.59 ps) | 0.3555, 0.0006562 | 0.04022 / 0.03964 | 0.29 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.52% (1.71 ps) | 1.244, 0.007433 | 0.32908 / 0.33079 | 0.10 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.90% (2.04 ps) | 1.244, 0.006218 | 0.10568 / 0.10772 | 0.38 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.88% (1.75 ps) | 0.5397, 0.006218 | 0.09167 / 0.09342 | 0.38 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.38% (0.39 ps) | 0.2341, 0.0009679 | 0.02865 / 0.02826 | 0.19 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.20% (1.24 ps) | 1.244, 0.0006326 | 0.05498 / 0.05621 | 0.44 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | cell_rise (midpoint) | 0.77% (2.13 ps) | 1.244, 0.0006882 | 0.27625 / 0.27838 | 0.15 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.82% (2.04 ps) | 1.244, 0.01995 | 0.05141 / 0.05346 | 0.76 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.83% (2.14 ps) | 1.244, 0.009439 | 0.25619 / 0.25833 | 0.17 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 1.82% (12.01 ps) | 1.244, 0.1774 | 0.64765 / 0.65966 | 0.36 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.53% (0.42 ps) | 0.2341, 0.0006562 | 0.02787 / 0.02745 | 0.21 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.63% (1.39 ps) | 1.244, 0.002815 | 0.22010 / 0.22149 | 0.13 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.08% (1.97 ps) | 1.244, 0.002815 | 0.18158 / 0.18355 | 0.22 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.50% (1.66 ps) | 1.244, 0.01208 | 0.33345 / 0.33511 | 0.10 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.08% (2.37 ps) | 1.244, 0.006218 | 0.11182 / 0.11419 | 0.42 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.92% (1.86 ps) | 0.5397, 0.006218 | 0.09503 / 0.09689 | 0.38 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (1.52 ps) | 1.244, 0.0006326 | 0.15800 / 0.15952 | 0.19 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.61% (0.99 ps) | 1.244, 0.0006326 | 0.06020 / 0.06119 | 0.32 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.31% (0.41 ps) | 0.2341, 0.001206 | 0.03155 / 0.03114 | 0.20 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.28% (1.74 ps) | 1.244, 0.01995 | 0.05148 / 0.05322 | 0.66 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.79% (2.07 ps) | 1.244, 0.009439 | 0.25862 / 0.26069 | 0.16 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_rise (midpoint) | 1.84% (11.55 ps) | 1.244, 0.1774 | 0.61517 / 0.62673 | 0.37 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.14% (0.39 ps) | 0.2341, 0.001733 | 0.03447 / 0.03409 | 0.19 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.62% (1.36 ps) | 1.244, 0.002815 | 0.21706 / 0.21842 | 0.12 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.08% (1.92 ps) | 1.244, 0.002815 | 0.17608 / 0.17800 | 0.22 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.49% (1.63 ps) | 1.244, 0.01208 | 0.33019 / 0.33182 | 0.10 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.02% (2.34 ps) | 1.244, 0.006218 | 0.11332 / 0.11566 | 0.40 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.86% (1.82 ps) | 0.5397, 0.006218 | 0.09600 / 0.09782 | 0.37 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.94% (1.46 ps) | 1.244, 0.0006326 | 0.15317 / 0.15463 | 0.19 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.42% (0.93 ps) | 1.244, 0.0006326 | 0.06458 / 0.06551 | 0.28 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 0.88% (0.35 ps) | 0.2341, 0.01138 | 0.04030 / 0.03995 | 0.18 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.00% (1.67 ps) | 1.244, 0.01995 | 0.05410 / 0.05577 | 0.60 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.76% (2.01 ps) | 1.244, 0.009439 | 0.26260 / 0.26461 | 0.15 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_rise (midpoint) | 1.89% (11.22 ps) | 1.244, 0.1774 | 0.58203 / 0.59325 | 0.38 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.86% (1.73 ps) | 1.244, 0.002815 | 0.19861 / 0.20033 | 0.17 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.61% (1.32 ps) | 1.244, 0.002815 | 0.21509 / 0.21641 | 0.12 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.08% (0.47 ps) | 0.3555, 0.0006562 | 0.04293 / 0.04340 | 0.22 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.48% (1.59 ps) | 1.244, 0.01208 | 0.32809 / 0.32968 | 0.10 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.94% (2.27 ps) | 1.244, 0.006218 | 0.11483 / 0.11709 | 0.39 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.79% (1.76 ps) | 0.5397, 0.006218 | 0.09702 / 0.09878 | 0.36 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.92% (1.39 ps) | 1.244, 0.0006326 | 0.14944 / 0.15083 | 0.18 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.25% (6.55 ps) | 1.244, 0.04452 | 0.51837 / 0.52492 | 0.25 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 0.70% (0.29 ps) | 0.2341, 0.01138 | 0.04180 / 0.04151 | 0.14 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.50% (1.12 ps) | 1.244, 0.01138 | 0.03089 / 0.03201 | 0.56 | pass |
-
-## 8. Latch constraints: setup, hold and min_pulse_width against their criterion
-
-The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
-
-| temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (fall at (1.5, 0.75)) | 0.68 (fall at (0.25, 0.01)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.50 (rise at (1.5)) | 0.65 (rise at (1.5)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (rise at (0.25, 1.5)) | 0.71 (fall at (1.5, 0.13)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.20 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.25)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.37 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.94 (fall at (1.5, 0.01)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.21 (fall at (1.5, 0.5)) | 0.80 (fall at (1.5, 0.5)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.18 (fall at (1.5, 0.75)) | 0.82 (fall at (1.5, 0.5)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
-
-Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.
-
-| temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.06 (fall at (1.25, 0.375)) | 0.97 (fall at (1.25, 0.07)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.17 (fall at (0.625, 0.07)) | 0.72 (rise at (0.375, 0.875)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.69 (rise at (1.25)) | 0.66 (rise at (1.25)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.07 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (rise at (0.07, 1.25)) | 0.76 (rise at (0.375, 0.875)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.56 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.07)) | 0.80 (rise at (0.375, 0.875)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.52 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.94 (fall at (1.25, 0.07)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.51 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.94 (fall at (1.25, 0.07)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.08 (fall at (1.25, 0.07)) | 0.83 (rise at (0.375, 0.875)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.51 (rise at (1.25)) | 0.74 (rise at (1.25)) | pass |
 
 Beside the kit's tables at the kit's indices (LITHE's entry where the kit's index is one of LITHE's, else LITHE's table interpolated linearly). Reported only, no bound: the kit's criterion is unpublished.
 
@@ -476,31 +244,280 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2580 | 0.8333 | -0.5753 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3373 | 2.5000 | -2.1627 | entry |
 
-## 9. Planted faults
+## 7. Table entries against the verifier's own runs at their indices
+
+Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
+
+Why this bound: The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside.
+
+One row per arc and temperature, with the worst of its four tables.
+
+| temperature | cell | arc | entries checked / in the tables | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0022% | fall_transition | 0.988, 0.001437 | 0.03871 / 0.03871 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.7846 | 1.07908 / 1.07911 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0046% | cell_rise | 0.01, 0.1694 | 1.46072 / 1.46079 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0039% | cell_rise | 0.01, 0.1694 | 1.54440 / 1.54446 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0031% | cell_rise | 0.01, 0.1694 | 1.43313 / 1.43318 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0040% | cell_rise | 0.01, 0.1694 | 1.51229 / 1.51236 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0013% | fall_transition | 0.6507, 0.00131 | 0.06029 / 0.06029 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0024% | rise_transition | 0.6507, 0.0005 | 0.03109 / 0.03108 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0037% | cell_rise | 0.01, 0.08241 | 1.47378 / 1.47384 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0053% | cell_rise | 0.01, 0.08241 | 1.45777 / 1.45784 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0022% | fall_transition | 0.988, 0.0008764 | 0.04075 / 0.04075 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0023% | cell_fall | 1.5, 0.002692 | -0.01697 / -0.01697 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0023% | fall_transition | 0.988, 0.0005 | 0.03854 / 0.03854 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0017% | cell_fall | 1.5, 0.0005 | 0.02173 / 0.02173 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 0.01, 0.1694 | 1.33944 / 1.33948 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0037% | fall_transition | 1.5, 0.0005 | 0.02393 / 0.02393 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0026% | cell_rise | 0.01, 0.1694 | 1.30818 / 1.30821 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.1694 | 1.38338 / 1.38341 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0015% | rise_transition | 1.5, 0.0005 | 0.05562 / 0.05562 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0022% | rise_transition | 0.01518, 0.0005 | 0.03265 / 0.03265 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0030% | cell_rise | 0.01, 0.08241 | 1.32672 / 1.32676 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0042% | cell_rise | 0.01, 0.08241 | 1.30885 / 1.30890 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0017% | fall_transition | 0.988, 0.002692 | 0.04926 / 0.04926 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0072% | cell_fall | 1.5, 0.00827 | -0.00515 / -0.00515 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0018% | fall_transition | 1.5, 0.0005 | 0.04621 / 0.04621 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0014% | cell_fall | 0.01, 0.7846 | 1.12460 / 1.12461 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 0.01, 0.1694 | 1.24095 / 1.24099 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0020% | rise_transition | 1.5, 0.0008124 | 0.03495 / 0.03495 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.1694 | 1.20634 / 1.20636 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0022% | rise_transition | 0.988, 0.00132 | 0.03320 / 0.03320 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0010% | rise_transition | 1.5, 0.0005 | 0.05756 / 0.05756 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0023% | rise_transition | 0.035, 0.0005 | 0.03489 / 0.03489 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0025% | cell_rise | 0.01, 0.08241 | 1.20397 / 1.20400 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0028% | cell_rise | 0.01, 0.08241 | 1.18411 / 1.18414 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0013% | fall_transition | 1.5, 0.0008764 | 0.06242 / 0.06242 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0167% | cell_fall | 1.5, 0.00827 | -0.00078 / -0.00078 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0005 | 0.03870 / 0.03870 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0015% | cell_fall | 0.01, 0.7846 | 1.15628 / 1.15630 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.1694 | 1.21594 / 1.21597 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | fall_transition | 0.988, 0.00132 | 0.03007 / 0.03007 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.18046 / 1.18048 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0025% | rise_transition | 1.5, 0.00132 | 0.03470 / 0.03470 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0009% | fall_transition | 1.5, 0.003435 | 0.10067 / 0.10067 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0023% | rise_transition | 1.5, 0.0005 | 0.03573 / 0.03573 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.08241 | 1.17143 / 1.17146 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0027% | cell_rise | 0.01, 0.08241 | 1.15084 / 1.15087 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0011% | rise_transition | 1.5, 0.0008764 | 0.06826 / 0.06826 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0019% | cell_fall | 1.5, 0.004719 | -0.01174 / -0.01174 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0020% | fall_transition | 0.988, 0.002437 | 0.04859 / 0.04859 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0016% | cell_fall | 0.01, 0.7846 | 1.18734 / 1.18735 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.19437 / 1.19440 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | rise_transition | 1.5, 0.0005 | 0.03293 / 0.03293 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0020% | cell_rise | 0.01, 0.1694 | 1.15816 / 1.15819 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0020% | rise_transition | 1.5, 0.0005 | 0.02848 / 0.02848 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0008% | fall_transition | 0.6507, 0.0005 | 0.05851 / 0.05851 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0024% | cell_fall | 0.01518, 0.0005 | 0.26819 / 0.26818 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.08241 | 1.14241 / 1.14243 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0023% | cell_rise | 0.01, 0.08241 | 1.12108 / 1.12110 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0008764 | 0.05570 / 0.05570 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0065% | cell_fall | 1.5, 0.004719 | -0.00632 / -0.00632 | 0 | pass |
+
+## 8. Pin capacitance against the verifier's own constant-current measurement
+
+Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear input ramp lasts, over VDD, averaged over the kit's grid of the cell; the verifier's drives the pin with a constant current sized from the library's own figure and times the swing from rail to rail. The two stimuli split the Miller charge differently at single points (up to 7.5%) but their grid averages agree within 1% (measured on clkinvkapwr_4, isobufsrc_1/_8 and inputiso1n_1 at 25 C before the 5% bound was set); a doubled capacitance is far outside.
+
+| temperature | cell | pin | capacitance, library / verifier (pF) | rise | fall | worst error | verdict |
+|---|---|---|---|---|---|---|---|
+| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002060 / 0.002073 | 0.002114 / 0.002116 | 0.002006 / 0.002030 | 1.19% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009668 / 0.009724 | 0.009880 / 0.009880 | 0.009456 / 0.009568 | 1.17% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001662 / 0.001669 | 0.001714 / 0.001719 | 0.001610 / 0.001619 | 0.55% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001612 / 0.001624 | 0.001669 / 0.001680 | 0.001554 / 0.001568 | 0.87% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001750 / 0.001757 | 0.001802 / 0.001806 | 0.001698 / 0.001709 | 0.62% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001400 / 0.001409 | 0.001445 / 0.001451 | 0.001356 / 0.001367 | 0.82% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001573 / 0.001575 | 0.001606 / 0.001606 | 0.001540 / 0.001544 | 0.23% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001677 / 0.001684 | 0.001732 / 0.001736 | 0.001621 / 0.001632 | 0.65% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001452 / 0.001461 | 0.001494 / 0.001501 | 0.001411 / 0.001420 | 0.64% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002159 / 0.002165 | 0.002200 / 0.002202 | 0.002118 / 0.002128 | 0.50% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004399 / 0.004418 | 0.004516 / 0.004524 | 0.004281 / 0.004311 | 0.69% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016492 / 0.016614 | 0.017469 / 0.017530 | 0.015515 / 0.015699 | 1.17% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002113 / 0.002123 | 0.002160 / 0.002161 | 0.002067 / 0.002085 | 0.85% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009971 / 0.010015 | 0.010167 / 0.010159 | 0.009775 / 0.009870 | 0.96% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001692 | 0.001735 / 0.001740 | 0.001637 / 0.001644 | 0.46% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001645 | 0.001685 / 0.001696 | 0.001583 / 0.001594 | 0.69% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001779 | 0.001821 / 0.001823 | 0.001726 / 0.001735 | 0.47% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001430 | 0.001462 / 0.001468 | 0.001382 / 0.001391 | 0.66% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001613 | 0.001644 / 0.001645 | 0.001578 / 0.001582 | 0.25% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001707 / 0.001715 | 0.001757 / 0.001760 | 0.001658 / 0.001670 | 0.75% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001480 | 0.001512 / 0.001516 | 0.001436 / 0.001444 | 0.57% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002221 | 0.002252 / 0.002254 | 0.002179 / 0.002187 | 0.40% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004503 / 0.004518 | 0.004610 / 0.004616 | 0.004396 / 0.004420 | 0.53% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016895 / 0.016990 | 0.017846 / 0.017898 | 0.015944 / 0.016083 | 0.87% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002183 | 0.002214 / 0.002215 | 0.002135 / 0.002151 | 0.73% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010326 / 0.010362 | 0.010507 / 0.010497 | 0.010145 / 0.010228 | 0.81% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001713 / 0.001718 | 0.001759 / 0.001763 | 0.001666 / 0.001673 | 0.40% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001669 | 0.001704 / 0.001714 | 0.001615 / 0.001623 | 0.56% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001805 | 0.001843 / 0.001845 | 0.001758 / 0.001765 | 0.36% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001454 | 0.001483 / 0.001489 | 0.001411 / 0.001418 | 0.50% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001654 / 0.001656 | 0.001687 / 0.001687 | 0.001622 / 0.001626 | 0.23% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001750 | 0.001787 / 0.001789 | 0.001698 / 0.001711 | 0.76% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001504 | 0.001534 / 0.001536 | 0.001464 / 0.001471 | 0.49% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002281 / 0.002286 | 0.002314 / 0.002314 | 0.002249 / 0.002257 | 0.34% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004625 / 0.004638 | 0.004722 / 0.004726 | 0.004528 / 0.004550 | 0.49% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017362 / 0.017437 | 0.018298 / 0.018340 | 0.016426 / 0.016534 | 0.65% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002195 / 0.002203 | 0.002232 / 0.002233 | 0.002157 / 0.002173 | 0.72% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010441 / 0.010476 | 0.010618 / 0.010608 | 0.010265 / 0.010344 | 0.76% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001721 / 0.001726 | 0.001766 / 0.001770 | 0.001676 / 0.001683 | 0.39% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001668 / 0.001677 | 0.001711 / 0.001720 | 0.001625 / 0.001633 | 0.52% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001809 / 0.001813 | 0.001850 / 0.001853 | 0.001768 / 0.001774 | 0.34% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001455 / 0.001462 | 0.001490 / 0.001496 | 0.001421 / 0.001427 | 0.45% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001667 / 0.001669 | 0.001699 / 0.001699 | 0.001635 / 0.001639 | 0.22% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001754 / 0.001761 | 0.001796 / 0.001798 | 0.001711 / 0.001724 | 0.73% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001507 / 0.001512 | 0.001541 / 0.001543 | 0.001474 / 0.001480 | 0.46% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002302 / 0.002306 | 0.002334 / 0.002334 | 0.002271 / 0.002278 | 0.32% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004665 / 0.004678 | 0.004760 / 0.004762 | 0.004571 / 0.004594 | 0.50% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017513 / 0.017588 | 0.018445 / 0.018486 | 0.016582 / 0.016690 | 0.65% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002214 / 0.002222 | 0.002250 / 0.002251 | 0.002178 / 0.002194 | 0.71% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010554 / 0.010587 | 0.010726 / 0.010717 | 0.010382 / 0.010457 | 0.72% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001729 / 0.001734 | 0.001771 / 0.001775 | 0.001686 / 0.001692 | 0.38% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001676 / 0.001684 | 0.001718 / 0.001726 | 0.001634 / 0.001643 | 0.49% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001817 / 0.001822 | 0.001857 / 0.001860 | 0.001778 / 0.001784 | 0.32% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001463 / 0.001469 | 0.001497 / 0.001503 | 0.001430 / 0.001436 | 0.42% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001679 / 0.001681 | 0.001710 / 0.001710 | 0.001648 / 0.001652 | 0.21% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001765 / 0.001772 | 0.001806 / 0.001808 | 0.001723 / 0.001735 | 0.69% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001515 / 0.001519 | 0.001548 / 0.001550 | 0.001483 / 0.001489 | 0.42% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002322 / 0.002326 | 0.002353 / 0.002354 | 0.002292 / 0.002299 | 0.31% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004705 / 0.004718 | 0.004797 / 0.004799 | 0.004613 / 0.004636 | 0.51% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017661 / 0.017736 | 0.018588 / 0.018628 | 0.016733 / 0.016845 | 0.66% | pass |
+
+## 9. OpenSTA's interpolation against direct runs at points the tables never saw
+
+Every midpoint between adjacent indices (both indices) of every library, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.
+
+One row per arc and temperature, with its worst point over the four tables (by share of the allowed error).
+
+| temperature | cell | arc | points checked / midpoints and random points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.91% (2.47 ps) | 1.244, 0.005567 | 0.27029 / 0.27276 | 0.18 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 2.87% (1.13 ps) | 1.244, 0.0007116 | 0.03839 / 0.03952 | 0.57 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.27% (0.43 ps) | 0.3555, 0.002815 | 0.03426 / 0.03383 | 0.21 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.62% (1.71 ps) | 1.244, 0.004575 | 0.27576 / 0.27747 | 0.12 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.91% (2.01 ps) | 1.244, 0.001066 | 0.21770 / 0.21970 | 0.18 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.51% (1.84 ps) | 1.244, 0.007433 | 0.36221 / 0.36405 | 0.10 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.80% (1.61 ps) | 0.3555, 0.006218 | 0.08787 / 0.08948 | 0.36 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.84% (1.65 ps) | 0.5397, 0.006218 | 0.08765 / 0.08930 | 0.37 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.38% (0.34 ps) | 0.2341, 0.0006326 | 0.02479 / 0.02445 | 0.17 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.10% (1.46 ps) | 1.244, 0.0006326 | 0.06801 / 0.06947 | 0.42 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.46% (0.48 ps) | 0.3555, 0.01138 | 0.03332 / 0.03285 | 0.24 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 4.48% (1.83 ps) | 1.244, 0.01138 | 0.03893 / 0.04076 | 0.90 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (2.35 ps) | 1.244, 0.005567 | 0.24363 / 0.24598 | 0.19 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 2.02% (4.55 ps) | 1.244, 0.02819 | 0.22008 / 0.22463 | 0.40 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.93% (2.12 ps) | 1.244, 0.001733 | 0.22491 / 0.22703 | 0.19 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.65% (1.55 ps) | 1.244, 0.002815 | 0.23803 / 0.23958 | 0.13 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.48% (0.59 ps) | 0.3555, 0.0006562 | 0.04022 / 0.03964 | 0.29 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.52% (1.71 ps) | 1.244, 0.007433 | 0.32908 / 0.33079 | 0.10 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.90% (2.04 ps) | 1.244, 0.006218 | 0.10568 / 0.10772 | 0.38 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.88% (1.75 ps) | 0.5397, 0.006218 | 0.09167 / 0.09342 | 0.38 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.38% (0.39 ps) | 0.2341, 0.0009679 | 0.02865 / 0.02826 | 0.19 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.20% (1.24 ps) | 1.244, 0.0006326 | 0.05498 / 0.05621 | 0.44 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | cell_rise (midpoint) | 0.77% (2.13 ps) | 1.244, 0.0006882 | 0.27625 / 0.27838 | 0.15 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.82% (2.04 ps) | 1.244, 0.01995 | 0.05141 / 0.05346 | 0.76 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.83% (2.14 ps) | 1.244, 0.009439 | 0.25619 / 0.25833 | 0.17 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 1.82% (12.01 ps) | 1.244, 0.1774 | 0.64765 / 0.65966 | 0.36 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.53% (0.42 ps) | 0.2341, 0.0006562 | 0.02787 / 0.02745 | 0.21 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.63% (1.39 ps) | 1.244, 0.002815 | 0.22010 / 0.22149 | 0.13 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.08% (1.97 ps) | 1.244, 0.002815 | 0.18158 / 0.18355 | 0.22 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.50% (1.66 ps) | 1.244, 0.01208 | 0.33345 / 0.33511 | 0.10 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.08% (2.37 ps) | 1.244, 0.006218 | 0.11182 / 0.11419 | 0.42 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.92% (1.86 ps) | 0.5397, 0.006218 | 0.09503 / 0.09689 | 0.38 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (1.52 ps) | 1.244, 0.0006326 | 0.15800 / 0.15952 | 0.19 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.61% (0.99 ps) | 1.244, 0.0006326 | 0.06020 / 0.06119 | 0.32 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.31% (0.41 ps) | 0.2341, 0.001206 | 0.03155 / 0.03114 | 0.20 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.28% (1.74 ps) | 1.244, 0.01995 | 0.05148 / 0.05322 | 0.66 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.79% (2.07 ps) | 1.244, 0.009439 | 0.25862 / 0.26069 | 0.16 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_rise (midpoint) | 1.84% (11.55 ps) | 1.244, 0.1774 | 0.61517 / 0.62673 | 0.37 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.14% (0.39 ps) | 0.2341, 0.001733 | 0.03447 / 0.03409 | 0.19 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.62% (1.36 ps) | 1.244, 0.002815 | 0.21706 / 0.21842 | 0.12 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.08% (1.92 ps) | 1.244, 0.002815 | 0.17608 / 0.17800 | 0.22 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.49% (1.63 ps) | 1.244, 0.01208 | 0.33019 / 0.33182 | 0.10 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.02% (2.34 ps) | 1.244, 0.006218 | 0.11332 / 0.11566 | 0.40 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.86% (1.82 ps) | 0.5397, 0.006218 | 0.09600 / 0.09782 | 0.37 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.94% (1.46 ps) | 1.244, 0.0006326 | 0.15317 / 0.15463 | 0.19 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.42% (0.93 ps) | 1.244, 0.0006326 | 0.06458 / 0.06551 | 0.28 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 0.88% (0.35 ps) | 0.2341, 0.01138 | 0.04030 / 0.03995 | 0.18 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.00% (1.67 ps) | 1.244, 0.01995 | 0.05410 / 0.05577 | 0.60 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.76% (2.01 ps) | 1.244, 0.009439 | 0.26260 / 0.26461 | 0.15 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_rise (midpoint) | 1.89% (11.22 ps) | 1.244, 0.1774 | 0.58203 / 0.59325 | 0.38 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.86% (1.73 ps) | 1.244, 0.002815 | 0.19861 / 0.20033 | 0.17 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.61% (1.32 ps) | 1.244, 0.002815 | 0.21509 / 0.21641 | 0.12 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.08% (0.47 ps) | 0.3555, 0.0006562 | 0.04293 / 0.04340 | 0.22 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.48% (1.59 ps) | 1.244, 0.01208 | 0.32809 / 0.32968 | 0.10 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.94% (2.27 ps) | 1.244, 0.006218 | 0.11483 / 0.11709 | 0.39 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.79% (1.76 ps) | 0.5397, 0.006218 | 0.09702 / 0.09878 | 0.36 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.92% (1.39 ps) | 1.244, 0.0006326 | 0.14944 / 0.15083 | 0.18 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.25% (6.55 ps) | 1.244, 0.04452 | 0.51837 / 0.52492 | 0.25 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 0.70% (0.29 ps) | 0.2341, 0.01138 | 0.04180 / 0.04151 | 0.14 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.50% (1.12 ps) | 1.244, 0.01138 | 0.03089 / 0.03201 | 0.56 | pass |
+
+## 10. Latch constraints: setup, hold and min_pulse_width against their criterion
+
+The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
+
+| temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (fall at (1.5, 0.75)) | 0.68 (fall at (0.25, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.50 (rise at (1.5)) | 0.65 (rise at (1.5)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (rise at (0.25, 1.5)) | 0.71 (fall at (1.5, 0.13)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.20 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.25)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.37 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.94 (fall at (1.5, 0.01)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.21 (fall at (1.5, 0.5)) | 0.80 (fall at (1.5, 0.5)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.18 (fall at (1.5, 0.75)) | 0.82 (fall at (1.5, 0.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+
+Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.
+
+| temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.06 (fall at (1.25, 0.375)) | 0.97 (fall at (1.25, 0.07)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.17 (fall at (0.625, 0.07)) | 0.72 (rise at (0.375, 0.875)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.69 (rise at (1.25)) | 0.66 (rise at (1.25)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.07 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (rise at (0.07, 1.25)) | 0.76 (rise at (0.375, 0.875)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.56 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.07)) | 0.80 (rise at (0.375, 0.875)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.52 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.94 (fall at (1.25, 0.07)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.51 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.94 (fall at (1.25, 0.07)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.08 (fall at (1.25, 0.07)) | 0.83 (rise at (0.375, 0.875)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.51 (rise at (1.25)) | 0.74 (rise at (1.25)) | pass |
+
+## 11. Planted faults
 
 Copies of a library, each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy): the full set in lithe_sky130_fd_sc_hd__tt_025C_1v80, and in every other library one table entry just past the entry tolerance, on alternating sides. A fault is caught by failures its library itself does not have, on the planted arc, entry or pin; a failure anywhere else is a false report. Faults planted inside a tolerance must raise nothing. Every point a fault touches is one the check simulates (points: touched / simulated).
 
-| fault | library | change | expected | failures on the target | failures elsewhere | points | verdict |
-|---|---|---|---|---|---|---|---|
-| swap_rise_fall | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 642 | 0 | 169 / 169 | pass |
-| swap_edge_rise_fall | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 342 | 0 | 91 / 91 | pass |
-| unit_1000 | 25 C | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 321 | 0 | 169 / 169 | pass |
-| sense_flipped | 25 C | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 1250 | 0 | 169 / 169 | pass |
-| cap_doubled | 25 C | capacitance, rise_capacitance and fall_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A doubled | caught | 3 | 0 | 1 / 1 | pass |
-| near_entry | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5730074000 -> 0.573867 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
-| inside_entry | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5730074000 -> 0.573294 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
-| near_entry_floor | 25 C | cell_fall (11,2) of sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP->X (negative_unate) at 25.0 C: -0.0014861990 -> -0.0015012 (-1.5 x the allowed error, the floor ruling) | caught | 1 | 0 | 1 / 1 | pass |
-| near_cap | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021597050 -> 0.00232168 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
-| inside_cap | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021597050 -> 0.0022137 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
-| setup_hold_swapped | 25 C | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 340 | 0 | 196 / 196 | pass |
-| setup_rise_fall_swapped | 25 C | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 170 | 0 | 98 / 98 | pass |
-| mpw_halved | 25 C | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 13 | 0 | 7 / 7 | pass |
-| setup_inside | 25 C | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0230468750 -> -0.0240469 (1 ps earlier, inside the margin) | clean | 0 | 0 | 1 / 1 | pass |
-| near_entry_above_n40C | -40 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at -40.0 C: 0.9125838000 -> 0.913953 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
-| near_entry_below_100C | 100 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y (negative_unate) at 100.0 C: 0.9038505000 -> 0.902495 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
-| near_entry_above_125C | 125 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) at 125.0 C: 0.8858499000 -> 0.887179 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
-| near_entry_below_150C | 150 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_inputiso1n_1 A->X (positive_unate) at 150.0 C: 0.8367510000 -> 0.835496 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| fault | check | library | change | expected | failures on the target | failures elsewhere | points | verdict |
+|---|---|---|---|---|---|---|---|---|
+| swap_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 642 | 0 | 169 / 169 | pass |
+| swap_edge_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 342 | 0 | 91 / 91 | pass |
+| unit_1000 | entries | 25 C | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 321 | 0 | 169 / 169 | pass |
+| sense_flipped | entries | 25 C | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 1250 | 0 | 169 / 169 | pass |
+| near_entry | entries | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5730074000 -> 0.573867 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| inside_entry | entries | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5730074000 -> 0.573294 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
+| near_entry_floor | entries | 25 C | cell_fall (11,2) of sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP->X (negative_unate) at 25.0 C: -0.0014861990 -> -0.0015012 (-1.5 x the allowed error, the floor ruling) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_above_n40C | entries | -40 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at -40.0 C: 0.9125838000 -> 0.913953 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_below_100C | entries | 100 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y (negative_unate) at 100.0 C: 0.9038505000 -> 0.902495 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_above_125C | entries | 125 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) at 125.0 C: 0.8858499000 -> 0.887179 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_below_150C | entries | 150 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_inputiso1n_1 A->X (positive_unate) at 150.0 C: 0.8367510000 -> 0.835496 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| cap_doubled | caps | 25 C | capacitance, rise_capacitance and fall_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A doubled | caught | 3 | 0 | 1 / 1 | pass |
+| near_cap | caps | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021597050 -> 0.00232168 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| inside_cap | caps | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021597050 -> 0.0022137 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
+| setup_hold_swapped | constraints | 25 C | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 340 | 0 | 196 / 196 | pass |
+| setup_rise_fall_swapped | constraints | 25 C | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 170 | 0 | 98 / 98 | pass |
+| mpw_halved | constraints | 25 C | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 13 | 0 | 7 / 7 | pass |
+| setup_inside | constraints | 25 C | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0230468750 -> -0.0240469 (1 ps earlier, inside the margin) | clean | 0 | 0 | 1 / 1 | pass |
 
-## 10. Cache
+## 12. Cache
 
-This verify asked for 9590 deck(s): 0 ngspice run(s) (0 core-s), 9590 from the cache. A rerun of the same script makes none.
+This verify asked for 9590 deck(s): 2348 ngspice run(s) (5374 core-s), 7242 from the cache. A rerun of the same script makes none.
