@@ -12,28 +12,35 @@
 # /tmp/lithe-test-PID, deleted at the end when all passed (kept and named
 # otherwise).  The children get LITHE_WORK and TMPDIR=<work>/tmp, so that
 # tools' temporary files land in the work folder (a short /tmp/lithe-tmp-PID
-# when that path would be 40 characters or more: abc hangs on a long TMPDIR).
-# When all passed, an entry of /tmp that was not there at the start is a
-# failure too ("left in /tmp").
+# when that path would be 40 characters or more: abc hangs on a long TMPDIR),
+# and HOME=<work>/home, made empty.
+#
+# Leftovers: the test files run in a private mount namespace (unshare; as
+# root a plain one, else one in a user namespace) whose /tmp, /var/tmp and
+# /dev/shm are fresh empty tmpfs mounts, so that whatever is in them was made
+# by the run and nothing of another process is seen.  The work folder, the
+# short TMPDIR, the checkout and $PDK_ROOT are made on the real file system
+# and bound into them at their own paths (so the work folder survives a
+# failed run).  When all passed, each thing left in those three folders (the
+# bound ones and the folders above them excepted), in the children's HOME, or
+# added, changed or removed in the checkout (git status, or a listing of the
+# tree when it is no Git work tree) is a failed test with a line naming it
+# ("left in /tmp: PATH").  No private namespace: the run fails, saying why.
 
 set here [file dirname [file normalize [info script]]]
+set self [file join $here [file tail [info script]]]
+
+# The folders that are private to the run.
+set roots {/tmp /var/tmp /dev/shm}
+
+# The inner run reads its state from this variable; the outer one sets it.
+set inner_var LITHE_ALL_NAMESPACE
 
 proc usage {msg} {
     puts stderr "all.tcl: $msg"
     puts stderr "usage: tclsh tests/all.tcl ?-match PATTERN? ?FILE-GLOB ...?"
     exit 2
 }
-
-# Entries of /tmp (hidden ones too).
-proc tmp_entries {} {
-    set names {}
-    foreach n [glob -nocomplain -tails -directory /tmp * .*] {
-        if {$n ni {. ..}} { lappend names $n }
-    }
-    return [lsort -unique $names]
-}
-
-set tmp_before [tmp_entries]
 
 # ---- arguments
 set match {}
@@ -48,6 +55,280 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -* { usage "unknown option $a" }
         default { lappend globs $a }
     }
+}
+
+set T(Passed) 0; set T(Skipped) 0; set T(Failed) 0
+set problems {}          ;# lines for the final list
+set bad_files {}
+
+proc problem {file text} {
+    global problems bad_files
+    lappend problems "$file: $text"
+    if {$file ni $bad_files} { lappend bad_files $file }
+}
+
+# A failure of the run itself: counted, printed and listed.
+proc run_failure {text} {
+    incr ::T(Failed)
+    problem all.tcl $text
+    puts "all.tcl: $text"
+    flush stdout
+}
+
+# The counts line, the list of problems, the kept folders; then exit.
+proc finish {ok} {
+    global T bad_files problems work tmpdir own_tmp
+    set total [expr {$T(Passed) + $T(Skipped) + $T(Failed)}]
+    puts ""
+    puts "all.tcl:\tTotal\t$total\tPassed\t$T(Passed)\tSkipped\t$T(Skipped)\tFailed\t$T(Failed)"
+    if {[llength $bad_files]} {
+        puts "Files with failing tests: [join $bad_files]"
+        foreach l $problems { puts "  $l" }
+    }
+    if {!$ok} {
+        if {[file exists $work]} { puts "Work folder kept: $work" }
+        if {$own_tmp && [file exists $tmpdir]} { puts "TMPDIR kept: $tmpdir" }
+    }
+    flush stdout
+    exit [expr {$ok ? 0 : 1}]
+}
+
+# The exit code of a closed command pipeline, or a text saying how it ended.
+proc close_code {ch} {
+    if {![catch {close $ch} msg opts]} { return 0 }
+    set ec [dict get $opts -errorcode]
+    switch -- [lindex $ec 0] {
+        CHILDSTATUS { return [lindex $ec 2] }
+        CHILDKILLED { return "killed by [lindex $ec 2]" }
+        default     { return "error: $msg" }
+    }
+}
+
+# What a failed command said, on one line.
+proc failure_text {msg} {
+    regsub {\s*child process exited abnormally$} $msg {} msg
+    return [join [split [string trim $msg] \n] { }]
+}
+
+# ======== outer run: the work folder, then this script again in a private
+# mount namespace; it deletes the work folder after a green run, from outside
+# the namespace, where it is not a mount point.
+if {![info exists env($inner_var)]} {
+    set own_work 0
+    if {[info exists env(LITHE_WORK)] && $env(LITHE_WORK) ne ""} {
+        set work [file normalize $env(LITHE_WORK)]
+    } else {
+        set work /tmp/lithe-test-[pid]
+        file delete -force $work
+        set own_work 1
+    }
+    file mkdir $work
+    set env(LITHE_WORK) $work
+    set own_tmp 0
+    set tmpdir [file join $work tmp]
+    if {[string length $tmpdir] >= 40} {
+        set tmpdir /tmp/lithe-tmp-[pid]
+        file delete -force $tmpdir
+        set own_tmp 1
+    }
+    file mkdir $tmpdir
+    set env(TMPDIR) $tmpdir
+    puts "LITHE_WORK=$work"
+    puts "TMPDIR=$tmpdir"
+    flush stdout
+
+    # A plain mount namespace needs root; a user namespace gives one without.
+    set unshare {}
+    set why {}
+    foreach u {
+        {unshare --mount --propagation private}
+        {unshare --user --map-root-user --mount --propagation private}
+    } {
+        if {![catch {exec {*}$u -- true < /dev/null 2>@1} msg]} {
+            set unshare $u
+            break
+        }
+        lappend why "[join $u]: [failure_text $msg]"
+    }
+    if {$unshare eq ""} {
+        run_failure "no private mount namespace for the leftover checks: [join $why {; }]"
+        finish 0
+    }
+
+    set env($inner_var) [dict create work $work tmpdir $tmpdir own_tmp $own_tmp]
+    set cmd [list {*}$unshare -- [info nameofexecutable] $self {*}$argv < /dev/null 2>@1]
+    if {[catch {open |$cmd r} ch]} {
+        run_failure "cannot start the run in a private mount namespace: $ch"
+        finish 0
+    }
+    set counted 0
+    while {[gets $ch line] >= 0} {
+        puts $line
+        flush stdout
+        if {[string match "all.tcl:\tTotal\t*" $line]} { set counted 1 }
+    }
+    set code [close_code $ch]
+    if {!$counted} {
+        run_failure "the run in the private mount namespace ended with no counts line (exit $code)"
+        finish 0
+    }
+    if {$code eq "0"} {
+        if {$own_tmp} { file delete -force $tmpdir }
+        if {$own_work} { file delete -force $work }
+    }
+    exit [expr {$code eq "0" ? 0 : 1}]
+}
+
+# ======== inner run, in the private mount namespace
+set state $env($inner_var)
+unset env($inner_var)
+set work [dict get $state work]
+set tmpdir [dict get $state tmpdir]
+set own_tmp [dict get $state own_tmp]
+
+# ---- the checkout: a Git work tree's status, else a listing of the tree
+set checkout [file dirname $here]
+set git_top {}
+if {[auto_execok git] ne ""
+        && ![catch {exec -ignorestderr git -C $checkout rev-parse --show-toplevel 2>/dev/null} top]} {
+    set git_top [file normalize $top]
+    set checkout $git_top
+}
+
+# What a path holds: file size and checksum, link target, or "directory".
+proc path_sig {p} {
+    if {[catch {file lstat $p st}]} { return absent }
+    switch -- $st(type) {
+        file {
+            set f [open $p rb]
+            set crc [zlib crc32 [read $f]]
+            close $f
+            return [list file $st(size) $crc]
+        }
+        link { return [list link [file readlink $p]] }
+        default { return $st(type) }
+    }
+}
+
+# Whether path p lies inside folder d (a plain prefix: names may hold glob
+# characters).
+proc inside {p d} {
+    string equal -length [string length $d/] $d/ $p
+}
+
+# Whether p is one of the folders in dirs or inside one.
+proc under_any {p dirs} {
+    foreach d $dirs {
+        if {$p eq $d || [inside $p $d]} { return 1 }
+    }
+    return 0
+}
+
+# The checkout's state: path -> signature, for the paths git status names
+# (with their status code), or for every path of the tree.
+proc checkout_state {} {
+    global checkout git_top work tmpdir
+    set st {}
+    if {$git_top ne ""} {
+        set raw [exec -ignorestderr git --no-optional-locks -C $git_top status --porcelain --untracked-files=all -z]
+        set fields [split $raw \0]
+        for {set i 0} {$i < [llength $fields]} {incr i} {
+            set e [lindex $fields $i]
+            if {$e eq ""} continue
+            set xy [string range $e 0 1]
+            set p $git_top/[string trimright [string range $e 3 end] /]
+            # A rename or copy is followed by its source path.
+            if {[string match {*[RC]*} $xy]} { incr i }
+            if {[under_any $p [list $work $tmpdir]]} continue
+            dict set st $p [list $xy [path_sig $p]]
+        }
+    } else {
+        tree_state $checkout st
+    }
+    return $st
+}
+proc tree_state {dir stvar} {
+    upvar 1 $stvar st
+    global work tmpdir
+    foreach n [glob -nocomplain -tails -directory $dir * .*] {
+        if {$n in {. ..}} continue
+        set p $dir/$n
+        if {[under_any $p [list $work $tmpdir]]} continue
+        set sig [path_sig $p]
+        dict set st $p $sig
+        if {$sig eq "directory"} { tree_state $p st }
+    }
+}
+
+# ---- the private /tmp, /var/tmp and /dev/shm
+# Each root -> the folder it is (the one it names when it is a link).
+set private {}
+foreach r $roots {
+    set real [file dirname [file normalize $r/x]]
+    if {$real ni [dict values $private]} { dict set private $r $real }
+}
+# Folders bound from the real file system: each lies in one of the roots.
+set bound {}
+set wanted [list $work $tmpdir $checkout]
+if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+    lappend wanted [file normalize $env(PDK_ROOT)]
+}
+foreach p [lsort -unique $wanted] {
+    if {[under_any $p [dict values $private]] && ![under_any $p $bound]} {
+        set bound [lmap b $bound { expr {[inside $b $p] ? [continue] : $b} }]
+        lappend bound $p
+    }
+}
+
+# Each root gets a fresh tmpfs, first mounted on a folder of the work folder
+# (the root itself would hide the folders to bind), then moved onto the root.
+proc private_roots {} {
+    global private bound work
+    set stage [file join $work .namespace-[pid]]
+    file mkdir $stage
+    foreach real [dict values $private] {
+        exec mount -t tmpfs -o mode=1777 lithe $stage 2>@1
+        foreach b $bound {
+            if {![inside $b $real]} continue
+            set at $stage/[string range $b [string length $real/] end]
+            file mkdir $at
+            exec mount --bind $b $at 2>@1
+        }
+        exec mount --move $stage $real 2>@1
+    }
+    file delete $stage
+}
+if {[catch private_roots msg]} {
+    run_failure "no private /tmp, /var/tmp and /dev/shm for the leftover checks: [failure_text $msg]"
+    finish 0
+}
+if {[catch {cd [pwd]}]} { cd $checkout }
+
+# Each path left under dir, recursively: files, links and empty folders
+# (a trailing /); the bound folders and those above them are not counted.
+proc leftovers {dir} {
+    global bound
+    set out {}
+    foreach n [lsort [glob -nocomplain -tails -directory $dir * .*]] {
+        if {$n in {. ..}} continue
+        set p $dir/$n
+        if {$p in $bound || [catch {file lstat $p st}]} continue
+        set above 0
+        foreach b $bound {
+            if {[inside $b $p]} { set above 1 }
+        }
+        if {$st(type) eq "directory"} {
+            set sub [leftovers $p]
+            if {[llength $sub] || $above} {
+                lappend out {*}$sub
+            } else {
+                lappend out $p/
+            }
+        } else {
+            lappend out $p
+        }
+    }
+    return $out
 }
 
 # ---- test files
@@ -69,31 +350,21 @@ if {![llength $globs]} {
 }
 set files [lsort -unique $files]
 
-# ---- work folder and TMPDIR for the children
-set own_work 0
-if {[info exists env(LITHE_WORK)] && $env(LITHE_WORK) ne ""} {
-    set work [file normalize $env(LITHE_WORK)]
-} else {
-    set work /tmp/lithe-test-[pid]
-    file delete -force $work
-    set own_work 1
+# ---- the children's environment
+set checkout_error {}
+if {[catch checkout_state checkout_before]} {
+    set checkout_error $checkout_before
 }
-file mkdir $work
-set env(LITHE_WORK) $work
-set own_tmp 0
-set tmpdir [file join $work tmp]
-if {[string length $tmpdir] >= 40} {
-    set tmpdir /tmp/lithe-tmp-[pid]
-    file delete -force $tmpdir
-    set own_tmp 1
-}
-file mkdir $tmpdir
-set env(TMPDIR) $tmpdir
+# HOME's own folders follow HOME, so that what tools write there is seen.
+set home [file join $work home]
+file delete -force $home
+file mkdir $home
+set home_vars {HOME XDG_CONFIG_HOME XDG_CACHE_HOME XDG_DATA_HOME XDG_STATE_HOME}
+set caller_env [array get env]
+foreach v $home_vars { unset -nocomplain env($v) }
+set env(HOME) $home
 set tcltest_tmp [file join $work tcltest]
 file mkdir $tcltest_tmp
-puts "LITHE_WORK=$work"
-puts "TMPDIR=$tmpdir"
-flush stdout
 
 # Options for every child: skipped tests are named ("++++ NAME SKIPPED"),
 # tcltest's own scratch files go to the work folder.
@@ -101,16 +372,6 @@ set childargs [list -verbose bs -tmpdir $tcltest_tmp]
 if {$match ne ""} { lappend childargs -match $match }
 
 # ---- run
-set T(Passed) 0; set T(Skipped) 0; set T(Failed) 0
-set problems {}          ;# lines for the final list
-set bad_files {}
-
-proc problem {file text} {
-    global problems bad_files
-    lappend problems "$file: $text"
-    if {$file ni $bad_files} { lappend bad_files $file }
-}
-
 foreach u $unmatched {
     incr T(Failed)
     problem $u "did not load/finish: no test file matches"
@@ -149,15 +410,7 @@ foreach f $files {
             if {[regexp {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $line -> n c]} { lappend skipped_names "$n ($c)" }
         }
     }
-    set code 0
-    if {[catch {close $ch} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        switch -- [lindex $ec 0] {
-            CHILDSTATUS { set code [lindex $ec 2] }
-            CHILDKILLED { set code "killed by [lindex $ec 2]" }
-            default     { set code "error: $msg" }
-        }
-    }
+    set code [close_code $ch]
     if {$summary eq ""} {
         set why [expr {$code eq "0" ? "no summary line" : "exit $code, no summary line"}]
         incr T(Failed)
@@ -199,34 +452,42 @@ if {$T(Passed) + $T(Skipped) + $T(Failed) == 0} {
     problem all.tcl "no test ran"
 }
 
-# ---- cleanup and leftovers
+# ---- leftovers, when all passed
 set ok [expr {$T(Failed) == 0 && $T(Skipped) == 0}]
 if {$ok} {
-    if {$own_tmp} { file delete -force $tmpdir }
-    if {$own_work} { file delete -force $work }
-    set new {}
-    foreach n [tmp_entries] {
-        if {$n ni $tmp_before && [file join /tmp $n] ne $work} { lappend new $n }
+    dict for {r real} $private {
+        foreach p [leftovers $real] {
+            run_failure "left in $r: $p"
+        }
     }
-    if {[llength $new]} {
-        incr T(Failed)
-        set ok 0
-        problem all.tcl "left in /tmp: [join [lmap n $new {file join /tmp $n}]]"
-        puts "all.tcl: left in /tmp: [join [lmap n $new {file join /tmp $n}]]"
+    foreach p [leftovers $home] {
+        run_failure "left in HOME: $p"
     }
+    # git reads the caller's configuration, not the children's HOME.
+    foreach v $home_vars {
+        unset -nocomplain env($v)
+        if {[dict exists $caller_env $v]} { set env($v) [dict get $caller_env $v] }
+    }
+    if {$checkout_error eq "" && [catch checkout_state checkout_after]} {
+        set checkout_error $checkout_after
+    }
+    if {$checkout_error ne ""} {
+        run_failure "checkout not checked: $checkout_error"
+    } else {
+        foreach p [lsort [dict keys [dict merge $checkout_before $checkout_after]]] {
+            set was [expr {[dict exists $checkout_before $p] ? [dict get $checkout_before $p] : "clean"}]
+            set now [expr {[dict exists $checkout_after $p] ? [dict get $checkout_after $p] : "clean"}]
+            if {$was eq $now} continue
+            if {[catch {file lstat $p _}]} {
+                run_failure "removed from the checkout: $p"
+            } elseif {$was eq "clean" && ($git_top eq "" || [lindex $now 0] eq "??")} {
+                run_failure "left in the checkout: $p"
+            } else {
+                run_failure "changed in the checkout: $p"
+            }
+        }
+    }
+    set ok [expr {$T(Failed) == 0}]
 }
 
-# ---- totals
-set total [expr {$T(Passed) + $T(Skipped) + $T(Failed)}]
-puts ""
-puts "all.tcl:\tTotal\t$total\tPassed\t$T(Passed)\tSkipped\t$T(Skipped)\tFailed\t$T(Failed)"
-if {[llength $bad_files]} {
-    puts "Files with failing tests: [join $bad_files]"
-    foreach l $problems { puts "  $l" }
-}
-if {!$ok} {
-    if {[file exists $work]} { puts "Work folder kept: $work" }
-    if {$own_tmp && [file exists $tmpdir]} { puts "TMPDIR kept: $tmpdir" }
-}
-flush stdout
-exit [expr {$ok ? 0 : 1}]
+finish $ok
