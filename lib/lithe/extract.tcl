@@ -168,14 +168,33 @@ proc lithe::extract::kit_netlist {kit} {
     return [file join [lithe::kit::stdlib_dir $kit] spice [dict get $kit stdlib].spice]
 }
 
-# The kit's subckt block for CELL (error 3004 when absent).
+# The kit's subckt block for CELL: error 3010 when the kit netlist cannot be
+# read, 3011 when the file ends inside the subckt, 3006 when it has none.
 proc lithe::extract::kit_subckt {kit cell} {
-    set spice [kit_netlist $kit]
-    set block [subckt_text [lithe::work::read_file $spice] $cell]
+    set spice [kit_netlist_readable $kit]
+    set text [lithe::work::read_file $spice]
+    set block [subckt_text $text $cell]
     if {$block eq ""} {
+        set n 0
+        foreach line [split $text \n] {
+            incr n
+            set w [regexp -all -inline {\S+} $line]
+            if {[string equal -nocase [lindex $w 0] .subckt] && [string equal -nocase [lindex $w 1] $cell]} {
+                lithe_error 3011 "kit netlist $spice line $n: subckt $cell has no .ends: the file is cut inside it"
+            }
+        }
         lithe_error 3006 "cell $cell has no subckt in the kit netlist $spice"
     }
     return $block
+}
+
+# The kit's netlist, there to be read (error 3010).
+proc lithe::extract::kit_netlist_readable {kit} {
+    set spice [kit_netlist $kit]
+    if {![file isfile $spice] || ![file readable $spice]} {
+        lithe_error 3010 "the kit netlist $spice cannot be read"
+    }
+    return $spice
 }
 
 # Write a file only when its text changes, so mtimes (and hash memos) of
@@ -202,7 +221,7 @@ proc lithe::extract::stamp {kit mag} {
     return [list recipe $recipe \
         mag [lithe::hash::file $mag] \
         magicrc [lithe::hash::file [dict get $kit magicrc]] \
-        spice [lithe::hash::file [kit_netlist $kit]] \
+        spice [lithe::hash::file [kit_netlist_readable $kit]] \
         netgen [lithe::hash::file [dict get $kit netgen]]]
 }
 
@@ -313,11 +332,26 @@ proc lithe::extract::extracted {kit cell {variant c}} {
     set ref [file join $dir ref.spice]
     write_if_changed $ref [kit_subckt $kit $cell]
     file delete $report
-    lithe::tool::run netgen [list -batch lvs "$lvs_raw $cell" "$ref $cell" \
-        [dict get $kit netgen] $report] [file join $dir netgen.log]
+    set nlog [file join $dir netgen.log]
+    try {
+        set code [lithe::tool::run netgen [list -batch lvs "$lvs_raw $cell" "$ref $cell" \
+            [dict get $kit netgen] $report] $nlog]
+    } on error {msg opts} {
+        # no Netgen to run (6102, 6104): Magic's outputs of this run go too
+        file delete $lvs_raw $sim_raw
+        return -options $opts $msg
+    }
     file rename -force $lvs_raw [file join $dir lvs.spice]
-    if {![file exists $report]
-        || ![regexp {Final result:\s*Circuits match uniquely\.} [lithe::work::read_file $report]]} {
+    # Netgen exits 0 even when its lvs command fails: a report without its
+    # final result is a failed run, not a mismatch
+    set rtext [expr {[file exists $report] ? [lithe::work::read_file $report] : ""}]
+    if {$code || ![regexp {Final result:} $rtext]} {
+        file delete $sim_raw
+        set why [expr {$code ? "exit $code" : [file exists $report] ? "its report $report has no final result" : "no report $report"}]
+        lithe_error 3009 "Netgen failed on the LVS of cell $cell ($why; log $nlog)"
+    }
+    # devices of other sizes match uniquely by topology, with property errors
+    if {![regexp {Final result:\s*Circuits match uniquely\.} $rtext] || [regexp {Property errors were found} $rtext]} {
         file delete $sim_raw
         lithe_error 3002 "LVS of cell $cell: layout does not match the kit netlist (report $report)"
     }

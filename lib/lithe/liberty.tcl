@@ -14,7 +14,7 @@ namespace eval lithe::liberty {
 }
 
 # Tokens: {text line}.  Comments and line continuations are dropped.
-proc lithe::liberty::tokenize {text {line0 1}} {
+proc lithe::liberty::tokenize {text {line0 1} {file ""}} {
     set toks {}
     set line $line0
     set pos 0
@@ -22,12 +22,12 @@ proc lithe::liberty::tokenize {text {line0 1}} {
     set re {\A(?:(\s+)|(/\*)|("(?:[^"\\]|\\.)*")|([(){}:;,])|(\\)|([^\s(){}:;,"\\]+))}
     while {$pos < $n} {
         if {![regexp -start $pos -indices $re $text all ws cm str punct bs word]} {
-            lithe_error 5001 "Liberty: cannot read text at line $line: [string range $text $pos [expr {$pos+30}]]"
+            lithe_error 5001 "Liberty $file line $line: cannot read text: [string range $text $pos [expr {$pos+30}]]"
         }
         lassign $all a b
         if {[lindex $cm 0] >= 0} {
             set e [string first "*/" $text [expr {$a + 2}]]
-            if {$e < 0} { lithe_error 5002 "Liberty: unterminated comment at line $line" }
+            if {$e < 0} { lithe_error 5002 "Liberty $file line $line: unterminated comment" }
             set b [expr {$e + 1}]
         } elseif {[lindex $ws 0] < 0 && [lindex $bs 0] < 0} {
             set tok [string range $text $a $b]
@@ -50,11 +50,21 @@ proc lithe::liberty::parse {text {file ""} {line0 1}} {
     variable T
     variable I
     variable F $file
-    set T [tokenize $text $line0]
+    # the groups open at the current token, outermost first: what a file
+    # that ends too soon was cut inside of
+    variable opened {}
+    set T [tokenize $text $line0 $file]
     set I 0
     set items [parse_items 0]
     unset T
     return $items
+}
+
+# Where the parse stands, for an error: " inside GROUP (ARGS) of line N > ...".
+proc lithe::liberty::inside {} {
+    variable opened
+    if {![llength $opened]} { return "" }
+    return " inside [join $opened { > }]"
 }
 
 proc lithe::liberty::peek {} {
@@ -69,7 +79,7 @@ proc lithe::liberty::next_tok {expect} {
     variable F
     set t [lindex $T $I]
     if {$t eq ""} {
-        lithe_error 5003 "Liberty $F: unexpected end of file (wanted $expect)"
+        lithe_error 5003 "Liberty $F: unexpected end of file (wanted $expect)[inside]"
     }
     if {$expect ne "" && [lindex $t 0] ni $expect} {
         lithe_error 5004 "Liberty $F line [lindex $t 2]: expected $expect, found '[lindex $t 1]'"
@@ -84,7 +94,7 @@ proc lithe::liberty::parse_items {nested} {
     while 1 {
         set t [peek]
         if {$t eq ""} {
-            if {$nested} { lithe_error 5007 "Liberty $F: unexpected end of file inside a group" }
+            if {$nested} { lithe_error 5007 "Liberty $F: unexpected end of file[inside]" }
             break
         }
         if {[lindex $t 0] eq "rb"} {
@@ -120,7 +130,10 @@ proc lithe::liberty::parse_statement {} {
     next_tok rp
     if {[lindex [peek] 0] eq "lb"} {
         next_tok lb
+        variable opened
+        lappend opened "$name ([join $args {, }]) of line $line"
         set items [parse_items 1]
+        set opened [lrange $opened 0 end-1]
         return [list group [dict create type $name args $args items $items file $F line $line]]
     }
     if {[lindex [peek] 0] eq "semi"} { next_tok semi }
@@ -230,11 +243,19 @@ proc lithe::liberty::read_header {path} {
     return [lindex [lindex $items 0] 1]
 }
 
-# One cell group of a library, found by name.  Returns {} when absent.
+# One cell group of a library, found by name.  Returns {} when absent
+# from a whole file; a file that ends inside a group is cut, and its cells
+# cannot be told present or absent (5012, 5013).
 proc lithe::liberty::read_cell {path cell} {
     set text [slurp $path]
-    set re "\\n\\s*cell\\s*\\(\\s*\"?[regsub -all {\W} $cell {\\&}]\"?\\s*\\)\\s*\\\{"
-    if {![regexp -indices $re $text m]} {
+    set re "\\n\\s*(cell)\\s*\\(\\s*\"?[regsub -all {\W} $cell {\\&}]\"?\\s*\\)\\s*\\\{"
+    if {![regexp -indices $re $text m kw]} {
+        # the search is by text: a cut file would pass for one without the cell
+        set no [expr {[string length $text] - [string length [string map {\{ ""} $text]]}]
+        set nc [expr {[string length $text] - [string length [string map {\} ""} $text]]}]
+        if {$no != $nc || [string index [string trimright $text] end] ne "\}"} {
+            lithe_error 5013 "Liberty $path: no cell $cell, and the file is cut: it ends inside a group ($no '\{', $nc '\}')"
+        }
         return {}
     }
     set start [expr {[lindex $m 0] + 1}]
@@ -249,7 +270,13 @@ proc lithe::liberty::read_cell {path cell} {
             if {$depth == 0} break
         }
     }
-    set line0 [expr {[regexp -all {\n} [string range $text 0 $start]] + 1}]
+    # the line of the text's first character (blank lines may come before
+    # the cell's own)
+    set line0 [expr {[regexp -all {\n} [string range $text 0 [expr {$start - 1}]]] + 1}]
+    if {$depth} {
+        set at [expr {$line0 + [regexp -all {\n} [string range $text $start [lindex $kw 0]]]}]
+        lithe_error 5012 "Liberty $path line $at: cell $cell is cut: the file ends before the group's closing brace"
+    }
     set items [parse [string range $text $start $i] $path $line0]
     return [lindex [lindex $items 0] 1]
 }

@@ -46,9 +46,13 @@ proc lithe::runner::simulator_version {} {
         if {[auto_execok ngspice] eq ""} {
             lithe_error 4102 "ngspice is not on PATH"
         }
-        catch {exec ngspice -v} out
-        regexp {ngspice-\S+} $out version
-        if {$version eq ""} { set version [string trim $out] }
+        # the version is part of every cache key: an ngspice that cannot
+        # name itself would key results by whatever it printed
+        set rc [catch {exec ngspice -v 2>@1} out]
+        if {$rc || ![regexp {ngspice-\S+} $out v]} {
+            lithe_error 4105 "ngspice ([auto_execok ngspice]) -v [expr {$rc ? "failed" : "exited 0"}] without naming its version: '[string range [string trim $out] 0 80]'"
+        }
+        set version $v
     }
     return $version
 }

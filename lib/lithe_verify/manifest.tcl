@@ -15,17 +15,38 @@ proc lithe_verify::manifest::read {dir} {
         lithe_error 6021 "verify: no manifest in $dir ($p): write_liberty writes one beside the libraries"
     }
     set m {}
+    set n 0
     foreach line [split [lithe::work::read_file $p] \n] {
+        incr n
         if {[string match "#*" $line] || [string trim $line] eq ""} continue
-        if {[catch {lassign $line k v; dict set m $k $v}]} {
-            lithe_error 6022 "verify: manifest $p: line '$line' is not a key and a value"
+        # a line cut short leaves a brace open or a key without its value
+        if {[catch {llength $line} len] || $len != 2} {
+            lithe_error 6022 "verify: manifest $p line $n: '[string range $line 0 80]' is not a key and a value"
         }
+        dict set m {*}$line
     }
     foreach k {format kit options libraries cells} {
         if {![dict exists $m $k]} { lithe_error 6023 "verify: manifest $p lacks '$k'" }
     }
     if {[dict get $m format] ne "lithe-manifest-1"} {
         lithe_error 6024 "verify: manifest $p is of format '[dict get $m format]', not lithe-manifest-1"
+    }
+    # the records the verifier reads: each a dict with its keys
+    foreach {k need} {kit {name corner vdd models models_sha256} libraries {} cells {} options {}} {
+        set v [dict get $m $k]
+        if {[catch {dict size $v}] || [lmap x $need { expr {[dict exists $v $x] ? [continue] : $x} }] ne {}} {
+            lithe_error 6026 "verify: manifest $p: '$k' is not a dict[expr {[llength $need] ? " of [join $need {, }]" : " of keys and values"}]"
+        }
+    }
+    dict for {file cond} [dict get $m libraries] {
+        if {[catch {dict size $cond}] || ![dict exists $cond corner] || ![dict exists $cond vdd] || ![dict exists $cond temp]} {
+            lithe_error 6027 "verify: manifest $p: library $file has no condition {corner vdd temp}"
+        }
+    }
+    dict for {cell c} [dict get $m cells] {
+        if {[catch {dict size $c}] || ![dict exists $c netlist_mode] || ![dict exists $c netlist_sha256]} {
+            lithe_error 6028 "verify: manifest $p: cell $cell has no netlist_mode and netlist_sha256"
+        }
     }
     return $m
 }

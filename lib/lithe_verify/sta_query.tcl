@@ -182,16 +182,26 @@ proc lithe_verify::sta_query::lib_values {lib queries} {
         lithe_error 6201 "sta_query: sta reported '$line' (log $log)"
     }
     if {$rc || ![regexp -line {^LITHE_DONE (\d+)$} $text -> n] || $n != [llength $queries]} {
-        lithe_error 6208 "sta_query: sta run incomplete (log $log)"
+        lithe_error 6208 "sta_query: sta run incomplete (exit $rc, [expr {[info exists n] ? "LITHE_DONE $n for [llength $queries] queries" : "no LITHE_DONE line"}]) (log $log)"
+    }
+    # A clean run prints its LITHE_PT lines and LITHE_DONE, nothing else.
+    set num {-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    set pt [string map [list N $num] {^LITHE_PT (\d+) (\d+) (N) (N) (N) (N) (N)$}]
+    set results {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp $pt $line -> q idx cap rise fall rtr ftr] && $q < [llength $queries]} {
+            lappend results $q $idx $cap $rise $fall $rtr $ftr
+        } elseif {![regexp {^LITHE_DONE \d+$} $line]} {
+            lithe_error 6211 "sta_query: unparsed line '[string range $line 0 120]' (log $log)"
+        }
     }
     set out [lrepeat [llength $queries] {}]
     set seen 0
-    foreach {- q idx cap rise fall rtr ftr} [regexp -all -inline -line \
-            {^LITHE_PT (\d+) (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $text] {
+    foreach {q idx cap rise fall rtr ftr} $results {
         set points [lindex $queries $q 3]
         lassign [lindex $points $idx] s c
-        if {$idx != [llength [lindex $out $q]]} {
-            lithe_error 6209 "sta_query: result lines out of order (log $log)"
+        if {$idx != [llength [lindex $out $q]] || $idx >= [llength $points]} {
+            lithe_error 6209 "sta_query: result lines out of order: LITHE_PT $q $idx after [llength [lindex $out $q]] of the [llength $points] points of query $q (log $log)"
         }
         # No wire load or pin capacitance may add to the requested load.
         if {abs($cap - $c) > 1e-6 * max(abs($c), 1e-6)} {

@@ -32,13 +32,19 @@ lithe_verify::registry::register latch_path {
     markdown lithe_verify::check::latch_path::markdown
 }
 
-# Libraries that hold the design's latch cell, when the job gave a design.
+# Every library, when the job gave a design: one without the cell of the
+# design's latch instance fails, naming the cell (the job asked for a path
+# through a latch the library cannot time).
 proc lithe_verify::check::latch_path::judge {V info D} {
     set design [dict get $V designs latch_path]
     if {![dict size $design]} { return {} }
     set lib [dict get $info path]
     set cell [latch_cell $design]
-    if {![has_cell [lithe::work::read_file [lithe_verify::tools::check_lib $lib]] $cell]} { return {} }
+    if {![has_cell [lithe::work::read_file [lithe_verify::tools::check_lib $lib]] $cell]} {
+        set why "the library has no cell $cell, the design's latch instance [dict get $design instance] ([dict get $design verilog])"
+        return [dict create latch [dict create ok 0 design [dict get $design top] lib $lib ref $lib log "" \
+            problems [list $why] checks {} summary "no cell $cell"]]
+    }
     return [dict create latch [latch_path $design $lib]]
 }
 
@@ -57,7 +63,12 @@ proc lithe_verify::check::latch_path::markdown {R libs} {
         append rows "| [dict get $r name] | [dict get $r latch design] | [dict get $r latch summary] | [ok [dict get $r latch ok]] |\n"
     }
     if {$rows eq ""} { return "" }
-    return "Setup and hold at the latch's data pin: OpenSTA's library time against the library's own table at OpenSTA's slews. Bound: max([pct $lithe_verify::gates::latch_bound], [format %g [expr {$lithe_verify::gates::latch_floor * 1e12}]] ps).\n\n| library | design | setup/hold: OpenSTA / table | verdict |\n|---|---|---|---|\n$rows"
+    set notes ""
+    foreach r $libs {
+        if {![dict exists $r latch]} continue
+        foreach p [dict get $r latch problems] { append notes "- [dict get $r name]: $p\n" }
+    }
+    return "Setup and hold at the latch's data pin: OpenSTA's library time against the library's own table at OpenSTA's slews. Bound: max([pct $lithe_verify::gates::latch_bound], [format %g [expr {$lithe_verify::gates::latch_floor * 1e12}]] ps).\n\n| library | design | setup/hold: OpenSTA / table | verdict |\n|---|---|---|---|\n$rows$notes"
 }
 
 # The modules of a Verilog file: module -> instance -> cell.
@@ -75,6 +86,7 @@ proc lithe_verify::check::latch_path::instances {verilog} {
 
 # The cell of the design's latch instance in its top.
 proc lithe_verify::check::latch_path::latch_cell {design} {
+    design_files $design
     set m [instances [dict get $design verilog]]
     set top [dict get $design top]
     set inst [dict get $design instance]
@@ -82,6 +94,16 @@ proc lithe_verify::check::latch_path::latch_cell {design} {
         lithe_error 6111 "verify -latch_path: [dict get $design verilog] has no instance $inst in module $top"
     }
     return [dict get $m $top $inst]
+}
+
+# The design's Verilog and SDC, there to be read (error 6112).
+proc lithe_verify::check::latch_path::design_files {design} {
+    foreach k {verilog sdc} {
+        set f [dict get $design $k]
+        if {![file isfile $f] || ![file readable $f]} {
+            lithe_error 6112 "verify -latch_path: the design's $k $f cannot be read"
+        }
+    }
 }
 
 # Whether a library's text holds a cell.
@@ -193,6 +215,11 @@ proc lithe_verify::check::latch_path::latch_path {design lib {ref ""}} {
             }
         }
         dict set checks ${kind}_$edge $c
+    }
+    foreach k {setup_rise setup_fall hold_rise hold_fall} {
+        if {![dict exists $checks $k]} {
+            lappend problems "[string map [list _ " check at $din "] $k]: no report from OpenSTA"
+        }
     }
     # the hold report's closing-edge slew is the vertex's min slew
     dict for {k c} $checks {

@@ -1,6 +1,8 @@
 # OpenSTA reads every library without a word: exit 0, no Warning or Error
 # line, and the sentinel its script prints last (an early error or crash
-# cannot pass as a silent, clean read).
+# cannot pass as a silent, clean read).  With -no_splash and -exit a clean
+# read_liberty prints nothing but the sentinel: any other line is one this
+# check cannot read, and fails it.
 package provide lithe_verify::check::sta_read 0.1
 package require lithe::tool
 package require lithe::work
@@ -24,7 +26,8 @@ proc lithe_verify::check::sta_read::judge {V info D} {
     return [dict create sta [read_lib [dict get $info path]]]
 }
 
-# -> dict ok exit messages sentinel log
+# -> dict ok exit messages sentinel log problems; messages: the Warning,
+# Error and unparsed lines; problems: what failed the read, each naming sta.
 proc lithe_verify::check::sta_read::read_lib {lib} {
     set lib [lithe_verify::tools::check_lib $lib]
     set dir [lithe_verify::tools::run_dir sta $lib]
@@ -35,13 +38,23 @@ proc lithe_verify::check::sta_read::read_lib {lib} {
     set code [lithe::tool::run sta [list -no_init -no_splash -exit $script] $log]
     set text [lithe::tool::read_log $log]
     set messages {}
+    set problems {}
     set sentinel 0
-    foreach line [split $text \n] {
-        if {[regexp {^(Warning|Error)} $line]} { lappend messages $line }
-        if {[string trim $line] eq "LITHE_STA_DONE"} { set sentinel 1 }
+    foreach line [split [string trimright $text \n] \n] {
+        if {[string trim $line] eq "LITHE_STA_DONE"} {
+            set sentinel 1
+        } elseif {[regexp {^(Warning|Error)} $line]} {
+            lappend messages $line
+            lappend problems "sta: $line"
+        } else {
+            lappend messages "unparsed line: $line"
+            lappend problems "sta: unparsed line '$line'"
+        }
     }
-    set ok [expr {$code == 0 && ![llength $messages] && $sentinel}]
-    return [dict create ok $ok exit $code messages $messages sentinel $sentinel log $log]
+    if {$code != 0} { lappend problems "sta exit $code (log $log)" }
+    if {!$sentinel} { lappend problems "sta did not print LITHE_STA_DONE: its script did not reach the end (log $log)" }
+    set ok [expr {![llength $problems]}]
+    return [dict create ok $ok exit $code messages $messages sentinel $sentinel log $log problems $problems]
 }
 
 proc lithe_verify::check::sta_read::figures {R} {
@@ -49,13 +62,13 @@ proc lithe_verify::check::sta_read::figures {R} {
 }
 
 proc lithe_verify::check::sta_read::markdown {R libs} {
-    set o "| library | exit | Warning/Error lines | sentinel | verdict |\n|---|---|---|---|---|\n"
+    set o "| library | exit | Warning, Error or unparsed lines | sentinel | verdict |\n|---|---|---|---|---|\n"
     foreach r $libs {
         set s [dict get $r sta]
         append o "| [dict get $r name] | [dict get $s exit] | [llength [dict get $s messages]] | [dict get $s sentinel] | [ok [dict get $s ok]] |\n"
     }
     foreach r $libs {
-        foreach m [dict get $r sta messages] { append o "- [dict get $r name]: $m\n" }
+        foreach m [dict get $r sta problems] { append o "- [dict get $r name]: $m\n" }
     }
     return $o
 }

@@ -267,7 +267,9 @@ proc lithe_verify::check::synth::yosys_map {lib {design {}}} {
     }
     file mkdir $tmp
     try {
-        set code [lithe::tool::run yosys [list -q -l $log -s $ys] $log.out [list TMPDIR $tmp]]
+        # Yosys writes its command history under HOME on every exit: the run
+        # folder, so that a run leaves nothing outside the work folder
+        set code [lithe::tool::run yosys [list -q -l $log -s $ys] $log.out [list TMPDIR $tmp HOME $dir]]
     } finally {
         if {$own ne ""} { file delete -force $own }
     }
@@ -282,10 +284,17 @@ proc lithe_verify::check::synth::yosys_map {lib {design {}}} {
         set check_assert fail
     }
     if {$code != 0} {
-        set err [lsearch -inline -regexp [split $text \n] {^ERROR}]
+        # an input file's error comes as FILE:LINE: ERROR: ...
+        set err [lsearch -inline -regexp [split $text \n] {(^|: )ERROR}]
         lappend problems "yosys exit $code[expr {$err ne "" ? ": $err" : ""}]"
     }
-    if {$check_assert ne "pass"} { lappend problems "check -assert $check_assert" }
+    if {$check_assert eq "not_run"} {
+        # no marker: Yosys stopped before check -assert, or is not the Yosys this script is for
+        lappend problems "check -assert not_run: yosys printed neither LITHE_CHECK_START nor LITHE_CHECK_PASSED (log $log)"
+    } elseif {$check_assert ne "pass"} {
+        lappend problems "check -assert $check_assert"
+    }
+    if {$code == 0 && ![file exists $net]} { lappend problems "yosys wrote no netlist $net" }
 
     set cells {}
     set foreign {}
