@@ -24,8 +24,7 @@ figure unseen {bound 0.05 floor 2e-12 unit s fails {above below} state built
 figure pin_cap {bound 0.05 floor 0 unit F fails {above below} state built
     use {bound lithe_verify::gates::cap_bound}}
 figure kit_extracted {bound 0.10 floor 0 unit 1 fails above state built
-    use {bound {{lithe_verify::gates::kit_bound key extracted} {lithe_verify::gates::kit_bound key rc}}}
-    unmet "kit agreement, extracted"}
+    use {bound {{lithe_verify::gates::kit_bound key extracted} {lithe_verify::gates::kit_bound key rc}}}}
 # the one class with a wider bound, at most twice the figure's: the
 # cell_rise and rise_transition tables of a cell whose output pull-up is
 # single pfet fingers.  The kit's own tables give that one device 8.0-9.3
@@ -35,17 +34,28 @@ figure kit_extracted {bound 0.10 floor 0 unit 1 fails above state built
 figure kit_single_finger_rise {bound 0.20 floor 0 unit 1 fails above state built
     use {bound {{lithe_verify::gates::kit_class_bound key extracted} {lithe_verify::gates::kit_class_bound key rc}}}}
 figure kit_plain {bound 0.25 floor 0 unit 1 fails above state built
-    use {bound {{lithe_verify::gates::kit_bound key plain}}}
-    unmet "kit agreement, plain netlist"}
+    use {bound {{lithe_verify::gates::kit_bound key plain}}}}
 figure kit_cap_extracted {bound 0.10 floor 0 unit F fails {above below} state built
     use {bound {{lithe_verify::gates::kit_cap_bound key extracted} {lithe_verify::gates::kit_cap_bound key rc}}}}
 figure kit_cap_plain {bound 0.25 floor 0 unit F fails {above below} state built
-    use {bound {{lithe_verify::gates::kit_cap_bound key plain}}}
-    unmet "kit pin capacitance, plain netlist"}
+    use {bound {{lithe_verify::gates::kit_cap_bound key plain}}}}
 figure constraint_margin {bound 0.05 floor 5e-12 unit s fails {pessimistic optimistic} state built
     use {bound lithe_verify::gates::margin_bound floor lithe_verify::gates::margin_floor}}
 figure latch_path {bound 0.01 floor 1e-12 unit s fails {above below} state built
     use {bound lithe_verify::gates::latch_bound floor lithe_verify::gates::latch_floor}}
+
+# --- what verify signs off --------------------------------------------------
+# The accuracy gates: a cell whose model misses one of them, in any library
+# of a run, is left out of every library verify signs off for the run (the
+# libraries a user takes, DIR/signoff/), and stands in tests/unmet.tsv by
+# name with its measured error, in a row "left out of JOB: CELL", until it
+# passes.  A miss of any other figure, and anything a check did not cover,
+# fails the sign-off.  The kit figures judge a library at the kit's own
+# conditions (sweep kit), each on the library's own netlist: beside a
+# library on the extracted or rc netlist the plain netlist's figure is
+# reported, and judges only a library made on it.
+signoff leave_out {gates {kit_extracted kit_single_finger_rise kit_plain kit_cap_extracted kit_cap_plain unseen path_delay}
+    unmet "left out of"}
 
 # --- figures of parts not built yet -----------------------------------------
 figure path_delay {bound 0.10 floor 0 unit s fails {above below} state unbuilt

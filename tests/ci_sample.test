@@ -7,6 +7,7 @@
 # structure from the written files.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require lithe_verify::libinfo
+package require lithe_verify::verify
 package require lithe::spec
 
 set dir [test_dir ci_sample]
@@ -27,16 +28,25 @@ set first {}
 foreach l [concat $libs [glob -nocomplain -directory $outdir manifest.dict]] {
     dict set first [file tail $l] [read_text $l]
 }
+set signed {}
+foreach l [glob -nocomplain -directory [file join $outdir signoff] *.lib] {
+    dict set signed [file tail $l] [read_text $l]
+}
 puts "ci_sample: first run [format %.0f $wall1] s"
 
-# The kit's tables disagree with the shipped layout on some arcs (see
-# tests/unmet.tsv): those figures, and no other, miss their bound, so verify
-# ends with error 1802 after writing every file and the report.
-test ci-sample-0 {bin/lithe runs tests/cases/ci_sample.tcl to the end; the only figures missed are the kit medians of tests/unmet.tsv} -body {
-    set failing [lmap f [dict get $res figures] { expr {[lindex $f 1] ? [continue] : [lindex [lindex $f 0] 0]} }]
-    list $rc1 [regexp {Error 1802: verify: some figures miss their bound} $out1] [lsort -unique $failing] \
-        [regexp {## 12. Cache} $out1]
-} -result {1 1 kit 1}
+# The kit's tables disagree with the shipped layout on some arcs: a cell
+# whose model misses a kit figure is left out of the signed-off libraries
+# and listed, by name, in tests/unmet.tsv; every other figure passes, so
+# verify signs the rest off.
+test ci-sample-0 {bin/lithe runs tests/cases/ci_sample.tcl to the end and signs off; the only figures missed are the kit's of the cells left out, which are those tests/unmet.tsv lists for the job, each named on stderr} -body {
+    set failing [lmap f [dict get $res figures] { expr {[lindex $f 1] ? [continue] : [lindex $f 0]} }]
+    set left [dict keys [dict get $R signoff left_out]]
+    set said [lmap {- c} [regexp -all -inline {verify: left out of the signed-off libraries: (\S+) } $out1] { set c }]
+    list $rc1 [regexp {Error 1802} $out1] [lsort -unique [lmap f $failing { lindex $f 0 }]] \
+        [lsort -unique [lmap f $failing { expr {[lindex $f 3] in $left && $f in [dict get $R signoff excused]} }]] \
+        [expr {[lsort $said] eq [lsort $left] && [lsort $left] eq [lsort [dict keys [unmet_left_out ci_sample.tcl]]]}] \
+        [regexp {## 14. Cache} $out1] [regexp {Verdict: every figure within its bound but the accuracy gates missed by the cells left out} $out1]
+} -result {0 0 kit 1 1 1 1}
 
 test ci-sample-0.1 {one library per temperature, named as the kit names them, and the manifest} -body {
     lsort [dict keys $first]
@@ -80,30 +90,18 @@ test ci-sample-3 {Yosys/ABC maps the latch design with each library: check -asse
 
 # Against the kit at 25 and 100 C: per arc, the median over every point of
 # each of the four tables at the kit's own indices, the worst table's the
-# figure.  Every arc meets the bound or
-# is named, with the median measured here, in its row of tests/unmet.tsv.
+# figure; on the extracted netlist a gate, on the plain netlist beside it
+# reported (no verdict).
 proc kit_arcs {R mode} {
     set out {}
     foreach r [dict get $R libs] {
         if {![dict size [dict get $r kit]]} continue
         dict for {cell per} [dict get $r kit arcs] {
             dict for {ai modes} $per {
-                lassign [dict get $modes $mode] med max n bound where ok per_table table class
+                lassign [dict get $modes $mode] med max n bound where ok per_table table class bounds role
                 set arc [string map {" " ""} [dict get $r entries $cell $ai arc]]
-                lappend out [list [expr {round([dict get $r temp])}] $cell $arc $n $bound $ok $med $table $class]
+                lappend out [list [expr {round([dict get $r temp])}] $cell $arc $n $bound $ok $med $table $class $role]
             }
-        }
-    }
-    return $out
-}
-# The arcs of a kit row of tests/unmet.tsv: {temp cell arc median table}
-# from its measured column, "22.98% isobufsrc_8 A->X rise_transition 100 C;
-# ..." (an arc's label without its spaces).
-proc unmet_arcs {prefix} {
-    set out {}
-    foreach part [split [lindex [unmet_row $prefix] 2] ";"] {
-        if {[regexp {([0-9.]+)% (\S+) (\S+) (\S+) (-?\d+) C} $part -> pct cell arc table temp]} {
-            lappend out [list $temp sky130_fd_sc_hd__lpflow_$cell $arc [expr {$pct / 100.0}] $table]
         }
     }
     return $out
@@ -116,24 +114,24 @@ proc kit_table_bound {fig mode class table} {
     }
     return [lithe::spec::get figure $fig bound]
 }
-foreach {mode fig prefix} {extracted kit_extracted "kit agreement, extracted" plain kit_plain "kit agreement, plain netlist"} {
-    set bound [lithe::spec::get figure $fig bound]
-    test ci-sample-4-$mode "$mode: median |LITHE-kit|/kit per table at 25 and 100 C, 196 points per arc, all six delay arcs: within [expr {$bound * 100}]% (the class's tables their own bound) or named with its value in tests/unmet.tsv" -body {
-        set a [kit_arcs $R $mode]
-        set listed [unmet_arcs $prefix]
-        set bad {}
-        foreach x $a {
-            lassign $x temp cell arc n b ok med table class
-            set row [lsearch -inline -index 2 [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $listed $temp] $cell] $arc]
-            if {$n != 196 || $b != [kit_table_bound $fig $mode $class $table]} { lappend bad "$x: points or bound" }
-            if {$ok && $row ne {}} { lappend bad "$x: met but listed unmet" }
-            if {!$ok && ($row eq {} || abs([lindex $row 3] - $med) > 0.00006 || [lindex $row 4] ne $table)} {
-                lappend bad "$x: missed, not listed with [format %.2f%% [expr {$med * 100}]] $table"
-            }
-        }
-        list [llength $a] $bad
-    } -result {12 {}}
-}
+test ci-sample-4-extracted "extracted: median |LITHE-kit|/kit per table at 25 and 100 C, 196 points per arc, all six delay arcs, each a gate: within [expr {[lithe::spec::get figure kit_extracted bound] * 100}]% (the class's tables their own bound), or its cell left out with the median measured here in its verify's reasons" -body {
+    set bad {}
+    set a [kit_arcs $R extracted]
+    foreach x $a {
+        lassign $x temp cell arc n b ok med table class role
+        if {$n != 196 || $b != [kit_table_bound kit_extracted extracted $class $table] || $role ne "gate"} { lappend bad "$x: points, bound or role" }
+        set why [expr {[dict exists $R signoff left_out $cell] ? [dict get $R signoff left_out $cell] : {}}]
+        set item [format "%.2f%% %s %s %d C" [expr {$med * 100}] $arc $table $temp]
+        if {!$ok && [lsearch -glob $why "kit_* $item"] < 0} { lappend bad "$x: missed, its cell not left out with $item" }
+    }
+    list [llength $a] $bad
+} -result {12 {}}
+
+test ci-sample-4-plain {plain netlist beside the extracted libraries: every arc at 25 and 100 C compared at the kit's 196 points with the 25% bound, reported, no verdict of the run} -body {
+    set a [kit_arcs $R plain]
+    set figs [lmap f [dict get $res figures] { expr {[string match "kit plain *" [lindex $f 0]] ? $f : [continue]} }]
+    list [llength $a] [lsort -unique [lmap x $a { list [lindex $x 3] [lindex $x 4] [lindex $x end] }]] $figs
+} -result {12 {{196 0.25 reported}} {}}
 
 test ci-sample-4.2 {every input pin's capacitance, rise_capacitance and fall_capacitance within the specification's 10% of the kit's at 25 and 100 C} -body {
     set n 0
@@ -254,11 +252,16 @@ test ci-sample-6.3 {every number of the results as verified before the checks be
     # the run's own counts and records of the machine; the enable's slew is
     # named for its role, no longer for the latch's pin
     lassign [compare_numbers $a $b 1e-9 {^/(runs|hits|core_s|provenance)(/|$)} {sleep_b_slew enable_slew}] n missing differing extra
-    set fa [lsort -index 0 [dict get $old figures]]
-    set fb [lsort -index 0 [dict get $res figures]]
+    # since: the plain netlist beside an extracted library is reported, not
+    # a figure; the models named from $PDK_ROOT; coverage and the signed-off
+    # libraries are figures of their own
+    set fa [lsort -index 0 [lmap f [dict get $old figures] {
+        expr {[string match "kit plain *" [lindex $f 0]] ? [continue] : [list [string map [list [file normalize $::env(PDK_ROOT)] {$PDK_ROOT}] [lindex $f 0]] [lindex $f 1]]}
+    }]]
+    set fb [lsort -index 0 [lmap f [dict get $res figures] { expr {[regexp {^(coverage|signed-off) } [lindex $f 0]] ? [continue] : $f} }]]
     list [expr {$n > 40000}] [lrange $missing 0 5] [lrange $differing 0 5] \
-        [lsearch -all -inline -not -regexp $extra {^/libs/[^/]+/kit/labels/}] [llength $fa] [expr {$fa eq $fb}]
-} -result {1 {} {} {} 314 1}
+        [lsearch -all -inline -not -regexp $extra {^/libs/[^/]+/(kit/labels|coverage)/|^/signoff/}] [llength $fa] [expr {$fa eq $fb}]
+} -result {1 {} {} {} 302 1}
 
 # Each table row of the report before: in the report now as it was, but for
 # the two tables split in two (OpenSTA's read and lint; Yosys and the latch
@@ -270,7 +273,13 @@ test ci-sample-6.4 {every row of the report's tables as verified before the chec
     set now [report_rows [read_text [file join $outdir report.md]]]
     # the planted faults' rows without the column naming the check
     set now [concat $now [lmap l $now { expr {[regexp {^\| (\S+) \| (entries|caps|constraints) \| (.*)$} $l -> f c rest] ? "| $f | $rest" : [continue]} }]]
-    set old [report_rows [dict get $before report]]
+    # the plain netlist's rows beside the extracted libraries: reported now
+    set old [lmap l [report_rows [dict get $before report]] {
+        if {[regexp {^(\| [^|]+ \| [^|]+ \| [^|]+ \| plain \| .*) \| (pass|\*\*FAIL\*\*) \|$} $l -> head v]} {
+            set l "$head | reported ([expr {$v eq "pass" ? "within" : "outside"}]) |"
+        }
+        set l
+    }]
     set gone [lmap l $old { expr {$l in $now ? [continue] : $l} }]
     set other [lmap l $gone {
         expr {[regexp {^\| lithe_\S+ \| (0 \| 0 \| 1 \| 0 \| pass|OpenSTA latch_path: .*) \|$} $l]
@@ -459,6 +468,121 @@ test ci-sample-10.4 {setup, hold and min_pulse_width beside the kit's at 25 and 
     set out
 } -result {{25 39 1} {100 39 1}}
 
+# --- What is signed off, read from the files; what the checks must cover.
+
+test ci-sample-11 {the signed-off libraries: each the library verified less the cells left out, the same set at every temperature, that set the cells whose accuracy figures miss, each listed in tests/unmet.tsv with what verify measured} -body {
+    list [llength [glob -nocomplain -directory [file join $outdir signoff] *.lib]] [signoff_audit $outdir $R ci_sample.tcl]
+} -result {5 {}}
+
+# Planted worlds for the audit, from this run's files: a copy of the output
+# folder with one more cell taken out of the signed-off libraries, the
+# results with one more miss, and the list with a row more or less.
+proc planted_outdir {name drop} {
+    set d [file join $::dir planted_$name]
+    file delete -force $d
+    file mkdir [file join $d signoff]
+    foreach l [glob -directory $::outdir *.lib] { file copy $l $d }
+    foreach l [glob -directory [file join $::outdir signoff] *.lib] {
+        set t [read_text $l]
+        foreach c $drop { set t [string replace $t {*}[drop_group $t cell $c] ""] }
+        write_script [file join $d signoff] [file tail $l] $t
+    }
+    return $d
+}
+set kept [lindex [lib_cells [lindex [glob -directory [file join $outdir signoff] *.lib] 0]] 0]
+proc with_miss {R cell} {
+    set libs [lmap r [dict get $R libs] {
+        if {[dict get $r temp] == 25} {
+            dict set r kit arcs $cell 0 extracted [lreplace [dict get $r kit arcs $cell 0 extracted] 5 5 0]
+        }
+        set r
+    }]
+    dict set R libs $libs
+    dict set R signoff left_out $cell {{kit_extracted 99.00% planted}}
+    return $R
+}
+set listed [read_text [file join $::root tests unmet.tsv]]
+test ci-sample-11.1 {planted: a cell whose model misses held in the signed-off libraries fails the audit, naming it; the same cell left out and listed passes} -body {
+    set R2 [with_miss $R $kept]
+    set held [signoff_audit $outdir $R2 ci_sample.tcl]
+    set row "left out of ci_sample.tcl: $kept\t-\tkit_extracted 99.00% planted\tplanted"
+    set out [signoff_audit [planted_outdir out $kept] $R2 ci_sample.tcl "$listed\n$row\n"]
+    list [llength $held] [string match "*holds $kept, whose model misses*" [lindex $held 0]] $out
+} -result {1 1 {}}
+
+test ci-sample-11.2 {planted: a cell left out that misses nothing, a left-out cell the list lacks, a listed cell that is signed off: each named by the audit} -body {
+    set out {}
+    set a [signoff_audit [planted_outdir extra $kept] $R ci_sample.tcl]
+    lappend out [lsort [lmap p $a { expr {[string match "*$kept*" $p] ? "left or listed" : $p} }]]
+    set b [signoff_audit $outdir $R ci_sample.tcl "$listed\nleft out of ci_sample.tcl: $kept\t-\tkit_extracted 1.00%\tplanted\n"]
+    lappend out [lmap p $b { string match "*lists $kept as left out*which signs it off*" $p }]
+    set c [signoff_audit $outdir $R ci_sample.tcl [join [lsearch -all -inline -not -glob [split $listed \n] "left out of ci_sample.tcl:*"] \n]]
+    lappend out [expr {[llength $c] == [dict size [dict get $R signoff left_out]]}]
+} -result {{{left or listed} {left or listed}} 1 1}
+
+# The coverage check on copies of this run's libraries, each with one item
+# removed: the item is named, at that temperature alone.
+lassign [lithe_verify::verify::setup $outdir] V infos
+proc lib_at {infos t} { lsearch -inline -index 1 [lmap i $infos { list $i [dict get $i temp] }] $t* }
+proc coverage_with {infos t text} {
+    set info [lindex [lib_at $infos $t] 0]
+    set p [write_script $::dir [file tail [dict get $info path]] $text]
+    set out {}
+    foreach i $infos {
+        if {[dict get $i temp] == $t} { set i [dict replace [lithe_verify::libinfo::read $p] cond [dict get $info cond]] }
+        foreach m [dict get [lithe_verify::check::coverage::check $::V $i] missing] {
+            lappend out [list [format %g [dict get $i temp]] {*}$m]
+        }
+    }
+    return $out
+}
+set inv sky130_fd_sc_hd__lpflow_clkinvkapwr_4
+test ci-sample-11.3 {coverage: every library of the run holds all the manifest and the kit ask, and the 100 C library with one arc's timing group removed fails naming that arc at 100 C alone} -body {
+    set all {}
+    foreach i $infos { lappend all [dict get [lithe_verify::check::coverage::check $V $i] missing] }
+    set t [read_text [dict get [lindex [lib_at $infos 100] 0] path]]
+    set cell [drop_group $t cell $inv]
+    set pin [drop_group $t pin Y $cell]
+    set t2 [string replace $t {*}[drop_group $t timing "" $pin] ""]
+    list [lsort -unique $all] [coverage_with $infos 100 $t2]
+} -result [list {{}} [list [list 100 $inv {arc A->Y: no timing group}]]]
+
+test ci-sample-11.4 {coverage: the 25 C library with one pin's rise_capacitance removed fails naming that pin at 25 C alone} -body {
+    set t [read_text [dict get [lindex [lib_at $infos 25] 0] path]]
+    set cell [drop_group $t cell $inv]
+    set pin [drop_group $t pin A $cell]
+    set body [string range $t {*}$pin]
+    regsub {\n\s*rise_capacitance\s*:[^;]*;} $body {} body
+    coverage_with $infos 25 [string replace $t {*}$pin $body]
+} -result [list [list 25 $inv {pin A: no rise_capacitance}]]
+
+# A kit folder without its 100 C Liberty (a copy of $PDK_ROOT of links but
+# that file, link_tree): the kit figure at 100 C fails naming the file, the
+# 25 C ones are this run's.
+test ci-sample-11.5 {the kit's 100 C Liberty missing: the kit figure at 100 C is one failure naming the file, and no other figure changes} -body {
+    set real [file normalize $env(PDK_ROOT)]
+    set lib [file join $real sky130A libs.ref sky130_fd_sc_hd lib]
+    set fake [file join $dir fakepdk]
+    file delete -force $fake
+    link_tree $real $fake [dict create [file join $real sky130A] deeper [file join $real sky130A libs.ref] deeper \
+        [file join $real sky130A libs.ref sky130_fd_sc_hd] deeper $lib deeper \
+        [file join $lib sky130_fd_sc_hd__tt_100C_1v80.lib] skip]
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $fake
+    try {
+        lassign [lithe_verify::verify::setup $outdir] V2 infos2
+        set res2 [lithe_verify::rounds::run $V2 $infos2 {kit} "verify (a kit without its 100 C file)"]
+        set libs2 [lmap i $infos2 { dict merge [dict create name [dict get $i name] temp [dict get $i temp] path [dict get $i path]] [dict get $res2 results [dict get $i path]] }]
+        set f2 [lithe_verify::check::kit::figures [dict create libs $libs2]]
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+    set f1 [lithe_verify::check::kit::figures $R]
+    set new [lmap f $f2 { expr {$f in $f1 ? [continue] : $f} }]
+    set gone [lmap f $f1 { expr {$f in $f2 ? [continue] : [lindex $f 0]} }]
+    list $new [lsort -unique [lmap g $gone { string match "kit * lithe_sky130_fd_sc_hd__tt_100C_1v80 *" $g }]]
+} -result [list [list [list {kit lithe_sky130_fd_sc_hd__tt_100C_1v80: the kit's Liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib is missing} 0]] 1]
+
 # Rerun from the cache: zero ngspice runs, identical files.
 lassign [run_lithe $dir $job] rc2 out2
 
@@ -466,14 +590,17 @@ test ci-sample-9 {a rerun makes zero ngspice runs, all from the cache, and reach
     lassign [char_counts $out2] decks hits runs
     list $rc2 [expr {$decks > 0 && $hits == $decks}] $runs [regexp {: 0 ngspice run\(s\) \(0 core-s\), \d+ from the cache} $out2] \
         [regexp {Error 1802} $out2]
-} -result {1 1 0 1 1}
+} -result {0 1 0 1 0}
 
-test ci-sample-9.1 {a rerun writes byte-identical Liberty and manifest} -body {
+test ci-sample-9.1 {a rerun writes byte-identical Liberty, manifest and signed-off libraries} -body {
     set diff {}
     dict for {f text} $first {
         if {[read_text [file join $outdir $f]] ne $text} { lappend diff $f }
     }
-    list [dict size $first] $diff
-} -result {6 {}}
+    dict for {f text} $signed {
+        if {![file exists [file join $outdir signoff $f]] || [read_text [file join $outdir signoff $f]] ne $text} { lappend diff signoff/$f }
+    }
+    list [dict size $first] [dict size $signed] $diff
+} -result {6 5 {}}
 
 cleanupTests

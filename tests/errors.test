@@ -93,7 +93,8 @@ proc count_of {pattern text} { return [regexp -all -- $pattern $text] }
 
 test errors-11 {PDK_ROOT unset: nokit, saying PDK_ROOT is not set, no built-in path} -body {
     lassign [script_error nopdk.tcl "set_kit sky130A -corner tt -vdd 1.8\n" [list -u PDK_ROOT]] rc out
-    list $rc [regexp {nopdk.tcl:1: Error 2006: nokit: PDK_ROOT is not set} $out] [regexp {/opt/pdk} $out]
+    list $rc [regexp {nopdk.tcl:1: Error 2006: nokit: PDK_ROOT is not set} $out] \
+        [expr {[string first [file normalize $::env(PDK_ROOT)] $out] >= 0}]
 } -result {1 1 0}
 
 test errors-12 {characterize before any define_cell: numbered error, not "0 deck(s)"} -body {

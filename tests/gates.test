@@ -288,10 +288,43 @@ test gates-constraint-unseen-margin {an unseen point's interpolated value 0.3 ns
     }
     set out
 } -result {m0_0 0.3000 {0 0 1 1} m1_1 0.0500 {0 0 1 1}}
-test gates-constraint-unseen-figure {the unseen points are a figure of their own: one missing point fails it, the entries' figure stays} -body {
-    set m [dict create timing_type setup_falling arc SLEEP_B->D kind setup entries {} fails 0 unseen [dict create entries {} fails 1]]
+test gates-constraint-unseen-figure {the unseen points are a figure of their own: one failing point fails it, the entries' figure stays} -body {
+    set m [dict create timing_type setup_falling arc SLEEP_B->D kind setup entries {e} fails 0 in_tables 1 unseen [dict create entries {u} fails 1 in_tables 1]]
     lithe_verify::check::constraints::figures [dict create libs [list [dict create name lib constraints [dict create cell [dict create 0 $m]]]]]
 } -result {{{constraints lib cell setup_falling SLEEP_B->D} 1} {{constraints unseen lib cell setup_falling SLEEP_B->D} 0}}
+test gates-constraint-coverage {a constraint arc with one entry or one midpoint fewer checked than its tables hold fails that figure alone, none failing} -body {
+    set out {}
+    foreach {ne nu} {{e} {u} {} {u} {e} {}} {
+        set m [dict create timing_type setup_falling arc SLEEP_B->D kind setup entries $ne fails 0 in_tables 1 unseen [dict create entries $nu fails 0 in_tables 1]]
+        lappend out [lmap f [lithe_verify::check::constraints::figures [dict create libs [list [dict create name lib constraints [dict create cell [dict create 0 $m]]]]]] { lindex $f 1 }]
+    }
+    set out
+} -result {{1 1} {0 1} {1 0}}
+test gates-delay-coverage {an arc's entries or unseen figure with a point fewer checked than the tables hold fails, none failing} -body {
+    set out {}
+    foreach n {4 3} {
+        set m [dict create fails {} entries $n points $n in_tables 4]
+        set R [dict create libs [list [dict create name lib entries [dict create cell [dict create 0 $m]] unseen [dict create cell [dict create 0 $m]]]]]
+        lappend out [lindex [lithe_verify::delays::figures entries $R entries entries] 0 1] [lindex [lithe_verify::delays::figures unseen $R unseen points] 0 1]
+    }
+    set out
+} -result {1 1 0 0}
+test gates-verdict-coverage {a run with no figure does not pass; a failing figure fails it unless it is an accuracy gate of a cell left out} -body {
+    # the registry holds one planted check giving the figures, the real ones set aside
+    set saved $lithe_verify::registry::checks
+    set lithe_verify::registry::checks {}
+    try {
+        set R [dict create libs {} signoff [dict create excused {{kit extracted lib c 0}}]]
+        set out [list [lithe_verify::report::passes $R]]
+        foreach figs [list {{{kit extracted lib c 0} 0} {{entries lib c 0} 1}} {{{kit extracted lib c 0} 0} {{entries lib c 0} 0}} {{{kit extracted lib d 0} 0}}] {
+            lithe_verify::registry::register planted_figures [list order 999 title planted markdown list figures [list apply [list {R} [list return $figs]]]]
+            lappend out [lithe_verify::report::passes $R]
+        }
+    } finally {
+        set lithe_verify::registry::checks $saved
+    }
+    set out
+} -result {0 1 0 0}
 test gates-latch-level {the output's level when settled, within 10% of VDD: 0.1% past fails, 0.1% inside passes, above and below} -body {
     set out {}
     foreach k {1.001 0.999} {
@@ -315,5 +348,12 @@ test gates-latch-glitch {hold: the output's excursion from the held level at mos
     }
     set out
 } -result {0 0 1 1}
+
+test gates-kit-condition {the kit's conditions are the specification's: tt, 1.80 V, 25 and 100 C; another temperature, corner or VDD is not one} -body {
+    lmap c {{tt 1.80 25} {tt 1.8 100} {tt 1.80 30} {tt 1.80 -40} {ss 1.80 25} {tt 1.62 25} {tt 1.80 100.5}} {
+        lassign $c corner vdd temp
+        lithe_verify::gates::kit_condition [dict create corner $corner vdd $vdd temp $temp]
+    }
+} -result {1 1 0 0 0 0 0}
 
 cleanupTests

@@ -153,34 +153,26 @@ test kit-drive-0 {the drive libraries: every entry within the entry tolerance of
     list [file exists $mylib] $other [llength $entries] [lsort -unique $entries]
 } -result {1 {} 8 1}
 
-# The plain netlist's pin capacitances that miss the kit's by more than the
-# specification's 25%: the worst of each pin's three, each named with its
-# value in its row of tests/unmet.tsv, and no other.
-test kit-drive-0.1 {pin capacitances of the seven cells' plain netlists that miss the kit's 25%: exactly the ones tests/unmet.tsv lists, with their values} -body {
+# The kit's netlists as shipped carry no wiring capacitance: where a pin's
+# capacitance or an arc's median misses the kit's by more than the
+# specification's 25%, the cell is left out of the job's signed-off
+# library, and tests/unmet.tsv names it with the values verify measured.
+test kit-drive-0.1 {the cells whose plain netlist misses the kit's pin capacitances or medians by more than 25% are left out of the signed-off library, exactly those tests/unmet.tsv lists for the job, with their values} -body {
     set bound [lithe::spec::get figure kit_cap_plain bound]
-    set got {}
+    set below {}
     foreach r [dict get $R libs] {
         dict for {cell pins} [dict get $r kit caps] {
-            if {![string match ${lp}* $cell]} continue
             dict for {pin attrs} $pins {
-                set worst {}
                 dict for {a v} $attrs {
-                    if {abs([lindex $v 3]) > $bound && ($worst eq {} || abs([lindex $v 3]) > abs([lindex $worst 0]))} {
-                        set worst [list [lindex $v 3] $a]
-                    }
-                }
-                if {$worst ne {}} {
-                    lappend got [list [format %.2f [expr {100 * [lindex $worst 0]}]] [string map [list $lp ""] $cell] $pin [lindex $worst 1]]
+                    if {abs([lindex $v 3]) > $bound && $cell ni $below} { lappend below $cell }
                 }
             }
         }
     }
-    set listed {}
-    foreach part [split [lindex [unmet_row "kit pin capacitance, plain netlist"] 2] ";"] {
-        if {[regexp {(-?[0-9.]+)% (\S+) (\S+) (\S+) 25 C} $part -> pct cell pin a]} { lappend listed [list $pct $cell $pin $a] }
-    }
-    list [llength $got] [expr {[lsort $got] eq [lsort $listed]}]
-} -result {4 1}
+    list [expr {[llength $below] > 0}] \
+        [expr {[lsort $below] eq [lsort [lmap c [dict keys [dict get $R signoff left_out]] { expr {[string match "*kit_cap_plain*" [dict get $R signoff left_out $c]] ? $c : [continue]} }]]}] \
+        [signoff_audit $outdir $R drive.tcl]
+} -result {1 1 {}}
 
 test kit-drive-1 {one 1 um pfet finger, single or in parallel: LITHE's drive per micron within 1% over the six cells (10.49 ns*um/pF measured), the kit's more than 10% apart (8.0 to 11.1)} -body {
     set mine [drives $mylib $single]

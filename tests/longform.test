@@ -4,9 +4,9 @@
 # doc/lpflow-report.md and doc/lpflow-rc-report.md, are committed.  The report must describe the code
 # beside it: the tree hash of lib/, the sha256 of the job script and of the
 # specification it names are the checkout's; every entry, midpoint and
-# constraint point of every library was checked; and the kit medians it
-# measured that miss their bound are the ones tests/unmet.tsv lists, with
-# the same values.  No simulator runs here.
+# constraint point of every library was checked; and the cells it
+# leaves out of the signed-off libraries are the ones tests/unmet.tsv lists,
+# with the same values.  No simulator runs here.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require lithe::provenance
 package require lithe::spec
@@ -106,34 +106,37 @@ test longform-7 {every setup, hold and pulse-width entry and midpoint of every l
         [coverage [section_rows $text {Latch constraints} "midpoints checked / in the tables"] m]
 } -result {{15 1} {15 1}}
 
-# The kit medians that miss their bound: in tests/unmet.tsv with the same
-# value and table, and every listed one missing in the report.
-proc report_misses {text mode} {
+# The cells a report leaves out of its signed-off libraries, from its
+# section "Signed-off libraries": dict cell -> the reasons it gives.
+proc report_left_out {text} {
+    set out {}
+    set in 0
+    foreach l [split $text \n] {
+        if {[string match "## *" $l]} { set in [string match "## *. Signed-off libraries" $l]; continue }
+        if {$in && [regexp {^- (\S+): (.*)$} $l -> cell why]} {
+            dict set out $cell [lmap x [split $why ";"] { string trim $x }]
+        }
+    }
+    return $out
+}
+# The kit rows of a report that fail (a gate, not a reported one): {cell ...}.
+proc report_kit_fails {text} {
     set out {}
     foreach r [section_rows $text {Against the kit} "figure (worst table)"] {
         lassign $r fig c
-        lassign $c temp cell arc netlist
-        if {$netlist ne $mode || [lindex $c end] eq "pass"} continue
-        regexp {^([0-9.]+)% \((\S+)\)$} $fig -> pct table
-        lappend out [list [string map {" C" ""} $temp] [string map {sky130_fd_sc_hd__lpflow_ ""} $cell] [string map {" " ""} $arc] $pct $table]
+        if {[lindex $c end] eq "**FAIL**" && [lindex $c 1] ni $out} { lappend out [lindex $c 1] }
     }
     return [lsort $out]
 }
-proc listed {prefix} {
-    set out {}
-    foreach part [split [lindex [unmet_row $prefix] 2] ";"] {
-        if {[regexp {([0-9.]+)% (\S+) (\S+) (\S+) (-?\d+) C} $part -> pct cell arc table temp]} {
-            lappend out [list $temp $cell $arc $pct $table]
-        }
-    }
-    return [lsort $out]
-}
-foreach {mode prefix} {extracted "kit agreement, extracted" plain "kit agreement, plain netlist"} {
-    test longform-8-$mode "the kit medians ($mode) the report finds missing are exactly the ones tests/unmet.tsv lists, with the same value and table" -body {
-        set r [report_misses $text $mode]
-        list [expr {[llength $r] > 0}] [expr {$r eq [listed $prefix]}]
-    } -result {1 1}
-}
+test longform-8 "the main job's report: the cells it leaves out of the signed-off libraries are exactly those tests/unmet.tsv lists for the job, with the same measured errors, and every failing kit figure is one of theirs" -body {
+    set left [report_left_out $text]
+    set listed [unmet_left_out lpflow.tcl]
+    set same 1
+    dict for {c why} $left { if {![dict exists $listed $c] || [lsort [dict get $listed $c]] ne [lsort $why]} { set same 0 } }
+    list [expr {[dict size $left] > 0}] [expr {[lsort [dict keys $left]] eq [lsort [dict keys $listed]]}] $same \
+        [lmap c [report_kit_fails $text] { expr {[dict exists $left $c] ? [continue] : $c} }] \
+        [regexp {Verdict: every figure within its bound but the accuracy gates missed by the cells left out} $text]
+} -result {1 1 1 {} 1}
 
 # --- the rc job: the main job on the rc netlist at the kit's temperatures --
 set rc_report [file join $::root doc lpflow-rc-report.md]
@@ -159,11 +162,14 @@ test longform-rc-2 {the rc job's libraries: every entry, midpoint and constraint
         [coverage [section_rows $rc_text {Latch constraints} "entries checked / in the tables"] c] $failing
 } -result {{24 1} {24 1} {6 1} {}}
 
-test longform-rc-3 {the rc libraries' kit medians that miss their bound are exactly the ones the row of the main job on the rc netlist lists; its plain-netlist ones those of the plain row} -body {
-    set r [report_misses $rc_text rc]
-    list [expr {[llength $r] > 0}] [expr {$r eq [listed "the main job on the rc netlist"]}] \
-        [expr {[report_misses $rc_text plain] eq [listed "kit agreement, plain netlist"]}]
-} -result {1 1 1}
+test longform-rc-3 {the rc job's report: the cells it leaves out are exactly those tests/unmet.tsv lists for the job, with the same measured errors, and every failing kit figure is one of theirs} -body {
+    set left [report_left_out $rc_text]
+    set listed [unmet_left_out lpflow_rc.tcl]
+    set same 1
+    dict for {c why} $left { if {![dict exists $listed $c] || [lsort [dict get $listed $c]] ne [lsort $why]} { set same 0 } }
+    list [expr {[dict size $left] > 0}] [expr {[lsort [dict keys $left]] eq [lsort [dict keys $listed]]}] $same \
+        [lmap c [report_kit_fails $rc_text] { expr {[dict exists $left $c] ? [continue] : $c} }]
+} -result {1 1 1 {}}
 
 # doc/kit-agreement.md section 4: each row the two reports' figure and verdict.
 proc kit_doc_rows {} {

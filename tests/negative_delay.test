@@ -30,9 +30,9 @@ proc cell_fall_values {lib cell pin related} {
 
 test negative_delay-1 {the three arcs characterise without error at the 1.5 ns row and pass every figure} -body {
     set failing [lmap f [dict get $res figures] { expr {[lindex $f 1] ? [continue] : [lindex $f 0]} }]
-    list $rc [regexp {Error 4201} $out] [regexp {Verdict: every figure within its bound} $out] $failing \
-        [llength [dict get $R libs]]
-} -result {0 0 1 {} 1}
+    list $rc [regexp {Error 4201} $out] [regexp {Verdict: every figure within its bound\.} $out] $failing \
+        [llength [dict get $R libs]] [signoff_audit [file join $dir out negative_delay] $R negative_delay.tcl]
+} -result {0 0 1 {} 1 {}}
 
 test negative_delay-2 {each arc has negative cell_fall entries, the most negative below -10 ps} -body {
     set out {}

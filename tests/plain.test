@@ -14,10 +14,11 @@ if {[file exists [file join $outdir results.dict]]} {
 set R [expr {[dict exists $res results] ? [dict get $res results] : {}}]
 set cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 
-test plain-0 {verify passes every figure of the plain netlist} -body {
+test plain-0 {verify passes every figure of the plain netlist and signs the cell off} -body {
     set failing [lmap f [dict get $res figures] { expr {[lindex $f 1] ? [continue] : [lindex $f 0]} }]
-    list $rc [regexp {Verdict: every figure within its bound} $out] $failing [dict get $R lvs $cell]
-} -result [list 0 1 {} {plain {} 1}]
+    list $rc [regexp {Verdict: every figure within its bound\.} $out] $failing [dict get $R lvs $cell] \
+        [signoff_audit $outdir $R plain.tcl]
+} -result [list 0 1 {} {plain {} 1} {}]
 
 # The row for the plain netlist's midpoints left tests/unmet.tsv with the
 # refined grid: the figure is measured met here.

@@ -32,10 +32,10 @@ proc elements {path} {
     return $out
 }
 
-test rc-1 {bin/lithe characterises and verifies the rc netlists: every figure within its bound} -body {
+test rc-1 {bin/lithe characterises and verifies the rc netlists: every figure within its bound, every cell signed off} -body {
     set failing [lmap f [dict get $res figures] { expr {[lindex $f 1] ? [continue] : [lindex $f 0]} }]
-    list $rc [regexp {Verdict: every figure within its bound} $out] $failing
-} -result {0 1 {}}
+    list $rc [regexp {Verdict: every figure within its bound\.} $out] $failing [signoff_audit $outdir $R rc.tcl]
+} -result {0 1 {} {}}
 
 test rc-2 {the manifest records the rc netlist of each cell by mode and sha256; LVS matched} -body {
     lmap c $cells {

@@ -122,6 +122,15 @@ test spec-doc-budget {the CI budget of the page is spec/bounds.tcl's, the CI sam
     }
 } -result {{ci 1 1 1}}
 
+test spec-doc-signoff {the accuracy gates of the page are spec/bounds.tcl's, each a figure of it, and the verifier's} -body {
+    set v {}
+    foreach row [doc_table "Sign-off"] { dict set v [lindex $row 0] [lindex $row 1] }
+    set page [lmap g [split [dict get $v "accuracy gates"] ,] { string trim $g }]
+    set spec [lithe::spec::get signoff leave_out gates]
+    list [expr {$page eq $spec}] [lmap g $spec { expr {[dict exists $S figure $g] ? [continue] : $g} }] \
+        [expr {$lithe_verify::gates::accuracy_gates eq $spec}]
+} -result {1 {} 1}
+
 # --- every bound the code uses ----------------------------------------------
 
 # The built entries with a use list, each variable of it: {section id key var}.

@@ -200,3 +200,131 @@ proc compare_numbers {before after rel skip map} {
     }
     return [list $n $missing $differing $extra]
 }
+
+# --- the signed-off libraries, read from the files --------------------------
+
+# The cells of a Liberty file, read from its text.
+proc lib_cells {path} {
+    lmap {- c} [regexp -all -inline {\n\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{} [read_text $path]] { set c }
+}
+
+# The cells whose models miss an accuracy gate in verify's results R (the
+# kit figures on the library's own netlist and the interpolation at unseen
+# points), each with what it missed: dict cell -> {text ...}.
+proc accuracy_misses {R} {
+    set out {}
+    foreach r [dict get $R libs] {
+        set t [format %g [dict get $r temp]]
+        if {[dict size [dict get $r kit]]} {
+            dict for {cell per} [dict get $r kit arcs] {
+                dict for {ai modes} $per {
+                    dict for {mode m} $modes {
+                        if {[lindex $m 10] eq "gate" && ![lindex $m 5]} { dict lappend out $cell "kit $mode $ai $t C" }
+                    }
+                }
+            }
+            dict for {cell per} [dict get $r kit caps] {
+                dict for {pin attrs} $per {
+                    dict for {a v} $attrs { if {![lindex $v 0]} { dict lappend out $cell "kit $pin $a $t C" } }
+                }
+            }
+        }
+        dict for {cell per} [dict get $r unseen] {
+            dict for {ai m} $per {
+                if {[llength [dict get $m fails]]} { dict lappend out $cell "unseen $ai $t C" }
+            }
+        }
+    }
+    return $out
+}
+
+# The rows of tests/unmet.tsv (or of text) that leave cells out of a job:
+# dict cell -> the measured column's items, for rows "left out of JOB: CELL".
+proc unmet_left_out {job {text ""}} {
+    if {$text eq ""} { set text [read_text [file join $::root tests unmet.tsv]] }
+    set out {}
+    foreach line [split $text \n] {
+        set f [split $line \t]
+        if {![regexp "^left out of [regsub -all {\W} $job {\\&}]: (\\S+)$" [lindex $f 0] -> cell]} continue
+        dict set out $cell [lmap x [split [lindex $f 2] ";"] { string trim $x }]
+    }
+    return $out
+}
+
+# The sign-off of a job as its files say it, apart from the verifier's own
+# verdict: every signed-off library (outdir/signoff/) holds exactly the
+# cells of the library verified less one set of cells left out, the same in
+# every library; that set is the cells whose accuracy figures miss in the
+# results R; and the rows of tests/unmet.tsv (or unmet_text) for job name
+# exactly those cells, each with the measured errors verify gave.  ->
+# problems, {} when every one holds.
+proc signoff_audit {outdir R job {unmet_text ""}} {
+    set problems {}
+    set left {}
+    set first 1
+    foreach lib [lsort [glob -nocomplain -directory $outdir *.lib]] {
+        set s [file join $outdir signoff [file tail $lib]]
+        if {![file exists $s]} { lappend problems "no signed-off [file tail $lib]"; continue }
+        set all [lib_cells $lib]
+        set kept [lib_cells $s]
+        set gone [lmap c $all { expr {$c in $kept ? [continue] : $c} }]
+        foreach c $kept { if {$c ni $all} { lappend problems "signed-off [file tail $lib] holds $c, which the library verified lacks" } }
+        if {$first} { set left $gone; set first 0 } elseif {[lsort $gone] ne [lsort $left]} {
+            lappend problems "signed-off [file tail $lib] leaves out [join $gone {, }], another library [join $left {, }]"
+        }
+        if {![llength $kept]} { lappend problems "signed-off [file tail $lib] holds no cell" }
+    }
+    if {$first} { lappend problems "no library in $outdir" }
+    set misses [accuracy_misses $R]
+    dict for {cell why} $misses {
+        if {$cell ni $left} { lappend problems "a signed-off library holds $cell, whose model misses: [join $why {, }]" }
+    }
+    foreach cell $left {
+        if {![dict exists $misses $cell]} { lappend problems "$cell is left out but misses no accuracy gate" }
+    }
+    set listed [unmet_left_out $job $unmet_text]
+    foreach cell $left {
+        if {![dict exists $listed $cell]} { lappend problems "$cell is left out of $job but tests/unmet.tsv does not list it"; continue }
+        set want [lsort [dict get $R signoff left_out $cell]]
+        if {[lsort [dict get $listed $cell]] ne $want} {
+            lappend problems "tests/unmet.tsv lists $cell with [join [dict get $listed $cell] {; }], verify measured [join $want {; }]"
+        }
+    }
+    dict for {cell -} $listed {
+        if {$cell ni $left} { lappend problems "tests/unmet.tsv lists $cell as left out of $job, which signs it off" }
+    }
+    return $problems
+}
+
+# A Liberty text without one group: the first group of kind named name
+# (cell, pin) inside the range of the group around it, or the whole text;
+# the group from the start of its line to its closing brace.
+proc drop_group {text kind name {within {}}} {
+    lassign [expr {[llength $within] ? $within : [list 0 [string length $text]]}] from to
+    set re "\\n\\s*$kind\\s*\\(\\s*\"?[regsub -all {\W} $name {\\&}]\"?\\s*\\)\\s*\\\{"
+    if {![regexp -start $from -indices $re $text m] || [lindex $m 1] > $to} { error "no $kind $name" }
+    set depth 0
+    for {set i [lindex $m 1]} {$i <= $to} {incr i} {
+        switch -- [string index $text $i] {
+            "\{" { incr depth }
+            "\}" { if {[incr depth -1] == 0} break }
+        }
+    }
+    return [list [expr {[lindex $m 0] + 1}] $i]
+}
+
+# A copy of the folder from as symbolic links in to: an entry of skip
+# (path -> deeper|skip) is a folder copied the same way one level down, or
+# left out.
+proc link_tree {from to skip} {
+    file mkdir $to
+    foreach f [glob -nocomplain -tails -directory $from * .*] {
+        if {$f in {. ..}} continue
+        set p [file join $from $f]
+        if {[dict exists $skip $p]} {
+            if {[dict get $skip $p] eq "deeper"} { link_tree $p [file join $to $f] $skip }
+            continue
+        }
+        file link -symbolic [file join $to $f] $p
+    }
+}

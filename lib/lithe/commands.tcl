@@ -300,7 +300,7 @@ proc verify {args} {
             }
         }
         foreach n $files {
-            if {![file readable [dict get $d $n]]} {
+            if {![file isfile [dict get $d $n]] || ![file readable [dict get $d $n]]} {
                 ::lithe::cmdargs::lithe_error 1805 "verify: $opt $n [dict get $d $n] cannot be read"
             }
         }
@@ -311,6 +311,11 @@ proc verify {args} {
     puts [lithe::work::read_file [dict get $r report]]
     lithe::commands::log "verify: report [dict get $r report]"
     if {![dict get $r pass]} {
-        ::lithe::cmdargs::lithe_error 1802 "verify: some figures miss their bound; see [dict get $r report]"
+        ::lithe::cmdargs::lithe_error 1802 "verify: some figures miss their bound, nothing is signed off; see [dict get $r report]"
+    }
+    set s [dict get $r results signoff]
+    lithe::commands::log "verify: signed-off libraries in [dict get $s dir]"
+    dict for {cell why} [dict get $s left_out] {
+        lithe::commands::log "verify: left out of the signed-off libraries: $cell ([join $why {; }])"
     }
 }

@@ -87,11 +87,30 @@ proc lithe::kit::header {kit} {
     return $header_memo($p)
 }
 
+# Where the kit's own Liberty at a condition is, whether it ships one or not.
+proc lithe::kit::reference_path {kit cond} {
+    return [file join [stdlib_dir $kit] lib "[dict get $kit stdlib]__[lithe::cond::name $cond].lib"]
+}
+
 # The kit's own Liberty at a condition, or "" when it ships none.
 proc lithe::kit::reference_liberty {kit cond} {
-    set f [file join [stdlib_dir $kit] lib "[dict get $kit stdlib]__[lithe::cond::name $cond].lib"]
+    set f [reference_path $kit $cond]
     if {[file exists $f]} { return $f }
     return ""
+}
+
+# A path as reports and messages name it: one under $PDK_ROOT from there
+# ($PDK_ROOT/sky130A/...), so that no report holds a machine's own folders.
+proc lithe::kit::shown_path {p} {
+    global env
+    if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+        set root [file normalize $env(PDK_ROOT)]
+        set n [file normalize $p]
+        if {[string first $root/ $n] == 0} {
+            return "\$PDK_ROOT[string range $n [string length $root] end]"
+        }
+    }
+    return $p
 }
 
 proc lithe::kit::lib_sections {libfile} {

@@ -72,7 +72,8 @@ proc lithe::libwrite::write_all {dir} {
         dict set texts [file join $dir $file] [library_text $kit $cond $cells $keys]
         dict set libs $file $cond
     }
-    dict set texts [file join $dir $lithe::libwrite::manifest_name] [manifest $kit $cells $libs]
+    dict set texts [file join $dir $lithe::libwrite::manifest_name] \
+        [manifest $kit $cells $libs [lmap c $cells { arc_tables $c [lithe::tables::get [dict get $keys $c] [lindex $conds 0]] }]]
     dict for {path text} $texts {
         if {[catch {lithe::work::write_atomic $path $text} msg]} {
             lithe_error 5104 "write_liberty: cannot write $path ($msg)"
@@ -83,13 +84,17 @@ proc lithe::libwrite::write_all {dir} {
 
 # The manifest: a Tcl dict.  format, kit {name corner vdd models
 # models_sha256}, simulator, options, libraries {file cond ...}, cells
-# {cell {netlist_mode netlist netlist_sha256}}.
-proc lithe::libwrite::manifest {kit cells libs} {
+# {cell {netlist_mode netlist netlist_sha256 arcs}}; arcs: every arc the
+# definition holds, each {related_pin pin timing_type when tables}, tables
+# {quantity {rows columns} ...} as written (every library of the run has
+# the same), what the verifier holds each library to.  arcs_of: per cell
+# (in the order of cells) its arcs.
+proc lithe::libwrite::manifest {kit cells libs arcs_of} {
     set cm {}
-    foreach c $cells {
+    foreach c $cells arcs $arcs_of {
         set net [dict get [lithe::design::cell $c] net]
         dict set cm $c [dict create netlist_mode [dict get $net mode] \
-            netlist [dict get $net netlist] netlist_sha256 [dict get $net sha256]]
+            netlist [dict get $net netlist] netlist_sha256 [dict get $net sha256] arcs $arcs]
     }
     set m [dict create format lithe-manifest-1 \
         kit [dict create name [dict get $kit name] corner [dict get $kit corner] vdd [dict get $kit vdd] \
@@ -98,6 +103,42 @@ proc lithe::libwrite::manifest {kit cells libs} {
         options [lithe::design::options] libraries $libs cells $cm]
     set out "# LITHE manifest: what the verifier needs beside the libraries\n"
     dict for {k v} $m { append out [list $k $v] \n }
+    return $out
+}
+
+# The arcs of a cell's definition with the tables its procedures wrote for
+# each (per: the procedures' contributions at one condition): a list of
+# {related_pin pin timing_type when tables {quantity {rows columns} ...}};
+# an arc nothing was written for has no tables.
+proc lithe::libwrite::arc_tables {cellname per} {
+    set timings {}
+    dict for {p cb} $per {
+        if {![dict exists $cb pins]} continue
+        dict for {pname items} [dict get $cb pins] {
+            foreach it $items {
+                if {[lindex $it 0] eq "group" && [dict get [lindex $it 1] type] eq "timing"} {
+                    lappend timings $pname [lindex $it 1]
+                }
+            }
+        }
+    }
+    set out {}
+    foreach a [dict get [lithe::design::cell $cellname] arcs] {
+        set tables {}
+        foreach {pname t} $timings {
+            if {$pname ne [dict get $a pin]
+                || [lithe::liberty::attr $t related_pin] ne [dict get $a related_pin]
+                || [lithe::liberty::attr $t timing_type combinational] ne [dict get $a timing_type]
+                || [lithe::liberty::attr $t when] ne [dict get $a when]} continue
+            foreach tg [lithe::liberty::groups $t] {
+                if {![lithe::liberty::has_attr $tg values]} continue
+                set rows [lithe::liberty::table_values $tg]
+                dict set tables [dict get $tg type] [list [llength $rows] [llength [lindex $rows 0]]]
+            }
+        }
+        lappend out [dict create related_pin [dict get $a related_pin] pin [dict get $a pin] \
+            timing_type [dict get $a timing_type] when [dict get $a when] tables $tables]
+    }
     return $out
 }
 

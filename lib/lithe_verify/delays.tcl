@@ -88,12 +88,16 @@ proc lithe_verify::delays::fail_keys {check per_cell} {
     return $keys
 }
 
-proc lithe_verify::delays::figures {check R key} {
+# An arc's figure passes when no point fails and every point the tables
+# hold (count, the key of the record that says how many were checked) was
+# checked.
+proc lithe_verify::delays::figures {check R key count} {
     set f {}
     foreach r [dict get $R libs] {
         dict for {cell per} [dict get $r $key] {
             dict for {ai m} $per {
-                lappend f [list "$check [dict get $r name] $cell $ai" [expr {![llength [dict get $m fails]]}]]
+                lappend f [list "$check [dict get $r name] $cell $ai" \
+                    [expr {![llength [dict get $m fails]] && [dict get $m $count] == [dict get $m in_tables]}]]
             }
         }
     }

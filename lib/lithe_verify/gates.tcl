@@ -51,6 +51,29 @@ namespace eval lithe_verify::gates {
     variable inside [lithe::spec::get sample planted inside]
     # the models were fitted below this temperature (C)
     variable extrapolation_from [lithe::spec::get limit extrapolation from]
+    # the kit's own conditions, where its tables are the reference
+    variable kit_corner [lithe::spec::get sweep kit corner]
+    variable kit_vdd [lithe::spec::get sweep kit vdd]
+    variable kit_temperatures [lithe::spec::get sweep kit temperatures]
+    # the accuracy gates: a cell whose model misses one is left out of the
+    # libraries verify signs off; a miss of any other figure fails it
+    variable accuracy_gates [lithe::spec::get signoff leave_out gates]
+}
+
+# Whether a condition {corner vdd temp} is one of the kit's own, where the
+# kit's tables are the reference of the kit figures.
+proc lithe_verify::gates::kit_condition {cond} {
+    variable kit_corner
+    variable kit_vdd
+    variable kit_temperatures
+    set corner [dict get $cond corner]
+    set vdd [dict get $cond vdd]
+    set temp [dict get $cond temp]
+    if {$corner ne $kit_corner || abs($vdd - $kit_vdd) > 1e-9} { return 0 }
+    foreach t $kit_temperatures {
+        if {abs($temp - $t) < 1e-9} { return 1 }
+    }
+    return 0
 }
 
 # A value against its reference with a relative bound and an absolute floor

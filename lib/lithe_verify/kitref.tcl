@@ -4,14 +4,28 @@ package provide lithe_verify::kitref 0.1
 package require lithe::liberty
 package require lithe::kit
 package require lithe_verify::vdeck
+package require lithe_verify::gates
 
 namespace eval lithe_verify::kitref {
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
 }
 
-# The kit's reference library at a library's condition (the manifest's),
-# or "".
+# Whether the kit's tables are the reference at a library's condition: the
+# specification's kit conditions, whatever files the kit holds.
+proc lithe_verify::kitref::expected {info} {
+    return [lithe_verify::gates::kit_condition [dict get $info cond]]
+}
+
+# Where the kit's reference library at a library's condition is (whether
+# it is there or not).
+proc lithe_verify::kitref::path {V info} {
+    return [lithe::kit::reference_path [dict get $V kit] [dict get $info cond]]
+}
+
+# The kit's reference library at a library's condition, where the
+# specification makes the kit the reference and the kit ships it, or "".
 proc lithe_verify::kitref::reference {V info} {
+    if {![expected $info]} { return "" }
     return [lithe::kit::reference_liberty [dict get $V kit] [dict get $info cond]]
 }
 

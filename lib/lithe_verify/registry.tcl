@@ -15,6 +15,11 @@
 #                                          ?tag?}: the checks planted faults
 #                                          are judged by
 #   figures R                 -> {{name pass} ...}: its verdicts
+#   misses R                  -> the accuracy gates its failing figures
+#                                          missed, each {figure NAME cell
+#                                          CELL gate ID text TEXT}: the
+#                                          cell is left out of the signed-
+#                                          off libraries (check signoff)
 #   markdown R LIBS           -> its report section's text, "" where
 #                                          nothing applies (LIBS the
 #                                          libraries' records by temperature)
@@ -28,7 +33,7 @@
 #                                          runs D of the copy INFO hold
 # and two attributes: order (the rounds' and the report's order) and title
 # (the heading of its report section).  V is the verifier's record of the
-# run (kit, options, manifest, cells with their netlists and modes,
+# run (dir, kit, options, manifest, cells with their netlists and modes,
 # designs); INFO a library as lithe_verify::libinfo reads it, with cond.
 package provide lithe_verify::registry 0.1
 package require lithe::cmdargs
@@ -36,7 +41,7 @@ package require lithe::cmdargs
 namespace eval lithe_verify::registry {
     namespace import ::lithe::cmdargs::lithe_error
     variable checks {}
-    variable steps {prepare jobs collect judge run keys figures markdown faults points}
+    variable steps {prepare jobs collect judge run keys figures misses markdown faults points}
 }
 
 proc lithe_verify::registry::register {name attrs} {

@@ -23,9 +23,15 @@ proc lithe_verify::report::figures {R} {
     return $f
 }
 
+# The verdict: every figure passes but the accuracy gates missed by a cell
+# the signed-off libraries leave out (check signoff's excused figures); a
+# run with no figure at all does not pass.
 proc lithe_verify::report::passes {R} {
-    foreach fig [figures $R] {
-        if {![lindex $fig 1]} { return 0 }
+    set excused [expr {[dict exists $R signoff excused] ? [dict get $R signoff excused] : {}}]
+    set figs [figures $R]
+    if {![llength $figs]} { return 0 }
+    foreach fig $figs {
+        if {![lindex $fig 1] && [lindex $fig 0] ni $excused} { return 0 }
     }
     return 1
 }
@@ -34,7 +40,18 @@ proc lithe_verify::report::markdown {R} {
     set libs [lsort -command {apply {{a b} {expr {[dict get $a temp] < [dict get $b temp] ? -1 : [dict get $a temp] > [dict get $b temp]}}}} [dict get $R libs]]
     set o "# LITHE sign-off report\n\n"
     append o "[lithe::provenance::line [dict get $R provenance]]\n\n"
-    append o "Libraries in `[dict get $R dir]`. Verdict: [expr {[passes $R] ? "every figure within its bound" : "**some figures miss their bound** (marked FAIL)"}].\n\n"
+    set left [expr {[dict exists $R signoff left_out] ? [dict keys [dict get $R signoff left_out]] : {}}]
+    if {![passes $R]} {
+        set verdict "**some figures miss their bound** (marked FAIL)"
+    } elseif {[llength $left]} {
+        set verdict "every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries ([join $left {, }]; section \"Signed-off libraries\")"
+    } else {
+        set verdict "every figure within its bound"
+    }
+    append o "Libraries in `[dict get $R dir]`. Verdict: $verdict.\n\n"
+    if {[dict exists $R signoff dir]} {
+        append o "The libraries verify signs off, what a user takes: `[dict get $R signoff dir]`.\n\n"
+    }
     append o "## Temperatures\n\n| temperature | library | extrapolation of the models | marked in the library |\n|---|---|---|---|\n"
     foreach r $libs {
         append o "| [tc $r] C | [dict get $r name] | [expr {[dict get $r extrapolated] ? "yes (>= 125 C)" : "no"}] | [expr {[dict get $r marked] ? "yes" : "no"}] [ok [expr {[dict get $r extrapolated] == [dict get $r marked]}]] |\n"

@@ -4,8 +4,8 @@
 # in checks/, found by folder): before any deck the checks' prepare steps
 # (the netlists), then every check's decks of every library in one batch
 # and each check's judgement of each library (lithe_verify::rounds), then
-# the checks over the whole run (the planted faults), and report.md and
-# results.dict (lithe_verify::report).
+# the checks over the whole run (the planted faults, the signed-off
+# libraries), and report.md and results.dict (lithe_verify::report).
 package provide lithe_verify::verify 0.1
 package require lithe::cmdargs
 package require lithe::kit
@@ -29,21 +29,20 @@ foreach f [glob -nocomplain -directory [file join [file dirname [file normalize 
     package require lithe_verify::check::[file rootname [file tail $f]]
 }
 
-# Run every check on the libraries of the manifest in dir.  designs: dict
-# synth (lithe_verify::check::synth's design, or {}) latch_path
-# (lithe_verify::check::latch_path's, or {}).  -> {pass 0|1 report PATH
-# results R}.
-proc lithe_verify::verify::run {dir {designs {}}} {
+# The verifier's record of the run and the libraries it holds, before any
+# deck: the manifest read, the kit resolved, every check's prepare step
+# (the netlists), each library read.  designs: dict synth
+# (lithe_verify::check::synth's design, or {}) latch_path
+# (lithe_verify::check::latch_path's, or {}).  -> {V infos}
+proc lithe_verify::verify::setup {dir {designs {}}} {
     set M [lithe_verify::manifest::read $dir]
     foreach k {synth latch_path} {
         if {![dict exists $designs $k]} { dict set designs $k {} }
     }
-    set stats0 [lithe::runner::stats]
     set mk [dict get $M kit]
     set kit [lithe::kit::resolve [dict get $mk name] [dict get $mk corner] [dict get $mk vdd] [dict get $mk models]]
-    set V [dict create kit $kit options [lithe_verify::manifest::option_line [dict get $M options]] \
+    set V [dict create dir $dir kit $kit options [lithe_verify::manifest::option_line [dict get $M options]] \
         libraries [dict get $M libraries] cells {} manifest $M designs $designs]
-    set names [lithe_verify::registry::names]
     foreach name [lithe_verify::registry::with prepare] {
         set V [lithe_verify::registry::call $name prepare $V]
     }
@@ -55,6 +54,15 @@ proc lithe_verify::verify::run {dir {designs {}}} {
         }
         lappend infos [dict replace [lithe_verify::libinfo::read $path] cond $cond]
     }
+    return [list $V $infos]
+}
+
+# Run every check on the libraries of the manifest in dir (designs as
+# setup's).  -> {pass 0|1 report PATH results R}.
+proc lithe_verify::verify::run {dir {designs {}}} {
+    set stats0 [lithe::runner::stats]
+    lassign [setup $dir $designs] V infos
+    set names [lithe_verify::registry::names]
     set res [lithe_verify::rounds::run $V $infos $names verify]
     set libs {}
     foreach info $infos {
@@ -75,6 +83,11 @@ proc lithe_verify::verify::run {dir {designs {}}} {
     dict set R provenance [lithe::provenance::record]
     dict set R bounds [bounds_in_use]
     set pass [lithe_verify::report::passes $R]
+    # a sign-off that fails signs nothing off
+    if {!$pass && [dict exists $R signoff dir]} {
+        file delete -force [file normalize [dict get $R signoff dir]]
+        dict set R signoff withdrawn 1
+    }
     set report [file join $dir report.md]
     lithe::work::write_atomic $report [lithe_verify::report::markdown $R]
     lithe::work::write_atomic [file join $dir results.dict] "[list figures [lithe_verify::report::figures $R] results $R]\n"

@@ -5,7 +5,9 @@
 #                a library holding a buffer, an inverter and the two
 #                isolation functions
 #   latch_path   OpenSTA's setup and hold through the isolation latch
-#                (latch_path.v and latch_path.sdc)
+#                (latch_path.v and latch_path.sdc); only for a job whose
+#                libraries hold the latch: verify fails a library that
+#                lacks the cell of the design's latch instance
 set cases_dir [file dirname [file normalize [info script]]]
 set iso_wrapper [list verilog [file join $cases_dir iso_wrapper.v] \
     top iso_wrapper latch_top iso_wrapper_latch functions {A !A A&!B A|!B}]

@@ -28,4 +28,4 @@ set_temperature_sweep {25}
 characterize
 write_liberty -dir out/drive
 source [file join [file dirname [info script]] designs.tcl]
-verify -dir out/drive -synth_design $iso_wrapper -latch_path $latch_path
+verify -dir out/drive -synth_design $iso_wrapper

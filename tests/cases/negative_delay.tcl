@@ -29,4 +29,4 @@ set_temperature_sweep {30}
 characterize
 write_liberty -dir out/negative_delay
 source [file join [file dirname [info script]] designs.tcl]
-verify -dir out/negative_delay -synth_design $iso_wrapper -latch_path $latch_path
+verify -dir out/negative_delay -synth_design $iso_wrapper

@@ -6,4 +6,4 @@ set_temperature_sweep {-40 25 100 125 150}
 characterize
 write_liberty -dir out/plain
 source [file join [file dirname [info script]] designs.tcl]
-verify -dir out/plain -synth_design $iso_wrapper -latch_path $latch_path
+verify -dir out/plain -synth_design $iso_wrapper

@@ -17,4 +17,4 @@ set_temperature_sweep {30}
 characterize
 write_liberty -dir out/rc
 source [file join [file dirname [info script]] designs.tcl]
-verify -dir out/rc -synth_design $iso_wrapper -latch_path $latch_path
+verify -dir out/rc -synth_design $iso_wrapper

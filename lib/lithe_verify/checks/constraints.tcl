@@ -78,9 +78,11 @@ proc lithe_verify::check::constraints::figures {R} {
         dict for {cell per} [dict get $r constraints] {
             dict for {ci m} $per {
                 set what "[dict get $r name] $cell [dict get $m timing_type] [dict get $m arc]"
-                lappend f [list "constraints $what" [expr {[dict get $m fails] == 0}]]
+                # every entry and midpoint the tables hold checked, none failing
+                lappend f [list "constraints $what" [expr {[dict get $m fails] == 0 && [llength [dict get $m entries]] == [dict get $m in_tables]}]]
                 if {[dict exists $m unseen]} {
-                    lappend f [list "constraints unseen $what" [expr {[dict get $m unseen fails] == 0}]]
+                    set u [dict get $m unseen]
+                    lappend f [list "constraints unseen $what" [expr {[dict get $u fails] == 0 && [llength [dict get $u entries]] == [dict get $u in_tables]}]]
                 }
             }
         }
@@ -135,15 +137,23 @@ proc lithe_verify::check::constraints::points {V p info D} {
 # fails n} (the unseen points, tags m<i>_<j>, a figure of their own).
 proc lithe_verify::check::constraints::check {info spice} {
     set results {}
-    if {![dict exists $spice constraints]} { return {} }
-    dict for {cellname cons} [dict get $spice constraints] {
-        dict for {ci c} $cons {
+    dict for {cellname cell} [dict get $info cells] {
+        set ci 0
+        foreach con [dict get $cell constraints] {
+            # how many entries and midpoints the library's tables hold
+            lassign [table_points $con] nentries nunseen
+            if {![dict exists $spice constraints $cellname $ci]} {
+                # no probe planned: nothing of the arc is covered, a failure
+                dict set results $cellname $ci [dict create timing_type [dict get $con timing_type] \
+                    arc [arc_name $con] kind "" entries {} fails 0 in_tables $nentries \
+                    unseen [dict create entries {} fails 0 in_tables $nunseen]]
+                incr ci
+                continue
+            }
+            set c [dict get $spice constraints $cellname $ci]
             set plan [dict get $c plan]
             set values [dict get $c values]
             set R [dict create timing_type [dict get $plan timing_type] arc [dict get $plan arc] kind [dict get $plan kind]]
-            # how many entries and midpoints the library's tables hold
-            set con [lindex [dict get $info cells $cellname constraints] $ci]
-            lassign [table_points $con] nentries nunseen
             foreach which {entries unseen} {
                 lassign [check_points $info $cellname $plan $values $which] rows nf
                 if {$which eq "entries"} {
@@ -155,6 +165,7 @@ proc lithe_verify::check::constraints::check {info spice} {
                 }
             }
             dict set results $cellname $ci $R
+            incr ci
         }
     }
     return $results
@@ -264,7 +275,7 @@ proc lithe_verify::check::constraints::arc_rows {libs which label missesvar} {
                     if {$whi eq {} || [dict get $e share_hi] > [dict get $whi share_hi]} { set whi $e }
                     if {![dict get $e ok]} { lappend misses [list $r $cell $m $e $which] }
                 }
-                append o "| [format %g [dict get $r temp]] C | $cell | [dict get $m timing_type] | [dict get $m arc] | $n / [dict get $s in_tables] | $nlo/$n | $nhi/$n | [worst_text $wlo lo] | [worst_text $whi hi] | [expr {[dict get $s fails] ? "**FAIL**" : "pass"}] |\n"
+                append o "| [format %g [dict get $r temp]] C | $cell | [dict get $m timing_type] | [dict get $m arc] | $n / [dict get $s in_tables] | $nlo/$n | $nhi/$n | [worst_text $wlo lo] | [worst_text $whi hi] | [expr {[dict get $s fails] || $n != [dict get $s in_tables] ? "**FAIL**" : "pass"}] |\n"
             }
         }
     }

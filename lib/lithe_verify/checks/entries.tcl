@@ -59,7 +59,7 @@ proc lithe_verify::check::entries::keys {r} {
 }
 
 proc lithe_verify::check::entries::figures {R} {
-    return [lithe_verify::delays::figures entries $R entries]
+    return [lithe_verify::delays::figures entries $R entries entries]
 }
 
 proc lithe_verify::check::entries::markdown {R libs} {
@@ -73,9 +73,13 @@ proc lithe_verify::check::entries::markdown {R libs} {
         dict for {cell per} [dict get $r entries] {
             dict for {ai m} $per {
                 set wq [worst_key [dict get $m worst]]
-                lassign [dict get $m worst $wq] share rel err s c got ref
                 set nf [llength [dict get $m fails]]
-                append o "| [tc $r] C | $cell | [dict get $m arc] | [dict get $m entries] / [dict get $m in_tables] | [format %.4f%% [expr {$rel * 100}]] | $wq | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | $nf | [ok [expr {$nf == 0}]] |\n"
+                if {$wq eq ""} {
+                    append o "| [tc $r] C | $cell | [dict get $m arc] | [dict get $m entries] / [dict get $m in_tables] | - | - | - | - | $nf | [ok 0] |\n"
+                    continue
+                }
+                lassign [dict get $m worst $wq] share rel err s c got ref
+                append o "| [tc $r] C | $cell | [dict get $m arc] | [dict get $m entries] / [dict get $m in_tables] | [format %.4f%% [expr {$rel * 100}]] | $wq | [format %.4g $s], [format %.4g $c] | [format %.5f $got] / [format %.5f $ref] | $nf | [ok [expr {$nf == 0 && [dict get $m entries] == [dict get $m in_tables]}]] |\n"
             }
         }
     }
@@ -100,7 +104,12 @@ proc lithe_verify::check::entries::entry_check {info spice} {
                 foreach row [dict get $arc tables $q] {
                     set j 0
                     foreach got $row {
-                        if {![dict exists $spice delay $cellname $ai g${i}_$j]} { incr j; continue }
+                        # an entry without a run is not covered: a failure
+                        if {![dict exists $spice delay $cellname $ai g${i}_$j $q]} {
+                            lappend fails [list $q g${i}_$j $got norun]
+                            incr j
+                            continue
+                        }
                         set ref [dict get $spice delay $cellname $ai g${i}_$j $q]
                         set g [lithe_verify::gates::within $got $ref $entry_bound $floor]
                         if {![dict get $g ok]} { lappend fails [list $q g${i}_$j $got $ref] }

@@ -1,11 +1,17 @@
-# Against the kit's own tables and pin capacitances at 25 and 100 C (the
-# only conditions the kit ships tt at): the median |LITHE - kit| / kit of
-# each of an arc's four tables at the kit's own indices (no interpolation:
-# the library's entries where the kit's indices are among its own, else
-# the verifier's runs at the kit's points), on the library's netlist and on
-# the plain one; each pin capacitance; and the latch's constraint entries
-# beside the kit's (reported, no bound: the kit's criterion is
-# unpublished).
+# Against the kit's own tables and pin capacitances at the kit's own
+# conditions (the specification's: tt, 1.80 V, 25 and 100 C; the kit ships
+# tt at no other): the median |LITHE - kit| / kit of each of an arc's four
+# tables at the kit's own indices (no interpolation: the library's entries
+# where the kit's indices are among its own, else the verifier's runs at
+# the kit's points), on the library's netlist, and on the plain one beside
+# an extracted or rc library (reported); each pin capacitance; and the
+# latch's constraint entries beside the kit's (reported, no bound: the
+# kit's criterion is unpublished).  What it must cover comes from the
+# specification and the library, not from the kit's files: a library at a
+# kit condition without the kit's file, a cell the kit lacks, an arc without
+# kit tables, a pin capacitance the kit does not give, a point without a
+# run, each fails naming it.  The figures are accuracy gates: a cell whose
+# model misses one is left out of the libraries verify signs off.
 package provide lithe_verify::check::kit 0.1
 package require lithe::liberty
 package require lithe::pullup
@@ -18,6 +24,7 @@ package require lithe_verify::delays
 package require lithe_verify::libinfo
 package require lithe_verify::latchstim
 package require lithe_verify::fmt
+package require lithe_verify::kitreport
 
 namespace eval lithe_verify::check::kit {
     namespace import ::lithe_verify::fmt::*
@@ -31,7 +38,8 @@ lithe_verify::registry::register kit {
     collect lithe_verify::check::kit::collect
     judge lithe_verify::check::kit::judge
     figures lithe_verify::check::kit::figures
-    markdown lithe_verify::check::kit::markdown
+    misses lithe_verify::check::kit::misses
+    markdown lithe_verify::kitreport::markdown
 }
 
 # The decks at the kit's indices: per arc of a library with a kit
@@ -134,24 +142,41 @@ proc lithe_verify::check::kit::arc_verdict {mine kit bounds} {
 
 # Median |LITHE - kit| / kit over every point of the four tables at the
 # kit's own indices, per arc and netlist mode; and each pin capacitance.
-# -> dict arcs caps labels (cell -> ai -> the arc as the report names it).
+# {} for a library that is not at a kit condition.  -> dict ref (the kit's
+# file, as reports name it) missing (what could not be compared, each a
+# text naming it) arcs (cell -> ai -> mode -> {median max points bound where
+# ok per_table worst class bounds role}, role gate for the library's own
+# netlist, reported for the plain one beside it) caps (cell -> pin ->
+# attribute -> {ok got kit rel}) labels (cell -> ai -> the arc as the report
+# names it) modes (cell -> its netlist mode).
 proc lithe_verify::check::kit::kit_check {V info spice} {
     set kit_cap_bound $lithe_verify::gates::kit_cap_bound
     variable quantities
-    set ref [lithe_verify::kitref::reference $V $info]
-    if {$ref eq ""} { return {} }
-    set out {}
-    set caps {}
-    set labels {}
+    if {![lithe_verify::kitref::expected $info]} { return {} }
+    set path [lithe_verify::kitref::path $V $info]
+    set out [dict create ref [lithe::kit::shown_path $path] missing {} arcs {} caps {} labels {} modes {}]
+    if {![file readable $path]} {
+        dict lappend out missing "the kit's Liberty [lithe::kit::shown_path $path] is missing"
+        return $out
+    }
     dict for {cellname cell} [dict get $info cells] {
-        set kc [lithe::liberty::read_cell $ref $cellname]
-        if {$kc eq {}} continue
+        set kc [lithe::liberty::read_cell $path $cellname]
+        if {$kc eq {}} {
+            dict lappend out missing "$cellname: not in the kit's Liberty"
+            continue
+        }
         set mode [dict get $V cells $cellname mode]
+        dict set out modes $cellname $mode
         set ai 0
         foreach arc [dict get $cell arcs] {
-            dict set labels $cellname $ai [lithe_verify::libinfo::arc_label $arc]
+            set label [lithe_verify::libinfo::arc_label $arc]
+            dict set out labels $cellname $ai $label
             lassign [lithe_verify::kitref::tables $kc $arc] kgrid kt
-            if {$kt eq {}} { incr ai; continue }
+            if {$kt eq {}} {
+                dict lappend out missing "$cellname $label: the kit's Liberty has no delay tables for the arc"
+                incr ai
+                continue
+            }
             set class [lithe::pullup::single_finger \
                 [lithe::pullup::of_kit_cell [dict get $V kit] $cellname [dict get $arc pin]]]
             set p1 [lithe_verify::table::positions [lindex $kgrid 0] [dict get $arc index_1]]
@@ -166,39 +191,56 @@ proc lithe_verify::check::kit::kit_check {V info spice} {
                 } else {
                     set where "SPICE at the kit's points"
                     set key [expr {$m eq $mode ? "delay" : "delay-$m"}]
+                    set norun {}
                     foreach q $quantities {
                         set rows {}
                         for {set i 0} {$i < [llength [lindex $kgrid 0]]} {incr i} {
                             set row {}
                             for {set j 0} {$j < [llength [lindex $kgrid 1]]} {incr j} {
+                                if {![dict exists $spice $key $cellname $ai k${i}_$j $q]} {
+                                    lappend norun k${i}_$j
+                                    continue
+                                }
                                 lappend row [dict get $spice $key $cellname $ai k${i}_$j $q]
                             }
                             lappend rows $row
                         }
                         dict set mine $q $rows
                     }
+                    if {[llength $norun]} {
+                        dict lappend out missing "$cellname $label ($m netlist): no run at the kit's point(s) [join [lsort -unique $norun] {, }]"
+                        continue
+                    }
                 }
                 set bounds [table_bounds $m $class]
                 set g [arc_verdict $mine $kt $bounds]
-                dict set out $cellname $ai $m [list [dict get $g median] [dict get $g max] \
+                dict set out arcs $cellname $ai $m [list [dict get $g median] [dict get $g max] \
                     [dict get $g points] [dict get $g bound] $where [dict get $g ok] \
-                    [dict get $g per_table] [dict get $g worst] $class $bounds]
+                    [dict get $g per_table] [dict get $g worst] $class $bounds \
+                    [expr {$m eq $mode ? "gate" : "reported"}]]
             }
             incr ai
         }
         dict for {pin attrs} [dict get $cell caps] {
             set kp [lithe::liberty::group $kc pin $pin]
+            if {$kp eq {}} {
+                dict lappend out missing "$cellname pin $pin: not in the kit's Liberty"
+                continue
+            }
             foreach a {capacitance rise_capacitance fall_capacitance} {
                 if {![dict exists $attrs $a]} continue
                 set kv [lithe::liberty::attr $kp $a]
-                if {![string is double -strict $kv]} continue
+                if {![string is double -strict $kv] || $kv == 0} {
+                    dict lappend out missing "$cellname pin $pin: the kit's Liberty gives no $a ('$kv')"
+                    continue
+                }
                 set got [dict get $attrs $a]
                 set g [lithe_verify::gates::within $got $kv [dict get $kit_cap_bound $mode] 0.0]
-                dict set caps $cellname $pin $a [list [dict get $g ok] $got $kv [expr {($got - $kv) / $kv}]]
+                dict set out caps $cellname $pin $a [list [dict get $g ok] $got $kv [expr {($got - $kv) / $kv}]]
             }
         }
     }
-    return [dict create arcs $out caps $caps labels $labels]
+    return $out
 }
 
 # The library's setup, hold and pulse-width entries beside the kit's at the
@@ -248,69 +290,21 @@ proc lithe_verify::check::kit::kit_compare {info ref} {
     return $out
 }
 
-proc lithe_verify::check::kit::markdown {R libs} {
-    set any 0
-    foreach r $libs { if {[dict size [dict get $r kit]]} { set any 1 } }
-    if {!$any} { return "" }
-    set o ""
-    append o "Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the table whose median takes the largest share of its bound, and every table must be within its own. The kit ships tt only at 25 and 100 C. Bounds: 10% extracted and rc, 25% plain netlist; on the extracted and rc netlists, 20% for cell_rise and rise_transition of a cell whose output pull-up is single pfet fingers (the kit's own tables give that device less drive than its multi-finger cells give it: doc/kit-agreement.md).\n\n"
-    append o "| temperature | cell | arc | netlist | output pull-up | compared at | points | median per table (cell_rise, cell_fall, rise_transition, fall_transition) | figure (worst table) | worst point | bound | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n"
-    foreach r $libs {
-        if {![dict size [dict get $r kit]]} continue
-        dict for {cell per} [dict get $r kit arcs] {
-            dict for {ai modes} $per {
-                set arc [dict get $r kit labels $cell $ai]
-                dict for {mode m} $modes {
-                    lassign $m med max n bound where pass per_table worst_q class
-                    set pt [join [lmap q {cell_rise cell_fall rise_transition fall_transition} { pct [dict get $per_table $q] }] ", "]
-                    append o "| [tc $r] C | $cell | $arc | $mode | [expr {$class ? "single fingers" : "parallel fingers"}] | $where | $n | $pt | [pct $med] ($worst_q) | [pct $max] | [pct $bound] | [ok $pass] |\n"
-                }
-            }
-        }
-    }
-    append o "\nPin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist), LITHE - kit:\n\n| temperature | cell | pin | capacitance | rise_capacitance | fall_capacitance | verdict |\n|---|---|---|---|---|---|---|\n"
-    foreach r $libs {
-        if {![dict size [dict get $r kit]]} continue
-        dict for {cell per} [dict get $r kit caps] {
-            dict for {pin attrs} $per {
-                set cols {}
-                set pass 1
-                foreach a {capacitance rise_capacitance fall_capacitance} {
-                    if {![dict exists $attrs $a]} { lappend cols "-"; continue }
-                    lassign [dict get $attrs $a] p got kv rel
-                    if {!$p} { set pass 0 }
-                    lappend cols "[format %.6f $got] / [format %.6f $kv] ([spct $rel])"
-                }
-                append o "| [tc $r] C | $cell | $pin | [join $cols { | }] | [ok $pass] |\n"
-            }
-        }
-    }
-    set kit 0
-    foreach r $libs { if {[dict exists $r constraint_kit] && [dict size [dict get $r constraint_kit]]} { set kit 1 } }
-    if {$kit} {
-        append o "\nBeside the kit's tables at the kit's indices (LITHE's entry where the kit's index is one of LITHE's, else LITHE's table interpolated linearly). Reported only, no bound: the kit's criterion is unpublished.\n\n"
-        append o "| temperature | cell | constraint | table | transition (related, constrained) | LITHE | kit | LITHE - kit | LITHE's from |\n|---|---|---|---|---|---|---|---|---|\n"
-        foreach r $libs {
-            if {![dict exists $r constraint_kit]} continue
-            dict for {cell rows} [dict get $r constraint_kit] {
-                foreach row $rows {
-                    lassign $row tt arc q s1 s2 mine kv diff how
-                    append o "| [format %g [dict get $r temp]] C | $cell | $tt $arc | $q | [format %g $s1][expr {$s2 ne "" ? ", [format %g $s2]" : ""}] | [format %.4f $mine] | [format %.4f $kv] | [format %+.4f $diff] | $how |\n"
-                }
-            }
-        }
-    }
-    return $o
-}
-
+# Verdicts: every item the check could not cover, and per library at a kit
+# condition each arc on the library's own netlist and each pin
+# capacitance (the plain netlist beside another is reported, no verdict).
 proc lithe_verify::check::kit::figures {R} {
     set f {}
     foreach r [dict get $R libs] {
         set n [dict get $r name]
         if {![dict size [dict get $r kit]]} continue
+        foreach m [dict get $r kit missing] {
+            lappend f [list "kit $n: $m" 0]
+        }
         dict for {cell per} [dict get $r kit arcs] {
             dict for {ai modes} $per {
                 dict for {mode m} $modes {
+                    if {[lindex $m 10] ne "gate"} continue
                     lappend f [list "kit $mode $n $cell $ai" [lindex $m 5]]
                 }
             }
@@ -325,3 +319,42 @@ proc lithe_verify::check::kit::figures {R} {
     }
     return $f
 }
+
+# The accuracy gates missed: per failing figure {figure cell gate text},
+# text the measured error with the arc or pin, the worst table and the
+# temperature ("22.98% A->X rise_transition 100 C").
+proc lithe_verify::check::kit::misses {R} {
+    set kit_class_bound $lithe_verify::gates::kit_class_bound
+    set out {}
+    foreach r [dict get $R libs] {
+        set n [dict get $r name]
+        if {![dict size [dict get $r kit]]} continue
+        set t [format %g [dict get $r temp]]
+        dict for {cell per} [dict get $r kit arcs] {
+            dict for {ai modes} $per {
+                dict for {mode m} $modes {
+                    lassign $m med max pts bound where ok per_table worst class bounds role
+                    if {$role ne "gate" || $ok} continue
+                    set gate [expr {$mode eq "plain" ? "kit_plain" : "kit_extracted"}]
+                    if {$class && [dict exists $kit_class_bound $mode] && $bound == [dict get $kit_class_bound $mode]} {
+                        set gate kit_single_finger_rise
+                    }
+                    lappend out [dict create figure "kit $mode $n $cell $ai" cell $cell gate $gate \
+                        text [format "%.2f%% %s %s %s C" [expr {$med * 100}] [string map {" " ""} [dict get $r kit labels $cell $ai]] $worst $t]]
+                }
+            }
+        }
+        dict for {cell per} [dict get $r kit caps] {
+            dict for {pin attrs} $per {
+                dict for {a v} $attrs {
+                    lassign $v ok got kv rel
+                    if {$ok} continue
+                    lappend out [dict create figure "kit $a $n $cell $pin" cell $cell \
+                        gate [expr {[dict get $r kit modes $cell] eq "plain" ? "kit_cap_plain" : "kit_cap_extracted"}] text [format "%+.2f%% %s %s %s C" [expr {$rel * 100}] $pin $a $t]]
+                }
+            }
+        }
+    }
+    return $out
+}
+

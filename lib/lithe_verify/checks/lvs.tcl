@@ -59,7 +59,7 @@ proc lithe_verify::check::lvs::run {V infos libs} {
 
 proc lithe_verify::check::lvs::figures {R} {
     lassign [dict get $R models] path same
-    set f [list [list "models $path unchanged since characterisation" $same]]
+    set f [list [list "models [lithe::kit::shown_path $path] unchanged since characterisation" $same]]
     dict for {cell l} [dict get $R lvs] {
         lappend f [list "LVS $cell" [lindex $l 2]]
     }
@@ -71,7 +71,7 @@ proc lithe_verify::check::lvs::figures {R} {
 
 proc lithe_verify::check::lvs::markdown {R libs} {
     lassign [dict get $R models] mpath msame
-    set o "Models: `$mpath`, [expr {$msame ? "unchanged since characterisation" : "**changed since characterisation**"}].\n\n"
+    set o "Models: `[lithe::kit::shown_path $mpath]`, [expr {$msame ? "unchanged since characterisation" : "**changed since characterisation**"}].\n\n"
     append o "| cell | netlist | LVS | the library's netlist is this one | verdict |\n|---|---|---|---|---|\n"
     dict for {cell l} [dict get $R lvs] {
         lassign $l mode res pass

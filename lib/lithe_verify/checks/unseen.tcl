@@ -27,6 +27,7 @@ lithe_verify::registry::register unseen {
     judge lithe_verify::check::unseen::judge
     keys lithe_verify::check::unseen::keys
     figures lithe_verify::check::unseen::figures
+    misses lithe_verify::check::unseen::misses
     markdown lithe_verify::check::unseen::markdown
 }
 
@@ -50,7 +51,26 @@ proc lithe_verify::check::unseen::keys {r} {
 }
 
 proc lithe_verify::check::unseen::figures {R} {
-    return [lithe_verify::delays::figures unseen $R unseen]
+    return [lithe_verify::delays::figures unseen $R unseen points]
+}
+
+# An accuracy gate: each arc whose interpolation misses, with its worst
+# point ("1.23 of the bound, cell_fall midpoint at 0.5 ns, 0.01 pF, 25 C").
+proc lithe_verify::check::unseen::misses {R} {
+    set out {}
+    foreach r [dict get $R libs] {
+        dict for {cell per} [dict get $r unseen] {
+            dict for {ai m} $per {
+                if {![llength [dict get $m fails]]} continue
+                lassign [worst_key [dict get $m worst]] q kind
+                lassign [dict get $m worst [list $q $kind]] share rel err s c
+                lappend out [dict create figure "unseen [dict get $r name] $cell $ai" cell $cell gate unseen \
+                    text [format "%.2f of the bound (%s) %s %s %s at %.4g ns, %.4g pF, %g C" $share [pct $rel] \
+                        [string map {" " ""} [dict get $m arc]] $q $kind $s $c [dict get $r temp]]]
+            }
+        }
+    }
+    return $out
 }
 
 proc lithe_verify::check::unseen::markdown {R libs} {

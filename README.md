@@ -30,10 +30,15 @@ looked in when the kit is not there), from the repository root:
 `tclsh tests/all.tcl [FILE.test ...]` runs each test file in a tclsh of its own and
 ends with tcltest's `all.tcl: Total N Passed N Skipped N Failed N`; it exits
 non-zero when a test fails, is skipped, or a file fails to load (which counts as a
-failed test). It works in a fresh `/tmp/lithe-test-PID` (or `$LITHE_WORK`), gives
-the tools a `TMPDIR` inside it, and after a green run deletes it and checks that
-nothing new is left in `/tmp`. `.ci/run` prints tests/unmet.tsv, runs it and ends
-with `unmet: N rows` and, last, `N passed, N failed`.
+failed test). It works in a fresh `/tmp/lithe-test-PID` (or `$LITHE_WORK`), kept
+and named when the run fails, and gives the tools a `TMPDIR` and an empty `HOME`
+inside it. The files run in a private mount namespace (`unshare`; in a user
+namespace when not root) whose `/tmp`, `/var/tmp` and `/dev/shm` start empty, so
+that only the run's own files are there; after a green run it deletes the work
+folder and fails on each thing left in those three or in `HOME`, or added or changed
+in the checkout (`git status`), naming it; with no namespace the run fails. `.ci/run`
+prints tests/unmet.tsv, runs it and ends with `unmet: N rows` and, last,
+`N passed, N failed`.
 
 ## The CI sample and the long form
 
@@ -106,8 +111,9 @@ verify -dir out/lpflow
 `doc/lpflow-report.md` is the sign-off report of that run, verified in full, with the
 lib/ tree, job script and specification it was made from. Every figure meets its bound
 but isobufsrc_8's medians against the kit's tables (rise_transition 21-23%, the kit's
-above LITHE's; tests/unmet.tsv lists each with its value); verify reports them and,
-having written every library and the report, ends with error 1802.
+above LITHE's): isobufsrc_8 is left out of the signed-off libraries
+(`out/lpflow/signoff/`, the six other cells), and tests/unmet.tsv lists it with the
+values measured until it passes.
 doc/kit-agreement.md explains the kit's tables by measurement: three isolation cells
 are ordinary cells whose kit tables are copies, the kit's tables give one pull-up
 finger drives 38% apart where LITHE's runs give one, and the wiring's resistance
@@ -126,7 +132,7 @@ finger drives 38% apart where LITHE's runs give one, and the wiring's resistance
 | `set_sim_option NAME VALUE` | an ngspice `.option` in every deck (and so in every cache key) |
 | `characterize` | one operating condition record `{corner vdd temp}` per sweep point; every registered procedure (comb_delay, pin_cap, latch_delay, latch_constraint, min_pulse_width) plans its decks for every cell and condition, every limit is checked before the first simulator starts, the decks run through the cache; one progress line per batch of decks on stderr |
 | `write_liberty -dir DIR` | one library per condition of the current sweep, `lithe_sky130_fd_sc_hd__tt_025C_1v80.lib` and so on, and `manifest.dict`; at or above 125 C the header says the tables extrapolate the models. Tables made for another sweep, kit, arc set, grid or option set are never written: a condition without tables for the current definition is error 5105. A folder that cannot be made is error 5103 (the tables stay in the cache) |
-| `verify -dir DIR [-synth_design {verilog F top M ?latch_top M? functions {..}}] [-latch_path {verilog F sdc F top M port_top M instance I}]` | sign-off of the written libraries from the files and the manifest alone (below); writes `DIR/report.md` and `DIR/results.dict`; one progress line per batch of decks. The designs the tool checks map and time are the job's (`tests/cases/designs.tcl` gives the job scripts theirs): without `-synth_design` a library maps a lone latch or a clock inverter chain; without `-latch_path` no latch path is timed. A design that is not a key-value list, lacks a key or names a file that cannot be read is 1803, 1804, 1805 |
+| `verify -dir DIR [-synth_design {verilog F top M ?latch_top M? functions {..}}] [-latch_path {verilog F sdc F top M port_top M instance I}]` | sign-off of the written libraries from the files and the manifest alone (below); writes `DIR/report.md`, `DIR/results.dict` and the signed-off libraries, `DIR/signoff/` (each library less the cells whose model misses an accuracy gate, named on stderr; nothing when the sign-off fails); one progress line per batch of decks. The designs the tool checks map and time are the job's (`tests/cases/designs.tcl` gives the job scripts theirs): without `-synth_design` a library maps a lone latch or a clock inverter chain; without `-latch_path` no latch path is timed, and with it a library that lacks the design's latch cell fails. A design that is not a key-value list, lacks a key or names a file that cannot be read is 1803, 1804, 1805 |
 
 Every error is one message on stderr, `lithe: SCRIPT:LINE: Error NNNN: ...`, naming
 the script line (inside loop bodies too) and the file or object at fault, with no
@@ -169,37 +175,49 @@ what the library says (a PULSE driver, the input's crossing from the stimulus, t
 output's direction from the library's `function`, the tables checked from its
 `timing_sense`; a constant current for pin capacitance). Its checks are files of
 their own (lib/lithe_verify/checks/), run in the registry's order, and the report
-numbers its sections by it:
+numbers its sections by it. Each check covers all it must, from the manifest (the
+definition: every cell and arc, with the tables written for it), the kit and the
+specification; anything it did not cover, and a tool that is missing, fails or
+prints what is not understood, is a failure naming it, never a pass:
 
 1. `lvs`: LVS of every cell; the library's netlist is the LVS-checked one.
-2. `sta_read`: OpenSTA reads every library with no Warning/Error line.
-3. `lint`: what OpenSTA accepts silently (units, pg pins, names, tables).
-4. `synth`: Yosys + ABC map the job's design (`verify -synth_design`: the job scripts
+2. `coverage`: every cell, arc, table and entry of the manifest's definition, and
+   every input pin's three capacitances, in every library; what is missing fails,
+   named, at its temperature.
+3. `sta_read`: OpenSTA reads every library with no Warning/Error line and no line
+   it does not expect.
+4. `lint`: what OpenSTA accepts silently (units, pg pins, names, tables).
+5. `synth`: Yosys + ABC map the job's design (`verify -synth_design`: the job scripts
    give `tests/cases/iso_wrapper.v`) with each library that holds the functions it
    names (`dfflibmap` maps its `$_DLATCH_P_` onto the library's latch; a library
    without them maps a lone latch, or a clock inverter chain, with cells standing in
    for what ABC needs, none of them used), `check -assert`, only the library's cells.
-5. `latch_path`: OpenSTA times the job's latch path (`verify -latch_path`: the job
+6. `latch_path`: OpenSTA times the job's latch path (`verify -latch_path`: the job
    scripts give `tests/cases/latch_path.v`, an inputiso1n_1 launching into the latch,
    SLEEP_B the clock, `latch_path.sdc`) and its library setup and hold times equal
-   the tables at OpenSTA's slews within max(1%, 1 ps).
-6. `kit`: against the kit at 25 and 100 C, per arc and table: median |LITHE - kit| /
-   kit at the kit's own indices at most 10% (extracted and rc), 25% (plain netlist),
-   and 20% for cell_rise and rise_transition of a cell whose output pull-up is single
-   pfet fingers (found from the netlist; why: doc/kit-agreement.md); every pin
-   capacitance within 10% of the kit's; setup, hold and min_pulse_width beside the
+   the tables at OpenSTA's slews within max(1%, 1 ps); a library that lacks the
+   design's latch cell fails.
+7. `kit`: against the kit at its own conditions (tt, 1.80 V, 25 and 100 C: every library
+   at one of them, whatever files the kit holds; a missing kit file, cell, arc or
+   capacitance fails, named), per arc and table: median |LITHE - kit| /
+   per arc and table: median |LITHE - kit| / kit at the kit's own indices, on the
+   library's own netlist, at most 10% (extracted and rc), 25% (plain netlist), and 20%
+   for cell_rise and rise_transition of a cell whose output pull-up is single pfet
+   fingers (found from the netlist; why: doc/kit-agreement.md); beside an extracted
+   or rc library the kit's netlist as shipped is reported; every pin capacitance
+   within 10% (25% plain) of the kit's; setup, hold and min_pulse_width beside the
    kit's with the signed difference (reported: the kit's criterion is unpublished).
-7. `entries`: every table entry of every library against the verifier's run at its
+8. `entries`: every table entry of every library against the verifier's run at its
    indices (max(0.1%, 0.01 ps)).
-8. `caps`: pin capacitance within 5% of the constant-current run.
-9. `unseen`: OpenSTA's interpolation against direct runs at every midpoint and 8
+9. `caps`: pin capacitance within 5% of the constant-current run.
+10. `unseen`: OpenSTA's interpolation against direct runs at every midpoint and 8
    seeded random points per arc: max(5%, 2 ps).
-10. `constraints`: every entry and every midpoint of the setup, hold and pulse-width
+11. `constraints`: every entry and every midpoint of the setup, hold and pulse-width
    tables of every library, run by the verifier's own probes at the value (at a
    midpoint, the bilinear interpolation) minus max(5%, 5 ps), which must fail the
    criterion, and plus it, which must pass. The report gives, per arc, the points
    checked beside the points the tables hold.
-11. `faults`: the faults each check plants, in copies of the 25 C library (rise/fall
+12. `faults`: the faults each check plants, in copies of the 25 C library (rise/fall
    swapped, a table off by 1000, a timing sense flipped, a pin capacitance doubled,
    the latch's rising_edge cell_rise/cell_fall swapped, its setup and hold tables
    swapped, setup rise/fall_constraint swapped, min_pulse_width halved, and faults
@@ -207,6 +225,14 @@ numbers its sections by it:
    of every other library (one entry 1.5 times the entry tolerance off, on
    alternating sides), each caught by value on its own arc, entry or pin alone, on
    points the check simulates.
+13. `signoff`: the libraries verify signs off, what a user takes, in `DIR/signoff/`:
+   each library as verified, less every cell whose model misses an accuracy gate
+   (the kit figures, the interpolation at unseen points) in any library of the run;
+   each must hold a cell and read clean in OpenSTA. The cells left out are named,
+   with their measured errors, in the report and on stderr, and stand in
+   tests/unmet.tsv (`left out of JOB: CELL`) until they pass; they are still
+   characterised and verified, so their errors stay measured. A miss of any other
+   figure is error 1802, and nothing is signed off.
 
 Every bound comes from `spec/bounds.tcl`; the results record the bounds applied, and
 tests/spec.test holds them to the specification.

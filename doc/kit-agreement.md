@@ -126,6 +126,12 @@ wires; every other cell slower by 0.3-1.9%.
   outside its bound on the main job, and the kit's tables are the slower side: they
   make its x8 stack 32% slower per micron than LITHE's runs and 57% slower than the
   kit's own x1 stack (section 2). The wiring's resistance accounts for part of it.
+  Its model misses an accuracy gate, so it is left out of the libraries verify signs
+  off (the main job's, the CI sample's and the rc job's), still characterised and
+  verified there, and tests/unmet.tsv lists it with its measured errors until it
+  passes. On the rc netlist inputiso1n_1's rise tables at 25 C sit just past their
+  class bound (20.34% and 20.74% against 20%): it is left out of the rc job's
+  signed-off libraries the same way.
 - **Diffusion stress.** The sky130 models respond to each device's distance from
   its gate to the diffusion's edges (SA, SB), which neither the kit's netlist nor
   Magic's extraction carries: the sky130A tech file's device lines give l, w, as,

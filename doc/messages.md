@@ -65,7 +65,7 @@ Messages in `$name` form show what the message fills in.
 | 1601 | lib/lithe/commands.tcl | set_sim_option: '$name=$value' is not an ngspice option |
 | 1701 | lib/lithe/commands.tcl | write_liberty: -dir is required |
 | 1801 | lib/lithe/commands.tcl | verify: -dir is required |
-| 1802 | lib/lithe/commands.tcl | verify: some figures miss their bound; see [dict get $r report] |
+| 1802 | lib/lithe/commands.tcl | verify: some figures miss their bound, nothing is signed off; see [dict get $r report] |
 | 1803 | lib/lithe/commands.tcl | verify: $opt '$d' is not a list of keys and values |
 | 1804 | lib/lithe/commands.tcl | verify: $opt lacks '$n' (it needs [join $need {, }]) |
 | 1805 | lib/lithe/commands.tcl | verify: $opt $n [dict get $d $n] cannot be read |
@@ -84,6 +84,9 @@ Messages in `$name` form show what the message fills in.
 | 3006 | lib/lithe/extract.tcl | cell $cell has no subckt in the kit netlist $spice |
 | 3007 | lib/lithe/extract.tcl | netlist mode '$mode' of cell $cell is none of extracted, rc and plain |
 | 3008 | lib/lithe/extract.tcl | Magic tech file $src: only $hits of the [llength $device_resist] diffusion and diffusion-contact resistances found; the rc extraction cannot take the devices' own resistance out |
+| 3009 | lib/lithe/extract.tcl | Netgen failed on the LVS of cell $cell (exit $code \| its report $report has no final result \| no report $report; log $nlog) |
+| 3010 | lib/lithe/extract.tcl | the kit netlist $spice cannot be read |
+| 3011 | lib/lithe/extract.tcl | kit netlist $spice line $n: subckt $cell has no .ends: the file is cut inside it |
 | 3101 | lib/lithe/devices.tcl | $where: device [lindex $w 0]: $k=[dict get $params $k] is not a number |
 | 3102 | lib/lithe/twins.tcl | cell $cell has no subckt in the kit netlist [lithe::extract::kit_netlist $kit] |
 | 3103 | lib/lithe/twins.tcl | Liberty $lib: cell $cell arc $rp->$pname: a pin the twin $twin has no counterpart for |
@@ -101,6 +104,7 @@ Messages in `$name` form show what the message fills in.
 | 4102 | lib/lithe/runner.tcl | ngspice is not on PATH |
 | 4103 | lib/lithe/runner.tcl | ngspice failed on [llength $progress(failures)] deck(s):   [join $progress(failures) "   "] |
 | 4104 | lib/lithe/cache.tcl | cache entry $path (deck $id): why it cannot stand for its deck; moved aside to cache/quarantine, the deck reruns (a note, not a stop) |
+| 4105 | lib/lithe/runner.tcl | ngspice ($path) -v failed \| exited 0 without naming its version: '$out' |
 | 4201 | lib/lithe/measure.tcl | measure $name failed: cell $cell, arc $arc, edge $edge, point $point, $cond (and the lines ngspice printed about it) |
 | 4301 | lib/lithe/thresholds.tcl | Liberty $where has no numeric $a in its header |
 | 4302 | lib/lithe/char.tcl | pg_pin $pin of [lindex [dict get $kitcell args] 0]: voltage_name '$vname' has no voltage_map |
@@ -119,17 +123,19 @@ Messages in `$name` form show what the message fills in.
 | 4321 | lib/lithe/bisect.tcl | $what: the failing end ([format %.4g [dict get $b lo]] ns) passes the criterion; the bisection does not bracket |
 | 4322 | lib/lithe/latchprobe.tcl | cell [dict get $ctx cell]: the kit's Liberty has no [join $types /] table whose indices LITHE could run |
 | 4323 | lib/lithe/latchprobe.tcl | cell [dict get $ctx cell]: the kit's $q table of [join $types /] uses template $name, which its header does not declare |
-| 5001 | lib/lithe/liberty.tcl | Liberty: cannot read text at line $line: [string range $text $pos [expr {$pos+30}]] |
-| 5002 | lib/lithe/liberty.tcl | Liberty: unterminated comment at line $line |
-| 5003 | lib/lithe/liberty.tcl | Liberty $F: unexpected end of file (wanted $expect) |
+| 5001 | lib/lithe/liberty.tcl | Liberty $file line $line: cannot read text: [string range $text $pos [expr {$pos+30}]] |
+| 5002 | lib/lithe/liberty.tcl | Liberty $file line $line: unterminated comment |
+| 5003 | lib/lithe/liberty.tcl | Liberty $F: unexpected end of file (wanted $expect) inside $group ($args) of line $line > ... (the groups the file was cut inside) |
 | 5004 | lib/lithe/liberty.tcl | Liberty $F line [lindex $t 2]: expected $expect, found '[lindex $t 1]' |
 | 5005 | lib/lithe/liberty.tcl | Liberty: cannot read $path |
 | 5006 | lib/lithe/liberty.tcl | Liberty $path: no library group |
-| 5007 | lib/lithe/liberty.tcl | Liberty $F: unexpected end of file inside a group |
+| 5007 | lib/lithe/liberty.tcl | Liberty $F: unexpected end of file inside $group ($args) of line $line > ... (the groups the file was cut inside) |
 | 5008 | lib/lithe/liberty.tcl | Liberty $F line [lindex $t 2]: unmatched '\}' |
 | 5009 | lib/lithe/liberty.tcl | Liberty: cannot read $path |
 | 5010 | lib/lithe/liberty.tcl | Liberty $where: time_unit '$u' not understood |
 | 5011 | lib/lithe/liberty.tcl | Liberty $where: capacitive_load_unit '$n $unit' not understood |
+| 5012 | lib/lithe/liberty.tcl | Liberty $path line $line0: cell $cell is cut: the file ends before the group's closing brace |
+| 5013 | lib/lithe/liberty.tcl | Liberty $path: no cell $cell, and the file is cut: it ends inside a group ($no '{', $nc '}') |
 | 5101 | lib/lithe/libwrite.tcl | write_liberty: no cell is defined |
 | 5102 | lib/lithe/delaytab.tcl | cell [dict get $ctx cell]: the kit gives no delay table template to follow |
 | 5103 | lib/lithe/libwrite.tcl | write_liberty -dir $dir: cannot make the output folder ($msg); the characterised tables are kept in the cache, a rerun with another -dir replays them |
@@ -157,10 +163,16 @@ Messages in `$name` form show what the message fills in.
 | 6017 | lib/lithe_verify/vdeck_cap.tcl | verify [dict get $info name]: cell $cellname pin $pin point $tag $edge at [dict get $info temp] C: the constant current did not swing the pin rail to rail (measure ${name}_t failed) |
 | 6020 | lib/lithe_verify/verify.tcl | verify: the manifest lists $file, which is not in $dir |
 | 6021 | lib/lithe_verify/manifest.tcl | verify: no manifest in $dir ($p): write_liberty writes one beside the libraries |
-| 6022 | lib/lithe_verify/manifest.tcl | verify: manifest $p: line '$line' is not a key and a value |
+| 6022 | lib/lithe_verify/manifest.tcl | verify: manifest $p line $n: '$line' is not a key and a value |
 | 6023 | lib/lithe_verify/manifest.tcl | verify: manifest $p lacks '$k' |
 | 6024 | lib/lithe_verify/manifest.tcl | verify: manifest $p is of format '[dict get $m format]', not lithe-manifest-1 |
 | 6025 | lib/lithe_verify/checks/unseen.tcl | verify [dict get $info name]: cell $cellname arc [arc_label $arc]: no run at point $t ($s, $c) |
+| 6026 | lib/lithe_verify/manifest.tcl | verify: manifest $p: '$k' is not a dict[expr {[llength $need] ? " of [join $need {, }]" : " of keys and values"}] |
+| 6027 | lib/lithe_verify/manifest.tcl | verify: manifest $p: library $file has no condition {corner vdd temp} |
+| 6028 | lib/lithe_verify/manifest.tcl | verify: manifest $p: cell $cell has no netlist_mode and netlist_sha256 |
+| 6030 | lib/lithe_verify/checks/signoff.tcl | verify: check $name leaves [dict get $m cell] out for a miss of '[dict get $m gate]', which is not an accuracy gate of the specification ([join $gates {, }]) |
+| 6031 | lib/lithe_verify/checks/signoff.tcl | verify: cannot make the folder of the signed-off libraries $shown ($msg) |
+| 6032 | lib/lithe_verify/checks/signoff.tcl | verify: no cell group $cell in a library that holds it |
 | 6041 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc $rp->$pin[expr {$when ne "" ? " when $when" : ""}]: a combinational arc of a latch needs its enable [dict get $latch enable] active, which this arc contradicts |
 | 6042 | lib/lithe_verify/vdeck_delay.tcl | [dict get $info path]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin]: timing_type $ttype has no deck in the verifier |
 | 6043 | lib/lithe_verify/vdeck_delay.tcl | $what: the cell has no latch that $rp opens on its $open_edge (latch: [expr {[dict size $latch] ? "enable [dict get $latch enable]" : "none"}]) |
@@ -173,15 +185,17 @@ Messages in `$name` form show what the message fills in.
 | 6106 | lib/lithe_verify/tools.tcl | signoff: run folder '$d' has white space; set LITHE_WORK elsewhere |
 | 6110 | lib/lithe_verify/checks/latch_path.tcl | signoff: $ref has no cell $latch_cell to time a latch path on |
 | 6111 | lib/lithe_verify/checks/latch_path.tcl | verify -latch_path: [dict get $design verilog] has no instance $inst in module $top |
+| 6112 | lib/lithe_verify/checks/latch_path.tcl | verify -latch_path: the design's $k $f cannot be read |
 | 6201 | lib/lithe_verify/sta_query.tcl | sta_query: sta reported '$line' (log $log) |
 | 6202 | lib/lithe_verify/sta_query.tcl | sta_query: Liberty $lib is not readable. |
 | 6203 | lib/lithe_verify/sta_query.tcl | sta_query: no points given for [lrange $query 0 2]. |
 | 6205 | lib/lithe_verify/sta_query.tcl | sta_query: $why (log $log) |
 | 6206 | lib/lithe_verify/sta_query.tcl | sta_query: load on [lindex $queries $q 2] is $cap pF, not the $c pF set (wire load?) (log $log) |
 | 6207 | lib/lithe_verify/sta_query.tcl | sta_query: point '$pt' is not {slew_ns load_pf}. |
-| 6208 | lib/lithe_verify/sta_query.tcl | sta_query: sta run incomplete (log $log) |
-| 6209 | lib/lithe_verify/sta_query.tcl | sta_query: result lines out of order (log $log) |
+| 6208 | lib/lithe_verify/sta_query.tcl | sta_query: sta run incomplete (exit $rc, LITHE_DONE $n for N queries \| no LITHE_DONE line) (log $log) |
+| 6209 | lib/lithe_verify/sta_query.tcl | sta_query: result lines out of order: LITHE_PT $q $idx after N of the M points of query $q (log $log) |
 | 6210 | lib/lithe_verify/sta_query.tcl | sta_query: $seen of $total points came back (log $log) |
+| 6211 | lib/lithe_verify/sta_query.tcl | sta_query: unparsed line '$line' (log $log): a clean run prints its LITHE_PT lines and LITHE_DONE alone |
 | 6301 | lib/lithe_verify/plant.tcl | plant: arc $ai of $cellname not found |
 | 6302 | lib/lithe_verify/plant.tcl | plant: no $q table in the arc |
 | 6303 | lib/lithe_verify/plant.tcl | plant: $q has no values |

@@ -17,7 +17,9 @@ holds a row.
    always-on cells (isobufsrc_1/_8, inputiso0p_1, inputiso1n_1, clkbufkapwr_2,
    clkinvkapwr_4, inputisolatch_1), one Liberty file per temperature, named as
    the kit names its own (`lithe_sky130_fd_sc_hd__tt_025C_1v80.lib`). Accepted
-   when every figure of the table below is met at every temperature of the run,
+   when every figure of the table below is met at every temperature of the run
+   for every cell the signed-off libraries hold (a cell whose model misses an
+   accuracy gate is left out of them, below), every check covers all it must,
    OpenSTA reads each library with no warning, Yosys maps a design with it, and
    every deck and library at or above 125 C says it extrapolates the models. CI
    checks the CI sample at five temperatures; the long form checks the main job
@@ -58,9 +60,9 @@ optimistic (the run at value + margin fails).
 | pin_cap | capacitance, rise_capacitance and fall_capacitance of every input pin against the verifier's constant-current measurement | 5% | 0 | above, below | built | verify, check `caps` (lib/lithe_verify/checks/caps.tcl) |
 | kit_extracted | median of \|LITHE - kit\| / kit over each of the four tables of an arc at the kit's indices, every table within its bound (the one with the largest share of it reported), 25 and 100 C, extracted netlist (C only or rc) | 10% | 0 | above | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
 | kit_single_finger_rise | kit_extracted's cell_rise and rise_transition tables of a cell whose output pull-up is single pfet fingers (every position of every path from the output to a supply one device); the other tables of those cells keep kit_extracted's bound | 20% | 0 | above | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
-| kit_plain | the same with the kit's netlist as shipped (no parasitics) | 25% | 0 | above | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
+| kit_plain | the same with the kit's netlist as shipped (no parasitics), judging a library made on it; beside a library on the extracted or rc netlist it is reported | 25% | 0 | above | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
 | kit_cap_extracted | every pin capacitance against the kit's, extracted netlist (C only or rc) | 10% | 0 | above, below | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
-| kit_cap_plain | every pin capacitance against the kit's, netlist as shipped | 25% | 0 | above, below | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
+| kit_cap_plain | every pin capacitance against the kit's, a library made on the netlist as shipped | 25% | 0 | above, below | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
 | constraint_margin | every setup, hold and min_pulse_width entry and every midpoint of those tables: a run at value - margin must fail the criterion, a run at value + margin must pass | 5% | 5 ps | pessimistic, optimistic | built | verify, check `constraints` (lib/lithe_verify/checks/constraints.tcl) |
 | latch_path | OpenSTA's setup and hold at the latch's D on the job's latch path (tests/cases/latch_path.v) against the library's table at OpenSTA's slews | 1% | 1 ps | above, below | built | verify, check `latch_path` (lib/lithe_verify/checks/latch_path.tcl) |
 | path_delay | OpenSTA's path delay against the transistor-level run of the same path | 10% | 0 | above, below | unbuilt | monitor versus path |
@@ -85,6 +87,32 @@ same device, while LITHE's runs of the kit's netlists give 10.49 in every one
 of them, within 0.01%. The kit's rise tables of single-finger cells are 14-23%
 faster at heavy load than their own netlists; the class is found from the
 netlist, not named by hand.
+
+## Sign-off: coverage, accuracy gates and the signed-off libraries
+
+Every check states what it must cover, from the manifest (the definition:
+every cell, every arc with the tables written for it and their sizes), the
+kit (every input pin of each cell) and this specification (the kit figures at
+every library at one of the kit's conditions, whatever files the kit holds);
+anything it did not cover fails, named: a missing kit file, cell, arc or pin
+capacitance, an entry, midpoint or constraint point without a run, an empty
+list of figures. A missing tool, file or report section, an unparsed line, a
+crash or a time-out is a failure or a numbered error, never a pass.
+
+The accuracy gates are the figures that judge a cell's model against another
+reference: the kit figures on the library's own netlist and OpenSTA's
+interpolation at points the tables never saw (later the timed paths). A cell
+whose model misses one of them, in any library of a run, is left out of every
+library verify signs off for that run (`DIR/signoff/`, what a user takes: each
+library as verified, less those cells), named in the report with its measured
+error, and stands in `tests/unmet.tsv` by name, in a row `left out of JOB:
+CELL`, until it passes; it is still characterised and verified, so its errors
+stay measured. A miss of any other figure fails the sign-off, and then nothing
+is signed off.
+
+| id | value |
+|---|---|
+| accuracy gates | kit_extracted, kit_single_finger_rise, kit_plain, kit_cap_extracted, kit_cap_plain, unseen, path_delay |
 
 ## The latch's constraints: the criterion
 
