@@ -56,7 +56,9 @@ proc lithe_verify::check::faults::run {V infos libs} {
     set pinfos {}
     foreach p $faults {
         set info [dict get $p info]
-        set path [file join [lithe::work::dir run verify planted] "[dict get $p name]_[file tail [dict get $info path]]"]
+        # this process's own folder: two jobs sharing a work folder must not
+        # verify each other's copies
+        set path [file join [lithe::work::dir run verify planted p[pid]] "[dict get $p name]_[file tail [dict get $info path]]"]
         lithe::work::write_atomic $path [dict get $p text]
         lappend pinfos [dict replace [lithe_verify::libinfo::read $path] cond [dict get $info cond]]
     }

@@ -1,8 +1,10 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `41d4e13bbe0eb7c6d0ce351a85c3f619da25077f` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `c9fabe488775f3580f3953d4b4c4601924f1ae97814f4a1f3696daa162221ae4`), job `tests/cases/lpflow.tcl` (sha256 `7287ee35e91235e01a1b31b69d0d2edd45548c18b40d404a0cbb3a611e21e1c5`).
+Made from: lib/ tree `be08522643dab8f003aa30612a649dfc43d9e63a` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `558817d61ff398cca890bc8089ccf83ce6258adc2d07413f64bb593c36a3aad2`), job `tests/cases/lpflow.tcl` (sha256 `7287ee35e91235e01a1b31b69d0d2edd45548c18b40d404a0cbb3a611e21e1c5`).
 
-Libraries in `out/lpflow`. Verdict: **some figures miss their bound** (marked FAIL).
+Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
+
+The libraries verify signs off, what a user takes: `out/lpflow/signoff`.
 
 ## Temperatures
 
@@ -18,7 +20,7 @@ At and above 125 C the sky130 models are used beyond the temperatures they were 
 
 ## 1. Netlists (the verifier's own Magic extraction, Netgen LVS against the kit netlist)
 
-Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since characterisation.
+Models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since characterisation.
 
 | cell | netlist | LVS | the library's netlist is this one | verdict |
 |---|---|---|---|---|
@@ -30,9 +32,21 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | extracted | Circuits match uniquely. | yes | pass |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | extracted | Circuits match uniquely. | yes | pass |
 
-## 2. OpenSTA reads every library
+## 2. Coverage: every cell, arc, table, entry and pin capacitance of the definition in every library
 
-| library | exit | Warning/Error lines | sentinel | verdict |
+Each library against the definition the manifest records (every cell, every arc with the tables written for it and their sizes) and the kit's input pins (each with capacitance, rise_capacitance and fall_capacitance). What is missing fails, named below; the other checks judge what is there.
+
+| temperature | library | cells | arcs | tables | entries | pin capacitances | missing | verdict |
+|---|---|---|---|---|---|---|---|---|
+| -40 C | lithe_sky130_fd_sc_hd__tt_n40C_1v80 | 7 | 15 | 53 | 7691 | 36 | 0 | pass |
+| 25 C | lithe_sky130_fd_sc_hd__tt_025C_1v80 | 7 | 15 | 53 | 7691 | 36 | 0 | pass |
+| 100 C | lithe_sky130_fd_sc_hd__tt_100C_1v80 | 7 | 15 | 53 | 7691 | 36 | 0 | pass |
+| 125 C | lithe_sky130_fd_sc_hd__tt_125C_1v80 | 7 | 15 | 53 | 7691 | 36 | 0 | pass |
+| 150 C | lithe_sky130_fd_sc_hd__tt_150C_1v80 | 7 | 15 | 53 | 7691 | 36 | 0 | pass |
+
+## 3. OpenSTA reads every library
+
+| library | exit | Warning, Error or unparsed lines | sentinel | verdict |
 |---|---|---|---|---|
 | lithe_sky130_fd_sc_hd__tt_n40C_1v80 | 0 | 0 | 1 | pass |
 | lithe_sky130_fd_sc_hd__tt_025C_1v80 | 0 | 0 | 1 | pass |
@@ -40,7 +54,7 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 | lithe_sky130_fd_sc_hd__tt_125C_1v80 | 0 | 0 | 1 | pass |
 | lithe_sky130_fd_sc_hd__tt_150C_1v80 | 0 | 0 | 1 | pass |
 
-## 3. Lint
+## 4. Lint
 
 | library | problems | notes | verdict |
 |---|---|---|---|
@@ -55,7 +69,7 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 - note lithe_sky130_fd_sc_hd__tt_125C_1v80: line 1392: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.03212828)
 - note lithe_sky130_fd_sc_hd__tt_150C_1v80: line 1392: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.02617364)
 
-## 4. Yosys + ABC map a design onto each library (check -assert, only the library's cells)
+## 5. Yosys + ABC map a design onto each library (check -assert, only the library's cells)
 
 | library | design | cells used | verdict |
 |---|---|---|---|
@@ -65,7 +79,7 @@ Models: `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice`, unchanged since 
 | lithe_sky130_fd_sc_hd__tt_125C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
 | lithe_sky130_fd_sc_hd__tt_150C_1v80 | iso_wrapper_latch | 4 x sky130_fd_sc_hd__lpflow_isobufsrc_1, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 1 x sky130_fd_sc_hd__lpflow_inputisolatch_1, 1 x sky130_fd_sc_hd__lpflow_clkbufkapwr_2, 1 x sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | pass |
 
-## 5. OpenSTA's setup and hold on a path through the latch
+## 6. OpenSTA's setup and hold on a path through the latch
 
 Setup and hold at the latch's data pin: OpenSTA's library time against the library's own table at OpenSTA's slews. Bound: max(1.00%, 1 ps).
 
@@ -77,60 +91,60 @@ Setup and hold at the latch's data pin: OpenSTA's library time against the libra
 | lithe_sky130_fd_sc_hd__tt_125C_1v80 | latch_path | setup_rise -0.10098 / -0.10098 (0.00 of the bound); setup_fall 0.15416 / 0.15416 (0.00 of the bound); hold_rise 0.11771 / 0.11771 (0.00 of the bound); hold_fall -0.09956 / -0.09956 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_150C_1v80 | latch_path | setup_rise -0.09326 / -0.09326 (0.00 of the bound); setup_fall 0.15626 / 0.15626 (0.00 of the bound); hold_rise 0.11073 / 0.11073 (0.00 of the bound); hold_fall -0.10034 / -0.10034 (0.00 of the bound) | pass |
 
-## 6. Against the kit's tables and pin capacitances
+## 7. Against the kit's tables and pin capacitances
 
-Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the table whose median takes the largest share of its bound, and every table must be within its own. The kit ships tt only at 25 and 100 C. Bounds: 10% extracted and rc, 25% plain netlist; on the extracted and rc netlists, 20% for cell_rise and rise_transition of a cell whose output pull-up is single pfet fingers (the kit's own tables give that device less drive than its multi-finger cells give it: doc/kit-agreement.md).
+Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, rise_transition and fall_transition at the kit's own indices (no interpolation: the library's entries where the kit's indices are among its own, else the verifier's runs at the kit's points); the figure is the table whose median takes the largest share of its bound, and every table must be within its own. The kit's conditions are the specification's (tt, 1.80 V, at 25 and 100 C): every library at one of them is compared, whatever files the kit holds, and what cannot be compared fails, named below. Bounds: 10% extracted and rc, 25% plain netlist; on the extracted and rc netlists, 20% for cell_rise and rise_transition of a cell whose output pull-up is single pfet fingers (the kit's own tables give that device less drive than its multi-finger cells give it: doc/kit-agreement.md). Each arc's figure on the library's own netlist is a gate (a cell that misses it is left out of the signed-off libraries); beside an extracted or rc library the kit's netlist as shipped (plain) is reported, its bound judging only libraries made on it.
 
 | temperature | cell | arc | netlist | output pull-up | compared at | points | median per table (cell_rise, cell_fall, rise_transition, fall_transition) | figure (worst table) | worst point | bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | extracted | parallel fingers | library | 196 | 3.20%, 4.75%, 0.65%, 4.46% | 4.75% (cell_fall) | 14.81% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 18.63%, 7.92%, 7.70%, 13.37% | 18.63% (cell_rise) | 38.94% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 18.63%, 7.92%, 7.70%, 13.37% | 18.63% (cell_rise) | 38.94% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | extracted | parallel fingers | library | 196 | 3.16%, 5.61%, 3.53%, 4.41% | 5.61% (cell_fall) | 28.84% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | parallel fingers | SPICE at the kit's points | 196 | 8.22%, 12.47%, 9.47%, 11.37% | 12.47% (cell_fall) | 161.28% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | parallel fingers | SPICE at the kit's points | 196 | 8.22%, 12.47%, 9.47%, 11.37% | 12.47% (cell_fall) | 161.28% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | extracted | single fingers | library | 196 | 6.68%, 1.22%, 18.86%, 3.22% | 18.86% (rise_transition) | 20.15% | 20.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 16.35%, 13.48%, 17.60%, 16.92% | 17.60% (rise_transition) | 35.18% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 16.35%, 13.48%, 17.60%, 16.92% | 17.60% (rise_transition) | 35.18% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | single fingers | library | 196 | 12.36%, 3.19%, 19.17%, 2.77% | 19.17% (rise_transition) | 20.28% | 20.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 15.20%, 31.78%, 17.88%, 18.10% | 31.78% (cell_fall) | 61.56% | 25.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 15.20%, 31.78%, 17.88%, 18.10% | 31.78% (cell_fall) | 61.56% | 25.00% | reported (outside) |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | single fingers | library | 196 | 8.90%, 6.35%, 19.46%, 5.02% | 19.46% (rise_transition) | 20.49% | 20.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.40%, 11.01%, 16.09%, 13.66% | 16.09% (rise_transition) | 31.30% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.40%, 11.01%, 16.09%, 13.66% | 16.09% (rise_transition) | 31.30% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | single fingers | library | 196 | 18.10%, 7.60%, 19.94%, 5.31% | 19.94% (rise_transition) | 23.68% | 20.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | single fingers | SPICE at the kit's points | 196 | 9.51%, 17.66%, 16.18%, 14.00% | 17.66% (cell_fall) | 44.75% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | single fingers | SPICE at the kit's points | 196 | 9.51%, 17.66%, 16.18%, 14.00% | 17.66% (cell_fall) | 44.75% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | extracted | single fingers | library | 196 | 3.24%, 6.45%, 10.43%, 4.95% | 6.45% (cell_fall) | 14.71% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 15.63%, 11.72%, 13.86%, 17.80% | 17.80% (fall_transition) | 35.80% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 15.63%, 11.72%, 13.86%, 17.80% | 17.80% (fall_transition) | 35.80% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | single fingers | library | 196 | 4.52%, 2.26%, 10.39%, 5.43% | 5.43% (fall_transition) | 14.87% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 29.71%, 20.92%, 13.79%, 18.63% | 29.71% (cell_rise) | 49.56% | 25.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 29.71%, 20.92%, 13.79%, 18.63% | 29.71% (cell_rise) | 49.56% | 25.00% | reported (outside) |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | single fingers | library | 196 | 9.76%, 7.02%, 19.12%, 2.45% | 19.12% (rise_transition) | 22.36% | 20.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.76%, 11.05%, 15.54%, 17.72% | 17.72% (fall_transition) | 48.12% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.76%, 11.05%, 15.54%, 17.72% | 17.72% (fall_transition) | 48.12% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | single fingers | library | 196 | 13.79%, 1.72%, 18.41%, 1.66% | 18.41% (rise_transition) | 22.50% | 20.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 8.49%, 6.21%, 12.22%, 5.44% | 12.22% (rise_transition) | 86.45% | 25.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 8.49%, 6.21%, 12.22%, 5.44% | 12.22% (rise_transition) | 86.45% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | parallel fingers | library | 196 | 11.64%, 6.11%, 21.79%, 12.19% | 21.79% (rise_transition) | 36.03% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 23.74%, 8.98%, 30.13%, 31.71% | 31.71% (fall_transition) | 47.61% | 25.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 23.74%, 8.98%, 30.13%, 31.71% | 31.71% (fall_transition) | 47.61% | 25.00% | reported (outside) |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | parallel fingers | library | 196 | 14.38%, 11.87%, 21.25%, 6.97% | 21.25% (rise_transition) | 11495.45% | 10.00% | **FAIL** |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | parallel fingers | SPICE at the kit's points | 196 | 24.95%, 18.69%, 26.61%, 18.48% | 26.61% (rise_transition) | 224.51% | 25.00% | **FAIL** |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | parallel fingers | SPICE at the kit's points | 196 | 24.95%, 18.69%, 26.61%, 18.48% | 26.61% (rise_transition) | 224.51% | 25.00% | reported (outside) |
 | 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | extracted | parallel fingers | SPICE at the kit's points | 196 | 3.59%, 4.12%, 3.32%, 4.04% | 4.12% (cell_fall) | 16.53% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 20.11%, 8.35%, 11.07%, 13.13% | 20.11% (cell_rise) | 37.86% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 20.11%, 8.35%, 11.07%, 13.13% | 20.11% (cell_rise) | 37.86% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | extracted | parallel fingers | SPICE at the kit's points | 196 | 4.08%, 5.46%, 4.06%, 4.43% | 5.46% (cell_fall) | 11.65% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | parallel fingers | SPICE at the kit's points | 196 | 9.96%, 13.01%, 9.85%, 11.48% | 13.01% (cell_fall) | 61.07% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | plain | parallel fingers | SPICE at the kit's points | 196 | 9.96%, 13.01%, 9.85%, 11.48% | 13.01% (cell_fall) | 61.07% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | extracted | single fingers | SPICE at the kit's points | 196 | 5.46%, 1.23%, 15.49%, 3.33% | 15.49% (rise_transition) | 17.40% | 20.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.00%, 14.99%, 15.46%, 17.24% | 17.24% (fall_transition) | 38.63% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.00%, 14.99%, 15.46%, 17.24% | 17.24% (fall_transition) | 38.63% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | extracted | single fingers | SPICE at the kit's points | 196 | 10.93%, 3.78%, 15.78%, 3.52% | 15.78% (rise_transition) | 21.58% | 20.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 14.98%, 32.06%, 15.73%, 17.84% | 32.06% (cell_fall) | 64.23% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 14.98%, 32.06%, 15.73%, 17.84% | 32.06% (cell_fall) | 64.23% | 25.00% | reported (outside) |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | extracted | single fingers | SPICE at the kit's points | 196 | 7.54%, 5.13%, 16.63%, 5.10% | 16.63% (rise_transition) | 17.51% | 20.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 13.97%, 12.29%, 15.37%, 13.95% | 15.37% (rise_transition) | 36.31% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 13.97%, 12.29%, 15.37%, 13.95% | 15.37% (rise_transition) | 36.31% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | extracted | single fingers | SPICE at the kit's points | 196 | 16.25%, 5.67%, 16.95%, 5.14% | 16.95% (rise_transition) | 22.68% | 20.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | single fingers | SPICE at the kit's points | 196 | 10.58%, 18.43%, 15.17%, 14.60% | 18.43% (cell_fall) | 48.44% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | single fingers | SPICE at the kit's points | 196 | 10.58%, 18.43%, 15.17%, 14.60% | 18.43% (cell_fall) | 48.44% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | extracted | single fingers | SPICE at the kit's points | 196 | 3.42%, 3.06%, 7.55%, 3.52% | 7.55% (rise_transition) | 12.57% | 20.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 16.78%, 13.61%, 11.67%, 18.63% | 18.63% (fall_transition) | 35.66% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 16.78%, 13.61%, 11.67%, 18.63% | 18.63% (fall_transition) | 35.66% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | single fingers | SPICE at the kit's points | 196 | 3.46%, 0.78%, 7.60%, 3.92% | 3.92% (fall_transition) | 12.52% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 30.37%, 23.18%, 11.71%, 18.54% | 30.37% (cell_rise) | 50.11% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 30.37%, 23.18%, 11.71%, 18.54% | 30.37% (cell_rise) | 50.11% | 25.00% | reported (outside) |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | single fingers | SPICE at the kit's points | 196 | 8.97%, 6.06%, 16.71%, 2.25% | 16.71% (rise_transition) | 19.31% | 20.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 13.54%, 11.66%, 13.58%, 17.71% | 17.71% (fall_transition) | 53.83% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 13.54%, 11.66%, 13.58%, 17.71% | 17.71% (fall_transition) | 53.83% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | single fingers | SPICE at the kit's points | 196 | 12.85%, 1.39%, 16.27%, 1.01% | 16.27% (rise_transition) | 19.79% | 20.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 8.22%, 6.85%, 11.52%, 5.14% | 11.52% (rise_transition) | 69.85% | 25.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 8.22%, 6.85%, 11.52%, 5.14% | 11.52% (rise_transition) | 69.85% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | extracted | parallel fingers | SPICE at the kit's points | 196 | 11.08%, 4.87%, 22.98%, 14.69% | 22.98% (rise_transition) | 34.77% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 23.84%, 10.75%, 31.06%, 32.30% | 32.30% (fall_transition) | 46.81% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | plain | parallel fingers | SPICE at the kit's points | 196 | 23.84%, 10.75%, 31.06%, 32.30% | 32.30% (fall_transition) | 46.81% | 25.00% | reported (outside) |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | extracted | parallel fingers | SPICE at the kit's points | 196 | 16.36%, 11.58%, 21.74%, 6.90% | 21.74% (rise_transition) | 3399.88% | 10.00% | **FAIL** |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | parallel fingers | SPICE at the kit's points | 196 | 27.29%, 18.92%, 27.57%, 18.32% | 27.57% (rise_transition) | 794.17% | 25.00% | **FAIL** |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | plain | parallel fingers | SPICE at the kit's points | 196 | 27.29%, 18.92%, 27.57%, 18.32% | 27.57% (rise_transition) | 794.17% | 25.00% | reported (outside) |
 
 Pin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist), LITHE - kit:
 
@@ -244,7 +258,7 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2580 | 0.8333 | -0.5753 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3373 | 2.5000 | -2.1627 | entry |
 
-## 7. Table entries against the verifier's own runs at their indices
+## 8. Table entries against the verifier's own runs at their indices
 
 Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
 
@@ -315,7 +329,7 @@ One row per arc and temperature, with the worst of its four tables.
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0008764 | 0.05570 / 0.05570 | 0 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0065% | cell_fall | 1.5, 0.004719 | -0.00632 / -0.00632 | 0 | pass |
 
-## 8. Pin capacitance against the verifier's own constant-current measurement
+## 9. Pin capacitance against the verifier's own constant-current measurement
 
 Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear input ramp lasts, over VDD, averaged over the kit's grid of the cell; the verifier's drives the pin with a constant current sized from the library's own figure and times the swing from rail to rail. The two stimuli split the Miller charge differently at single points (up to 7.5%) but their grid averages agree within 1% (measured on clkinvkapwr_4, isobufsrc_1/_8 and inputiso1n_1 at 25 C before the 5% bound was set); a doubled capacitance is far outside.
 
@@ -382,7 +396,7 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004705 / 0.004718 | 0.004797 / 0.004799 | 0.004613 / 0.004636 | 0.51% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017661 / 0.017736 | 0.018588 / 0.018628 | 0.016733 / 0.016845 | 0.66% | pass |
 
-## 9. OpenSTA's interpolation against direct runs at points the tables never saw
+## 10. OpenSTA's interpolation against direct runs at points the tables never saw
 
 Every midpoint between adjacent indices (both indices) of every library, and seeded random points inside the grid (uniform in log slew and log load), OpenSTA's value from each library against the verifier's run. Bound: max(5%, 2 ps) on every delay and transition of every arc.
 
@@ -451,7 +465,7 @@ One row per arc and temperature, with its worst point over the four tables (by s
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 0.70% (0.29 ps) | 0.2341, 0.01138 | 0.04180 / 0.04151 | 0.14 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.50% (1.12 ps) | 1.244, 0.01138 | 0.03089 / 0.03201 | 0.56 | pass |
 
-## 10. Latch constraints: setup, hold and min_pulse_width against their criterion
+## 11. Latch constraints: setup, hold and min_pulse_width against their criterion
 
 The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
 
@@ -493,7 +507,7 @@ Unseen points: every midpoint between adjacent indices of each table (both indic
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.08 (fall at (1.25, 0.07)) | 0.83 (rise at (0.375, 0.875)) | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.51 (rise at (1.25)) | 0.74 (rise at (1.25)) | pass |
 
-## 11. Planted faults
+## 12. Planted faults
 
 Copies of a library, each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy): the full set in lithe_sky130_fd_sc_hd__tt_025C_1v80, and in every other library one table entry just past the entry tolerance, on alternating sides. A fault is caught by failures its library itself does not have, on the planted arc, entry or pin; a failure anywhere else is a false report. Faults planted inside a tolerance must raise nothing. Every point a fault touches is one the check simulates (points: touched / simulated).
 
@@ -518,6 +532,22 @@ Copies of a library, each with one fault, verified as any library is (the verifi
 | mpw_halved | constraints | 25 C | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 13 | 0 | 7 / 7 | pass |
 | setup_inside | constraints | 25 C | setup_falling rise_constraint (0,0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0230468750 -> -0.0240469 (1 ps earlier, inside the margin) | clean | 0 | 0 | 1 / 1 | pass |
 
-## 12. Cache
+## 13. Signed-off libraries
 
-This verify asked for 9590 deck(s): 2348 ngspice run(s) (5374 core-s), 7242 from the cache. A rerun of the same script makes none.
+The libraries a user takes, in `out/lpflow/signoff`: each library as verified, less every cell whose model misses an accuracy gate of the specification (the kit figures on the library's own netlist, OpenSTA's interpolation at points the tables never saw) in any library of the run. Every other figure must pass for anything to be signed off. A cell left out stays characterised and verified here, its errors measured; it is signed off when it passes.
+
+| temperature | library | cells signed off | left out | every cell as verified | OpenSTA reads it | lint | verdict |
+|---|---|---|---|---|---|---|---|
+| -40 C | `out/lpflow/signoff/lithe_sky130_fd_sc_hd__tt_n40C_1v80.lib` | 6 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | yes | yes | yes | pass |
+| 25 C | `out/lpflow/signoff/lithe_sky130_fd_sc_hd__tt_025C_1v80.lib` | 6 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | yes | yes | yes | pass |
+| 100 C | `out/lpflow/signoff/lithe_sky130_fd_sc_hd__tt_100C_1v80.lib` | 6 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | yes | yes | yes | pass |
+| 125 C | `out/lpflow/signoff/lithe_sky130_fd_sc_hd__tt_125C_1v80.lib` | 6 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | yes | yes | yes | pass |
+| 150 C | `out/lpflow/signoff/lithe_sky130_fd_sc_hd__tt_150C_1v80.lib` | 6 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | yes | yes | yes | pass |
+
+Left out, each with the accuracy gates its model misses (figure id, measured error, arc or pin, table, temperature):
+
+- sky130_fd_sc_hd__lpflow_isobufsrc_8: kit_extracted 21.79% A->X rise_transition 25 C; kit_extracted 21.25% SLEEP->X rise_transition 25 C; kit_extracted 22.98% A->X rise_transition 100 C; kit_extracted 21.74% SLEEP->X rise_transition 100 C
+
+## 14. Cache
+
+This verify asked for 9590 deck(s): 0 ngspice run(s) (0 core-s), 9590 from the cache. A rerun of the same script makes none.
