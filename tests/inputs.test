@@ -31,21 +31,6 @@ proc line_at {text i} {
     return [expr {[regexp -all {\n} [string range $text 0 [expr {$i - 1}]]] + 1}]
 }
 
-# {start end} of the group of kind named name in a Liberty text: from the
-# start of its line to its closing brace.
-proc group_span {text kind name} {
-    set re "\\n\\s*$kind\\s*\\(\\s*\"?[regsub -all {\W} $name {\\&}]\"?\\s*\\)\\s*\\\{"
-    if {![regexp -indices $re $text m]} { error "no $kind $name" }
-    set depth 0
-    for {set i [lindex $m 1]} {$i < [string length $text]} {incr i} {
-        switch -- [string index $text $i] {
-            "\{" { incr depth }
-            "\}" { if {[incr depth -1] == 0} break }
-        }
-    }
-    return [list [expr {[lindex $m 0] + 1}] $i]
-}
-
 # The index just past the first line ending in ';' at or after i: a cut
 # there ends the file between two statements.
 proc after_statement {text i} {
@@ -105,7 +90,7 @@ test inputs-lib-missing {the manifest lists the library, which is gone: Error 60
 
 # Cut between two statements in the middle of its cell group.
 set qtext [read_text [file join $qdir $qlib]]
-lassign [group_span $qtext cell $inv] cs ce
+lassign [drop_group $qtext cell $inv] cs ce
 set qcut [after_statement $qtext [expr {($cs + $ce) / 2}]]
 set cell_line [line_at $qtext [string first cell $qtext $cs]]
 
@@ -167,7 +152,7 @@ test inputs-manifest-records {a manifest whose records are malformed: Errors 602
 
 set kitlib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 set ktext [read_text $kitlib]
-lassign [group_span $ktext cell $latch] ks ke
+lassign [drop_group $ktext cell $latch] ks ke
 set kcut [file join $dir kit_cut.lib]
 write_text $kcut [string range $ktext 0 [expr {($ks + $ke) / 2}]]
 set klatch_line [line_at $ktext [string first cell $ktext $ks]]
@@ -320,7 +305,7 @@ test inputs-verilog-cut-latch {the latch path's Verilog cut in its second module
 
 # The sample without its latch cell's group.
 set stext_lib [read_text $sample]
-lassign [group_span $stext_lib cell $latch] ls le
+lassign [drop_group $stext_lib cell $latch] ls le
 set nolatch [write_text [file join $dir lithe_nolatch.lib] "[string range $stext_lib 0 [expr {$ls - 1}]][string range $stext_lib [expr {$le + 1}] end]"]
 set V [dict create designs [dict create synth {} latch_path $latch_path]]
 

@@ -77,8 +77,7 @@ proc lithe_verify::check::coverage::check {V info} {
 # entries to.  -> {{cell text} ...}
 proc lithe_verify::check::coverage::arc_missing {cellname cell a nvar} {
     upvar 1 $nvar n
-    set label "[dict get $a related_pin]->[dict get $a pin]"
-    if {[dict get $a timing_type] ne "combinational"} { append label " ([dict get $a timing_type])" }
+    set label [lithe_verify::libinfo::arc_label $a]
     if {[dict get $a when] ne ""} { append label " when [dict get $a when]" }
     set found {}
     foreach g [concat [dict get $cell arcs] [dict get $cell constraints]] {
@@ -93,18 +92,16 @@ proc lithe_verify::check::coverage::arc_missing {cellname cell a nvar} {
     if {![dict size $tables]} {
         return [list [list $cellname "arc $label: the characteriser wrote no tables for it"]]
     }
-    set out {}
+    dict for {q size} $tables {
+        dict incr n tables
+        dict incr n entries [expr {[lindex $size 0] * [lindex $size 1]}]
+    }
     if {$found eq {}} {
-        dict for {q size} $tables {
-            dict incr n tables
-            dict incr n entries [expr {[lindex $size 0] * [lindex $size 1]}]
-        }
         return [list [list $cellname "arc $label: no timing group"]]
     }
+    set out {}
     dict for {q size} $tables {
         lassign $size rows cols
-        dict incr n tables
-        dict incr n entries [expr {$rows * $cols}]
         if {![dict exists $found tables $q]} {
             lappend out [list $cellname "arc $label: no $q table"]
             continue
