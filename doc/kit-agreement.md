@@ -8,7 +8,7 @@ isolation cells' rise tables are 15-20% slower than the kit's and isobufsrc_8's
 21-23% faster. This page says why, by measurement: each table below is checked by
 a test against LITHE's own runs or the kit's files (tests/kit_evidence.test for
 sections 1 and 2, tests/longform.test for section 4 against the two long-form
-reports, both made from lib/ tree `be08522643dab8f003aa30612a649dfc43d9e63a`; the
+reports, both made from lib/ tree `00ab036156c3e14d6abe072f66a3da555b610066`; the
 wiring's effect in section 4 was taken from their libraries).
 
 LITHE's own entries are not in question: the verifier's independent decks agree

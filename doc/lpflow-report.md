@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `be08522643dab8f003aa30612a649dfc43d9e63a` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `558817d61ff398cca890bc8089ccf83ce6258adc2d07413f64bb593c36a3aad2`), job `tests/cases/lpflow.tcl` (sha256 `7287ee35e91235e01a1b31b69d0d2edd45548c18b40d404a0cbb3a611e21e1c5`).
+Made from: lib/ tree `00ab036156c3e14d6abe072f66a3da555b610066` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `558817d61ff398cca890bc8089ccf83ce6258adc2d07413f64bb593c36a3aad2`), job `tests/cases/lpflow.tcl` (sha256 `7287ee35e91235e01a1b31b69d0d2edd45548c18b40d404a0cbb3a611e21e1c5`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
