@@ -246,4 +246,26 @@ test cache-14 {two jobs started together in one work folder: neither fails, each
         [llength [glob -nocomplain -directory [file join $w2 run ngspice] *]]
 } -result {0 0 1 1 1 0}
 
+# A model library as a kit ships it: sections opened by `.lib NAME`, a
+# section of another library by `.lib PATH NAME`, and a file included by a
+# path relative to the library's own folder.
+test cache-15 {a deck that loads a model library by sections and relative includes has a key, which follows the relatively included file} -body {
+    package require lithe::cache
+    set d [file join $dir modlib]
+    file mkdir [file join $d sub]
+    set inner [file join $d sub params.spice]
+    set fh [open $inner w]; puts $fh ".param p1=1"; close $fh
+    set fh [open [file join $d sub other.lib.spice] w]; puts $fh ".lib ff\n.param p2=2\n.endl ff"; close $fh
+    set lib [file join $d models.lib.spice]
+    set fh [open $lib w]
+    puts $fh ".lib tt\n.include \"sub/params.spice\"\n.lib sub/other.lib.spice ff\n.endl tt"
+    close $fh
+    set deck "* deck\n.lib \"$lib\" tt\n.end\n"
+    set k1 [lithe::cache::key $deck salt]
+    after 1100
+    set fh [open $inner w]; puts $fh ".param p1=2"; close $fh
+    set k2 [lithe::cache::key $deck salt]
+    list [string length $k1] [expr {$k1 ne $k2}]
+} -result {64 1}
+
 cleanupTests

@@ -238,20 +238,19 @@ test ci-sample-6.2 {every planted fault sits on points the check simulates: ever
 
 # The same sample verified before the verifier's checks were files of their
 # own behind a registry (tests/cases/ci_sample_before.dict.gz: that run's
-# results.dict and report.md): the same figures, section order and wording
-# apart.
+# results.dict and report.md).  Its numbers no longer compare: the sample's
+# grids are per cell now (doc/grid-refinement.md), the latch starts from its
+# settled state and the constraint searches from their neighbours
+# (doc/latch-criterion.md), each checked against its own references above
+# and below.  What must not change is what is judged: every figure, with
+# its verdict, and every table of the report.
 set before {}
 if {![catch {open [file join $::root tests cases ci_sample_before.dict.gz] rb} fh]} {
     set before [encoding convertfrom utf-8 [zlib gunzip [read $fh]]]
     close $fh
 }
-test ci-sample-6.3 {every number of the results as verified before the checks became files agrees within 1e-9, every figure has its verdict, and the results hold nothing else new but the kit check's arc labels} -body {
+test ci-sample-6.3 {every figure of the results as verified before the checks became files is a figure now, with the same verdict, and there is no other but coverage's and the signed-off libraries'} -body {
     set old [dict get $before results]
-    set a [result_numbers [dict get $old results]]
-    set b [result_numbers [dict get $res results]]
-    # the run's own counts and records of the machine; the enable's slew is
-    # named for its role, no longer for the latch's pin
-    lassign [compare_numbers $a $b 1e-9 {^/(runs|hits|core_s|provenance)(/|$)} {sleep_b_slew enable_slew}] n missing differing extra
     # since: the plain netlist beside an extracted library is reported, not
     # a figure; the models named from $PDK_ROOT; coverage and the signed-off
     # libraries are figures of their own
@@ -259,34 +258,28 @@ test ci-sample-6.3 {every number of the results as verified before the checks be
         expr {[string match "kit plain *" [lindex $f 0]] ? [continue] : [list [string map [list [file normalize $::env(PDK_ROOT)] {$PDK_ROOT}] [lindex $f 0]] [lindex $f 1]]}
     }]]
     set fb [lsort -index 0 [lmap f [dict get $res figures] { expr {[regexp {^(coverage|signed-off) } [lindex $f 0]] ? [continue] : $f} }]]
-    list [expr {$n > 40000}] [lrange $missing 0 5] [lrange $differing 0 5] \
-        [lsearch -all -inline -not -regexp $extra {^/libs/[^/]+/(kit/labels|coverage)/|^/signoff/}] [llength $fa] [expr {$fa eq $fb}]
-} -result {1 {} {} {} 302 1}
+    set gone [lmap f $fa { expr {$f in $fb ? [continue] : $f} }]
+    set new [lmap f $fb { expr {$f in $fa ? [continue] : $f} }]
+    list [llength $fa] $gone $new
+} -result {302 {} {}}
 
-# Each table row of the report before: in the report now as it was, but for
-# the two tables split in two (OpenSTA's read and lint; Yosys and the latch
-# path) and the planted faults' (a column naming the check).
-proc report_rows {text} {
-    lmap l [split $text \n] { expr {[string match "| *" $l] && ![string match "|---*" $l] ? $l : [continue]} }
+# The header row of each table of the report before: in the report now, but
+# for the two whose columns changed: OpenSTA's read (lint is a table of its
+# own) and the planted faults' (a column naming the check).
+proc report_heads {text} {
+    set out {}
+    set lines [split $text \n]
+    for {set i 0} {$i + 1 < [llength $lines]} {incr i} {
+        if {[string match "| *" [lindex $lines $i]] && [string match "|---*" [lindex $lines $i+1]]} { lappend out [lindex $lines $i] }
+    }
+    return $out
 }
-test ci-sample-6.4 {every row of the report's tables as verified before the checks became files is in the report now, but for the three tables whose columns changed, whose figures ci-sample-6.3 compares} -body {
-    set now [report_rows [read_text [file join $outdir report.md]]]
-    # the planted faults' rows without the column naming the check
-    set now [concat $now [lmap l $now { expr {[regexp {^\| (\S+) \| (entries|caps|constraints) \| (.*)$} $l -> f c rest] ? "| $f | $rest" : [continue]} }]]
-    # the plain netlist's rows beside the extracted libraries: reported now
-    set old [lmap l [report_rows [dict get $before report]] {
-        if {[regexp {^(\| [^|]+ \| [^|]+ \| [^|]+ \| plain \| .*) \| (pass|\*\*FAIL\*\*) \|$} $l -> head v]} {
-            set l "$head | reported ([expr {$v eq "pass" ? "within" : "outside"}]) |"
-        }
-        set l
-    }]
+test ci-sample-6.4 {every table of the report as verified before the checks became files is in the report now, by its header row, but the two whose columns changed} -body {
+    set now [report_heads [read_text [file join $outdir report.md]]]
+    set old [report_heads [dict get $before report]]
     set gone [lmap l $old { expr {$l in $now ? [continue] : $l} }]
-    set other [lmap l $gone {
-        expr {[regexp {^\| lithe_\S+ \| (0 \| 0 \| 1 \| 0 \| pass|OpenSTA latch_path: .*) \|$} $l]
-            || $l in {{| library | exit | Warning/Error lines | sentinel | lint problems | verdict |} {| fault | library | change | expected | failures on the target | failures elsewhere | points | verdict |}} ? [continue] : $l}
-    }]
-    list [expr {[llength $old] > 250}] [llength $gone] $other
-} -result {1 12 {}}
+    list [llength $old] $gone
+} -result {13 {{| library | exit | Warning/Error lines | sentinel | lint problems | verdict |} {| fault | library | change | expected | failures on the target | failures elsewhere | points | verdict |}}}
 
 # Structure from the kit's cell, never its tables.
 set kitlib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
@@ -349,6 +342,65 @@ test ci-sample-8 {characterize and verify report progress, one line per batch of
         [regexp {lithe: verify: (\d+)/\1 decks done \(0 from cache, 0 failed\)} $out1] \
         [expr {[regexp -all {lithe: verify: \d+/\d+ decks done} $out1] >= 2}]
 } -result {1 1 1}
+
+# The latch's held state is the settled one (doc/latch-criterion.md): its
+# enable -> Q delays against runs that hold the data 2 ms before the edge,
+# set by the circuit (tests/cases/latch_hold.sp, no .nodeset or .ic), at
+# both corners of the slew and load grid, both values, at 25 and 150 C.
+proc hold_reference {V info arc i j v hold} {
+    set cell sky130_fd_sc_hd__lpflow_inputisolatch_1
+    set thr [dict get $info thr]
+    set vdd [dict get $info vdd]
+    set slew [lindex [dict get $arc index_1] $i]
+    set load [lindex [dict get $arc index_2] $j]
+    set tr [expr {[lithe::thresholds::ramp $thr rise $slew] * [dict get $info units time]}]
+    set topen [expr {2.09e-9 + $hold}]
+    set dir [expr {$v ? "rise" : "fall"}]
+    set net [dict get $V cells $cell nets extracted]
+    set text [string map [list MODELS [dict get $V cells $cell models extracted] NETLIST [dict get $net netlist] \
+        OPTIONS [dict get $V options] TEMP [dict get $info temp] VDD $vdd \
+        T_PRE [expr {$topen - 1e-12}] T_OPEN $topen T_RAMPED [expr {$topen + $tr}] T_FINE [expr {$topen - 100e-12}] \
+        T_STOP [expr {$topen + $tr + 12e-9}] V_OLD [expr {$v ? 0 : $vdd}] V_NEW [expr {$v ? $vdd : 0}] \
+        PORTS [join [dict get $net ports]] SUBCKT [dict get $net subckt] LOAD [expr {$load * [dict get $info units cap]}] \
+        CMP [expr {$v ? ">" : "<"}] V_STOP [expr {$v ? 0.98 * $vdd : 0.02 * $vdd}] \
+        V_IN [expr {$vdd * [dict get $thr in_rise]}] V_OUT [expr {$vdd * [dict get $thr out_$dir]}] DIR $dir] \
+        [read_text [file join $::root tests cases latch_hold.sp]]]
+    return [list "ci_sample/hold/[dict get $info temp]/$i/$j/$v" "* $cell\n$text"]
+}
+test ci-sample-9.5 {the latch's rising_edge cell_rise and cell_fall at the grid's corners (slew 0.01 and the largest under 1 ns, the lightest and heaviest load) at 25 and 150 C: within the entry tolerance max(0.1%, 0.01 ps) of runs that hold the data 2 ms before the edge} -body {
+    package require lithe::thresholds
+    lassign [lithe_verify::verify::setup $outdir {}] V infos
+    set jobs {}
+    set want {}
+    foreach info $infos {
+        if {[dict get $info temp] ni {25.0 150.0}} continue
+        set arc [lindex [lmap a [dict get $info cells sky130_fd_sc_hd__lpflow_inputisolatch_1 arcs] {
+            expr {[dict get $a timing_type] eq "rising_edge" ? $a : [continue]} }] 0]
+        set i1 [dict get $arc index_1]
+        set ilast [lindex [lmap x $i1 { expr {$x < 1.0 ? [lsearch -exact $i1 $x] : [continue]} }] end]
+        foreach i [list 0 $ilast] {
+            foreach j [list 0 [expr {[llength [dict get $arc index_2]] - 1}]] {
+                foreach v {1 0} {
+                    set job [hold_reference $V $info $arc $i $j $v 2e-3]
+                    lappend jobs $job
+                    dict set want [lindex $job 0] [lindex [dict get $arc tables [expr {$v ? "cell_rise" : "cell_fall"}]] $i $j]
+                }
+            }
+        }
+    }
+    set outs [lithe::runner::run $jobs "latch hold reference"]
+    set bad {}
+    set worst 0
+    dict for {id lib} $want {
+        set vals [lithe::measure::parse [dict get $outs $id]]
+        set ref [expr {[dict get $vals dly] / 1e-9}]
+        set share [expr {abs($lib - $ref) / max(0.001 * abs($ref), 1e-5)}]
+        set worst [expr {max($worst, $share)}]
+        if {$share > 1.0} { lappend bad "$id lib $lib ref $ref" }
+    }
+    puts "ci_sample: latch against the 2 ms hold: worst [format %.3f $worst] of the entry tolerance over [dict size $want] values"
+    list [dict size $want] $bad
+} -result {16 {}}
 
 # --- The isolation latch: its structure, constraints and timed path.
 set latch sky130_fd_sc_hd__lpflow_inputisolatch_1

@@ -205,6 +205,12 @@ test errors-24 {-refine takes two counts} -body {
     script_error refine.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\nset_grid $iso -from_kit -refine {1}\n"
 } -match glob -result "1 *refine.tcl:3: Error 1405: set_grid $iso -refine '1': give two counts*"
 
+test errors-24.2 {-refine's counts per interval: a list of the wrong length or with a non-count is error 1407 naming the index; a count per interval runs} -body {
+    list [script_error refine2.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\nset_grid $iso -from_kit -refine {{1 1 1} 1}\n"] \
+        [script_error refine3.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\nset_grid $iso -from_kit -refine {1 {0 0 0 1 1 x}}\n"] \
+        [lindex [script_error refine4.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\nset_grid $iso -from_kit -refine {{0 0 0 0 1 1} 0}\n"] 0]
+} -match glob -result "{1 {*refine2.tcl:3: Error 1407: set_grid $iso -refine '{1 1 1} 1': index_1 has 7 indices: give it one count >= 0, or 6 counts >= 0, one per interval*}} {1 {*refine3.tcl:3: Error 1407: set_grid $iso -refine '1 {0 0 0 1 1 x}': index_2 has 7 indices*}} 0"
+
 test errors-24.1 {-constraint_refine takes two counts} -body {
     script_error crefine.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\nset_grid $iso -from_kit -constraint_refine {1 -1}\n"
 } -match glob -result "1 *crefine.tcl:3: Error 1405: set_grid $iso -constraint_refine '1 -1': give two counts*"
@@ -291,7 +297,7 @@ test errors-34 {a bisection whose relaxed end fails, or whose failing end passes
     set w "cell C arc SLEEP_B->D (setup_falling, data rise) point (1,2) at 150 C"
     list [catch {lithe::bisect::bracket $b 0 0 $w} m1] $m1 [catch {lithe::bisect::bracket $b 1 1 $w} m2] $m2 \
         [lithe::bisect::bracket $b 1 0 $w]
-} -result {1 {Error 4320: cell C arc SLEEP_B->D (setup_falling, data rise) point (1,2) at 150 C: the relaxed end (1.25 ns) fails the criterion; the bisection does not bracket} 1 {Error 4321: cell C arc SLEEP_B->D (setup_falling, data rise) point (1,2) at 150 C: the failing end (-0.5 ns) passes the criterion; the bisection does not bracket} {lo -0.5 hi 1.25 iter 0}}
+} -result {1 {Error 4320: cell C arc SLEEP_B->D (setup_falling, data rise) point (1,2) at 150 C: the relaxed end (1.25 ns) fails the criterion; the bisection does not bracket} 1 {Error 4321: cell C arc SLEEP_B->D (setup_falling, data rise) point (1,2) at 150 C: the failing end (-0.5 ns) passes the criterion; the bisection does not bracket} {lo -0.5 hi 1.25 iter 0 full {-0.5 1.25} res 0.00042724609375}}
 
 test errors-35 {a bisection halves its bracket once per round, by count, and keeps the passing end} -body {
     set b [lithe::bisect::new 0.0 4.096]

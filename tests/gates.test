@@ -206,6 +206,12 @@ test gates-refine {-refine inserts geometric points into every interval and keep
         [lithe::design::refine {0.01 0.04} 0] [lithe::design::refine {0 2} 1]
 } -result {{0.01 0.02 0.04 0.08 0.16} {0.001 0.002 0.004 0.008} {0.01 0.04} {0 1 2}}
 
+test gates-refine-intervals {-refine's count per interval: a point only into the intervals given, geometric; counts of 0 keep the index; an even spread of one count is the same as a single count} -body {
+    list [lithe::design::refine {0.01 0.04 0.16} {0 1}] [lithe::design::refine {0.01 0.04 0.16} {2 0}] \
+        [lithe::design::refine {0.01 0.04 0.16} {0 0}] \
+        [expr {[lithe::design::refine {0.01 0.04 0.16 0.64} {1 1 1}] eq [lithe::design::refine {0.01 0.04 0.16 0.64} 1]}]
+} -result {{0.01 0.04 0.08 0.16} {0.01 0.01587401 0.02519842 0.04 0.16} {0.01 0.04 0.16} 1}
+
 # 8. The latch's setup, hold and pulse-width entries (doc/latch-criterion.md):
 # an entry passes when the run at value - max(5%, 5 ps) fails the
 # criterion and the run at value + that margin passes.  A model latch whose

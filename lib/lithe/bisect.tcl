@@ -2,9 +2,10 @@
 # every constraint of the latch (setup, hold, pulse width) passes above its
 # threshold and fails below it.  One record per search:
 #   lo hi   the failing and the passing end
-#   iter    iterations done
-# The first round runs both ends (the passing end is also the relaxed run
-# that gives the pushout's reference); each later round runs the midpoint.
+#   iter    halvings done
+#   res     the width it halves down to: the full bracket's over
+#           2^iterations, however narrow the bracket it starts from
+#           (lithe::latchprobe::rounds starts some from their neighbours')
 # The passing end is the result: a value that was seen to pass.
 package provide lithe::bisect 0.1
 package require lithe::cmdargs
@@ -15,10 +16,18 @@ namespace eval lithe::bisect {
     # 12 halvings of brackets of 1.3 to 6.3 ns: 0.3 to 1.5 ps, under a
     # third of the verifier's 5 ps margin
     variable iterations [lithe::spec::get criterion bisection iterations]
+    # the half-width of a bracket around the neighbours' mean: a quarter
+    # of their spread, at least 5 ps (ns).  On the CI sample's setup and
+    # hold tables at its five temperatures 3 of 675 entries lie outside
+    # it (at most 1.6 times it); the search then falls back to a full end.
+    variable near_share 0.25
+    variable near_floor 0.005
 }
 
 proc lithe::bisect::new {lo hi} {
-    return [dict create lo $lo hi $hi iter 0]
+    variable iterations
+    return [dict create lo $lo hi $hi iter 0 full [list $lo $hi] \
+        res [expr {($hi - $lo) / pow(2, $iterations)}]]
 }
 
 # After the first round: the passing end must pass and the failing end
@@ -44,8 +53,57 @@ proc lithe::bisect::narrow {b pass} {
 }
 
 proc lithe::bisect::done {b} {
-    variable iterations
-    return [expr {[dict get $b iter] >= $iterations}]
+    return [expr {[dict get $b hi] - [dict get $b lo] <= [dict get $b res] * (1.0 + 1e-9)}]
+}
+
+# A bracket around an entry's neighbours' results: results pos -> value
+# (the table's entries found so far), pos the entry's indices; its
+# neighbours are the entries at the indices next to it in every index
+# where its own is odd.  -> dict lo hi, inside the full bracket of b.
+proc lithe::bisect::predict {results pos b} {
+    variable near_share
+    variable near_floor
+    set cands {{}}
+    foreach i $pos {
+        set next {}
+        foreach c $cands {
+            foreach j [expr {$i % 2 ? [list [expr {$i - 1}] [expr {$i + 1}]] : [list $i]}] {
+                lappend next [concat $c $j]
+            }
+        }
+        set cands $next
+    }
+    set vals [lmap c $cands { expr {[dict exists $results $c] ? [dict get $results $c] : [continue]} }]
+    lassign [dict get $b full] flo fhi
+    if {![llength $vals]} { return [dict create lo $flo hi $fhi] }
+    set mean [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]
+    set w [expr {max($near_floor, $near_share * ([tcl::mathfunc::max {*}$vals] - [tcl::mathfunc::min {*}$vals]))}]
+    set lo [expr {max($flo, $mean - $w)}]
+    set hi [expr {min($fhi, $mean + $w)}]
+    if {$lo >= $hi} { return [dict create lo $flo hi $fhi] }
+    return [dict create lo $lo hi $hi]
+}
+
+# After the first round of a search started near its neighbours (near:
+# dict lo hi), with the verdicts of both ends: the bracket it goes on
+# from and its next step.  The upper end failing: the bracket is it and
+# the full bracket's relaxed end (known to pass where the relaxed run was
+# made: known, else the next step runs it, hi); the lower end passing: the
+# full bracket's lower end and it (the next step runs that end, lo).
+# Both ends' verdicts reversed contradict the criterion (error 4324).
+# -> {b step}.
+proc lithe::bisect::around {b near phi_pass plo_pass known what} {
+    lassign [dict get $b full] flo fhi
+    if {$phi_pass && !$plo_pass} {
+        return [list [dict replace $b lo [dict get $near lo] hi [dict get $near hi]] mid]
+    }
+    if {!$phi_pass && $plo_pass} {
+        lithe_error 4324 "$what: [format %.4g [dict get $near lo]] ns passes the criterion and [format %.4g [dict get $near hi]] ns, larger, fails: the criterion is not monotonic there and bisection cannot find its threshold"
+    }
+    if {!$phi_pass} {
+        return [list [dict replace $b lo [dict get $near hi] hi $fhi] [expr {$known ? "mid" : "hi"}]]
+    }
+    return [list [dict replace $b lo $flo hi [dict get $near lo]] lo]
 }
 
 proc lithe::bisect::result {b} {

@@ -24,46 +24,71 @@ namespace eval lithe::cache {
     array set memo {}
 }
 
+# The files a text includes, as written: `.include PATH` and `.lib PATH
+# SECTION`; a `.lib SECTION` line alone opens a section of a model
+# library, no file.
 proc lithe::cache::includes {text} {
     set out {}
-    foreach {- path} [regexp -all -inline -nocase -line {^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?} $text] {
+    foreach {- path} [regexp -all -inline -nocase -line {^[ \t]*\.(?:include|inc)[ \t]+"?([^"\s]+)"?} $text] {
+        lappend out $path
+    }
+    foreach {- path} [regexp -all -inline -nocase -line {^[ \t]*\.lib[ \t]+"?([^"\s]+)"?[ \t]+\S} $text] {
         lappend out $path
     }
     return $out
 }
 
-# The deck text with include paths replaced by content hashes.
-proc lithe::cache::canonical {text {seen {}}} {
+# The deck text with include paths replaced by content hashes.  A relative
+# path inside an included file is its folder's (dir), as ngspice reads it.
+proc lithe::cache::canonical {text {seen {}} {dir ""}} {
     set map {}
     foreach path [includes $text] {
-        if {![file readable $path]} {
-            lithe::cmdargs::lithe_error 4101 "deck includes $path, which cannot be read"
+        set full [expr {$dir ne "" && [file pathtype $path] eq "relative" ? [file join $dir $path] : $path}]
+        if {![file readable $full]} {
+            lithe::cmdargs::lithe_error 4101 "deck includes $full, which cannot be read"
         }
-        lappend map $path [include_hash $path $seen]
+        lappend map $path [include_hash $full $seen]
     }
     return [string map $map $text]
 }
 
 # What an include path stands for in a key: the sha256 of its content, and
 # of what it includes in turn (recursively).  Decks share a few includes
-# (the models, a netlist): each is read once while it stays unchanged.
+# (the models, a netlist): each is read once while it and every file it
+# includes stay unchanged (memo: {path seen} -> {stamps replacement}, the
+# mtime and size of the file and of each file under it).
 proc lithe::cache::include_hash {path seen} {
     variable memo
-    set stamp [list [file mtime $path] [file size $path] $seen]
-    if {[info exists memo($path)] && [lindex $memo($path) 0] eq $stamp} {
-        return [lindex $memo($path) 1]
+    set key [list $path $seen]
+    if {[info exists memo($key)]} {
+        lassign $memo($key) stamps r
+        set same 1
+        foreach {p st} $stamps {
+            if {[catch {stamp $p} now] || $now ne $st} { set same 0; break }
+        }
+        if {$same} { return $r }
     }
+    set stamps [list $path [stamp $path]]
     set sub ""
     if {$path ni $seen && [file size $path] < 4000000} {
         # files included by the include also count
-        set inner [includes [lithe::work::read_file $path]]
-        if {[llength $inner]} {
-            set sub "([lithe::hash::text [canonical [lithe::work::read_file $path] [concat $seen $path]]])"
+        set text [lithe::work::read_file $path]
+        if {[llength [includes $text]]} {
+            set sub "([lithe::hash::text [canonical $text [concat $seen $path] [file dirname $path]]])"
+            foreach p [includes $text] {
+                set full [expr {[file pathtype $p] eq "relative" ? [file join [file dirname $path] $p] : $p}]
+                set k [list $full [concat $seen $path]]
+                if {[info exists memo($k)]} { lappend stamps {*}[lindex $memo($k) 0] }
+            }
         }
     }
     set r "sha256:[lithe::hash::file $path]$sub"
-    set memo($path) [list $stamp $r]
+    set memo($key) [list $stamps $r]
     return $r
+}
+
+proc lithe::cache::stamp {path} {
+    return [list [file mtime $path] [file size $path]]
 }
 
 proc lithe::cache::key {text salt} {

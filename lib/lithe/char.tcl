@@ -97,6 +97,7 @@ proc lithe::char::run {cells conds {procs ""} {label characterize}} {
     for {set round 0} {1} {incr round} {
         set jobs {}
         set owner {}
+        set tags {}
         set k 0
         foreach it $items {
             if {![dict get $it done]} {
@@ -113,6 +114,7 @@ proc lithe::char::run {cells conds {procs ""} {label characterize}} {
                         }
                         lithe::limits::check_tran "deck $id" [dict get $d text]
                         dict set owner $id $k
+                        dict set tags $id "$label: [dict get $it proc]"
                         lappend jobs [list $id [dict get $d text]]
                     }
                 }
@@ -121,7 +123,7 @@ proc lithe::char::run {cells conds {procs ""} {label characterize}} {
             incr k
         }
         if {![llength $jobs]} break
-        set outputs [lithe::runner::run $jobs [expr {$round ? "$label (round [expr {$round + 1}])" : $label}]]
+        set outputs [lithe::runner::run $jobs [expr {$round ? "$label (round [expr {$round + 1}])" : $label}] $tags]
         set per {}
         dict for {id k} $owner { dict set per $k $id [dict get $outputs $id] }
         dict for {k outs} $per {

@@ -136,9 +136,12 @@ proc set_grid {args} {
         set grid [dict create index_1 $keys(-index_1) index_2 $keys(-index_2)]
     }
     # -refine {n1 n2}: n1 geometric points into every index_1 interval, n2
-    # into every index_2 interval; every given index is kept
+    # into every index_2 interval; every given index is kept.  Either count
+    # may be a list of counts, one per interval of that index: points only
+    # where the tables bend (doc/grid-refinement.md)
     if {[info exists keys(-refine)]} {
-        set r [lithe::commands::refine_counts set_grid $name -refine $keys(-refine)]
+        set r [lithe::commands::refine_counts set_grid $name -refine $keys(-refine) \
+            [list [expr {[llength [dict get $grid index_1]] - 1}] [expr {[llength [dict get $grid index_2]] - 1}]]]
         dict set grid index_1 [lithe::design::refine [dict get $grid index_1] [lindex $r 0]]
         dict set grid index_2 [lithe::design::refine [dict get $grid index_2] [lindex $r 1]]
     }
@@ -175,10 +178,28 @@ proc lithe::commands::check_indices {name key values} {
     }
 }
 
-# Two refinement counts {n1 n2} >= 0, or error 1405.
-proc lithe::commands::refine_counts {cmd name key r} {
-    if {[llength $r] != 2 || ![string is integer -strict [lindex $r 0]] || ![string is integer -strict [lindex $r 1]]
-        || [lindex $r 0] < 0 || [lindex $r 1] < 0} {
+# Two refinement counts {n1 n2} >= 0, or error 1405.  Given intervals
+# (how many intervals index_1 and index_2 have), either may instead be a
+# list of counts, one per interval of its index, or error 1407.
+proc lithe::commands::refine_counts {cmd name key r {intervals {}}} {
+    set ok [expr {[llength $r] == 2}]
+    if {$ok} {
+        foreach n $r m $intervals ix {1 2} {
+            # more than one word: a count per interval; one word: a count
+            if {$m ne "" && [llength $n] > 1} {
+                set bad [expr {[llength $n] != $m}]
+                foreach v $n {
+                    if {![string is integer -strict $v] || $v < 0} { set bad 1 }
+                }
+                if {$bad} {
+                    ::lithe::cmdargs::lithe_error 1407 "$cmd $name $key '$r': index_$ix has [expr {$m + 1}] ind[expr {$m ? "ices" : "ex"}]: give it one count >= 0[expr {$m > 1 ? ", or $m counts >= 0, one per interval" : ""}]"
+                }
+            } elseif {![string is integer -strict $n] || $n < 0} {
+                set ok 0
+            }
+        }
+    }
+    if {!$ok} {
         ::lithe::cmdargs::lithe_error 1405 "$cmd $name $key '$r': give two counts {n1 n2} >= 0"
     }
     return $r
@@ -261,6 +282,11 @@ proc characterize {args} {
     lithe::char::characterize
     array set s [lithe::runner::stats]
     lithe::commands::log "characterize: $s(decks) deck(s), $s(hits) from cache, $s(runs) ngspice run(s) ([format %.0f [expr {$s(run_ms) / 1000.0}]] core-s)[expr {$s(bad_entries) ? ", $s(bad_entries) bad cache entr[expr {$s(bad_entries) == 1 ? "y" : "ies"}] moved aside and rerun" : ""}]"
+    dict for {tag c} [lithe::runner::costs] {
+        if {[string match "characterize: *" $tag]} {
+            lithe::commands::log [format "%s: %d run(s), %.1f core-s" $tag [dict get $c runs] [expr {[dict get $c ms] / 1000.0}]]
+        }
+    }
 }
 
 ::lithe::cmdargs::define_cmd_args write_liberty {-dir dir}

@@ -135,29 +135,3 @@ proc lithe::deck::ramp_at {edge level t50 tramp} {
     set start [expr {$t50 - $f * $tramp}]
     return [list $start [expr {$start + $tramp}]]
 }
-
-# The state of a latch set by the circuit, not by .ic: the deck starts
-# transparent (the enable at its active level, data at old: the operating
-# point is unique), the enable closes at prelude(close), then data moves to
-# new at prelude(data) while the latch holds old; measured edges start at
-# prelude(ready) or later.  Edges of the prelude last prelude(edge); each
-# is followed by 2 ns to settle: a node inside the keeper's stack still
-# drifts after the latch closes, and moves the opening delay by 0.4 ps
-# (0.13%, more than the verifier's 0.1%) 0.6 ns after it at 25 C, and by
-# 0.14% still 1 ns after it at 150 C; by nothing more after 2 ns.
-# -> dict enable {t v ...} data {t v ...} ready t (ns).
-namespace eval lithe::deck {
-    variable prelude
-    array set prelude {close 0.1 data 2.1 ready 4.1 edge 0.02}
-}
-proc lithe::deck::latch_prelude {vdd active old new} {
-    variable prelude
-    set on [expr {$active ? $vdd : 0.0}]
-    set off [expr {$active ? 0.0 : $vdd}]
-    set vo [expr {$old ? $vdd : 0.0}]
-    set vn [expr {$new ? $vdd : 0.0}]
-    return [dict create \
-        enable [list 0 $on $prelude(close) $on [expr {$prelude(close) + $prelude(edge)}] $off] \
-        data [list 0 $vo $prelude(data) $vo [expr {$prelude(data) + $prelude(edge)}] $vn] \
-        ready $prelude(ready)]
-}

@@ -19,8 +19,10 @@ namespace eval lithe::delaytab {
 }
 
 # The decks of arcs on the cell's grid, every point checked against the
-# cell's limits first; row_deck: command prefix called with ctx arc i1
-# slew lim units -> {deck measures}.  -> {decks state}.
+# cell's limits first; row_deck: command prefix called with ctx arc ai i1
+# slew lim units -> a list of {deck measures ?starts?} (a row may take
+# more than one deck; starts: the checks of the transients' starting
+# levels, lithe::latchstate).  -> {decks state}.
 proc lithe::delaytab::plan {ctx state arcs row_deck} {
     if {[dict exists $state outputs] || ![llength $arcs]} { return [list {} $state] }
     set cellname [dict get $ctx cell]
@@ -40,9 +42,12 @@ proc lithe::delaytab::plan {ctx state arcs row_deck} {
                 lithe::limits::check_point $cellname "[dict get $arc related_pin]->[dict get $arc pin]" $i1 $i2 $slew $load $lim
                 incr i2
             }
-            lassign [{*}$row_deck $ctx $arc $i1 $slew $lim $units] d ms
-            lappend decks $d
-            dict set state measures [dict get $d id] [list $ai $ms]
+            foreach r [{*}$row_deck $ctx $arc $ai $i1 $slew $lim $units] {
+                lassign $r d ms starts
+                lappend decks $d
+                dict set state measures [dict get $d id] [list $ai $ms]
+                if {[llength $starts]} { dict set state starts [dict get $d id] $starts }
+            }
             incr i1
         }
         incr ai

@@ -158,12 +158,19 @@ proc lithe::design::pins {kitcell direction} {
     return $out
 }
 
-# Refine a sorted index list: n points inserted into every interval,
-# geometric (the kit's indices are geometric), arithmetic where an end is 0.
+# Refine a sorted index list: n points inserted into every interval, or,
+# n a list of counts (one per interval, as set_grid checks it), n_i into
+# interval i; geometric (the kit's indices are geometric), arithmetic
+# where an end is 0.
 proc lithe::design::refine {indices n} {
-    if {$n <= 0 || [llength $indices] < 2} { return $indices }
+    if {[llength $n] > 1} {
+        set counts $n
+    } else {
+        if {$n <= 0 || [llength $indices] < 2} { return $indices }
+        set counts [lrepeat [expr {[llength $indices] - 1}] $n]
+    }
     set out [list [lindex $indices 0]]
-    foreach a [lrange $indices 0 end-1] b [lrange $indices 1 end] {
+    foreach a [lrange $indices 0 end-1] b [lrange $indices 1 end] n $counts {
         for {set k 1} {$k <= $n} {incr k} {
             set f [expr {double($k) / ($n + 1)}]
             if {$a > 0 && $b > 0} {
@@ -213,6 +220,20 @@ proc lithe::design::enable_level {cellname kitcell} {
     lithe_error 1308 "cell $cellname: the latch's enable \"$en\" is not a single pin; LITHE times latches enabled by one pin"
 }
 
+# The latch's pins: dict data_in enable active (1 for an enable active
+# high) output (the pin whose function holds the state, "" if none); the
+# kit cell must have a latch group.
+proc lithe::design::latch_pins {cellname kitcell} {
+    set l [latch $kitcell]
+    lassign [enable_level $cellname $kitcell] en active
+    set output {}
+    foreach o [pins $kitcell output] {
+        set f [lithe::liberty::attr [lithe::liberty::group $kitcell pin $o] function]
+        if {[regexp "\\m[dict get $l state]\\M|\\m[dict get $l state_n]\\M" $f]} { set output $o; break }
+    }
+    return [dict create data_in [dict get $l data_in] enable $en active $active output $output]
+}
+
 # A sequential arc of a latch cell, checked against the kit's latch group:
 #   rising_edge/falling_edge  enable -> output, on the edge that opens it
 #   setup_*/hold_*            data_in against the edge that closes it
@@ -225,12 +246,10 @@ proc lithe::design::make_seq_arc {cellname kitcell related_pin pin type} {
     if {$l eq {}} {
         lithe_error 1309 "define_arc $cellname $name -timing_type $type: the kit's Liberty gives the cell no latch group; $type arcs need one"
     }
-    lassign [enable_level $cellname $kitcell] en active
-    set output {}
-    foreach o [pins $kitcell output] {
-        set f [lithe::liberty::attr [lithe::liberty::group $kitcell pin $o] function]
-        if {[regexp "\\m[dict get $l state]\\M|\\m[dict get $l state_n]\\M" $f]} { set output $o; break }
-    }
+    set lp [latch_pins $cellname $kitcell]
+    set en [dict get $lp enable]
+    set active [dict get $lp active]
+    set output [dict get $lp output]
     set open [expr {$active ? "rising" : "falling"}]
     set close [expr {$active ? "falling" : "rising"}]
     set d [dict get $l data_in]

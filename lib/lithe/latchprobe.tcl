@@ -16,6 +16,7 @@ package require lithe::limits
 package require lithe::design
 package require lithe::bisect
 package require lithe::spec
+package require lithe::latchstate
 
 namespace eval lithe::latchprobe {
     namespace import ::lithe::cmdargs::lithe_error
@@ -23,6 +24,9 @@ namespace eval lithe::latchprobe {
     variable settle [expr {[lithe::spec::get criterion latch settle] / 1e-9}]
     variable pushout [lithe::spec::get criterion latch pushout]
     variable band [lithe::spec::get criterion latch band]
+    # probes planned and rounds run since load (the benchmark's counts)
+    variable planned 0
+    variable rounds_run 0
     # largest time step of a probe (ngspice's truncation-error control
     # takes smaller ones on the edges); doc/latch-criterion.md compares the
     # results with 1 ps runs
@@ -41,7 +45,8 @@ proc lithe::latchprobe::criterion {} {
         "setup: the latch keeps the new data (output within $b% of VDD of it ${settle} ns after the last edge) and the data -> output delay is at most $pct% above the relaxed run's;" \
         "hold: the output never moves more than $b% of VDD from the old value;" \
         "min_pulse_width: the pulse lets new data through within the setup criterion (enable -> output delay);" \
-        "each the smallest passing value found by bisection (lithe::bisect, by count), the passing end written;" \
+        "each the smallest passing value found by bisection (lithe::bisect, by count) to 1/2^[set lithe::bisect::iterations] of its full bracket, the entries at even positions from the full bracket and the others from around their neighbours', the passing end written;" \
+        "the pulse-width runs start with the latch settled (data held long before the pulse: the DC operating point);" \
         "load on the output: the grid's smallest index_2"] " "]
 }
 
@@ -65,68 +70,188 @@ proc lithe::latchprobe::settled {name output t what} {
     return [lithe::measure::find_at $name v($output) [expr {$t * 1e-9}] 1.0 $what]
 }
 
-# The rounds of a procedure's bisections, one per plan step.  state holds
-# items (each with ai, the arc's index in arcs, b, its lithe::bisect
-# record, and ref, the relaxed run's delay), round, and the outputs and
-# where of the last round; steps names the procedure's own:
-#   probe ctx arc item value tag        -> a probe (see deck)
+# The rounds of a procedure's searches, one per plan step.  state holds
+# items, round, and the outputs and where of the last round; steps names
+# the procedure's own:
+#   probe ctx arc item value tag state  -> a probe (see deck)
 #   outcome ctx arc item tag state ref  -> {pass delay}
 #   describe ctx arc item               -> cell, arc, point, temperature
-# Round 0 runs both ends of every bracket (the passing end also the relaxed
-# run: its delay is ref) and checks that they bracket; each later round
-# runs every midpoint.  -> {decks state}, no decks once every bisection has
-# its count.
+#   decks ctx arc kind round probes     -> {decks where} (optional: this
+#                                          file's decks by default)
+# An item is one table entry: ai (the arc's index in arcs), table (what
+# names its table among the procedure's), pos (its indices in the table),
+# b (its lithe::bisect record, the full bracket: hi the relaxed run),
+# needs_ref (1 where the criterion compares a delay with the relaxed
+# run's), ref (that delay).
+#
+# The entries at even positions in every index (the corners of a table
+# and every other entry between) are searched from the full bracket: the
+# first round runs both ends (the passing end also the relaxed run),
+# then one midpoint a round.  Once every one of a table's is done, each
+# other entry starts from a bracket around its neighbours' mean
+# (lithe::bisect::predict: the entries at even positions next to it, in
+# the one or two indices where its position is odd), with the relaxed run
+# where its criterion needs one; where that bracket's upper end fails it
+# falls back to its upper end and the relaxed end, where its lower end
+# passes to the full bracket's lower end and that end; then midpoints.
+# Every search halves until its bracket is no wider than the full
+# bracket's width over 2^iterations (lithe::bisect), as fine as from the
+# full bracket alone.  -> {decks state}, no decks once every search is
+# done.
 proc lithe::latchprobe::rounds {ctx arcs state steps} {
     set round [dict get $state round]
+    set items [dict get $state items]
     if {[dict exists $state outputs]} {
-        # the outputs of the last round move every bisection on
-        set items {}
         set k 0
-        foreach it [dict get $state items] {
-            set arc [lindex $arcs [dict get $it ai]]
-            set b [dict get $it b]
-            if {$round == 0} {
-                lassign [{*}[dict get $steps outcome] $ctx $arc $it p${k}_hi $state {}] hi_pass ref
-                dict set it ref $ref
-                lassign [{*}[dict get $steps outcome] $ctx $arc $it p${k}_lo $state $ref] lo_pass
-                set b [lithe::bisect::bracket $b $hi_pass $lo_pass [{*}[dict get $steps describe] $ctx $arc $it]]
-            } else {
-                lassign [{*}[dict get $steps outcome] $ctx $arc $it p${k}_mid $state [dict get $it ref]] pass
-                set b [lithe::bisect::narrow $b $pass]
+        foreach it $items {
+            foreach tag [dict get $it pending] {
+                if {[dict exists $state starts $tag]} {
+                    lassign [output $state $tag] raw values
+                    lithe::latchstate::check_start $ctx [dict get $state starts $tag] $values $raw
+                }
             }
-            dict set it b $b
-            lappend items $it
+            if {[llength [dict get $it pending]]} {
+                lset items $k [advance $ctx [lindex $arcs [dict get $it ai]] $it $state $steps]
+            }
             incr k
         }
-        dict set state items $items
         dict set state round [incr round]
         dict unset state outputs
-        if {[lithe::bisect::done [dict get [lindex $items 0] b]]} { return [list {} $state] }
+        variable rounds_run
+        set rounds_run [expr {max($rounds_run, $round)}]
     }
+    set items [start_predicted $items]
     # the next round's probes, per arc; where each one's output will be
     set per {}
     set k 0
-    foreach it [dict get $state items] {
+    foreach it $items {
         set arc [lindex $arcs [dict get $it ai]]
-        set b [dict get $it b]
-        set probe [dict get $steps probe]
-        if {$round == 0} {
-            dict lappend per [dict get $it ai] [{*}$probe $ctx $arc $it [dict get $b hi] p${k}_hi] \
-                [{*}$probe $ctx $arc $it [dict get $b lo] p${k}_lo]
-        } else {
-            dict lappend per [dict get $it ai] [{*}$probe $ctx $arc $it [lithe::bisect::mid $b] p${k}_mid]
+        set want [wanted $it]
+        set pending {}
+        foreach {role x} $want {
+            incr [namespace current]::planned
+            set tag p${k}_$role
+            dict lappend per [dict get $it ai] [{*}[dict get $steps probe] $ctx $arc $it $x $tag $state]
+            lappend pending $tag
         }
+        dict set it pending $pending
+        lset items $k $it
         incr k
     }
+    dict set state items $items
     set out {}
     dict set state where {}
+    dict set state starts {}
     dict for {ai probes} $per {
+        foreach p $probes {
+            if {[dict exists $p starts]} { dict set state starts [dict get $p tag] [dict get $p starts] }
+        }
         set arc [lindex $arcs $ai]
-        lassign [decks $ctx $arc [dict get $arc timing_type] $round $probes] d w
+        set deckstep [expr {[dict exists $steps decks] ? [dict get $steps decks] : "[namespace current]::decks"}]
+        lassign [{*}$deckstep $ctx $arc [dict get $arc timing_type] $round $probes] d w
         lappend out {*}$d
         dict set state where [dict merge [dict get $state where] $w]
     }
     return [list $out $state]
+}
+
+# An item's probes of the next round by its step: {role value ...}.
+proc lithe::latchprobe::wanted {it} {
+    set b [dict get $it b]
+    switch -- [dict get $it step] {
+        ends { return [list hi [dict get $b hi] lo [dict get $b lo]] }
+        start {
+            set out [list phi [dict get $it near hi] plo [dict get $it near lo]]
+            if {[dict get $it needs_ref]} { lappend out rel [dict get $b hi] }
+            return $out
+        }
+        hi { return [list hi [dict get $b hi]] }
+        lo { return [list lo [dict get $b lo]] }
+        mid { return [list mid [lithe::bisect::mid $b]] }
+        default { return {} }
+    }
+}
+
+# Move one search on by its last round's probes.
+proc lithe::latchprobe::advance {ctx arc it state steps} {
+    set outcome [dict get $steps outcome]
+    set what [{*}[dict get $steps describe] $ctx $arc $it]
+    set tags {}
+    foreach t [dict get $it pending] { dict set tags [lindex [split $t _] end] $t }
+    set b [dict get $it b]
+    switch -- [dict get $it step] {
+        ends {
+            lassign [{*}$outcome $ctx $arc $it [dict get $tags hi] $state {}] hi_pass ref
+            dict set it ref $ref
+            lassign [{*}$outcome $ctx $arc $it [dict get $tags lo] $state $ref] lo_pass
+            set b [lithe::bisect::bracket $b $hi_pass $lo_pass $what]
+            dict set it step mid
+        }
+        start {
+            if {[dict get $it needs_ref]} {
+                lassign [{*}$outcome $ctx $arc $it [dict get $tags rel] $state {}] rel_pass ref
+                lithe::bisect::bracket $b $rel_pass 0 $what
+                dict set it ref $ref
+            }
+            lassign [{*}$outcome $ctx $arc $it [dict get $tags phi] $state [dict get $it ref]] phi_pass
+            lassign [{*}$outcome $ctx $arc $it [dict get $tags plo] $state [dict get $it ref]] plo_pass
+            lassign [lithe::bisect::around $b [dict get $it near] $phi_pass $plo_pass [dict get $it needs_ref] $what] b step
+            dict set it step $step
+        }
+        hi {
+            # the relaxed end, where the bracket around the neighbours'
+            # mean failed at its upper end
+            lassign [{*}$outcome $ctx $arc $it [dict get $tags hi] $state {}] hi_pass ref
+            dict set it ref $ref
+            set b [lithe::bisect::bracket $b $hi_pass 0 $what]
+            dict set it step mid
+        }
+        lo {
+            lassign [{*}$outcome $ctx $arc $it [dict get $tags lo] $state [dict get $it ref]] lo_pass
+            set b [lithe::bisect::bracket $b 1 $lo_pass $what]
+            dict set it step mid
+        }
+        mid {
+            lassign [{*}$outcome $ctx $arc $it [dict get $tags mid] $state [dict get $it ref]] pass
+            set b [lithe::bisect::narrow $b $pass]
+        }
+    }
+    if {[dict get $it step] eq "mid" && [lithe::bisect::done $b]} { dict set it step done }
+    dict set it b $b
+    return $it
+}
+
+# The searches that wait for their neighbours start once every entry at
+# even positions of their table is done.
+proc lithe::latchprobe::start_predicted {items} {
+    set open {}
+    set result {}
+    foreach it $items {
+        if {[dict get $it step] ne "wait"} {
+            if {[dict get $it step] ne "done"} { dict set open [dict get $it table] 1 }
+            dict set result [dict get $it table] [dict get $it pos] [lithe::bisect::result [dict get $it b]]
+        }
+    }
+    set out {}
+    foreach it $items {
+        if {[dict get $it step] eq "wait" && ![dict exists $open [dict get $it table]]} {
+            set near [lithe::bisect::predict [dict get $result [dict get $it table]] [dict get $it pos] [dict get $it b]]
+            dict set it near $near
+            dict set it step start
+        }
+        lappend out $it
+    }
+    return $out
+}
+
+# An item's search for an entry at pos (its indices in the table):
+# searched from the full bracket {lo hi} where every index is even, else
+# waiting for its neighbours.
+proc lithe::latchprobe::item {fields table pos lo hi needs_ref} {
+    set even 1
+    foreach i $pos { if {$i % 2} { set even 0 } }
+    return [dict merge $fields [dict create table $table pos $pos b [lithe::bisect::new $lo $hi] \
+        needs_ref $needs_ref ref {} pending {} step [expr {$even ? "ends" : "wait"}]]]
 }
 
 # The raw output and parsed values of the deck that held a probe.
@@ -136,24 +261,31 @@ proc lithe::latchprobe::output {state tag} {
 }
 
 # The decks of an arc's round: its probes in as few decks as the cap on
-# transient time points allows (lithe::limits).  -> {decks where}: deck dicts, and tag -> id
-# of the deck that holds the probe.
+# transient time points allows (lithe::limits), those that start from a
+# .nodeset (the state they start in) apart from the others.  -> {decks
+# where}: deck dicts, and tag -> id of the deck that holds the probe.
 proc lithe::latchprobe::decks {ctx arc kind round probes} {
-    set parts {}
-    set cur {}
-    set n 0.0
-    set step [lithe::limits::spice_number $lithe::deck::tstep]
+    set bystate {}
     foreach p $probes {
-        set np [expr {([dict get $p tstop] + 0.05) * 1e-9 / $step}]
-        if {[llength $cur] && $n + $np > $lithe::limits::max_tran_points} {
-            lappend parts $cur
-            set cur {}
-            set n 0.0
-        }
-        lappend cur $p
-        set n [expr {$n + $np}]
+        dict lappend bystate [expr {[dict exists $p nodeset] ? [dict get $p nodeset] : ""}] $p
     }
-    lappend parts $cur
+    set parts {}
+    set step [lithe::limits::spice_number $lithe::deck::tstep]
+    dict for {ns group} $bystate {
+        set cur {}
+        set n 0.0
+        foreach p $group {
+            set np [expr {([dict get $p tstop] + 0.05) * 1e-9 / $step}]
+            if {[llength $cur] && $n + $np > $lithe::limits::max_tran_points} {
+                lappend parts $cur
+                set cur {}
+                set n 0.0
+            }
+            lappend cur $p
+            set n [expr {$n + $np}]
+        }
+        lappend parts $cur
+    }
     set decks {}
     set where {}
     set k 0
@@ -168,7 +300,9 @@ proc lithe::latchprobe::decks {ctx arc kind round probes} {
 
 # A probe: dict tag note data_pwl enable_pwl tstop (ns: the run stops just
 # after it) measures optional (measure objects; optional ones may find
-# nothing).  -> deck dict id text.
+# nothing), and for a probe that starts from a stored value, nodeset (the
+# deck's .nodeset line) and starts (lithe::latchstate::start).  -> deck
+# dict id text.
 proc lithe::latchprobe::deck {ctx arc kind round part probes} {
     variable tmax
     set def [dict get $ctx def]
@@ -205,6 +339,7 @@ proc lithe::latchprobe::deck {ctx arc kind round part probes} {
         DATA [dict get $l data_in] ENABLE [dict get $l enable] OUTPUT [dict get $l output] \
         PORTS [join [dict get $net ports]] SUBCKT [dict get $net subckt] \
         LOAD [lithe::deck::num [expr {[load $ctx] * [dict get $units cap]}]] \
+        NODESET [expr {[dict exists [lindex $probes 0] nodeset] ? [dict get [lindex $probes 0] nodeset] : "* no .nodeset: the probes start transparent, a unique operating point"}] \
         PROBES [join $blocks \n]]]
     set id "[dict get $ctx cell]/[dict get $arc related_pin]->[dict get $arc pin]/[dict get $arc timing_type]/[dict get $net mode]/[lithe::cond::key $cond]/round$round/part$part"
     return [dict create id $id text $text]

@@ -24,6 +24,9 @@ namespace eval lithe::runner {
     variable version ""
     variable jobs 0
     variable engine local
+    # tag -> {runs N ms N}: the ngspice runs of each procedure or check
+    # (the caller's tags), for the benchmark's profile
+    variable costs {}
 }
 
 proc lithe::runner::jobs {} {
@@ -67,6 +70,15 @@ proc lithe::runner::stats {} {
     return [array get stats]
 }
 
+proc lithe::runner::costs {} {
+    variable costs
+    return $costs
+}
+
+proc lithe::runner::reset_costs {} {
+    variable costs {}
+}
+
 # Keep what the measures need: meas results, failures and errors.
 # ngspice's progress line ("Reference value : ...") ends in a carriage
 # return, not a newline, and would glue itself to the next line: it counts
@@ -81,14 +93,15 @@ proc lithe::runner::filter_output {text} {
     return "[join $keep \n]\n"
 }
 
-# decks: list of {id text}; label names the step in progress lines.
+# decks: list of {id text}; label names the step in progress lines; tags
+# (id -> tag, optional) charges each deck's run to its tag in costs.
 # Returns a dict id -> filtered ngspice output.  A deck whose run fails is
 # not cached; after every other deck has finished (and been cached) error
 # 4103 names the failed ones and where their decks are kept.  An output
 # lacking a declared measure is returned but not cached: the step that reads
 # it names the measure (error 4201).  Progress goes to stderr, one line per
 # batch of finished decks.
-proc lithe::runner::run {decks {label run}} {
+proc lithe::runner::run {decks {label run} {tags {}}} {
     variable stats
     variable engine
     variable progress
@@ -114,7 +127,7 @@ proc lithe::runner::run {decks {label run}} {
             incr stats(hits)
             dict set results $id $out
         } else {
-            set pending($id) [list $key $measures]
+            set pending($id) [list $key $measures [expr {[dict exists $tags $id] ? [dict get $tags $id] : $label}]]
             lappend queue [list $id $text]
         }
     }
@@ -141,10 +154,15 @@ proc lithe::runner::on_done {id status output dir ms} {
     variable stats
     variable progress
     variable pending
-    lassign $pending($id) key measures
+    variable costs
+    lassign $pending($id) key measures tag
     unset pending($id)
     incr stats(runs)
     incr stats(run_ms) $ms
+    dict update costs $tag c {
+        dict incr c runs
+        dict incr c ms $ms
+    }
     set kept [filter_output $output]
     set why ""
     if {!$status} {

@@ -10,10 +10,11 @@ package require lithe_verify::vdeck_delay
 namespace eval lithe_verify::delays {}
 
 # The decks of one arc: rows of points of a set (its tag's prefix), each
-# deck id verify/LIBRARY/CELL/ARC/MODE/SET<row>.  exact 1: every step at
-# most 1 ps (a table entry is checked to 0.1%); 0: steps that follow the
-# output (lithe_verify::vdeck::step_from_table).  -> {jobs meta}, meta id
-# -> {libpath cell ai mode plan}.
+# deck id verify/LIBRARY/CELL/ARC/MODE/SET<row> (an arc from a latch's
+# enable: one per stored value, .../SET<row>/stored<0|1>).  exact 1: every
+# step at most 1 ps (a table entry is checked to 0.1%); 0: steps that
+# follow the output (lithe_verify::vdeck::step_from_table).  -> {jobs
+# meta}, meta id -> {libpath cell ai mode plan}.
 proc lithe_verify::delays::jobs {V info cellname ai arc mode set rows exact} {
     set tag [file rootname [file tail [dict get $info path]]]
     set net [dict get $V cells $cellname nets $mode]
@@ -22,10 +23,12 @@ proc lithe_verify::delays::jobs {V info cellname ai arc mode set rows exact} {
     set meta {}
     set r 0
     foreach row $rows {
-        lassign [lithe_verify::vdeck_delay::delay_deck $info $cellname $arc $net $models [dict get $V options] $row $exact] text plan
-        set id "verify/$tag/$cellname/[lithe_verify::libinfo::arc_name $arc]/$mode/$set$r"
-        lappend jobs [list $id $text]
-        dict set meta $id [list [dict get $info path] $cellname $ai $mode $plan]
+        foreach d [lithe_verify::vdeck_delay::delay_deck $info $cellname $arc $net $models [dict get $V options] $row $exact] {
+            lassign $d part text plan
+            set id "verify/$tag/$cellname/[lithe_verify::libinfo::arc_name $arc]/$mode/$set$r[expr {$part ne "" ? "/$part" : ""}]"
+            lappend jobs [list $id $text]
+            dict set meta $id [list [dict get $info path] $cellname $ai $mode $plan]
+        }
         incr r
     }
     return [list $jobs $meta]
@@ -44,7 +47,12 @@ proc lithe_verify::delays::collect {V infos meta outs} {
         set arc [lindex [dict get $info cells $cellname arcs] $ai]
         set vals [lithe::measure::parse [dict get $outs $id]]
         set key [expr {$mode eq [dict get $V cells $cellname mode] ? "delay" : "delay-$mode"}]
+        # a point's quantities may come from several decks (a latch's
+        # stored values)
         dict for {t qv} [lithe_verify::vdeck_delay::delay_results $info $cellname $arc $plan $vals] {
+            if {[dict exists $out $lp $key $cellname $ai $t]} {
+                set qv [dict merge [dict get $out $lp $key $cellname $ai $t] $qv]
+            }
             dict set out $lp $key $cellname $ai $t $qv
         }
     }

@@ -14,11 +14,8 @@ package require lithe_verify::table
 
 namespace eval lithe_verify::latchstim {
     namespace import ::lithe::cmdargs::lithe_error
-    # first edge of a probe (s); the gap between the preparing edges of a
-    # pulse-width probe (gaps of 1 and 2 ns give the same delays within
-    # 0.1 ps, 0.3 ns within 0.4 ps: extracted latch, 25 C, transition 0.01)
+    # first edge of a probe (s)
     variable t0 100e-12
-    variable prep 1e-9
     variable kinds {setup_falling setup hold_falling hold min_pulse_width mpw}
     namespace export kind arc_name quantity latch entries slews point_tag unseen_points ramp at_in edge setup_hold_stim mpw_stim g
 }
@@ -206,26 +203,20 @@ proc lithe_verify::latchstim::setup_hold_stim {info kind V sc sd x role} {
         note "$note; enable falls with transition [g $sc], D [expr {$V ? "rises" : "falls"}] with [g $sd]"]
 }
 
-# Min pulse width: transparent with D at !V, the enable falls (the
-# fastest transition of the table), D moves to V, then the enable pulses
-# high for w between its crossings, both edges with transition slew.  role
-# relaxed: the pulse falls `settle` after its rising ramp ends.  Pulses
-# narrower than their ramps are clipped where the two ramps meet.
-proc lithe_verify::latchstim::mpw_stim {info V slew fast w role} {
+# Min pulse width: the latch closed, storing !V with D at V from t=0 (the
+# settled state, set by .ic on the loop nodes: probes::decks), then the
+# enable pulses high for w between its crossings, both edges with
+# transition slew.  role relaxed: the pulse falls `settle` after its rising
+# ramp ends.  Pulses narrower than their ramps are clipped where the two
+# ramps meet.
+proc lithe_verify::latchstim::mpw_stim {info V slew w role} {
     variable t0
     set settle $lithe_verify::gates::settle
-    variable prep
     set ts [dict get $info units time]
     set vdd [dict get $info vdd]
-    set de [edge $V]
-    set rcf [ramp $info fall $fast]
-    set rdf [ramp $info $de $fast]
     set rr [ramp $info rise $slew]
     set rf [ramp $info fall $slew]
-    set c1 [expr {$t0 + $rcf}]
-    set d0 [expr {$c1 + $prep}]
-    set d1 [expr {$d0 + $rdf}]
-    set a [expr {$d1 + $prep}]
+    set a $t0
     set tr [expr {$a + $rr * [at_in $info rise]}]
     if {$role eq "relaxed"} {
         set f0 [expr {$a + $rr + $settle}]
@@ -234,18 +225,18 @@ proc lithe_verify::latchstim::mpw_stim {info V slew fast w role} {
         set f0 [expr {$tr + $w * $ts - $rf * [at_in $info fall]}]
         set note "min_pulse_width [g $w] ($role)"
     }
-    set en [list 0 $vdd $t0 $vdd $c1 0]
+    set en [list 0 0 $a 0]
     if {$a + $rr < $f0} {
-        lappend en $a 0 [expr {$a + $rr}] $vdd $f0 $vdd [expr {$f0 + $rf}] 0
+        lappend en [expr {$a + $rr}] $vdd $f0 $vdd [expr {$f0 + $rf}] 0
     } else {
         # the rising and the falling line meet at tp
         set tp [expr {(1.0 + $a / $rr + $f0 / $rf) / (1.0 / $rr + 1.0 / $rf)}]
         if {$tp > $a} {
-            lappend en $a 0 $tp [expr {$vdd * ($tp - $a) / $rr}] [expr {$f0 + $rf}] 0
+            lappend en $tp [expr {$vdd * ($tp - $a) / $rr}] [expr {$f0 + $rf}] 0
         }
     }
-    lassign [expr {$V ? [list 0 $vdd] : [list $vdd 0]}] v0 v1
-    return [dict create en $en d [list 0 $v0 $d0 $v0 $d1 $v1] tref $tr from $t0 \
+    set v1 [expr {$V ? $vdd : 0.0}]
+    return [dict create en $en d [list 0 $v1 1 $v1] tref $tr from $t0 \
         settle [expr {max($f0 + $rf, $a + $rr) + $settle}] \
-        note "$note; transition [g $slew], D [expr {$V ? "rises" : "falls"}] while closed"]
+        note "$note; transition [g $slew], D at [expr {$V ? 1 : 0}], the latch storing [expr {$V ? 0 : 1}]"]
 }

@@ -9,6 +9,7 @@ package require lithe::template
 package require lithe::measure
 package require lithe_verify::gates
 package require lithe_verify::latchstim
+package require lithe_verify::loops
 package require lithe_verify::vdeck
 
 namespace eval lithe_verify::probes {
@@ -61,7 +62,6 @@ proc lithe_verify::probes::plan_points {info cellname con L kind prefix points p
     set margin_floor $lithe_verify::gates::margin_floor
     upvar 1 $probesvar probes
     set floor [expr {$margin_floor / [dict get $info units time]}]
-    set fast [tcl::mathfunc::min {*}[dict get $con index_1]]
     set out {}
     set relaxed {}
     set k 0
@@ -88,13 +88,13 @@ proc lithe_verify::probes::plan_points {info cellname con L kind prefix points p
                         set rname $prefix$k
                         incr k
                         dict set relaxed $rk $rname
-                        dict set probes $rname [probe $info $kind $V $s1 $s2 $fast 0 relaxed $L ""]
+                        dict set probes $rname [probe $info $kind $V $s1 $s2 0 relaxed $L ""]
                     }
                     set rname [dict get $relaxed $rk]
                 }
                 set name $prefix$k
                 incr k
-                dict set probes $name [probe $info $kind $V $s1 $s2 $fast [dict get $p $role] $role $L $rname]
+                dict set probes $name [probe $info $kind $V $s1 $s2 [dict get $p $role] $role $L $rname]
                 lappend names $name
             }
             dict set runs $role $names
@@ -106,20 +106,27 @@ proc lithe_verify::probes::plan_points {info cellname con L kind prefix points p
 }
 
 # One probe: its stimulus, Q's level it must reach (target, for setup and
-# pulse width) or keep (held, for hold), and its relaxed run.
-proc lithe_verify::probes::probe {info kind V s1 s2 fast x role L rname} {
+# pulse width) or keep (held, for hold, and Q's level when the probe's
+# first edge starts), and its relaxed run.  Every probe starts with the
+# latch holding !V: setup and hold transparent with D at !V (a unique
+# operating point), pulse width closed with D at V and the stored value set
+# by .ic (key ic 1).
+proc lithe_verify::probes::probe {info kind V s1 s2 x role L rname} {
     if {$kind eq "mpw"} {
-        set stim [mpw_stim $info $V $s1 $fast $x $role]
+        set stim [mpw_stim $info $V $s1 $x $role]
     } else {
         set stim [setup_hold_stim $info $kind $V $s1 $s2 $x $role]
     }
     set vdd [dict get $info vdd]
-    return [dict create kind $kind V $V role $role stim $stim relaxed $rname \
+    return [dict create kind $kind V $V role $role stim $stim relaxed $rname ic [expr {$kind eq "mpw"}] \
         target [expr {[dict get $L qlevel $V] * $vdd}] held [expr {[dict get $L qlevel [expr {!$V}]] * $vdd}]]
 }
 
-# The probe's block of a deck, and its transient time points.
-proc lithe_verify::probes::probe_block {info L name p} {
+# The probe's block of a deck, and its transient time points.  Its
+# starting level is read when its first edge starts: Q and the latch's
+# loop nodes (loops, as lithe_verify::loops::prepare gives them) at the
+# levels of the stored !V.
+proc lithe_verify::probes::probe_block {info L loops name p} {
     set vdd [dict get $info vdd]
     set thr [dict get $info thr]
     set s [dict get $p stim]
@@ -129,7 +136,8 @@ proc lithe_verify::probes::probe_block {info L name p} {
     set gv [expr {($dir eq "rise" ? 2 : -2) * $vdd}]
     set tstop [expr {$end + 10e-12}]
     variable tmax
-    set text [fill check_latch_probe.sp [dict create TAG $name NOTE [dict get $s note] \
+    lassign [lithe_verify::loops::measures $loops [expr {![dict get $p V]}] $vdd $name [dict get $s from]] lmeas
+    set text [fill check_latch_probe.sp [dict create TAG $name NOTE [dict get $s note] LOOP_MEASURES $lmeas \
         ENABLE_PWL [join [lmap v [dict get $s en] {g $v}]] DATA_PWL [join [lmap v [dict get $s d] {g $v}]] \
         GUARD_PWL [join [lmap v [list 0 0 [expr {$end + 2e-12}] 0 [expr {$end + 3e-12}] $gv] {g $v}]] \
         TSTEP 1p TSTOP [g [expr {$tstop + 50e-12}]] TMAX $tmax TSHORT [g $tstop] N $name VM [g [expr {$vdd * [dict get $thr out_$dir]}]] DIR $dir \
@@ -138,26 +146,44 @@ proc lithe_verify::probes::probe_block {info L name p} {
 }
 
 # The decks of one set of probes of a constraint arc (the names given, in
-# order): as few as the verifier's cap on time points allows
+# order), apart by starting state: those that start closed by the value
+# the latch stores (the decks' .ic differ), the others together; each set
+# in as few decks as the verifier's cap on time points allows
 # (lithe_verify::vdeck::max_points).
-proc lithe_verify::probes::decks {info cellname con L net models options plan names} {
-    set blocks {}
-    set n 0
-    set parts {}
+proc lithe_verify::probes::decks {info cellname con L loops net models options plan names} {
+    set vdd [dict get $info vdd]
+    set groups {}
     foreach name $names {
-        lassign [probe_block $info $L $name [dict get $plan probes $name]] text pts
-        if {[llength $blocks] && $n + $pts > $lithe_verify::gates::max_points} {
-            lappend parts $blocks
-            set blocks {}
-            set n 0
-        }
-        lappend blocks $text
-        set n [expr {$n + $pts}]
+        set p [dict get $plan probes $name]
+        dict lappend groups [expr {[dict get $p ic] ? ![dict get $p V] : ""}] $name
     }
-    if {[llength $blocks]} { lappend parts $blocks }
+    set parts {}
+    dict for {stored members} $groups {
+        set blocks {}
+        set n 0
+        foreach name $members {
+            lassign [probe_block $info $L $loops $name [dict get $plan probes $name]] text pts
+            if {[llength $blocks] && $n + $pts > $lithe_verify::gates::max_points} {
+                lappend parts [list $stored $blocks]
+                set blocks {}
+                set n 0
+            }
+            lappend blocks $text
+            set n [expr {$n + $pts}]
+        }
+        if {[llength $blocks]} { lappend parts [list $stored $blocks] }
+    }
     set out {}
-    foreach blocks $parts {
-        set text [fill check_latch_deck.sp [dict create TIMING_TYPE [dict get $con timing_type] \
+    foreach part $parts {
+        lassign $part stored blocks
+        if {$stored eq ""} {
+            set state "Every probe starts transparent ([dict get $L enable] high: the operating point is\n* then unique) with [dict get $L data] at the value the latch is to hold first."
+            set ic ""
+        } else {
+            set state "Every probe starts from the settled state before its pulse, the data held long\n* before it: the latch closed, [dict get $L data] at [expr {!$stored}], storing $stored, the operating\n* point with the stored value chosen by .ic on the latch's loop nodes\n* ([join [dict get $loops nodes] {, }]), without uic: solved with them held at\n* their levels, then released."
+            set ic [lithe_verify::loops::ic $loops $stored $vdd]
+        }
+        set text [fill check_latch_deck.sp [dict create TIMING_TYPE [dict get $con timing_type] START $state IC $ic \
             LIBRARY [dict get $info name] CELL $cellname PIN [dict get $con pin] RELATED_PIN [dict get $con related_pin] \
             STATE [dict get $info cells $cellname latch state] DATA [dict get $L data] ENABLE [dict get $L enable] \
             TEMP [g [dict get $info temp]] NETLIST [dict get $net netlist] MODELS $models OPTIONS $options \
@@ -189,12 +215,13 @@ proc lithe_verify::probes::jobs {V infos} {
             set ci 0
             foreach con [dict get $cell constraints] {
                 set L [latch $info $cellname [dict get $con related_output_pin]]
+                set loops [lithe_verify::loops::of $net "verify [dict get $info name]: cell $cellname [dict get $con timing_type] [arc_name $con]"]
                 set plan [plan $info $cellname $con $L]
-                dict set plans $lp $cellname $ci [dict replace $plan latch $L]
+                dict set plans $lp $cellname $ci [dict replace $plan latch $L loops $loops]
                 # the entries' decks (d<k>) and the unseen points' (u<k>)
                 foreach {which dp} {entries d unseen u} {
                     set k 0
-                    foreach text [decks $info $cellname $con $L $net $models [dict get $V options] $plan [dict get $plan names $which]] {
+                    foreach text [decks $info $cellname $con $L $loops $net $models [dict get $V options] $plan [dict get $plan names $which]] {
                         set id "verify/$tag/$cellname/[dict get $con timing_type]/[arc_name $con]/$dp$k"
                         lappend jobs [list $id $text]
                         dict set cons $id [list $lp $cellname $ci]
@@ -210,8 +237,11 @@ proc lithe_verify::probes::jobs {V infos} {
 
 # The runs' values into spice (simulate's result): per library
 # constraints {cellname {ci {plan P values {probe {tq qe qmin qmax}}}}}.
-# A missing measure is error 6408; a relaxed run that does not bring the
-# output to its level, 6409 (the deck cannot judge the criterion).
+# A missing measure is error 6408; a probe that does not start from the
+# state it was built for (Q or a loop node of the latch more than 1% of
+# VDD from its level when the first edge starts), 6411; a relaxed run that
+# does not bring the output to its level, 6409 (the deck cannot judge the
+# criterion).
 proc lithe_verify::probes::collect {infos vs outs spice} {
     set level $lithe_verify::gates::level
     set byid {}
@@ -229,6 +259,21 @@ proc lithe_verify::probes::collect {infos vs outs spice} {
             dict for {ci plan} $cons {
                 set values {}
                 dict for {name p} [dict get $plan probes] {
+                    # where the probe starts: Q and the loop nodes at the
+                    # levels of the stored !V when its first edge starts
+                    set t [dict get $p stim from]
+                    lassign [lithe_verify::loops::measures [dict get $plan loops] [expr {![dict get $p V]}] $vdd $name $t] - start
+                    set start [linsert $start 0 [list ${name}_q0 [dict get $p held] [dict get $plan latch out]]]
+                    foreach l $start {
+                        lassign $l m v node
+                        if {![dict exists $raw $lp $cellname $ci $m]} {
+                            lithe_error 6412 "verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure $m of its starting level failed"
+                        }
+                        set got [dict get $raw $lp $cellname $ci $m]
+                        if {abs($got - $v) > 0.01 * $vdd} {
+                            lithe_error 6411 "verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: [expr {$node eq [dict get $plan latch out] ? "the output" : "the latch's loop node"}] $node at [format %.3f $got] V, not [format %.2f $v] V, when the first edge starts"
+                        }
+                    }
                     foreach m {tq qe qmin qmax} {
                         if {![dict exists $raw $lp $cellname $ci ${name}_$m]} {
                             lithe_error 6408 "verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure ${name}_$m failed"

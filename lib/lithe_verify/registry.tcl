@@ -37,11 +37,17 @@
 # designs); INFO a library as lithe_verify::libinfo reads it, with cond.
 package provide lithe_verify::registry 0.1
 package require lithe::cmdargs
+package require lithe::runner
 
 namespace eval lithe_verify::registry {
     namespace import ::lithe::cmdargs::lithe_error
     variable checks {}
     variable steps {prepare jobs collect judge run keys figures misses markdown faults points}
+    # check -> wall ms of its steps outside ngspice (Tcl, and the tools
+    # it runs: Magic, Netgen, OpenSTA, Yosys), each step's own time less
+    # the nested steps' and the runner's; accounted: the ms charged so far
+    variable walls {}
+    variable accounted 0
 }
 
 proc lithe_verify::registry::register {name attrs} {
@@ -87,5 +93,20 @@ proc lithe_verify::registry::attr {name key} {
 # Call a check's step with args.
 proc lithe_verify::registry::call {name step args} {
     variable checks
-    return [{*}[dict get $checks $name $step] {*}$args]
+    variable walls
+    variable accounted
+    set a0 [expr {$accounted + [dict get [lithe::runner::stats] wall_ms]}]
+    set t0 [clock milliseconds]
+    try {
+        return [{*}[dict get $checks $name $step] {*}$args]
+    } finally {
+        set own [expr {[clock milliseconds] - $t0 - ($accounted + [dict get [lithe::runner::stats] wall_ms] - $a0)}]
+        incr accounted $own
+        dict incr walls $name $own
+    }
+}
+
+proc lithe_verify::registry::walls {} {
+    variable walls
+    return $walls
 }

@@ -20,6 +20,7 @@ proc lithe_verify::rounds::run {V infos names label} {
     set jobs {}
     set plans {}
     set seen {}
+    set tags {}
     foreach name $names {
         if {![lithe_verify::registry::has $name jobs]} continue
         set p [lithe_verify::registry::call $name jobs $V $infos]
@@ -29,11 +30,12 @@ proc lithe_verify::rounds::run {V infos names label} {
                 lithe_error 6503 "verify: checks [dict get $seen $id] and $name both have a deck $id"
             }
             dict set seen $id $name
+            dict set tags $id "$label: $name"
             lappend jobs $j
         }
         dict set plans $name [dict get $p plan]
     }
-    set outs [lithe::runner::run $jobs $label]
+    set outs [lithe::runner::run $jobs $label $tags]
     set data {}
     dict for {name plan} $plans {
         if {[lithe_verify::registry::has $name collect]} {

@@ -17,14 +17,6 @@ namespace eval lithe_verify::vdeck {
     variable dir [file join [file dirname [file normalize [info script]]] templates]
     # the driver's edge starts here (s)
     variable td 50e-12
-    # a latch's preparing edges (they set its state and are not measured),
-    # rail to rail, and the time the cell is left to settle after each (s):
-    # the spec's "settled".  Measured on inputisolatch_1 (SLEEP_B->Q at
-    # 0.01 ns, 0.5 fF): cell_fall is 0.15% shorter when the latch opens
-    # 0.64 ns after it closed than after 2 ns or more (a node inside the
-    # keeper's stack still drifts), and moves by under 0.01% from 2 to 8 ns.
-    variable sharp 20e-12
-    variable latch_gap 2e-9
     namespace export fill g latch_of output_function side_state claimed_edge rails ties stop opens \
         arc_type step_from_table index_below check_length
 }

@@ -80,6 +80,9 @@ proc lithe_verify::verify::run {dir {designs {}}} {
         dict set R $k [expr {[dict get $stats1 $k] - [dict get $stats0 $k]}]
     }
     dict set R core_s [expr {([dict get $stats1 run_ms] - [dict get $stats0 run_ms]) / 1000.0}]
+    # the profile: ngspice runs per procedure and check (this process's,
+    # characterize's included), each check's time outside ngspice
+    dict set R costs [dict create ngspice [lithe::runner::costs] steps [lithe_verify::registry::walls]]
     dict set R provenance [lithe::provenance::record]
     dict set R bounds [bounds_in_use]
     set pass [lithe_verify::report::passes $R]

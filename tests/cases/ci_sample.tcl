@@ -9,9 +9,14 @@
 #                    arc is the main job's: CI's hour does not hold it)
 #   inputisolatch_1  latch arcs, setup, hold and minimum pulse width
 set_kit sky130A -corner tt -vdd 1.80
-foreach c {clkinvkapwr_4 inputiso1n_1 isobufsrc_8} {
+# the main job's per-cell grids (doc/grid-refinement.md)
+foreach {c refine} {
+    clkinvkapwr_4 {{0 0 1 1 1 1} {0 0 1 1 1 1}}
+    inputiso1n_1  {{0 0 0 0 1 1} 0}
+    isobufsrc_8   {{0 1 1 1 1 1} {0 0 1 1 1 1}}
+} {
     define_cell sky130_fd_sc_hd__lpflow_$c -netlist extracted
-    set_grid sky130_fd_sc_hd__lpflow_$c -from_kit -refine {1 1}
+    set_grid sky130_fd_sc_hd__lpflow_$c -from_kit -refine $refine
 }
 define_arc sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -related_pin A -pin Y -timing_sense negative_unate
 define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -related_pin A     -pin X -timing_sense positive_unate -when "SLEEP_B"
@@ -19,7 +24,7 @@ define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -related_pin SLEEP_B -pin X -tim
 define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8  -related_pin SLEEP -pin X -timing_sense negative_unate -when "A"
 # the isolation latch: transparent while SLEEP_B is high, closes on its fall
 define_cell sky130_fd_sc_hd__lpflow_inputisolatch_1 -netlist extracted
-set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -from_kit -refine {1 0} \
+set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -from_kit \
     -constraint_index_1 {0.01 0.13 0.25 0.5 0.75 1.0 1.5} -constraint_index_2 {0.01 0.13 0.25 0.5 0.75 1.0 1.5}
 define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin D -pin Q -timing_sense positive_unate -when "SLEEP_B"
 define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -related_pin SLEEP_B -pin Q -timing_type rising_edge

@@ -30,9 +30,9 @@ proc lithe::proc::comb_delay::plan {ctx state} {
         [namespace current]::row_deck]
 }
 
-# The deck of one index_1 row of an arc: {deck measures}, measures a list
-# of {quantity i1 i2 measure}.
-proc lithe::proc::comb_delay::row_deck {ctx arc i1 slew lim units} {
+# The deck of one index_1 row of an arc: a list of one {deck measures},
+# measures a list of {quantity i1 i2 measure}.
+proc lithe::proc::comb_delay::row_deck {ctx arc ai i1 slew lim units} {
     set def [dict get $ctx def]
     set net [dict get $def net]
     set cond [dict get $ctx cond]
@@ -90,7 +90,7 @@ proc lithe::proc::comb_delay::row_deck {ctx arc i1 slew lim units} {
         TMAX_MAX $lithe::deck::tmax_max TMAX_INIT [lithe::deck::tmax_init {rise fall}] \
         POINTS [join $blocks \n]]]
     set id "[dict get $ctx cell]/[arc_name $arc]/[dict get $net mode]/[lithe::cond::key $cond]/row$i1"
-    return [list [dict create id $id text $text] $ms]
+    return [list [list [dict create id $id text $text] $ms]]
 }
 
 proc lithe::proc::comb_delay::collect {ctx state} {

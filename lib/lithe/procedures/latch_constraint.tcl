@@ -37,8 +37,10 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
                     set i2 0
                     foreach sd $i2s {
                         lassign [bracket $ctx $arc $kind $edge $sc $sd] lo hi
-                        lappend items [dict create ai $ai kind $kind edge $edge i1 $i1 i2 $i2 \
-                            sc $sc sd $sd b [lithe::bisect::new $lo $hi] ref {}]
+                        # setup compares the data's delay with the relaxed run's
+                        lappend items [lithe::latchprobe::item [dict create ai $ai kind $kind edge $edge \
+                            i1 $i1 i2 $i2 sc $sc sd $sd] [list $ai $edge] [list $i1 $i2] $lo $hi \
+                            [expr {$kind eq "setup"}]]
                         incr i2
                     }
                     incr i1
@@ -80,7 +82,7 @@ proc lithe::proc::latch_constraint::bracket {ctx arc kind edge sc sd} {
 # One probe of an entry at value x (ns): the enable closes the latch, the
 # data moves from !V to V (V = 1 for a rising data edge) x before (setup)
 # or after (hold) it, the earlier ramp starting at 0.1 ns.
-proc lithe::proc::latch_constraint::probe {ctx arc it x tag} {
+proc lithe::proc::latch_constraint::probe {ctx arc it x tag state} {
     set thr [dict get $ctx thr]
     set vdd [lithe::cond::vdd [dict get $ctx cond]]
     set l [dict get $arc latch]

@@ -15,6 +15,7 @@ package require lithe::measure
 package require lithe::bisect
 package require lithe::latchprobe
 package require lithe::cond
+package require lithe::latchstate
 
 namespace eval lithe::proc::min_pulse_width {
     namespace import ::lithe::cmdargs::lithe_error
@@ -28,6 +29,9 @@ proc lithe::proc::min_pulse_width::arcs {def} {
 proc lithe::proc::min_pulse_width::plan {ctx state} {
     set arcs [arcs [dict get $ctx def]]
     if {![llength $arcs]} { return [list {} $state] }
+    # round 1: the loop nodes' levels of each arc's latch
+    lassign [lithe::latchstate::prepare $ctx $arcs min_pulse_width $state] decks state
+    if {[llength $decks]} { return [list $decks $state] }
     if {![dict exists $state items]} {
         lassign [lithe::latchprobe::grid $ctx min_pulse_width] tname tgroup i1s
         set items {}
@@ -38,8 +42,8 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
                 set i1 0
                 foreach sc $i1s {
                     set r [lithe::latchprobe::ramp $ctx $open $sc]
-                    lappend items [dict create ai $ai v $v i1 $i1 sc $sc \
-                        b [lithe::bisect::new 0.0 [expr {$r + 2.0}]] ref {}]
+                    lappend items [lithe::latchprobe::item [dict create ai $ai v $v i1 $i1 sc $sc] \
+                        [list $ai $v] [list $i1] 0.0 [expr {$r + 2.0}] 1]
                     incr i1
                 }
             }
@@ -58,11 +62,11 @@ proc lithe::proc::min_pulse_width::describe {ctx arc it} {
     return "cell [dict get $ctx cell] arc [dict get $arc related_pin] (min_pulse_width, data [dict get $it v]) point ([dict get $it i1]) transition [dict get $it sc] ns, at [lithe::cond::temp [dict get $ctx cond]] C"
 }
 
-# One probe at width w (ns): after the prelude (the latch holds !V, data
-# at V) the pulse's opening ramp starts 0.05 ns after the prelude is
-# ready.  A pulse narrower than its ramps is a triangle whose edges still
-# cross their trip points w apart.
-proc lithe::proc::min_pulse_width::probe {ctx arc it w tag} {
+# One probe at width w (ns): the latch starts settled, closed and holding
+# !V with data at V (its .nodeset), and the pulse's opening ramp starts at
+# 0.05 ns.  A pulse narrower than its ramps is a triangle whose edges
+# still cross their trip points w apart.
+proc lithe::proc::min_pulse_width::probe {ctx arc it w tag state} {
     set thr [dict get $ctx thr]
     set vdd [lithe::cond::vdd [dict get $ctx cond]]
     set l [dict get $arc latch]
@@ -72,8 +76,7 @@ proc lithe::proc::min_pulse_width::probe {ctx arc it w tag} {
     set v [dict get $it v]
     set r [lithe::latchprobe::ramp $ctx $open [dict get $it sc]]
     set rf [lithe::latchprobe::ramp $ctx $close [dict get $it sc]]
-    set pre [lithe::deck::latch_prelude $vdd $active [expr {!$v}] $v]
-    set rs [expr {[dict get $pre ready] + 0.05}]
+    set rs 0.05
     set fo [expr {$open eq "rise" ? [dict get $thr in_rise] : 1.0 - [dict get $thr in_fall]}]
     set t_open [expr {$rs + $fo * $r}]
     lassign [lithe::deck::ramp_at $close [dict get $thr in_$close] [expr {$t_open + $w}] $rf] fs fe
@@ -97,11 +100,14 @@ proc lithe::proc::min_pulse_width::probe {ctx arc it w tag} {
     set edge [expr {$v ? "rise" : "fall"}]
     set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin] (min_pulse_width)" \
         "([dict get $it i1]) at [format %.5f $w] ns" "data $v"]
+    set levels [lindex [dict get $state levels] [dict get $it ai]]
+    set st [lithe::latchstate::start $ctx $arc $levels [expr {!$v}] ${tag}_s]
     return [dict create tag $tag \
         note "pulse [format %.5f $w] ns, transition [dict get $it sc], data $v" \
-        data_pwl [dict get $pre data] enable_pwl [concat [dict get $pre enable] $pulse] \
+        data_pwl [list 0 [expr {$v ? $vdd : 0.0}] 1 [expr {$v ? $vdd : 0.0}]] enable_pwl [concat [list 0 $off] $pulse] \
+        nodeset [lithe::latchstate::nodeset $ctx $levels [expr {!$v}]] starts $st \
         tstop [expr {$tend + 0.01}] \
-        measures [list [lithe::latchprobe::settled ${tag}_q $out $tend $what]] \
+        measures [concat [list [lithe::latchprobe::settled ${tag}_q $out $tend $what]] [lmap x $st { lindex $x 0 }]] \
         optional [list [lithe::measure::trig_targ ${tag}_d \
             [list v([dict get $l enable]) [expr {$vdd * [dict get $thr in_$open]}] $open] \
             [list v($out) [expr {$vdd * [dict get $thr out_$edge]}] $edge] 1e9 $what]]]

@@ -7,9 +7,10 @@
 # the Miller charge the output's switching pulls through the pin within the
 # ramp counts, as it does for the driver.  capacitance is the mean of the
 # rise and fall figures.  One deck per pin.  A latch's enable opening it
-# (the enable's side state holds data at D) finds the latch holding !D, set
-# by the circuit first (lithe::deck::latch_prelude): Q switches, as the
-# outputs of the combinational cells do; closing it switches nothing.
+# (the enable's side state holds data at D) finds the latch settled and
+# holding !D (lithe::latchstate: the deck's .nodeset, from a first round's
+# state deck): Q switches, as the outputs of the combinational cells do;
+# closing it switches nothing.
 package provide lithe::proc::pin_cap 0.1
 package require lithe::char
 package require lithe::deck
@@ -17,6 +18,7 @@ package require lithe::measure
 package require lithe::thresholds
 package require lithe::cond
 package require lithe::func
+package require lithe::latchstate
 
 namespace eval lithe::proc::pin_cap {
     namespace import ::lithe::cmdargs::lithe_error
@@ -53,19 +55,33 @@ proc lithe::proc::pin_cap::kit_grid {ctx} {
         index_2 [lithe::liberty::numbers [lithe::liberty::cattr $tab index_2]]]
 }
 
+# A latch cell's pins as latchstate's steps take them (an arc's latch).
+proc lithe::proc::pin_cap::latch_arc {ctx} {
+    set kc [dict get $ctx def kit]
+    if {[lithe::design::latch $kc] eq {}} { return {} }
+    return [dict create latch [lithe::design::latch_pins [dict get $ctx cell] $kc]]
+}
+
 proc lithe::proc::pin_cap::plan {ctx state} {
+    set larc [latch_arc $ctx]
+    if {$larc ne {}} {
+        # round 1 of a latch cell: its loop nodes' levels
+        lassign [lithe::latchstate::prepare $ctx [list $larc] pin_cap $state] decks state
+        if {[llength $decks]} { return [list $decks $state] }
+    }
     if {[dict exists $state outputs]} { return [list {} $state] }
     set def [dict get $ctx def]
     set decks {}
     foreach pin [lithe::design::pins [dict get $def kit] input] {
-        lassign [pin_deck $ctx $pin] d ms
+        lassign [pin_deck $ctx $pin $larc [expr {[dict exists $state levels] ? [lindex [dict get $state levels] 0] : {}}]] d ms starts
         lappend decks $d
         dict set state measures [dict get $d id] [list $pin $ms]
+        if {[llength $starts]} { dict set state starts [dict get $d id] $starts }
     }
     return [list $decks $state]
 }
 
-proc lithe::proc::pin_cap::pin_deck {ctx pin} {
+proc lithe::proc::pin_cap::pin_deck {ctx pin larc levels} {
     set def [dict get $ctx def]
     set net [dict get $def net]
     set cond [dict get $ctx cond]
@@ -78,23 +94,20 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
     set side [side_state $def $pin]
     set note [expr {[dict size $side] ? [lithe::func::when_string $side] : "(none)"}]
     set grid [kit_grid $ctx]
-    # a latch's enable: its opening edge starts from the state the prelude
-    # sets; data then moves by PWL rather than sitting on a DC source
-    set latch [lithe::design::latch [dict get $def kit]]
-    set prelude {}
-    if {$latch ne {}} {
-        lassign [lithe::design::enable_level [dict get $ctx cell] [dict get $def kit]] en active
-        if {$en eq $pin} {
-            set d [dict get $latch data_in]
-            set dv [dict get $side $d]
-            set prelude [lithe::deck::latch_prelude $vdd $active [expr {!$dv}] $dv]
-            set open [expr {$active ? "rise" : "fall"}]
-            set side [dict remove $side $d]
-            append note "; the latch holds [expr {$dv ? "!$d" : $d}] when the $open edge opens it"
-        }
+    # a latch's enable: its opening edge starts from the settled state,
+    # the latch closed and holding !D (the deck's .nodeset)
+    set nodeset ""
+    set open ""
+    if {$larc ne {} && [dict get $larc latch enable] eq $pin} {
+        set d [dict get $larc latch data_in]
+        set dv [dict get $side $d]
+        set open [expr {[dict get $larc latch active] ? "rise" : "fall"}]
+        set nodeset [lithe::latchstate::nodeset $ctx $levels [expr {!$dv}]]
+        append note "; the latch holds [expr {$dv ? "!$d" : $d}], settled, when the $open edge opens it"
     }
     set blocks {}
     set ms {}
+    set starts {}
     set i1 0
     foreach slew [dict get $grid index_1] {
         set i2 0
@@ -104,18 +117,12 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
                 lassign [lithe::deck::rails $edge $vdd] v0 v1
                 set t0 $lithe::deck::t0_ns
                 set pwl [lithe::deck::ramp_pwl $t0 $tramp $v0 $v1]
-                set alter_data ""
-                if {$prelude ne {}} {
-                    if {$edge eq $open} {
-                        set t0 [dict get $prelude ready]
-                        set pwl [lithe::deck::pwl_points [concat [dict get $prelude enable] [list $t0 $v0 [expr {$t0 + $tramp}] $v1]]]
-                        set dpts [dict get $prelude data]
-                    } else {
-                        set dpts [list 0 [expr {$dv ? $vdd : 0.0}]]
-                    }
-                    set alter_data "alter @V$d\[pwl\] = \[ [lithe::deck::pwl_points $dpts] \]"
-                }
                 set name [string index $edge 0]c_${i1}_$i2
+                set st {}
+                if {$edge eq $open} {
+                    set st [lithe::latchstate::start $ctx $larc $levels [expr {!$dv}] st_$name]
+                    lappend starts {*}$st
+                }
                 set m [lithe::measure::integ $name i(V$pin) [expr {$t0 * 1e-9}] [expr {($t0 + $tramp) * 1e-9}] \
                     [expr {1.0 / $vdd / $cu}] \
                     [dict create cell [dict get $ctx cell] arc "pin $pin" edge "input $edge (charge)" \
@@ -125,12 +132,11 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
                 lappend blocks [lithe::deck::fill pin_cap_point.sp [dict create \
                     I1 $i1 I2 $i2 SLEW [lithe::deck::num $slew] LOAD [lithe::deck::num $load] \
                     PIN $pin EDGE $edge VSRC V$pin \
-                    ALTER_LOADS [join [concat [lmap o $outs { format "alter CLOAD_%s %s" $o [lithe::deck::num [expr {$load * $cu}]] }] \
-                        [expr {$alter_data ne "" ? [list $alter_data] : {}}]] \n] \
+                    ALTER_LOADS [join [lmap o $outs { format "alter CLOAD_%s %s" $o [lithe::deck::num [expr {$load * $cu}]] }] \n] \
                     PWL $pwl \
                     TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {$t0 + $tramp + 0.005}]] \
                     TMAX [lithe::deck::num [step $tramp]] \
-                    MEASURES [lithe::measure::emit $m]]]
+                    MEASURES [join [lmap x [concat [list $m] [lmap c $st { lindex $c 0 }]] { lithe::measure::emit $x }] \n]]]
             }
             incr i2
         }
@@ -148,13 +154,13 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin} {
         OPTIONS [dict get $ctx options] TEMP [lithe::cond::temp $cond] \
         SUPPLIES [lithe::deck::supplies [dict get $ctx supplies]] \
         SIDE_INPUTS [lithe::deck::dc_levels $side $vdd] \
-        STIMULUS [join [concat [list [lithe::deck::ramp_source $pin 0]] \
-            [expr {$prelude ne {} ? [list [lithe::deck::ramp_source $d 0]] : {}}]] \n] \
+        STIMULUS [lithe::deck::ramp_source $pin 0] \
+        NODESET [expr {$nodeset ne "" ? $nodeset : "* no .nodeset: every operating point is unique"}] \
         PORTS [join [dict get $net ports]] SUBCKT [dict get $net subckt] \
         LOADS [join [lmap o $outs { format "CLOAD_%s %s 0 %s" $o $o $load0 }] \n] \
         POINTS [join $blocks \n]]]
     set id "[dict get $ctx cell]/$pin/pin_cap/[dict get $net mode]/[lithe::cond::key $cond]"
-    return [list [dict create id $id text $text] $ms]
+    return [list [dict create id $id text $text] $ms $starts]
 }
 
 # The largest time step (ns) of a transient whose input ramp lasts tramp
@@ -168,6 +174,12 @@ proc lithe::proc::pin_cap::step {tramp} {
 }
 
 proc lithe::proc::pin_cap::collect {ctx state} {
+    if {[dict exists $state starts]} {
+        dict for {id checks} [dict get $state starts] {
+            set raw [dict get $state outputs $id]
+            lithe::latchstate::check_start $ctx $checks [lithe::measure::parse $raw] $raw
+        }
+    }
     set pins {}
     dict for {id entry} [dict get $state measures] {
         lassign $entry pin ms

@@ -1,6 +1,5 @@
-* point {{I1}},{{I2}}: enable transition {{SLEW}}, load {{LOAD}}; {{DATA}} = {{V}}: {{PIN}} {{OUT_EDGE}}
+* point {{I1}},{{I2}}: enable transition {{SLEW}}, load {{LOAD}}: {{PIN}} {{OUT_EDGE}}
 alter CLOAD {{LOAD_F}}
-alter @V{{DATA}}[pwl] = [ {{DATA_PWL}} ]
 alter @V{{RELATED_PIN}}[pwl] = [ {{ENABLE_PWL}} ]
 {{STOP}}
 tran {{TSTEP}} {{TSTOP}}n 0 ${{TMAX}}

@@ -18,6 +18,7 @@ V{{DATA}} {{DATA}} 0 PWL(0 0 1n 0)
 V{{ENABLE}} {{ENABLE}} 0 PWL(0 0 1n 0)
 XDUT {{PORTS}} {{SUBCKT}}
 CLOAD {{OUTPUT}} 0 {{LOAD}}
+{{NODESET}}
 
 .control
 {{PROBES}}

@@ -17,6 +17,7 @@
 {{STIMULUS}}
 XDUT {{PORTS}} {{SUBCKT}}
 {{LOADS}}
+{{NODESET}}
 
 * one transient per point and edge, ending 5 ps after the ramp (the charge
 * is integrated over the ramp alone)

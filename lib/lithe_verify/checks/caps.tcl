@@ -12,6 +12,7 @@ package require lithe_verify::gates
 package require lithe_verify::sample
 package require lithe_verify::kitref
 package require lithe_verify::vdeck_cap
+package require lithe_verify::loops
 package require lithe_verify::plant
 package require lithe_verify::fmt
 
@@ -23,6 +24,7 @@ namespace eval lithe_verify::check::caps {
 lithe_verify::registry::register caps {
     order 80
     title "Pin capacitance against the verifier's own constant-current measurement"
+    prepare lithe_verify::check::caps::prepare
     jobs lithe_verify::check::caps::jobs
     collect lithe_verify::check::caps::collect
     judge lithe_verify::check::caps::judge
@@ -34,8 +36,24 @@ lithe_verify::registry::register caps {
     points lithe_verify::check::caps::points
 }
 
+# The loop nodes and levels a latch's enable starts from where its edge
+# starts closed (lithe_verify::loops::prepare).  Every check's prepare runs
+# before any check's decks, whatever the checks' order; the entries check's
+# prepare finds them too, so this one finds them only where no prepare
+# before it did (they are found for every latch at once).
+proc lithe_verify::check::caps::prepare {V} {
+    dict for {cellname c} [dict get $V cells] {
+        dict for {mode net} [dict get $c nets] {
+            if {[dict exists $net loops]} { return $V }
+        }
+    }
+    return [lithe_verify::loops::prepare $V]
+}
+
 # A deck per row of the kit's grid of the cell, per input pin with rise and
-# fall capacitances.  plan: id -> {libpath cell pin plan}.
+# fall capacitances (in a latch, one per start of its edges: closed with a
+# stored value, or open; lithe_verify::vdeck_cap).  plan: id -> {libpath
+# cell pin plan}.
 proc lithe_verify::check::caps::jobs {V infos} {
     set jobs {}
     set meta {}
@@ -49,11 +67,13 @@ proc lithe_verify::check::caps::jobs {V infos} {
                 set mode [dict get $V cells $cellname mode]
                 set r 0
                 foreach row [lithe_verify::sample::grid_rows c {*}$kgrid] {
-                    lassign [lithe_verify::vdeck_cap::cap_deck $info $cellname $pin [dict get $V cells $cellname nets $mode] \
-                        [dict get $V cells $cellname models $mode] [dict get $V options] $row] text plan
-                    set id "verify/$tag/$cellname/$pin/capacitance/c$r"
-                    lappend jobs [list $id $text]
-                    dict set meta $id [list [dict get $info path] $cellname $pin $plan]
+                    foreach d [lithe_verify::vdeck_cap::cap_deck $info $cellname $pin [dict get $V cells $cellname nets $mode] \
+                            [dict get $V cells $cellname models $mode] [dict get $V options] $row] {
+                        lassign $d part text plan
+                        set id "verify/$tag/$cellname/$pin/capacitance/c$r[expr {$part ne "" ? "/$part" : ""}]"
+                        lappend jobs [list $id $text]
+                        dict set meta $id [list [dict get $info path] $cellname $pin $plan]
+                    }
                     incr r
                 }
             }
@@ -71,7 +91,11 @@ proc lithe_verify::check::caps::collect {V infos meta outs} {
     dict for {id m} $meta {
         lassign $m lp cellname pin plan
         set vals [lithe::measure::parse [dict get $outs $id]]
+        # a point's two edges may come from two decks
         dict for {t qv} [lithe_verify::vdeck_cap::cap_results [dict get $byid $lp] $cellname $pin $plan $vals] {
+            if {[dict exists $out $lp cap $cellname $pin $t]} {
+                set qv [dict merge [dict get $out $lp cap $cellname $pin $t] $qv]
+            }
             dict set out $lp cap $cellname $pin $t $qv
         }
     }

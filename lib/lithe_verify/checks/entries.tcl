@@ -11,6 +11,7 @@ package require lithe_verify::registry
 package require lithe_verify::gates
 package require lithe_verify::sample
 package require lithe_verify::delays
+package require lithe_verify::loops
 package require lithe_verify::libinfo
 package require lithe_verify::plant
 package require lithe_verify::fmt
@@ -24,6 +25,7 @@ namespace eval lithe_verify::check::entries {
 lithe_verify::registry::register entries {
     order 70
     title "Table entries against the verifier's own runs at their indices"
+    prepare lithe_verify::loops::prepare
     jobs lithe_verify::check::entries::jobs
     collect lithe_verify::check::entries::collect
     judge lithe_verify::check::entries::judge
@@ -34,6 +36,10 @@ lithe_verify::registry::register entries {
     faults lithe_verify::check::entries::faults
     points lithe_verify::check::entries::points
 }
+
+# Its prepare step (lithe_verify::loops::prepare) finds every latch's loop
+# nodes and their levels, the state every latch deck starts from (these
+# entries', the unseen points', the kit's, the constraint probes').
 
 # A deck per row of every arc's grid (g<i>_<j>), at 1 ps steps.
 proc lithe_verify::check::entries::jobs {V infos} {
@@ -65,7 +71,7 @@ proc lithe_verify::check::entries::figures {R} {
 proc lithe_verify::check::entries::markdown {R libs} {
     set o ""
     lassign [dict get $R entry_bound] eb ef why
-    append o "Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max([pct $eb], [format %g [expr {$ef * 1e12}]] ps).\n\n"
+    append o "Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has decks of its own: from t=0 the settled state before the enable's measured edge, the latch closed with the data already at the new value and storing the old one (the operating point, the stored value set by .ic on the latch's loop nodes), then the edge; the value the output takes names the table, rising cell_rise). Bound: max([pct $eb], [format %g [expr {$ef * 1e12}]] ps).\n\n"
     append o "Why this bound: $why\n\n"
     append o "One row per arc and temperature, with the worst of its four tables.\n\n"
     append o "| temperature | cell | arc | entries checked / in the tables | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"

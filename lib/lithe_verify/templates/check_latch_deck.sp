@@ -1,12 +1,12 @@
 * LITHE verifier deck: a latch's {{TIMING_TYPE}} by the criterion of doc/latch-criterion.md
 * library {{LIBRARY}}: cell {{CELL}}, pin {{PIN}} related to {{RELATED_PIN}}, latch {{STATE}} (data {{DATA}}, enable {{ENABLE}})
 * {{TEMP}} C from the library's operating_conditions; netlist {{NETLIST}}
-* Every probe starts transparent ({{ENABLE}} high: the DC operating point is
-* then unique) and sets the stored value by the circuit; the edges, their
-* trip points and derate come from the library's header.  {{OUT}} carries the
-* smallest load of the cell's delay tables.  qx is {{OUT}} plus a guard step
-* just after each probe has settled, so that the crossing measure always has
-* a value: a crossing found at the guard means {{OUT}} never crossed.
+* {{START}}
+* The edges, their trip points and derate come from the library's header.
+* {{OUT}} carries the smallest load of the cell's delay tables.  qx is {{OUT}}
+* plus a guard step just after each probe has settled, so that the crossing
+* measure always has a value: a crossing found at the guard means {{OUT}}
+* never crossed.
 .include "{{MODELS}}"
 .include "{{NETLIST}}"
 .option {{OPTIONS}}
@@ -19,6 +19,7 @@ Vguard guard 0 PWL(0 0 1 0)
 Eqx qx guard {{OUT}} 0 1
 Xcell {{CONNECTIONS}} {{SUBCKT}}
 Cload {{OUT}} 0 {{LOAD_F}}
+{{IC}}
 
 .control
 {{PROBES}}

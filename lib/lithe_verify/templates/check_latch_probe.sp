@@ -7,6 +7,8 @@ alter @Vguard[pwl] = [ {{GUARD_PWL}} ]
 stop when time > {{TSHORT}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
 delete all
+meas tran {{N}}_q0 find v({{OUT}}) at={{TFROM}}
+{{LOOP_MEASURES}}
 meas tran {{N}}_tq when v(qx)={{VM}} {{DIR}}=1
 meas tran {{N}}_qe find v({{OUT}}) at={{TSETTLE}}
 meas tran {{N}}_qmin min v({{OUT}}) from={{TFROM}} to={{TSETTLE}}

@@ -1,0 +1,237 @@
+# The latch's starting state and the constraint searches, without ngspice:
+# the feedback-loop finder on small transistor lists, the bracket around an
+# entry's neighbours, and whole searches driven by known thresholds.
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+package require lithe::latchstate
+package require lithe::latchprobe
+package require lithe::bisect
+package require lithe::cond
+
+set dir [test_dir search]
+
+# MOS devices as lithe::devices::parse gives them.
+proc mos {name d g s b model} {
+    dict create name $name d $d g $g s $s b $b model $model m 1
+}
+proc inverter {tag in out} {
+    list [mos XP$tag $out $in VPWR VPWR pfet] [mos XN$tag $out $in VGND VGND nfet]
+}
+set rails {VPWR VGND}
+
+test search-loops-1 {two cross-coupled inverters are one loop of both nets; a chain of inverters has none} -body {
+    list [lithe::latchstate::loops [concat [inverter 1 a b] [inverter 2 b a]] $::rails] \
+        [lithe::latchstate::loops [concat [inverter 1 a b] [inverter 2 b c] [inverter 3 c d]] $::rails]
+} -result {{{a b}} {}}
+
+# The extracted inputisolatch_1's devices: the D tristate and the keeper's
+# tristate share the storage node's group; the loop's nets are the storage
+# node and the keeper inverter's output, not the stack nodes between them.
+set latch_devices [list \
+    [mos X0 s1p D VPWR VPWR pfet] [mos X12 s1n D VGND VGND nfet] \
+    [mos X2 q0 en s1p VPWR pfet] [mos X3 q0 enb s1n VGND nfet] \
+    [mos X8 VPWR fb s2p VPWR pfet] [mos X14 s2p enb q0 VPWR pfet] \
+    [mos X4 VGND fb s2n VGND nfet] [mos X1 s2n en q0 VGND nfet] \
+    {*}[inverter 9 q0 fb] {*}[inverter 5 q0 Q] {*}[inverter 6 en enb] {*}[inverter 7 G en]]
+
+test search-loops-2 {a latch's loop nets are its storage node and the keeper's input, found through the channel-connected groups} -body {
+    lithe::latchstate::loops $latch_devices $rails
+} -result {{fb q0}}
+
+test search-loops-3 {two latches give two loops; a group that gates itself is a loop of its own} -body {
+    set second [lmap d $latch_devices { dict map {k v} $d { expr {$k in {d g s} && $v ni {VPWR VGND D G} ? "${v}_2" : $v} } }]
+    set self [list [mos XA x x y VGND nfet] [mos XB y VPWR VGND VGND nfet]]
+    list [llength [lithe::latchstate::loops [concat $latch_devices $second] $rails]] \
+        [lithe::latchstate::loops $self $rails]
+} -result {2 x}
+
+# An rc extraction splits every net into nodes joined by resistors, the
+# supplies too: the same loop, named by each net's shortest node name.
+test search-loops-rc {the latch with its storage node, the keeper's input and the supplies split by resistors: the same loop; without the resistors none} -body {
+    set split {}
+    set k 0
+    foreach d $latch_devices {
+        foreach t {d s g} {
+            set n [dict get $d $t]
+            if {$n in {q0 fb VPWR VGND}} { dict set d $t $n.t[incr k] }
+        }
+        lappend split $d
+    }
+    set wires {}
+    foreach d $split {
+        foreach t {d s g} {
+            if {[regexp {^(q0|fb|VPWR|VGND)\.t\d+$} [dict get $d $t] -> base]} { lappend wires [list $base.n0 [dict get $d $t]] }
+        }
+    }
+    foreach base {q0 fb VPWR VGND} { lappend wires [list $base.n0 $base] }
+    list [lithe::latchstate::loops $split $rails $wires] \
+        [expr {[lithe::latchstate::loops $split $rails] ne {{fb q0}}}] \
+        [lithe::latchstate::wires "Xa a b c d nfet\nR0 q0 q0.n1 82.2\nR1 q0.n1 q0.t3 0.001\nC0 a b 1f"]
+} -result {{{fb q0}} 1 {{q0 q0.n1} {q0.n1 q0.t3}}}
+
+# A cell whose netlist has no loop, or two, cannot store a value.
+test search-loops-4 {a latch cell whose netlist has no loop or two loops is error 4330 naming the cell and the nets} -body {
+    set f [file join $dir two.spice]
+    set fh [open $f w]
+    puts $fh ".subckt two D G VGND VPWR Q\nXa a b VGND VGND nfet w=1 l=1\nXb a b VPWR VPWR pfet w=1 l=1\nXc b a VGND VGND nfet w=1 l=1\nXd b a VPWR VPWR pfet w=1 l=1\nXe c d VGND VGND nfet w=1 l=1\nXf c d VPWR VPWR pfet w=1 l=1\nXg d c VGND VGND nfet w=1 l=1\nXh d c VPWR VPWR pfet w=1 l=1\n.ends\n.subckt none D G VGND VPWR Q\nXa Q D VGND VGND nfet w=1 l=1\n.ends"
+    close $fh
+    lmap s {two none} {
+        set ctx [dict create cell $s def [dict create net [dict create netlist $f subckt $s]] supplies {VGND 0 VPWR 1.8}]
+        list [catch {lithe::latchstate::loop_nets $ctx} m] $m
+    }
+} -match glob -result {{1 {Error 4330: cell two: * has 2 feedback loop(s) * (a, b; c, d)*}} {1 {Error 4330: cell none: * has 0 feedback loop(s)*}}}
+
+# The state levels and the start check read the loop nodes of a netlist.
+set f [file join $dir latch.spice]
+set fh [open $f w]
+puts $fh ".subckt lat D G VGND VPWR Q\nXa q0 fb VGND VGND nfet w=1 l=1\nXb q0 fb VPWR VPWR pfet w=1 l=1\nXc fb q0 VGND VGND nfet w=1 l=1\nXd fb q0 VPWR VPWR pfet w=1 l=1\n.ends"
+close $fh
+set lctx [dict create cell lat def [dict create net [dict create netlist $f subckt lat]] \
+    supplies {VGND 0 VPWR 1.8} cond [lithe::cond::make tt 1.8 25.0]]
+set larc [dict create latch [dict create data_in D enable G active 1 output Q]]
+proc state_output {vals} {
+    join [lmap {n v} $vals { format "%-20s=  %s" $n $v }] \n
+}
+
+test search-levels-1 {the state deck's levels are rails; a loop node between the rails, or one that does not change with the stored value, 4333} -body {
+    set good [state_output {s0_n0 1.8e-09 s0_n1 1.8 s0_q 1.799 s1_n0 1.8 s1_n1 2e-08 s1_q 0.0}]
+    set mid [state_output {s0_n0 0.9 s0_n1 1.8 s0_q 1.799 s1_n0 1.8 s1_n1 2e-08 s1_q 0.0}]
+    set same [state_output {s0_n0 1.8 s0_n1 1.8 s0_q 1.799 s1_n0 1.8 s1_n1 2e-08 s1_q 0.0}]
+    list [lithe::latchstate::levels $lctx $larc $good] \
+        [catch {lithe::latchstate::levels $lctx $larc $mid} m1] $m1 [catch {lithe::latchstate::levels $lctx $larc $same} m2] $m2
+} -match glob -result {{0 {0.0 1.8 1.8} 1 {1.8 0.0 0.0}} 1 {Error 4331: cell lat: storing 0 with the latch transparent, loop node fb at t=0 is at 0.9000 V, not at a rail*} 1 {Error 4333: cell lat: loop node fb is at 1.8 V whether the latch stores 0 or 1*}}
+
+test search-levels-2 {a transient whose operating point is not the stored value its .nodeset asks for is error 4332, within 1% of VDD it passes} -body {
+    set levels {0 {0.0 1.8 1.8} 1 {1.8 0.0 0.0}}
+    set checks [lithe::latchstate::start $lctx $larc $levels 1 st_3]
+    set ok [state_output {st_3_n0 1.783 st_3_n1 0.0179 st_3_q 0.001}]
+    set off [state_output {st_3_n0 1.78 st_3_n1 0.0 st_3_q 0.0}]
+    set midpoint [state_output {st_3_n0 0.85 st_3_n1 0.95 st_3_q 0.76}]
+    list [lithe::latchstate::nodeset $lctx $levels 1] \
+        [catch {lithe::latchstate::check_start $lctx $checks [lithe::measure::parse $ok] $ok}] \
+        [catch {lithe::latchstate::check_start $lctx $checks [lithe::measure::parse $off] $off} m1] $m1 \
+        [catch {lithe::latchstate::check_start $lctx $checks [lithe::measure::parse $midpoint] $midpoint} m2] $m2
+} -match glob -result {{.nodeset v(xdut.fb)=1.8 v(xdut.q0)=0} 0 1 {Error 4332: cell lat: transient st_3_n0 starts with loop node fb at t=0 at 1.7800 V, not 1.8 V*} 1 {Error 4332: *st_3_n0 starts with loop node fb at t=0 at 0.8500 V*}}
+
+# The bracket around an entry's neighbours.
+test search-predict-1 {an entry odd in both indices takes the mean of its four neighbours, a quarter of their spread each side, whatever their order} -body {
+    set b [lithe::bisect::new -1.0 3.0]
+    set r1 {{0 0} 0.10 {0 2} 0.18 {2 0} 0.14 {2 2} 0.30}
+    set r2 {{0 0} 0.30 {0 2} 0.14 {2 0} 0.18 {2 2} 0.10}
+    set p1 [lithe::bisect::predict $r1 {1 1} $b]
+    set p2 [lithe::bisect::predict $r2 {1 1} $b]
+    list [format "%.4f %.4f" [dict get $p1 lo] [dict get $p1 hi]] [format "%.4f %.4f" [dict get $p2 lo] [dict get $p2 hi]]
+} -result {{0.1300 0.2300} {0.1300 0.2300}}
+
+test search-predict-2 {an entry odd in one index takes its two neighbours in that index alone; 5 ps each side at least; the full bracket bounds it} -body {
+    set b [lithe::bisect::new -0.2 0.25]
+    set r {{2 0} 0.20 {2 2} 0.21 {4 1} 0.5 {0 1} 9.0 {2 3} 0.26 {2 4} 0.30}
+    set p1 [lithe::bisect::predict $r {2 1} $b]
+    set p2 [lithe::bisect::predict $r {2 3} $b]
+    set p3 [lithe::bisect::predict {} {1 1} $b]
+    list [format "%.4f %.4f" [dict get $p1 lo] [dict get $p1 hi]] [format "%.4f %.4f" [dict get $p2 lo] [dict get $p2 hi]] $p3
+} -result {{0.2000 0.2100} {0.2325 0.2500} {lo -0.2 hi 0.25}}
+
+test search-around-1 {after the first round near the neighbours: a bracket that holds, an upper end that fails (relaxed run known or not), a lower end that passes, and a contradiction (4324)} -body {
+    set b [lithe::bisect::new -1.0 3.0]
+    set near {lo 0.1 hi 0.2}
+    set w {cell C arc X point (1,1)}
+    list [lithe::bisect::around $b $near 1 0 1 $w] [lrange [lithe::bisect::around $b $near 0 0 1 $w] 1 1] \
+        [lrange [lithe::bisect::around $b $near 0 0 0 $w] 1 1] [lithe::bisect::around $b $near 1 1 1 $w] \
+        [catch {lithe::bisect::around $b $near 0 1 1 $w} m] $m
+} -match glob -result {{{lo 0.1 hi 0.2 iter 0 full {-1.0 3.0} res 0.0009765625} mid} mid hi {{lo -1.0 hi 0.1 iter 0 full {-1.0 3.0} res 0.0009765625} lo} 1 {Error 4324: cell C arc X point (1,1): 0.1 ns passes the criterion and 0.2 ns, larger, fails*}}
+
+# Whole searches against known thresholds: each probe passes when its
+# value is at or above its entry's threshold.  A 7x7 table whose every
+# entry differs, with one entry far above and one far below its
+# neighbours' mean, and a table on one index.
+proc fake_probe {ctx arc it x tag state} {
+    dict create tag $tag x $x
+}
+proc fake_decks {ctx arc kind round probes} {
+    set where {}
+    set out {}
+    foreach p $probes {
+        dict set where [dict get $p tag] [dict get $p tag]
+        lappend out [dict create id [dict get $p tag] text [dict get $p x]]
+    }
+    # the test's driver reads x back as the deck's output
+    return [list $out $where]
+}
+proc fake_outcome {ctx arc it tag state ref} {
+    set x [dict get $state outputs [dict get $state where $tag]]
+    incr ::probes([dict get $it pos])
+    list [expr {$x >= [dict get $::thresholds [dict get $it pos]]}] 0.25
+}
+proc fake_describe {ctx arc it} { return "entry [dict get $it pos]" }
+proc drive {items} {
+    set steps [dict create probe fake_probe outcome fake_outcome describe fake_describe decks fake_decks]
+    set state [dict create items $items round 0]
+    set rounds 0
+    while 1 {
+        lassign [lithe::latchprobe::rounds {} [list {timing_type setup_falling}] $state $steps] decks state
+        if {![llength $decks]} break
+        incr rounds
+        dict set state outputs [dict create {*}[concat {*}[lmap d $decks { list [dict get $d id] [dict get $d text] }]]]
+    }
+    return [list $rounds [dict get $state items]]
+}
+set thresholds {}
+for {set i 0} {$i < 7} {incr i} {
+    for {set j 0} {$j < 7} {incr j} {
+        dict set thresholds [list $i $j] [expr {0.013 * $i - 0.021 * $j + 0.0007 * $i * $j + 0.0001 * $i * $i}]
+    }
+}
+# far above its neighbours' mean, and far below
+dict set thresholds {3 3} 0.4
+dict set thresholds {5 1} -0.5
+array set probes {}
+set items {}
+for {set i 0} {$i < 7} {incr i} {
+    for {set j 0} {$j < 7} {incr j} {
+        # the relaxed run where j is 0, 3 or 6 (as for setup), but at the
+        # entry far above its neighbours: its fallback runs the relaxed end
+        lappend items [lithe::latchprobe::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 \
+            [expr {$j % 3 == 0 && "$i $j" ne "3 3"}]]
+    }
+}
+lassign [drive $items] nrounds done
+
+test search-rounds-1 {every entry ends at or above its threshold and within the full bracket's width over 2^12 of it, the two far from their neighbours' mean too} -body {
+    set res [expr {2.5 / 4096}]
+    set bad {}
+    foreach it $done {
+        set t [dict get $thresholds [dict get $it pos]]
+        set r [lithe::bisect::result [dict get $it b]]
+        if {$r < $t || $r - $t > $res || [dict get $it step] ne "done"} { lappend bad [dict get $it pos] $t $r }
+    }
+    list [llength $done] $bad
+} -result {49 {}}
+
+test search-rounds-2 {the entries at even positions take 14 probes, the others 9 or fewer but the two far from their neighbours' mean, which take more; under 3/4 of 14 a table all told; in at most 27 rounds: 13 for the even entries, then the bracket near the neighbours, a fallback end and at most 12 halvings} -body {
+    set even {}
+    set odd {}
+    foreach {pos n} [array get probes] {
+        lassign $pos i j
+        if {$i % 2 == 0 && $j % 2 == 0} {
+            lappend even $n
+        } elseif {$pos ni {{3 3} {5 1}}} {
+            lappend odd $n
+        }
+    }
+    list [lsort -unique $even] [expr {[tcl::mathfunc::max {*}$odd] <= 9}] \
+        [expr {$probes(3\ 3) > 9 && $probes(5\ 1) > 9}] [expr {[tcl::mathop::+ {*}[lmap {p n} [array get probes] { set n }]] < 0.75 * 49 * 14}] \
+        [expr {$nrounds <= 27}]
+} -result {14 1 1 1 1}
+
+test search-rounds-3 {a table on one index: the odd entries start near their two neighbours} -body {
+    array unset probes
+    set thresholds {}
+    foreach i {0 1 2 3 4 5 6} t {0.21 0.22 0.235 0.26 0.29 0.315 0.345} { dict set thresholds $i $t }
+    set items [lmap i {0 1 2 3 4 5 6} { lithe::latchprobe::item [dict create ai 0] {0 1} [list $i] 0.0 3.0 1 }]
+    lassign [drive $items] n done
+    list [lmap it $done { expr {[lithe::bisect::result [dict get $it b]] >= [dict get $thresholds [dict get $it pos]]
+        && [lithe::bisect::result [dict get $it b]] - [dict get $thresholds [dict get $it pos]] <= 3.0 / 4096} }] \
+        [lmap i {0 1 2 3 4 5 6} { expr {$i % 2 ? $probes($i) <= 9 : $probes($i)} }]
+} -result {{1 1 1 1 1 1 1} {14 1 14 1 14 1 14}}
+
+cleanupTests

@@ -151,21 +151,27 @@ lists every number; each is raised at one place.
 - **Pin capacitance** (procedures/pin_cap.tcl): the charge drawn through the pin
   while its input ramp lasts, over VDD, averaged over the cell's grid, other inputs
   at a non-masking state; `capacitance` is the mean of rise and fall. A latch's
-  enable opens it with the latch holding the opposite of D, set by the circuit.
+  enable opens it with the latch settled, holding the opposite of D.
 - **A latch's opening arc** (procedures/latch_delay.tcl): per point and data level V
-  the latch is set to !V while transparent, closed, D moves to V, and the enable's
-  measured edge opens it (2 ns to settle after each preparing edge); V = 1 gives
+  the latch starts settled, closed and holding !V with D held at V long before the
+  edge: the DC operating point, the stored value picked by `.nodeset` on its
+  feedback loop (lib/lithe/latchstate.tcl finds the loop in the netlist and checks
+  every run's starting levels); the enable's measured edge opens it; V = 1 gives
   cell_rise/rise_transition, V = 0 cell_fall/fall_transition.
 - **Setup, hold and minimum pulse width** (procedures/latch_constraint.tcl,
   procedures/min_pulse_width.tcl, lib/lithe/latchprobe.tcl, lib/lithe/bisect.tcl): by
-  bisection, 12 iterations by count, every iteration one cached deck per arc holding
-  a probe per table entry; the criterion is OpenRAM's pushout (the kit's
+  bisection by count to 1/2^12 of each entry's full bracket, every round one cached
+  deck per arc holding a probe per searching entry; the entries at even positions of
+  a table from the full bracket (12 halvings), the others from a bracket around
+  their neighbours' results (5 to 7 halvings to the same resolution, with a
+  fallback to the full bracket's end where it misses); the criterion is OpenRAM's pushout (the kit's
   `violation_delay_degrade_pct 10`): setup passes when the latch keeps the new data
   and D -> Q is at most 10% above the relaxed run's, hold when Q never moves more
   than 10% of VDD from the old value, the pulse width when new data gets through
   within the setup criterion (doc/latch-criterion.md, and the library's header).
   The passing end is written; a bisection that does not bracket is error 4320/4321
-  naming cell, arc, point and temperature.
+  (4324 where a bracket near the neighbours passes below and fails above) naming
+  cell, arc, point and temperature.
 
 ## Sign-off (verify)
 

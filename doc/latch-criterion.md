@@ -15,21 +15,42 @@ Common to every deck:
   cell's delay tables (the kit's 0.0005 pF).
 - "Settled": 1 ns after the last ramp of the run ends (the latch resolves within
   0.3 ns of its closing edge but at the bisection's threshold itself).
-- The latch's stored value is set by the circuit, not by `.ic`: each run starts
-  transparent (SLEEP_B high, the DC operating point is then unique), D at the
-  level the latch must hold, and closes the latch with SLEEP_B falling before
-  the edges that are measured. Where D must then move while the latch is
-  closed (the rising_edge arc, the pulse width), each preparing edge is followed
-  by 2 ns to settle: a node inside the keeper's stack still drifts after
-  closing, enough to move the opening delay by 0.4 ps (0.13%) 0.6 ns after it at
-  25 C and by 0.14% 1 ns after it at 150 C; after 2 ns by nothing more.
+- The latch's state before a measured edge is the settled one: the data held
+  long before the edge. Where a run starts with the latch closed (the
+  rising_edge arc, the pulse width, the enable's capacitance: the
+  characteriser's with the latch holding the opposite of D so that Q switches,
+  the verifier's holding D itself, a different stimulus within the 5% bound),
+  it starts with every source at its level before the edge (SLEEP_B low, D
+  at its level) and its DC operating point is that state: the stored value
+  is picked by initial conditions on the latch's two feedback-loop nodes (the
+  characteriser's `.nodeset`, the verifier's own `.ic` without `uic`), at the
+  levels a transparent run with D at the stored value gives them. Every such
+  run checks its starting levels (the loop nodes and Q within 1% of VDD of
+  them): without the initial conditions the operating point lands on the
+  loop's unstable midpoint, or on the other stored value, and ngspice says
+  nothing. The loop nodes are found
+  from the netlist: nets joined through source and drain form groups, a group
+  drives another where one of its nets is the gate of a transistor of the
+  other, and a cycle of groups is the loop (on the extracted cell:
+  a_476_47#, the storage node, and a_629_21#, the keeper's input).
+  Why not a transient prelude (set the state transparent, close, move D, wait
+  2 ns, then the edge, as LITHE did before): it does not settle the cell. The
+  two nodes between D's stacked transistors sit up to 0.44 V from their
+  long-hold levels 2 ns after D moves (D's edge pushes one to 2.24 V, above
+  VDD) and leak for microseconds, so the opening delay depends on an arbitrary
+  wait. A library engineer signs the settled state: a flop or latch in a
+  design holds its data for many cycles before the enable moves; STA's
+  tables describe that case. From the operating point the SLEEP_B -> Q
+  delays are 1.7 to 6.4 ps (0.24-2.3%) smaller than after the 2 ns prelude,
+  and the pulse widths up to 5.4 ps smaller (25 C); the measured table is
+  under "The held state, measured" below.
 
 ## Arcs with tables on the delay grid (index_1 input transition, index_2 load)
 - D -> Q, combinational, positive_unate, `when : "SLEEP_B"`: SLEEP_B held high,
   D ramps; as for the combinational cells.
-- SLEEP_B -> Q, rising_edge, non_unate: the latch holds !V (set while
-  transparent, then closed), D moves to V while closed, SLEEP_B rises with the
-  table's transition; delay SLEEP_B 50% -> Q 50%. V = 1 gives cell_rise and
+- SLEEP_B -> Q, rising_edge, non_unate: the latch holds !V, settled, with D
+  at V (the operating point above); SLEEP_B rises with the table's
+  transition; delay SLEEP_B 50% -> Q 50%. V = 1 gives cell_rise and
   rise_transition, V = 0 cell_fall and fall_transition.
 
 ## Constraints (tables indexed by index_1 = SLEEP_B's transition, index_2 = D's)
@@ -54,11 +75,27 @@ is OpenRAM's and the kit's `violation_delay_degrade_pct : 10`:
   falls). The table holds the larger of the smallest passing `w` for V = 1 and
   V = 0.
 
-Each value is found by bisection between a failing and a passing end, a fixed
-number of iterations (by count), each iteration one cached deck per arc; the
-passing end is written. A bisection whose ends do not bracket (relaxed end
-failing, or the failing end passing) is an error naming cell, arc, point and
-temperature.
+Each value is found by bisection between a failing and a passing end, by
+count, each round one cached deck per arc (and stored value); the passing end is
+written. The entries at even positions of a table (its corners and every other
+entry between) start from the full bracket: both ends in the first round, then
+12 halvings. Every other entry waits for them and starts from a bracket around
+the mean of its neighbours at even positions (the two next to it in each index
+where its own position is odd), a quarter of their spread each side and at
+least 5 ps, with the relaxed run where its criterion needs one (setup, pulse
+width); where that bracket's upper end fails the search falls back to it and
+the relaxed end, where its lower end passes to the full bracket's lower end
+and it. Every search then halves until its bracket is no wider than its full
+bracket's width over 2^12: the same resolution as from the full bracket,
+reached in 5 to 7 halvings instead of 12. Measured on the CI sample's setup and
+hold tables at its five temperatures, 3 of 675 entries lie outside the bracket
+around their neighbours (at most 1.6 times its half-width) and take the
+fallback; at 25 C the setup and hold tables take 23% fewer core-seconds (206
+against 268) and the pulse widths 12% fewer, every entry within 2 ps of the
+full-bracket search (at most one final bracket apart). A bisection whose ends
+do not bracket (relaxed end failing, or the failing end passing), or whose
+ends near the neighbours pass below and fail above (the criterion is then not
+monotonic), is an error naming cell, arc, point and temperature.
 
 ## What the verifier checks
 For every setup, hold and pulse-width entry of every library, a run at the tabled
@@ -82,6 +119,36 @@ entry and midpoint at -40 and at 150 C (shares within 0.08 wherever one is below
   steps against 1 ps steps (0.7 ps on rerun): largest difference 0.93 ps
   (setup_falling fall_constraint, slowest ramps, one final bracket), at 4.2
   times fewer core-seconds (114 against 482 for both temperatures).
+
+## The held state, measured
+The SLEEP_B -> Q delays of the extracted latch at the corners of its grid (enable
+transition 0.01 and 0.988 ns, load 0.5 fF and 0.162 pF), both stored values, at 25 and
+150 C, against runs that set the state by the circuit and hold D for 2 ms before the
+edge (at the largest step while nothing but leakage moves, 1 ps from 100 ps before the
+edge); the 2 ms and 20 ms holds agree within 0.003 ps. At 25 C a hold of 20 us is not
+settled: it lies 0.6 to 2.4 ps from the settled value, and 10 us against 20 us moves it
+by up to 0.4 ps, because the node between D's stacked transistors that D's edge pushed
+beyond the rail (a_381_369# at 1.956 V, a_381_47# at -0.122 V after 20 us) leaks back
+over milliseconds; at 150 C 10 us is enough. Delays in ns, share of the entry
+tolerance max(0.1%, 0.01 ps):
+
+| T | transition, load | edge | 2 ns prelude (before) | 2 ms hold | the library (operating point) | library - 2 ms |
+|---|---|---|---|---|---|---|
+| 25 C | 0.01, 0.0005 | rise | 0.231777 | 0.229645 | 0.229650 | +0.005 ps (0.02) |
+| 25 C | 0.01, 0.0005 | fall | 0.276651 | 0.270342 | 0.270345 | +0.003 ps (0.01) |
+| 25 C | 0.988, 0.162 | fall | 1.051311 | 1.044946 | 1.044945 | -0.001 ps (0.00) |
+| 150 C | 0.01, 0.0005 | fall | 0.266517 | 0.261884 | 0.261889 | +0.005 ps (0.02) |
+| 150 C | 0.988, 0.162 | rise | 1.425322 | 1.424538 | 1.424532 | -0.006 ps (0.00) |
+
+Over all 16 values the library is within 0.03 of the tolerance of the 2 ms runs, the
+verifier's own decks (`.ic` on the loop) within 0.03 too; the 2 ns prelude was 0.8 to
+6.4 ps off (up to 23 times the tolerance), on cell_fall 4.4 to 6.4 ps at both
+temperatures. The pulse-width probes' verdicts are the same from the operating point
+and after a 2 ms hold (delays within 0.003 ps). tests/ci_sample.test runs the 16 long-hold
+references in every CI run (tests/cases/latch_hold.sp) against the CI sample's libraries.
+From the operating point the latch's delay decks take 3.2 to 3.5 times fewer
+core-seconds in the verifier (no 4 ns prelude at the fine step) and its pulse-width
+probes 1.6 times fewer.
 
 ## The constraint grid (measured at 25 C, extracted netlist)
 OpenSTA interpolates a constraint table bilinearly on its indices. The tables were

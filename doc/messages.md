@@ -56,6 +56,7 @@ Messages in `$name` form show what the message fills in.
 | 1404 | lib/lithe/commands.tcl | set_grid $name -from_kit: the kit's Liberty has no delay table for $name |
 | 1405 | lib/lithe/commands.tcl | $cmd $name $key '$r': give two counts {n1 n2} >= 0 |
 | 1406 | lib/lithe/commands.tcl | set_grid $name: give -constraint_index_1 and -constraint_index_2 together, without -constraint_refine |
+| 1407 | lib/lithe/commands.tcl | $cmd $name $key '$r': index_$ix has [expr {$m + 1}] indices: give it one count >= 0, or $m counts >= 0, one per interval |
 | 1501 | lib/lithe/commands.tcl | set_temperature_sweep: $k is required with -from/-to/-step |
 | 1502 | lib/lithe/commands.tcl | set_temperature_sweep: need -step > 0 and -to >= -from |
 | 1503 | lib/lithe/commands.tcl | set_temperature_sweep: the list of temperatures is empty |
@@ -123,6 +124,11 @@ Messages in `$name` form show what the message fills in.
 | 4321 | lib/lithe/bisect.tcl | $what: the failing end ([format %.4g [dict get $b lo]] ns) passes the criterion; the bisection does not bracket |
 | 4322 | lib/lithe/latchprobe.tcl | cell [dict get $ctx cell]: the kit's Liberty has no [join $types /] table whose indices LITHE could run |
 | 4323 | lib/lithe/latchprobe.tcl | cell [dict get $ctx cell]: the kit's $q table of [join $types /] uses template $name, which its header does not declare |
+| 4324 | lib/lithe/bisect.tcl | $what: [format %.4g [dict get $near lo]] ns passes the criterion and [format %.4g [dict get $near hi]] ns, larger, fails: the criterion is not monotonic there and bisection cannot find its threshold |
+| 4330 | lib/lithe/latchstate.tcl | cell [dict get $ctx cell]: its netlist ([dict get $net netlist]) has [llength $found] feedback loop(s) among its transistors (...); a latch's stored value needs exactly one |
+| 4331 | lib/lithe/latchstate.tcl | cell [dict get $ctx cell]: storing $v with the latch transparent, [dict get $m what edge] is at [format %.4f $x] V, not at a rail: [dict get $m what cond] |
+| 4332 | lib/lithe/latchstate.tcl | cell [dict get $ctx cell]: transient [dict get $m name] starts with [dict get $m what edge] at [format %.4f $x] V, not [lithe::deck::num $want] V (the operating point is not the stored value its .nodeset asks for): [dict get $m what cond] |
+| 4333 | lib/lithe/latchstate.tcl | cell [dict get $ctx cell]: loop node $n is at [lithe::deck::num $a] V whether the latch stores 0 or 1: it does not hold the state |
 | 5001 | lib/lithe/liberty.tcl | Liberty $file line $line: cannot read text: [string range $text $pos [expr {$pos+30}]] |
 | 5002 | lib/lithe/liberty.tcl | Liberty $file line $line: unterminated comment |
 | 5003 | lib/lithe/liberty.tcl | Liberty $F: unexpected end of file (wanted $expect) inside $group ($args) of line $line > ... (the groups the file was cut inside) |
@@ -157,10 +163,12 @@ Messages in `$name` form show what the message fills in.
 | 6008 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: $ttype $q value '$v' is not a number |
 | 6012 | lib/lithe_verify/vdeck.tcl | timing_sense '$sense' cannot be checked by edge |
 | 6013 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc $rp->$pin: the output's function $func does not depend on $rp[expr {$when ne "" ? " when $when" : ""}] |
-| 6014 | lib/lithe_verify/vdeck_delay.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag input $in_edge at [dict get $info temp] C: measure ${name}_$s failed |
-| 6015 | lib/lithe_verify/vdeck_delay.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag: output at [format %.3f [dict get $values ${name}_v0]] V, not [format %.2f $v_start] V, when the input edge starts |
+| 6014 | lib/lithe_verify/vdeck_delay.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag input $in_edge at [dict get $info temp] C: measure $m failed |
+| 6015 | lib/lithe_verify/vdeck_delay.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag at [dict get $info temp] C: output at [format %.3f [dict get $values ${name}_v0]] V, not [format %.2f $v_start] V, when the input edge starts |
 | 6016 | lib/lithe_verify/vdeck.tcl | $what: the deck asks for [expr {round($n)}] transient time points, more than the cap of $max_points; refused before any simulator starts |
 | 6017 | lib/lithe_verify/vdeck_cap.tcl | verify [dict get $info name]: cell $cellname pin $pin point $tag $edge at [dict get $info temp] C: the constant current did not swing the pin rail to rail (measure ${name}_t failed) |
+| 6018 | lib/lithe_verify/vdeck_delay.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag at [dict get $info temp] C: the latch's loop node $node at [format %.3f [dict get $values $m]] V, not [format %.2f $level] V, when the input edge starts |
+| 6019 | lib/lithe_verify/loops.tcl | $what: no loop nodes for the netlist [dict get $net netlist]; the verifier's prepare step (lithe_verify::loops::prepare) finds them before any latch deck |
 | 6020 | lib/lithe_verify/verify.tcl | verify: the manifest lists $file, which is not in $dir |
 | 6021 | lib/lithe_verify/manifest.tcl | verify: no manifest in $dir ($p): write_liberty writes one beside the libraries |
 | 6022 | lib/lithe_verify/manifest.tcl | verify: manifest $p line $n: '$line' is not a key and a value |
@@ -173,11 +181,19 @@ Messages in `$name` form show what the message fills in.
 | 6030 | lib/lithe_verify/checks/signoff.tcl | verify: check $name leaves [dict get $m cell] out for a miss of '[dict get $m gate]', which is not an accuracy gate of the specification ([join $gates {, }]) |
 | 6031 | lib/lithe_verify/checks/signoff.tcl | verify: cannot make the folder of the signed-off libraries $shown ($msg) |
 | 6032 | lib/lithe_verify/checks/signoff.tcl | verify: no cell group $cell in a library that holds it |
+| 6039 | lib/lithe_verify/loops.tcl | verify [dict get $info name]: cell $cellname ($mode netlist) at [dict get $info temp] C: loop node $n with the latch transparent and the data giving $b: the state deck printed no level (its output: ...) |
+| 6040 | lib/lithe_verify/loops.tcl | verify [dict get $info name]: cell $cellname: the latch's data_in [dict get $latch data_in] is never $b with its enable [dict get $latch enable] active |
 | 6041 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc $rp->$pin[expr {$when ne "" ? " when $when" : ""}]: a combinational arc of a latch needs its enable [dict get $latch enable] active, which this arc contradicts |
 | 6042 | lib/lithe_verify/vdeck_delay.tcl | [dict get $info path]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin]: timing_type $ttype has no deck in the verifier |
 | 6043 | lib/lithe_verify/vdeck_delay.tcl | $what: the cell has no latch that $rp opens on its $open_edge (latch: [expr {[dict size $latch] ? "enable [dict get $latch enable]" : "none"}]) |
 | 6044 | lib/lithe_verify/vdeck_delay.tcl | $what: the latch's data_in [dict get $latch data_in] is never $b with {[dict get $arc when]} held |
 | 6045 | lib/lithe_verify/vdeck_delay.tcl | $what: the output's function [dict get $cell functions $pin] does not follow the latch's state [dict get $latch state] |
+| 6046 | lib/lithe_verify/loops.tcl | verify [dict get $info name]: cell $cellname, netlist $path: no feedback loop, or N feedback loops (their nets), in subckt $subckt; a latch has one |
+| 6047 | lib/lithe_verify/loops.tcl | verify [dict get $info name]: cell $cellname, netlist $path: no MOSFET in subckt $subckt (M lines, or X lines of an nfet or pfet model) |
+| 6048 | lib/lithe_verify/loops.tcl | verify [dict get $info name]: cell $cellname ($mode netlist) at [dict get $info temp] C: loop node $n with the latch transparent and the data giving $b: [format %.4f $v] V, not within 1% of VDD of a rail ([format %g $vdd] V) |
+| 6049 | lib/lithe_verify/loops.tcl | verify [dict get $info name]: cell $cellname ($mode netlist): loop node $n sits at VDD or ground whichever value the latch stores; it cannot set the state |
+| 6050 | lib/lithe_verify/vdeck_cap.tcl | verify [dict get $info name]: cell $cellname pin $pin point $tag $edge at [dict get $info temp] C: measure $m ($what when the current starts) failed |
+| 6051 | lib/lithe_verify/vdeck_cap.tcl | verify [dict get $info name]: cell $cellname pin $pin point $tag $edge at [dict get $info temp] C: $what (the latch's loop node N, or output O) at [format %.3f $v] V, not [format %.2f $want] V, when the current starts: the run does not start from the state it was built for |
 | 6101 | lib/lithe_verify/tools.tcl | signoff: cannot read Liberty file $lib |
 | 6102 | lib/lithe/tool.tcl | $name ($cmd) is not on PATH |
 | 6104 | lib/lithe/tool.tcl | cannot run $name ([lindex $cmd 0]): $msg |
@@ -211,6 +227,8 @@ Messages in `$name` form show what the message fills in.
 | 6408 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure ${name}_$m failed |
 | 6409 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] at [dict get $info temp] C: the relaxed run ([dict get $p stim note]) leaves the output at [format %.3f $qe] V, not within [expr {$level * 100}]% of VDD of [format %.2f [dict get $p target]] V: the deck cannot judge the criterion |
 | 6410 | lib/lithe_verify/plant.tcl | plant: no [dict get $con timing_type] group on pin [dict get $con pin] of $cellname |
+| 6411 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: the output or the latch's loop node $node at [format %.3f $got] V, not [format %.2f $v] V, when the first edge starts |
+| 6412 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure $m of its starting level failed |
 | 6501 | lib/lithe_verify/registry.tcl | verify: check $name registers no $k |
 | 6502 | lib/lithe_verify/registry.tcl | verify: check $name registers '$k', which is not a step ([join $steps {, }]) or an attribute (order, title) |
 | 6503 | lib/lithe_verify/rounds.tcl | verify: checks [dict get $seen $id] and $name both have a deck $id |

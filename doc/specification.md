@@ -120,14 +120,17 @@ Both the characteriser and the verifier build setup, hold and minimum pulse
 width from this criterion (doc/latch-criterion.md): a run passes when the
 output is within the band of its level when settled and, where an output edge
 is timed, its delay is at most the pushout times the relaxed run's; hold passes
-when the output never leaves the band around the held level.
+when the output never leaves the band around the held level.  Where a run
+starts with the latch holding a value while the data is at another, the state
+is the settled one: the data held long before the edge (the DC operating point
+of the closed latch).
 
 | id | value |
 |---|---|
 | pushout | 1.10 (10% above the relaxed delay, the kit's violation_delay_degrade_pct) |
 | band | 0.10 of VDD |
 | settle | 1 ns after the last ramp |
-| iterations | 12 halvings by count, the passing end written |
+| iterations | 12 halvings' resolution, by count: every search halves until its bracket is no wider than its full bracket over 2^12 (the entries between those at even positions start near their neighbours' results), the passing end written |
 
 ## Limits by count
 
