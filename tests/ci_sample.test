@@ -367,10 +367,11 @@ proc hold_reference {V info arc i j v hold} {
         [read_text [file join $::root tests cases latch_hold.sp]]]
     return [list "ci_sample/hold/[dict get $info temp]/$i/$j/$v" "* $cell\n$text"]
 }
-test ci-sample-9.5 {the latch's rising_edge cell_rise and cell_fall at the grid's corners (slew 0.01 and the largest under 1 ns, the lightest and heaviest load) at 25 and 150 C: within the entry tolerance max(0.1%, 0.01 ps) of runs that hold the data 2 ms before the edge} -body {
+# In a procedure of its own: nothing it sets touches the file's variables.
+proc hold_check {outdir} {
     package require lithe::thresholds
     lassign [lithe_verify::verify::setup $outdir {}] V infos
-    set jobs {}
+    set hjobs {}
     set want {}
     foreach info $infos {
         if {[dict get $info temp] ni {25.0 150.0}} continue
@@ -381,14 +382,14 @@ test ci-sample-9.5 {the latch's rising_edge cell_rise and cell_fall at the grid'
         foreach i [list 0 $ilast] {
             foreach j [list 0 [expr {[llength [dict get $arc index_2]] - 1}]] {
                 foreach v {1 0} {
-                    set job [hold_reference $V $info $arc $i $j $v 2e-3]
-                    lappend jobs $job
-                    dict set want [lindex $job 0] [lindex [dict get $arc tables [expr {$v ? "cell_rise" : "cell_fall"}]] $i $j]
+                    set hj [hold_reference $V $info $arc $i $j $v 2e-3]
+                    lappend hjobs $hj
+                    dict set want [lindex $hj 0] [lindex [dict get $arc tables [expr {$v ? "cell_rise" : "cell_fall"}]] $i $j]
                 }
             }
         }
     }
-    set outs [lithe::runner::run $jobs "latch hold reference"]
+    set outs [lithe::runner::run $hjobs "latch hold reference"]
     set bad {}
     set worst 0
     dict for {id lib} $want {
@@ -400,6 +401,9 @@ test ci-sample-9.5 {the latch's rising_edge cell_rise and cell_fall at the grid'
     }
     puts "ci_sample: latch against the 2 ms hold: worst [format %.3f $worst] of the entry tolerance over [dict size $want] values"
     list [dict size $want] $bad
+}
+test ci-sample-9.5 {the latch's rising_edge cell_rise and cell_fall at the grid's corners (slew 0.01 and the largest under 1 ns, the lightest and heaviest load) at 25 and 150 C: within the entry tolerance max(0.1%, 0.01 ps) of runs that hold the data 2 ms before the edge} -body {
+    hold_check $outdir
 } -result {16 {}}
 
 # --- The isolation latch: its structure, constraints and timed path.

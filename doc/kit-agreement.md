@@ -8,7 +8,7 @@ isolation cells' rise tables are 15-20% slower than the kit's and isobufsrc_8's
 21-23% faster. This page says why, by measurement: each table below is checked by
 a test against LITHE's own runs or the kit's files (tests/kit_evidence.test for
 sections 1 and 2, tests/longform.test for section 4 against the two long-form
-reports, both made from lib/ tree `00ab036156c3e14d6abe072f66a3da555b610066`; the
+reports, both made from lib/ tree `86b874f305b9e734daf3da234a6156856b110fcd`; the
 wiring's effect in section 4 was taken from their libraries).
 
 LITHE's own entries are not in question: the verifier's independent decks agree
@@ -97,7 +97,7 @@ table with the largest share of its bound:
 | 25 C | inputiso1n_1 | A->X | single fingers | 19.46% (rise_transition) pass | 20.34% (rise_transition) FAIL |
 | 25 C | inputiso1n_1 | SLEEP_B->X | single fingers | 19.94% (rise_transition) pass | 20.74% (rise_transition) FAIL |
 | 25 C | inputisolatch_1 | D->Q | single fingers | 6.45% (cell_fall) pass | 7.28% (cell_fall) pass |
-| 25 C | inputisolatch_1 | SLEEP_B->Q (rising_edge) | single fingers | 5.43% (fall_transition) pass | 6.26% (fall_transition) pass |
+| 25 C | inputisolatch_1 | SLEEP_B->Q (rising_edge) | single fingers | 5.34% (fall_transition) pass | 6.17% (fall_transition) pass |
 | 25 C | isobufsrc_1 | A->X | single fingers | 19.12% (rise_transition) pass | 19.45% (rise_transition) pass |
 | 25 C | isobufsrc_1 | SLEEP->X | single fingers | 18.41% (rise_transition) pass | 18.77% (rise_transition) pass |
 | 25 C | isobufsrc_8 | A->X | parallel fingers | 21.79% (rise_transition) FAIL | 14.54% (rise_transition) FAIL |
@@ -109,7 +109,7 @@ table with the largest share of its bound:
 | 100 C | inputiso1n_1 | A->X | single fingers | 16.63% (rise_transition) pass | 17.33% (rise_transition) pass |
 | 100 C | inputiso1n_1 | SLEEP_B->X | single fingers | 16.95% (rise_transition) pass | 17.70% (rise_transition) pass |
 | 100 C | inputisolatch_1 | D->Q | single fingers | 7.55% (rise_transition) pass | 8.87% (rise_transition) pass |
-| 100 C | inputisolatch_1 | SLEEP_B->Q (rising_edge) | single fingers | 3.92% (fall_transition) pass | 8.93% (rise_transition) pass |
+| 100 C | inputisolatch_1 | SLEEP_B->Q (rising_edge) | single fingers | 3.84% (fall_transition) pass | 8.93% (rise_transition) pass |
 | 100 C | isobufsrc_1 | A->X | single fingers | 16.71% (rise_transition) pass | 17.03% (rise_transition) pass |
 | 100 C | isobufsrc_1 | SLEEP->X | single fingers | 16.27% (rise_transition) pass | 16.58% (rise_transition) pass |
 | 100 C | isobufsrc_8 | A->X | parallel fingers | 22.98% (rise_transition) FAIL | 15.30% (rise_transition) FAIL |

@@ -102,15 +102,19 @@ For every setup, hold and pulse-width entry of every library, a run at the table
 value minus max(5% of its magnitude, 5 ps) must fail the criterion above, and a
 run at the tabled value plus that margin must pass; and at every midpoint between
 adjacent indices the same two runs around the table's bilinear interpolation there,
-which is what OpenSTA computes. The verifier's probes step at most 5 ps, as the
+which is what OpenSTA computes. Its pulse-width probes start from the settled
+state as the characteriser's do, its own way (`.ic` without `uic` on the loop nodes
+it finds itself, lib/lithe_verify/loops.tcl), each checking its starting levels when
+its first edge starts. The verifier's probes step at most 5 ps, as the
 characteriser's: against 2 ps they give the same verdict on all 706 probes of every
 entry and midpoint at -40 and at 150 C (shares within 0.08 wherever one is below 2).
 
 ## Resolution and time step (measured)
-- 12 bisection iterations halve brackets of 1.3 to 6.3 ns (both ramps plus
-  1.3 ns) to 0.3 to 1.5 ps; the passing end is written, so a table value is at
-  most one final bracket above the threshold, under a third of the verifier's
-  5 ps margin.
+- Every search ends in a bracket no wider than its full bracket over 2^12: full
+  brackets of 1.3 to 6.3 ns (both ramps plus 1.3 ns) end at 0.3 to 1.5 ps, after
+  12 halvings from the full bracket or 5 to 7 from one around the neighbours'
+  results; the passing end is written, so a table value is at most one final
+  bracket above the threshold, under a third of the verifier's 5 ps margin.
 - Probe transients step at most 5 ps (ngspice's truncation-error control takes
   smaller steps on the edges); a probe that stops short of its end (ngspice's
   "timestep too small" when the time points close in on a PWL breakpoint by

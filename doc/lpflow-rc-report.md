@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `00ab036156c3e14d6abe072f66a3da555b610066` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `558817d61ff398cca890bc8089ccf83ce6258adc2d07413f64bb593c36a3aad2`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
+Made from: lib/ tree `86b874f305b9e734daf3da234a6156856b110fcd` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `558817d61ff398cca890bc8089ccf83ce6258adc2d07413f64bb593c36a3aad2`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
 
 Libraries in `out/lpflow_rc`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -51,8 +51,8 @@ Each library against the definition the manifest records (every cell, every arc 
 |---|---|---|---|
 | lithe_sky130_fd_sc_hd__tt_025C_1v80 | 0 | 1 | pass |
 | lithe_sky130_fd_sc_hd__tt_100C_1v80 | 0 | 1 | pass |
-- note lithe_sky130_fd_sc_hd__tt_025C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 8 negative delays (min -0.04320001)
-- note lithe_sky130_fd_sc_hd__tt_100C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.03627949)
+- note lithe_sky130_fd_sc_hd__tt_025C_1v80: line 1391: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 8 negative delays (min -0.04320001)
+- note lithe_sky130_fd_sc_hd__tt_100C_1v80: line 1391: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.03627949)
 
 ## 5. Yosys + ABC map a design onto each library (check -assert, only the library's cells)
 
@@ -67,8 +67,8 @@ Setup and hold at the latch's data pin: OpenSTA's library time against the libra
 
 | library | design | setup/hold: OpenSTA / table | verdict |
 |---|---|---|---|
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.13521 / -0.13521 (0.00 of the bound); setup_fall 0.14465 / 0.14465 (0.00 of the bound); hold_rise 0.15269 / 0.15269 (0.00 of the bound); hold_fall -0.09141 / -0.09140 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.10882 / -0.10882 (0.00 of the bound); setup_fall 0.15209 / 0.15209 (0.00 of the bound); hold_rise 0.12536 / 0.12536 (0.00 of the bound); hold_fall -0.09803 / -0.09803 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.13528 / -0.13528 (0.00 of the bound); setup_fall 0.14469 / 0.14469 (0.00 of the bound); hold_rise 0.15262 / 0.15262 (0.00 of the bound); hold_fall -0.09139 / -0.09139 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.10883 / -0.10883 (0.00 of the bound); setup_fall 0.15211 / 0.15211 (0.00 of the bound); hold_rise 0.12525 / 0.12525 (0.00 of the bound); hold_fall -0.09808 / -0.09808 (0.00 of the bound) | pass |
 
 ## 7. Against the kit's tables and pin capacitances
 
@@ -89,9 +89,9 @@ Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, 
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | single fingers | SPICE at the kit's points | 196 | 9.51%, 17.66%, 16.18%, 14.00% | 17.66% (cell_fall) | 44.75% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | rc | single fingers | library | 196 | 19.23%, 8.22%, 20.74%, 6.16% | 20.74% (rise_transition) | 24.08% | 20.00% | **FAIL** |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 15.63%, 11.72%, 13.86%, 17.80% | 17.80% (fall_transition) | 35.80% | 25.00% | reported (within) |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | rc | single fingers | library | 196 | 3.57%, 7.28%, 11.85%, 5.01% | 7.28% (cell_fall) | 15.48% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 29.71%, 20.92%, 13.79%, 18.63% | 29.71% (cell_rise) | 49.56% | 25.00% | reported (outside) |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | rc | single fingers | library | 196 | 6.12%, 3.59%, 11.81%, 6.26% | 6.26% (fall_transition) | 15.64% | 10.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | rc | single fingers | library | 196 | 3.58%, 7.28%, 11.85%, 5.01% | 7.28% (cell_fall) | 15.48% | 10.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 29.96%, 22.35%, 13.80%, 18.64% | 29.96% (cell_rise) | 49.58% | 25.00% | reported (outside) |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | rc | single fingers | library | 196 | 5.33%, 2.28%, 11.81%, 6.17% | 6.17% (fall_transition) | 15.64% | 10.00% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.76%, 11.05%, 15.54%, 17.72% | 17.72% (fall_transition) | 48.12% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | rc | single fingers | library | 196 | 10.90%, 7.72%, 19.45%, 2.00% | 19.45% (rise_transition) | 23.07% | 20.00% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 8.49%, 6.21%, 12.22%, 5.44% | 12.22% (rise_transition) | 86.45% | 25.00% | reported (within) |
@@ -114,8 +114,8 @@ Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, 
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | rc | single fingers | SPICE at the kit's points | 196 | 17.12%, 6.27%, 17.70%, 3.96% | 17.70% (rise_transition) | 23.14% | 20.00% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 16.78%, 13.60%, 11.67%, 18.63% | 18.63% (fall_transition) | 35.66% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | rc | single fingers | SPICE at the kit's points | 196 | 3.62%, 3.97%, 8.87%, 3.28% | 8.87% (rise_transition) | 13.33% | 20.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 30.37%, 23.18%, 11.71%, 18.54% | 30.37% (cell_rise) | 50.11% | 25.00% | reported (outside) |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | rc | single fingers | SPICE at the kit's points | 196 | 4.86%, 1.84%, 8.93%, 3.78% | 8.93% (rise_transition) | 13.28% | 20.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 30.60%, 24.28%, 11.71%, 18.55% | 30.60% (cell_rise) | 50.07% | 25.00% | reported (outside) |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | rc | single fingers | SPICE at the kit's points | 196 | 4.23%, 0.67%, 8.93%, 3.70% | 8.93% (rise_transition) | 13.28% | 20.00% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 13.54%, 11.66%, 13.58%, 17.71% | 17.71% (fall_transition) | 53.83% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | rc | single fingers | SPICE at the kit's points | 196 | 9.90%, 6.65%, 17.03%, 1.99% | 17.03% (rise_transition) | 20.02% | 20.00% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | plain | single fingers | SPICE at the kit's points | 196 | 8.22%, 6.85%, 11.52%, 5.14% | 11.52% (rise_transition) | 69.85% | 25.00% | reported (within) |
@@ -135,8 +135,8 @@ Pin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001629 / 0.001558 (+4.58%) | 0.001680 / 0.001620 (+3.69%) | 0.001579 / 0.001496 (+5.55%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001765 / 0.001730 (+2.02%) | 0.001811 / 0.001797 (+0.77%) | 0.001719 / 0.001662 (+3.44%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001418 / 0.001418 (+0.02%) | 0.001458 / 0.001469 (-0.74%) | 0.001378 / 0.001368 (+0.76%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001605 / 0.001620 (-0.91%) | 0.001640 / 0.001676 (-2.18%) | 0.001571 / 0.001564 (+0.44%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001702 / 0.001652 (+3.05%) | 0.001752 / 0.001731 (+1.21%) | 0.001653 / 0.001573 (+5.07%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001605 / 0.001620 (-0.91%) | 0.001640 / 0.001676 (-2.17%) | 0.001571 / 0.001564 (+0.44%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001703 / 0.001652 (+3.07%) | 0.001753 / 0.001731 (+1.24%) | 0.001653 / 0.001573 (+5.07%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001470 / 0.001490 (-1.33%) | 0.001508 / 0.001546 (-2.47%) | 0.001433 / 0.001434 (-0.10%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002203 / 0.002367 (-6.93%) | 0.002242 / 0.002461 (-8.91%) | 0.002164 / 0.002273 (-4.79%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004461 / 0.004618 (-3.40%) | 0.004573 / 0.004835 (-5.43%) | 0.004349 / 0.004401 (-1.18%) | pass |
@@ -148,7 +148,7 @@ Pin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001792 / 0.001761 (+1.75%) | 0.001833 / 0.001819 (+0.75%) | 0.001751 / 0.001702 (+2.88%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001444 / 0.001449 (-0.38%) | 0.001479 / 0.001491 (-0.79%) | 0.001408 / 0.001406 (+0.13%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001648 / 0.001681 (-1.94%) | 0.001682 / 0.001733 (-2.94%) | 0.001615 / 0.001628 (-0.81%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001738 / 0.001699 (+2.27%) | 0.001782 / 0.001761 (+1.18%) | 0.001693 / 0.001638 (+3.37%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001738 / 0.001699 (+2.28%) | 0.001782 / 0.001761 (+1.20%) | 0.001693 / 0.001638 (+3.37%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001495 / 0.001521 (-1.68%) | 0.001530 / 0.001570 (-2.56%) | 0.001461 / 0.001472 (-0.73%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002269 / 0.002431 (-6.68%) | 0.002303 / 0.002517 (-8.50%) | 0.002234 / 0.002345 (-4.73%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004583 / 0.004737 (-3.25%) | 0.004686 / 0.004929 (-4.93%) | 0.004480 / 0.004544 (-1.41%) | pass |
@@ -159,87 +159,87 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | temperature | cell | constraint | table | transition (related, constrained) | LITHE | kit | LITHE - kit | LITHE's from |
 |---|---|---|---|---|---|---|---|---|
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | -0.0227 | 0.0008 | -0.0235 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.0865 | 0.1210 | -0.0345 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.0862 | 0.1210 | -0.0348 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1720 | 0.2203 | -0.0483 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.2101 | -0.1707 | -0.0393 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.1128 | -0.0603 | -0.0526 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0335 | 0.0329 | -0.0664 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.1131 | -0.0603 | -0.0528 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0339 | 0.0329 | -0.0668 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.4281 | -0.3420 | -0.0860 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3491 | -0.2474 | -0.1016 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3496 | -0.2474 | -0.1022 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2822 | -0.1652 | -0.1169 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.2221 | 0.3035 | -0.0814 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.3883 | 0.4360 | -0.0476 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.3883 | 0.4360 | -0.0477 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.6528 | 0.6097 | +0.0431 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.0933 | 0.2187 | -0.1254 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.2551 | 0.3621 | -0.1070 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5118 | 0.5835 | -0.0717 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.2549 | 0.3621 | -0.1072 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5122 | 0.5835 | -0.0713 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0267 | 0.1511 | -0.1245 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.1441 | 0.2885 | -0.1443 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.1435 | 0.2885 | -0.1449 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.3592 | 0.5123 | -0.1530 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0383 | 0.0130 | +0.0254 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0618 | -0.1060 | +0.0442 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0621 | -0.1060 | +0.0439 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1292 | -0.2090 | +0.0798 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.2274 | 0.1857 | +0.0417 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1360 | 0.0752 | +0.0608 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0742 | -0.0240 | +0.0982 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.2275 | 0.1857 | +0.0418 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1356 | 0.0752 | +0.0604 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0734 | -0.0240 | +0.0975 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.4541 | 0.3619 | +0.0923 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.3740 | 0.2649 | +0.1091 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.3734 | 0.2649 | +0.1085 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | 0.3206 | 0.1766 | +0.1440 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | -0.1625 | -0.1994 | +0.0369 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.3269 | -0.3526 | +0.0257 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.3268 | -0.3526 | +0.0258 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | -0.5699 | -0.5764 | +0.0065 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0419 | -0.0975 | +0.0556 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.2001 | -0.2482 | +0.0482 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.4348 | -0.4623 | +0.0274 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0420 | -0.0975 | +0.0555 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.2003 | -0.2482 | +0.0480 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.4352 | -0.4623 | +0.0270 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0963 | -0.0116 | +0.1080 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0593 | -0.1514 | +0.0921 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0595 | -0.1514 | +0.0919 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2823 | -0.3605 | +0.0782 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2270 | 0.3115 | -0.0845 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2622 | 0.8333 | -0.5712 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3516 | 2.5000 | -2.1484 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2211 | 0.3115 | -0.0904 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2609 | 0.8333 | -0.5724 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3505 | 2.5000 | -2.1495 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | -0.0126 | 0.0105 | -0.0232 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.0854 | 0.1173 | -0.0319 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.0855 | 0.1173 | -0.0318 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1534 | 0.1995 | -0.0462 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1670 | -0.1280 | -0.0390 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1668 | -0.1280 | -0.0388 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0809 | -0.0334 | -0.0475 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0176 | 0.0451 | -0.0628 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0187 | 0.0451 | -0.0638 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.3293 | -0.2541 | -0.0751 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2620 | -0.1730 | -0.0890 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2617 | -0.1730 | -0.0887 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2068 | -0.1042 | -0.1026 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.2133 | 0.2950 | -0.0817 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.3437 | 0.3993 | -0.0556 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5392 | 0.5157 | +0.0235 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.1133 | 0.2419 | -0.1286 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.2399 | 0.3536 | -0.1137 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.4281 | 0.5139 | -0.0858 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.1132 | 0.2419 | -0.1287 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.2395 | 0.3536 | -0.1140 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.4279 | 0.5139 | -0.0860 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0863 | 0.2085 | -0.1222 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.1634 | 0.3141 | -0.1507 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.1632 | 0.3141 | -0.1509 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.3162 | 0.4805 | -0.1644 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0286 | 0.0032 | +0.0254 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0592 | -0.1048 | +0.0456 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0594 | -0.1048 | +0.0454 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1077 | -0.1919 | +0.0841 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.1838 | 0.1430 | +0.0408 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1063 | 0.0459 | +0.0604 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0606 | -0.0375 | +0.0981 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.1835 | 0.1430 | +0.0405 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1060 | 0.0459 | +0.0600 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0606 | -0.0375 | +0.0980 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.3526 | 0.2740 | +0.0786 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.2857 | 0.1880 | +0.0978 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.2853 | 0.1880 | +0.0973 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | 0.2483 | 0.1119 | +0.1365 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | -0.1521 | -0.1994 | +0.0473 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.2781 | -0.3209 | +0.0428 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.2779 | -0.3209 | +0.0430 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | -0.4516 | -0.4873 | +0.0357 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0618 | -0.1231 | +0.0613 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.1812 | -0.2421 | +0.0609 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.3477 | -0.4012 | +0.0535 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0618 | -0.1231 | +0.0614 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.1814 | -0.2421 | +0.0607 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.3475 | -0.4012 | +0.0537 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0348 | -0.0678 | +0.1026 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0774 | -0.1770 | +0.0997 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0780 | -0.1770 | +0.0990 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2377 | -0.3300 | +0.0923 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2230 | 0.3049 | -0.0819 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2587 | 0.8333 | -0.5746 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3384 | 2.5000 | -2.1616 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2181 | 0.3049 | -0.0868 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2571 | 0.8333 | -0.5762 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3373 | 2.5000 | -2.1627 | entry |
 
 ## 8. Table entries against the verifier's own runs at their indices
 
-Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
+Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has decks of its own: from t=0 the settled state before the enable's measured edge, the latch closed with the data already at the new value and storing the old one (the operating point, the stored value set by .ic on the latch's loop nodes), then the edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
 
 Why this bound: The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside.
 
@@ -247,28 +247,28 @@ One row per arc and temperature, with the worst of its four tables.
 
 | temperature | cell | arc | entries checked / in the tables | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0015% | cell_rise | 0.01, 0.282 | 1.11297 / 1.11299 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0015% | rise_transition | 0.988, 0.0005 | 0.04152 / 0.04152 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0021% | cell_fall | 1.5, 0.0005 | 0.02308 / 0.02308 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0027% | cell_rise | 0.01, 0.1694 | 1.34184 / 1.34188 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0016% | rise_transition | 1.5, 0.0005 | 0.05114 / 0.05114 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0030% | rise_transition | 0.988, 0.0005 | 0.02961 / 0.02961 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0025% | cell_rise | 0.01, 0.1694 | 1.31636 / 1.31640 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0026% | cell_rise | 0.01, 0.1694 | 1.39162 / 1.39165 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0011% | rise_transition | 1.5, 0.0005 | 0.05603 / 0.05603 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0021% | rise_transition | 0.1859, 0.00131 | 0.04231 / 0.04231 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0030% | cell_rise | 0.01, 0.08241 | 1.33093 / 1.33097 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0042% | cell_rise | 0.01, 0.08241 | 1.31286 / 1.31292 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0015% | fall_transition | 0.988, 0.0005 | 0.04970 / 0.04970 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0020% | rise_transition | 0.988, 0.0005 | 0.02575 / 0.02575 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0009% | rise_transition | 1.5, 0.0005 | 0.05603 / 0.05603 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0017% | rise_transition | 1.5, 0.0005 | 0.03342 / 0.03342 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0016% | cell_rise | 0.01, 0.08241 | 1.33093 / 1.33095 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0023% | cell_rise | 0.01, 0.08241 | 1.31286 / 1.31289 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0005 | 0.04895 / 0.04895 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0159% | cell_fall | 1.5, 0.00827 | -0.00204 / -0.00204 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0018% | rise_transition | 0.988, 0.0008477 | 0.04430 / 0.04430 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0015% | cell_fall | 0.01, 0.7846 | 1.14000 / 1.14002 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.24328 / 1.24330 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0006% | rise_transition | 1.5, 0.0009232 | 0.14437 / 0.14437 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0016% | rise_transition | 0.988, 0.0005 | 0.04522 / 0.04522 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | fall_transition | 1.5, 0.00132 | 0.03039 / 0.03039 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.1694 | 1.21394 / 1.21397 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0010% | cell_rise | 0.01, 0.1694 | 1.21394 / 1.21395 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0027% | rise_transition | 0.988, 0.0005 | 0.02656 / 0.02656 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0010% | fall_transition | 1.5, 0.00131 | 0.07936 / 0.07936 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0025% | rise_transition | 0.2823, 0.0005 | 0.03550 / 0.03550 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 1.5, 0.05385 | 0.89300 / 0.89298 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0031% | cell_rise | 0.01, 0.08241 | 1.18784 / 1.18788 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0029% | cell_rise | 1.5, 0.1621 | 1.49400 / 1.49404 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0013% | cell_rise | 0.01, 0.08241 | 1.20789 / 1.20790 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0018% | cell_rise | 0.01, 0.08241 | 1.18784 / 1.18787 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0013% | fall_transition | 0.988, 0.00827 | 0.06277 / 0.06277 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0024% | cell_fall | 1.5, 0.004719 | -0.01489 / -0.01489 | 0 | pass |
 
@@ -278,30 +278,30 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 
 | temperature | cell | pin | capacitance, library / verifier (pF) | rise | fall | worst error | verdict |
 |---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002105 / 0.002113 | 0.002154 / 0.002153 | 0.002056 / 0.002074 | 0.85% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009923 / 0.009963 | 0.010136 / 0.010118 | 0.009710 / 0.009808 | 1.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001682 / 0.001688 | 0.001730 / 0.001734 | 0.001634 / 0.001641 | 0.43% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001629 / 0.001640 | 0.001680 / 0.001691 | 0.001579 / 0.001590 | 0.66% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001765 / 0.001770 | 0.001811 / 0.001813 | 0.001719 / 0.001727 | 0.43% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001418 / 0.001426 | 0.001458 / 0.001464 | 0.001378 / 0.001387 | 0.62% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001605 / 0.001607 | 0.001640 / 0.001639 | 0.001571 / 0.001575 | 0.23% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001702 / 0.001709 | 0.001752 / 0.001754 | 0.001653 / 0.001664 | 0.70% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001470 / 0.001475 | 0.001508 / 0.001511 | 0.001433 / 0.001440 | 0.53% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002203 / 0.002207 | 0.002242 / 0.002241 | 0.002164 / 0.002173 | 0.39% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004461 / 0.004471 | 0.004573 / 0.004571 | 0.004349 / 0.004370 | 0.47% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016645 / 0.016728 | 0.017627 / 0.017664 | 0.015662 / 0.015792 | 0.82% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002166 / 0.002173 | 0.002208 / 0.002207 | 0.002124 / 0.002139 | 0.70% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010277 / 0.010309 | 0.010475 / 0.010454 | 0.010079 / 0.010164 | 0.84% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001709 / 0.001714 | 0.001754 / 0.001758 | 0.001664 / 0.001670 | 0.37% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002105 / 0.002114 | 0.002154 / 0.002153 | 0.002056 / 0.002074 | 0.89% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009923 / 0.009965 | 0.010136 / 0.010118 | 0.009710 / 0.009811 | 1.03% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001682 / 0.001688 | 0.001730 / 0.001734 | 0.001634 / 0.001641 | 0.44% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001629 / 0.001640 | 0.001680 / 0.001691 | 0.001579 / 0.001590 | 0.69% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001765 / 0.001770 | 0.001811 / 0.001813 | 0.001719 / 0.001727 | 0.44% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001418 / 0.001426 | 0.001458 / 0.001465 | 0.001378 / 0.001387 | 0.64% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001605 / 0.001607 | 0.001640 / 0.001639 | 0.001571 / 0.001575 | 0.26% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001703 / 0.001710 | 0.001753 / 0.001755 | 0.001653 / 0.001665 | 0.72% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001470 / 0.001476 | 0.001508 / 0.001511 | 0.001433 / 0.001440 | 0.54% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002203 / 0.002207 | 0.002242 / 0.002241 | 0.002164 / 0.002173 | 0.42% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004461 / 0.004471 | 0.004573 / 0.004572 | 0.004349 / 0.004370 | 0.48% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016645 / 0.016720 | 0.017627 / 0.017653 | 0.015662 / 0.015787 | 0.79% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002166 / 0.002173 | 0.002208 / 0.002206 | 0.002124 / 0.002139 | 0.72% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010277 / 0.010309 | 0.010475 / 0.010452 | 0.010079 / 0.010166 | 0.85% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001709 / 0.001714 | 0.001754 / 0.001757 | 0.001664 / 0.001670 | 0.37% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001655 / 0.001664 | 0.001700 / 0.001709 | 0.001611 / 0.001619 | 0.53% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001792 / 0.001795 | 0.001833 / 0.001834 | 0.001751 / 0.001757 | 0.32% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001444 / 0.001450 | 0.001479 / 0.001485 | 0.001408 / 0.001414 | 0.47% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001648 / 0.001650 | 0.001682 / 0.001681 | 0.001615 / 0.001618 | 0.21% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001738 / 0.001744 | 0.001782 / 0.001783 | 0.001693 / 0.001705 | 0.72% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001495 / 0.001499 | 0.001530 / 0.001531 | 0.001461 / 0.001468 | 0.45% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002269 / 0.002271 | 0.002303 / 0.002302 | 0.002234 / 0.002241 | 0.31% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004583 / 0.004589 | 0.004686 / 0.004680 | 0.004480 / 0.004499 | 0.41% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017097 / 0.017160 | 0.018062 / 0.018095 | 0.016132 / 0.016224 | 0.57% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001792 / 0.001796 | 0.001833 / 0.001834 | 0.001751 / 0.001757 | 0.32% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001444 / 0.001450 | 0.001479 / 0.001485 | 0.001408 / 0.001415 | 0.48% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001648 / 0.001650 | 0.001682 / 0.001681 | 0.001615 / 0.001619 | 0.23% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001738 / 0.001744 | 0.001782 / 0.001783 | 0.001693 / 0.001706 | 0.72% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001495 / 0.001500 | 0.001530 / 0.001531 | 0.001461 / 0.001468 | 0.45% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002269 / 0.002271 | 0.002303 / 0.002301 | 0.002234 / 0.002242 | 0.33% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004583 / 0.004589 | 0.004686 / 0.004679 | 0.004480 / 0.004499 | 0.41% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017097 / 0.017149 | 0.018062 / 0.018080 | 0.016132 / 0.016218 | 0.53% | pass |
 
 ## 10. OpenSTA's interpolation against direct runs at points the tables never saw
 
@@ -318,7 +318,7 @@ One row per arc and temperature, with its worst point over the four tables (by s
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.47% (0.59 ps) | 0.3555, 0.0006562 | 0.04044 / 0.03985 | 0.29 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.52% (1.72 ps) | 1.244, 0.007433 | 0.33080 / 0.33253 | 0.10 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.84% (2.00 ps) | 1.244, 0.006218 | 0.10630 / 0.10829 | 0.37 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.83% (1.72 ps) | 0.5397, 0.006218 | 0.09239 / 0.09411 | 0.37 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.82% (1.71 ps) | 0.5397, 0.006218 | 0.09232 / 0.09403 | 0.36 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.41% (0.40 ps) | 0.2341, 0.0009679 | 0.02890 / 0.02850 | 0.20 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.14% (1.24 ps) | 1.244, 0.0006326 | 0.05650 / 0.05773 | 0.43 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | cell_rise (midpoint) | 0.75% (2.12 ps) | 1.244, 0.0006882 | 0.28158 / 0.28370 | 0.15 | pass |
@@ -330,7 +330,7 @@ One row per arc and temperature, with its worst point over the four tables (by s
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.06% (1.98 ps) | 1.244, 0.002815 | 0.18377 / 0.18574 | 0.21 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.50% (1.68 ps) | 1.244, 0.01208 | 0.33531 / 0.33699 | 0.10 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.04% (2.34 ps) | 1.244, 0.006218 | 0.11252 / 0.11486 | 0.41 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.87% (1.83 ps) | 0.5397, 0.006218 | 0.09585 / 0.09768 | 0.37 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.86% (1.82 ps) | 0.5397, 0.006218 | 0.09579 / 0.09761 | 0.37 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (1.53 ps) | 1.244, 0.0006326 | 0.15974 / 0.16127 | 0.19 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.58% (0.99 ps) | 1.244, 0.0006326 | 0.06182 / 0.06281 | 0.32 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.17% (0.40 ps) | 0.2341, 0.001206 | 0.03425 / 0.03385 | 0.20 | pass |
@@ -338,27 +338,27 @@ One row per arc and temperature, with its worst point over the four tables (by s
 
 ## 11. Latch constraints: setup, hold and min_pulse_width against their criterion
 
-The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
+The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes; the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
 
 | temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.13)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.33 (fall at (1.5, 0.5)) | 0.72 (fall at (1.5, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.35 (fall at (1.5, 0.13)) | 0.72 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.39 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.22 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.24 (fall at (1.5, 0.25)) | 0.80 (fall at (1.5, 0.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.36 (rise at (1.5)) | 0.71 (rise at (1.5)) | pass |
 
 Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.
 
 | temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.07 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (rise at (0.07, 1.25)) | 0.74 (rise at (0.375, 0.875)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.57 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (rise at (0.07, 1.25)) | 0.75 (rise at (0.375, 0.875)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.55 (rise at (1.25)) | 0.72 (rise at (1.25)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (rise at (0.07, 1.25)) | 0.79 (rise at (0.375, 0.875)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.53 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.51 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
 
 ## 12. Planted faults
 
@@ -398,4 +398,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 7154 deck(s): 0 ngspice run(s) (0 core-s), 7154 from the cache. A rerun of the same script makes none.
+This verify asked for 7772 deck(s): 1225 ngspice run(s) (1549 core-s), 6547 from the cache. A rerun of the same script makes none.

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `00ab036156c3e14d6abe072f66a3da555b610066` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `558817d61ff398cca890bc8089ccf83ce6258adc2d07413f64bb593c36a3aad2`), job `tests/cases/lpflow.tcl` (sha256 `7287ee35e91235e01a1b31b69d0d2edd45548c18b40d404a0cbb3a611e21e1c5`).
+Made from: lib/ tree `86b874f305b9e734daf3da234a6156856b110fcd` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `558817d61ff398cca890bc8089ccf83ce6258adc2d07413f64bb593c36a3aad2`), job `tests/cases/lpflow.tcl` (sha256 `29ee36cf57d390f5688974be0d7a79ac2af1bff2cf82050699cb18b6b073885d`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -38,11 +38,11 @@ Each library against the definition the manifest records (every cell, every arc 
 
 | temperature | library | cells | arcs | tables | entries | pin capacitances | missing | verdict |
 |---|---|---|---|---|---|---|---|---|
-| -40 C | lithe_sky130_fd_sc_hd__tt_n40C_1v80 | 7 | 15 | 53 | 7691 | 36 | 0 | pass |
-| 25 C | lithe_sky130_fd_sc_hd__tt_025C_1v80 | 7 | 15 | 53 | 7691 | 36 | 0 | pass |
-| 100 C | lithe_sky130_fd_sc_hd__tt_100C_1v80 | 7 | 15 | 53 | 7691 | 36 | 0 | pass |
-| 125 C | lithe_sky130_fd_sc_hd__tt_125C_1v80 | 7 | 15 | 53 | 7691 | 36 | 0 | pass |
-| 150 C | lithe_sky130_fd_sc_hd__tt_150C_1v80 | 7 | 15 | 53 | 7691 | 36 | 0 | pass |
+| -40 C | lithe_sky130_fd_sc_hd__tt_n40C_1v80 | 7 | 15 | 53 | 6019 | 36 | 0 | pass |
+| 25 C | lithe_sky130_fd_sc_hd__tt_025C_1v80 | 7 | 15 | 53 | 6019 | 36 | 0 | pass |
+| 100 C | lithe_sky130_fd_sc_hd__tt_100C_1v80 | 7 | 15 | 53 | 6019 | 36 | 0 | pass |
+| 125 C | lithe_sky130_fd_sc_hd__tt_125C_1v80 | 7 | 15 | 53 | 6019 | 36 | 0 | pass |
+| 150 C | lithe_sky130_fd_sc_hd__tt_150C_1v80 | 7 | 15 | 53 | 6019 | 36 | 0 | pass |
 
 ## 3. OpenSTA reads every library
 
@@ -63,11 +63,11 @@ Each library against the definition the manifest records (every cell, every arc 
 | lithe_sky130_fd_sc_hd__tt_100C_1v80 | 0 | 1 | pass |
 | lithe_sky130_fd_sc_hd__tt_125C_1v80 | 0 | 1 | pass |
 | lithe_sky130_fd_sc_hd__tt_150C_1v80 | 0 | 1 | pass |
-- note lithe_sky130_fd_sc_hd__tt_n40C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.03114359)
-- note lithe_sky130_fd_sc_hd__tt_025C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 9 negative delays (min -0.04569916)
-- note lithe_sky130_fd_sc_hd__tt_100C_1v80: line 1390: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 8 negative delays (min -0.03739082)
-- note lithe_sky130_fd_sc_hd__tt_125C_1v80: line 1392: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.03212828)
-- note lithe_sky130_fd_sc_hd__tt_150C_1v80: line 1392: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.02617364)
+- note lithe_sky130_fd_sc_hd__tt_n40C_1v80: line 1315: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 3 negative delays (min -0.03114359)
+- note lithe_sky130_fd_sc_hd__tt_025C_1v80: line 1315: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 6 negative delays (min -0.04569916)
+- note lithe_sky130_fd_sc_hd__tt_100C_1v80: line 1315: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 5 negative delays (min -0.03739082)
+- note lithe_sky130_fd_sc_hd__tt_125C_1v80: line 1317: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 4 negative delays (min -0.03212828)
+- note lithe_sky130_fd_sc_hd__tt_150C_1v80: line 1317: cell sky130_fd_sc_hd__lpflow_isobufsrc_8 pin X timing (related_pin SLEEP) cell_fall: 3 negative delays (min -0.02617364)
 
 ## 5. Yosys + ABC map a design onto each library (check -assert, only the library's cells)
 
@@ -85,11 +85,11 @@ Setup and hold at the latch's data pin: OpenSTA's library time against the libra
 
 | library | design | setup/hold: OpenSTA / table | verdict |
 |---|---|---|---|
-| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | latch_path | setup_rise -0.16159 / -0.16159 (0.00 of the bound); setup_fall 0.13791 / 0.13791 (0.00 of the bound); hold_rise 0.17821 / 0.17821 (0.00 of the bound); hold_fall -0.08318 / -0.08318 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.13559 / -0.13559 (0.00 of the bound); setup_fall 0.14460 / 0.14460 (0.00 of the bound); hold_rise 0.15279 / 0.15279 (0.00 of the bound); hold_fall -0.09131 / -0.09131 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.10888 / -0.10888 (0.00 of the bound); setup_fall 0.15209 / 0.15209 (0.00 of the bound); hold_rise 0.12542 / 0.12542 (0.00 of the bound); hold_fall -0.09799 / -0.09799 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_125C_1v80 | latch_path | setup_rise -0.10098 / -0.10098 (0.00 of the bound); setup_fall 0.15416 / 0.15416 (0.00 of the bound); hold_rise 0.11771 / 0.11771 (0.00 of the bound); hold_fall -0.09956 / -0.09956 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_150C_1v80 | latch_path | setup_rise -0.09326 / -0.09326 (0.00 of the bound); setup_fall 0.15626 / 0.15626 (0.00 of the bound); hold_rise 0.11073 / 0.11073 (0.00 of the bound); hold_fall -0.10034 / -0.10034 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | latch_path | setup_rise -0.16162 / -0.16162 (0.00 of the bound); setup_fall 0.13786 / 0.13786 (0.00 of the bound); hold_rise 0.17815 / 0.17815 (0.00 of the bound); hold_fall -0.08314 / -0.08314 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.13566 / -0.13566 (0.00 of the bound); setup_fall 0.14452 / 0.14452 (0.00 of the bound); hold_rise 0.15275 / 0.15275 (0.00 of the bound); hold_fall -0.09132 / -0.09132 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.10889 / -0.10889 (0.00 of the bound); setup_fall 0.15202 / 0.15202 (0.00 of the bound); hold_rise 0.12531 / 0.12531 (0.00 of the bound); hold_fall -0.09801 / -0.09801 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_125C_1v80 | latch_path | setup_rise -0.10092 / -0.10092 (0.00 of the bound); setup_fall 0.15418 / 0.15418 (0.00 of the bound); hold_rise 0.11770 / 0.11770 (0.00 of the bound); hold_fall -0.09950 / -0.09950 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_150C_1v80 | latch_path | setup_rise -0.09327 / -0.09327 (0.00 of the bound); setup_fall 0.15625 / 0.15625 (0.00 of the bound); hold_rise 0.11071 / 0.11071 (0.00 of the bound); hold_fall -0.10033 / -0.10033 (0.00 of the bound) | pass |
 
 ## 7. Against the kit's tables and pin capacitances
 
@@ -111,8 +111,8 @@ Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, 
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | single fingers | SPICE at the kit's points | 196 | 9.51%, 17.66%, 16.18%, 14.00% | 17.66% (cell_fall) | 44.75% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | extracted | single fingers | library | 196 | 3.24%, 6.45%, 10.43%, 4.95% | 6.45% (cell_fall) | 14.71% | 10.00% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 15.63%, 11.72%, 13.86%, 17.80% | 17.80% (fall_transition) | 35.80% | 25.00% | reported (within) |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | single fingers | library | 196 | 4.52%, 2.26%, 10.39%, 5.43% | 5.43% (fall_transition) | 14.87% | 10.00% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 29.71%, 20.92%, 13.79%, 18.63% | 29.71% (cell_rise) | 49.56% | 25.00% | reported (outside) |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | single fingers | library | 196 | 3.91%, 0.98%, 10.39%, 5.34% | 5.34% (fall_transition) | 14.87% | 10.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 29.96%, 22.35%, 13.80%, 18.64% | 29.96% (cell_rise) | 49.58% | 25.00% | reported (outside) |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | single fingers | library | 196 | 9.76%, 7.02%, 19.12%, 2.45% | 19.12% (rise_transition) | 22.36% | 20.00% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.76%, 11.05%, 15.54%, 17.72% | 17.72% (fall_transition) | 48.12% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | single fingers | library | 196 | 13.79%, 1.72%, 18.41%, 1.66% | 18.41% (rise_transition) | 22.50% | 20.00% | pass |
@@ -135,8 +135,8 @@ Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, 
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | single fingers | SPICE at the kit's points | 196 | 10.58%, 18.43%, 15.17%, 14.60% | 18.43% (cell_fall) | 48.44% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | extracted | single fingers | SPICE at the kit's points | 196 | 3.42%, 3.06%, 7.55%, 3.52% | 7.55% (rise_transition) | 12.57% | 20.00% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 16.78%, 13.61%, 11.67%, 18.63% | 18.63% (fall_transition) | 35.66% | 25.00% | reported (within) |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | single fingers | SPICE at the kit's points | 196 | 3.46%, 0.78%, 7.60%, 3.92% | 3.92% (fall_transition) | 12.52% | 10.00% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 30.37%, 23.18%, 11.71%, 18.54% | 30.37% (cell_rise) | 50.11% | 25.00% | reported (outside) |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | extracted | single fingers | SPICE at the kit's points | 196 | 2.75%, 1.89%, 7.60%, 3.84% | 3.84% (fall_transition) | 12.52% | 10.00% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 30.60%, 24.28%, 11.71%, 18.55% | 30.60% (cell_rise) | 50.07% | 25.00% | reported (outside) |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | extracted | single fingers | SPICE at the kit's points | 196 | 8.97%, 6.06%, 16.71%, 2.25% | 16.71% (rise_transition) | 19.31% | 20.00% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 13.54%, 11.66%, 13.58%, 17.71% | 17.71% (fall_transition) | 53.83% | 25.00% | reported (within) |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | extracted | single fingers | SPICE at the kit's points | 196 | 12.85%, 1.39%, 16.27%, 1.01% | 16.27% (rise_transition) | 19.79% | 20.00% | pass |
@@ -157,7 +157,7 @@ Pin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001730 (+2.53%) | 0.001821 / 0.001797 (+1.34%) | 0.001726 / 0.001662 (+3.88%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001418 (+0.27%) | 0.001462 / 0.001469 (-0.48%) | 0.001382 / 0.001368 (+1.00%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001620 (-0.55%) | 0.001644 / 0.001676 (-1.89%) | 0.001578 / 0.001564 (+0.88%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001707 / 0.001652 (+3.36%) | 0.001757 / 0.001731 (+1.50%) | 0.001658 / 0.001573 (+5.40%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001708 / 0.001652 (+3.37%) | 0.001758 / 0.001731 (+1.54%) | 0.001658 / 0.001573 (+5.40%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001490 (-1.09%) | 0.001512 / 0.001546 (-2.21%) | 0.001436 / 0.001434 (+0.11%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002367 (-6.40%) | 0.002252 / 0.002461 (-8.48%) | 0.002179 / 0.002273 (-4.15%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004503 / 0.004618 (-2.49%) | 0.004610 / 0.004835 (-4.66%) | 0.004396 / 0.004401 (-0.10%) | pass |
@@ -169,7 +169,7 @@ Pin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001761 (+2.25%) | 0.001843 / 0.001819 (+1.32%) | 0.001758 / 0.001702 (+3.31%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001449 (-0.14%) | 0.001483 / 0.001491 (-0.54%) | 0.001411 / 0.001406 (+0.37%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001654 / 0.001681 (-1.58%) | 0.001687 / 0.001733 (-2.64%) | 0.001622 / 0.001628 (-0.38%) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001699 (+2.56%) | 0.001787 / 0.001761 (+1.46%) | 0.001698 / 0.001638 (+3.69%) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001699 (+2.57%) | 0.001787 / 0.001761 (+1.48%) | 0.001698 / 0.001638 (+3.69%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001521 (-1.44%) | 0.001534 / 0.001570 (-2.30%) | 0.001464 / 0.001472 (-0.53%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002281 / 0.002431 (-6.16%) | 0.002314 / 0.002517 (-8.08%) | 0.002249 / 0.002345 (-4.10%) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004625 / 0.004737 (-2.36%) | 0.004722 / 0.004929 (-4.20%) | 0.004528 / 0.004544 (-0.36%) | pass |
@@ -180,87 +180,87 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | temperature | cell | constraint | table | transition (related, constrained) | LITHE | kit | LITHE - kit | LITHE's from |
 |---|---|---|---|---|---|---|---|---|
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | -0.0230 | 0.0008 | -0.0238 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.0865 | 0.1210 | -0.0345 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.0862 | 0.1210 | -0.0348 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1711 | 0.2203 | -0.0492 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.2101 | -0.1707 | -0.0393 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.1128 | -0.0603 | -0.0526 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0346 | 0.0329 | -0.0675 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.2102 | -0.1707 | -0.0395 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.1131 | -0.0603 | -0.0528 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0345 | 0.0329 | -0.0675 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.4281 | -0.3420 | -0.0860 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3491 | -0.2474 | -0.1016 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3496 | -0.2474 | -0.1022 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2822 | -0.1652 | -0.1169 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.2214 | 0.3035 | -0.0821 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.3883 | 0.4360 | -0.0476 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.3881 | 0.4360 | -0.0479 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.6528 | 0.6097 | +0.0431 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.0938 | 0.2187 | -0.1248 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.2551 | 0.3621 | -0.1070 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5118 | 0.5835 | -0.0717 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.0935 | 0.2187 | -0.1252 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.2554 | 0.3621 | -0.1067 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5122 | 0.5835 | -0.0713 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0276 | 0.1511 | -0.1235 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.1441 | 0.2885 | -0.1443 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.1441 | 0.2885 | -0.1444 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.3592 | 0.5123 | -0.1530 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0387 | 0.0130 | +0.0257 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0618 | -0.1060 | +0.0442 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0621 | -0.1060 | +0.0439 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1282 | -0.2090 | +0.0807 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.2274 | 0.1857 | +0.0417 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1360 | 0.0752 | +0.0608 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0742 | -0.0240 | +0.0982 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.2275 | 0.1857 | +0.0418 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1357 | 0.0752 | +0.0605 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0739 | -0.0240 | +0.0979 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.4541 | 0.3619 | +0.0923 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.3740 | 0.2649 | +0.1091 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.3734 | 0.2649 | +0.1085 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | 0.3206 | 0.1766 | +0.1440 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | -0.1622 | -0.1994 | +0.0372 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.3269 | -0.3526 | +0.0257 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.3268 | -0.3526 | +0.0258 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | -0.5699 | -0.5764 | +0.0065 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0419 | -0.0975 | +0.0556 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.2001 | -0.2482 | +0.0482 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.4348 | -0.4623 | +0.0274 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0423 | -0.0975 | +0.0552 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.2004 | -0.2482 | +0.0479 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.4349 | -0.4623 | +0.0274 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0963 | -0.0116 | +0.1080 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0593 | -0.1514 | +0.0921 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0595 | -0.1514 | +0.0919 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2839 | -0.3605 | +0.0767 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2240 | 0.3115 | -0.0875 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2608 | 0.8333 | -0.5726 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3505 | 2.5000 | -2.1495 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2186 | 0.3115 | -0.0929 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2597 | 0.8333 | -0.5737 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3494 | 2.5000 | -2.1506 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | -0.0126 | 0.0105 | -0.0232 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.0854 | 0.1173 | -0.0319 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.0857 | 0.1173 | -0.0317 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1534 | 0.1995 | -0.0462 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1670 | -0.1280 | -0.0390 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0809 | -0.0334 | -0.0475 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0188 | 0.0451 | -0.0639 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1668 | -0.1280 | -0.0388 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0817 | -0.0334 | -0.0483 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0181 | 0.0451 | -0.0632 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.3293 | -0.2541 | -0.0751 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2620 | -0.1730 | -0.0890 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2617 | -0.1730 | -0.0887 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2068 | -0.1042 | -0.1026 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.2126 | 0.2950 | -0.0823 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.3432 | 0.3993 | -0.0562 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5382 | 0.5157 | +0.0225 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.1138 | 0.2419 | -0.1281 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.2399 | 0.3536 | -0.1137 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.4281 | 0.5139 | -0.0858 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.1137 | 0.2419 | -0.1282 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.2397 | 0.3536 | -0.1138 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.4280 | 0.5139 | -0.0858 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0872 | 0.2085 | -0.1213 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.1645 | 0.3141 | -0.1496 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.1637 | 0.3141 | -0.1504 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.3162 | 0.4805 | -0.1644 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0289 | 0.0032 | +0.0257 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0592 | -0.1048 | +0.0456 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0594 | -0.1048 | +0.0454 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1077 | -0.1919 | +0.0841 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.1838 | 0.1430 | +0.0408 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1063 | 0.0459 | +0.0604 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0618 | -0.0375 | +0.0992 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.1835 | 0.1430 | +0.0405 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1060 | 0.0459 | +0.0600 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0616 | -0.0375 | +0.0991 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.3526 | 0.2740 | +0.0786 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.2857 | 0.1880 | +0.0978 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.2853 | 0.1880 | +0.0973 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | 0.2483 | 0.1119 | +0.1365 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | -0.1521 | -0.1994 | +0.0473 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.2781 | -0.3209 | +0.0428 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.2779 | -0.3209 | +0.0430 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | -0.4516 | -0.4873 | +0.0357 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0618 | -0.1231 | +0.0613 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.1820 | -0.2421 | +0.0602 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.3489 | -0.4012 | +0.0524 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0618 | -0.1231 | +0.0614 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.1816 | -0.2421 | +0.0605 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.3486 | -0.4012 | +0.0527 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0348 | -0.0678 | +0.1026 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0774 | -0.1770 | +0.0997 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0778 | -0.1770 | +0.0992 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2393 | -0.3300 | +0.0908 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2201 | 0.3049 | -0.0848 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2580 | 0.8333 | -0.5753 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3373 | 2.5000 | -2.1627 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2152 | 0.3049 | -0.0897 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.2560 | 0.8333 | -0.5773 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3362 | 2.5000 | -2.1638 | entry |
 
 ## 8. Table entries against the verifier's own runs at their indices
 
-Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has a deck of its own: the latch set to the old value while transparent and closed, the data moved to the new value, then the enable's measured edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
+Every entry of every library. The verifier reads each library and builds its own decks at the tables' indices (a PULSE driver, one input edge per transient, the input's crossing taken from the stimulus, the output's direction from the library's function and the table it feeds from the library's timing_sense; an arc from a latch's enable, marked with its timing_type, has decks of its own: from t=0 the settled state before the enable's measured edge, the latch closed with the data already at the new value and storing the old one (the operating point, the stored value set by .ic on the latch's loop nodes), then the edge; the value the output takes names the table, rising cell_rise). Bound: max(0.10%, 0.01 ps).
 
 Why this bound: The entries and the verifier's runs share the netlist, the models and the time step's scale, and differ in stimulus, measurement and deck (the characteriser's step follows the output's swing between 1 and 10 ps, the verifier's is 1 ps). Measured on the main job (six cells, -40 to 150 C) before the bound was set: the worst entry used 5.3% of the allowed error (isobufsrc_1 SLEEP->X cell_rise at -40 C, 0.01 ns, 82 fF: 0.0053%, 0.08 ps on 1.46 ns), and 30% of it with the characteriser's step at twice its size. The bound, 0.1% with a 0.01 ps floor, catches a fault of 0.15% on one entry; a factor of 2, a swapped edge, a flipped sense or a min written for a max is far outside.
 
@@ -269,65 +269,65 @@ One row per arc and temperature, with the worst of its four tables.
 | temperature | cell | arc | entries checked / in the tables | worst error | quantity | at (slew, load) | library / SPICE | failing | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0022% | fall_transition | 0.988, 0.001437 | 0.03871 / 0.03871 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.7846 | 1.07908 / 1.07911 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0046% | cell_rise | 0.01, 0.1694 | 1.46072 / 1.46079 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0039% | cell_rise | 0.01, 0.1694 | 1.54440 / 1.54446 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0031% | cell_rise | 0.01, 0.1694 | 1.43313 / 1.43318 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0040% | cell_rise | 0.01, 0.1694 | 1.51229 / 1.51236 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0013% | fall_transition | 0.6507, 0.00131 | 0.06029 / 0.06029 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0024% | rise_transition | 0.6507, 0.0005 | 0.03109 / 0.03108 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0037% | cell_rise | 0.01, 0.08241 | 1.47378 / 1.47384 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0053% | cell_rise | 0.01, 0.08241 | 1.45777 / 1.45784 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0022% | fall_transition | 0.988, 0.0008764 | 0.04075 / 0.04075 | 0 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0023% | cell_fall | 1.5, 0.002692 | -0.01697 / -0.01697 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 484 / 484 | 0.0006% | rise_transition | 0.988, 0.00581 | 0.14066 / 0.14066 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0024% | fall_transition | 0.6507, 0.0005 | 0.03145 / 0.03145 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0026% | rise_transition | 0.6507, 0.0008124 | 0.03117 / 0.03117 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 252 / 252 | 0.0014% | fall_transition | 1.5, 0.00132 | 0.05775 / 0.05775 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 252 / 252 | 0.0020% | fall_transition | 1.5, 0.00132 | 0.04133 / 0.04132 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 196 / 196 | 0.0013% | fall_transition | 0.6507, 0.00131 | 0.06029 / 0.06029 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 196 / 196 | 0.0015% | fall_transition | 1.5, 0.00131 | 0.05897 / 0.05897 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0020% | cell_rise | 0.01, 0.08241 | 1.47378 / 1.47381 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0027% | cell_rise | 0.01, 0.08241 | 1.45777 / 1.45780 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 528 / 528 | 0.0018% | rise_transition | 0.988, 0.0005 | 0.04576 / 0.04576 | 0 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 528 / 528 | 0.0019% | cell_fall | 1.5, 0.00827 | 0.01355 / 0.01355 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0023% | fall_transition | 0.988, 0.0005 | 0.03854 / 0.03854 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0017% | cell_fall | 1.5, 0.0005 | 0.02173 / 0.02173 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 0.01, 0.1694 | 1.33944 / 1.33948 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 484 / 484 | 0.0017% | cell_fall | 1.5, 0.0005 | 0.02173 / 0.02173 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0015% | rise_transition | 1.5, 0.00132 | 0.05881 / 0.05881 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0037% | fall_transition | 1.5, 0.0005 | 0.02393 / 0.02393 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0026% | cell_rise | 0.01, 0.1694 | 1.30818 / 1.30821 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.1694 | 1.38338 / 1.38341 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0015% | rise_transition | 1.5, 0.0005 | 0.05562 / 0.05562 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0022% | rise_transition | 0.01518, 0.0005 | 0.03265 / 0.03265 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0030% | cell_rise | 0.01, 0.08241 | 1.32672 / 1.32676 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0042% | cell_rise | 0.01, 0.08241 | 1.30885 / 1.30890 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0017% | fall_transition | 0.988, 0.002692 | 0.04926 / 0.04926 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0072% | cell_fall | 1.5, 0.00827 | -0.00515 / -0.00515 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 252 / 252 | 0.0017% | fall_transition | 0.988, 0.0005 | 0.04950 / 0.04950 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 252 / 252 | 0.0012% | rise_transition | 1.5, 0.003486 | 0.05494 / 0.05494 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 196 / 196 | 0.0015% | rise_transition | 1.5, 0.0005 | 0.05562 / 0.05562 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 196 / 196 | 0.0016% | rise_transition | 1.5, 0.00131 | 0.04154 / 0.04154 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0016% | cell_rise | 0.01, 0.08241 | 1.32672 / 1.32674 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.08241 | 1.30885 / 1.30888 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 528 / 528 | 0.0016% | rise_transition | 0.988, 0.0005 | 0.04912 / 0.04912 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 528 / 528 | 0.0072% | cell_fall | 1.5, 0.00827 | -0.00515 / -0.00515 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0018% | fall_transition | 1.5, 0.0005 | 0.04621 / 0.04621 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0014% | cell_fall | 0.01, 0.7846 | 1.12460 / 1.12461 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0029% | cell_rise | 0.01, 0.1694 | 1.24095 / 1.24099 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 484 / 484 | 0.0004% | fall_transition | 0.05313, 0.0005 | 0.01641 / 0.01641 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0008124 | 0.04796 / 0.04796 | 0 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0020% | rise_transition | 1.5, 0.0008124 | 0.03495 / 0.03495 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.1694 | 1.20634 / 1.20636 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0022% | rise_transition | 0.988, 0.00132 | 0.03320 / 0.03320 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0010% | rise_transition | 1.5, 0.0005 | 0.05756 / 0.05756 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0023% | rise_transition | 0.035, 0.0005 | 0.03489 / 0.03489 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0025% | cell_rise | 0.01, 0.08241 | 1.20397 / 1.20400 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0028% | cell_rise | 0.01, 0.08241 | 1.18411 / 1.18414 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0013% | fall_transition | 1.5, 0.0008764 | 0.06242 / 0.06242 | 0 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0167% | cell_fall | 1.5, 0.00827 | -0.00078 / -0.00078 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 252 / 252 | 0.0013% | rise_transition | 1.5, 0.0005 | 0.05116 / 0.05116 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 252 / 252 | 0.0022% | rise_transition | 0.988, 0.00132 | 0.03320 / 0.03320 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 196 / 196 | 0.0010% | rise_transition | 1.5, 0.0005 | 0.05756 / 0.05756 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 196 / 196 | 0.0026% | cell_rise | 1.5, 0.1621 | 1.48231 / 1.48235 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0014% | cell_rise | 0.01, 0.08241 | 1.20397 / 1.20398 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0016% | cell_rise | 0.01, 0.05385 | 0.79428 / 0.79429 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 528 / 528 | 0.0012% | fall_transition | 0.988, 0.02541 | 0.07207 / 0.07207 | 0 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 528 / 528 | 0.0167% | cell_fall | 1.5, 0.00827 | -0.00078 / -0.00078 | 0 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0005 | 0.03870 / 0.03870 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0015% | cell_fall | 0.01, 0.7846 | 1.15628 / 1.15630 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.1694 | 1.21594 / 1.21597 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 484 / 484 | 0.0006% | cell_fall | 1.5, 0.0005 | 0.07555 / 0.07555 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0018% | rise_transition | 0.988, 0.0008124 | 0.04875 / 0.04875 | 0 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | fall_transition | 0.988, 0.00132 | 0.03007 / 0.03007 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.18046 / 1.18048 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0025% | rise_transition | 1.5, 0.00132 | 0.03470 / 0.03470 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0009% | fall_transition | 1.5, 0.003435 | 0.10067 / 0.10067 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0023% | rise_transition | 1.5, 0.0005 | 0.03573 / 0.03573 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0024% | cell_rise | 0.01, 0.08241 | 1.17143 / 1.17146 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0027% | cell_rise | 0.01, 0.08241 | 1.15084 / 1.15087 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0011% | rise_transition | 1.5, 0.0008764 | 0.06826 / 0.06826 | 0 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0019% | cell_fall | 1.5, 0.004719 | -0.01174 / -0.01174 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 252 / 252 | 0.0017% | rise_transition | 0.988, 0.0005 | 0.04407 / 0.04407 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 252 / 252 | 0.0025% | rise_transition | 1.5, 0.00132 | 0.03470 / 0.03470 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 196 / 196 | 0.0009% | fall_transition | 1.5, 0.003435 | 0.10067 / 0.10067 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 196 / 196 | 0.0011% | rise_transition | 1.5, 0.00131 | 0.04433 / 0.04433 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0013% | fall_transition | 1.5, 0.0007651 | 0.05901 / 0.05901 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0010% | cell_rise | 0.01, 0.08241 | 1.15084 / 1.15085 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 528 / 528 | 0.0010% | fall_transition | 0.988, 0.004719 | 0.05807 / 0.05807 | 0 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 528 / 528 | 0.0019% | cell_fall | 1.5, 0.004719 | -0.01174 / -0.01174 | 0 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 676 / 676 | 0.0020% | fall_transition | 0.988, 0.002437 | 0.04859 / 0.04859 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 676 / 676 | 0.0016% | cell_fall | 0.01, 0.7846 | 1.18734 / 1.18735 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0021% | cell_rise | 0.01, 0.1694 | 1.19437 / 1.19440 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 484 / 484 | 0.0006% | cell_rise | 1.5, 0.0005 | 0.05466 / 0.05466 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 676 / 676 | 0.0018% | fall_transition | 0.988, 0.0008124 | 0.04863 / 0.04863 | 0 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0024% | rise_transition | 1.5, 0.0005 | 0.03293 / 0.03293 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0020% | cell_rise | 0.01, 0.1694 | 1.15816 / 1.15819 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0020% | rise_transition | 1.5, 0.0005 | 0.02848 / 0.02848 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0008% | fall_transition | 0.6507, 0.0005 | 0.05851 / 0.05851 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0024% | cell_fall | 0.01518, 0.0005 | 0.26819 / 0.26818 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0022% | cell_rise | 0.01, 0.08241 | 1.14241 / 1.14243 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0023% | cell_rise | 0.01, 0.08241 | 1.12108 / 1.12110 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 676 / 676 | 0.0016% | fall_transition | 0.988, 0.0008764 | 0.05570 / 0.05570 | 0 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 676 / 676 | 0.0065% | cell_fall | 1.5, 0.004719 | -0.00632 / -0.00632 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 252 / 252 | 0.0012% | fall_transition | 0.988, 0.00132 | 0.05905 / 0.05905 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 252 / 252 | 0.0020% | rise_transition | 1.5, 0.0005 | 0.02848 / 0.02848 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 196 / 196 | 0.0008% | fall_transition | 0.6507, 0.0005 | 0.05851 / 0.05851 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 196 / 196 | 0.0015% | rise_transition | 1.5, 0.0005 | 0.03640 / 0.03640 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0013% | cell_rise | 0.01, 0.08241 | 1.14241 / 1.14242 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0014% | cell_rise | 0.01, 0.08241 | 1.12108 / 1.12109 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 528 / 528 | 0.0015% | fall_transition | 0.988, 0.004719 | 0.05957 / 0.05957 | 0 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 528 / 528 | 0.0065% | cell_fall | 1.5, 0.004719 | -0.00632 / -0.00632 | 0 | pass |
 
 ## 9. Pin capacitance against the verifier's own constant-current measurement
 
@@ -335,66 +335,66 @@ Bound: 5.00%. LITHE's figure is the charge drawn through the pin while a linear 
 
 | temperature | cell | pin | capacitance, library / verifier (pF) | rise | fall | worst error | verdict |
 |---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002060 / 0.002073 | 0.002114 / 0.002116 | 0.002006 / 0.002030 | 1.19% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009668 / 0.009724 | 0.009880 / 0.009880 | 0.009456 / 0.009568 | 1.17% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001662 / 0.001669 | 0.001714 / 0.001719 | 0.001610 / 0.001619 | 0.55% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001612 / 0.001624 | 0.001669 / 0.001680 | 0.001554 / 0.001568 | 0.87% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001750 / 0.001757 | 0.001802 / 0.001806 | 0.001698 / 0.001709 | 0.62% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001400 / 0.001409 | 0.001445 / 0.001451 | 0.001356 / 0.001367 | 0.82% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001573 / 0.001575 | 0.001606 / 0.001606 | 0.001540 / 0.001544 | 0.23% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001677 / 0.001684 | 0.001732 / 0.001736 | 0.001621 / 0.001632 | 0.65% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001452 / 0.001461 | 0.001494 / 0.001501 | 0.001411 / 0.001420 | 0.64% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002159 / 0.002165 | 0.002200 / 0.002202 | 0.002118 / 0.002128 | 0.50% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004399 / 0.004418 | 0.004516 / 0.004524 | 0.004281 / 0.004311 | 0.69% | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016492 / 0.016614 | 0.017469 / 0.017530 | 0.015515 / 0.015699 | 1.17% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002113 / 0.002123 | 0.002160 / 0.002161 | 0.002067 / 0.002085 | 0.85% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009971 / 0.010015 | 0.010167 / 0.010159 | 0.009775 / 0.009870 | 0.96% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001692 | 0.001735 / 0.001740 | 0.001637 / 0.001644 | 0.46% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001645 | 0.001685 / 0.001696 | 0.001583 / 0.001594 | 0.69% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001779 | 0.001821 / 0.001823 | 0.001726 / 0.001735 | 0.47% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001430 | 0.001462 / 0.001468 | 0.001382 / 0.001391 | 0.66% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001613 | 0.001644 / 0.001645 | 0.001578 / 0.001582 | 0.25% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001707 / 0.001715 | 0.001757 / 0.001760 | 0.001658 / 0.001670 | 0.75% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001480 | 0.001512 / 0.001516 | 0.001436 / 0.001444 | 0.57% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002221 | 0.002252 / 0.002254 | 0.002179 / 0.002187 | 0.40% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004503 / 0.004518 | 0.004610 / 0.004616 | 0.004396 / 0.004420 | 0.53% | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016895 / 0.016990 | 0.017846 / 0.017898 | 0.015944 / 0.016083 | 0.87% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002183 | 0.002214 / 0.002215 | 0.002135 / 0.002151 | 0.73% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010326 / 0.010362 | 0.010507 / 0.010497 | 0.010145 / 0.010228 | 0.81% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002060 / 0.002074 | 0.002114 / 0.002117 | 0.002006 / 0.002031 | 1.23% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009668 / 0.009727 | 0.009880 / 0.009883 | 0.009456 / 0.009572 | 1.21% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001662 / 0.001669 | 0.001714 / 0.001719 | 0.001610 / 0.001620 | 0.56% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001612 / 0.001625 | 0.001669 / 0.001681 | 0.001554 / 0.001569 | 0.92% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001750 / 0.001758 | 0.001802 / 0.001806 | 0.001698 / 0.001709 | 0.64% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001400 / 0.001410 | 0.001445 / 0.001452 | 0.001356 / 0.001368 | 0.86% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001573 / 0.001575 | 0.001606 / 0.001606 | 0.001540 / 0.001544 | 0.26% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001677 / 0.001685 | 0.001733 / 0.001738 | 0.001621 / 0.001633 | 0.68% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001452 / 0.001461 | 0.001494 / 0.001502 | 0.001411 / 0.001420 | 0.66% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002159 / 0.002166 | 0.002200 / 0.002202 | 0.002118 / 0.002129 | 0.52% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004399 / 0.004419 | 0.004516 / 0.004526 | 0.004281 / 0.004311 | 0.71% | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016492 / 0.016615 | 0.017469 / 0.017532 | 0.015515 / 0.015698 | 1.16% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002113 / 0.002123 | 0.002160 / 0.002161 | 0.002067 / 0.002086 | 0.88% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.009971 / 0.010016 | 0.010167 / 0.010159 | 0.009775 / 0.009873 | 0.99% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001686 / 0.001692 | 0.001735 / 0.001740 | 0.001637 / 0.001644 | 0.47% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001634 / 0.001645 | 0.001685 / 0.001696 | 0.001583 / 0.001594 | 0.72% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001774 / 0.001779 | 0.001821 / 0.001824 | 0.001726 / 0.001735 | 0.48% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001422 / 0.001430 | 0.001462 / 0.001469 | 0.001382 / 0.001391 | 0.68% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001611 / 0.001613 | 0.001644 / 0.001644 | 0.001578 / 0.001582 | 0.28% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001708 / 0.001716 | 0.001758 / 0.001760 | 0.001658 / 0.001671 | 0.77% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001474 / 0.001480 | 0.001512 / 0.001516 | 0.001436 / 0.001444 | 0.58% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002216 / 0.002221 | 0.002252 / 0.002254 | 0.002179 / 0.002188 | 0.43% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004503 / 0.004519 | 0.004610 / 0.004617 | 0.004396 / 0.004421 | 0.54% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.016895 / 0.016987 | 0.017846 / 0.017893 | 0.015944 / 0.016081 | 0.85% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002175 / 0.002183 | 0.002214 / 0.002215 | 0.002135 / 0.002151 | 0.75% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010326 / 0.010363 | 0.010507 / 0.010496 | 0.010145 / 0.010230 | 0.83% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001713 / 0.001718 | 0.001759 / 0.001763 | 0.001666 / 0.001673 | 0.40% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001669 | 0.001704 / 0.001714 | 0.001615 / 0.001623 | 0.56% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001805 | 0.001843 / 0.001845 | 0.001758 / 0.001765 | 0.36% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001454 | 0.001483 / 0.001489 | 0.001411 / 0.001418 | 0.50% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001654 / 0.001656 | 0.001687 / 0.001687 | 0.001622 / 0.001626 | 0.23% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001750 | 0.001787 / 0.001789 | 0.001698 / 0.001711 | 0.76% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001660 / 0.001669 | 0.001704 / 0.001714 | 0.001615 / 0.001624 | 0.56% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001801 / 0.001805 | 0.001843 / 0.001845 | 0.001758 / 0.001765 | 0.37% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001447 / 0.001454 | 0.001483 / 0.001489 | 0.001411 / 0.001418 | 0.51% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001654 / 0.001656 | 0.001687 / 0.001687 | 0.001622 / 0.001626 | 0.26% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001743 / 0.001750 | 0.001787 / 0.001789 | 0.001698 / 0.001712 | 0.77% | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001499 / 0.001504 | 0.001534 / 0.001536 | 0.001464 / 0.001471 | 0.49% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002281 / 0.002286 | 0.002314 / 0.002314 | 0.002249 / 0.002257 | 0.34% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004625 / 0.004638 | 0.004722 / 0.004726 | 0.004528 / 0.004550 | 0.49% | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017362 / 0.017437 | 0.018298 / 0.018340 | 0.016426 / 0.016534 | 0.65% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002195 / 0.002203 | 0.002232 / 0.002233 | 0.002157 / 0.002173 | 0.72% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010441 / 0.010476 | 0.010618 / 0.010608 | 0.010265 / 0.010344 | 0.76% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001721 / 0.001726 | 0.001766 / 0.001770 | 0.001676 / 0.001683 | 0.39% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002281 / 0.002286 | 0.002314 / 0.002315 | 0.002249 / 0.002257 | 0.36% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004625 / 0.004638 | 0.004722 / 0.004725 | 0.004528 / 0.004550 | 0.49% | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017362 / 0.017430 | 0.018298 / 0.018330 | 0.016426 / 0.016530 | 0.63% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002195 / 0.002203 | 0.002232 / 0.002232 | 0.002157 / 0.002173 | 0.74% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010441 / 0.010477 | 0.010618 / 0.010607 | 0.010265 / 0.010346 | 0.78% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001721 / 0.001726 | 0.001766 / 0.001769 | 0.001676 / 0.001683 | 0.39% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001668 / 0.001677 | 0.001711 / 0.001720 | 0.001625 / 0.001633 | 0.52% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001809 / 0.001813 | 0.001850 / 0.001853 | 0.001768 / 0.001774 | 0.34% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001455 / 0.001462 | 0.001490 / 0.001496 | 0.001421 / 0.001427 | 0.45% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001667 / 0.001669 | 0.001699 / 0.001699 | 0.001635 / 0.001639 | 0.22% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001754 / 0.001761 | 0.001796 / 0.001798 | 0.001711 / 0.001724 | 0.73% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001455 / 0.001462 | 0.001490 / 0.001496 | 0.001421 / 0.001427 | 0.46% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001667 / 0.001669 | 0.001699 / 0.001699 | 0.001635 / 0.001639 | 0.24% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001754 / 0.001761 | 0.001797 / 0.001798 | 0.001711 / 0.001724 | 0.74% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001507 / 0.001512 | 0.001541 / 0.001543 | 0.001474 / 0.001480 | 0.46% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002302 / 0.002306 | 0.002334 / 0.002334 | 0.002271 / 0.002278 | 0.32% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002302 / 0.002306 | 0.002334 / 0.002335 | 0.002271 / 0.002278 | 0.33% | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004665 / 0.004678 | 0.004760 / 0.004762 | 0.004571 / 0.004594 | 0.50% | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017513 / 0.017588 | 0.018445 / 0.018486 | 0.016582 / 0.016690 | 0.65% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002214 / 0.002222 | 0.002250 / 0.002251 | 0.002178 / 0.002194 | 0.71% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010554 / 0.010587 | 0.010726 / 0.010717 | 0.010382 / 0.010457 | 0.72% | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017513 / 0.017580 | 0.018445 / 0.018475 | 0.016582 / 0.016686 | 0.62% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A | 0.002214 / 0.002222 | 0.002250 / 0.002250 | 0.002178 / 0.002194 | 0.73% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A | 0.010554 / 0.010588 | 0.010726 / 0.010717 | 0.010382 / 0.010459 | 0.73% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A | 0.001729 / 0.001734 | 0.001771 / 0.001775 | 0.001686 / 0.001692 | 0.38% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001676 / 0.001684 | 0.001718 / 0.001726 | 0.001634 / 0.001643 | 0.49% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001676 / 0.001684 | 0.001718 / 0.001726 | 0.001634 / 0.001643 | 0.50% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001817 / 0.001822 | 0.001857 / 0.001860 | 0.001778 / 0.001784 | 0.32% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001463 / 0.001469 | 0.001497 / 0.001503 | 0.001430 / 0.001436 | 0.42% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001679 / 0.001681 | 0.001710 / 0.001710 | 0.001648 / 0.001652 | 0.21% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001463 / 0.001469 | 0.001497 / 0.001502 | 0.001430 / 0.001436 | 0.42% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001679 / 0.001681 | 0.001710 / 0.001710 | 0.001648 / 0.001652 | 0.22% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001765 / 0.001772 | 0.001806 / 0.001808 | 0.001723 / 0.001735 | 0.69% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001515 / 0.001519 | 0.001548 / 0.001550 | 0.001483 / 0.001489 | 0.42% | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002322 / 0.002326 | 0.002353 / 0.002354 | 0.002292 / 0.002299 | 0.31% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004705 / 0.004718 | 0.004797 / 0.004799 | 0.004613 / 0.004636 | 0.51% | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017661 / 0.017736 | 0.018588 / 0.018628 | 0.016733 / 0.016845 | 0.66% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A | 0.004705 / 0.004717 | 0.004797 / 0.004798 | 0.004613 / 0.004636 | 0.51% | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP | 0.017661 / 0.017728 | 0.018588 / 0.018616 | 0.016733 / 0.016840 | 0.63% | pass |
 
 ## 10. OpenSTA's interpolation against direct runs at points the tables never saw
 
@@ -405,107 +405,107 @@ One row per arc and temperature, with its worst point over the four tables (by s
 | temperature | cell | arc | points checked / midpoints and random points | worst | error | at (slew, load) | STA / SPICE | share of the bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | -40 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.91% (2.47 ps) | 1.244, 0.005567 | 0.27029 / 0.27276 | 0.18 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 2.87% (1.13 ps) | 1.244, 0.0007116 | 0.03839 / 0.03952 | 0.57 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 108 / 108 | cell_fall (midpoint) | 3.76% (2.85 ps) | 1.244, 0.003757 | 0.07312 / 0.07597 | 0.75 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.27% (0.43 ps) | 0.3555, 0.002815 | 0.03426 / 0.03383 | 0.21 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.62% (1.71 ps) | 1.244, 0.004575 | 0.27576 / 0.27747 | 0.12 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.91% (2.01 ps) | 1.244, 0.001066 | 0.21770 / 0.21970 | 0.18 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.51% (1.84 ps) | 1.244, 0.007433 | 0.36221 / 0.36405 | 0.10 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.80% (1.61 ps) | 0.3555, 0.006218 | 0.08787 / 0.08948 | 0.36 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.84% (1.65 ps) | 0.5397, 0.006218 | 0.08765 / 0.08930 | 0.37 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 56 / 56 | cell_rise (midpoint) | 1.82% (2.23 ps) | 0.2024, 0.0009101 | 0.12065 / 0.12289 | 0.36 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 56 / 56 | cell_fall (midpoint) | 1.05% (3.70 ps) | 0.2024, 0.01675 | 0.34895 / 0.35265 | 0.21 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 44 / 44 | cell_rise (midpoint) | 2.56% (8.33 ps) | 1.075, 0.0009052 | 0.31673 / 0.32505 | 0.51 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 44 / 44 | fall_transition (midpoint) | 1.79% (1.60 ps) | 0.4665, 0.006218 | 0.08755 / 0.08914 | 0.36 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.38% (0.34 ps) | 0.2341, 0.0006326 | 0.02479 / 0.02445 | 0.17 | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.10% (1.46 ps) | 1.244, 0.0006326 | 0.06801 / 0.06947 | 0.42 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.46% (0.48 ps) | 0.3555, 0.01138 | 0.03332 / 0.03285 | 0.24 | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 4.48% (1.83 ps) | 1.244, 0.01138 | 0.03893 / 0.04076 | 0.90 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 118 / 118 | fall_transition (midpoint) | 1.46% (0.48 ps) | 0.3555, 0.01138 | 0.03332 / 0.03285 | 0.24 | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 118 / 118 | cell_fall (midpoint) | 4.48% (1.83 ps) | 1.244, 0.01138 | 0.03893 / 0.04076 | 0.90 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (2.35 ps) | 1.244, 0.005567 | 0.24363 / 0.24598 | 0.19 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 2.02% (4.55 ps) | 1.244, 0.02819 | 0.22008 / 0.22463 | 0.40 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 108 / 108 | cell_fall (midpoint) | 3.03% (1.99 ps) | 1.244, 0.003757 | 0.06373 / 0.06573 | 0.61 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.93% (2.12 ps) | 1.244, 0.001733 | 0.22491 / 0.22703 | 0.19 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.65% (1.55 ps) | 1.244, 0.002815 | 0.23803 / 0.23958 | 0.13 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.48% (0.59 ps) | 0.3555, 0.0006562 | 0.04022 / 0.03964 | 0.29 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.52% (1.71 ps) | 1.244, 0.007433 | 0.32908 / 0.33079 | 0.10 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.90% (2.04 ps) | 1.244, 0.006218 | 0.10568 / 0.10772 | 0.38 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.88% (1.75 ps) | 0.5397, 0.006218 | 0.09167 / 0.09342 | 0.38 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 56 / 56 | cell_rise (midpoint) | 2.00% (2.41 ps) | 0.2024, 0.0009101 | 0.11837 / 0.12078 | 0.40 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 56 / 56 | cell_fall (midpoint) | 1.13% (3.94 ps) | 0.2024, 0.01675 | 0.34559 / 0.34953 | 0.23 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 44 / 44 | cell_rise (midpoint) | 2.78% (8.38 ps) | 1.075, 0.0009052 | 0.29339 / 0.30177 | 0.56 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 44 / 44 | fall_transition (midpoint) | 1.88% (1.76 ps) | 0.4665, 0.006218 | 0.09154 / 0.09330 | 0.38 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.38% (0.39 ps) | 0.2341, 0.0009679 | 0.02865 / 0.02826 | 0.19 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 2.20% (1.24 ps) | 1.244, 0.0006326 | 0.05498 / 0.05621 | 0.44 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | cell_rise (midpoint) | 0.77% (2.13 ps) | 1.244, 0.0006882 | 0.27625 / 0.27838 | 0.15 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.82% (2.04 ps) | 1.244, 0.01995 | 0.05141 / 0.05346 | 0.76 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 118 / 118 | cell_rise (midpoint) | 0.77% (2.21 ps) | 1.244, 0.003127 | 0.28258 / 0.28479 | 0.15 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 118 / 118 | cell_fall (midpoint) | 3.82% (2.04 ps) | 1.244, 0.01995 | 0.05141 / 0.05346 | 0.76 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.83% (2.14 ps) | 1.244, 0.009439 | 0.25619 / 0.25833 | 0.17 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_fall (midpoint) | 1.82% (12.01 ps) | 1.244, 0.1774 | 0.64765 / 0.65966 | 0.36 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 108 / 108 | fall_transition (midpoint) | 3.44% (0.87 ps) | 0.03809, 0.008269 | 0.02624 / 0.02537 | 0.44 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.53% (0.42 ps) | 0.2341, 0.0006562 | 0.02787 / 0.02745 | 0.21 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.63% (1.39 ps) | 1.244, 0.002815 | 0.22010 / 0.22149 | 0.13 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.08% (1.97 ps) | 1.244, 0.002815 | 0.18158 / 0.18355 | 0.22 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.50% (1.66 ps) | 1.244, 0.01208 | 0.33345 / 0.33511 | 0.10 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.08% (2.37 ps) | 1.244, 0.006218 | 0.11182 / 0.11419 | 0.42 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.92% (1.86 ps) | 0.5397, 0.006218 | 0.09503 / 0.09689 | 0.38 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 56 / 56 | cell_rise (midpoint) | 2.11% (2.50 ps) | 0.2024, 0.0009101 | 0.11582 / 0.11831 | 0.42 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 56 / 56 | cell_rise (midpoint) | 1.21% (2.56 ps) | 0.2024, 0.0009101 | 0.20965 / 0.21221 | 0.24 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 44 / 44 | cell_rise (midpoint) | 2.62% (7.94 ps) | 1.075, 0.002373 | 0.29499 / 0.30293 | 0.52 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 44 / 44 | fall_transition (midpoint) | 1.97% (1.90 ps) | 0.4665, 0.006218 | 0.09489 / 0.09679 | 0.39 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.95% (1.52 ps) | 1.244, 0.0006326 | 0.15800 / 0.15952 | 0.19 | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.61% (0.99 ps) | 1.244, 0.0006326 | 0.06020 / 0.06119 | 0.32 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 1.31% (0.41 ps) | 0.2341, 0.001206 | 0.03155 / 0.03114 | 0.20 | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.28% (1.74 ps) | 1.244, 0.01995 | 0.05148 / 0.05322 | 0.66 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 118 / 118 | fall_transition (midpoint) | 1.23% (0.40 ps) | 0.2341, 0.003127 | 0.03303 / 0.03263 | 0.20 | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 118 / 118 | cell_fall (midpoint) | 3.28% (1.74 ps) | 1.244, 0.01995 | 0.05148 / 0.05322 | 0.66 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.79% (2.07 ps) | 1.244, 0.009439 | 0.25862 / 0.26069 | 0.16 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_rise (midpoint) | 1.84% (11.55 ps) | 1.244, 0.1774 | 0.61517 / 0.62673 | 0.37 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 108 / 108 | rise_transition (midpoint) | 2.64% (0.89 ps) | 0.03809, 0.01527 | 0.03463 / 0.03374 | 0.45 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.14% (0.39 ps) | 0.2341, 0.001733 | 0.03447 / 0.03409 | 0.19 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.62% (1.36 ps) | 1.244, 0.002815 | 0.21706 / 0.21842 | 0.12 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | cell_rise (midpoint) | 1.08% (1.92 ps) | 1.244, 0.002815 | 0.17608 / 0.17800 | 0.22 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.49% (1.63 ps) | 1.244, 0.01208 | 0.33019 / 0.33182 | 0.10 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 2.02% (2.34 ps) | 1.244, 0.006218 | 0.11332 / 0.11566 | 0.40 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.86% (1.82 ps) | 0.5397, 0.006218 | 0.09600 / 0.09782 | 0.37 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 56 / 56 | cell_rise (midpoint) | 2.12% (2.50 ps) | 0.2024, 0.0009101 | 0.11502 / 0.11752 | 0.42 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 56 / 56 | cell_rise (midpoint) | 1.26% (2.63 ps) | 0.2024, 0.0009101 | 0.20547 / 0.20811 | 0.25 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 44 / 44 | cell_rise (midpoint) | 2.54% (8.61 ps) | 1.075, 0.006218 | 0.33091 / 0.33953 | 0.51 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 44 / 44 | fall_transition (midpoint) | 1.92% (1.87 ps) | 0.4665, 0.006218 | 0.09586 / 0.09773 | 0.38 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.94% (1.46 ps) | 1.244, 0.0006326 | 0.15317 / 0.15463 | 0.19 | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.42% (0.93 ps) | 1.244, 0.0006326 | 0.06458 / 0.06551 | 0.28 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 0.88% (0.35 ps) | 0.2341, 0.01138 | 0.04030 / 0.03995 | 0.18 | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.00% (1.67 ps) | 1.244, 0.01995 | 0.05410 / 0.05577 | 0.60 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 118 / 118 | fall_transition (midpoint) | 0.88% (0.35 ps) | 0.2341, 0.01138 | 0.04030 / 0.03995 | 0.18 | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 118 / 118 | cell_fall (midpoint) | 3.00% (1.67 ps) | 1.244, 0.01995 | 0.05410 / 0.05577 | 0.60 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | A->X | 152 / 152 | cell_rise (midpoint) | 0.76% (2.01 ps) | 1.244, 0.009439 | 0.26260 / 0.26461 | 0.15 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 152 / 152 | cell_rise (midpoint) | 1.89% (11.22 ps) | 1.244, 0.1774 | 0.58203 / 0.59325 | 0.38 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | 108 / 108 | rise_transition (midpoint) | 2.76% (0.92 ps) | 0.03809, 0.01527 | 0.03446 / 0.03353 | 0.46 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.86% (1.73 ps) | 1.244, 0.002815 | 0.19861 / 0.20033 | 0.17 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 0.61% (1.32 ps) | 1.244, 0.002815 | 0.21509 / 0.21641 | 0.12 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 152 / 152 | fall_transition (midpoint) | 1.08% (0.47 ps) | 0.3555, 0.0006562 | 0.04293 / 0.04340 | 0.22 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 152 / 152 | cell_fall (midpoint) | 0.48% (1.59 ps) | 1.244, 0.01208 | 0.32809 / 0.32968 | 0.10 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 80 / 80 | fall_transition (midpoint) | 1.94% (2.27 ps) | 1.244, 0.006218 | 0.11483 / 0.11709 | 0.39 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 80 / 80 | fall_transition (midpoint) | 1.79% (1.76 ps) | 0.5397, 0.006218 | 0.09702 / 0.09878 | 0.36 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 56 / 56 | cell_rise (midpoint) | 2.13% (2.49 ps) | 0.2024, 0.0009101 | 0.11427 / 0.11675 | 0.43 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 56 / 56 | cell_rise (midpoint) | 1.30% (2.65 ps) | 0.2024, 0.0009101 | 0.20148 / 0.20413 | 0.26 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 44 / 44 | cell_rise (midpoint) | 2.48% (8.33 ps) | 1.075, 0.006218 | 0.32801 / 0.33634 | 0.50 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 44 / 44 | fall_transition (midpoint) | 1.85% (1.83 ps) | 0.4665, 0.006218 | 0.09688 / 0.09871 | 0.37 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 152 / 152 | cell_rise (midpoint) | 0.92% (1.39 ps) | 1.244, 0.0006326 | 0.14944 / 0.15083 | 0.18 | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 1.25% (6.55 ps) | 1.244, 0.04452 | 0.51837 / 0.52492 | 0.25 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 152 / 152 | fall_transition (midpoint) | 0.70% (0.29 ps) | 0.2341, 0.01138 | 0.04180 / 0.04151 | 0.14 | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 152 / 152 | cell_fall (midpoint) | 3.50% (1.12 ps) | 1.244, 0.01138 | 0.03089 / 0.03201 | 0.56 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | A->X | 118 / 118 | fall_transition (midpoint) | 0.70% (0.29 ps) | 0.2341, 0.01138 | 0.04180 / 0.04151 | 0.14 | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | 118 / 118 | cell_fall (midpoint) | 3.50% (1.12 ps) | 1.244, 0.01138 | 0.03089 / 0.03201 | 0.56 | pass |
 
 ## 11. Latch constraints: setup, hold and min_pulse_width against their criterion
 
-The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin, the stored value set by the circuit, the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
+The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes; the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp and its delay is at most 1.10 times the verifier's relaxed run's; hold passes when Q never moves more than 10.0% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
 
 | temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (fall at (1.5, 0.75)) | 0.68 (fall at (0.25, 0.01)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.50 (rise at (1.5)) | 0.65 (rise at (1.5)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.48 (rise at (1.5)) | 0.64 (rise at (1.5)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.13)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (rise at (0.25, 1.5)) | 0.71 (fall at (1.5, 0.13)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.40 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (rise at (0.25, 1.5)) | 0.71 (fall at (0.25, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.39 (rise at (1.5)) | 0.70 (rise at (1.5)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.20 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.25)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.37 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.22 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.35 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.94 (fall at (1.5, 0.01)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.21 (fall at (1.5, 0.5)) | 0.80 (fall at (1.5, 0.5)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.21 (fall at (1.5, 0.75)) | 0.82 (fall at (1.5, 0.5)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.36 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.18 (fall at (1.5, 0.75)) | 0.82 (fall at (1.5, 0.5)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.38 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.18 (fall at (1.5, 0.75)) | 0.83 (fall at (1.5, 0.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.36 (rise at (1.5)) | 0.72 (rise at (1.5)) | pass |
 
 Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.
 
 | temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.06 (fall at (1.25, 0.375)) | 0.97 (fall at (1.25, 0.07)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.17 (fall at (0.625, 0.07)) | 0.72 (rise at (0.375, 0.875)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.69 (rise at (1.25)) | 0.66 (rise at (1.25)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.06 (fall at (1.25, 0.375)) | 0.98 (fall at (1.25, 0.07)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.17 (fall at (0.625, 0.07)) | 0.73 (rise at (0.375, 0.875)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.67 (rise at (1.25)) | 0.66 (rise at (1.25)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.07 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (rise at (0.07, 1.25)) | 0.76 (rise at (0.375, 0.875)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.56 (rise at (1.25)) | 0.71 (rise at (1.25)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.12 (rise at (0.07, 1.25)) | 0.76 (rise at (0.375, 0.875)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.55 (rise at (1.25)) | 0.72 (rise at (1.25)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.07)) | 0.80 (rise at (0.375, 0.875)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.52 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.94 (fall at (1.25, 0.07)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.51 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.50 (rise at (1.25)) | 0.73 (rise at (1.25)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.95 (fall at (1.25, 0.07)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (fall at (1.25, 0.07)) | 0.82 (rise at (0.375, 0.875)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.50 (rise at (1.25)) | 0.74 (rise at (1.25)) | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.19)) | 0.94 (fall at (1.25, 0.07)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.08 (fall at (1.25, 0.07)) | 0.83 (rise at (0.375, 0.875)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.51 (rise at (1.25)) | 0.74 (rise at (1.25)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.83 (rise at (0.375, 0.875)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.50 (rise at (1.25)) | 0.74 (rise at (1.25)) | pass |
 
 ## 12. Planted faults
 
@@ -514,16 +514,16 @@ Copies of a library, each with one fault, verified as any library is (the verifi
 | fault | check | library | change | expected | failures on the target | failures elsewhere | points | verdict |
 |---|---|---|---|---|---|---|---|---|
 | swap_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 642 | 0 | 169 / 169 | pass |
-| swap_edge_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 342 | 0 | 91 / 91 | pass |
+| swap_edge_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 186 | 0 | 49 / 49 | pass |
 | unit_1000 | entries | 25 C | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 321 | 0 | 169 / 169 | pass |
 | sense_flipped | entries | 25 C | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 1250 | 0 | 169 / 169 | pass |
 | near_entry | entries | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5730074000 -> 0.573867 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
 | inside_entry | entries | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5730074000 -> 0.573294 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
-| near_entry_floor | entries | 25 C | cell_fall (11,2) of sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP->X (negative_unate) at 25.0 C: -0.0014861990 -> -0.0015012 (-1.5 x the allowed error, the floor ruling) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_floor | entries | 25 C | cell_fall (10,1) of sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP->X (negative_unate) at 25.0 C: -0.0014861990 -> -0.0015012 (-1.5 x the allowed error, the floor ruling) | caught | 1 | 0 | 1 / 1 | pass |
 | near_entry_above_n40C | entries | -40 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at -40.0 C: 0.9125838000 -> 0.913953 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
-| near_entry_below_100C | entries | 100 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y (negative_unate) at 100.0 C: 0.9038505000 -> 0.902495 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_below_100C | entries | 100 C | cell_rise (9,9) of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y (negative_unate) at 100.0 C: 0.9038505000 -> 0.902495 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
 | near_entry_above_125C | entries | 125 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) at 125.0 C: 0.8858499000 -> 0.887179 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
-| near_entry_below_150C | entries | 150 C | cell_rise (11,11) of sky130_fd_sc_hd__lpflow_inputiso1n_1 A->X (positive_unate) at 150.0 C: 0.8367510000 -> 0.835496 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
+| near_entry_below_150C | entries | 150 C | cell_rise (7,5) of sky130_fd_sc_hd__lpflow_inputiso1n_1 A->X (positive_unate) at 150.0 C: 0.5775528000 -> 0.576686 (-1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
 | cap_doubled | caps | 25 C | capacitance, rise_capacitance and fall_capacitance of sky130_fd_sc_hd__lpflow_clkinvkapwr_4 pin A doubled | caught | 3 | 0 | 1 / 1 | pass |
 | near_cap | caps | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021597050 -> 0.00232168 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
 | inside_cap | caps | 25 C | rise_capacitance of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 pin A: 0.0021597050 -> 0.0022137 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
@@ -550,4 +550,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 9590 deck(s): 0 ngspice run(s) (0 core-s), 9590 from the cache. A rerun of the same script makes none.
+This verify asked for 9038 deck(s): 2248 ngspice run(s) (1725 core-s), 6790 from the cache. A rerun of the same script makes none.
