@@ -263,6 +263,7 @@ set cold [once $delay_procs]
 package require lithe::latchprobe
 set probes0 $lithe::latchprobe::planned
 set cold_c [once $constraint_procs]
+set probes [expr {$lithe::latchprobe::planned - $probes0}]
 set warm [once [concat $delay_procs $constraint_procs]]
 
 # per-deck start-up: each cell's first delay deck with its transients
@@ -283,6 +284,7 @@ set startup_ms [expr {[dict get [lithe::runner::stats] run_ms] / double([llength
 # load; a constraint entry: one value of a setup/hold/pulse-width table
 set points 0
 set entries 0
+set searches 0
 foreach c [lithe::design::cell_names] {
     set cell [lithe::design::cell $c]
     set n [llength [lithe::design::arcs_of $cell {combinational rising_edge falling_edge}]]
@@ -293,10 +295,11 @@ foreach c [lithe::design::cell_names] {
         set ctx [lithe::char::context $c [lindex [lithe::design::conditions] 0]]
         lassign [lithe::latchprobe::grid $ctx {setup_rising setup_falling hold_rising hold_falling min_pulse_width}] - - i1 i2
         incr entries [expr {($sh * 2 * [llength $i1] * max(1, [llength $i2]) + $mpw * [llength $i1]) * [llength $temps]}]
+        # a pulse-width entry is two searches, one per data value
+        incr searches [expr {($sh * 2 * [llength $i1] * max(1, [llength $i2]) + $mpw * 2 * [llength $i1]) * [llength $temps]}]
     }
 }
-set probes [expr {$lithe::latchprobe::planned - $probes0}]
-set probes_per_entry [expr {double($probes) / $entries}]
+set probes_per_search [expr {double($probes) / $searches}]
 set core_s [expr {[dict get $cold run_ms] / 1000.0}]
 set decks [dict get $cold runs]
 set bound_s [expr {$core_s - $decks * $startup_ms / 1000.0}]
@@ -310,8 +313,8 @@ puts [format "cold, delay tables: %d delay grid points (2 edges each) and the pi
 puts [format "points per core-second: %.2f" [expr {$points / $core_s}]]
 puts [format "decks per core-second: %.3f" [expr {$decks / $core_s}]]
 puts [format "ngspice start-up per deck: %.2f s; ratio to the pure-analysis bound: %.2f" [expr {$startup_ms / 1000.0}] [expr {$bound_s / $core_s}]]
-puts [format "cold, latch constraints: %d entries by bisection (%d probes, %.1f an entry), %d decks in %d rounds, %.1f core-s, %.1f s wall" \
-    $entries $probes $probes_per_entry $decks_c $lithe::latchprobe::rounds_run $core_c [expr {[dict get $cold_c wall_ms] / 1000.0}]]
+puts [format "cold, latch constraints: %d entries, %d searches by bisection (%d probes, %.1f a search), %d decks in %d rounds, %.1f core-s, %.1f s wall" \
+    $entries $searches $probes $probes_per_search $decks_c $lithe::latchprobe::rounds_run $core_c [expr {[dict get $cold_c wall_ms] / 1000.0}]]
 puts [format "entries per core-second: %.3f; probes per core-second: %.2f; ratio to the pure-analysis bound: %.2f" \
     [expr {$entries / $core_c}] [expr {$probes / $core_c}] [expr {$bound_c / $core_c}]]
 puts [format "warm rerun: %d decks, %d from cache, %d runs, hit ratio %.2f, %.2f s wall" \

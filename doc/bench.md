@@ -1,25 +1,127 @@
 # Characterisation benchmark
 
-`tclsh bench/characterize.tcl` on the main job's cells, arcs and grids (seven lpflow
-cells: the six combinational on 13x13, the latch's two delay arcs on 13x7 and its
-setup, hold and pulse-width tables on 7x7; pin capacitance decks) at 25 C, 6 ngspice
-processes on 6 of the machine's 8 cores (`LITHE_JOBS=6 taskset -c 2-7`, a CI run on
-the other two), 2026-12-17:
+`tclsh bench/characterize.tcl` times characterisation on the main job's cells, arcs and
+grids at 25 C (delay tables and pin capacitance in one pass, the latch's constraints in
+another, then a warm rerun) and, in the same run, the way other characterisers drive
+ngspice on one row of points. `-job SCRIPT` runs a whole job cold in a fresh work folder
+and prints its profile: core-seconds per characterisation procedure and per verify
+check (the planted-fault round apart), each check's time outside ngspice (Tcl, Magic,
+Netgen, OpenSTA, Yosys) and the wall time; `-from DIR` prints the profile a run left in
+DIR/results.dict.
+
+## The CI sample, before and after
+
+`tclsh bench/characterize.tcl -job tests/cases/ci_sample.tcl`, 6 ngspice processes on 6
+of the machine's 8 cores (`LITHE_JOBS=6 taskset -c 0-5`), nothing else running,
+2026-12-17, cold cache. Before: lib/ tree `00ab036156c3e14d6abe072f66a3da555b610066` with
+the per-procedure profile added (it changes no deck). After: lib/ tree `86b874f305b9e734daf3da234a6156856b110fcd` (commit "The latch starts
+settled..."). Both runs reach the same verdict: every figure within its bound but the
+kit agreement of isobufsrc_8, left out of the signed-off libraries.
+
+| core-s | before | after | after / before |
+|---|---|---|---|
+| characterize: latch_constraint | 784.7 | 624.3 | 0.80 |
+| characterize: comb_delay | 446.1 | 276.8 | 0.62 |
+| characterize: latch_delay | 350.7 | 57.1 | 0.16 |
+| characterize: min_pulse_width | 133.8 | 75.5 | 0.56 |
+| characterize: pin_cap | 80.1 | 43.4 | 0.54 |
+| verify: entries (ngspice, planted faults' round) | 748.9 + 16.1 | 321.4 + 8.1 | 0.43 |
+| verify: constraints (ngspice, planted faults' round) | 258.9 + 95.0 | 268.8 + 110.7 | 1.07 |
+| verify: unseen (ngspice, planted faults' round) | 349.7 + 8.7 | 155.8 + 5.5 | 0.45 |
+| verify: caps (ngspice, planted faults' round) | 150.2 + 7.9 | 93.4 + 5.5 | 0.63 |
+| verify: kit (ngspice, planted faults' round) | 91.4 + 0.0 | 58.8 + 0.0 | 0.64 |
+| verify: time outside ngspice, every check (Tcl, Magic, Netgen, OpenSTA, Yosys) | 41.1 | 38.0 | 0.92 |
+| verify: the latch's state decks | - | 0.4 | - |
+| **all** | **3563.4** | **2143.5** | **0.60** |
+| wall time on 6 cores | 676.5 s | 430.0 s | 0.64 |
+
+The CI sample's core-seconds are 0.60 of before, not the half aimed at (a row of
+tests/unmet.tsv). What is left is mostly the latch's constraints: the setup and hold
+searches (624 core-s, 29% of the sample) and the verifier's setup, hold and pulse-width
+probes (380 core-s with the planted round, 18%; unchanged within the machine's
+variation: their pulse-width decks are split by stored value now, the probes of every
+entry and midpoint are as many as before). A constraint probe is one transient that
+ends 1 ns after its last edge, at steps of at most 5 ps. The figure moves by some 10%
+with the load on the memory the cores share.
+
+## What moved it, each measured before it was kept
+
+- **The latch's state from its operating point** (doc/latch-criterion.md). The delay
+  decks of the latch's opening arc and the pulse-width probes no longer spend 4 ns of
+  prelude at the fine step before the measured edge: characterisation of the opening
+  arc 0.17 of before, the pulse widths 0.54 (with the searches below), the verifier's
+  opening-arc decks 3.2 to 3.5 times fewer core-seconds. The definition moved: the
+  library's delays are now the settled state's, within 0.03 of the entry tolerance of
+  runs that hold the data 2 ms (1.7 to 6.4 ps smaller than after the old 2 ns
+  prelude).
+- **Constraint searches from their neighbours** (lib/lithe/latchprobe.tcl): the entries
+  at even positions of a setup, hold or pulse-width table are bisected from the full
+  bracket, the others from a bracket around their neighbours' results, to the same
+  resolution (1/2^12 of the full bracket) in 5 to 7 halvings; at 25 C 23% fewer
+  core-seconds on the setup and hold tables (206 against 268), 12% on the pulse widths,
+  every entry within one final bracket (2 ps) of the full search.
+- **Per-cell delay grids** (doc/grid-refinement.md): a point inserted only into the kit
+  intervals where a cell's tables bend; the CI sample's delay tables hold 477 entries
+  per table kind and library instead of 858, at the same worst unseen share at every
+  temperature.
+- **The verifier's entry decks step with the output's swing** (1/1600 of it, 1 to
+  10 ps, instead of 1 ps): on every combinational entry of the CI sample at -40 and
+  150 C (5408 values) within 0.007 of the entry tolerance of the 1 ps runs, at 0.44 of
+  the core-seconds; every planted fault caught or clean as before.
+- **The verifier's capacitance decks at 5 ps** (2 ps before): every pin's grid average
+  within 0.09% (the caps check bounds it at 5%), at 0.54 of the core-seconds.
+
+Measured and not kept:
+- ending a constraint probe once the latch has resolved (the output and both loop
+  nodes within 1% of a stored value's levels after the last edge): 6% fewer
+  core-seconds on the setup and hold tables, but the fastest entries moved (setup
+  rise_constraint at (0.01, 0.01) by +27 ps, hold by -43 ps): just after the edges the
+  loop still sits at the old value while the disturbance is on its way through the
+  data's stack, so "resolved" was decided too early;
+- overlapping the tools (Magic, Netgen, OpenSTA, Yosys) and Tcl with the simulations:
+  the profile puts them at 1.7% of the sample's core-seconds (36 s), too little to
+  build for;
+- (from before) ITP steps in place of bisection (225 core-s at 25 C against 173: its
+  probes sit near the criterion's edge, where the latch resolves slowly); 1/800 of the
+  swing in the verifier's entry decks (within 0.067 of the tolerance, 0.40 of the
+  core-seconds: 1/1600 costs 10% more for ten times the margin).
+
+## The delay tables and the constraints at 25 C, and the peer method
+
+`LITHE_JOBS=6 taskset -c 0-5 tclsh bench/characterize.tcl`, lib/ tree
+`86b874f305b9e734daf3da234a6156856b110fcd`, nothing else running (the main job's
+per-cell grids: 1454 grid points at 25 C where the uniform grids had 1872; a setup,
+hold or pulse-width search is one entry's bisection, two for a pulse-width entry, one
+per data value):
 
 ```
 cells: 7, arcs: 15, temperatures: 25
 cores used: 6 (LITHE_JOBS or nproc)
-cold, delay tables: 1872 delay grid points (2 edges each) and the pin capacitance decks, 168 decks, 254.7 core-s, 47.2 s wall
-points per core-second: 7.35
-decks per core-second: 0.660
-ngspice start-up per deck: 0.18 s; ratio to the pure-analysis bound: 0.88
-cold, latch constraints: 203 entries by bisection (14 probes each), 41 decks in 13 rounds, 175.6 core-s, 76.1 s wall
-entries per core-second: 1.156; probes per core-second: 16.19; ratio to the pure-analysis bound: 0.96
-warm rerun: 209 decks, 209 from cache, 0 runs, hit ratio 1.00, 4.30 s wall
+cold, delay tables: 1454 delay grid points (2 edges each) and the pin capacitance decks, 153 decks, 177.5 core-s, 34.0 s wall
+points per core-second: 8.19
+decks per core-second: 0.862
+ngspice start-up per deck: 0.15 s; ratio to the pure-analysis bound: 0.87
+cold, latch constraints: 203 entries, 210 searches by bisection (2282 probes, 10.9 a search), 86 decks in 22 rounds, 130.7 core-s, 61.6 s wall
+entries per core-second: 1.554; probes per core-second: 17.46; ratio to the pure-analysis bound: 0.90
+warm rerun: 239 decks, 239 from cache, 0 runs, hit ratio 1.00, 3.56 s wall
+peer method (a deck per point and edge, the whole model library, tran 1 ps to a fixed stop), sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y row 5 (slew 0.1859456 ns, 11 loads, both edges) at 25 C:
+  core-s per point: LITHE 0.062 (1 deck), peer 8.13 (22 decks, 3.45 s each to load the models and netlist); peer/LITHE: 131
+  worst delay difference, peer against LITHE: 0.000% (cell_rise cr_5_10: peer 1.0619, LITHE 1.0619)
+  worst transition difference, peer against LITHE: 0.000% (rise_transition rt_5_10: peer 1.3806, LITHE 1.3806)
 ```
 
-The same run before three changes, each measured before it was kept, gave 5.36 points
-per core-second (349.3 core-s for the delay tables):
+Before (lib/ tree `00ab036156c3e14d6abe072f66a3da555b610066`, 6 cores with a CI run
+on the other two): 7.35 points per core-second, 1.156 constraint entries per
+core-second (14 probes a search in 13 rounds).
+
+The peer method is one deck per point and edge that loads the kit's whole model library
+and steps at 1 ps to a fixed stop, as CharLib and libretto drive ngspice; on the same
+13 points it gives the same delays and transitions to 7 digits. Almost all of its cost
+is loading the library (about 8 s a deck on an idle core, the transient 0.1 to 0.3 s),
+so the ratio swings with the machine's load: 131 in the run above, 144 to 472 over four
+runs with other work on the machine.
+
+Earlier changes, each measured before it was kept:
 
 - The fingers of a wide transistor (devices that are the same in every respect but
   their name) are one device with m=N in the simulated netlist: isobufsrc_8's 36
@@ -30,31 +132,13 @@ per core-second (349.3 core-s for the delay tables):
   moves by at most 0.02%, at 2.3 times fewer core-seconds
   (lib/lithe/procedures/pin_cap.tcl).
 - A deck's cache key and a cache entry's check hash their text with one sha256sum
-  process per 400 decks instead of one per deck: an all-cached verify of the CI
-  sample takes 57 s instead of 115 s on two cores.
-
-The verifier's setup, hold and pulse-width probes step at most 5 ps, as the
-characteriser's (2 ps before: the same verdict on all 706 probes of every entry and
-midpoint at -40 and 150 C, 2.4 times fewer core-seconds).
-
-Measured and not kept: a larger time step in the verifier's entry decks (1/800 of the
-output's swing, as the characteriser's, instead of 1 ps: 13% fewer core-seconds, worst
-entry 0.13 of the tolerance, less than the gain is worth); a shorter settle after the
-latch's data moves while closed (0.5 ns instead of 2: the opening delay 0.29% off);
-ITP steps in place of bisection for setup, hold and pulse width (fewer probes in
-theory, but its probes sit near the criterion's edge, where the latch resolves
-slowly: 225 core-s at 25 C against 173, with most searches still running at their
-last round).
-
-The figure moves by some 10% with the load on the memory the cores share. The
-latch's delay arcs cost about twice a combinational arc per point: each transient
-first sets the latch's state (2 ns to settle after each preparing edge,
-doc/latch-criterion.md). A constraint probe is one transient that ends 1 ns after its
-last edge, at steps of at most 5 ps; 12 halvings by count give 1.5 ps or better on
-brackets of up to 6.3 ns.
+  process per 400 decks instead of one per deck.
+- The verifier's setup, hold and pulse-width probes step at most 5 ps, as the
+  characteriser's (2 ps before: the same verdict on all 706 probes of every entry and
+  midpoint at -40 and 150 C, 2.4 times fewer core-seconds).
 
 A transient ends once the output is 2% of the swing past its last trip point, and its
 largest step follows the output's swing at the row's previous load (1/800 of it,
 between 1 and 10 ps); entries stay within 5.3% of the verifier's 0.1% tolerance of a
-1 ps run (doc/lpflow-report.md, the table entries' section). The model include, trimmed to the models a
-netlist uses, keeps the start-up to 6% of the run.
+1 ps run (doc/lpflow-report.md, the table entries' section). The model include, trimmed
+to the models a netlist uses, keeps the start-up to 6% of the run.
