@@ -134,8 +134,10 @@ case latch_path {
 
 # --- the CI budget ---------------------------------------------------------
 # .ci/run on a clean clone pinned to 2 cores, the CI sample inside it: at
-# most minutes, the rest of CI's hour left for what comes
-budget ci {minutes 35 cores 2 hour 60 sample tests/cases/ci_sample.tcl unmet "CI budget"}
+# most minutes, the rest of CI's hour left for what comes; the CI sample's
+# core-seconds at most core_share of those at lib/ tree core_before
+budget ci {minutes 35 cores 2 hour 60 sample tests/cases/ci_sample.tcl
+    core_share 0.5 core_before 00ab036156c3e14d6abe072f66a3da555b610066 unmet "CI budget"}
 
 # --- parts of the specification not built yet ------------------------------
 # Each has its row in tests/unmet.tsv, starting with unmet.

@@ -113,14 +113,15 @@ test spec-doc-library {the libraries' limits of the page are spec/bounds.tcl's: 
         [regexp "input pin's `max_transition` is [format %g [expr {[lithe::spec::get library max_transition value] / 1e-9}]] ns" $text]
 } -result {7 7 {} 1}
 
-test spec-doc-budget {the CI budget of the page is spec/bounds.tcl's, the CI sample named in it} -body {
+test spec-doc-budget {the CI budget of the page is spec/bounds.tcl's, the CI sample named in it, its core-seconds' share and the tree it is of} -body {
     lmap row [doc_table "CI budget"] {
         lassign $row id text
         set b [lithe::spec::get budget $id]
         list $id [regexp "at most [dict get $b minutes] minutes on [dict get $b cores] cores" $text] \
-            [expr {[string first [dict get $b sample] $text] >= 0}] [file exists [file join $::root [dict get $b sample]]]
+            [expr {[string first [dict get $b sample] $text] >= 0}] [file exists [file join $::root [dict get $b sample]]] \
+            [regexp "core-seconds at most [format %g [expr {[dict get $b core_share] * 100}]]% of those at lib/ tree `[dict get $b core_before]`" $text]
     }
-} -result {{ci 1 1 1}}
+} -result {{ci 1 1 1 1}}
 
 test spec-doc-signoff {the accuracy gates of the page are spec/bounds.tcl's, each a figure of it, and the verifier's} -body {
     set v {}

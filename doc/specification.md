@@ -200,7 +200,7 @@ on a point the check simulates, never by a simulator error:
 
 | id | value |
 |---|---|
-| ci | all of CI (`.ci/run` on a clean clone) at most 35 minutes on 2 cores, the rest of CI's hour left for what comes; inside it the CI sample (`tests/cases/ci_sample.tcl`: clkinvkapwr_4, inputiso1n_1, isobufsrc_8's SLEEP->X arc and inputisolatch_1 on the main job's grids at the five CI temperatures), characterised and verified in full |
+| ci | all of CI (`.ci/run` on a clean clone) at most 35 minutes on 2 cores, the rest of CI's hour left for what comes; inside it the CI sample (`tests/cases/ci_sample.tcl`: clkinvkapwr_4, inputiso1n_1, isobufsrc_8's SLEEP->X arc and inputisolatch_1 on the main job's grids at the five CI temperatures), characterised and verified in full, its core-seconds at most 50% of those at lib/ tree `00ab036156c3e14d6abe072f66a3da555b610066` (doc/bench.md, the same machine and cores) |
 
 The long form, the main job (`bin/lithe`, all seven cells), runs outside CI; its
 report, doc/lpflow-report.md, names the tree hash of lib/, the sha256 of its job
