@@ -50,10 +50,15 @@ the kit's worst medians (its A->X arc is left to the long form, for CI's hour);
 inputisolatch_1: latch arcs, setup, hold, minimum pulse width) on the main job's
 grids at the five CI temperatures, and verifies it in full: every table entry, every midpoint and the seeded random points
 of every arc, and every constraint entry and midpoint, at every temperature
-(tests/ci_sample.test asserts the counts equal the table sizes, and holds every number
-and verdict of its results to those the sample gave before the verifier's checks
-were files of their own: tests/cases/ci_sample_before.dict.gz). The specification's
-budget for all of CI is 35 minutes on 2 cores (`taskset -c 0,1`). Beside it CI runs
+(tests/ci_sample.test asserts the counts equal the table sizes, and holds every figure
+and verdict of its results, and every table of its report, to those the sample gave
+before the verifier's checks were files of their own:
+tests/cases/ci_sample_before.dict.gz). The main job and the CI sample give each cell
+its own grid: the kit's indices with a point inserted only where the cell's tables
+bend (doc/grid-refinement.md). The specification's budget for all of CI is 35
+minutes on 2 cores (`taskset -c 0,1`), the CI sample's core-seconds half of what they
+were before its latch started settled (doc/bench.md: 0.60, a row of
+tests/unmet.tsv). Beside it CI runs
 small cases of its own, each signed off by verify: the kit's netlist as shipped
 (plain.tcl), negative delays at the 1.5 ns row (negative_delay.tcl), the rc netlist
 (rc.tcl), the drive per micron of one pull-up finger in eight cells (drive.tcl, with

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `86b874f305b9e734daf3da234a6156856b110fcd` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `558817d61ff398cca890bc8089ccf83ce6258adc2d07413f64bb593c36a3aad2`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
+Made from: lib/ tree `86b874f305b9e734daf3da234a6156856b110fcd` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `d2f8974f586d76fedea3fbee56b1a2a1547090009587c22e489cf41962a2be7e`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
 
 Libraries in `out/lpflow_rc`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -398,4 +398,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 7772 deck(s): 1225 ngspice run(s) (1549 core-s), 6547 from the cache. A rerun of the same script makes none.
+This verify asked for 7772 deck(s): 0 ngspice run(s) (0 core-s), 7772 from the cache. A rerun of the same script makes none.

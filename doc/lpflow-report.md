@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `86b874f305b9e734daf3da234a6156856b110fcd` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `558817d61ff398cca890bc8089ccf83ce6258adc2d07413f64bb593c36a3aad2`), job `tests/cases/lpflow.tcl` (sha256 `29ee36cf57d390f5688974be0d7a79ac2af1bff2cf82050699cb18b6b073885d`).
+Made from: lib/ tree `86b874f305b9e734daf3da234a6156856b110fcd` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `d2f8974f586d76fedea3fbee56b1a2a1547090009587c22e489cf41962a2be7e`), job `tests/cases/lpflow.tcl` (sha256 `29ee36cf57d390f5688974be0d7a79ac2af1bff2cf82050699cb18b6b073885d`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -550,4 +550,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 9038 deck(s): 2248 ngspice run(s) (1725 core-s), 6790 from the cache. A rerun of the same script makes none.
+This verify asked for 9038 deck(s): 0 ngspice run(s) (0 core-s), 9038 from the cache. A rerun of the same script makes none.
