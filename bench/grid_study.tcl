@@ -78,23 +78,7 @@ proc study::load {dir} {
         set temp [format %g [dict get $info temp]]
         dict set L $temp $info
         set tu [expr {[dict get $info units time] / 1e-9}]
-        set queries {}
-        set tags {}
-        dict for {cellname cell} [dict get $info cells] {
-            set ai 0
-            foreach arc [dict get $cell arcs] {
-                set pts {}
-                foreach row [concat [lithe_verify::sample::mids $arc] [lithe_verify::sample::random $info $cellname $ai $arc]] {
-                    foreach pt $row {
-                        lassign $pt t s c
-                        lappend pts [list $s $c]
-                        lappend tags [list $cellname $ai $t $s $c]
-                    }
-                }
-                lappend queries [list $cellname [dict get $arc related_pin] [dict get $arc pin] $pts]
-                incr ai
-            }
-        }
+        lassign [lithe_verify::check::unseen::queries $info] queries tags
         set spice [dict get $data [dict get $info path]]
         foreach tg $tags v [concat {*}[lithe_verify::sta_query::lib_values [dict get $info path] $queries]] {
             lassign $tg cellname ai t s c

@@ -142,12 +142,12 @@ proc lithe::latchprobe::rounds {ctx arcs state steps} {
     set out {}
     dict set state where {}
     dict set state starts {}
+    set deckstep [expr {[dict exists $steps decks] ? [dict get $steps decks] : "[namespace current]::decks"}]
     dict for {ai probes} $per {
         foreach p $probes {
             if {[dict exists $p starts]} { dict set state starts [dict get $p tag] [dict get $p starts] }
         }
         set arc [lindex $arcs $ai]
-        set deckstep [expr {[dict exists $steps decks] ? [dict get $steps decks] : "[namespace current]::decks"}]
         lassign [{*}$deckstep $ctx $arc [dict get $arc timing_type] $round $probes] d w
         lappend out {*}$d
         dict set state where [dict merge [dict get $state where] $w]

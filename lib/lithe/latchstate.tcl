@@ -48,11 +48,6 @@ proc lithe::latchstate::loops {devices rails {wires {}}} {
         }]
     }
     array set parent {}
-    set find {apply {{n} {
-        upvar 1 parent parent
-        while {$parent($n) ne $n} { set n $parent($n) }
-        return $n
-    }}}
     foreach dev $devices {
         foreach t {d g s} {
             set n [dict get $dev $t]
@@ -60,11 +55,7 @@ proc lithe::latchstate::loops {devices rails {wires {}}} {
         }
         set d [dict get $dev d]
         set s [dict get $dev s]
-        if {$d ni $rails && $s ni $rails} {
-            set a [{*}$find $d]
-            set b [{*}$find $s]
-            if {$a ne $b} { set parent($a) $b }
-        }
+        if {$d ni $rails && $s ni $rails} { join_sets parent $d $s }
     }
     # edges: group of the gate -> group of the channel, with the nets
     set edges {}
@@ -73,10 +64,10 @@ proc lithe::latchstate::loops {devices rails {wires {}}} {
         if {$g in $rails} continue
         set ch [expr {[dict get $dev d] ni $rails ? [dict get $dev d] : [dict get $dev s]}]
         if {$ch in $rails} continue
-        dict lappend edges [{*}$find $g] [list [{*}$find $ch] $g]
+        dict lappend edges [find parent $g] [list [find parent $ch] $g]
     }
     # strongly connected groups (Tarjan)
-    set groups [lsort -unique [lmap n [array names parent] { {*}$find $n }]]
+    set groups [lsort -unique [lmap n [array names parent] { find parent $n }]]
     set st [dict create index 0 stack {} idx {} low {} on {} sccs {}]
     foreach v $groups {
         if {![dict exists $st idx $v]} { set st [scc $v $edges $st] }
@@ -100,19 +91,12 @@ proc lithe::latchstate::loops {devices rails {wires {}}} {
 # where the net holds one, else its shortest node name.
 proc lithe::latchstate::wired_nets {wires rails} {
     array set up {}
-    set root {apply {{n} {
-        upvar 1 up up
-        while {$up($n) ne $n} { set n $up($n) }
-        return $n
-    }}}
     foreach w $wires {
         foreach n $w { if {![info exists up($n)]} { set up($n) $n } }
-        set a [{*}$root [lindex $w 0]]
-        set b [{*}$root [lindex $w 1]]
-        if {$a ne $b} { set up($a) $b }
+        join_sets up {*}$w
     }
     set members {}
-    foreach n [array names up] { dict lappend members [{*}$root $n] $n }
+    foreach n [array names up] { dict lappend members [find up $n] $n }
     set out {}
     dict for {r ns} $members {
         set name ""
@@ -125,6 +109,21 @@ proc lithe::latchstate::wired_nets {wires rails} {
         foreach n $ns { dict set out $n $name }
     }
     return $out
+}
+
+# Disjoint sets in the caller's array var (element -> parent, a root its
+# own): the root of n's set, and the union of a's and b's.
+proc lithe::latchstate::find {var n} {
+    upvar 1 $var up
+    while {$up($n) ne $n} { set n $up($n) }
+    return $n
+}
+
+proc lithe::latchstate::join_sets {var a b} {
+    upvar 1 $var up
+    set ra [find up $a]
+    set rb [find up $b]
+    if {$ra ne $rb} { set up($ra) $rb }
 }
 
 # The pairs of nodes a subckt's resistors join.
@@ -261,6 +260,16 @@ proc lithe::latchstate::nodeset {ctx levels v} {
 # -> list of {measure level}.
 proc lithe::latchstate::start {ctx arc levels v prefix} {
     return [lmap m [measures $ctx $arc $prefix] x [dict get $levels $v] { list $m $x }]
+}
+
+# Check the starts of a procedure's decks: state starts, deck id -> its
+# transients' checks (start), against state outputs.
+proc lithe::latchstate::check_starts {ctx state} {
+    if {![dict exists $state starts]} return
+    dict for {id checks} [dict get $state starts] {
+        set raw [dict get $state outputs $id]
+        check_start $ctx $checks [lithe::measure::parse $raw] $raw
+    }
 }
 
 # Check a transient's start (error 4332: the operating point is not the

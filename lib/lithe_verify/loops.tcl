@@ -208,11 +208,8 @@ proc lithe_verify::loops::transparent {info cellname} {
     set held [lithe::func::when_parse [dict get $latch enable]]
     set dast [lithe::func::parse [dict get $latch data_in]]
     set dvars [lmap v [lithe::func::vars $dast] { expr {[dict exists $held $v] ? [continue] : $v} }]
-    set data {}
+    set data [lithe_verify::vdeck::data_assignments $dast $dvars $held]
     foreach b {0 1} {
-        foreach a [lithe::func::assignments $dvars] {
-            if {[lithe::func::eval $dast [dict merge $held $a]] == $b} { dict set data $b $a; break }
-        }
         if {![dict exists $data $b]} {
             lithe_error 6040 "verify [dict get $info name]: cell $cellname: the latch's data_in [dict get $latch data_in] is never $b with its enable [dict get $latch enable] active"
         }

@@ -18,7 +18,7 @@ namespace eval lithe_verify::vdeck {
     # the driver's edge starts here (s)
     variable td 50e-12
     namespace export fill g latch_of output_function side_state claimed_edge rails ties stop opens \
-        arc_type step_from_table index_below check_length
+        arc_type step_from_table index_below check_length data_assignments
 }
 
 proc lithe_verify::vdeck::fill {name fields} {
@@ -124,14 +124,28 @@ proc lithe_verify::vdeck::arc_type {arc} {
 
 # The largest step of a transient (s) where a 5% bound is checked: 1/200 of
 # the output's full swing that the library's transition table gives at the
-# grid point at or below (slew, load), between 2 and 10 ps.
-proc lithe_verify::vdeck::step_from_table {info arc edge slew load} {
+# grid point at or below (slew, load), between 2 and 10 ps; per and least
+# for another share of the swing and another smallest step.
+proc lithe_verify::vdeck::step_from_table {info arc edge slew load {per 200.0} {least 2e-12}} {
     set i [index_below [dict get $arc index_1] $slew]
     set j [index_below [dict get $arc index_2] $load]
     set thr [dict get $info thr]
     set t [lindex [dict get $arc tables ${edge}_transition] $i $j]
     set swing [expr {abs($t) * [dict get $info units time] * [dict get $thr derate] / ([dict get $thr hi_$edge] - [dict get $thr lo_$edge])}]
-    return [expr {min(1e-11, max(2e-12, $swing / 200.0))}]
+    return [expr {min(1e-11, max($least, $swing / $per))}]
+}
+
+# The data of a latch for each value its data_in can give: dict b ->
+# the first assignment of the free pins dvars (held fixed) giving b; a
+# value no assignment gives is absent (the caller names the error).
+proc lithe_verify::vdeck::data_assignments {dast dvars held} {
+    set data {}
+    foreach b {0 1} {
+        foreach a [lithe::func::assignments $dvars] {
+            if {[lithe::func::eval $dast [dict merge $held $a]] == $b} { dict set data $b $a; break }
+        }
+    }
+    return $data
 }
 
 proc lithe_verify::vdeck::index_below {idx v} {

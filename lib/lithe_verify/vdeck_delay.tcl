@@ -135,11 +135,8 @@ proc lithe_verify::vdeck_delay::edge_deck {info cellname arc net models options 
     # the data: the first assignment of data_in's free pins giving each value
     set dast [lithe::func::parse [dict get $latch data_in]]
     set dvars [lmap v [lithe::func::vars $dast] { expr {$v eq $rp || [dict exists $held $v] ? [continue] : $v} }]
-    set data {}
+    set data [data_assignments $dast $dvars $held]
     foreach b {0 1} {
-        foreach a [lithe::func::assignments $dvars] {
-            if {[lithe::func::eval $dast [dict merge $held $a]] == $b} { dict set data $b $a; break }
-        }
         if {![dict exists $data $b]} {
             lithe_error 6044 "$what: the latch's data_in [dict get $latch data_in] is never $b with {[dict get $arc when]} held"
         }
@@ -257,10 +254,5 @@ proc lithe_verify::vdeck_delay::delay_results {info cellname arc plan values} {
 # libraries at lib/ tree 00ab036156c3): within 0.007 of the entry
 # tolerance, at 0.44 of the core-seconds (1/800: within 0.067, 0.40).
 proc lithe_verify::vdeck_delay::entry_step {info arc edge slew load} {
-    set i [index_below [dict get $arc index_1] $slew]
-    set j [index_below [dict get $arc index_2] $load]
-    set thr [dict get $info thr]
-    set t [lindex [dict get $arc tables ${edge}_transition] $i $j]
-    set swing [expr {abs($t) * [dict get $info units time] * [dict get $thr derate] / ([dict get $thr hi_$edge] - [dict get $thr lo_$edge])}]
-    return [expr {min(1e-11, max(1e-12, $swing / 1600.0))}]
+    return [step_from_table $info $arc $edge $slew $load 1600.0 1e-12]
 }

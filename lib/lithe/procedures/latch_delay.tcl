@@ -112,12 +112,7 @@ proc lithe::proc::latch_delay::collect {ctx state} {
     set arcs [arcs [dict get $ctx def]]
     if {![llength $arcs]} { return {} }
     # every transient started from the state its .nodeset asked for
-    if {[dict exists $state starts]} {
-        dict for {id checks} [dict get $state starts] {
-            set raw [dict get $state outputs $id]
-            lithe::latchstate::check_start $ctx $checks [lithe::measure::parse $raw] $raw
-        }
-    }
+    lithe::latchstate::check_starts $ctx $state
     set c [lithe::delaytab::collect $ctx $state $arcs [namespace current]::header]
     dict set c notes [list "[join [lmap a $arcs { format "%s->%s %s" [dict get $a related_pin] [dict get $a pin] [dict get $a timing_type] }] {, }]: the latch starts settled, holding the old value with the data at the new one long before the opening edge (the DC operating point of the closed latch)"]
     return $c

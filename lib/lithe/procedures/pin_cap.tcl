@@ -174,12 +174,7 @@ proc lithe::proc::pin_cap::step {tramp} {
 }
 
 proc lithe::proc::pin_cap::collect {ctx state} {
-    if {[dict exists $state starts]} {
-        dict for {id checks} [dict get $state starts] {
-            set raw [dict get $state outputs $id]
-            lithe::latchstate::check_start $ctx $checks [lithe::measure::parse $raw] $raw
-        }
-    }
+    lithe::latchstate::check_starts $ctx $state
     set pins {}
     dict for {id entry} [dict get $state measures] {
         lassign $entry pin ms

@@ -91,15 +91,11 @@ proc lithe_verify::check::unseen::markdown {R libs} {
     return $o
 }
 
-# OpenSTA's interpolation of the library at the midpoints and the random
-# points against the runs there: one sta run for every arc of the library.
-proc lithe_verify::check::unseen::unseen_check {info spice} {
-    set random_points $lithe_verify::gates::random_points
-    set unseen_bound $lithe_verify::gates::unseen_bound
-    set unseen_floor $lithe_verify::gates::unseen_floor
-    variable quantities
-    set tu [expr {[dict get $info units time] / 1e-9}]
-    set floor [expr {$unseen_floor / [dict get $info units time]}]
+# The library's points the tables never saw, as OpenSTA is asked for them:
+# {queries tags}, queries {cell related_pin pin {{slew load} ...}} per arc
+# (lithe_verify::sta_query::lib_values), tags {cell ai tag slew load} per
+# point in the order of the values it returns.
+proc lithe_verify::check::unseen::queries {info} {
     set queries {}
     set tags {}
     dict for {cellname cell} [dict get $info cells] {
@@ -109,15 +105,32 @@ proc lithe_verify::check::unseen::unseen_check {info spice} {
             foreach row [concat [lithe_verify::sample::mids $arc] [lithe_verify::sample::random $info $cellname $ai $arc]] {
                 foreach pt $row {
                     lassign $pt t s c
-                    if {![dict exists $spice delay $cellname $ai $t]} {
-                        lithe_error 6025 "verify [dict get $info name]: cell $cellname arc [lithe_verify::libinfo::arc_label $arc]: no run at point $t ($s, $c)"
-                    }
                     lappend pts [list $s $c]
                     lappend tags [list $cellname $ai $t $s $c]
                 }
             }
             lappend queries [list $cellname [dict get $arc related_pin] [dict get $arc pin] $pts]
             incr ai
+        }
+    }
+    return [list $queries $tags]
+}
+
+# OpenSTA's interpolation of the library at the midpoints and the random
+# points against the runs there: one sta run for every arc of the library.
+proc lithe_verify::check::unseen::unseen_check {info spice} {
+    set random_points $lithe_verify::gates::random_points
+    set unseen_bound $lithe_verify::gates::unseen_bound
+    set unseen_floor $lithe_verify::gates::unseen_floor
+    variable quantities
+    set tu [expr {[dict get $info units time] / 1e-9}]
+    set floor [expr {$unseen_floor / [dict get $info units time]}]
+    lassign [queries $info] queries tags
+    foreach tg $tags {
+        lassign $tg cellname ai t s c
+        if {![dict exists $spice delay $cellname $ai $t]} {
+            set arc [lindex [dict get $info cells $cellname arcs] $ai]
+            lithe_error 6025 "verify [dict get $info name]: cell $cellname arc [lithe_verify::libinfo::arc_label $arc]: no run at point $t ($s, $c)"
         }
     }
     set sta [concat {*}[lithe_verify::sta_query::lib_values [dict get $info path] $queries]]
