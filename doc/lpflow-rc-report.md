@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `86b874f305b9e734daf3da234a6156856b110fcd` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `d2f8974f586d76fedea3fbee56b1a2a1547090009587c22e489cf41962a2be7e`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
+Made from: lib/ tree `4ae1bf7de1f66085d0efdaf3c18379b7e5f6c1ba` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `d2f8974f586d76fedea3fbee56b1a2a1547090009587c22e489cf41962a2be7e`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
 
 Libraries in `out/lpflow_rc`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
