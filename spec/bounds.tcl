@@ -72,11 +72,14 @@ figure guardband {bound 0.001 floor 0 unit s fails {above below} state unbuilt
 # --- the latch's constraints: the criterion both sides use ------------------
 # pushout: the data -> output delay at most pushout times the relaxed run's;
 # band: the output within band x VDD of its level; settle: when "settled" is
-# read, after the last ramp ends.
-criterion latch {pushout 1.10 band 0.10 settle 1e-9
+# read, after the last ramp ends, with settle_load (s per F) more per farad
+# of load on the output (20 ps per fF: a heavy load's output still moves
+# 1 ns after the latch has resolved)
+criterion latch {pushout 1.10 band 0.10 settle 1e-9 settle_load 2e4
     use {pushout {lithe_verify::gates::pushout lithe::latchprobe::pushout}
          band {lithe_verify::gates::level lithe::latchprobe::band}
-         settle {lithe_verify::gates::settle {lithe::latchprobe::settle scale 1e9}}}}
+         settle {lithe_verify::gates::settle {lithe::latchprobe::settle scale 1e9}}
+         settle_load {lithe_verify::gates::settle_load lithe::latchprobe::settle_load}}}
 # bisection by count: the passing end after this many halvings is written
 criterion bisection {iterations 12 use {iterations lithe::bisect::iterations}}
 

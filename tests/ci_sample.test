@@ -219,9 +219,9 @@ test ci-sample-5.4 {every library's limits are the specification's: input max_tr
     lmap l $libs { limit_diffs $l }
 } -result [lrepeat 5 {15 {}}]
 
-test ci-sample-6 {planted faults: each caught by value on its own arc, entry or pin alone (the latch's: its rising_edge rise/fall swapped, setup and hold swapped, setup rise/fall swapped, min_pulse_width halved); faults inside the tolerance raise nothing} -body {
+test ci-sample-6 {planted faults: each caught by value on its own arc, entry or pin alone (the latch's: its rising_edge rise/fall swapped, setup and hold swapped, setup rise/fall swapped, min_pulse_width halved, one setup entry 1.5 times its margin optimistic and one pessimistic, each caught on that entry as what it is); faults inside the tolerance raise nothing} -body {
     planted_summary $R
-} -result {{swap_rise_fall caught 1 1 0} {swap_edge_rise_fall caught 1 1 0} {unit_1000 caught 1 1 0} {sense_flipped caught 1 1 0} {near_entry caught 1 1 0} {inside_entry clean 1 0 0} {near_entry_floor caught 1 1 0} {near_entry_above_n40C caught 1 1 0} {near_entry_below_100C caught 1 1 0} {near_entry_above_125C caught 1 1 0} {near_entry_below_150C caught 1 1 0} {cap_doubled caught 1 1 0} {near_cap caught 1 1 0} {inside_cap clean 1 0 0} {setup_hold_swapped caught 1 1 0} {setup_rise_fall_swapped caught 1 1 0} {mpw_halved caught 1 1 0} {setup_inside clean 1 0 0}}
+} -result {{swap_rise_fall caught 1 1 0} {swap_edge_rise_fall caught 1 1 0} {unit_1000 caught 1 1 0} {sense_flipped caught 1 1 0} {near_entry caught 1 1 0} {inside_entry clean 1 0 0} {near_entry_floor caught 1 1 0} {near_entry_above_n40C caught 1 1 0} {near_entry_below_100C caught 1 1 0} {near_entry_above_125C caught 1 1 0} {near_entry_below_150C caught 1 1 0} {cap_doubled caught 1 1 0} {near_cap caught 1 1 0} {inside_cap clean 1 0 0} {setup_hold_swapped caught 1 1 0} {setup_rise_fall_swapped caught 1 1 0} {mpw_halved caught 1 1 0} {setup_optimistic caught 1 1 0} {setup_pessimistic caught 1 1 0} {setup_inside clean 1 0 0}}
 
 test ci-sample-6.1 {the four named faults lie on four different cells; one entry fault in every library but the one holding the set, on alternating sides, each on its own temperature} -body {
     set f [dict get $R planted faults]
@@ -234,7 +234,7 @@ test ci-sample-6.2 {every planted fault sits on points the check simulates: ever
     lmap x [dict get $R planted faults] {
         list [dict get $x name] [dict get $x check] [expr {[dict get $x points] > 0 && [dict get $x simulated] == [dict get $x points]}]
     }
-} -result {{swap_rise_fall entries 1} {swap_edge_rise_fall entries 1} {unit_1000 entries 1} {sense_flipped entries 1} {near_entry entries 1} {inside_entry entries 1} {near_entry_floor entries 1} {near_entry_above_n40C entries 1} {near_entry_below_100C entries 1} {near_entry_above_125C entries 1} {near_entry_below_150C entries 1} {cap_doubled caps 1} {near_cap caps 1} {inside_cap caps 1} {setup_hold_swapped constraints 1} {setup_rise_fall_swapped constraints 1} {mpw_halved constraints 1} {setup_inside constraints 1}}
+} -result {{swap_rise_fall entries 1} {swap_edge_rise_fall entries 1} {unit_1000 entries 1} {sense_flipped entries 1} {near_entry entries 1} {inside_entry entries 1} {near_entry_floor entries 1} {near_entry_above_n40C entries 1} {near_entry_below_100C entries 1} {near_entry_above_125C entries 1} {near_entry_below_150C entries 1} {cap_doubled caps 1} {near_cap caps 1} {inside_cap caps 1} {setup_hold_swapped constraints 1} {setup_rise_fall_swapped constraints 1} {mpw_halved constraints 1} {setup_optimistic constraints 1} {setup_pessimistic constraints 1} {setup_inside constraints 1}}
 
 # The same sample verified before the verifier's checks were files of their
 # own behind a registry (tests/cases/ci_sample_before.dict.gz: that run's
@@ -249,7 +249,7 @@ if {![catch {open [file join $::root tests cases ci_sample_before.dict.gz] rb} f
     set before [encoding convertfrom utf-8 [zlib gunzip [read $fh]]]
     close $fh
 }
-test ci-sample-6.3 {every figure of the results as verified before the checks became files is a figure now, with the same verdict, and there is no other but coverage's and the signed-off libraries'} -body {
+test ci-sample-6.3 {every figure of the results as verified before the checks became files is a figure now, with the same verdict, and there is no other but coverage's, the signed-off libraries' and the two setup entries planted past the margin} -body {
     set old [dict get $before results]
     # since: the plain netlist beside an extracted library is reported, not
     # a figure; the models named from $PDK_ROOT; coverage and the signed-off
@@ -257,7 +257,7 @@ test ci-sample-6.3 {every figure of the results as verified before the checks be
     set fa [lsort -index 0 [lmap f [dict get $old figures] {
         expr {[string match "kit plain *" [lindex $f 0]] ? [continue] : [list [string map [list [file normalize $::env(PDK_ROOT)] {$PDK_ROOT}] [lindex $f 0]] [lindex $f 1]]}
     }]]
-    set fb [lsort -index 0 [lmap f [dict get $res figures] { expr {[regexp {^(coverage|signed-off) } [lindex $f 0]] ? [continue] : $f} }]]
+    set fb [lsort -index 0 [lmap f [dict get $res figures] { expr {[regexp {^(coverage|signed-off) |^planted fault setup_(optimistic|pessimistic)$} [lindex $f 0]] ? [continue] : $f} }]]
     set gone [lmap f $fa { expr {$f in $fb ? [continue] : $f} }]
     set new [lmap f $fb { expr {$f in $fa ? [continue] : $f} }]
     list [llength $fa] $gone $new
@@ -459,6 +459,43 @@ test ci-sample-10.1.1 {setup, hold and min_pulse_width at every midpoint of thei
     }
     list [llength $out] [lsort -unique $out]
 } -result {15 {{hold_falling 1 0} {min_pulse_width 1 0} {setup_falling 1 0}}}
+
+# Every value must hold at every load Q may drive: the runs at value +
+# margin at the lightest load and the heaviest (Q's max_capacitance) and
+# the ruling one, at value - margin at the ruling one (at a midpoint the
+# loads ruling the entries around it); the ruling loads the libraries name
+# are the rule's: the smallest, the middle and the largest index_2 of the
+# latch's delay tables, the largest its max_capacitance.
+test ci-sample-10.1.2 {every constraint entry and midpoint at every temperature ran value + margin at the lightest and the heaviest load and its ruling ones, value - margin at its ruling ones; every ruling load is one of the rule's three; each library's header states the rule} -body {
+    set i2 [dict get [lindex [dict get [lithe_verify::libinfo::read [file join $outdir lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]] cells $latch arcs] 0] index_2]
+    set rule [lmap v [list [lindex $i2 0] [lindex $i2 [expr {([llength $i2] - 1) / 2}]] [lindex $i2 end]] { format %g $v }]
+    set bad {}
+    set n 0
+    foreach r [dict get $R libs] {
+        dict for {ci m} [dict get $r constraints $latch] {
+            foreach e [concat [dict get $m entries] [dict get [dict get $m unseen] entries]] {
+                incr n
+                set lo {}
+                set hi {}
+                foreach d [dict get $e detail] {
+                    set l [format %g [lindex $d 2]]
+                    if {[lindex $d 0] eq "lo"} { lappend lo $l } else { lappend hi $l }
+                }
+                set ruling [lmap l [dict get $e ruling] { format %g $l }]
+                set want_hi [lsort -unique [concat [lindex $rule 0] [lindex $rule end] $ruling]]
+                if {[lsort -unique $lo] ne [lsort -unique $ruling] || [lsort -unique $hi] ne $want_hi
+                    || [llength [lsearch -all -inline -not -regexp $ruling "^([join $rule |])\$"]]} {
+                    lappend bad "[dict get $r temp] [dict get $m timing_type] [dict get $e q] [dict get $e tag]"
+                }
+            }
+        }
+    }
+    set header 1
+    foreach f [dict keys $first] {
+        if {[string match *.lib $f] && ![regexp {every entry holds at every load the output may drive: the largest value over the smallest, a middle and the largest load of its delay tables and its max_capacitance} [dict get $first $f]]} { set header 0 }
+    }
+    list [expr {$n == 5 * (4 * (49 + 36) + 7 + 6)}] [lrange $bad 0 5] $header
+} -result {1 {} 1}
 
 # A rising data edge may neither be taken before the closing edge nor leave
 # the old value after it: the window setup + hold of the same edge is

@@ -215,6 +215,14 @@ test errors-24.1 {-constraint_refine takes two counts} -body {
     script_error crefine.tcl "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\nset_grid $iso -from_kit -constraint_refine {1 -1}\n"
 } -match glob -result "1 *crefine.tcl:3: Error 1405: set_grid $iso -constraint_refine '1 -1': give two counts*"
 
+test errors-24.3 {-constraint_loads: a load just past the largest index_2 (the output's max_capacitance) is error 1408 naming it, the largest itself runs; loads out of order are 1403} -body {
+    set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+    set head "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $latch -netlist plain\n"
+    list [script_error cload1.tcl "${head}set_grid $latch -index_1 {0.01} -index_2 {0.0005 0.162058} -constraint_loads {0.0005 0.1621}\n"] \
+        [lindex [script_error cload2.tcl "${head}set_grid $latch -index_1 {0.01} -index_2 {0.0005 0.162058} -constraint_loads {0.0005 0.162058}\n"] 0] \
+        [script_error cload3.tcl "${head}set_grid $latch -index_1 {0.01} -index_2 {0.0005 0.162058} -constraint_loads {0.01 0.005}\n"]
+} -match glob -result "{1 {*cload1.tcl:3: Error 1408: set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -constraint_loads: load 0.1621 pF is beyond the largest index_2 (0.162058 pF), the output's max_capacitance*}} 0 {1 {*cload3.tcl:3: Error 1403: set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -constraint_loads: indices must be positive and increasing (0.01 0.005)*}}"
+
 # One condition record per sweep point: -from 0 -to 1 -step 0.25 gives five
 # temperatures and five library names.
 test errors-25 {-from 0 -to 1 -step 0.25: five conditions, five library names} -body {

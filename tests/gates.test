@@ -244,16 +244,26 @@ test gates-constraint-probes {the probes sit at the value -/+ max(5%, 5 ps): 0.3
         format "%.4f %.4f" [dict get $p lo] [dict get $p hi]
     }
 } -result {{0.2850 0.3150} {0.0450 0.0550}}
-test gates-constraint-values {the margin and the criterion are the specification's: 5% with a 5 ps floor; 10% of VDD, 1.10 times the relaxed delay, settled 1 ns after the last ramp} -body {
-    list $lithe_verify::gates::margin_bound $lithe_verify::gates::margin_floor $lithe_verify::gates::level $lithe_verify::gates::pushout $lithe_verify::gates::settle
-} -result {0.05 5e-12 0.10 1.10 1e-9}
+test gates-constraint-values {the margin and the criterion are the specification's: 5% with a 5 ps floor; 10% of VDD, 1.10 times the relaxed delay, settled 1 ns after the last ramp and 20 ps more per fF of load} -body {
+    list $lithe_verify::gates::margin_bound $lithe_verify::gates::margin_floor $lithe_verify::gates::level $lithe_verify::gates::pushout $lithe_verify::gates::settle \
+        [format %.4g [lithe_verify::gates::settle_time 0.0]] [format %.4g [lithe_verify::gates::settle_time 0.162e-12]]
+} -result {0.05 5e-12 0.10 1.10 1e-9 1e-09 4.24e-09}
 # 8b. The unseen points of the constraint tables: every arithmetic midpoint
 # between adjacent indices, the value there the table's bilinear
 # interpolation (at a cell's centre the mean of its four corners, of its
 # two ends on one axis), checked by the same margin as the entries.
+# Each table states the load that rules each entry: the lightest but for
+# one entry of the first row, ruled by the heaviest.
 proc unseen_con {tt tables {i2 {0.01 0.5 1.5}}} {
-    return [dict create timing_type $tt related_pin SLEEP_B pin D index_1 {0.01 0.5 1.5} index_2 $i2 tables $tables]
+    set ruling {}
+    dict for {q rows} $tables {
+        set r [lmap row $rows { lmap v $row { expr {0.0005} } }]
+        lset r 0 1 0.162
+        dict set ruling $q [join [lmap row $r { join $row " " }] " ; "]
+    }
+    return [dict create timing_type $tt related_pin SLEEP_B pin D index_1 {0.01 0.5 1.5} index_2 $i2 tables $tables ruling $ruling]
 }
+set uinfo [dict create path test.lib]
 # rows whose (0,0) cell interpolates to 0.3 ns (5% rules) and (1,1) cell to
 # 0.05 ns (the 5 ps floor rules)
 set unseen_rows {{0.2 0.4 0.1} {0.2 0.4 0.1} {0.1 -0.2 -0.1}}
@@ -261,7 +271,7 @@ test gates-constraint-unseen-points {unseen points: (n1-1)(n2-1) midpoints per t
     set out {}
     foreach con [list [unseen_con setup_falling [dict create rise_constraint $unseen_rows fall_constraint $unseen_rows]] \
                       [unseen_con min_pulse_width [dict create rise_constraint {{0.2 0.3 0.5}}] {}]] {
-        set pts [lithe_verify::latchstim::unseen_points $con]
+        set pts [lithe_verify::latchstim::unseen_points $::uinfo cell $con]
         set rows [dict get $con tables rise_constraint]
         set bad 0
         foreach p $pts {
@@ -281,19 +291,39 @@ test gates-constraint-unseen-points {unseen points: (n1-1)(n2-1) midpoints per t
 } -result {8 {fall_constraint rise_constraint} {m0_0 m0_1 m1_0 m1_1 m0_0 m0_1 m1_0 m1_1} 0 2 rise_constraint {m0 m1} 0}
 test gates-constraint-unseen-all {unseen points: every midpoint of every table, the same every run} -body {
     set con [unseen_con hold_falling [dict create rise_constraint $unseen_rows fall_constraint $unseen_rows]]
-    set a [lithe_verify::latchstim::unseen_points $con]
-    set b [lithe_verify::latchstim::unseen_points $con]
+    set a [lithe_verify::latchstim::unseen_points $uinfo cell $con]
+    set b [lithe_verify::latchstim::unseen_points $uinfo cell $con]
     list [expr {$a eq $b}] [llength [lsort -unique [lmap p $a { lindex $p 0 }]]] [llength $a]
 } -result {1 2 8}
 test gates-constraint-unseen-margin {an unseen point's interpolated value 0.3 ns (5%) and 0.05 ns (5 ps floor): the criterion's edge 0.1% past the margin fails, 0.1% inside passes, above and below} -body {
     set con [unseen_con setup_falling [dict create rise_constraint $unseen_rows]]
     set out {}
-    foreach p [lithe_verify::latchstim::unseen_points $con] {
+    foreach p [lithe_verify::latchstim::unseen_points $uinfo cell $con] {
         lassign $p q tag s1 s2 v
         if {$tag in {m0_0 m1_1}} { lappend out $tag [format %.4f $v] [constraint_cases $v] }
     }
     set out
 } -result {m0_0 0.3000 {0 0 1 1} m1_1 0.0500 {0 0 1 1}}
+test gates-constraint-unseen-ruling {an unseen point runs value - margin at the loads that rule the entries around it, each once: the cells next to the one entry the heaviest load rules take both loads, the others the lightest} -body {
+    set out {}
+    foreach con [list [unseen_con setup_falling [dict create rise_constraint $unseen_rows]] \
+                      [unseen_con min_pulse_width [dict create rise_constraint {{0.2 0.3 0.5}}] {}]] {
+        foreach p [lithe_verify::latchstim::unseen_points $uinfo cell $con] { lappend out [lindex $p 1] [lindex $p 7] }
+    }
+    set out
+} -result {m0_0 {0.0005 0.162} m0_1 {0.0005 0.162} m1_0 0.0005 m1_1 0.0005 m0 {0.0005 0.162} m1 {0.0005 0.162}}
+test gates-constraint-rulings {the ruling loads as the library states them, row by row; one missing, a row short, a word that is no number, or a zero load is error 6414 naming the file, table and attribute} -body {
+    set con [unseen_con setup_falling [dict create rise_constraint $unseen_rows]]
+    set out [list [dict get [lithe_verify::latchstim::rulings $uinfo cell $con] rise_constraint]]
+    foreach bad [list "" "0.0005 0.0005 0.0005 ; 0.0005 0.0005 0.0005" \
+        "0.0005 0.162 0.0005 ; 0.0005 x 0.0005 ; 0.0005 0.0005 0.0005" \
+        "0.0005 0.162 0.0005 ; 0.0005 0 0.0005 ; 0.0005 0.0005 0.0005" missing] {
+        if {$bad eq "missing"} { dict unset con ruling; set bad "" } else { dict set con ruling rise_constraint $bad }
+        lappend out [catch {lithe_verify::latchstim::rulings $uinfo cell $con} m] \
+            [string match "Error 6414: test.lib: cell cell setup_falling SLEEP_B->D rise_constraint: lithe_ruling_load_rise '$bad' does not give a load for each of the table's 3x3 entries*" $m]
+    }
+    set out
+} -result {{{0.0005 0.162 0.0005} {0.0005 0.0005 0.0005} {0.0005 0.0005 0.0005}} 1 1 1 1 1 1 1 1 1 1}
 test gates-constraint-unseen-figure {the unseen points are a figure of their own: one failing point fails it, the entries' figure stays} -body {
     set m [dict create timing_type setup_falling arc SLEEP_B->D kind setup entries {e} fails 0 in_tables 1 unseen [dict create entries {u} fails 1 in_tables 1]]
     lithe_verify::check::constraints::figures [dict create libs [list [dict create name lib constraints [dict create cell [dict create 0 $m]]]]]
@@ -354,6 +384,25 @@ test gates-latch-glitch {hold: the output's excursion from the held level at mos
     }
     set out
 } -result {0 0 1 1}
+
+# The pulse width's rule: the output must reach its delay trip point and
+# its slew trip point at the new rail, each within 1.10 times the relaxed
+# run's time to it.  A pulse whose output crosses its delay trip point in
+# time and then lingers (a triangle that barely crosses 50%) reaches the
+# far trip point late: it fails on that alone; setup judges its delay trip
+# point alone.  The relaxed run takes 0.2 ns to 50%, 0.3 ns to 80%.
+proc mpw_judge {kind t50 tfar} {
+    set plan [dict create probes [dict create \
+        r [dict create kind $kind V 1 role relaxed load 0.0005 stim [dict create tref 1e-9] relaxed "" target 1.8 held 0.0] \
+        p [dict create kind $kind V 1 role hi load 0.0005 stim [dict create tref 1e-9] relaxed r target 1.8 held 0.0]]]
+    set values [dict create r [dict create tq 1.2e-9 tf 1.3e-9 qe 1.8 qmin 0 qmax 1.8] \
+        p [dict create tq [expr {1e-9 + $t50}] tf [expr {1e-9 + $tfar}] qe 1.8 qmin 0 qmax 1.8]]
+    lindex [lithe_verify::probes::judge [dict create vdd 1.8] $plan $values p] 0
+}
+test gates-latch-mpw-far {min_pulse_width: the output's time to its slew trip point at the new rail 0.1% past 1.10 times the relaxed run's fails with its delay trip point in time, 0.1% inside passes; 0.1% past at the delay trip point fails too; setup reads the delay trip point alone} -body {
+    list [mpw_judge mpw 0.2e-9 [expr {0.3e-9 * 1.10 * 1.001}]] [mpw_judge mpw 0.2e-9 [expr {0.3e-9 * 1.10 * 0.999}]] \
+        [mpw_judge mpw [expr {0.2e-9 * 1.10 * 1.001}] 0.3e-9] [mpw_judge setup 0.2e-9 [expr {0.3e-9 * 1.5}]]
+} -result {0 1 0 1}
 
 test gates-kit-condition {the kit's conditions are the specification's: tt, 1.80 V, 25 and 100 C; another temperature, corner or VDD is not one} -body {
     lmap c {{tt 1.80 25} {tt 1.8 100} {tt 1.80 30} {tt 1.80 -40} {ss 1.80 25} {tt 1.62 25} {tt 1.80 100.5}} {

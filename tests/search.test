@@ -141,11 +141,12 @@ test search-around-1 {after the first round near the neighbours: a bracket that 
 } -match glob -result {{{lo 0.1 hi 0.2 iter 0 full {-1.0 3.0} res 0.0009765625} mid} mid hi {{lo -1.0 hi 0.1 iter 0 full {-1.0 3.0} res 0.0009765625} lo} 1 {Error 4324: cell C arc X point (1,1): 0.1 ns passes the criterion and 0.2 ns, larger, fails*}}
 
 # Whole searches against known thresholds: each probe passes when its
-# value is at or above its entry's threshold.  A 7x7 table whose every
-# entry differs, with one entry far above and one far below its
-# neighbours' mean, and a table on one index.
-proc fake_probe {ctx arc it x tag state} {
-    dict create tag $tag x $x
+# value is at or above its entry's threshold at the probe's load.  A 7x7
+# table whose every entry differs, with one entry far above and one far
+# below its neighbours' mean, and a table on one index, at one load; then
+# at three loads, the one ruling an entry changing across the table.
+proc fake_probe {ctx arc it x load tag state} {
+    dict create tag $tag x [list $x $load]
 }
 proc fake_decks {ctx arc kind round probes} {
     set where {}
@@ -158,9 +159,15 @@ proc fake_decks {ctx arc kind round probes} {
     return [list $out $where]
 }
 proc fake_outcome {ctx arc it tag state ref} {
-    set x [dict get $state outputs [dict get $state where $tag]]
+    lassign [dict get $state outputs [dict get $state where $tag]] x load
     incr ::probes([dict get $it pos])
-    list [expr {$x >= [dict get $::thresholds [dict get $it pos]]}] 0.25
+    list [expr {$x >= [threshold [dict get $it pos] $load]}] 0.25
+}
+# an entry's threshold at a load: thresholds pos -> value, or pos -> load
+# -> value where the loads differ
+proc threshold {pos load} {
+    set t [dict get $::thresholds $pos]
+    expr {[llength $t] == 1 ? $t : [dict get $t $load]}
 }
 proc fake_describe {ctx arc it} { return "entry [dict get $it pos]" }
 proc drive {items} {
@@ -191,7 +198,7 @@ for {set i 0} {$i < 7} {incr i} {
         # the relaxed run where j is 0, 3 or 6 (as for setup), but at the
         # entry far above its neighbours: its fallback runs the relaxed end
         lappend items [lithe::latchprobe::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 \
-            [expr {$j % 3 == 0 && "$i $j" ne "3 3"}]]
+            [expr {$j % 3 == 0 && "$i $j" ne "3 3"}] {0.0005}]
     }
 }
 lassign [drive $items] nrounds done
@@ -227,11 +234,91 @@ test search-rounds-3 {a table on one index: the odd entries start near their two
     array unset probes
     set thresholds {}
     foreach i {0 1 2 3 4 5 6} t {0.21 0.22 0.235 0.26 0.29 0.315 0.345} { dict set thresholds $i $t }
-    set items [lmap i {0 1 2 3 4 5 6} { lithe::latchprobe::item [dict create ai 0] {0 1} [list $i] 0.0 3.0 1 }]
+    set items [lmap i {0 1 2 3 4 5 6} { lithe::latchprobe::item [dict create ai 0] {0 1} [list $i] 0.0 3.0 1 {0.0005} }]
     lassign [drive $items] n done
     list [lmap it $done { expr {[lithe::bisect::result [dict get $it b]] >= [dict get $thresholds [dict get $it pos]]
         && [lithe::bisect::result [dict get $it b]] - [dict get $thresholds [dict get $it pos]] <= 3.0 / 4096} }] \
         [lmap i {0 1 2 3 4 5 6} { expr {$i % 2 ? $probes($i) <= 9 : $probes($i)} }]
 } -result {{1 1 1 1 1 1 1} {14 1 14 1 14 1 14}}
+
+# Three loads on a 7x7 table: each load's threshold differs at every entry,
+# and which load has the largest changes across the table (the lightest
+# at the left columns, the middle in the centre, the heaviest at the
+# right), with corners all different; one entry where two loads lie 0.1 ps
+# apart.  The same table with the loads given in the other order, and one
+# load whose thresholds are the largest of the three: the same values in
+# the same number of rounds.
+set loads3 {0.0005 0.009 0.162}
+proc load_thresholds {} {
+    set t {}
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} {
+            set base [expr {0.013 * $i - 0.021 * $j + 0.0007 * $i * $j + 0.0001 * $i * $i}]
+            dict set t [list $i $j] [dict create \
+                0.0005 [expr {$base + 0.030 - 0.012 * $j}] \
+                0.009 [expr {$base + 0.004 * (3 - abs($j - 3)) + 0.0003 * $i}] \
+                0.162 [expr {$base - 0.045 + 0.012 * $j - 0.0002 * $i}]]
+        }
+    }
+    # two loads 0.1 ps apart: both rule, the lightest is named
+    dict set t {2 2} 0.162 [expr {[dict get $t {2 2} 0.009] - 0.0001}]
+    return $t
+}
+proc load_search {loads} {
+    array unset ::probes
+    set items {}
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} {
+            lappend items [lithe::latchprobe::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 [expr {$j % 3 == 0}] $loads]
+        }
+    }
+    lassign [drive $items] n done
+    set out {}
+    foreach it $done {
+        dict set out [dict get $it pos] [list [lithe::bisect::result [dict get $it b]] [lithe::latchprobe::ruling $it]]
+    }
+    list $n $out [tcl::mathop::+ {*}[lmap {p c} [array get ::probes] { set c }]]
+}
+set thresholds [load_thresholds]
+lassign [load_search $loads3] n3 by3 probes3
+lassign [load_search [lreverse $loads3]] n3r by3r probes3r
+set largest {}
+dict for {pos t} [load_thresholds] { dict set largest $pos [tcl::mathfunc::max {*}[dict values $t]] }
+set thresholds $largest
+lassign [load_search {0.0005}] n1 by1 probes1
+
+test search-loads-1 {at three loads every entry ends at or above the largest of its thresholds and within the bracket's resolution of it, in either order of the loads} -body {
+    set bad {}
+    foreach by [list $by3 $by3r] {
+        dict for {pos r} $by {
+            set t [tcl::mathfunc::max {*}[dict values [dict get [load_thresholds] $pos]]]
+            set v [lindex $r 0]
+            if {$v < $t || $v - $t > 2.5 / 4096} { lappend bad $pos $t $v }
+        }
+    }
+    list [dict size $by3] $bad
+} -result {49 {}}
+
+test search-loads-2 {the ruling load of each entry is the one whose threshold is the largest, in either order of the loads; where two lie within the resolution, the lightest} -body {
+    set bad {}
+    set count {}
+    foreach by [list $by3 $by3r] {
+        dict for {pos r} $by {
+            set t [dict get [load_thresholds] $pos]
+            set best [lindex [lsort -real -decreasing -stride 2 -index 1 $t] 0]
+            if {$pos eq {2 2}} { set best 0.009 }
+            if {[lindex $r 1] != $best} { lappend bad $pos [lindex $r 1] $best }
+            dict incr count [lindex $r 1]
+        }
+    }
+    list $bad [lsort -stride 2 -index 0 -real $count]
+} -result {{} {0.0005 28 0.009 42 0.162 28}}
+
+test search-loads-3 {the loads are probes in the same rounds: as many rounds as one load with the largest thresholds, the same values within the resolution, and fewer than three times its probes (a load leaves an entry's search once it passes where the value fails)} -body {
+    set diff 0.0
+    dict for {pos r} $by3 { set diff [expr {max($diff, abs([lindex $r 0] - [lindex [dict get $by1 $pos] 0]))}] }
+    list [expr {$n3 == $n1 && $n3r == $n1}] [expr {$diff <= 2.5 / 4096}] \
+        [expr {$probes3 < 3 * $probes1}] [expr {$probes3r < 3 * $probes1}] [expr {$probes3 > $probes1}]
+} -result {1 1 1 1 1}
 
 cleanupTests

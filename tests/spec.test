@@ -80,8 +80,9 @@ test spec-doc-criterion {the latch criterion and the bisection count of the page
     list [close_to [dict get $v pushout] [lithe::spec::get criterion latch pushout]] \
         [close_to [dict get $v band] [lithe::spec::get criterion latch band]] \
         [close_to [expr {[dict get $v settle] * 1e-9}] [lithe::spec::get criterion latch settle]] \
+        [close_to [expr {[dict get $v settle_load] * 1e-12 / 1e-15}] [lithe::spec::get criterion latch settle_load]] \
         [close_to [dict get $v iterations] [lithe::spec::get criterion bisection iterations]]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test spec-doc-limits {the limits by count of the page are spec/bounds.tcl's} -body {
     lmap row [doc_table "Limits by count"] {

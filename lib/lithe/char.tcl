@@ -15,6 +15,8 @@
 #              (lithe::delaytab::output_limits)
 #   notes      lines for the library's header comment (how a figure is
 #              defined)
+#   defines    {attribute group type} of LITHE's own attributes the items
+#              carry, declared at library level by define
 # Every round runs the decks of every cell, condition and procedure as one
 # batch; the first round is planned whole, and every limit checked, before
 # any simulator starts.

@@ -115,9 +115,9 @@ proc define_arc {args} {
     lithe::design::update_cell $name arcs [lappend arcs $arc]
 }
 
-::lithe::cmdargs::define_cmd_args set_grid {cell_name -from_kit | -index_1 slews -index_2 loads [-refine {n1 n2}] [-constraint_refine {n1 n2} | -constraint_index_1 slews -constraint_index_2 slews]}
+::lithe::cmdargs::define_cmd_args set_grid {cell_name -from_kit | -index_1 slews -index_2 loads [-refine {n1 n2}] [-constraint_refine {n1 n2} | -constraint_index_1 slews -constraint_index_2 slews] [-constraint_loads loads]}
 proc set_grid {args} {
-    ::lithe::cmdargs::parse_key_args set_grid args keys {-index_1 -index_2 -refine -constraint_refine -constraint_index_1 -constraint_index_2} flags {-from_kit}
+    ::lithe::cmdargs::parse_key_args set_grid args keys {-index_1 -index_2 -refine -constraint_refine -constraint_index_1 -constraint_index_2 -constraint_loads} flags {-from_kit}
     ::lithe::cmdargs::check_argc set_grid $args 1
     set name [lindex $args 0]
     set cell [lithe::design::cell $name]
@@ -162,6 +162,20 @@ proc set_grid {args} {
         }
         dict set grid constraint_index_1 $keys(-constraint_index_1)
         dict set grid constraint_index_2 $keys(-constraint_index_2)
+    }
+    # -constraint_loads: the loads on a latch's output (pF) its constraints
+    # hold at, instead of the smallest, middle and largest of index_2 (the
+    # largest is the output's max_capacitance): for studies of how the
+    # constraints move with the load, not for a library to sign
+    if {[info exists keys(-constraint_loads)]} {
+        lithe::commands::check_indices $name -constraint_loads $keys(-constraint_loads)
+        set top [lindex [dict get $grid index_2] end]
+        foreach v $keys(-constraint_loads) {
+            if {$v > $top * (1.0 + 1e-9)} {
+                ::lithe::cmdargs::lithe_error 1408 "set_grid $name -constraint_loads: load $v pF is beyond the largest index_2 ($top pF), the output's max_capacitance"
+            }
+        }
+        dict set grid constraint_loads $keys(-constraint_loads)
     }
     lithe::design::update_cell $name grid $grid
 }

@@ -4,7 +4,10 @@
 # The criterion is the pushout OpenRAM uses and the kit states
 # (violation_delay_degrade_pct 10): a probe passes when the output settles
 # within band of VDD of the level it must hold and, where an output edge is
-# timed, its delay is at most pushout times the relaxed run's.
+# timed, its delay is at most pushout times the relaxed run's.  Liberty's
+# constraint tables have no load index, so every entry must hold at every
+# load the output may drive: each probe runs at every load of loads still
+# in the search, and the entry is the largest value over them.
 package provide lithe::latchprobe 0.1
 package require lithe::cmdargs
 package require lithe::deck
@@ -22,21 +25,27 @@ namespace eval lithe::latchprobe {
     namespace import ::lithe::cmdargs::lithe_error
     # the criterion (spec/bounds.tcl); settle in ns, as the decks count time
     variable settle [expr {[lithe::spec::get criterion latch settle] / 1e-9}]
+    # more settling time per farad on the output (s/F)
+    variable settle_load [lithe::spec::get criterion latch settle_load]
     variable pushout [lithe::spec::get criterion latch pushout]
     variable band [lithe::spec::get criterion latch band]
     # probes planned and rounds run since load (the benchmark's counts)
     variable planned 0
     variable rounds_run 0
-    # largest time step of a probe (ngspice's truncation-error control
-    # takes smaller ones on the edges); doc/latch-criterion.md compares the
-    # results with 1 ps runs
-    variable tmax 5p
+    # largest time step of a probe (s; ngspice's truncation-error control
+    # takes smaller ones on the edges): 5 ps, and 60 ps more per pF on the
+    # output, whose edges slow with it (15 ps at 0.162 pF);
+    # doc/latch-criterion.md compares the results with 1 ps runs and the
+    # heavy loads' with 5 ps runs
+    variable tmax 5e-12
+    variable tmax_load 60.0
 }
 
 # The criterion, for deck headers, the library's header comment and the
 # report.
 proc lithe::latchprobe::criterion {} {
     variable settle
+    variable settle_load
     variable pushout
     variable band
     set pct [format %g [expr {($pushout - 1.0) * 100}]]
@@ -44,10 +53,11 @@ proc lithe::latchprobe::criterion {} {
     return [join [list \
         "setup: the latch keeps the new data (output within $b% of VDD of it ${settle} ns after the last edge) and the data -> output delay is at most $pct% above the relaxed run's;" \
         "hold: the output never moves more than $b% of VDD from the old value;" \
-        "min_pulse_width: the pulse lets new data through within the setup criterion (enable -> output delay);" \
+        "min_pulse_width: the pulse carries the new data through the output's delay trip point and on to its slew trip point at the new rail, each reached at most $pct% later than in the relaxed run (a pulse whose output barely crosses its delay trip point is not one);" \
         "each the smallest passing value found by bisection (lithe::bisect, by count) to 1/2^[set lithe::bisect::iterations] of its full bracket, the entries at even positions from the full bracket and the others from around their neighbours', the passing end written;" \
         "the pulse-width runs start with the latch settled (data held long before the pulse: the DC operating point);" \
-        "load on the output: the grid's smallest index_2"] " "]
+        "every entry holds at every load the output may drive: the largest value over the smallest, a middle and the largest load of its delay tables and its max_capacitance (the largest), settled read [format %g [expr {$settle_load * 1e-15 / 1e-12}]] ps per fF of load later;" \
+        "the load that rules each entry (the largest value's) in the timing group's lithe_ruling_load_rise/_fall, rows by index_1 as in values"] " "]
 }
 
 # Ramps of the run in ns: the full swing of an edge with table index slew
@@ -73,7 +83,8 @@ proc lithe::latchprobe::settled {name output t what} {
 # The rounds of a procedure's searches, one per plan step.  state holds
 # items, round, and the outputs and where of the last round; steps names
 # the procedure's own:
-#   probe ctx arc item value tag state  -> a probe (see deck)
+#   probe ctx arc item value load tag state -> a probe (see deck), load
+#                                          on the output in library units
 #   outcome ctx arc item tag state ref  -> {pass delay}
 #   describe ctx arc item               -> cell, arc, point, temperature
 #   decks ctx arc kind round probes     -> {decks where} (optional: this
@@ -82,7 +93,14 @@ proc lithe::latchprobe::settled {name output t what} {
 # names its table among the procedure's), pos (its indices in the table),
 # b (its lithe::bisect record, the full bracket: hi the relaxed run),
 # needs_ref (1 where the criterion compares a delay with the relaxed
-# run's), ref (that delay).
+# run's), ref (that delay per load), loads (library units) and alive (the
+# indices of those still searched).
+#
+# Each value probed runs at every load alive; it passes where it passes at
+# all of them, so the search finds the largest threshold over the loads.
+# A load that passes at a value that fails overall has its threshold below
+# the largest and leaves the search; the loads alive at the end failed at
+# the last failing value: they rule the entry (ruling).
 #
 # The entries at even positions in every index (the corners of a table
 # and every other entry between) are searched from the full bracket: the
@@ -129,10 +147,13 @@ proc lithe::latchprobe::rounds {ctx arcs state steps} {
         set want [wanted $it]
         set pending {}
         foreach {role x} $want {
-            incr [namespace current]::planned
-            set tag p${k}_$role
-            dict lappend per [dict get $it ai] [{*}[dict get $steps probe] $ctx $arc $it $x $tag $state]
-            lappend pending $tag
+            foreach li [dict get $it alive] {
+                incr [namespace current]::planned
+                set tag p${k}_${role}_$li
+                dict lappend per [dict get $it ai] [{*}[dict get $steps probe] $ctx $arc $it $x \
+                    [lindex [dict get $it loads] $li] $tag $state]
+                lappend pending $tag
+            }
         }
         dict set it pending $pending
         lset items $k $it
@@ -174,51 +195,74 @@ proc lithe::latchprobe::wanted {it} {
 
 # Move one search on by its last round's probes.
 proc lithe::latchprobe::advance {ctx arc it state steps} {
-    set outcome [dict get $steps outcome]
     set what [{*}[dict get $steps describe] $ctx $arc $it]
+    # role -> load index -> tag
     set tags {}
-    foreach t [dict get $it pending] { dict set tags [lindex [split $t _] end] $t }
+    foreach t [dict get $it pending] {
+        lassign [split $t _] - role li
+        dict set tags $role $li $t
+    }
     set b [dict get $it b]
     switch -- [dict get $it step] {
         ends {
-            lassign [{*}$outcome $ctx $arc $it [dict get $tags hi] $state {}] hi_pass ref
+            lassign [judge $ctx $arc $it $state $steps $tags hi {}] hi_pass - ref
             dict set it ref $ref
-            lassign [{*}$outcome $ctx $arc $it [dict get $tags lo] $state $ref] lo_pass
+            lassign [judge $ctx $arc $it $state $steps $tags lo $ref] lo_pass it
             set b [lithe::bisect::bracket $b $hi_pass $lo_pass $what]
             dict set it step mid
         }
         start {
             if {[dict get $it needs_ref]} {
-                lassign [{*}$outcome $ctx $arc $it [dict get $tags rel] $state {}] rel_pass ref
+                lassign [judge $ctx $arc $it $state $steps $tags rel {}] rel_pass - ref
                 lithe::bisect::bracket $b $rel_pass 0 $what
                 dict set it ref $ref
             }
-            lassign [{*}$outcome $ctx $arc $it [dict get $tags phi] $state [dict get $it ref]] phi_pass
-            lassign [{*}$outcome $ctx $arc $it [dict get $tags plo] $state [dict get $it ref]] plo_pass
+            lassign [judge $ctx $arc $it $state $steps $tags phi [dict get $it ref]] phi_pass it
+            lassign [judge $ctx $arc $it $state $steps $tags plo [dict get $it ref]] plo_pass it
             lassign [lithe::bisect::around $b [dict get $it near] $phi_pass $plo_pass [dict get $it needs_ref] $what] b step
             dict set it step $step
         }
         hi {
             # the relaxed end, where the bracket around the neighbours'
             # mean failed at its upper end
-            lassign [{*}$outcome $ctx $arc $it [dict get $tags hi] $state {}] hi_pass ref
+            lassign [judge $ctx $arc $it $state $steps $tags hi {}] hi_pass - ref
             dict set it ref $ref
             set b [lithe::bisect::bracket $b $hi_pass 0 $what]
             dict set it step mid
         }
         lo {
-            lassign [{*}$outcome $ctx $arc $it [dict get $tags lo] $state [dict get $it ref]] lo_pass
+            lassign [judge $ctx $arc $it $state $steps $tags lo [dict get $it ref]] lo_pass it
             set b [lithe::bisect::bracket $b 1 $lo_pass $what]
             dict set it step mid
         }
         mid {
-            lassign [{*}$outcome $ctx $arc $it [dict get $tags mid] $state [dict get $it ref]] pass
+            lassign [judge $ctx $arc $it $state $steps $tags mid [dict get $it ref]] pass it
             set b [lithe::bisect::narrow $b $pass]
         }
     }
     if {[dict get $it step] eq "mid" && [lithe::bisect::done $b]} { dict set it step done }
     dict set it b $b
     return $it
+}
+
+# A role's probes, one per load alive, by the criterion: refs load index
+# -> the relaxed run's delay ({} where these are the relaxed runs).  The
+# value passes where every load passes; where it fails, the loads that
+# passed leave the search.  -> {pass item delays} (load index -> delay).
+proc lithe::latchprobe::judge {ctx arc it state steps tags role refs} {
+    set pass 1
+    set passing {}
+    set delays {}
+    dict for {li tag} [dict get $tags $role] {
+        set ref [expr {[dict exists $refs $li] ? [dict get $refs $li] : ""}]
+        lassign [{*}[dict get $steps outcome] $ctx $arc $it $tag $state $ref] ok d
+        if {$ok} { lappend passing $li } else { set pass 0 }
+        dict set delays $li $d
+    }
+    if {!$pass} {
+        dict set it alive [lmap li [dict get $it alive] { expr {$li in $passing ? [continue] : $li} }]
+    }
+    return [list $pass $it $delays]
 }
 
 # The searches that wait for their neighbours start once every entry at
@@ -244,14 +288,24 @@ proc lithe::latchprobe::start_predicted {items} {
     return $out
 }
 
-# An item's search for an entry at pos (its indices in the table):
-# searched from the full bracket {lo hi} where every index is even, else
-# waiting for its neighbours.
-proc lithe::latchprobe::item {fields table pos lo hi needs_ref} {
+# An item's search for an entry at pos (its indices in the table) at
+# loads (lithe::latchprobe::loads): searched from the full bracket {lo hi}
+# where every index is even, else waiting for its neighbours.
+proc lithe::latchprobe::item {fields table pos lo hi needs_ref loads} {
     set even 1
     foreach i $pos { if {$i % 2} { set even 0 } }
+    set alive {}
+    for {set i 0} {$i < [llength $loads]} {incr i} { lappend alive $i }
     return [dict merge $fields [dict create table $table pos $pos b [lithe::bisect::new $lo $hi] \
-        needs_ref $needs_ref ref {} pending {} step [expr {$even ? "ends" : "wait"}]]]
+        needs_ref $needs_ref ref {} loads $loads alive $alive pending {} step [expr {$even ? "ends" : "wait"}]]]
+}
+
+# The load (library units) that rules a finished search: the lightest of
+# those alive (all of them failed at the last failing value, within the
+# bracket's resolution of each other).
+proc lithe::latchprobe::ruling {it} {
+    set loads [dict get $it loads]
+    return [tcl::mathfunc::min {*}[lmap li [dict get $it alive] { lindex $loads $li }]]
 }
 
 # The raw output and parsed values of the deck that held a probe.
@@ -298,13 +352,14 @@ proc lithe::latchprobe::decks {ctx arc kind round probes} {
     return [list $decks $where]
 }
 
-# A probe: dict tag note data_pwl enable_pwl tstop (ns: the run stops just
-# after it) measures optional (measure objects; optional ones may find
+# A probe: dict tag note data_pwl enable_pwl load (library units: the
+# output's) tstop (ns: the run stops just after it) measures optional (measure objects; optional ones may find
 # nothing), and for a probe that starts from a stored value, nodeset (the
 # deck's .nodeset line) and starts (lithe::latchstate::start).  -> deck
 # dict id text.
 proc lithe::latchprobe::deck {ctx arc kind round part probes} {
     variable tmax
+    variable tmax_load
     set def [dict get $ctx def]
     set net [dict get $def net]
     set cond [dict get $ctx cond]
@@ -319,8 +374,10 @@ proc lithe::latchprobe::deck {ctx arc kind round part probes} {
             DATA [dict get $l data_in] ENABLE [dict get $l enable] \
             DATA_PWL [lithe::deck::pwl_points [dict get $p data_pwl]] \
             ENABLE_PWL [lithe::deck::pwl_points [dict get $p enable_pwl]] \
-            TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {[dict get $p tstop] + 0.05}]] TMAX $tmax \
+            TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {[dict get $p tstop] + 0.05}]] \
+            TMAX [lithe::deck::num [expr {($tmax + $tmax_load * [dict get $p load] * [dict get $units cap]) / 1e-9}]] \
             TEND [lithe::deck::num [dict get $p tstop]] \
+            LOAD [lithe::deck::num [expr {[dict get $p load] * [dict get $units cap]}]] \
             MEASURES [join [lmap m [concat [dict get $p measures] [dict get $p optional]] {
                 lithe::measure::emit $m }] \n]]]
     }
@@ -338,16 +395,49 @@ proc lithe::latchprobe::deck {ctx arc kind round part probes} {
         SUPPLIES [lithe::deck::supplies [dict get $ctx supplies]] \
         DATA [dict get $l data_in] ENABLE [dict get $l enable] OUTPUT [dict get $l output] \
         PORTS [join [dict get $net ports]] SUBCKT [dict get $net subckt] \
-        LOAD [lithe::deck::num [expr {[load $ctx] * [dict get $units cap]}]] \
+        LOAD [lithe::deck::num [expr {[dict get [lindex $probes 0] load] * [dict get $units cap]}]] \
         NODESET [expr {[dict exists [lindex $probes 0] nodeset] ? [dict get [lindex $probes 0] nodeset] : "* no .nodeset: the probes start transparent, a unique operating point"}] \
         PROBES [join $blocks \n]]]
     set id "[dict get $ctx cell]/[dict get $arc related_pin]->[dict get $arc pin]/[dict get $arc timing_type]/[dict get $net mode]/[lithe::cond::key $cond]/round$round/part$part"
     return [dict create id $id text $text]
 }
 
-# The output load of every probe (library units): the grid's smallest.
-proc lithe::latchprobe::load {ctx} {
-    return [lindex [dict get $ctx def grid index_2] 0]
+# The loads (library units) on the output every constraint holds at:
+# set_grid's -constraint_loads, else the smallest, the middle and the
+# largest index_2 of the cell's delay grid and the output's max_capacitance,
+# which the library writes as the largest (lithe::delaytab::output_limits),
+# each once.
+proc lithe::latchprobe::loads {ctx} {
+    set g [dict get $ctx def grid]
+    if {[dict exists $g constraint_loads]} { return [dict get $g constraint_loads] }
+    set i2 [dict get $g index_2]
+    set out {}
+    foreach v [list [lindex $i2 0] [lindex $i2 [expr {([llength $i2] - 1) / 2}]] [lindex $i2 end]] {
+        if {$v ni $out} { lappend out $v }
+    }
+    return $out
+}
+
+# When a probe with load (library units) on the output reads its settled
+# level: ns after its last ramp ends.
+proc lithe::latchprobe::settle_at {ctx load} {
+    variable settle
+    variable settle_load
+    set units [lithe::liberty::units [dict get $ctx header] [dict get $ctx kit header_lib]]
+    return [expr {$settle + $settle_load * $load * [dict get $units cap] / 1e-9}]
+}
+
+# The define statements of the ruling loads' attributes.
+proc lithe::latchprobe::defines {} {
+    return [list {lithe_ruling_load_rise timing string} {lithe_ruling_load_fall timing string}]
+}
+
+# Liberty's attribute of the ruling loads of a table (lithe_ruling_load_rise
+# for rise_constraint): rows by index_1 as in values, separated by ";",
+# the loads in library units.
+proc lithe::latchprobe::ruling_attr {q rows} {
+    return [lithe::liberty::simple lithe_ruling_load_[lindex [split $q _] 0] \
+        [join [lmap row $rows { join [lmap v $row { lithe::liberty::fmt_num $v }] " " }] " ; "]]
 }
 
 # Whether a settled level is within band of VDD of the rail of logic v.

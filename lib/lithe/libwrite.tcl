@@ -154,6 +154,7 @@ proc lithe::libwrite::library_text {kit cond cells keys} {
     set contrib {}
     set templates {}
     set notes {}
+    set defines {}
     foreach c $cells {
         set per [lithe::tables::get [dict get $keys $c] $cond]
         dict set contrib $c $per
@@ -163,6 +164,9 @@ proc lithe::libwrite::library_text {kit cond cells keys} {
             }
             if {[dict exists $cb notes]} {
                 foreach n [dict get $cb notes] { if {$n ni $notes} { lappend notes $n } }
+            }
+            if {[dict exists $cb defines]} {
+                foreach d [dict get $cb defines] { if {$d ni $defines} { lappend defines $d } }
             }
         }
     }
@@ -201,6 +205,8 @@ proc lithe::libwrite::library_text {kit cond cells keys} {
                     continue
                 }
                 if {$type eq "lu_table_template" && !$templates_written} {
+                    # the attributes of LITHE's own the cells carry, declared
+                    foreach d $defines { lappend items [complex define {*}$d] }
                     dict for {tn tg} $templates { lappend items [list group $tg] }
                     set templates_written 1
                 }

@@ -31,12 +31,14 @@ namespace eval lithe_verify::gates {
     # the latch's constraints: value -/+ max(margin_bound x |value|,
     # margin_floor), by the criterion (doc/latch-criterion.md): the output
     # within level x VDD of its level, its delay at most pushout times the
-    # relaxed run's, read settle after the last ramp
+    # relaxed run's, read settle after the last ramp and settle_load (s/F)
+    # more per farad of load on the output
     variable margin_bound [lithe::spec::get figure constraint_margin bound]
     variable margin_floor [lithe::spec::get figure constraint_margin floor]
     variable level [lithe::spec::get criterion latch band]
     variable pushout [lithe::spec::get criterion latch pushout]
     variable settle [lithe::spec::get criterion latch settle]
+    variable settle_load [lithe::spec::get criterion latch settle_load]
     # OpenSTA's setup and hold on a path through the latch against the
     # library's tables
     variable latch_bound [lithe::spec::get figure latch_path bound]
@@ -164,6 +166,14 @@ proc lithe_verify::gates::latch_capture {final target vdd delay relaxed level pu
     set s2 [expr {$relaxed > 0 ? ($delay / $relaxed - 1.0) / ($pushout - 1.0) : Inf}]
     set share [expr {max($s1, $s2)}]
     return [dict create ok [expr {$share <= 1.0}] share $share]
+}
+
+# When a run with load_f (F) on the output reads its settled level: s
+# after its last ramp ends.
+proc lithe_verify::gates::settle_time {load_f} {
+    variable settle
+    variable settle_load
+    return [expr {$settle + $settle_load * $load_f}]
 }
 
 # The criterion for a run in which Q must keep its level (hold): its

@@ -17,7 +17,7 @@ namespace eval lithe_verify::latchstim {
     # first edge of a probe (s)
     variable t0 100e-12
     variable kinds {setup_falling setup hold_falling hold min_pulse_width mpw}
-    namespace export kind arc_name quantity latch entries slews point_tag unseen_points ramp at_in edge setup_hold_stim mpw_stim g
+    namespace export kind arc_name quantity latch entries slews point_tag unseen_points ramp at_in edge setup_hold_stim mpw_stim g rulings
 }
 
 proc lithe_verify::latchstim::g {v} { return [lithe::template::num $v] }
@@ -43,8 +43,10 @@ proc lithe_verify::latchstim::quantity {kind q} {
 }
 
 # The latch as the cell's description gives it: enable and data pins, the
-# output and its level for each stored value V, the load on it.  dict
-# enable data out qlevel {0 l0 1 l1} load (library units).
+# output and its level for each stored value V, the lightest and the
+# heaviest load on it: the smallest index_2 of the cell's delay tables and
+# the output's max_capacitance.  dict enable data out qlevel {0 l0 1 l1}
+# light heavy (library units).
 proc lithe_verify::latchstim::latch {info cellname {out ""}} {
     set cell [dict get $info cells $cellname]
     set l [dict get $cell latch]
@@ -86,24 +88,61 @@ proc lithe_verify::latchstim::latch {info cellname {out ""}} {
         if {[llength [dict get $arc index_2]]} { lappend loads [tcl::mathfunc::min {*}[dict get $arc index_2]] }
     }
     if {![llength $loads]} {
-        lithe_error 6406 "$where: no delay table with loads; the load on $out is the smallest index_2 of the cell's delay tables"
+        lithe_error 6406 "$where: no delay table with loads; the lightest load on $out is the smallest index_2 of the cell's delay tables"
     }
-    return [dict create enable $en data $d out $out qlevel $qlevel load [tcl::mathfunc::min {*}$loads]]
+    if {![dict exists $cell max_capacitance $out]} {
+        lithe_error 6413 "$where: output $out has no max_capacitance; the constraints must hold up to it, the heaviest load checked"
+    }
+    return [dict create enable $en data $d out $out qlevel $qlevel light [expr {double([tcl::mathfunc::min {*}$loads])}] \
+        heavy [expr {double([dict get $cell max_capacitance $out])}]]
 }
 
 # The entries checked: every entry of each table.  A list of {q i j
-# value}; for a table on index_1 alone (min_pulse_width) i is 0 and j
-# indexes index_1.
-proc lithe_verify::latchstim::entries {con} {
+# value ruling}; for a table on index_1 alone (min_pulse_width) i is 0 and
+# j indexes index_1; ruling the load the library says rules the entry
+# (rulings).
+proc lithe_verify::latchstim::entries {info cellname con} {
+    set rule [rulings $info $cellname $con]
     set out {}
     foreach q {rise_constraint fall_constraint} {
         if {![dict exists $con tables $q]} continue
         set i 0
         foreach row [dict get $con tables $q] {
             set j 0
-            foreach v $row { lappend out [list $q $i $j $v]; incr j }
+            foreach v $row { lappend out [list $q $i $j $v [lindex [dict get $rule $q] $i $j]]; incr j }
             incr i
         }
+    }
+    return $out
+}
+
+# The load that rules each entry, as the library states it
+# (lithe_ruling_load_rise/_fall of the timing group: rows by index_1
+# separated by ";", a load in library units per entry): q -> rows, the
+# tables' shape.  A table without one, or one that does not parse to its
+# shape in positive numbers, is error 6414: the check at value - margin
+# needs it.
+proc lithe_verify::latchstim::rulings {info cellname con} {
+    set out {}
+    foreach q {rise_constraint fall_constraint} {
+        if {![dict exists $con tables $q]} continue
+        set a lithe_ruling_load_[lindex [split $q _] 0]
+        set text [expr {[dict exists $con ruling $q] ? [dict get $con ruling $q] : ""}]
+        set rows [lmap r [split $text ";"] { string trim $r }]
+        set tab [dict get $con tables $q]
+        set ok [expr {$text ne "" && [llength $rows] == [llength $tab]}]
+        if {$ok} {
+            foreach r $rows t $tab {
+                if {[llength $r] != [llength $t]} { set ok 0; break }
+                foreach v $r {
+                    if {![string is double -strict $v] || $v <= 0} { set ok 0 }
+                }
+            }
+        }
+        if {!$ok} {
+            lithe_error 6414 "[dict get $info path]: cell $cellname [dict get $con timing_type] [arc_name $con] $q: $a '$text' does not give a load for each of the table's [llength $tab]x[llength [lindex $tab 0]] entries (rows by index_1, separated by ';'); the check at value - margin runs at the ruling load"
+        }
+        dict set out $q [lmap r $rows { lmap v $r { expr {double($v)} } }]
     }
     return $out
 }
@@ -126,26 +165,33 @@ proc lithe_verify::latchstim::point_tag {con i j} {
 # The value there is the table's bilinear interpolation on its index axes
 # (linear for one axis), OpenSTA's for constraint tables
 # (lithe_verify::table::bilinear, checked against OpenSTA's setup and hold on
-# the latch path).  A list of {q tag s1 s2 value i j}, tag m<i>_<j> (m<j>
-# for one axis).
-proc lithe_verify::latchstim::unseen_points {con} {
+# the latch path).  A list of {q tag s1 s2 value i j ruling}, tag
+# m<i>_<j> (m<j> for one axis), ruling the loads that rule the entries
+# around it, each once.
+proc lithe_verify::latchstim::unseen_points {info cellname con} {
+    set rule [rulings $info $cellname $con]
     set out {}
     set i1 [dict get $con index_1]
     set i2 [dict get $con index_2]
     foreach q {rise_constraint fall_constraint} {
         if {![dict exists $con tables $q]} continue
         set rows [dict get $con tables $q]
+        set rr [dict get $rule $q]
         set i 0
         foreach s1 [lithe_verify::sample::midpoints $i1] {
             if {[llength $i2]} {
                 set j 0
                 foreach s2 [lithe_verify::sample::midpoints $i2] {
-                    lappend out [list $q m${i}_$j $s1 $s2 [lithe_verify::table::bilinear $i1 $i2 $rows $s1 $s2] $i $j]
+                    set i_ [expr {$i + 1}]
+                    set j_ [expr {$j + 1}]
+                    set near [lsort -real -unique [list [lindex $rr $i $j] [lindex $rr $i $j_] [lindex $rr $i_ $j] [lindex $rr $i_ $j_]]]
+                    lappend out [list $q m${i}_$j $s1 $s2 [lithe_verify::table::bilinear $i1 $i2 $rows $s1 $s2] $i $j $near]
                     incr j
                 }
             } else {
                 # one row along index_1: an axis of one point is constant
-                lappend out [list $q m$i $s1 "" [lithe_verify::table::bilinear {0} $i1 $rows 0 $s1] 0 $i]
+                set near [lsort -real -unique [list [lindex $rr 0 $i] [lindex $rr 0 [expr {$i + 1}]]]]
+                lappend out [list $q m$i $s1 "" [lithe_verify::table::bilinear {0} $i1 $rows 0 $s1] 0 $i $near]
             }
             incr i
         }
@@ -169,11 +215,13 @@ proc lithe_verify::latchstim::edge {v} { return [expr {$v ? "rise" : "fall"}] }
 
 # Setup (D moves to V, its crossing s before the enable's falling one) and
 # hold (the latch holds !V; D moves to V, its crossing h after the
-# enable's).  x in library units.  role relaxed: D's ramp ends `settle`
-# before the enable starts to fall.  -> dict en d tref from settle note.
-proc lithe_verify::latchstim::setup_hold_stim {info kind V sc sd x role} {
+# enable's).  x in library units; load_f the output's load (F), which sets
+# when the run is settled (lithe_verify::gates::settle_time).  role
+# relaxed: D's ramp ends that long before the enable starts to fall.
+# -> dict en d tref from settle note.
+proc lithe_verify::latchstim::setup_hold_stim {info kind V sc sd x role load_f} {
     variable t0
-    set settle $lithe_verify::gates::settle
+    set settle [lithe_verify::gates::settle_time $load_f]
     set ts [dict get $info units time]
     set vdd [dict get $info vdd]
     set de [edge $V]
@@ -206,12 +254,12 @@ proc lithe_verify::latchstim::setup_hold_stim {info kind V sc sd x role} {
 # Min pulse width: the latch closed, storing !V with D at V from t=0 (the
 # settled state, set by .ic on the loop nodes: probes::decks), then the
 # enable pulses high for w between its crossings, both edges with
-# transition slew.  role relaxed: the pulse falls `settle` after its rising
-# ramp ends.  Pulses narrower than their ramps are clipped where the two
-# ramps meet.
-proc lithe_verify::latchstim::mpw_stim {info V slew w role} {
+# transition slew.  role relaxed: the pulse falls the settling time of
+# load_f (F, the output's load) after its rising ramp ends.  Pulses
+# narrower than their ramps are clipped where the two ramps meet.
+proc lithe_verify::latchstim::mpw_stim {info V slew w role load_f} {
     variable t0
-    set settle $lithe_verify::gates::settle
+    set settle [lithe_verify::gates::settle_time $load_f]
     set ts [dict get $info units time]
     set vdd [dict get $info vdd]
     set rr [ramp $info rise $slew]

@@ -39,7 +39,10 @@ proc lithe_verify::libinfo::read {path} {
 
 # -> dict supplies {pg_pin volts} inputs {pin ...} functions {output func}
 #    arcs {{pin related_pin timing_sense when index_1 index_2 tables} ...}
-#    caps {pin {attr value}}
+#    caps {pin {attr value}} max_capacitance {output value}
+#    constraints {{pin related_pin timing_type related_output_pin index_1
+#    index_2 tables ruling} ...}: ruling q -> the table's
+#    lithe_ruling_load_rise/_fall as written ("" where it has none)
 proc lithe_verify::libinfo::cell_info {c vmap path} {
     variable quantities
     set cname [lindex [dict get $c args] 0]
@@ -56,6 +59,7 @@ proc lithe_verify::libinfo::cell_info {c vmap path} {
     set functions {}
     set arcs {}
     set caps {}
+    set maxcap {}
     set constraints {}
     set latch {}
     set lg [lithe::liberty::group $c latch]
@@ -80,13 +84,20 @@ proc lithe_verify::libinfo::cell_info {c vmap path} {
         }
         if {$dir eq "output"} {
             dict set functions $pname [lithe::liberty::attr $pin function]
+            set mc [lithe::liberty::attr $pin max_capacitance]
+            if {$mc ne ""} {
+                if {![string is double -strict $mc]} {
+                    lithe_error 6009 "$path: cell $cname pin $pname: max_capacitance '$mc' is not a number"
+                }
+                dict set maxcap $pname $mc
+            }
         }
         foreach t [lithe::liberty::groups $pin timing] {
             set ttype [lithe::liberty::attr $t timing_type combinational]
             if {[lithe::liberty::group $t rise_constraint] ne {} || [lithe::liberty::group $t fall_constraint] ne {}} {
                 set con [dict create pin $pname related_pin [lithe::liberty::attr $t related_pin] \
                     timing_type $ttype related_output_pin [lithe::liberty::attr $t related_output_pin] \
-                    index_1 {} index_2 {} tables {}]
+                    index_1 {} index_2 {} tables {} ruling {}]
                 foreach q {rise_constraint fall_constraint} {
                     set tg [lithe::liberty::group $t $q]
                     if {$tg eq {}} continue
@@ -101,6 +112,7 @@ proc lithe_verify::libinfo::cell_info {c vmap path} {
                         }
                     }
                     dict set con tables $q $rows
+                    dict set con ruling $q [lithe::liberty::attr $t lithe_ruling_load_[lindex [split $q _] 0]]
                 }
                 lappend constraints $con
                 continue
@@ -127,7 +139,7 @@ proc lithe_verify::libinfo::cell_info {c vmap path} {
         }
     }
     return [dict create supplies $supplies inputs $inputs functions $functions arcs $arcs \
-        constraints $constraints latch $latch caps $caps]
+        constraints $constraints latch $latch caps $caps max_capacitance $maxcap]
 }
 
 proc lithe_verify::libinfo::arc_name {arc} {

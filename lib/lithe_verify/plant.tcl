@@ -172,6 +172,8 @@ proc lithe_verify::plant::on_target {p key} {
     if {$kcell ne $cellname || $kwhere ne $where} { return 0 }
     if {($kind eq "pin") != ($check eq "cap")} { return 0 }
     if {$tags ne "" && $check eq "entry" && $ktag ni $tags} { return 0 }
+    # a constraint's entry, with the side it fails on (:plus, :minus)
+    if {$tags ne "" && $check eq "constraint" && $ktag ni $tags} { return 0 }
     return [expr {$kq in $what}]
 }
 

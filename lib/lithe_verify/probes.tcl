@@ -7,6 +7,7 @@ package provide lithe_verify::probes 0.1
 package require lithe::cmdargs
 package require lithe::template
 package require lithe::measure
+package require lithe::thresholds
 package require lithe_verify::gates
 package require lithe_verify::latchstim
 package require lithe_verify::loops
@@ -16,11 +17,14 @@ namespace eval lithe_verify::probes {
     namespace import ::lithe::cmdargs::lithe_error
     namespace import ::lithe_verify::latchstim::*
     variable dir [file join [file dirname [file normalize [info script]]] templates]
-    # largest time step of a probe: steps of 0.5, 1 and 2 ps give the same
-    # verdicts on the extracted latch at 25 C; 5 ps the same as 2 ps on all
-    # 706 probes of every entry and midpoint at -40 and at 150 C (shares
-    # within 0.08 wherever one is below 2), at 2.4 times fewer core-seconds
-    variable tmax 5p
+    # largest time step of a probe (s): steps of 0.5, 1 and 2 ps give the
+    # same verdicts on the extracted latch at 25 C; 5 ps the same as 2 ps on
+    # all 706 probes of every entry and midpoint at -40 and at 150 C (shares
+    # within 0.08 wherever one is below 2), at 2.4 times fewer core-seconds.
+    # With a load on the output 50 ps more per pF (13.1 ps at 0.162 pF), its
+    # edges and settling tail slower (doc/latch-criterion.md)
+    variable tmax 5e-12
+    variable tmax_load 50.0
 }
 
 proc lithe_verify::probes::fill {name fields} {
@@ -29,24 +33,27 @@ proc lithe_verify::probes::fill {name fields} {
 }
 
 # The probes of one constraint arc: per point checked its runs at value -
-# margin (lo) and + margin (hi), for V by the table (setup, hold) or both V
-# (min_pulse_width), plus the relaxed runs; the table's entries (probes
-# p<k>) and its unseen points (u<k>) apart, each set with its own relaxed
-# runs, so that each set's decks stand alone.  -> dict entries unseen
-# probes names; an entry or unseen point {q i j value tag margin lo hi runs
-# {lo {name ...} hi {name ...}}}, a probe name -> {kind V role stim target
-# held relaxed}, names {entries {name ...} unseen {name ...}}.
+# margin (lo) at the load that rules it (at an unseen point those of the
+# entries around it) and at value + margin (hi) at the lightest and the
+# heaviest load and the ruling ones, for V by the table (setup, hold) or both V
+# (min_pulse_width), plus the relaxed runs at each load; the table's
+# entries (probes p<k>) and its unseen points (u<k>) apart, each set with
+# its own relaxed runs, so that each set's decks stand alone.  -> dict
+# entries unseen probes names; an entry or unseen point {q i j value tag
+# ruling margin lo hi runs {lo {name ...} hi {name ...}}}, a probe name ->
+# {kind V role load stim target held relaxed}, names {entries {name ...}
+# unseen {name ...}}.
 proc lithe_verify::probes::plan {info cellname con L} {
     set kind [kind $info $cellname $con]
     set pts {}
-    foreach e [entries $con] {
-        lassign $e q i j value
-        lappend pts [list $q [point_tag $con $i $j] {*}[slews $con $i $j] $value $i $j]
+    foreach e [entries $info $cellname $con] {
+        lassign $e q i j value ruling
+        lappend pts [list $q [point_tag $con $i $j] {*}[slews $con $i $j] $value $i $j [list $ruling]]
     }
     set probes {}
     set names {}
     set sets {}
-    foreach {which prefix points} [list entries p $pts unseen u [unseen_points $con]] {
+    foreach {which prefix points} [list entries p $pts unseen u [unseen_points $info $cellname $con]] {
         set n0 [dict size $probes]
         dict set sets $which [plan_points $info $cellname $con $L $kind $prefix $points probes]
         dict set names $which [lrange [dict keys $probes] $n0 end]
@@ -55,8 +62,9 @@ proc lithe_verify::probes::plan {info cellname con L} {
         entries [dict get $sets entries] unseen [dict get $sets unseen] probes $probes names $names]
 }
 
-# The probes of a list of points {q tag s1 s2 value i j}, named prefix<k>
-# and added to the caller's probes; -> the points as plan gives them.
+# The probes of a list of points {q tag s1 s2 value i j ruling}, named
+# prefix<k> and added to the caller's probes; -> the points as plan gives
+# them.
 proc lithe_verify::probes::plan_points {info cellname con L kind prefix points probesvar} {
     set margin_bound $lithe_verify::gates::margin_bound
     set margin_floor $lithe_verify::gates::margin_floor
@@ -66,7 +74,10 @@ proc lithe_verify::probes::plan_points {info cellname con L kind prefix points p
     set relaxed {}
     set k 0
     foreach pt $points {
-        lassign $pt q tag s1 s2 value i j
+        lassign $pt q tag s1 s2 value i j ruling
+        # + margin at the lightest and the heaviest load, and at the
+        # ruling one where that is neither
+        set ends [lsort -real -unique [concat [list [dict get $L light] [dict get $L heavy]] $ruling]]
         if {$kind eq "mpw"} {
             if {$q ne "rise_constraint"} {
                 lithe_error 6407 "verify [dict get $info name]: cell $cellname pin [dict get $con pin]: min_pulse_width $q (a low pulse) has no criterion in doc/latch-criterion.md"
@@ -77,48 +88,54 @@ proc lithe_verify::probes::plan_points {info cellname con L kind prefix points p
         }
         set p [lithe_verify::gates::constraint_probes $value $margin_bound $floor]
         set runs {}
-        foreach role {lo hi} {
+        foreach role {lo hi} loads [list $ruling $ends] {
             set names {}
-            foreach V $vs {
-                set rname ""
-                if {$kind ne "hold"} {
-                    # setup: one relaxed run per point; pulse width: per transition
-                    set rk [expr {$kind eq "setup" ? [list $V $s1 $s2] : [list $V $s1]}]
-                    if {![dict exists $relaxed $rk]} {
-                        set rname $prefix$k
-                        incr k
-                        dict set relaxed $rk $rname
-                        dict set probes $rname [probe $info $kind $V $s1 $s2 0 relaxed $L ""]
+            foreach load $loads {
+                foreach V $vs {
+                    set rname ""
+                    if {$kind ne "hold"} {
+                        # setup: one relaxed run per data transition and
+                        # load (the enable falls after the output has
+                        # settled: its transition does not move the delay);
+                        # pulse width: per transition and load
+                        set rk [expr {$kind eq "setup" ? [list $V $s2 $load] : [list $V $s1 $load]}]
+                        if {![dict exists $relaxed $rk]} {
+                            set rname $prefix$k
+                            incr k
+                            dict set relaxed $rk $rname
+                            dict set probes $rname [probe $info $kind $V $s1 $s2 0 relaxed $L $load ""]
+                        }
+                        set rname [dict get $relaxed $rk]
                     }
-                    set rname [dict get $relaxed $rk]
+                    set name $prefix$k
+                    incr k
+                    dict set probes $name [probe $info $kind $V $s1 $s2 [dict get $p $role] $role $L $load $rname]
+                    lappend names $name
                 }
-                set name $prefix$k
-                incr k
-                dict set probes $name [probe $info $kind $V $s1 $s2 [dict get $p $role] $role $L $rname]
-                lappend names $name
             }
             dict set runs $role $names
         }
-        lappend out [dict create q $q i $i j $j s1 $s1 s2 $s2 value $value tag $tag \
+        lappend out [dict create q $q i $i j $j s1 $s1 s2 $s2 value $value tag $tag ruling $ruling \
             margin [dict get $p margin] lo [dict get $p lo] hi [dict get $p hi] runs $runs]
     }
     return $out
 }
 
-# One probe: its stimulus, Q's level it must reach (target, for setup and
-# pulse width) or keep (held, for hold, and Q's level when the probe's
-# first edge starts), and its relaxed run.  Every probe starts with the
-# latch holding !V: setup and hold transparent with D at !V (a unique
-# operating point), pulse width closed with D at V and the stored value set
-# by .ic (key ic 1).
-proc lithe_verify::probes::probe {info kind V s1 s2 x role L rname} {
+# One probe: its stimulus, the load on Q (library units), Q's level it
+# must reach (target, for setup and pulse width) or keep (held, for hold,
+# and Q's level when the probe's first edge starts), and its relaxed run.
+# Every probe starts with the latch holding !V: setup and hold transparent
+# with D at !V (a unique operating point), pulse width closed with D at V
+# and the stored value set by .ic (key ic 1).
+proc lithe_verify::probes::probe {info kind V s1 s2 x role L load rname} {
+    set load_f [expr {$load * [dict get $info units cap]}]
     if {$kind eq "mpw"} {
-        set stim [mpw_stim $info $V $s1 $x $role]
+        set stim [mpw_stim $info $V $s1 $x $role $load_f]
     } else {
-        set stim [setup_hold_stim $info $kind $V $s1 $s2 $x $role]
+        set stim [setup_hold_stim $info $kind $V $s1 $s2 $x $role $load_f]
     }
     set vdd [dict get $info vdd]
-    return [dict create kind $kind V $V role $role stim $stim relaxed $rname ic [expr {$kind eq "mpw"}] \
+    return [dict create kind $kind V $V role $role load $load stim $stim relaxed $rname ic [expr {$kind eq "mpw"}] \
         target [expr {[dict get $L qlevel $V] * $vdd}] held [expr {[dict get $L qlevel [expr {!$V}]] * $vdd}]]
 }
 
@@ -136,11 +153,14 @@ proc lithe_verify::probes::probe_block {info L loops name p} {
     set gv [expr {($dir eq "rise" ? 2 : -2) * $vdd}]
     set tstop [expr {$end + 10e-12}]
     variable tmax
+    variable tmax_load
     lassign [lithe_verify::loops::measures $loops [expr {![dict get $p V]}] $vdd $name [dict get $s from]] lmeas
-    set text [fill check_latch_probe.sp [dict create TAG $name NOTE [dict get $s note] LOOP_MEASURES $lmeas \
+    set far [lindex [lithe::thresholds::slew_levels $thr $dir] 1]
+    set text [fill check_latch_probe.sp [dict create TAG $name NOTE "[dict get $s note]; load [g [dict get $p load]]" LOOP_MEASURES $lmeas \
+        LOAD_F [g [expr {[dict get $p load] * [dict get $info units cap]}]] VF [g [expr {$vdd * $far}]] \
         ENABLE_PWL [join [lmap v [dict get $s en] {g $v}]] DATA_PWL [join [lmap v [dict get $s d] {g $v}]] \
         GUARD_PWL [join [lmap v [list 0 0 [expr {$end + 2e-12}] 0 [expr {$end + 3e-12}] $gv] {g $v}]] \
-        TSTEP 1p TSTOP [g [expr {$tstop + 50e-12}]] TMAX $tmax TSHORT [g $tstop] N $name VM [g [expr {$vdd * [dict get $thr out_$dir]}]] DIR $dir \
+        TSTEP 1p TSTOP [g [expr {$tstop + 50e-12}]] TMAX [g [expr {$tmax + $tmax_load * [dict get $p load] * [dict get $info units cap]}]] TSHORT [g $tstop] N $name VM [g [expr {$vdd * [dict get $thr out_$dir]}]] DIR $dir \
         OUT [dict get $L out] TSETTLE [g $end] TFROM [g [dict get $s from]]]]
     return [list $text [expr {($tstop + 50e-12) / 1e-12}]]
 }
@@ -188,7 +208,7 @@ proc lithe_verify::probes::decks {info cellname con L loops net models options p
             STATE [dict get $info cells $cellname latch state] DATA [dict get $L data] ENABLE [dict get $L enable] \
             TEMP [g [dict get $info temp]] NETLIST [dict get $net netlist] MODELS $models OPTIONS $options \
             RAILS [lithe_verify::vdeck::rails $info $cellname] VDD [g [dict get $info vdd]] OUT [dict get $L out] \
-            LOAD_F [g [expr {[dict get $L load] * [dict get $info units cap]}]] \
+            LOAD_F [g [expr {[dict get $L light] * [dict get $info units cap]}]] \
             CONNECTIONS [join [dict get $net ports]] SUBCKT [dict get $net subckt] PROBES [join $blocks \n]]]
         lithe_verify::vdeck::check_length "verify [dict get $info name]: cell $cellname [dict get $con timing_type] [arc_name $con]" $text
         lappend out $text
@@ -274,7 +294,7 @@ proc lithe_verify::probes::collect {infos vs outs spice} {
                             lithe_error 6411 "verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: [expr {$node eq [dict get $plan latch out] ? "the output" : "the latch's loop node"}] $node at [format %.3f $got] V, not [format %.2f $v] V, when the first edge starts"
                         }
                     }
-                    foreach m {tq qe qmin qmax} {
+                    foreach m {tq tf qe qmin qmax} {
                         if {![dict exists $raw $lp $cellname $ci ${name}_$m]} {
                             lithe_error 6408 "verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure ${name}_$m failed"
                         }
@@ -294,7 +314,10 @@ proc lithe_verify::probes::collect {infos vs outs spice} {
     return $spice
 }
 
-# The criterion on one probe's values: {ok share delay relaxed final}.
+# The criterion on one probe's values: {ok share delay relaxed final};
+# a pulse width's delay to the output's delay trip point and to its slew
+# trip point at the new rail each against the relaxed run's (the share the
+# larger).
 proc lithe_verify::probes::judge {info plan values name} {
     set level $lithe_verify::gates::level
     set pushout $lithe_verify::gates::pushout
@@ -309,5 +332,11 @@ proc lithe_verify::probes::judge {info plan values name} {
     set r [dict get $p relaxed]
     set rdelay [expr {[dict get $values $r tq] - [dict get $plan probes $r stim tref]}]
     set g [lithe_verify::gates::latch_capture [dict get $v qe] [dict get $p target] $vdd $delay $rdelay $level $pushout]
+    if {[dict get $p kind] eq "mpw"} {
+        set fdelay [expr {[dict get $v tf] - [dict get $p stim tref]}]
+        set rfdelay [expr {[dict get $values $r tf] - [dict get $plan probes $r stim tref]}]
+        set gf [lithe_verify::gates::latch_capture [dict get $v qe] [dict get $p target] $vdd $fdelay $rfdelay $level $pushout]
+        if {[dict get $gf share] > [dict get $g share]} { set g $gf }
+    }
     return [list [dict get $g ok] [dict get $g share] $delay $rdelay [dict get $v qe]]
 }

@@ -5,8 +5,9 @@
 # Each entry is a bisection (lithe::bisect) on the time between the two
 # edges' delay trip points, setup s = t(enable) - t(data), hold
 # h = t(data) - t(enable), under the criterion of lithe::latchprobe
-# (doc/latch-criterion.md).  One deck per arc and round holds a probe for
-# every entry; the first round runs both ends of every bracket.
+# (doc/latch-criterion.md), the largest over the loads on the output
+# (lithe::latchprobe::loads).  One deck per arc and round holds a probe for
+# every entry and load; the first round runs both ends of every bracket.
 package provide lithe::proc::latch_constraint 0.1
 package require lithe::char
 package require lithe::deck
@@ -27,6 +28,7 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
     if {![llength $arcs]} { return [list {} $state] }
     if {![dict exists $state items]} {
         lassign [lithe::latchprobe::grid $ctx $types] tname tgroup i1s i2s
+        set loads [lithe::latchprobe::loads $ctx]
         set items {}
         set ai 0
         foreach arc $arcs {
@@ -40,7 +42,7 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
                         # setup compares the data's delay with the relaxed run's
                         lappend items [lithe::latchprobe::item [dict create ai $ai kind $kind edge $edge \
                             i1 $i1 i2 $i2 sc $sc sd $sd] [list $ai $edge] [list $i1 $i2] $lo $hi \
-                            [expr {$kind eq "setup"}]]
+                            [expr {$kind eq "setup"}] $loads]
                         incr i2
                     }
                     incr i1
@@ -79,10 +81,11 @@ proc lithe::proc::latch_constraint::bracket {ctx arc kind edge sc sd} {
     return [list [expr {-((1.0 - $fd) * $rd + $fc * $rc + 1.0)}] [expr {(1.0 - $fc) * $rc + $fd * $rd + 0.3}]]
 }
 
-# One probe of an entry at value x (ns): the enable closes the latch, the
-# data moves from !V to V (V = 1 for a rising data edge) x before (setup)
-# or after (hold) it, the earlier ramp starting at 0.1 ns.
-proc lithe::proc::latch_constraint::probe {ctx arc it x tag state} {
+# One probe of an entry at value x (ns) with load (library units) on the
+# output: the enable closes the latch, the data moves from !V to V (V = 1
+# for a rising data edge) x before (setup) or after (hold) it, the earlier
+# ramp starting at 0.1 ns.
+proc lithe::proc::latch_constraint::probe {ctx arc it x load tag state} {
     set thr [dict get $ctx thr]
     set vdd [lithe::cond::vdd [dict get $ctx cond]]
     set l [dict get $arc latch]
@@ -97,14 +100,14 @@ proc lithe::proc::latch_constraint::probe {ctx arc it x tag state} {
     lassign [lithe::deck::ramp_at $edge [dict get $thr in_$edge] $td $rd] ds de
     set shift [expr {0.1 - min($cs, $ds)}]
     foreach t {cs ce ds de} { set $t [expr {[set $t] + $shift}] }
-    set tend [expr {max($ce, $de) + $lithe::latchprobe::settle}]
+    set tend [expr {max($ce, $de) + [lithe::latchprobe::settle_at $ctx $load]}]
     set on [expr {$active ? $vdd : 0.0}]
     set off [expr {$vdd - $on}]
     set vn [expr {$v ? $vdd : 0.0}]
     set vo [expr {$vdd - $vn}]
     set out [dict get $l output]
     set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_type])" \
-        "([dict get $it i1],[dict get $it i2]) at [format %.5f $x] ns" "data $edge"]
+        "([dict get $it i1],[dict get $it i2]) at [format %.5f $x] ns, load $load" "data $edge"]
     set measures [list [lithe::latchprobe::settled ${tag}_q $out $tend $what]]
     set optional {}
     if {[dict get $it kind] eq "setup"} {
@@ -116,7 +119,7 @@ proc lithe::proc::latch_constraint::probe {ctx arc it x tag state} {
             [expr {min($cs, $ds) * 1e-9}] [expr {$tend * 1e-9}] 1.0 $what]
     }
     return [dict create tag $tag \
-        note "[dict get $it kind] [format %.5f $x] ns, data $edge, enable transition [dict get $it sc], data transition [dict get $it sd]" \
+        note "[dict get $it kind] [format %.5f $x] ns, data $edge, enable transition [dict get $it sc], data transition [dict get $it sd], load $load" load $load \
         data_pwl [list 0 $vo $ds $vo $de $vn] enable_pwl [list 0 $on $cs $on $ce $off] \
         tstop [expr {$tend + 0.01}] measures $measures optional $optional]
 }
@@ -150,27 +153,40 @@ proc lithe::proc::latch_constraint::collect {ctx state} {
     if {![llength $arcs]} { return {} }
     lassign [dict get $state grid] tname tgroup i1s i2s
     set val {}
+    set rule {}
     foreach it [dict get $state items] {
         dict set val [dict get $it ai] [dict get $it edge] [dict get $it i1] [dict get $it i2] \
             [lithe::bisect::result [dict get $it b]]
+        dict set rule [dict get $it ai] [dict get $it edge] [dict get $it i1] [dict get $it i2] \
+            [lithe::latchprobe::ruling $it]
     }
     set pins {}
     set ai 0
     foreach arc $arcs {
         set items [list [lithe::liberty::simple related_pin [dict get $arc related_pin]] \
             [lithe::liberty::simple timing_type [dict get $arc timing_type]]]
+        set rulings {}
         foreach edge {rise fall} {
             set rows {}
+            set rrows {}
             for {set i 0} {$i < [llength $i1s]} {incr i} {
                 set row {}
-                for {set j 0} {$j < [llength $i2s]} {incr j} { lappend row [dict get $val $ai $edge $i $j] }
+                set rrow {}
+                for {set j 0} {$j < [llength $i2s]} {incr j} {
+                    lappend row [dict get $val $ai $edge $i $j]
+                    lappend rrow [dict get $rule $ai $edge $i $j]
+                }
                 lappend rows $row
+                lappend rrows $rrow
             }
             lappend items [lithe::liberty::table ${edge}_constraint $tname $i1s $i2s $rows]
+            lappend rulings [lithe::latchprobe::ruling_attr ${edge}_constraint $rrows]
         }
+        lappend items {*}$rulings
         dict lappend pins [dict get $arc pin] [lithe::liberty::group_item timing {} $items]
         incr ai
     }
     return [dict create templates [dict create $tname $tgroup] pins $pins \
-        notes [list "setup/hold/min_pulse_width: [lithe::latchprobe::criterion]"]]
+        notes [list "setup/hold/min_pulse_width: [lithe::latchprobe::criterion]"] \
+        defines [lithe::latchprobe::defines]]
 }

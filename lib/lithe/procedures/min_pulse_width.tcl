@@ -1,13 +1,17 @@
 # Minimum pulse width of a latch's enable: the narrowest active pulse
 # (between its two delay trip points, both edges of the table's
-# transition) that still lets new data through to the output under the
+# transition) that still carries new data through to the output under the
 # criterion of lithe::latchprobe: the latch holds !V, data is at V, the
-# pulse opens and closes it; the output must settle at V with its
-# enable -> output delay within the pushout of a wide pulse's.  The table
-# holds the larger result of V = 1 and V = 0; rise_constraint for an enable
-# active high (a high pulse), fall_constraint for one active low.  Found by
-# bisection between no pulse (width 0: the edges meet at the trip point)
-# and a pulse that stays open 2 ns beyond its ramp.
+# pulse opens and closes it; the output must settle at V, and reach its
+# delay trip point and then its slew trip point at V's rail (80% rising,
+# 20% falling on the kit's header) each within the pushout of a wide
+# pulse's time to it: an output that barely crosses its delay trip point
+# and lingers there has not been carried through.  At every load of
+# lithe::latchprobe::loads; the table holds the largest result over V = 1,
+# V = 0 and the loads; rise_constraint for an enable active high (a high
+# pulse), fall_constraint for one active low.  Found by bisection between
+# no pulse (width 0: the edges meet at the trip point) and a pulse that
+# stays open 2 ns beyond its ramp.
 package provide lithe::proc::min_pulse_width 0.1
 package require lithe::char
 package require lithe::deck
@@ -16,6 +20,7 @@ package require lithe::bisect
 package require lithe::latchprobe
 package require lithe::cond
 package require lithe::latchstate
+package require lithe::thresholds
 
 namespace eval lithe::proc::min_pulse_width {
     namespace import ::lithe::cmdargs::lithe_error
@@ -34,6 +39,7 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
     if {[llength $decks]} { return [list $decks $state] }
     if {![dict exists $state items]} {
         lassign [lithe::latchprobe::grid $ctx min_pulse_width] tname tgroup i1s
+        set loads [lithe::latchprobe::loads $ctx]
         set items {}
         set ai 0
         foreach arc $arcs {
@@ -43,7 +49,7 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
                 foreach sc $i1s {
                     set r [lithe::latchprobe::ramp $ctx $open $sc]
                     lappend items [lithe::latchprobe::item [dict create ai $ai v $v i1 $i1 sc $sc] \
-                        [list $ai $v] [list $i1] 0.0 [expr {$r + 2.0}] 1]
+                        [list $ai $v] [list $i1] 0.0 [expr {$r + 2.0}] 1 $loads]
                     incr i1
                 }
             }
@@ -62,11 +68,12 @@ proc lithe::proc::min_pulse_width::describe {ctx arc it} {
     return "cell [dict get $ctx cell] arc [dict get $arc related_pin] (min_pulse_width, data [dict get $it v]) point ([dict get $it i1]) transition [dict get $it sc] ns, at [lithe::cond::temp [dict get $ctx cond]] C"
 }
 
-# One probe at width w (ns): the latch starts settled, closed and holding
-# !V with data at V (its .nodeset), and the pulse's opening ramp starts at
-# 0.05 ns.  A pulse narrower than its ramps is a triangle whose edges
-# still cross their trip points w apart.
-proc lithe::proc::min_pulse_width::probe {ctx arc it w tag state} {
+# One probe at width w (ns) with load (library units) on the output: the
+# latch starts settled, closed and holding !V with data at V (its
+# .nodeset), and the pulse's opening ramp starts at 0.05 ns.  A pulse
+# narrower than its ramps is a triangle whose edges still cross their trip
+# points w apart.
+proc lithe::proc::min_pulse_width::probe {ctx arc it w load tag state} {
     set thr [dict get $ctx thr]
     set vdd [lithe::cond::vdd [dict get $ctx cond]]
     set l [dict get $arc latch]
@@ -95,26 +102,31 @@ proc lithe::proc::min_pulse_width::probe {ctx arc it w tag state} {
             set pulse [list $rs $off $tx [expr {$off + $px * ($on - $off)}] $fe $off]
         }
     }
-    set tend [expr {max($fe, $re) + $lithe::latchprobe::settle}]
+    set tend [expr {max($fe, $re) + [lithe::latchprobe::settle_at $ctx $load]}]
     set out [dict get $l output]
     set edge [expr {$v ? "rise" : "fall"}]
     set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin] (min_pulse_width)" \
-        "([dict get $it i1]) at [format %.5f $w] ns" "data $v"]
+        "([dict get $it i1]) at [format %.5f $w] ns, load $load" "data $v"]
     set levels [lindex [dict get $state levels] [dict get $it ai]]
     set st [lithe::latchstate::start $ctx $arc $levels [expr {!$v}] ${tag}_s]
     return [dict create tag $tag \
-        note "pulse [format %.5f $w] ns, transition [dict get $it sc], data $v" \
+        note "pulse [format %.5f $w] ns, transition [dict get $it sc], data $v, load $load" load $load \
         data_pwl [list 0 [expr {$v ? $vdd : 0.0}] 1 [expr {$v ? $vdd : 0.0}]] enable_pwl [concat [list 0 $off] $pulse] \
         nodeset [lithe::latchstate::nodeset $ctx $levels [expr {!$v}]] starts $st \
         tstop [expr {$tend + 0.01}] \
         measures [concat [list [lithe::latchprobe::settled ${tag}_q $out $tend $what]] [lmap x $st { lindex $x 0 }]] \
         optional [list [lithe::measure::trig_targ ${tag}_d \
             [list v([dict get $l enable]) [expr {$vdd * [dict get $thr in_$open]}] $open] \
-            [list v($out) [expr {$vdd * [dict get $thr out_$edge]}] $edge] 1e9 $what]]]
+            [list v($out) [expr {$vdd * [dict get $thr out_$edge]}] $edge] 1e9 $what] \
+            [lithe::measure::trig_targ ${tag}_f \
+            [list v([dict get $l enable]) [expr {$vdd * [dict get $thr in_$open]}] $open] \
+            [list v($out) [expr {$vdd * [lindex [lithe::thresholds::slew_levels $thr $edge] 1]}] $edge] 1e9 $what]]]
 }
 
-# {pass delay}: the output settles at V, its delay within the pushout of
-# ref ("" for the wide pulse, which gives ref).
+# {pass delays}: the output settles at V, its times to the delay trip
+# point and to the slew trip point at V's rail each within the pushout of
+# ref's ("" for the wide pulse, which gives ref: delays {to-delay-trip
+# to-slew-trip}).
 proc lithe::proc::min_pulse_width::outcome {ctx arc it tag state ref} {
     lassign [lithe::latchprobe::output $state $tag] raw values
     set v [dict get $it v]
@@ -122,10 +134,12 @@ proc lithe::proc::min_pulse_width::outcome {ctx arc it tag state ref} {
         "([dict get $it i1])" "data $v"]
     set q [lithe::measure::value [lithe::latchprobe::settled ${tag}_q [dict get $arc latch output] 0 $what] $values $raw]
     set d [lithe::measure::optional [lithe::measure::trig_targ ${tag}_d {} {} 1e9 $what] $values]
+    set f [lithe::measure::optional [lithe::measure::trig_targ ${tag}_f {} {} 1e9 $what] $values]
     if {$ref eq ""} {
-        return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && $d ne ""}] $d]
+        return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && $d ne "" && $f ne ""}] [list $d $f]]
     }
-    return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && [lithe::latchprobe::in_time $d $ref]}] $d]
+    return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && [lithe::latchprobe::in_time $d [lindex $ref 0]]
+        && [lithe::latchprobe::in_time $f [lindex $ref 1]]}] [list $d $f]]
 }
 
 proc lithe::proc::min_pulse_width::collect {ctx state} {
@@ -133,24 +147,34 @@ proc lithe::proc::min_pulse_width::collect {ctx state} {
     if {![llength $arcs]} { return {} }
     lassign [dict get $state grid] tname tgroup i1s
     set val {}
+    set rule {}
     foreach it [dict get $state items] {
         set key [list [dict get $it ai] [dict get $it i1]]
         set w [lithe::bisect::result [dict get $it b]]
-        if {![dict exists $val $key] || $w > [dict get $val $key]} { dict set val $key $w }
+        if {![dict exists $val $key] || $w > [dict get $val $key]} {
+            dict set val $key $w
+            dict set rule $key [lithe::latchprobe::ruling $it]
+        }
     }
     set pins {}
     set ai 0
     foreach arc $arcs {
         set q [expr {[dict get $arc latch active] ? "rise_constraint" : "fall_constraint"}]
         set row {}
-        for {set i 0} {$i < [llength $i1s]} {incr i} { lappend row [dict get $val [list $ai $i]] }
+        set rrow {}
+        for {set i 0} {$i < [llength $i1s]} {incr i} {
+            lappend row [dict get $val [list $ai $i]]
+            lappend rrow [dict get $rule [list $ai $i]]
+        }
         set items [list [lithe::liberty::simple related_pin [dict get $arc related_pin]] \
             [lithe::liberty::simple related_output_pin [dict get $arc latch output]] \
             [lithe::liberty::simple timing_type min_pulse_width] \
-            [lithe::liberty::table $q $tname $i1s {} [list $row]]]
+            [lithe::liberty::table $q $tname $i1s {} [list $row]] \
+            [lithe::latchprobe::ruling_attr $q [list $rrow]]]
         dict lappend pins [dict get $arc pin] [lithe::liberty::group_item timing {} $items]
         incr ai
     }
     return [dict create templates [dict create $tname $tgroup] pins $pins \
-        notes [list "setup/hold/min_pulse_width: [lithe::latchprobe::criterion]"]]
+        notes [list "setup/hold/min_pulse_width: [lithe::latchprobe::criterion]"] \
+        defines [lithe::latchprobe::defines]]
 }

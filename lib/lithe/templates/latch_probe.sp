@@ -17,6 +17,7 @@
 V{{DATA}} {{DATA}} 0 PWL(0 0 1n 0)
 V{{ENABLE}} {{ENABLE}} 0 PWL(0 0 1n 0)
 XDUT {{PORTS}} {{SUBCKT}}
+* the load on the output, set per probe by alter
 CLOAD {{OUTPUT}} 0 {{LOAD}}
 {{NODESET}}
 

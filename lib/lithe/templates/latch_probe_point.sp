@@ -1,9 +1,10 @@
 * probe {{TAG}}: {{NOTE}}
 alter @V{{DATA}}[pwl] = [ {{DATA_PWL}} ]
 alter @V{{ENABLE}}[pwl] = [ {{ENABLE_PWL}} ]
+alter CLOAD = {{LOAD}}
 * the run ends settled by a stop, short of tstop: closing in on tstop by
 * rounding, ngspice can fail with "timestep too small"
 stop when time > {{TEND}}n
-tran {{TSTEP}} {{TSTOP}}n 0 {{TMAX}}
+tran {{TSTEP}} {{TSTOP}}n 0 {{TMAX}}n
 delete all
 {{MEASURES}}

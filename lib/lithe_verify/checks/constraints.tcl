@@ -1,13 +1,18 @@
 # The latch's constraints by their criterion (doc/latch-criterion.md), from
 # the written library alone: for each setup_falling, hold_falling and
 # min_pulse_width entry, a run at the tabled value minus max(5% of it,
-# 5 ps) must fail the criterion and a run at the value plus that margin
-# must pass.  The same two runs at points the tables never saw (every
-# midpoint between adjacent indices, the value there the table's bilinear
-# interpolation, which is what OpenSTA uses): whether the grid is fine
-# enough, a figure apart from the entries'.  Its planted faults: setup and
-# hold swapped, setup's rise and fall swapped, min_pulse_width halved, and
-# one setup entry moved inside the margin.
+# 5 ps) must fail the criterion at the load the library says rules the
+# entry, and runs at the value plus that margin must pass at the lightest
+# load (the smallest index_2 of the cell's delay tables), the heaviest (the
+# output's max_capacitance) and the ruling one.  The same runs at points
+# the tables never saw (every midpoint between adjacent indices, the value
+# there the table's bilinear interpolation, which is what OpenSTA uses;
+# value - margin failing at one of the loads that rule the entries around
+# it): whether the grid is fine enough, a figure apart from the entries'.
+# Its planted faults: setup and hold swapped, setup's rise and fall
+# swapped, min_pulse_width halved, one setup entry moved by 1.5 times its
+# margin toward passing (optimistic), one away from it (pessimistic), and
+# one by half the margin toward passing (inside).
 package provide lithe_verify::check::constraints 0.1
 package require lithe::work
 package require lithe_verify::registry
@@ -16,6 +21,7 @@ package require lithe_verify::latchstim
 package require lithe_verify::probes
 package require lithe_verify::plant
 package require lithe_verify::fmt
+package require lithe_verify::conreport
 
 namespace eval lithe_verify::check::constraints {
     namespace import ::lithe_verify::fmt::*
@@ -30,7 +36,7 @@ lithe_verify::registry::register constraints {
     judge lithe_verify::check::constraints::judge
     keys lithe_verify::check::constraints::keys
     figures lithe_verify::check::constraints::figures
-    markdown lithe_verify::check::constraints::markdown
+    markdown lithe_verify::conreport::markdown
     faults lithe_verify::check::constraints::faults
     points lithe_verify::check::constraints::points
 }
@@ -95,6 +101,8 @@ proc lithe_verify::check::constraints::figures {R} {
 # among the probes planned.  -> {touched simulated}
 proc lithe_verify::check::constraints::points {V p info D} {
     lassign [dict get $p target] kind cellname where what tags
+    # the entries named, without the side a fault is expected on
+    set tags [lmap t $tags { lindex [split $t :] 0 }]
     set touched 0
     set run 0
     set ci 0
@@ -132,9 +140,11 @@ proc lithe_verify::check::constraints::points {V p info D} {
 
 # Every checked entry and unseen point of a library's constraint arcs
 # against the criterion at value -/+ margin.  -> dict cellname -> ci -> R;
-# R: timing_type arc kind entries {{q tag s1 s2 value margin lo hi pass_lo
-# share_lo pass_hi share_hi ok detail} ...} fails n unseen {entries {...}
-# fails n} (the unseen points, tags m<i>_<j>, a figure of their own).
+# R: timing_type arc kind entries {{q tag s1 s2 value ruling margin lo hi
+# pass_lo share_lo pass_hi share_hi ok detail} ...} fails n unseen
+# {entries {...} fails n} (the unseen points, tags m<i>_<j>, a figure of
+# their own); detail a list of {role V load ok share delay relaxed final},
+# one per run.
 proc lithe_verify::check::constraints::check {info spice} {
     set results {}
     dict for {cellname cell} [dict get $info cells] {
@@ -193,7 +203,7 @@ proc lithe_verify::check::constraints::check_points {info cellname plan values w
     set nf 0
     foreach e [dict get $plan $which] {
         set row [dict create q [dict get $e q] tag [dict get $e tag] s1 [dict get $e s1] s2 [dict get $e s2] \
-            value [dict get $e value] margin [dict get $e margin] lo [dict get $e lo] hi [dict get $e hi]]
+            value [dict get $e value] ruling [dict get $e ruling] margin [dict get $e margin] lo [dict get $e lo] hi [dict get $e hi]]
         set detail {}
         foreach role {lo hi} {
             set pass 1
@@ -202,7 +212,7 @@ proc lithe_verify::check::constraints::check_points {info cellname plan values w
                 set j [lithe_verify::probes::judge $info $plan $values $name]
                 if {![lindex $j 0]} { set pass 0 }
                 set share [expr {max($share, [lindex $j 1])}]
-                lappend detail [list $role [dict get $plan probes $name V] {*}$j]
+                lappend detail [list $role [dict get $plan probes $name V] [dict get $plan probes $name load] {*}$j]
             }
             dict set row pass_$role $pass
             dict set row share_$role $share
@@ -216,89 +226,17 @@ proc lithe_verify::check::constraints::check_points {info cellname plan values w
     return [list $rows $nf]
 }
 
-# The report's section: per library and constraint arc the entries checked,
-# how many fail at value - margin and pass at value + margin, the worst of
-# each; the same for the unseen points; every point that misses.
-proc lithe_verify::check::constraints::markdown {R libs} {
-    set margin_bound $lithe_verify::gates::margin_bound
-    set margin_floor $lithe_verify::gates::margin_floor
-    set level $lithe_verify::gates::level
-    set pushout $lithe_verify::gates::pushout
-    set settle $lithe_verify::gates::settle
-    set any 0
-    foreach r $libs { if {[dict exists $r constraints] && [dict size [dict get $r constraints]]} { set any 1 } }
-    if {!$any} { return "" }
-    set o "The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes; the smallest load of the cell's delay tables): setup and min_pulse_width pass when Q is within [expr {$level * 100}]% of VDD of its new level [format %g [expr {$settle * 1e9}]] ns after the last ramp and its delay is at most [format %.2f $pushout] times the verifier's relaxed run's; hold passes when Q never moves more than [expr {$level * 100}]% of VDD from the level it holds. For every entry of every table in every library the run at the value minus max([expr {$margin_bound * 100}]%, [format %g [expr {$margin_floor * 1e12}]] ps) must fail and the run at the value plus that margin must pass. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.\n\n"
-    set misses {}
-    append o [arc_rows $libs entries "entries checked / in the tables" misses]
-    append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.\n\n"
-    append o [arc_rows $libs unseen "midpoints checked / in the tables" misses]
-    if {[llength $misses]} {
-        append o "\nPoints that miss (pessimistic: the run at - margin passes; optimistic: the run at + margin fails):\n\n"
-        foreach x $misses {
-            lassign $x r cell m e which
-            set why {}
-            if {[dict get $e pass_lo]} { lappend why "pessimistic: passes at [format %.4f [dict get $e lo]] (share [fmt_share [dict get $e share_lo]])" }
-            if {![dict get $e pass_hi]} { lappend why "optimistic: fails at [format %.4f [dict get $e hi]] (share [fmt_share [dict get $e share_hi]])" }
-            set where [expr {$which eq "unseen" ? "unseen point [dict get $e tag] " : ""}]
-            append o "- [format %g [dict get $r temp]] C $cell [dict get $m timing_type] [dict get $e q] at $where[point_text $e]: [expr {$which eq "unseen" ? "interpolated " : ""}]value [format %.4f [dict get $e value]], [join $why {; }]\n"
-        }
-    }
-    return $o
-}
-
-# The table of one set (entries, unseen) per library and constraint arc;
-# the points that miss are added to the caller's misses.
-proc lithe_verify::check::constraints::arc_rows {libs which label missesvar} {
-    upvar 1 $missesvar misses
-    set o "| temperature | cell | constraint | arc | $label | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |\n|---|---|---|---|---|---|---|---|---|---|\n"
-    foreach r $libs {
-        if {![dict exists $r constraints]} continue
-        dict for {cell per} [dict get $r constraints] {
-            dict for {ci m} $per {
-                if {$which eq "entries"} {
-                    set s $m
-                } elseif {[dict exists $m unseen]} {
-                    set s [dict get $m unseen]
-                } else {
-                    continue
-                }
-                set n [llength [dict get $s entries]]
-                set nlo 0
-                set nhi 0
-                set wlo {}
-                set whi {}
-                foreach e [dict get $s entries] {
-                    if {![dict get $e pass_lo]} { incr nlo }
-                    if {[dict get $e pass_hi]} { incr nhi }
-                    if {$wlo eq {} || [dict get $e share_lo] < [dict get $wlo share_lo]} { set wlo $e }
-                    if {$whi eq {} || [dict get $e share_hi] > [dict get $whi share_hi]} { set whi $e }
-                    if {![dict get $e ok]} { lappend misses [list $r $cell $m $e $which] }
-                }
-                append o "| [format %g [dict get $r temp]] C | $cell | [dict get $m timing_type] | [dict get $m arc] | $n / [dict get $s in_tables] | $nlo/$n | $nhi/$n | [worst_text $wlo lo] | [worst_text $whi hi] | [expr {[dict get $s fails] || $n != [dict get $s in_tables] ? "**FAIL**" : "pass"}] |\n"
-            }
-        }
-    }
-    return $o
-}
-
-proc lithe_verify::check::constraints::point_text {e} {
-    return "([format %g [dict get $e s1]][expr {[dict get $e s2] ne "" ? ", [format %g [dict get $e s2]]" : ""}])"
-}
-
-proc lithe_verify::check::constraints::worst_text {e role} {
-    if {$e eq {}} { return "-" }
-    return "[fmt_share [dict get $e share_$role]] ([lindex [split [dict get $e q] _] 0] at [point_text $e])"
-}
-
 # The faults planted on the latch's constraint arcs of the library info
-# describes (lithe_verify::plant's shape): setup
-# and hold swapped, setup's rise and fall swapped, min_pulse_width halved
-# (caught), and one setup entry moved 1 ps toward failing: less than the
-# bisection's resolution, inside the margin (clean where the written passing
-# end lies within 6 ps of the criterion's edge); the unseen point of the
-# cell it is a corner of moves by a quarter of that (bilinear weight at the
-# centre), 0.25 ps, and stays clean too.
+# describes (lithe_verify::plant's shape): setup and hold swapped, setup's
+# rise and fall swapped, min_pulse_width halved (each caught), and one
+# setup entry moved by a multiple of the margin the verifier applies to
+# it (max(5% of it, 5 ps)): near (1.5) times it earlier, optimistic, which
+# the run at value + margin must catch on that entry alone (key :plus);
+# near times it later, pessimistic, which the run at value - margin must
+# catch as such (key :minus); inside (0.5) times it earlier, which must
+# raise nothing (the written passing end lies within a final bracket of
+# the criterion's edge).  The unseen point of the cell it is a corner of
+# moves by a quarter of that (bilinear weight at the centre).
 proc lithe_verify::check::constraints::faults {ctx} {
     set info [dict get $ctx target]
     set text [lithe::work::read_file [dict get $info path]]
@@ -348,11 +286,21 @@ proc lithe_verify::check::constraints::faults {ctx} {
             set su [dict get $by setup_falling]
             set q [expr {[dict exists $su tables rise_constraint] ? "rise_constraint" : "fall_constraint"}]
             set v [lindex [dict get $su tables $q] 0 0]
-            set nv [expr {$v - 1e-12 / [dict get $info units time]}]
-            lappend out [dict create name setup_inside \
-                what "setup_falling $q (0,0) of $cellname [arc_name $su]: $v -> [format %.6g $nv] (1 ps earlier, inside the margin)" \
-                text [lithe_verify::plant::edit_table $text [lithe_verify::plant::group_range $text $cellname $su] $q [list rows [list lset rows 0 0 $nv]]] \
-                target [list arc $cellname [arc_name $su] [quantity setup $q] [point_tag $su 0 0]] expect clean]
+            set tag [point_tag $su 0 0]
+            set m [dict get [lithe_verify::gates::constraint_probes $v $lithe_verify::gates::margin_bound \
+                [expr {$lithe_verify::gates::margin_floor / [dict get $info units time]}]] margin]
+            set near $lithe_verify::gates::near
+            set inside $lithe_verify::gates::inside
+            foreach {name k side expect how} [list \
+                setup_optimistic -$near plus caught "optimistic: the run at value + margin fails" \
+                setup_pessimistic $near minus caught "pessimistic: the run at value - margin passes" \
+                setup_inside -$inside "" clean "inside the margin"] {
+                set nv [expr {$v + $k * $m}]
+                lappend out [dict create name $name \
+                    what "setup_falling $q ([string range $tag 1 end]) of $cellname [arc_name $su]: $v -> [format %.6g $nv] ([format %g $k] times its margin [format %.4g $m], $how)" \
+                    text [lithe_verify::plant::edit_table $text [lithe_verify::plant::group_range $text $cellname $su] $q [list rows [list lset rows 0 0 $nv]]] \
+                    target [list arc $cellname [arc_name $su] [quantity setup $q] [expr {$side eq "" ? $tag : "$tag:$side"}]] expect $expect]
+            }
         }
         # the first latch only: one set of faults is enough to prove the check
         break

@@ -3,7 +3,8 @@
 * {{TEMP}} C from the library's operating_conditions; netlist {{NETLIST}}
 * {{START}}
 * The edges, their trip points and derate come from the library's header.
-* {{OUT}} carries the smallest load of the cell's delay tables.  qx is {{OUT}}
+* {{OUT}} carries each probe's load (alter Cload): the lightest, the heaviest
+* (its max_capacitance) or the one the library says rules the entry.  qx is {{OUT}}
 * plus a guard step just after each probe has settled, so that the crossing
 * measure always has a value: a crossing found at the guard means {{OUT}}
 * never crossed.

@@ -2,6 +2,7 @@
 alter @Venable[pwl] = [ {{ENABLE_PWL}} ]
 alter @Vdata[pwl] = [ {{DATA_PWL}} ]
 alter @Vguard[pwl] = [ {{GUARD_PWL}} ]
+alter Cload = {{LOAD_F}}
 * ends by a stop just after the guard step: a run that closes in on its
 * tstop can stop short of it ("timestep too small")
 stop when time > {{TSHORT}}
@@ -10,6 +11,7 @@ delete all
 meas tran {{N}}_q0 find v({{OUT}}) at={{TFROM}}
 {{LOOP_MEASURES}}
 meas tran {{N}}_tq when v(qx)={{VM}} {{DIR}}=1
+meas tran {{N}}_tf when v(qx)={{VF}} {{DIR}}=1
 meas tran {{N}}_qe find v({{OUT}}) at={{TSETTLE}}
 meas tran {{N}}_qmin min v({{OUT}}) from={{TFROM}} to={{TSETTLE}}
 meas tran {{N}}_qmax max v({{OUT}}) from={{TFROM}} to={{TSETTLE}}

@@ -11,10 +11,18 @@ Common to every deck:
 - Trip points and derate from the library header: a ramp whose table index is
   `slew` lasts `slew * slew_derate_from_library / (slew_upper - slew_lower)` from
   rail to rail; edge times below are the 50% (input threshold) crossings.
-- The load on Q for constraint and pulse-width runs is the smallest index_2 of the
-  cell's delay tables (the kit's 0.0005 pF).
+- Every setup, hold and pulse-width value holds at every load Q may drive
+  (Liberty's constraint tables have no load index, and STA applies them whatever
+  Q drives): it is the largest over the smallest, the middle and the largest
+  index_2 of the cell's delay tables and Q's max_capacitance (which LITHE writes
+  as the largest index_2): 0.5 fF, 9.0 fF and 0.162 pF on the kit's grid. The
+  library names the load that rules each entry (below, "The load on the
+  output").
 - "Settled": 1 ns after the last ramp of the run ends (the latch resolves within
-  0.3 ns of its closing edge but at the bisection's threshold itself).
+  0.3 ns of its closing edge but at the bisection's threshold itself), and 20 ps
+  more per fF of load on Q (3.24 ns more at 0.162 pF): with a heavy load Q is
+  still moving 1 ns after the latch has resolved (its rise transition there is
+  1.5 ns at 25 C).
 - The latch's state before a measured edge is the settled one: the data held
   long before the edge. Where a run starts with the latch closed (the
   rising_edge arc, the pulse width, the enable's capacitance: the
@@ -70,14 +78,26 @@ is OpenRAM's and the kit's `violation_delay_degrade_pct : 10`:
 - min_pulse_width (on pin SLEEP_B, rise_constraint: a high pulse; index_1 the
   transition of both of the pulse's edges): the latch holds !V, D is at V, and
   SLEEP_B pulses high for `w` between its 50% crossings. A run passes when Q is
-  within 10% of VDD of V when settled and the SLEEP_B-rise -> Q delay is at most
-  1.10 times the relaxed one (a pulse wide enough that Q settles before SLEEP_B
-  falls). The table holds the larger of the smallest passing `w` for V = 1 and
-  V = 0.
+  within 10% of VDD of V when settled and the pulse carries the new data through:
+  the time from SLEEP_B's rising 50% crossing to Q's delay trip point (50%) and
+  the time to Q's slew trip point at the new rail (80% rising, 20% falling) are
+  each at most 1.10 times the relaxed run's (a pulse wide enough that Q settles
+  before SLEEP_B falls). A pulse after which Q crosses 50% in time and then
+  lingers near it before the keeper finishes the transition has not carried
+  the data through: the far trip point catches it. The table holds the larger
+  of the smallest passing `w` for V = 1 and V = 0.
 
 Each value is found by bisection between a failing and a passing end, by
 count, each round one cached deck per arc (and stored value); the passing end is
-written. The entries at even positions of a table (its corners and every other
+written. Every value probed runs at every load of the rule still in the search
+(the load set per probe by `alter`), in the same deck and round: it passes
+where it passes at all of them, so the search finds the largest threshold over
+the loads. A load that passes at a value that fails at another load has its
+threshold below the largest: it leaves that entry's search. The loads left at
+the end failed at the last failing value: they rule the entry, and the library
+names the lightest of them, per entry, in the timing group's
+`lithe_ruling_load_rise` / `lithe_ruling_load_fall` (declared by `define`; rows
+by index_1 separated by `;`, as in `values`). The entries at even positions of a table (its corners and every other
 entry between) start from the full bracket: both ends in the first round, then
 12 halvings. Every other entry waits for them and starts from a bracket around
 the mean of its neighbours at even positions (the two next to it in each index
@@ -99,15 +119,25 @@ monotonic), is an error naming cell, arc, point and temperature.
 
 ## What the verifier checks
 For every setup, hold and pulse-width entry of every library, a run at the tabled
-value minus max(5% of its magnitude, 5 ps) must fail the criterion above, and a
-run at the tabled value plus that margin must pass; and at every midpoint between
-adjacent indices the same two runs around the table's bilinear interpolation there,
-which is what OpenSTA computes. Its pulse-width probes start from the settled
+value minus max(5% of its magnitude, 5 ps) must fail the criterion above at the
+load the library says rules the entry, and runs at the tabled value plus that
+margin must pass at the lightest load (the smallest index_2 of the cell's delay
+tables), the heaviest (Q's max_capacitance) and the ruling one; and at every
+midpoint between adjacent indices the same runs around the table's bilinear
+interpolation there, which is what OpenSTA computes, value - margin failing at
+one of the loads that rule the entries around it. Its relaxed runs are its own,
+one per load (setup's per data transition and load: the enable falls after Q has
+settled). Its pulse-width probes start from the settled
 state as the characteriser's do, its own way (`.ic` without `uic` on the loop nodes
 it finds itself, lib/lithe_verify/loops.tcl), each checking its starting levels when
 its first edge starts. The verifier's probes step at most 5 ps, as the
 characteriser's: against 2 ps they give the same verdict on all 706 probes of every
 entry and midpoint at -40 and at 150 C (shares within 0.08 wherever one is below 2).
+With a load on Q they step at most 50 ps per pF more (13.1 ps at 0.162 pF): on
+every run of every entry and midpoint of the kit's 3x3 setup, hold and pulse-width
+tables at -40, 130 and 150 C (204, 211 and 211 runs, at all three loads), the same
+verdict as at 5 ps, shares within 0.08 (0.04 wherever one is below 2), at 0.74 of
+the core-seconds (93 against 127).
 
 ## Resolution and time step (measured)
 - Every search ends in a bracket no wider than its full bracket over 2^12: full
@@ -123,6 +153,15 @@ entry and midpoint at -40 and at 150 C (shares within 0.08 wherever one is below
   steps against 1 ps steps (0.7 ps on rerun): largest difference 0.93 ps
   (setup_falling fall_constraint, slowest ramps, one final bracket), at 4.2
   times fewer core-seconds (114 against 482 for both temperatures).
+- With a load on Q the largest step grows by 60 ps per pF (14.7 ps at 0.162 pF,
+  5.5 ps at 9 fF, 5.03 ps at 0.5 fF): Q's edges and its settling tail slow with
+  the load, and the heavy load's probes are the longest (3.24 ns more to settle).
+  On the kit's 3x3 grid with the heaviest load alone, every setup, hold and
+  pulse-width entry against 5 ps steps: largest difference 1.04 ps at 130 C and
+  1.54 ps at 150 C (one final bracket of the widest, slowest-ramp brackets), at
+  2.3 and 2.2 times fewer core-seconds on the setup and hold tables (46.7 against
+  108.1, 51.1 against 112.4); 10 ps and 25 ps steps at 130 C gave 0.94 and
+  1.63 ps.
 
 ## The held state, measured
 The SLEEP_B -> Q delays of the extracted latch at the corners of its grid (enable
@@ -153,6 +192,67 @@ references in every CI run (tests/cases/latch_hold.sp) against the CI sample's l
 From the operating point the latch's delay decks take 3.2 to 3.5 times fewer
 core-seconds in the verifier (no 4 ns prelude at the fine step) and its pulse-width
 probes 1.6 times fewer.
+
+## The load on the output, measured
+Liberty's setup, hold and pulse-width tables have no load index: STA applies them
+whatever Q drives, up to its max_capacitance. The latch's constraints were found at the
+lightest load on Q alone (0.5 fF); with 5 fF or 20 fF on Q, probes of the extracted cell
+at the tabled value plus the margin failed the setup criterion at 130 C (the data ->
+output delay 1.14 to 1.37 times its relaxed one): an optimistic setup, which closes
+timing in STA and fails in silicon. Each value is now the largest over the loads of the
+rule, and the library names the load that rules each entry.
+
+How each table moves with the load on Q: `tclsh bench/latch_loads.tcl -temps "-40 25
+130"` (the kit's 3x3 constraint grid, each load of the rule alone with set_grid
+-constraint_loads, then the rule), the change of each load's values from the lightest
+load's over the nine entries (three for the pulse width), in ps:
+
+| T | table | 9.0 fF - 0.5 fF: median (range) | 0.162 pF - 0.5 fF: median (range) | entries ruled by 0.5 fF / 9.0 fF / 0.162 pF |
+|---|---|---|---|---|
+| -40 C | setup_falling rise_constraint | +15.1 (+8.4 to +16.8) | -1.5 (-11.2 to -0.7) | 0 / 9 / 0 |
+| -40 C | setup_falling fall_constraint | +43.6 (+29.8 to +63.1) | +104.4 (+5.6 to +170.7) | 0 / 1 / 8 |
+| -40 C | hold_falling rise_constraint | -16.4 (-30.7 to -9.1) | -17.7 (-32.6 to -9.8) | 9 / 0 / 0 |
+| -40 C | hold_falling fall_constraint | -34.6 (-44.7 to -28.8) | -49.5 (-64.3 to -42.2) | 9 / 0 / 0 |
+| -40 C | min_pulse_width rise_constraint | +11.3 (-1.1 to +71.4) | +36.6 (-6.6 to +91.6) | 1 / 0 / 2 |
+| 25 C | setup_falling rise_constraint | +13.8 (+11.2 to +20.2) | -3.1 (-11.2 to -0.8) | 0 / 9 / 0 |
+| 25 C | setup_falling fall_constraint | +41.6 (+28.0 to +58.4) | +97.8 (-1.9 to +163.0) | 0 / 1 / 8 |
+| 25 C | hold_falling rise_constraint | -17.6 (-32.6 to -10.2) | -19.5 (-37.3 to -11.2) | 9 / 0 / 0 |
+| 25 C | hold_falling fall_constraint | -30.8 (-42.9 to -23.8) | -49.8 (-69.0 to -39.8) | 9 / 0 / 0 |
+| 25 C | min_pulse_width rise_constraint | +19.8 (+1.1 to +68.9) | +48.3 (+8.8 to +75.3) | 0 / 0 / 3 |
+| 130 C | setup_falling rise_constraint | +14.0 (+4.5 to +18.1) | -3.4 (-8.4 to -1.3) | 0 / 9 / 0 |
+| 130 C | setup_falling fall_constraint | +33.5 (+19.6 to +46.1) | +68.0 (-8.4 to +123.0) | 0 / 2 / 7 |
+| 130 C | hold_falling rise_constraint | -16.5 (-28.9 to -9.3) | -21.6 (-39.1 to -12.1) | 9 / 0 / 0 |
+| 130 C | hold_falling fall_constraint | -24.6 (-39.1 to -18.6) | -52.1 (-74.5 to -41.9) | 9 / 0 / 0 |
+| 130 C | min_pulse_width rise_constraint | +26.9 (+5.5 to +60.1) | +43.8 (+18.7 to +46.9) | 0 / 1 / 2 |
+
+Which load rules each table:
+- setup_falling rise_constraint (D rising): the middle load, every entry at every
+  temperature, 4 to 20 ps above the lightest; the heaviest lies 1 to 11 ps below the
+  lightest. Q's delay at 9 fF is still short, so the 10% pushout leaves it little
+  slack, while the closing latch slows its storage node as much as at 0.5 fF.
+- setup_falling fall_constraint (D falling): the heaviest load, 7 or 8 of 9 entries, up
+  to 171 ps above the lightest (the largest with the slowest enable); the middle at the
+  fastest enable with the slowest data, where the heaviest lies at or below the
+  lightest.
+- hold_falling, both tables: the lightest load, every entry: a heavier Q moves less for
+  the same disturbance of the storage node, so the lightest-load value, as before, is
+  the one that holds.
+- min_pulse_width: the heaviest load at most transitions (up to 92 ps above the
+  lightest), the middle or the lightest at one.
+
+The written value is the largest single-load value within the bisection's resolution
+(the library with the rule against the largest of the three single-load runs: -0.5 to
++0.4 ps over every entry). The middle load is a sample of the range, not its maximum:
+setup rise moves non-monotonically with the load (up from 0.5 fF to 9 fF, down again
+at 0.162 pF), so another load between them may rule it by more; the verifier runs
+every entry at the lightest and the heaviest load and at the ruling one.
+
+Settling with the load: at 0.162 pF Q's rise transition is 1.5 ns at 25 C, so 1 ns
+after the last edge Q is still moving even when the latch has resolved. The settled
+level is read 20 ps per fF of load later (3.24 ns at 0.162 pF). At 150 C with the
+heaviest load alone on the 3x3 grid, 30 ps per fF gives every entry exactly as 20 ps
+per fF does; 10 ps per fF moves the setup rise_constraint entry at (0.01, 0.01) by
++20.5 ps (Q not yet within 10% of VDD when read), the others not.
 
 ## The constraint grid (measured at 25 C, extracted netlist)
 OpenSTA interpolates a constraint table bilinearly on its indices. The tables were

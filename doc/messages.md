@@ -57,6 +57,7 @@ Messages in `$name` form show what the message fills in.
 | 1405 | lib/lithe/commands.tcl | $cmd $name $key '$r': give two counts {n1 n2} >= 0 |
 | 1406 | lib/lithe/commands.tcl | set_grid $name: give -constraint_index_1 and -constraint_index_2 together, without -constraint_refine |
 | 1407 | lib/lithe/commands.tcl | $cmd $name $key '$r': index_$ix has [expr {$m + 1}] indices: give it one count >= 0, or $m counts >= 0, one per interval |
+| 1408 | lib/lithe/commands.tcl | set_grid $name -constraint_loads: load $v pF is beyond the largest index_2 ($top pF), the output's max_capacitance |
 | 1501 | lib/lithe/commands.tcl | set_temperature_sweep: $k is required with -from/-to/-step |
 | 1502 | lib/lithe/commands.tcl | set_temperature_sweep: need -step > 0 and -to >= -from |
 | 1503 | lib/lithe/commands.tcl | set_temperature_sweep: the list of temperatures is empty |
@@ -161,6 +162,7 @@ Messages in `$name` form show what the message fills in.
 | 6006 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: $a '$v' is not a number |
 | 6007 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: $q value '$v' is not a number |
 | 6008 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: $ttype $q value '$v' is not a number |
+| 6009 | lib/lithe_verify/libinfo.tcl | $path: cell $cname pin $pname: max_capacitance '$mc' is not a number |
 | 6012 | lib/lithe_verify/vdeck.tcl | timing_sense '$sense' cannot be checked by edge |
 | 6013 | lib/lithe_verify/vdeck.tcl | [dict get $info path]: cell $cellname arc $rp->$pin: the output's function $func does not depend on $rp[expr {$when ne "" ? " when $when" : ""}] |
 | 6014 | lib/lithe_verify/vdeck_delay.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag input $in_edge at [dict get $info temp] C: measure $m failed |
@@ -222,13 +224,15 @@ Messages in `$name` form show what the message fills in.
 | 6403 | lib/lithe_verify/latchstim.tcl | verify [dict get $info name]: cell $cellname: the latch's enable or data_in '$p' is not an input pin (inputs [dict get $cell inputs]); the criterion needs an active-high enable pin |
 | 6404 | lib/lithe_verify/latchstim.tcl | verify [dict get $info name]: cell $cellname: inputs [join $others {, }] besides the latch's enable and data; the criterion gives them no level |
 | 6405 | lib/lithe_verify/latchstim.tcl | verify [dict get $info name]: cell $cellname: no output whose function is the latch's state [join $st {, }] |
-| 6406 | lib/lithe_verify/latchstim.tcl | verify [dict get $info name]: cell $cellname: no delay table with loads; the load on $out is the smallest index_2 of the cell's delay tables |
+| 6406 | lib/lithe_verify/latchstim.tcl | $where: no delay table with loads; the lightest load on $out is the smallest index_2 of the cell's delay tables |
 | 6407 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname pin [dict get $con pin]: min_pulse_width $q (a low pulse) has no criterion in doc/latch-criterion.md |
 | 6408 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure ${name}_$m failed |
 | 6409 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] at [dict get $info temp] C: the relaxed run ([dict get $p stim note]) leaves the output at [format %.3f $qe] V, not within [expr {$level * 100}]% of VDD of [format %.2f [dict get $p target]] V: the deck cannot judge the criterion |
 | 6410 | lib/lithe_verify/plant.tcl | plant: no [dict get $con timing_type] group on pin [dict get $con pin] of $cellname |
 | 6411 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: the output or the latch's loop node $node at [format %.3f $got] V, not [format %.2f $v] V, when the first edge starts |
 | 6412 | lib/lithe_verify/probes.tcl | verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure $m of its starting level failed |
+| 6413 | lib/lithe_verify/latchstim.tcl | $where: output $out has no max_capacitance; the constraints must hold up to it, the heaviest load checked |
+| 6414 | lib/lithe_verify/latchstim.tcl | [dict get $info path]: cell $cellname [dict get $con timing_type] [arc_name $con] $q: $a '$text' does not give a load for each of the table's [llength $tab]x[llength [lindex $tab 0]] entries (rows by index_1, separated by ';'); the check at value - margin runs at the ruling load |
 | 6501 | lib/lithe_verify/registry.tcl | verify: check $name registers no $k |
 | 6502 | lib/lithe_verify/registry.tcl | verify: check $name registers '$k', which is not a step ([join $steps {, }]) or an attribute (order, title) |
 | 6503 | lib/lithe_verify/rounds.tcl | verify: checks [dict get $seen $id] and $name both have a deck $id |

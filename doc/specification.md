@@ -119,17 +119,25 @@ is signed off.
 Both the characteriser and the verifier build setup, hold and minimum pulse
 width from this criterion (doc/latch-criterion.md): a run passes when the
 output is within the band of its level when settled and, where an output edge
-is timed, its delay is at most the pushout times the relaxed run's; hold passes
-when the output never leaves the band around the held level.  Where a run
-starts with the latch holding a value while the data is at another, the state
-is the settled one: the data held long before the edge (the DC operating point
-of the closed latch).
+is timed, its delay is at most the pushout times the relaxed run's (a pulse
+width's both to the output's delay trip point and to its slew trip point at
+the new rail); hold passes when the output never leaves the band around the
+held level.  Where a run starts with the latch holding a value while the data
+is at another, the state is the settled one: the data held long before the
+edge (the DC operating point of the closed latch).  Liberty's constraint
+tables have no load index, so every written value holds at every load the
+output may drive: the largest over the smallest, a middle and the largest
+index_2 of the output's delay tables and its max_capacitance, the load that
+rules each entry named in the library (lithe_ruling_load_rise/_fall); the
+verifier runs value + margin at the lightest and the heaviest load and the
+ruling one, value - margin at the ruling one.
 
 | id | value |
 |---|---|
 | pushout | 1.10 (10% above the relaxed delay, the kit's violation_delay_degrade_pct) |
 | band | 0.10 of VDD |
 | settle | 1 ns after the last ramp |
+| settle_load | 20 ps more per fF of load on the output (2e4 s/F): a heavy load's output still moves after the latch has resolved |
 | iterations | 12 halvings' resolution, by count: every search halves until its bracket is no wider than its full bracket over 2^12 (the entries between those at even positions start near their neighbours' results), the passing end written |
 
 ## Limits by count
