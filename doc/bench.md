@@ -86,6 +86,61 @@ Measured and not kept:
   swing in the verifier's entry decks (within 0.067 of the tolerance, 0.40 of the
   core-seconds: 1/1600 costs 10% more for ten times the margin).
 
+## The constraints at every load on Q, before and after
+
+The latch's setup, hold and pulse-width values hold at every load on Q since lib/ tree
+`1aab716285d7167033495dc1fa516634c3448671` (doc/latch-criterion.md, "The load on the
+output, measured"). `tclsh bench/characterize.tcl -job tests/cases/ci_sample.tcl`, both
+runs at the same time on one machine, each with 3 ngspice processes on 3 of its 8 cores
+(`LITHE_JOBS=3 taskset -c 0-2` and `3-5`; in the last part of both the rc job's long
+form ran on the other two cores, and once "before" had ended, the main job's on its
+three), 2026-12-18, cold cache. Before: lib/ tree
+`4ae1bf7de1f66085d0efdaf3c18379b7e5f6c1ba` (commit "Long-form reports and
+doc/kit-agreement.md at the current lib/ tree", every deck that of `86b874f3` above).
+Both reach the same verdict: every figure within its bound but the kit agreement of
+isobufsrc_8, left out of the signed-off libraries.
+
+| core-s | before | after | after / before |
+|---|---|---|---|
+| characterize: latch_constraint | 1068.3 | 1863.9 | 1.74 |
+| characterize: comb_delay | 504.6 | 518.8 | 1.03 |
+| characterize: min_pulse_width | 123.6 | 193.7 | 1.57 |
+| characterize: latch_delay | 109.6 | 110.9 | 1.01 |
+| characterize: pin_cap | 69.9 | 78.5 | 1.12 |
+| verify: constraints (ngspice, planted faults' round) | 426.2 + 202.0 | 625.4 + 208.3 | 1.33 |
+| verify: entries (ngspice, planted faults' round) | 508.3 + 11.0 | 553.8 + 12.2 | 1.09 |
+| verify: unseen (ngspice, planted faults' round) | 246.8 + 7.9 | 234.3 + 7.2 | 0.95 |
+| verify: caps (ngspice, planted faults' round) | 143.7 + 8.6 | 129.8 + 8.0 | 0.91 |
+| verify: kit (ngspice) | 105.5 | 92.7 | 0.88 |
+| verify: time outside ngspice, every check | 69.7 | 70.5 | 1.01 |
+| **all** | **3606.4** | **4708.6** | **1.31** |
+| wall time on 3 cores | 1322.2 s | 1740.1 s | 1.32 |
+
+The rows whose decks did not change (comb_delay, latch_delay, pin_cap, the verifier's
+entries, unseen, caps and kit) move by -12% to +12% between the two runs: the machine's
+own variation, which bounds what the table can tell. This machine is slower than the
+one of the section above: the same "before" decks took 3606 core-s here against 2143.5
+there (1.68 times), so core-seconds compare within one run, never across machines. By
+the two ratios, each measured within its own run, the CI sample's core-seconds are
+0.60 x 1.31 = 0.78 of those at lib/ tree `00ab0361` (a row of tests/unmet.tsv).
+
+What the loads cost and what holds it down:
+- Every setup, hold and pulse-width probe runs at each load still in its entry's
+  search, in the same deck and round (no extra rounds). A load leaves the search once it
+  passes at a value that fails at another: the hold tables' heavier loads leave within
+  a few halvings (the lightest rules them), the setup fall tables keep the heaviest to
+  the end (it rules them). The latch's constraint searches take 1.74 times the
+  core-seconds, the pulse widths 1.57.
+- The heaviest load's probes are the longest: Q settles 3.24 ns later. Their largest
+  step grows with the load (14.7 ps at 0.162 pF against 5 ps): 2.2 to 2.3 times fewer
+  core-seconds on those probes, every value within one final bracket (1.04 ps at 130 C,
+  1.54 ps at 150 C) of 5 ps steps (doc/latch-criterion.md, "Resolution and time step").
+- The verifier runs value + margin at two or three loads and value - margin at one, its
+  relaxed runs one per load (setup's per data transition and load, no longer per
+  point); its steps grow with the load too (13.1 ps at 0.162 pF): the same verdicts as at
+  5 ps on every run at -40, 130 and 150 C, 0.74 of the core-seconds. Its constraint
+  probes take 1.33 times those before.
+
 ## The delay tables and the constraints at 25 C, and the peer method
 
 `LITHE_JOBS=6 taskset -c 0-5 tclsh bench/characterize.tcl`, lib/ tree

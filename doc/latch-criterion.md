@@ -17,7 +17,7 @@ Common to every deck:
   index_2 of the cell's delay tables and Q's max_capacitance (which LITHE writes
   as the largest index_2): 0.5 fF, 9.0 fF and 0.162 pF on the kit's grid. The
   library names the load that rules each entry (below, "The load on the
-  output").
+  output, measured").
 - "Settled": 1 ns after the last ramp of the run ends (the latch resolves within
   0.3 ns of its closing edge but at the bisection's threshold itself), and 20 ps
   more per fF of load on Q (3.24 ns more at 0.162 pF): with a heavy load Q is
@@ -68,8 +68,8 @@ is OpenRAM's and the kit's `violation_delay_degrade_pct : 10`:
 - setup_falling: D moves from !V to V with its 50% crossing `s` before
   SLEEP_B's falling 50% crossing. A run passes when Q is within 10% of VDD of
   V when settled, and the D -> Q delay (D 50% to Q's first 50% crossing toward
-  V) is at most 1.10 times the relaxed delay (the same run with D settled
-  before SLEEP_B starts to fall). The table holds the smallest passing `s`.
+  V) is at most 1.10 times the relaxed delay (the same run at the same load
+  with D settled before SLEEP_B starts to fall). The table holds the smallest passing `s`.
 - hold_falling: the latch holds !V (D at !V while transparent); D moves to V
   with its 50% crossing `h` after SLEEP_B's falling 50% crossing. A run passes
   when Q never moves more than 10% of VDD away from !V, from the start of the
@@ -203,32 +203,33 @@ timing in STA and fails in silicon. Each value is now the largest over the loads
 rule, and the library names the load that rules each entry.
 
 How each table moves with the load on Q: `tclsh bench/latch_loads.tcl -temps "-40 25
-130"` (the kit's 3x3 constraint grid, each load of the rule alone with set_grid
--constraint_loads, then the rule), the change of each load's values from the lightest
-load's over the nine entries (three for the pulse width), in ps:
+130"` at lib/ tree `1aab716285d7167033495dc1fa516634c3448671` (the kit's 3x3 constraint
+grid, each load of the rule alone with set_grid -constraint_loads, then the rule), the
+change of each load's values from the lightest load's over the nine entries (three for
+the pulse width), in ps:
 
 | T | table | 9.0 fF - 0.5 fF: median (range) | 0.162 pF - 0.5 fF: median (range) | entries ruled by 0.5 fF / 9.0 fF / 0.162 pF |
 |---|---|---|---|---|
-| -40 C | setup_falling rise_constraint | +15.1 (+8.4 to +16.8) | -1.5 (-11.2 to -0.7) | 0 / 9 / 0 |
-| -40 C | setup_falling fall_constraint | +43.6 (+29.8 to +63.1) | +104.4 (+5.6 to +170.7) | 0 / 1 / 8 |
-| -40 C | hold_falling rise_constraint | -16.4 (-30.7 to -9.1) | -17.7 (-32.6 to -9.8) | 9 / 0 / 0 |
-| -40 C | hold_falling fall_constraint | -34.6 (-44.7 to -28.8) | -49.5 (-64.3 to -42.2) | 9 / 0 / 0 |
-| -40 C | min_pulse_width rise_constraint | +11.3 (-1.1 to +71.4) | +36.6 (-6.6 to +91.6) | 1 / 0 / 2 |
-| 25 C | setup_falling rise_constraint | +13.8 (+11.2 to +20.2) | -3.1 (-11.2 to -0.8) | 0 / 9 / 0 |
-| 25 C | setup_falling fall_constraint | +41.6 (+28.0 to +58.4) | +97.8 (-1.9 to +163.0) | 0 / 1 / 8 |
-| 25 C | hold_falling rise_constraint | -17.6 (-32.6 to -10.2) | -19.5 (-37.3 to -11.2) | 9 / 0 / 0 |
-| 25 C | hold_falling fall_constraint | -30.8 (-42.9 to -23.8) | -49.8 (-69.0 to -39.8) | 9 / 0 / 0 |
-| 25 C | min_pulse_width rise_constraint | +19.8 (+1.1 to +68.9) | +48.3 (+8.8 to +75.3) | 0 / 0 / 3 |
-| 130 C | setup_falling rise_constraint | +14.0 (+4.5 to +18.1) | -3.4 (-8.4 to -1.3) | 0 / 9 / 0 |
-| 130 C | setup_falling fall_constraint | +33.5 (+19.6 to +46.1) | +68.0 (-8.4 to +123.0) | 0 / 2 / 7 |
-| 130 C | hold_falling rise_constraint | -16.5 (-28.9 to -9.3) | -21.6 (-39.1 to -12.1) | 9 / 0 / 0 |
-| 130 C | hold_falling fall_constraint | -24.6 (-39.1 to -18.6) | -52.1 (-74.5 to -41.9) | 9 / 0 / 0 |
-| 130 C | min_pulse_width rise_constraint | +26.9 (+5.5 to +60.1) | +43.8 (+18.7 to +46.9) | 0 / 1 / 2 |
+| -40 C | setup_falling rise_constraint | +15.1 (+8.4 to +16.8) | -1.5 (-11.2 to -0.1) | 0 / 9 / 0 |
+| -40 C | setup_falling fall_constraint | +43.6 (+29.8 to +63.1) | +105.3 (+4.7 to +170.7) | 0 / 1 / 8 |
+| -40 C | hold_falling rise_constraint | -16.4 (-30.7 to -9.1) | -17.9 (-33.5 to -9.6) | 9 / 0 / 0 |
+| -40 C | hold_falling fall_constraint | -34.8 (-44.7 to -28.4) | -49.8 (-64.3 to -42.1) | 9 / 0 / 0 |
+| -40 C | min_pulse_width rise_constraint | +11.3 (-1.1 to +71.4) | +36.2 (-6.6 to +91.1) | 1 / 0 / 2 |
+| 25 C | setup_falling rise_constraint | +13.8 (+11.2 to +20.2) | -2.8 (-11.2 to -0.3) | 0 / 9 / 0 |
+| 25 C | setup_falling fall_constraint | +41.7 (+28.0 to +58.4) | +97.8 (-0.9 to +163.0) | 0 / 1 / 8 |
+| 25 C | hold_falling rise_constraint | -17.6 (-32.6 to -10.2) | -20.1 (-37.3 to -11.2) | 9 / 0 / 0 |
+| 25 C | hold_falling fall_constraint | -30.8 (-43.8 to -23.3) | -50.1 (-69.0 to -40.5) | 9 / 0 / 0 |
+| 25 C | min_pulse_width rise_constraint | +19.8 (+1.1 to +68.9) | +47.6 (+8.8 to +75.8) | 0 / 0 / 3 |
+| 130 C | setup_falling rise_constraint | +14.0 (+4.5 to +18.1) | -2.6 (-8.4 to -1.0) | 0 / 9 / 0 |
+| 130 C | setup_falling fall_constraint | +33.2 (+19.6 to +46.1) | +68.0 (-8.4 to +123.0) | 0 / 2 / 7 |
+| 130 C | hold_falling rise_constraint | -16.6 (-28.9 to -9.3) | -22.0 (-40.1 to -12.1) | 9 / 0 / 0 |
+| 130 C | hold_falling fall_constraint | -24.6 (-39.1 to -17.7) | -52.1 (-75.5 to -41.9) | 9 / 0 / 0 |
+| 130 C | min_pulse_width rise_constraint | +26.9 (+5.5 to +60.1) | +43.3 (+18.7 to +46.7) | 0 / 1 / 2 |
 
 Which load rules each table:
 - setup_falling rise_constraint (D rising): the middle load, every entry at every
-  temperature, 4 to 20 ps above the lightest; the heaviest lies 1 to 11 ps below the
-  lightest. Q's delay at 9 fF is still short, so the 10% pushout leaves it little
+  temperature, 4 to 20 ps above the lightest; the heaviest lies 0.1 to 11 ps below
+  the lightest. Q's delay at 9 fF is still short, so the 10% pushout leaves it little
   slack, while the closing latch slows its storage node as much as at 0.5 fF.
 - setup_falling fall_constraint (D falling): the heaviest load, 7 or 8 of 9 entries, up
   to 171 ps above the lightest (the largest with the slowest enable); the middle at the
@@ -241,8 +242,8 @@ Which load rules each table:
   lightest), the middle or the lightest at one.
 
 The written value is the largest single-load value within the bisection's resolution
-(the library with the rule against the largest of the three single-load runs: -0.5 to
-+0.4 ps over every entry). The middle load is a sample of the range, not its maximum:
+(the library with the rule against the largest of the three single-load runs: -0.8 to
++0.6 ps over every entry). The middle load is a sample of the range, not its maximum:
 setup rise moves non-monotonically with the load (up from 0.5 fF to 9 fF, down again
 at 0.162 pF), so another load between them may rule it by more; the verifier runs
 every entry at the lightest and the heaviest load and at the ruling one.
@@ -250,8 +251,8 @@ every entry at the lightest and the heaviest load and at the ruling one.
 Settling with the load: at 0.162 pF Q's rise transition is 1.5 ns at 25 C, so 1 ns
 after the last edge Q is still moving even when the latch has resolved. The settled
 level is read 20 ps per fF of load later (3.24 ns at 0.162 pF). At 150 C with the
-heaviest load alone on the 3x3 grid, 30 ps per fF gives every entry exactly as 20 ps
-per fF does; 10 ps per fF moves the setup rise_constraint entry at (0.01, 0.01) by
+heaviest load alone on the 3x3 grid (the probes at 5 ps steps), 30 ps per fF gives
+every entry exactly as 20 ps per fF does; 10 ps per fF moves the setup rise_constraint entry at (0.01, 0.01) by
 +20.5 ps (Q not yet within 10% of VDD when read), the others not.
 
 ## The constraint grid (measured at 25 C, extracted netlist)
