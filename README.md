@@ -57,8 +57,10 @@ tests/cases/ci_sample_before.dict.gz). The main job and the CI sample give each 
 its own grid: the kit's indices with a point inserted only where the cell's tables
 bend (doc/grid-refinement.md). The specification's budget for all of CI is 35
 minutes on 2 cores (`taskset -c 0,1`), the CI sample's core-seconds half of what they
-were before its latch started settled (doc/bench.md: 0.60, a row of
-tests/unmet.tsv). Beside it CI runs
+were before its latch started settled; both are rows of tests/unmet.tsv: 0.78 of the
+core-seconds since the latch's constraints hold at every load on Q (doc/bench.md),
+and 49 minutes on the machine of 2026-12-18, where the commit before took 37. Beside
+it CI runs
 small cases of its own, each signed off by verify: the kit's netlist as shipped
 (plain.tcl), negative delays at the 1.5 ns row (negative_delay.tcl), the rc netlist
 (rc.tcl), the drive per micron of one pull-up finger in eight cells (drive.tcl, with
