@@ -126,9 +126,7 @@ proc lithe_verify::conreport::ruling_rows {libs} {
                         if {[dict get $e q] ne $q} continue
                         set l [dict get $e ruling]
                         dict incr count $l
-                        set i [lindex [split [string range [dict get $e tag] 1 end] _] 0]
-                        if {[string first _ [dict get $e tag]] < 0} { set i 0 }
-                        dict append rows $i [dict get $letter $l]
+                        dict append rows [dict get $e i] [dict get $letter $l]
                     }
                     if {![dict size $rows]} continue
                     set cs [lmap l [lsort -real [dict keys $count]] { format "%s %d" [dict get $letter $l] [dict get $count $l] }]

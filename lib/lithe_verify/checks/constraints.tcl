@@ -20,11 +20,9 @@ package require lithe_verify::gates
 package require lithe_verify::latchstim
 package require lithe_verify::probes
 package require lithe_verify::plant
-package require lithe_verify::fmt
 package require lithe_verify::conreport
 
 namespace eval lithe_verify::check::constraints {
-    namespace import ::lithe_verify::fmt::*
     namespace import ::lithe_verify::latchstim::*
 }
 
@@ -140,7 +138,7 @@ proc lithe_verify::check::constraints::points {V p info D} {
 
 # Every checked entry and unseen point of a library's constraint arcs
 # against the criterion at value -/+ margin.  -> dict cellname -> ci -> R;
-# R: timing_type arc kind entries {{q tag s1 s2 value ruling margin lo hi
+# R: timing_type arc kind entries {{q tag i s1 s2 value ruling margin lo hi
 # pass_lo share_lo pass_hi share_hi ok detail} ...} fails n unseen
 # {entries {...} fails n} (the unseen points, tags m<i>_<j>, a figure of
 # their own); detail a list of {role V load ok share delay relaxed final},
@@ -202,7 +200,7 @@ proc lithe_verify::check::constraints::check_points {info cellname plan values w
     set rows {}
     set nf 0
     foreach e [dict get $plan $which] {
-        set row [dict create q [dict get $e q] tag [dict get $e tag] s1 [dict get $e s1] s2 [dict get $e s2] \
+        set row [dict create q [dict get $e q] tag [dict get $e tag] i [dict get $e i] s1 [dict get $e s1] s2 [dict get $e s2] \
             value [dict get $e value] ruling [dict get $e ruling] margin [dict get $e margin] lo [dict get $e lo] hi [dict get $e hi]]
         set detail {}
         foreach role {lo hi} {
