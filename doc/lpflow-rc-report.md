@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `1aab716285d7167033495dc1fa516634c3448671` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `0741c1698e794c8ea52368045dc9147fc8616fed65523812b91298c3dda3558f`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
+Made from: lib/ tree `eb871a374b113e63eefa5697a0dab580e3e5da97` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `0741c1698e794c8ea52368045dc9147fc8616fed65523812b91298c3dda3558f`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
 
 Libraries in `out/lpflow_rc`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -415,4 +415,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 8768 deck(s): 1183 ngspice run(s) (2009 core-s), 7585 from the cache. A rerun of the same script makes none.
+This verify asked for 8768 deck(s): 0 ngspice run(s) (0 core-s), 8768 from the cache. A rerun of the same script makes none.
