@@ -80,6 +80,15 @@ criterion latch {pushout 1.10 band 0.10 settle 1e-9 settle_load 2e4
          band {lithe_verify::gates::level lithe::latchprobe::band}
          settle {lithe_verify::gates::settle {lithe::latchprobe::settle scale 1e9}}
          settle_load {lithe_verify::gates::settle_load lithe::latchprobe::settle_load}}}
+# the loads every value holds at: each search starts at every step-th
+# index_2 of the output's delay grid from the smallest and the largest
+# (its max_capacitance), then refine times puts a load between each ruling
+# load and its neighbours into the search (a load of the delay grid, else
+# their geometric midpoint), run at both ends of the bracket: one that
+# fails at the passing end climbs from there by climb final brackets,
+# doubled each round; one that ties joins the ruling loads
+criterion loads {step 2 refine 4 climb 8
+    use {step lithe::latchprobe::load_step refine lithe::latchprobe::load_refine climb lithe::latchprobe::climb_first}}
 # bisection by count: the passing end after this many halvings is written
 criterion bisection {iterations 12 use {iterations lithe::bisect::iterations}}
 

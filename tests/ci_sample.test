@@ -461,41 +461,48 @@ test ci-sample-10.1.1 {setup, hold and min_pulse_width at every midpoint of thei
 } -result {15 {{hold_falling 1 0} {min_pulse_width 1 0} {setup_falling 1 0}}}
 
 # Every value must hold at every load Q may drive: the runs at value +
-# margin at the lightest load and the heaviest (Q's max_capacitance) and
-# the ruling one, at value - margin at the ruling one (at a midpoint the
-# loads ruling the entries around it); the ruling loads the libraries name
-# are the rule's: the smallest, the middle and the largest index_2 of the
-# latch's delay tables, the largest its max_capacitance.
-test ci-sample-10.1.2 {every constraint entry and midpoint at every temperature ran value + margin at the lightest and the heaviest load and its ruling ones, value - margin at its ruling ones; every ruling load is one of the rule's three; each library's header states the rule} -body {
-    set i2 [dict get [lindex [dict get [lithe_verify::libinfo::read [file join $outdir lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]] cells $latch arcs] 0] index_2]
-    set rule [lmap v [list [lindex $i2 0] [lindex $i2 [expr {([llength $i2] - 1) / 2}]] [lindex $i2 end]] { format %g $v }]
+# margin at every load of the latch's delay tables, at an entry also at the
+# geometric midpoint of every two adjacent ones, and at the ruling ones, at
+# value - margin at the ruling one (at a midpoint the loads ruling the
+# entries around it); the ruling loads the libraries name lie within Q's
+# range, between the delay grid's loads where the value peaks there.
+test ci-sample-10.1.2 {every constraint entry and midpoint at every temperature ran value + margin at every load of the delay grid (an entry also between them) and at its ruling ones, value - margin at its ruling ones; every ruling load within Q's range, some between the grid's loads; each library's header states the rule} -body {
+    set i2 [lmap v [dict get [lindex [dict get [lithe_verify::libinfo::read [file join $outdir lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]] cells $latch arcs] 0] index_2] { expr {double($v)} }]
+    set grid [lmap v $i2 { format %g $v }]
+    set mids [lmap a [lrange $i2 0 end-1] b [lrange $i2 1 end] { format %g [format %.4g [expr {sqrt($a * $b)}]] }]
     set bad {}
     set n 0
+    set between 0
     foreach r [dict get $R libs] {
         dict for {ci m} [dict get $r constraints $latch] {
-            foreach e [concat [dict get $m entries] [dict get [dict get $m unseen] entries]] {
-                incr n
-                set lo {}
-                set hi {}
-                foreach d [dict get $e detail] {
-                    set l [format %g [lindex $d 2]]
-                    if {[lindex $d 0] eq "lo"} { lappend lo $l } else { lappend hi $l }
-                }
-                set ruling [lmap l [dict get $e ruling] { format %g $l }]
-                set want_hi [lsort -unique [concat [lindex $rule 0] [lindex $rule end] $ruling]]
-                if {[lsort -unique $lo] ne [lsort -unique $ruling] || [lsort -unique $hi] ne $want_hi
-                    || [llength [lsearch -all -inline -not -regexp $ruling "^([join $rule |])\$"]]} {
-                    lappend bad "[dict get $r temp] [dict get $m timing_type] [dict get $e q] [dict get $e tag]"
+            foreach which {entries unseen} rows [list [dict get $m entries] [dict get [dict get $m unseen] entries]] {
+                foreach e $rows {
+                    incr n
+                    set lo {}
+                    set hi {}
+                    foreach d [dict get $e detail] {
+                        set l [format %g [lindex $d 2]]
+                        if {[lindex $d 0] eq "lo"} { lappend lo $l } else { lappend hi $l }
+                    }
+                    set ruling [lmap l [dict get $e ruling] { format %g $l }]
+                    set want_hi [lsort -real -unique [concat $grid [expr {$which eq "entries" ? $mids : {}}] $ruling]]
+                    if {[lsort -unique $lo] ne [lsort -unique $ruling] || [lsort -real -unique $hi] ne $want_hi} {
+                        lappend bad "[dict get $r temp] [dict get $m timing_type] [dict get $e q] [dict get $e tag]"
+                    }
+                    foreach l $ruling {
+                        if {$l < [lindex $i2 0] || $l > [lindex $i2 end]} { lappend bad "outside: [dict get $r temp] [dict get $e tag] $l" }
+                        if {$l ni $grid} { incr between }
+                    }
                 }
             }
         }
     }
     set header 1
     foreach f [dict keys $first] {
-        if {[string match *.lib $f] && ![regexp {every entry holds at every load the output may drive: the largest value over the smallest, a middle and the largest load of its delay tables and its max_capacitance} [dict get $first $f]]} { set header 0 }
+        if {[string match *.lib $f] && ![regexp {every entry holds at every load the output may drive, up to its max_capacitance: the largest value over every 2nd index_2 of its delay tables from the smallest and the largest \(the max_capacitance\), the loads refined 4 times around the one that rules it} [dict get $first $f]]} { set header 0 }
     }
-    list [expr {$n == 5 * (4 * (49 + 36) + 7 + 6)}] [lrange $bad 0 5] $header
-} -result {1 {} 1}
+    list [expr {$n == 5 * (4 * (49 + 36) + 7 + 6)}] [lrange $bad 0 5] [expr {$between > 0}] $header
+} -result {1 {} 1 1}
 
 # A rising data edge may neither be taken before the closing edge nor leave
 # the old value after it: the window setup + hold of the same edge is

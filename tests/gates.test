@@ -324,6 +324,31 @@ test gates-constraint-rulings {the ruling loads as the library states them, row 
     }
     set out
 } -result {{{0.0005 0.162 0.0005} {0.0005 0.0005 0.0005} {0.0005 0.0005 0.0005}} 1 1 1 1 1 1 1 1 1 1}
+# The loads the verifier runs each point at, on the committed 150 C sample
+# library's latch (its delay grid the kit's seven loads) with ruling loads
+# stated: the lightest everywhere but one entry ruled between two grid
+# loads (0.05481, where the value peaks).
+test gates-constraint-loads {an entry runs value + margin at every index_2 of the delay tables, at the geometric midpoint of every two adjacent ones (four digits) and at its ruling load, value - margin at the ruling one; an unseen point value + margin at every index_2 and at the loads ruling the entries around it} -body {
+    set lib [file join $::root tests cases lithe_sky130_fd_sc_hd__tt_150C_1v80.lib]
+    set info [lithe_verify::libinfo::read $lib]
+    set cell sky130_fd_sc_hd__lpflow_inputisolatch_1
+    set L [lithe_verify::latchstim::latch $info $cell Q]
+    set con [lindex [dict get $info cells $cell constraints] 0]
+    dict for {q rows} [dict get $con tables] {
+        set r [lmap row $rows { lmap v $row { expr {0.0005} } }]
+        lset r 0 0 0.05481
+        dict set con ruling $q [join [lmap row $r { join $row " " }] " ; "]
+    }
+    set plan [lithe_verify::probes::plan $info $cell $con $L]
+    set loads {apply {{plan names} { lsort -real -unique [lmap n $names { format %g [dict get $plan probes $n load] }] }}}
+    set out [list [dict get $L grid] [dict get $L between]]
+    foreach which {entries unseen} {
+        foreach pt [lrange [dict get $plan $which] 0 1] {
+            lappend out [dict get $pt tag] [{*}$loads $plan [dict get $pt runs hi]] [{*}$loads $plan [dict get $pt runs lo]]
+        }
+    }
+    set out
+} -result {{0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} {0.0008095 0.002122 0.00556 0.01457 0.03819 0.1001} g0_0 {0.0005 0.0008095 0.00131045 0.002122 0.00343455 0.00556 0.00900162 0.01457 0.0235923 0.03819 0.05481 0.0618331 0.1001 0.162058} 0.05481 g0_1 {0.0005 0.0008095 0.00131045 0.002122 0.00343455 0.00556 0.00900162 0.01457 0.0235923 0.03819 0.0618331 0.1001 0.162058} 0.0005 m0_0 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.05481 0.0618331 0.162058} {0.0005 0.05481} m0_1 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} 0.0005}
 test gates-constraint-unseen-figure {the unseen points are a figure of their own: one failing point fails it, the entries' figure stays} -body {
     set m [dict create timing_type setup_falling arc SLEEP_B->D kind setup entries {e} fails 0 in_tables 1 unseen [dict create entries {u} fails 1 in_tables 1]]
     lithe_verify::check::constraints::figures [dict create libs [list [dict create name lib constraints [dict create cell [dict create 0 $m]]]]]

@@ -1,13 +1,19 @@
-# The latch's constraints hold at every load on Q (doc/latch-criterion.md,
-# "The load on the output"): Liberty's constraint tables have no load
-# index, so the verifier runs value + margin at the lightest load and the
-# heaviest (Q's max_capacitance) and value - margin at the load the library
-# says rules each entry.  A copy of the library whose setup tables hold the
-# lightest load's values (tests/cases/latch_load_light.tcl: how LITHE found
-# them before) fails at the heaviest load, optimistic, on the entries whose
-# threshold there lies beyond the margin, and names them; the library
-# written by the rule (tests/cases/latch_load.tcl) passes at both loads.
-# Both at 130 C, where the hot latch's setup moves most with the load.
+# The latch's constraints hold at every load on Q up to its max_capacitance
+# (doc/latch-criterion.md, "The load on the output"): Liberty's constraint
+# tables have no load index, so the verifier runs value + margin at every
+# index_2 of the delay tables, at the geometric midpoint of every two
+# adjacent ones and at the load the library says rules the entry, and
+# value - margin at that ruling load.  The setup tables at 130 C, where the
+# hot latch's setup moves most with the load, on a 2x2 grid:
+#  - tests/cases/latch_load.tcl: the rule (every other index_2 and the
+#    largest, refined around the ruling load), which passes;
+#  - tests/cases/latch_load_three.tcl: the largest over 0.5 fF, 9.0 fF and
+#    0.162 pF alone, the rule before the refinement, whose setup group in a
+#    copy of the rule's library fails where the value peaks between those
+#    loads (D falling, the fastest enable transition among them), at middle
+#    loads alone, optimistic, and names entry and load;
+#  - one entry of the rule's library given the three loads' value: that
+#    entry alone fails, at middle loads alone.
 # The entries are judged here; the 2x2 grid is too coarse for its
 # midpoints (the bilinear centre of a table that curves like the square
 # root of its slews lies above the criterion's edge), which the CI sample
@@ -15,36 +21,41 @@
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require lithe_verify::verify
 package require lithe_verify::plant
+package require lithe_verify::gates
 
 set dir [test_dir latch_load]
 set cases [file join $::root tests cases]
 set latch sky130_fd_sc_hd__lpflow_inputisolatch_1
 set libname lithe_sky130_fd_sc_hd__tt_130C_1v80.lib
-# the loads as the verifier's report writes them
+# the loads as the verifier's report writes them: the delay grid's ends
 set heavy 0.162058
 set light 0.0005
-foreach job {latch_load latch_load_light} {
+foreach job {latch_load latch_load_three} {
     lassign [run_lithe $dir [file join $cases $job.tcl]] rc($job) jobout($job)
 }
 set rule_lib [file join $dir out latch_load $libname]
-set light_lib [file join $dir out latch_load_light $libname]
-set have [expr {[file exists $rule_lib] && [file exists $light_lib]}]
+set three_lib [file join $dir out latch_load_three $libname]
+set have [expr {[file exists $rule_lib] && [file exists $three_lib]}]
+set con [dict create pin D related_pin SLEEP_B timing_type setup_falling]
 
-# The copy: the rule's library with the setup_falling group of the
-# lightest-load library (its tables and its ruling loads, all the
-# lightest), in a folder of its own with the same manifest.
-proc light_copy {} {
-    global dir rule_lib light_lib latch libname
-    set con [dict create pin D related_pin SLEEP_B timing_type setup_falling]
+# A copy of the rule's library with text for its setup_falling group, in a
+# folder of its own with the same manifest.
+proc copy_with {name group} {
+    global dir rule_lib latch libname con
     set rt [read_text $rule_lib]
-    set lt [read_text $light_lib]
-    set group [string range $lt {*}[lithe_verify::plant::group_range $lt $latch $con]]
     set text [string replace $rt {*}[lithe_verify::plant::group_range $rt $latch $con] $group]
-    set out [file join $dir out light_copy]
+    set out [file join $dir out $name]
     file mkdir $out
     write_script $out $libname $text
     file copy -force [file join $dir out latch_load manifest.dict] $out
     return $out
+}
+
+# The setup_falling group of a library's text.
+proc setup_group {path} {
+    global latch con
+    set t [read_text $path]
+    string range $t {*}[lithe_verify::plant::group_range $t $latch $con]
 }
 
 # The constraints check alone on the libraries of an out folder: the
@@ -58,10 +69,14 @@ proc check_constraints {outdir} {
     return [list $r [lithe_verify::conreport::markdown [dict create libs [list $lib]] [list $lib]]]
 }
 
-# The setup_falling arc's entries of a record.
+# The setup_falling arc's entries of a record, by {q tag}.
 proc setup_points {r} {
     dict for {ci m} [dict get $r constraints $::latch] {
-        if {[dict get $m timing_type] eq "setup_falling"} { return [dict get $m entries] }
+        if {[dict get $m timing_type] eq "setup_falling"} {
+            set out {}
+            foreach e [dict get $m entries] { dict set out [list [dict get $e q] [dict get $e tag]] $e }
+            return $out
+        }
     }
     return {}
 }
@@ -71,7 +86,7 @@ proc entry_keys {r} {
     lmap k [dict get $r keys] { expr {[string match g* [lindex $k end]] ? $k : [continue]} }
 }
 
-# The loads (as numbers) at which a point's runs of role gave verdict ok.
+# The loads (as %g) at which a point's runs of role gave verdict ok.
 proc loads_of {e role ok} {
     set out {}
     foreach d [dict get $e detail] {
@@ -81,78 +96,113 @@ proc loads_of {e role ok} {
     return [lsort -real $out]
 }
 
-if {$have} {
-    lassign [check_constraints [file join $dir out latch_load]] rule_r rule_md
-    lassign [check_constraints [light_copy]] copy_r copy_md
+# Whether a load (%g) lies strictly between the lightest and the heaviest.
+proc middle {l} { expr {$l > $::light * 1.0001 && $l < $::heavy * 0.9999} }
+
+# Whether the report names a failing entry with its loads as optimistic.
+proc named {md e} {
+    set s1 [format %g [dict get $e s1]]
+    set s2 [format %g [dict get $e s2]]
+    regexp "setup_falling [dict get $e q] at \\($s1, $s2\\)\[^\\n\]*optimistic: fails at \[^\\n\]* at load [join [loads_of $e hi 0] {, }] \\(share" $md
 }
 
-test latch-load-0 {both jobs wrote their library; the rule's setup tables name ruling loads among the three, with the heaviest among them, the lightest-load job's the lightest alone} -body {
-    if {!$have} { return "no library: [string range $jobout(latch_load) end-400 end] [string range $jobout(latch_load_light) end-400 end]" }
+if {$have} {
+    lassign [check_constraints [file join $dir out latch_load]] rule_r rule_md
+    lassign [check_constraints [copy_with three_copy [setup_group $three_lib]]] three_r three_md
+    set rule_pts [setup_points $rule_r]
+    set three_pts [setup_points $three_r]
+    # the verifier's loads: the delay grid and the midpoints between
+    set L [lithe_verify::latchstim::latch [lithe_verify::libinfo::read $rule_lib] $latch Q]
+    set checked [lsort -real [lmap l [concat [dict get $L grid] [dict get $L between]] { format %g $l }]]
+    # What the three loads miss, per entry: the rule's value less theirs,
+    # against the margin the verifier applies to theirs (ns).
+    set gap {}
+    dict for {k e} $three_pts {
+        dict set gap $k [list [expr {[dict get $rule_pts $k value] - [dict get $e value]}] [dict get $e margin]]
+    }
+}
+
+test latch-load-0 {both jobs wrote their library; the rule's setup fall_constraint entries at the fastest enable transition are ruled by a load between 9.0 fF and 0.162 pF, every ruling load within Q's range; the three loads' job names its three alone} -body {
+    if {!$have} { return "no library: [string range $jobout(latch_load) end-400 end] [string range $jobout(latch_load_three) end-400 end]" }
     set out {}
-    foreach lib [list $rule_lib $light_lib] {
-        set info [lithe_verify::libinfo::read $lib]
-        foreach con [dict get $info cells $latch constraints] {
-            set loads {}
-            dict for {q rows} [lithe_verify::latchstim::rulings $info $latch $con] {
-                foreach row $rows { foreach v $row { lappend loads [format %g $v] } }
-            }
-            lappend out [lsort -unique $loads]
-        }
+    set fast {}
+    dict for {k e} $rule_pts {
+        set l [lindex [dict get $e ruling] 0]
+        if {$l < $light || $l > $heavy} { lappend out "outside: $k $l" }
+        if {[lindex $k 0] eq "fall_constraint" && [dict get $e i] == 0} { lappend fast [expr {$l > 0.00900162 && $l < $heavy}] }
     }
-    list [expr {[lindex $out 0] ne "" && [lsearch -exact [lindex $out 0] [format %g $heavy]] >= 0
-        && [llength [lindex $out 0]] >= 2 && [llength [lsearch -all -inline -not -regexp [lindex $out 0] {^(0.0005|0.00900162|0.162058)$}]] == 0}] [lindex $out 1]
-} -result {1 0.0005}
+    set three {}
+    dict for {k e} $three_pts { lappend three [format %g [lindex [dict get $e ruling] 0]] }
+    list $out $fast [lsort -unique [lmap l $three { expr {$l in {0.0005 0.00900162 0.162058}} }]]
+} -result {{} {1 1} 1}
 
-test latch-load-1 {the library written by the rule passes at both loads: every setup entry fails at value - margin at its ruling load and passes at value + margin at the lightest, the heaviest and the ruling load} -body {
+test latch-load-1 {the rule's library passes: every setup entry fails at value - margin at its ruling load and passes at value + margin at every load of the delay grid, every midpoint between them and the ruling load} -body {
     if {!$have} { return "no library" }
-    set pts [setup_points $rule_r]
     set bad {}
-    foreach e $pts {
+    dict for {k e} $rule_pts {
         set hi_ok [loads_of $e hi 1]
-        if {![dict get $e ok] || $light ni $hi_ok || $heavy ni $hi_ok || [llength [loads_of $e hi 0]]} {
-            lappend bad [dict get $e q] [dict get $e tag]
-        }
+        set want [lsort -real -unique [concat $checked [format %g [lindex [dict get $e ruling] 0]]]]
+        if {![dict get $e ok] || $hi_ok ne $want || [llength [loads_of $e hi 0]]} { lappend bad $k $hi_ok }
     }
-    list [llength $pts] $bad [entry_keys $rule_r]
-} -result {8 {} {}}
+    list [dict size $rule_pts] [llength $checked] $bad [entry_keys $rule_r]
+} -result {8 13 {} {}}
 
-test latch-load-2 {the copy with the lightest load's setup values fails at the heaviest load alone, each failing entry optimistic (value + margin fails; key :plus), and the report names each with its load} -body {
+test latch-load-2 {the copy with the three loads' setup group fails on the fall_constraint entry at the fastest enable and data transitions, optimistic (value + margin fails; key :plus), at middle loads alone, and the report names the entry with those loads} -body {
     if {!$have} { return "no library" }
-    set pts [setup_points $copy_r]
-    set failing {}
-    set bad {}
-    foreach e $pts {
-        if {[dict get $e ok]} continue
-        lappend failing "[dict get $e q] [dict get $e tag]"
-        # optimistic alone, at the heaviest load alone
-        if {[dict get $e pass_lo] || [loads_of $e hi 0] ne [list $heavy]} { lappend bad [dict get $e tag] }
-        set s1 [format %g [dict get $e s1]]
-        set s2 [format %g [dict get $e s2]]
-        if {![regexp "setup_falling [dict get $e q] at \[^\\n\]*\\($s1, $s2\\)\[^\\n\]*optimistic: fails at \[^\\n\]* at load [format %g $heavy] " $copy_md]} {
-            lappend bad "not named: [dict get $e tag]"
-        }
-    }
-    set sides [lsort -unique [lmap k [entry_keys $copy_r] { lindex [split [lindex $k end] :] end }]]
-    list [expr {[llength $failing] >= 1}] $bad $sides
-} -result {1 {} plus}
+    set e [dict get $three_pts {fall_constraint g0_0}]
+    list [dict get $e ok] [dict get $e pass_lo] [expr {[llength [loads_of $e hi 0]] > 0}] \
+        [lsort -unique [lmap l [loads_of $e hi 0] { middle $l }]] [named $three_md $e] \
+        [expr {[list constraint $latch SLEEP_B->D setup_fall g0_0:plus] in [entry_keys $three_r]}]
+} -result {0 0 1 1 1 1}
 
-test latch-load-3 {the copy fails on every entry the heaviest load rules by more than 1.5 times the margin over the lightest load's value, and on no entry the lightest load rules} -body {
+# What the verifier can miss: between two of its loads the value can lie
+# above both by up to 3 ps (the scan's largest curvature,
+# doc/latch-criterion.md), the rule's passing end up to one final bracket
+# (1.5 ps) above the largest threshold, and the verifier's own decks step
+# differently (up to 1.5 ps): 6 ps in all.
+test latch-load-3 {the copy fails, optimistic, at middle loads alone, on every entry whose value lies more than its margin plus 6 ps below the rule's, and on none whose value lies within its margin less 1 ps of it} -body {
     if {!$have} { return "no library" }
-    set rule_by {}
-    foreach e [setup_points $rule_r] { dict set rule_by [list [dict get $e q] [dict get $e tag]] $e }
     set missed {}
     set wrong {}
     set n 0
-    foreach e [setup_points $copy_r] {
-        set re [dict get $rule_by [list [dict get $e q] [dict get $e tag]]]
-        set m [dict get $e margin]
-        if {[lindex [dict get $re ruling] 0] == $heavy && [dict get $re value] - [dict get $e value] > 1.5 * $m} {
+    dict for {k e} $three_pts {
+        lassign [dict get $gap $k] d m
+        if {$d > $m + 6e-3} {
             incr n
-            if {[dict get $e ok]} { lappend missed [dict get $e q] [dict get $e tag] }
+            if {[dict get $e ok] || [dict get $e pass_lo] || 0 in [lmap l [loads_of $e hi 0] { middle $l }]} { lappend missed $k }
         }
-        if {[lindex [dict get $re ruling] 0] == $light && ![dict get $e ok]} { lappend wrong [dict get $e q] [dict get $e tag] }
+        if {$d < $m - 1e-3 && ![dict get $e ok]} { lappend wrong $k }
     }
-    list [expr {$n >= 1}] $missed $wrong
+    list [expr {$n >= 2}] $missed $wrong
 } -result {1 {} {}}
+
+# One entry among the rest: of the entries not at the fastest enable
+# transition, ruled by a middle load, the one whose value the three loads
+# miss by the most beyond its margin (by more than 6 ps beyond it: what
+# the verifier may miss, above), given the three loads' value.
+test latch-load-4 {one entry of the rule's library given the three loads' value: that entry alone fails, optimistic, at middle loads alone, and the report names it with them} -body {
+    if {!$have} { return "no library" }
+    set pick ""
+    set best -Inf
+    dict for {k e} $rule_pts {
+        if {[dict get $e i] == 0 || ![middle [format %g [lindex [dict get $e ruling] 0]]]} continue
+        lassign [dict get $gap $k] d m
+        if {$d - $m > $best} { set best [expr {$d - $m}]; set pick $k }
+    }
+    if {$best <= 6e-3} { return "no entry the three loads miss by more than the margin plus 6 ps: $gap" }
+    lassign $pick q tag
+    lassign [split [string range $tag 1 end] _] i j
+    set v [dict get $three_pts $pick value]
+    set rt [read_text $rule_lib]
+    set text [lithe_verify::plant::edit_table $rt [lithe_verify::plant::group_range $rt $latch $con] $q [list rows [list lset rows $i $j $v]]]
+    set group [string range $text {*}[lithe_verify::plant::group_range $text $latch $con]]
+    lassign [check_constraints [copy_with one_copy $group]] one_r one_md
+    set pts [setup_points $one_r]
+    set failing [dict keys [dict filter $pts script {k e} { expr {![dict get $e ok]} }]]
+    set e [dict get $pts $pick]
+    list [expr {$failing eq [list $pick]}] [dict get $e pass_lo] \
+        [lsort -unique [lmap l [loads_of $e hi 0] { middle $l }]] [named $one_md $e] \
+        [expr {[entry_keys $one_r] eq [list [list constraint $latch SLEEP_B->D setup_[lindex [split $q _] 0] $tag:plus]]}]
+} -result {1 0 1 1 1}
 
 cleanupTests

@@ -321,4 +321,163 @@ test search-loads-3 {the loads are probes in the same rounds: as many rounds as 
         [expr {$probes3 < 3 * $probes1}] [expr {$probes3r < 3 * $probes1}] [expr {$probes3 > $probes1}]
 } -result {1 1 1 1 1}
 
+# The rule's loads: every load_step-th index_2 of the delay grid and the
+# largest, refined around the load that rules each entry.  Thresholds that
+# move smoothly with the load (a hump on the logarithm of the load, as the
+# latch's tables do: doc/latch-criterion.md, "Where each table peaks"),
+# whose peak lies below the lightest load (the lightest rules), between
+# two loads of the grid, just past a grid load, or above the heaviest, a
+# different one in every column and a different height in every row, the
+# corners all different.  The result must lie at or above the largest
+# threshold over the whole range (a scan of 4001 loads) less the
+# bisection's resolution, and within it above; the ruling load near the
+# peak.  The same searches with the loads in the other order.
+set grid7 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058}
+set rctx [dict create def [dict create grid [dict create index_2 $grid7]]]
+set coarse [lithe::latchprobe::loads $rctx]
+set nrefine [lithe::latchprobe::refinements $rctx]
+# peak load per column, height per row (ns), width on ln(load)
+set peaks {0.0002 0.0019 0.0058 0.0163 0.0450 0.0702 0.5}
+proc hump_threshold {pos load} {
+    lassign $pos i j
+    set p [lindex $::peaks $j]
+    set a [expr {0.040 + 0.012 * $i + 0.003 * $j}]
+    set base [expr {0.2 + 0.011 * $i - 0.017 * $j + 0.0004 * $i * $j}]
+    expr {$base + $a * exp(-pow(log($load / $p), 2) / (2 * 1.1 * 1.1))}
+}
+proc hump_max {pos} {
+    set m -Inf
+    set at 0
+    for {set k 0} {$k <= 4000} {incr k} {
+        set l [expr {0.0005 * pow(0.162058 / 0.0005, $k / 4000.0)}]
+        set t [hump_threshold $pos $l]
+        if {$t > $m} { set m $t; set at $l }
+    }
+    list $m $at
+}
+proc hump_search {loads} {
+    array unset ::probes
+    set saved [info body threshold]
+    proc threshold {pos load} { hump_threshold $pos $load }
+    set items {}
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} {
+            lappend items [lithe::latchprobe::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 [expr {$j % 3 == 0}] $loads $::nrefine $::grid7]
+        }
+    }
+    lassign [drive $items] n done
+    proc threshold {pos load} $saved
+    set out {}
+    foreach it $done {
+        dict set out [dict get $it pos] [list [lithe::bisect::result [dict get $it b]] [lithe::latchprobe::ruling $it] [llength [dict get $it loads]]]
+    }
+    list $n $out [tcl::mathop::+ {*}[lmap {p c} [array get ::probes] { set c }]]
+}
+lassign [hump_search $coarse] nh byh probesh
+lassign [hump_search [lreverse $coarse]] nhr byhr probeshr
+
+test search-refine-0 {the rule's loads: every other index_2 of the delay grid and the largest, refined four times (spec/bounds.tcl); none where set_grid names the loads} -body {
+    list $coarse $nrefine [lithe::latchprobe::loads [dict create def [dict create grid [dict create index_2 [lrange $grid7 0 5]]]]] \
+        [lithe::latchprobe::refinements [dict create def [dict create grid [dict create index_2 $grid7 constraint_loads {0.0005}]]]]
+} -result {{0.0005 0.00343455 0.0235923 0.162058} 4 {0.0005 0.00343455 0.0235923 0.0618331} 0}
+
+test search-refine-1 {every entry ends at or above the largest threshold over the whole load range less the resolution, and within the resolution above it, in either order of the loads; the peaks between grid loads among them} -body {
+    set res [expr {2.5 / 4096}]
+    set bad {}
+    set between 0
+    foreach by [list $byh $byhr] {
+        dict for {pos r} $by {
+            lassign [hump_max $pos] m at
+            set v [lindex $r 0]
+            if {$v < $m - $res || $v > $m + $res} { lappend bad $pos [format %.5f $m] [format %.5f $v] }
+            if {$at > 0.0005 && $at < 0.162058 && [lsearch -exact -real $::grid7 [lindex $r 1]] < 0} { incr between }
+        }
+    }
+    list [dict size $byh] $bad [expr {$between >= 20}]
+} -result {49 {} 1}
+
+test search-refine-2 {the ruling load lies within the spacing the refinements leave (on the logarithm: the coarse spacing over 2^4) of the peak where the peak is inside the range, at the lightest or the heaviest load where it is outside; in either order} -body {
+    set tol [expr {log(0.00343455 / 0.0005) / (1 << $nrefine) * 1.01}]
+    set bad {}
+    foreach by [list $byh $byhr] {
+        dict for {pos r} $by {
+            lassign [hump_max $pos] m at
+            set l [lindex $r 1]
+            if {abs(log($l / $at)) > $tol} { lappend bad $pos $l $at }
+        }
+    }
+    set bad
+} -result {}
+
+test search-refine-3 {the largest over the coarse loads alone (no refinement) misses the peaks between them by more than the resolution: the refinement is what finds them} -body {
+    set miss 0
+    dict for {pos r} $byh {
+        lassign [hump_max $pos] m at
+        set c -Inf
+        foreach l $coarse { set c [expr {max($c, [hump_threshold $pos $l])}] }
+        if {$m - $c > 10 * 2.5 / 4096} { incr miss }
+    }
+    expr {$miss >= 14}
+} -result 1
+
+test search-refine-4 {the coarse loads and their refinement take fewer probes than searching every load of the grid with the same refinement, to the same values within the resolution; the same rounds and probes in either order of the loads} -body {
+    lassign [hump_search $grid7] n7 by7 probes7
+    set diff 0.0
+    dict for {pos r} $byh { set diff [expr {max($diff, abs([lindex $r 0] - [lindex [dict get $by7 $pos] 0]))}] }
+    list [expr {$probesh < $probes7}] [expr {$diff <= 2.5 / 4096}] [expr {$nh == $nhr && $probesh == $probeshr}]
+} -result {1 1 1}
+
+# A load the refinement brings in whose threshold lies far above the other
+# loads': the search climbs, doubling its step, and bisects back to the
+# resolution; one whose threshold lies beyond the full bracket's passing
+# end is error 4320 naming the entry.
+test search-refine-5 {a refined load 300 final brackets above the coarse loads' largest threshold: the search climbs to it and ends within the resolution above it, that load ruling; beyond the passing end, error 4320} -body {
+    set saved [info body threshold]
+    set out {}
+    foreach far {0.3 2.0} {
+        proc threshold {pos load} [list expr "\$load == 0.00131045 ? $far : 0.1 - 0.01 * log(\$load / 0.0005)"]
+        set items [list [lithe::latchprobe::item [dict create ai 0] {0 rise} {0 0} -1.0 1.5 0 {0.0005 0.00343455} 1 $::grid7]]
+        if {[catch {drive $items} r]} {
+            lappend out [string match "Error 4320: entry 0 0, load 0.00131045: the relaxed end (1.5 ns) fails the criterion*" $r]
+        } else {
+            set it [lindex $r 1 0]
+            set v [lithe::bisect::result [dict get $it b]]
+            lappend out [expr {$v >= $far && $v - $far <= 2.5 / 4096}] [lithe::latchprobe::ruling $it]
+        }
+    }
+    proc threshold {pos load} $saved
+    set out
+} -result {1 0.00131045 1}
+
+# Two humps of nearly one height, as the pulse width's at 150 C (the
+# scan of doc/latch-criterion.md: its entry at the fastest transition, ps
+# against fF, made a threshold by straight lines on the logarithm of the
+# load): 305.7 ps near 30 fF, 304.3 ps near 55 fF and a dip of 4 ps
+# between.  The coarse loads lead the search to the lower hump first; a
+# load of the refinement that ties it within the resolution keeps the
+# other in the search, which ends on the higher one.
+set humps2 {0.5 214.2 0.809 214.7 1.31 219.6 2.12 228.5 3.43 240.8 5.56 256.0 9 272.3 14.6 289.5 18.5 296.9 20.9 300.3 23.6 302.8 26.6 304.8 28.3 305.3 30 305.7 31.9 305.7 33.9 305.3 38.2 303.8 43.1 301.8 48.6 303.3 54.8 304.3 61.8 303.8 69.7 302.3 78.7 299.3 100 288.5 127 271.8 162 251.1}
+proc humps2_threshold {pos load} {
+    set x [expr {log($load * 1000.0)}]
+    foreach {l0 v0} [lrange $::humps2 0 end-2] {l1 v1} [lrange $::humps2 2 end] {
+        if {$l1 eq ""} break
+        if {$x <= log($l1)} {
+            set f [expr {($x - log($l0)) / (log($l1) - log($l0))}]
+            return [expr {($v0 + $f * ($v1 - $v0)) / 1000.0}]
+        }
+    }
+    return [expr {[lindex $::humps2 end] / 1000.0}]
+}
+test search-refine-6 {two humps of nearly one height (the pulse width at 150 C): the search ends within the resolution of the higher, near 30 fF, though the coarse loads lead it to the other first} -body {
+    set saved [info body threshold]
+    proc threshold {pos load} { humps2_threshold $pos $load }
+    set items [list [lithe::latchprobe::item [dict create ai 0] {0 1} {0} 0.0 2.0 1 $coarse $nrefine $::grid7]]
+    lassign [drive $items] n done
+    proc threshold {pos load} $saved
+    set it [lindex $done 0]
+    set v [lithe::bisect::result [dict get $it b]]
+    set res [expr {2.0 / 4096}]
+    list [expr {$v >= 0.3057 - $res && $v <= 0.3057 + $res}] [expr {[lithe::latchprobe::ruling $it] > 0.025 && [lithe::latchprobe::ruling $it] < 0.036}]
+} -result {1 1}
+
 cleanupTests

@@ -73,7 +73,7 @@ test spec-doc-figures {every figure of the specification's table is spec/bounds.
     list [llength $ids] $bad
 } -result {15 {}}
 
-test spec-doc-criterion {the latch criterion and the bisection count of the page are spec/bounds.tcl's} -body {
+test spec-doc-criterion {the latch criterion, the loads' search and the bisection count of the page are spec/bounds.tcl's} -body {
     set t [doc_table "The latch's constraints"]
     set v {}
     foreach row $t { dict set v [lindex $row 0] [lindex [lindex $row 1] 0] }
@@ -81,8 +81,11 @@ test spec-doc-criterion {the latch criterion and the bisection count of the page
         [close_to [dict get $v band] [lithe::spec::get criterion latch band]] \
         [close_to [expr {[dict get $v settle] * 1e-9}] [lithe::spec::get criterion latch settle]] \
         [close_to [expr {[dict get $v settle_load] * 1e-12 / 1e-15}] [lithe::spec::get criterion latch settle_load]] \
-        [close_to [dict get $v iterations] [lithe::spec::get criterion bisection iterations]]
-} -result {1 1 1 1 1}
+        [close_to [dict get $v iterations] [lithe::spec::get criterion bisection iterations]] \
+        [close_to [dict get $v load_step] [lithe::spec::get criterion loads step]] \
+        [close_to [dict get $v load_refine] [lithe::spec::get criterion loads refine]] \
+        [close_to [dict get $v load_climb] [lithe::spec::get criterion loads climb]]
+} -result {1 1 1 1 1 1 1 1}
 
 test spec-doc-limits {the limits by count of the page are spec/bounds.tcl's} -body {
     lmap row [doc_table "Limits by count"] {

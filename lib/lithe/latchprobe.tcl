@@ -39,6 +39,13 @@ namespace eval lithe::latchprobe {
     # heavy loads' with 5 ps runs
     variable tmax 5e-12
     variable tmax_load 60.0
+    # the loads every search starts at (every load_step-th index_2 of the
+    # delay grid and the largest), the passes that halve the spacing
+    # around the ruling load, and the first climb above a passing end,
+    # in final brackets (spec/bounds.tcl; doc/latch-criterion.md)
+    variable load_step [lithe::spec::get criterion loads step]
+    variable load_refine [lithe::spec::get criterion loads refine]
+    variable climb_first [lithe::spec::get criterion loads climb]
 }
 
 # The criterion, for deck headers, the library's header comment and the
@@ -46,6 +53,8 @@ namespace eval lithe::latchprobe {
 proc lithe::latchprobe::criterion {} {
     variable settle
     variable settle_load
+    variable load_step
+    variable load_refine
     variable pushout
     variable band
     set pct [format %g [expr {($pushout - 1.0) * 100}]]
@@ -56,8 +65,14 @@ proc lithe::latchprobe::criterion {} {
         "min_pulse_width: the pulse carries the new data through the output's delay trip point and on to its slew trip point at the new rail, each reached at most $pct% later than in the relaxed run (a pulse whose output barely crosses its delay trip point is not one);" \
         "each the smallest passing value found by bisection (lithe::bisect, by count) to 1/2^[set lithe::bisect::iterations] of its full bracket, the entries at even positions from the full bracket and the others from around their neighbours', the passing end written;" \
         "the pulse-width runs start with the latch settled (data held long before the pulse: the DC operating point);" \
-        "every entry holds at every load the output may drive: the largest value over the smallest, a middle and the largest load of its delay tables and its max_capacitance (the largest), settled read [format %g [expr {$settle_load * 1e-15 / 1e-12}]] ps per fF of load later;" \
+        "every entry holds at every load the output may drive, up to its max_capacitance: the largest value over [every $load_step] index_2 of its delay tables from the smallest and the largest (the max_capacitance), the loads refined $load_refine times around the one that rules it (a load of the delay grid between it and each neighbour, else their geometric midpoint, run at both ends of the bracket: one that fails at the passing end climbs from there, one that ties joins the refinement), settled read [format %g [expr {$settle_load * 1e-15 / 1e-12}]] ps per fF of load later;" \
         "the load that rules each entry (the largest value's) in the timing group's lithe_ruling_load_rise/_fall, rows by index_1 as in values"] " "]
+}
+
+# "every", "every 2nd", "every 3rd", "every nth": every nth index_2.
+proc lithe::latchprobe::every {n} {
+    if {$n == 1} { return "every" }
+    return "every $n[expr {$n == 2 ? "nd" : $n == 3 ? "rd" : "th"}]"
 }
 
 # Ramps of the run in ns: the full swing of an edge with table index slew
@@ -146,8 +161,8 @@ proc lithe::latchprobe::rounds {ctx arcs state steps} {
         set arc [lindex $arcs [dict get $it ai]]
         set want [wanted $it]
         set pending {}
-        foreach {role x} $want {
-            foreach li [dict get $it alive] {
+        foreach {role x lis} $want {
+            foreach li $lis {
                 incr [namespace current]::planned
                 set tag p${k}_${role}_$li
                 dict lappend per [dict get $it ai] [{*}[dict get $steps probe] $ctx $arc $it $x \
@@ -176,19 +191,29 @@ proc lithe::latchprobe::rounds {ctx arcs state steps} {
     return [list $out $state]
 }
 
-# An item's probes of the next round by its step: {role value ...}.
+# An item's probes of the next round by its step: {role value loads ...},
+# loads the indices of the loads it runs at: those alive, or in a
+# refinement the loads new to the search (fresh).
 proc lithe::latchprobe::wanted {it} {
     set b [dict get $it b]
+    set alive [dict get $it alive]
     switch -- [dict get $it step] {
-        ends { return [list hi [dict get $b hi] lo [dict get $b lo]] }
+        ends { return [list hi [dict get $b hi] $alive lo [dict get $b lo] $alive] }
         start {
-            set out [list phi [dict get $it near hi] plo [dict get $it near lo]]
-            if {[dict get $it needs_ref]} { lappend out rel [dict get $b hi] }
+            set out [list phi [dict get $it near hi] $alive plo [dict get $it near lo] $alive]
+            if {[dict get $it needs_ref]} { lappend out rel [dict get $b hi] $alive }
             return $out
         }
-        hi { return [list hi [dict get $b hi]] }
-        lo { return [list lo [dict get $b lo]] }
-        mid { return [list mid [lithe::bisect::mid $b]] }
+        hi { return [list hi [dict get $b hi] $alive] }
+        lo { return [list lo [dict get $b lo] $alive] }
+        mid { return [list mid [lithe::bisect::mid $b] $alive] }
+        refine {
+            set f [dict get $it fresh]
+            set out {}
+            if {[dict get $it needs_ref]} { lappend out frel [lindex [dict get $b full] 1] $f }
+            return [concat $out [list flo [dict get $b lo] $f fhi [dict get $b hi] $f]]
+        }
+        climb { return [list up [climb_to $it] $alive] }
         default { return {} }
     }
 }
@@ -239,10 +264,123 @@ proc lithe::latchprobe::advance {ctx arc it state steps} {
             lassign [judge $ctx $arc $it $state $steps $tags mid [dict get $it ref]] pass it
             set b [lithe::bisect::narrow $b $pass]
         }
+        refine {
+            # the loads new to the search at both ends of the bracket: one
+            # that fails at the passing end lies above every load before
+            # it, and the search climbs from there with it alone; one that
+            # fails at the failing end and passes at the other ties with
+            # the loads still in the search, within the bracket's
+            # resolution, and joins them: the next pass refines around it
+            # too (where the value has two humps of nearly one height, so
+            # that the higher one is not lost)
+            if {[dict get $it needs_ref]} {
+                lassign [judge $ctx $arc $it $state $steps $tags frel {}] rel_pass - ref
+                lithe::bisect::bracket [dict replace $b hi [lindex [dict get $b full] 1]] $rel_pass 0 \
+                    "$what, loads [lmap li [dict get $it fresh] { lindex [dict get $it loads] $li }]"
+                dict set it ref [dict merge [dict get $it ref] $ref]
+            }
+            set lo_v [verdicts $ctx $arc $it $state $steps $tags flo]
+            set hi_v [verdicts $ctx $arc $it $state $steps $tags fhi]
+            set above {}
+            set tied {}
+            foreach li [dict get $it fresh] {
+                # (one that passes at the failing end and fails at the
+                # passing end, one final bracket above, is the criterion's
+                # own noise at that scale: it climbs as one above)
+                if {![dict get $hi_v $li]} {
+                    lappend above $li
+                } elseif {![dict get $lo_v $li]} {
+                    lappend tied $li
+                }
+            }
+            dict incr it refine -1
+            dict set it fresh {}
+            if {[llength $above]} {
+                dict set it alive $above
+                set b [dict replace $b lo [dict get $b hi]]
+                dict set it climb 0
+                dict set it step climb
+            } else {
+                dict set it alive [lsort -integer [concat [dict get $it alive] $tied]]
+            }
+        }
+        climb {
+            # above the passing end of the loads before: up by a step that
+            # doubles each round until every load alive passes
+            set x [climb_to $it]
+            lassign [judge $ctx $arc $it $state $steps $tags up [dict get $it ref]] pass it
+            if {$pass} {
+                set b [dict replace $b hi $x]
+                dict set it step mid
+            } elseif {$x >= [lindex [dict get $b full] 1]} {
+                # the full bracket's passing end fails at a load the
+                # refinement brought in
+                lithe::bisect::bracket [dict replace $b hi $x] 0 0 "$what, load [lindex [dict get $it loads] [lindex [dict get $it alive] 0]]"
+            } else {
+                set b [dict replace $b lo $x]
+                dict incr it climb
+            }
+        }
     }
-    if {[dict get $it step] eq "mid" && [lithe::bisect::done $b]} { dict set it step done }
     dict set it b $b
+    if {[dict get $it step] in {mid refine} && [lithe::bisect::done $b]} {
+        set it [next_loads $it]
+    }
     return $it
+}
+
+# Where a converged search goes on: refine where passes are left, else
+# done.  A refinement puts a load between every load alive and each of its
+# neighbours among the loads searched (every load ever in the search,
+# alive or not) into the search (fresh): a load of the delay grid between
+# the two where there is one (the one nearest their geometric midpoint),
+# else that midpoint.  Where every load alive has its neighbours next to it
+# already, the search is done.
+proc lithe::latchprobe::next_loads {it} {
+    if {[dict get $it refine] <= 0} { return [dict replace $it step done] }
+    set loads [dict get $it loads]
+    set order [lsort -real -indices $loads]
+    set fresh {}
+    foreach li [dict get $it alive] {
+        set k [lsearch -exact -integer $order $li]
+        foreach n [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$n < 0 || $n >= [llength $order]} continue
+            set m [midload [lindex $loads $li] [lindex $loads [lindex $order $n]] [dict get $it grid]]
+            if {$m eq "" || [lsearch -exact -real $loads $m] >= 0} continue
+            lappend loads $m
+            lappend fresh [expr {[llength $loads] - 1}]
+        }
+    }
+    if {![llength $fresh]} { return [dict replace $it step done refine 0] }
+    return [dict replace $it loads $loads fresh $fresh step refine]
+}
+
+# The load a refinement puts between loads a and b (library units): the
+# load of grid strictly between them nearest their geometric midpoint (on
+# the logarithm), else that midpoint to four significant digits; "" where
+# it rounds onto a or b.
+proc lithe::latchprobe::midload {a b grid} {
+    set lo [expr {min($a, $b)}]
+    set hi [expr {max($a, $b)}]
+    set mid [expr {sqrt($lo * $hi)}]
+    set best ""
+    foreach g $grid {
+        if {$g > $lo * (1 + 1e-9) && $g < $hi * (1 - 1e-9)
+            && ($best eq "" || abs(log($g / $mid)) < abs(log($best / $mid)))} { set best $g }
+    }
+    if {$best ne ""} { return $best }
+    set m [expr {double([format %.4g $mid])}]
+    return [expr {$m > $lo && $m < $hi ? $m : ""}]
+}
+
+# The value a climb probes: its failing end plus climb_first final
+# brackets, doubled each climb round, at most the full bracket's passing
+# end.
+proc lithe::latchprobe::climb_to {it} {
+    variable climb_first
+    set b [dict get $it b]
+    set x [expr {[dict get $b lo] + $climb_first * [dict get $b res] * pow(2, [dict get $it climb])}]
+    return [expr {min($x, [lindex [dict get $b full] 1])}]
 }
 
 # A role's probes, one per load alive, by the criterion: refs load index
@@ -263,6 +401,18 @@ proc lithe::latchprobe::judge {ctx arc it state steps tags role refs} {
         dict set it alive [lmap li [dict get $it alive] { expr {$li in $passing ? [continue] : $li} }]
     }
     return [list $pass $it $delays]
+}
+
+# A role's probes one by one: load index -> 1 where it passes the
+# criterion (against the relaxed run at its load).
+proc lithe::latchprobe::verdicts {ctx arc it state steps tags role} {
+    set out {}
+    set refs [dict get $it ref]
+    dict for {li tag} [dict get $tags $role] {
+        set ref [expr {[dict exists $refs $li] ? [dict get $refs $li] : ""}]
+        dict set out $li [lindex [{*}[dict get $steps outcome] $ctx $arc $it $tag $state $ref] 0]
+    }
+    return $out
 }
 
 # The searches that wait for their neighbours start once every entry at
@@ -291,13 +441,14 @@ proc lithe::latchprobe::start_predicted {items} {
 # An item's search for an entry at pos (its indices in the table) at
 # loads (lithe::latchprobe::loads): searched from the full bracket {lo hi}
 # where every index is even, else waiting for its neighbours.
-proc lithe::latchprobe::item {fields table pos lo hi needs_ref loads} {
+proc lithe::latchprobe::item {fields table pos lo hi needs_ref loads {refine 0} {grid {}}} {
     set even 1
     foreach i $pos { if {$i % 2} { set even 0 } }
     set alive {}
     for {set i 0} {$i < [llength $loads]} {incr i} { lappend alive $i }
     return [dict merge $fields [dict create table $table pos $pos b [lithe::bisect::new $lo $hi] \
-        needs_ref $needs_ref ref {} loads $loads alive $alive pending {} step [expr {$even ? "ends" : "wait"}]]]
+        needs_ref $needs_ref ref {} loads $loads alive $alive pending {} \
+        refine $refine grid $grid fresh {} climb 0 step [expr {$even ? "ends" : "wait"}]]]
 }
 
 # The load (library units) that rules a finished search: the lightest of
@@ -402,20 +553,29 @@ proc lithe::latchprobe::deck {ctx arc kind round part probes} {
     return [dict create id $id text $text]
 }
 
-# The loads (library units) on the output every constraint holds at:
-# set_grid's -constraint_loads, else the smallest, the middle and the
-# largest index_2 of the cell's delay grid and the output's max_capacitance,
-# which the library writes as the largest (lithe::delaytab::output_limits),
-# each once.
+# The loads (library units) on the output every constraint's search
+# starts at: set_grid's -constraint_loads, else every load_step-th index_2
+# of the cell's delay grid from the smallest, and the largest, the
+# output's max_capacitance (lithe::delaytab::output_limits writes it as
+# the largest), each once.
 proc lithe::latchprobe::loads {ctx} {
+    variable load_step
     set g [dict get $ctx def grid]
     if {[dict exists $g constraint_loads]} { return [dict get $g constraint_loads] }
     set i2 [dict get $g index_2]
     set out {}
-    foreach v [list [lindex $i2 0] [lindex $i2 [expr {([llength $i2] - 1) / 2}]] [lindex $i2 end]] {
-        if {$v ni $out} { lappend out $v }
-    }
+    for {set k 0} {$k < [llength $i2]} {incr k $load_step} { lappend out [lindex $i2 $k] }
+    if {[lindex $i2 end] ni $out} { lappend out [lindex $i2 end] }
     return $out
+}
+
+# How many times a search refines the loads around the one that rules it
+# (lithe::latchprobe::next_loads): none where set_grid's
+# -constraint_loads names them.
+proc lithe::latchprobe::refinements {ctx} {
+    variable load_refine
+    if {[dict exists $ctx def grid constraint_loads]} { return 0 }
+    return $load_refine
 }
 
 # When a probe with load (library units) on the output reads its settled

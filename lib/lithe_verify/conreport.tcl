@@ -23,11 +23,11 @@ proc lithe_verify::conreport::markdown {R libs} {
     foreach r $libs { if {[dict exists $r constraints] && [dict size [dict get $r constraints]]} { set any 1 } }
     if {!$any} { return "" }
     set settle_load $lithe_verify::gates::settle_load
-    set o "The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes): setup and min_pulse_width pass when Q is within [expr {$level * 100}]% of VDD of its new level [format %g [expr {$settle * 1e9}]] ns after the last ramp (plus [format %g [expr {$settle_load * 1e-15 / 1e-12}]] ps per fF of load) and its delay is at most [format %.2f $pushout] times the verifier's relaxed run's at the same load, a pulse width's both to Q's delay trip point and to its slew trip point at the new rail; hold passes when Q never moves more than [expr {$level * 100}]% of VDD from the level it holds. Liberty's constraint tables have no load index: every value must hold at every load Q may drive. For every entry of every table in every library the run at the value minus max([expr {$margin_bound * 100}]%, [format %g [expr {$margin_floor * 1e12}]] ps) must fail at the load the library says rules the entry (its lithe_ruling_load_rise/_fall), and the runs at the value plus that margin must pass at the lightest load (the smallest index_2 of the cell's delay tables), the heaviest (Q's max_capacitance) and the ruling one. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.\n\n"
+    set o "The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes): setup and min_pulse_width pass when Q is within [expr {$level * 100}]% of VDD of its new level [format %g [expr {$settle * 1e9}]] ns after the last ramp (plus [format %g [expr {$settle_load * 1e-15 / 1e-12}]] ps per fF of load) and its delay is at most [format %.2f $pushout] times the verifier's relaxed run's at the same load, a pulse width's both to Q's delay trip point and to its slew trip point at the new rail; hold passes when Q never moves more than [expr {$level * 100}]% of VDD from the level it holds. Liberty's constraint tables have no load index: every value must hold at every load Q may drive. For every entry of every table in every library the run at the value minus max([expr {$margin_bound * 100}]%, [format %g [expr {$margin_floor * 1e12}]] ps) must fail at the load the library says rules the entry (its lithe_ruling_load_rise/_fall), and the runs at the value plus that margin must pass at every load of the cell's delay tables (every index_2 up to Q's max_capacitance, and it), at the geometric midpoint of every two adjacent ones and at the ruling one, where the value peaks. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.\n\n"
     set misses {}
     append o [arc_rows $libs entries "entries checked / in the tables" misses]
     append o "\n[ruling_rows $libs]"
-    append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.\n\n"
+    append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value + margin at every load of the delay tables and at the loads that rule the entries around it. It measures whether the grid is fine enough for the criterion between its entries.\n\n"
     append o [arc_rows $libs unseen "midpoints checked / in the tables" misses]
     if {[llength $misses]} {
         append o "\nPoints that miss (pessimistic: the run at - margin passes; optimistic: the run at + margin fails):\n\n"
@@ -92,29 +92,27 @@ proc lithe_verify::conreport::run_loads {e role ok} {
 # The load that rules each entry, as the library states it and the runs at
 # value - margin confirm: per library and constraint table how many
 # entries each load rules, and the entries by row (index_1) with a letter
-# per load.
+# per entry: a, b, ... the loads of the delay grid (a the lightest), A, B,
+# ... a load between that one and the next (where the value peaks between
+# them).
 proc lithe_verify::conreport::ruling_rows {libs} {
-    set loads {}
+    set letters {a b c d e f g h i j k l m n o p q r s t u v w x y z}
+    set grid {}
+    set any 0
     foreach r $libs {
         if {![dict exists $r constraints]} continue
         dict for {cell per} [dict get $r constraints] {
             dict for {ci m} $per {
-                foreach e [dict get $m entries] { lappend loads [dict get $e ruling] }
+                if {[llength [dict get $m entries]]} { set any 1 }
+                if {[dict exists $m grid]} { set grid [lsort -real -unique [concat $grid [dict get $m grid]]] }
             }
         }
     }
-    set loads [lsort -real -unique $loads]
-    if {![llength $loads]} { return "" }
-    set letter {}
+    if {!$any} { return "" }
     set names {}
     set k 0
-    foreach l $loads {
-        set c [lindex {a b c d e f g h i j k l m n o p q r s t u v w x y z} $k]
-        dict set letter $l $c
-        lappend names "$c [format %g $l]"
-        incr k
-    }
-    set o "The load that rules each entry (the library's lithe_ruling_load_rise/_fall: where value - margin runs), by table: the count of entries per load, and the entries row by row (index_1), one letter per entry: [join $names {, }] (library units).\n\n| temperature | cell | constraint | table | entries per ruling load | entries (rows by index_1) |\n|---|---|---|---|---|---|\n"
+    foreach l $grid { lappend names "[lindex $letters $k] [format %g $l]"; incr k }
+    set o "The load that rules each entry (the library's lithe_ruling_load_rise/_fall: where value - margin runs), by table: the count of entries per load, and the entries row by row (index_1), one letter per entry: the loads of the delay grid [join $names {, }] (library units); an upper-case letter a load between that one and the next, where the value peaks between them (the range of those loads in brackets).\n\n| temperature | cell | constraint | table | entries per ruling load | entries (rows by index_1) |\n|---|---|---|---|---|---|\n"
     foreach r $libs {
         if {![dict exists $r constraints]} continue
         dict for {cell per} [dict get $r constraints] {
@@ -122,20 +120,46 @@ proc lithe_verify::conreport::ruling_rows {libs} {
                 foreach q {rise_constraint fall_constraint} {
                     set rows {}
                     set count {}
+                    set span {}
                     foreach e [dict get $m entries] {
                         if {[dict get $e q] ne $q} continue
                         set l [dict get $e ruling]
-                        dict incr count $l
-                        dict append rows [dict get $e i] [dict get $letter $l]
+                        set c [load_letter $grid $l]
+                        dict incr count $c
+                        dict lappend span $c $l
+                        dict append rows [dict get $e i] $c
                     }
                     if {![dict size $rows]} continue
-                    set cs [lmap l [lsort -real [dict keys $count]] { format "%s %d" [dict get $letter $l] [dict get $count $l] }]
+                    set cs {}
+                    # by load: a, A, b, B, ...
+                    foreach c [lsort -command {apply {{x y} { expr {[string tolower $x] ne [string tolower $y] ? [string compare [string tolower $x] [string tolower $y]] : ([string is lower $x] ? -1 : 1)} }}} [dict keys $count]] {
+                        set t "$c [dict get $count $c]"
+                        if {[string is upper $c]} {
+                            set ls [lsort -real [dict get $span $c]]
+                            append t " ([format %g [lindex $ls 0]][expr {[llength [lsort -unique $ls]] > 1 ? "-[format %g [lindex $ls end]]" : ""}])"
+                        }
+                        lappend cs $t
+                    }
                     append o "| [format %g [dict get $r temp]] C | $cell | [dict get $m timing_type] | $q | [join $cs {, }] | [join [dict values $rows] { }] |\n"
                 }
             }
         }
     }
     return $o
+}
+
+# The letter of a load among the grid's (lithe_verify::conreport::ruling_rows):
+# lower case on a load of the grid, upper case between it and the next; ?
+# outside the grid.
+proc lithe_verify::conreport::load_letter {grid l} {
+    set letters {a b c d e f g h i j k l m n o p q r s t u v w x y z}
+    set k 0
+    foreach g $grid {
+        if {abs($l - $g) <= 1e-6 * $g} { return [lindex $letters $k] }
+        if {$k + 1 < [llength $grid] && $l > $g && $l < [lindex $grid $k+1]} { return [string toupper [lindex $letters $k]] }
+        incr k
+    }
+    return "?"
 }
 
 proc lithe_verify::conreport::point_text {e} {

@@ -43,10 +43,12 @@ proc lithe_verify::latchstim::quantity {kind q} {
 }
 
 # The latch as the cell's description gives it: enable and data pins, the
-# output and its level for each stored value V, the lightest and the
-# heaviest load on it: the smallest index_2 of the cell's delay tables and
-# the output's max_capacitance.  dict enable data out qlevel {0 l0 1 l1}
-# light heavy (library units).
+# output and its level for each stored value V, the loads on it every
+# constraint is checked at: every index_2 of the cell's delay tables up to
+# the output's max_capacitance, and it, and the geometric midpoint of every
+# two adjacent ones.  dict enable data out qlevel {0 l0 1 l1} light heavy
+# grid between (library units: the smallest, the largest, the grid, the
+# midpoints).
 proc lithe_verify::latchstim::latch {info cellname {out ""}} {
     set cell [dict get $info cells $cellname]
     set l [dict get $cell latch]
@@ -85,7 +87,7 @@ proc lithe_verify::latchstim::latch {info cellname {out ""}} {
     }
     set loads {}
     foreach arc [dict get $cell arcs] {
-        if {[llength [dict get $arc index_2]]} { lappend loads [tcl::mathfunc::min {*}[dict get $arc index_2]] }
+        foreach l [dict get $arc index_2] { lappend loads [expr {double($l)}] }
     }
     if {![llength $loads]} {
         lithe_error 6406 "$where: no delay table with loads; the lightest load on $out is the smallest index_2 of the cell's delay tables"
@@ -93,8 +95,13 @@ proc lithe_verify::latchstim::latch {info cellname {out ""}} {
     if {![dict exists $cell max_capacitance $out]} {
         lithe_error 6413 "$where: output $out has no max_capacitance; the constraints must hold up to it, the heaviest load checked"
     }
-    return [dict create enable $en data $d out $out qlevel $qlevel light [expr {double([tcl::mathfunc::min {*}$loads])}] \
-        heavy [expr {double([dict get $cell max_capacitance $out])}]]
+    set heavy [expr {double([dict get $cell max_capacitance $out])}]
+    # every index_2 up to the max_capacitance, and it
+    set grid [lsort -real -unique [concat [lmap l $loads { expr {$l <= $heavy ? $l : [continue]} }] [list $heavy]]]
+    # and between every two of them: their geometric midpoint, to four
+    # significant digits
+    set between [lmap a [lrange $grid 0 end-1] b [lrange $grid 1 end] { expr {double([format %.4g [expr {sqrt($a * $b)}]])} }]
+    return [dict create enable $en data $d out $out qlevel $qlevel light [lindex $grid 0] heavy $heavy grid $grid between $between]
 }
 
 # The entries checked: every entry of each table.  A list of {q i j

@@ -34,8 +34,10 @@ proc lithe_verify::probes::fill {name fields} {
 
 # The probes of one constraint arc: per point checked its runs at value -
 # margin (lo) at the load that rules it (at an unseen point those of the
-# entries around it) and at value + margin (hi) at the lightest and the
-# heaviest load and the ruling ones, for V by the table (setup, hold) or both V
+# entries around it) and at value + margin (hi) at every index_2 of the
+# cell's delay tables up to the output's max_capacitance, at an entry also
+# at the geometric midpoint of every two adjacent ones, and at the ruling
+# ones, for V by the table (setup, hold) or both V
 # (min_pulse_width), plus the relaxed runs at each load; the table's
 # entries (probes p<k>) and its unseen points (u<k>) apart, each set with
 # its own relaxed runs, so that each set's decks stand alone.  -> dict
@@ -55,7 +57,10 @@ proc lithe_verify::probes::plan {info cellname con L} {
     set sets {}
     foreach {which prefix points} [list entries p $pts unseen u [unseen_points $info $cellname $con]] {
         set n0 [dict size $probes]
-        dict set sets $which [plan_points $info $cellname $con $L $kind $prefix $points probes]
+        # the entries also between the loads of the grid
+        set loads [dict get $L grid]
+        if {$which eq "entries"} { set loads [lsort -real -unique [concat $loads [dict get $L between]]] }
+        dict set sets $which [plan_points $info $cellname $con $L $kind $prefix $points $loads probes]
         dict set names $which [lrange [dict keys $probes] $n0 end]
     }
     return [dict create kind $kind arc [arc_name $con] timing_type [dict get $con timing_type] \
@@ -63,9 +68,9 @@ proc lithe_verify::probes::plan {info cellname con L} {
 }
 
 # The probes of a list of points {q tag s1 s2 value i j ruling}, named
-# prefix<k> and added to the caller's probes; -> the points as plan gives
-# them.
-proc lithe_verify::probes::plan_points {info cellname con L kind prefix points probesvar} {
+# prefix<k> and added to the caller's probes, value + margin at the loads
+# at (library units) and the ruling ones; -> the points as plan gives them.
+proc lithe_verify::probes::plan_points {info cellname con L kind prefix points at probesvar} {
     set margin_bound $lithe_verify::gates::margin_bound
     set margin_floor $lithe_verify::gates::margin_floor
     upvar 1 $probesvar probes
@@ -75,9 +80,9 @@ proc lithe_verify::probes::plan_points {info cellname con L kind prefix points p
     set k 0
     foreach pt $points {
         lassign $pt q tag s1 s2 value i j ruling
-        # + margin at the lightest and the heaviest load, and at the
-        # ruling one where that is neither
-        set ends [lsort -real -unique [concat [list [dict get $L light] [dict get $L heavy]] $ruling]]
+        # + margin at the loads given and at the ruling ones, where the
+        # value peaks
+        set ends [lsort -real -unique [concat $at $ruling]]
         if {$kind eq "mpw"} {
             if {$q ne "rise_constraint"} {
                 lithe_error 6407 "verify [dict get $info name]: cell $cellname pin [dict get $con pin]: min_pulse_width $q (a low pulse) has no criterion in doc/latch-criterion.md"

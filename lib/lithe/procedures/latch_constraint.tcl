@@ -29,6 +29,7 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
     if {![dict exists $state items]} {
         lassign [lithe::latchprobe::grid $ctx $types] tname tgroup i1s i2s
         set loads [lithe::latchprobe::loads $ctx]
+        set refine [lithe::latchprobe::refinements $ctx]
         set items {}
         set ai 0
         foreach arc $arcs {
@@ -42,7 +43,7 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
                         # setup compares the data's delay with the relaxed run's
                         lappend items [lithe::latchprobe::item [dict create ai $ai kind $kind edge $edge \
                             i1 $i1 i2 $i2 sc $sc sd $sd] [list $ai $edge] [list $i1 $i2] $lo $hi \
-                            [expr {$kind eq "setup"}] $loads]
+                            [expr {$kind eq "setup"}] $loads $refine [dict get $ctx def grid index_2]]
                         incr i2
                     }
                     incr i1

@@ -40,6 +40,7 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
     if {![dict exists $state items]} {
         lassign [lithe::latchprobe::grid $ctx min_pulse_width] tname tgroup i1s
         set loads [lithe::latchprobe::loads $ctx]
+        set refine [lithe::latchprobe::refinements $ctx]
         set items {}
         set ai 0
         foreach arc $arcs {
@@ -49,7 +50,7 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
                 foreach sc $i1s {
                     set r [lithe::latchprobe::ramp $ctx $open $sc]
                     lappend items [lithe::latchprobe::item [dict create ai $ai v $v i1 $i1 sc $sc] \
-                        [list $ai $v] [list $i1] 0.0 [expr {$r + 2.0}] 1 $loads]
+                        [list $ai $v] [list $i1] 0.0 [expr {$r + 2.0}] 1 $loads $refine [dict get $ctx def grid index_2]]
                     incr i1
                 }
             }

@@ -2,13 +2,16 @@
 # the written library alone: for each setup_falling, hold_falling and
 # min_pulse_width entry, a run at the tabled value minus max(5% of it,
 # 5 ps) must fail the criterion at the load the library says rules the
-# entry, and runs at the value plus that margin must pass at the lightest
-# load (the smallest index_2 of the cell's delay tables), the heaviest (the
-# output's max_capacitance) and the ruling one.  The same runs at points
+# entry, and runs at the value plus that margin must pass at every load of
+# the cell's delay tables (every index_2 up to the output's
+# max_capacitance, and it), at the geometric midpoint of every two adjacent
+# ones and at the ruling one, where the value peaks.  The same runs at points
 # the tables never saw (every midpoint between adjacent indices, the value
 # there the table's bilinear interpolation, which is what OpenSTA uses;
 # value - margin failing at one of the loads that rule the entries around
-# it): whether the grid is fine enough, a figure apart from the entries'.
+# it, value + margin passing at every load of the delay tables and at
+# those): whether the grid is fine enough, a figure apart from the
+# entries'.
 # Its planted faults: setup and hold swapped, setup's rise and fall
 # swapped, min_pulse_width halved, one setup entry moved by 1.5 times its
 # margin toward passing (optimistic), one away from it (pessimistic), and
@@ -138,7 +141,8 @@ proc lithe_verify::check::constraints::points {V p info D} {
 
 # Every checked entry and unseen point of a library's constraint arcs
 # against the criterion at value -/+ margin.  -> dict cellname -> ci -> R;
-# R: timing_type arc kind entries {{q tag i s1 s2 value ruling margin lo hi
+# R: timing_type arc kind grid (the loads of the delay grid every value is
+# checked at) entries {{q tag i s1 s2 value ruling margin lo hi
 # pass_lo share_lo pass_hi share_hi ok detail} ...} fails n unseen
 # {entries {...} fails n} (the unseen points, tags m<i>_<j>, a figure of
 # their own); detail a list of {role V load ok share delay relaxed final},
@@ -161,7 +165,8 @@ proc lithe_verify::check::constraints::check {info spice} {
             set c [dict get $spice constraints $cellname $ci]
             set plan [dict get $c plan]
             set values [dict get $c values]
-            set R [dict create timing_type [dict get $plan timing_type] arc [dict get $plan arc] kind [dict get $plan kind]]
+            set R [dict create timing_type [dict get $plan timing_type] arc [dict get $plan arc] kind [dict get $plan kind] \
+                grid [dict get $plan latch grid]]
             foreach which {entries unseen} {
                 lassign [check_points $info $cellname $plan $values $which] rows nf
                 if {$which eq "entries"} {

@@ -134,7 +134,7 @@ finger drives 38% apart where LITHE's runs give one, and the wiring's resistance
 | `set_work_dir DIR` | where run folders and the cache live (default `$LITHE_WORK`, else `~/.cache/lithe`) |
 | `define_cell CELL [-netlist extracted\|rc\|plain]` | extracted: Magic extraction of the kit's layout with parasitic C, Netgen LVS against the kit netlist must say "Circuits match uniquely"; rc: the same with the wiring's resistance (Magic's extresist on the kit's tech file with the diffusion, diffusion-contact and well resistance taken out, which the models and tap cells carry; its capacitors are exactly the C-only netlist's), LVS-checked the same way; plain: the kit's netlist as shipped |
 | `define_arc CELL -related_pin P -pin Q [-timing_sense s] [-when cond] [-timing_type t]` | a timing arc. `combinational` (the default): `-when` (a conjunction such as `"A&!B"`) sets side inputs in the deck and is written as `when` and `sdf_cond`; side inputs it leaves open take the first non-masking state of the Boolean difference of the pin's `function`. A `-when` that masks the arc (1306), or a `-timing_sense` the function contradicts (1307), is refused; without `-timing_sense` the function gives it. A latch's state variable (`IQ`) stands for what it holds while transparent, so D->Q is an arc of `SLEEP_B&D`. A latch cell also takes `rising_edge`/`falling_edge` (enable -> output, the edge that opens it), `setup_*`/`hold_*` (data against the edge that closes it) and `min_pulse_width` (the enable's active pulse), checked against the kit's `latch` group (1309, 1310; no `-when`/`-timing_sense`, 1311) |
-| `set_grid CELL -from_kit \| -index_1 {..} -index_2 {..} [-refine {n1 n2}] [-constraint_refine {n1 n2} \| -constraint_index_1 {..} -constraint_index_2 {..}] [-constraint_loads {..}]` | table indices, by default the kit's; `-refine` keeps every index and inserts n1 (n2) geometric points into each index_1 (index_2) interval; the template is named for the size (`del_1_13_13`) and declared in the header. A latch's setup, hold and pulse-width tables run the kit's indices of those tables, refined the same way by `-constraint_refine`, or the indices given (index_1 the enable's transition, index_2 the data's; templates `vio_7_7_1`, `constraint_7_0_1`); each of their values is the largest over the loads on the latch's output: the smallest, the middle and the largest index_2 (the largest is the output's max_capacitance), the ruling load of each entry written beside its table (`lithe_ruling_load_rise`/`_fall`). `-constraint_loads` gives other loads (pF), for studies such as bench/latch_loads.tcl, not for a library to sign |
+| `set_grid CELL -from_kit \| -index_1 {..} -index_2 {..} [-refine {n1 n2}] [-constraint_refine {n1 n2} \| -constraint_index_1 {..} -constraint_index_2 {..}] [-constraint_loads {..}]` | table indices, by default the kit's; `-refine` keeps every index and inserts n1 (n2) geometric points into each index_1 (index_2) interval; the template is named for the size (`del_1_13_13`) and declared in the header. A latch's setup, hold and pulse-width tables run the kit's indices of those tables, refined the same way by `-constraint_refine`, or the indices given (index_1 the enable's transition, index_2 the data's; templates `vio_7_7_1`, `constraint_7_0_1`); each of their values is the largest over the loads on the latch's output up to its max_capacitance: searched at every other index_2 and the largest (the max_capacitance), then at loads refined around the one that rules the entry (doc/latch-criterion.md), the ruling load of each entry written beside its table (`lithe_ruling_load_rise`/`_fall`). `-constraint_loads` gives other loads (pF), for studies such as bench/latch_loads.tcl, not for a library to sign |
 | `set_temperature_sweep {T ...} \| -from -to -step` | temperatures in C, above absolute zero; a repeat (`{25 25.0}`) or two temperatures that would share a library name is refused; a fraction of a degree keeps its digits in the name (`025p5C`) |
 | `set_sim_option NAME VALUE` | an ngspice `.option` in every deck (and so in every cache key) |
 | `characterize` | one operating condition record `{corner vdd temp}` per sweep point; every registered procedure (comb_delay, pin_cap, latch_delay, latch_constraint, min_pulse_width) plans its decks for every cell and condition, every limit is checked before the first simulator starts, the decks run through the cache; one progress line per batch of decks on stderr |
@@ -335,12 +335,13 @@ folder and prints grid points and decks per core-second, the ratio to the
 pure-analysis bound and the cache hit ratio of a rerun (doc/bench.md: 7.35 points
 per core-second, 0.88 of the bound).
 
-    tclsh bench/latch_loads.tcl -temps "-40 25 130"
+    tclsh bench/latch_loads.tcl -temps "-40 25 130 150"
 
-characterizes the isolation latch's setup, hold and pulse-width tables once per load
-on its output and once by the rule, and prints how each table moves with the load and
-which load rules its entries (doc/latch-criterion.md, "The load on the output,
-measured").
+scans the isolation latch's setup, hold and pulse-width tables over the load on its
+output: once per load alone, at every index_2 of its delay grid and between them, then
+closer around each entry's peak; then once by the rule; and prints where each table
+peaks and how far the rule's values, and the rule before it, lie from the scan's
+largest (doc/latch-criterion.md, "Where each table peaks").
 
 ## What is not met
 

@@ -11,13 +11,14 @@ Common to every deck:
 - Trip points and derate from the library header: a ramp whose table index is
   `slew` lasts `slew * slew_derate_from_library / (slew_upper - slew_lower)` from
   rail to rail; edge times below are the 50% (input threshold) crossings.
-- Every setup, hold and pulse-width value holds at every load Q may drive
-  (Liberty's constraint tables have no load index, and STA applies them whatever
-  Q drives): it is the largest over the smallest, the middle and the largest
-  index_2 of the cell's delay tables and Q's max_capacitance (which LITHE writes
-  as the largest index_2): 0.5 fF, 9.0 fF and 0.162 pF on the kit's grid. The
-  library names the load that rules each entry (below, "The load on the
-  output, measured").
+- Every setup, hold and pulse-width value holds at every load Q may drive, up
+  to its max_capacitance (Liberty's constraint tables have no load index, and
+  STA applies them whatever Q drives): it is the largest over Q's load range,
+  searched at every other index_2 of the cell's delay tables and the largest
+  (Q's max_capacitance, which LITHE writes as the largest index_2: 0.5 fF,
+  3.43 fF, 23.6 fF and 0.162 pF on the kit's grid), then at loads refined four
+  times around the one that rules the entry (below). The library names the
+  load that rules each entry (below, "Where each table peaks").
 - "Settled": 1 ns after the last ramp of the run ends (the latch resolves within
   0.3 ns of its closing edge but at the bisection's threshold itself), and 20 ps
   more per fF of load on Q (3.24 ns more at 0.162 pF): with a heavy load Q is
@@ -89,13 +90,28 @@ is OpenRAM's and the kit's `violation_delay_degrade_pct : 10`:
 
 Each value is found by bisection between a failing and a passing end, by
 count, each round one cached deck per arc (and stored value); the passing end is
-written. Every value probed runs at every load of the rule still in the search
-(the load set per probe by `alter`), in the same deck and round: it passes
-where it passes at all of them, so the search finds the largest threshold over
-the loads. A load that passes at a value that fails at another load has its
-threshold below the largest: it leaves that entry's search. The loads left at
-the end failed at the last failing value: they rule the entry, and the library
-names the lightest of them, per entry, in the timing group's
+written. Every value probed runs at every load still in the search (the load
+set per probe by `alter`), in the same deck and round: it passes where it
+passes at all of them, so the search finds the largest threshold over the
+loads. A load that passes at a value that fails at another load has its
+threshold below the largest: it leaves that entry's search. The search starts
+at every other index_2 of the delay grid and the largest; once its bracket is
+down to the resolution, it refines the loads around those still in it: a load
+between each of them and each of its neighbours among the loads searched (a
+load of the delay grid where one lies between, else their geometric midpoint
+to four digits) runs at both ends of the bracket, with its relaxed run where
+the criterion needs one. A new load that fails at the passing end lies above
+every load before it: the search climbs from the passing end with it alone,
+by 8 final brackets and doubling each round until it passes, then halves back
+to the resolution. One that fails at the failing end and passes at the other
+ties the loads in the search within the resolution and joins them, so that
+the next pass refines around it too: where the value has two humps of nearly
+one height (the pulse width's, below), the higher is not lost behind the
+first one found. Four passes leave the loads around each ruling one a
+sixteenth of the coarse spacing apart on the logarithm of the load (0.12 of a
+natural unit: 12%). The loads left at the end
+failed at the last failing value: they rule the entry, and the library names
+the lightest of them, per entry, in the timing group's
 `lithe_ruling_load_rise` / `lithe_ruling_load_fall` (declared by `define`; rows
 by index_1 separated by `;`, as in `values`). The entries at even positions of a table (its corners and every other
 entry between) start from the full bracket: both ends in the first round, then
@@ -121,11 +137,17 @@ monotonic), is an error naming cell, arc, point and temperature.
 For every setup, hold and pulse-width entry of every library, a run at the tabled
 value minus max(5% of its magnitude, 5 ps) must fail the criterion above at the
 load the library says rules the entry, and runs at the tabled value plus that
-margin must pass at the lightest load (the smallest index_2 of the cell's delay
-tables), the heaviest (Q's max_capacitance) and the ruling one; and at every
-midpoint between adjacent indices the same runs around the table's bilinear
-interpolation there, which is what OpenSTA computes, value - margin failing at
-one of the loads that rule the entries around it. Its relaxed runs are its own,
+margin must pass at every load of the cell's delay tables (every index_2 up to
+Q's max_capacitance, and it), at the geometric midpoint of every two adjacent
+ones (to four digits: the verifier's own loads between the grid's, 13 in all on
+the kit's grid) and at the ruling one; and at every midpoint between adjacent
+indices the same runs around the table's bilinear interpolation there, which is
+what OpenSTA computes, value - margin failing at one of the loads that rule the
+entries around it, value + margin passing at every load of the delay tables and
+at those. Between two of the verifier's loads an entry's threshold lies at most
+3 ps above both (the scan's largest curvature, below), well inside the 5 ps
+margin: a value optimistic by more than the margin and that much fails at one
+of them. Its relaxed runs are its own,
 one per load (setup's per data transition and load: the enable falls after Q has
 settled). Its pulse-width probes start from the settled
 state as the characteriser's do, its own way (`.ic` without `uic` on the loop nodes
