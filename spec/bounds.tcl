@@ -87,7 +87,7 @@ criterion latch {pushout 1.10 band 0.10 settle 1e-9 settle_load 2e4
 # their geometric midpoint), run at both ends of the bracket: one that
 # fails at the passing end climbs from there by climb final brackets,
 # doubled each round; one that ties joins the ruling loads
-criterion loads {step 2 refine 4 climb 8
+criterion loads {step 2 refine 5 climb 8
     use {step lithe::latchprobe::load_step refine lithe::latchprobe::load_refine climb lithe::latchprobe::climb_first}}
 # bisection by count: the passing end after this many halvings is written
 criterion bisection {iterations 12 use {iterations lithe::bisect::iterations}}

@@ -499,7 +499,7 @@ test ci-sample-10.1.2 {every constraint entry and midpoint at every temperature 
     }
     set header 1
     foreach f [dict keys $first] {
-        if {[string match *.lib $f] && ![regexp {every entry holds at every load the output may drive, up to its max_capacitance: the largest value over every 2nd index_2 of its delay tables from the smallest and the largest \(the max_capacitance\), the loads refined 4 times around the one that rules it} [dict get $first $f]]} { set header 0 }
+        if {[string match *.lib $f] && ![regexp {every entry holds at every load the output may drive, up to its max_capacitance: the largest value over every 2nd index_2 of its delay tables from the smallest and the largest \(the max_capacitance\), the loads refined 5 times around the one that rules it} [dict get $first $f]]} { set header 0 }
     }
     list [expr {$n == 5 * (4 * (49 + 36) + 7 + 6)}] [lrange $bad 0 5] [expr {$between > 0}] $header
 } -result {1 {} 1 1}

@@ -376,10 +376,10 @@ proc hump_search {loads} {
 lassign [hump_search $coarse] nh byh probesh
 lassign [hump_search [lreverse $coarse]] nhr byhr probeshr
 
-test search-refine-0 {the rule's loads: every other index_2 of the delay grid and the largest, refined four times (spec/bounds.tcl); none where set_grid names the loads} -body {
+test search-refine-0 {the rule's loads: every other index_2 of the delay grid and the largest, refined five times (spec/bounds.tcl); none where set_grid names the loads} -body {
     list $coarse $nrefine [lithe::latchprobe::loads [dict create def [dict create grid [dict create index_2 [lrange $grid7 0 5]]]]] \
         [lithe::latchprobe::refinements [dict create def [dict create grid [dict create index_2 $grid7 constraint_loads {0.0005}]]]]
-} -result {{0.0005 0.00343455 0.0235923 0.162058} 4 {0.0005 0.00343455 0.0235923 0.0618331} 0}
+} -result {{0.0005 0.00343455 0.0235923 0.162058} 5 {0.0005 0.00343455 0.0235923 0.0618331} 0}
 
 test search-refine-1 {every entry ends at or above the largest threshold over the whole load range less the resolution, and within the resolution above it, in either order of the loads; the peaks between grid loads among them} -body {
     set res [expr {2.5 / 4096}]
@@ -396,14 +396,15 @@ test search-refine-1 {every entry ends at or above the largest threshold over th
     list [dict size $byh] $bad [expr {$between >= 20}]
 } -result {49 {} 1}
 
-test search-refine-2 {the ruling load lies within the spacing the refinements leave (on the logarithm: the coarse spacing over 2^4) of the peak where the peak is inside the range, at the lightest or the heaviest load where it is outside; in either order} -body {
-    set tol [expr {log(0.00343455 / 0.0005) / (1 << $nrefine) * 1.01}]
+test search-refine-2 {the ruling load's own threshold lies within the resolution of the largest over the range, in either order of the loads; it lies at the lightest or the heaviest load where the peak is outside the range} -body {
+    set res [expr {2.5 / 4096}]
     set bad {}
     foreach by [list $byh $byhr] {
         dict for {pos r} $by {
             lassign [hump_max $pos] m at
             set l [lindex $r 1]
-            if {abs(log($l / $at)) > $tol} { lappend bad $pos $l $at }
+            if {$m - [hump_threshold $pos $l] > $res} { lappend bad $pos $l $at }
+            if {($at <= 0.0005 && $l != 0.0005) || ($at >= 0.162058 && $l != 0.162058)} { lappend bad end $pos $l }
         }
     }
     set bad

@@ -16,7 +16,7 @@ Common to every deck:
   STA applies them whatever Q drives): it is the largest over Q's load range,
   searched at every other index_2 of the cell's delay tables and the largest
   (Q's max_capacitance, which LITHE writes as the largest index_2: 0.5 fF,
-  3.43 fF, 23.6 fF and 0.162 pF on the kit's grid), then at loads refined four
+  3.43 fF, 23.6 fF and 0.162 pF on the kit's grid), then at loads refined five
   times around the one that rules the entry (below). The library names the
   load that rules each entry (below, "Where each table peaks").
 - "Settled": 1 ns after the last ramp of the run ends (the latch resolves within
@@ -107,9 +107,13 @@ to the resolution. One that fails at the failing end and passes at the other
 ties the loads in the search within the resolution and joins them, so that
 the next pass refines around it too: where the value has two humps of nearly
 one height (the pulse width's, below), the higher is not lost behind the
-first one found. Four passes leave the loads around each ruling one a
-sixteenth of the coarse spacing apart on the logarithm of the load (0.12 of a
-natural unit: 12%). The loads left at the end
+first one found. Five passes leave the loads around each ruling one a
+thirty-second of the coarse spacing apart on the logarithm of the load (0.06
+of a natural unit, 6%): with the largest curvature the scan below measures
+(160 ps per natural unit squared, within the scan's noise, the setup with D
+falling at the slowest enable transition near 80 to 130 fF), the value can lie
+at most 0.1 ps above the nearest load searched, under a third of the smallest
+final bracket (0.33 ps). The loads left at the end
 failed at the last failing value: they rule the entry, and the library names
 the lightest of them, per entry, in the timing group's
 `lithe_ruling_load_rise` / `lithe_ruling_load_fall` (declared by `define`; rows
@@ -215,60 +219,89 @@ From the operating point the latch's delay decks take 3.2 to 3.5 times fewer
 core-seconds in the verifier (no 4 ns prelude at the fine step) and its pulse-width
 probes 1.6 times fewer.
 
-## The load on the output, measured
+## Where each table peaks (the load on the output, measured)
 Liberty's setup, hold and pulse-width tables have no load index: STA applies them
-whatever Q drives, up to its max_capacitance. The latch's constraints were found at the
-lightest load on Q alone (0.5 fF); with 5 fF or 20 fF on Q, probes of the extracted cell
-at the tabled value plus the margin failed the setup criterion at 130 C (the data ->
-output delay 1.14 to 1.37 times its relaxed one): an optimistic setup, which closes
-timing in STA and fails in silicon. Each value is now the largest over the loads of the
-rule, and the library names the load that rules each entry.
+whatever Q drives, up to its max_capacitance. Found at the lightest load on Q alone,
+the setup was optimistic at heavier loads (at 130 C the data -> output delay at the
+tabled value plus the margin 1.14 to 1.37 times its relaxed one with 5 or 20 fF on
+Q); found as the largest over three loads (0.5 fF, 9.0 fF and 0.162 pF), it was still
+optimistic between them, where the value peaks. Each value is now the largest over
+Q's load range, found as "The constraints" above describe, and the library names the
+load that rules each entry.
 
-How each table moves with the load on Q: `tclsh bench/latch_loads.tcl -temps "-40 25
-130"` at lib/ tree `1aab716285d7167033495dc1fa516634c3448671` (the kit's 3x3 constraint
-grid, each load of the rule alone with set_grid -constraint_loads, then the rule), the
-change of each load's values from the lightest load's over the nine entries (three for
-the pulse width), in ps:
+### The scan
+`tclsh bench/latch_loads.tcl -temps "-40 25 130 150" -levels 4` characterises the
+kit's 3x3 constraint grid (index_1 and index_2 {0.01, 0.5, 1.5} ns) once per load on
+Q alone (set_grid -constraint_loads: the same bisection at that one load, to the same
+resolution): level 1 at the delay grid's seven index_2 and the geometric midpoint of
+every two adjacent ones (13 loads, 0.48 apart on the natural logarithm of the load),
+each further level at the points of the delay grid refined twice as finely that lie
+next to some entry's largest value so far (0.24, 0.12 and 0.06 apart): @NLOADS@ loads
+in all, at -40, 25, 130 and 150 C. Then it characterises the same grid by the rule,
+and compares. The single-load searches ran while lib/ moved from tree
+`eb871a374b113e63eefa5697a0dab580e3e5da97` to `@TREE@`: at one load the two run the
+same probes, their decks differing in the header's statement of the criterion alone
+(@SAMECHECK@); the rule's library is of tree `@TREE@`. Per temperature and table, over
+its nine entries (three for the pulse width), in ps:
 
-| T | table | 9.0 fF - 0.5 fF: median (range) | 0.162 pF - 0.5 fF: median (range) | entries ruled by 0.5 fF / 9.0 fF / 0.162 pF |
+@SCANTABLE@
+
+Columns: where the entries' largest values lie; by how much the last level moved
+them (the scan's own convergence: its samples are 0.06 apart around every peak,
+where between two samples the value can lie above both by about a tenth of a ps);
+and, against the scan's largest, the largest over the three loads of the rule before
+(0.5, 9.0, 162 fF), over the delay grid's seven loads, over the verifier's thirteen
+(those and the midpoints between) and the rule's library. Every scan value and the
+rule's are each a bisection's passing end, at most one final bracket (0.3 to 1.5 ps
+here: the full bracket over 2^12) above the threshold.
+
+What the scan shows:
+- hold_falling, both tables: the lightest load, every entry at every temperature: Q
+  settles less far for the same disturbance of the storage node the heavier it is.
+  The value falls with the load down to 30-60 fF and stays flat beyond it within a
+  final bracket.
+- setup_falling rise_constraint (D rising): a broad peak at 3.4 to 11.5 fF, 1 to 4 ps
+  above the lightest load's value and up to 4 ps above the three loads'.
+- setup_falling fall_constraint (D falling): a peak at 23.6 fF to 0.162 pF, the
+  largest of all, 30 to 60 ps above the three loads' at the fastest enable transition;
+  the grid's seven loads alone miss it by up to 15 ps. At the lightest loads the value
+  dips by 2 to 5 ps before rising (a second, far lower maximum at 0.5 fF).
+- min_pulse_width: a plateau at 30 to 100 fF, 8 to 39 ps above the three loads', on
+  which two humps of nearly one height lie 1 to 2 ps apart (at 150 C 305.7 ps near
+  30 fF and 304.3 ps near 55 fF at the fastest transition, 4 ps lower between): the
+  refinement keeps a load that ties the ruling one in the search, or the first hump
+  found would rule (1.5 ps below the higher, measured on the rule without it).
+
+### The rule, chosen by the scan and the cost
+Every value holds at every load up to max_capacitance within the bisection's
+resolution: the rule's library lies between 0.6 of a final bracket below the scan's
+largest and one above it at every entry (the column "rule - scan"; each scan value is
+itself up to one final bracket above its threshold). The three loads of the rule
+before miss the peak by up to 61 ps. Characterising the 3x3 grid at the four
+temperatures (one ngspice process; core-seconds as `time` gives them, the machine
+shared with the scan), every variant against the scan:
+
+| loads searched | refined | core-s | probes | rule - scan, ps |
 |---|---|---|---|---|
-| -40 C | setup_falling rise_constraint | +15.1 (+8.4 to +16.8) | -1.5 (-11.2 to -0.1) | 0 / 9 / 0 |
-| -40 C | setup_falling fall_constraint | +43.6 (+29.8 to +63.1) | +105.3 (+4.7 to +170.7) | 0 / 1 / 8 |
-| -40 C | hold_falling rise_constraint | -16.4 (-30.7 to -9.1) | -17.9 (-33.5 to -9.6) | 9 / 0 / 0 |
-| -40 C | hold_falling fall_constraint | -34.8 (-44.7 to -28.4) | -49.8 (-64.3 to -42.1) | 9 / 0 / 0 |
-| -40 C | min_pulse_width rise_constraint | +11.3 (-1.1 to +71.4) | +36.2 (-6.6 to +91.1) | 1 / 0 / 2 |
-| 25 C | setup_falling rise_constraint | +13.8 (+11.2 to +20.2) | -2.8 (-11.2 to -0.3) | 0 / 9 / 0 |
-| 25 C | setup_falling fall_constraint | +41.7 (+28.0 to +58.4) | +97.8 (-0.9 to +163.0) | 0 / 1 / 8 |
-| 25 C | hold_falling rise_constraint | -17.6 (-32.6 to -10.2) | -20.1 (-37.3 to -11.2) | 9 / 0 / 0 |
-| 25 C | hold_falling fall_constraint | -30.8 (-43.8 to -23.3) | -50.1 (-69.0 to -40.5) | 9 / 0 / 0 |
-| 25 C | min_pulse_width rise_constraint | +19.8 (+1.1 to +68.9) | +47.6 (+8.8 to +75.8) | 0 / 0 / 3 |
-| 130 C | setup_falling rise_constraint | +14.0 (+4.5 to +18.1) | -2.6 (-8.4 to -1.0) | 0 / 9 / 0 |
-| 130 C | setup_falling fall_constraint | +33.2 (+19.6 to +46.1) | +68.0 (-8.4 to +123.0) | 0 / 2 / 7 |
-| 130 C | hold_falling rise_constraint | -16.6 (-28.9 to -9.3) | -22.0 (-40.1 to -12.1) | 9 / 0 / 0 |
-| 130 C | hold_falling fall_constraint | -24.6 (-39.1 to -17.7) | -52.1 (-75.5 to -41.9) | 9 / 0 / 0 |
-| 130 C | min_pulse_width rise_constraint | +26.9 (+5.5 to +60.1) | +43.3 (+18.7 to +46.7) | 0 / 1 / 2 |
+| 0.5, 9.0, 162 fF (the rule before) | no | @T3@ | 4209 | -61 to +0 |
+| every index_2 (7) | 3 times | 703 | - | -1.5 to +0.8 |
+| every third index_2 (0.5, 9.0, 162 fF) | 5 times | 629 | - | -1.5 to +0.9 |
+| every other index_2 and the largest (4) | 4 times | 488 | 7632 | -1.5 to +0.8 |
+| every other index_2 and the largest (4), ties kept | 4 times | @TTIE@ | 9073 | @TIERANGE@ |
 
-Which load rules each table:
-- setup_falling rise_constraint (D rising): the middle load, every entry at every
-  temperature, 4 to 20 ps above the lightest; the heaviest lies 0.1 to 11 ps below
-  the lightest. Q's delay at 9 fF is still short, so the 10% pushout leaves it little
-  slack, while the closing latch slows its storage node as much as at 0.5 fF.
-- setup_falling fall_constraint (D falling): the heaviest load, 7 or 8 of 9 entries, up
-  to 171 ps above the lightest (the largest with the slowest enable); the middle at the
-  fastest enable with the slowest data, where the heaviest lies at or below the
-  lightest.
-- hold_falling, both tables: the lightest load, every entry: a heavier Q moves less for
-  the same disturbance of the storage node, so the lightest-load value, as before, is
-  the one that holds.
-- min_pulse_width: the heaviest load at most transitions (up to 92 ps above the
-  lightest), the middle or the lightest at one.
+The last is the rule: the cheapest schedule of the three, with the ties that the
+pulse width's two humps need (19% more probes). Its probes: the four loads' bisection
+as before, then per pass a load on each side of each ruling load at both ends of the
+bracket (and its relaxed run for setup and pulse width), and the climbs where a new
+load lies above: at 4 loads and 4 passes, 2.2 times the probes of the three loads'
+search. The verifier's thirteen loads miss the scan's largest by at most 4.7 ps, the
+seven of the grid by up to 15 ps: a value optimistic by its margin and 4.7 ps more
+fails at one of the thirteen.
 
-The written value is the largest single-load value within the bisection's resolution
-(the library with the rule against the largest of the three single-load runs: -0.8 to
-+0.6 ps over every entry). The middle load is a sample of the range, not its maximum:
-setup rise moves non-monotonically with the load (up from 0.5 fF to 9 fF, down again
-at 0.162 pF), so another load between them may rule it by more; the verifier runs
-every entry at the lightest and the heaviest load and at the ruling one.
+A criterion at the storage node (a level of its swing between 50% and 90%, which
+would not move with the load) was not built or measured here: the kit's criterion and
+the verifier's are the pushout at Q, and such a level would need its own evidence
+that it never lies below the largest value at Q over the load.
 
 Settling with the load: at 0.162 pF Q's rise transition is 1.5 ns at 25 C, so 1 ns
 after the last edge Q is still moving even when the latch has resolved. The settled

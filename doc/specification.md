@@ -144,7 +144,7 @@ ruling load, value - margin at the ruling one.
 | settle | 1 ns after the last ramp |
 | settle_load | 20 ps more per fF of load on the output (2e4 s/F): a heavy load's output still moves after the latch has resolved |
 | load_step | 2 (every other index_2 of the delay grid from the smallest, and the largest) |
-| load_refine | 4 passes, each halving the spacing (on the logarithm of the load) around the ruling load |
+| load_refine | 5 passes, each halving the spacing (on the logarithm of the load) around the ruling loads |
 | load_climb | 8 final brackets above the passing end for the first climb, doubled each round |
 | iterations | 12 halvings' resolution, by count: every search halves until its bracket is no wider than its full bracket over 2^12 (the entries between those at even positions start near their neighbours' results), the passing end written |
 
