@@ -17,7 +17,7 @@
 # over the verifier's loads (the grid and the midpoints between) and the
 # rule's library.
 #   tclsh bench/latch_loads.tcl -temps {-40 25 130 150} ?-index {0.01 0.5 1.5}?
-#       ?-levels 3? ?-rule 1? ?-jobs N?
+#       ?-levels 4? ?-rule 1? ?-jobs N?
 # Runs bin/lithe in ./latch_loads/ (LITHE_WORK as set, or the runner's
 # default), one job per load; every number from those runs.  The values
 # per entry and load go to latch_loads/scan.dict.
@@ -30,7 +30,7 @@ proc usage {} {
     puts stderr "usage: tclsh bench/latch_loads.tcl -temps {T ...} ?-index {slews}? ?-levels N? ?-rule 0|1? ?-jobs N?"
     exit 2
 }
-array set opt {-index {0.01 0.5 1.5} -jobs 2 -levels 3 -rule 1}
+array set opt {-index {0.01 0.5 1.5} -jobs 2 -levels 4 -rule 1}
 foreach {k v} $argv {
     if {$k ni {-temps -index -jobs -levels -rule} || $v eq ""} usage
     set opt($k) $v

@@ -57,10 +57,10 @@ tests/cases/ci_sample_before.dict.gz). The main job and the CI sample give each 
 its own grid: the kit's indices with a point inserted only where the cell's tables
 bend (doc/grid-refinement.md). The specification's budget for all of CI is 35
 minutes on 2 cores (`taskset -c 0,1`), the CI sample's core-seconds half of what they
-were before its latch started settled; both are rows of tests/unmet.tsv: 0.78 of the
-core-seconds since the latch's constraints hold at every load on Q (doc/bench.md),
-and 49 minutes on the machine of 2026-12-18, where the commit before took 37. Beside
-it CI runs
+were before its latch started settled; both are rows of tests/unmet.tsv: 1.71 of the
+core-seconds since the latch's constraints hold over Q's whole load range
+(doc/bench.md: the sample's core-seconds 2.17 times those of the three loads before).
+Beside it CI runs
 small cases of its own, each signed off by verify: the kit's netlist as shipped
 (plain.tcl), negative delays at the 1.5 ns row (negative_delay.tcl), the rc netlist
 (rc.tcl), the drive per micron of one pull-up finger in eight cells (drive.tcl, with
@@ -74,8 +74,13 @@ doc/kit-agreement.md). Each report names the Git tree hash of lib/, the sha256 o
 its job script and of spec/bounds.tcl it was made from; tests/longform.test fails
 when any differs from the checkout, so a change to the characteriser or the
 verifier lands with fresh long-form runs and reports. On 8 cores
-the long form takes 15 minutes (2026-12-17, a fresh work folder: characterize 2731 and
-verify 3272 core-seconds of ngspice).
+the long form took 15 minutes (2026-12-17, a fresh work folder: characterize 2731 and
+verify 3272 core-seconds of ngspice), before the latch's constraints held over Q's
+whole load range, which costs the CI sample's latch 2.6 times the characterisation
+core-seconds and its verifier 3.8 times (doc/bench.md); the long form has not been
+timed cold since (its reports of lib/ tree `c7c56e77` replayed the CI sample's runs
+from the cache: the main job 23.5 minutes on one core, the rc job 84 minutes on one
+core, cold).
 
 ## The main job (tests/cases/lpflow.tcl)
 
@@ -335,7 +340,7 @@ folder and prints grid points and decks per core-second, the ratio to the
 pure-analysis bound and the cache hit ratio of a rerun (doc/bench.md: 7.35 points
 per core-second, 0.88 of the bound).
 
-    tclsh bench/latch_loads.tcl -temps "-40 25 130 150"
+    tclsh bench/latch_loads.tcl -temps "-40 25 130 150" -levels 4
 
 scans the isolation latch's setup, hold and pulse-width tables over the load on its
 output: once per load alone, at every index_2 of its delay grid and between them, then

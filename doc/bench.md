@@ -141,6 +141,58 @@ What the loads cost and what holds it down:
   5 ps on every run at -40, 130 and 150 C, 0.74 of the core-seconds. Its constraint
   probes take 1.33 times those before.
 
+## The constraints over Q's whole load range, before and after
+
+The latch's setup, hold and pulse-width values hold over Q's whole load range since
+lib/ tree `c7c56e771480d7ac8c35c5629aa9a04ecedbc8aa` with the specification's five
+refinement passes (doc/latch-criterion.md, "Where each table peaks"): each search
+starts at four loads and refines around the ruling ones, and the verifier runs every
+entry at thirteen loads and its ruling one. The CI sample, cold, each run with one
+ngspice process (`LITHE_JOBS=1`), both at the same time on the two cores of this
+machine, 2026-12-18, profiles by `tclsh bench/characterize.tcl -from DIR`. Before:
+lib/ tree `eb871a374b113e63eefa5697a0dab580e3e5da97` (the largest over three loads;
+its decks those of `1aab7162` above). Both reach the same verdict: every figure within
+its bound but the kit agreement of isobufsrc_8, left out of the signed-off libraries;
+the latch signed off at all five temperatures.
+
+| core-s | before | after | after / before |
+|---|---|---|---|
+| characterize: latch_constraint | 1003.7 | 2619.0 | 2.61 |
+| characterize: min_pulse_width | 113.9 | 307.7 | 2.70 |
+| characterize: comb_delay | 287.0 | 276.7 | 0.96 |
+| characterize: latch_delay | 54.7 | 52.4 | 0.96 |
+| characterize: pin_cap | 44.0 | 38.8 | 0.88 |
+| verify: constraints (ngspice, planted faults' round) | 315.2 + 130.3 | 1278.6 + 408.2 | 3.79 |
+| verify: entries (ngspice, planted faults' round) | 302.0 + 6.7 | 287.7 + 6.8 | 0.95 |
+| verify: unseen (ngspice, planted faults' round) | 138.9 + 4.6 | 132.3 + 4.6 | 0.95 |
+| verify: caps (ngspice, planted faults' round) | 78.2 + 4.7 | 73.8 + 4.8 | 0.95 |
+| verify: kit (ngspice) | 52.3 | 50.5 | 0.97 |
+| verify: time outside ngspice, every check | 41.9 | 60.5 | 1.44 |
+| **all** | **2578.3** | **5602.8** | **2.17** |
+| wall time on 1 core each | 2644 s | 5765 s | 2.18 |
+
+The rows whose decks did not change move by -12% to -3%: the two runs shared the
+machine's memory unevenly. By the ratios measured within one run each, the CI
+sample's core-seconds are 0.60 x 1.31 x 2.17 = 1.71 of those at lib/ tree `00ab0361`
+(a row of tests/unmet.tsv).
+
+What the whole load range costs:
+- The characteriser's constraint searches take 2.6 to 2.7 times the core-seconds: on
+  the 3x3 grid at four temperatures 2.6 times the probes of the three loads' search
+  (10680 against 4181), of which the refinement's are 44% (a load on each side of each
+  ruling one at both ends of the bracket, the relaxed runs 12%) and its climbs and
+  halvings back a further part of the 40% of halvings. Schedules with more loads to
+  start from or fewer passes were measured against the scan and cost more probes for
+  the same accuracy or lose the pulse width's higher hump (doc/latch-criterion.md).
+- The verifier's constraint probes take 3.8 times: every entry at value + margin at
+  thirteen loads and its ruling one (three or four before), every midpoint at the
+  seven of the grid and the loads ruling the entries around it, each with its own
+  relaxed runs per load.
+- Not built, not measured: one relaxed run per data transition and load shared by the
+  entries of a setup table's column (the characteriser runs one per entry and load:
+  12% of its probes), and the verifier's entries at the grid's loads with a second
+  round only around the one closest to failing.
+
 ## The delay tables and the constraints at 25 C, and the peer method
 
 `LITHE_JOBS=6 taskset -c 0-5 tclsh bench/characterize.tcl`, lib/ tree

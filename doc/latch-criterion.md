@@ -236,15 +236,36 @@ Q alone (set_grid -constraint_loads: the same bisection at that one load, to the
 resolution): level 1 at the delay grid's seven index_2 and the geometric midpoint of
 every two adjacent ones (13 loads, 0.48 apart on the natural logarithm of the load),
 each further level at the points of the delay grid refined twice as finely that lie
-next to some entry's largest value so far (0.24, 0.12 and 0.06 apart): @NLOADS@ loads
+next to some entry's largest value so far (0.24, 0.12 and 0.06 apart): 71 loads
 in all, at -40, 25, 130 and 150 C. Then it characterises the same grid by the rule,
 and compares. The single-load searches ran while lib/ moved from tree
-`eb871a374b113e63eefa5697a0dab580e3e5da97` to `@TREE@`: at one load the two run the
+`eb871a374b113e63eefa5697a0dab580e3e5da97` to `c7c56e771480d7ac8c35c5629aa9a04ecedbc8aa`: at one load the two run the
 same probes, their decks differing in the header's statement of the criterion alone
-(@SAMECHECK@); the rule's library is of tree `@TREE@`. Per temperature and table, over
+(the 61.8 fF run repeated at the rule's tree, cold: every value of the four libraries the same to the digits written); the rule's library is of tree `c7c56e771480d7ac8c35c5629aa9a04ecedbc8aa`. Per temperature and table, over
 its nine entries (three for the pulse width), in ps:
 
-@SCANTABLE@
+| T | table | largest at (fF) | last level moved it (ps) | 0.5, 9.0, 162 fF - scan (ps) | grid's 7 - scan (ps) | verifier's 13 - scan (ps) | rule - scan (ps) |
+|---|---|---|---|---|---|---|---|
+| -40 C | setup_falling rise_constraint | 3.43 to 5.56 | 0.00 | -3.1 to +0.0 | -1.5 to +0.0 | -0.0 to +0.0 | -0.4 to +0.1 |
+| -40 C | setup_falling fall_constraint | 23.6 to 162 | 0.33 | -30.3 to +0.0 | -9.4 to +0.0 | -2.1 to +0.0 | -0.7 to +0.3 |
+| -40 C | hold_falling rise_constraint | 0.5 to 0.5 | 0.00 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 |
+| -40 C | hold_falling fall_constraint | 0.5 to 0.5 | 0.00 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 |
+| -40 C | min_pulse_width rise_constraint | 0.5 to 58.2 | 0.49 | -32.5 to +0.0 | -5.9 to +0.0 | -1.0 to +0.0 | -0.1 to +0.0 |
+| 25 C | setup_falling rise_constraint | 4.37 to 9 | 0.22 | -3.7 to +0.0 | -1.5 to +0.0 | -0.9 to +0.0 | -0.4 to +0.7 |
+| 25 C | setup_falling fall_constraint | 30 to 127 | 1.54 | -36.8 to -4.7 | -9.2 to -0.0 | -4.7 to -0.0 | -0.4 to +0.3 |
+| 25 C | hold_falling rise_constraint | 0.5 to 0.5 | 0.00 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 |
+| 25 C | hold_falling fall_constraint | 0.5 to 0.531 | 0.38 | -0.4 to +0.0 | -0.4 to +0.0 | -0.4 to +0.0 | -0.4 to +0.0 |
+| 25 C | min_pulse_width rise_constraint | 38.2 to 78.7 | 0.00 | -38.9 to -2.2 | -3.4 to -1.6 | -1.6 to +0.0 | -0.1 to +0.0 |
+| 130 C | setup_falling rise_constraint | 3.43 to 11.5 | 0.17 | -3.1 to +0.0 | -0.9 to +0.0 | -0.9 to +0.0 | -0.4 to +0.2 |
+| 130 C | setup_falling fall_constraint | 23.6 to 100 | 0.92 | -53.7 to -14.0 | -14.9 to +0.0 | -3.1 to +0.0 | -0.8 to +0.5 |
+| 130 C | hold_falling rise_constraint | 0.5 to 0.5 | 0.00 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 |
+| 130 C | hold_falling fall_constraint | 0.5 to 0.564 | 0.00 | -0.3 to +0.0 | -0.3 to +0.0 | -0.3 to +0.0 | -0.3 to +0.0 |
+| 130 C | min_pulse_width rise_constraint | 30 to 61.8 | 0.00 | -35.9 to -7.7 | -2.5 to +0.0 | -1.0 to +0.0 | +0.0 to +0.2 |
+| 150 C | setup_falling rise_constraint | 3.43 to 11.5 | 0.11 | -2.8 to +0.0 | -0.9 to +0.0 | -0.9 to +0.0 | -0.2 to +0.1 |
+| 150 C | setup_falling fall_constraint | 23.6 to 94.3 | 0.93 | -60.7 to -14.0 | -14.0 to +0.0 | -3.1 to +0.0 | -0.4 to +0.3 |
+| 150 C | hold_falling rise_constraint | 0.5 to 0.5 | 0.00 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 |
+| 150 C | hold_falling fall_constraint | 0.5 to 0.5 | 0.00 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 |
+| 150 C | min_pulse_width rise_constraint | 30 to 61.8 | 0.06 | -33.5 to -9.9 | -2.0 to +0.0 | -2.0 to +0.0 | -0.1 to +0.0 |
 
 Columns: where the entries' largest values lie; by how much the last level moved
 them (the scan's own convergence: its samples are 0.06 apart around every peak,
@@ -260,43 +281,52 @@ What the scan shows:
   settles less far for the same disturbance of the storage node the heavier it is.
   The value falls with the load down to 30-60 fF and stays flat beyond it within a
   final bracket.
-- setup_falling rise_constraint (D rising): a broad peak at 3.4 to 11.5 fF, 1 to 4 ps
-  above the lightest load's value and up to 4 ps above the three loads'.
-- setup_falling fall_constraint (D falling): a peak at 23.6 fF to 0.162 pF, the
-  largest of all, 30 to 60 ps above the three loads' at the fastest enable transition;
-  the grid's seven loads alone miss it by up to 15 ps. At the lightest loads the value
-  dips by 2 to 5 ps before rising (a second, far lower maximum at 0.5 fF).
-- min_pulse_width: a plateau at 30 to 100 fF, 8 to 39 ps above the three loads', on
-  which two humps of nearly one height lie 1 to 2 ps apart (at 150 C 305.7 ps near
-  30 fF and 304.3 ps near 55 fF at the fastest transition, 4 ps lower between): the
-  refinement keeps a load that ties the ruling one in the search, or the first hump
-  found would rule (1.5 ps below the higher, measured on the rule without it).
+- setup_falling rise_constraint (D rising): a broad peak at 3.4 to 11.5 fF, 5.6 to
+  20.5 ps above the lightest load's value and up to 3.7 ps above the three loads'.
+- setup_falling fall_constraint (D falling): a peak at 23.6 fF to 0.162 pF, 37 to
+  174 ps above the lightest load's value and up to 61 ps above the three loads' (14
+  to 53 ps at the fastest enable transition); the grid's seven loads alone miss it
+  by up to 15 ps. At the lightest loads the value first dips by 2 to 5 ps (a second,
+  far lower maximum at 0.5 fF).
+- min_pulse_width: a plateau at 30 to 100 fF (at -40 C, the slowest transition, at
+  the lightest load), up to 124 ps above the lightest load's value and 39 ps above
+  the three loads', on which two humps of nearly one height lie within 1 to 2 ps of
+  each other (at 150 C, the fastest transition: 305.7 ps near 30 fF and 304.3 ps near
+  55 fF, 4 ps lower between). The refinement keeps a load that ties the ruling one in
+  the search, else the first hump found would rule: without it the rule's value lay
+  1.5 ps below the higher (measured with four passes).
 
 ### The rule, chosen by the scan and the cost
 Every value holds at every load up to max_capacitance within the bisection's
-resolution: the rule's library lies between 0.6 of a final bracket below the scan's
-largest and one above it at every entry (the column "rule - scan"; each scan value is
-itself up to one final bracket above its threshold). The three loads of the rule
-before miss the peak by up to 61 ps. Characterising the 3x3 grid at the four
-temperatures (one ngspice process; core-seconds as `time` gives them, the machine
-shared with the scan), every variant against the scan:
+resolution: the rule's library lies between 1.45 final brackets (0.76 ps) below the
+scan's largest and 0.7 ps above it at every entry (the column "rule - scan"), where
+each scan value is itself a passing end up to one final bracket above its threshold
+and the curvature leaves the rule's at most 0.1 ps below the peak between its loads.
+Each schedule of loads was run on the same 3x3 grid at the four temperatures and
+compared with the scan; its cost in probes (counted by replaying its run from the
+cache) and, for the rule before and the rule, in core-seconds of two cold runs side by
+side (one ngspice process each, the machine's other core busy with the CI sample):
 
-| loads searched | refined | core-s | probes | rule - scan, ps |
-|---|---|---|---|---|
-| 0.5, 9.0, 162 fF (the rule before) | no | @T3@ | 4209 | -61 to +0 |
-| every index_2 (7) | 3 times | 703 | - | -1.5 to +0.8 |
-| every third index_2 (0.5, 9.0, 162 fF) | 5 times | 629 | - | -1.5 to +0.9 |
-| every other index_2 and the largest (4) | 4 times | 488 | 7632 | -1.5 to +0.8 |
-| every other index_2 and the largest (4), ties kept | 4 times | @TTIE@ | 9073 | @TIERANGE@ |
+| loads the search starts at | passes | ties kept | probes | core-s | rule - scan (worst, in final brackets) |
+|---|---|---|---|---|---|
+| 0.5, 9.0, 162 fF (the rule before) | - | - | 4181 | 259 | -60.8 ps to +0.0 |
+| every index_2 (7) | 3 | no | 10409 | | -1.5 to +0.3 ps (-3.0) |
+| every third index_2 (0.5, 9.0, 162 fF) | 5 | no | 6982 | | -1.5 to +0.9 ps (-3.0) |
+| every other index_2 and the largest (4) | 4 | no | 7632 | | -1.5 to +0.7 ps (-3.0) |
+| every other index_2 and the largest (4) | 4 | yes | 9073 | | -0.65 to +0.7 ps (-2.0) |
+| every other index_2 and the largest (4): the rule | 5 | yes | 10680 | 630 | -0.76 to +0.7 ps (-1.45) |
 
-The last is the rule: the cheapest schedule of the three, with the ties that the
-pulse width's two humps need (19% more probes). Its probes: the four loads' bisection
-as before, then per pass a load on each side of each ruling load at both ends of the
-bracket (and its relaxed run for setup and pulse width), and the climbs where a new
-load lies above: at 4 loads and 4 passes, 2.2 times the probes of the three loads'
-search. The verifier's thirteen loads miss the scan's largest by at most 4.7 ps, the
-seven of the grid by up to 15 ps: a value optimistic by its margin and 4.7 ps more
-fails at one of the thirteen.
+Without the ties every schedule loses the pulse width's higher hump at 150 C (1.5 ps,
+three final brackets); of the schedules without them the rule's start (four loads)
+reaches the others' accuracy with fewer probes than the seven grid loads and has the
+finest spacing for its cost, and the fifth pass brings the worst entry from 2.0 final
+brackets below the scan's largest to 1.45, within the two values' own resolutions. The rule costs 2.6 times the probes and
+2.4 times the core-seconds of the three loads': the refinement's probes, a load on
+each side of each ruling load at both ends of the bracket with its relaxed run for
+setup and pulse width, are 44% of the rule's (the relaxed runs 12%), the bisection's
+halvings 40%, the climbs 2%. The verifier's thirteen loads miss the scan's largest by at most 4.7 ps, the seven of the
+grid by up to 15 ps: a value optimistic by its margin and 4.7 ps more fails at one of
+the thirteen.
 
 A criterion at the storage node (a level of its swing between 50% and 90%, which
 would not move with the load) was not built or measured here: the kit's criterion and

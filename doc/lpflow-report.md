@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `eb871a374b113e63eefa5697a0dab580e3e5da97` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `0741c1698e794c8ea52368045dc9147fc8616fed65523812b91298c3dda3558f`), job `tests/cases/lpflow.tcl` (sha256 `29ee36cf57d390f5688974be0d7a79ac2af1bff2cf82050699cb18b6b073885d`).
+Made from: lib/ tree `c7c56e771480d7ac8c35c5629aa9a04ecedbc8aa` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `579f090a1d3f1bf950ee68ee7b3a847b6cb9486f3f6f9e8181f8379743560b9a`), job `tests/cases/lpflow.tcl` (sha256 `29ee36cf57d390f5688974be0d7a79ac2af1bff2cf82050699cb18b6b073885d`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -85,11 +85,11 @@ Setup and hold at the latch's data pin: OpenSTA's library time against the libra
 
 | library | design | setup/hold: OpenSTA / table | verdict |
 |---|---|---|---|
-| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | latch_path | setup_rise -0.15022 / -0.15022 (0.00 of the bound); setup_fall 0.24308 / 0.24308 (0.00 of the bound); hold_rise 0.17815 / 0.17815 (0.00 of the bound); hold_fall -0.08314 / -0.08314 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.12166 / -0.12166 (0.00 of the bound); setup_fall 0.24328 / 0.24328 (0.00 of the bound); hold_rise 0.15269 / 0.15269 (0.00 of the bound); hold_fall -0.09140 / -0.09140 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.09319 / -0.09319 (0.00 of the bound); setup_fall 0.23486 / 0.23486 (0.00 of the bound); hold_rise 0.12529 / 0.12529 (0.00 of the bound); hold_fall -0.09801 / -0.09801 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_125C_1v80 | latch_path | setup_rise -0.08551 / -0.08551 (0.00 of the bound); setup_fall 0.22995 / 0.22995 (0.00 of the bound); hold_rise 0.11770 / 0.11770 (0.00 of the bound); hold_fall -0.09930 / -0.09930 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_150C_1v80 | latch_path | setup_rise -0.07809 / -0.07809 (0.00 of the bound); setup_fall 0.22485 / 0.22485 (0.00 of the bound); hold_rise 0.11071 / 0.11071 (0.00 of the bound); hold_fall -0.10038 / -0.10038 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | latch_path | setup_rise -0.14972 / -0.14972 (0.00 of the bound); setup_fall 0.25990 / 0.25990 (0.00 of the bound); hold_rise 0.17815 / 0.17815 (0.00 of the bound); hold_fall -0.08314 / -0.08314 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.12127 / -0.12127 (0.00 of the bound); setup_fall 0.26589 / 0.26589 (0.00 of the bound); hold_rise 0.15269 / 0.15269 (0.00 of the bound); hold_fall -0.09140 / -0.09140 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.09313 / -0.09313 (0.00 of the bound); setup_fall 0.26606 / 0.26606 (0.00 of the bound); hold_rise 0.12529 / 0.12529 (0.00 of the bound); hold_fall -0.09801 / -0.09801 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_125C_1v80 | latch_path | setup_rise -0.08518 / -0.08518 (0.00 of the bound); setup_fall 0.26444 / 0.26444 (0.00 of the bound); hold_rise 0.11770 / 0.11770 (0.00 of the bound); hold_fall -0.09930 / -0.09930 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_150C_1v80 | latch_path | setup_rise -0.07799 / -0.07799 (0.00 of the bound); setup_fall 0.26229 / 0.26229 (0.00 of the bound); hold_rise 0.11071 / 0.11071 (0.00 of the bound); hold_fall -0.10038 / -0.10038 (0.00 of the bound) | pass |
 
 ## 7. Against the kit's tables and pin capacitances
 
@@ -179,24 +179,24 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 
 | temperature | cell | constraint | table | transition (related, constrained) | LITHE | kit | LITHE - kit | LITHE's from |
 |---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | -0.0087 | 0.0008 | -0.0095 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1033 | 0.1210 | -0.0177 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1841 | 0.2203 | -0.0362 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1972 | -0.1707 | -0.0265 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0964 | -0.0603 | -0.0362 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0229 | 0.0329 | -0.0558 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | -0.0084 | 0.0008 | -0.0092 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1040 | 0.1210 | -0.0170 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1879 | 0.2203 | -0.0324 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1970 | -0.1707 | -0.0263 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0953 | -0.0603 | -0.0351 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0199 | 0.0329 | -0.0528 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.4169 | -0.3420 | -0.0748 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3289 | -0.2474 | -0.0814 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2683 | -0.1652 | -0.1031 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.2982 | 0.3035 | -0.0053 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4406 | 0.4360 | +0.0047 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.6808 | 0.6097 | +0.0711 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2122 | 0.2187 | -0.0065 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3614 | 0.3621 | -0.0007 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5980 | 0.5835 | +0.0145 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1254 | 0.1511 | -0.0257 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2716 | 0.2885 | -0.0168 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.5223 | 0.5123 | +0.0100 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3287 | -0.2474 | -0.0813 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2652 | -0.1652 | -0.1000 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3350 | 0.3035 | +0.0315 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4769 | 0.4360 | +0.0409 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.6976 | 0.6097 | +0.0879 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2280 | 0.2187 | +0.0093 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3775 | 0.3621 | +0.0154 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.6271 | 0.5835 | +0.0436 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1301 | 0.1511 | -0.0210 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2774 | 0.2885 | -0.0111 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.5315 | 0.5123 | +0.0192 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0387 | 0.0130 | +0.0257 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0621 | -0.1060 | +0.0439 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1282 | -0.2090 | +0.0807 | entry |
@@ -215,27 +215,27 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0963 | -0.0116 | +0.1080 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0595 | -0.1514 | +0.0919 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2839 | -0.3605 | +0.0767 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2944 | 0.3115 | -0.0171 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3111 | 0.8333 | -0.5223 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3604 | 2.5000 | -2.1396 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.3333 | 0.3115 | +0.0218 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3259 | 0.8333 | -0.5074 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3625 | 2.5000 | -2.1375 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0020 | 0.0105 | -0.0085 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1007 | 0.1173 | -0.0167 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1608 | 0.1995 | -0.0387 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1518 | -0.1280 | -0.0238 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0659 | -0.0334 | -0.0325 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0125 | 0.0451 | -0.0576 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1012 | 0.1173 | -0.0162 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1636 | 0.1995 | -0.0359 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1517 | -0.1280 | -0.0237 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0661 | -0.0334 | -0.0327 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0102 | 0.0451 | -0.0553 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.3153 | -0.2541 | -0.0612 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2413 | -0.1730 | -0.0684 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.1991 | -0.1042 | -0.0949 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.2667 | 0.2950 | -0.0283 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.3789 | 0.3993 | -0.0205 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5643 | 0.5157 | +0.0486 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2158 | 0.2419 | -0.0260 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3320 | 0.3536 | -0.0215 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.4895 | 0.5139 | -0.0243 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1664 | 0.2085 | -0.0421 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2764 | 0.3141 | -0.0377 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.4531 | 0.4805 | -0.0275 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2417 | -0.1730 | -0.0687 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.1960 | -0.1042 | -0.0918 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3142 | 0.2950 | +0.0192 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4248 | 0.3993 | +0.0255 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5792 | 0.5157 | +0.0635 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2401 | 0.2419 | -0.0018 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3562 | 0.3536 | +0.0026 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5354 | 0.5139 | +0.0216 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1804 | 0.2085 | -0.0281 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2898 | 0.3141 | -0.0242 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.4730 | 0.4805 | -0.0075 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0289 | 0.0032 | +0.0257 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0594 | -0.1048 | +0.0454 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1077 | -0.1919 | +0.0841 | entry |
@@ -254,9 +254,9 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0348 | -0.0678 | +0.1026 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0778 | -0.1770 | +0.0992 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2393 | -0.3300 | +0.0908 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.2777 | 0.3049 | -0.0272 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3104 | 0.8333 | -0.5229 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3571 | 2.5000 | -2.1429 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.3171 | 0.3049 | +0.0122 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3317 | 0.8333 | -0.5016 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3625 | 2.5000 | -2.1375 | entry |
 
 ## 8. Table entries against the verifier's own runs at their indices
 
@@ -467,75 +467,75 @@ One row per arc and temperature, with its worst point over the four tables (by s
 
 ## 11. Latch constraints: setup, hold and min_pulse_width against their criterion
 
-The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp (plus 20 ps per fF of load) and its delay is at most 1.10 times the verifier's relaxed run's at the same load, a pulse width's both to Q's delay trip point and to its slew trip point at the new rail; hold passes when Q never moves more than 10.0% of VDD from the level it holds. Liberty's constraint tables have no load index: every value must hold at every load Q may drive. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail at the load the library says rules the entry (its lithe_ruling_load_rise/_fall), and the runs at the value plus that margin must pass at the lightest load (the smallest index_2 of the cell's delay tables), the heaviest (Q's max_capacitance) and the ruling one. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
+The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp (plus 20 ps per fF of load) and its delay is at most 1.10 times the verifier's relaxed run's at the same load, a pulse width's both to Q's delay trip point and to its slew trip point at the new rail; hold passes when Q never moves more than 10.0% of VDD from the level it holds. Liberty's constraint tables have no load index: every value must hold at every load Q may drive. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail at the load the library says rules the entry (its lithe_ruling_load_rise/_fall), and the runs at the value plus that margin must pass at every load of the cell's delay tables (every index_2 up to Q's max_capacitance, and it), at the geometric midpoint of every two adjacent ones and at the ruling one, where the value peaks. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
 
 | temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.93 (fall at (1, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.92 (fall at (1.5, 0.01)) | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (fall at (1.5, 0.75)) | 0.68 (fall at (1, 0.01)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.12 (rise at (0.01)) | 0.89 (rise at (0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.83 (rise at (0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.07 (fall at (1.5, 0.01)) | 0.92 (fall at (1.5, 0.01)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (rise at (0.25, 1.5)) | 0.71 (fall at (0.25, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.10 (rise at (0.01)) | 0.90 (rise at (0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.07 (fall at (1.5, 0.01)) | 0.92 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.84 (rise at (0.13)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.10 (fall at (1.5, 0.01)) | 0.89 (fall at (1.5, 0.01)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.22 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.5)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.13 (rise at (0.25)) | 0.88 (rise at (0.25)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.08 (fall at (1.5, 0.01)) | 0.93 (fall at (1.5, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.85 (rise at (0.01)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.10 (fall at (1.5, 0.01)) | 0.90 (fall at (1.5, 0.01)) | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.21 (fall at (1.5, 0.75)) | 0.82 (fall at (1.5, 0.5)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.12 (rise at (0.25)) | 0.88 (rise at (0.25)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.07 (fall at (0.13, 0.01)) | 0.92 (fall at (1.5, 0.01)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.86 (rise at (0.01)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.10 (fall at (1.5, 0.01)) | 0.90 (fall at (1.5, 0.01)) | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.18 (fall at (1.5, 0.75)) | 0.82 (fall at (1.5, 0.5)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.12 (rise at (0.25)) | 0.89 (rise at (0.25)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.16 (rise at (0.01)) | 0.86 (rise at (0.01)) | pass |
 
-The load that rules each entry (the library's lithe_ruling_load_rise/_fall: where value - margin runs), by table: the count of entries per load, and the entries row by row (index_1), one letter per entry: a 0.0005, b 0.00900162, c 0.162058 (library units).
+The load that rules each entry (the library's lithe_ruling_load_rise/_fall: where value - margin runs), by table: the count of entries per load, and the entries row by row (index_1), one letter per entry: the loads of the delay grid a 0.0005, b 0.00131045, c 0.00343455, d 0.00900162, e 0.0235923, f 0.0618331, g 0.162058 (library units); an upper-case letter a load between that one and the next, where the value peaks between them (the range of those loads in brackets).
 
 | temperature | cell | constraint | table | entries per ruling load | entries (rows by index_1) |
 |---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | b 49 | bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | b 4, c 45 | cccccbb ccccccb ccccccb ccccccc ccccccc ccccccc ccccccc |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 4 (0.003045-0.003234), c 2, C 43 (0.003648-0.007075) | CCCCCCB CCCCCcC CCCCCCB CCCCCCB CCCCCCc CCCCCCB CCCCCCC |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | D 1 (0.02221), E 7 (0.03002-0.05822), f 1, F 40 (0.06567-0.1437) | FFFEfED FFFFEEE FFFFFEE FFFFFFF FFFFFFF FFFFFFF FFFFFFF |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 48, A 1 (0.000531) | aaAaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | a 1, c 6 | cccccca |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | b 49 | bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | b 5, c 44 | cccccbb cccccbb ccccccb ccccccc ccccccc ccccccc ccccccc |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | a 1, E 4 (0.04056-0.05481), f 1, F 1 (0.07408) | EEEEfFa |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 2 (0.003045-0.003234), c 1, C 46 (0.003648-0.007075) | CCCCCCC CCCCCCB CCCCCCB CCCCCCc CCCCCCC CCCCCCC CCCCCCC |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 11 (0.02661-0.05822), f 5, F 33 (0.06567-0.1274) | FffEEEE FffEEEE FFFFEEE FFFFFFf FFFFFFF FFFFFFF FFFFFFF |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | c 7 | ccccccc |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | b 49 | bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | b 6, c 43 | ccccbbb cccccbb ccccccb ccccccc ccccccc ccccccc ccccccc |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 5 (0.03819-0.05481), f 1, F 1 (0.07408) | EEEEEfF |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 3 (0.002867-0.003045), c 2, C 43 (0.003648-0.00798), d 1 | CCCCCCC CCCCCCc CCCCCCB CCCCCCB CCCCCCB CdCCCCc CCCCCCC |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | D 1 (0.02221), E 16 (0.03002-0.05822), f 1, F 31 (0.06567-0.1001) | EEEEEED FEEEEEE FFFfEEE FFFFFFE FFFFFFF FFFFFFF FFFFFFF |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | b 2, c 5 | bbccccc |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | b 49 | bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | b 8, c 41 | cccbbbb ccccbbb ccccccb ccccccc ccccccc ccccccc ccccccc |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 7 (0.03188-0.05822) | EEEEEEE |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 3 (0.002867-0.003045), c 1, C 44 (0.003648-0.008475), D 1 (0.01015) | CCCCCCc CCCCCCC CCCCCCB CCCCCCB CCCCCCB CCCCCCC DCCCCCC |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | D 1 (0.02221), E 18 (0.03188-0.05822), f 3, F 27 (0.06567-0.09425) | EEEEEED EEEEEEE FfFEEEE FFFFFfE FFFFFFf FFFFFFF FFFFFFF |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | b 2, c 5 | bbccccc |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | b 49 | bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb bbbbbbb |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | b 10, c 39 | ccbbbbb ccccbbb cccccbb ccccccc ccccccc ccccccc ccccccc |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 7 (0.03002-0.05481) | EEEEEEE |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 5 (0.002867-0.003234), C 42 (0.003648-0.008475), d 1, D 1 (0.01015) | CCCCCCB CCCCCCC CCCCCCC CCCCCCB CCCCCCB CCCCCCB DdCCCCB |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | D 1 (0.02091), E 20 (0.02661-0.05822), f 3, F 25 (0.06567-0.09425) | EEEEEED EEEEEEE ffEEEEE FFFFFfE FFFFFFE FFFFFFF FFFFFFF |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | b 2, c 5 | bbccccc |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03002-0.05161), F 1 (0.07867) | EEEEEFE |
 
-Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library. It measures whether the grid is fine enough for the criterion between its entries.
+Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value + margin at every load of the delay tables and at the loads that rule the entries around it. It measures whether the grid is fine enough for the criterion between its entries.
 
 | temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.07)) | 0.94 (fall at (1.25, 0.07)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.92 (fall at (1.25, 0.07)) | pass |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.17 (fall at (0.625, 0.07)) | 0.73 (rise at (0.375, 0.875)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.10 (rise at (0.07)) | 0.87 (rise at (0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (0.07, 0.07)) | 0.92 (fall at (1.25, 0.07)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.16 (rise at (0.07)) | 0.83 (rise at (0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.12 (rise at (0.375, 0.875)) | 0.91 (fall at (1.25, 0.07)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.12 (rise at (0.07, 1.25)) | 0.76 (rise at (0.375, 0.875)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.08 (rise at (0.07)) | 0.87 (rise at (0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.07 (fall at (0.07, 0.19)) | 0.93 (fall at (1.25, 0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.15 (rise at (0.07)) | 0.82 (rise at (0.07)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (rise at (0.375, 0.875)) | 0.90 (fall at (1.25, 0.07)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.18 (rise at (0.375)) | 0.87 (rise at (0.19)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.06 (fall at (0.07, 0.19)) | 0.93 (fall at (1.25, 0.07)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.14 (rise at (0.07)) | 0.83 (rise at (0.19)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.90 (fall at (1.25, 0.07)) | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (fall at (1.25, 0.07)) | 0.82 (rise at (0.375, 0.875)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.17 (rise at (0.375)) | 0.88 (rise at (0.375)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.06 (fall at (0.07, 0.07)) | 0.93 (fall at (1.25, 0.07)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.14 (rise at (0.07)) | 0.83 (rise at (0.19)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.91 (fall at (1.25, 0.07)) | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.84 (rise at (0.375, 0.875)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.17 (rise at (0.375)) | 0.88 (rise at (0.375)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.13 (rise at (0.07)) | 0.83 (rise at (0.19)) | pass |
 
 ## 12. Planted faults
 
@@ -560,9 +560,9 @@ Copies of a library, each with one fault, verified as any library is (the verifi
 | setup_hold_swapped | constraints | 25 C | setup_falling's tables of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D written under hold_falling and hold_falling's under setup_falling | caught | 341 | 0 | 196 / 196 | pass |
 | setup_rise_fall_swapped | constraints | 25 C | rise_constraint and fall_constraint of sky130_fd_sc_hd__lpflow_inputisolatch_1 setup_falling SLEEP_B->D swapped | caught | 170 | 0 | 98 / 98 | pass |
 | mpw_halved | constraints | 25 C | min_pulse_width (rise_constraint) of sky130_fd_sc_hd__lpflow_inputisolatch_1 pin SLEEP_B halved | caught | 13 | 0 | 7 / 7 | pass |
-| setup_optimistic | constraints | 25 C | setup_falling rise_constraint (0_0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0087239583 -> -0.016224 (-1.5 times its margin 0.005, optimistic: the run at value + margin fails) | caught | 1 | 0 | 1 / 1 | pass |
-| setup_pessimistic | constraints | 25 C | setup_falling rise_constraint (0_0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0087239583 -> -0.00122396 (1.5 times its margin 0.005, pessimistic: the run at value - margin passes) | caught | 1 | 0 | 1 / 1 | pass |
-| setup_inside | constraints | 25 C | setup_falling rise_constraint (0_0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0087239583 -> -0.011224 (-0.5 times its margin 0.005, inside the margin) | clean | 0 | 0 | 1 / 1 | pass |
+| setup_optimistic | constraints | 25 C | setup_falling rise_constraint (0_0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0083984375 -> -0.0158984 (-1.5 times its margin 0.005, optimistic: the run at value + margin fails) | caught | 1 | 0 | 1 / 1 | pass |
+| setup_pessimistic | constraints | 25 C | setup_falling rise_constraint (0_0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0083984375 -> -0.000898438 (1.5 times its margin 0.005, pessimistic: the run at value - margin passes) | caught | 1 | 0 | 1 / 1 | pass |
+| setup_inside | constraints | 25 C | setup_falling rise_constraint (0_0) of sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->D: -0.0083984375 -> -0.0108984 (-0.5 times its margin 0.005, inside the margin) | clean | 0 | 0 | 1 / 1 | pass |
 
 ## 13. Signed-off libraries
 
@@ -582,4 +582,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 9950 deck(s): 0 ngspice run(s) (0 core-s), 9950 from the cache. A rerun of the same script makes none.
+This verify asked for 10845 deck(s): 1125 ngspice run(s) (685 core-s), 9720 from the cache. A rerun of the same script makes none.
