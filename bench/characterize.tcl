@@ -15,8 +15,10 @@
 # -job runs a job script with bin/lithe, cold, in a fresh work folder
 # (-temps replacing its temperature sweep), and prints its profile
 # (profile): where the core-seconds go, per characterisation procedure and
-# per check of its verify.  -from prints the same profile from the out
-# folder (verify -dir) of a run already made, running nothing.
+# per check of its verify, characterisation's decks, delay grid points
+# and constraint entries per core-second (throughput) and the time of each
+# phase.  -from prints the same profile from the out folder (verify -dir)
+# of a run already made, running nothing.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require lithe
@@ -117,6 +119,7 @@ proc profile {R figures dir wall} {
         [expr {$sum / 1000.0}] [{*}$part $totals characterize,ngspice] [{*}$part $totals verify,ngspice] \
         [{*}$part $totals verify,planted] [{*}$part $totals verify,outside]]
     puts [format "verify's decks: %d, %d from the cache, %d run" [dict get $R decks] [dict get $R hits] [dict get $R runs]]
+    throughput $R $rows
     if {[llength $wall]} {
         lassign $wall wall_s cores
         puts [format "wall: %.1f s on %d cores; the sum is %.2f of the cores' %.1f s" \
@@ -146,6 +149,64 @@ proc profile {R figures dir wall} {
         puts "verdict: every figure within its bound but those of the cells left out of the signed-off libraries: [join [dict keys [dict get $R signoff left_out]] {, }]"
     } else {
         puts "verdict: every figure within its bound"
+    }
+}
+
+# Characterisation's throughput over the whole job, every temperature:
+# decks run per core-second; delay grid points (both edges of one arc at
+# one input transition and load, as the verifier counts the entries: four
+# tables a point) per core-second of the delay procedures; the latch's
+# constraint entries (setup, hold and pulse width) per core-second of its
+# searches.  Each phase's time as the job's summary gives it.
+proc throughput {R rows} {
+    set ms {apply {{rows names} {
+        set t 0
+        foreach n $names {
+            if {[dict exists $rows characterize $n ngspice_ms]} { incr t [dict get $rows characterize $n ngspice_ms] }
+        }
+        return $t
+    }}}
+    set runs 0
+    dict for {name r} [expr {[dict exists $rows characterize] ? [dict get $rows characterize] : {}}] {
+        if {[dict exists $r ngspice_runs]} { incr runs [dict get $r ngspice_runs] }
+    }
+    set all_ms [{*}$ms $rows [expr {[dict exists $rows characterize] ? [dict keys [dict get $rows characterize]] : {}}]]
+    set delay_ms [{*}$ms $rows {comb_delay latch_delay}]
+    set con_ms [{*}$ms $rows {latch_constraint min_pulse_width}]
+    set points 0
+    set entries 0
+    foreach r [dict get $R libs] {
+        foreach {check key} {entries in_tables} {
+            if {![dict exists $r $check]} continue
+            dict for {cell per} [dict get $r $check] {
+                dict for {ai m} $per { incr points [expr {[dict get $m in_tables] / 4}] }
+            }
+        }
+        if {[dict exists $r constraints]} {
+            dict for {cell per} [dict get $r constraints] {
+                dict for {ci m} $per { incr entries [dict get $m in_tables] }
+            }
+        }
+    }
+    set per {apply {{n ms} { expr {$ms > 0 ? [format %.3f [expr {$n / ($ms / 1000.0)}]] : "-"} }}}
+    puts [format "characterize, %d libraries: %d decks run in %.1f core-s, %s decks per core-second" \
+        [llength [dict get $R libs]] $runs [expr {$all_ms / 1000.0}] [{*}$per $runs $all_ms]]
+    puts [format "  %d delay grid points in %.1f core-s of comb_delay and latch_delay: %s points per core-second" \
+        $points [expr {$delay_ms / 1000.0}] [{*}$per $points $delay_ms]]
+    puts [format "  %d constraint entries in %.1f core-s of latch_constraint and min_pulse_width: %s entries per core-second" \
+        $entries [expr {$con_ms / 1000.0}] [{*}$per $entries $con_ms]]
+    if {[dict exists $R phases]} {
+        foreach p [dict get $R phases] {
+            if {[dict get $p name] eq "characterize" && [dict get $p hits]} {
+                puts "  (characterize took [dict get $p hits] decks from the cache: these figures are a cold run's only where it took none)"
+            }
+        }
+        foreach p [dict get $R phases] {
+            lassign [dict get $p load] l0 l1 lm
+            puts [format "phase %s: %.1f s wall, %d ngspice runs, %.1f core-s, %d cores, load average %s / %s / %s (start / end / highest)" \
+                [dict get $p name] [expr {[dict get $p wall_ms] / 1000.0}] [dict get $p runs] \
+                [expr {[dict get $p run_ms] / 1000.0}] [dict get $p jobs] $l0 $l1 $lm]
+        }
     }
 }
 

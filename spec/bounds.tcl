@@ -151,9 +151,15 @@ case latch_path {
 budget ci {minutes 35 cores 2 hour 60 sample tests/cases/ci_sample.tcl
     core_share 0.5 core_before 00ab036156c3e14d6abe072f66a3da555b610066 unmet "CI budget"}
 
+# the full sweep (tests/cases/lpflow_full.tcl, every 5 C from -40 to 150 C),
+# cold, on cores: characterize and write_liberty at most
+# characterize_minutes, verify in full at most verify_minutes
+budget full {characterize_minutes 15 verify_minutes 30 cores 8 job tests/cases/lpflow_full.tcl
+    unmet "full sweep budget"}
+
 # --- parts of the specification not built yet ------------------------------
 # Each has its row in tests/unmet.tsv, starting with unmet.
-part full_sweep {state unbuilt unmet "full sweep"}
+part full_sweep {state built unmet "full sweep"}
 part interpolation_audit {state unbuilt unmet "interpolation audit"}
 part monitor_path {state unbuilt unmet "monitor versus path"}
 part spef_sdf {state unbuilt unmet "SPEF and SDF"}

@@ -337,11 +337,63 @@ test ci-sample-7.2 {every arc given -when carries when and sdf_cond; each table 
     set out
 } -result {{A {} {} 1} {A SLEEP_B {SLEEP_B == 1'b1} 1} {SLEEP_B !A {A == 1'b0} 1} {SLEEP A {A == 1'b1} 1} {D SLEEP_B {SLEEP_B == 1'b1} 1} {SLEEP_B {} {} 1}}
 
-test ci-sample-8 {characterize and verify report progress, one line per batch of decks} -body {
+test ci-sample-8 {characterize and verify report progress, one line per batch of decks, each with the time left and the phase so far; a step's last line leaves 0 s; plain text} -body {
+    set lines [regexp -all -inline -line {^lithe: [^\n]* decks done [^\n]*$} $out1]
+    set odd [lsearch -all -inline -not -regexp $lines {, (about \d+ s left|time left unknown); (characterize|verify) so far: \d+ decks \(\d+ run\), \d+ core-s, \d+ s$}]
+    set ends [lsearch -all -inline -regexp $lines {: (\d+)/\1 decks done}]
     list [regexp {lithe: characterize: (\d+)/\1 decks done \(0 from cache, 0 failed\)} $out1] \
         [regexp {lithe: verify: (\d+)/\1 decks done \(0 from cache, 0 failed\)} $out1] \
-        [expr {[regexp -all {lithe: verify: \d+/\d+ decks done} $out1] >= 2}]
-} -result {1 1 1}
+        [expr {[regexp -all {lithe: verify: \d+/\d+ decks done} $out1] >= 2}] \
+        [expr {[llength $lines] > 10}] $odd [lsearch -all -inline -not -regexp $ends {, about 0 s left;}] \
+        [regexp {[\x00-\x08\x0b-\x1f\x7f]} $out1]
+} -result {1 1 1 1 {} {} 0}
+
+# The run summary beside the report: a row per library, its counts the
+# report's own, and the time of each phase with the runs the log and the
+# record give.
+set summary [expr {[file exists [file join $outdir summary.md]] ? [read_text [file join $outdir summary.md]] : ""}]
+proc summary_rows {text title} {
+    set rows {}
+    set in 0
+    set header {}
+    foreach l [split $text \n] {
+        if {[string match "## *" $l]} { set in [string match "## $title*" $l]; continue }
+        if {!$in || ![string match "|*" $l]} continue
+        set c [cells $l]
+        if {![llength $header]} { set header $c; continue }
+        if {[string match -* [lindex $c 0]]} continue
+        set r {}
+        foreach h $header v $c { dict set r $h $v }
+        lappend rows $r
+    }
+    return $rows
+}
+test ci-sample-8.1 {summary.md: a row per library with the report's entries checked, OpenSTA's reading of it and of its signed-off copy; the phases characterize, write_liberty and verify with the runs the log and verify's record give, on the run's cores} -body {
+    set per {}
+    foreach r [section_rows [read_text [file join $outdir report.md]] {Table entries} "entries checked / in the tables"] {
+        lassign $r v c
+        regexp {^(\d+) /} $v -> a
+        dict incr per [lindex $c 0] $a
+    }
+    set bad {}
+    set rows [summary_rows $summary Temperatures]
+    foreach r $rows {
+        set t [dict get $r temperature]
+        if {![regexp {^(\d+) / \1$} [dict get $r "entries checked / in the tables"] -> a] || ![dict exists $per $t] || $a != [dict get $per $t]} {
+            lappend bad "$t entries"
+        }
+        foreach col {"OpenSTA reads it" "OpenSTA reads the signed-off library" verdict} {
+            if {[dict get $r $col] ne "pass"} { lappend bad "$t $col" }
+        }
+    }
+    set ph {}
+    foreach r [summary_rows $summary "Time per phase"] { dict set ph [dict get $r phase] $r }
+    lassign [char_counts $out1] - - char_runs
+    list [llength $rows] $bad [dict keys $ph] \
+        [expr {[dict get $ph characterize "ngspice runs"] == $char_runs}] \
+        [expr {[dict get $ph verify "ngspice runs"] == [dict get $R runs]}] \
+        [lsort -unique [lmap p {characterize write_liberty verify} { expr {[dict get $ph $p cores] == [lithe::runner::jobs]} }]]
+} -result {5 {} {characterize write_liberty verify all} 1 1 1}
 
 # The latch's held state is the settled one (doc/latch-criterion.md): its
 # enable -> Q delays against runs that hold the data 2 ms before the edge,

@@ -14,44 +14,6 @@ package require lithe::spec
 set report [file join $::root doc lpflow-report.md]
 set text [read_text $report]
 
-# The "Made from" line: dict lib_tree spec spec_sha256 job job_sha256.
-proc made_from {text} {
-    set r {}
-    if {[regexp {Made from: lib/ tree `([0-9a-f]{40})`[^,]*, specification `([^`]+)` \(sha256 `([0-9a-f]{64})`\), job `([^`]+)` \(sha256 `([0-9a-f]{64})`\)\.} $text -> t s ss j js]} {
-        set r [dict create lib_tree $t spec $s spec_sha256 $ss job $j job_sha256 $js]
-    }
-    return $r
-}
-
-# The cells of a markdown table row.
-proc cells {line} {
-    lmap c [lrange [split $line |] 1 end-1] { string trim $c }
-}
-
-# The rows of the tables of the report's section whose title starts with
-# title ("## N. title..."), whose header holds column: {column-value row}.  A table is a run of lines starting with "|":
-# its header, a rule, then its rows.
-proc section_rows {text title column} {
-    set out {}
-    set in 0
-    set table {}
-    foreach l [concat [split $text \n] {""}] {
-        if {[string match "## *" $l]} { set in [string match "## *. $title*" $l] }
-        if {$in && [string match "|*" $l]} {
-            lappend table [cells $l]
-            continue
-        }
-        if {[llength $table] > 2} {
-            set col [lsearch -exact [lindex $table 0] $column]
-            if {$col >= 0} {
-                foreach c [lrange $table 2 end] { lappend out [list [lindex $c $col] $c] }
-            }
-        }
-        set table {}
-    }
-    return $out
-}
-
 set M [made_from $text]
 
 test longform-0 {the report names what it was made from: lib/ tree, specification and job, each with its hash} -body {
@@ -82,17 +44,6 @@ test longform-4 {bin/lithe with no argument runs the job the report names} -body
     regexp {set args \[list \[file join \$here tests cases lpflow\.tcl\]\]} [read_text [file join $::root bin lithe]]
 } -result 1
 
-# "checked / in the tables": every one of them.
-proc coverage {rows k} {
-    set out {}
-    foreach r $rows {
-        lassign $r v
-        if {![regexp {^(\d+) / (\d+)$} $v -> a b]} { lappend out "unreadable: $v"; continue }
-        lappend out [expr {$a == $b && $a > 0}]
-    }
-    return [list [llength $out] [lsort -unique $out]]
-}
-
 test longform-5 {every table entry of every arc of the five libraries checked against the verifier's runs} -body {
     coverage [section_rows $text {Table entries} "entries checked / in the tables"] entries
 } -result {60 1}
@@ -106,19 +57,6 @@ test longform-7 {every setup, hold and pulse-width entry and midpoint of every l
         [coverage [section_rows $text {Latch constraints} "midpoints checked / in the tables"] m]
 } -result {{15 1} {15 1}}
 
-# The cells a report leaves out of its signed-off libraries, from its
-# section "Signed-off libraries": dict cell -> the reasons it gives.
-proc report_left_out {text} {
-    set out {}
-    set in 0
-    foreach l [split $text \n] {
-        if {[string match "## *" $l]} { set in [string match "## *. Signed-off libraries" $l]; continue }
-        if {$in && [regexp {^- (\S+): (.*)$} $l -> cell why]} {
-            dict set out $cell [lmap x [split $why ";"] { string trim $x }]
-        }
-    }
-    return $out
-}
 # The kit rows of a report that fail (a gate, not a reported one): {cell ...}.
 proc report_kit_fails {text} {
     set out {}

@@ -127,6 +127,16 @@ test spec-doc-budget {the CI budget of the page is spec/bounds.tcl's, the CI sam
     }
 } -result {{ci 1 1 1 1}}
 
+test spec-doc-full-budget {the full sweep's budget of the page is spec/bounds.tcl's: the job, its cores, characterisation's and verify's minutes} -body {
+    lmap row [doc_table "Full sweep budget"] {
+        lassign $row id text
+        set b [lithe::spec::get budget $id]
+        list $id [regexp "characterize and write_liberty at most [dict get $b characterize_minutes] minutes, verify in full at most [dict get $b verify_minutes] minutes" $text] \
+            [regexp "cold, on [dict get $b cores] cores" $text] [expr {[string first "`[dict get $b job]`" $text] >= 0}] \
+            [file exists [file join $::root [dict get $b job]]]
+    }
+} -result {{full 1 1 1 1}}
+
 test spec-doc-signoff {the accuracy gates of the page are spec/bounds.tcl's, each a figure of it, and the verifier's} -body {
     set v {}
     foreach row [doc_table "Sign-off"] { dict set v [lindex $row 0] [lindex $row 1] }
@@ -364,7 +374,7 @@ test spec-unmet {every figure and part the specification has not built has its r
         if {!$known} { lappend orphans $fig }
     }
     list [llength [lsort -unique $want]] $missing $orphans
-} -result {20 {} {}}
+} -result {19 {} {}}
 
 test spec-unmet-missing {a copy of the list without one part's row fails the check on that part alone} -body {
     set rows [split [read_text [file join $::root tests unmet.tsv]] \n]

@@ -293,7 +293,9 @@ proc set_sim_option {args} {
 proc characterize {args} {
     ::lithe::cmdargs::check_argc characterize $args 0
     lithe::runner::reset_stats
+    lithe::runner::phase_begin characterize
     lithe::char::characterize
+    lithe::runner::phase_end
     array set s [lithe::runner::stats]
     lithe::commands::log "characterize: $s(decks) deck(s), $s(hits) from cache, $s(runs) ngspice run(s) ([format %.0f [expr {$s(run_ms) / 1000.0}]] core-s)[expr {$s(bad_entries) ? ", $s(bad_entries) bad cache entr[expr {$s(bad_entries) == 1 ? "y" : "ies"}] moved aside and rerun" : ""}]"
     dict for {tag c} [lithe::runner::costs] {
@@ -310,7 +312,10 @@ proc write_liberty {args} {
     if {![info exists keys(-dir)]} {
         ::lithe::cmdargs::lithe_error 1701 "write_liberty: -dir is required"
     }
-    foreach p [lithe::libwrite::write_all $keys(-dir)] {
+    lithe::runner::phase_begin write_liberty
+    set written [lithe::libwrite::write_all $keys(-dir)]
+    lithe::runner::phase_end
+    foreach p $written {
         lithe::commands::log "wrote $p"
     }
 }

@@ -15,6 +15,7 @@ package require lithe::cmdargs
 package require lithe::cache
 package require lithe::measure
 package require lithe::work
+package require lithe::limits
 package require lithe::backend::local
 
 namespace eval lithe::runner {
@@ -27,6 +28,14 @@ namespace eval lithe::runner {
     # tag -> {runs N ms N}: the ngspice runs of each procedure or check
     # (the caller's tags), for the benchmark's profile
     variable costs {}
+    # the phases of the job this process ran (characterize, write_liberty,
+    # verify), each a dict name wall_ms decks hits runs run_ms jobs load
+    # {at start, at end, highest seen}: the report's time per phase
+    variable phases {}
+    variable phase {}
+    # ngspice's core-ms and the transient points of the decks it ran, over
+    # the process: the time-left estimate before a batch's first deck ends
+    variable rate {ms 0 points 0}
 }
 
 proc lithe::runner::jobs {} {
@@ -132,9 +141,18 @@ proc lithe::runner::run {decks {label run} {tags {}}} {
         }
     }
     set n [llength $decks]
+    # the transient points still to run, each deck's weight in the time
+    # left (the pool runs the longest first)
+    set left 0
+    foreach q $queue {
+        set p [lithe::limits::tran_points [lindex $q 1]]
+        lappend pending([lindex $q 0]) $p
+        incr left $p
+    }
     array set progress [list label $label total $n done [expr {$n - [llength $queue]}] \
         hits [expr {$n - [llength $queue]}] failed 0 t0 $t_start shown -1 \
-        batch [expr {max([jobs], ($n + 39) / 40)}] failures {} results {}]
+        batch [expr {max([jobs], ($n + 39) / 40)}] failures {} results {} \
+        points_left $left points_done 0 ms_done 0]
     show_progress [expr {![llength $queue]}]
     if {[llength $queue]} {
         set batch [lithe::backend::${engine}::submit $queue]
@@ -155,10 +173,16 @@ proc lithe::runner::on_done {id status output dir ms} {
     variable progress
     variable pending
     variable costs
-    lassign $pending($id) key measures tag
+    variable rate
+    lassign $pending($id) key measures tag points
     unset pending($id)
     incr stats(runs)
     incr stats(run_ms) $ms
+    incr progress(points_left) -$points
+    incr progress(points_done) $points
+    incr progress(ms_done) $ms
+    dict incr rate ms $ms
+    dict incr rate points $points
     dict update costs $tag c {
         dict incr c runs
         dict incr c ms $ms
@@ -191,15 +215,107 @@ proc lithe::runner::note {msg} {
     flush stderr
 }
 
-# One progress line when a batch of decks has finished (or all have).
+# One progress line when a batch of decks has finished (or all have):
+# decks done of the step's total, from the cache, failed, elapsed, the time
+# left, and the phase's decks and time so far.  Plain text, one line each,
+# whether stderr is a terminal or a file.
 proc lithe::runner::show_progress {{force 0}} {
     variable progress
     if {!$force && $progress(done) < $progress(total)
         && $progress(done) - max($progress(shown), 0) < $progress(batch)} return
     if {$progress(shown) == $progress(done)} return
     set progress(shown) $progress(done)
-    puts stderr [format "lithe: %s: %d/%d decks done (%d from cache, %d failed), %.1f s" \
-        $progress(label) $progress(done) $progress(total) $progress(hits) $progress(failed) \
-        [expr {([clock milliseconds] - $progress(t0)) / 1000.0}]]
+    puts stderr [progress_line]
     flush stderr
+}
+
+proc lithe::runner::progress_line {} {
+    variable progress
+    variable rate
+    variable phase
+    variable stats
+    set now [clock milliseconds]
+    set line [format "lithe: %s: %d/%d decks done (%d from cache, %d failed), %.1f s" \
+        $progress(label) $progress(done) $progress(total) $progress(hits) $progress(failed) \
+        [expr {($now - $progress(t0)) / 1000.0}]]
+    set n_left [expr {$progress(total) - $progress(done)}]
+    # the core-ms per transient point of this step's runs, else of the
+    # process's: its first decks are the longest, so the figure starts high
+    if {$progress(points_done) > 0} {
+        set left [time_left $progress(ms_done) $progress(points_done) $progress(points_left) $n_left [jobs]]
+    } else {
+        set left [time_left [dict get $rate ms] [dict get $rate points] $progress(points_left) $n_left [jobs]]
+    }
+    append line [expr {$left eq "" ? ", time left unknown" : [format ", about %.0f s left" $left]}]
+    if {[dict size $phase]} {
+        sample_load
+        append line [format "; %s so far: %d decks (%d run), %.0f core-s, %.0f s" [dict get $phase name] \
+            [expr {$stats(decks) - [dict get $phase decks0]}] [expr {$stats(runs) - [dict get $phase runs0]}] \
+            [expr {($stats(run_ms) - [dict get $phase run_ms0]) / 1000.0}] \
+            [expr {($now - [dict get $phase t0]) / 1000.0}]]
+    }
+    return $line
+}
+
+# Seconds left for decks of points_left transient points (n_left decks)
+# at ms_done core-ms over points_done points, on jobs cores: the
+# core-seconds left over the cores the decks can keep busy.  "" where
+# nothing has run to measure the rate by.
+proc lithe::runner::time_left {ms_done points_done points_left n_left jobs} {
+    if {$n_left <= 0} { return 0.0 }
+    if {$points_done <= 0} { return "" }
+    return [expr {double($ms_done) / $points_done * $points_left / 1000.0 / min($jobs, $n_left)}]
+}
+
+# The 1-minute load average of the machine, or "" where /proc does not
+# tell it.
+proc lithe::runner::loadavg {} {
+    if {[catch {open /proc/loadavg r} f]} { return "" }
+    set t [read $f]
+    close $f
+    set v [lindex $t 0]
+    return [expr {[string is double -strict $v] ? $v : ""}]
+}
+
+# The phase's highest load average seen so far.
+proc lithe::runner::sample_load {} {
+    variable phase
+    set l [loadavg]
+    if {$l ne "" && ([dict get $phase load_max] eq "" || $l > [dict get $phase load_max])} {
+        dict set phase load_max $l
+    }
+}
+
+# A phase of the job (a user command) starts: its decks, runs and time
+# are counted from here.
+proc lithe::runner::phase_begin {name} {
+    variable phase
+    variable stats
+    set l [loadavg]
+    set phase [dict create name $name t0 [clock milliseconds] decks0 $stats(decks) hits0 $stats(hits) \
+        runs0 $stats(runs) run_ms0 $stats(run_ms) load0 $l load_max $l]
+}
+
+# The phase ends (or is read while it runs, ending 0): its record, which
+# phases returns once it has ended.
+proc lithe::runner::phase_end {{ending 1}} {
+    variable phase
+    variable phases
+    variable stats
+    if {![dict size $phase]} { return {} }
+    sample_load
+    set r [dict create name [dict get $phase name] wall_ms [expr {[clock milliseconds] - [dict get $phase t0]}] \
+        decks [expr {$stats(decks) - [dict get $phase decks0]}] hits [expr {$stats(hits) - [dict get $phase hits0]}] \
+        runs [expr {$stats(runs) - [dict get $phase runs0]}] run_ms [expr {$stats(run_ms) - [dict get $phase run_ms0]}] \
+        jobs [jobs] load [list [dict get $phase load0] [loadavg] [dict get $phase load_max]]]
+    if {$ending} {
+        lappend phases $r
+        set phase {}
+    }
+    return $r
+}
+
+proc lithe::runner::phases {} {
+    variable phases
+    return $phases
 }

@@ -5,7 +5,8 @@
 # (the netlists), then every check's decks of every library in one batch
 # and each check's judgement of each library (lithe_verify::rounds), then
 # the checks over the whole run (the planted faults, the signed-off
-# libraries), and report.md and results.dict (lithe_verify::report).
+# libraries), and report.md, its short form summary.md and results.dict
+# (lithe_verify::report, lithe_verify::summary).
 package provide lithe_verify::verify 0.1
 package require lithe::cmdargs
 package require lithe::kit
@@ -19,6 +20,7 @@ package require lithe_verify::registry
 package require lithe_verify::rounds
 package require lithe_verify::gates
 package require lithe_verify::report
+package require lithe_verify::summary
 
 namespace eval lithe_verify::verify {
     namespace import ::lithe::cmdargs::lithe_error
@@ -61,6 +63,7 @@ proc lithe_verify::verify::setup {dir {designs {}}} {
 # setup's).  -> {pass 0|1 report PATH results R}.
 proc lithe_verify::verify::run {dir {designs {}}} {
     set stats0 [lithe::runner::stats]
+    lithe::runner::phase_begin verify
     lassign [setup $dir $designs] V infos
     set names [lithe_verify::registry::names]
     set res [lithe_verify::rounds::run $V $infos $names verify]
@@ -84,6 +87,10 @@ proc lithe_verify::verify::run {dir {designs {}}} {
     # characterize's included), each check's time outside ngspice
     dict set R costs [dict create ngspice [lithe::runner::costs] steps [lithe_verify::registry::walls]]
     dict set R provenance [lithe::provenance::record]
+    # this process's phases, verify's up to here (the reports are written
+    # after it)
+    lithe::runner::phase_end
+    dict set R phases [lithe::runner::phases]
     dict set R bounds [bounds_in_use]
     set pass [lithe_verify::report::passes $R]
     # a sign-off that fails signs nothing off
@@ -93,6 +100,7 @@ proc lithe_verify::verify::run {dir {designs {}}} {
     }
     set report [file join $dir report.md]
     lithe::work::write_atomic $report [lithe_verify::report::markdown $R]
+    lithe::work::write_atomic [file join $dir summary.md] [lithe_verify::summary::markdown $R]
     lithe::work::write_atomic [file join $dir results.dict] "[list figures [lithe_verify::report::figures $R] results $R]\n"
     return [dict create pass $pass report $report results $R]
 }

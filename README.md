@@ -82,6 +82,18 @@ timed cold since (its reports of lib/ tree `c7c56e77` replayed the CI sample's r
 from the cache: the main job 23.5 minutes on one core, the rc job 84 minutes on one
 core, cold).
 
+The full sweep, `bin/lithe tests/cases/lpflow_full.tcl`, is the main job's cells,
+arcs and grids at every 5 C from -40 to 150 C: 39 libraries, those at or above 125 C
+marked as extrapolating the models, verified in full outside CI. Its short report,
+`doc/lpflow-full-report.md` (the summary.md every verify writes beside its report.md:
+a row per temperature, the time of each phase with its cores and the machine's load),
+is tied to the checkout by tests/fullsweep.test. Cold on 8 cores it took 77.0 minutes
+to characterise and 47.7 to verify, against the specification's 15 and 30 (rows of
+tests/unmet.tsv; doc/bench.md says where the time goes); a rerun makes no ngspice run
+and writes the same bytes. Long work prints a line per finished batch of decks on
+stderr: decks done of the step's total, from the cache, failed, elapsed, the time left
+and the phase so far, plain text whether stderr is a terminal or not.
+
 ## The main job (tests/cases/lpflow.tcl)
 
 The seven lpflow cells of the mission: six combinational (isobufsrc_1/_8,

@@ -9,6 +9,73 @@ check (the planted-fault round apart), each check's time outside ngspice (Tcl, M
 Netgen, OpenSTA, Yosys) and the wall time; `-from DIR` prints the profile a run left in
 DIR/results.dict.
 
+## The full sweep, cold, on 8 cores
+
+`bin/lithe tests/cases/lpflow_full.tcl` (the main job every 5 C from -40 to 150 C, 39
+libraries, verified in full), lib/ tree `12b275dfedb36362842c08c0b25fb563c8bb5f8f`, a
+fresh work folder, 8 ngspice processes on the machine's 8 cores, nothing else running but
+a few short tests of this repository, 2026-12-18; the profile by `tclsh bench/characterize.tcl -from out/lpflow_full`. It
+signs off: every figure within its bound but isobufsrc_8's kit agreement, the cell
+left out as in the main job (doc/lpflow-full-report.md).
+
+| phase | wall | ngspice runs | core-s | budget (specification) |
+|---|---|---|---|---|
+| characterize | 77.0 min | 15717 | 29142.9 | 15 min with write_liberty: missed, 5.1 times |
+| write_liberty | 0.2 s | 0 | 0 | |
+| verify | 47.7 min | 16898 | 19148.9 | 30 min: missed, 1.6 times |
+
+Throughput (the benchmark's lines for the run): 0.539 decks per core-second;
+56706 delay grid points in 5789.6 core-s of comb_delay and latch_delay, 9.794 per
+core-second; 7917 constraint entries in 22909.8 core-s of latch_constraint and
+min_pulse_width, 0.346 per core-second.
+
+| core-s | characterize | verify (ngspice + planted faults' round) |
+|---|---|---|
+| latch_constraint | 20536.9 | |
+| comb_delay | 5366.7 | |
+| min_pulse_width | 2373.0 | |
+| pin_cap | 443.4 | |
+| latch_delay | 423.0 | |
+| constraints | | 10045.8 + 418.2 |
+| entries | | 5252.5 + 14.7 |
+| unseen | | 2435.9 + 8.0 |
+| caps | | 880.1 + 3.9 |
+| kit | | 89.5 |
+| time outside ngspice, every check | | 342.3 |
+
+Where characterisation's 77 minutes go, from its progress lines: the first round
+(every deck of every procedure, 5694 decks) 14.7 min, 6936 core-s, the cores 98%
+busy; 79 rounds of the latch's searches after it 47.2 min of batches (3 to 858 decks,
+69 of them under 200) at 22207 core-s, the cores 98% busy within each batch; the
+remaining 15 min outside ngspice, between the batches (the searches' next probes,
+the cache's keys and reads, the outputs' parsing) and the extraction before the
+first. The latch's constraints are 79% of characterisation's core-seconds and the
+verifier's constraint probes 55% of verify's. At the same core-seconds no
+scheduling meets the budget: 29143 core-s on 8 cores are 60.7 min of ngspice alone,
+four times the 15 min. Not built, not measured: a search started from the value
+found at the neighbouring temperature (the 39 temperatures are 5 C apart), and the
+cost between rounds.
+
+The time left the progress lines give (the core-seconds per transient point of the
+step's runs over the points still to run and the cores they can keep busy), against
+the time the step then took:
+
+| step, at decks done | said | took |
+|---|---|---|
+| characterize, 715 / 5694 | 752 s | 562 s |
+| characterize, 1573 / 5694 | 556 s | 407 s |
+| characterize, 3003 / 5694 | 271 s | 279 s |
+| characterize, 4433 / 5694 | 98 s | 114 s |
+| verify, 2100 / 16763 | 1200 s | 1068 s |
+| verify, 4620 / 16763 | 691 s | 724 s |
+| verify, 8820 / 16763 | 257 s | 341 s |
+| verify, 13020 / 16763 | 43 s | 110 s |
+
+Early in a step the figure runs high (the pool starts the longest decks, which cost
+more per point); at its end low (the last long decks hold a core each while the
+others idle). It is the current step's: the number of rounds a search will take is
+not known before it ends, and the lines say so by naming the round.
+
 ## The CI sample, before and after
 
 `tclsh bench/characterize.tcl -job tests/cases/ci_sample.tcl`, 6 ngspice processes on 6

@@ -22,8 +22,9 @@ holds a row.
    accuracy gate is left out of them, below), every check covers all it must,
    OpenSTA reads each library with no warning, Yosys maps a design with it, and
    every deck and library at or above 125 C says it extrapolates the models. CI
-   checks the CI sample at five temperatures; the long form checks the main job
-   (all seven cells) and, once built, the full sweep of 39 temperatures.
+   checks the CI sample at five temperatures; the long forms check the main job
+   (all seven cells) and the full sweep of 39 temperatures
+   (`tests/cases/lpflow_full.tcl`, doc/lpflow-full-report.md).
 2. **Interpolation audit** (not built): linear interpolation between the 25 and
    100 C libraries against LITHE's direct runs, per arc class; the report names
    the points that under- and over-guardband. Accepted when a planted library
@@ -223,10 +224,20 @@ report, doc/lpflow-report.md, names the tree hash of lib/, the sha256 of its job
 script and of spec/bounds.tcl, and a CI test fails when any of them differs from
 the checkout.
 
+## Full sweep budget
+
+| id | value |
+|---|---|
+| full | the full sweep (`tests/cases/lpflow_full.tcl`, the main job every 5 C from -40 to 150 C), cold, on 8 cores: characterize and write_liberty at most 15 minutes, verify in full at most 30 minutes; a rerun makes no ngspice run and writes byte-identical libraries |
+
+The full sweep runs outside CI as the main job does; its short report,
+doc/lpflow-full-report.md, names what it was made from and the time of each
+phase, and a CI test ties it to the checkout.
+
 ## Parts not built yet
 
 Each is a row of `tests/unmet.tsv` until a test shows it built and its figures
-met: the full sweep; the interpolation audit; monitor versus path; SPEF and SDF;
+met: the interpolation audit; monitor versus path; SPEF and SDF;
 diff_run and each of its acceptance cases (an unchanged rerun, a model revision,
 simulator options, a corner, a deck at the wrong temperature, the tolerance
 edges); ss and ff corners at the kit's voltages; the temperature inversion
