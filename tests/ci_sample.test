@@ -361,7 +361,7 @@ proc summary_rows {text title} {
         if {!$in || ![string match "|*" $l]} continue
         set c [cells $l]
         if {![llength $header]} { set header $c; continue }
-        if {[string match -* [lindex $c 0]]} continue
+        if {[regexp {^-+$} [lindex $c 0]]} continue
         set r {}
         foreach h $header v $c { dict set r $h $v }
         lappend rows $r

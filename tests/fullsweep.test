@@ -35,7 +35,7 @@ proc table {text title {after ""}} {
         if {[string match "|*" $l]} {
             set c [cells $l]
             if {![llength $header]} { set header $c; continue }
-            if {[string match -* [lindex $c 0]]} continue
+            if {[regexp {^-+$} [lindex $c 0]]} continue
             set r {}
             foreach h $header v $c { dict set r $h $v }
             lappend rows $r

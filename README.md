@@ -78,9 +78,9 @@ the long form took 15 minutes (2026-12-17, a fresh work folder: characterize 273
 verify 3272 core-seconds of ngspice), before the latch's constraints held over Q's
 whole load range, which costs the CI sample's latch 2.6 times the characterisation
 core-seconds and its verifier 3.8 times (doc/bench.md); the long form has not been
-timed cold since (its reports of lib/ tree `c7c56e77` replayed the CI sample's runs
-from the cache: the main job 23.5 minutes on one core, the rc job 84 minutes on one
-core, cold).
+timed cold on its own since: its reports of lib/ tree `12b275df` replayed every deck
+from the cache the full sweep filled (the main job's five temperatures are among the
+sweep's, their decks the same) and that of the rc job's earlier run.
 
 The full sweep, `bin/lithe tests/cases/lpflow_full.tcl`, is the main job's cells,
 arcs and grids at every 5 C from -40 to 150 C: 39 libraries, those at or above 125 C

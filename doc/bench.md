@@ -46,15 +46,16 @@ min_pulse_width, 0.346 per core-second.
 Where characterisation's 77 minutes go, from its progress lines: the first round
 (every deck of every procedure, 5694 decks) 14.7 min, 6936 core-s, the cores 98%
 busy; 79 rounds of the latch's searches after it 47.2 min of batches (3 to 858 decks,
-69 of them under 200) at 22207 core-s, the cores 98% busy within each batch; the
+69 of them under 200) at 22207 core-s, the cores 98% busy over the batches taken together; the
 remaining 15 min outside ngspice, between the batches (the searches' next probes,
 the cache's keys and reads, the outputs' parsing) and the extraction before the
-first. The latch's constraints are 79% of characterisation's core-seconds and the
+first; the warm rerun, which simulates nothing, took 15.6 min to characterise, so that
+work alone is past the budget. The latch's constraints are 79% of characterisation's core-seconds and the
 verifier's constraint probes 55% of verify's. At the same core-seconds no
 scheduling meets the budget: 29143 core-s on 8 cores are 60.7 min of ngspice alone,
 four times the 15 min. Not built, not measured: a search started from the value
-found at the neighbouring temperature (the 39 temperatures are 5 C apart), and the
-cost between rounds.
+found at the neighbouring temperature (the 39 temperatures are 5 C apart), and a
+profile of the work between rounds.
 
 The time left the progress lines give (the core-seconds per transient point of the
 step's runs over the points still to run and the cores they can keep busy), against

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `c7c56e771480d7ac8c35c5629aa9a04ecedbc8aa` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `579f090a1d3f1bf950ee68ee7b3a847b6cb9486f3f6f9e8181f8379743560b9a`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
+Made from: lib/ tree `12b275dfedb36362842c08c0b25fb563c8bb5f8f` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `4380111c5331088a3a5c588961aaf02d0f20df0bb045e5943a9f324c40b50bcc`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
 
 Libraries in `out/lpflow_rc`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -415,4 +415,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 9447 deck(s): 1373 ngspice run(s) (2550 core-s), 8074 from the cache. A rerun of the same script makes none.
+This verify asked for 9447 deck(s): 0 ngspice run(s) (0 core-s), 9447 from the cache. A rerun of the same script makes none.

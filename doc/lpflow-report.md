@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `c7c56e771480d7ac8c35c5629aa9a04ecedbc8aa` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `579f090a1d3f1bf950ee68ee7b3a847b6cb9486f3f6f9e8181f8379743560b9a`), job `tests/cases/lpflow.tcl` (sha256 `29ee36cf57d390f5688974be0d7a79ac2af1bff2cf82050699cb18b6b073885d`).
+Made from: lib/ tree `12b275dfedb36362842c08c0b25fb563c8bb5f8f` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `4380111c5331088a3a5c588961aaf02d0f20df0bb045e5943a9f324c40b50bcc`), job `tests/cases/lpflow.tcl` (sha256 `29ee36cf57d390f5688974be0d7a79ac2af1bff2cf82050699cb18b6b073885d`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -582,4 +582,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 10845 deck(s): 1125 ngspice run(s) (685 core-s), 9720 from the cache. A rerun of the same script makes none.
+This verify asked for 10845 deck(s): 0 ngspice run(s) (0 core-s), 10845 from the cache. A rerun of the same script makes none.
