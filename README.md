@@ -87,7 +87,7 @@ arcs and grids at every 5 C from -40 to 150 C: 39 libraries, those at or above 1
 marked as extrapolating the models, verified in full outside CI. Its short report,
 `doc/lpflow-full-report.md` (the summary.md every verify writes beside its report.md:
 a row per temperature, the time of each phase with its cores and the machine's load),
-is tied to the checkout by tests/fullsweep.test. Cold on 8 cores it took 77.0 minutes
+is tied to the checkout by tests/fullsweep.test. Cold on 8 cores (lib/ tree `12b275df`) it took 77.0 minutes
 to characterise and 47.7 to verify, against the specification's 15 and 30 (rows of
 tests/unmet.tsv; doc/bench.md says where the time goes); a rerun makes no ngspice run
 and writes the same bytes. Long work prints a line per finished batch of decks on
