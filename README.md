@@ -59,7 +59,8 @@ bend (doc/grid-refinement.md). The specification's budget for all of CI is 35
 minutes on 2 cores (`taskset -c 0,1`), the CI sample's core-seconds half of what they
 were before its latch started settled; both are rows of tests/unmet.tsv: 1.71 of the
 core-seconds since the latch's constraints hold over Q's whole load range
-(doc/bench.md: the sample's core-seconds 2.17 times those of the three loads before).
+(doc/bench.md: the sample's core-seconds 2.17 times those of the three loads before),
+and all of CI 61.0 minutes on 2 cores at lib/ tree `12b275df`.
 Beside it CI runs
 small cases of its own, each signed off by verify: the kit's netlist as shipped
 (plain.tcl), negative delays at the 1.5 ns row (negative_delay.tcl), the rc netlist

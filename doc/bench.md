@@ -53,9 +53,13 @@ first; the warm rerun, which simulates nothing, took 15.6 min to characterise, s
 work alone is past the budget. The latch's constraints are 79% of characterisation's core-seconds and the
 verifier's constraint probes 55% of verify's. At the same core-seconds no
 scheduling meets the budget: 29143 core-s on 8 cores are 60.7 min of ngspice alone,
-four times the 15 min. Not built, not measured: a search started from the value
-found at the neighbouring temperature (the 39 temperatures are 5 C apart), and a
-profile of the work between rounds.
+four times the 15 min. The work between rounds, profiled after the run on the main
+job's five temperatures from the same cache (a copy of lithe::char::run timing each
+procedure's plan, outside the repository): a warm characterisation of 119 s spends
+its time in the latch's plans, 76 s of it in lithe::latchprobe::output, which parses
+the whole output of the deck holding a probe once for every probe in it rather than
+once per deck. Not built: that parse once per deck, and a search started from the
+value found at the neighbouring temperature (the 39 temperatures are 5 C apart).
 
 The time left the progress lines give (the core-seconds per transient point of the
 step's runs over the points still to run and the cores they can keep busy), against
