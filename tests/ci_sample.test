@@ -352,22 +352,6 @@ test ci-sample-8 {characterize and verify report progress, one line per batch of
 # report's own, and the time of each phase with the runs the log and the
 # record give.
 set summary [expr {[file exists [file join $outdir summary.md]] ? [read_text [file join $outdir summary.md]] : ""}]
-proc summary_rows {text title} {
-    set rows {}
-    set in 0
-    set header {}
-    foreach l [split $text \n] {
-        if {[string match "## *" $l]} { set in [string match "## $title*" $l]; continue }
-        if {!$in || ![string match "|*" $l]} continue
-        set c [cells $l]
-        if {![llength $header]} { set header $c; continue }
-        if {[regexp {^-+$} [lindex $c 0]]} continue
-        set r {}
-        foreach h $header v $c { dict set r $h $v }
-        lappend rows $r
-    }
-    return $rows
-}
 test ci-sample-8.1 {summary.md: a row per library with the report's entries checked, OpenSTA's reading of it and of its signed-off copy; the phases characterize, write_liberty and verify with the runs the log and verify's record give, on the run's cores} -body {
     set per {}
     foreach r [section_rows [read_text [file join $outdir report.md]] {Table entries} "entries checked / in the tables"] {
@@ -376,7 +360,7 @@ test ci-sample-8.1 {summary.md: a row per library with the report's entries chec
         dict incr per [lindex $c 0] $a
     }
     set bad {}
-    set rows [summary_rows $summary Temperatures]
+    set rows [summary_table $summary Temperatures]
     foreach r $rows {
         set t [dict get $r temperature]
         if {![regexp {^(\d+) / \1$} [dict get $r "entries checked / in the tables"] -> a] || ![dict exists $per $t] || $a != [dict get $per $t]} {
@@ -387,7 +371,7 @@ test ci-sample-8.1 {summary.md: a row per library with the report's entries chec
         }
     }
     set ph {}
-    foreach r [summary_rows $summary "Time per phase"] { dict set ph [dict get $r phase] $r }
+    foreach r [summary_table $summary "Time per phase"] { dict set ph [dict get $r phase] $r }
     lassign [char_counts $out1] - - char_runs
     list [llength $rows] $bad [dict keys $ph] \
         [expr {[dict get $ph characterize "ngspice runs"] == $char_runs}] \

@@ -17,37 +17,8 @@ set text [read_text $report]
 set M [made_from $text]
 set B [lithe::spec::get budget full]
 
-# The rows of the first table under the heading "## title..." (below
-# "## after" when given), each a dict header -> cell.
-proc table {text title {after ""}} {
-    set rows {}
-    set in 0
-    set passed [expr {$after eq ""}]
-    set header {}
-    foreach l [split $text \n] {
-        if {[string match "## *" $l]} {
-            if {$in && [llength $header]} break
-            if {[string match "## $after*" $l]} { set passed 1 }
-            set in [expr {$passed && [string match "## $title*" $l]}]
-            continue
-        }
-        if {!$in} continue
-        if {[string match "|*" $l]} {
-            set c [cells $l]
-            if {![llength $header]} { set header $c; continue }
-            if {[regexp {^-+$} [lindex $c 0]]} continue
-            set r {}
-            foreach h $header v $c { dict set r $h $v }
-            lappend rows $r
-        } elseif {[llength $header]} {
-            break
-        }
-    }
-    return $rows
-}
-
-set temps [table $text Temperatures]
-set phases [table $text "Time per phase"]
+set temps [summary_table $text Temperatures]
+set phases [summary_table $text "Time per phase"]
 
 test fullsweep-0 {the report names what it was made from: the checkout's lib/ tree, specification and the full sweep's job, by hash} -body {
     list [dict get $M job] [expr {[dict get $M lib_tree] eq [lithe::hash::git_tree [file join $::root lib]]}] \
@@ -189,7 +160,7 @@ test fullsweep-7 {characterize and write_liberty, and verify, each within its bu
     lmap o $out { lindex $o end }
 } -result {1 1}
 
-set rerun [table $text "Time per phase" Rerun]
+set rerun [summary_table $text "Time per phase" Rerun]
 test fullsweep-8 {the rerun: every phase with no ngspice run, every deck from the cache, and the 39 libraries byte for byte the cold run's} -body {
     set runs [lmap r $rerun { dict get $r "ngspice runs" }]
     set c [lsearch -inline -index 1 $rerun characterize]

@@ -393,3 +393,33 @@ proc report_left_out {text} {
     }
     return $out
 }
+
+# The rows of the first table under the heading "## title..." of a run
+# summary (summary.md; below "## after" when given), each a dict header ->
+# cell.
+proc summary_table {text title {after ""}} {
+    set rows {}
+    set in 0
+    set passed [expr {$after eq ""}]
+    set header {}
+    foreach l [split $text \n] {
+        if {[string match "## *" $l]} {
+            if {$in && [llength $header]} break
+            if {[string match "## $after*" $l]} { set passed 1 }
+            set in [expr {$passed && [string match "## $title*" $l]}]
+            continue
+        }
+        if {!$in} continue
+        if {[string match "|*" $l]} {
+            set c [cells $l]
+            if {![llength $header]} { set header $c; continue }
+            if {[regexp {^-+$} [lindex $c 0]]} continue
+            set r {}
+            foreach h $header v $c { dict set r $h $v }
+            lappend rows $r
+        } elseif {[llength $header]} {
+            break
+        }
+    }
+    return $rows
+}
