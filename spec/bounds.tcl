@@ -157,10 +157,29 @@ budget ci {minutes 35 cores 2 hour 60 sample tests/cases/ci_sample.tcl
 budget full {characterize_minutes 15 verify_minutes 30 cores 8 job tests/cases/lpflow_full.tcl
     unmet "full sweep budget"}
 
+# --- the interpolation audit (report_interpolation) --------------------------
+# A report, not a pass mark.  corners: the temperatures (C) the prediction
+# is a line through, the kit's tt corners; error = (predicted - direct) /
+# max(|direct|, floor), floor (s) for delays and transitions (the unseen
+# figure's), constraint_floor (s) for setup, hold and pulse width (the
+# constraint margin's); worst: how many points each worst list names;
+# the figure of "Optimizing Temperature Guardbands" (section V(c), Fig. 7)
+# set beside the run's: its error at paper_temp interpolated from
+# paper_corners, paper_least to paper_greatest; the report's acceptance: a
+# library at planted_temp that is the exact interpolation of the corners'
+# shows zero error there, and one entry of it planted_bump above (below)
+# that is named first among the under- (over-) guardbanding points.
+audit interpolation {corners {25 100} floor 2e-12 constraint_floor 5e-12 worst 10
+    paper_temp 65 paper_corners {25 125} paper_least -0.06 paper_greatest 0.10
+    planted_temp 60 planted_bump 0.08 state built
+    use {floor lithe_verify::gates::interp_floor constraint_floor lithe_verify::gates::interp_constraint_floor
+        worst lithe_verify::gates::interp_worst paper_temp {{lithe_verify::gates::interp_paper key temp}}
+        paper_least {{lithe_verify::gates::interp_paper key least}} paper_greatest {{lithe_verify::gates::interp_paper key greatest}}}}
+
 # --- parts of the specification not built yet ------------------------------
 # Each has its row in tests/unmet.tsv, starting with unmet.
 part full_sweep {state built unmet "full sweep"}
-part interpolation_audit {state unbuilt unmet "interpolation audit"}
+part interpolation_audit {state built unmet "interpolation audit"}
 part monitor_path {state unbuilt unmet "monitor versus path"}
 part spef_sdf {state unbuilt unmet "SPEF and SDF"}
 part diff_run {state unbuilt unmet "diff_run: the command"}

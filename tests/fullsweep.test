@@ -39,9 +39,10 @@ test fullsweep-1 {the full sweep's cells, arcs and grids are the main job's, lin
     foreach a $full b $main {
         if {$a ne $b} { lappend diff [list $b $a] }
     }
-    list [llength $full] [llength $main] [lindex $diff 0 1] [lrange [lindex $diff 1] 1 1] [lrange [lindex $diff 2] 1 1] [llength $diff] \
+    list [llength $full] [llength $main] [lindex $diff 0 1] [lrange [lindex $diff 1] 1 1] [lrange [lindex $diff 2] 1 1] \
+        [lrange [lindex $diff 3] 1 1] [llength $diff] \
         [expr {[lindex $diff 0 1] eq "set_temperature_sweep -from [dict get $S from] -to [dict get $S to] -step [dict get $S step]"}]
-} -result {35 35 {set_temperature_sweep -from -40 -to 150 -step 5} {{write_liberty -dir out/lpflow_full}} {{verify -dir out/lpflow_full -synth_design $iso_wrapper -latch_path $latch_path}} 3 1}
+} -result {36 36 {set_temperature_sweep -from -40 -to 150 -step 5} {{write_liberty -dir out/lpflow_full}} {{verify -dir out/lpflow_full -synth_design $iso_wrapper -latch_path $latch_path}} {{report_interpolation -dir out/lpflow_full}} 4 1}
 
 test fullsweep-2 {a library at every temperature of the sweep, 39 in all; those at or above 125 C, and only those, extrapolate the models and say so} -body {
     set S [lithe::spec::get sweep full]
@@ -185,5 +186,37 @@ test fullsweep-9 {the cells the full sweep leaves out of its signed-off librarie
     dict for {c why} $left { if {![dict exists $listed $c] || [lsort [dict get $listed $c]] ne [lsort $why]} { set same 0 } }
     list [expr {[lsort [dict keys $left]] eq [lsort [dict keys $listed]]}] $same
 } -result {1 1}
+
+# The full sweep's interpolation audit, its short report and plots
+# (doc/interpolation-audit/: what report_interpolation wrote for the job).
+set adir [file join $::root doc interpolation-audit]
+set atext [expr {[file exists [file join $adir interpolation.md]] ? [read_text [file join $adir interpolation.md]] : ""}]
+set arows [summary_table $atext "Per temperature"]
+test fullsweep-10 {the full sweep's interpolation audit names the checkout's lib/ tree, specification and the full sweep's job; the line through 25 and 100 C; as many points at each of the 37 other temperatures, those at or above 125 C marked; its four plots beside it} -body {
+    set A [made_from $atext]
+    set edge [lithe::spec::get limit extrapolation from]
+    set corners [lithe::spec::get audit interpolation corners]
+    set bad {}
+    set n {}
+    foreach r $arows {
+        set t [dict get $r "T (C)"]
+        set want [expr {$t in $corners ? "corner" : ($t >= $edge ? "models extrapolated" : ($t < [lindex $corners 0] ? "extrapolated below" : ($t > [lindex $corners 1] ? "extrapolated above" : "interpolated")))}]
+        if {[dict get $r region] ne $want} { lappend bad $t }
+        if {$t ni $corners} { lappend n [dict get $r points] }
+    }
+    set pngs {}
+    foreach f {hist_class.png hist_kind.png bands.png kit.png} {
+        lappend pngs [expr {[file size [file join $adir $f]] > 1000 && [string first "($f)" $atext] >= 0}]
+    }
+    list [expr {[dict get $A lib_tree] eq [lithe::hash::git_tree [file join $::root lib]]}] \
+        [expr {[dict get $A spec_sha256] eq [lithe::spec::sha256]}] [dict get $A job] \
+        [expr {[dict get $A job_sha256] eq [lithe::hash::file [file join $::root [dict get $A job]]]}] \
+        [regexp {Corners: 25 and 100 C\.} $atext] [llength $arows] $bad [llength [lsort -unique $n]] [expr {[lindex $n 0] > 5000}] $pngs
+} -result {1 1 tests/cases/lpflow_full.tcl 1 1 39 {} 1 1 {1 1 1 1}}
+
+test fullsweep-11 {the audit at 65 C beside the paper's figure: from 25 and 125 C as the paper, from the corners, and the kit's tables, each over every entry} -body {
+    set rows [summary_table $atext "At 65 C"]
+    lmap r $rows { list [dict get $r prediction] [dict get $r "corners (C)"] [expr {[dict get $r points] eq "" || [dict get $r points] > 1000}] }
+} -result {{{the paper's} {25 and 125} 1} {{LITHE, as the paper} {25 and 125} 1} {{LITHE, the run's corners} {25 and 100} 1} {{the kit's tables, the run's corners} {25 and 100} 1}}
 
 cleanupTests

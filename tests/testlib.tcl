@@ -423,3 +423,64 @@ proc summary_table {text title {after ""}} {
     }
     return $rows
 }
+
+# --- planted libraries -----------------------------------------------------
+
+# A library's text at temperature to from the texts of libraries of one
+# run (the same cells and tables, line for line, as the emitter writes
+# them: one statement per line, a table's rows one per line), the first's
+# at temperature from: its header's temperature and names moved to to, and
+# every table value replaced by [{*}fn ctx i j vals], vals the value at
+# that place in each text, ctx a dict cell pin related_pin timing_type when
+# table.
+proc rewrite_tables {texts from to fn} {
+    # not through expr, which reads 025 as an octal number
+    set tag {t { if {$t < 0} { format n%02d [expr {-$t}] } else { format %03d $t } }}
+    set lines [lmap t $texts { split $t \n }]
+    set out {}
+    set ctx [dict create cell "" pin "" related_pin "" timing_type "" when "" table ""]
+    set in 0
+    set i 0
+    set n 0
+    foreach l [lindex $lines 0] {
+        if {[regexp {^\s*cell \("([^"]+)"\)} $l -> c]} { dict set ctx cell $c }
+        if {[regexp {^\s*pin \("([^"]+)"\)} $l -> c]} { dict set ctx pin $c }
+        if {[regexp {^\s*timing \(\) \{} $l]} { dict set ctx when ""; dict set ctx timing_type combinational }
+        foreach k {related_pin timing_type when} {
+            if {[regexp "^\\s*$k : \"(\[^\"\]*)\";" $l -> v]} { dict set ctx $k $v }
+        }
+        if {[regexp {^\s*(cell_rise|cell_fall|rise_transition|fall_transition|rise_constraint|fall_constraint) \(} $l -> q]} {
+            dict set ctx table $q
+        }
+        if {[regexp {^\s*values\(} $l]} { set in 1; set i 0 }
+        if {$in} {
+            # the rows of this line in each text
+            set rows [lmap ls $lines { regexp -all -inline {"[^"]*"} [lindex $ls $n] }]
+            set new ""
+            set rest $l
+            set k 0
+            while {[regexp -indices {"([^"]*)"} $rest m inner]} {
+                append new [string range $rest 0 [lindex $m 0]]
+                set cols [lmap r $rows { split [string trim [lindex $r $k] \"] , }]
+                set j 0
+                set vals {}
+                foreach v [lindex $cols 0] {
+                    lappend vals [format %.17g [{*}$fn $ctx $i $j [lmap c $cols { string trim [lindex $c $j] }]]]
+                    incr j
+                }
+                append new [join $vals ", "] \"
+                set rest [string range $rest [expr {[lindex $m 1] + 1}] end]
+                incr i
+                incr k
+            }
+            append new $rest
+            set l $new
+            if {[string match *)\;* $l]} { set in 0 }
+        }
+        lappend out $l
+        incr n
+    }
+    set text [join $out \n]
+    regsub -all "temperature : [format %.10f $from];" $text "temperature : [format %.10f $to];" text
+    return [string map [list tt_[apply $tag $from]C_ tt_[apply $tag $to]C_] $text]
+}

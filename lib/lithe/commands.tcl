@@ -364,3 +364,28 @@ proc verify {args} {
         lithe::commands::log "verify: left out of the signed-off libraries: $cell ([join $why {; }])"
     }
 }
+
+::lithe::cmdargs::define_cmd_args report_interpolation {-dir dir [-kit_corners {t0 t1}] [-out dir]}
+proc report_interpolation {args} {
+    ::lithe::cmdargs::parse_key_args report_interpolation args keys {-dir -kit_corners -out}
+    ::lithe::cmdargs::check_argc report_interpolation $args 0
+    if {![info exists keys(-dir)]} {
+        ::lithe::cmdargs::lithe_error 1901 "report_interpolation: -dir is required"
+    }
+    package require lithe_verify::interp_run
+    set corners [expr {[info exists keys(-kit_corners)] ? $keys(-kit_corners) : $lithe_verify::gates::interp_corners}]
+    if {[catch {llength $corners} n] || $n != 2
+        || ![string is double -strict [lindex $corners 0]] || ![string is double -strict [lindex $corners 1]]
+        || [lindex $corners 0] == [lindex $corners 1]} {
+        ::lithe::cmdargs::lithe_error 1902 "report_interpolation -kit_corners '$corners': give two different temperatures (C), the corners the prediction is a line through"
+    }
+    set out [expr {[info exists keys(-out)] ? $keys(-out) : [file join $keys(-dir) interpolation]}]
+    set R [lithe_verify::interp::audit $keys(-dir) $corners $out]
+    lithe::commands::log "report_interpolation: [dict get $R points] points of [llength [dict get $R libraries]] libraries against the line through [join [lmap t [dict get $R corners] { format %g $t }] { and }] C; report [file join $out interpolation.md]"
+    foreach side {under over} {
+        set w [lindex [dict get $R worst $side] 0]
+        if {$w eq {}} continue
+        lithe::commands::log [format "report_interpolation: worst %s-guardbanding point: %s %s %s at %g C, %+.2f%%" \
+            $side [dict get $w cell] [dict get $w arc] [dict get $w table] [dict get $w temp] [expr {[dict get $w error] * 100}]]
+    }
+}

@@ -14,7 +14,7 @@ package require lithe::hash
 
 namespace eval lithe::spec {
     namespace import ::lithe::cmdargs::lithe_error
-    variable sections {figure criterion limit sample sweep library case budget part signoff}
+    variable sections {figure criterion limit sample sweep library case budget part signoff audit}
     variable path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] spec bounds.tcl]
     # path -> the parsed specification
     variable memo

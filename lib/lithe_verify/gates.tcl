@@ -53,6 +53,17 @@ namespace eval lithe_verify::gates {
     variable inside [lithe::spec::get sample planted inside]
     # the models were fitted below this temperature (C)
     variable extrapolation_from [lithe::spec::get limit extrapolation from]
+    # the interpolation audit (a report, judging nothing): the corners its
+    # line goes through, the floors of its error's denominator, how many
+    # points each worst list names, and the paper's figure set beside it
+    variable interp_corners [lithe::spec::get audit interpolation corners]
+    variable interp_floor [lithe::spec::get audit interpolation floor]
+    variable interp_constraint_floor [lithe::spec::get audit interpolation constraint_floor]
+    variable interp_worst [lithe::spec::get audit interpolation worst]
+    variable interp_paper [dict create temp [lithe::spec::get audit interpolation paper_temp] \
+        corners [lithe::spec::get audit interpolation paper_corners] \
+        least [lithe::spec::get audit interpolation paper_least] \
+        greatest [lithe::spec::get audit interpolation paper_greatest]]
     # the kit's own conditions, where its tables are the reference
     variable kit_corner [lithe::spec::get sweep kit corner]
     variable kit_vdd [lithe::spec::get sweep kit vdd]

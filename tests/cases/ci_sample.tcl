@@ -36,3 +36,6 @@ characterize
 write_liberty -dir out/ci_sample
 source [file join [file dirname [info script]] designs.tcl]
 verify -dir out/ci_sample -synth_design $iso_wrapper -latch_path $latch_path
+# the interpolation audit of the verified libraries: the line through the
+# kit's corners (25 and 100 C) against every other temperature's entries
+report_interpolation -dir out/ci_sample

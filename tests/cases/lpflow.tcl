@@ -38,3 +38,6 @@ characterize
 write_liberty -dir out/lpflow
 source [file join [file dirname [info script]] designs.tcl]
 verify -dir out/lpflow -synth_design $iso_wrapper -latch_path $latch_path
+# the interpolation audit of the verified libraries: the line through the
+# kit's corners (25 and 100 C) against every other temperature's entries
+report_interpolation -dir out/lpflow

@@ -17,9 +17,10 @@ it holds a row.
 ## The two commands
 
 On a machine with the tools in place (tclsh 8.6 + tcllib, ngspice, magic, netgen,
-sta, yosys) and `PDK_ROOT` pointing at the folder that holds the kit
-(`$PDK_ROOT/sky130A`; LITHE looks nowhere else, and says `nokit` with the path it
-looked in when the kit is not there), from the repository root:
+sta, yosys; python3 with NumPy and Matplotlib for the plots, which .ci/run installs)
+and `PDK_ROOT` pointing at the folder that holds the kit (`$PDK_ROOT/sky130A`;
+LITHE looks nowhere else, and says `nokit` with the path it looked in when the kit
+is not there), from the repository root:
 
     bin/lithe                 # the main job (the long form): tests/cases/lpflow.tcl, writes out/lpflow/
     tclsh tests/all.tcl       # the tests (what .ci/run runs), with the CI sample
@@ -95,6 +96,30 @@ and writes the same bytes. Long work prints a line per finished batch of decks o
 stderr: decks done of the step's total, from the cache, failed, elapsed, the time left
 and the phase so far, plain text whether stderr is a terminal or not.
 
+The main job, the full sweep and the CI sample end with `report_interpolation`, the
+interpolation audit: each entry of every library against the line through the same
+entry of the 25 and 100 C libraries, the kit's tt corners (doc/specification.md,
+"Interpolation audit"). CI
+runs it on the CI sample's five temperatures: tests/ci_sample.test recomputes its
+figures from the written libraries and plants on them a 60 C library on that line
+(zero error there; one entry 8% off it named first between the corners), and
+tests/interp.test plants runs whose every error has a closed form. Its long form, on
+the full sweep, is committed in `doc/interpolation-audit/` (lib/ tree `eeafaaa7`).
+Between 25 and 100 C the line misses LITHE's direct runs by a median of at most 0.22%
+at any temperature (95th percentile 0.90%), mostly over-predicting; outside them it
+under-predicts: at 150 C a median of 0.84% (95th percentile 4.0%), at -40 C 1.59%
+(5.5%), and at or above 125 C nine rise delays in ten are under-guardbanded. Near-zero
+delays and constraints miss the most: clkinvkapwr_4's cell_fall at 1.5 ns and the
+lightest load is predicted at -10.6 ps for -40 C against 25.2 ps run directly. At
+65 C from 25 and 125 C, as "Optimizing Temperature Guardbands" (section V(c)) does
+for its -6% to 10%, the median is 0.35% and the 95th percentile 1.47%. The
+temperature slope's sign stands beside each table: clkinvkapwr_4's cell_rise falls
+with temperature at every entry, its cell_fall rises at every entry. The kit's own
+25 and 100 C tables predict LITHE's direct runs within a median of 5.7% to 7.6%,
+mostly the kit's difference from LITHE; their loads differ by up to 10.85%
+(clkinvkapwr_4), and putting the 100 C table on the 25 C loads moves that error by
+up to 20% at one point against pairing the entries by position.
+
 ## The main job (tests/cases/lpflow.tcl)
 
 The seven lpflow cells of the mission: six combinational (isobufsrc_1/_8,
@@ -158,6 +183,7 @@ finger drives 38% apart where LITHE's runs give one, and the wiring's resistance
 | `characterize` | one operating condition record `{corner vdd temp}` per sweep point; every registered procedure (comb_delay, pin_cap, latch_delay, latch_constraint, min_pulse_width) plans its decks for every cell and condition, every limit is checked before the first simulator starts, the decks run through the cache; one progress line per batch of decks on stderr |
 | `write_liberty -dir DIR` | one library per condition of the current sweep, `lithe_sky130_fd_sc_hd__tt_025C_1v80.lib` and so on, and `manifest.dict`; at or above 125 C the header says the tables extrapolate the models. Tables made for another sweep, kit, arc set, grid or option set are never written: a condition without tables for the current definition is error 5105. A folder that cannot be made is error 5103 (the tables stay in the cache) |
 | `verify -dir DIR [-synth_design {verilog F top M ?latch_top M? functions {..}}] [-latch_path {verilog F sdc F top M port_top M instance I}]` | sign-off of the written libraries from the files and the manifest alone (below); writes `DIR/report.md`, `DIR/results.dict` and the signed-off libraries, `DIR/signoff/` (each library less the cells whose model misses an accuracy gate, named on stderr; nothing when the sign-off fails); one progress line per batch of decks. The designs the tool checks map and time are the job's (`tests/cases/designs.tcl` gives the job scripts theirs): without `-synth_design` a library maps a lone latch or a clock inverter chain; without `-latch_path` no latch path is timed, and with it a library that lacks the design's latch cell fails. A design that is not a key-value list, lacks a key or names a file that cannot be read is 1803, 1804, 1805 |
+| `report_interpolation -dir DIR [-kit_corners {t0 t1}] [-out ODIR]` | the interpolation audit (doc/specification.md, "Interpolation audit"): every entry of every delay, transition and constraint table of the run in DIR, at every temperature but the corners (default 25 and 100 C, the kit's), against the line through the same entry of the corner libraries (no table interpolation); beside it the same line through the kit's own corner tables. Writes `ODIR` (default `DIR/interpolation/`): `interpolation.md` (per temperature, arc class, cell kind and table with the temperature slope's sign, the ten worst under- and over-guardbanding points, the figure at 65 C), `points.tsv`, `results.dict` and four PNG plots drawn by `python3` with NumPy and Matplotlib (lib/lithe_verify/plots/interpolation.py). A report: it judges nothing; corners not two different temperatures are 1902, a run without a library at a corner 6602, tables that differ between libraries 6603 and 6604, a plotter missing or failing 6102, 6605, 6606 |
 
 Every error is one message on stderr, `lithe: SCRIPT:LINE: Error NNNN: ...`, naming
 the script line (inside loop bodies too) and the file or object at fault, with no
@@ -313,6 +339,10 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   (one trip-point record), `func.tcl`, `liberty.tcl`, `spec.tcl` (reads
   spec/bounds.tcl: every bound and criterion both sides use), `provenance.tcl` (what a
   report was made from: the tree hash of lib/, the job script, the specification)
+- `lib/lithe_verify/interp.tcl`, `interp_run.tcl`, `interp_report.tcl` and
+  `plots/interpolation.py` — the interpolation
+  audit (`report_interpolation`): the libraries read as the verifier reads them,
+  the prediction and its error, the report; the plots drawn from its points
 - `lib/lithe_verify/` — the independent verifier, a package tree of its own
   (`lithe_verify::*`): `registry.tcl` (the checks and their steps: prepare, jobs,
   collect, judge, run, keys, figures, markdown, faults, points), `checks/` (one file

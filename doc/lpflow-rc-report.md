@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `12b275dfedb36362842c08c0b25fb563c8bb5f8f` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `4380111c5331088a3a5c588961aaf02d0f20df0bb045e5943a9f324c40b50bcc`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
+Made from: lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `136c6d4acdd20305a4c7e4ec0337b614bd3e0ee1eb8a6c7adce3d2bc0c3908ed`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
 
 Libraries in `out/lpflow_rc`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -89,7 +89,7 @@ Median of |LITHE - kit| / kit over every point of each of cell_rise, cell_fall, 
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | plain | single fingers | SPICE at the kit's points | 196 | 9.51%, 17.66%, 16.18%, 14.00% | 17.66% (cell_fall) | 44.75% | 25.00% | reported (within) |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | rc | single fingers | library | 196 | 19.23%, 8.22%, 20.74%, 6.16% | 20.74% (rise_transition) | 24.08% | 20.00% | **FAIL** |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | plain | single fingers | SPICE at the kit's points | 196 | 15.63%, 11.72%, 13.86%, 17.80% | 17.80% (fall_transition) | 35.80% | 25.00% | reported (within) |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | rc | single fingers | library | 196 | 3.58%, 7.28%, 11.85%, 5.01% | 7.28% (cell_fall) | 15.48% | 10.00% | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | rc | single fingers | library | 196 | 3.57%, 7.28%, 11.85%, 5.01% | 7.28% (cell_fall) | 15.48% | 10.00% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | plain | single fingers | SPICE at the kit's points | 196 | 29.96%, 22.35%, 13.80%, 18.64% | 29.96% (cell_rise) | 49.58% | 25.00% | reported (outside) |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | rc | single fingers | library | 196 | 5.33%, 2.28%, 11.81%, 6.17% | 6.17% (fall_transition) | 15.64% | 10.00% | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | plain | single fingers | SPICE at the kit's points | 196 | 14.76%, 11.05%, 15.54%, 17.72% | 17.72% (fall_transition) | 48.12% | 25.00% | reported (within) |
@@ -135,7 +135,7 @@ Pin capacitance against the kit's (bound 10% extracted and rc, 25% plain netlist
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP | 0.001629 / 0.001558 (+4.58%) | 0.001680 / 0.001620 (+3.69%) | 0.001579 / 0.001496 (+5.55%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A | 0.001765 / 0.001730 (+2.02%) | 0.001811 / 0.001797 (+0.77%) | 0.001719 / 0.001662 (+3.44%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B | 0.001418 / 0.001418 (+0.02%) | 0.001458 / 0.001469 (-0.74%) | 0.001378 / 0.001368 (+0.76%) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001605 / 0.001620 (-0.91%) | 0.001640 / 0.001676 (-2.17%) | 0.001571 / 0.001564 (+0.44%) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D | 0.001605 / 0.001620 (-0.91%) | 0.001640 / 0.001676 (-2.18%) | 0.001571 / 0.001564 (+0.44%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B | 0.001703 / 0.001652 (+3.07%) | 0.001753 / 0.001731 (+1.24%) | 0.001653 / 0.001573 (+5.07%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A | 0.001470 / 0.001490 (-1.33%) | 0.001508 / 0.001546 (-2.47%) | 0.001433 / 0.001434 (-0.10%) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP | 0.002203 / 0.002367 (-6.93%) | 0.002242 / 0.002461 (-8.91%) | 0.002164 / 0.002273 (-4.79%) | pass |
@@ -180,7 +180,7 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0621 | -0.1060 | +0.0439 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1292 | -0.2090 | +0.0798 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.2273 | 0.1857 | +0.0416 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1354 | 0.0752 | +0.0602 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1356 | 0.0752 | +0.0604 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0734 | -0.0240 | +0.0975 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.4541 | 0.3619 | +0.0923 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.3734 | 0.2649 | +0.1085 | entry |
@@ -253,7 +253,7 @@ One row per arc and temperature, with the worst of its four tables.
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso0p_1 | SLEEP->X | 676 / 676 | 0.0030% | rise_transition | 0.988, 0.0005 | 0.02961 / 0.02961 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | A->X | 676 / 676 | 0.0015% | fall_transition | 0.988, 0.0005 | 0.04970 / 0.04970 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputiso1n_1 | SLEEP_B->X | 676 / 676 | 0.0020% | rise_transition | 0.988, 0.0005 | 0.02575 / 0.02575 | 0 | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0009% | rise_transition | 1.5, 0.0005 | 0.05603 / 0.05603 | 0 | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | 364 / 364 | 0.0011% | rise_transition | 1.5, 0.0005 | 0.05603 / 0.05603 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | 364 / 364 | 0.0017% | rise_transition | 1.5, 0.0005 | 0.03342 / 0.03342 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | 676 / 676 | 0.0016% | cell_rise | 0.01, 0.08241 | 1.33093 / 1.33095 | 0 | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_isobufsrc_1 | SLEEP->X | 676 / 676 | 0.0023% | cell_rise | 0.01, 0.08241 | 1.31286 / 1.31289 | 0 | pass |
@@ -353,7 +353,7 @@ The load that rules each entry (the library's lithe_ruling_load_rise/_fall: wher
 
 | temperature | cell | constraint | table | entries per ruling load | entries (rows by index_1) |
 |---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 3 (0.003234), c 2, C 44 (0.003648-0.00798) | CCCCCCB CCCCCCB CCCCCCc CCCCCCc CCCCCCB CCCCCCC CCCCCCC |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 3 (0.003234), c 2, C 43 (0.003648-0.007514), D 1 (0.009559) | CCCCCCB CCCCCCB CCCCCCc CCCCCCc CCCCCCB CCCCCCC DCCCCCC |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | e 1, E 11 (0.03188-0.05822), f 2, F 35 (0.06567-0.1199) | FFfEEEe FFEEEEE FFFFEEE FFFFFFf FFFFFFF FFFFFFF FFFFFFF |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
@@ -369,7 +369,7 @@ Unseen points: every midpoint between adjacent indices of each table (both indic
 | temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (rise at (0.375, 0.875)) | 0.91 (fall at (1.25, 0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.15 (rise at (0.07, 1.25)) | 0.76 (rise at (0.375, 0.875)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.15 (rise at (0.07, 1.25)) | 0.75 (rise at (0.375, 0.875)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.15 (rise at (0.07)) | 0.82 (rise at (0.07)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (fall at (0.07, 0.19)) | 0.90 (fall at (1.25, 0.07)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `12b275dfedb36362842c08c0b25fb563c8bb5f8f` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `4380111c5331088a3a5c588961aaf02d0f20df0bb045e5943a9f324c40b50bcc`), job `tests/cases/lpflow.tcl` (sha256 `29ee36cf57d390f5688974be0d7a79ac2af1bff2cf82050699cb18b6b073885d`).
+Made from: lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `136c6d4acdd20305a4c7e4ec0337b614bd3e0ee1eb8a6c7adce3d2bc0c3908ed`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 

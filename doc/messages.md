@@ -6,12 +6,13 @@ fault. Each number is raised at exactly one place in the code (tests/messages.te
 that this table and the code agree). Numbers by range:
 
 - 07xx the specification (spec/bounds.tcl), 09xx bin/lithe (the script itself), 10xx command
-  arguments, 11xx-18xx the user commands
+  arguments, 11xx-19xx the user commands
 - 20xx the kit, 30xx extraction and LVS, 31xx the kit's netlists read as data (devices, twins, the output pull-up)
 - 40xx decks, 41xx cache and runner, 42xx measures, 43xx characterisation and limits
 - 50xx Liberty reading and units, 51xx writing, 52xx Boolean functions and `when`
 - 60xx the verifier: its decks and the manifest, 61xx tools, 62xx OpenSTA queries, 63xx planted faults,
-  64xx the latch's setup, hold and pulse-width checks, 65xx the registry of checks and its rounds
+  64xx the latch's setup, hold and pulse-width checks, 65xx the registry of checks and its rounds,
+  66xx the interpolation audit (report_interpolation)
 
 Messages in `$name` form show what the message fills in.
 
@@ -71,6 +72,8 @@ Messages in `$name` form show what the message fills in.
 | 1803 | lib/lithe/commands.tcl | verify: $opt '$d' is not a list of keys and values |
 | 1804 | lib/lithe/commands.tcl | verify: $opt lacks '$n' (it needs [join $need {, }]) |
 | 1805 | lib/lithe/commands.tcl | verify: $opt $n [dict get $d $n] cannot be read |
+| 1901 | lib/lithe/commands.tcl | report_interpolation: -dir is required |
+| 1902 | lib/lithe/commands.tcl | report_interpolation -kit_corners '$corners': give two different temperatures (C), the corners the prediction is a line through |
 | 2001 | lib/lithe/kit.tcl | nokit: LITHE does not know the kit '$name' (known: [join [array names known] {, }]); looked in $root |
 | 2002 | lib/lithe/kit.tcl | set_kit -corner: corner '$corner' is not a .lib section of [dict get $k models] |
 | 2003 | lib/lithe/kit.tcl | set_kit -models: cannot read model file $models |
@@ -236,3 +239,10 @@ Messages in `$name` form show what the message fills in.
 | 6501 | lib/lithe_verify/registry.tcl | verify: check $name registers no $k |
 | 6502 | lib/lithe_verify/registry.tcl | verify: check $name registers '$k', which is not a step ([join $steps {, }]) or an attribute (order, title) |
 | 6503 | lib/lithe_verify/rounds.tcl | verify: checks [dict get $seen $id] and $name both have a deck $id |
+| 6601 | lib/lithe_verify/interp_run.tcl | report_interpolation: the manifest of $dir lists $file, which is not there |
+| 6602 | lib/lithe_verify/interp_run.tcl | report_interpolation: the run in $dir has no library at $t C (it has [join [lmap l $libs { format %g [lindex $l 0] }] {, }] C) |
+| 6603 | lib/lithe_verify/interp_run.tcl | report_interpolation: $an has $cell $arc[expr {$when ne "" ? " when $when" : ""}] $q, which $bn lacks: the audit compares the same tables at every temperature |
+| 6604 | lib/lithe_verify/interp_run.tcl | report_interpolation: $cell $arc $q: $ix of $name ($y) is not that of $rname ($x); the audit compares entry by entry, with no table interpolation |
+| 6605 | lib/lithe_verify/interp_run.tcl | report_interpolation: the plot script [lithe::provenance::rel $plot_script] exited $code: [string trim [lithe::tool::read_log $log]] |
+| 6606 | lib/lithe_verify/interp_run.tcl | report_interpolation: the plot script exited 0 but wrote no $n in $out; its output: [string trim [lithe::tool::read_log $log]] |
+| 6607 | lib/lithe_verify/interp_run.tcl | report_interpolation: the run in $dir has libraries at [join [lmap l $libs { lindex $l 0 }] { and }] C alone: no temperature besides the corners to compare |

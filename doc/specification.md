@@ -25,11 +25,15 @@ holds a row.
    checks the CI sample at five temperatures; the long forms check the main job
    (all seven cells) and the full sweep of 39 temperatures
    (`tests/cases/lpflow_full.tcl`, doc/lpflow-full-report.md).
-2. **Interpolation audit** (not built): linear interpolation between the 25 and
-   100 C libraries against LITHE's direct runs, per arc class; the report names
-   the points that under- and over-guardband. Accepted when a planted library
-   that is the exact interpolation shows zero error and a planted bump of 8% at
-   one entry is named first on its side.
+2. **Interpolation audit** (`report_interpolation`, section "Interpolation
+   audit" below): linear interpolation in temperature between the 25 and 100 C
+   libraries against LITHE's direct runs, entry by entry, per arc class and cell
+   kind; the report names the points that under- and over-guardband. Accepted
+   when a planted library that is the exact interpolation shows zero error and a
+   planted bump of 8% at one entry is named first on its side (tests/interp.test
+   on planted runs, tests/ci_sample.test on the CI sample's own libraries). CI
+   runs it on the CI sample's five temperatures; the long form on the full sweep
+   (doc/interpolation-audit/).
 3. **Monitor versus path** (not built): a 15-stage ring oscillator of
    clkinvkapwr_4 against two timed paths from 50 to 150 C. Accepted when
    OpenSTA's path delay from LITHE's libraries is within `path_delay` of the
@@ -234,10 +238,37 @@ The full sweep runs outside CI as the main job does; its short report,
 doc/lpflow-full-report.md, names what it was made from and the time of each
 phase, and a CI test ties it to the checkout.
 
+## Interpolation audit
+
+`report_interpolation -dir RUN [-kit_corners {t0 t1}] [-out DIR]` reads a run's
+manifest and libraries and, for every entry of every cell_rise, cell_fall,
+rise_transition, fall_transition, setup, hold and min_pulse_width table of every
+arc, at every temperature of the run but the two corners, predicts the entry as
+the line through the same entry of the corner libraries (interpolation between
+them, extrapolation outside) and compares it with the library's own entry: no
+table interpolation enters, the run's libraries sharing their grids (a table
+missing or on another grid is an error). The same line through the kit's own
+tables at those corners is set beside it, at the entries of LITHE's grids that
+are the kit's first corner's indices, the kit's second corner's table taken at
+those loads by linear interpolation along its own indices (its loads differ from
+the first corner's); the report says how far pairing the kit's entries by
+position instead would move that error. A report, not a pass mark: it judges
+nothing, and a run it cannot read is an error, never an empty report.
+
+| id | value |
+|---|---|
+| corners | 25 and 100 C: the kit's tt corners, the default of -kit_corners |
+| error | (predicted - direct) / max(\|direct\|, floor); below zero under-guardbanding (less delay, transition, setup, hold or pulse width than the direct run: a timing risk), above zero over-guardbanding |
+| floor | 2 ps for delays and transitions (the unseen figure's floor) |
+| constraint_floor | 5 ps for setup, hold and min_pulse_width (the constraint margin's floor) |
+| worst | 10 points on each side, each table entry once at its worst temperature, overall and between the corners |
+| paper | at 65 C from 25 and 125 C, -6% to 10% ("Optimizing Temperature Guardbands", section V(c), Fig. 7, a 45 nm predictive model), set beside the run's from 25 and 125 C and from the corners |
+| planted | a library at 60 C that is the exact line through the corners' shows zero error there; one entry of it 8% above (below) the line is named first among the under- (over-) guardbanding points |
+
 ## Parts not built yet
 
 Each is a row of `tests/unmet.tsv` until a test shows it built and its figures
-met: the interpolation audit; monitor versus path; SPEF and SDF;
+met: monitor versus path; SPEF and SDF;
 diff_run and each of its acceptance cases (an unchanged rerun, a model revision,
 simulator options, a corner, a deck at the wrong temperature, the tolerance
 edges); ss and ff corners at the kit's voltages; the temperature inversion
