@@ -80,9 +80,14 @@ the long form took 15 minutes (2026-12-17, a fresh work folder: characterize 273
 verify 3272 core-seconds of ngspice), before the latch's constraints held over Q's
 whole load range, which costs the CI sample's latch 2.6 times the characterisation
 core-seconds and its verifier 3.8 times (doc/bench.md); the long form has not been
-timed cold on its own since: its reports of lib/ tree `12b275df` replayed every deck
-from the cache the full sweep filled (the main job's five temperatures are among the
-sweep's, their decks the same) and that of the rc job's earlier run.
+timed cold on its own since: its reports of lib/ tree `eeafaaa7` replayed every deck
+from the cache a cold full sweep filled (the main job's five temperatures are among
+the sweep's, their decks the same) and that of a cold run of the rc job, both at lib/
+tree `12b275df` on the machine of 2026-12-19. The main job's report came out as it had
+on the machine of 2026-12-18 in every line but the one naming the tree; the rc job's
+moved in inputisolatch_1's figures at 25 C by up to 0.2 ps (a hold entry 0.1354 ns
+then, 0.1356 ns now), its other cells' not at all: the rc netlist, Magic's
+extresist, was made anew on each machine, and the cause of that move is not found.
 
 The full sweep, `bin/lithe tests/cases/lpflow_full.tcl`, is the main job's cells,
 arcs and grids at every 5 C from -40 to 150 C: 39 libraries, those at or above 125 C
