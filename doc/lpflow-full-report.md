@@ -1,13 +1,18 @@
 # LITHE run summary
 
 The full sweep's short report: `bin/lithe tests/cases/lpflow_full.tcl` from a fresh work
-folder on the 8 cores of one machine, 2026-12-18, the summary.md its verify wrote
-(every section in full is in its report.md, not committed: 39 libraries' tables), then
-the same command again in the same folders. The budget (doc/specification.md, "Full
-sweep budget") is 15 minutes to characterise and 30 to verify on 8 cores: both missed,
-rows of tests/unmet.tsv; doc/bench.md says where the time goes.
+folder on the 8 cores of one machine at lib/ tree `12b275dfedb36362842c08c0b25fb563c8bb5f8f`,
+2026-12-18 (the time per phase below: its summary.md, every section in full in its
+report.md, not committed: 39 libraries' tables), then the job again at the tree this
+report is made from, which adds the interpolation audit (`report_interpolation`, the
+job's last line, doc/interpolation-audit/) and leaves characterisation and verify as
+they were: its rerun, in the folders of a cold run at lib/ tree `12b275df` on this
+machine, made no ngspice run and wrote the same bytes, and its summary gives every
+section below but the cold time per phase. The budget (doc/specification.md, "Full
+sweep budget") is 15 minutes to characterise and 30 to verify on 8 cores: both
+missed, rows of tests/unmet.tsv; doc/bench.md says where the time goes.
 
-Made from: lib/ tree `12b275dfedb36362842c08c0b25fb563c8bb5f8f` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `4380111c5331088a3a5c588961aaf02d0f20df0bb045e5943a9f324c40b50bcc`), job `tests/cases/lpflow_full.tcl` (sha256 `6c9678f7d813fc6adddcff57616efdacc9e07511ea0f18d30d08434c2f7526e2`).
+Made from: lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `136c6d4acdd20305a4c7e4ec0337b614bd3e0ee1eb8a6c7adce3d2bc0c3908ed`), job `tests/cases/lpflow_full.tcl` (sha256 `69a7553435aaf6f7da85fb2ae7b5d8c8dcc7a8439a409a5761b19a72b32ff838`).
 
 Libraries in `out/lpflow_full`: 39, -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125 130 135 140 145 150 C. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8). Every section in full: `out/lpflow_full/report.md`.
 
@@ -76,20 +81,26 @@ Figures of the run as a whole (LVS, netlists, models, planted faults): 70 / 70 p
 
 ## Cache
 
-This verify asked for 39597 deck(s): 16898 ngspice run(s) (19149 core-s), 22699 from the cache.
+This verify asked for 39597 deck(s): 0 ngspice run(s) (0 core-s), 39597 from the cache.
 
 ## Rerun
 
-The same command in the same folders once the cold run had ended: no ngspice run,
-every deck from the cache, and 39 of 39 libraries byte-identical to the cold run's
-(sha256 of each), as are the 39 signed-off libraries. Characterisation's 15.6 minutes
-here are its work between the searches' 80 rounds, with no simulation.
+The same command at lib/ tree `eeafaaa7` (the Made from line above), in the folders of
+a cold run of the job at lib/ tree `12b275df` on this machine (2026-12-19, its 8 cores
+shared with a cold run of the rc job: characterize 97.9 minutes and verify 54.8, the
+same 15717 and 16898 ngspice runs as the run above): no ngspice run, every deck from
+the cache, and 39 of 39 libraries byte-identical to that cold run's, as are the 39
+signed-off libraries (cmp of each). Its characterisation's 20.8 minutes here are its
+work between the searches' rounds, with no simulation; the audit after verify
+(doc/interpolation-audit/) took under a minute and is in no phase.
 
 ## Time per phase, rerun
 
+Each phase of the job in this process: its wall time, the ngspice runs it made and their core-seconds, the decks the cache answered, the ngspice processes it ran at once (cores) and the machine's 1-minute load average (at its start, its end, and the highest at any of its progress lines).
+
 | phase | wall | ngspice runs | decks from the cache | ngspice core-s | cores | load average at start / end / highest |
 |---|---|---|---|---|---|---|
-| characterize | 937.0 s (15.6 min) | 0 | 15717 | 0.0 | 8 | 0.91 / 2.95 / 3.9 |
-| write_liberty | 0.2 s (0.0 min) | 0 | 0 | 0.0 | 8 | 2.95 / 2.95 / 2.95 |
-| verify | 459.1 s (7.7 min) | 0 | 39597 | 0.0 | 8 | 2.95 / 2.95 / 2.98 |
-| all | 1396.3 s (23.3 min) | 0 | 55314 | 0.0 | | |
+| characterize | 1248.8 s (20.8 min) | 0 | 15717 | 0.0 | 8 | 0.43 / 0.93 / 2.5 |
+| write_liberty | 0.3 s (0.0 min) | 0 | 0 | 0.0 | 8 | 0.93 / 0.93 / 0.93 |
+| verify | 724.6 s (12.1 min) | 0 | 39597 | 0.0 | 8 | 0.93 / 0.96 / 1.03 |
+| all | 1973.7 s (32.9 min) | 0 | 55314 | 0.0 | | |
