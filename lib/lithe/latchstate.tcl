@@ -167,14 +167,21 @@ proc lithe::latchstate::scc {v edges st} {
     return $st
 }
 
-# The nets of the cell's one feedback loop, as its netlist names them.
+# The nets of the cell's one feedback loop, as its netlist names them;
+# found once per netlist (its path and text) and supplies, however many
+# probes ask.
 proc lithe::latchstate::loop_nets {ctx} {
+    variable found_loops
     set net [dict get $ctx def net]
-    set text [lithe::extract::subckt_text [lithe::work::read_file [dict get $net netlist]] [dict get $net subckt]]
+    set netlist [lithe::work::read_file [dict get $net netlist]]
+    set key [list [dict get $net netlist] [dict get $net subckt] [dict keys [dict get $ctx supplies]] $netlist]
+    if {[info exists found_loops] && [dict exists $found_loops $key]} { return [dict get $found_loops $key] }
+    set text [lithe::extract::subckt_text $netlist [dict get $net subckt]]
     set found [loops [lithe::devices::parse $text "cell [dict get $ctx cell]"] [dict keys [dict get $ctx supplies]] [wires $text]]
     if {[llength $found] != 1} {
         lithe_error 4330 "cell [dict get $ctx cell]: its netlist ([dict get $net netlist]) has [llength $found] feedback loop(s) among its transistors ([join [lmap l $found { join $l {, } }] {; }]); a latch's stored value needs exactly one"
     }
+    dict set found_loops $key [lindex $found 0]
     return [lindex $found 0]
 }
 
