@@ -322,9 +322,10 @@ proc once {procs} {
 }
 set cold [once $delay_procs]
 package require lithe::latchprobe
-set probes0 $lithe::latchprobe::planned
+package require lithe::latchsearch
+set probes0 $lithe::latchsearch::planned
 set cold_c [once $constraint_procs]
-set probes [expr {$lithe::latchprobe::planned - $probes0}]
+set probes [expr {$lithe::latchsearch::planned - $probes0}]
 set warm [once [concat $delay_procs $constraint_procs]]
 
 # per-deck start-up: each cell's first delay deck with its transients
@@ -375,7 +376,7 @@ puts [format "points per core-second: %.2f" [expr {$points / $core_s}]]
 puts [format "decks per core-second: %.3f" [expr {$decks / $core_s}]]
 puts [format "ngspice start-up per deck: %.2f s; ratio to the pure-analysis bound: %.2f" [expr {$startup_ms / 1000.0}] [expr {$bound_s / $core_s}]]
 puts [format "cold, latch constraints: %d entries, %d searches by bisection (%d probes, %.1f a search), %d decks in %d rounds, %.1f core-s, %.1f s wall" \
-    $entries $searches $probes $probes_per_search $decks_c $lithe::latchprobe::rounds_run $core_c [expr {[dict get $cold_c wall_ms] / 1000.0}]]
+    $entries $searches $probes $probes_per_search $decks_c $lithe::latchsearch::rounds_run $core_c [expr {[dict get $cold_c wall_ms] / 1000.0}]]
 puts [format "entries per core-second: %.3f; probes per core-second: %.2f; ratio to the pure-analysis bound: %.2f" \
     [expr {$entries / $core_c}] [expr {$probes / $core_c}] [expr {$bound_c / $core_c}]]
 puts [format "warm rerun: %d decks, %d from cache, %d runs, hit ratio %.2f, %.2f s wall" \

@@ -82,13 +82,15 @@ criterion latch {pushout 1.10 band 0.10 settle 1e-9 settle_load 2e4
          settle_load {lithe_verify::gates::settle_load lithe::latchprobe::settle_load}}}
 # the loads every value holds at: each search starts at every step-th
 # index_2 of the output's delay grid from the smallest and the largest
-# (its max_capacitance), then refine times puts a load between each ruling
-# load and its neighbours into the search (a load of the delay grid, else
-# their geometric midpoint), run at both ends of the bracket: one that
-# fails at the passing end climbs from there by climb final brackets,
+# (its max_capacitance), and the loads around those that ruled it at a
+# neighbouring temperature where it starts from one; then puts a load
+# between each ruling load and its neighbours into the search (a load of
+# the delay grid, else their geometric midpoint) until they lie 2^-refine
+# of the coarse loads' spacing apart, run at both ends of the bracket: one
+# that fails at the passing end climbs from there by climb final brackets,
 # doubled each round; one that ties joins the ruling loads
 criterion loads {step 2 refine 5 climb 8
-    use {step lithe::latchprobe::load_step refine lithe::latchprobe::load_refine climb lithe::latchprobe::climb_first}}
+    use {step lithe::latchprobe::load_step refine lithe::latchprobe::load_refine climb lithe::latchsearch::climb_first}}
 # bisection by count: the passing end after this many halvings is written
 criterion bisection {iterations 12 use {iterations lithe::bisect::iterations}}
 
@@ -145,11 +147,18 @@ case latch_path {
 }
 
 # --- the CI budget ---------------------------------------------------------
-# .ci/run on a clean clone pinned to 2 cores, the CI sample inside it: at
-# most minutes, the rest of CI's hour left for what comes; the CI sample's
-# core-seconds at most core_share of those at lib/ tree core_before
-budget ci {minutes 35 cores 2 hour 60 sample tests/cases/ci_sample.tcl
-    core_share 0.5 core_before 00ab036156c3e14d6abe072f66a3da555b610066 unmet "CI budget"}
+# .ci/run on a clean clone pinned to 2 cores of a host of the usual speed,
+# the CI sample inside it: at most minutes for what CI holds today, the
+# rest of CI's hour left for what comes (shares); the CI sample's
+# core-seconds at most core_share of those at lib/ tree core_before,
+# measured side by side in one run on one machine
+budget ci {minutes 25 cores 2 hour 60 sample tests/cases/ci_sample.tcl
+    core_share 0.35 core_before eeafaaa763bdc389f4539d42897b477241ab8d89 unmet "CI budget"}
+# the hour's shares, minutes of .ci/run on 2 cores of a host of the usual
+# speed: what CI holds today and each part of the mission still to land,
+# which adds its row as it lands; their sum at most the hour (a host 2.3
+# times slower per core, the slowest seen, takes today's share to 57.5)
+budget shares {today 25 monitor 5 diff_run 5 reduced_vdd 5 corners 12 power 5 spef_sdf 2 slurm 1}
 
 # the full sweep (tests/cases/lpflow_full.tcl, every 5 C from -40 to 150 C),
 # cold, on cores: characterize and write_liberty at most

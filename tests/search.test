@@ -1,9 +1,12 @@
 # The latch's starting state and the constraint searches, without ngspice:
 # the feedback-loop finder on small transistor lists, the bracket around an
-# entry's neighbours, and whole searches driven by known thresholds.
+# entry's neighbours, the root the criterion's margins give, and whole
+# searches driven by known thresholds: at one temperature, and at another
+# that starts from it.
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require lithe::latchstate
 package require lithe::latchprobe
+package require lithe::latchsearch
 package require lithe::bisect
 package require lithe::cond
 
@@ -131,15 +134,6 @@ test search-predict-2 {an entry odd in one index takes its two neighbours in tha
     list [format "%.4f %.4f" [dict get $p1 lo] [dict get $p1 hi]] [format "%.4f %.4f" [dict get $p2 lo] [dict get $p2 hi]] $p3
 } -result {{0.2000 0.2100} {0.2325 0.2500} {lo -0.2 hi 0.25}}
 
-test search-around-1 {after the first round near the neighbours: a bracket that holds, an upper end that fails (relaxed run known or not), a lower end that passes, and a contradiction (4324)} -body {
-    set b [lithe::bisect::new -1.0 3.0]
-    set near {lo 0.1 hi 0.2}
-    set w {cell C arc X point (1,1)}
-    list [lithe::bisect::around $b $near 1 0 1 $w] [lrange [lithe::bisect::around $b $near 0 0 1 $w] 1 1] \
-        [lrange [lithe::bisect::around $b $near 0 0 0 $w] 1 1] [lithe::bisect::around $b $near 1 1 1 $w] \
-        [catch {lithe::bisect::around $b $near 0 1 1 $w} m] $m
-} -match glob -result {{{lo 0.1 hi 0.2 iter 0 full {-1.0 3.0} res 0.0009765625} mid} mid hi {{lo -1.0 hi 0.1 iter 0 full {-1.0 3.0} res 0.0009765625} lo} 1 {Error 4324: cell C arc X point (1,1): 0.1 ns passes the criterion and 0.2 ns, larger, fails*}}
-
 # Whole searches against known thresholds: each probe passes when its
 # value is at or above its entry's threshold at the probe's load.  A 7x7
 # table whose every entry differs, with one entry far above and one far
@@ -161,6 +155,7 @@ proc fake_decks {ctx arc kind round probes} {
 proc fake_outcome {ctx arc it tag state ref} {
     lassign [dict get $state outputs [dict get $state where $tag]] x load
     incr ::probes([dict get $it pos])
+    if {[string match *_rel_* $tag]} { incr ::relaxed }
     list [expr {$x >= [threshold [dict get $it pos] $load]}] 0.25
 }
 # an entry's threshold at a load: thresholds pos -> value, or pos -> load
@@ -170,16 +165,17 @@ proc threshold {pos load} {
     expr {[llength $t] == 1 ? $t : [dict get $t $load]}
 }
 proc fake_describe {ctx arc it} { return "entry [dict get $it pos]" }
-proc drive {items} {
+proc drive {items {ctx {}}} {
     set steps [dict create probe fake_probe outcome fake_outcome describe fake_describe decks fake_decks]
     set state [dict create items $items round 0]
     set rounds 0
     while 1 {
-        lassign [lithe::latchprobe::rounds {} [list {timing_type setup_falling}] $state $steps] decks state
+        lassign [lithe::latchsearch::rounds $ctx [list {timing_type setup_falling}] $state $steps] decks state
         if {![llength $decks]} break
         incr rounds
         dict set state outputs [dict create {*}[concat {*}[lmap d $decks { list [dict get $d id] [dict get $d text] }]]]
     }
+    set ::last_state $state
     return [list $rounds [dict get $state items]]
 }
 set thresholds {}
@@ -197,7 +193,7 @@ for {set i 0} {$i < 7} {incr i} {
     for {set j 0} {$j < 7} {incr j} {
         # the relaxed run where j is 0, 3 or 6 (as for setup), but at the
         # entry far above its neighbours: its fallback runs the relaxed end
-        lappend items [lithe::latchprobe::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 \
+        lappend items [lithe::latchsearch::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 \
             [expr {$j % 3 == 0 && "$i $j" ne "3 3"}] {0.0005}]
     }
 }
@@ -214,7 +210,7 @@ test search-rounds-1 {every entry ends at or above its threshold and within the 
     list [llength $done] $bad
 } -result {49 {}}
 
-test search-rounds-2 {the entries at even positions take 14 probes, the others 9 or fewer but the two far from their neighbours' mean, which take more; under 3/4 of 14 a table all told; in at most 27 rounds: 13 for the even entries, then the bracket near the neighbours, a fallback end and at most 12 halvings} -body {
+test search-rounds-2 {the entries at even positions take 14 probes, the others 9 or fewer but the two far from their neighbours' mean, which take more; under 3/4 of 14 a table all told; in at most 30 rounds: 13 for the even entries, then the bracket near the neighbours, its widening by doubling and the halvings} -body {
     set even {}
     set odd {}
     foreach {pos n} [array get probes] {
@@ -227,14 +223,14 @@ test search-rounds-2 {the entries at even positions take 14 probes, the others 9
     }
     list [lsort -unique $even] [expr {[tcl::mathfunc::max {*}$odd] <= 9}] \
         [expr {$probes(3\ 3) > 9 && $probes(5\ 1) > 9}] [expr {[tcl::mathop::+ {*}[lmap {p n} [array get probes] { set n }]] < 0.75 * 49 * 14}] \
-        [expr {$nrounds <= 27}]
+        [expr {$nrounds <= 30}]
 } -result {14 1 1 1 1}
 
 test search-rounds-3 {a table on one index: the odd entries start near their two neighbours} -body {
     array unset probes
     set thresholds {}
     foreach i {0 1 2 3 4 5 6} t {0.21 0.22 0.235 0.26 0.29 0.315 0.345} { dict set thresholds $i $t }
-    set items [lmap i {0 1 2 3 4 5 6} { lithe::latchprobe::item [dict create ai 0] {0 1} [list $i] 0.0 3.0 1 {0.0005} }]
+    set items [lmap i {0 1 2 3 4 5 6} { lithe::latchsearch::item [dict create ai 0] {0 1} [list $i] 0.0 3.0 1 {0.0005} }]
     lassign [drive $items] n done
     list [lmap it $done { expr {[lithe::bisect::result [dict get $it b]] >= [dict get $thresholds [dict get $it pos]]
         && [lithe::bisect::result [dict get $it b]] - [dict get $thresholds [dict get $it pos]] <= 3.0 / 4096} }] \
@@ -269,13 +265,13 @@ proc load_search {loads} {
     set items {}
     for {set i 0} {$i < 7} {incr i} {
         for {set j 0} {$j < 7} {incr j} {
-            lappend items [lithe::latchprobe::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 [expr {$j % 3 == 0}] $loads]
+            lappend items [lithe::latchsearch::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 [expr {$j % 3 == 0}] $loads]
         }
     }
     lassign [drive $items] n done
     set out {}
     foreach it $done {
-        dict set out [dict get $it pos] [list [lithe::bisect::result [dict get $it b]] [lithe::latchprobe::ruling $it]]
+        dict set out [dict get $it pos] [list [lithe::bisect::result [dict get $it b]] [lithe::latchsearch::ruling $it]]
     }
     list $n $out [tcl::mathop::+ {*}[lmap {p c} [array get ::probes] { set c }]]
 }
@@ -314,10 +310,10 @@ test search-loads-2 {the ruling load of each entry is the one whose threshold is
     list $bad [lsort -stride 2 -index 0 -real $count]
 } -result {{} {0.0005 28 0.009 42 0.162 28}}
 
-test search-loads-3 {the loads are probes in the same rounds: as many rounds as one load with the largest thresholds, the same values within the resolution, and fewer than three times its probes (a load leaves an entry's search once it passes where the value fails)} -body {
+test search-loads-3 {the loads are probes in the same rounds: as many rounds as one load with the largest thresholds but the round in which the entries that start from their neighbours run the loads they set aside, the same values within the resolution, and fewer than three times its probes (a load leaves an entry's search once it passes where the value fails)} -body {
     set diff 0.0
     dict for {pos r} $by3 { set diff [expr {max($diff, abs([lindex $r 0] - [lindex [dict get $by1 $pos] 0]))}] }
-    list [expr {$n3 == $n1 && $n3r == $n1}] [expr {$diff <= 2.5 / 4096}] \
+    list [expr {$n3 <= $n1 + 1 && $n3r <= $n1 + 1}] [expr {$diff <= 2.5 / 4096}] \
         [expr {$probes3 < 3 * $probes1}] [expr {$probes3r < 3 * $probes1}] [expr {$probes3 > $probes1}]
 } -result {1 1 1 1 1}
 
@@ -362,14 +358,14 @@ proc hump_search {loads} {
     set items {}
     for {set i 0} {$i < 7} {incr i} {
         for {set j 0} {$j < 7} {incr j} {
-            lappend items [lithe::latchprobe::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 [expr {$j % 3 == 0}] $loads $::nrefine $::grid7]
+            lappend items [lithe::latchsearch::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 [expr {$j % 3 == 0}] $loads $::nrefine $::grid7]
         }
     }
     lassign [drive $items] n done
     proc threshold {pos load} $saved
     set out {}
     foreach it $done {
-        dict set out [dict get $it pos] [list [lithe::bisect::result [dict get $it b]] [lithe::latchprobe::ruling $it] [llength [dict get $it loads]]]
+        dict set out [dict get $it pos] [list [lithe::bisect::result [dict get $it b]] [lithe::latchsearch::ruling $it] [llength [dict get $it loads]]]
     }
     list $n $out [tcl::mathop::+ {*}[lmap {p c} [array get ::probes] { set c }]]
 }
@@ -437,13 +433,13 @@ test search-refine-5 {a refined load 300 final brackets above the coarse loads' 
     set out {}
     foreach far {0.3 2.0} {
         proc threshold {pos load} [list expr "\$load == 0.00131045 ? $far : 0.1 - 0.01 * log(\$load / 0.0005)"]
-        set items [list [lithe::latchprobe::item [dict create ai 0] {0 rise} {0 0} -1.0 1.5 0 {0.0005 0.00343455} 1 $::grid7]]
+        set items [list [lithe::latchsearch::item [dict create ai 0] {0 rise} {0 0} -1.0 1.5 0 {0.0005 0.00343455} 1 $::grid7]]
         if {[catch {drive $items} r]} {
             lappend out [string match "Error 4320: entry 0 0, load 0.00131045: the relaxed end (1.5 ns) fails the criterion*" $r]
         } else {
             set it [lindex $r 1 0]
             set v [lithe::bisect::result [dict get $it b]]
-            lappend out [expr {$v >= $far && $v - $far <= 2.5 / 4096}] [lithe::latchprobe::ruling $it]
+            lappend out [expr {$v >= $far && $v - $far <= 2.5 / 4096}] [lithe::latchsearch::ruling $it]
         }
     }
     proc threshold {pos load} $saved
@@ -472,13 +468,142 @@ proc humps2_threshold {pos load} {
 test search-refine-6 {two humps of nearly one height (the pulse width at 150 C): the search ends within the resolution of the higher, near 30 fF, though the coarse loads lead it to the other first} -body {
     set saved [info body threshold]
     proc threshold {pos load} { humps2_threshold $pos $load }
-    set items [list [lithe::latchprobe::item [dict create ai 0] {0 1} {0} 0.0 2.0 1 $coarse $nrefine $::grid7]]
+    set items [list [lithe::latchsearch::item [dict create ai 0] {0 1} {0} 0.0 2.0 1 $coarse $nrefine $::grid7]]
     lassign [drive $items] n done
     proc threshold {pos load} $saved
     set it [lindex $done 0]
     set v [lithe::bisect::result [dict get $it b]]
     set res [expr {2.0 / 4096}]
-    list [expr {$v >= 0.3057 - $res && $v <= 0.3057 + $res}] [expr {[lithe::latchprobe::ruling $it] > 0.025 && [lithe::latchprobe::ruling $it] < 0.036}]
+    list [expr {$v >= 0.3057 - $res && $v <= 0.3057 + $res}] [expr {[lithe::latchsearch::ruling $it] > 0.025 && [lithe::latchsearch::ruling $it] < 0.036}]
 } -result {1 1}
+
+# The order of a sweep's temperatures: the middle one cold, the ends from
+# it, then the middle of every run between two done ones from those two.
+test search-temps-1 {the order of 1, 2, 5 and 39 temperatures: the one nearest 25 C cold, every other from done ones, the ends from the nearest and next nearest; the full sweep's 39 in 7 levels} -body {
+    # the level of an index: one more than its deepest source's
+    proc lvl {o i} { set s [dict get $o $i]; if {![llength $s]} { return 0 }; expr {1 + [tcl::mathfunc::max {*}[lmap x $s { lvl $o $x }]]} }
+    set t39 {}
+    for {set t -40} {$t <= 150} {incr t 5} { lappend t39 $t }
+    set o39 [lithe::latchsearch::temp_order $t39]
+    set depth [lmap i [dict keys $o39] { lvl $o39 $i }]
+    list [lithe::latchsearch::temp_order {130}] [lsort -stride 2 -integer [lithe::latchsearch::temp_order {25 100}]] \
+        [lsort -stride 2 -integer [lithe::latchsearch::temp_order {-40 25 100 125 150}]] \
+        [lsort -stride 2 -integer [lithe::latchsearch::temp_order {-40 20 30 150}]] \
+        [dict size $o39] [tcl::mathfunc::max {*}$depth] \
+        [lmap i [dict keys $o39] { expr {[llength [dict get $o39 $i]] ? [continue] : [lindex $t39 $i]} }]
+} -result {{0 {}} {0 {} 1 0} {0 1 1 {} 2 {1 4} 3 {2 4} 4 1} {0 1 1 {} 2 {1 3} 3 1} 39 6 25}
+
+# A search at a second temperature starts from the first's results: every
+# entry from a bracket around its value there, at the coarse loads and
+# those around the one that ruled it.  The thresholds moved by 2 ps, and
+# by 300 final brackets at two entries (one up, one down): every entry
+# within the resolution, the two widened by count.
+proc peer_ctx {t state} {
+    set c0 [lithe::cond::make tt 1.8 25.0]
+    set c1 [lithe::cond::make tt 1.8 $t]
+    dict create cond $c1 peers [dict create [lithe::cond::key $c0] [dict create cond $c0 done 1 state $state] \
+        [lithe::cond::key $c1] [dict create cond $c1 done 0]]
+}
+proc hump_items {} {
+    set items {}
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} {
+            lappend items [lithe::latchsearch::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 [expr {$j % 3 == 0}] $::coarse $::nrefine $::grid7]
+        }
+    }
+    return $items
+}
+set saved_threshold [info body threshold]
+proc threshold {pos load} { hump_threshold $pos $load }
+array unset probes
+lassign [drive [hump_items]] ncold cold
+set cold_probes [tcl::mathop::+ {*}[lmap {p c} [array get probes] { set c }]]
+set cold_state $last_state
+proc threshold {pos load} {
+    set t [expr {[hump_threshold $pos $load] + 0.002}]
+    if {$pos eq {2 4}} { set t [expr {$t + 300 * 2.5 / 4096}] }
+    if {$pos eq {5 5}} { set t [expr {$t - 300 * 2.5 / 4096}] }
+    # a load far from the one that ruled it at the first temperature rises
+    # above it at the second
+    if {$pos eq {1 1} && $load >= 0.1} { set t [expr {$t + 0.15}] }
+    return $t
+}
+proc warm_max {pos} {
+    set m -Inf
+    for {set k 0} {$k <= 4000} {incr k} {
+        set l [expr {0.0005 * pow(0.162058 / 0.0005, $k / 4000.0)}]
+        set m [expr {max($m, [threshold $pos $l])}]
+    }
+    return $m
+}
+array unset probes
+lassign [drive [hump_items] [peer_ctx 30.0 $cold_state]] nwarm warm
+set warm_probes [tcl::mathop::+ {*}[lmap {p c} [array get probes] { set c }]]
+
+test search-warm-1 {a second temperature from the first's results: every entry at or above the largest threshold over the whole load range and within the resolution of it, the two moved far widened by count, the one whose ruling load moves far climbs to it} -body {
+    set res [expr {2.5 / 4096}]
+    set bad {}
+    foreach it $warm {
+        set pos [dict get $it pos]
+        set m [warm_max $pos]
+        set v [lithe::latchsearch::result $it]
+        if {$v < $m - $res || $v > $m + $res || [dict get $it step] ne "done"} { lappend bad $pos [format %.5f $m] [format %.5f $v] }
+    }
+    list [llength $warm] $bad [dict get [lindex $warm [expr {2 * 7 + 4}]] widen] [dict get [lindex $warm [expr {5 * 7 + 5}]] widen] \
+        [expr {[lithe::latchsearch::ruling [lindex $warm 8]] >= 0.1}]
+} -match glob -result {49 {} [1-9] [1-9] 1}
+
+test search-warm-2 {from the first temperature's results: under half its probes, fewer rounds, the ruling loads among those it started from or next to them (but the one that climbed)} -body {
+    set far 0
+    foreach it $warm c $cold {
+        if {[dict get $it pos] eq {1 1}} continue
+        set l [lithe::latchsearch::ruling $it]
+        set lc [lithe::latchsearch::ruling $c]
+        if {abs(log($l / $lc)) > 0.25} { incr far }
+    }
+    puts "warm $warm_probes cold $cold_probes rounds $nwarm $ncold"
+    list [expr {$warm_probes < 0.5 * $cold_probes}] [expr {$nwarm < $ncold}] $far
+} -result {1 1 0}
+
+test search-warm-3 {a temperature whose neighbour is not done waits (no probe, wait set); the cold one of a pair does not} -body {
+    set c0 [lithe::cond::make tt 1.8 25.0]
+    set c1 [lithe::cond::make tt 1.8 30.0]
+    set peers [dict create [lithe::cond::key $c0] [dict create cond $c0 done 0] [lithe::cond::key $c1] [dict create cond $c1 done 0]]
+    set steps [dict create probe fake_probe outcome fake_outcome describe fake_describe decks fake_decks]
+    set st [dict create items [hump_items] round 0]
+    lassign [lithe::latchsearch::rounds [dict create cond $c1 peers $peers] [list {timing_type setup_falling}] $st $steps] d1 s1
+    lassign [lithe::latchsearch::rounds [dict create cond $c0 peers $peers] [list {timing_type setup_falling}] $st $steps] d0 s0
+    list [llength $d1] [dict get $s1 wait] [expr {[llength $d0] > 0}] [dict get $s0 wait]
+} -result {0 1 1 0}
+proc threshold {pos load} $saved_threshold
+
+# The relaxed runs of the entries that share a relkey (setup's: data edge,
+# data transition and load) are run once for all of them.
+test search-relaxed-1 {entries of one column sharing their relaxed runs: one relaxed run per column and load, every entry within the resolution as with runs of their own} -body {
+    set thresholds {}
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} { dict set thresholds [list $i $j] [expr {0.013 * $i - 0.021 * $j + 0.0007 * $i * $j}] }
+    }
+    set out {}
+    foreach shared {0 1} {
+        set ::relaxed 0
+        set items {}
+        for {set i 0} {$i < 7} {incr i} {
+            for {set j 0} {$j < 7} {incr j} {
+                lappend items [lithe::latchsearch::item [dict create ai 0] {0 rise} [list $i $j] -1.0 1.5 1 {0.0005 0.009} 0 {} \
+                    [expr {$shared ? [list rise $j] : ""}]]
+            }
+        }
+        lassign [drive $items] n done
+        set bad 0
+        foreach it $done {
+            set t [dict get $thresholds [dict get $it pos]]
+            set r [lithe::latchsearch::result $it]
+            if {$r < $t || $r - $t > 2.5 / 4096} { incr bad }
+        }
+        lappend out $::relaxed $bad
+    }
+    set out
+} -result {98 0 14 0}
 
 cleanupTests

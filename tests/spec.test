@@ -127,6 +127,18 @@ test spec-doc-budget {the CI budget of the page is spec/bounds.tcl's, the CI sam
     }
 } -result {{ci 1 1 1 1}}
 
+test spec-doc-shares {CI's hour's shares of the page are spec/bounds.tcl's, today's the CI budget's minutes, their sum within the hour} -body {
+    set text [read_text [file join $::root doc specification.md]]
+    set b [lithe::spec::get budget shares]
+    set bad {}
+    dict for {id m} $b {
+        if {![regexp "\n\| $id \| $m: " $text]} { lappend bad $id }
+    }
+    set sum [tcl::mathop::+ {*}[dict values $b]]
+    list $bad [expr {[dict get $b today] == [dict get [lithe::spec::get budget ci] minutes]}] \
+        [expr {$sum <= [dict get [lithe::spec::get budget ci] hour]}] [dict size $b]
+} -result {{} 1 1 8}
+
 test spec-doc-full-budget {the full sweep's budget of the page is spec/bounds.tcl's: the job, its cores, characterisation's and verify's minutes} -body {
     lmap row [doc_table "Full sweep budget"] {
         lassign $row id text

@@ -5,7 +5,7 @@
 #   iter    halvings done
 #   res     the width it halves down to: the full bracket's over
 #           2^iterations, however narrow the bracket it starts from
-#           (lithe::latchprobe::rounds starts some from their neighbours')
+#           (lithe::latchsearch starts some from their neighbours')
 # The passing end is the result: a value that was seen to pass.
 package provide lithe::bisect 0.1
 package require lithe::cmdargs
@@ -82,28 +82,6 @@ proc lithe::bisect::predict {results pos b} {
     set hi [expr {min($fhi, $mean + $w)}]
     if {$lo >= $hi} { return [dict create lo $flo hi $fhi] }
     return [dict create lo $lo hi $hi]
-}
-
-# After the first round of a search started near its neighbours (near:
-# dict lo hi), with the verdicts of both ends: the bracket it goes on
-# from and its next step.  The upper end failing: the bracket is it and
-# the full bracket's relaxed end (known to pass where the relaxed run was
-# made: known, else the next step runs it, hi); the lower end passing: the
-# full bracket's lower end and it (the next step runs that end, lo).
-# Both ends' verdicts reversed contradict the criterion (error 4324).
-# -> {b step}.
-proc lithe::bisect::around {b near phi_pass plo_pass known what} {
-    lassign [dict get $b full] flo fhi
-    if {$phi_pass && !$plo_pass} {
-        return [list [dict replace $b lo [dict get $near lo] hi [dict get $near hi]] mid]
-    }
-    if {!$phi_pass && $plo_pass} {
-        lithe_error 4324 "$what: [format %.4g [dict get $near lo]] ns passes the criterion and [format %.4g [dict get $near hi]] ns, larger, fails: the criterion is not monotonic there and bisection cannot find its threshold"
-    }
-    if {!$phi_pass} {
-        return [list [dict replace $b lo [dict get $near hi] hi $fhi] [expr {$known ? "mid" : "hi"}]]
-    }
-    return [list [dict replace $b lo $flo hi [dict get $near lo]] lo]
 }
 
 proc lithe::bisect::result {b} {

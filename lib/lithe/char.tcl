@@ -7,7 +7,14 @@
 # CTX describes one cell at one operating condition (see context); STATE is
 # the procedure's own, and the driver puts the outputs of its last round's
 # decks into it under `outputs` (id -> ngspice's filtered output) before
-# the next plan or the collect.  A contribution is a dict of:
+# the next plan or the collect.  A plan step that has no decks yet because
+# it starts from another condition's result (the latch's searches start
+# from the neighbouring temperatures') returns none with `wait` set in its
+# state: it is planned again once some other procedure of the cell is
+# done.  Its CTX carries peers: for the same cell and procedure at every
+# condition of the run, condition key -> dict cond (the record) done (0 or
+# 1) and, once done, state (its final state).
+# A contribution is a dict of:
 #   templates  name -> lu_table_template group (library level)
 #   cell       Liberty items for the cell group
 #   pins       pin -> Liberty items for that pin group
@@ -96,18 +103,32 @@ proc lithe::char::run {cells conds {procs ""} {label characterize}} {
             }
         }
     }
-    for {set round 0} {1} {incr round} {
+    # the items of each cell and procedure, by condition
+    set group {}
+    set k 0
+    foreach it $items {
+        dict lappend group [list [dict get $it cell] [dict get $it proc]] $k
+        incr k
+    }
+    for {set round 0} {1} {} {
         set jobs {}
         set owner {}
         set tags {}
+        set waiting 0
+        set finished 0
         set k 0
         foreach it $items {
             if {![dict get $it done]} {
                 set steps [dict get $registry [dict get $it proc]]
-                lassign [{*}[dict get $steps plan] [dict get $it ctx] [dict get $it state]] decks state
+                set ctx [dict get $it ctx]
+                dict set ctx peers [peers $items [dict get $group [list [dict get $it cell] [dict get $it proc]]]]
+                lassign [{*}[dict get $steps plan] $ctx [dict get $it state]] decks state
                 dict set it state $state
-                if {![llength $decks]} {
+                if {![llength $decks] && [dict exists $state wait] && [dict get $state wait]} {
+                    incr waiting
+                } elseif {![llength $decks]} {
                     dict set it done 1
+                    incr finished
                 } else {
                     foreach d $decks {
                         set id [dict get $d id]
@@ -124,7 +145,13 @@ proc lithe::char::run {cells conds {procs ""} {label characterize}} {
             }
             incr k
         }
-        if {![llength $jobs]} break
+        if {![llength $jobs]} {
+            if {!$waiting} break
+            # a procedure waits for another condition's result: plan again
+            # once something finished, else it never will
+            if {$finished} continue
+            lithe_error 4325 "characterize: $waiting search(es) wait for results no other search will give (the order of the conditions they start from is circular)"
+        }
         set outputs [lithe::runner::run $jobs [expr {$round ? "$label (round [expr {$round + 1}])" : $label}] $tags]
         set per {}
         dict for {id k} $owner { dict set per $k $id [dict get $outputs $id] }
@@ -133,6 +160,7 @@ proc lithe::char::run {cells conds {procs ""} {label characterize}} {
             dict set it state outputs $outs
             lset items $k $it
         }
+        incr round
     }
     set result {}
     foreach it $items {
@@ -141,6 +169,19 @@ proc lithe::char::run {cells conds {procs ""} {label characterize}} {
             [{*}[dict get $steps collect] [dict get $it ctx] [dict get $it state]]
     }
     return $result
+}
+
+# What one item's plan sees of its cell and procedure at every condition:
+# condition key -> dict cond done, and state once done.
+proc lithe::char::peers {items ks} {
+    set out {}
+    foreach k $ks {
+        set it [lindex $items $k]
+        set p [dict create cond [dict get $it cond] done [dict get $it done]]
+        if {[dict get $it done]} { dict set p state [dict get $it state] }
+        dict set out [lithe::cond::key [dict get $it cond]] $p
+    }
+    return $out
 }
 
 # Characterise every defined cell at every condition of the sweep and

@@ -6,14 +6,15 @@
 # edges' delay trip points, setup s = t(enable) - t(data), hold
 # h = t(data) - t(enable), under the criterion of lithe::latchprobe
 # (doc/latch-criterion.md), the largest over the loads on the output
-# (lithe::latchprobe::loads).  One deck per arc and round holds a probe for
-# every entry and load; the first round runs both ends of every bracket.
+# (lithe::latchprobe::loads), searched by lithe::latchsearch.  One deck per
+# arc and round holds a probe for every entry and load.
 package provide lithe::proc::latch_constraint 0.1
 package require lithe::char
 package require lithe::deck
 package require lithe::measure
 package require lithe::bisect
 package require lithe::latchprobe
+package require lithe::latchsearch
 package require lithe::cond
 
 namespace eval lithe::proc::latch_constraint {
@@ -40,10 +41,13 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
                     set i2 0
                     foreach sd $i2s {
                         lassign [bracket $ctx $arc $kind $edge $sc $sd] lo hi
-                        # setup compares the data's delay with the relaxed run's
-                        lappend items [lithe::latchprobe::item [dict create ai $ai kind $kind edge $edge \
+                        # setup compares the data's delay with the relaxed run's,
+                        # which the enable's transition does not move (the enable
+                        # falls after the output has settled): one per data edge,
+                        # data transition and load, shared by the table's column
+                        lappend items [lithe::latchsearch::item [dict create ai $ai kind $kind edge $edge \
                             i1 $i1 i2 $i2 sc $sc sd $sd] [list $ai $edge] [list $i1 $i2] $lo $hi \
-                            [expr {$kind eq "setup"}] $loads $refine [dict get $ctx def grid index_2]]
+                            [expr {$kind eq "setup"}] $loads $refine [dict get $ctx def grid index_2] [list $edge $i2]]
                         incr i2
                     }
                     incr i1
@@ -55,7 +59,7 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
         dict set state grid [list $tname $tgroup $i1s $i2s]
         dict set state round 0
     }
-    return [lithe::latchprobe::rounds $ctx $arcs $state [dict create \
+    return [lithe::latchsearch::rounds $ctx $arcs $state [dict create \
         probe [namespace current]::probe outcome [namespace current]::outcome \
         describe [namespace current]::describe]]
 }
@@ -126,10 +130,9 @@ proc lithe::proc::latch_constraint::probe {ctx arc it x load tag state} {
 }
 
 # A probe's verdict, from the output of the deck that held it: {pass
-# delay}.  Setup: the output settles at the new
-# level and its delay is within the pushout of ref ("" for the relaxed run
-# itself, which gives ref).  Hold: the output never leaves the old level's
-# band.
+# delay}.  Setup: the output settles at the new level and its delay is
+# within the pushout of ref ("" for the relaxed run itself, which gives
+# ref).  Hold: the output never leaves the old level's band.
 proc lithe::proc::latch_constraint::outcome {ctx arc it tag state ref} {
     lassign [lithe::latchprobe::output $state $tag] raw values
     set v [expr {[dict get $it edge] eq "rise"}]
@@ -157,9 +160,9 @@ proc lithe::proc::latch_constraint::collect {ctx state} {
     set rule {}
     foreach it [dict get $state items] {
         dict set val [dict get $it ai] [dict get $it edge] [dict get $it i1] [dict get $it i2] \
-            [lithe::bisect::result [dict get $it b]]
+            [lithe::latchsearch::result $it]
         dict set rule [dict get $it ai] [dict get $it edge] [dict get $it i1] [dict get $it i2] \
-            [lithe::latchprobe::ruling $it]
+            [lithe::latchsearch::ruling $it]
     }
     set pins {}
     set ai 0

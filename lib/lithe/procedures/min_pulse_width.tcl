@@ -18,6 +18,7 @@ package require lithe::deck
 package require lithe::measure
 package require lithe::bisect
 package require lithe::latchprobe
+package require lithe::latchsearch
 package require lithe::cond
 package require lithe::latchstate
 package require lithe::thresholds
@@ -49,7 +50,7 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
                 set i1 0
                 foreach sc $i1s {
                     set r [lithe::latchprobe::ramp $ctx $open $sc]
-                    lappend items [lithe::latchprobe::item [dict create ai $ai v $v i1 $i1 sc $sc] \
+                    lappend items [lithe::latchsearch::item [dict create ai $ai v $v i1 $i1 sc $sc] \
                         [list $ai $v] [list $i1] 0.0 [expr {$r + 2.0}] 1 $loads $refine [dict get $ctx def grid index_2]]
                     incr i1
                 }
@@ -60,7 +61,7 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
         dict set state grid [list $tname $tgroup $i1s]
         dict set state round 0
     }
-    return [lithe::latchprobe::rounds $ctx $arcs $state [dict create \
+    return [lithe::latchsearch::rounds $ctx $arcs $state [dict create \
         probe [namespace current]::probe outcome [namespace current]::outcome \
         describe [namespace current]::describe]]
 }
@@ -151,10 +152,10 @@ proc lithe::proc::min_pulse_width::collect {ctx state} {
     set rule {}
     foreach it [dict get $state items] {
         set key [list [dict get $it ai] [dict get $it i1]]
-        set w [lithe::bisect::result [dict get $it b]]
+        set w [lithe::latchsearch::result $it]
         if {![dict exists $val $key] || $w > [dict get $val $key]} {
             dict set val $key $w
-            dict set rule $key [lithe::latchprobe::ruling $it]
+            dict set rule $key [lithe::latchsearch::ruling $it]
         }
     }
     set pins {}

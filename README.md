@@ -215,19 +215,25 @@ lists every number; each is raised at one place.
   every run's starting levels); the enable's measured edge opens it; V = 1 gives
   cell_rise/rise_transition, V = 0 cell_fall/fall_transition.
 - **Setup, hold and minimum pulse width** (procedures/latch_constraint.tcl,
-  procedures/min_pulse_width.tcl, lib/lithe/latchprobe.tcl, lib/lithe/bisect.tcl): by
-  bisection by count to 1/2^12 of each entry's full bracket, every round one cached
-  deck per arc holding a probe per searching entry; the entries at even positions of
-  a table from the full bracket (12 halvings), the others from a bracket around
-  their neighbours' results (5 to 7 halvings to the same resolution, with a
-  fallback to the full bracket's end where it misses); the criterion is OpenRAM's pushout (the kit's
-  `violation_delay_degrade_pct 10`): setup passes when the latch keeps the new data
-  and D -> Q is at most 10% above the relaxed run's, hold when Q never moves more
-  than 10% of VDD from the old value, the pulse width when new data gets through
-  within the setup criterion (doc/latch-criterion.md, and the library's header).
+  procedures/min_pulse_width.tcl, lib/lithe/latchsearch.tcl, lib/lithe/latchprobe.tcl,
+  lib/lithe/bisect.tcl): by bisection by count to 1/2^12 of each entry's full bracket,
+  every round one cached deck per arc holding a probe per searching entry and load;
+  the criterion is OpenRAM's pushout (the kit's `violation_delay_degrade_pct 10`):
+  setup passes when the latch keeps the new data and D -> Q is at most 10% above the
+  relaxed run's, hold when Q never moves more than 10% of VDD from the old value, the
+  pulse width when new data gets through within the setup criterion
+  (doc/latch-criterion.md, and the library's header). Where a search starts: of a
+  sweep's temperatures the middle one is searched cold (the entries at even positions
+  of a table from the full bracket, the others from a bracket around their
+  neighbours' results), every other temperature from the one or two next to it
+  already done, level by level: each entry from a bracket around the line through its
+  values there, bisected at the load that ruled it there, the loads it started from
+  and those next to the ruling one run at the passing end once it has converged (one
+  that fails there is climbed to). A bracket that does not hold is widened by
+  doubling, by count; a setup entry's relaxed runs are shared by its table's column.
   The passing end is written; a bisection that does not bracket is error 4320/4321
-  (4324 where a bracket near the neighbours passes below and fails above) naming
-  cell, arc, point and temperature.
+  (4327 where a relaxed run fails, 4324 where a bracket near a prediction passes
+  below and fails above) naming cell, arc, point and temperature.
 
 ## Sign-off (verify)
 
@@ -325,8 +331,10 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   round, none when done: a bisection plans round after round) and a collect step
   (Liberty groups); `delaytab.tcl` (what the two delay procedures share: the row
   decks' loop, a point's measures, the tables and their template), `bisect.tcl`
-  (bisection by count), `latchprobe.tcl` (the latch's probe decks, criterion and
-  bisection rounds)
+  (bisection by count), `latchprobe.tcl` (the latch's probe decks and criterion),
+  `latchsearch.tcl` (the searches' rounds: where each starts, from the full bracket,
+  the table's neighbours or the neighbouring temperatures, the loads and their
+  refinement, the shared relaxed runs)
 - `deck.tcl` + `templates/*.sp` (stimulus emitters, hand-written SPICE templates),
   `measure.tcl` (measurement objects: each emits its `meas` and parses and scales its
   own value), `limits.tcl` (limits by count)

@@ -90,52 +90,81 @@ is OpenRAM's and the kit's `violation_delay_degrade_pct : 10`:
 
 Each value is found by bisection between a failing and a passing end, by
 count, each round one cached deck per arc (and stored value); the passing end is
-written. Every value probed runs at every load still in the search (the load
-set per probe by `alter`), in the same deck and round: it passes where it
-passes at all of them, so the search finds the largest threshold over the
-loads. A load that passes at a value that fails at another load has its
-threshold below the largest: it leaves that entry's search. The search starts
-at every other index_2 of the delay grid and the largest; once its bracket is
-down to the resolution, it refines the loads around those still in it: a load
-between each of them and each of its neighbours among the loads searched (a
-load of the delay grid where one lies between, else their geometric midpoint
-to four digits) runs at both ends of the bracket, with its relaxed run where
-the criterion needs one. A new load that fails at the passing end lies above
-every load before it: the search climbs from the passing end with it alone,
-by 8 final brackets and doubling each round until it passes, then halves back
-to the resolution. One that fails at the failing end and passes at the other
-ties the loads in the search within the resolution and joins them, so that
-the next pass refines around it too: where the value has two humps of nearly
-one height (the pulse width's, below), the higher is not lost behind the
-first one found. Five passes leave the loads around each ruling one a
-thirty-second of the coarse spacing apart on the logarithm of the load (0.06
-of a natural unit, 6%): with the largest curvature the scan below measures
-(160 ps per natural unit squared, within the scan's noise, the setup with D
-falling at the slowest enable transition near 80 to 130 fF), the value can lie
-at most 0.1 ps above the nearest load searched, under a third of the smallest
-final bracket (0.33 ps). The loads left at the end
-failed at the last failing value: they rule the entry, and the library names
-the lightest of them, per entry, in the timing group's
-`lithe_ruling_load_rise` / `lithe_ruling_load_fall` (declared by `define`; rows
-by index_1 separated by `;`, as in `values`). The entries at even positions of a table (its corners and every other
-entry between) start from the full bracket: both ends in the first round, then
-12 halvings. Every other entry waits for them and starts from a bracket around
-the mean of its neighbours at even positions (the two next to it in each index
-where its own position is odd), a quarter of their spread each side and at
-least 5 ps, with the relaxed run where its criterion needs one (setup, pulse
-width); where that bracket's upper end fails the search falls back to it and
-the relaxed end, where its lower end passes to the full bracket's lower end
-and it. Every search then halves until its bracket is no wider than its full
-bracket's width over 2^12: the same resolution as from the full bracket,
-reached in 5 to 7 halvings instead of 12. Measured on the CI sample's setup and
-hold tables at its five temperatures, 3 of 675 entries lie outside the bracket
-around their neighbours (at most 1.6 times its half-width) and take the
-fallback; at 25 C the setup and hold tables take 23% fewer core-seconds (206
-against 268) and the pulse widths 12% fewer, every entry within 2 ps of the
-full-bracket search (at most one final bracket apart). A bisection whose ends
-do not bracket (relaxed end failing, or the failing end passing), or whose
-ends near the neighbours pass below and fail above (the criterion is then not
-monotonic), is an error naming cell, arc, point and temperature.
+written (lib/lithe/latchsearch.tcl). Every value probed runs at every load still
+in the search (the load set per probe by `alter`), in the same deck and round: it
+passes where it passes at all of them, so the search finds the largest threshold
+over the loads. A load that passes at a value that fails at another load has its
+threshold below the largest: it leaves that entry's search. Once its bracket is
+down to the resolution, the search refines the loads around those still in it: a
+load between each of them and each of its neighbours among the loads searched (a
+load of the delay grid where one lies between, else their geometric midpoint to
+four digits) runs at both ends of the bracket, with its relaxed run where the
+criterion needs one. A new load that fails at the passing end lies above every
+load before it: the search climbs from the passing end with it alone, by 8 final
+brackets and doubling each round until it passes, then halves back to the
+resolution. One that fails at the failing end and passes at the other ties the
+loads in the search within the resolution and joins them, so that the next pass
+refines around it too: where the value has two humps of nearly one height (the
+pulse width's, below), the higher is not lost behind the first one found. The
+refinement goes on until the loads next to each ruling one lie a thirty-second
+of the coarse spacing from it on the logarithm of the load (2^-5: 0.06 of a
+natural unit, 6%, what five halvings of the spacing of the loads a search starts
+from leave): with the largest curvature the scan below measures (160 ps per
+natural unit squared, within the scan's noise, the setup with D falling at the
+slowest enable transition near 80 to 130 fF), the value can lie at most 0.1 ps
+above the nearest load searched, under a third of the smallest final bracket
+(0.33 ps). The loads left at the end failed at the last failing value: they rule
+the entry, and the library names the lightest of them, per entry, in the timing
+group's `lithe_ruling_load_rise` / `lithe_ruling_load_fall` (declared by
+`define`; rows by index_1 separated by `;`, as in `values`).
+
+Where a search starts, and from which loads:
+- Temperature by temperature. Of a sweep's temperatures at one corner and
+  supply, the one nearest 25 C (the kit's first corner) is searched cold, so that
+  a job at that temperature alone runs the very decks every sweep through it
+  runs there; then, level by level, the lowest and the highest start from the
+  nearest one done (and from the next nearest on the same side, where there is
+  one), and every run of temperatures between two done ones its middle one from
+  those two (the CI sample's and the main job's five: 25 C cold, then -40 and
+  150 C from it, then 100 C from 25 and 150 C, then 125 C from 100 and 150 C;
+  the full sweep's 39 in seven levels). A search that starts from other
+  temperatures starts every entry from a bracket around the straight line
+  through the same entry's values there (a quarter of the change it predicts from
+  the nearest, each side, at least 2 ps and two final brackets; from one
+  temperature alone its value, 5% of it each side and at least 10 ps).
+- At the cold temperature, the entries at even positions of a table (its
+  corners and every other entry between) start from the full bracket: both ends
+  in the first round, then 12 halvings. Every other entry waits for them and
+  starts from a bracket around the mean of its neighbours at even positions (the
+  two next to it in each index where its own position is odd), a quarter of
+  their spread each side and at least 5 ps.
+- A search that starts from other results (neighbouring temperatures, or
+  neighbouring entries) bisects from the first round only at the load that ruled
+  each of them (the lightest of its ruling loads). The loads a cold search starts
+  from, the others that ruled and every load of theirs within 0.3 of a ruling one
+  on the logarithm of the load (the last three refinements' loads on the kit's
+  grid: a second hump a few finest steps off) are set aside and run once the
+  bracket has converged, at its passing end: one that fails there lies above the
+  others, and the search climbs from there with it alone, then refines around it;
+  one that passes there holds the value (a load that ties passes within the
+  resolution). Probing them all from the first round costs the most where the
+  value is flat over the loads, where most of them stay in the search to the
+  end: measured on the main job's latch at five temperatures, every load in every
+  round took as many probes at a warm temperature as a cold search.
+- A bracket around a prediction whose upper end fails is widened upward (twice
+  its width past it, doubling each round, at most to the relaxed end); one whose
+  lower end passes, downward (at most to the full bracket's failing end): by
+  count, never by a jump back to the full bracket.
+- The relaxed run of a setup entry (the data settled before the enable starts to
+  fall) does not depend on the enable's transition: it is run once per data edge,
+  data transition and load, and the entries of a table's column share it.
+
+Every search halves until its bracket is no wider than its full bracket's width
+over 2^12: the same resolution as from the full bracket. A bisection whose ends do
+not bracket (relaxed end failing, or the failing end passing, also after widening
+to the full bracket's end), or whose ends near a prediction pass below and fail
+above (the criterion is then not monotonic), is an error naming cell, arc, point
+and temperature.
 
 ## What the verifier checks
 For every setup, hold and pulse-width entry of every library, a run at the tabled

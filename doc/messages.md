@@ -128,7 +128,10 @@ Messages in `$name` form show what the message fills in.
 | 4321 | lib/lithe/bisect.tcl | $what: the failing end ([format %.4g [dict get $b lo]] ns) passes the criterion; the bisection does not bracket |
 | 4322 | lib/lithe/latchprobe.tcl | cell [dict get $ctx cell]: the kit's Liberty has no [join $types /] table whose indices LITHE could run |
 | 4323 | lib/lithe/latchprobe.tcl | cell [dict get $ctx cell]: the kit's $q table of [join $types /] uses template $name, which its header does not declare |
-| 4324 | lib/lithe/bisect.tcl | $what: [format %.4g [dict get $near lo]] ns passes the criterion and [format %.4g [dict get $near hi]] ns, larger, fails: the criterion is not monotonic there and bisection cannot find its threshold |
+| 4324 | lib/lithe/latchsearch.tcl | $what: [format %.4g $nlo] ns passes the criterion and [format %.4g $nhi] ns, larger, fails: the criterion is not monotonic there and bisection cannot find its threshold |
+| 4325 | lib/lithe/char.tcl | characterize: $waiting search(es) wait for results no other search will give (the order of the conditions they start from is circular) |
+| 4326 | lib/lithe/latchsearch.tcl | $tag of [describe]: no relaxed run at its load to compare with |
+| 4327 | lib/lithe/latchsearch.tcl | [describe], load $load: the relaxed run ([format %.4g $hi] ns) fails the criterion; no search of its entries can bracket |
 | 4330 | lib/lithe/latchstate.tcl | cell [dict get $ctx cell]: its netlist ([dict get $net netlist]) has [llength $found] feedback loop(s) among its transistors (...); a latch's stored value needs exactly one |
 | 4331 | lib/lithe/latchstate.tcl | cell [dict get $ctx cell]: storing $v with the latch transparent, [dict get $m what edge] is at [format %.4f $x] V, not at a rail: [dict get $m what cond] |
 | 4332 | lib/lithe/latchstate.tcl | cell [dict get $ctx cell]: transient [dict get $m name] starts with [dict get $m what edge] at [format %.4f $x] V, not [lithe::deck::num $want] V (the operating point is not the stored value its .nodeset asks for): [dict get $m what cond] |

@@ -221,7 +221,25 @@ on a point the check simulates, never by a simulator error:
 
 | id | value |
 |---|---|
-| ci | all of CI (`.ci/run` on a clean clone) at most 35 minutes on 2 cores, the rest of CI's hour left for what comes; inside it the CI sample (`tests/cases/ci_sample.tcl`: clkinvkapwr_4, inputiso1n_1, isobufsrc_8's SLEEP->X arc and inputisolatch_1 on the main job's grids at the five CI temperatures), characterised and verified in full, its core-seconds at most 50% of those at lib/ tree `00ab036156c3e14d6abe072f66a3da555b610066` (doc/bench.md, the same machine and cores) |
+| ci | all of CI (`.ci/run` on a clean clone with an empty HOME) at most 25 minutes on 2 cores of a host of the usual speed, for what CI holds today; the rest of CI's hour left for what comes (the shares below); inside it the CI sample (`tests/cases/ci_sample.tcl`: clkinvkapwr_4, inputiso1n_1, isobufsrc_8's SLEEP->X arc and inputisolatch_1 on the main job's grids at the five CI temperatures), characterised and verified in full, its core-seconds at most 35% of those at lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89` (doc/bench.md, both measured side by side in one run on one machine) |
+
+CI's hour, shared: minutes of `.ci/run` on 2 cores of a host of the usual speed.
+Each part of the mission still to come adds its row when it lands; the sum stays
+within the hour, so that on the slowest host seen (2.15 to 2.3 times slower per
+core) what CI holds today stays within the users' 60 minutes (25 x 2.3 = 57.5).
+The cost line at the end of CI's output (its wall time over that of a fixed
+ngspice deck of its own, `.ci/cost.sp`) shows a landing that moves the share.
+
+| share | minutes |
+|---|---|
+| today | 25: what CI holds today (the CI sample and every other test) |
+| monitor | 5: the ring oscillator against two timed paths, 50 to 150 C |
+| diff_run | 5: the run record and diff_run between runs |
+| reduced_vdd | 5: the reduced VDD where delay stops rising with temperature |
+| corners | 12: the ss and ff corners |
+| power | 5: leakage and internal power |
+| spef_sdf | 2: SPEF and SDF |
+| slurm | 1: the Slurm engine |
 
 The long form, the main job (`bin/lithe`, all seven cells), runs outside CI; its
 report, doc/lpflow-report.md, names the tree hash of lib/, the sha256 of its job
