@@ -15,7 +15,14 @@
 # against the scan's largest, in ps: the largest over the smallest, middle
 # and largest index_2 (the rule before), over the seven loads of the grid,
 # over the verifier's loads (the grid and the midpoints between) and the
-# rule's library.
+# rule's library.  Then, per temperature and table, the verifier's
+# schedules of value + margin runs when the library's ruling load is wrong
+# or absent (lithe_verify::probeloads): the grid's seven loads and a second
+# round between the load closest to failing (the grid load with the
+# largest scanned value) and its neighbours in the grid, at depth 1 (their
+# geometric midpoint) and 2 (three loads a side), against the scan's
+# largest; a load of a schedule the scan did not run is left out, so a
+# miss printed is at most that.
 #   tclsh bench/latch_loads.tcl -temps {-40 25 130 150} ?-index {0.01 0.5 1.5}?
 #       ?-levels 4? ?-rule 1? ?-jobs N?
 # Runs bin/lithe in ./latch_loads/ (LITHE_WORK as set, or the runner's
@@ -25,6 +32,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require lithe::liberty
 package require lithe::design
+package require lithe_verify::probeloads
 
 proc usage {} {
     puts stderr "usage: tclsh bench/latch_loads.tcl -temps {T ...} ?-index {slews}? ?-levels N? ?-rule 0|1? ?-jobs N?"
@@ -216,5 +224,39 @@ foreach temp $opt(-temps) {
         }
         set at [lsort -real $at]
         puts "| $temp C | [join $key { }] | [fF [lindex $at 0]] to [fF [lindex $at end]] | [format %.2f [expr {$moved * 1000.0}]] | [span $old] | [span $grid] | [span $ver] | [expr {$opt(-rule) ? [span $new] : "-"}] |"
+    }
+}
+
+# The verifier's schedules, from the scan: per entry the largest over the
+# loads a schedule runs less the scan's largest (ps), the load closest to
+# failing emulated as the grid load with the largest scanned value.
+proc schedule {byload depth} {
+    global i2
+    set c [lindex $i2 0]
+    foreach l $i2 { if {[top_at $byload [list $l]] > [top_at $byload [list $c]]} { set c $l } }
+    return [concat $i2 [lithe_verify::probeloads::second $i2 $c $depth]]
+}
+puts ""
+puts "| T | table | grid's 7 - scan (ps) | verifier's 13 - scan (ps) | grid + second round, depth 1 - scan (ps) | grid + second round, depth 2 - scan (ps) | loads not scanned (depth 1, 2) |"
+puts "|---|---|---|---|---|---|---|"
+foreach temp $opt(-temps) {
+    set temp [format %g $temp]
+    dict for {key ents} [dict get $scan $temp] {
+        set cols {grid ver d1 d2}
+        foreach c $cols { set $c {} }
+        set unscanned {0 0}
+        dict for {pos byload} $ents {
+            set top [top_at $byload [dict keys $byload]]
+            lappend grid [expr {([top_at $byload $i2] - $top) * 1000.0}]
+            lappend ver [expr {([top_at $byload [concat $i2 $between]] - $top) * 1000.0}]
+            foreach d {1 2} {
+                set loads [schedule $byload $d]
+                lappend d$d [expr {([top_at $byload $loads] - $top) * 1000.0}]
+                foreach l $loads {
+                    if {[top_at $byload [list $l]] == -Inf} { lset unscanned $d-1 [expr {[lindex $unscanned $d-1] + 1}] }
+                }
+            }
+        }
+        puts "| $temp C | [join $key { }] | [span $grid] | [span $ver] | [span $d1] | [span $d2] | [join $unscanned {, }] |"
     }
 }

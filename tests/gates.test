@@ -324,11 +324,11 @@ test gates-constraint-rulings {the ruling loads as the library states them, row 
     }
     set out
 } -result {{{0.0005 0.162 0.0005} {0.0005 0.0005 0.0005} {0.0005 0.0005 0.0005}} 1 1 1 1 1 1 1 1 1 1}
-# The loads the verifier runs each point at, on the committed 150 C sample
-# library's latch (its delay grid the kit's seven loads) with ruling loads
-# stated: the lightest everywhere but one entry ruled between two grid
-# loads (0.05481, where the value peaks).
-test gates-constraint-loads {an entry runs value + margin at every index_2 of the delay tables, at the geometric midpoint of every two adjacent ones (four digits) and at its ruling load, value - margin at the ruling one; an unseen point value + margin at every index_2 and at the loads ruling the entries around it} -body {
+# The loads the verifier runs each point at in its first round, on the
+# committed 150 C sample library's latch (its delay grid the kit's seven
+# loads) with ruling loads stated: the lightest everywhere but one entry
+# ruled between two grid loads (0.05481, where the value peaks).
+test gates-constraint-loads {an entry's first round runs value + margin at every index_2 of the delay tables and at its ruling load, value - margin at the ruling one; an unseen point value + margin at every index_2 and at the loads ruling the entries around it} -body {
     set lib [file join $::root tests cases lithe_sky130_fd_sc_hd__tt_150C_1v80.lib]
     set info [lithe_verify::libinfo::read $lib]
     set cell sky130_fd_sc_hd__lpflow_inputisolatch_1
@@ -348,7 +348,39 @@ test gates-constraint-loads {an entry runs value + margin at every index_2 of th
         }
     }
     set out
-} -result {{0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} {0.0008095 0.002122 0.00556 0.01457 0.03819 0.1001} g0_0 {0.0005 0.0008095 0.00131045 0.002122 0.00343455 0.00556 0.00900162 0.01457 0.0235923 0.03819 0.05481 0.0618331 0.1001 0.162058} 0.05481 g0_1 {0.0005 0.0008095 0.00131045 0.002122 0.00343455 0.00556 0.00900162 0.01457 0.0235923 0.03819 0.0618331 0.1001 0.162058} 0.0005 m0_0 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.05481 0.0618331 0.162058} {0.0005 0.05481} m0_1 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} 0.0005}
+} -result {{0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} {0.0008095 0.002122 0.00556 0.01457 0.03819 0.1001} g0_0 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.05481 0.0618331 0.162058} 0.05481 g0_1 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} 0.0005 m0_0 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.05481 0.0618331 0.162058} {0.0005 0.05481} m0_1 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} 0.0005}
+
+# The second round's loads: between the load closest to failing and its
+# neighbours in the grid, the geometric midpoint (four digits: the
+# verifier's own loads between the grid's, as latchstim::latch gives them)
+# at a grid load, one side at the grid's ends; around a load between two
+# grid loads (a ruling one), the midpoints between it and those two; at
+# depth 2 three loads a side, a quarter of the interval apart.
+test gates-constraint-second-loads {the second round runs the grid's own midpoints next to a grid load closest to failing (one at each end of the grid), the midpoints to both grid neighbours of a load between them; depth 2 three a side} -body {
+    set grid {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058}
+    set between {0.0008095 0.002122 0.00556 0.01457 0.03819 0.1001}
+    set out {}
+    foreach c {0.0005 0.00343455 0.162058} k {{0} {1 2} {5}} {
+        lappend out [expr {[lithe_verify::probeloads::second $grid $c] eq [lmap i $k { lindex $between $i }]}]
+    }
+    lappend out [lithe_verify::probeloads::second $grid 0.05481] [lithe_verify::probeloads::second $grid 0.162058 2]
+} -result {1 1 1 {0.03596 0.05822} {0.07867 0.1001 0.1274}}
+
+# The load closest to failing: the largest share over a point's runs at
+# value + margin (a pulse width's both stored values), the lighter of two
+# equal.
+test gates-constraint-closest {the load closest to failing is the one whose run at value + margin has the largest share; of two equal the lighter} -body {
+    set probes {}
+    set values {}
+    foreach {n load qmax} {a 0.0005 0.05 b 0.0013 0.12 c 0.0034 0.12 d 0.009 0.02} {
+        dict set probes $n [dict create kind hold V 1 role hi load $load held 0.0 stim {}]
+        dict set values $n [dict create qmin 0.0 qmax $qmax qe 0.0]
+    }
+    set plan [dict create probes $probes]
+    lassign [lithe_verify::probeloads::closest [dict create vdd 1.8] $plan $values {a b c d}] load share
+    list $load [format %.4f $share] \
+        [lindex [lithe_verify::probeloads::closest [dict create vdd 1.8] $plan $values {a d}] 0]
+} -result {0.0013 0.6667 0.0005}
 test gates-constraint-unseen-figure {the unseen points are a figure of their own: one failing point fails it, the entries' figure stays} -body {
     set m [dict create timing_type setup_falling arc SLEEP_B->D kind setup entries {e} fails 0 in_tables 1 unseen [dict create entries {u} fails 1 in_tables 1]]
     lithe_verify::check::constraints::figures [dict create libs [list [dict create name lib constraints [dict create cell [dict create 0 $m]]]]]

@@ -82,6 +82,56 @@ test structure-4.2 {a check registering without its order, title or report secti
     list $out [llength [lithe_verify::registry::names]]
 } -result [list {{Error 6501:} {Error 6501:} {Error 6501:} {Error 6502:} {Error 6503: verify: checks one and two both have a deck verify/x}} [llength [lsort [glob -directory [file join $::root lib lithe_verify checks] *.tcl]]]]
 
+# Rounds after the first: a check's more step plans from the outputs so
+# far; every check's further decks of a round go in one batch, until none
+# plans more; collect sees the last plan and every round's outputs.  The
+# runner is stood in for (no simulator): it records each batch.
+test structure-4.3 {a check's more step adds rounds: each round's decks of every check in one batch, collect given the last plan and every output; a deck id of an earlier round given again is refused by number} -body {
+    set saved $lithe_verify::registry::checks
+    rename ::lithe::runner::run ::lithe::runner::run_saved
+    proc ::lithe::runner::run {decks {label run} {tags {}}} {
+        lappend ::batches [list $label [lmap d $decks { lindex $d 0 }]]
+        set r {}
+        foreach d $decks { dict set r [lindex $d 0] "out [lindex $d 0]" }
+        return $r
+    }
+    set ::batches {}
+    set ::seen {}
+    try {
+        set lithe_verify::registry::checks {}
+        # one: two more rounds (b, then e); two: one more (d)
+        lithe_verify::registry::register one {order 1 title t markdown m
+            jobs {apply {{V infos} { return {jobs {{verify/a "* a"}} plan p1} }}}
+            more {apply {{V infos P outs} {
+                if {$P eq "p1"} { return {jobs {{verify/b "* b"}} plan p2} }
+                if {$P eq "p2"} { return {jobs {{verify/e "* e"}} plan p3} }
+                return [list jobs {} plan $P]
+            }}}
+            collect {apply {{V infos P outs} { lappend ::seen one $P [lsort [dict keys $outs]]; return {} }}}}
+        lithe_verify::registry::register two {order 2 title t markdown m
+            jobs {apply {{V infos} { return {jobs {{verify/c "* c"}} plan q1} }}}
+            more {apply {{V infos P outs} {
+                if {$P eq "q1"} { return {jobs {{verify/d "* d"}} plan q2} }
+                return [list jobs {} plan $P]
+            }}}
+            collect {apply {{V infos P outs} { lappend ::seen two $P [lsort [dict keys $outs]]; return {} }}}}
+        lithe_verify::rounds::run {} {} {one two} planted
+        set out [list $::batches $::seen]
+        # a further round giving an id of the first again
+        set lithe_verify::registry::checks {}
+        lithe_verify::registry::register one {order 1 title t markdown m
+            jobs {apply {{V infos} { return {jobs {{verify/a "* a"}} plan p1} }}}
+            more {apply {{V infos P outs} { return {jobs {{verify/a "* a again"}} plan p2} }}}}
+        catch {lithe_verify::rounds::run {} {} {one} planted} msg
+        lappend out $msg
+    } finally {
+        set lithe_verify::registry::checks $saved
+        rename ::lithe::runner::run {}
+        rename ::lithe::runner::run_saved ::lithe::runner::run
+    }
+    set out
+} -result {{{planted {verify/a verify/c}} {{planted (round 2)} {verify/b verify/d}} {{planted (round 3)} verify/e}} {one p3 {verify/a verify/b verify/c verify/d verify/e} two q2 {verify/a verify/b verify/c verify/d verify/e}} {Error 6503: verify: checks one and one both have a deck verify/a}}
+
 # The package graph of lib/: package -> the packages its file requires; a
 # name built at run time (lithe_verify::check::[...], lithe::proc::[...])
 # stands for every package it can name.

@@ -23,10 +23,11 @@ proc lithe_verify::conreport::markdown {R libs} {
     foreach r $libs { if {[dict exists $r constraints] && [dict size [dict get $r constraints]]} { set any 1 } }
     if {!$any} { return "" }
     set settle_load $lithe_verify::gates::settle_load
-    set o "The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes): setup and min_pulse_width pass when Q is within [expr {$level * 100}]% of VDD of its new level [format %g [expr {$settle * 1e9}]] ns after the last ramp (plus [format %g [expr {$settle_load * 1e-15 / 1e-12}]] ps per fF of load) and its delay is at most [format %.2f $pushout] times the verifier's relaxed run's at the same load, a pulse width's both to Q's delay trip point and to its slew trip point at the new rail; hold passes when Q never moves more than [expr {$level * 100}]% of VDD from the level it holds. Liberty's constraint tables have no load index: every value must hold at every load Q may drive. For every entry of every table in every library the run at the value minus max([expr {$margin_bound * 100}]%, [format %g [expr {$margin_floor * 1e12}]] ps) must fail at the load the library says rules the entry (its lithe_ruling_load_rise/_fall), and the runs at the value plus that margin must pass at every load of the cell's delay tables (every index_2 up to Q's max_capacitance, and it), at the geometric midpoint of every two adjacent ones and at the ruling one, where the value peaks. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.\n\n"
+    set o "The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes): setup and min_pulse_width pass when Q is within [expr {$level * 100}]% of VDD of its new level [format %g [expr {$settle * 1e9}]] ns after the last ramp (plus [format %g [expr {$settle_load * 1e-15 / 1e-12}]] ps per fF of load) and its delay is at most [format %.2f $pushout] times the verifier's relaxed run's at the same load, a pulse width's both to Q's delay trip point and to its slew trip point at the new rail; hold passes when Q never moves more than [expr {$level * 100}]% of VDD from the level it holds. Liberty's constraint tables have no load index: every value must hold at every load Q may drive. For every entry of every table in every library the run at the value minus max([expr {$margin_bound * 100}]%, [format %g [expr {$margin_floor * 1e12}]] ps) must fail at the load the library says rules the entry (its lithe_ruling_load_rise/_fall), and the runs at the value plus that margin must pass at every load of the cell's delay tables (every index_2 up to Q's max_capacitance, and it) and at the ruling one, where the value peaks, and then, in a second round, at the verifier's own loads between the load closest to failing in the first round (the largest share) and its neighbours among the delay tables' loads (their geometric midpoint, four digits), where the value can peak when the ruling load the library states is wrong. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.\n\n"
     set misses {}
     append o [arc_rows $libs entries "entries checked / in the tables" misses]
     append o "\n[ruling_rows $libs]"
+    append o "\n[second_rows $libs]"
     append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value + margin at every load of the delay tables and at the loads that rule the entries around it. It measures whether the grid is fine enough for the criterion between its entries.\n\n"
     append o [arc_rows $libs unseen "midpoints checked / in the tables" misses]
     if {[llength $misses]} {
@@ -79,14 +80,14 @@ proc lithe_verify::conreport::arc_rows {libs which label missesvar} {
 }
 
 # The loads (library units) at which a point's runs of role (lo, hi) gave
-# verdict ok, each once.
+# verdict ok, each once, lightest first.
 proc lithe_verify::conreport::run_loads {e role ok} {
     set out {}
     foreach d [dict get $e detail] {
         lassign $d r V load pass
         if {$r eq $role && $pass == $ok && [format %g $load] ni $out} { lappend out [format %g $load] }
     }
-    return $out
+    return [lsort -real $out]
 }
 
 # The load that rules each entry, as the library states it and the runs at
@@ -141,6 +142,46 @@ proc lithe_verify::conreport::ruling_rows {libs} {
                         lappend cs $t
                     }
                     append o "| [format %g [dict get $r temp]] C | $cell | [dict get $m timing_type] | $q | [join $cs {, }] | [join [dict values $rows] { }] |\n"
+                }
+            }
+        }
+    }
+    return $o
+}
+
+# The second round of the entries' runs at value + margin: per library and
+# constraint table how many entries each load was closest to failing in
+# the first round (letters as ruling_rows'), and the loads the second
+# round ran around them.
+proc lithe_verify::conreport::second_rows {libs} {
+    set grid {}
+    set any 0
+    foreach r $libs {
+        if {![dict exists $r constraints]} continue
+        dict for {cell per} [dict get $r constraints] {
+            dict for {ci m} $per {
+                foreach e [dict get $m entries] { if {[dict exists $e closest]} { set any 1 } }
+                if {[dict exists $m grid]} { set grid [lsort -real -unique [concat $grid [dict get $m grid]]] }
+            }
+        }
+    }
+    if {!$any} { return "" }
+    set o "The second round, by table: the count of entries whose run at value + margin came closest to failing (the largest share) at each load of the first round (letters as above), and the loads the second round ran, between that load and its neighbours among the delay tables' loads (library units).\n\n| temperature | cell | constraint | table | entries per load closest to failing | second round's loads |\n|---|---|---|---|---|---|\n"
+    foreach r $libs {
+        if {![dict exists $r constraints]} continue
+        dict for {cell per} [dict get $r constraints] {
+            dict for {ci m} $per {
+                foreach q {rise_constraint fall_constraint} {
+                    set count {}
+                    set loads {}
+                    foreach e [dict get $m entries] {
+                        if {[dict get $e q] ne $q || ![dict exists $e closest]} continue
+                        dict incr count [load_letter $grid [lindex [dict get $e closest] 0]]
+                        lappend loads {*}[dict get $e second]
+                    }
+                    if {![dict size $count]} continue
+                    set cs [lmap c [lsort -command {apply {{x y} { expr {[string tolower $x] ne [string tolower $y] ? [string compare [string tolower $x] [string tolower $y]] : ([string is lower $x] ? -1 : 1)} }}} [dict keys $count]] { list $c [dict get $count $c] }]
+                    append o "| [format %g [dict get $r temp]] C | $cell | [dict get $m timing_type] | $q | [join [lmap c $cs { join $c " " }] {, }] | [join [lmap l [lsort -real -unique $loads] { format %g $l }] {, }] |\n"
                 }
             }
         }

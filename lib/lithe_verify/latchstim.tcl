@@ -45,10 +45,12 @@ proc lithe_verify::latchstim::quantity {kind q} {
 # The latch as the cell's description gives it: enable and data pins, the
 # output and its level for each stored value V, the loads on it every
 # constraint is checked at: every index_2 of the cell's delay tables up to
-# the output's max_capacitance, and it, and the geometric midpoint of every
-# two adjacent ones.  dict enable data out qlevel {0 l0 1 l1} light heavy
-# grid between (library units: the smallest, the largest, the grid, the
-# midpoints).
+# the output's max_capacitance, and it (the grid), and the geometric
+# midpoint of every two adjacent ones (the verifier's own loads between,
+# which an entry's second round runs next to the load closest to failing,
+# lithe_verify::probeloads).  dict enable data out qlevel {0 l0 1 l1} light
+# heavy grid between (library units: the smallest, the largest, the grid,
+# the midpoints).
 proc lithe_verify::latchstim::latch {info cellname {out ""}} {
     set cell [dict get $info cells $cellname]
     set l [dict get $cell latch]

@@ -1,8 +1,11 @@
 # The verifier's probes of a latch's constraints (doc/latch-criterion.md):
 # for each entry and unseen point checked, a run at the value minus the
-# margin and one at the value plus it, with the relaxed runs setup and
-# min_pulse_width compare their delay with; the decks for the batch, their
-# values once run, and the criterion's verdict on each run.
+# margin and runs at the value plus it, with the relaxed runs setup and
+# min_pulse_width compare their delay with; the first round's plan (value
+# + margin at the delay grid's loads and the ruling ones; the entries'
+# second round, around the load closest to failing, is
+# lithe_verify::probeloads'), the decks for a batch, their values once run,
+# and the criterion's verdict on each run.
 package provide lithe_verify::probes 0.1
 package require lithe::cmdargs
 package require lithe::template
@@ -32,19 +35,21 @@ proc lithe_verify::probes::fill {name fields} {
     return [lithe::template::fill [file join $dir $name] $fields]
 }
 
-# The probes of one constraint arc: per point checked its runs at value -
-# margin (lo) at the load that rules it (at an unseen point those of the
-# entries around it) and at value + margin (hi) at every index_2 of the
-# cell's delay tables up to the output's max_capacitance, at an entry also
-# at the geometric midpoint of every two adjacent ones, and at the ruling
-# ones, for V by the table (setup, hold) or both V
-# (min_pulse_width), plus the relaxed runs at each load; the table's
-# entries (probes p<k>) and its unseen points (u<k>) apart, each set with
-# its own relaxed runs, so that each set's decks stand alone.  -> dict
-# entries unseen probes names; an entry or unseen point {q i j value tag
-# ruling margin lo hi runs {lo {name ...} hi {name ...}}}, a probe name ->
-# {kind V role load stim target held relaxed}, names {entries {name ...}
-# unseen {name ...}}.
+# The first round's probes of one constraint arc: per point checked its
+# runs at value - margin (lo) at the load that rules it (at an unseen
+# point those of the entries around it) and at value + margin (hi) at
+# every index_2 of the cell's delay tables up to the output's
+# max_capacitance and at the ruling ones, for V by the table (setup, hold)
+# or both V (min_pulse_width), plus the relaxed runs at each load; the
+# table's entries (probes p<k>) and its unseen points (u<k>) apart, each
+# set with its own relaxed runs, so that each set's decks stand alone.  An
+# entry's second round (lithe_verify::probeloads) adds value + margin
+# runs between the grid's loads around the one closest to failing.  ->
+# dict entries unseen probes names relaxed; an entry or unseen point {q i
+# j value tag ruling margin lo hi runs {lo {name ...} hi {name ...}}}, a
+# probe name -> {kind V role load stim target held relaxed}, names
+# {entries {name ...} unseen {name ...}}, relaxed {entries {key name}
+# unseen {key name}} (the relaxed runs by {V transition load}).
 proc lithe_verify::probes::plan {info cellname con L} {
     set kind [kind $info $cellname $con]
     set pts {}
@@ -55,28 +60,28 @@ proc lithe_verify::probes::plan {info cellname con L} {
     set probes {}
     set names {}
     set sets {}
+    set relaxed {}
     foreach {which prefix points} [list entries p $pts unseen u [unseen_points $info $cellname $con]] {
         set n0 [dict size $probes]
-        # the entries also between the loads of the grid
-        set loads [dict get $L grid]
-        if {$which eq "entries"} { set loads [lsort -real -unique [concat $loads [dict get $L between]]] }
-        dict set sets $which [plan_points $info $cellname $con $L $kind $prefix $points $loads probes]
+        set rx {}
+        dict set sets $which [plan_points $info $cellname $con $L $kind $prefix $points [dict get $L grid] probes rx]
         dict set names $which [lrange [dict keys $probes] $n0 end]
+        dict set relaxed $which $rx
     }
     return [dict create kind $kind arc [arc_name $con] timing_type [dict get $con timing_type] \
-        entries [dict get $sets entries] unseen [dict get $sets unseen] probes $probes names $names]
+        entries [dict get $sets entries] unseen [dict get $sets unseen] probes $probes names $names relaxed $relaxed]
 }
 
 # The probes of a list of points {q tag s1 s2 value i j ruling}, named
 # prefix<k> and added to the caller's probes, value + margin at the loads
-# at (library units) and the ruling ones; -> the points as plan gives them.
-proc lithe_verify::probes::plan_points {info cellname con L kind prefix points at probesvar} {
+# at (library units) and the ruling ones; the relaxed runs by key in the
+# caller's relaxed.  -> the points as plan gives them.
+proc lithe_verify::probes::plan_points {info cellname con L kind prefix points at probesvar relaxedvar} {
     set margin_bound $lithe_verify::gates::margin_bound
     set margin_floor $lithe_verify::gates::margin_floor
-    upvar 1 $probesvar probes
+    upvar 1 $probesvar probes $relaxedvar relaxed
     set floor [expr {$margin_floor / [dict get $info units time]}]
     set out {}
-    set relaxed {}
     set k 0
     foreach pt $points {
         lassign $pt q tag s1 s2 value i j ruling
@@ -87,43 +92,52 @@ proc lithe_verify::probes::plan_points {info cellname con L kind prefix points a
             if {$q ne "rise_constraint"} {
                 lithe_error 6407 "verify [dict get $info name]: cell $cellname pin [dict get $con pin]: min_pulse_width $q (a low pulse) has no criterion in doc/latch-criterion.md"
             }
-            set vs {1 0}
-        } else {
-            set vs [expr {$q eq "rise_constraint" ? 1 : 0}]
         }
         set p [lithe_verify::gates::constraint_probes $value $margin_bound $floor]
-        set runs {}
+        set e [dict create q $q i $i j $j s1 $s1 s2 $s2 value $value tag $tag ruling $ruling \
+            margin [dict get $p margin] lo [dict get $p lo] hi [dict get $p hi] runs {lo {} hi {}}]
         foreach role {lo hi} loads [list $ruling $ends] {
-            set names {}
-            foreach load $loads {
-                foreach V $vs {
-                    set rname ""
-                    if {$kind ne "hold"} {
-                        # setup: one relaxed run per data transition and
-                        # load (the enable falls after the output has
-                        # settled: its transition does not move the delay);
-                        # pulse width: per transition and load
-                        set rk [expr {$kind eq "setup" ? [list $V $s2 $load] : [list $V $s1 $load]}]
-                        if {![dict exists $relaxed $rk]} {
-                            set rname $prefix$k
-                            incr k
-                            dict set relaxed $rk $rname
-                            dict set probes $rname [probe $info $kind $V $s1 $s2 0 relaxed $L $load ""]
-                        }
-                        set rname [dict get $relaxed $rk]
-                    }
-                    set name $prefix$k
-                    incr k
-                    dict set probes $name [probe $info $kind $V $s1 $s2 [dict get $p $role] $role $L $load $rname]
-                    lappend names $name
-                }
-            }
-            dict set runs $role $names
+            set e [add_runs $info $kind $L $e $role $loads $prefix k probes relaxed]
         }
-        lappend out [dict create q $q i $i j $j s1 $s1 s2 $s2 value $value tag $tag ruling $ruling \
-            margin [dict get $p margin] lo [dict get $p lo] hi [dict get $p hi] runs $runs]
+        lappend out $e
     }
     return $out
+}
+
+# A point's runs of role (lo, hi) at loads (library units) added to its
+# runs, each probe named prefix<k> (k the caller's counter) in the
+# caller's probes, with the relaxed run each needs (setup: one per data
+# value, data transition and load, the enable falling after the output
+# has settled so that its transition does not move the delay; pulse
+# width: per value, transition and load), taken from the caller's
+# relaxed where one with its key exists.  -> the point.
+proc lithe_verify::probes::add_runs {info kind L e role loads prefix kvar probesvar relaxedvar} {
+    upvar 1 $kvar k $probesvar probes $relaxedvar relaxed
+    set q [dict get $e q]
+    set s1 [dict get $e s1]
+    set s2 [dict get $e s2]
+    set vs [expr {$kind eq "mpw" ? {1 0} : ($q eq "rise_constraint" ? 1 : 0)}]
+    set names [dict get $e runs $role]
+    foreach load $loads {
+        foreach V $vs {
+            set rname ""
+            if {$kind ne "hold"} {
+                set rk [expr {$kind eq "setup" ? [list $V $s2 $load] : [list $V $s1 $load]}]
+                if {![dict exists $relaxed $rk]} {
+                    set rname $prefix$k
+                    incr k
+                    dict set relaxed $rk $rname
+                    dict set probes $rname [probe $info $kind $V $s1 $s2 0 relaxed $L $load ""]
+                }
+                set rname [dict get $relaxed $rk]
+            }
+            set name $prefix$k
+            incr k
+            dict set probes $name [probe $info $kind $V $s1 $s2 [dict get $e $role] $role $L $load $rname]
+            lappend names $name
+        }
+    }
+    return [dict set e runs $role $names]
 }
 
 # One probe: its stimulus, the load on Q (library units), Q's level it

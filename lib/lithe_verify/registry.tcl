@@ -6,7 +6,15 @@
 #   jobs V INFOS              -> dict jobs {{id text} ...} plan P: its
 #                                          decks, run with every other
 #                                          check's in one batch
-#   collect V INFOS P OUTS    -> dict libpath -> D: its runs' values
+#   more V INFOS P OUTS       -> dict jobs {{id text} ...} plan P: the
+#                                          decks of a further round, planned
+#                                          from the outputs of the rounds so
+#                                          far (OUTS, id -> output), and the
+#                                          plan that now covers them; no jobs
+#                                          when it is done (every check's
+#                                          decks of a round in one batch)
+#   collect V INFOS P OUTS    -> dict libpath -> D: its runs' values (P
+#                                          the last plan, OUTS every round's)
 #   judge V INFO D            -> dict of entries of the library's record
 #   run V INFOS LIBS          -> dict of entries of the run's record, after
 #                                          every library's judgement
@@ -42,7 +50,7 @@ package require lithe::runner
 namespace eval lithe_verify::registry {
     namespace import ::lithe::cmdargs::lithe_error
     variable checks {}
-    variable steps {prepare jobs collect judge run keys figures misses markdown faults points}
+    variable steps {prepare jobs more collect judge run keys figures misses markdown faults points}
     # check -> wall ms of its steps outside ngspice (Tcl, and the tools
     # it runs: Magic, Netgen, OpenSTA, Yosys), each step's own time less
     # the nested steps' and the runner's; accounted: the ms charged so far

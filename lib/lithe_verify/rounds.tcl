@@ -1,8 +1,10 @@
 # The rounds the checks run in on a set of libraries: every check's decks
-# in one batch, then each check's collect on its runs, then its judgement
-# of each library in the checks' order, and the library's failure keys
-# from every check that has them.  The driver runs it on the libraries,
-# the planted faults on their copies.
+# in one batch; then, for as long as some check plans more (its more step,
+# from the outputs so far), every such check's further decks in one batch
+# each round; then each check's collect on all its runs, its judgement of
+# each library in the checks' order, and the library's failure keys from
+# every check that has them.  The driver runs it on the libraries, the
+# planted faults on their copies.
 package provide lithe_verify::rounds 0.1
 package require lithe::cmdargs
 package require lithe::runner
@@ -24,18 +26,29 @@ proc lithe_verify::rounds::run {V infos names label} {
     foreach name $names {
         if {![lithe_verify::registry::has $name jobs]} continue
         set p [lithe_verify::registry::call $name jobs $V $infos]
-        foreach j [dict get $p jobs] {
-            set id [lindex $j 0]
-            if {[dict exists $seen $id]} {
-                lithe_error 6503 "verify: checks [dict get $seen $id] and $name both have a deck $id"
-            }
-            dict set seen $id $name
-            dict set tags $id "$label: $name"
-            lappend jobs $j
-        }
+        add_jobs $name [dict get $p jobs] $label jobs seen tags
         dict set plans $name [dict get $p plan]
     }
     set outs [lithe::runner::run $jobs $label $tags]
+    # further rounds: each check with a more step plans from the outputs so
+    # far until it has none; one batch a round for all of them
+    set going [lmap name [dict keys $plans] { expr {[lithe_verify::registry::has $name more] ? $name : [continue]} }]
+    set round 1
+    while {[llength $going]} {
+        incr round
+        set jobs {}
+        set still {}
+        foreach name $going {
+            set p [lithe_verify::registry::call $name more $V $infos [dict get $plans $name] $outs]
+            dict set plans $name [dict get $p plan]
+            if {![llength [dict get $p jobs]]} continue
+            add_jobs $name [dict get $p jobs] $label jobs seen tags
+            lappend still $name
+        }
+        set going $still
+        if {![llength $jobs]} break
+        set outs [dict merge $outs [lithe::runner::run $jobs "$label (round $round)" $tags]]
+    }
     set data {}
     dict for {name plan} $plans {
         if {[lithe_verify::registry::has $name collect]} {
@@ -61,4 +74,19 @@ proc lithe_verify::rounds::run {V infos names label} {
         dict set results $lp $r
     }
     return [dict create results $results data $data]
+}
+
+# A check's decks into the round's jobs: ids unique over every round and
+# check (error 6503), each charged to the check in the run's costs.
+proc lithe_verify::rounds::add_jobs {name list label jobsvar seenvar tagsvar} {
+    upvar 1 $jobsvar jobs $seenvar seen $tagsvar tags
+    foreach j $list {
+        set id [lindex $j 0]
+        if {[dict exists $seen $id]} {
+            lithe_error 6503 "verify: checks [dict get $seen $id] and $name both have a deck $id"
+        }
+        dict set seen $id $name
+        dict set tags $id "$label: $name"
+        lappend jobs $j
+    }
 }

@@ -4,14 +4,18 @@
 # 5 ps) must fail the criterion at the load the library says rules the
 # entry, and runs at the value plus that margin must pass at every load of
 # the cell's delay tables (every index_2 up to the output's
-# max_capacitance, and it), at the geometric midpoint of every two adjacent
-# ones and at the ruling one, where the value peaks.  The same runs at points
-# the tables never saw (every midpoint between adjacent indices, the value
-# there the table's bilinear interpolation, which is what OpenSTA uses;
-# value - margin failing at one of the loads that rule the entries around
-# it, value + margin passing at every load of the delay tables and at
-# those): whether the grid is fine enough, a figure apart from the
-# entries'.
+# max_capacitance, and it) and at the ruling one, where the value peaks,
+# in a first round; then, in a second round (the registry's more step,
+# lithe_verify::probeloads), at the geometric midpoint between the load
+# whose run came closest to failing in the first (the largest share) and
+# each of its neighbours in the grid, where the value can peak when the
+# ruling load the library states is wrong.  The same runs at points the
+# tables never saw, in one round (every midpoint between adjacent
+# indices, the value there the table's bilinear interpolation, which is
+# what OpenSTA uses; value - margin failing at one of the loads that rule
+# the entries around it, value + margin passing at every load of the delay
+# tables and at those): whether the grid is fine enough, a figure apart
+# from the entries'.
 # Its planted faults: setup and hold swapped, setup's rise and fall
 # swapped, min_pulse_width halved, one setup entry moved by 1.5 times its
 # margin toward passing (optimistic), one away from it (pessimistic), and
@@ -22,6 +26,7 @@ package require lithe_verify::registry
 package require lithe_verify::gates
 package require lithe_verify::latchstim
 package require lithe_verify::probes
+package require lithe_verify::probeloads
 package require lithe_verify::plant
 package require lithe_verify::conreport
 
@@ -33,6 +38,7 @@ lithe_verify::registry::register constraints {
     order 100
     title "Latch constraints: setup, hold and min_pulse_width against their criterion"
     jobs lithe_verify::check::constraints::jobs
+    more lithe_verify::probeloads::more
     collect lithe_verify::check::constraints::collect
     judge lithe_verify::check::constraints::judge
     keys lithe_verify::check::constraints::keys
@@ -207,6 +213,11 @@ proc lithe_verify::check::constraints::check_points {info cellname plan values w
     foreach e [dict get $plan $which] {
         set row [dict create q [dict get $e q] tag [dict get $e tag] i [dict get $e i] s1 [dict get $e s1] s2 [dict get $e s2] \
             value [dict get $e value] ruling [dict get $e ruling] margin [dict get $e margin] lo [dict get $e lo] hi [dict get $e hi]]
+        # the second round's: the load closest to failing in the first and
+        # the loads run around it
+        foreach k {closest second} {
+            if {[dict exists $e $k]} { dict set row $k [dict get $e $k] }
+        }
         set detail {}
         foreach role {lo hi} {
             set pass 1
