@@ -14,8 +14,8 @@
 # by how much the last level moved them (the scan's convergence), and
 # against the scan's largest, in ps: the largest over the smallest, middle
 # and largest index_2 (the rule before), over the seven loads of the grid,
-# over the verifier's loads (the grid and the midpoints between) and the
-# rule's library.  Then, per temperature and table, the verifier's
+# over the thirteen loads the verifier ran before its two rounds (the grid
+# and the midpoints between) and the rule's library.  Then, per temperature and table, the verifier's
 # schedules of value + margin runs when the library's ruling load is wrong
 # or absent (lithe_verify::probeloads): the grid's seven loads and a second
 # round between the load closest to failing (the grid load with the
@@ -190,8 +190,8 @@ proc top_at {byload loads} {
     }
     return $m
 }
-# the verifier's loads: the grid and the geometric midpoint of every two
-# adjacent ones, to four significant digits (lithe_verify::latchstim::latch)
+# the thirteen: the grid and the geometric midpoint of every two adjacent
+# ones, to four significant digits (lithe_verify::latchstim::latch)
 set between [lmap a [lrange $i2 0 end-1] b [lrange $i2 1 end] { expr {double([format %.4g [expr {sqrt($a * $b)}]])} }]
 set last $opt(-levels)
 puts "loads run ([llength $ran], pF): [lsort -real $ran]"

@@ -170,17 +170,48 @@ and temperature.
 For every setup, hold and pulse-width entry of every library, a run at the tabled
 value minus max(5% of its magnitude, 5 ps) must fail the criterion above at the
 load the library says rules the entry, and runs at the tabled value plus that
-margin must pass at every load of the cell's delay tables (every index_2 up to
-Q's max_capacitance, and it), at the geometric midpoint of every two adjacent
-ones (to four digits: the verifier's own loads between the grid's, 13 in all on
-the kit's grid) and at the ruling one; and at every midpoint between adjacent
-indices the same runs around the table's bilinear interpolation there, which is
-what OpenSTA computes, value - margin failing at one of the loads that rule the
+margin must pass, in two rounds. The first runs at every load of the cell's delay
+tables (every index_2 up to Q's max_capacitance, and it: 7 on the kit's grid) and
+at the ruling one. The second, planned from the first's outputs, runs only around
+the load whose run came closest to failing (the largest share of the criterion,
+both stored values for a pulse width): at the verifier's own load between it and
+each of its neighbours in the grid, their geometric midpoint to four digits (one
+at an end of the grid; where the closest is a ruling load between two grid loads,
+the midpoints between it and those two). An entry runs value + margin at 8 to 10
+loads where it ran at 13 or 14. The second round is what finds a value that peaks
+between two grid loads when the library's ruling load is wrong (a missing or
+malformed one is an error, 6414): measured against the scan of Q's load range
+below ("The verifier's loads, measured"), the grid's seven loads miss an entry's
+largest value by up to 13.0 ps, the two rounds by up to 4.7 ps, at every entry
+what the thirteen loads of the grid and every midpoint between missed; three
+loads a side instead of one would bring it to 0.9 ps at as many loads as the
+thirteen. A value optimistic by more than its margin, 4.7 ps and one final
+bracket fails at one of them (tests/latch_load.test plants one with its ruling
+load stated as the lightest). At every midpoint between adjacent indices the same
+runs around the table's bilinear interpolation there, which is what OpenSTA
+computes, in one round: value - margin failing at one of the loads that rule the
 entries around it, value + margin passing at every load of the delay tables and
-at those. Between two of the verifier's loads an entry's threshold lies at most
-3 ps above both (the scan's largest curvature, below), well inside the 5 ps
-margin: a value optimistic by more than the margin and that much fails at one
-of them. Its relaxed runs are its own,
+at those. The unseen points keep one round: their figure is the grid's
+interpolation between entries, and the loads they run include where the entries
+around them peak; the second round checks the ruling loads, which the entries
+carry and are checked at. Every round's decks go in one batch for every check
+that plans one (the check registry's `more` step), the planted faults' copies
+included; a probe whose measure is missing is an error, never a pass.
+The two rounds against the thirteen loads, on the same libraries, cold, each with
+one ngspice process, side by side on this machine, 2026-12-20 (before: lib/ tree
+`eeafaaa763bdc389f4539d42897b477241ab8d89`; after: `606b645be6b638c3198c305867d690146396309a`):
+verifying the latch alone at 25 C on the 7x7 constraint grid (tests/cases/latch.tcl's
+library), the constraint probes took 492.4 core-seconds against 597.2 (0.82) and
+815.1 against 923.7 in the planted faults' round (0.88), 0.86 together; the entries'
+runs were 2089 against 3026, the unseen points' 1638 both times (a third of the
+probes' simulated time, unchanged). The 130 C setup library of
+tests/cases/latch_load.tcl (2x2), the constraints check alone: 23.6 against 31.5
+core-seconds (0.75). Every verdict, worst share and planted fault came out the same.
+Measured and not built: the second round on one side only, toward the neighbour
+whose run came closer to failing, misses the scan's largest by as much at every
+table (emulated on the scan) at half the second round's runs; the side would rest
+on the shares of two runs where the scan can only emulate them by the value.
+Its relaxed runs are its own,
 one per load (setup's per data transition and load: the enable falls after Q has
 settled). Its pulse-width probes start from the settled
 state as the characteriser's do, its own way (`.ic` without `uic` on the loop nodes
@@ -353,9 +384,47 @@ brackets below the scan's largest to 1.45, within the two values' own resolution
 2.4 times the core-seconds of the three loads': the refinement's probes, a load on
 each side of each ruling load at both ends of the bracket with its relaxed run for
 setup and pulse width, are 44% of the rule's (the relaxed runs 12%), the bisection's
-halvings 40%, the climbs 2%. The verifier's thirteen loads miss the scan's largest by at most 4.7 ps, the seven of the
-grid by up to 15 ps: a value optimistic by its margin and 4.7 ps more fails at one of
-the thirteen.
+halvings 40%, the climbs 2%. The verifier's thirteen loads (its schedule before the
+two rounds) missed the scan's largest by at most 4.7 ps, the seven of the grid by up
+to 15 ps; the two rounds miss it by as much as the thirteen did (below).
+
+### The verifier's loads, measured
+`tclsh bench/latch_loads.tcl -temps "25 150" -levels 3 -jobs 1 -rule 0`, the same
+scan at 25 and 150 C to three levels (40 loads, 0.12 apart on the natural logarithm
+around every entry's peak; the last level moved an entry's largest by up to 0.87 ps),
+characterised at lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89` (its lib/lithe
+the same as at `606b645be6b638c3198c305867d690146396309a`), 2026-12-20, one ngspice
+process; its last table, the verifier's schedules with the ruling load taken as
+wrong or absent (the grid's loads and the second round alone), computes each
+schedule's loads with lithe_verify::probeloads at lib/ tree `606b645b`, the load
+closest to failing taken as the grid load with the largest scanned value. Per
+temperature and table, over its nine entries (three for the pulse width), the
+largest over a schedule's loads less the scan's largest, in ps:
+
+| T | table | largest at (fF) | grid's 7 | the thirteen (grid and every midpoint) | two rounds: grid, the midpoint either side of the closest | grid, three loads either side of the closest |
+|---|---|---|---|---|---|---|
+| 25 C | setup_falling rise_constraint | 4.37 to 9 | -1.5 to +0.0 | -0.9 to +0.0 | -0.9 to +0.0 | -0.4 to +0.0 |
+| 25 C | setup_falling fall_constraint | 30 to 127 | -7.7 to +0.0 | -4.7 to +0.0 | -4.7 to +0.0 | -0.8 to +0.0 |
+| 25 C | hold_falling rise_constraint | 0.5 to 0.5 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 |
+| 25 C | hold_falling fall_constraint | 0.5 to 0.5 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 |
+| 25 C | min_pulse_width rise_constraint | 38.2 to 78.7 | -3.4 to -1.6 | -1.6 to +0.0 | -1.6 to +0.0 | +0.0 to +0.0 |
+| 150 C | setup_falling rise_constraint | 3.43 to 11.5 | -0.9 to +0.0 | -0.9 to +0.0 | -0.9 to +0.0 | -0.0 to +0.0 |
+| 150 C | setup_falling fall_constraint | 23.6 to 100 | -13.0 to +0.0 | -3.1 to +0.0 | -3.1 to +0.0 | -0.9 to +0.0 |
+| 150 C | hold_falling rise_constraint | 0.5 to 0.5 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 |
+| 150 C | hold_falling fall_constraint | 0.5 to 0.5 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 | +0.0 to +0.0 |
+| 150 C | min_pulse_width rise_constraint | 30 to 61.8 | -2.0 to +0.0 | -2.0 to +0.0 | -2.0 to +0.0 | -0.4 to +0.0 |
+
+Every load of the two rounds was among the scan's, so their column is exact on the
+scan's samples; of the three-a-side schedule's loads the scan lacks some next to the
+hold tables' lightest load and the setup rise tables' peak (left out: that column is
+at most what it says there). The two rounds miss no more than the thirteen at any
+entry: the midpoint that held the thirteen's largest lies next to the grid load with
+the largest value. Three loads a side would bring the worst from 4.7 ps to 0.9 ps,
+but run as many loads as the thirteen (6 in the second round): it was not built. The
+verifier keeps the midpoint either side, whose 4.7 ps lies within the margin's 5 ps
+floor as the thirteen's did; tests/latch_load.test plants an entry optimistic by its
+margin, these 4.7 ps and one final bracket, its ruling load stated as the lightest,
+and the second round catches it at a middle load.
 
 A criterion at the storage node (a level of its swing between 50% and 90%, which
 would not move with the load) was not built or measured here: the kit's criterion and
