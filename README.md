@@ -283,7 +283,10 @@ prints what is not understood, is a failure naming it, never a pass:
 11. `constraints`: every entry and every midpoint of the setup, hold and pulse-width
    tables of every library, run by the verifier's own probes at the value (at a
    midpoint, the bilinear interpolation) minus max(5%, 5 ps), which must fail the
-   criterion, and plus it, which must pass. The report gives, per arc, the points
+   criterion at the load the library says rules the entry, and plus it, which must
+   pass at every load of the delay grid and the ruling one, then, in a second round,
+   at the midpoints between the load closest to failing (the largest share) and its
+   grid neighbours (doc/latch-criterion.md). The report gives, per arc, the points
    checked beside the points the tables hold.
 12. `faults`: the faults each check plants, in copies of the 25 C library (rise/fall
    swapped, a table off by 1000, a timing sense flipped, a pin capacitance doubled,
@@ -358,15 +361,16 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   the prediction and its error, the report; the plots drawn from its points
 - `lib/lithe_verify/` — the independent verifier, a package tree of its own
   (`lithe_verify::*`): `registry.tcl` (the checks and their steps: prepare, jobs,
-  collect, judge, run, keys, figures, markdown, faults, points), `checks/` (one file
-  per check, found by folder), `verify.tcl` (the driver), `rounds.tcl` (every check's
+  more, collect, judge, run, keys, figures, markdown, faults, points), `checks/` (one
+  file per check, found by folder), `verify.tcl` (the driver), `rounds.tcl` (every
+  check's decks in one batch, then rounds until no check plans more, each round's
   decks in one batch, then each check's judgement of each library), `gates.tcl` (every
   bound it applies, read from the specification, and each as one function),
   `manifest.tcl`, `libinfo.tcl` (what a written Liberty says), `sample.tcl` (the
   points: entries, midpoints, seeded random points), `vdeck*.tcl` + `templates/` (its
   own delay and capacitance decks), `delays.tcl` (an arc's delay runs),
-  `latchstim.tcl` and `probes.tcl` (the latch's constraints and the probes by the
-  criterion), `kitref.tcl` (the kit's tables), `table.tcl` (OpenSTA's interpolation),
+  `latchstim.tcl`, `probes.tcl` and `probeloads.tcl` (the latch's constraints, the
+  probes by the criterion and the loads on Q they run at, in two rounds), `kitref.tcl` (the kit's tables), `table.tcl` (OpenSTA's interpolation),
   `sta_query.tcl` (OpenSTA asked at points), `tools.tcl`, `plant.tcl` (the text
   edits faults are planted with), `report.tcl`, `fmt.tcl`
 

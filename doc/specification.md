@@ -133,14 +133,18 @@ edge (the DC operating point of the closed latch).  Liberty's constraint
 tables have no load index, so every written value holds at every load the
 output may drive, up to its max_capacitance: each search starts at every
 load_step-th index_2 of the output's delay tables and the largest (the
-max_capacitance), then refines the loads load_refine times around those
-that rule it (a load of the delay grid, else the geometric midpoint,
-between each and its neighbours, run at both ends of the bracket: a load
-that fails at the passing end climbs from there, one that ties joins those
-that rule); the load that rules each entry is named in the library
+max_capacitance), then refines the loads around those that rule it (a
+load of the delay grid, else the geometric midpoint, between each and its
+neighbours, run at both ends of the bracket: a load that fails at the
+passing end climbs from there, one that ties joins those that rule) until
+the loads next to each lie 2^-load_refine of the coarse spacing from it;
+a search that starts from a neighbouring temperature's or entry's result
+starts at the load that ruled it there and runs the others it set aside
+at the passing end once converged; the load that rules each entry is named in the library
 (lithe_ruling_load_rise/_fall).  The verifier runs value + margin
 at every index_2 of the delay tables up to the max_capacitance and at the
-ruling load, value - margin at the ruling one.
+ruling load, then at the geometric midpoint either side of the load closest
+to failing, value - margin at the ruling one.
 
 | id | value |
 |---|---|
@@ -149,9 +153,9 @@ ruling load, value - margin at the ruling one.
 | settle | 1 ns after the last ramp |
 | settle_load | 20 ps more per fF of load on the output (2e4 s/F): a heavy load's output still moves after the latch has resolved |
 | load_step | 2 (every other index_2 of the delay grid from the smallest, and the largest) |
-| load_refine | 5 passes, each halving the spacing (on the logarithm of the load) around the ruling loads |
+| load_refine | 5 halvings of the spacing (on the logarithm of the load) around the ruling loads |
 | load_climb | 8 final brackets above the passing end for the first climb, doubled each round |
-| iterations | 12 halvings' resolution, by count: every search halves until its bracket is no wider than its full bracket over 2^12 (the entries between those at even positions start near their neighbours' results), the passing end written |
+| iterations | 12 halvings' resolution, by count: every search halves until its bracket is no wider than its full bracket over 2^12 (those that start near a neighbouring entry's or temperature's results too), the passing end written |
 
 ## Limits by count
 
