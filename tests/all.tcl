@@ -7,6 +7,8 @@
 # test, and so does a skipped one: nothing may be skipped.  The last counts
 # line is tcltest's "all.tcl:\tTotal\tN\tPassed\tN\tSkipped\tN\tFailed\tN";
 # the exit is 1 when anything failed, was skipped or did not load, else 0.
+# After each file a line "all.tcl: FILE took N s", its wall time: where
+# CI's time goes.
 #
 # Work folder: $LITHE_WORK when set (never deleted), else a fresh
 # /tmp/lithe-test-PID, deleted at the end when all passed (kept and named
@@ -386,6 +388,7 @@ foreach f $files {
     set because {}       ;# constraint -> count, from "Number of tests skipped"
     set failed_names {}
     set skipped_names {}
+    set t0 [clock milliseconds]
     if {[catch {open |$cmd r} ch]} {
         incr T(Failed)
         problem $f "did not load/finish: cannot start tclsh: $ch"
@@ -411,6 +414,8 @@ foreach f $files {
         }
     }
     set code [close_code $ch]
+    # where CI's time goes: each file's wall time, a report and never a gate
+    puts [format "all.tcl: %s took %.0f s" $f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     if {$summary eq ""} {
         set why [expr {$code eq "0" ? "no summary line" : "exit $code, no summary line"}]
         incr T(Failed)

@@ -59,6 +59,8 @@ proc make_copy {name files} {
     foreach p {.ci lib bin} {
         file copy [file join $::root $p] [file join $d $p]
     }
+    # the reference deck's stand-in: a fraction of a second, no kit
+    file copy -force [file join $::root tests cases ci_cost_small.sp] [file join $d .ci cost.sp]
     foreach f {all.tcl testlib.tcl unmet.tsv} {
         file copy [file join $::root tests $f] [file join $d tests $f]
     }
@@ -225,5 +227,36 @@ test ci-14 {a list of two rows and a comment: "unmet: 2 rows"} -body {
     set r [run_in $d unmet2 {bash .ci/run}]
     list [second_last [dict get $r out]] [dict get $r last]
 } -result {{unmet: 2 rows} {2 passed, 0 failed}}
+
+# The cost line, third from last: the wall time in seconds and minutes, the
+# cores, the reference deck's time and the wall time over it, each figure
+# the others' to its printed precision; each test file's own time above.
+proc cost_fields {out} {
+    set lines [split [string trimright $out \n] \n]
+    set l [lindex $lines end-2]
+    if {![regexp {^cost: (\d+) s wall \(([0-9.]+) min\) on (\d+) cores; the reference deck \(\.ci/cost\.sp\) ([0-9.]+) s; wall / deck (\d+)$} $l -> w m n r x]} {
+        return [list unparsed $l]
+    }
+    list $w $m $n $r $x
+}
+test ci-15 {the green run's cost line: wall time, minutes, the cores it had, the reference deck's time and their ratio, consistent; the test file's own time above it} -body {
+    set r [ci_run green {green.test}]
+    lassign [cost_fields [dict get $r out]] w m n r_s x
+    list [expr {$w > 0 && abs($m - $w / 60.0) <= 0.051}] [expr {$n == [exec nproc]}] \
+        [expr {$r_s > 0 && abs($x - $w / $r_s) <= 0.5 + (0.5 + 0.005 * $w / $r_s) / $r_s}] \
+        [regexp -line {^all\.tcl: green\.test took \d+ s$} [dict get $r out]]
+} -result {1 1 1 1}
+
+test ci-16 {a reference deck that measures no period: .ci/run says so and exits non-zero, "0 passed, 1 failed", no test run} -body {
+    set d [make_copy costless {green.test}]
+    set f [file join $d .ci cost.sp]
+    set text [read_text $f]
+    regsub -line {^meas tran period .*$} $text {} text
+    write_script [file join $d .ci] cost.sp $text
+    set r [run_in $d costless {bash .ci/run}]
+    list [expr {[dict get $r rc] != 0}] [dict get $r last] \
+        [regexp {the reference deck \.ci/cost\.sp failed \(ngspice exit 0, no period measured\)} [dict get $r out]] \
+        [regexp -line {^== tests$} [dict get $r out]]
+} -result {1 {0 passed, 1 failed} 1 0}
 
 cleanupTests
