@@ -8,7 +8,7 @@ isolation cells' rise tables are 15-20% slower than the kit's and isobufsrc_8's
 21-23% faster. This page says why, by measurement: each table below is checked by
 a test against LITHE's own runs or the kit's files (tests/kit_evidence.test for
 sections 1 and 2, tests/longform.test for section 4 against the two long-form
-reports, both made from lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89`; the
+reports, both made from lib/ tree `0f636dbc4fbfb63590184da8e2bfa7698fbf241d`; the
 wiring's effect in section 4 was taken from their libraries).
 
 LITHE's own entries are not in question: the verifier's independent decks agree

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `136c6d4acdd20305a4c7e4ec0337b614bd3e0ee1eb8a6c7adce3d2bc0c3908ed`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
+Made from: lib/ tree `0f636dbc4fbfb63590184da8e2bfa7698fbf241d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `2f6f961366e2005370b72982987c9c6525c34157c471553cc8d18763b7c18e1e`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
 
 Libraries in `out/lpflow_rc`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -67,8 +67,8 @@ Setup and hold at the latch's data pin: OpenSTA's library time against the libra
 
 | library | design | setup/hold: OpenSTA / table | verdict |
 |---|---|---|---|
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.12087 / -0.12087 (0.00 of the bound); setup_fall 0.26540 / 0.26540 (0.00 of the bound); hold_rise 0.15238 / 0.15238 (0.00 of the bound); hold_fall -0.09139 / -0.09139 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.09272 / -0.09272 (0.00 of the bound); setup_fall 0.26529 / 0.26529 (0.00 of the bound); hold_rise 0.12525 / 0.12525 (0.00 of the bound); hold_fall -0.09808 / -0.09808 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.12089 / -0.12089 (0.00 of the bound); setup_fall 0.26536 / 0.26536 (0.00 of the bound); hold_rise 0.15238 / 0.15238 (0.00 of the bound); hold_fall -0.09139 / -0.09139 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.09297 / -0.09297 (0.00 of the bound); setup_fall 0.26525 / 0.26525 (0.00 of the bound); hold_rise 0.12534 / 0.12534 (0.00 of the bound); hold_fall -0.09813 / -0.09813 (0.00 of the bound) | pass |
 
 ## 7. Against the kit's tables and pin capacitances
 
@@ -159,22 +159,22 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | temperature | cell | constraint | table | transition (related, constrained) | LITHE | kit | LITHE - kit | LITHE's from |
 |---|---|---|---|---|---|---|---|---|
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | -0.0081 | 0.0008 | -0.0089 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1044 | 0.1210 | -0.0166 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1043 | 0.1210 | -0.0167 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1879 | 0.2203 | -0.0324 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1968 | -0.1707 | -0.0261 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0952 | -0.0603 | -0.0349 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0956 | -0.0603 | -0.0353 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0195 | 0.0329 | -0.0524 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.4169 | -0.3420 | -0.0748 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3292 | -0.2474 | -0.0818 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3290 | -0.2474 | -0.0816 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2652 | -0.1652 | -0.1000 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3350 | 0.3035 | +0.0315 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4756 | 0.4360 | +0.0397 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4756 | 0.4360 | +0.0396 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.6976 | 0.6097 | +0.0879 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2270 | 0.2187 | +0.0083 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3767 | 0.3621 | +0.0146 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.6260 | 0.5835 | +0.0425 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2268 | 0.2187 | +0.0081 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3770 | 0.3621 | +0.0149 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.6263 | 0.5835 | +0.0428 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1292 | 0.1511 | -0.0220 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2757 | 0.2885 | -0.0128 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2756 | 0.2885 | -0.0129 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.5300 | 0.5123 | +0.0177 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0383 | 0.0130 | +0.0254 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0621 | -0.1060 | +0.0439 | entry |
@@ -197,45 +197,45 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.3348 | 0.3115 | +0.0233 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3276 | 0.8333 | -0.5058 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3647 | 2.5000 | -2.1353 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0027 | 0.0105 | -0.0079 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1010 | 0.1173 | -0.0163 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1636 | 0.1995 | -0.0359 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1515 | -0.1280 | -0.0235 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0652 | -0.0334 | -0.0318 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0090 | 0.0451 | -0.0542 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.3153 | -0.2541 | -0.0612 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2417 | -0.1730 | -0.0687 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.1960 | -0.1042 | -0.0918 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3139 | 0.2950 | +0.0189 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4239 | 0.3993 | +0.0246 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0026 | 0.0105 | -0.0080 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1011 | 0.1173 | -0.0162 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1644 | 0.1995 | -0.0351 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1518 | -0.1280 | -0.0238 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0655 | -0.0334 | -0.0321 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0095 | 0.0451 | -0.0546 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.3153 | -0.2541 | -0.0611 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2416 | -0.1730 | -0.0687 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.1957 | -0.1042 | -0.0915 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3142 | 0.2950 | +0.0192 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4240 | 0.3993 | +0.0246 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5802 | 0.5157 | +0.0645 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2395 | 0.2419 | -0.0024 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3549 | 0.3536 | +0.0013 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5349 | 0.5139 | +0.0210 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1804 | 0.2085 | -0.0281 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2891 | 0.3141 | -0.0250 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.4730 | 0.4805 | -0.0075 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0286 | 0.0032 | +0.0254 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0594 | -0.1048 | +0.0454 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1077 | -0.1919 | +0.0841 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.1835 | 0.1430 | +0.0405 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1060 | 0.0459 | +0.0600 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0606 | -0.0375 | +0.0980 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.3526 | 0.2740 | +0.0786 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2392 | 0.2419 | -0.0027 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3552 | 0.3536 | +0.0016 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5343 | 0.5139 | +0.0204 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1801 | 0.2085 | -0.0284 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2896 | 0.3141 | -0.0245 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.4727 | 0.4805 | -0.0078 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0287 | 0.0032 | +0.0254 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0593 | -0.1048 | +0.0455 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1085 | -0.1919 | +0.0833 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.1836 | 0.1430 | +0.0406 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1062 | 0.0459 | +0.0603 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0609 | -0.0375 | +0.0984 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.3527 | 0.2740 | +0.0787 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.2853 | 0.1880 | +0.0973 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | 0.2483 | 0.1119 | +0.1365 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | -0.1521 | -0.1994 | +0.0473 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.2783 | -0.3209 | +0.0426 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | -0.4516 | -0.4873 | +0.0357 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0618 | -0.1231 | +0.0614 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.1814 | -0.2421 | +0.0607 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.3475 | -0.4012 | +0.0537 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0348 | -0.0678 | +0.1026 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0780 | -0.1770 | +0.0990 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2377 | -0.3300 | +0.0923 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.3186 | 0.3049 | +0.0136 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3327 | 0.8333 | -0.5006 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3647 | 2.5000 | -2.1353 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | 0.2485 | 0.1119 | +0.1366 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | -0.1522 | -0.1994 | +0.0472 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.2778 | -0.3209 | +0.0431 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | -0.4515 | -0.4873 | +0.0358 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0620 | -0.1231 | +0.0612 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.1815 | -0.2421 | +0.0607 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.3482 | -0.4012 | +0.0531 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0351 | -0.0678 | +0.1029 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0777 | -0.1770 | +0.0994 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2382 | -0.3300 | +0.0918 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.3188 | 0.3049 | +0.0139 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3329 | 0.8333 | -0.5005 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3641 | 2.5000 | -2.1359 | entry |
 
 ## 8. Table entries against the verifier's own runs at their indices
 
@@ -338,42 +338,57 @@ One row per arc and temperature, with its worst point over the four tables (by s
 
 ## 11. Latch constraints: setup, hold and min_pulse_width against their criterion
 
-The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp (plus 20 ps per fF of load) and its delay is at most 1.10 times the verifier's relaxed run's at the same load, a pulse width's both to Q's delay trip point and to its slew trip point at the new rail; hold passes when Q never moves more than 10.0% of VDD from the level it holds. Liberty's constraint tables have no load index: every value must hold at every load Q may drive. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail at the load the library says rules the entry (its lithe_ruling_load_rise/_fall), and the runs at the value plus that margin must pass at every load of the cell's delay tables (every index_2 up to Q's max_capacitance, and it), at the geometric midpoint of every two adjacent ones and at the ruling one, where the value peaks. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
+The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp (plus 20 ps per fF of load) and its delay is at most 1.10 times the verifier's relaxed run's at the same load, a pulse width's both to Q's delay trip point and to its slew trip point at the new rail; hold passes when Q never moves more than 10.0% of VDD from the level it holds. Liberty's constraint tables have no load index: every value must hold at every load Q may drive. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail at the load the library says rules the entry (its lithe_ruling_load_rise/_fall), and the runs at the value plus that margin must pass at every load of the cell's delay tables (every index_2 up to Q's max_capacitance, and it) and at the ruling one, where the value peaks, and then, in a second round, at the verifier's own loads between the load closest to failing in the first round (the largest share) and its neighbours among the delay tables' loads (their geometric midpoint, four digits), where the value can peak when the ruling load the library states is wrong. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
 
 | temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.07 (fall at (1.5, 0.01)) | 0.91 (fall at (1.5, 0.01)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.35 (fall at (1.5, 0.13)) | 0.72 (fall at (1.5, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.18 (rise at (0.13)) | 0.84 (rise at (0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.09 (fall at (1.5, 0.01)) | 0.89 (fall at (1, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.24 (fall at (1.5, 0.25)) | 0.80 (fall at (1.5, 0.5)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.86 (rise at (0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.18 (rise at (0.13)) | 0.85 (rise at (0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.09 (fall at (1.5, 0.01)) | 0.89 (fall at (1.5, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.24 (fall at (1.5, 0.5)) | 0.79 (fall at (1.5, 0.75)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.16 (rise at (0.13)) | 0.85 (rise at (0.13)) | pass |
 
 The load that rules each entry (the library's lithe_ruling_load_rise/_fall: where value - margin runs), by table: the count of entries per load, and the entries row by row (index_1), one letter per entry: the loads of the delay grid a 0.0005, b 0.00131045, c 0.00343455, d 0.00900162, e 0.0235923, f 0.0618331, g 0.162058 (library units); an upper-case letter a load between that one and the next, where the value peaks between them (the range of those loads in brackets).
 
 | temperature | cell | constraint | table | entries per ruling load | entries (rows by index_1) |
 |---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 3 (0.003234), c 2, C 43 (0.003648-0.007514), D 1 (0.009559) | CCCCCCB CCCCCCB CCCCCCc CCCCCCc CCCCCCB CCCCCCC DCCCCCC |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | e 1, E 11 (0.03188-0.05822), f 2, F 35 (0.06567-0.1199) | FFfEEEe FFEEEEE FFFFEEE FFFFFFf FFFFFFF FFFFFFF FFFFFFF |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 3 (0.003234), c 2, C 43 (0.003648-0.00798), D 1 (0.009559) | CCCCCCB CCCCCCB CCCCCCc CCCCCCc CCCCCCB CCCCCCC DCCCCCC |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | e 1, E 9 (0.03386-0.05822), f 4, F 35 (0.06567-0.1199) | FFffEEe FFfEEEE FFFFEEE FFFFFFf FFFFFFF FFFFFFF FFFFFFF |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03596-0.05822), F 1 (0.07867) | EEEEEEF |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 2 (0.003234), c 3, C 44 (0.003648-0.008475) | CCCCCCB CCCCCCc CCCCCCc CCCCCCB CCCCCCc CCCCCCC CCCCCCC |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 19 (0.02506-0.05822), f 3, F 27 (0.06567-0.1001) | EEEEEEE EEEEEEE FffEEEE FFFFFFE FFFFFFf FFFFFFF FFFFFFF |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 47 (0.003648-0.008475), D 1 (0.009559) | CCCCCCC CCCCCCC CCCCCCC CCCCCCc CCCCCCC CCCCCCC DCCCCCC |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 12 (0.02661-0.05822), f 6, F 31 (0.06567-0.1063) | EEffEEE FffEEEE FFFfEEE FFFFFFf FFFFFFF FFFFFFF FFFFFFF |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03188-0.04859), f 1 | EEEEEEf |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 7 (0.03188-0.05481) | EEEEEEE |
+
+The second round, by table: the count of entries whose run at value + margin came closest to failing (the largest share) at each load of the first round (letters as above), and the loads the second round ran, between that load and its neighbours among the delay tables' loads (library units).
+
+| temperature | cell | constraint | table | entries per load closest to failing | second round's loads |
+|---|---|---|---|---|---|
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 5, C 9, d 27, e 6, g 2 | 0.002122, 0.00354, 0.003759, 0.003992, 0.004114, 0.00556, 0.00573, 0.006086, 0.006463, 0.006661, 0.01457, 0.03819, 0.1001 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 14, F 34, g 1 | 0.03819, 0.06372, 0.06567, 0.06975, 0.07407, 0.07634, 0.07867, 0.08107, 0.0861, 0.1001, 0.1032, 0.1063, 0.1129, 0.1199, 0.1236, 0.1274, 0.1313, 0.1394 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 3, f 2, g 2 | 0.02913, 0.03093, 0.03819, 0.04715, 0.05008, 0.1001 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 12, d 30, e 6 | 0.002122, 0.00354, 0.003648, 0.003759, 0.003992, 0.004114, 0.00424, 0.004641, 0.00556, 0.00573, 0.005905, 0.006086, 0.006463, 0.006661, 0.006865, 0.007514, 0.01457, 0.03819 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 18, F 31 | 0.03819, 0.06372, 0.06567, 0.06768, 0.06922, 0.06975, 0.07188, 0.07242, 0.07407, 0.07634, 0.07867, 0.08107, 0.1001, 0.1032, 0.1063, 0.1096, 0.1121, 0.1129, 0.1164, 0.1172, 0.1199, 0.1236, 0.1274, 0.1313 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 3, f 4 | 0.02742, 0.02913, 0.03093, 0.03819, 0.0444, 0.04715, 0.05008, 0.1001 |
 
 Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value + margin at every load of the delay tables and at the loads that rule the entries around it. It measures whether the grid is fine enough for the criterion between its entries.
 
 | temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (rise at (0.375, 0.875)) | 0.91 (fall at (1.25, 0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.12 (rise at (0.375, 0.875)) | 0.91 (fall at (1.25, 0.07)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.15 (rise at (0.07, 1.25)) | 0.75 (rise at (0.375, 0.875)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.15 (rise at (0.07)) | 0.82 (rise at (0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (fall at (0.07, 0.19)) | 0.90 (fall at (1.25, 0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.14 (rise at (0.07)) | 0.83 (rise at (0.19)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (fall at (0.07, 0.19)) | 0.91 (fall at (1.25, 0.07)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.12 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.14 (rise at (0.07)) | 0.84 (rise at (0.19)) | pass |
 
 ## 12. Planted faults
 
@@ -415,4 +430,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 9447 deck(s): 0 ngspice run(s) (0 core-s), 9447 from the cache. A rerun of the same script makes none.
+This verify asked for 9315 deck(s): 1354 ngspice run(s) (47113 core-s), 7961 from the cache. A rerun of the same script makes none.

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `136c6d4acdd20305a4c7e4ec0337b614bd3e0ee1eb8a6c7adce3d2bc0c3908ed`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
+Made from: lib/ tree `0f636dbc4fbfb63590184da8e2bfa7698fbf241d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `2f6f961366e2005370b72982987c9c6525c34157c471553cc8d18763b7c18e1e`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -85,11 +85,11 @@ Setup and hold at the latch's data pin: OpenSTA's library time against the libra
 
 | library | design | setup/hold: OpenSTA / table | verdict |
 |---|---|---|---|
-| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | latch_path | setup_rise -0.14972 / -0.14972 (0.00 of the bound); setup_fall 0.25990 / 0.25990 (0.00 of the bound); hold_rise 0.17815 / 0.17815 (0.00 of the bound); hold_fall -0.08314 / -0.08314 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.12127 / -0.12127 (0.00 of the bound); setup_fall 0.26589 / 0.26589 (0.00 of the bound); hold_rise 0.15269 / 0.15269 (0.00 of the bound); hold_fall -0.09140 / -0.09140 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.09313 / -0.09313 (0.00 of the bound); setup_fall 0.26606 / 0.26606 (0.00 of the bound); hold_rise 0.12529 / 0.12529 (0.00 of the bound); hold_fall -0.09801 / -0.09801 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_125C_1v80 | latch_path | setup_rise -0.08518 / -0.08518 (0.00 of the bound); setup_fall 0.26444 / 0.26444 (0.00 of the bound); hold_rise 0.11770 / 0.11770 (0.00 of the bound); hold_fall -0.09930 / -0.09930 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_150C_1v80 | latch_path | setup_rise -0.07799 / -0.07799 (0.00 of the bound); setup_fall 0.26229 / 0.26229 (0.00 of the bound); hold_rise 0.11071 / 0.11071 (0.00 of the bound); hold_fall -0.10038 / -0.10038 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_n40C_1v80 | latch_path | setup_rise -0.14967 / -0.14967 (0.00 of the bound); setup_fall 0.25973 / 0.25973 (0.00 of the bound); hold_rise 0.17822 / 0.17822 (0.00 of the bound); hold_fall -0.08342 / -0.08342 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.12131 / -0.12131 (0.00 of the bound); setup_fall 0.26595 / 0.26595 (0.00 of the bound); hold_rise 0.15269 / 0.15269 (0.00 of the bound); hold_fall -0.09140 / -0.09140 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.09322 / -0.09322 (0.00 of the bound); setup_fall 0.26608 / 0.26608 (0.00 of the bound); hold_rise 0.12529 / 0.12529 (0.00 of the bound); hold_fall -0.09806 / -0.09806 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_125C_1v80 | latch_path | setup_rise -0.08531 / -0.08531 (0.00 of the bound); setup_fall 0.26443 / 0.26443 (0.00 of the bound); hold_rise 0.11760 / 0.11760 (0.00 of the bound); hold_fall -0.09939 / -0.09939 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_150C_1v80 | latch_path | setup_rise -0.07805 / -0.07805 (0.00 of the bound); setup_fall 0.26238 / 0.26237 (0.00 of the bound); hold_rise 0.11059 / 0.11059 (0.00 of the bound); hold_fall -0.10053 / -0.10053 (0.00 of the bound) | pass |
 
 ## 7. Against the kit's tables and pin capacitances
 
@@ -180,22 +180,22 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | temperature | cell | constraint | table | transition (related, constrained) | LITHE | kit | LITHE - kit | LITHE's from |
 |---|---|---|---|---|---|---|---|---|
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | -0.0084 | 0.0008 | -0.0092 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1040 | 0.1210 | -0.0170 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1043 | 0.1210 | -0.0167 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1879 | 0.2203 | -0.0324 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1970 | -0.1707 | -0.0263 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0953 | -0.0603 | -0.0351 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0957 | -0.0603 | -0.0355 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0199 | 0.0329 | -0.0528 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.4169 | -0.3420 | -0.0748 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3287 | -0.2474 | -0.0813 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3289 | -0.2474 | -0.0814 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2652 | -0.1652 | -0.1000 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3350 | 0.3035 | +0.0315 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4769 | 0.4360 | +0.0409 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4759 | 0.4360 | +0.0400 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.6976 | 0.6097 | +0.0879 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2280 | 0.2187 | +0.0093 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3775 | 0.3621 | +0.0154 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.6271 | 0.5835 | +0.0436 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2279 | 0.2187 | +0.0092 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3777 | 0.3621 | +0.0156 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.6265 | 0.5835 | +0.0431 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1301 | 0.1511 | -0.0210 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2774 | 0.2885 | -0.0111 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2773 | 0.2885 | -0.0111 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.5315 | 0.5123 | +0.0192 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0387 | 0.0130 | +0.0257 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0621 | -0.1060 | +0.0439 | entry |
@@ -218,45 +218,45 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.3333 | 0.3115 | +0.0218 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3259 | 0.8333 | -0.5074 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3625 | 2.5000 | -2.1375 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0020 | 0.0105 | -0.0085 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1012 | 0.1173 | -0.0162 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1636 | 0.1995 | -0.0359 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1517 | -0.1280 | -0.0237 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0661 | -0.0334 | -0.0327 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0019 | 0.0105 | -0.0086 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1011 | 0.1173 | -0.0163 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1629 | 0.1995 | -0.0366 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1520 | -0.1280 | -0.0240 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0659 | -0.0334 | -0.0325 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0102 | 0.0451 | -0.0553 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.3153 | -0.2541 | -0.0612 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2417 | -0.1730 | -0.0687 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.1960 | -0.1042 | -0.0918 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3142 | 0.2950 | +0.0192 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.3155 | -0.2541 | -0.0614 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2408 | -0.1730 | -0.0679 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.1971 | -0.1042 | -0.0929 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3141 | 0.2950 | +0.0191 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4248 | 0.3993 | +0.0255 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5792 | 0.5157 | +0.0635 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2401 | 0.2419 | -0.0018 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3562 | 0.3536 | +0.0026 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5354 | 0.5139 | +0.0216 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5791 | 0.5157 | +0.0634 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2403 | 0.2419 | -0.0016 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3559 | 0.3536 | +0.0024 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5362 | 0.5139 | +0.0223 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1804 | 0.2085 | -0.0281 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2898 | 0.3141 | -0.0242 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.4730 | 0.4805 | -0.0075 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0289 | 0.0032 | +0.0257 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0594 | -0.1048 | +0.0454 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1077 | -0.1919 | +0.0841 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.1835 | 0.1430 | +0.0405 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1060 | 0.0459 | +0.0600 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0616 | -0.0375 | +0.0991 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.3526 | 0.2740 | +0.0786 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.2853 | 0.1880 | +0.0973 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | 0.2483 | 0.1119 | +0.1365 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | -0.1518 | -0.1994 | +0.0477 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.2779 | -0.3209 | +0.0430 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | -0.4516 | -0.4873 | +0.0357 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0618 | -0.1231 | +0.0614 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2903 | 0.3141 | -0.0237 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.4734 | 0.4805 | -0.0071 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0287 | 0.0032 | +0.0255 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | -0.0590 | -0.1048 | +0.0458 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | -0.1080 | -0.1919 | +0.0839 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | 0.1834 | 0.1430 | +0.0404 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | 0.1058 | 0.0459 | +0.0599 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | 0.0608 | -0.0375 | +0.0982 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | 0.3521 | 0.2740 | +0.0781 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | 0.2852 | 0.1880 | +0.0972 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | 0.2483 | 0.1119 | +0.1364 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | -0.1519 | -0.1994 | +0.0476 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | -0.2780 | -0.3209 | +0.0429 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | -0.4515 | -0.4873 | +0.0358 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | -0.0619 | -0.1231 | +0.0612 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | -0.1816 | -0.2421 | +0.0605 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.3486 | -0.4012 | +0.0527 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0348 | -0.0678 | +0.1026 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0778 | -0.1770 | +0.0992 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2393 | -0.3300 | +0.0908 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.3171 | 0.3049 | +0.0122 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3317 | 0.8333 | -0.5016 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3625 | 2.5000 | -2.1375 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | -0.3483 | -0.4012 | +0.0529 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0349 | -0.0678 | +0.1027 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0780 | -0.1770 | +0.0991 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2390 | -0.3300 | +0.0910 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.3168 | 0.3049 | +0.0119 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3316 | 0.8333 | -0.5017 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3631 | 2.5000 | -2.1369 | entry |
 
 ## 8. Table entries against the verifier's own runs at their indices
 
@@ -467,74 +467,104 @@ One row per arc and temperature, with its worst point over the four tables (by s
 
 ## 11. Latch constraints: setup, hold and min_pulse_width against their criterion
 
-The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp (plus 20 ps per fF of load) and its delay is at most 1.10 times the verifier's relaxed run's at the same load, a pulse width's both to Q's delay trip point and to its slew trip point at the new rail; hold passes when Q never moves more than 10.0% of VDD from the level it holds. Liberty's constraint tables have no load index: every value must hold at every load Q may drive. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail at the load the library says rules the entry (its lithe_ruling_load_rise/_fall), and the runs at the value plus that margin must pass at every load of the cell's delay tables (every index_2 up to Q's max_capacitance, and it), at the geometric midpoint of every two adjacent ones and at the ruling one, where the value peaks. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
+The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per probe on the enable and the data pin; setup and hold probes start transparent, pulse-width probes from the settled closed latch holding the old value with the data at the new one, the stored value set by .ic on the latch's loop nodes): setup and min_pulse_width pass when Q is within 10.0% of VDD of its new level 1 ns after the last ramp (plus 20 ps per fF of load) and its delay is at most 1.10 times the verifier's relaxed run's at the same load, a pulse width's both to Q's delay trip point and to its slew trip point at the new rail; hold passes when Q never moves more than 10.0% of VDD from the level it holds. Liberty's constraint tables have no load index: every value must hold at every load Q may drive. For every entry of every table in every library the run at the value minus max(5.0%, 5 ps) must fail at the load the library says rules the entry (its lithe_ruling_load_rise/_fall), and the runs at the value plus that margin must pass at every load of the cell's delay tables (every index_2 up to Q's max_capacitance, and it) and at the ruling one, where the value peaks, and then, in a second round, at the verifier's own loads between the load closest to failing in the first round (the largest share) and its neighbours among the delay tables' loads (their geometric midpoint, four digits), where the value can peak when the ruling load the library states is wrong. Share: the run's worst figure over its bound (> 1 fails); at - margin the smallest (closest to passing) is the worst, at + margin the largest.
 
 | temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.92 (fall at (1.5, 0.01)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (fall at (1.5, 0.75)) | 0.68 (fall at (1, 0.01)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.83 (rise at (0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.92 (fall at (1, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.36 (rise at (0.25, 1.5)) | 0.70 (fall at (0.25, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.19 (rise at (0.13)) | 0.82 (rise at (0.13)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.07 (fall at (1.5, 0.01)) | 0.92 (fall at (1.5, 0.01)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (rise at (0.25, 1.5)) | 0.71 (fall at (0.25, 0.01)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.84 (rise at (0.13)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.10 (fall at (1.5, 0.01)) | 0.89 (fall at (1.5, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.22 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.5)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.85 (rise at (0.01)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.10 (fall at (1.5, 0.01)) | 0.90 (fall at (1.5, 0.01)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.21 (fall at (1.5, 0.75)) | 0.82 (fall at (1.5, 0.5)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.86 (rise at (0.01)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.10 (fall at (1.5, 0.01)) | 0.90 (fall at (1.5, 0.01)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.18 (fall at (1.5, 0.75)) | 0.82 (fall at (1.5, 0.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.23 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.5)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.15 (rise at (0.13)) | 0.85 (rise at (0.13)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.11 (fall at (1.5, 0.01)) | 0.90 (fall at (1.5, 0.01)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.20 (fall at (1.5, 0.5)) | 0.80 (fall at (1.5, 0.75)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.16 (rise at (0.01)) | 0.85 (rise at (0.01)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.11 (fall at (1.5, 0.01)) | 0.89 (fall at (1.5, 0.01)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.20 (fall at (1.5, 0.5)) | 0.83 (fall at (1.5, 0.5)) | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.16 (rise at (0.01)) | 0.86 (rise at (0.01)) | pass |
 
 The load that rules each entry (the library's lithe_ruling_load_rise/_fall: where value - margin runs), by table: the count of entries per load, and the entries row by row (index_1), one letter per entry: the loads of the delay grid a 0.0005, b 0.00131045, c 0.00343455, d 0.00900162, e 0.0235923, f 0.0618331, g 0.162058 (library units); an upper-case letter a load between that one and the next, where the value peaks between them (the range of those loads in brackets).
 
 | temperature | cell | constraint | table | entries per ruling load | entries (rows by index_1) |
 |---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 4 (0.003045-0.003234), c 2, C 43 (0.003648-0.007075) | CCCCCCB CCCCCcC CCCCCCB CCCCCCB CCCCCCc CCCCCCB CCCCCCC |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | D 1 (0.02221), E 7 (0.03002-0.05822), f 1, F 40 (0.06567-0.1437) | FFFEfED FFFFEEE FFFFFEE FFFFFFF FFFFFFF FFFFFFF FFFFFFF |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 48, A 1 (0.000531) | aaAaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | C 49 (0.003648-0.008475) | CCCCCCC CCCCCCC CCCCCCC CCCCCCC CCCCCCC CCCCCCC CCCCCCC |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 7 (0.02661-0.05822), f 3, F 39 (0.06567-0.1437) | FFFfEEE FFFfEEE FFFFfFE FFFFFFF FFFFFFF FFFFFFF FFFFFFF |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 48, A 1 (0.000564) | aaAaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | a 1, E 4 (0.04056-0.05481), f 1, F 1 (0.07408) | EEEEfFa |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 2 (0.003045-0.003234), c 1, C 46 (0.003648-0.007075) | CCCCCCC CCCCCCB CCCCCCB CCCCCCc CCCCCCC CCCCCCC CCCCCCC |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 11 (0.02661-0.05822), f 5, F 33 (0.06567-0.1274) | FffEEEE FffEEEE FFFFEEE FFFFFFf FFFFFFF FFFFFFF FFFFFFF |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | a 1, E 4 (0.03819-0.05161), F 2 (0.06567-0.07867) | EEEEFFa |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 1 (0.003045), C 48 (0.003648-0.008475) | CCCCCCC CCCCCCC CCCCCCB CCCCCCC CCCCCCC CCCCCCC CCCCCCC |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 11 (0.02661-0.05822), f 2, F 36 (0.06567-0.1199) | FFfEEEE FFfEEEE FFFFEEE FFFFFFF FFFFFFF FFFFFFF FFFFFFF |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 5 (0.03819-0.05481), f 1, F 1 (0.07408) | EEEEEfF |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 3 (0.002867-0.003045), c 2, C 43 (0.003648-0.00798), d 1 | CCCCCCC CCCCCCc CCCCCCB CCCCCCB CCCCCCB CdCCCCc CCCCCCC |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | D 1 (0.02221), E 16 (0.03002-0.05822), f 1, F 31 (0.06567-0.1001) | EEEEEED FEEEEEE FFFfEEE FFFFFFE FFFFFFF FFFFFFF FFFFFFF |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 5 (0.03819-0.05481), F 2 (0.06567-0.07408) | EEEEEFF |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 1 (0.003045), C 48 (0.003648-0.008475) | CCCCCCC CCCCCCC CCCCCCB CCCCCCC CCCCCCC CCCCCCC CCCCCCC |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 14 (0.02661-0.05822), f 3, F 32 (0.06567-0.1001) | FEEEEEE FffEEEE FFFfEEE FFFFFFE FFFFFFF FFFFFFF FFFFFFF |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 7 (0.03188-0.05822) | EEEEEEE |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 3 (0.002867-0.003045), c 1, C 44 (0.003648-0.008475), D 1 (0.01015) | CCCCCCc CCCCCCC CCCCCCB CCCCCCB CCCCCCB CCCCCCC DCCCCCC |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | D 1 (0.02221), E 18 (0.03188-0.05822), f 3, F 27 (0.06567-0.09425) | EEEEEED EEEEEEE FfFEEEE FFFFFfE FFFFFFf FFFFFFF FFFFFFF |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03188-0.04915), f 1 | EEEEEEf |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 1 (0.003045), C 46 (0.003648-0.008475), d 1, D 1 (0.01078) | CCCCCCC CCCCCCC CCCCCCB CCCCCCC CCCCCCC CCCCCCC CDdCCCC |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 17 (0.02661-0.05822), f 1, F 31 (0.06567-0.1001) | EEEEEEE FEEEEEE FFFfEEE FFFFFFE FFFFFFF FFFFFFF FFFFFFF |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 7 (0.03002-0.05481) | EEEEEEE |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 5 (0.002867-0.003234), C 42 (0.003648-0.008475), d 1, D 1 (0.01015) | CCCCCCB CCCCCCC CCCCCCC CCCCCCB CCCCCCB CCCCCCB DdCCCCB |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | D 1 (0.02091), E 20 (0.02661-0.05822), f 3, F 25 (0.06567-0.09425) | EEEEEED EEEEEEE ffEEEEE FFFFFfE FFFFFFE FFFFFFF FFFFFFF |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03188-0.05161), f 1 | EEEEEEf |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | C 48 (0.003648-0.008475), d 1 | CCCCCCC CCCCCCC CCCCCCC CCCCCCC CCCCCCC dCCCCCC CCCCCCC |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 19 (0.02661-0.05822), f 3, F 27 (0.06567-0.08874) | EEEEEEE EEEEEEE FEFfEEE FFFFfFE FFFFFFF FFFFFFf FFFFFFF |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03002-0.05161), F 1 (0.07867) | EEEEEFE |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 7 (0.03002-0.04859) | EEEEEEE |
+
+The second round, by table: the count of entries whose run at value + margin came closest to failing (the largest share) at each load of the first round (letters as above), and the loads the second round ran, between that load and its neighbours among the delay tables' loads (library units).
+
+| temperature | cell | constraint | table | entries per load closest to failing | second round's loads |
+|---|---|---|---|---|---|
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | C 21, d 18, e 2, g 8 | 0.00354, 0.003759, 0.003874, 0.003992, 0.00437, 0.004641, 0.00556, 0.00573, 0.006086, 0.006272, 0.006463, 0.007075, 0.007514, 0.01457, 0.03819, 0.1001 |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 10, F 26, g 13 | 0.03819, 0.06372, 0.06567, 0.06768, 0.07188, 0.07407, 0.07867, 0.08107, 0.08355, 0.0861, 0.08876, 0.09426, 0.1001, 0.1032, 0.1063, 0.1096, 0.1164, 0.1199, 0.1274, 0.1313, 0.1353, 0.1394, 0.1437, 0.1526 |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | a 1, f 4, g 2 | 0.0008095, 0.03819, 0.1001 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 15, d 25, e 6, g 2 | 0.002122, 0.00354, 0.003759, 0.003874, 0.003992, 0.00437, 0.004641, 0.00556, 0.00573, 0.006086, 0.006272, 0.006463, 0.007075, 0.007514, 0.01457, 0.03819, 0.1001 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 13, F 34, g 2 | 0.03819, 0.06372, 0.06567, 0.06768, 0.06975, 0.07188, 0.07407, 0.07634, 0.07867, 0.08107, 0.08355, 0.0861, 0.1001, 0.1032, 0.1063, 0.1096, 0.1129, 0.1164, 0.1199, 0.1236, 0.1274, 0.1313, 0.1353, 0.1394 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 2, f 3, F 1, g 1 | 0.03002, 0.03819, 0.04859, 0.06372, 0.1001, 0.1032 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 13, d 29, e 6 | 0.002122, 0.00354, 0.003759, 0.003874, 0.00424, 0.00437, 0.004641, 0.00556, 0.00573, 0.006086, 0.006272, 0.006865, 0.007075, 0.007514, 0.01457, 0.03819 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 17, F 32 | 0.03819, 0.06372, 0.06567, 0.06617, 0.06768, 0.06975, 0.0708, 0.07188, 0.07242, 0.07407, 0.07634, 0.07867, 0.1001, 0.1032, 0.1063, 0.1071, 0.1096, 0.1129, 0.1146, 0.1164, 0.1172, 0.1199, 0.1236, 0.1274 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 3, f 4 | 0.02742, 0.03002, 0.03819, 0.0444, 0.04859, 0.1001 |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 11, d 31, e 6 | 0.002122, 0.00354, 0.003874, 0.003992, 0.004114, 0.00424, 0.00556, 0.00573, 0.006272, 0.006463, 0.006661, 0.006865, 0.01457, 0.03819 |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 18, F 31 | 0.03819, 0.06372, 0.06567, 0.06617, 0.06768, 0.06975, 0.0708, 0.07188, 0.07242, 0.07407, 0.07634, 0.07867, 0.1001, 0.1032, 0.1063, 0.1071, 0.1096, 0.1129, 0.1146, 0.1164, 0.1172, 0.1199, 0.1236, 0.1274 |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 4, f 3 | 0.02742, 0.02826, 0.03188, 0.03819, 0.0444, 0.04576, 0.05161, 0.1001 |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | C 11, d 32, e 6 | 0.00354, 0.003648, 0.003759, 0.003874, 0.004114, 0.004929, 0.00556, 0.00573, 0.005905, 0.006086, 0.006272, 0.006661, 0.00798, 0.01457, 0.03819 |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 22, F 27 | 0.03819, 0.06372, 0.06469, 0.06567, 0.06617, 0.06768, 0.06975, 0.0708, 0.07188, 0.07242, 0.07407, 0.1001, 0.1032, 0.1047, 0.1063, 0.1071, 0.1096, 0.1129, 0.1146, 0.1164, 0.1172, 0.1199 |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 2, f 5 | 0.02826, 0.03002, 0.03819, 0.04576, 0.04859, 0.1001 |
 
 Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value + margin at every load of the delay tables and at the loads that rule the entries around it. It measures whether the grid is fine enough for the criterion between its entries.
 
 | temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.92 (fall at (1.25, 0.07)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.17 (fall at (0.625, 0.07)) | 0.73 (rise at (0.375, 0.875)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.16 (rise at (0.07)) | 0.83 (rise at (0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.12 (rise at (0.375, 0.875)) | 0.91 (fall at (1.25, 0.07)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.18 (fall at (0.625, 0.07)) | 0.73 (rise at (0.375, 0.875)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.17 (rise at (0.07)) | 0.83 (rise at (0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (rise at (0.375, 0.875)) | 0.91 (fall at (1.25, 0.07)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.12 (rise at (0.07, 1.25)) | 0.76 (rise at (0.375, 0.875)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.15 (rise at (0.07)) | 0.82 (rise at (0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (rise at (0.375, 0.875)) | 0.90 (fall at (1.25, 0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.14 (rise at (0.07)) | 0.83 (rise at (0.19)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.90 (fall at (1.25, 0.07)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (fall at (1.25, 0.07)) | 0.82 (rise at (0.375, 0.875)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.14 (rise at (0.07)) | 0.83 (rise at (0.19)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.91 (fall at (1.25, 0.07)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.84 (rise at (0.375, 0.875)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.15 (rise at (0.07)) | 0.83 (rise at (0.07)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.91 (fall at (1.25, 0.07)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.80 (rise at (0.375, 0.875)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.14 (rise at (0.07)) | 0.84 (rise at (0.07)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.91 (fall at (1.25, 0.07)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.07)) | 0.82 (rise at (0.375, 0.875)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.13 (rise at (0.07)) | 0.83 (rise at (0.19)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.90 (fall at (1.25, 0.07)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.07)) | 0.84 (rise at (0.375, 0.875)) | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.13 (rise at (0.07)) | 0.83 (rise at (0.19)) | pass |
 
 ## 12. Planted faults
@@ -582,4 +612,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 10845 deck(s): 0 ngspice run(s) (0 core-s), 10845 from the cache. A rerun of the same script makes none.
+This verify asked for 10675 deck(s): 2324 ngspice run(s) (24679 core-s), 8351 from the cache. A rerun of the same script makes none.
