@@ -38,7 +38,11 @@ namespace when not root) whose `/tmp`, `/var/tmp` and `/dev/shm` start empty, so
 that only the run's own files are there; after a green run it deletes the work
 folder and fails on each thing left in those three or in `HOME`, or added or changed
 in the checkout (`git status`), naming it; with no namespace the run fails. `.ci/run`
-prints tests/unmet.tsv, runs it and ends with `unmet: N rows` and, last,
+first runs a fixed ngspice deck (`.ci/cost.sp`: the kit's models and a ring of
+minimum inverters, the smaller of two runs), prints tests/unmet.tsv, runs it (each
+test file's wall time after it) and ends with its cost (`cost: W s wall (M min) on N
+cores; the reference deck (.ci/cost.sp) R s; wall / deck X`, X the same on a faster or
+slower machine for the same CI: a report, never a gate), `unmet: N rows` and, last,
 `N passed, N failed`.
 
 ## The CI sample and the long form
@@ -78,26 +82,27 @@ when any differs from the checkout, so a change to the characteriser or the
 verifier lands with fresh long-form runs and reports. On 8 cores
 the long form took 15 minutes (2026-12-17, a fresh work folder: characterize 2731 and
 verify 3272 core-seconds of ngspice), before the latch's constraints held over Q's
-whole load range, which costs the CI sample's latch 2.6 times the characterisation
-core-seconds and its verifier 3.8 times (doc/bench.md); the long form has not been
-timed cold on its own since: its reports of lib/ tree `eeafaaa7` replayed every deck
-from the cache a cold full sweep filled (the main job's five temperatures are among
-the sweep's, their decks the same) and that of a cold run of the rc job, both at lib/
-tree `12b275df` on the machine of 2026-12-19. The main job's report came out as it had
-on the machine of 2026-12-18 in every line but the one naming the tree; the rc job's
-moved in inputisolatch_1's figures at 25 C by up to 0.2 ps (a hold entry 0.1354 ns
-then, 0.1356 ns now), its other cells' not at all: the rc netlist, Magic's
-extresist, was made anew on each machine, and the cause of that move is not found.
+whole load range; it has not been timed cold on its own since. Its reports of lib/
+tree `0f636dbc` were made in one work folder at the lowest priority beside a cold full
+sweep (2026-12-20): the main job's characterisation from the cache of an earlier run
+at the same tree, its verify 2324 ngspice runs; the rc job's in full. Against the
+reports of lib/ tree `eeafaaa7` the latch's setup, hold and pulse-width entries moved
+by at most 1.15 ps, within one final bracket of the search at 1011 of 1015 entries
+and at most 0.96 ps lower at the other four (the searches start from the
+neighbouring temperatures now: doc/bench.md, "CI back inside its hour"), every other
+figure the same.
 
 The full sweep, `bin/lithe tests/cases/lpflow_full.tcl`, is the main job's cells,
 arcs and grids at every 5 C from -40 to 150 C: 39 libraries, those at or above 125 C
 marked as extrapolating the models, verified in full outside CI. Its short report,
 `doc/lpflow-full-report.md` (the summary.md every verify writes beside its report.md:
 a row per temperature, the time of each phase with its cores and the machine's load),
-is tied to the checkout by tests/fullsweep.test. Cold on 8 cores (lib/ tree `12b275df`) it took 77.0 minutes
-to characterise and 47.7 to verify, against the specification's 15 and 30 (rows of
-tests/unmet.tsv; doc/bench.md says where the time goes); a rerun makes no ngspice run
-and writes the same bytes. Long work prints a line per finished batch of decks on
+is tied to the checkout by tests/fullsweep.test. Cold on 8 cores (lib/ tree `0f636dbc`, 2026-12-20) it took 84.8 minutes
+to characterise and 100.8 to verify, against the specification's 15 and 30 (rows of
+tests/unmet.tsv), on a machine shared with other runs where the decks that did not
+change took 2.3 to 3.1 times the core-seconds they took at lib/ tree `12b275df` on the
+machine of 2026-12-18 (77.0 and 47.7 minutes there); doc/bench.md says where the time
+goes. A rerun makes no ngspice run and writes the same bytes. Long work prints a line per finished batch of decks on
 stderr: decks done of the step's total, from the cache, failed, elapsed, the time left
 and the phase so far, plain text whether stderr is a terminal or not.
 
@@ -109,15 +114,15 @@ runs it on the CI sample's five temperatures: tests/ci_sample.test recomputes it
 figures from the written libraries and plants on them a 60 C library on that line
 (zero error there; one entry 8% off it named first between the corners), and
 tests/interp.test plants runs whose every error has a closed form. Its long form, on
-the full sweep, is committed in `doc/interpolation-audit/` (lib/ tree `eeafaaa7`).
+the full sweep, is committed in `doc/interpolation-audit/` (lib/ tree `0f636dbc`).
 Between 25 and 100 C the line misses LITHE's direct runs by a median of at most 0.22%
 at any temperature (95th percentile 0.90%), mostly over-predicting; outside them it
 under-predicts: at 150 C a median of 0.84% (95th percentile 4.0%), at -40 C 1.59%
-(5.5%), and at or above 125 C nine rise delays in ten are under-guardbanded. Near-zero
+(5.4%), and at or above 125 C nine rise delays in ten are under-guardbanded. Near-zero
 delays and constraints miss the most: clkinvkapwr_4's cell_fall at 1.5 ns and the
 lightest load is predicted at -10.6 ps for -40 C against 25.2 ps run directly. At
 65 C from 25 and 125 C, as "Optimizing Temperature Guardbands" (section V(c)) does
-for its -6% to 10%, the median is 0.35% and the 95th percentile 1.47%. The
+for its -6% to 10%, the median is 0.35% and the 95th percentile 1.48%. The
 temperature slope's sign stands beside each table: clkinvkapwr_4's cell_rise falls
 with temperature at every entry, its cell_fall rises at every entry. The kit's own
 25 and 100 C tables predict LITHE's direct runs within a median of 5.7% to 7.6%,

@@ -2,7 +2,7 @@
 
 How far a table entry predicted at a temperature by linear interpolation in temperature between the 25 and 100 C libraries (linear extrapolation outside them) lies from LITHE's direct run at that temperature: every entry of every delay, transition and constraint table of every arc of every library of the run in `out/lpflow_full`, at every temperature but the two corners. A report, not a pass mark: nothing here is judged.
 
-Made from: lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `136c6d4acdd20305a4c7e4ec0337b614bd3e0ee1eb8a6c7adce3d2bc0c3908ed`), job `tests/cases/lpflow_full.tcl` (sha256 `69a7553435aaf6f7da85fb2ae7b5d8c8dcc7a8439a409a5761b19a72b32ff838`).
+Made from: lib/ tree `0f636dbc4fbfb63590184da8e2bfa7698fbf241d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `2f6f961366e2005370b72982987c9c6525c34157c471553cc8d18763b7c18e1e`), job `tests/cases/lpflow_full.tcl` (sha256 `69a7553435aaf6f7da85fb2ae7b5d8c8dcc7a8439a409a5761b19a72b32ff838`).
 
 Libraries: 39, at -40, -35, -30, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75, 80, 85, 90, 95, 100, 105, 110, 115, 120, 125, 130, 135, 140, 145, 150 C. Corners: 25 and 100 C. Points compared: 222703.
 
@@ -20,45 +20,45 @@ Each library: LITHE's prediction's error (least .. greatest, and the median of i
 
 | T (C) | region | points | LITHE: least .. greatest | LITHE: median \|error\| | kit: least .. greatest | kit: median \|error\| | kit index by index: least .. greatest | the grid step moves the kit's error by at most |
 |---|---|---|---|---|---|---|---|---|
-| -40 | extrapolated below | 6019 | -438.50% .. +143.99% | 1.59% | -827.89% .. +520.04% | 7.60% | -835.82% .. +520.04% | 12.57% |
-| -35 | extrapolated below | 6019 | -324.39% .. +126.20% | 1.42% | -515.65% .. +528.61% | 7.47% | -520.51% .. +528.61% | 11.51% |
-| -30 | extrapolated below | 6019 | -461.47% .. +117.40% | 1.25% | -394.82% .. +537.41% | 7.27% | -394.82% .. +537.41% | 10.46% |
-| -25 | extrapolated below | 6019 | -476.08% .. +107.96% | 1.09% | -333.01% .. +544.63% | 7.16% | -333.01% .. +544.63% | 9.43% |
-| -20 | extrapolated below | 6019 | -400.77% .. +89.52% | 0.94% | -293.09% .. +552.02% | 7.04% | -293.09% .. +552.02% | 8.42% |
-| -15 | extrapolated below | 6019 | -390.64% .. +71.09% | 0.80% | -259.41% .. +559.58% | 6.87% | -259.41% .. +559.58% | 7.43% |
-| -10 | extrapolated below | 6019 | -409.68% .. +61.34% | 0.67% | -231.57% .. +563.43% | 6.76% | -231.57% .. +563.43% | 6.45% |
-| -5 | extrapolated below | 6019 | -326.25% .. +58.00% | 0.55% | -212.71% .. +569.28% | 6.67% | -212.71% .. +569.28% | 5.48% |
-| 0 | extrapolated below | 6019 | -251.97% .. +47.93% | 0.43% | -199.86% .. +573.24% | 6.65% | -199.86% .. +573.24% | 4.53% |
-| 5 | extrapolated below | 6019 | -143.92% .. +28.85% | 0.33% | -184.48% .. +577.25% | 6.60% | -184.48% .. +577.25% | 3.60% |
-| 10 | extrapolated below | 6019 | -86.03% .. +26.93% | 0.23% | -176.73% .. +581.30% | 6.49% | -176.73% .. +581.30% | 2.68% |
-| 15 | extrapolated below | 6019 | -52.77% .. +16.85% | 0.15% | -166.80% .. +583.35% | 6.44% | -166.80% .. +583.35% | 1.77% |
-| 20 | extrapolated below | 6019 | -24.18% .. +8.06% | 0.07% | -160.66% .. +587.48% | 6.36% | -160.66% .. +587.48% | 0.88% |
+| -40 | extrapolated below | 6019 | -438.50% .. +137.67% | 1.59% | -827.89% .. +519.44% | 7.60% | -835.82% .. +519.44% | 12.57% |
+| -35 | extrapolated below | 6019 | -324.39% .. +125.41% | 1.42% | -515.65% .. +527.69% | 7.47% | -520.51% .. +527.69% | 11.51% |
+| -30 | extrapolated below | 6019 | -461.47% .. +113.15% | 1.25% | -405.62% .. +536.16% | 7.27% | -405.62% .. +536.16% | 10.46% |
+| -25 | extrapolated below | 6019 | -476.08% .. +100.90% | 1.09% | -340.31% .. +544.87% | 7.16% | -340.31% .. +544.87% | 9.43% |
+| -20 | extrapolated below | 6019 | -400.77% .. +88.64% | 0.94% | -296.81% .. +552.83% | 7.04% | -296.81% .. +552.83% | 8.42% |
+| -15 | extrapolated below | 6019 | -390.64% .. +76.38% | 0.80% | -261.94% .. +558.13% | 6.87% | -261.94% .. +558.13% | 7.43% |
+| -10 | extrapolated below | 6019 | -409.68% .. +64.13% | 0.67% | -233.36% .. +563.51% | 6.76% | -233.36% .. +563.51% | 6.45% |
+| -5 | extrapolated below | 6019 | -326.25% .. +54.97% | 0.55% | -215.51% .. +569.73% | 6.67% | -215.51% .. +569.73% | 5.48% |
+| 0 | extrapolated below | 6019 | -251.97% .. +45.81% | 0.43% | -199.84% .. +573.07% | 6.65% | -199.84% .. +573.07% | 4.53% |
+| 5 | extrapolated below | 6019 | -143.92% .. +36.64% | 0.33% | -185.97% .. +576.44% | 6.60% | -185.97% .. +576.44% | 3.60% |
+| 10 | extrapolated below | 6019 | -86.03% .. +27.48% | 0.23% | -177.03% .. +580.69% | 6.49% | -177.03% .. +580.69% | 2.68% |
+| 15 | extrapolated below | 6019 | -52.77% .. +18.32% | 0.15% | -168.82% .. +584.99% | 6.44% | -168.82% .. +584.99% | 1.77% |
+| 20 | extrapolated below | 6019 | -24.18% .. +9.16% | 0.07% | -161.26% .. +587.27% | 6.36% | -161.26% .. +587.27% | 0.88% |
 | 25 | corner | 0 | 0 by construction | - | -154.27% .. +589.56% | 6.28% | -154.27% .. +589.56% | 0.00% |
-| 30 | interpolated | 6019 | -5.21% .. +25.49% | 0.06% | -148.93% .. +591.66% | 6.22% | -148.93% .. +591.66% | 0.87% |
-| 35 | interpolated | 6019 | -3.53% .. +42.55% | 0.11% | -142.04% .. +593.77% | 6.15% | -142.04% .. +593.77% | 1.72% |
-| 40 | interpolated | 6019 | -9.50% .. +53.53% | 0.15% | -140.46% .. +595.89% | 6.10% | -140.46% .. +595.89% | 2.56% |
-| 45 | interpolated | 6019 | -12.53% .. +64.51% | 0.18% | -138.81% .. +595.89% | 6.04% | -138.81% .. +595.89% | 3.39% |
-| 50 | interpolated | 6019 | -11.77% .. +64.93% | 0.20% | -142.10% .. +595.89% | 6.01% | -142.10% .. +595.89% | 4.21% |
-| 55 | interpolated | 6019 | -14.32% .. +68.48% | 0.21% | -150.56% .. +598.02% | 5.98% | -150.56% .. +598.02% | 5.01% |
-| 60 | interpolated | 6019 | -13.45% .. +69.39% | 0.22% | -159.39% .. +598.02% | 6.00% | -159.39% .. +598.02% | 5.81% |
-| 65 | interpolated | 6019 | -13.86% .. +67.82% | 0.22% | -170.41% .. +595.89% | 6.01% | -170.41% .. +595.89% | 6.59% |
-| 70 | interpolated | 6019 | -18.23% .. +63.93% | 0.21% | -181.92% .. +595.89% | 5.98% | -181.92% .. +595.89% | 7.37% |
-| 75 | interpolated | 6019 | -10.85% .. +57.88% | 0.19% | -195.09% .. +595.89% | 5.92% | -195.09% .. +595.89% | 8.13% |
-| 80 | interpolated | 6019 | -13.35% .. +49.85% | 0.17% | -210.31% .. +595.89% | 5.90% | -210.31% .. +595.89% | 8.88% |
-| 85 | interpolated | 6019 | -10.01% .. +41.85% | 0.14% | -225.46% .. +593.77% | 5.87% | -225.46% .. +593.77% | 9.62% |
-| 90 | interpolated | 6019 | -8.25% .. +38.17% | 0.10% | -245.81% .. +591.66% | 5.88% | -245.81% .. +591.66% | 10.35% |
-| 95 | interpolated | 6019 | -7.38% .. +22.22% | 0.05% | -270.20% .. +591.66% | 5.86% | -270.20% .. +591.66% | 11.08% |
-| 100 | corner | 0 | 0 by construction | - | -294.61% .. +589.56% | 5.84% | -294.61% .. +589.56% | 11.79% |
-| 105 | extrapolated above | 6019 | -24.39% .. +7.49% | 0.06% | -323.27% .. +622.92% | 5.81% | -323.27% .. +622.92% | 12.49% |
-| 110 | extrapolated above | 6019 | -50.83% .. +8.25% | 0.12% | -365.89% .. +678.48% | 5.78% | -365.89% .. +678.48% | 13.21% |
-| 115 | extrapolated above | 6019 | -79.17% .. +10.87% | 0.19% | -409.69% .. +812.51% | 5.73% | -409.69% .. +812.51% | 14.04% |
-| 120 | extrapolated above | 6019 | -85.13% .. +16.49% | 0.27% | -464.26% .. +1015.58% | 5.71% | -464.26% .. +1015.58% | 14.88% |
-| 125 | models extrapolated | 6019 | -92.88% .. +23.87% | 0.35% | -534.15% .. +1082.10% | 5.71% | -534.15% .. +1082.10% | 15.72% |
-| 130 | models extrapolated | 6019 | -114.86% .. +31.25% | 0.43% | -626.85% .. +1063.79% | 5.72% | -626.85% .. +1063.79% | 16.56% |
-| 135 | models extrapolated | 6019 | -137.83% .. +30.45% | 0.52% | -755.71% .. +1074.57% | 5.74% | -755.71% .. +1074.57% | 17.41% |
-| 140 | models extrapolated | 6019 | -161.68% .. +35.27% | 0.63% | -946.99% .. +1076.78% | 5.76% | -946.99% .. +1076.78% | 18.26% |
-| 145 | models extrapolated | 6019 | -143.99% .. +39.56% | 0.73% | -1148.80% .. +1064.93% | 5.77% | -1148.80% .. +1064.93% | 19.11% |
-| 150 | models extrapolated | 6019 | -189.59% .. +43.40% | 0.84% | -1629.30% .. +1058.30% | 5.77% | -1629.30% .. +1058.30% | 19.97% |
+| 30 | interpolated | 6019 | -2.93% .. +20.07% | 0.06% | -149.82% .. +591.63% | 6.22% | -149.82% .. +591.63% | 0.87% |
+| 35 | interpolated | 6019 | -4.85% .. +36.34% | 0.11% | -145.63% .. +593.71% | 6.15% | -145.63% .. +593.71% | 1.72% |
+| 40 | interpolated | 6019 | -7.30% .. +54.18% | 0.15% | -141.66% .. +595.80% | 6.10% | -141.66% .. +595.80% | 2.56% |
+| 45 | interpolated | 6019 | -13.00% .. +58.54% | 0.18% | -138.70% .. +596.48% | 6.04% | -138.70% .. +596.48% | 3.39% |
+| 50 | interpolated | 6019 | -11.54% .. +64.93% | 0.20% | -142.26% .. +597.16% | 6.01% | -142.26% .. +597.16% | 4.21% |
+| 55 | interpolated | 6019 | -17.24% .. +68.48% | 0.21% | -150.67% .. +597.84% | 5.98% | -150.67% .. +597.84% | 5.01% |
+| 60 | interpolated | 6019 | -13.45% .. +69.39% | 0.22% | -159.78% .. +597.10% | 6.00% | -159.78% .. +597.10% | 5.81% |
+| 65 | interpolated | 6019 | -17.15% .. +67.82% | 0.22% | -170.13% .. +596.36% | 6.01% | -170.13% .. +596.36% | 6.59% |
+| 70 | interpolated | 6019 | -20.86% .. +63.93% | 0.21% | -181.97% .. +595.62% | 5.97% | -181.97% .. +595.62% | 7.37% |
+| 75 | interpolated | 6019 | -12.73% .. +57.88% | 0.19% | -194.78% .. +594.88% | 5.92% | -194.78% .. +594.88% | 8.13% |
+| 80 | interpolated | 6019 | -12.09% .. +49.85% | 0.17% | -209.47% .. +594.15% | 5.90% | -209.47% .. +594.15% | 8.88% |
+| 85 | interpolated | 6019 | -11.46% .. +41.85% | 0.14% | -226.48% .. +593.41% | 5.87% | -226.48% .. +593.41% | 9.62% |
+| 90 | interpolated | 6019 | -7.64% .. +38.17% | 0.10% | -245.86% .. +591.72% | 5.88% | -245.86% .. +591.72% | 10.35% |
+| 95 | interpolated | 6019 | -3.82% .. +22.22% | 0.05% | -268.69% .. +590.04% | 5.86% | -268.69% .. +590.04% | 11.08% |
+| 100 | corner | 0 | 0 by construction | - | -295.97% .. +588.36% | 5.84% | -295.97% .. +588.36% | 11.79% |
+| 105 | extrapolated above | 6019 | -24.39% .. +3.82% | 0.06% | -326.27% .. +623.32% | 5.83% | -326.27% .. +623.32% | 12.49% |
+| 110 | extrapolated above | 6019 | -50.83% .. +5.13% | 0.12% | -362.88% .. +699.86% | 5.78% | -362.88% .. +699.86% | 13.21% |
+| 115 | extrapolated above | 6019 | -79.17% .. +11.46% | 0.19% | -407.99% .. +798.54% | 5.73% | -407.99% .. +798.54% | 14.04% |
+| 120 | extrapolated above | 6019 | -85.13% .. +16.83% | 0.27% | -462.70% .. +930.57% | 5.71% | -462.70% .. +930.57% | 14.88% |
+| 125 | models extrapolated | 6019 | -92.88% .. +22.20% | 0.35% | -532.95% .. +1080.83% | 5.71% | -532.95% .. +1080.83% | 15.72% |
+| 130 | models extrapolated | 6019 | -114.86% .. +27.57% | 0.43% | -626.47% .. +1077.42% | 5.72% | -626.47% .. +1077.42% | 16.56% |
+| 135 | models extrapolated | 6019 | -137.83% .. +32.54% | 0.52% | -755.16% .. +1074.00% | 5.74% | -755.16% .. +1074.00% | 17.41% |
+| 140 | models extrapolated | 6019 | -161.68% .. +34.96% | 0.63% | -946.16% .. +1070.58% | 5.76% | -946.16% .. +1070.58% | 18.26% |
+| 145 | models extrapolated | 6019 | -143.99% .. +37.03% | 0.73% | -1196.54% .. +1067.17% | 5.77% | -1196.54% .. +1067.17% | 19.11% |
+| 150 | models extrapolated | 6019 | -194.38% .. +38.83% | 0.84% | -1612.13% .. +1063.75% | 5.77% | -1612.13% .. +1063.75% | 19.97% |
 
 ![LITHE's and the kit's prediction error against temperature](kit.png)
 
@@ -82,18 +82,18 @@ Each library: LITHE's prediction's error (least .. greatest, and the median of i
 | fall transition | extrapolated below | 18902 | -6.95% | 0.24% | 2.35% | +10.14% | 48.79% |
 | fall transition | extrapolated above | 5816 | -1.29% | 0.04% | 0.37% | +0.89% | 48.62% |
 | fall transition | models extrapolated | 8724 | -3.84% | 0.15% | 1.23% | +2.44% | 48.53% |
-| setup | interpolated | 1372 | -18.23% | 0.42% | 1.93% | +7.33% | 69.83% |
-| setup | extrapolated below | 1274 | -32.62% | 1.28% | 8.67% | +61.87% | 26.22% |
-| setup | extrapolated above | 392 | -43.79% | 0.46% | 2.89% | +16.49% | 31.63% |
-| setup | models extrapolated | 588 | -81.27% | 2.06% | 9.85% | +43.40% | 33.16% |
-| hold | interpolated | 1372 | -13.86% | 0.56% | 6.64% | +64.51% | 36.66% |
-| hold | extrapolated below | 1274 | -144.71% | 1.38% | 26.93% | +143.99% | 59.18% |
-| hold | extrapolated above | 392 | -42.69% | 0.73% | 5.92% | +10.87% | 66.84% |
-| hold | models extrapolated | 588 | -189.59% | 3.09% | 19.65% | +27.31% | 67.01% |
-| pulse width | interpolated | 98 | -0.28% | 0.15% | 0.92% | +1.23% | 34.69% |
-| pulse width | extrapolated below | 91 | -10.08% | 0.57% | 5.44% | +1.28% | 43.96% |
-| pulse width | extrapolated above | 28 | -1.20% | 0.14% | 0.90% | +0.34% | 28.57% |
-| pulse width | models extrapolated | 42 | -3.23% | 0.48% | 2.37% | +1.00% | 42.86% |
+| setup | interpolated | 1372 | -20.86% | 0.40% | 1.91% | +7.26% | 71.72% |
+| setup | extrapolated below | 1274 | -35.67% | 1.30% | 9.47% | +55.95% | 26.61% |
+| setup | extrapolated above | 392 | -21.13% | 0.48% | 2.91% | +16.83% | 28.83% |
+| setup | models extrapolated | 588 | -61.54% | 2.06% | 9.39% | +38.83% | 33.16% |
+| hold | interpolated | 1372 | -13.85% | 0.53% | 6.80% | +57.70% | 32.22% |
+| hold | extrapolated below | 1274 | -148.28% | 1.37% | 27.48% | +137.67% | 57.46% |
+| hold | extrapolated above | 392 | -38.65% | 0.60% | 6.00% | +10.26% | 65.82% |
+| hold | models extrapolated | 588 | -194.38% | 2.94% | 19.87% | +25.64% | 65.48% |
+| pulse width | interpolated | 98 | -0.21% | 0.12% | 1.05% | +1.27% | 50.00% |
+| pulse width | extrapolated below | 91 | -10.31% | 0.53% | 5.43% | +1.40% | 41.76% |
+| pulse width | extrapolated above | 28 | -1.01% | 0.16% | 0.69% | +0.44% | 53.57% |
+| pulse width | models extrapolated | 42 | -2.88% | 0.45% | 2.26% | +0.87% | 42.86% |
 
 ![error histograms, per arc class](hist_class.png)
 
@@ -109,10 +109,10 @@ Each library: LITHE's prediction's error (least .. greatest, and the median of i
 | always-on buffer/inverter | extrapolated below | 15080 | -142.19% | 0.42% | 3.55% | +9.48% | 66.98% |
 | always-on buffer/inverter | extrapolated above | 4640 | -4.37% | 0.12% | 0.90% | +0.95% | 67.07% |
 | always-on buffer/inverter | models extrapolated | 6960 | -14.73% | 0.58% | 3.32% | +2.72% | 66.88% |
-| latch | interpolated | 8330 | -18.23% | 0.16% | 1.37% | +64.51% | 28.58% |
-| latch | extrapolated below | 7735 | -144.71% | 0.55% | 5.26% | +143.99% | 67.43% |
-| latch | extrapolated above | 2380 | -43.79% | 0.16% | 1.87% | +16.49% | 70.04% |
-| latch | models extrapolated | 3570 | -189.59% | 0.68% | 6.36% | +43.40% | 70.59% |
+| latch | interpolated | 8330 | -20.86% | 0.15% | 1.29% | +57.70% | 28.34% |
+| latch | extrapolated below | 7735 | -148.28% | 0.55% | 5.34% | +137.67% | 67.19% |
+| latch | extrapolated above | 2380 | -38.65% | 0.16% | 1.77% | +16.83% | 69.71% |
+| latch | models extrapolated | 3570 | -194.38% | 0.68% | 6.30% | +38.83% | 70.34% |
 
 ![error histograms, per cell kind](hist_kind.png)
 
@@ -154,11 +154,11 @@ The slope: how many of the table's entries rise and fall from 25 to 100 C in LIT
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | cell_fall | mixed (13 rise, 36 fall) | +0.00% .. +0.77% | -4.57% .. +0.03% | -0.93% .. -0.00% | -2.85% .. -0.02% |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | rise_transition | mixed (21 rise, 28 fall) | -0.02% .. +0.39% | -2.74% .. -0.02% | -0.51% .. +0.10% | -1.63% .. +0.39% |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | fall_transition | mixed (36 rise, 13 fall) | -0.19% .. +0.23% | -0.60% .. +2.72% | -0.47% .. +0.17% | -1.66% .. +0.46% |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | mixed (40 rise, 9 fall) | -18.23% .. +7.33% | -32.62% .. +61.87% | -43.79% .. +16.49% | -81.27% .. +43.40% |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | mixed (12 rise, 37 fall) | -1.67% .. +0.87% | -3.26% .. +37.27% | -1.32% .. +1.66% | -4.39% .. +4.08% |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | mixed (8 rise, 41 fall) | -13.86% .. +8.64% | -15.39% .. +143.99% | -14.57% .. +10.87% | -46.10% .. +27.31% |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | mixed (34 rise, 15 fall) | -1.52% .. +64.51% | -144.71% .. +4.96% | -42.69% .. +2.03% | -189.59% .. +6.55% |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->SLEEP_B (min_pulse_width) | rise_constraint | mixed (3 rise, 3 fall, 1 equal) | -0.28% .. +1.23% | -10.08% .. +1.28% | -1.20% .. +0.34% | -3.23% .. +1.00% |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | mixed (40 rise, 9 fall) | -20.86% .. +7.26% | -35.67% .. +55.95% | -21.13% .. +16.83% | -61.54% .. +38.83% |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | mixed (12 rise, 37 fall) | -2.04% .. +0.92% | -3.29% .. +36.86% | -1.36% .. +1.78% | -4.44% .. +4.04% |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | mixed (8 rise, 41 fall) | -13.85% .. +7.44% | -15.99% .. +137.67% | -15.25% .. +10.26% | -48.72% .. +25.64% |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | mixed (34 rise, 15 fall) | -1.32% .. +57.70% | -148.28% .. +5.11% | -38.65% .. +2.15% | -194.38% .. +6.42% |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->SLEEP_B (min_pulse_width) | rise_constraint | mixed (4 rise, 3 fall) | -0.21% .. +1.27% | -10.31% .. +1.40% | -1.01% .. +0.44% | -2.88% .. +0.87% |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | cell_rise | - (all 169 fall) | +0.03% .. +1.50% | -8.24% .. -0.04% | -1.95% .. -0.04% | -6.17% .. -0.23% |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | cell_fall | mixed (44 rise, 125 fall) | -0.01% .. +0.82% | -4.15% .. +0.28% | -1.11% .. +0.01% | -3.60% .. +0.02% |
 | sky130_fd_sc_hd__lpflow_isobufsrc_1 | A->X | rise_transition | mixed (11 rise, 158 fall) | -0.19% .. +0.45% | -3.10% .. +1.39% | -0.58% .. +0.26% | -1.83% .. +0.82% |
@@ -188,11 +188,11 @@ Each table entry once, at its worst temperature; "models" marks a temperature at
 | 2 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 1.5 ns | 0.00471858 pF | -40 | extrapolated below | -27.452 | -5.098 | -438.50% | -22.354 | -827.89% |
 | 3 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 1.5 ns | 0.00827032 pF | -10 | extrapolated below | -7.190 | 1.003 | -409.68% | -8.194 | - |
 | 4 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 0.987985 ns | 0.001536 pF | -5 | extrapolated below | -2.625 | 1.724 | -217.47% | -4.349 | - |
-| 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.01 ns | 150 | models | -6.165 | 6.881 | -189.59% | -13.045 | -1629.30% |
-| 6 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.5 ns | -40 | extrapolated below | -43.735 | -17.872 | -144.71% | -25.863 | -622.83% |
+| 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.01 ns | 150 | models | -6.567 | 6.959 | -194.38% | -13.526 | -1612.13% |
+| 6 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.5 ns | -40 | extrapolated below | -43.870 | -17.670 | -148.28% | -26.200 | -631.11% |
 | 7 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_fall | 1.5 ns | 0.0005 pF | -40 | extrapolated below | -10.622 | 25.179 | -142.19% | -35.801 | -103.71% |
-| 8 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1 ns | D 0.13 ns | -5 | extrapolated below | -3.297 | 2.704 | -120.02% | -6.001 | - |
-| 9 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1 ns | D 0.25 ns | -40 | extrapolated below | -33.380 | -16.698 | -99.91% | -16.682 | - |
+| 8 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1 ns | D 0.13 ns | -5 | extrapolated below | -3.334 | 2.866 | -123.99% | -6.200 | - |
+| 9 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1 ns | D 0.25 ns | -40 | extrapolated below | -33.688 | -16.905 | -99.28% | -16.783 | - |
 | 10 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 1.5 ns | 0.001536 pF | -40 | extrapolated below | -46.214 | -24.251 | -90.57% | -21.963 | -172.20% |
 
 ## The 10 worst over-guardbanding points
@@ -201,16 +201,16 @@ Each table entry once, at its worst temperature; "models" marks a temperature at
 
 | # | cell | arc | table | slew / related pin | load / constrained pin | T (C) | region | predicted (ps) | direct (ps) | error | error (ps) | kit's error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1 ns | -40 | extrapolated below | 3.695 | -3.504 | +143.99% | +7.199 | - |
+| 1 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1 ns | -40 | extrapolated below | 3.637 | -3.246 | +137.67% | +6.883 | - |
 | 2 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 0.987985 ns | 0.001536 pF | 60 | interpolated | -0.157 | -1.545 | +69.39% | +1.388 | - |
-| 3 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.25 ns | 45 | interpolated | 0.154 | -3.072 | +64.51% | +3.226 | - |
-| 4 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.25 ns | -30 | extrapolated below | -1.881 | -4.975 | +61.87% | +3.093 | - |
-| 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1 ns | D 0.01 ns | 75 | interpolated | 2.753 | 0.244 | +50.17% | +2.509 | - |
+| 3 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.25 ns | 50 | interpolated | -2.201 | -5.202 | +57.70% | +3.001 | - |
+| 4 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.25 ns | -30 | extrapolated below | -2.338 | -5.308 | +55.95% | +2.970 | - |
+| 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1 ns | D 0.01 ns | 70 | interpolated | 5.373 | 2.957 | +48.33% | +2.417 | - |
 | 6 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 1.5 ns | 0.00827032 pF | 75 | interpolated | -2.239 | -3.969 | +43.58% | +1.729 | - |
-| 7 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.01 ns | D 0.01 ns | 150 | models | 8.963 | 6.250 | +43.40% | +2.713 | +172.88% |
-| 8 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1.5 ns | -40 | extrapolated below | -23.867 | -40.133 | +40.53% | +16.265 | - |
-| 9 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.13 ns | 85 | interpolated | 8.364 | 6.010 | +39.16% | +2.353 | - |
-| 10 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.01 ns | -40 | extrapolated below | 86.486 | 63.005 | +37.27% | +23.481 | +60.96% |
+| 7 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1.5 ns | -40 | extrapolated below | -23.787 | -39.764 | +40.18% | +15.977 | - |
+| 8 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.01 ns | D 0.01 ns | 150 | models | 8.767 | 6.315 | +38.83% | +2.452 | +170.07% |
+| 9 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.01 ns | -40 | extrapolated below | 86.910 | 63.503 | +36.86% | +23.407 | +59.70% |
+| 10 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.13 ns | 150 | models | -4.850 | -7.515 | +35.46% | +2.665 | - |
 
 ## The 10 worst under-guardbanding points between the corners
 
@@ -218,16 +218,16 @@ Each table entry once, at its worst temperature, among the interpolated temperat
 
 | # | cell | arc | table | slew / related pin | load / constrained pin | T (C) | region | predicted (ps) | direct (ps) | error | error (ps) | kit's error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.01 ns | D 0.01 ns | 70 | interpolated | -2.148 | -1.237 | -18.23% | -0.911 | +157.51% |
-| 2 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1.5 ns | 65 | interpolated | -15.220 | -13.367 | -13.86% | -1.853 | - |
-| 3 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1 ns | 65 | interpolated | 2.579 | 3.263 | -13.69% | -0.684 | - |
-| 4 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.25 ns | D 0.5 ns | 45 | interpolated | -2.590 | -1.963 | -12.53% | -0.626 | - |
-| 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.25 ns | 60 | interpolated | 9.060 | 9.819 | -7.73% | -0.759 | - |
-| 6 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 0.75 ns | 90 | interpolated | 15.812 | 16.488 | -4.10% | -0.676 | - |
-| 7 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.5 ns | D 1.5 ns | 95 | interpolated | -10.841 | -10.453 | -3.71% | -0.388 | +523.96% |
-| 8 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.13 ns | 80 | interpolated | -16.481 | -15.909 | -3.60% | -0.573 | - |
-| 9 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.13 ns | D 1.5 ns | 70 | interpolated | -66.055 | -64.276 | -2.77% | -1.779 | - |
-| 10 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.01 ns | D 0.13 ns | 70 | interpolated | 29.656 | 30.345 | -2.27% | -0.689 | - |
+| 1 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.01 ns | D 0.01 ns | 70 | interpolated | -2.219 | -1.176 | -20.86% | -1.043 | +156.29% |
+| 2 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1 ns | 55 | interpolated | 2.712 | 3.404 | -13.85% | -0.692 | - |
+| 3 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1.5 ns | 55 | interpolated | -16.080 | -14.655 | -9.73% | -1.425 | - |
+| 4 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.25 ns | D 0.5 ns | 85 | interpolated | 3.235 | 3.667 | -8.64% | -0.432 | - |
+| 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.25 ns | 55 | interpolated | 8.344 | 8.923 | -6.49% | -0.579 | - |
+| 6 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.13 ns | 55 | interpolated | -20.735 | -19.880 | -4.30% | -0.854 | - |
+| 7 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.01 ns | D 0.13 ns | 60 | interpolated | 28.542 | 29.459 | -3.11% | -0.917 | - |
+| 8 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.13 ns | D 1.5 ns | 60 | interpolated | -68.221 | -66.316 | -2.87% | -1.905 | - |
+| 9 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.01 ns | 70 | interpolated | 159.991 | 163.331 | -2.04% | -3.340 | +13.61% |
+| 10 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 1.5 ns | D 1 ns | 70 | interpolated | -242.243 | -237.676 | -1.92% | -4.567 | - |
 
 ## The 10 worst over-guardbanding points between the corners
 
@@ -236,13 +236,13 @@ Each table entry once, at its worst temperature, among the interpolated temperat
 | # | cell | arc | table | slew / related pin | load / constrained pin | T (C) | region | predicted (ps) | direct (ps) | error | error (ps) | kit's error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 0.987985 ns | 0.001536 pF | 60 | interpolated | -0.157 | -1.545 | +69.39% | +1.388 | - |
-| 2 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.25 ns | 45 | interpolated | 0.154 | -3.072 | +64.51% | +3.226 | - |
-| 3 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1 ns | D 0.01 ns | 75 | interpolated | 2.753 | 0.244 | +50.17% | +2.509 | - |
+| 2 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.25 ns | 50 | interpolated | -2.201 | -5.202 | +57.70% | +3.001 | - |
+| 3 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1 ns | D 0.01 ns | 70 | interpolated | 5.373 | 2.957 | +48.33% | +2.417 | - |
 | 4 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 1.5 ns | 0.00827032 pF | 75 | interpolated | -2.239 | -3.969 | +43.58% | +1.729 | - |
-| 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.13 ns | 85 | interpolated | 8.364 | 6.010 | +39.16% | +2.353 | - |
+| 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.13 ns | 85 | interpolated | 8.119 | 6.169 | +31.60% | +1.949 | - |
 | 6 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 0.987985 ns | 0.0005 pF | 65 | interpolated | -4.618 | -5.953 | +22.43% | +1.335 | - |
 | 7 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 0.987985 ns | 0.00471858 pF | 60 | interpolated | 13.080 | 11.642 | +12.36% | +1.438 | - |
-| 8 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 0.75 ns | D 0.01 ns | 45 | interpolated | -12.457 | -14.128 | +11.83% | +1.671 | - |
+| 8 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 0.75 ns | D 0.01 ns | 40 | interpolated | -10.449 | -11.810 | +11.52% | +1.361 | - |
 | 9 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 1.5 ns | 0.0144955 pF | 60 | interpolated | 22.308 | 20.134 | +10.80% | +2.174 | -105.22% |
 | 10 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | A->Y | cell_fall | 1.5 ns | 0.0005 pF | 50 | interpolated | 34.167 | 31.255 | +9.32% | +2.912 | +36.40% |
 
@@ -253,9 +253,9 @@ That paper (section V(c), Fig. 7) found interpolation errors of -6.00% to +10.00
 | prediction | corners (C) | points | least | median \|error\| | 95th percentile \|error\| | greatest |
 |---|---|---|---|---|---|---|
 | the paper's | 25 and 125 | | -6.00% | | | +10.00% |
-| LITHE, as the paper | 25 and 125 | 6019 | -22.14% | 0.35% | 1.47% | +105.62% |
-| LITHE, the run's corners | 25 and 100 | 6019 | -13.86% | 0.22% | 0.90% | +67.82% |
-| the kit's tables, the run's corners | 25 and 100 | 2391 | -170.41% | 6.01% | 27.54% | +595.89% |
+| LITHE, as the paper | 25 and 125 | 6019 | -26.03% | 0.35% | 1.48% | +105.62% |
+| LITHE, the run's corners | 25 and 100 | 6019 | -17.15% | 0.22% | 0.89% | +67.82% |
+| the kit's tables, the run's corners | 25 and 100 | 2391 | -170.13% | 6.01% | 27.54% | +596.36% |
 
 ## Files
 
