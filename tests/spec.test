@@ -139,6 +139,27 @@ test spec-doc-shares {CI's hour's shares of the page are spec/bounds.tcl's, toda
         [expr {$sum <= [dict get [lithe::spec::get budget ci] hour]}] [dict size $b]
 } -result {{} 1 1 8}
 
+# The list of what is not met states the CI budget's own bounds: the CI
+# sample's share of the core-seconds at the tree it is measured against,
+# and all of CI's minutes on its cores.
+test spec-unmet-ci {tests/unmet.tsv's two CI budget rows carry spec/bounds.tcl's share, tree, minutes and cores} -body {
+    set b [lithe::spec::get budget ci]
+    set out {}
+    foreach line [split [read_text [file join $::root tests unmet.tsv]] \n] {
+        if {![string match "[dict get $b unmet]:*" $line]} continue
+        lassign [split $line \t] figure bound
+        if {[string match "*core-seconds*" $figure]} {
+            lappend out share [expr {$bound eq "[dict get $b core_share] of before"}] \
+                [expr {[string first "lib/ tree [string range [dict get $b core_before] 0 7]" $figure] >= 0}] \
+                [expr {[string first [dict get $b sample] $figure] >= 0}]
+        } else {
+            lappend out minutes [expr {$bound eq "[dict get $b minutes] min"}] \
+                [regexp "within [dict get $b minutes] minutes on [dict get $b cores] cores" $figure]
+        }
+    }
+    set out
+} -result {share 1 1 1 minutes 1 1}
+
 test spec-doc-full-budget {the full sweep's budget of the page is spec/bounds.tcl's: the job, its cores, characterisation's and verify's minutes} -body {
     lmap row [doc_table "Full sweep budget"] {
         lassign $row id text

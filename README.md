@@ -60,12 +60,15 @@ and verdict of its results, and every table of its report, to those the sample g
 before the verifier's checks were files of their own:
 tests/cases/ci_sample_before.dict.gz). The main job and the CI sample give each cell
 its own grid: the kit's indices with a point inserted only where the cell's tables
-bend (doc/grid-refinement.md). The specification's budget for all of CI is 35
-minutes on 2 cores (`taskset -c 0,1`), the CI sample's core-seconds half of what they
-were before its latch started settled; both are rows of tests/unmet.tsv: 1.71 of the
-core-seconds since the latch's constraints hold over Q's whole load range
-(doc/bench.md: the sample's core-seconds 2.17 times those of the three loads before),
-and all of CI 61.0 minutes on 2 cores at lib/ tree `12b275df`.
+bend (doc/grid-refinement.md). The specification's budget for all of CI is 25
+minutes on 2 cores (`taskset -c 0,1`) of a host of the usual speed, the rest of CI's
+hour left for the parts still to land, and the CI sample's core-seconds 0.35 of those
+at lib/ tree `eeafaaa7`; both are rows of tests/unmet.tsv. Side by side on one machine
+the sample's characterisation takes 0.59 of those core-seconds at lib/ tree
+`0f636dbc` (the latch's constraint searches 0.48: each temperature's search starts from
+its neighbours' results), the verifier's constraint probes 0.86 on the latch alone at 25 C (doc/bench.md,
+"CI's hour: where it stands"); all of CI took 110.5 minutes on 2 cores of a machine
+whose other cores ran other jobs, the CI sample five sixths of it.
 Beside it CI runs
 small cases of its own, each signed off by verify: the kit's netlist as shipped
 (plain.tcl), negative delays at the 1.5 ns row (negative_delay.tcl), the rc netlist
@@ -89,7 +92,7 @@ at the same tree, its verify 2324 ngspice runs; the rc job's in full. Against th
 reports of lib/ tree `eeafaaa7` the latch's setup, hold and pulse-width entries moved
 by at most 1.15 ps, within one final bracket of the search at 1011 of 1015 entries
 and at most 0.96 ps lower at the other four (the searches start from the
-neighbouring temperatures now: doc/bench.md, "CI back inside its hour"), every other
+neighbouring temperatures now: doc/bench.md, "CI's hour: where it stands"), every other
 figure the same.
 
 The full sweep, `bin/lithe tests/cases/lpflow_full.tcl`, is the main job's cells,

@@ -9,7 +9,242 @@ check (the planted-fault round apart), each check's time outside ngspice (Tcl, M
 Netgen, OpenSTA, Yosys) and the wall time; `-from DIR` prints the profile a run left in
 DIR/results.dict.
 
-## The full sweep, cold, on 8 cores
+## CI's hour: where it stands
+
+Where the time went at lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89` (the sections
+below, from "The constraints over Q's whole load range"): of the CI sample's 5602.8
+core-seconds the latch's constraint searches took 2926.7 and the verifier's constraint
+probes 1686.8; of the full sweep's characterisation 79% were the latch's searches, and
+15 of its 77 minutes passed outside ngspice between rounds. What the levers below
+(each measured before it was kept) make of it, at lib/ tree
+`0f636dbc4fbfb63590184da8e2bfa7698fbf241d`:
+
+### The CI sample, side by side
+
+`tclsh bench/characterize.tcl -job tests/cases/ci_sample.tcl`, cold, before (lib/ tree
+`eeafaaa7`) and after (`0f636dbc`) started together on one machine, 3 ngspice processes
+each on 3 cores of their own (`LITHE_JOBS=3 taskset -c 2-4` and `5-7`), 2026-12-20;
+beside them CI on a clean clone on the other two cores and, through their first ten
+minutes, the last round of the cold full sweep's verify, then its rerun. Its
+characterisation, from each run's log:
+
+| core-s | before | after | after / before |
+|---|---|---|---|
+| latch_constraint | 5581.2 | 2543.8 | 0.46 |
+| min_pulse_width | 606.3 | 451.3 | 0.74 |
+| the latch's searches together | 6187.5 | 2995.1 | 0.48 |
+| comb_delay (the same decks) | 626.2 | 918.1 | 1.47 |
+| latch_delay (the same decks) | 116.8 | 102.6 | 0.88 |
+| pin_cap (the same decks) | 69.0 | 94.5 | 1.37 |
+| **characterisation** | **7000** | **4110** | **0.59** |
+| ngspice runs | 1618 | 874 | 0.54 |
+| rounds | 73 | 105 | |
+| wall time on 3 cores | 2624 s | 1660 s | 0.63 |
+
+Verification: the after run's took 3093.4 core-seconds of ngspice, 695.1 in the
+planted faults' round and 117.4 outside ngspice (3109.9 s of wall time for the whole
+job on its 3 cores); the before run was stopped in its verify to free the machine, so
+no side-by-side figure for it was measured. Its constraint probes took 2017.2 + 662.5
+core-seconds after; against the CI sample's profile of lib/ tree `c7c56e77` (the
+section "The constraints over Q's whole load range" below, another machine, the same
+verifier decks as `eeafaaa7`: 1278.6 + 408.2), where its unchanged checks (entries,
+unseen, caps, kit) took 1.76 to 2.12 times as long here, that is 0.75 to 0.90 of
+before: a cross-machine figure, in line with the side-by-side 0.86 of the verifier's
+lever below, not a measurement of the sample's share.
+
+The decks that did not change moved by -12% to +47% between the two runs: both first
+rounds (the delay decks) ran while the sweep's last round held all eight cores, so
+that those rows say little. The latch's searches ran mostly after it: 0.48 of before's
+core-seconds (0.46 the setup and hold, 0.74 the pulse widths), not the third aimed at
+(a row of tests/unmet.tsv). On the main job's latch, whose delay grid adds a load in
+each interval of Q's, the same searches took 0.51 of the probes ("A search that starts
+from what is known" below).
+
+### All of CI on 2 cores
+
+`.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), at
+commit 9b65c3f (lib/ tree `0f636dbc`; its long-form reports not yet of the tree: 627
+passed, 5 failed), 2026-12-20, while the machine's other six cores ran the cold full
+sweep's verify and then the two benchmark runs above: 110.5 minutes (6632 s), the
+reference deck 13.79 s (10.99 s on the idle machine), wall / deck 481. Each file's own
+time: ci_sample.test 5490 s (its first run 5127 s), interp 234, latch_load 182,
+kit_evidence 133, plain 125, signoff_latch 116, cache 100, rc 56, negative_delay 44,
+ci 34, errors 27, the 19 others 59 together. The CI sample is five sixths of CI; at
+0.59 of before's core-seconds it would take some 30 minutes alone on 2 cores of the
+usual machine (its first run took 50.2 of CI's 61.0 minutes at lib/ tree `12b275df`),
+so that all of CI stays past the specification's 25 (a row of tests/unmet.tsv). No
+clean 2-core run of this tree was made: the machine was shared throughout.
+
+### The full sweep, cold, on 8 cores
+
+`bin/lithe tests/cases/lpflow_full.tcl` at lib/ tree `0f636dbc`, a fresh work folder, 8
+ngspice processes, 2026-12-20 (doc/lpflow-full-report.md); the profile by `tclsh
+bench/characterize.tcl -from out/lpflow_full`. The machine was not the sweep's alone:
+the main job and the rc job ran beside it at the lowest priority throughout, CI on a
+clean clone pinned to 2 of the cores through the last hour of verify, and the CI
+sample's two benchmark runs below through its last ten minutes. Beside the run of lib/
+tree `12b275df` (the section "The full sweep, cold, on 8 cores, at lib/ tree 12b275df" below,
+another machine, nothing else running):
+
+| core-s | `12b275df`, 2026-12-18 | `0f636dbc`, 2026-12-20 | ratio |
+|---|---|---|---|
+| characterize: comb_delay (the same decks) | 5366.7 | 16533.2 | 3.08 |
+| characterize: latch_delay (the same decks) | 423.0 | 1042.2 | 2.46 |
+| characterize: pin_cap (the same decks) | 443.4 | 1202.5 | 2.71 |
+| characterize: latch_constraint | 20536.9 | 13713.8 | 0.67 |
+| characterize: min_pulse_width | 2373.0 | 2194.0 | 0.92 |
+| verify: entries (the same decks; with the planted round) | 5267.2 | 13901.9 | 2.64 |
+| verify: unseen (the same decks) | 2443.9 | 5952.4 | 2.44 |
+| verify: caps (the same decks) | 884.0 | 1996.1 | 2.26 |
+| verify: constraints (with the planted round) | 10464.0 | 18442.5 | 1.76 |
+| characterize, wall | 77.0 min | 84.8 min | 1.10 |
+| verify, wall | 47.7 min | 100.8 min | 2.11 |
+
+The decks that did not change took 2.26 to 3.08 times the core-seconds here: this
+machine with eight ngspice processes and the runs beside them is that much slower per
+deck than the machine of 2026-12-18 (the reference deck of `.ci/cost.sp` takes 10.99 s
+on one of its idle cores, against 8.2 s there). At that ratio the latch's searches
+(latch_constraint and min_pulse_width, 15907.8 core-s against 22909.9) cost 0.23 to
+0.31 of before, and the verifier's constraint probes 0.57 to 0.78: not a side-by-side
+figure (the CI sample's below is). Within the run the latch's searches are 46% of
+characterisation's core-seconds (79% before); characterisation's 84.8 minutes hold
+72.3 minutes of ngspice on 8 cores (34685.7 core-s), the rest between the 143 rounds
+of the searches over seven levels of temperatures, most of the later rounds under 32
+decks, so that cores idle at each round's end. Both phases miss their budget (rows of
+tests/unmet.tsv); at the ratios above the characterisation would take 28 to 38 minutes
+on the machine of 2026-12-18, past the 15.
+
+
+## The levers, each measured before it was kept
+
+Each was measured on the machine of 2026-12-20 (8 cores, the reference deck of
+`.ci/cost.sp` 10.99 s on an idle core), against a run of lib/ tree `eeafaaa7` made on it
+the same day.
+
+### 1. A search that starts from what is known (lib/lithe/latchsearch.tcl)
+
+The main job's latch alone (tests/cases/latch.tcl's definition with the main job's
+`-refine {1 0}` at the main job's five temperatures), characterised cold, 6 ngspice
+processes on 6 of the cores; probes counted from the cache's entries (one `_q` measure
+per probe):
+
+| temperature | probes before (`eeafaaa7`) | after | after / before | started from |
+|---|---|---|---|---|
+| -40 C | 11944 | 5347 | 0.45 | 25 C |
+| 25 C | 12084 | 8682 | 0.72 | cold |
+| 100 C | 12476 | 5530 | 0.44 | 25 and 150 C |
+| 125 C | 12442 | 4608 | 0.37 | 100 and 150 C |
+| 150 C | 12611 | 6998 | 0.55 | 25 C |
+| all | 61557 | 31165 | 0.51 | |
+
+Core-seconds of latch_constraint and min_pulse_width: 8691.9 before, 3666.0 after
+(0.42); the same comb_delay decks took 164.9 and 244.2 core-seconds in the two runs,
+the machine 1.48 times busier during the second, so the ratio at one load lies nearer
+0.3 (the CI sample's side-by-side run below measures it cleanly). The cold
+temperature's 0.72 is the table's neighbours starting at the load that ruled them (its
+odd entries skip most of the refinement) and the shared relaxed runs (lever 2).
+
+Every constraint entry of the five libraries against the libraries of `eeafaaa7`, in
+final brackets (bench/constraint_diff.tcl): 1011 of 1015 within one final bracket, four
+between 1.54 and 1.82 (at most 0.96 ps), all four lower than before. Direct runs at
+those four, each a single-load search (`-constraint_loads`) cold from the full bracket
+at seven loads around both runs' ruling loads:
+
+| entry | before | after | largest of the direct runs (at load, pF) |
+|---|---|---|---|
+| 25 C setup fall (0.01, 0.5) | 0.476871 (0.0548) | 0.475913 (0.0582) | 0.475977 (0.0548 to 0.0657) |
+| -40 C setup fall (0.01, 0.01) | 0.352279 (0.0657) | 0.351777 (0.0657) | 0.352279 (0.0657) |
+| -40 C setup fall (0.01, 0.5) | 0.523462 (0.0582) | 0.522914 (0.0618) | 0.523218 (0.0618 to 0.0742) |
+| -40 C min_pulse_width (0.01) | 0.346615 (0.0458) | 0.345792 (0.0406) | 0.347107 (0.0430) |
+
+At the first, before's value lies 0.9 ps above the direct runs' largest and after's
+within a final bracket of it: before's error. At the third both lie within a final
+bracket of it. At the second the direct run at the very load both name passes at
+before's value, and after's passes at its own 0.5 ps lower: the criterion is not sharp
+at that scale (a value that passes and one 0.2 ps above it that fails, as the two
+searches saw it). At the fourth, the pulse width at -40 C, both miss a bump of 1.5 ps at
+43 fF that neither searched (0.5 and 1.3 ps below the direct runs'), on a plateau that
+rises and falls by a picosecond from load to load; the verifier's margin is 5 ps.
+
+Measured and not kept, on the way:
+- every load of the neighbouring temperature's result in the search from the first
+  round (its ruling loads, their neighbours, the coarse loads): at -40 C 18260 probes,
+  more than the cold search's 11944 before; where the value is flat over the loads,
+  most of them stay in the search to the end and every halving probes them all;
+- the loads set aside run at both ends of the bracket once it has converged, as a
+  refinement's: at -40 C and 150 C 6042 and 7431 probes against 5347 and 6998 at the
+  passing end alone;
+- the loads set aside only those next to the ruling one (not the last three
+  refinements' within 0.3 of it on the logarithm of the load): 8 entries more than one
+  final bracket from before's (at most 2.59 final brackets), against 4.
+- starting the sweep from its middle temperature (100 C in the CI sample): the same
+  cost, but a job at one temperature runs other decks than a sweep through it, so that
+  CI's latch at 25 C alone (tests/signoff_latch.test) would run cold again instead of
+  from the CI sample's cache.
+
+### 2. Fewer probes per bisection
+
+Measured and not kept: a bracketed root-finding step, a pair of probes one final
+bracket apart around the threshold the straight line through the criterion's margins
+at the bracket's ends puts (the delay's share of the relaxed run's less the pushout, Q's
+excursion less the band), halving where the margins give no root. On the kit's 3x3
+grid at 25 C, cold, it took 2887 probes against 2591 halving: the hold's margin jumps
+from a glitch to a flip within a picosecond of its threshold, so its straight-line
+estimates miss (868 probes in the narrowing against 406); the setup's 487 against 497.
+As the earlier ITP steps, it probes where the latch resolves slowly.
+
+Kept: one relaxed run per setup table's column (data edge, data transition and load),
+the enable's transition not moving the relaxed delay: at the cold temperature of the
+run above 358 relaxed probes against 1482 before (264 at the first round, 1218 at the
+refinements).
+
+### 3. The verifier's probes where they tell
+
+The verifier runs value + margin at the delay grid's seven loads and the ruling one,
+then, in a second round, at the midpoint either side of the load closest to failing
+(lib/lithe_verify/probeloads.tcl; doc/latch-criterion.md, "What the verifier checks",
+with its miss against the scan of Q's load range: at most 4.7 ps, the thirteen loads'
+own, at every entry). The latch alone at 25 C on the 7x7 grid, cold, before (`eeafaaa7`)
+and after side by side, one ngspice process each: the constraint probes 492.4 against
+597.2 core-seconds (0.82), their planted faults' round 815.1 against 923.7 (0.88),
+together 0.86; every verdict, worst share and planted-fault count the same. The unseen
+points keep one round (a third of the probes' time).
+
+### 4. The work between rounds
+
+Each deck's output is parsed once (it was parsed once per probe in it), and the latch's
+feedback loop is found once per netlist (it was found again for every pulse-width
+probe). A replay of the main job's latch at five temperatures from a full cache (734
+decks after, 1478 before, nothing simulated), at the lowest priority beside a full sweep on the
+machine's 8 cores: 308 s of processor time (359 s wall) at lib/ tree `eeafaaa7`, 24 s (39 s
+wall) after; the
+profile of the replay before the second change put 52 of its 97 s in finding the loop.
+
+### 5. The CI sample on the kit's 3x3 constraint grid: measured, not kept
+
+The CI sample's latch on the kit's 3x3 setup, hold and pulse-width grid (index_1 and
+index_2 {0.01, 0.5, 1.5} ns) at the five CI temperatures, characterised and verified
+(lib/ tree `eeafaaa7`, 2 cores): its characterisation took 0.23 of the 7x7's
+core-seconds, but the verifier's midpoints fail at 7 of the 15 constraint arcs and
+temperatures: the bilinear interpolation of the 3x3 tables misses the criterion by up
+to 1.22 times the margin (hold_falling fall_constraint at -40 C, optimistic, at the
+midpoint (0.255, 0.255); setup_falling at -40, 25, 125 and 150 C; hold at 25 C; the pulse
+width at -40 C). A CI sample on that grid would fail its sign-off, or sign off a latch
+whose hold is optimistic between the entries: the CI sample keeps the main job's 7x7.
+
+### 6. Every CI run shows its cost
+
+`.ci/run` runs `.ci/cost.sp` twice at its start (the kit's tt models loaded whole and a
+15-stage ring of minimum inverters run for 10 ns at 1 ps, one ngspice thread) and prints,
+before its last two lines, `cost: W s wall (M min) on N cores; the reference deck
+(.ci/cost.sp) R s; wall / deck X`: X is the same on any machine for the same CI, a
+report and never a gate. After each test file `tests/all.tcl` prints its wall time
+(`all.tcl: FILE took N s`). The throwaway copies in which tests/ci.test runs `.ci/run`
+run a stand-in deck instead (tests/cases/ci_cost_small.sp: three level-1 inverters, no
+kit, a quarter of a second), so that each of the test's runs of `.ci/run` does not
+spend twice 11 s on the real one.
+
+## The full sweep, cold, on 8 cores, at lib/ tree 12b275df
 
 `bin/lithe tests/cases/lpflow_full.tcl` (the main job every 5 C from -40 to 150 C, 39
 libraries, verified in full), lib/ tree `12b275dfedb36362842c08c0b25fb563c8bb5f8f`, a
@@ -58,8 +293,8 @@ job's five temperatures from the same cache (a copy of lithe::char::run timing e
 procedure's plan, outside the repository): a warm characterisation of 119 s spends
 its time in the latch's plans, 76 s of it in lithe::latchprobe::output, which parses
 the whole output of the deck holding a probe once for every probe in it rather than
-once per deck. Not built: that parse once per deck, and a search started from the
-value found at the neighbouring temperature (the 39 temperatures are 5 C apart).
+once per deck. Both built since (the parse once per deck, and searches started from
+the neighbouring temperatures' results): "CI's hour: where it stands" above.
 
 The time left the progress lines give (the core-seconds per transient point of the
 step's runs over the points still to run and the cores they can keep busy), against
@@ -260,10 +495,11 @@ What the whole load range costs:
   thirteen loads and its ruling one (three or four before), every midpoint at the
   seven of the grid and the loads ruling the entries around it, each with its own
   relaxed runs per load.
-- Not built, not measured: one relaxed run per data transition and load shared by the
-  entries of a setup table's column (the characteriser runs one per entry and load:
-  12% of its probes), and the verifier's entries at the grid's loads with a second
-  round only around the one closest to failing.
+- Built since, each measured in "CI's hour: where it stands" above: one relaxed run per
+  data transition and load shared by the entries of a setup table's column (the
+  characteriser ran one per entry and load: 12% of its probes), and the verifier's
+  entries at the grid's loads with a second round only around the one closest to
+  failing.
 
 ## The delay tables and the constraints at 25 C, and the peer method
 
