@@ -43,6 +43,11 @@ figure constraint_margin {bound 0.05 floor 5e-12 unit s fails {pessimistic optim
     use {bound lithe_verify::gates::margin_bound floor lithe_verify::gates::margin_floor}}
 figure latch_path {bound 0.01 floor 1e-12 unit s fails {above below} state built
     use {bound lithe_verify::gates::latch_bound floor lithe_verify::gates::latch_floor}}
+# report_monitor: OpenSTA's delay of each timed path of tests/cases/paths.v
+# from the libraries against the transistor-level run of the same path,
+# each input edge, every temperature of the run
+figure path_delay {bound 0.10 floor 0 unit s fails {above below} state built
+    use {bound lithe_verify::gates::path_bound}}
 
 # --- what verify signs off --------------------------------------------------
 # The accuracy gates: a cell whose model misses one of them, in any library
@@ -54,12 +59,10 @@ figure latch_path {bound 0.01 floor 1e-12 unit s fails {above below} state built
 # conditions (sweep kit), each on the library's own netlist: beside a
 # library on the extracted or rc netlist the plain netlist's figure is
 # reported, and judges only a library made on it.
-signoff leave_out {gates {kit_extracted kit_single_finger_rise kit_plain kit_cap_extracted kit_cap_plain unseen path_delay}
+signoff leave_out {gates {kit_extracted kit_single_finger_rise kit_plain kit_cap_extracted kit_cap_plain unseen}
     unmet "left out of"}
 
 # --- figures of parts not built yet -----------------------------------------
-figure path_delay {bound 0.10 floor 0 unit s fails {above below} state unbuilt
-    unmet "monitor versus path"}
 figure sdf_iopath {bound 0.001 floor 0 unit s fails {above below} state unbuilt
     unmet "SPEF and SDF"}
 figure leakage {bound 0.05 floor 1e-12 unit W fails {above below} state unbuilt
@@ -146,6 +149,21 @@ case latch_path {
     derate           {cell_delay 1.0 cell_check 1.0 net_delay 1.0}
 }
 
+# the monitor's circuits (tests/cases/paths.spec; report_monitor): the
+# ring, and each timed path's SDC, ends, wiring capacitance per net and
+# loads on ports
+case paths {
+    verilog paths.v
+    ring {cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4 stages 15 wire_load 0.002}
+    paths {
+        iso_path {sdc iso_path.sdc input a end x input_transition 0.075 input_delay 0.0
+            wire_load {n1 0.002 n2 0.002 n3 0.002 n4 0.002} load {x 0.020}}
+        clk_path {sdc clk_path.sdc input clk end u_latch/SLEEP_B input_transition 0.075 input_delay 0.0
+            wire_load {c1 0.002 c2 0.002 c3 0.002 c4 0.002 sb 0.002} load {q 0.005}}
+    }
+    derate {cell_delay 1.0 cell_check 1.0 net_delay 1.0}
+}
+
 # --- the CI budget ---------------------------------------------------------
 # .ci/run on a clean clone pinned to 2 cores of a host of the usual speed,
 # the CI sample inside it: at most minutes for what CI holds today, the
@@ -185,11 +203,20 @@ audit interpolation {corners {25 100} floor 2e-12 constraint_floor 5e-12 worst 1
         worst lithe_verify::gates::interp_worst paper_temp {{lithe_verify::gates::interp_paper key temp}}
         paper_least {{lithe_verify::gates::interp_paper key least}} paper_greatest {{lithe_verify::gates::interp_paper key greatest}}}}
 
+# --- the monitor against the paths (report_monitor) --------------------------
+# The growth of the ring's period and of each path's delay from growth_from
+# to every temperature of the run up to growth_to (C): (value(T) -
+# value(growth_from)) / value(growth_from), the ring's against each path's
+# and edge's: where the ring under-predicts a path's growth the guardband
+# it sets is too small, where it over-predicts too large.
+audit monitor {growth_from 50 growth_to 150 state built
+    use {growth_from lithe_verify::gates::monitor_from growth_to lithe_verify::gates::monitor_to}}
+
 # --- parts of the specification not built yet ------------------------------
 # Each has its row in tests/unmet.tsv, starting with unmet.
 part full_sweep {state built unmet "full sweep"}
 part interpolation_audit {state built unmet "interpolation audit"}
-part monitor_path {state unbuilt unmet "monitor versus path"}
+part monitor_path {state built unmet "monitor versus path"}
 part spef_sdf {state unbuilt unmet "SPEF and SDF"}
 part diff_run {state unbuilt unmet "diff_run: the command"}
 part diff_run_rerun {state unbuilt unmet "diff_run: an unchanged rerun"}

@@ -223,6 +223,26 @@ test errors-24.3 {-constraint_loads: a load just past the largest index_2 (the o
         [script_error cload3.tcl "${head}set_grid $latch -index_1 {0.01} -index_2 {0.0005 0.162058} -constraint_loads {0.01 0.005}\n"]
 } -match glob -result "{1 {*cload1.tcl:3: Error 1408: set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -constraint_loads: load 0.1621 pF is beyond the largest index_2 (0.162058 pF), the output's max_capacitance*}} 0 {1 {*cload3.tcl:3: Error 1403: set_grid sky130_fd_sc_hd__lpflow_inputisolatch_1 -constraint_loads: indices must be positive and increasing (0.01 0.005)*}}"
 
+test errors-24.4 {-span keeps the entries that bracket each span: inside, on an index, in the last interval, at the last index; a span that is no pair of pairs is error 1409, one just past the last index 1410} -body {
+    set out {}
+    foreach span {
+        {{0.025 0.03} {0.0025 0.0035}}
+        {{0.02 0.04} {0.002 0.002}}
+        {{0.05 0.07} {0.001 0.004}}
+        {{0.08 0.08} {0.004 0.004}}
+    } {
+        lithe::design::reset
+        set_kit sky130A -corner tt -vdd 1.8
+        define_cell $iso -netlist plain
+        set_grid $iso -index_1 {0.01 0.02 0.04 0.08} -index_2 {0.001 0.002 0.004} -span $span
+        set g [dict get [lithe::design::cell $iso] grid]
+        lappend out [list [dict get $g index_1] [dict get $g index_2]]
+    }
+    set head "set_kit sky130A -corner tt -vdd 1.8\ndefine_cell $iso -netlist plain\n"
+    lappend out [script_error span1.tcl "${head}set_grid $iso -index_1 {0.01 0.02} -index_2 {0.001 0.002} -span {0.01 0.02}\n"] \
+        [script_error span2.tcl "${head}set_grid $iso -index_1 {0.01 0.02} -index_2 {0.001 0.002} -span {{0.01 0.02} {0.001 0.002001}}\n"]
+} -match glob -result "{{0.02 0.04} {0.002 0.004}} {{0.02 0.04} {0.002 0.004}} {{0.04 0.08} {0.001 0.002 0.004}} {{0.04 0.08} {0.002 0.004}} {1 {*span1.tcl:3: Error 1409: set_grid $iso -span '0.01 0.02': give*}} {1 {*span2.tcl:3: Error 1410: set_grid $iso -span: index_2's span 0.001..0.002001 is not within its indices 0.001..0.002*}}"
+
 # One condition record per sweep point: -from 0 -to 1 -step 0.25 gives five
 # temperatures and five library names.
 test errors-25 {-from 0 -to 1 -step 0.25: five conditions, five library names} -body {

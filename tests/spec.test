@@ -255,6 +255,7 @@ proc sdc_values {path} {
     $i eval {
         set rec {}
         proc get_ports {p} { return $p }
+        proc get_nets {n} { return $n }
         proc get_clocks {c} { return $c }
         proc opts {argl known} {
             set o {}
@@ -285,7 +286,8 @@ proc sdc_values {path} {
         proc set_input_delay {args} {
             lassign [opts $args {-clock 1}] o pos
             lassign $pos v ports
-            foreach p $ports { dict set ::rec input_delay $p [list [dict get $o -clock] $v] }
+            set c [expr {[dict exists $o -clock] ? [dict get $o -clock] : ""}]
+            foreach p $ports { dict set ::rec input_delay $p [list $c $v] }
         }
         proc set_load {v ports} { foreach p $ports { dict set ::rec load $p $v } }
         proc set_timing_derate {args} {
@@ -344,15 +346,84 @@ proc sdc_diffs {s S} {
     return $bad
 }
 
-test spec-sdc {every value of every tests/cases/*.sdc is its case's in the specification: clock, waveform, transitions, input delays, load, derates} -body {
+# Every difference between a timed path's SDC (no clock: the input port's
+# transition and input delay, a load on each net and port, the derates)
+# and its path in a case of the specification (the monitor's paths).
+proc path_sdc_diffs {s P derate} {
+    set bad {}
+    proc val {d args} { expr {[dict exists $d {*}$args] ? [dict get $d {*}$args] : "-"} }
+    proc same {what got want} {
+        upvar bad bad
+        if {[llength $got] != [llength $want]} { lappend bad "$what: $got, spec $want"; return }
+        foreach g $got w $want {
+            if {[string is double -strict $w] ? !([string is double -strict $g] && $g == $w) : $g ne $w} {
+                lappend bad "$what: $got, spec $want"
+                return
+            }
+        }
+    }
+    set in [dict get $P input]
+    same clock [dict exists $s clock] 0
+    same "ports with a transition" [dict keys [val $s transition]] [list $in]
+    foreach e {rise fall} { same "transition $in $e" [val $s transition $in $e] [dict get $P input_transition] }
+    same "ports with an input delay" [dict keys [val $s input_delay]] [list $in]
+    same "input delay $in" [val $s input_delay $in] [list "" [dict get $P input_delay]]
+    set want [dict merge [dict get $P wire_load] [dict get $P load]]
+    same "nets and ports with a load" [lsort [dict keys [val $s load]]] [lsort [dict keys $want]]
+    dict for {n c} $want { same "load $n" [val $s load $n] $c }
+    same "derated" [lsort [dict keys [val $s derate]]] [lsort [dict keys $derate]]
+    dict for {t v} $derate {
+        foreach el {early late} { same "derate $t $el" [val $s derate $t $el] $v }
+    }
+    return $bad
+}
+
+# The case and path whose sdc is file f: {case path}, or {}.
+proc path_of_sdc {S f} {
+    dict for {name c} [dict get $S case] {
+        if {![dict exists $c paths]} continue
+        dict for {p P} [dict get $c paths] {
+            if {[dict get $P sdc] eq [file tail $f]} { return [list $name $p] }
+        }
+    }
+    return {}
+}
+
+test spec-sdc {every value of every tests/cases/*.sdc is its case's in the specification: clock, waveform, transitions, input delays, loads on nets and ports, derates} -body {
     set out {}
     foreach f [lsort [glob -directory $cases *.sdc]] {
         set name [file rootname [file tail $f]]
-        if {![dict exists $S case $name]} { lappend out "$name: no case in the specification"; continue }
-        lappend out $name [sdc_diffs [sdc_values $f] [dict get $S case $name]]
+        if {[dict exists $S case $name]} {
+            lappend out $name [sdc_diffs [sdc_values $f] [dict get $S case $name]]
+        } elseif {[llength [set cp [path_of_sdc $S $f]]]} {
+            lassign $cp c p
+            lappend out $name [path_sdc_diffs [sdc_values $f] [dict get $S case $c paths $p] [dict get $S case $c derate]]
+        } else {
+            lappend out "$name: no case in the specification"
+        }
     }
     set out
-} -result {latch_path {}}
+} -result {clk_path {} iso_path {} latch_path {}}
+
+test spec-sdc-paths-moved {a path's SDC with one net's wiring capacitance, the output load, the input transition or one derate 0.1% off the specification's, a net's load missing, or a clock added, fails on that value alone (the transition on both of the port's edges; the missing load in the list of loads and on its net)} -body {
+    set out {}
+    set nl \n
+    foreach {file from to} [list \
+        iso_path.sdc {set_load 0.002 [get_nets n3]} {set_load 0.002002 [get_nets n3]} \
+        iso_path.sdc {set_load 0.020} {set_load 0.02002} \
+        clk_path.sdc {set_input_transition 0.075} {set_input_transition 0.075075} \
+        clk_path.sdc {-late -net_delay 1.0} {-late -net_delay 1.001} \
+        clk_path.sdc "set_load 0.002 \[get_nets sb\]$nl" "" \
+        clk_path.sdc {set_input_delay 0.0} "create_clock -name c -period 10 -waveform {0 5} \[get_ports clk\]${nl}set_input_delay 0.0"] {
+        set text [read_text [file join $cases $file]]
+        set moved [string map [list $from $to] $text]
+        if {$moved eq $text} { lappend out "$from: not in $file"; continue }
+        set p [write_script $::dir $file $moved]
+        lassign [path_of_sdc $S $p] c pth
+        lappend out [llength [path_sdc_diffs [sdc_values $p] [dict get $S case $c paths $pth] [dict get $S case $c derate]]]
+    }
+    set out
+} -result {1 1 2 1 2 1}
 
 test spec-sdc-moved {an SDC with one value or one derate 0.1% off the specification's, or one derate missing, fails on that value alone} -body {
     set text [read_text [file join $cases latch_path.sdc]]
@@ -379,12 +450,14 @@ test spec-case-files {every tests/cases/*.spec states exactly its case in the sp
         set want [expr {[dict exists $S case $name] ? [dict get $S case $name] : {}}]
         set diff {}
         foreach k [lsort -unique [concat [dict keys $d] [dict keys $want]]] {
-            if {![dict exists $d $k] || ![dict exists $want $k] || [dict get $d $k] ne [dict get $want $k]} { lappend diff $k }
+            # the same words, however laid out
+            if {![dict exists $d $k] || ![dict exists $want $k]
+                || [regsub -all {\s+} [string trim [dict get $d $k]] " "] ne [regsub -all {\s+} [string trim [dict get $want $k]] " "]} { lappend diff $k }
         }
         lappend out $name $diff
     }
     set out
-} -result {latch_path {}}
+} -result {latch_path {} paths {}}
 
 # --- the libraries' limits -----------------------------------------------------
 
@@ -429,7 +502,7 @@ test spec-unmet {every figure and part the specification has not built has its r
         if {!$known} { lappend orphans $fig }
     }
     list [llength [lsort -unique $want]] $missing $orphans
-} -result {18 {} {}}
+} -result {17 {} {}}
 
 test spec-unmet-missing {a copy of the list without one part's row fails the check on that part alone} -body {
     set rows [split [read_text [file join $::root tests unmet.tsv]] \n]

@@ -37,12 +37,12 @@ test structure-2 {every characterisation procedure is a file of its own, registe
 test structure-3 {every user command is defined in commands.tcl and declares its arguments once} -body {
     set text [read_text [file join $::root lib lithe commands.tcl]]
     set out {}
-    foreach c {set_kit set_work_dir define_cell define_arc set_grid set_temperature_sweep set_sim_option characterize write_liberty verify report_interpolation} {
+    foreach c {set_kit set_work_dir define_cell define_arc set_grid set_temperature_sweep set_sim_option characterize write_liberty verify report_interpolation report_monitor} {
         lappend out [list $c [regexp -all "\ndefine_cmd_args $c |::lithe::cmdargs::define_cmd_args $c " $text] \
             [regexp -all "\nproc $c \\{args\\}" $text]]
     }
     set out
-} -result {{set_kit 1 1} {set_work_dir 1 1} {define_cell 1 1} {define_arc 1 1} {set_grid 1 1} {set_temperature_sweep 1 1} {set_sim_option 1 1} {characterize 1 1} {write_liberty 1 1} {verify 1 1} {report_interpolation 1 1}}
+} -result {{set_kit 1 1} {set_work_dir 1 1} {define_cell 1 1} {define_arc 1 1} {set_grid 1 1} {set_temperature_sweep 1 1} {set_sim_option 1 1} {characterize 1 1} {write_liberty 1 1} {verify 1 1} {report_interpolation 1 1} {report_monitor 1 1}}
 
 # --- the verifier's own package tree -----------------------------------------
 

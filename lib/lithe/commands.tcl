@@ -115,9 +115,9 @@ proc define_arc {args} {
     lithe::design::update_cell $name arcs [lappend arcs $arc]
 }
 
-::lithe::cmdargs::define_cmd_args set_grid {cell_name -from_kit | -index_1 slews -index_2 loads [-refine {n1 n2}] [-constraint_refine {n1 n2} | -constraint_index_1 slews -constraint_index_2 slews] [-constraint_loads loads]}
+::lithe::cmdargs::define_cmd_args set_grid {cell_name -from_kit | -index_1 slews -index_2 loads [-refine {n1 n2}] [-span {{slew_lo slew_hi} {load_lo load_hi}}] [-constraint_refine {n1 n2} | -constraint_index_1 slews -constraint_index_2 slews] [-constraint_loads loads]}
 proc set_grid {args} {
-    ::lithe::cmdargs::parse_key_args set_grid args keys {-index_1 -index_2 -refine -constraint_refine -constraint_index_1 -constraint_index_2 -constraint_loads} flags {-from_kit}
+    ::lithe::cmdargs::parse_key_args set_grid args keys {-index_1 -index_2 -refine -span -constraint_refine -constraint_index_1 -constraint_index_2 -constraint_loads} flags {-from_kit}
     ::lithe::cmdargs::check_argc set_grid $args 1
     set name [lindex $args 0]
     set cell [lithe::design::cell $name]
@@ -144,6 +144,33 @@ proc set_grid {args} {
             [list [expr {[llength [dict get $grid index_1]] - 1}] [expr {[llength [dict get $grid index_2]] - 1}]]]
         dict set grid index_1 [lithe::design::refine [dict get $grid index_1] [lindex $r 0]]
         dict set grid index_2 [lithe::design::refine [dict get $grid index_2] [lindex $r 1]]
+    }
+    # -span {{s0 s1} {c0 c1}}: of each index only the entries that bracket
+    # the span, the largest at or below its low end to the smallest at or
+    # above its high end: a grid whose every cell is one of the full grid's,
+    # for a job that needs the tables only where a design works (the
+    # monitor's paths), so that OpenSTA interpolates there as on the full
+    # grid
+    if {[info exists keys(-span)]} {
+        set sp $keys(-span)
+        if {[llength $sp] != 2 || [llength [lindex $sp 0]] != 2 || [llength [lindex $sp 1]] != 2} {
+            ::lithe::cmdargs::lithe_error 1409 "set_grid $name -span '$sp': give {{slew_lo slew_hi} {load_lo load_hi}}"
+        }
+        foreach ix {index_1 index_2} range $sp {
+            lassign $range lo hi
+            ::lithe::cmdargs::check_float set_grid -span $lo
+            ::lithe::cmdargs::check_float set_grid -span $hi
+            set idx [dict get $grid $ix]
+            if {$lo > $hi || $lo < [lindex $idx 0] || $hi > [lindex $idx end]} {
+                ::lithe::cmdargs::lithe_error 1410 "set_grid $name -span: $ix's span $lo..$hi is not within its indices [lindex $idx 0]..[lindex $idx end]"
+            }
+            set a 0
+            while {$a + 1 < [llength $idx] && [lindex $idx [expr {$a + 1}]] <= $lo} { incr a }
+            set b [expr {[llength $idx] - 1}]
+            while {$b > 0 && [lindex $idx [expr {$b - 1}]] >= $hi} { incr b -1 }
+            if {$b == $a} { if {$b + 1 < [llength $idx]} { incr b } else { incr a -1 } }
+            dict set grid $ix [lrange $idx $a $b]
+        }
     }
     # -constraint_refine {n1 n2}: the same for the kit's indices of a
     # latch's setup, hold (n1 the enable's transition, n2 the data's) and
@@ -388,4 +415,38 @@ proc report_interpolation {args} {
         lithe::commands::log [format "report_interpolation: worst %s-guardbanding point: %s %s %s at %g C, %+.2f%%" \
             $side [dict get $w cell] [dict get $w arc] [dict get $w table] [dict get $w temp] [expr {[dict get $w error] * 100}]]
     }
+}
+
+::lithe::cmdargs::define_cmd_args report_monitor {-dir dir -paths spec_file [-kit_temperatures {t ...}] [-out dir]}
+proc report_monitor {args} {
+    ::lithe::cmdargs::parse_key_args report_monitor args keys {-dir -paths -kit_temperatures -out}
+    ::lithe::cmdargs::check_argc report_monitor $args 0
+    foreach k {-dir -paths} {
+        if {![info exists keys($k)]} {
+            ::lithe::cmdargs::lithe_error 1951 "report_monitor: $k is required.\n  usage: [::lithe::cmdargs::cmd_usage report_monitor]"
+        }
+    }
+    package require lithe_verify::monitor_report
+    # the kit's libraries timed beside: its tt temperatures by default
+    set kt [expr {[info exists keys(-kit_temperatures)] ? $keys(-kit_temperatures) : $lithe_verify::gates::kit_temperatures}]
+    foreach t $kt {
+        if {![string is double -strict $t]} {
+            ::lithe::cmdargs::lithe_error 1952 "report_monitor -kit_temperatures '$kt': give temperatures (C)"
+        }
+    }
+    set out [expr {[info exists keys(-out)] ? $keys(-out) : [file join $keys(-dir) monitor]}]
+    set R [lithe_verify::monitor::run $keys(-dir) $keys(-paths) $kt]
+    set md [lithe_verify::monitor::write $R $out]
+    set bad [lmap i [dict get $R items] { expr {[dict get $i ok] ? [continue] : $i} }]
+    lithe::commands::log "report_monitor: [llength [dict get $R items]] path delays at [llength [dict get $R temps]] temperatures, [expr {[llength [dict get $R items]] - [llength $bad]}] within [format %g [expr {[dict get $R bound] * 100}]]%; report $md"
+    foreach i $bad {
+        set ws [dict get $i worst_stage]
+        lithe::commands::log [format "report_monitor: FAIL %s %s at %g C: OpenSTA %s%s" [dict get $i path] [dict get $i edge] [dict get $i temp] \
+            [expr {[dict get $i err] eq "" ? "or the transistor-level run has no value" : [format "%+.2f%% from the transistor level" [expr {[dict get $i err] * 100}]]}] \
+            [expr {[dict size $ws] ? ", most in stage [dict get $ws inst] ([dict get $ws cell])" : ""}]]
+    }
+    if {![dict get $R pass]} {
+        ::lithe::cmdargs::lithe_error 1953 "report_monitor: [llength $bad] path delay(s) of the run in $keys(-dir) are not within [format %g [expr {[dict get $R bound] * 100}]]% of the transistor-level runs (report $md)"
+    }
+    return $R
 }

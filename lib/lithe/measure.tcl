@@ -2,7 +2,7 @@
 # measure emits its own `meas` line and parses and scales its own value from
 # ngspice's output.  A measure is a dict:
 #   name   the ngspice vector (lower case: ngspice prints it so)
-#   kind   trig_targ | integ | find_at | extreme
+#   kind   trig_targ | integ | find_at | when | extreme
 #   ...    the fields of its kind (see the makers below)
 #   scale  SI -> library unit (1e9 for ns; 1e12/VDD for charge as pF)
 #   abs    1 when the magnitude is what counts (charge drawn by a pin)
@@ -36,6 +36,13 @@ proc lithe::measure::find_at {name vector t scale what} {
         scale $scale abs 0 what $what]
 }
 
+# The time vector crosses level going edge (rise|fall) for the n-th time
+# after td (seconds): a crossing of a run that has settled.
+proc lithe::measure::when {name vector level edge n td scale what} {
+    return [dict create name [string tolower $name] kind when vector $vector level $level \
+        edge $edge n $n td $td scale $scale abs 0 what $what]
+}
+
 # The largest (how max) or smallest (min) value of vector from..to.
 proc lithe::measure::extreme {name how vector from to scale what} {
     return [dict create name [string tolower $name] kind extreme how $how vector $vector \
@@ -55,6 +62,9 @@ proc lithe::measure::emit {m} {
         }
         find_at {
             return "meas tran [dict get $m name] find [dict get $m vector] at=[lithe::template::num [dict get $m at]]"
+        }
+        when {
+            return "meas tran [dict get $m name] when [dict get $m vector]=[lithe::template::num [dict get $m level]] [dict get $m edge]=[dict get $m n] td=[lithe::template::num [dict get $m td]]"
         }
         extreme {
             return "meas tran [dict get $m name] [dict get $m how] [dict get $m vector] from=[lithe::template::num [dict get $m from]] to=[lithe::template::num [dict get $m to]]"

@@ -43,6 +43,13 @@ namespace eval lithe_verify::gates {
     # library's tables
     variable latch_bound [lithe::spec::get figure latch_path bound]
     variable latch_floor [lithe::spec::get figure latch_path floor]
+    # OpenSTA's delay of a timed path against the transistor-level run of
+    # the same path (report_monitor), and the temperatures (C) the
+    # monitor's growth runs from and to
+    variable path_bound [lithe::spec::get figure path_delay bound]
+    variable path_floor [lithe::spec::get figure path_delay floor]
+    variable monitor_from [lithe::spec::get audit monitor growth_from]
+    variable monitor_to [lithe::spec::get audit monitor growth_to]
     # transient time points per deck, checked before any simulator starts
     variable max_points [lithe::spec::get limit tran_points max]
     # seeded random points per arc, beyond the midpoints

@@ -45,3 +45,6 @@ verify -dir out/lpflow_full -synth_design $iso_wrapper -latch_path $latch_path
 # the interpolation audit of the verified libraries: the line through the
 # kit's corners (25 and 100 C) against every other temperature's entries
 report_interpolation -dir out/lpflow_full
+# the monitor against the timed paths (tests/cases/paths.spec) on the
+# sweep's libraries: the growth from 50 to 150 C in 5 C steps
+report_monitor -dir out/lpflow_full -paths [file join [file dirname [info script]] paths.spec]

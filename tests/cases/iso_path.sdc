@@ -1,0 +1,20 @@
+# LITHE test case: constraints for iso_path of paths.v (OpenSTA).  Every
+# value is stated once in paths.spec; tests/spec.test compares them.  Times
+# in ns, capacitance in pF (the libraries' units).  No clock: the path is
+# timed from its input port's edge (report_checks -unconstrained).
+set_input_transition 0.075 [get_ports a]
+set_input_delay 0.0 [get_ports a]
+# wiring capacitance of each net; a net's pins add their own
+set_load 0.002 [get_nets n1]
+set_load 0.002 [get_nets n2]
+set_load 0.002 [get_nets n3]
+set_load 0.002 [get_nets n4]
+set_load 0.020 [get_ports x]
+
+# No derating: the path delay is the library's own.
+set_timing_derate -early -cell_delay 1.0
+set_timing_derate -late -cell_delay 1.0
+set_timing_derate -early -cell_check 1.0
+set_timing_derate -late -cell_check 1.0
+set_timing_derate -early -net_delay 1.0
+set_timing_derate -late -net_delay 1.0

@@ -12,7 +12,8 @@ that this table and the code agree). Numbers by range:
 - 50xx Liberty reading and units, 51xx writing, 52xx Boolean functions and `when`
 - 60xx the verifier: its decks and the manifest, 61xx tools, 62xx OpenSTA queries, 63xx planted faults,
   64xx the latch's setup, hold and pulse-width checks, 65xx the registry of checks and its rounds,
-  66xx the interpolation audit (report_interpolation)
+  66xx the interpolation audit (report_interpolation), 68xx the monitor against the timed paths
+  (report_monitor: the Verilog reader, its decks, OpenSTA's path report, its spec)
 
 Messages in `$name` form show what the message fills in.
 
@@ -59,6 +60,8 @@ Messages in `$name` form show what the message fills in.
 | 1406 | lib/lithe/commands.tcl | set_grid $name: give -constraint_index_1 and -constraint_index_2 together, without -constraint_refine |
 | 1407 | lib/lithe/commands.tcl | $cmd $name $key '$r': index_$ix has [expr {$m + 1}] indices: give it one count >= 0, or $m counts >= 0, one per interval |
 | 1408 | lib/lithe/commands.tcl | set_grid $name -constraint_loads: load $v pF is beyond the largest index_2 ($top pF), the output's max_capacitance |
+| 1409 | lib/lithe/commands.tcl | set_grid $name -span '$sp': give {{slew_lo slew_hi} {load_lo load_hi}} |
+| 1410 | lib/lithe/commands.tcl | set_grid $name -span: $ix's span $lo..$hi is not within its indices [lindex $idx 0]..[lindex $idx end] |
 | 1501 | lib/lithe/commands.tcl | set_temperature_sweep: $k is required with -from/-to/-step |
 | 1502 | lib/lithe/commands.tcl | set_temperature_sweep: need -step > 0 and -to >= -from |
 | 1503 | lib/lithe/commands.tcl | set_temperature_sweep: the list of temperatures is empty |
@@ -74,6 +77,9 @@ Messages in `$name` form show what the message fills in.
 | 1805 | lib/lithe/commands.tcl | verify: $opt $n [dict get $d $n] cannot be read |
 | 1901 | lib/lithe/commands.tcl | report_interpolation: -dir is required |
 | 1902 | lib/lithe/commands.tcl | report_interpolation -kit_corners '$corners': give two different temperatures (C), the corners the prediction is a line through |
+| 1951 | lib/lithe/commands.tcl | report_monitor: $k is required.\n  usage: [::lithe::cmdargs::cmd_usage report_monitor] |
+| 1952 | lib/lithe/commands.tcl | report_monitor -kit_temperatures '$kt': give temperatures (C) |
+| 1953 | lib/lithe/commands.tcl | report_monitor: [llength $bad] path delay(s) of the run in $keys(-dir) are not within [format %g [expr {[dict get $R bound] * 100}]]% of the transistor-level runs (report $md) |
 | 2001 | lib/lithe/kit.tcl | nokit: LITHE does not know the kit '$name' (known: [join [array names known] {, }]); looked in $root |
 | 2002 | lib/lithe/kit.tcl | set_kit -corner: corner '$corner' is not a .lib section of [dict get $k models] |
 | 2003 | lib/lithe/kit.tcl | set_kit -models: cannot read model file $models |
@@ -249,3 +255,63 @@ Messages in `$name` form show what the message fills in.
 | 6605 | lib/lithe_verify/interp_run.tcl | report_interpolation: the plot script [lithe::provenance::rel $plot_script] exited $code: [string trim [lithe::tool::read_log $log]] |
 | 6606 | lib/lithe_verify/interp_run.tcl | report_interpolation: the plot script exited 0 but wrote no $n in $out; its output: [string trim [lithe::tool::read_log $log]] |
 | 6607 | lib/lithe_verify/interp_run.tcl | report_interpolation: the run in $dir has libraries at [join [lmap l $libs { lindex $l 0 }] { and }] C alone: no temperature besides the corners to compare |
+| 6801 | lib/lithe_verify/verilog.tcl | verilog: $path is not readable |
+| 6802 | lib/lithe_verify/verilog.tcl | verilog: $path line $line: '[string range $s 0 60]' where a module should start |
+| 6803 | lib/lithe_verify/verilog.tcl | verilog: $path line $line: module $name is defined twice |
+| 6804 | lib/lithe_verify/verilog.tcl | verilog: $path module $cur: port $p has no input or output declaration |
+| 6805 | lib/lithe_verify/verilog.tcl | verilog: $path line $line: '$n' in a $kind declaration is not a plain net name (no buses here) |
+| 6806 | lib/lithe_verify/verilog.tcl | verilog: $path line $line: $kind $n is not in module $cur's port list |
+| 6807 | lib/lithe_verify/verilog.tcl | verilog: $path line $line: '[string range $s 0 60]' is not a declaration or a cell instance with named connections |
+| 6808 | lib/lithe_verify/verilog.tcl | verilog: $path line $line: instance $inst: connection '$c' is not .PIN(net) with a net or 1'b0/1'b1 |
+| 6809 | lib/lithe_verify/verilog.tcl | verilog: $path line $line: instance $inst connects pin $pin twice |
+| 6810 | lib/lithe_verify/verilog.tcl | verilog: $path line $line: instance $inst is defined twice in module $cur |
+| 6811 | lib/lithe_verify/verilog.tcl | verilog: $path: module $cur has no endmodule |
+| 6812 | lib/lithe_verify/verilog.tcl | verilog: $path line [dict get $i line]: instance [dict get $i name] pin $pin: net $net is not declared in module $m |
+| 6820 | lib/lithe_verify/monitor_decks.tcl | monitor: $what: cell $cellname is not in [dict get $info path] |
+| 6821 | lib/lithe_verify/monitor_decks.tcl | monitor: [dict get $info path]: pg_pin $p is at [dict get $lv $p] V in one cell and $v V in $c; one deck cannot hold both |
+| 6822 | lib/lithe_verify/monitor_decks.tcl | monitor: $what: input $p of $name ($cellname) is not connected |
+| 6823 | lib/lithe_verify/monitor_ring.tcl | monitor: the ring's cell $cellname has inputs {$ins} and outputs {$outs}; a ring stage needs one of each |
+| 6824 | lib/lithe_verify/monitor_ring.tcl | monitor: the ring's cell $cellname: $out = [dict get $cell functions $out] does not invert $in; a ring of an odd number of stages needs an inverting cell |
+| 6825 | lib/lithe_verify/monitor_ring.tcl | monitor: [dict get $info path]: cell $cellname has no timing arc from $in |
+| 6826 | lib/lithe_verify/monitor_ring.tcl | monitor: the ring's stages '$n' is not an odd count of at least 3 |
+| 6827 | lib/lithe_verify/monitor_ring.tcl | monitor: $what: the ring's cycles differ by more than 0.1% ([g $p] s against a mean of [g $period] s): it has not settled |
+| 6828 | lib/lithe_verify/monitor_ring.tcl | monitor: $what: stage $k's output does not follow its input's $idir within half a period |
+| 6829 | lib/lithe_verify/monitor_ring.tcl | monitor: $what: the stages' delays add up to [g [expr {$sum(rise) + $sum(fall)}]] s, not the period [g $period] s |
+| 6830 | lib/lithe_verify/monitor_path.tcl | monitor: $what: $input is not an input port of the module |
+| 6831 | lib/lithe_verify/monitor_path.tcl | monitor: $what: the end $end is no connected pin of an instance of the module |
+| 6832 | lib/lithe_verify/monitor_path.tcl | monitor: $what: the end $end is neither an output port nor INSTANCE/PIN |
+| 6833 | lib/lithe_verify/monitor_path.tcl | monitor: $what: no chain of cells leads from $input to $end |
+| 6834 | lib/lithe_verify/monitor_path.tcl | monitor: $what: side input $s of $name ([dict get $i cell]) is not connected, or is the net $c; a path's side inputs are tied to constants |
+| 6835 | lib/lithe_verify/monitor_path.tcl | monitor: $what: $name ([dict get $i cell]): $out = $func does not depend on $pin with its side inputs at {$side}; the ties block the path |
+| 6836 | lib/lithe_verify/monitor_path.tcl | monitor: $what: no netlist for cell $c |
+| 6837 | lib/lithe_verify/monitor_path.tcl | monitor: $what: wire_load names $n, which is no net of the module |
+| 6838 | lib/lithe_verify/monitor_path.tcl | monitor: $what: load names $p, which is no output port of the module |
+| 6839 | lib/lithe_verify/monitor_path.tcl | monitor: $what: after the input's $edge the path's end is at [g $v] V, not settled at [g $want] V |
+| 6850 | lib/lithe_verify/sta_path.tcl | monitor: OpenSTA's input $f is not readable |
+| 6851 | lib/lithe_verify/sta_path.tcl | monitor: sta on $top with [file tail $lib] reported '$line' (log $log) |
+| 6852 | lib/lithe_verify/sta_path.tcl | monitor: sta on $top with [file tail $lib] did not finish (exit $rc) (log $log) |
+| 6853 | lib/lithe_verify/sta_path.tcl | monitor: sta $what: unparsed line '[string range $l 0 100]' |
+| 6854 | lib/lithe_verify/sta_path.tcl | monitor: sta $what: no path from $input ($edge) to $end |
+| 6855 | lib/lithe_verify/sta_path.tcl | monitor: sta $what: the $edge path runs from [lindex $pts 0 0] to [lindex $pts end 0], not from $input to $end |
+| 6856 | lib/lithe_verify/sta_path.tcl | monitor: sta $what: the $edge path's last arrival [lindex $pts end 2] is not its data arrival time [dict get $out $edge delay] |
+| 6858 | lib/lithe_verify/monitor.tcl | monitor: $path: its Verilog [dict get $S verilog] is not readable |
+| 6859 | lib/lithe_verify/monitor.tcl | monitor: $path: path $p: its SDC $sdc is not readable |
+| 6860 | lib/lithe_verify/monitor.tcl | monitor: the circuits' spec $path is not readable |
+| 6861 | lib/lithe_verify/monitor.tcl | monitor: $path is not a list of keys and values |
+| 6862 | lib/lithe_verify/monitor.tcl | monitor: $path has no '$k' |
+| 6863 | lib/lithe_verify/monitor.tcl | monitor: $path: the ring has no '$k' |
+| 6864 | lib/lithe_verify/monitor.tcl | monitor: $path: the ring's wire_load '[dict get $S ring wire_load]' is not a capacitance (pF) |
+| 6865 | lib/lithe_verify/monitor.tcl | monitor: $path names no path |
+| 6866 | lib/lithe_verify/monitor.tcl | monitor: $path: path $p has no '$k' |
+| 6867 | lib/lithe_verify/monitor.tcl | monitor: $path: path $p: $k '[dict get $P $k]' is not a time (ns) of at least 0 |
+| 6868 | lib/lithe_verify/monitor.tcl | monitor: $path: path $p: $k is not a list of nets and capacitances |
+| 6869 | lib/lithe_verify/monitor.tcl | monitor: $path: path $p: $k of $n '$c' is not a capacitance (pF) |
+| 6870 | lib/lithe_verify/monitor.tcl | monitor: path $p has no module $p in [dict get $S verilog] |
+| 6871 | lib/lithe_verify/monitor.tcl | monitor: the manifest lists $file, which is not in $dir |
+| 6872 | lib/lithe_verify/monitor.tcl | monitor: cell $c of the monitor's circuits is not in the run $dir (its manifest lists [join [dict keys [dict get $M cells]] {, }]) |
+| 6873 | lib/lithe_verify/monitor.tcl | monitor: cell $c: the netlist [dict get $net netlist] is not the one the libraries came from (sha256 [dict get $net sha256], the manifest's [dict get $mc netlist_sha256]) |
+| 6874 | lib/lithe_verify/monitor.tcl | monitor: the kit's library at [format %g $t] C ($klib) is not readable |
+| 6875 | lib/lithe_verify/monitor_judge.tcl | monitor: $what has no value at [format %g $ref] C, the growth's reference |
+| 6876 | lib/lithe_verify/monitor_plant.tcl | monitor: plant: cell $cellname is not in $file |
+| 6877 | lib/lithe_verify/monitor_report.tcl | report_monitor: the plot script [lithe::provenance::rel $plot_script] exited $code: [string trim [lithe::tool::read_log $log]] |
+| 6878 | lib/lithe_verify/monitor_report.tcl | report_monitor: the plot script exited 0 but wrote no growth.png in $out; its output: [string trim [lithe::tool::read_log $log]] |

@@ -70,7 +70,7 @@ optimistic (the run at value + margin fails).
 | kit_cap_plain | every pin capacitance against the kit's, a library made on the netlist as shipped | 25% | 0 | above, below | built | verify, check `kit` (lib/lithe_verify/checks/kit.tcl) |
 | constraint_margin | every setup, hold and min_pulse_width entry and every midpoint of those tables: a run at value - margin must fail the criterion, a run at value + margin must pass | 5% | 5 ps | pessimistic, optimistic | built | verify, check `constraints` (lib/lithe_verify/checks/constraints.tcl) |
 | latch_path | OpenSTA's setup and hold at the latch's D on the job's latch path (tests/cases/latch_path.v) against the library's table at OpenSTA's slews | 1% | 1 ps | above, below | built | verify, check `latch_path` (lib/lithe_verify/checks/latch_path.tcl) |
-| path_delay | OpenSTA's path delay against the transistor-level run of the same path | 10% | 0 | above, below | unbuilt | monitor versus path |
+| path_delay | OpenSTA's path delay against the transistor-level run of the same path | 10% | 0 | above, below | built | report_monitor (lib/lithe_verify/monitor.tcl) |
 | sdf_iopath | every IOPATH of a written SDF against OpenSTA's arc delay | 0.1% | 0 | above, below | unbuilt | SPEF and SDF |
 | leakage | every leakage value against the verifier's own run | 5% | 1 pW | above, below | unbuilt | leakage power |
 | internal_power | internal energy at unseen points against the verifier's own run | 10% | 1 fJ | above, below | unbuilt | internal power |
@@ -117,7 +117,13 @@ is signed off.
 
 | id | value |
 |---|---|
-| accuracy gates | kit_extracted, kit_single_finger_rise, kit_plain, kit_cap_extracted, kit_cap_plain, unseen, path_delay |
+| accuracy gates | kit_extracted, kit_single_finger_rise, kit_plain, kit_cap_extracted, kit_cap_plain, unseen |
+
+`path_delay` (report_monitor) is an accuracy gate of another kind: it judges
+a design's timed paths, each the sum of several cells' arcs, not one cell's
+model, so a miss leaves no cell out. It fails the job that runs it (and so
+CI), naming the path, input edge and temperature and the stage whose delay
+differs most from its transistor-level run.
 
 ## The latch's constraints: the criterion
 
