@@ -31,7 +31,7 @@ test fullsweep-0 {the report names what it was made from: the checkout's lib/ tr
 proc commands {path} {
     lsearch -all -inline -not -regexp [split [read_text $path] \n] {^\s*(#|$)}
 }
-test fullsweep-1 {the full sweep's cells, arcs and grids are the main job's, line for line; its sweep is the specification's (every 5 C from -40 to 150 C) into its own folder} -body {
+test fullsweep-1 {the full sweep's cells, arcs and grids are the main job's, line for line; its sweep is the specification's (every 5 C from -40 to 150 C) into its own folder; it ends with the monitor} -body {
     set full [commands [file join $::root tests cases lpflow_full.tcl]]
     set main [commands [file join $::root tests cases lpflow.tcl]]
     set S [lithe::spec::get sweep full]
@@ -40,9 +40,9 @@ test fullsweep-1 {the full sweep's cells, arcs and grids are the main job's, lin
         if {$a ne $b} { lappend diff [list $b $a] }
     }
     list [llength $full] [llength $main] [lindex $diff 0 1] [lrange [lindex $diff 1] 1 1] [lrange [lindex $diff 2] 1 1] \
-        [lrange [lindex $diff 3] 1 1] [llength $diff] \
+        [lrange [lindex $diff 3] 1 1] [lrange [lindex $diff 4] 1 1] [llength $diff] \
         [expr {[lindex $diff 0 1] eq "set_temperature_sweep -from [dict get $S from] -to [dict get $S to] -step [dict get $S step]"}]
-} -result {36 36 {set_temperature_sweep -from -40 -to 150 -step 5} {{write_liberty -dir out/lpflow_full}} {{verify -dir out/lpflow_full -synth_design $iso_wrapper -latch_path $latch_path}} {{report_interpolation -dir out/lpflow_full}} 4 1}
+} -result {37 36 {set_temperature_sweep -from -40 -to 150 -step 5} {{write_liberty -dir out/lpflow_full}} {{verify -dir out/lpflow_full -synth_design $iso_wrapper -latch_path $latch_path}} {{report_interpolation -dir out/lpflow_full}} {{report_monitor -dir out/lpflow_full -paths [file join [file dirname [info script]] paths.spec]}} 5 1}
 
 test fullsweep-2 {a library at every temperature of the sweep, 39 in all; those at or above 125 C, and only those, extrapolate the models and say so} -body {
     set S [lithe::spec::get sweep full]

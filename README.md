@@ -73,7 +73,9 @@ Beside it CI runs
 small cases of its own, each signed off by verify: the kit's netlist as shipped
 (plain.tcl), negative delays at the 1.5 ns row (negative_delay.tcl), the rc netlist
 (rc.tcl), the drive per micron of one pull-up finger in eight cells (drive.tcl, with
-the kit's twin tables: tests/kit_evidence.test) and the latch alone (latch.tcl).
+the kit's twin tables: tests/kit_evidence.test), the latch alone (latch.tcl) and the
+monitor against the timed paths (monitor.tcl: tests/monitor.test, 177 s alone on 2
+cores, its share 3 minutes: doc/bench.md, "The monitor's share").
 
 The long form is the main job, `bin/lithe` with no argument (all seven cells,
 verified in full, outside CI), and beside it the rc job, `bin/lithe
@@ -88,7 +90,10 @@ verify 3272 core-seconds of ngspice), before the latch's constraints held over Q
 whole load range; it has not been timed cold on its own since. Its reports of lib/
 tree `0f636dbc` were made in one work folder at the lowest priority beside a cold full
 sweep (2026-12-20): the main job's characterisation from the cache of an earlier run
-at the same tree, its verify 2324 ngspice runs; the rc job's in full. Against the
+at the same tree, its verify 2324 ngspice runs; the rc job's in full. The reports
+committed now are of lib/ tree `8d62fa57`, which adds report_monitor and leaves every
+deck as it was: both jobs again in the same work folder, every deck from the cache,
+every figure the same (2026-12-21). Against the
 reports of lib/ tree `eeafaaa7` the latch's setup, hold and pulse-width entries moved
 by at most 1.15 ps, within one final bracket of the search at 1011 of 1015 entries
 and at most 0.96 ps lower at the other four (the searches start from the
@@ -132,6 +137,33 @@ with temperature at every entry, its cell_fall rises at every entry. The kit's o
 mostly the kit's difference from LITHE; their loads differ by up to 10.85%
 (clkinvkapwr_4), and putting the 100 C table on the 25 C loads moves that error by
 up to 20% at one point against pairing the entries by position.
+
+The monitor against the paths, `report_monitor` (doc/specification.md, "Monitor versus
+path"): a 15-stage ring oscillator of clkinvkapwr_4, the monitor a guardband is set
+from, against two timed paths of the listed cells (tests/cases/paths.v: an isolation
+path inputiso1n_1, isobufsrc_1, clkbufkapwr_2, inputiso0p_1, isobufsrc_8 into 20 fF, and
+a clock path of clkbufkapwr_2 and clkinvkapwr_4 stages to the isolation latch's
+SLEEP_B; 2 fF of wiring per net, 75 ps input transition; every value in
+tests/cases/paths.spec, and in each path's SDC, which tests/spec.test compares), at
+transistor level on the run's netlists (decks of the verifier's own, written from the
+Verilog: OpenSTA's write_path_spice refuses the kit's subckt files) and in OpenSTA with
+the run's library at each temperature. CI runs it on its own job
+(tests/cases/monitor.tcl: the path cells at the CI temperatures on the main job's grids
+cut to the paths' operating points) in tests/monitor.test, with planted libraries
+(clkbufkapwr_2's tables scaled by 1.15 fail on the clock path's falling input naming
+the cell, by 1.05 pass), the gate's edges at 10.1% and 9.9% each way on one item among
+twenty, and the ring against a deck written in the test. Its report is committed in
+`doc/monitor/`, the full sweep's in `doc/monitor-full/` (lib/ tree `8d62fa57`): OpenSTA's
+path delay from LITHE's libraries is within -3.20% (the clock path's rising input at 15
+and 25 C) to +0.41% of the transistor-level run at all 39 temperatures, both paths and
+both edges (the gate is 10%); the kit's own 25 and 100 C libraries time the same paths
+-7.10% to +2.45% from LITHE's runs. From 50 to 150 C the ring's period grows +1.80%
+(its stages' rising outputs 6.5% faster, falling ones 10.3% slower), while the paths
+grow -2.48% to +0.47% at transistor level: the ring over-predicts every path's growth
+at every temperature, by up to 4.28 points (the isolation path's falling input at 150
+C), a guardband wasted, never lost. At 85 C it is +0.58% against -0.96% to +0.04%,
+where "Optimizing Temperature Guardbands" (section III(c), Fig. 4) found a ring
+under-predicting two paths, 20.6% against 26% and 32%, on a 45 nm predictive model.
 
 ## The main job (tests/cases/lpflow.tcl)
 
@@ -190,13 +222,14 @@ finger drives 38% apart where LITHE's runs give one, and the wiring's resistance
 | `set_work_dir DIR` | where run folders and the cache live (default `$LITHE_WORK`, else `~/.cache/lithe`) |
 | `define_cell CELL [-netlist extracted\|rc\|plain]` | extracted: Magic extraction of the kit's layout with parasitic C, Netgen LVS against the kit netlist must say "Circuits match uniquely"; rc: the same with the wiring's resistance (Magic's extresist on the kit's tech file with the diffusion, diffusion-contact and well resistance taken out, which the models and tap cells carry; its capacitors are exactly the C-only netlist's), LVS-checked the same way; plain: the kit's netlist as shipped |
 | `define_arc CELL -related_pin P -pin Q [-timing_sense s] [-when cond] [-timing_type t]` | a timing arc. `combinational` (the default): `-when` (a conjunction such as `"A&!B"`) sets side inputs in the deck and is written as `when` and `sdf_cond`; side inputs it leaves open take the first non-masking state of the Boolean difference of the pin's `function`. A `-when` that masks the arc (1306), or a `-timing_sense` the function contradicts (1307), is refused; without `-timing_sense` the function gives it. A latch's state variable (`IQ`) stands for what it holds while transparent, so D->Q is an arc of `SLEEP_B&D`. A latch cell also takes `rising_edge`/`falling_edge` (enable -> output, the edge that opens it), `setup_*`/`hold_*` (data against the edge that closes it) and `min_pulse_width` (the enable's active pulse), checked against the kit's `latch` group (1309, 1310; no `-when`/`-timing_sense`, 1311) |
-| `set_grid CELL -from_kit \| -index_1 {..} -index_2 {..} [-refine {n1 n2}] [-constraint_refine {n1 n2} \| -constraint_index_1 {..} -constraint_index_2 {..}] [-constraint_loads {..}]` | table indices, by default the kit's; `-refine` keeps every index and inserts n1 (n2) geometric points into each index_1 (index_2) interval; the template is named for the size (`del_1_13_13`) and declared in the header. A latch's setup, hold and pulse-width tables run the kit's indices of those tables, refined the same way by `-constraint_refine`, or the indices given (index_1 the enable's transition, index_2 the data's; templates `vio_7_7_1`, `constraint_7_0_1`); each of their values is the largest over the loads on the latch's output up to its max_capacitance: searched at every other index_2 and the largest (the max_capacitance), then at loads refined around the one that rules the entry (doc/latch-criterion.md), the ruling load of each entry written beside its table (`lithe_ruling_load_rise`/`_fall`). `-constraint_loads` gives other loads (pF), for studies such as bench/latch_loads.tcl, not for a library to sign |
+| `set_grid CELL -from_kit \| -index_1 {..} -index_2 {..} [-refine {n1 n2}] [-span {{s0 s1} {c0 c1}}] [-constraint_refine {n1 n2} \| -constraint_index_1 {..} -constraint_index_2 {..}] [-constraint_loads {..}]` | table indices, by default the kit's; `-refine` keeps every index and inserts n1 (n2) geometric points into each index_1 (index_2) interval; the template is named for the size (`del_1_13_13`) and declared in the header. `-span` keeps of each index only the entries that bracket the span (slews, loads), so that every grid cell is one of the full grid's: a job that needs the tables only where a design works (the monitor's CI job) interpolates there as the full grid does; a span that is no pair of pairs is 1409, one outside the indices 1410. A latch's setup, hold and pulse-width tables run the kit's indices of those tables, refined the same way by `-constraint_refine`, or the indices given (index_1 the enable's transition, index_2 the data's; templates `vio_7_7_1`, `constraint_7_0_1`); each of their values is the largest over the loads on the latch's output up to its max_capacitance: searched at every other index_2 and the largest (the max_capacitance), then at loads refined around the one that rules the entry (doc/latch-criterion.md), the ruling load of each entry written beside its table (`lithe_ruling_load_rise`/`_fall`). `-constraint_loads` gives other loads (pF), for studies such as bench/latch_loads.tcl, not for a library to sign |
 | `set_temperature_sweep {T ...} \| -from -to -step` | temperatures in C, above absolute zero; a repeat (`{25 25.0}`) or two temperatures that would share a library name is refused; a fraction of a degree keeps its digits in the name (`025p5C`) |
 | `set_sim_option NAME VALUE` | an ngspice `.option` in every deck (and so in every cache key) |
 | `characterize` | one operating condition record `{corner vdd temp}` per sweep point; every registered procedure (comb_delay, pin_cap, latch_delay, latch_constraint, min_pulse_width) plans its decks for every cell and condition, every limit is checked before the first simulator starts, the decks run through the cache; one progress line per batch of decks on stderr |
 | `write_liberty -dir DIR` | one library per condition of the current sweep, `lithe_sky130_fd_sc_hd__tt_025C_1v80.lib` and so on, and `manifest.dict`; at or above 125 C the header says the tables extrapolate the models. Tables made for another sweep, kit, arc set, grid or option set are never written: a condition without tables for the current definition is error 5105. A folder that cannot be made is error 5103 (the tables stay in the cache) |
 | `verify -dir DIR [-synth_design {verilog F top M ?latch_top M? functions {..}}] [-latch_path {verilog F sdc F top M port_top M instance I}]` | sign-off of the written libraries from the files and the manifest alone (below); writes `DIR/report.md`, `DIR/results.dict` and the signed-off libraries, `DIR/signoff/` (each library less the cells whose model misses an accuracy gate, named on stderr; nothing when the sign-off fails); one progress line per batch of decks. The designs the tool checks map and time are the job's (`tests/cases/designs.tcl` gives the job scripts theirs): without `-synth_design` a library maps a lone latch or a clock inverter chain; without `-latch_path` no latch path is timed, and with it a library that lacks the design's latch cell fails. A design that is not a key-value list, lacks a key or names a file that cannot be read is 1803, 1804, 1805 |
 | `report_interpolation -dir DIR [-kit_corners {t0 t1}] [-out ODIR]` | the interpolation audit (doc/specification.md, "Interpolation audit"): every entry of every delay, transition and constraint table of the run in DIR, at every temperature but the corners (default 25 and 100 C, the kit's), against the line through the same entry of the corner libraries (no table interpolation); beside it the same line through the kit's own corner tables. Writes `ODIR` (default `DIR/interpolation/`): `interpolation.md` (per temperature, arc class, cell kind and table with the temperature slope's sign, the ten worst under- and over-guardbanding points, the figure at 65 C), `points.tsv`, `results.dict` and four PNG plots drawn by `python3` with NumPy and Matplotlib (lib/lithe_verify/plots/interpolation.py). A report: it judges nothing; corners not two different temperatures are 1902, a run without a library at a corner 6602, tables that differ between libraries 6603 and 6604, a plotter missing or failing 6102, 6605, 6606 |
+| `report_monitor -dir DIR -paths SPEC [-kit_temperatures {t ..}] [-out ODIR]` | monitor versus path (doc/specification.md, "Monitor versus path"): the ring and the timed paths of SPEC (tests/cases/paths.spec: a Verilog, an SDC per path, every wiring capacitance, transition, load and derate once) at transistor level on the run's netlists at every temperature of the run and at 50 C, and in OpenSTA with the run's library at each temperature (the signed-off one where it holds every cell of a path, else the job's, said beside every figure) and with the kit's at 25 and 100 C; the gate path_delay (10%) on every path, input edge and temperature; the growth from 50 to 150 C of the ring and each path and edge, where the ring over- or under-predicts each path's, each stage's share. Writes `ODIR` (default `DIR/monitor/`): `monitor.md`, `monitor.dict`, `growth.tsv` and `growth.png` (lib/lithe_verify/plots/monitor.py). A miss is 1953 after the report is written, naming the path, edge, temperature and the stage that differs most; a spec, Verilog or SDC it cannot read or use is 68xx naming the file, line or instance |
 
 Every error is one message on stderr, `lithe: SCRIPT:LINE: Error NNNN: ...`, naming
 the script line (inside loop bodies too) and the file or object at fault, with no

@@ -75,6 +75,24 @@ usual machine (its first run took 50.2 of CI's 61.0 minutes at lib/ tree `12b275
 so that all of CI stays past the specification's 25 (a row of tests/unmet.tsv). No
 clean 2-core run of this tree was made: the machine was shared throughout.
 
+### The monitor's share
+
+The monitor (report_monitor, tests/monitor.test) lands with a share of 3 minutes of
+CI on 2 cores (5 in the specification's table of shares). `tclsh tests/all.tcl
+monitor.test` alone, pinned to 2 cores (`taskset -c 0,1`) of the idle machine, a fresh
+work folder, at lib/ tree `8d62fa57`, 2026-12-21: 177 s (2.95 min; the reference deck
+.ci/cost.sp 10.04 s on that machine at that time, so 17.6 decks). Of it, the monitor's
+job (tests/cases/monitor.tcl, from bin/lithe on 2 cores): characterisation 225 ngspice
+runs, 200 core-s (pin capacitance 131.4: each pin's figure is averaged over the kit's
+7x7 grid, both edges; comb_delay 53.6 on the grids cut to the paths' operating points;
+latch_delay 14.9), then report_monitor's 18 decks (the ring and both paths at the
+five CI temperatures and 50 C, some 60 core-s) and 14 OpenSTA runs; the tests' own
+work: two planted libraries timed again by OpenSTA (every transistor-level deck from
+the cache) and the ring written in the test (one deck, 1 ps steps). Inside all of CI
+the pin capacitances of clkinvkapwr_4, inputiso1n_1 and the latch at the five CI
+temperatures come from the cache the CI sample filled (tests/ci_sample.test runs
+first, in the same work folder): those decks are the same.
+
 ### The full sweep, cold, on 8 cores
 
 `bin/lithe tests/cases/lpflow_full.tcl` at lib/ tree `0f636dbc`, a fresh work folder, 8

@@ -1,21 +1,24 @@
 # LITHE run summary
 
-The full sweep's short report: `bin/lithe tests/cases/lpflow_full.tcl` from a fresh work
-folder, 8 ngspice processes on the 8 cores of one machine, at the lib/ tree named below,
-2026-12-20 (the time per phase below: its summary.md, every section in full in its
-report.md, not committed: 39 libraries' tables; the interpolation audit, the job's last
-line, in doc/interpolation-audit/), then the job again in the same folders (section
-"Rerun"). The machine was not the sweep's alone: the main job and the rc job ran beside
-it at the lowest priority in a work folder of their own throughout, CI on a clean clone
-pinned to 2 of the cores through the last hour of verify, and two benchmark runs of the
-CI sample on the other six through its last ten minutes (the load average column shows
-it); the decks that did not change since lib/ tree `12b275df` took 2.3 to 3.1 times the
-core-seconds they took on the machine of 2026-12-18 (doc/bench.md). The budget
-(doc/specification.md, "Full sweep budget") is 15 minutes to characterise and 30 to
-verify on 8 cores: both missed, rows of tests/unmet.tsv; doc/bench.md says where the
-time goes.
+The full sweep's short report: `bin/lithe tests/cases/lpflow_full.tcl`, 8 ngspice
+processes on the 8 cores of one machine. Its cold run, from a fresh work folder at lib/
+tree `0f636dbc` (2026-12-20), gives the time per phase below (its summary.md; every
+section in full in its report.md, not committed: 39 libraries' tables). The lib/ tree
+named below adds report_monitor and leaves every deck as it was: the job again at this
+tree in the same folders (section "Rerun", 2026-12-21) made no ngspice run and wrote
+the same bytes, and its figures and tables are the ones below. Its last two commands
+are the interpolation audit (doc/interpolation-audit/) and the monitor against the
+timed paths (doc/monitor-full/). The cold run's machine was not the sweep's alone: the
+main job and the rc job ran beside it at the lowest priority in a work folder of their
+own throughout, CI on a clean clone pinned to 2 of the cores through the last hour of
+verify, and two benchmark runs of the CI sample on the other six through its last ten
+minutes (the load average column shows it); the decks that did not change since lib/
+tree `12b275df` took 2.3 to 3.1 times the core-seconds they took on the machine of
+2026-12-18 (doc/bench.md). The budget (doc/specification.md, "Full sweep budget") is 15
+minutes to characterise and 30 to verify on 8 cores: both missed, rows of
+tests/unmet.tsv; doc/bench.md says where the time goes.
 
-Made from: lib/ tree `0f636dbc4fbfb63590184da8e2bfa7698fbf241d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `2f6f961366e2005370b72982987c9c6525c34157c471553cc8d18763b7c18e1e`), job `tests/cases/lpflow_full.tcl` (sha256 `69a7553435aaf6f7da85fb2ae7b5d8c8dcc7a8439a409a5761b19a72b32ff838`).
+Made from: lib/ tree `8d62fa57d9b69c01501738541054745846c1c846` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `10563ce4cbc9b0745ed3c35d75599bdc6058634e7ff15e8aba36c764b859893a`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
 
 Libraries in `out/lpflow_full`: 39, -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125 130 135 140 145 150 C. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8). Every section in full: `out/lpflow_full/report.md`.
 
@@ -25,6 +28,7 @@ Signed-off libraries: `out/lpflow_full/signoff`.
 
 ## Time per phase
 
+The cold run (lib/ tree `0f636dbc`, 2026-12-20). 
 Each phase of the job in this process: its wall time, the ngspice runs it made and their core-seconds, the decks the cache answered, the ngspice processes it ran at once (cores) and the machine's 1-minute load average (at its start, its end, and the highest at any of its progress lines).
 
 | phase | wall | ngspice runs | decks from the cache | ngspice core-s | cores | load average at start / end / highest |
@@ -84,19 +88,19 @@ Figures of the run as a whole (LVS, netlists, models, planted faults): 70 / 70 p
 
 ## Cache
 
-This verify asked for 39015 deck(s): 16657 ngspice run(s) (40498 core-s), 22358 from the cache.
+The cold run's verify asked for 39015 deck(s): 16657 ngspice run(s) (40498 core-s), 22358 from the cache.
 
 ## Rerun
 
-The same command at the same lib/ tree, in the folders of the cold run above, right
-after it (2026-12-20, the machine's other cores busy with CI and the CI sample's
-benchmark runs): no ngspice run, every deck from the cache, and
-39 of 39 libraries byte-identical to the cold run's, as are the 39 signed-off libraries and the
-interpolation audit's report, points and plots (cmp of each). Its characterisation's
-2.8 minutes are its work between the searches' rounds with no simulation: 20.8 minutes
-at lib/ tree `eeafaaa7`, which parsed a probe deck's whole output once per probe and
-found the latch's feedback loop again for every pulse-width probe. The audit after
-verify is in no phase.
+The same command at the lib/ tree named above (2026-12-21), in the folders and work
+folder of the cold run, the machine otherwise idle but for the main job's and the rc
+job's reruns on the same tree through its first ten minutes: no ngspice run in
+characterize or verify, every deck from the cache, and
+39 of 39 libraries byte-identical to the cold run's, as are the 39 signed-off libraries (cmp of each);
+the interpolation audit's report differs from the cold run's in its Made-from line
+alone. The monitor at its end ran its own transistor-level decks (the ring and both
+paths at the 39 temperatures and 50 C): 156 of 156 path delays within 10%
+(doc/monitor-full/). The audit and the monitor after verify are in no phase.
 
 ## Time per phase, rerun
 
@@ -104,7 +108,7 @@ Each phase of the job in this process: its wall time, the ngspice runs it made a
 
 | phase | wall | ngspice runs | decks from the cache | ngspice core-s | cores | load average at start / end / highest |
 |---|---|---|---|---|---|---|
-| characterize | 167.1 s (2.8 min) | 0 | 8484 | 0.0 | 8 | 7.63 / 7.7 / 8.66 |
-| write_liberty | 0.3 s (0.0 min) | 0 | 0 | 0.0 | 8 | 7.7 / 7.7 / 7.7 |
-| verify | 1052.1 s (17.5 min) | 0 | 39015 | 0.0 | 8 | 7.7 / 7.77 / 8.63 |
-| all | 1219.4 s (20.3 min) | 0 | 47499 | 0.0 | | |
+| characterize | 191.7 s (3.2 min) | 0 | 8484 | 0.0 | 8 | 0.81 / 3.17 / 3.74 |
+| write_liberty | 0.5 s (0.0 min) | 0 | 0 | 0.0 | 8 | 3.17 / 3.17 / 3.17 |
+| verify | 927.9 s (15.5 min) | 0 | 39015 | 0.0 | 8 | 3.17 / 1.0 / 3.17 |
+| all | 1120.1 s (18.7 min) | 0 | 47499 | 0.0 | | |

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `0f636dbc4fbfb63590184da8e2bfa7698fbf241d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `2f6f961366e2005370b72982987c9c6525c34157c471553cc8d18763b7c18e1e`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
+Made from: lib/ tree `8d62fa57d9b69c01501738541054745846c1c846` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `10563ce4cbc9b0745ed3c35d75599bdc6058634e7ff15e8aba36c764b859893a`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
 
 Libraries in `out/lpflow_rc`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -430,4 +430,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 9315 deck(s): 1354 ngspice run(s) (47113 core-s), 7961 from the cache. A rerun of the same script makes none.
+This verify asked for 9315 deck(s): 0 ngspice run(s) (0 core-s), 9315 from the cache. A rerun of the same script makes none.

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `0f636dbc4fbfb63590184da8e2bfa7698fbf241d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `2f6f961366e2005370b72982987c9c6525c34157c471553cc8d18763b7c18e1e`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
+Made from: lib/ tree `8d62fa57d9b69c01501738541054745846c1c846` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `10563ce4cbc9b0745ed3c35d75599bdc6058634e7ff15e8aba36c764b859893a`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -612,4 +612,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 10675 deck(s): 2324 ngspice run(s) (24679 core-s), 8351 from the cache. A rerun of the same script makes none.
+This verify asked for 10675 deck(s): 0 ngspice run(s) (0 core-s), 10675 from the cache. A rerun of the same script makes none.

@@ -34,10 +34,17 @@ holds a row.
    on planted runs, tests/ci_sample.test on the CI sample's own libraries). CI
    runs it on the CI sample's five temperatures; the long form on the full sweep
    (doc/interpolation-audit/).
-3. **Monitor versus path** (not built): a 15-stage ring oscillator of
-   clkinvkapwr_4 against two timed paths from 50 to 150 C. Accepted when
-   OpenSTA's path delay from LITHE's libraries is within `path_delay` of the
-   transistor-level run for both paths, both edges, every CI temperature.
+3. **Monitor versus path** (`report_monitor`, section "Monitor versus path"
+   below): a 15-stage ring oscillator of clkinvkapwr_4 against two timed
+   paths of the listed cells, at transistor level and in OpenSTA, the growth
+   of each from 50 to 150 C. Accepted when OpenSTA's path delay from LITHE's
+   libraries is within `path_delay` of the transistor-level run for both
+   paths, both input edges, every temperature of the run (CI: the CI
+   temperatures, tests/monitor.test; the long form: the full sweep's 39,
+   doc/monitor-full/), a library with one cell's delay and transition tables
+   scaled by 1.15 fails naming the path, edge and cell and one scaled by 1.05
+   passes, and the ring's growth is (period(T) - period(50 C)) / period(50 C)
+   of its runs.
 4. **Regression watch** (not built): `diff_run` between two runs. Accepted when
    an unchanged rerun shows zero diffs with every deck from the cache, and each
    planted change (a model revision, simulator options, a corner, a deck at the
@@ -206,6 +213,66 @@ the clock), in ns and pF: clock clk_sb on port clk_sb, period 10.0, waveform
 iso_sb with input delay 1.0 and transition 0.2; output q with load 0.005; every
 derate (cell delay, cell check, net delay, early and late) 1.0.
 
+`tests/cases/paths.spec` (the monitor's circuits, `tests/cases/paths.v`),
+in ns and pF: the ring, 15 stages of sky130_fd_sc_hd__lpflow_clkinvkapwr_4
+with 0.002 of wiring per stage; the isolation path `iso_path` (inputiso1n_1,
+isobufsrc_1, clkbufkapwr_2, inputiso0p_1, isobufsrc_8, fanout 1) from port a
+to port x, `iso_path.sdc`: input transition 0.075, input delay 0.0 with no
+clock, 0.002 on each of nets n1 to n4, load 0.020 on x; the clock path
+`clk_path` (clkbufkapwr_2, clkinvkapwr_4, clkinvkapwr_4, clkbufkapwr_2,
+clkinvkapwr_4, fanout 1) from port clk to the isolation latch's SLEEP_B, its
+D from an inputiso1n_1 held isolated, `clk_path.sdc`: input transition
+0.075, input delay 0.0 with no clock, 0.002 on each of nets c1 to c4 and sb,
+load 0.005 on q; every derate 1.0. Side inputs are Verilog constants at the
+value that lets the path through.
+
+## Monitor versus path
+
+`report_monitor -dir RUN -paths SPEC [-kit_temperatures {t ...}] [-out DIR]`
+reads a run's manifest and libraries and the circuits of SPEC, and writes
+`DIR/monitor.md` (default `RUN/monitor/`), `growth.tsv`, `growth.png` and
+`monitor.dict`:
+
+- the ring at transistor level (each stage the cell's netlist of the run,
+  the wiring as a capacitor) at every temperature of the run and at
+  growth_from: its period, stage delay (period / 30) and its rise and fall
+  stage delays apart (a stage's output rising, its pull-up; falling, its
+  pull-down);
+- each path at transistor level: the whole module of its Verilog, every
+  instance on its cell's netlist, constants as ties, each net's wiring and
+  each port's load as capacitors, the input a ramp of the stated transition
+  rising then falling; the delay from the input's 50% to the end's 50% for
+  each input edge, and every stage's; decks of the verifier's own (OpenSTA's
+  `write_path_spice` reads the last word of each X line of its subckt file
+  as a subckt name and refuses the kit's netlists and the extracted ones,
+  Error 1605, and takes one `-power` net where these cells draw from KAPWR
+  beside VPWR: what it would tie KAPWR to was not reached);
+- OpenSTA's path delay (`report_checks -unconstrained`, each input edge)
+  with the run's library at each temperature: the signed-off library where
+  it holds every cell of the path, else the job's library as characterised,
+  said beside every figure; and with the kit's own libraries at
+  `-kit_temperatures` (25 and 100 C), beside, not judged;
+- the growth from growth_from to every temperature up to growth_to of the
+  ring's period, of each path's transistor-level delay per edge, and of
+  OpenSTA's where the run holds a library at growth_from; ring - path per
+  temperature (above zero the ring over-predicts a path's growth: guardband
+  wasted; below zero it under-predicts: guardband lost); each stage's share
+  of a path's growth.
+
+| id | value |
+|---|---|
+| growth_from | 50 C |
+| growth_to | 150 C |
+| gate | path_delay on every path, input edge and temperature of the run; an item without both delays fails |
+
+The CI job (`tests/cases/monitor.tcl`) characterises the cells of the
+monitor's circuits at the CI temperatures, each arc the paths time on the
+main job's grid cut with `set_grid -span` to the entries around the paths'
+operating points (every OpenSTA lookup falls in a grid cell of the main
+job's grid, so it interpolates as on the main job's libraries); the
+transistor-level runs add 50 C. The long form reports the full sweep
+(`tests/cases/lpflow_full.tcl`, doc/monitor-full/).
+
 ## Planted faults
 
 Each must be caught by a value outside its tolerance on the faulty item alone,
@@ -225,7 +292,13 @@ on a point the check simulates, never by a simulator error:
   fall_constraint swapped; min_pulse_width halved; a setup entry 1 ps earlier
   (inside the margin: nothing);
 - one transistor's length doubled in the netlist the characteriser simulates
-  (not built).
+  (not built);
+- for the monitor: clkbufkapwr_2's delay and transition tables scaled by 1.15
+  in every library (caught on the clock path's falling input, naming the
+  path, the edge and the cell), by 1.05 (nothing); one path delay of the
+  run's moved to 10.1% above or below its transistor-level delay (caught on
+  that item alone), to 9.9% (nothing); an item without one of its delays
+  (caught on that item alone).
 
 ## CI budget and the long form
 
@@ -296,7 +369,7 @@ nothing, and a run it cannot read is an error, never an empty report.
 ## Parts not built yet
 
 Each is a row of `tests/unmet.tsv` until a test shows it built and its figures
-met: monitor versus path; SPEF and SDF;
+met: SPEF and SDF;
 diff_run and each of its acceptance cases (an unchanged rerun, a model revision,
 simulator options, a corner, a deck at the wrong temperature, the tolerance
 edges); ss and ff corners at the kit's voltages; the temperature inversion
