@@ -67,8 +67,8 @@ at lib/ tree `eeafaaa7`; both are rows of tests/unmet.tsv. Side by side on one m
 the sample's characterisation takes 0.59 of those core-seconds at lib/ tree
 `0f636dbc` (the latch's constraint searches 0.48: each temperature's search starts from
 its neighbours' results), the verifier's constraint probes 0.86 on the latch alone at 25 C (doc/bench.md,
-"CI's hour: where it stands"); all of CI took 110.5 minutes on 2 cores of a machine
-whose other cores ran other jobs, the CI sample five sixths of it.
+"CI's hour: where it stands"); all of CI took 108.6 minutes on 2 cores of an otherwise
+idle machine (lib/ tree `8d62fa57`, 2026-12-21), the CI sample 82 of them.
 Beside it CI runs
 small cases of its own, each signed off by verify: the kit's netlist as shipped
 (plain.tcl), negative delays at the 1.5 ns row (negative_delay.tcl), the rc netlist

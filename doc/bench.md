@@ -75,6 +75,15 @@ usual machine (its first run took 50.2 of CI's 61.0 minutes at lib/ tree `12b275
 so that all of CI stays past the specification's 25 (a row of tests/unmet.tsv). No
 clean 2-core run of this tree was made: the machine was shared throughout.
 
+At commit 786583a (lib/ tree `8d62fa57`, the monitor landed), 2026-12-21, the same
+command pinned to 2 cores of the machine with nothing else running: 108.6 minutes
+(6515 s), 655 passed, 0 failed, the reference deck 9.59 s, wall / deck 680. Each
+file's own time: ci_sample.test 4940 s, interp 290, latch_load 253, monitor 172,
+plain 169, signoff_latch 159, kit_evidence 141, cache 83, rc 70, negative_delay 57,
+errors 41, ci 32, the 20 others 76 together. The CI sample alone takes 82 minutes on 2
+idle cores of this machine: the 110.5 minutes above were not much inflated by the load
+beside them.
+
 ### The monitor's share
 
 The monitor (report_monitor, tests/monitor.test) lands with a share of 3 minutes of
