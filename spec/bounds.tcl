@@ -212,19 +212,30 @@ audit interpolation {corners {25 100} floor 2e-12 constraint_floor 5e-12 worst 1
 audit monitor {growth_from 50 growth_to 150 state built
     use {growth_from lithe_verify::gates::monitor_from growth_to lithe_verify::gates::monitor_to}}
 
+# --- regression watch (diff_run) ---------------------------------------------
+# Two runs compared entry by entry: an entry has moved when |B - A| >
+# max(tolerance x |A|, floor).  tolerance: the run-to-run spread of an
+# identical deck, zero (ngspice in batch mode on one thread gives the same
+# output for the same deck: measured by tests/diff_run.test); floor (s)
+# the verifier's for table entries (figure entry), cap_floor (F) its for
+# pin capacitance (figure pin_cap).  The two zeros are held to the code by
+# tests/diff_run.test (a zero moved by 0.1% stays a zero).
+audit diff_run {tolerance 0 floor 1e-14 cap_floor 0 state built
+    use {floor lithe_verify::gates::diff_floor}}
+
 # --- parts of the specification not built yet ------------------------------
 # Each has its row in tests/unmet.tsv, starting with unmet.
 part full_sweep {state built unmet "full sweep"}
 part interpolation_audit {state built unmet "interpolation audit"}
 part monitor_path {state built unmet "monitor versus path"}
 part spef_sdf {state unbuilt unmet "SPEF and SDF"}
-part diff_run {state unbuilt unmet "diff_run: the command"}
-part diff_run_rerun {state unbuilt unmet "diff_run: an unchanged rerun"}
-part diff_run_models {state unbuilt unmet "diff_run: a model revision"}
-part diff_run_options {state unbuilt unmet "diff_run: simulator options"}
+part diff_run {state built unmet "diff_run: the command"}
+part diff_run_rerun {state built unmet "diff_run: an unchanged rerun"}
+part diff_run_models {state built unmet "diff_run: a model revision"}
+part diff_run_options {state built unmet "diff_run: simulator options"}
 part diff_run_corner {state unbuilt unmet "diff_run: a corner"}
-part diff_run_temp {state unbuilt unmet "diff_run: a deck at the wrong temperature"}
-part diff_run_edges {state unbuilt unmet "diff_run: tolerance edges"}
+part diff_run_temp {state built unmet "diff_run: a deck at the wrong temperature"}
+part diff_run_edges {state built unmet "diff_run: tolerance edges"}
 part corners {state unbuilt unmet "ss and ff corners"}
 part inversion {state unbuilt unmet "temperature inversion"}
 part guardband {state unbuilt unmet "guardband table"}

@@ -63,11 +63,10 @@ test errors-8.1 {and writes no library} -body {
 test errors-9 {verify on a folder whose manifest lists a library that is not there names both} -body {
     file mkdir [file join $dir emptyout]
     set f [open [file join $dir emptyout manifest.dict] w]
-    puts $f [list format lithe-manifest-1]
-    puts $f [list kit [list name sky130A corner tt vdd 1.8 models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] models_sha256 x]]
-    puts $f [list options {}]
-    puts $f [list libraries {lithe_x.lib {corner tt vdd 1.8 temp 25}}]
-    puts $f [list cells {}]
+    puts -nonewline $f [lithe::record::text [dict create format $lithe::record::format \
+        kit [list name sky130A corner tt vdd 1.8 models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] models_sha256 x] \
+        options {} model_files {} simulator ngspice-45 option_line noinit recipe {} \
+        libraries {lithe_x.lib {corner tt vdd 1.8 temp 25}} cells {} decks {}]]
     close $f
     script_error v.tcl "set_kit sky130A -corner tt -vdd 1.8\nverify -dir emptyout\n"
 } -match glob -result {1 *v.tcl:2: Error 6020: verify: the manifest lists lithe_x.lib, which is not in emptyout*}

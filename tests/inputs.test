@@ -125,12 +125,12 @@ test inputs-manifest-head {the manifest cut after its first three lines (comment
     list $rc [lmap l [lrange $mlines 1 2] { lindex $l 0 }] [regexp {Error 6023: verify: manifest out/manifest_head/manifest.dict lacks 'options'} $out]
 } -result {1 {format kit} 1}
 
-# Cut in the middle of its last line (the cells, with their arcs and tables).
+# Cut in the middle of its last line (the decks behind every cell's tables).
 set mcut [expr {[string length $mtext] - [string length [lindex $mlines end-1]] / 2}]
 test inputs-manifest-cut {the manifest cut in the middle of a line: Error 6022 naming the file and the line} -body {
     variant manifest_cut [list manifest.dict [string range $mtext 0 $mcut]]
     lassign [verify_on manifest_cut] rc out
-    list $rc [regexp "Error 6022: verify: manifest out/manifest_cut/manifest.dict line [llength [lrange $mlines 0 end-1]]: 'cells .*' is not a key and a value" $out]
+    list $rc [regexp "Error 6022: verify: manifest out/manifest_cut/manifest.dict line [llength [lrange $mlines 0 end-1]]: 'decks .*' is not a key and a value" $out]
 } -result {1 1}
 
 # Every line parses, but a record is not what the verifier reads: the

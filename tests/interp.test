@@ -63,7 +63,9 @@ proc plant_run {name libs} {
     foreach {- c} [regexp -all -inline {\n    cell \("([^"]+)"\)} $::sample] {
         dict set cells $c {netlist_mode extracted netlist_sha256 none}
     }
-    write_script $d manifest.dict "format lithe-manifest-1\nkit {name sky130A corner tt vdd 1.8 models {} models_sha256 {}}\noptions {}\n[list libraries $ls]\n[list cells $cells]\n"
+    write_script $d manifest.dict [lithe::record::text [dict create format $lithe::record::format \
+        kit {name sky130A corner tt vdd 1.8 models {} models_sha256 {}} options {} model_files {} \
+        simulator ngspice-45 option_line noinit recipe {} libraries $ls cells $cells decks {}]]
     return $d
 }
 

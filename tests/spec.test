@@ -192,6 +192,16 @@ test spec-doc-audit {the interpolation audit's corners, floors, worst count, the
     set r
 } -result {corners 1 error ? floor 1 constraint_floor 1 worst 1 paper 1 planted 1}
 
+test spec-doc-diff-run {diff_run's default tolerance and floors of the page are spec/bounds.tcl's, and the code's} -body {
+    set A [lithe::spec::get audit diff_run]
+    set r {}
+    foreach row [doc_table "Regression watch"] {
+        lassign $row id text
+        lappend r $id [expr {[doc_number $text] == [dict get $A $id]}]
+    }
+    lappend r code [expr {$lithe_verify::gates::diff_tolerance == [dict get $A tolerance] && $lithe_verify::gates::diff_floor == [dict get $A floor] && $lithe_verify::gates::diff_cap_floor == [dict get $A cap_floor]}]
+} -result {tolerance 1 floor 1 cap_floor 1 code 1}
+
 test spec-doc-signoff {the accuracy gates of the page are spec/bounds.tcl's, each a figure of it, and the verifier's} -body {
     set v {}
     foreach row [doc_table "Sign-off"] { dict set v [lindex $row 0] [lindex $row 1] }
@@ -502,7 +512,7 @@ test spec-unmet {every figure and part the specification has not built has its r
         if {!$known} { lappend orphans $fig }
     }
     list [llength [lsort -unique $want]] $missing $orphans
-} -result {17 {} {}}
+} -result {11 {} {}}
 
 test spec-unmet-missing {a copy of the list without one part's row fails the check on that part alone} -body {
     set rows [split [read_text [file join $::root tests unmet.tsv]] \n]

@@ -10,6 +10,7 @@
 package provide lithe::bisect 0.1
 package require lithe::cmdargs
 package require lithe::spec
+package require lithe::recipe
 
 namespace eval lithe::bisect {
     namespace import ::lithe::cmdargs::lithe_error
@@ -23,6 +24,7 @@ namespace eval lithe::bisect {
     variable near_share 0.25
     variable near_floor 0.005
 }
+lithe::recipe::declare lithe::bisect {iterations near_share near_floor}
 
 proc lithe::bisect::new {lo hi} {
     variable iterations

@@ -41,6 +41,7 @@ package require lithe::limits
 namespace eval lithe::char {
     namespace import ::lithe::cmdargs::lithe_error
     variable registry {}
+    variable decks {}
 }
 
 proc lithe::char::register {name plan collect} {
@@ -91,9 +92,13 @@ proc lithe::char::context {cellname cond} {
 
 # Run the registered procedures (all, or those named) on cells at
 # conditions; returns dict cell -> condkey -> procedure -> contribution.
+# decks (of the namespace) holds, for the same keys, the decks that made
+# each contribution: a list of {id key hit}.
 proc lithe::char::run {cells conds {procs ""} {label characterize}} {
     variable registry
+    variable decks {}
     if {$procs eq ""} { set procs [procedures] }
+    set made {}
     set items {}
     foreach cellname $cells {
         foreach cond $conds {
@@ -153,6 +158,10 @@ proc lithe::char::run {cells conds {procs ""} {label characterize}} {
             lithe_error 4325 "characterize: $waiting search(es) wait for results no other search will give (the order of the conditions they start from is circular)"
         }
         set outputs [lithe::runner::run $jobs [expr {$round ? "$label (round [expr {$round + 1}])" : $label}] $tags]
+        # each item's decks with their cache keys, for the run record
+        dict for {id kh} [lithe::runner::last] {
+            dict lappend made [dict get $owner $id] [list $id {*}$kh]
+        }
         set per {}
         dict for {id k} $owner { dict set per $k $id [dict get $outputs $id] }
         dict for {k outs} $per {
@@ -163,7 +172,11 @@ proc lithe::char::run {cells conds {procs ""} {label characterize}} {
         incr round
     }
     set result {}
+    set k 0
     foreach it $items {
+        dict set decks [dict get $it cell] [lithe::cond::key [dict get $it cond]] [dict get $it proc] \
+            [expr {[dict exists $made $k] ? [dict get $made $k] : {}}]
+        incr k
         set steps [dict get $registry [dict get $it proc]]
         dict set result [dict get $it cell] [lithe::cond::key [dict get $it cond]] [dict get $it proc] \
             [{*}[dict get $steps collect] [dict get $it ctx] [dict get $it state]]
@@ -200,10 +213,12 @@ proc lithe::char::characterize {} {
         lithe::design::cell_key $cellname
     }
     set r [run $names $conds]
+    variable decks
     foreach cellname $names {
         set key [lithe::design::cell_key $cellname]
         foreach cond $conds {
-            lithe::tables::store $key $cond [dict get $r $cellname [lithe::cond::key $cond]]
+            set ck [lithe::cond::key $cond]
+            lithe::tables::store $key $cond [dict get $r $cellname $ck] [dict get $decks $cellname $ck]
         }
     }
 }

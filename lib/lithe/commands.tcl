@@ -450,3 +450,43 @@ proc report_monitor {args} {
     }
     return $R
 }
+
+::lithe::cmdargs::define_cmd_args diff_run {run_a run_b [-tolerance pct] [-floor ps] [-out file] [-help]}
+proc diff_run {args} {
+    ::lithe::cmdargs::parse_key_args diff_run args keys {-tolerance -floor -out} flags {-help}
+    package require lithe_verify::gates
+    if {[info exists flags(-help)]} {
+        puts "usage: [::lithe::cmdargs::cmd_usage diff_run]"
+        puts "  Compares two run folders (each a run record, manifest.dict, and its libraries) entry by entry:"
+        puts "  first what differs between the records, then every table with an entry moved by more than"
+        puts "  max(pct of run_a's value, the floor) (default [format %g [expr {$lithe_verify::gates::diff_tolerance * 100}]]% and [format %g [expr {$lithe_verify::gates::diff_floor * 1e12}]] ps, capacitances [format %g [expr {$lithe_verify::gates::diff_cap_floor * 1e15}]] fF), then the counts;"
+        puts "  every entry that differs goes to -out (default run_b/diff_run.tsv)."
+        return {}
+    }
+    ::lithe::cmdargs::check_argc diff_run $args 2
+    package require lithe_verify::diff_run
+    package require lithe_verify::diff_report
+    lassign $args a b
+    # the defaults: the run-to-run spread of an identical deck, the
+    # verifier's floors (spec/bounds.tcl, audit diff_run)
+    set tol $lithe_verify::gates::diff_tolerance
+    set floor $lithe_verify::gates::diff_floor
+    foreach {k scale} {-tolerance 0.01 -floor 1e-12} {
+        if {![info exists keys($k)]} continue
+        if {![string is double -strict $keys($k)] || $keys($k) < 0} {
+            ::lithe::cmdargs::lithe_error 1961 "diff_run $k '$keys($k)': give a number >= 0 ([expr {$k eq "-floor" ? "ps" : "percent"}])"
+        }
+        set [expr {$k eq "-floor" ? "floor" : "tol"}] [expr {$keys($k) * $scale}]
+    }
+    set R [lithe_verify::diff_run::compare $a $b $tol $floor $lithe_verify::gates::diff_cap_floor]
+    foreach line [lithe_verify::diff_report::lines $R] { puts $line }
+    set out [expr {[info exists keys(-out)] ? $keys(-out) : [file join $b diff_run.tsv]}]
+    if {[catch {lithe_verify::diff_report::write_tsv $R $out} msg]} {
+        ::lithe::cmdargs::lithe_error 1962 "diff_run -out $out: cannot write the TSV ($msg)"
+    }
+    puts "diff_run: every entry that differs in $out"
+    flush stdout
+    return [dict create compared [dict get $R compared] moved [llength [dict get $R moved]] \
+        one_side [llength [dict get $R one_side]] no_value [llength [dict get $R no_value]] \
+        index [llength [dict get $R index]] record [dict get $R record] decks [dict get $R decks] result $R]
+}

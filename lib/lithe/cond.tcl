@@ -4,11 +4,13 @@
 # point compare equal as strings.
 package provide lithe::cond 0.1
 package require lithe::spec
+package require lithe::recipe
 
 namespace eval lithe::cond {
     # the models were fitted below this temperature (C)
     variable extrapolation_from [lithe::spec::get limit extrapolation from]
 }
+lithe::recipe::declare lithe::cond {extrapolation_from}
 
 proc lithe::cond::make {corner vdd temp} {
     return [dict create corner $corner vdd [format %.6g $vdd] temp [format %.6g $temp]]

@@ -5,6 +5,7 @@
 package provide lithe::deck 0.1
 package require lithe::cmdargs
 package require lithe::template
+package require lithe::recipe
 
 namespace eval lithe::deck {
     namespace import ::lithe::cmdargs::lithe_error
@@ -23,6 +24,7 @@ namespace eval lithe::deck {
     variable steps_per_swing 800
     variable tmax_min 1e-12
     variable tmax_max 1e-11
+    lithe::recipe::declare [namespace current] {tstep t0_ns steps_per_swing tmax_min tmax_max}
 }
 
 proc lithe::deck::fill {name fields} {

@@ -12,10 +12,22 @@ package require lithe::limits
 package require lithe::measure
 package require lithe::thresholds
 package require lithe::cond
+package require lithe::recipe
 
 namespace eval lithe::delaytab {
     namespace import ::lithe::cmdargs::lithe_error
     variable quantities {cell_rise rise_transition cell_fall fall_transition}
+    # A transient stops once the output is stop_past (of the swing) past its
+    # last trip point; its tstop, a bound the stop never comes near, is
+    # tail_ns past the input's ramp plus tail_per_max_ns times the load over
+    # the cell's largest (a slow input into the largest load takes ~3 ns
+    # from the ramp's end at 150 C), or tail_per_pf_ns per pF where the cell
+    # gives no largest load
+    variable stop_past 0.02
+    variable tail_ns 2.0
+    variable tail_per_max_ns 6.0
+    variable tail_per_pf_ns 8.0
+    lithe::recipe::declare [namespace current] {stop_past tail_ns tail_per_max_ns tail_per_pf_ns}
 }
 
 # The decks of arcs on the cell's grid, every point checked against the
@@ -67,12 +79,14 @@ proc lithe::delaytab::point {ctx units what i1 i2 in_node in_edge pin out_edge t
     set vdd [lithe::cond::vdd [dict get $ctx cond]]
     set cu [dict get $units cap]
     lassign [lithe::thresholds::slew_levels $thr $out_edge] s_from s_to
-    # the transient ends once the output is 2% of the swing past its last
-    # trip point: the slow tail of a heavy load is not simulated
-    set stop [expr {$out_edge eq "rise" ? $s_to + 0.02 : $s_to - 0.02}]
-    # a bound the stop never comes near: a slow input into the cell's
-    # largest load takes ~3 ns from the ramp's end at 150 C
-    set tail [expr {$maxload ne "" && $maxload > 0 ? 2.0 + 6.0 * $load / $maxload : 2.0 + 8.0 * $load * $cu / 1e-12}]
+    variable stop_past
+    variable tail_ns
+    variable tail_per_max_ns
+    variable tail_per_pf_ns
+    # the transient ends past the output's last trip point: the slow tail
+    # of a heavy load is not simulated
+    set stop [expr {$out_edge eq "rise" ? $s_to + $stop_past : $s_to - $stop_past}]
+    set tail [expr {$maxload ne "" && $maxload > 0 ? $tail_ns + $tail_per_max_ns * $load / $maxload : $tail_ns + $tail_per_pf_ns * $load * $cu / 1e-12}]
     set dq cell_$out_edge
     set sq ${out_edge}_transition
     set md [lithe::measure::trig_targ [mname $dq $i1 $i2] \

@@ -11,6 +11,7 @@ package require lithe::hash
 package require lithe::work
 package require lithe::kit
 package require lithe::tool
+package require lithe::recipe
 
 namespace eval lithe::extract {
     namespace import ::lithe::cmdargs::lithe_error
@@ -40,6 +41,7 @@ namespace eval lithe::extract {
     }
     namespace export extracted plain subckt_ports
 }
+lithe::recipe::declare lithe::extract {recipe device_resist}
 
 # Port names of subckt NAME in a SPICE file, in order ('+' lines joined).
 proc lithe::extract::subckt_ports {path name} {

@@ -20,6 +20,7 @@ package require lithe::design
 package require lithe::bisect
 package require lithe::spec
 package require lithe::latchstate
+package require lithe::recipe
 
 namespace eval lithe::latchprobe {
     namespace import ::lithe::cmdargs::lithe_error
@@ -42,7 +43,10 @@ namespace eval lithe::latchprobe {
     # doc/latch-criterion.md)
     variable load_step [lithe::spec::get criterion loads step]
     variable load_refine [lithe::spec::get criterion loads refine]
+    # a probe deck's transient runs tail_ns past its latest probe's end
+    variable tail_ns 0.05
 }
+lithe::recipe::declare lithe::latchprobe {settle settle_load pushout band tmax tmax_load load_step load_refine tail_ns}
 
 # The criterion, for deck headers, the library's header comment and the
 # report.
@@ -113,7 +117,7 @@ proc lithe::latchprobe::decks {ctx arc kind round probes} {
         set cur {}
         set n 0.0
         foreach p $group {
-            set np [expr {([dict get $p tstop] + 0.05) * 1e-9 / $step}]
+            set np [expr {([dict get $p tstop] + $lithe::latchprobe::tail_ns) * 1e-9 / $step}]
             if {[llength $cur] && $n + $np > $lithe::limits::max_tran_points} {
                 lappend parts $cur
                 set cur {}
@@ -158,7 +162,7 @@ proc lithe::latchprobe::deck {ctx arc kind round part probes} {
             DATA [dict get $l data_in] ENABLE [dict get $l enable] \
             DATA_PWL [lithe::deck::pwl_points [dict get $p data_pwl]] \
             ENABLE_PWL [lithe::deck::pwl_points [dict get $p enable_pwl]] \
-            TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {[dict get $p tstop] + 0.05}]] \
+            TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {[dict get $p tstop] + $lithe::latchprobe::tail_ns}]] \
             TMAX [lithe::deck::num [expr {($tmax + $tmax_load * [dict get $p load] * [dict get $units cap]) / 1e-9}]] \
             TEND [lithe::deck::num [dict get $p tstop]] \
             LOAD [lithe::deck::num [expr {[dict get $p load] * [dict get $units cap]}]] \

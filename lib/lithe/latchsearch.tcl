@@ -60,6 +60,7 @@ package require lithe::measure
 package require lithe::latchprobe
 package require lithe::latchstate
 package require lithe::spec
+package require lithe::recipe
 
 namespace eval lithe::latchsearch {
     namespace import ::lithe::cmdargs::lithe_error
@@ -89,6 +90,7 @@ namespace eval lithe::latchsearch {
     # (spec/bounds.tcl)
     variable climb_first [lithe::spec::get criterion loads climb]
 }
+lithe::recipe::declare lithe::latchsearch {temp_share temp_floor one_share one_floor near_window reference max_passes climb_first}
 
 # ---------------------------------------------------------------- items
 

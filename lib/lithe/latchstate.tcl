@@ -22,6 +22,7 @@ package require lithe::measure
 package require lithe::cond
 package require lithe::design
 package require lithe::work
+package require lithe::recipe
 
 namespace eval lithe::latchstate {
     namespace import ::lithe::cmdargs::lithe_error
@@ -29,6 +30,7 @@ namespace eval lithe::latchstate {
     # level (the unstable midpoint is tens of percent away)
     variable start_band 0.01
 }
+lithe::recipe::declare lithe::latchstate {start_band}
 
 # The feedback loops of a subckt's transistors: nets joined through source
 # and drain (never through a supply net) form channel-connected groups; a

@@ -17,6 +17,8 @@ package require lithe::cond
 package require lithe::char
 package require lithe::runner
 package require lithe::hash
+package require lithe::record
+package require lithe::recipe
 
 namespace eval lithe::libwrite {
     namespace import ::lithe::cmdargs::lithe_error
@@ -32,7 +34,6 @@ namespace eval lithe::libwrite {
     variable cell_attrs {cell_footprint always_on is_isolation_cell is_level_shifter dont_use dont_touch}
     variable pin_attrs {direction function power_down_function related_power_pin related_ground_pin
         clock isolation_cell_enable_pin isolation_cell_data_pin always_on three_state}
-    variable manifest_name manifest.dict
 }
 
 proc lithe::libwrite::library_name {kit cond} {
@@ -72,8 +73,14 @@ proc lithe::libwrite::write_all {dir} {
         dict set texts [file join $dir $file] [library_text $kit $cond $cells $keys]
         dict set libs $file $cond
     }
-    dict set texts [file join $dir $lithe::libwrite::manifest_name] \
-        [manifest $kit $cells $libs [lmap c $cells { arc_tables $c [lithe::tables::get [dict get $keys $c] [lindex $conds 0]] }]]
+    set decks {}
+    foreach c $cells {
+        foreach cond $conds {
+            dict set decks $c [lithe::cond::key $cond] [lithe::tables::decks [dict get $keys $c] $cond]
+        }
+    }
+    dict set texts [file join $dir $lithe::record::name] \
+        [manifest $kit $cells $libs [lmap c $cells { arc_tables $c [lithe::tables::get [dict get $keys $c] [lindex $conds 0]] }] $decks]
     dict for {path text} $texts {
         if {[catch {lithe::work::write_atomic $path $text} msg]} {
             lithe_error 5104 "write_liberty: cannot write $path ($msg)"
@@ -82,28 +89,33 @@ proc lithe::libwrite::write_all {dir} {
     return [dict keys $texts]
 }
 
-# The manifest: a Tcl dict.  format, kit {name corner vdd models
-# models_sha256}, simulator, options, libraries {file cond ...}, cells
-# {cell {netlist_mode netlist netlist_sha256 arcs}}; arcs: every arc the
-# definition holds, each {related_pin pin timing_type when tables}, tables
-# {quantity {rows columns} ...} as written (every library of the run has
-# the same), what the verifier holds each library to.  arcs_of: per cell
-# (in the order of cells) its arcs.
-proc lithe::libwrite::manifest {kit cells libs arcs_of} {
+# The run record (lithe::record, which says what each field holds): the
+# kit, its model files, the simulator, options and recipe, the libraries
+# and their conditions, each cell's netlist, grid and arcs with the tables
+# written for each (arcs_of: per cell, in the order of cells; every
+# library of the run has the same tables, what the verifier holds each to)
+# and the decks behind every cell's tables at every condition (decks:
+# cell -> condition key -> procedure -> {{id key hit} ...}).
+proc lithe::libwrite::manifest {kit cells libs arcs_of decks} {
     set cm {}
     foreach c $cells arcs $arcs_of {
-        set net [dict get [lithe::design::cell $c] net]
+        set cell [lithe::design::cell $c]
+        set net [dict get $cell net]
         dict set cm $c [dict create netlist_mode [dict get $net mode] \
-            netlist [dict get $net netlist] netlist_sha256 [dict get $net sha256] arcs $arcs]
+            netlist [dict get $net netlist] netlist_sha256 [dict get $net sha256] \
+            grid [dict get $cell grid] arcs $arcs]
     }
-    set m [dict create format lithe-manifest-1 \
+    return [lithe::record::text [dict create format $lithe::record::format \
         kit [dict create name [dict get $kit name] corner [dict get $kit corner] vdd [dict get $kit vdd] \
-            models [dict get $kit models] models_sha256 [lithe::hash::file [dict get $kit models]]] \
+            models [dict get $kit models] models_sha256 [lithe::hash::file [dict get $kit models]] \
+            header_lib [lithe::kit::shown_path [dict get $kit header_lib]] \
+            header_sha256 [lithe::hash::file [dict get $kit header_lib]]] \
+        options [lithe::design::options] \
+        model_files [lithe::record::model_files [lithe::kit::model_include $kit ""]] \
         simulator [lithe::runner::simulator_version] \
-        options [lithe::design::options] libraries $libs cells $cm]
-    set out "# LITHE manifest: what the verifier needs beside the libraries\n"
-    dict for {k v} $m { append out [list $k $v] \n }
-    return $out
+        option_line [lithe::design::option_line] \
+        recipe [lithe::recipe::values] \
+        libraries $libs cells $cm decks $decks]]
 }
 
 # The arcs of a cell's definition with the tables its procedures wrote for

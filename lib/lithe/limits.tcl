@@ -6,6 +6,7 @@ package provide lithe::limits 0.1
 package require lithe::cmdargs
 package require lithe::liberty
 package require lithe::spec
+package require lithe::recipe
 
 namespace eval lithe::limits {
     namespace import ::lithe::cmdargs::lithe_error
@@ -16,6 +17,7 @@ namespace eval lithe::limits {
     # Entries per table (index_1 x index_2).
     variable max_grid_points [lithe::spec::get limit grid_points max]
 }
+lithe::recipe::declare lithe::limits {max_tran_points max_grid_points}
 
 # A SPICE number with its scale suffix ("7.02n", "1p", "2meg") -> float.
 proc lithe::limits::spice_number {s} {

@@ -36,6 +36,9 @@ namespace eval lithe::runner {
     # ngspice's core-ms and the transient points of the decks it ran, over
     # the process: the time-left estimate before a batch's first deck ends
     variable rate {ms 0 points 0}
+    # the decks of the last run: id -> {key hit}, hit 1 for a deck that
+    # came from the cache (the run record's decks of each table)
+    variable last {}
 }
 
 proc lithe::runner::jobs {} {
@@ -67,6 +70,12 @@ proc lithe::runner::simulator_version {} {
         set version $v
     }
     return $version
+}
+
+# The decks of the last run: id -> {key hit}.
+proc lithe::runner::last {} {
+    variable last
+    return $last
 }
 
 proc lithe::runner::reset_stats {} {
@@ -124,10 +133,12 @@ proc lithe::runner::run {decks {label run} {tags {}}} {
     set keys [lithe::cache::keys [lmap d $decks { lindex $d 1 }] $salt]
     set measures_of [lmap d $decks { lithe::measure::declared [lindex $d 1] }]
     set found [lithe::cache::get_many [lmap d $decks k $keys m $measures_of { list $k [lindex $d 0] $m }]]
+    variable last {}
     foreach d $decks key $keys measures $measures_of f $found {
         lassign $d id text
         incr stats(decks)
         lassign $f hit out problem
+        dict set last $id [list $key $hit]
         if {$problem ne ""} {
             incr stats(bad_entries)
             note $problem

@@ -8,15 +8,27 @@ package require lithe::cond
 
 namespace eval lithe::tables {
     variable store {}
+    # the same keys -> procedure -> the decks that made its contribution,
+    # each {id key hit} (key: the cache key; hit 1: from the cache)
+    variable decks {}
 }
 
 proc lithe::tables::reset {} {
     variable store {}
+    variable decks {}
 }
 
-proc lithe::tables::store {cellkey cond contributions} {
+proc lithe::tables::store {cellkey cond contributions {made {}}} {
     variable store
+    variable decks
     dict set store $cellkey [lithe::cond::key $cond] $contributions
+    dict set decks $cellkey [lithe::cond::key $cond] $made
+}
+
+# procedure -> {{id key hit} ...}: the decks behind a cell's tables.
+proc lithe::tables::decks {cellkey cond} {
+    variable decks
+    return [dict get $decks $cellkey [lithe::cond::key $cond]]
 }
 
 proc lithe::tables::have {cellkey cond} {

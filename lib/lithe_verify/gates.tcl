@@ -50,6 +50,12 @@ namespace eval lithe_verify::gates {
     variable path_floor [lithe::spec::get figure path_delay floor]
     variable monitor_from [lithe::spec::get audit monitor growth_from]
     variable monitor_to [lithe::spec::get audit monitor growth_to]
+    # diff_run's defaults: the run-to-run spread of an identical deck
+    # (tolerance, a fraction of run A's value) and the floors of times and
+    # capacitances (s, F), the verifier's
+    variable diff_tolerance [lithe::spec::get audit diff_run tolerance]
+    variable diff_floor [lithe::spec::get audit diff_run floor]
+    variable diff_cap_floor [lithe::spec::get audit diff_run cap_floor]
     # transient time points per deck, checked before any simulator starts
     variable max_points [lithe::spec::get limit tran_points max]
     # seeded random points per arc, beyond the midpoints
@@ -200,4 +206,17 @@ proc lithe_verify::gates::latch_keep {qmin qmax held vdd level} {
     set ex [expr {max($qmax - $held, $held - $qmin)}]
     set share [expr {$ex / ($level * $vdd)}]
     return [dict create ok [expr {$share <= 1.0}] share $share]
+}
+
+# diff_run: has b moved from a beyond tolerance?  Past both the share tol
+# of |a| and the floor: |b - a| > max(tol x |a|, floor).  Taken against
+# run A's value, so that a zero or a change of sign needs no special case.
+proc lithe_verify::gates::moved {a b tol floor} {
+    return [expr {abs($b - $a) > max($tol * abs($a), $floor)}]
+}
+
+# diff_run: the change of b from a relative to |a|, "" where a is zero.
+proc lithe_verify::gates::change {a b} {
+    if {$a == 0} { return [expr {$b == 0 ? 0.0 : ""}] }
+    return [expr {($b - $a) / abs($a)}]
 }

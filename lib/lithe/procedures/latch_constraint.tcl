@@ -16,11 +16,21 @@ package require lithe::bisect
 package require lithe::latchprobe
 package require lithe::latchsearch
 package require lithe::cond
+package require lithe::recipe
 
 namespace eval lithe::proc::latch_constraint {
     namespace import ::lithe::cmdargs::lithe_error
     variable types {setup_rising setup_falling hold_rising hold_falling}
     lithe::char::register latch_constraint [namespace current]::plan [namespace current]::collect
+    # an entry's bracket (bracket): the data's ramp ends far_ns before the
+    # enable's starts at one end, starts near_ns after it ends at the other;
+    # a probe's earlier ramp starts at start_ns, its transient ends end_ns
+    # after the settled level is read
+    variable far_ns 1.0
+    variable near_ns 0.3
+    variable start_ns 0.1
+    variable end_ns 0.01
+    lithe::recipe::declare [namespace current] {far_ns near_ns start_ns end_ns}
 }
 
 proc lithe::proc::latch_constraint::plan {ctx state} {
@@ -73,6 +83,8 @@ proc lithe::proc::latch_constraint::describe {ctx arc it} {
 # before the enable's starts (setup), or starts 0.3 ns after it ends
 # (hold); at lo the other way round.  Width: both ramps + 1.3 ns.
 proc lithe::proc::latch_constraint::bracket {ctx arc kind edge sc sd} {
+    variable far_ns
+    variable near_ns
     set thr [dict get $ctx thr]
     set close [expr {[dict get $arc latch active] ? "fall" : "rise"}]
     set rc [lithe::latchprobe::ramp $ctx $close $sc]
@@ -81,9 +93,9 @@ proc lithe::proc::latch_constraint::bracket {ctx arc kind edge sc sd} {
     set fc [expr {$close eq "rise" ? [dict get $thr in_rise] : 1.0 - [dict get $thr in_fall]}]
     set fd [expr {$edge eq "rise" ? [dict get $thr in_rise] : 1.0 - [dict get $thr in_fall]}]
     if {$kind eq "setup"} {
-        return [list [expr {-((1.0 - $fc) * $rc + $fd * $rd + 0.3)}] [expr {(1.0 - $fd) * $rd + $fc * $rc + 1.0}]]
+        return [list [expr {-((1.0 - $fc) * $rc + $fd * $rd + $near_ns)}] [expr {(1.0 - $fd) * $rd + $fc * $rc + $far_ns}]]
     }
-    return [list [expr {-((1.0 - $fd) * $rd + $fc * $rc + 1.0)}] [expr {(1.0 - $fc) * $rc + $fd * $rd + 0.3}]]
+    return [list [expr {-((1.0 - $fd) * $rd + $fc * $rc + $far_ns)}] [expr {(1.0 - $fc) * $rc + $fd * $rd + $near_ns}]]
 }
 
 # One probe of an entry at value x (ns) with load (library units) on the
@@ -91,6 +103,8 @@ proc lithe::proc::latch_constraint::bracket {ctx arc kind edge sc sd} {
 # for a rising data edge) x before (setup) or after (hold) it, the earlier
 # ramp starting at 0.1 ns.
 proc lithe::proc::latch_constraint::probe {ctx arc it x load tag state} {
+    variable start_ns
+    variable end_ns
     set thr [dict get $ctx thr]
     set vdd [lithe::cond::vdd [dict get $ctx cond]]
     set l [dict get $arc latch]
@@ -103,7 +117,7 @@ proc lithe::proc::latch_constraint::probe {ctx arc it x load tag state} {
     set td [expr {[dict get $it kind] eq "setup" ? -$x : $x}]
     lassign [lithe::deck::ramp_at $close [dict get $thr in_$close] 0.0 $rc] cs ce
     lassign [lithe::deck::ramp_at $edge [dict get $thr in_$edge] $td $rd] ds de
-    set shift [expr {0.1 - min($cs, $ds)}]
+    set shift [expr {$start_ns - min($cs, $ds)}]
     foreach t {cs ce ds de} { set $t [expr {[set $t] + $shift}] }
     set tend [expr {max($ce, $de) + [lithe::latchprobe::settle_at $ctx $load]}]
     set on [expr {$active ? $vdd : 0.0}]
@@ -126,7 +140,7 @@ proc lithe::proc::latch_constraint::probe {ctx arc it x load tag state} {
     return [dict create tag $tag \
         note "[dict get $it kind] [format %.5f $x] ns, data $edge, enable transition [dict get $it sc], data transition [dict get $it sd], load $load" load $load \
         data_pwl [list 0 $vo $ds $vo $de $vn] enable_pwl [list 0 $on $cs $on $ce $off] \
-        tstop [expr {$tend + 0.01}] measures $measures optional $optional]
+        tstop [expr {$tend + $end_ns}] measures $measures optional $optional]
 }
 
 # A probe's verdict, from the output of the deck that held it: {pass

@@ -22,10 +22,18 @@ package require lithe::latchsearch
 package require lithe::cond
 package require lithe::latchstate
 package require lithe::thresholds
+package require lithe::recipe
 
 namespace eval lithe::proc::min_pulse_width {
     namespace import ::lithe::cmdargs::lithe_error
     lithe::char::register min_pulse_width [namespace current]::plan [namespace current]::collect
+    # the widest pulse searched stays open open_ns beyond its ramp; the
+    # pulse's ramp starts at start_ns; a probe's transient ends end_ns after
+    # the settled level is read
+    variable open_ns 2.0
+    variable start_ns 0.05
+    variable end_ns 0.01
+    lithe::recipe::declare [namespace current] {open_ns start_ns end_ns}
 }
 
 proc lithe::proc::min_pulse_width::arcs {def} {
@@ -51,7 +59,7 @@ proc lithe::proc::min_pulse_width::plan {ctx state} {
                 foreach sc $i1s {
                     set r [lithe::latchprobe::ramp $ctx $open $sc]
                     lappend items [lithe::latchsearch::item [dict create ai $ai v $v i1 $i1 sc $sc] \
-                        [list $ai $v] [list $i1] 0.0 [expr {$r + 2.0}] 1 $loads $refine [dict get $ctx def grid index_2]]
+                        [list $ai $v] [list $i1] 0.0 [expr {$r + $lithe::proc::min_pulse_width::open_ns}] 1 $loads $refine [dict get $ctx def grid index_2]]
                     incr i1
                 }
             }
@@ -85,7 +93,7 @@ proc lithe::proc::min_pulse_width::probe {ctx arc it w load tag state} {
     set v [dict get $it v]
     set r [lithe::latchprobe::ramp $ctx $open [dict get $it sc]]
     set rf [lithe::latchprobe::ramp $ctx $close [dict get $it sc]]
-    set rs 0.05
+    set rs $lithe::proc::min_pulse_width::start_ns
     set fo [expr {$open eq "rise" ? [dict get $thr in_rise] : 1.0 - [dict get $thr in_fall]}]
     set t_open [expr {$rs + $fo * $r}]
     lassign [lithe::deck::ramp_at $close [dict get $thr in_$close] [expr {$t_open + $w}] $rf] fs fe
@@ -115,7 +123,7 @@ proc lithe::proc::min_pulse_width::probe {ctx arc it w load tag state} {
         note "pulse [format %.5f $w] ns, transition [dict get $it sc], data $v, load $load" load $load \
         data_pwl [list 0 [expr {$v ? $vdd : 0.0}] 1 [expr {$v ? $vdd : 0.0}]] enable_pwl [concat [list 0 $off] $pulse] \
         nodeset [lithe::latchstate::nodeset $ctx $levels [expr {!$v}]] starts $st \
-        tstop [expr {$tend + 0.01}] \
+        tstop [expr {$tend + $lithe::proc::min_pulse_width::end_ns}] \
         measures [concat [list [lithe::latchprobe::settled ${tag}_q $out $tend $what]] [lmap x $st { lindex $x 0 }]] \
         optional [list [lithe::measure::trig_targ ${tag}_d \
             [list v([dict get $l enable]) [expr {$vdd * [dict get $thr in_$open]}] $open] \

@@ -19,10 +19,18 @@ package require lithe::thresholds
 package require lithe::cond
 package require lithe::func
 package require lithe::latchstate
+package require lithe::recipe
 
 namespace eval lithe::proc::pin_cap {
     namespace import ::lithe::cmdargs::lithe_error
     lithe::char::register pin_cap [namespace current]::plan [namespace current]::collect
+    # the transient runs tail_ns past the input's ramp; its largest step is
+    # step_share of the ramp, between step_min_ns and step_max_ns (step)
+    variable tail_ns 0.005
+    variable step_share 100.0
+    variable step_min_ns 0.001
+    variable step_max_ns 0.01
+    lithe::recipe::declare [namespace current] {tail_ns step_share step_min_ns step_max_ns}
 }
 
 # The levels of the other inputs while pin switches: the side state of an
@@ -134,7 +142,7 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin larc levels} {
                     PIN $pin EDGE $edge VSRC V$pin \
                     ALTER_LOADS [join [lmap o $outs { format "alter CLOAD_%s %s" $o [lithe::deck::num [expr {$load * $cu}]] }] \n] \
                     PWL $pwl \
-                    TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {$t0 + $tramp + 0.005}]] \
+                    TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {$t0 + $tramp + $lithe::proc::pin_cap::tail_ns}]] \
                     TMAX [lithe::deck::num [step $tramp]] \
                     MEASURES [join [lmap x [concat [list $m] [lmap c $st { lindex $c 0 }]] { lithe::measure::emit $x }] \n]]]
             }
@@ -170,7 +178,10 @@ proc lithe::proc::pin_cap::pin_deck {ctx pin larc levels} {
 # inputisolatch_1 moves by at most 0.02% (25 C), at 2.3 times fewer
 # core-seconds.
 proc lithe::proc::pin_cap::step {tramp} {
-    return [expr {min(0.01, max(0.001, $tramp / 100.0))}]
+    variable step_share
+    variable step_min_ns
+    variable step_max_ns
+    return [expr {min($step_max_ns, max($step_min_ns, $tramp / $step_share))}]
 }
 
 proc lithe::proc::pin_cap::collect {ctx state} {

@@ -226,10 +226,11 @@ finger drives 38% apart where LITHE's runs give one, and the wiring's resistance
 | `set_temperature_sweep {T ...} \| -from -to -step` | temperatures in C, above absolute zero; a repeat (`{25 25.0}`) or two temperatures that would share a library name is refused; a fraction of a degree keeps its digits in the name (`025p5C`) |
 | `set_sim_option NAME VALUE` | an ngspice `.option` in every deck (and so in every cache key) |
 | `characterize` | one operating condition record `{corner vdd temp}` per sweep point; every registered procedure (comb_delay, pin_cap, latch_delay, latch_constraint, min_pulse_width) plans its decks for every cell and condition, every limit is checked before the first simulator starts, the decks run through the cache; one progress line per batch of decks on stderr |
-| `write_liberty -dir DIR` | one library per condition of the current sweep, `lithe_sky130_fd_sc_hd__tt_025C_1v80.lib` and so on, and `manifest.dict`; at or above 125 C the header says the tables extrapolate the models. Tables made for another sweep, kit, arc set, grid or option set are never written: a condition without tables for the current definition is error 5105. A folder that cannot be made is error 5103 (the tables stay in the cache) |
+| `write_liberty -dir DIR` | one library per condition of the current sweep, `lithe_sky130_fd_sc_hd__tt_025C_1v80.lib` and so on, and the run record `manifest.dict` (below: "The run record"); at or above 125 C the header says the tables extrapolate the models. Tables made for another sweep, kit, arc set, grid or option set are never written: a condition without tables for the current definition is error 5105. A folder that cannot be made is error 5103 (the tables stay in the cache) |
 | `verify -dir DIR [-synth_design {verilog F top M ?latch_top M? functions {..}}] [-latch_path {verilog F sdc F top M port_top M instance I}]` | sign-off of the written libraries from the files and the manifest alone (below); writes `DIR/report.md`, `DIR/results.dict` and the signed-off libraries, `DIR/signoff/` (each library less the cells whose model misses an accuracy gate, named on stderr; nothing when the sign-off fails); one progress line per batch of decks. The designs the tool checks map and time are the job's (`tests/cases/designs.tcl` gives the job scripts theirs): without `-synth_design` a library maps a lone latch or a clock inverter chain; without `-latch_path` no latch path is timed, and with it a library that lacks the design's latch cell fails. A design that is not a key-value list, lacks a key or names a file that cannot be read is 1803, 1804, 1805 |
 | `report_interpolation -dir DIR [-kit_corners {t0 t1}] [-out ODIR]` | the interpolation audit (doc/specification.md, "Interpolation audit"): every entry of every delay, transition and constraint table of the run in DIR, at every temperature but the corners (default 25 and 100 C, the kit's), against the line through the same entry of the corner libraries (no table interpolation); beside it the same line through the kit's own corner tables. Writes `ODIR` (default `DIR/interpolation/`): `interpolation.md` (per temperature, arc class, cell kind and table with the temperature slope's sign, the ten worst under- and over-guardbanding points, the figure at 65 C), `points.tsv`, `results.dict` and four PNG plots drawn by `python3` with NumPy and Matplotlib (lib/lithe_verify/plots/interpolation.py). A report: it judges nothing; corners not two different temperatures are 1902, a run without a library at a corner 6602, tables that differ between libraries 6603 and 6604, a plotter missing or failing 6102, 6605, 6606 |
 | `report_monitor -dir DIR -paths SPEC [-kit_temperatures {t ..}] [-out ODIR]` | monitor versus path (doc/specification.md, "Monitor versus path"): the ring and the timed paths of SPEC (tests/cases/paths.spec: a Verilog, an SDC per path, every wiring capacitance, transition, load and derate once) at transistor level on the run's netlists at every temperature of the run and at 50 C, and in OpenSTA with the run's library at each temperature (the signed-off one where it holds every cell of a path, else the job's, said beside every figure) and with the kit's at 25 and 100 C; the gate path_delay (10%) on every path, input edge and temperature; the growth from 50 to 150 C of the ring and each path and edge, where the ring over- or under-predicts each path's, each stage's share. Writes `ODIR` (default `DIR/monitor/`): `monitor.md`, `monitor.dict`, `growth.tsv` and `growth.png` (lib/lithe_verify/plots/monitor.py). A miss is 1953 after the report is written, naming the path, edge, temperature and the stage that differs most; a spec, Verilog or SDC it cannot read or use is 68xx naming the file, line or instance |
+| `diff_run RUN_A RUN_B [-tolerance pct] [-floor ps] [-out FILE] [-help]` | the regression watch (doc/specification.md, "Regression watch"): two run folders compared from their run records and libraries alone, libraries paired by condition (by VDD and temperature across corners), every value keyed by cell, pin, related pin, timing type, `when` as a Boolean function, table and index point; prints what differs between the records (kit, corner, model files by hash, simulator, options, recipe constants, netlists, grids), the decks (how many from the cache, how many keys shared), each table with an entry moved beyond max(pct of A's value, floor) with its worst point, both values and the change in % and ps, the largest change, the entries on one side only or without a value, the tables whose index changed, and the counts; every entry that differs goes to `-out` (default `RUN_B/diff_run.tsv`). Defaults: 0% (the run-to-run spread of an identical deck, measured zero) and the verifier's floors (0.01 ps; capacitance 0 fF). A missing folder, record or library, a record of another format, a cut or contradicting library: 69xx or 602x naming the file |
 
 Every error is one message on stderr, `lithe: SCRIPT:LINE: Error NNNN: ...`, naming
 the script line (inside loop bodies too) and the file or object at fault, with no
@@ -278,8 +279,8 @@ lists every number; each is raised at one place.
 
 ## Sign-off (verify)
 
-The verifier reads each library and `manifest.dict` (kit, models, netlist mode,
-options), extracts and LVS-checks the netlists itself and builds its own decks from
+The verifier reads each library and the run record `manifest.dict` (kit, models,
+netlist mode, options), extracts and LVS-checks the netlists itself and builds its own decks from
 what the library says (a PULSE driver, the input's crossing from the stimulus, the
 output's direction from the library's `function`, the tables checked from its
 `timing_sense`; a constant current for pin capacitance). Its checks are files of
@@ -407,13 +408,18 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   check's decks in one batch, then rounds until no check plans more, each round's
   decks in one batch, then each check's judgement of each library), `gates.tcl` (every
   bound it applies, read from the specification, and each as one function),
-  `manifest.tcl`, `libinfo.tcl` (what a written Liberty says), `sample.tcl` (the
+  `manifest.tcl` (the run record, read through lib/lithe/record.tcl), `libinfo.tcl` (what a written Liberty says), `sample.tcl` (the
   points: entries, midpoints, seeded random points), `vdeck*.tcl` + `templates/` (its
   own delay and capacitance decks), `delays.tcl` (an arc's delay runs),
   `latchstim.tcl`, `probes.tcl` and `probeloads.tcl` (the latch's constraints, the
   probes by the criterion and the loads on Q they run at, in two rounds), `kitref.tcl` (the kit's tables), `table.tcl` (OpenSTA's interpolation),
   `sta_query.tcl` (OpenSTA asked at points), `tools.tcl`, `plant.tcl` (the text
-  edits faults are planted with), `report.tcl`, `fmt.tcl`
+  edits faults are planted with), `report.tcl`, `fmt.tcl`; `diff_entries.tcl`,
+  `diff_run.tcl` and `diff_report.tcl` (diff_run: a library's values by key, the two
+  runs compared, the report and its TSV)
+- `lib/lithe/record.tcl` (the run record: written, read, validated), `recipe.tcl`
+  (the constants that shape a deck or a criterion, each declared by the module that
+  defines it)
 
 ## Cache and runs
 

@@ -13,7 +13,9 @@ that this table and the code agree). Numbers by range:
 - 60xx the verifier: its decks and the manifest, 61xx tools, 62xx OpenSTA queries, 63xx planted faults,
   64xx the latch's setup, hold and pulse-width checks, 65xx the registry of checks and its rounds,
   66xx the interpolation audit (report_interpolation), 68xx the monitor against the timed paths
-  (report_monitor: the Verilog reader, its decks, OpenSTA's path report, its spec)
+  (report_monitor: the Verilog reader, its decks, OpenSTA's path report, its spec), 69xx diff_run
+  (reading the two runs' libraries and records); the run record's own (6021-6028) are raised by
+  lib/lithe/record.tcl, which verify, diff_run and the reports read it through
 
 Messages in `$name` form show what the message fills in.
 
@@ -80,6 +82,8 @@ Messages in `$name` form show what the message fills in.
 | 1951 | lib/lithe/commands.tcl | report_monitor: $k is required.\n  usage: [::lithe::cmdargs::cmd_usage report_monitor] |
 | 1952 | lib/lithe/commands.tcl | report_monitor -kit_temperatures '$kt': give temperatures (C) |
 | 1953 | lib/lithe/commands.tcl | report_monitor: [llength $bad] path delay(s) of the run in $keys(-dir) are not within [format %g [expr {[dict get $R bound] * 100}]]% of the transistor-level runs (report $md) |
+| 1961 | lib/lithe/commands.tcl | diff_run $k '$keys($k)': give a number >= 0 (percent or ps) |
+| 1962 | lib/lithe/commands.tcl | diff_run -out $out: cannot write the TSV ($msg) |
 | 2001 | lib/lithe/kit.tcl | nokit: LITHE does not know the kit '$name' (known: [join [array names known] {, }]); looked in $root |
 | 2002 | lib/lithe/kit.tcl | set_kit -corner: corner '$corner' is not a .lib section of [dict get $k models] |
 | 2003 | lib/lithe/kit.tcl | set_kit -models: cannot read model file $models |
@@ -184,14 +188,14 @@ Messages in `$name` form show what the message fills in.
 | 6018 | lib/lithe_verify/vdeck_delay.tcl | verify [dict get $info name]: cell $cellname arc [dict get $arc related_pin]->[dict get $arc pin] point $tag at [dict get $info temp] C: the latch's loop node $node at [format %.3f [dict get $values $m]] V, not [format %.2f $level] V, when the input edge starts |
 | 6019 | lib/lithe_verify/loops.tcl | $what: no loop nodes for the netlist [dict get $net netlist]; the verifier's prepare step (lithe_verify::loops::prepare) finds them before any latch deck |
 | 6020 | lib/lithe_verify/verify.tcl | verify: the manifest lists $file, which is not in $dir |
-| 6021 | lib/lithe_verify/manifest.tcl | verify: no manifest in $dir ($p): write_liberty writes one beside the libraries |
-| 6022 | lib/lithe_verify/manifest.tcl | verify: manifest $p line $n: '$line' is not a key and a value |
-| 6023 | lib/lithe_verify/manifest.tcl | verify: manifest $p lacks '$k' |
-| 6024 | lib/lithe_verify/manifest.tcl | verify: manifest $p is of format '[dict get $m format]', not lithe-manifest-1 |
+| 6021 | lib/lithe/record.tcl | $who: no manifest in $dir ($p): write_liberty writes one beside the libraries |
+| 6022 | lib/lithe/record.tcl | $who: manifest $p line $n: '$line' is not a key and a value |
+| 6023 | lib/lithe/record.tcl | $who: manifest $p lacks '$k' |
+| 6024 | lib/lithe/record.tcl | $who: manifest $p is of format '[dict get $m format]', not $format |
 | 6025 | lib/lithe_verify/checks/unseen.tcl | verify [dict get $info name]: cell $cellname arc [arc_label $arc]: no run at point $t ($s, $c) |
-| 6026 | lib/lithe_verify/manifest.tcl | verify: manifest $p: '$k' is not a dict[expr {[llength $need] ? " of [join $need {, }]" : " of keys and values"}] |
-| 6027 | lib/lithe_verify/manifest.tcl | verify: manifest $p: library $file has no condition {corner vdd temp} |
-| 6028 | lib/lithe_verify/manifest.tcl | verify: manifest $p: cell $cell has no netlist_mode and netlist_sha256 |
+| 6026 | lib/lithe/record.tcl | $who: manifest $p: '$k' is not a dict[expr {[llength $need] ? " of [join $need {, }]" : " of keys and values"}] |
+| 6027 | lib/lithe/record.tcl | $who: manifest $p: library $file has no condition {corner vdd temp} |
+| 6028 | lib/lithe/record.tcl | $who: manifest $p: cell $cell has no netlist_mode and netlist_sha256 |
 | 6030 | lib/lithe_verify/checks/signoff.tcl | verify: check $name leaves [dict get $m cell] out for a miss of '[dict get $m gate]', which is not an accuracy gate of the specification ([join $gates {, }]) |
 | 6031 | lib/lithe_verify/checks/signoff.tcl | verify: cannot make the folder of the signed-off libraries $shown ($msg) |
 | 6032 | lib/lithe_verify/checks/signoff.tcl | verify: no cell group $cell in a library that holds it |
@@ -315,3 +319,9 @@ Messages in `$name` form show what the message fills in.
 | 6876 | lib/lithe_verify/monitor_plant.tcl | monitor: plant: cell $cellname is not in $file |
 | 6877 | lib/lithe_verify/monitor_report.tcl | report_monitor: the plot script [lithe::provenance::rel $plot_script] exited $code: [string trim [lithe::tool::read_log $log]] |
 | 6878 | lib/lithe_verify/monitor_report.tcl | report_monitor: the plot script exited 0 but wrote no growth.png in $out; its output: [string trim [lithe::tool::read_log $log]] |
+| 6901 | lib/lithe_verify/diff_entries.tcl | diff_run: library $path: cell $cell holds two $q tables of $rp->$pin ($tt, when $when): one key, two values |
+| 6902 | lib/lithe_verify/diff_entries.tcl | diff_run: library $path: cell $cell $what: '$v' is not a number |
+| 6903 | lib/lithe_verify/diff_run.tcl | diff_run: run folder $dir does not exist |
+| 6904 | lib/lithe_verify/diff_run.tcl | diff_run: the run record of $dir lists $file, which is not in $dir |
+| 6905 | lib/lithe_verify/diff_run.tcl | diff_run: library $path: its operating condition gives $q '$value', its run record $cond |
+| 6906 | lib/lithe_verify/diff_entries.tcl | diff_run: library $path: cell $cell holds two values of $what: one key, two values |

@@ -45,10 +45,13 @@ holds a row.
    scaled by 1.15 fails naming the path, edge and cell and one scaled by 1.05
    passes, and the ring's growth is (period(T) - period(50 C)) / period(50 C)
    of its runs.
-4. **Regression watch** (not built): `diff_run` between two runs. Accepted when
-   an unchanged rerun shows zero diffs with every deck from the cache, and each
-   planted change (a model revision, simulator options, a corner, a deck at the
-   wrong temperature) is flagged where values moved and nowhere else.
+4. **Regression watch** (built but for its corner case): the run record beside
+   every run's libraries and `diff_run` between two runs ("Regression watch"
+   below). Accepted when an unchanged rerun shows zero diffs with every deck
+   from the cache, and each planted change (a model revision, simulator
+   options, a corner, a deck at the wrong temperature) is flagged where values
+   moved and nowhere else (tests/diff_run.test); the corner case waits for the
+   ss and ff corners and stands in tests/unmet.tsv.
 5. **Temperature inversion** (not built): the reduced VDD at which delay stops
    rising with temperature, per arc and edge, or "none in range". Accepted when
    the sign of each delay change agrees with the kit's ss and ff tables wherever
@@ -273,6 +276,53 @@ job's grid, so it interpolates as on the main job's libraries); the
 transistor-level runs add 50 C. The long form reports the full sweep
 (`tests/cases/lpflow_full.tcl`, doc/monitor-full/).
 
+## Regression watch
+
+Every `write_liberty` writes the run record, `manifest.dict`, beside the
+libraries (lib/lithe/record.tcl writes, reads and validates it; format
+`lithe-run-record-2`): per library its operating condition {corner vdd
+temp}; the kit, its model library, corner and the sha256 of every file the
+corner's section reads; the Liberty the header came from and its sha256;
+each cell's netlist, its sha256 and its grid; the simulator's version, the
+user's options and the decks' `.option` line; the recipe, every constant
+that shapes a deck or a criterion, read from the variable that defines it
+(each module declares its own with `lithe::recipe::declare`); and per
+cell, condition and procedure the decks that made its tables, each by its
+cache key and whether it came from the cache. `verify`, `diff_run` and the
+reports read it; nothing of the process that made the run is needed.
+
+`diff_run RUN_A RUN_B [-tolerance pct] [-floor ps] [-out FILE]` compares two
+run folders from their files alone. Libraries are paired by condition (by
+VDD and temperature when the runs' corners differ, the corner then one of
+the records' differences). Every value is keyed by cell, pin, related pin,
+timing type, `when` as a Boolean function (the variables it depends on and
+its truth table over them), table and index point; pin capacitances,
+limits and the cell's area by cell, pin and attribute. An entry has moved
+when |B - A| > max(tolerance x |A|, floor): against run A's value, so that
+a zero or a change of sign needs no special case. It prints, in order,
+what differs between the two records (kit, corner, model files by hash,
+simulator, options, recipe constants, netlists, grids, conditions), the
+decks (how many came from the cache, how many keys the runs share), each
+table with moved entries (its worst point: the largest relative change,
+both values, the change in % and in ps or fF), the largest change of any
+entry compared, the entries on one side only, those a record declares that
+its library holds no value for, the tables whose indices changed (not
+compared point by point), and the counts; every entry that differs goes to
+a TSV (`-out`, default `RUN_B/diff_run.tsv`). Two values under one key, a
+run folder, record or library missing or cut, a library whose header
+contradicts its record: numbered errors naming the file, never "no diffs".
+
+| id | value |
+|---|---|
+| tolerance | 0% |
+| floor | 0.01 ps |
+| cap_floor | 0 fF |
+
+The default tolerance is the run-to-run spread of an identical deck, and
+that is zero: the same run in a fresh work folder runs every deck again and
+writes every value to the last digit the same (tests/diff_run.test); the
+floors are the verifier's (figures entry and pin_cap).
+
 ## Planted faults
 
 Each must be caught by a value outside its tolerance on the faulty item alone,
@@ -370,9 +420,7 @@ nothing, and a run it cannot read is an error, never an empty report.
 
 Each is a row of `tests/unmet.tsv` until a test shows it built and its figures
 met: SPEF and SDF;
-diff_run and each of its acceptance cases (an unchanged rerun, a model revision,
-simulator options, a corner, a deck at the wrong temperature, the tolerance
-edges); ss and ff corners at the kit's voltages; the temperature inversion
+diff_run's corner case (tt against ss, which needs the corners); ss and ff corners at the kit's voltages; the temperature inversion
 search; the guardband table; leakage and internal power; the Slurm engine;
 metastability (next release); the planted fault of one transistor's length
 doubled; the main job on the rc netlist (the layout's wiring resistance, which
