@@ -235,7 +235,7 @@ test diff-rerun {an unchanged rerun: every deck from the cache, zero diffs, and 
     list $rc [char_counts $rerun_out] \
         [regexp {run records: 0 difference\(s\)} $o] \
         [regexp {decks: A 12 \(0 from the cache\), B 12 \(12 from the cache\); B's deck keys also A's: 12 of 12; every deck of B from the cache} $o] \
-        [regexp {diff_run: (\d+) entries compared at 1 condition\(s\): 0 moved, 0 on one side only, 0 without a value, 0 table\(s\) with a changed index} $o -> n] \
+        [regexp {diff_run: (\d+) entries compared at 1 condition\(s\), 0 libraries on one side only: 0 moved, 0 on one side only, 0 without a value, 0 table\(s\) with a changed index} $o -> n] \
         [expr {$n > 100}] [regexp {largest change of the \d+ entries compared: none, every one the same} $o] \
         [llength [split [string trim [read_text [file join $dir out rerun.tsv]]] \n]]
 } -result {0 {12 12 0} 1 1 1 1 1 1}
@@ -417,8 +417,8 @@ set S [sample_run self]
 
 test diff-self {a run compared with itself: thousands of entries, none moved} -body {
     set R [compare $S $S 0 0]
-    list [expr {[dict get $R compared] > 2000}] [llength [dict get $R moved]] [llength [dict get $R one_side]] [llength [dict get $R no_value]]
-} -result {1 0 0 0}
+    list [dict get $R compared] [llength [dict get $R moved]] [llength [dict get $R one_side]] [llength [dict get $R no_value]]
+} -result {7760 0 0 0}
 
 test diff-one-among-thousands {one entry planted 1% off among thousands: it alone is moved, named with both values} -body {
     set P [sample_run one [list set_entry 2 3 [expr {$a0 * 1.01}]]]
@@ -516,6 +516,15 @@ test diff-one-side-no-value {a table its record declares gone from B's library: 
         [lmap x [dict get $R one_side] { list [lindex $x 0] [lindex $x 2 5] }] [llength [dict get $R moved]]
 } -result {9 {{b cell_fall}} {{a max_transition}} 0}
 
+test diff-readme {the README's example is this run's: its moved tables, largest change and counts, line for line} -body {
+    set readme [read_text [file join $::root README.md]]
+    set at [string first "diff_run out/base out/rev -tolerance 1 -floor 1" $readme]
+    set block [string range $readme $at [string first "```" $readme $at]]
+    set want [lmap l [split $block \n] { expr {[regexp {^(  25 C |largest change|diff_run: \d+ entries)} $l] ? $l : [continue]} }]
+    set got [lmap l [lithe_verify::diff_report::lines $Rrev] { expr {[regexp {^(  25 C |largest change|diff_run: \d+ entries)} $l] ? $l : [continue]} }]
+    list [llength $want] [expr {$want eq $got}]
+} -result {12 1}
+
 test diff-tsv {the TSV holds every entry that differs, one row each, with both values and the change} -body {
     set R $Rrev
     set rows [lrange [split [string trim [lithe_verify::diff_report::tsv $R]] \n] 1 end]
@@ -588,6 +597,32 @@ test diff-bad-condition {a library whose header names another temperature than i
     # paired with itself: the conditions agree, the header does not
     diff_error $d $d
 } -match glob -result "Error 6905: diff_run: library *base_temp/lithe_sky130_fd_sc_hd__tt_025C_1v80.lib: its operating condition gives temp '25*', its run record 30"
+
+test diff-bad-two-libraries {a record listing two libraries at one condition: Error 6907 naming both, never a silent choice} -body {
+    set d [run_dir base_two]
+    file delete -force $d
+    file copy [run_dir base] $d
+    set lib [lindex [glob [file join $d *.lib]] 0]
+    file copy $lib [file join $d copy.lib]
+    set M [lithe::record::read $d test]
+    dict set M libraries [list [file tail $lib] {corner tt vdd 1.8 temp 25} copy.lib {corner tt vdd 1.8 temp 25}]
+    write_script $d manifest.dict [lithe::record::text $M]
+    diff_error [run_dir base] $d
+} -match glob -result "Error 6907: diff_run: the run record of *base_two lists lithe_sky130_fd_sc_hd__tt_025C_1v80.lib and copy.lib at one condition (tt 1.8 25): which to compare is not known"
+
+test diff-libraries-one-side {a run at 25 and 125 C against one at 25 C: the 125 C library named on one side only and counted, the 25 C one compared} -body {
+    set d [run_dir base_plus]
+    file delete -force $d
+    file copy [run_dir base] $d
+    set M [lithe::record::read $d test]
+    set t125 [lindex [glob [file join [run_dir t125] *.lib]] 0]
+    file copy $t125 $d
+    dict set M libraries [concat [dict get $M libraries] [list [file tail $t125] {corner tt vdd 1.8 temp 125}]]
+    write_script $d manifest.dict [lithe::record::text $M]
+    set R [compare [run_dir base] $d]
+    list [lmap o [dict get $R only_libs] { list [lindex $o 0] [dict get [lindex $o 2] temp] }] [llength [dict get $R pairs]] [llength [dict get $R moved]] \
+        [string match "*, 1 library on one side only: 0 moved*" [lithe_verify::diff_report::summary $R]]
+} -result {{{b 125}} 1 0 1}
 
 test diff-bad-duplicate {two tables under one key (a timing group given twice): Error 6901 naming the library, the cell and the table} -body {
     set d [run_dir base_dup]

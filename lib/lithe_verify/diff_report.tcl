@@ -128,8 +128,9 @@ proc lithe_verify::diff_report::lines {R} {
 
 # The counts line.
 proc lithe_verify::diff_report::summary {R} {
-    return [format "diff_run: %d entries compared at %d condition(s): %d moved, %d on one side only, %d without a value, %d table(s) with a changed index" \
-        [dict get $R compared] [llength [dict get $R pairs]] [llength [dict get $R moved]] \
+    return [format "diff_run: %d entries compared at %d condition(s), %d librar%s on one side only: %d moved, %d on one side only, %d without a value, %d table(s) with a changed index" \
+        [dict get $R compared] [llength [dict get $R pairs]] [llength [dict get $R only_libs]] \
+        [expr {[llength [dict get $R only_libs]] == 1 ? "y" : "ies"}] [llength [dict get $R moved]] \
         [llength [dict get $R one_side]] [llength [dict get $R no_value]] [llength [dict get $R index]]]
 }
 

@@ -51,6 +51,21 @@ proc lithe_verify::diff_run::pair_key {cond by_corner} {
     return $k
 }
 
+# A run's libraries by what pairs them: key -> {file cond}.  Two libraries
+# of one run under one key (one condition; across corners, one VDD and
+# temperature) are error 6907 naming both.
+proc lithe_verify::diff_run::by_condition {dir M by_corner} {
+    set out {}
+    dict for {file cond} [dict get $M libraries] {
+        set k [pair_key $cond $by_corner]
+        if {[dict exists $out $k]} {
+            lithe_error 6907 "diff_run: the run record of $dir lists [lindex [dict get $out $k] 0] and $file at one condition ([join $k { }]): which to compare is not known"
+        }
+        dict set out $k [list $file $cond]
+    }
+    return $out
+}
+
 # The entries a record declares for a library: every point of every table
 # of every arc of its cells, as keys (lithe_verify::diff_entries).
 proc lithe_verify::diff_run::declared {M} {
@@ -107,10 +122,8 @@ proc lithe_verify::diff_run::compare {a b tol floor cap_floor} {
     set R [dict create a $a b $b tol $tol floor $floor cap_floor $cap_floor \
         record [record_diffs $MA $MB] decks [decks $MA $MB] pairs {} only_libs {} \
         compared 0 moved {} one_side {} no_value {} index {} tables {}]
-    set libsA {}
-    dict for {file cond} [dict get $MA libraries] { dict set libsA [pair_key $cond $by_corner] [list $file $cond] }
-    set libsB {}
-    dict for {file cond} [dict get $MB libraries] { dict set libsB [pair_key $cond $by_corner] [list $file $cond] }
+    set libsA [by_condition $a $MA $by_corner]
+    set libsB [by_condition $b $MB $by_corner]
     dict for {k fc} $libsA {
         if {![dict exists $libsB $k]} { dict lappend R only_libs [list a {*}$fc] }
     }

@@ -75,7 +75,9 @@ small cases of its own, each signed off by verify: the kit's netlist as shipped
 (rc.tcl), the drive per micron of one pull-up finger in eight cells (drive.tcl, with
 the kit's twin tables: tests/kit_evidence.test), the latch alone (latch.tcl) and the
 monitor against the timed paths (monitor.tcl: tests/monitor.test, 177 s alone on 2
-cores, its share 3 minutes: doc/bench.md, "The monitor's share").
+cores, its share 3 minutes: doc/bench.md, "The monitor's share") and the regression
+watch (diff_run.tcl and its variants: tests/diff_run.test, 128 s alone on 2 cores, its
+share 3 minutes: doc/bench.md, "diff_run's share").
 
 The long form is the main job, `bin/lithe` with no argument (all seven cells,
 verified in full, outside CI), and beside it the rc job, `bin/lithe
@@ -420,6 +422,85 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
 - `lib/lithe/record.tcl` (the run record: written, read, validated), `recipe.tcl`
   (the constants that shape a deck or a criterion, each declared by the module that
   defines it)
+
+## The run record and diff_run
+
+`write_liberty` writes the run record, `manifest.dict`, beside the libraries
+(lib/lithe/record.tcl; doc/specification.md, "Regression watch"): per library its
+condition; the kit, its model library and the sha256 of every model file its
+corner's section reads; each cell's netlist by sha256 and its grid; the ngspice
+version, the options and the decks' `.option` line; the recipe, every constant that
+shapes a deck or a criterion as the variable that defines it holds it (declared by
+each module with `lithe::recipe::declare`); and per cell, condition and procedure
+every deck behind its tables by cache key, and whether it came from the cache.
+`verify` and `diff_run` read the record and the libraries alone; rerunning the job
+script rewrites the run from the decks the record names, every one from the cache.
+
+`diff_run` compares two runs. The example below is of lib/ tree `bed5c3a7`
+(2026-12-21), the job of tests/cases/diff_run.tcl (clkinvkapwr_4 and inputiso1n_1,
+3x3 grids, 25 C) against the same job with `set_kit -models rev/models.lib.spice`, a
+copy of the kit's tt section whose `models_fet.spice` has phighvt_model's `vth0`
+20 mV higher in all 48 bins (a stronger pull-up; the kit untouched), at 1% and 1 ps:
+
+```
+$ cat diff.tcl
+diff_run out/base out/rev -tolerance 1 -floor 1
+$ bin/lithe diff.tcl
+diff_run: A out/base, B out/rev
+run records: 5 difference(s)
+  kit models: A $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice | B rev/models.lib.spice
+  kit models_sha256: A c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b | B 4ad83a83fe6909ea0d9f8d211b1d84b654bfeafb2ecfca47261efa046a0a2f4c
+  model file $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice: A sha256 c1c0e4950016db2cf5fb1ad3fbf4e1adcdefa8a0c02b75747114de0e87d63a8b | B (not read)
+  model file models_fet.spice: A $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice sha256 18be82d04a5a300410475eda3bb4f569b2fe092d9accdc4215ec7179b1894f18 | B rev/models_fet.spice sha256 3e47eaac891f0b75ebb3bc9be6d3526e30876e93dae41cf20e33ef522f2e68f5
+  model file rev/models.lib.spice: A (not read) | B sha256 4ad83a83fe6909ea0d9f8d211b1d84b654bfeafb2ecfca47261efa046a0a2f4c
+decks: A 12 (0 from the cache), B 12 (0 from the cache); B's deck keys also A's: 0 of 12
+moved beyond max(1% of A, 1 ps; capacitance 0 fF): 52 entries in 10 table(s)
+  25 C sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y cell_rise (combinational): 8 of 9 moved, worst [2,0] (1.5, 0.0005): 0.199372 ns -> 0.182859 ns (-8.283%, -16.51 ps)
+  25 C sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y rise_transition (combinational): 4 of 9 moved, worst [1,2] (0.122474, 0.230167): 0.411421 ns -> 0.398893 ns (-3.045%, -12.53 ps)
+  25 C sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y cell_fall (combinational): 2 of 9 moved, worst [2,0] (1.5, 0.0005): 0.0217254 ns -> 0.0288356 ns (+32.73%, +7.11 ps)
+  25 C sky130_fd_sc_hd__lpflow_inputiso1n_1 X max_transition: 1 of 1 moved, 1.7931 ns -> 1.73839 ns (-3.051%, -54.7 ps)
+  25 C sky130_fd_sc_hd__lpflow_inputiso1n_1 A->X cell_rise (combinational, when SLEEP_B): 5 of 9 moved, worst [0,2] (0.01, 0.169382): 1.30821 ns -> 1.26744 ns (-3.116%, -40.77 ps)
+  25 C sky130_fd_sc_hd__lpflow_inputiso1n_1 A->X rise_transition (combinational, when SLEEP_B): 6 of 9 moved, worst [1,2] (0.122474, 0.169382): 1.79227 ns -> 1.73754 ns (-3.053%, -54.72 ps)
+  25 C sky130_fd_sc_hd__lpflow_inputiso1n_1 A->X cell_fall (combinational, when SLEEP_B): 7 of 9 moved, worst [2,0] (1.5, 0.0005): 0.632244 ns -> 0.610181 ns (-3.49%, -22.06 ps)
+  25 C sky130_fd_sc_hd__lpflow_inputiso1n_1 SLEEP_B->X cell_rise (combinational, when !A): 9 of 9 moved, worst [2,0] (1.5, 0.0005): 0.563162 ns -> 0.543726 ns (-3.451%, -19.44 ps)
+  25 C sky130_fd_sc_hd__lpflow_inputiso1n_1 SLEEP_B->X rise_transition (combinational, when !A): 6 of 9 moved, worst [0,2] (0.01, 0.169382): 1.79216 ns -> 1.73744 ns (-3.053%, -54.72 ps)
+  25 C sky130_fd_sc_hd__lpflow_inputiso1n_1 SLEEP_B->X cell_fall (combinational, when !A): 4 of 9 moved, worst [0,0] (0.01, 0.0005): 0.213744 ns -> 0.208684 ns (-2.367%, -5.06 ps)
+largest change of the 126 entries compared: 25 C sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y cell_fall (combinational) [2,0] (1.5, 0.0005): 0.0217254 ns -> 0.0288356 ns (+32.73%, +7.11 ps)
+diff_run: 126 entries compared at 1 condition(s): 52 moved, 0 on one side only, 0 without a value, 0 table(s) with a changed index
+diff_run: every entry that differs in out/rev/diff_run.tsv
+```
+
+Every table through a pull-up moves 2 to 8%; cell_fall moves where a pfet is in its
+path too (inputiso1n_1's first stage, a NAND; clkinvkapwr_4's only at the slowest
+input and lightest load, where the pfet still conducts as the pull-down switches); no
+fall_transition and no pin capacitance moves past 1%. The same job run again, every
+deck from the cache, at the defaults:
+
+```
+diff_run: A out/base, B out/rerun
+run records: 0 difference(s)
+decks: A 12 (0 from the cache), B 12 (12 from the cache); B's deck keys also A's: 12 of 12; every deck of B from the cache
+moved beyond max(0% of A, 0.01 ps; capacitance 0 fF): 0 entries in 0 table(s)
+largest change of the 126 entries compared: none, every one the same
+diff_run: 126 entries compared at 1 condition(s): 0 moved, 0 on one side only, 0 without a value, 0 table(s) with a changed index
+diff_run: every entry that differs in out/rerun/diff_run.tsv
+```
+
+tests/diff_run.test holds these and the rest of the regression watch on runs of its
+own: the same job in a fresh work folder (every deck run again, every value the same
+to the last digit written: the run-to-run spread the default tolerance of 0% stands
+on); `reltol 1e-3` (ngspice's own default: every deck misses the cache, no value
+moves), `reltol 1e-4` (no delay moves past 0.01 ps: 0.0016 ps at most) and `.option
+tnom=27` (no value moves: the model cards set their own tnom, 30); a true 125 C run
+against one made by a copy of lib/ patched so that its decks run at 25 C under a
+125 C header (tests/cases/wrong_temp.patch, a deliberate test bug), which diff_run
+flags on every arc and in each of its four tables and the verifier's entries check
+fails on every arc; the tolerance's edges on the committed 150 C sample (one change
+among its 7760 entries found alone; 1.01 and 0.99 times the percentage and the floor,
+each side); the worst point in both orders; `when` as a function; a changed index;
+entries on one side or without a value; and every refused input. The corner case (tt
+against ss) waits for the ss and ff corners, a row of tests/unmet.tsv. 128 s of CI on
+2 cores (its share: 3 minutes).
 
 ## Cache and runs
 

@@ -102,6 +102,19 @@ the pin capacitances of clkinvkapwr_4, inputiso1n_1 and the latch at the five CI
 temperatures come from the cache the CI sample filled (tests/ci_sample.test runs
 first, in the same work folder): those decks are the same.
 
+### diff_run's share
+
+The regression watch (diff_run, tests/diff_run.test) lands with a share of 3 minutes
+of CI on 2 cores (5 in the specification's table of shares). `tclsh tests/all.tcl
+diff_run.test` alone, pinned to 2 cores (`taskset -c 0,1`), a fresh work folder, at
+lib/ tree `bed5c3a7`, 2026-12-21: 128 s
+(2.1 min), while the machine's other six cores ran interp.test. Of it: nine runs of
+tests/cases/diff_run.tcl (clkinvkapwr_4 and inputiso1n_1 on 3x3 grids, 12 decks,
+some 17 core-s each; one from the cache, one in a fresh work folder that extracts
+both cells again), the verifier's LVS and entries check on two 125 C libraries (9
+decks each), the 2 MB model file copied and edited, and the comparisons (the 7760
+entries of the committed 150 C sample read some twenty times).
+
 ### The full sweep, cold, on 8 cores
 
 `bin/lithe tests/cases/lpflow_full.tcl` at lib/ tree `0f636dbc`, a fresh work folder, 8

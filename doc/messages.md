@@ -325,3 +325,4 @@ Messages in `$name` form show what the message fills in.
 | 6904 | lib/lithe_verify/diff_run.tcl | diff_run: the run record of $dir lists $file, which is not in $dir |
 | 6905 | lib/lithe_verify/diff_run.tcl | diff_run: library $path: its operating condition gives $q '$value', its run record $cond |
 | 6906 | lib/lithe_verify/diff_entries.tcl | diff_run: library $path: cell $cell holds two values of $what: one key, two values |
+| 6907 | lib/lithe_verify/diff_run.tcl | diff_run: the run record of $dir lists $file_1 and $file at one condition ($key): which to compare is not known |
