@@ -93,9 +93,9 @@ whole load range; it has not been timed cold on its own since. Its reports of li
 tree `0f636dbc` were made in one work folder at the lowest priority beside a cold full
 sweep (2026-12-20): the main job's characterisation from the cache of an earlier run
 at the same tree, its verify 2324 ngspice runs; the rc job's in full. The reports
-committed now are of lib/ tree `8d62fa57`, which adds report_monitor and leaves every
-deck as it was: both jobs again in the same work folder, every deck from the cache,
-every figure the same (2026-12-21). Against the
+committed now are of lib/ tree `4d0beae8`, which adds the run record and diff_run and
+leaves every deck as it was: both jobs again in the same work folder, every deck from
+the cache, every figure the same (2026-12-21). Against the
 reports of lib/ tree `eeafaaa7` the latch's setup, hold and pulse-width entries moved
 by at most 1.15 ps, within one final bracket of the search at 1011 of 1015 entries
 and at most 0.96 ps lower at the other four (the searches start from the
@@ -155,7 +155,7 @@ cut to the paths' operating points) in tests/monitor.test, with planted librarie
 (clkbufkapwr_2's tables scaled by 1.15 fail on the clock path's falling input naming
 the cell, by 1.05 pass), the gate's edges at 10.1% and 9.9% each way on one item among
 twenty, and the ring against a deck written in the test. Its report is committed in
-`doc/monitor/`, the full sweep's in `doc/monitor-full/` (lib/ tree `8d62fa57`): OpenSTA's
+`doc/monitor/`, the full sweep's in `doc/monitor-full/` (lib/ tree `4d0beae8`): OpenSTA's
 path delay from LITHE's libraries is within -3.20% (the clock path's rising input at 15
 and 25 C) to +0.41% of the transistor-level run at all 39 temperatures, both paths and
 both edges (the gate is 10%); the kit's own 25 and 100 C libraries time the same paths
@@ -436,11 +436,12 @@ every deck behind its tables by cache key, and whether it came from the cache.
 `verify` and `diff_run` read the record and the libraries alone; rerunning the job
 script rewrites the run from the decks the record names, every one from the cache.
 
-`diff_run` compares two runs. The example below is of lib/ tree `bed5c3a7`
-(2026-12-21), the job of tests/cases/diff_run.tcl (clkinvkapwr_4 and inputiso1n_1,
-3x3 grids, 25 C) against the same job with `set_kit -models rev/models.lib.spice`, a
-copy of the kit's tt section whose `models_fet.spice` has phighvt_model's `vth0`
-20 mV higher in all 48 bins (a stronger pull-up; the kit untouched), at 1% and 1 ps:
+`diff_run` compares two runs. The example below is of lib/ tree `4d0beae8`
+(2026-12-21, both runs in one fresh work folder): the job of tests/cases/diff_run.tcl
+(clkinvkapwr_4 and inputiso1n_1, 3x3 grids, 25 C) against the same job with `set_kit
+-models rev/models.lib.spice`, a copy of the kit's tt section whose `models_fet.spice`
+has phighvt_model's `vth0` 20 mV higher in all 48 bins (a stronger pull-up; the kit
+untouched), at 1% and 1 ps:
 
 ```
 $ cat diff.tcl
@@ -466,7 +467,7 @@ moved beyond max(1% of A, 1 ps; capacitance 0 fF): 52 entries in 10 table(s)
   25 C sky130_fd_sc_hd__lpflow_inputiso1n_1 SLEEP_B->X rise_transition (combinational, when !A): 6 of 9 moved, worst [0,2] (0.01, 0.169382): 1.79216 ns -> 1.73744 ns (-3.053%, -54.72 ps)
   25 C sky130_fd_sc_hd__lpflow_inputiso1n_1 SLEEP_B->X cell_fall (combinational, when !A): 4 of 9 moved, worst [0,0] (0.01, 0.0005): 0.213744 ns -> 0.208684 ns (-2.367%, -5.06 ps)
 largest change of the 126 entries compared: 25 C sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A->Y cell_fall (combinational) [2,0] (1.5, 0.0005): 0.0217254 ns -> 0.0288356 ns (+32.73%, +7.11 ps)
-diff_run: 126 entries compared at 1 condition(s): 52 moved, 0 on one side only, 0 without a value, 0 table(s) with a changed index
+diff_run: 126 entries compared at 1 condition(s), 0 libraries on one side only: 52 moved, 0 on one side only, 0 without a value, 0 table(s) with a changed index
 diff_run: every entry that differs in out/rev/diff_run.tsv
 ```
 
@@ -477,12 +478,15 @@ fall_transition and no pin capacitance moves past 1%. The same job run again, ev
 deck from the cache, at the defaults:
 
 ```
+$ cat diff2.tcl
+diff_run out/base out/rerun
+$ bin/lithe diff2.tcl
 diff_run: A out/base, B out/rerun
 run records: 0 difference(s)
 decks: A 12 (0 from the cache), B 12 (12 from the cache); B's deck keys also A's: 12 of 12; every deck of B from the cache
 moved beyond max(0% of A, 0.01 ps; capacitance 0 fF): 0 entries in 0 table(s)
 largest change of the 126 entries compared: none, every one the same
-diff_run: 126 entries compared at 1 condition(s): 0 moved, 0 on one side only, 0 without a value, 0 table(s) with a changed index
+diff_run: 126 entries compared at 1 condition(s), 0 libraries on one side only: 0 moved, 0 on one side only, 0 without a value, 0 table(s) with a changed index
 diff_run: every entry that differs in out/rerun/diff_run.tsv
 ```
 
@@ -490,7 +494,8 @@ tests/diff_run.test holds these and the rest of the regression watch on runs of 
 own: the same job in a fresh work folder (every deck run again, every value the same
 to the last digit written: the run-to-run spread the default tolerance of 0% stands
 on); `reltol 1e-3` (ngspice's own default: every deck misses the cache, no value
-moves), `reltol 1e-4` (no delay moves past 0.01 ps: 0.0016 ps at most) and `.option
+moves), `reltol 1e-4` (no delay or transition moves past the 0.01 ps floor, 0.0016 ps at
+most; the pin capacitances, whose floor is zero, by at most 0.00035%, flagged) and `.option
 tnom=27` (no value moves: the model cards set their own tnom, 30); a true 125 C run
 against one made by a copy of lib/ patched so that its decks run at 25 C under a
 125 C header (tests/cases/wrong_temp.patch, a deliberate test bug), which diff_run

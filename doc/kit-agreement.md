@@ -8,7 +8,7 @@ isolation cells' rise tables are 15-20% slower than the kit's and isobufsrc_8's
 21-23% faster. This page says why, by measurement: each table below is checked by
 a test against LITHE's own runs or the kit's files (tests/kit_evidence.test for
 sections 1 and 2, tests/longform.test for section 4 against the two long-form
-reports, both made from lib/ tree `8d62fa57d9b69c01501738541054745846c1c846`, every deck
+reports, both made from lib/ tree `4d0beae84da39dfbeb1cecea9934878494e1838d`, every deck
 from the cache of their runs at lib/ tree `0f636dbc`, whose decks it leaves as they were; the
 wiring's effect in section 4 was taken from their libraries).
 

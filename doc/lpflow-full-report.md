@@ -4,9 +4,9 @@ The full sweep's short report: `bin/lithe tests/cases/lpflow_full.tcl`, 8 ngspic
 processes on the 8 cores of one machine. Its cold run, from a fresh work folder at lib/
 tree `0f636dbc` (2026-12-20), gives the time per phase below (its summary.md; every
 section in full in its report.md, not committed: 39 libraries' tables). The lib/ tree
-named below adds report_monitor and leaves every deck as it was: the job again at this
-tree in the same folders (section "Rerun", 2026-12-21) made no ngspice run and wrote
-the same bytes, and its figures and tables are the ones below. Its last two commands
+named below adds the run record and diff_run and leaves every deck as it was: the job
+again at this tree in the same folders (section "Rerun", 2026-12-21) made no ngspice
+run and wrote the same libraries, and its figures and tables are the ones below. Its last two commands
 are the interpolation audit (doc/interpolation-audit/) and the monitor against the
 timed paths (doc/monitor-full/). The cold run's machine was not the sweep's alone: the
 main job and the rc job ran beside it at the lowest priority in a work folder of their
@@ -18,7 +18,7 @@ tree `12b275df` took 2.3 to 3.1 times the core-seconds they took on the machine 
 minutes to characterise and 30 to verify on 8 cores: both missed, rows of
 tests/unmet.tsv; doc/bench.md says where the time goes.
 
-Made from: lib/ tree `8d62fa57d9b69c01501738541054745846c1c846` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `10563ce4cbc9b0745ed3c35d75599bdc6058634e7ff15e8aba36c764b859893a`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
+Made from: lib/ tree `4d0beae84da39dfbeb1cecea9934878494e1838d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `8e0576ac2127b080b95048f88e04c755eb6242bd31f45ee5c3fa1642c8e396d8`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
 
 Libraries in `out/lpflow_full`: 39, -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125 130 135 140 145 150 C. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8). Every section in full: `out/lpflow_full/report.md`.
 
@@ -94,13 +94,15 @@ The cold run's verify asked for 39015 deck(s): 16657 ngspice run(s) (40498 core-
 
 The same command at the lib/ tree named above (2026-12-21), in the folders and work
 folder of the cold run, the machine otherwise idle but for the main job's and the rc
-job's reruns on the same tree through its first ten minutes: no ngspice run in
+job's reruns on the same tree through its first twenty minutes: no ngspice run in
 characterize or verify, every deck from the cache, and
-39 of 39 libraries byte-identical to the cold run's, as are the 39 signed-off libraries (cmp of each);
-the interpolation audit's report differs from the cold run's in its Made-from line
-alone. The monitor at its end ran its own transistor-level decks (the ring and both
-paths at the 39 temperatures and 50 C): 156 of 156 path delays within 10%
-(doc/monitor-full/). The audit and the monitor after verify are in no phase.
+39 of 39 libraries byte-identical to the cold run's, as are the 39 signed-off libraries (cmp of each
+against those of the rerun at lib/ tree `8d62fa57`, which were the cold run's byte for
+byte); the interpolation audit's and the monitor's reports differ from that rerun's in
+their Made-from lines alone: 156 of 156 path delays within 10% (doc/monitor-full/).
+The audit and the monitor after verify are in no phase. The run record beside the
+libraries (manifest.dict) names the 8484 decks behind the 39 libraries' tables, every
+one from the cache.
 
 ## Time per phase, rerun
 
@@ -108,7 +110,7 @@ Each phase of the job in this process: its wall time, the ngspice runs it made a
 
 | phase | wall | ngspice runs | decks from the cache | ngspice core-s | cores | load average at start / end / highest |
 |---|---|---|---|---|---|---|
-| characterize | 191.7 s (3.2 min) | 0 | 8484 | 0.0 | 8 | 0.81 / 3.17 / 3.74 |
-| write_liberty | 0.5 s (0.0 min) | 0 | 0 | 0.0 | 8 | 3.17 / 3.17 / 3.17 |
-| verify | 927.9 s (15.5 min) | 0 | 39015 | 0.0 | 8 | 3.17 / 1.0 / 3.17 |
-| all | 1120.1 s (18.7 min) | 0 | 47499 | 0.0 | | |
+| characterize | 221.2 s (3.7 min) | 0 | 8484 | 0.0 | 8 | 2.04 / 2.13 / 3.38 |
+| write_liberty | 1.4 s (0.0 min) | 0 | 0 | 0.0 | 8 | 2.13 / 2.13 / 2.13 |
+| verify | 1179.1 s (19.7 min) | 0 | 39015 | 0.0 | 8 | 2.13 / 1.04 / 2.13 |
+| all | 1401.8 s (23.4 min) | 0 | 47499 | 0.0 | | |

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `8d62fa57d9b69c01501738541054745846c1c846` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `10563ce4cbc9b0745ed3c35d75599bdc6058634e7ff15e8aba36c764b859893a`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
+Made from: lib/ tree `4d0beae84da39dfbeb1cecea9934878494e1838d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `8e0576ac2127b080b95048f88e04c755eb6242bd31f45ee5c3fa1642c8e396d8`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 

@@ -2,7 +2,7 @@
 
 How far a table entry predicted at a temperature by linear interpolation in temperature between the 25 and 100 C libraries (linear extrapolation outside them) lies from LITHE's direct run at that temperature: every entry of every delay, transition and constraint table of every arc of every library of the run in `out/lpflow_full`, at every temperature but the two corners. A report, not a pass mark: nothing here is judged.
 
-Made from: lib/ tree `8d62fa57d9b69c01501738541054745846c1c846` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `10563ce4cbc9b0745ed3c35d75599bdc6058634e7ff15e8aba36c764b859893a`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
+Made from: lib/ tree `4d0beae84da39dfbeb1cecea9934878494e1838d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `8e0576ac2127b080b95048f88e04c755eb6242bd31f45ee5c3fa1642c8e396d8`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
 
 Libraries: 39, at -40, -35, -30, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75, 80, 85, 90, 95, 100, 105, 110, 115, 120, 125, 130, 135, 140, 145, 150 C. Corners: 25 and 100 C. Points compared: 222703.
 
