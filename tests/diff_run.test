@@ -26,9 +26,16 @@ set base_text [read_text [file join $::root tests cases diff_run.tcl]]
 set inv sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 set iso sky130_fd_sc_hd__lpflow_inputiso1n_1
 
+# The test's own work folder: its runs share their cache with each other
+# alone, so that the first run makes every deck (inside CI the shared one
+# holds the CI sample's decks, some of them the same pin capacitance decks).
+set work1 [file join $dir work1]
+
 # A variant of the job: base_text with each {from to} of map replaced
-# (each must be there), written as NAME.tcl and run in dir; -> {rc out}.
+# (each must be there), written as NAME.tcl and run in dir (in work, by
+# default work1); -> {rc out}.
 proc variant {name map {work ""} {here ""}} {
+    if {$work eq ""} { set work $::work1 }
     set t $::base_text
     foreach {from to} $map {
         if {[string first $from $t] < 0} { error "variant $name: '$from' is not in the job" }
@@ -141,7 +148,7 @@ file delete -force $planted_tool
 file mkdir $planted_tool
 foreach d {bin lib spec} { file copy [file join $::root $d] [file join $planted_tool $d] }
 set patch_rc [catch {exec patch -p1 -d $planted_tool -i [file join $::root tests cases wrong_temp.patch] 2>@1} patch_out]
-lassign [variant planted $t125 $::env(LITHE_WORK) $planted_tool] planted_rc planted_out
+lassign [variant planted $t125 $work1 $planted_tool] planted_rc planted_out
 set planted_run [file join $planted_tool out planted]
 
 test diff-runs {every run of the test characterises and writes its library and record} -body {
@@ -219,7 +226,7 @@ test diff-record-decks {every table's decks by cache key, each key's entry in th
                     lassign $d id key hit
                     incr n
                     incr hits $hit
-                    if {![file exists [file join $::env(LITHE_WORK) cache [string range $key 0 1] $key.out]]} { lappend absent $id }
+                    if {![file exists [file join $::work1 cache [string range $key 0 1] $key.out]]} { lappend absent $id }
                 }
             }
         }
