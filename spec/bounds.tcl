@@ -90,12 +90,17 @@ criterion latch {pushout 1.10 band 0.10 settle 1e-9 settle_load 2e4
 # between each ruling load and its neighbours into the search (a load of
 # the delay grid, else their geometric midpoint) until they lie 2^-refine
 # of the coarse loads' spacing apart, run at both ends of the bracket: one
-# that fails at the passing end climbs from there by climb final brackets,
-# doubled each round; one that ties joins the ruling loads
-criterion loads {step 2 refine 5 climb 8
+# that fails at the passing end climbs from there by climb final brackets
+# (one: most such loads lie within one of it, ties of the criterion at that
+# scale), doubled each round; one that ties joins the ruling loads
+criterion loads {step 2 refine 5 climb 1
     use {step lithe::latchprobe::load_step refine lithe::latchprobe::load_refine climb lithe::latchsearch::climb_first}}
-# bisection by count: the passing end after this many halvings is written
-criterion bisection {iterations 12 use {iterations lithe::bisect::iterations}}
+# bisection by count: the passing end after this many halvings is written,
+# so that every value lies at or above its entry's largest threshold over
+# the load range and within this resolution of it (where measured to miss,
+# its row of tests/unmet.tsv)
+criterion bisection {iterations 12 use {iterations lithe::bisect::iterations}
+    unmet "the latch's constraints at every load on Q within the search's resolution"}
 
 # --- limits by count, checked before any simulator starts -------------------
 limit tran_points {max 400000

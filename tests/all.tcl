@@ -1,8 +1,13 @@
 # tclsh tests/all.tcl ?-match PATTERN? ?FILE-GLOB ...?
 #
 # Every LITHE test file (tests/*.test, or those matching the globs, e.g.
-# cache.test) in a child tclsh of its own, one after another, its output
-# streamed.  The counts come from each file's tcltest summary line; a file
+# cache.test) in a child tclsh of its own, side by side over the cores
+# (LITHE_JOBS, else nproc: each file's LITHE_JOBS is its share of them, so
+# that no more ngspice processes run at once than there are cores; the CI
+# sample first, with most of them, and the files that read its run after
+# it: "side by side" below).  Each file's output is shown whole, in the
+# files' order: the next file's as it comes, the others' kept until it is
+# their turn.  The counts come from each file's tcltest summary line; a file
 # that exits non-zero, prints no summary or runs no test counts as a failed
 # test, and so does a skipped one: nothing may be skipped.  The last counts
 # line is tcltest's "all.tcl:\tTotal\tN\tPassed\tN\tSkipped\tN\tFailed\tN";
@@ -373,31 +378,158 @@ file mkdir $tcltest_tmp
 set childargs [list -verbose bs -tmpdir $tcltest_tmp]
 if {$match ne ""} { lappend childargs -match $match }
 
-# ---- run
-foreach u $unmatched {
-    incr T(Failed)
-    problem $u "did not load/finish: no test file matches"
-    puts "$u: did not load/finish: no test file matches"
+# ---- side by side
+# The files run at once, each in a child tclsh of its own, over the cores
+# all.tcl has (LITHE_JOBS, else nproc): each child gets LITHE_JOBS, its
+# share of them, and the shares of the files running at once never add up
+# to more than the cores, so that no more ngspice processes run at once
+# than there are cores.  At most as many files run at once as there are
+# cores.
+proc core_count {} {
+    global env
+    if {[info exists env(LITHE_JOBS)] && [string is integer -strict $env(LITHE_JOBS)] && $env(LITHE_JOBS) > 0} {
+        return $env(LITHE_JOBS)
+    }
+    if {![catch {exec nproc} n] && [string is integer -strict $n] && $n > 0} { return $n }
+    return 1
+}
+set cores [core_count]
+
+# The files that read the CI sample's run start after ci_sample.test has
+# ended: signoff_latch.test reads its run folder ($LITHE_WORK/ci_sample)
+# and takes the latch's decks from the cache it filled; monitor.test takes
+# from that cache the decks the sample ran (the pin capacitances), which
+# would run again, at the same time, if the two ran side by side.
+set waits_for {signoff_latch.test ci_sample.test monitor.test ci_sample.test}
+
+# The ngspice processes a file starts at once, at the least: none for the
+# files that run no simulator (their LITHE_JOBS is 1 all the same), two
+# for cache.test (two jobs at once in one work folder), one for the rest.
+set no_simulator {coverage.test extract.test fullsweep.test func.test gates.test interp.test
+    liberty.test longform.test messages.test paths.test progress.test runner.test script.test
+    sidebyside.test spec.test structure.test summary.test verify_loops.test}
+set least {cache.test 2}
+
+# The order the files start in: the CI sample first (by far the longest),
+# then the files waiting for it (they start as soon as it ends), then the
+# longest of the others, so that the run ends on short files; the rest by
+# name.
+set first {ci_sample.test signoff_latch.test monitor.test latch_load.test plain.test
+    kit_evidence.test diff_run.test cache.test rc.test negative_delay.test}
+
+proc need {f} {
+    global no_simulator least cores
+    if {$f in $no_simulator} { return 0 }
+    return [expr {min($cores, [dict exists $least $f] ? [dict get $least $f] : 1)}]
 }
 
-foreach f $files {
-    set path [file join $here $f]
-    set cmd [list [info nameofexecutable] $path {*}$childargs < /dev/null 2>@1]
+# A file's share of the free cores when it starts.  The CI sample's: every
+# core up to 3 (its rounds leave cores idle only between them, where the
+# files that run no simulator fit), from 4 cores a quarter of them left to
+# the other files.  Another file's: its least, or more where few files are
+# left to share the free cores.
+proc share {f} {
+    global cores free pending
+    if {$f eq "ci_sample.test"} { return [expr {min($free, max(1, $cores - $cores / 4))}] }
+    set n [need $f]
+    if {!$n} { return 0 }
+    set others [llength [lmap p $pending { expr {$p ne $f && [need $p] ? $p : [continue]} }]]
+    return [expr {min($free, max($n, $free / ($others + 1)))}]
+}
+
+# Start every file that can: what it waits for ended, its least free,
+# fewer files running than cores.
+proc schedule {} {
+    global pending running free cores waits_for files code
+    foreach f $pending {
+        if {$running >= $cores} break
+        if {[dict exists $waits_for $f]} {
+            set p [dict get $waits_for $f]
+            if {$p in $files && ![info exists code($p)]} continue
+        }
+        if {[need $f] > $free} continue
+        start $f [share $f]
+    }
+}
+
+# A child: its output kept (and shown as it comes while it is the next
+# file to show), its share of the cores taken until it ends.
+proc start {f n} {
+    global here childargs env pending running free lines code t0 t1 jobs_of
+    set pending [lsearch -all -inline -not -exact $pending $f]
+    set lines($f) {}
+    set t0($f) [clock milliseconds]
+    set saved [expr {[info exists env(LITHE_JOBS)] ? [list $env(LITHE_JOBS)] : {}}]
+    set env(LITHE_JOBS) [expr {max(1, $n)}]
+    set cmd [list [info nameofexecutable] [file join $here $f] {*}$childargs < /dev/null 2>@1]
+    set failed [catch {open |$cmd r} ch]
+    if {[llength $saved]} { set env(LITHE_JOBS) [lindex $saved 0] } else { unset env(LITHE_JOBS) }
+    if {$failed} {
+        set code($f) "cannot start tclsh: $ch"
+        set t1($f) [clock milliseconds]
+        return
+    }
+    incr running
+    incr free -$n
+    set jobs_of($f) $n
+    fconfigure $ch -blocking 0
+    fileevent $ch readable [list child_output $f $ch]
+}
+
+proc child_output {f ch} {
+    global lines shown printed running free code t1 jobs_of ended
+    while {[gets $ch line] >= 0} {
+        lappend lines($f) $line
+        if {[info exists printed($f)]} {
+            puts $line
+            flush stdout
+        }
+    }
+    if {$f eq $shown} show
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set code($f) [close_code $ch]
+    set t1($f) [clock milliseconds]
+    incr running -1
+    incr free $jobs_of($f)
+    schedule
+    show
+    incr ended
+}
+
+# Each file's output whole, in the files' order: that of the next file to
+# show as it comes, the others' kept until every file before them is
+# shown; after it the file's time and what it counts.
+proc show {} {
+    global files shown lines code printed
+    while {$shown ne "" && [info exists lines($shown)]} {
+        if {![info exists printed($shown)]} {
+            foreach line $lines($shown) { puts $line }
+            flush stdout
+            set printed($shown) 1
+        }
+        if {![info exists code($shown)]} return
+        count $shown
+        set shown [lindex $files [expr {[lsearch -exact $files $shown] + 1}]]
+    }
+}
+
+# The counts of a file from its tcltest summary line, as the file ends.
+proc count {f} {
+    global T match lines t0 t1
+    set code [set ::code($f)]
+    if {[string match "cannot start tclsh: *" $code]} {
+        incr T(Failed)
+        problem $f "did not load/finish: $code"
+        puts "$f: did not load/finish: $code"
+        return
+    }
     set summary {}
     set block 0
     set because {}       ;# constraint -> count, from "Number of tests skipped"
     set failed_names {}
     set skipped_names {}
-    set t0 [clock milliseconds]
-    if {[catch {open |$cmd r} ch]} {
-        incr T(Failed)
-        problem $f "did not load/finish: cannot start tclsh: $ch"
-        puts "$f: did not load/finish: cannot start tclsh: $ch"
-        continue
-    }
-    while {[gets $ch line] >= 0} {
-        puts $line
-        flush stdout
+    foreach line $lines($f) {
         if {[regexp {^(.+):\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $line -> name t p s x]
                 && $name eq $f} {
             set summary [list $t $p $s $x]
@@ -413,15 +545,15 @@ foreach f $files {
             if {[regexp {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $line -> n c]} { lappend skipped_names "$n ($c)" }
         }
     }
-    set code [close_code $ch]
     # where CI's time goes: each file's wall time, a report and never a gate
-    puts [format "all.tcl: %s took %.0f s" $f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    puts [format "all.tcl: %s took %.0f s" $f [expr {($t1($f) - $t0($f)) / 1000.0}]]
+    flush stdout
     if {$summary eq ""} {
         set why [expr {$code eq "0" ? "no summary line" : "exit $code, no summary line"}]
         incr T(Failed)
         problem $f "did not load/finish: $why"
         puts "$f: did not load/finish: $why"
-        continue
+        return
     }
     lassign $summary t p s x
     # Tests left out by -match are counted skipped by tcltest: not ours.
@@ -452,6 +584,30 @@ foreach f $files {
     }
 }
 
+# ---- run
+foreach u $unmatched {
+    incr T(Failed)
+    problem $u "did not load/finish: no test file matches"
+    puts "$u: did not load/finish: no test file matches"
+}
+
+set pending [concat [lmap f $first { expr {$f in $files ? $f : [continue]} }] \
+    [lmap f $files { expr {$f in $first ? [continue] : $f} }]]
+set running 0
+set free $cores
+set ended 0
+set shown [lindex $files 0]
+schedule
+while 1 {
+    # a file that could not start has ended already
+    show
+    if {[llength [array names code]] == [llength $files]} break
+    if {!$running} {
+        run_failure "no test file can start: [join $pending {, }]"
+        break
+    }
+    vwait ended
+}
 if {$T(Passed) + $T(Skipped) + $T(Failed) == 0} {
     incr T(Failed)
     problem all.tcl "no test ran"

@@ -228,7 +228,8 @@ test cache-14 {two jobs started together in one work folder: neither fails, each
     set w2 [file join $dir conc_work]
     set a [small_script conc_a.tcl {set_kit sky130A -corner tt -vdd 1.80} {set_sim_option reltol 1e-4}]
     set b [small_script conc_b.tcl {set_kit sky130A -corner tt -vdd 1.80} {set_sim_option reltol 2e-4}]
-    set cmd [list env LITHE_WORK=$w2 LITHE_JOBS=2 tclsh [file join $::root bin lithe]]
+    # the two share this file's ngspice processes (tests/all.tcl gives it two)
+    set cmd [list env LITHE_WORK=$w2 LITHE_JOBS=[expr {max(1, [lithe::runner::jobs] / 2)}] tclsh [file join $::root bin lithe]]
     in_dir $dir {
         set pa [open "|$cmd $a 2>@1" r]
         set pb [open "|$cmd $b 2>@1" r]

@@ -328,7 +328,7 @@ test gates-constraint-rulings {the ruling loads as the library states them, row 
 # committed 150 C sample library's latch (its delay grid the kit's seven
 # loads) with ruling loads stated: the lightest everywhere but one entry
 # ruled between two grid loads (0.05481, where the value peaks).
-test gates-constraint-loads {an entry's first round runs value + margin at every index_2 of the delay tables and at its ruling load, value - margin at the ruling one; an unseen point value + margin at every index_2 and at the loads ruling the entries around it} -body {
+test gates-constraint-loads {an entry's first round runs value + margin at every index_2 of the delay tables and at its ruling load, value - margin at the ruling one; an unseen point value + margin and value - margin at the loads ruling the entries around it alone} -body {
     set lib [file join $::root tests cases lithe_sky130_fd_sc_hd__tt_150C_1v80.lib]
     set info [lithe_verify::libinfo::read $lib]
     set cell sky130_fd_sc_hd__lpflow_inputisolatch_1
@@ -348,7 +348,7 @@ test gates-constraint-loads {an entry's first round runs value + margin at every
         }
     }
     set out
-} -result {{0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} {0.0008095 0.002122 0.00556 0.01457 0.03819 0.1001} g0_0 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.05481 0.0618331 0.162058} 0.05481 g0_1 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} 0.0005 m0_0 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.05481 0.0618331 0.162058} {0.0005 0.05481} m0_1 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} 0.0005}
+} -result {{0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} {0.0008095 0.002122 0.00556 0.01457 0.03819 0.1001} g0_0 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.05481 0.0618331 0.162058} 0.05481 g0_1 {0.0005 0.00131045 0.00343455 0.00900162 0.0235923 0.0618331 0.162058} 0.0005 m0_0 {0.0005 0.05481} {0.0005 0.05481} m0_1 0.0005 0.0005}
 
 # The second round's loads: between the load closest to failing and its
 # neighbours in the grid, the geometric midpoint (four digits: the

@@ -115,6 +115,19 @@ set Dbent [plant_run bent $bentfn]
 set Rbent [audit $Dbent]
 set Pbent [points $Dbent]
 
+# The plots are drawn and checked on the bent run (interp-report-1); the
+# other planted runs' plots, which no test here reads, come from a
+# stand-in that writes four PNG signatures where the plot script writes
+# its plots (Matplotlib takes some 7 s a run).
+set standin [write_script $dir plot_standin.sh [join {
+    {#!/bin/sh}
+    {# as the plot script is called: SCRIPT POINTS.tsv OUTDIR T0 T1}
+    {test -s "$2" || exit 1}
+    {for f in hist_class.png hist_kind.png bands.png kit.png; do printf '\211PNG\r\n\032\n' > "$3/$f" || exit 1; done}
+} \n]\n]
+file attributes $standin -permissions 0755
+set lithe::tool::exe(python3) $standin
+
 # --- the arithmetic ------------------------------------------------------------
 
 test interp-arith-1 {the prediction is the line through the two corners: between them, below, above and in the last interval beyond, for unequal corners given in either order} -body {
@@ -502,10 +515,12 @@ test interp-refuse-5 {a run of the two corners alone has nothing to compare: a n
 
 test interp-refuse-4 {the plotter: not on PATH, exiting non-zero, exiting 0 with no plot written: each a numbered error naming it} -body {
     set saved [expr {[info exists lithe::tool::exe(python3)] ? $lithe::tool::exe(python3) : ""}]
+    # a run of three libraries: the plotter comes after all the rest
+    set d [plant_run plotter [list 25 [list bent 25] 100 [list bent 100] 150 [list bent 150]]]
     set r {}
     foreach exe {no-such-python-here false true} {
         set lithe::tool::exe(python3) $exe
-        lappend r [lindex [fails { audit $Dbent }] 0]
+        lappend r [lindex [fails { audit $d }] 0]
     }
     if {$saved eq ""} { unset lithe::tool::exe(python3) } else { set lithe::tool::exe(python3) $saved }
     set r

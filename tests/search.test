@@ -310,11 +310,11 @@ test search-loads-2 {the ruling load of each entry is the one whose threshold is
     list $bad [lsort -stride 2 -index 0 -real $count]
 } -result {{} {0.0005 28 0.009 42 0.162 28}}
 
-test search-loads-3 {the loads are probes in the same rounds: as many rounds as one load with the largest thresholds but the round in which the entries that start from their neighbours run the loads they set aside, the same values within the resolution, and fewer than three times its probes (a load leaves an entry's search once it passes where the value fails)} -body {
+test search-loads-3 {the loads are probes in the same rounds: as many rounds as one load with the largest thresholds but three (the round in which the loads set aside during the coarse halvings join, a widening where one of them lies above the coarse bracket, and the round in which the entries that start from their neighbours run the loads they set aside), the same values within the resolution, and under 1.5 times its probes (the coarse halvings at one load; a load leaves an entry's search once it passes where the value fails)} -body {
     set diff 0.0
     dict for {pos r} $by3 { set diff [expr {max($diff, abs([lindex $r 0] - [lindex [dict get $by1 $pos] 0]))}] }
-    list [expr {$n3 <= $n1 + 1 && $n3r <= $n1 + 1}] [expr {$diff <= 2.5 / 4096}] \
-        [expr {$probes3 < 3 * $probes1}] [expr {$probes3r < 3 * $probes1}] [expr {$probes3 > $probes1}]
+    list [expr {$n3 <= $n1 + 3 && $n3r <= $n1 + 3}] [expr {$diff <= 2.5 / 4096}] \
+        [expr {$probes3 < 1.5 * $probes1}] [expr {$probes3r < 1.5 * $probes1}] [expr {$probes3 > $probes1}]
 } -result {1 1 1 1 1}
 
 # The rule's loads: every load_step-th index_2 of the delay grid and the
@@ -605,5 +605,103 @@ test search-relaxed-1 {entries of one column sharing their relaxed runs: one rel
     }
     set out
 } -result {98 0 14 0}
+
+# A search from the full bracket runs one load alone (the middle of its
+# coarse loads) until it has halved the bracket coarse_halvings times,
+# then the others join at the coarse bracket's passing end: where every
+# one passes there, all are searched on; where one fails, the value lies
+# above it and the search widens upward at the loads that failed.  Every
+# probe of a load, round by round (rounds counted from 0).
+proc log_outcome {ctx arc it tag state ref} {
+    lassign [dict get $state outputs [dict get $state where $tag]] x load
+    lassign [split $tag _] - role li
+    lappend ::log([dict get $it pos]) [list [dict get $state round] $role $load $x]
+    list [expr {$x >= [threshold [dict get $it pos] $load]}] 0.25
+}
+proc log_drive {items} {
+    array unset ::log
+    set steps [dict create probe fake_probe outcome log_outcome describe fake_describe decks fake_decks]
+    set state [dict create items $items round 0]
+    set rounds 0
+    while 1 {
+        lassign [lithe::latchsearch::rounds {} [list {timing_type setup_falling}] $state $steps] decks state
+        if {![llength $decks]} break
+        incr rounds
+        dict set state outputs [dict create {*}[concat {*}[lmap d $decks { list [dict get $d id] [dict get $d text] }]]]
+    }
+    return [list $rounds [dict get $state items]]
+}
+# The first round in which each load was probed.
+proc first_rounds {pos} {
+    set out {}
+    foreach r $::log($pos) {
+        lassign $r round role load
+        if {![dict exists $out $load]} { dict set out $load $round }
+    }
+    return $out
+}
+set coarse4 {0.0005 0.00343455 0.0235923 0.162058}
+test search-coarse-1 {from the full bracket: the middle load (the heavier of the two middle ones) alone through coarse_halvings halvings, the others first probed in the round after, at the coarse bracket's passing end; the result within the resolution of the largest threshold and that load ruling, in either order of the loads} -body {
+    set saved [info body threshold]
+    # thresholds 4, 2, 0 and 6 ps apart: the lightest rules
+    proc threshold {pos load} { dict get {0.0005 0.2061 0.00343455 0.2041 0.0235923 0.2021 0.162058 0.2001} $load }
+    set out {}
+    foreach loads [list $coarse4 [lreverse $coarse4]] {
+        lassign [log_drive [list [lithe::latchsearch::item [dict create ai 0] {0 rise} {0 0} -1.0 1.5 0 $loads]]] n done
+        set it [lindex $done 0]
+        set v [lithe::latchsearch::result $it]
+        set fr [first_rounds {0 0}]
+        set join [lindex $::log(0\ 0) [lsearch -index 1 $::log(0\ 0) jn]]
+        lappend out [dict get $fr 0.0235923] [lsort -unique [lmap l {0.0005 0.00343455 0.162058} { dict get $fr $l }]] \
+            [expr {[lindex $join 3] - -1.0 >= 2.5 / 64 * (1 - 1e-9)}] [expr {$v >= 0.2061 && $v - 0.2061 <= 2.5 / 4096}] [lithe::latchsearch::ruling $it]
+    }
+    proc threshold {pos load} $saved
+    list $lithe::latchsearch::coarse_halvings $out
+} -result {6 {0 7 1 1 0.0005 0 7 1 1 0.0005}}
+
+test search-coarse-2 {a load set aside whose threshold lies above the coarse bracket's passing end: the search widens upward from there at that load alone (the loads that passed leave it) and ends within the resolution above it; one below every other, where all pass at the join, ends within the resolution of the largest} -body {
+    set saved [info body threshold]
+    set out {}
+    foreach far {0.5 -0.5} {
+        proc threshold {pos load} [list expr "\$load == 0.162058 ? $far : 0.2"]
+        lassign [log_drive [list [lithe::latchsearch::item [dict create ai 0] {0 rise} {0 0} -1.0 1.5 0 $::coarse4]]] n done
+        set it [lindex $done 0]
+        set v [lithe::latchsearch::result $it]
+        set m [expr {max($far, 0.2)}]
+        set ups [llength [lsearch -all -index 1 $::log(0\ 0) w]]
+        lappend out [expr {$v >= $m && $v - $m <= 2.5 / 4096}] [lithe::latchsearch::ruling $it] [expr {$ups > 0}]
+    }
+    proc threshold {pos load} $saved
+    set out
+} -result {1 0.162058 1 1 0.0005 0}
+
+# A load the refinement brings in that fails at the passing end and ties
+# within one final bracket (most such loads, at the criterion's scale):
+# one climb probe, one final bracket above the passing end, passes, and
+# the search ends there with that load ruling.
+test search-climb-1 {a refined load 1.4 final brackets above the coarse loads' largest threshold, within one above the passing end: one climb probe, one final bracket up (load_climb), and the search ends within the resolution above it, that load ruling} -body {
+    set saved [info body threshold]
+    set res [expr {2.5 / 4096}]
+    proc threshold {pos load} [list expr "\$load == 0.00131045 ? 0.1 + 1.4 * $res : 0.1 - 0.01 * log(\$load / 0.0005)"]
+    lassign [log_drive [list [lithe::latchsearch::item [dict create ai 0] {0 rise} {0 0} -1.0 1.5 0 {0.0005 0.00343455} 1 $::grid7]]] n done
+    proc threshold {pos load} $saved
+    set it [lindex $done 0]
+    set v [lithe::latchsearch::result $it]
+    set ups [lmap r $::log(0\ 0) { expr {[lindex $r 1] eq "up" ? [lindex $r 3] : [continue]} }]
+    # the passing end the refined load failed at
+    set fhi [lindex [lmap r $::log(0\ 0) { expr {[lindex $r 1] eq "fhi" && [lindex $r 2] == 0.00131045 ? [lindex $r 3] : [continue]} }] 0]
+    list [lithe::spec::get criterion loads climb] [llength $ups] [expr {abs([lindex $ups 0] - $fhi - $res) < 1e-12}] \
+        [expr {$v >= 0.1 + 1.4 * $res && $v - (0.1 + 1.4 * $res) <= $res}] [lithe::latchsearch::ruling $it]
+} -result {1 1 1 1 0.00131045}
+
+# A search that starts from another's result sets aside, beside the coarse
+# loads, only the ends of that result's ruling loads and the nearest load
+# it ran on either side of each: a plateau of ties stands by its ends.
+test search-around-1 {the loads set aside from a result whose last loads in the search are a plateau of six ties: its lightest and heaviest and their neighbours, not every tie; from a single ruling load, it and its two neighbours} -body {
+    set loads {0.0005 0.001 0.002 0.003 0.004 0.005 0.006 0.007 0.008 0.02}
+    set plateau [dict create loads $loads alive {2 3 4 5 6 7}]
+    set single [dict create loads [lreverse $loads] alive {4}]
+    list [lsort -real [lithe::latchsearch::around_ruling $plateau]] [lsort -real [lithe::latchsearch::around_ruling $single]]
+} -result {{0.001 0.002 0.003 0.006 0.007 0.008} {0.004 0.005 0.006}}
 
 cleanupTests

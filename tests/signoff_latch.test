@@ -6,6 +6,7 @@
 # (tests/spec.test holds latch_path.sdc to the specification's values.)
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 package require lithe_verify::verify
+package require lithe::hash
 
 set dir [test_dir signoff_latch]
 set cases [file join $::root tests cases]
@@ -126,16 +127,56 @@ proc verdicts {r {limit 1.0}} {
 
 # --- the library: LITHE's own run of the latch -----------------------------
 
-# tests/cases/latch.tcl characterises the latch at 25 C and writes out/latch;
-# its exit may say that a figure of its own verify is unmet, which is not
-# this file's business: the library must be there.
-lassign [run_lithe $dir [file join $cases latch.tcl]] rc out
-set outdir [file join $dir out latch]
-set lithelib [file join $outdir lithe_sky130_fd_sc_hd__tt_025C_1v80.lib]
+# tests/cases/latch.tcl defines the latch at 25 C as tests/cases/ci_sample.tcl
+# does, so that the two runs' latches at 25 C come from the same decks.
+# Where the CI sample's run of this checkout is in the work folder
+# (tests/all.tcl runs this file after ci_sample.test), its 25 C library,
+# its signed-off library and its verify's results are read, and nothing
+# runs again; else latch.tcl characterises the latch here, into out/latch,
+# and a verify of its own follows.
+set name25 lithe_sky130_fd_sc_hd__tt_025C_1v80
+set sample_out [file join $::env(LITHE_WORK) ci_sample out ci_sample]
+
+# Why the CI sample's run in folder d cannot stand for the latch's, or "":
+# its results, its 25 C library and signed-off library there, made from
+# this checkout's lib/, specification and ci_sample.tcl.
+proc sample_run_unfit {d} {
+    global name25 cases
+    foreach f [list results.dict $name25.lib [file join signoff $name25.lib]] {
+        if {![file exists [file join $d $f]]} { return "no [file join $d $f]" }
+    }
+    if {[catch {dict get [read_text [file join $d results.dict]] results provenance} P]} {
+        return "no provenance in [file join $d results.dict]"
+    }
+    foreach {k now} [list lib_tree [lithe::hash::git_tree [file join $::root lib]] spec_sha256 [lithe::spec::sha256] \
+            job_sha256 [lithe::hash::file [file join $cases ci_sample.tcl]]] {
+        if {![dict exists $P $k] || [dict get $P $k] ne $now} { return "$d was made from another $k" }
+    }
+    return ""
+}
+
+set why [sample_run_unfit $sample_out]
+set rc 0
+set out ""
+set vrc ""
+set vout ""
+if {$why eq ""} {
+    puts "signoff_latch.test: the CI sample's run of this checkout ($sample_out): its 25 C library, signed-off library and verify results; latch.tcl and a verify do not run here"
+    set outdir $sample_out
+} else {
+    puts "signoff_latch.test: latch.tcl and a verify of its own run here ($why)"
+    # latch.tcl characterises the latch at 25 C and writes out/latch; its
+    # exit may say that a figure of its own verify is unmet, which is not
+    # this file's business: the library must be there.
+    lassign [run_lithe $dir [file join $cases latch.tcl]] rc out
+    set outdir [file join $dir out latch]
+}
+set lithelib [file join $outdir $name25.lib]
+set signed [file join $outdir signoff $name25.lib]
 set sample [file join $cases lithe_sky130_fd_sc_hd__tt_150C_1v80.lib]
 set have [file exists $lithelib]
-# the verifier's report on it: latch.tcl's own verify, or one run here
-set vrc ""
+# the verifier's report on it: the CI sample's or latch.tcl's own verify,
+# or one run here
 if {$have && ![file exists [file join $outdir results.dict]]} {
     lassign [run_lithe $dir [write_script $dir verify_latch.tcl "source [list [file join $cases designs.tcl]]\nverify -dir out/latch -synth_design \$iso_wrapper -latch_path \$latch_path\n"]] vrc vout
 }
@@ -205,13 +246,17 @@ test latch-signoff-b3 {the library as LITHE wrote it: the checks agree within th
     list [verdicts $r] [dict get $r ok]
 } -result {{{setup_rise 1 1 1} {setup_fall 1 1 1} {hold_rise 1 1 1} {hold_fall 1 1 1}} 1}
 
-test latch-signoff-b4 {verify of the latch run carries the check for its library, passed} -body {
+test latch-signoff-b4 {verify of the latch run carries the check for its 25 C library, passed; the signed-off library holds the latch} -body {
     if {![file exists [file join $outdir results.dict]]} { return "no results.dict; verify exit $vrc: [string range $vout end-600 end]" }
     set res [read_text [file join $outdir results.dict]]
-    set r [lindex [dict get $res results libs] 0]
+    set r {}
+    foreach l [dict get $res results libs] {
+        if {[dict get $l name] eq $name25} { set r $l }
+    }
     list [dict exists $r latch] [dict get $r latch ok] \
-        [lsearch -inline -index 0 -glob [dict get $res figures] "OpenSTA latch setup/hold *"]
-} -result {1 1 {{OpenSTA latch setup/hold lithe_sky130_fd_sc_hd__tt_025C_1v80} 1}}
+        [lsearch -exact -inline -index 0 [dict get $res figures] "OpenSTA latch setup/hold $name25"] \
+        [expr {[file exists $signed] ? [dict get [lithe_verify::check::synth::lib_summary [read_text $signed]] latches] : "no $signed"}]
+} -result [list 1 1 {{OpenSTA latch setup/hold lithe_sky130_fd_sc_hd__tt_025C_1v80} 1} $latch]
 
 # --- (c) just past and inside the bound -------------------------------------
 

@@ -157,11 +157,20 @@ proc lithe::cache::get {key deck_id measures} {
 proc lithe::cache::get_many {asks} {
     set texts {}
     set outputs {}
+    # whether each entry was there when read: another job sharing the work
+    # folder may write it after that, and what was not read is a miss
+    set there {}
     foreach a $asks {
         lassign $a key
         set p [path $key]
         set text ""
-        if {[file exists $p] && [catch {lithe::work::read_file $p} text]} { set text "" }
+        set here [file exists $p]
+        if {$here && [catch {lithe::work::read_file $p} text]} {
+            set text ""
+            # moved aside by another job meanwhile: a miss
+            set here [file exists $p]
+        }
+        lappend there $here
         lappend texts $text
         # the output whose recorded sha256 the entry must match
         lappend outputs [expr {![catch {dict get $text output} o] ? $o : ""}]
@@ -175,17 +184,19 @@ proc lithe::cache::get_many {asks} {
     }
     set out {}
     set i 0
-    foreach a $asks text $texts {
+    foreach a $asks text $texts here $there {
         lassign $a key deck_id measures
         set p [path $key]
-        if {![file exists $p]} {
+        if {!$here} {
             lappend out [list 0 "" ""]
         } else {
             set why [fault $text $key $measures [expr {[dict exists $hashes $i] ? [dict get $hashes $i] : ""}]]
             if {$why eq ""} {
                 lappend out [list 1 [dict get $text output] ""]
+            } elseif {[set aside [quarantine $p $key]] eq ""} {
+                # another job moved it aside first: a miss
+                lappend out [list 0 "" ""]
             } else {
-                set aside [quarantine $p $key]
                 lappend out [list 0 "" [format "Error 4104: cache entry %s (deck %s): %s; moved aside to %s, the deck reruns" \
                     $p $deck_id $why $aside]]
             }
@@ -196,11 +207,18 @@ proc lithe::cache::get_many {asks} {
 }
 
 # Move a bad entry aside under the next free number; never overwrite one.
+# -> where it went, or "" when another job sharing the work folder moved
+# it first.
 proc lithe::cache::quarantine {p key} {
     set dir [lithe::work::dir cache quarantine]
-    for {set n 1} {[file exists [set aside [file join $dir $key.$n.out]]]} {incr n} {}
-    file rename $p $aside
-    return $aside
+    for {set n 1} 1 {incr n} {
+        set aside [file join $dir $key.$n.out]
+        if {[file exists $aside]} continue
+        if {![catch {file rename $p $aside} msg opts]} { return $aside }
+        if {![file exists $p]} { return "" }
+        # another job took the number meanwhile: the next one
+        if {![file exists $aside]} { return -options $opts $msg }
+    }
 }
 
 # Store an output; returns "" or why it was not stored (a declared measure

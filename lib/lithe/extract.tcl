@@ -277,8 +277,9 @@ proc lithe::extract::extracted {kit cell {variant c}} {
         set tech [wire_tech $kit]
         lappend want tech [lithe::hash::file $tech] fixup [lithe::hash::file $fixup]
     }
-    if {[file exists $stampfile] && [file exists $netlist] && [file exists $report]} {
-        set have [lithe::work::read_file $stampfile]
+    # (another job sharing the work folder may be writing it: unread, stale)
+    if {[file exists $stampfile] && [file exists $netlist] && [file exists $report]
+            && ![catch {lithe::work::read_file $stampfile} have]} {
         if {[dict exists $have inputs] && [dict get $have inputs] eq $want
             && [dict get $have netlist] eq [lithe::hash::file $netlist]} {
             dict set result ports [subckt_ports $netlist $subckt]
@@ -287,15 +288,42 @@ proc lithe::extract::extracted {kit cell {variant c}} {
     }
     file delete $stampfile
 
+    # Magic and Netgen run in a folder of this process's own, whose files
+    # then replace the cell folder's, each whole: two jobs sharing the work
+    # folder may extract one cell at once (Magic writes CELL.ext where it
+    # runs).  The messages name the files where they end up.
+    set own [file join $dir p[pid]]
+    file delete -force $own
+    file mkdir $own
+    try {
+        set text [extract_in $kit $cell $variant $mag $dir $own $want]
+    } finally {
+        foreach f [glob -nocomplain -directory $own -types f *] {
+            file rename -force $f [file join $dir [file tail $f]]
+        }
+        file delete -force $own
+    }
+    write_if_changed $netlist $text
+    lithe::work::write_atomic $stampfile \
+        [list inputs $want netlist [lithe::hash::file $netlist]]\n
+    dict set result ports [subckt_ports $netlist $subckt]
+    return $result
+}
+
+# Magic's extraction and Netgen's LVS of a cell in folder own: -> the
+# netlist's text.  Files left in own are the cell folder's (dir) after.
+proc lithe::extract::extract_in {kit cell variant mag dir own want} {
+    variable fixup
+    set subckt ${cell}__[expr {$variant eq "rc" ? "rc" : "ext"}]
     # Magic: lvs-mode netlist first; then the simulation one.  'ext2spice lvs'
     # resets cthresh, so it must come before the simulation settings.
-    set tag [pid]
-    set lvs_raw [file join $dir lvs.$tag.spice]
-    set sim_raw [file join $dir sim.$tag.spice]
-    set script [file join $dir extract.tcl]
+    set lvs_raw [file join $own lvs.spice]
+    set sim_raw [file join $own sim.spice]
+    set script [file join $own extract.tcl]
     set log [file join $dir magic.log]
-    set lines [list [list cd $dir]]
+    set lines [list [list cd $own]]
     if {$variant eq "rc"} {
+        set tech [wire_tech $kit]
         # the magicrc's set-up after its own tech load
         lappend lines [list tech load $tech] "scalegrid 1 2" "snap lambda"
     }
@@ -317,8 +345,8 @@ proc lithe::extract::extracted {kit cell {variant c}} {
     }
     lappend lines [list ext2spice -o $sim_raw] "quit -noprompt"
     lithe::work::write_atomic $script [join $lines \n]\n
-    set margs [list -dnull -noconsole -rcfile [dict get $kit magicrc] $script]
-    set code [lithe::tool::run magic $margs $log]
+    set margs [list -dnull -noconsole -rcfile [dict get $kit magicrc] [file join $dir extract.tcl]]
+    set code [lithe::tool::run magic [lreplace $margs end end $script] [file join $own magic.log]]
     if {$code || ![file exists $lvs_raw] || ![file exists $sim_raw]} {
         file delete $lvs_raw $sim_raw
         lithe_error 3001 "Magic failed to extract $cell (exit $code): magic [join $margs " "] (log $log)"
@@ -333,23 +361,24 @@ proc lithe::extract::extracted {kit cell {variant c}} {
     # costs ~0.5 s, the one subckt ~0.03 s.
     set ref [file join $dir ref.spice]
     write_if_changed $ref [kit_subckt $kit $cell]
+    set report [file join $dir lvs.txt]
+    set own_report [file join $own lvs.txt]
     file delete $report
     set nlog [file join $dir netgen.log]
     try {
         set code [lithe::tool::run netgen [list -batch lvs "$lvs_raw $cell" "$ref $cell" \
-            [dict get $kit netgen] $report] $nlog]
+            [dict get $kit netgen] $own_report] [file join $own netgen.log]]
     } on error {msg opts} {
         # no Netgen to run (6102, 6104): Magic's outputs of this run go too
         file delete $lvs_raw $sim_raw
         return -options $opts $msg
     }
-    file rename -force $lvs_raw [file join $dir lvs.spice]
     # Netgen exits 0 even when its lvs command fails: a report without its
     # final result is a failed run, not a mismatch
-    set rtext [expr {[file exists $report] ? [lithe::work::read_file $report] : ""}]
+    set rtext [expr {[file exists $own_report] ? [lithe::work::read_file $own_report] : ""}]
     if {$code || ![regexp {Final result:} $rtext]} {
         file delete $sim_raw
-        set why [expr {$code ? "exit $code" : [file exists $report] ? "its report $report has no final result" : "no report $report"}]
+        set why [expr {$code ? "exit $code" : [file exists $own_report] ? "its report $report has no final result" : "no report $report"}]
         lithe_error 3009 "Netgen failed on the LVS of cell $cell ($why; log $nlog)"
     }
     # devices of other sizes match uniquely by topology, with property errors
@@ -365,12 +394,8 @@ proc lithe::extract::extracted {kit cell {variant c}} {
         append text "* C only (cthresh 0, no R), C lines sorted, identical devices in parallel as one with m=N; renamed $subckt\n"
     }
     append text [canonical [rename_subckt $block $cell $subckt]]
-    write_if_changed $netlist $text
     file delete $sim_raw
-    lithe::work::write_atomic $stampfile \
-        [list inputs $want netlist [lithe::hash::file $netlist]]\n
-    dict set result ports [subckt_ports $netlist $subckt]
-    return $result
+    return $text
 }
 
 # The nets of a kit cell that are a device's bulk (the wells).

@@ -7,6 +7,9 @@ namespace eval lithe::hash {
     variable tool [auto_execok sha256sum]
     variable memo
     array set memo {}
+    variable blob_memo
+    array set blob_memo {}
+    variable sha1_tool [auto_execok sha1sum]
 }
 
 # The sha256 of a text's UTF-8 bytes (whatever the system encoding).
@@ -97,12 +100,8 @@ proc lithe::hash::git_tree {dir} {
             if {$h eq ""} continue
             lappend entries [list "$name/" 40000 $name $h]
         } else {
-            set f [open $p rb]
-            set data [read $f]
-            close $f
-            set h [sha1::sha1 -hex -- "blob [string length $data]\0$data"]
             set mode [expr {[::file executable $p] ? 100755 : 100644}]
-            lappend entries [list $name $mode $name $h]
+            lappend entries [list $name $mode $name [blob $p]]
         }
     }
     if {![llength $entries]} { return "" }
@@ -113,4 +112,36 @@ proc lithe::hash::git_tree {dir} {
         append tree "$mode [encoding convertto utf-8 $name]\0[binary format H* $h]"
     }
     return [sha1::sha1 -hex -- "tree [string length $tree]\0$tree"]
+}
+
+# A file's Git blob hash.  tcllib's sha1 takes some 1.7 s for lib/, and
+# every report names its tree: sha1sum (coreutils) where there is one, and
+# memoised on path+mtime+size within one process, except for a file
+# changed in the last two seconds, whose mtime would not tell a second
+# change of the same size (as Git's own index).
+proc lithe::hash::blob {path} {
+    variable blob_memo
+    variable sha1_tool
+    set stamp [list [::file mtime $path] [::file size $path]]
+    if {[info exists blob_memo($path)] && [lindex $blob_memo($path) 0] eq $stamp} {
+        return [lindex $blob_memo($path) 1]
+    }
+    set f [open $path rb]
+    set data [read $f]
+    close $f
+    if {$sha1_tool ne ""} {
+        set ch [open |[list {*}$sha1_tool] r+]
+        fconfigure $ch -translation binary
+        puts -nonewline $ch "blob [string length $data]\0$data"
+        chan close $ch write
+        set h [lindex [read $ch] 0]
+        close $ch
+    } else {
+        package require sha1
+        set h [sha1::sha1 -hex -- "blob [string length $data]\0$data"]
+    }
+    if {[lindex $stamp 0] < [clock seconds] - 2} {
+        set blob_memo($path) [list $stamp $h]
+    }
+    return $h
 }

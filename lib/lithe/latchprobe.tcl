@@ -45,8 +45,14 @@ namespace eval lithe::latchprobe {
     variable load_refine [lithe::spec::get criterion loads refine]
     # a probe deck's transient runs tail_ns past its latest probe's end
     variable tail_ns 0.05
+    # a run may end as a pass no earlier than resolve_ns after its last
+    # input edge has ended: by then the edge has reached the loop through
+    # the cell's own gates (its enable's inverters lag the pin), and the
+    # loop, at its rails, holds (doc/latch-criterion.md, "When a probe's
+    # run ends")
+    variable resolve_ns 0.3
 }
-lithe::recipe::declare lithe::latchprobe {settle settle_load pushout band tmax tmax_load load_step load_refine tail_ns}
+lithe::recipe::declare lithe::latchprobe {settle settle_load pushout band tmax tmax_load load_step load_refine tail_ns resolve_ns}
 
 # The criterion, for deck headers, the library's header comment and the
 # report.
@@ -157,17 +163,18 @@ proc lithe::latchprobe::deck {ctx arc kind round part probes} {
     set optional {}
     foreach p $probes {
         lappend optional {*}[dict get $p optional]
+        set rl [run_lines $p [dict get $l output]]
         lappend blocks [lithe::deck::fill latch_probe_point.sp [dict create \
             TAG [dict get $p tag] NOTE [dict get $p note] \
             DATA [dict get $l data_in] ENABLE [dict get $l enable] \
             DATA_PWL [lithe::deck::pwl_points [dict get $p data_pwl]] \
             ENABLE_PWL [lithe::deck::pwl_points [dict get $p enable_pwl]] \
+            ENDS [lindex $rl 0] STOPS [lindex $rl 1] LATE [expr {[lindex $rl 2] ne "" ? "[lindex $rl 2]\n" : ""}] \
             TSTEP $lithe::deck::tstep TSTOP [lithe::deck::num [expr {[dict get $p tstop] + $lithe::latchprobe::tail_ns}]] \
             TMAX [lithe::deck::num [expr {($tmax + $tmax_load * [dict get $p load] * [dict get $units cap]) / 1e-9}]] \
-            TEND [lithe::deck::num [dict get $p tstop]] \
             LOAD [lithe::deck::num [expr {[dict get $p load] * [dict get $units cap]}]] \
-            MEASURES [join [lmap m [concat [dict get $p measures] [dict get $p optional]] {
-                lithe::measure::emit $m }] \n]]]
+            MEASURES [join [concat [lmap m [concat [dict get $p measures] [dict get $p optional]] {
+                lithe::measure::emit $m }] [ends_print $ctx $p [dict get $l output]]] \n]]]
     }
     set arcname "[dict get $arc related_pin]->[dict get $arc pin]"
     set text [lithe::deck::fill latch_probe.sp [dict create \
@@ -188,6 +195,160 @@ proc lithe::latchprobe::deck {ctx arc kind round part probes} {
         PROBES [join $blocks \n]]]
     set id "[dict get $ctx cell]/[dict get $arc related_pin]->[dict get $arc pin]/[dict get $arc timing_type]/[dict get $net mode]/[lithe::cond::key $cond]/round$round/part$part"
     return [dict create id $id text $text]
+}
+
+# A probe's transient, its run: dict with (each optional) pass, fail
+# (each {at T conds {{vector cmp level} ...}}: a stop when time > T and
+# every condition holds) and late ({at T extreme vecmax|vecmin cmp CMP
+# level L}: a pause at T, the run ending there where the output's extreme
+# so far is not CMP L).  -> {ends stops late}: what may end the run, the
+# stop lines before its tran, and the block after it that goes on from a
+# pause (latch_probe_late.sp; "" without one).
+proc lithe::latchprobe::run_lines {p output} {
+    set r [expr {[dict exists $p run] ? [dict get $p run] : {}}]
+    set ends {}
+    set final [list "stop when time > [lithe::deck::num [dict get $p tstop]]n"]
+    if {[dict exists $r pass]} {
+        lappend final [stop_line [dict get $r pass]]
+        lappend ends "a pass, where the latch has resolved to the value it must end at after the last edge (its inputs still, it cannot leave it)"
+    }
+    set stops {}
+    set late ""
+    if {[dict exists $r late]} {
+        set l [dict get $r late]
+        lappend stops "stop when time > [lithe::deck::num [dict get $l at]]n"
+        set late [lithe::deck::fill latch_probe_late.sp [dict create TAG [dict get $p tag] OUTPUT $output \
+            LEVEL [lithe::deck::num [dict get $l level]] TLATE [lithe::deck::num [dict get $l at]] \
+            EXTREME [dict get $l extreme] CMP [dict get $l cmp] STOPS [join [lmap x $final { string cat "  " $x }] \n]]]
+        lappend ends "a failure, where the output has not crossed its delay trip point in time"
+    } else {
+        lappend stops {*}$final
+    }
+    if {[dict exists $r fail]} {
+        lappend stops [stop_line [dict get $r fail]]
+        lappend ends "a failure, where the output leaves the band around the level it holds"
+    }
+    if {![llength $ends]} { lappend ends "none" }
+    return [list [join $ends "; "] [join $stops \n] $late]
+}
+
+# The lines that print a probe's output and loop nodes at the end of its
+# run (TAG_z<k>: the loop nodes in loop_nets' order, then the output),
+# where it can end before its tstop: what a verdict without a settled
+# level reads.
+proc lithe::latchprobe::ends_print {ctx p output} {
+    if {![dict exists $p run pass]} { return {} }
+    set out {}
+    set k 0
+    foreach vec [concat [lmap n [lithe::latchstate::loop_nets $ctx] { string cat v(xdut.$n) }] [list v($output)]] {
+        set z [dict get $p tag]_z$k
+        lappend out "let $z = ${vec}\[length($vec) - 1\]" "print $z"
+        incr k
+    }
+    return $out
+}
+
+# A stop line: {at T conds {{vector cmp level} ...}}.
+proc lithe::latchprobe::stop_line {s} {
+    set line "stop when time > [lithe::deck::num [dict get $s at]]n"
+    foreach c [dict get $s conds] {
+        lassign $c vec cmp level
+        append line " when $vec $cmp [lithe::deck::num $level]"
+    }
+    return $line
+}
+
+# A condition that a vector lies within band of VDD of the rail of logic
+# v: {vector cmp level}.
+proc lithe::latchprobe::near_rail {ctx vec v} {
+    variable band
+    set vdd [lithe::cond::vdd [dict get $ctx cond]]
+    return [expr {$v ? [list $vec > [expr {(1.0 - $band) * $vdd}]] : [list $vec < [expr {$band * $vdd}]]}]
+}
+
+# A condition that a vector has left the band of VDD around the rail of
+# logic v: {vector cmp level}.
+proc lithe::latchprobe::out_of_band {ctx vec v} {
+    variable band
+    set vdd [lithe::cond::vdd [dict get $ctx cond]]
+    return [expr {$v ? [list $vec < [expr {(1.0 - $band) * $vdd}]] : [list $vec > [expr {$band * $vdd}]]}]
+}
+
+# A probe's run and the measures it needs, from what the search knows:
+# the latch's loop levels (lithe::latchstate::levels) and the value it
+# must end storing where it passes (stored), the time its last edge ends
+# (quiet, ns), its output; fail (a condition {vector cmp level} after
+# from, ns, that fails the criterion the moment it holds: a hold probe's
+# output out of its band; "" for none) and late (a time, ns, by when the
+# output must have crossed level toward logic v; "" for none).  -> {run
+# measures optional}: the measures the run always has (the time it ended,
+# its output and loop nodes there) and those it may lack (the settled
+# level, where it ends before).
+proc lithe::latchprobe::early {ctx name levels stored quiet output fail from late level v tstop what} {
+    set nets [lithe::latchstate::loop_nets $ctx]
+    set rails [dict get $levels $stored]
+    set conds {}
+    foreach n $nets rail [lrange $rails 0 end-1] {
+        lappend conds [near_rail $ctx v(xdut.$n) [expr {$rail > 0}]]
+    }
+    lappend conds [near_rail $ctx v($output) [expr {[lindex $rails end] > 0}]]
+    variable resolve_ns
+    set run [dict create pass [dict create at [expr {$quiet + $resolve_ns}] conds $conds]]
+    if {$fail ne ""} { dict set run fail [dict create at $from conds [list $fail]] }
+    if {$late ne ""} {
+        dict set run late [dict create at $late extreme [expr {$v ? "vecmax" : "vecmin"}] cmp [expr {$v ? ">=" : "<="}] level $level]
+    }
+    return [list $run [list [lithe::measure::extreme ${name}_t max time 0 [expr {$tstop * 1e-9}] 1e9 $what]]]
+}
+
+# Where a probe that lacks its settled level (its run ended before it)
+# stands: "pass" where its output and loop nodes at the end (the _z
+# values the deck prints) are those its pass stop asks for, else "" (the
+# caller's fail condition, or an error: the run ended for no reason its
+# verdict knows).
+proc lithe::latchprobe::passed_early {ctx values name levels stored} {
+    set rails [dict get $levels $stored]
+    set k 0
+    foreach rail $rails {
+        set key [string tolower ${name}_z$k]
+        if {![dict exists $values $key]} { return "" }
+        lassign [near_rail $ctx x [expr {$rail > 0}]] - cmp level
+        set x [dict get $values $key]
+        # the print keeps 7 digits: a level the stop saw just past its
+        # condition can print as the condition's own
+        set slack [expr {1e-6 * [lithe::cond::vdd [dict get $ctx cond]]}]
+        if {!($cmp eq ">" ? $x >= $level - $slack : $x <= $level + $slack)} { return "" }
+        incr k
+    }
+    return pass
+}
+
+# A probe whose run ended before its settled level for no reason its
+# verdict knows (neither late, nor out of its band, nor the latch resolved
+# as its pass stop asks): error 4328, never a verdict.  what: the search's
+# description (cell, arc, point, temperature).
+proc lithe::latchprobe::unended {what tag} {
+    lithe_error 4328 "$what: probe $tag ended before its settled level, neither failed early nor with the latch resolved to the value it must end at"
+}
+
+# The latest time (ns) a probe's output may reach its trip point, from
+# the trigger's crossing at t0 (ns), for its delay to lie within the
+# pushout of the relaxed run's (ref, ns: "" where the probe is the relaxed
+# run, or its relaxed run has not run yet): "" where none is known or the
+# run ends before it.
+proc lithe::latchprobe::late_at {t0 ref tend} {
+    variable pushout
+    if {$ref eq ""} { return "" }
+    set at [expr {$t0 + $pushout * $ref}]
+    return [expr {$at < $tend ? $at : ""}]
+}
+
+# The relaxed delay (ns) of an item at the load of a probe's tag
+# (p<k>_<role>_<load index>), "" where it has none yet.
+proc lithe::latchprobe::ref_of {it tag} {
+    set li [lindex [split $tag _] 2]
+    if {![dict get $it needs_ref] || ![dict exists $it ref $li]} { return "" }
+    return [dict get $it ref $li]
 }
 
 # The loads (library units) on the output every constraint's search

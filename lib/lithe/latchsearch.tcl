@@ -75,11 +75,13 @@ namespace eval lithe::latchsearch {
     variable temp_floor 0.002
     variable one_share 0.05
     variable one_floor 0.010
-    # the loads of a neighbouring temperature's or entry's result that a
-    # search starting from it runs too: those within this of one that
-    # ruled it on the logarithm of the load (0.3: the last three
-    # refinements' loads on the kit's grid, 0.24, 0.12 and 0.06 from it)
-    variable near_window 0.3
+    # a search from the full bracket runs at one load (the middle of its
+    # coarse loads) until its bracket has been halved this many times,
+    # then at every coarse load (lithe::latchsearch::item, join): the
+    # first halvings lie far from every load's threshold and tell the
+    # loads nothing apart (on the CI sample's latch at 25 C all four loads
+    # were still in the search after five halvings)
+    variable coarse_halvings 6
     # the temperature (C) nearest which a sweep's searches start cold
     # (temp_order)
     variable reference 25.0
@@ -90,7 +92,7 @@ namespace eval lithe::latchsearch {
     # (spec/bounds.tcl)
     variable climb_first [lithe::spec::get criterion loads climb]
 }
-lithe::recipe::declare lithe::latchsearch {temp_share temp_floor one_share one_floor near_window reference max_passes climb_first}
+lithe::recipe::declare lithe::latchsearch {temp_share temp_floor one_share one_floor coarse_halvings reference max_passes climb_first}
 
 # ---------------------------------------------------------------- items
 
@@ -101,12 +103,15 @@ lithe::recipe::declare lithe::latchsearch {temp_share temp_floor one_share one_f
 proc lithe::latchsearch::item {fields table pos lo hi needs_ref loads {refine 0} {grid {}} {relkey ""}} {
     set even 1
     foreach i $pos { if {$i % 2} { set even 0 } }
-    set alive {}
-    for {set i 0} {$i < [llength $loads]} {incr i} { lappend alive $i }
+    # from the full bracket: the middle load (the heavier of two) alone
+    # until coarse_halvings, the others set aside (rest) and joined then
+    set order [lsort -real -indices $loads]
+    set alive [lindex $order [expr {[llength $order] / 2}]]
+    set rest [lsort -integer [lmap li $order { expr {$li == $alive ? [continue] : $li} }]]
     if {$relkey eq ""} { set relkey [list $table $pos] }
     return [dict merge $fields [dict create table $table pos $pos b [lithe::bisect::new $lo $hi] \
-        needs_ref $needs_ref relkey $relkey ref {} loads $loads coarse $loads alive $alive pending {} \
-        refine $refine grid $grid fresh {} check {} far {} climb 0 passes 0 widen 0 w 0.0 \
+        needs_ref $needs_ref relkey $relkey ref {} loads $loads coarse $loads alive $alive rest $rest pending {} \
+        refine $refine grid $grid fresh {} check {} far {} nearloads {} climb 0 passes 0 widen 0 w 0.0 \
         step [expr {$even ? "ends" : "wait"}]]]
 }
 
@@ -287,6 +292,10 @@ proc lithe::latchsearch::wanted {it} {
             lappend out flo [dict get $b lo] [lmap li $f { expr {$li in $far ? [continue] : $li} }] fhi [dict get $b hi] $f
         }
         climb { lappend out rel [lindex $full 1] [unrelaxed $it $alive] up [climb_to $it] $alive }
+        join {
+            set r [dict get $it rest]
+            lappend out rel [lindex $full 1] [unrelaxed $it $r] jn [dict get $b hi] $r
+        }
     }
     # roles without loads left out
     set keep {}
@@ -303,6 +312,14 @@ proc lithe::latchsearch::widen_to {it} {
     set d [expr {2.0 * [dict get $it w] * pow(2, [dict get $it widen])}]
     if {[dict get $it step] eq "up"} { return [expr {min($fhi, [dict get $b lo] + $d)}] }
     return [expr {max($flo, [dict get $b hi] - $d)}]
+}
+
+# Whether a search from the full bracket has halved it coarse_halvings
+# times: its bracket no wider than the full one's over 2^coarse_halvings.
+proc lithe::latchsearch::coarse_done {b} {
+    variable coarse_halvings
+    lassign [dict get $b full] flo fhi
+    return [expr {[dict get $b hi] - [dict get $b lo] <= ($fhi - $flo) / pow(2, $coarse_halvings) * (1.0 + 1e-9)}]
 }
 
 # Move one search on by its last round's probes.
@@ -381,6 +398,26 @@ proc lithe::latchsearch::advance {ctx arc it state steps} {
         mid {
             lassign [judge $ctx $arc $it $state $steps $tags mid] pass it
             set b [lithe::bisect::narrow $b $pass]
+            if {[llength [dict get $it rest]] && [coarse_done $b]} { dict set it step join }
+        }
+        join {
+            # the loads set aside at the passing end of the coarse bracket:
+            # where every one passes, all are searched on from it; where one
+            # fails, the value lies above it, at the loads that failed
+            # (those that passed lie below it), widened upward from there
+            set v [verdicts $ctx $arc $it $state $steps $tags jn]
+            set failing [lmap li [dict get $it rest] { expr {[dict get $v $li] ? [continue] : $li} }]
+            if {![llength $failing]} {
+                dict set it alive [lsort -integer [concat [dict get $it alive] [dict get $it rest]]]
+                dict set it step mid
+            } else {
+                dict set it alive $failing
+                dict set it w [expr {([dict get $b hi] - [dict get $b lo]) / 2.0}]
+                dict set it widen 0
+                set b [dict replace $b lo [dict get $b hi] hi $fhi]
+                dict set it step up
+            }
+            dict set it rest {}
         }
         refine {
             # the loads new to the search at both ends of the bracket: one
@@ -523,19 +560,20 @@ proc lithe::latchsearch::neighbours {pos} {
 }
 
 # The loads a search starts from where it starts from others' results
-# (froms: their finished items): dict loads alive check ref.  The load
-# that ruled each (the lightest of its ruling loads) is searched from the
-# first round; the coarse loads, its other ruling loads and its loads
-# near the ruling ones (around_ruling) are set aside
-# (check) and run at the passing end once the bracket has converged
-# (next_loads): one that fails there lies above the others and the search
-# climbs from there with it alone; one that passes holds the value.  (A
-# refinement's new loads run at the failing end too, where one that fails
-# ties and joins the loads that rule; the loads set aside lay below the
-# value at the result they come from, and a load that ties passes there
-# within the resolution.)  Probing every one of them in
-# every round would cost the most where the value is flat over the loads,
-# where most stay in the search to the end.
+# (froms: their finished items): dict loads alive check ref rest
+# nearloads.  The load that ruled each (the lightest of its ruling loads)
+# is searched from the first round; the coarse loads and the loads around
+# each result's ruling ones (around_ruling, which nearloads lists) are
+# set aside (check) and run at the passing end once the bracket has
+# converged (next_loads): one
+# that fails there lies above the others and the search climbs from there
+# with it alone; one that passes holds the value.  (A refinement's new
+# loads run at the failing end too, where one that fails ties and joins
+# the loads that rule; the loads set aside lay below the value at the
+# result they come from, and a load that ties passes there within the
+# resolution.)  Probing every one of them in every round would cost the
+# most where the value is flat over the loads, where most stay in the
+# search to the end.
 proc lithe::latchsearch::start_loads {it froms} {
     set rule {}
     set near {}
@@ -552,25 +590,33 @@ proc lithe::latchsearch::start_loads {it froms} {
         if {[lsearch -exact -real $rule $l] >= 0} { lappend alive $i } else { lappend check $i }
         incr i
     }
-    return [dict create loads $loads alive $alive check $check ref {}]
+    return [dict create loads $loads alive $alive check $check ref {} rest {} nearloads [lsort -real -unique $near]]
 }
 
-# The loads of a finished search that lie within near_window of one that
-# ruled it, on the logarithm of the load: the ruling ones and those its
-# last refinements put around them (three halvings of the delay grid's
-# spacing, on the kit's grid: a hump a few finest steps off that a search
-# starting from the ruling load alone would not see).
+# The loads of a finished search around those that ruled it: the lightest
+# and the heaviest of the loads still in it at the end (where the value
+# is flat within the resolution over a plateau, every load on it ties:
+# its two ends stand for it, and for two humps of nearly one height, one
+# at each), and the nearest load it ran on either side of each: where
+# the value peaks at the result it comes from.  A hump further off shows
+# at the coarse loads.
 proc lithe::latchsearch::around_ruling {sit} {
-    variable near_window
     set sl [dict get $sit loads]
-    set rule [lmap li [dict get $sit alive] { lindex $sl $li }]
+    set order [lsort -real -indices $sl]
     set out {}
-    foreach l $sl {
-        foreach r $rule {
-            if {abs(log($l / $r)) <= $near_window} { lappend out $l; break }
+    foreach k [alive_ends $order [dict get $sit alive]] {
+        foreach n [list [expr {$k - 1}] $k [expr {$k + 1}]] {
+            if {$n >= 0 && $n < [llength $order]} { lappend out [lindex $sl [lindex $order $n]] }
         }
     }
     return $out
+}
+
+# The places in order (the load indices by load) of the lightest and the
+# heaviest of the loads alive (indices), once each.
+proc lithe::latchsearch::alive_ends {order alive} {
+    set ks [lsort -integer [lmap li $alive { lsearch -exact -integer $order $li }]]
+    return [lsort -unique -integer [list [lindex $ks 0] [lindex $ks end]]]
 }
 
 # ---------------------------------------------------------------- loads
@@ -595,14 +641,25 @@ proc lithe::latchsearch::next_loads {it} {
     set loads [dict get $it loads]
     set order [lsort -real -indices $loads]
     set fresh {}
-    foreach li [dict get $it alive] {
+    # around the lightest and the heaviest load still in the search: where
+    # the value is flat within the resolution over a plateau, every load on
+    # it ties, and loads put between ties tie again (on the CI sample's
+    # setup tables at 150 C the ties of a plateau, each refined around,
+    # took more probes than the bisection); a hump above the plateau shows
+    # at its ends' refinement, one between two ruling loads as the
+    # refinement between them
+    foreach li [lsort -unique [lmap k [alive_ends $order [dict get $it alive]] { lindex $order $k }]] {
         set k [lsearch -exact -integer $order $li]
         foreach n [list [expr {$k - 1}] [expr {$k + 1}]] {
             if {$n < 0 || $n >= [llength $order]} continue
             set a [lindex $loads $li]
             set o [lindex $loads [lindex $order $n]]
             if {[fine $it $a $o]} continue
-            set m [midload $a $o [dict get $it grid]]
+            # around a load next to the ruling ones of the result the search
+            # started from, where that search refined to the finest spacing,
+            # one finest step toward the neighbour (the peak moved by a step:
+            # the search follows it step by step); elsewhere the load midway
+            set m [expr {[lsearch -exact -real [dict get $it nearloads] $a] >= 0 ? [step_load $it $a $o] : [midload $a $o [dict get $it grid]]}]
             if {$m eq "" || [lsearch -exact -real $loads $m] >= 0} continue
             lappend loads $m
             lappend fresh [expr {[llength $loads] - 1}]
@@ -618,6 +675,15 @@ proc lithe::latchsearch::next_loads {it} {
 # as far again allows for the grid's loads and the four digits a midpoint
 # is rounded to).
 proc lithe::latchsearch::fine {it a b} {
+    lassign [span $it $a $b] lo hi w
+    if {$w eq ""} { return 1 }
+    return [expr {log($hi / $lo) <= 1.5 * $w / pow(2, [dict get $it refine])}]
+}
+
+# Loads a and b in order, and the width of the interval between the coarse
+# loads that holds them, on the logarithm of the load: {lo hi width},
+# width "" where no two coarse loads hold them.
+proc lithe::latchsearch::span {it a b} {
     set lo [expr {min($a, $b)}]
     set hi [expr {max($a, $b)}]
     set coarse [lsort -real [dict get $it coarse]]
@@ -627,8 +693,19 @@ proc lithe::latchsearch::fine {it a b} {
         if {$c <= $lo * (1 + 1e-9)} { set c0 $c }
         if {$c >= $hi * (1 - 1e-9)} { set c1 $c; break }
     }
-    if {$c1 <= $c0} { return 1 }
-    return [expr {log($hi / $lo) <= 1.5 * log($c1 / $c0) / pow(2, [dict get $it refine])}]
+    if {$c1 <= $c0} { return [list $lo $hi ""] }
+    return [list $lo $hi [expr {log($c1 / $c0)}]]
+}
+
+# The load one finest step (fine's spacing) from a toward b, on the
+# logarithm of the load, to four significant digits; "" where it rounds
+# onto a or b.
+proc lithe::latchsearch::step_load {it a b} {
+    lassign [span $it $a $b] lo hi w
+    if {$w eq ""} { return "" }
+    set s [expr {$w / pow(2, [dict get $it refine])}]
+    set m [expr {double([format %.4g [expr {$a * exp($b > $a ? $s : -$s)}]])}]
+    return [expr {$m > $lo && $m < $hi ? $m : ""}]
 }
 
 # The load a refinement puts between loads a and b (library units): the

@@ -10,6 +10,10 @@ package require lithe::cmdargs
 
 namespace eval lithe::liberty {
     namespace import ::lithe::cmdargs::lithe_error
+    # whole files read (read_file): path -> {text library}, the last 8
+    variable parsed {}
+    # parts of large files read (read_header, read_cell): key -> group
+    variable memo {}
     namespace export quote fmt_num fmt_list emit_item emit_group emit_arg simple complex group_item table
 }
 
@@ -19,27 +23,46 @@ proc lithe::liberty::tokenize {text {line0 1} {file ""}} {
     set line $line0
     set pos 0
     set n [string length $text]
-    set re {\A(?:(\s+)|(/\*)|("(?:[^"\\]|\\.)*")|([(){}:;,])|(\\)|([^\s(){}:;,"\\]+))}
+    # one token at pos, told apart by its first character: the regexp has
+    # no capturing group, which would cost it a second pass over each
+    # match, and a quoted string (a table's row) is found without it
+    set re {\A(?:\s+|/\*|[(){}:;,]|\\|[^\s(){}:;,"\\]+)}
+    set kinds {( lp ) rp \{ lb \} rb : colon ; semi , comma}
     while {$pos < $n} {
-        if {![regexp -start $pos -indices $re $text all ws cm str punct bs word]} {
+        set c [string index $text $pos]
+        set b -1
+        if {$c eq "\""} {
+            # the first quote that no backslash escapes ends it
+            set b $pos
+            while 1 {
+                set b [string first "\"" $text [expr {$b + 1}]]
+                if {$b < 0} break
+                set e $b
+                while {[string index $text [expr {$e - 1}]] eq "\\" && $e - 1 > $pos} { incr e -1 }
+                if {($b - $e) % 2 == 0} break
+            }
+        } elseif {[regexp -start $pos -indices $re $text all]} {
+            set b [lindex $all 1]
+        }
+        if {$b < 0} {
             lithe_error 5001 "Liberty $file line $line: cannot read text: [string range $text $pos [expr {$pos+30}]]"
         }
-        lassign $all a b
-        if {[lindex $cm 0] >= 0} {
-            set e [string first "*/" $text [expr {$a + 2}]]
+        if {$c eq "\""} {
+            lappend toks [list string [string range $text [expr {$pos + 1}] [expr {$b - 1}]] $line]
+            incr line [regexp -all {\n} [string range $text $pos $b]]
+        } elseif {$c eq "/" && $b == $pos + 1 && [string index $text $b] eq "*"} {
+            # a comment (a word that starts with /* and goes on is a word)
+            set e [string first "*/" $text [expr {$pos + 2}]]
             if {$e < 0} { lithe_error 5002 "Liberty $file line $line: unterminated comment" }
             set b [expr {$e + 1}]
-        } elseif {[lindex $ws 0] < 0 && [lindex $bs 0] < 0} {
-            set tok [string range $text $a $b]
-            if {[lindex $str 0] >= 0} {
-                lappend toks [list string [string range $tok 1 end-1] $line]
-            } elseif {[lindex $punct 0] >= 0} {
-                lappend toks [list [dict get {( lp ) rp \{ lb \} rb : colon ; semi , comma} $tok] $tok $line]
-            } else {
-                lappend toks [list word $tok $line]
-            }
+            incr line [regexp -all {\n} [string range $text $pos $b]]
+        } elseif {[string is space $c]} {
+            incr line [regexp -all {\n} [string range $text $pos $b]]
+        } elseif {[dict exists $kinds $c]} {
+            lappend toks [list [dict get $kinds $c] $c $line]
+        } elseif {$c ne "\\"} {
+            lappend toks [list word [string range $text $pos $b] $line]
         }
-        incr line [regexp -all {\n} [string range $text $a $b]]
         set pos [expr {$b + 1}]
     }
     return $toks
@@ -215,17 +238,35 @@ proc lithe::liberty::table_values {tg} {
 }
 
 # --- reading a whole file or parts of a large one -------------------------
+# A verify, an audit or a test reads the same libraries many times: the
+# parse is kept per path for the last few files read while the text stays
+# the same (compared whole: a library rewritten within the second at the
+# same size is read anew).
 proc lithe::liberty::read_file {path} {
+    variable parsed
     if {![file readable $path]} {
         lithe_error 5005 "Liberty: cannot read $path"
     }
     set f [open $path r]
     set text [read $f]
     close $f
+    if {[dict exists $parsed $path] && [lindex [dict get $parsed $path] 0] eq $text} {
+        set lib [lindex [dict get $parsed $path] 1]
+        # the latest read last
+        set parsed [dict remove $parsed $path]
+        dict set parsed $path [list $text $lib]
+        return $lib
+    }
     set items [parse $text $path]
     foreach it $items {
         if {[lindex $it 0] eq "group" && [dict get [lindex $it 1] type] eq "library"} {
-            return [lindex $it 1]
+            set lib [lindex $it 1]
+            set parsed [dict remove $parsed $path]
+            dict set parsed $path [list $text $lib]
+            while {[dict size $parsed] > 8} {
+                set parsed [dict remove $parsed [lindex [dict keys $parsed] 0]]
+            }
+            return $lib
         }
     }
     lithe_error 5006 "Liberty $path: no library group"
@@ -234,19 +275,23 @@ proc lithe::liberty::read_file {path} {
 # The library header: everything before the first cell group, as a library
 # group with no cells.  Avoids parsing the whole 13 MB kit file.
 proc lithe::liberty::read_header {path} {
+    set key [list header [stamp $path]]
+    if {[memo_get $key g]} { return $g }
     set text [slurp $path]
     if {![regexp -indices {\n\s*cell\s*\(} $text m]} {
         return [read_file $path]
     }
     set head "[string range $text 0 [lindex $m 0]]\n\}\n"
     set items [parse $head $path]
-    return [lindex [lindex $items 0] 1]
+    return [memo_set $key [lindex [lindex $items 0] 1]]
 }
 
 # One cell group of a library, found by name.  Returns {} when absent
 # from a whole file; a file that ends inside a group is cut, and its cells
 # cannot be told present or absent (5012, 5013).
 proc lithe::liberty::read_cell {path cell} {
+    set key [list cell [stamp $path] $cell]
+    if {[memo_get $key g]} { return $g }
     set text [slurp $path]
     set re "\\n\\s*(cell)\\s*\\(\\s*\"?[regsub -all {\W} $cell {\\&}]\"?\\s*\\)\\s*\\\{"
     if {![regexp -indices $re $text m kw]} {
@@ -256,7 +301,7 @@ proc lithe::liberty::read_cell {path cell} {
         if {$no != $nc || [string index [string trimright $text] end] ne "\}"} {
             lithe_error 5013 "Liberty $path: no cell $cell, and the file is cut: it ends inside a group ($no '\{', $nc '\}')"
         }
-        return {}
+        return [memo_set $key {}]
     }
     set start [expr {[lindex $m 0] + 1}]
     # match braces from the opening one
@@ -278,21 +323,48 @@ proc lithe::liberty::read_cell {path cell} {
         lithe_error 5012 "Liberty $path line $at: cell $cell is cut: the file ends before the group's closing brace"
     }
     set items [parse [string range $text $start $i] $path $line0]
-    return [lindex [lindex $items 0] 1]
+    return [memo_set $key [lindex [lindex $items 0] 1]]
 }
 
 proc lithe::liberty::slurp {path} {
     variable slurped
-    if {![file readable $path]} {
-        lithe_error 5009 "Liberty: cannot read $path"
-    }
-    set key [list $path [file mtime $path] [file size $path]]
+    set key [stamp $path]
     if {![info exists slurped] || [lindex $slurped 0] ne $key} {
         set f [open $path r]
         set slurped [list $key [read $f]]
         close $f
     }
     return [lindex $slurped 1]
+}
+
+# What a large file's reads are kept by: {path mtime size}, as the text
+# slurp holds (5009 where the file cannot be read).
+proc lithe::liberty::stamp {path} {
+    if {![file readable $path]} {
+        lithe_error 5009 "Liberty: cannot read $path"
+    }
+    return [list $path [file mtime $path] [file size $path]]
+}
+
+# The kit's header and cells are read again by every check and audit that
+# compares against them: each parse kept by the file's stamp and the cell,
+# a cell that is absent included; not that of a file changed in the last
+# two seconds, whose mtime would not tell a second change of the same size.
+proc lithe::liberty::memo_get {key var} {
+    variable memo
+    upvar 1 $var g
+    if {![dict exists $memo $key]} { return 0 }
+    set g [dict get $memo $key]
+    return 1
+}
+
+proc lithe::liberty::memo_set {key g} {
+    variable memo
+    # a long run reads many of its own libraries: the memo starts again
+    # rather than grow without end
+    if {[dict size $memo] >= 256} { set memo {} }
+    if {[lindex $key 1 1] < [clock seconds] - 2} { dict set memo $key $g }
+    return $g
 }
 
 # --- units ------------------------------------------------------------------

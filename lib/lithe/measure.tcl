@@ -110,8 +110,15 @@ proc lithe::measure::declared {deck} {
         lappend opt {*}[string tolower $names]
     }
     set out {}
-    foreach {- name} [regexp -all -inline -nocase -line {^\s*meas\s+\w+\s+(\w+)\s} $deck] {
-        set name [string tolower $name]
+    # the lines found without capturing groups (faster on a latch probe's
+    # thousand meas lines), each its words: "meas", the analysis, the
+    # name; by the group where a space other than ASCII's parts them
+    set found [regexp -all -inline -nocase -line {^\s*meas\s+\w+\s+\w+\s} $deck]
+    if {![string is ascii $found]} {
+        set found [lmap {m name} [regexp -all -inline -nocase -line {^\s*meas\s+\w+\s+(\w+)\s} $deck] { list x x $name }]
+    }
+    foreach m $found {
+        set name [string tolower [lindex $m 2]]
         if {$name ni $opt} { lappend out $name }
     }
     return $out
@@ -122,13 +129,29 @@ proc lithe::measure::optional_note {measures} {
     return "* optional measures (an output that never gets there violates the criterion; it is no failed run): [join [lmap m $measures { dict get $m name }]]"
 }
 
-# Filtered ngspice output -> dict name -> value as printed (may be junk).
+# Filtered ngspice output -> dict name -> value as printed (may be junk):
+# each line "NAME = VALUE".  The lines are found in one search without
+# capturing groups, each split by its first word and its last (a search
+# with them costs three times as much on a latch probe's thousand lines,
+# and every deck's output is read when the cache hands it out and again
+# by the step); line by line where a match runs over a line's end.
 proc lithe::measure::parse_all {text} {
-    set values {}
-    foreach line [split [string map {\r \n} $text] \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name v]} {
-            dict set values [string tolower $name] $v
+    set text [string map {\r \n} $text]
+    set found [regexp -all -inline -line {^\w+\s+=\s+\S+} $text]
+    if {[string first \n $found] >= 0} {
+        set values {}
+        foreach line [split $text \n] {
+            if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name v]} {
+                dict set values [string tolower $name] $v
+            }
         }
+        return $values
+    }
+    set values {}
+    foreach m $found {
+        set e [string wordend $m 0]
+        set rest [string trimleft [string range $m $e end]]
+        dict set values [string tolower [string range $m 0 $e-1]] [string trimleft [string range $rest 1 end]]
     }
     return $values
 }

@@ -28,7 +28,7 @@ proc lithe_verify::conreport::markdown {R libs} {
     append o [arc_rows $libs entries "entries checked / in the tables" misses]
     append o "\n[ruling_rows $libs]"
     append o "\n[second_rows $libs]"
-    append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value + margin at every load of the delay tables and at the loads that rule the entries around it. It measures whether the grid is fine enough for the criterion between its entries.\n\n"
+    append o "\nUnseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value - margin and value + margin at the loads that rule the entries around it (where each entry's value peaks over Q's load is the entries' runs' to establish). It measures whether the grid is fine enough for the criterion between its entries.\n\n"
     append o [arc_rows $libs unseen "midpoints checked / in the tables" misses]
     if {[llength $misses]} {
         append o "\nPoints that miss (pessimistic: the run at - margin passes; optimistic: the run at + margin fails):\n\n"

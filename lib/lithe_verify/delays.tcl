@@ -6,6 +6,7 @@ package provide lithe_verify::delays 0.1
 package require lithe::measure
 package require lithe_verify::libinfo
 package require lithe_verify::vdeck_delay
+package require lithe_verify::plant
 
 namespace eval lithe_verify::delays {}
 
@@ -59,7 +60,8 @@ proc lithe_verify::delays::collect {V infos meta outs} {
     return $out
 }
 
-# The decks of every arc of the libraries: sets, a command prefix called
+# The decks of every arc of the libraries (of a planted copy, its target's
+# alone: lithe_verify::plant::in_scope): sets, a command prefix called
 # with info cellname ai arc, gives the arc's {set rows ...}; exact as jobs.
 # -> dict jobs plan, as a check's jobs step returns them.
 proc lithe_verify::delays::every_arc {V infos sets exact} {
@@ -69,6 +71,7 @@ proc lithe_verify::delays::every_arc {V infos sets exact} {
         dict for {cellname cell} [dict get $info cells] {
             set ai 0
             foreach arc [dict get $cell arcs] {
+                if {![lithe_verify::plant::in_scope $info arc $cellname $ai]} { incr ai; continue }
                 foreach {set rows} [{*}$sets $info $cellname $ai $arc] {
                     lassign [jobs $V $info $cellname $ai $arc [dict get $V cells $cellname mode] $set $rows $exact] j m
                     lappend jobs {*}$j

@@ -104,8 +104,11 @@ proc lithe_verify::interp::audit {dir corners out} {
     # {kit_step T} -> errors; bands {KEY T} -> {least greatest}
     set S [dict create]
     set bands [dict create]
-    # each side's worst point of every entry (keep_worst), modified in place
+    # each side's worst point of every entry (keep_worst), modified in place,
+    # the entry named by its table's number and i, j until the end
     array set W {under {} over {} under_interp {} over_interp {}}
+    set tid {}
+    foreach k [dict keys $tab0] { dict set tid $k [dict size $tid] }
     set npoints 0
     try {
         foreach l $libs {
@@ -120,21 +123,36 @@ proc lithe_verify::interp::audit {dir corners out} {
                 set r1 [dict get $tab1 $k rows]
                 set fl [dict get $rec floor]
                 set km [expr {[dict exists $kit maps $k] ? [dict get $kit maps $k] : {}}]
+                # what every point of the table shares, looked up once
+                lassign [lmap f {cell kind class arc when table timing_type pin related_pin index_1 index_2} {
+                    dict get $rec $f }] cell kind class arc when table ttype pin rpin idx1 idx2
+                set two [llength $idx2]
+                set head [list $cell $kind $class $arc $when $table]
+                set kT [list temp $t]
+                set kC [list class $class $reg]
+                set kK [list kind $kind $reg]
+                set kA [list arc $k $reg]
+                set b [list $k $t]
+                set lead [join $head \t]
+                set ti [dict get $tid $k]
+                set haskm [dict size $km]
+                set lo ""
+                set hi ""
                 set i 0
                 foreach row [dict get $rec rows] {
                     set j 0
                     foreach d $row {
                         # a table of one axis is one row along index_1
-                        if {[llength [dict get $rec index_2]]} {
-                            set x1 [lindex [dict get $rec index_1] $i]
-                            set x2 [lindex [dict get $rec index_2] $j]
+                        if {$two} {
+                            set x1 [lindex $idx1 $i]
+                            set x2 [lindex $idx2 $j]
                         } else {
-                            set x1 [lindex [dict get $rec index_1] $j]
+                            set x1 [lindex $idx1 $j]
                             set x2 ""
                         }
                         set kerr ""
                         set kerr_i ""
-                        if {[dict exists $km [list $i $j]]} {
+                        if {$haskm && [dict exists $km [list $i $j]]} {
                             lassign [dict get $km [list $i $j]] k0 k1 k1i
                             set kerr [rel_error [predict $t $t0 $k0 $t1 $k1] $d $fl]
                             dict lappend S [list kit $t] $kerr
@@ -147,45 +165,64 @@ proc lithe_verify::interp::audit {dir corners out} {
                         }
                         if {$corner && $kerr ne ""} {
                             # the kit's error at a corner: its difference from LITHE's
-                            puts $pf [join [list [dict get $rec cell] [dict get $rec kind] [dict get $rec class] \
-                                [dict get $rec arc] [dict get $rec when] [dict get $rec table] $i $j $x1 $x2 $t $reg \
+                            puts $pf [join [list {*}$head $i $j $x1 $x2 $t $reg \
                                 "" [format %.6g [expr {$d * 1e12}]] "" [format %.6g $kerr] \
                                 [expr {$kerr_i eq "" ? "" : [format %.6g $kerr_i]}]] \t]
                         }
                         if {!$corner} {
-                            set p [predict $t $t0 [lindex $r0 $i $j] $t1 [lindex $r1 $i $j]]
-                            set e [rel_error $p $d $fl]
+                            # predict and rel_error, written out: 35 000 points a run
+                            set v0 [lindex $r0 $i $j]
+                            set p [expr {$v0 + ($t - $t0) * ([lindex $r1 $i $j] - $v0) / double($t1 - $t0)}]
+                            set e [expr {($p - $d) / max(abs($d), $fl)}]
                             incr npoints
-                            dict lappend S [list temp $t] $e
-                            dict lappend S [list class [dict get $rec class] $reg] $e
-                            dict lappend S [list kind [dict get $rec kind] $reg] $e
-                            dict lappend S [list arc $k $reg] $e
-                            set b [list $k $t]
-                            if {[dict exists $bands $b]} {
-                                lassign [dict get $bands $b] lo hi
-                                dict set bands $b [list [expr {min($lo, $e)}] [expr {max($hi, $e)}]]
+                            dict lappend S $kT $e
+                            dict lappend S $kC $e
+                            dict lappend S $kK $e
+                            dict lappend S $kA $e
+                            if {$lo eq ""} {
+                                set lo $e
+                                set hi $e
                             } else {
-                                dict set bands $b [list $e $e]
+                                set lo [expr {min($lo, $e)}]
+                                set hi [expr {max($hi, $e)}]
                             }
-                            set pt [dict create cell [dict get $rec cell] kind [dict get $rec kind] class [dict get $rec class] \
-                                arc [dict get $rec arc] when [dict get $rec when] table [dict get $rec table] \
-                                timing_type [dict get $rec timing_type] pin [dict get $rec pin] related_pin [dict get $rec related_pin] \
-                                i $i j $j index_1 $x1 index_2 $x2 temp $t region $reg predicted $p direct $d error $e kit_error $kerr]
-                            set entry [list {*}$k $i $j]
-                            foreach side {under over} {
-                                keep_worst W($side) $side $entry $pt
-                                if {$reg eq "interpolated"} {
-                                    keep_worst W(${side}_interp) $side $entry $pt
+                            # the point, made only where an entry's worst so
+                            # far is (keep_worst)
+                            if {$e != 0} {
+                                set side [expr {$e < 0 ? "under" : "over"}]
+                                set entry "$ti $i $j"
+                                set sides [list $side]
+                                if {$reg eq "interpolated"} { lappend sides ${side}_interp }
+                                set pt ""
+                                foreach w $sides {
+                                    if {[dict exists $W($w) $entry]} {
+                                        set old [dict get $W($w) $entry error]
+                                        if {$side eq "under" ? $e >= $old : $e <= $old} continue
+                                    }
+                                    if {$pt eq ""} {
+                                        set pt [dict create cell $cell kind $kind class $class \
+                                            arc $arc when $when table $table \
+                                            timing_type $ttype pin $pin related_pin $rpin \
+                                            i $i j $j index_1 $x1 index_2 $x2 temp $t region $reg predicted $p direct $d error $e kit_error $kerr]
+                                    }
+                                    dict set W($w) $entry $pt
                                 }
                             }
-                            puts $pf [join [list [dict get $rec cell] [dict get $rec kind] [dict get $rec class] \
-                                [dict get $rec arc] [dict get $rec when] [dict get $rec table] $i $j $x1 $x2 $t $reg \
-                                [format %.6g [expr {$p * 1e12}]] [format %.6g [expr {$d * 1e12}]] [format %.6g $e] \
-                                [expr {$kerr eq "" ? "" : [format %.6g $kerr]}] [expr {$kerr_i eq "" ? "" : [format %.6g $kerr_i]}]] \t]
+                            puts $pf "$lead\t$i\t$j\t$x1\t$x2\t$t\t$reg\t[format %.6g\t%.6g\t%.6g [expr {$p * 1e12}] [expr {$d * 1e12}] $e]\t[expr {
+                                $kerr eq "" ? "" : [format %.6g $kerr]}]\t[expr {$kerr_i eq "" ? "" : [format %.6g $kerr_i]}]"
                         }
                         incr j
                     }
                     incr i
+                }
+                # the table's band at t, as the points came
+                if {$lo ne ""} {
+                    if {[dict exists $bands $b]} {
+                        lassign [dict get $bands $b] blo bhi
+                        set lo [expr {min($blo, $lo)}]
+                        set hi [expr {max($bhi, $hi)}]
+                    }
+                    dict set bands $b [list $lo $hi]
                 }
             }
         }
@@ -196,8 +233,14 @@ proc lithe_verify::interp::audit {dir corners out} {
         libraries [lmap l $libs { file tail [dict get [lindex $l 1] path] }] points $npoints \
         floor $lithe_verify::gates::interp_floor constraint_floor $lithe_verify::gates::interp_constraint_floor \
         kit [dict remove $kit maps] provenance [lithe::provenance::record]]
+    set tkey [dict keys $tab0]
     foreach side {under over under_interp over_interp} {
-        dict set R worst $side [worst_list $W($side) [expr {[string match under* $side] ? "under" : "over"}] $worst_count]
+        set worst {}
+        dict for {n pt} $W($side) {
+            lassign $n ti i j
+            dict set worst [list {*}[lindex $tkey $ti] $i $j] $pt
+        }
+        dict set R worst $side [worst_list $worst [expr {[string match under* $side] ? "under" : "over"}] $worst_count]
     }
     dict set R by_class [group_stats $S class]
     dict set R by_kind [group_stats $S kind]

@@ -11,13 +11,14 @@ package require lithe::template
 package require lithe_verify::gates
 package require lithe_verify::sample
 package require lithe_verify::table
+package require lithe_verify::plant
 
 namespace eval lithe_verify::latchstim {
     namespace import ::lithe::cmdargs::lithe_error
     # first edge of a probe (s)
     variable t0 100e-12
     variable kinds {setup_falling setup hold_falling hold min_pulse_width mpw}
-    namespace export kind arc_name quantity latch entries slews point_tag unseen_points ramp at_in edge setup_hold_stim mpw_stim g rulings
+    namespace export kind arc_name quantity in_scope latch entries slews point_tag unseen_points ramp at_in edge setup_hold_stim mpw_stim g rulings
 }
 
 proc lithe_verify::latchstim::g {v} { return [lithe::template::num $v] }
@@ -40,6 +41,16 @@ proc lithe_verify::latchstim::arc_name {con} {
 # The quantity of a table in failure keys: setup_rise, hold_fall, mpw_rise.
 proc lithe_verify::latchstim::quantity {kind q} {
     return "${kind}_[lindex [split $q _] 0]"
+}
+
+# Whether a constraint group is one a library's checks run on: on a
+# planted copy, a group of the fault's target arc whose quantities
+# (setup_rise, ...) the target names (lithe_verify::plant::in_scope).
+proc lithe_verify::latchstim::in_scope {info cellname con} {
+    if {![dict exists $info scope]} { return 1 }
+    set kind [kind $info $cellname $con]
+    return [lithe_verify::plant::in_scope $info arc $cellname [arc_name $con] \
+        [list [quantity $kind rise_constraint] [quantity $kind fall_constraint]]]
 }
 
 # The latch as the cell's description gives it: enable and data pins, the
@@ -261,7 +272,7 @@ proc lithe_verify::latchstim::setup_hold_stim {info kind V sc sd x role load_f} 
 }
 
 # Min pulse width: the latch closed, storing !V with D at V from t=0 (the
-# settled state, set by .ic on the loop nodes: probes::decks), then the
+# settled state, set by .ic on the loop nodes: probedecks::decks), then the
 # enable pulses high for w between its crossings, both edges with
 # transition slew.  role relaxed: the pulse falls the settling time of
 # load_f (F, the output's load) after its rising ramp ends.  Pulses

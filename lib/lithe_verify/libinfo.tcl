@@ -5,15 +5,39 @@
 package provide lithe_verify::libinfo 0.1
 package require lithe::cmdargs
 package require lithe::liberty
+package require lithe::work
 package require lithe::thresholds
 
 namespace eval lithe_verify::libinfo {
     namespace import ::lithe::cmdargs::lithe_error
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
+    # path -> {text info} of the last files read
+    variable kept {}
 }
 
 # -> dict path name lib temp vdd units {time cap} thr cells extrapolated
+# A verify or an audit reads the same libraries again: what was read is
+# kept per path for the last few files while the text stays the same.
 proc lithe_verify::libinfo::read {path} {
+    variable kept
+    if {[file readable $path]} {
+        set text [lithe::work::read_file $path]
+        if {[dict exists $kept $path] && [lindex [dict get $kept $path] 0] eq $text} {
+            return [lindex [dict get $kept $path] 1]
+        }
+    }
+    set info [read_anew $path]
+    if {[info exists text]} {
+        set kept [dict remove $kept $path]
+        dict set kept $path [list $text $info]
+        while {[dict size $kept] > 8} {
+            set kept [dict remove $kept [lindex [dict keys $kept] 0]]
+        }
+    }
+    return $info
+}
+
+proc lithe_verify::libinfo::read_anew {path} {
     set lib [lithe::liberty::read_file $path]
     set name [lindex [dict get $lib args] 0]
     set oc [lithe::liberty::group $lib operating_conditions [lithe::liberty::attr $lib default_operating_conditions]]

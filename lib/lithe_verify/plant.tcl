@@ -177,6 +177,25 @@ proc lithe_verify::plant::on_target {p key} {
     return [expr {$kq in $what}]
 }
 
+# Whether an item of a library is one its checks run on.  A fault is a
+# text edit confined to its target's timing group or pin, so on a planted
+# copy (its info's scope: the planting check and the fault's target, set by
+# lithe_verify::check::faults) that check runs on the target alone, every
+# other item's results being the library's own; a library has no scope.
+# kind arc, where a delay arc's number or a constraint arc's name with
+# quantities the failure-key quantities of its group (setup_rise ...), at
+# least one of which the target must name; kind pin, where the pin.
+proc lithe_verify::plant::in_scope {info kind cellname where {quantities {}}} {
+    if {![dict exists $info scope]} { return 1 }
+    lassign [dict get $info scope target] tkind tcell twhere twhat
+    if {$tkind ne $kind || $tcell ne $cellname || $twhere ne $where} { return 0 }
+    if {![llength $quantities]} { return 1 }
+    foreach q $quantities {
+        if {$q in $twhat} { return 1 }
+    }
+    return 0
+}
+
 # The range of a constraint's timing group in a library's text (after
 # lithe::plant's ranges: the cell, its pin, the timing group whose
 # timing_type and related_pin are the constraint's).

@@ -7,12 +7,12 @@
 # value that peaks between two grid loads when the library's ruling-load
 # attribute is wrong or absent: its loads were chosen by measurement (the
 # scan of bench/latch_loads.tcl, doc/latch-criterion.md).  The unseen
-# points keep their one round (the grid's loads and the loads ruling the
-# entries around them): the second round checks the attribute, which is
-# the entries' to carry.
+# points keep their one round (the loads ruling the entries around them):
+# the second round checks the attribute, which is the entries' to carry.
 package provide lithe_verify::probeloads 0.1
 package require lithe_verify::latchstim
 package require lithe_verify::probes
+package require lithe_verify::probedecks
 
 namespace eval lithe_verify::probeloads {
     # the second round divides the interval between the load closest to
@@ -76,12 +76,14 @@ proc lithe_verify::probeloads::closest {info plan values names} {
 }
 
 # The registry's more step for the constraint probes: after the first
-# round (vs as lithe_verify::probes::jobs gives it, outs every output so
+# round (vs as lithe_verify::probedecks::jobs gives it, outs every output so
 # far), the second round's value + margin runs of every entry around the
 # load closest to failing, at the loads its runs have not run, with the
-# relaxed runs they need; none after the second.  Each point records
-# closest {load share} and second {load ...}.  A missing measure of the
-# first round is an error (lithe_verify::probes::collect), never a pass.
+# relaxed runs they need, but those the first rounds ran (a planted
+# copy's: lithe_verify::probedecks::decks); none after the second.  Each
+# point records closest {load share} and second {load ...}.  A missing
+# measure of the first round is an error (lithe_verify::probes::collect),
+# never a pass.
 # -> dict jobs {{id text} ...} plan vs'.
 proc lithe_verify::probeloads::more {V infos vs outs} {
     variable sets
@@ -90,6 +92,8 @@ proc lithe_verify::probeloads::more {V infos vs outs} {
     }
     dict set vs round 2
     set spice [lithe_verify::probes::collect $infos $vs $outs {}]
+    # the probes the first rounds ran, which a planted copy's take from them
+    set first [expr {[dict exists $vs first] ? [dict get $vs first] : {}}]
     set jobs {}
     foreach info $infos {
         set lp [dict get $info path]
@@ -130,8 +134,10 @@ proc lithe_verify::probeloads::more {V infos vs outs} {
                     dict set plan probes $probes
                     dict set plan names ${which}2 $names
                     set dp [expr {$which eq "entries" ? "d2_" : "u2_"}]
+                    set d [lithe_verify::probedecks::decks $info $cellname $con $L [dict get $plan loops] $net $models [dict get $V options] $plan $names $first]
+                    set plan [lithe_verify::probedecks::taken $plan $d]
                     set j 0
-                    foreach text [lithe_verify::probes::decks $info $cellname $con $L [dict get $plan loops] $net $models [dict get $V options] $plan $names] {
+                    foreach text [dict get $d decks] {
                         set id "verify/$tag/$cellname/[dict get $con timing_type]/[lithe_verify::latchstim::arc_name $con]/$dp$j"
                         lappend jobs [list $id $text]
                         dict set vs cons $id [list $lp $cellname $ci]

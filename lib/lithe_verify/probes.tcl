@@ -1,46 +1,34 @@
 # The verifier's probes of a latch's constraints (doc/latch-criterion.md):
 # for each entry and unseen point checked, a run at the value minus the
 # margin and runs at the value plus it, with the relaxed runs setup and
-# min_pulse_width compare their delay with; the first round's plan (value
-# + margin at the delay grid's loads and the ruling ones; the entries'
+# min_pulse_width compare their delay with; the first round's plan (an
+# entry's value + margin at the delay grid's loads and its ruling one, an
+# unseen point's at the loads ruling the entries around it; the entries'
 # second round, around the load closest to failing, is
-# lithe_verify::probeloads'), the decks for a batch, their values once run,
-# and the criterion's verdict on each run.
+# lithe_verify::probeloads'), their values once run (their decks are
+# lithe_verify::probedecks'), and the criterion's verdict on each run.
 package provide lithe_verify::probes 0.1
 package require lithe::cmdargs
-package require lithe::template
 package require lithe::measure
-package require lithe::thresholds
 package require lithe_verify::gates
 package require lithe_verify::latchstim
 package require lithe_verify::loops
-package require lithe_verify::vdeck
 
 namespace eval lithe_verify::probes {
     namespace import ::lithe::cmdargs::lithe_error
     namespace import ::lithe_verify::latchstim::*
-    variable dir [file join [file dirname [file normalize [info script]]] templates]
-    # largest time step of a probe (s): steps of 0.5, 1 and 2 ps give the
-    # same verdicts on the extracted latch at 25 C; 5 ps the same as 2 ps on
-    # all 706 probes of every entry and midpoint at -40 and at 150 C (shares
-    # within 0.08 wherever one is below 2), at 2.4 times fewer core-seconds.
-    # With a load on the output 50 ps more per pF (13.1 ps at 0.162 pF), its
-    # edges and settling tail slower (doc/latch-criterion.md)
-    variable tmax 5e-12
-    variable tmax_load 50.0
-}
-
-proc lithe_verify::probes::fill {name fields} {
-    variable dir
-    return [lithe::template::fill [file join $dir $name] $fields]
 }
 
 # The first round's probes of one constraint arc: per point checked its
 # runs at value - margin (lo) at the load that rules it (at an unseen
-# point those of the entries around it) and at value + margin (hi) at
-# every index_2 of the cell's delay tables up to the output's
-# max_capacitance and at the ruling ones, for V by the table (setup, hold)
-# or both V (min_pulse_width), plus the relaxed runs at each load; the
+# point those of the entries around it) and at value + margin (hi): an
+# entry's at every index_2 of the cell's delay tables up to the output's
+# max_capacitance and at the ruling one, an unseen point's at the loads
+# ruling the entries around it alone (its figure is the grid's bilinear
+# interpolation between them; where each entry's value peaks over Q's
+# load is the entries' to establish, at the grid's loads and in their
+# second round), for V by the table (setup, hold) or both V
+# (min_pulse_width), plus the relaxed runs at each load; the
 # table's entries (probes p<k>) and its unseen points (u<k>) apart, each
 # set with its own relaxed runs, so that each set's decks stand alone.  An
 # entry's second round (lithe_verify::probeloads) adds value + margin
@@ -61,10 +49,10 @@ proc lithe_verify::probes::plan {info cellname con L} {
     set names {}
     set sets {}
     set relaxed {}
-    foreach {which prefix points} [list entries p $pts unseen u [unseen_points $info $cellname $con]] {
+    foreach {which prefix points at} [list entries p $pts [dict get $L grid] unseen u [unseen_points $info $cellname $con] {}] {
         set n0 [dict size $probes]
         set rx {}
-        dict set sets $which [plan_points $info $cellname $con $L $kind $prefix $points [dict get $L grid] probes rx]
+        dict set sets $which [plan_points $info $cellname $con $L $kind $prefix $points $at probes rx]
         dict set names $which [lrange [dict keys $probes] $n0 end]
         dict set relaxed $which $rx
     }
@@ -158,122 +146,6 @@ proc lithe_verify::probes::probe {info kind V s1 s2 x role L load rname} {
         target [expr {[dict get $L qlevel $V] * $vdd}] held [expr {[dict get $L qlevel [expr {!$V}]] * $vdd}]]
 }
 
-# The probe's block of a deck, and its transient time points.  Its
-# starting level is read when its first edge starts: Q and the latch's
-# loop nodes (loops, as lithe_verify::loops::prepare gives them) at the
-# levels of the stored !V.
-proc lithe_verify::probes::probe_block {info L loops name p} {
-    set vdd [dict get $info vdd]
-    set thr [dict get $info thr]
-    set s [dict get $p stim]
-    # the output's first crossing toward the level it must reach
-    set dir [expr {[dict get $p target] > [dict get $p held] ? "rise" : "fall"}]
-    set end [dict get $s settle]
-    set gv [expr {($dir eq "rise" ? 2 : -2) * $vdd}]
-    set tstop [expr {$end + 10e-12}]
-    variable tmax
-    variable tmax_load
-    lassign [lithe_verify::loops::measures $loops [expr {![dict get $p V]}] $vdd $name [dict get $s from]] lmeas
-    set far [lindex [lithe::thresholds::slew_levels $thr $dir] 1]
-    set text [fill check_latch_probe.sp [dict create TAG $name NOTE "[dict get $s note]; load [g [dict get $p load]]" LOOP_MEASURES $lmeas \
-        LOAD_F [g [expr {[dict get $p load] * [dict get $info units cap]}]] VF [g [expr {$vdd * $far}]] \
-        ENABLE_PWL [join [lmap v [dict get $s en] {g $v}]] DATA_PWL [join [lmap v [dict get $s d] {g $v}]] \
-        GUARD_PWL [join [lmap v [list 0 0 [expr {$end + 2e-12}] 0 [expr {$end + 3e-12}] $gv] {g $v}]] \
-        TSTEP 1p TSTOP [g [expr {$tstop + 50e-12}]] TMAX [g [expr {$tmax + $tmax_load * [dict get $p load] * [dict get $info units cap]}]] TSHORT [g $tstop] N $name VM [g [expr {$vdd * [dict get $thr out_$dir]}]] DIR $dir \
-        OUT [dict get $L out] TSETTLE [g $end] TFROM [g [dict get $s from]]]]
-    return [list $text [expr {($tstop + 50e-12) / 1e-12}]]
-}
-
-# The decks of one set of probes of a constraint arc (the names given, in
-# order), apart by starting state: those that start closed by the value
-# the latch stores (the decks' .ic differ), the others together; each set
-# in as few decks as the verifier's cap on time points allows
-# (lithe_verify::vdeck::max_points).
-proc lithe_verify::probes::decks {info cellname con L loops net models options plan names} {
-    set vdd [dict get $info vdd]
-    set groups {}
-    foreach name $names {
-        set p [dict get $plan probes $name]
-        dict lappend groups [expr {[dict get $p ic] ? ![dict get $p V] : ""}] $name
-    }
-    set parts {}
-    dict for {stored members} $groups {
-        set blocks {}
-        set n 0
-        foreach name $members {
-            lassign [probe_block $info $L $loops $name [dict get $plan probes $name]] text pts
-            if {[llength $blocks] && $n + $pts > $lithe_verify::gates::max_points} {
-                lappend parts [list $stored $blocks]
-                set blocks {}
-                set n 0
-            }
-            lappend blocks $text
-            set n [expr {$n + $pts}]
-        }
-        if {[llength $blocks]} { lappend parts [list $stored $blocks] }
-    }
-    set out {}
-    foreach part $parts {
-        lassign $part stored blocks
-        if {$stored eq ""} {
-            set state "Every probe starts transparent ([dict get $L enable] high: the operating point is\n* then unique) with [dict get $L data] at the value the latch is to hold first."
-            set ic ""
-        } else {
-            set state "Every probe starts from the settled state before its pulse, the data held long\n* before it: the latch closed, [dict get $L data] at [expr {!$stored}], storing $stored, the operating\n* point with the stored value chosen by .ic on the latch's loop nodes\n* ([join [dict get $loops nodes] {, }]), without uic: solved with them held at\n* their levels, then released."
-            set ic [lithe_verify::loops::ic $loops $stored $vdd]
-        }
-        set text [fill check_latch_deck.sp [dict create TIMING_TYPE [dict get $con timing_type] START $state IC $ic \
-            LIBRARY [dict get $info name] CELL $cellname PIN [dict get $con pin] RELATED_PIN [dict get $con related_pin] \
-            STATE [dict get $info cells $cellname latch state] DATA [dict get $L data] ENABLE [dict get $L enable] \
-            TEMP [g [dict get $info temp]] NETLIST [dict get $net netlist] MODELS $models OPTIONS $options \
-            RAILS [lithe_verify::vdeck::rails $info $cellname] VDD [g [dict get $info vdd]] OUT [dict get $L out] \
-            LOAD_F [g [expr {[dict get $L light] * [dict get $info units cap]}]] \
-            CONNECTIONS [join [dict get $net ports]] SUBCKT [dict get $net subckt] PROBES [join $blocks \n]]]
-        lithe_verify::vdeck::check_length "verify [dict get $info name]: cell $cellname [dict get $con timing_type] [arc_name $con]" $text
-        lappend out $text
-    }
-    return $out
-}
-
-# Every constraint deck of the libraries, for the verifier's batch: every
-# entry and unseen point of every table.
-# V: the verifier's record (cells nets/models/mode, options).  -> dict jobs
-# {{id text} ...} cons {id {lp cellname ci}} plans {lp {cellname {ci plan}}}.
-proc lithe_verify::probes::jobs {V infos} {
-    set jobs {}
-    set cons {}
-    set plans {}
-    foreach info $infos {
-        set lp [dict get $info path]
-        set tag [file rootname [file tail $lp]]
-        dict for {cellname cell} [dict get $info cells] {
-            if {![dict exists $cell constraints] || ![llength [dict get $cell constraints]]} continue
-            set mode [dict get $V cells $cellname mode]
-            set net [dict get $V cells $cellname nets $mode]
-            set models [dict get $V cells $cellname models $mode]
-            set ci 0
-            foreach con [dict get $cell constraints] {
-                set L [latch $info $cellname [dict get $con related_output_pin]]
-                set loops [lithe_verify::loops::of $net "verify [dict get $info name]: cell $cellname [dict get $con timing_type] [arc_name $con]"]
-                set plan [plan $info $cellname $con $L]
-                dict set plans $lp $cellname $ci [dict replace $plan latch $L loops $loops]
-                # the entries' decks (d<k>) and the unseen points' (u<k>)
-                foreach {which dp} {entries d unseen u} {
-                    set k 0
-                    foreach text [decks $info $cellname $con $L $loops $net $models [dict get $V options] $plan [dict get $plan names $which]] {
-                        set id "verify/$tag/$cellname/[dict get $con timing_type]/[arc_name $con]/$dp$k"
-                        lappend jobs [list $id $text]
-                        dict set cons $id [list $lp $cellname $ci]
-                        incr k
-                    }
-                }
-                incr ci
-            }
-        }
-    }
-    return [dict create jobs $jobs cons $cons plans $plans]
-}
-
 # The runs' values into spice (simulate's result): per library
 # constraints {cellname {ci {plan P values {probe {tq qe qmin qmax}}}}}.
 # A missing measure is error 6408; a probe that does not start from the
@@ -297,7 +169,14 @@ proc lithe_verify::probes::collect {infos vs outs spice} {
         dict for {cellname cons} $per {
             dict for {ci plan} $cons {
                 set values {}
+                set reused [expr {[dict exists $plan reused] ? [dict get $plan reused] : {}}]
                 dict for {name p} [dict get $plan probes] {
+                    # a probe the first rounds ran: their values, its
+                    # starting levels checked there
+                    if {[dict exists $reused $name]} {
+                        dict set values $name [dict get $reused $name]
+                        continue
+                    }
                     # where the probe starts: Q and the loop nodes at the
                     # levels of the stored !V when its first edge starts
                     set t [dict get $p stim from]
@@ -313,7 +192,17 @@ proc lithe_verify::probes::collect {infos vs outs spice} {
                             lithe_error 6411 "verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: [expr {$node eq [dict get $plan latch out] ? "the output" : "the latch's loop node"}] $node at [format %.3f $got] V, not [format %.2f $v] V, when the first edge starts"
                         }
                     }
-                    foreach m {tq tf qe qmin qmax} {
+                    # a run that ended before its settled level (its pass
+                    # or fail stop, lithe_verify::probedecks::ends): the
+                    # output where it ended stands for the settled level,
+                    # its extremes are those up to there, and a hold probe
+                    # needs no crossing
+                    set need {te tq tf qe qmin qmax}
+                    if {![dict exists $raw $lp $cellname $ci ${name}_qe] && [dict exists $raw $lp $cellname $ci ${name}_qz]} {
+                        dict set raw $lp $cellname $ci ${name}_qe [dict get $raw $lp $cellname $ci ${name}_qz]
+                        if {[dict get $p kind] eq "hold"} { set need {te qe qmin qmax} }
+                    }
+                    foreach m $need {
                         if {![dict exists $raw $lp $cellname $ci ${name}_$m]} {
                             lithe_error 6408 "verify [dict get $info name]: cell $cellname [dict get $plan timing_type] [dict get $plan arc] probe $name ([dict get $p stim note]) at [dict get $info temp] C: measure ${name}_$m failed"
                         }

@@ -39,6 +39,10 @@
 #   points V FAULT INFO D     -> {touched simulated}: the points a fault it
 #                                          planted touches, and those its
 #                                          runs D of the copy INFO hold
+#   reuse D                   -> {simulated reused}: of its runs D on a
+#                                          library, those simulated and
+#                                          those taken from the runs on the
+#                                          libraries (a planted copy's)
 # and two attributes: order (the rounds' and the report's order) and title
 # (the heading of its report section).  V is the verifier's record of the
 # run (dir, kit, options, manifest, cells with their netlists and modes,
@@ -50,7 +54,7 @@ package require lithe::runner
 namespace eval lithe_verify::registry {
     namespace import ::lithe::cmdargs::lithe_error
     variable checks {}
-    variable steps {prepare jobs more collect judge run keys figures misses markdown faults points}
+    variable steps {prepare jobs more collect judge run keys figures misses markdown faults points reuse}
     # check -> wall ms of its steps outside ngspice (Tcl, and the tools
     # it runs: Magic, Netgen, OpenSTA, Yosys), each step's own time less
     # the nested steps' and the runner's; accounted: the ms charged so far

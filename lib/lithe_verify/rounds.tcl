@@ -4,7 +4,10 @@
 # each round; then each check's collect on all its runs, its judgement of
 # each library in the checks' order, and the library's failure keys from
 # every check that has them.  The driver runs it on the libraries, the
-# planted faults on their copies.
+# planted faults on their copies: on a copy (its info's scope) only the
+# check that planted the fault runs a deck, on the fault's target alone
+# (lithe_verify::plant::in_scope), and every check that runs none on the
+# whole copy (runs_on).
 package provide lithe_verify::rounds 0.1
 package require lithe::cmdargs
 package require lithe::runner
@@ -25,7 +28,7 @@ proc lithe_verify::rounds::run {V infos names label} {
     set tags {}
     foreach name $names {
         if {![lithe_verify::registry::has $name jobs]} continue
-        set p [lithe_verify::registry::call $name jobs $V $infos]
+        set p [lithe_verify::registry::call $name jobs $V [on $name $infos]]
         add_jobs $name [dict get $p jobs] $label jobs seen tags
         dict set plans $name [dict get $p plan]
     }
@@ -39,7 +42,7 @@ proc lithe_verify::rounds::run {V infos names label} {
         set jobs {}
         set still {}
         foreach name $going {
-            set p [lithe_verify::registry::call $name more $V $infos [dict get $plans $name] $outs]
+            set p [lithe_verify::registry::call $name more $V [on $name $infos] [dict get $plans $name] $outs]
             dict set plans $name [dict get $p plan]
             if {![llength [dict get $p jobs]]} continue
             add_jobs $name [dict get $p jobs] $label jobs seen tags
@@ -52,7 +55,7 @@ proc lithe_verify::rounds::run {V infos names label} {
     set data {}
     dict for {name plan} $plans {
         if {[lithe_verify::registry::has $name collect]} {
-            dict set data $name [lithe_verify::registry::call $name collect $V $infos $plan $outs]
+            dict set data $name [lithe_verify::registry::call $name collect $V [on $name $infos] $plan $outs]
         }
     }
     set results {}
@@ -60,13 +63,13 @@ proc lithe_verify::rounds::run {V infos names label} {
         set lp [dict get $info path]
         set r {}
         foreach name $names {
-            if {![lithe_verify::registry::has $name judge]} continue
+            if {![lithe_verify::registry::has $name judge] || ![runs_on $name $info]} continue
             set D [expr {[dict exists $data $name $lp] ? [dict get $data $name $lp] : {}}]
             set r [dict merge $r [lithe_verify::registry::call $name judge $V $info $D]]
         }
         set keys {}
         foreach name $names {
-            if {[lithe_verify::registry::has $name keys]} {
+            if {[lithe_verify::registry::has $name keys] && [runs_on $name $info]} {
                 lappend keys {*}[lithe_verify::registry::call $name keys $r]
             }
         }
@@ -74,6 +77,23 @@ proc lithe_verify::rounds::run {V infos names label} {
         dict set results $lp $r
     }
     return [dict create results $results data $data]
+}
+
+# Whether a check runs on a library: on every library; on a planted fault's
+# copy (its info's scope {check NAME target TARGET}) the check that planted
+# it, which runs on the target alone, and every check that runs no deck
+# (no jobs step: OpenSTA, Yosys, the coverage), on the whole copy, since a
+# broken group can upset a whole library.  A check that runs decks judges
+# no other check's fault: that check is the one to catch it, and the
+# other's decks would repeat the library's own runs.
+proc lithe_verify::rounds::runs_on {name info} {
+    if {![dict exists $info scope]} { return 1 }
+    return [expr {[dict get $info scope check] eq $name || ![lithe_verify::registry::has $name jobs]}]
+}
+
+# The libraries of infos a check runs on.
+proc lithe_verify::rounds::on {name infos} {
+    return [lmap info $infos { expr {[runs_on $name $info] ? $info : [continue]} }]
 }
 
 # A check's decks into the round's jobs: ids unique over every round and

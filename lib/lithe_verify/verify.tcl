@@ -75,6 +75,9 @@ proc lithe_verify::verify::run {dir {designs {}}} {
             marked [dict get $info extrapolated]] [dict get $res results $lp]]
     }
     set R [dict create dir $dir libs $libs]
+    # the checks over the whole run see the rounds' data: the planted
+    # faults' copies take from it what those rounds already ran
+    dict set V first [dict get $res data]
     foreach name [lithe_verify::registry::with run] {
         set R [dict merge $R [lithe_verify::registry::call $name run $V $infos $libs]]
     }

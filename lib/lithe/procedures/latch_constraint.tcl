@@ -16,6 +16,7 @@ package require lithe::bisect
 package require lithe::latchprobe
 package require lithe::latchsearch
 package require lithe::cond
+package require lithe::latchstate
 package require lithe::recipe
 
 namespace eval lithe::proc::latch_constraint {
@@ -37,6 +38,10 @@ proc lithe::proc::latch_constraint::plan {ctx state} {
     variable types
     set arcs [lithe::design::arcs_of [dict get $ctx def] $types]
     if {![llength $arcs]} { return [list {} $state] }
+    # round 1: the loop nodes' levels of each arc's latch, which a probe's
+    # run ends at where the latch has resolved
+    lassign [lithe::latchstate::prepare $ctx $arcs latch_constraint $state] decks state
+    if {[llength $decks]} { return [list $decks $state] }
     if {![dict exists $state items]} {
         lassign [lithe::latchprobe::grid $ctx $types] tname tgroup i1s i2s
         set loads [lithe::latchprobe::loads $ctx]
@@ -127,42 +132,71 @@ proc lithe::proc::latch_constraint::probe {ctx arc it x load tag state} {
     set out [dict get $l output]
     set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_type])" \
         "([dict get $it i1],[dict get $it i2]) at [format %.5f $x] ns, load $load" "data $edge"]
-    set measures [list [lithe::latchprobe::settled ${tag}_q $out $tend $what]]
-    set optional {}
+    set settled [lithe::latchprobe::settled ${tag}_q $out $tend $what]
+    set levels [lindex [dict get $state levels] [dict get $it ai]]
     if {[dict get $it kind] eq "setup"} {
-        lappend optional [lithe::measure::trig_targ ${tag}_d \
+        set optional [list [lithe::measure::trig_targ ${tag}_d \
             [list v([dict get $l data_in]) [expr {$vdd * [dict get $thr in_$edge]}] $edge] \
-            [list v($out) [expr {$vdd * [dict get $thr out_$edge]}] $edge] 1e9 $what]
+            [list v($out) [expr {$vdd * [dict get $thr out_$edge]}] $edge] 1e9 $what]]
+        # where the relaxed delay at this load is known, the run ends at the
+        # latest time the output may cross its trip point if it has not: the
+        # delay, from the data's crossing, then fails the pushout
+        set late [lithe::latchprobe::late_at [expr {$td + $shift}] [lithe::latchprobe::ref_of $it $tag] [expr {$tend + $end_ns}]]
+        lassign [lithe::latchprobe::early $ctx $tag $levels $v [expr {max($ce, $de)}] $out "" 0 \
+            $late [expr {$vdd * [dict get $thr out_$edge]}] $v [expr {$tend + $end_ns}] $what] run measures
     } else {
-        lappend measures [lithe::measure::extreme ${tag}_x [expr {$v ? "max" : "min"}] v($out) \
-            [expr {min($cs, $ds) * 1e-9}] [expr {$tend * 1e-9}] 1.0 $what]
+        # a hold probe ends where the output leaves the band around the
+        # level it holds, after the earlier edge starts: it has failed
+        set from [expr {min($cs, $ds)}]
+        set fail [lithe::latchprobe::out_of_band $ctx v($out) [expr {!$v}]]
+        lassign [lithe::latchprobe::early $ctx $tag $levels [expr {!$v}] [expr {max($ce, $de)}] $out $fail $from \
+            "" 0 $v [expr {$tend + $end_ns}] $what] run measures
+        set optional [list [lithe::measure::when ${tag}_e v($out) [lindex $fail 2] [expr {$v ? "rise" : "fall"}] 1 [expr {$from * 1e-9}] 1e9 $what] \
+            [lithe::measure::extreme ${tag}_x [expr {$v ? "max" : "min"}] v($out) [expr {$from * 1e-9}] [expr {$tend * 1e-9}] 1.0 $what]]
     }
+    lappend optional $settled
     return [dict create tag $tag \
         note "[dict get $it kind] [format %.5f $x] ns, data $edge, enable transition [dict get $it sc], data transition [dict get $it sd], load $load" load $load \
         data_pwl [list 0 $vo $ds $vo $de $vn] enable_pwl [list 0 $on $cs $on $ce $off] \
-        tstop [expr {$tend + $end_ns}] measures $measures optional $optional]
+        tstop [expr {$tend + $end_ns}] measures $measures optional $optional run $run]
 }
 
 # A probe's verdict, from the output of the deck that held it: {pass
 # delay}.  Setup: the output settles at the new level and its delay is
 # within the pushout of ref ("" for the relaxed run itself, which gives
-# ref).  Hold: the output never leaves the old level's band.
+# ref).  Hold: the output never leaves the old level's band.  A run that
+# ended before its settled level passed where the latch had resolved to
+# the level it must end at (lithe::latchprobe::passed_early), failed
+# where it was late or left the band; else error 4328.
 proc lithe::proc::latch_constraint::outcome {ctx arc it tag state ref} {
     lassign [lithe::latchprobe::output $state $tag] raw values
     set v [expr {[dict get $it edge] eq "rise"}]
     set out [dict get $arc latch output]
     set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin]->[dict get $arc pin] ([dict get $arc timing_type])" \
         "([dict get $it i1],[dict get $it i2])" "data [dict get $it edge]"]
-    set q [lithe::measure::value [lithe::latchprobe::settled ${tag}_q $out 0 $what] $values $raw]
+    # the run's end, which every run has
+    lithe::measure::value [lithe::measure::extreme ${tag}_t max time 0 0 1e9 $what] $values $raw
+    set q [lithe::measure::optional [lithe::latchprobe::settled ${tag}_q $out 0 $what] $values]
+    set levels [lindex [dict get $state levels] [dict get $it ai]]
     if {[dict get $it kind] eq "setup"} {
         set d [lithe::measure::optional [lithe::measure::trig_targ ${tag}_d {} {} 1e9 $what] $values]
-        if {$ref eq ""} {
-            return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && $d ne ""}] $d]
-        }
-        return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && [lithe::latchprobe::in_time $d $ref]}] $d]
+        # late: failed, whether or not the run went on
+        if {$ref ne "" && ![lithe::latchprobe::in_time $d $ref]} { return [list 0 $d] }
+        set ok [expr {$ref ne "" || $d ne ""}]
+        if {$q ne ""} { return [list [expr {$ok && [lithe::latchprobe::holds $ctx $q $v]}] $d] }
+        if {[lithe::latchprobe::passed_early $ctx $values $tag $levels $v] eq "pass"} { return [list $ok $d] }
+        lithe::latchprobe::unended [describe $ctx $arc $it] $tag
     }
-    set x [lithe::measure::value [lithe::measure::extreme ${tag}_x max v($out) 0 0 1.0 $what] $values $raw]
-    return [list [expr {[lithe::latchprobe::holds $ctx $q [expr {!$v}]] && [lithe::latchprobe::holds $ctx $x [expr {!$v}]]}] ""]
+    # out of the band: failed, and the run ended there
+    if {[lithe::measure::optional [lithe::measure::when ${tag}_e v($out) 0 rise 1 0 1e9 $what] $values] ne ""} {
+        return [list 0 ""]
+    }
+    if {$q ne ""} {
+        set x [lithe::measure::value [lithe::measure::extreme ${tag}_x max v($out) 0 0 1.0 $what] $values $raw]
+        return [list [expr {[lithe::latchprobe::holds $ctx $q [expr {!$v}]] && [lithe::latchprobe::holds $ctx $x [expr {!$v}]]}] ""]
+    }
+    if {[lithe::latchprobe::passed_early $ctx $values $tag $levels [expr {!$v}]] eq "pass"} { return [list 1 ""] }
+    lithe::latchprobe::unended [describe $ctx $arc $it] $tag
 }
 
 proc lithe::proc::latch_constraint::collect {ctx state} {

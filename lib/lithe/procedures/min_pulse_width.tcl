@@ -119,37 +119,55 @@ proc lithe::proc::min_pulse_width::probe {ctx arc it w load tag state} {
         "([dict get $it i1]) at [format %.5f $w] ns, load $load" "data $v"]
     set levels [lindex [dict get $state levels] [dict get $it ai]]
     set st [lithe::latchstate::start $ctx $arc $levels [expr {!$v}] ${tag}_s]
-    return [dict create tag $tag \
-        note "pulse [format %.5f $w] ns, transition [dict get $it sc], data $v, load $load" load $load \
-        data_pwl [list 0 [expr {$v ? $vdd : 0.0}] 1 [expr {$v ? $vdd : 0.0}]] enable_pwl [concat [list 0 $off] $pulse] \
-        nodeset [lithe::latchstate::nodeset $ctx $levels [expr {!$v}]] starts $st \
-        tstop [expr {$tend + $lithe::proc::min_pulse_width::end_ns}] \
-        measures [concat [list [lithe::latchprobe::settled ${tag}_q $out $tend $what]] [lmap x $st { lindex $x 0 }]] \
-        optional [list [lithe::measure::trig_targ ${tag}_d \
+    set tstop [expr {$tend + $lithe::proc::min_pulse_width::end_ns}]
+    set optional [list [lithe::measure::trig_targ ${tag}_d \
             [list v([dict get $l enable]) [expr {$vdd * [dict get $thr in_$open]}] $open] \
             [list v($out) [expr {$vdd * [dict get $thr out_$edge]}] $edge] 1e9 $what] \
             [lithe::measure::trig_targ ${tag}_f \
             [list v([dict get $l enable]) [expr {$vdd * [dict get $thr in_$open]}] $open] \
-            [list v($out) [expr {$vdd * [lindex [lithe::thresholds::slew_levels $thr $edge] 1]}] $edge] 1e9 $what]]]
+            [list v($out) [expr {$vdd * [lindex [lithe::thresholds::slew_levels $thr $edge] 1]}] $edge] 1e9 $what] \
+            [lithe::latchprobe::settled ${tag}_q $out $tend $what]]
+    # where the wide pulse's delay at this load is known, the run ends at
+    # the latest time the output may cross its delay trip point if it has
+    # not: the delay, from the opening edge's crossing, then fails the
+    # pushout; it ends too where the latch has resolved to V after the
+    # pulse
+    set late [lithe::latchprobe::late_at $t_open [lindex [lithe::latchprobe::ref_of $it $tag] 0] $tstop]
+    lassign [lithe::latchprobe::early $ctx $tag $levels $v [expr {max($fe, $re)}] $out "" 0 \
+        $late [expr {$vdd * [dict get $thr out_$edge]}] $v $tstop $what] run measures
+    return [dict create tag $tag \
+        note "pulse [format %.5f $w] ns, transition [dict get $it sc], data $v, load $load" load $load \
+        data_pwl [list 0 [expr {$v ? $vdd : 0.0}] 1 [expr {$v ? $vdd : 0.0}]] enable_pwl [concat [list 0 $off] $pulse] \
+        nodeset [lithe::latchstate::nodeset $ctx $levels [expr {!$v}]] starts $st \
+        tstop $tstop run $run \
+        measures [concat $measures [lmap x $st { lindex $x 0 }]] optional $optional]
 }
 
 # {pass delays}: the output settles at V, its times to the delay trip
 # point and to the slew trip point at V's rail each within the pushout of
 # ref's ("" for the wide pulse, which gives ref: delays {to-delay-trip
-# to-slew-trip}).
+# to-slew-trip}).  A run that ended before its settled level passed where
+# the latch had resolved to V (lithe::latchprobe::passed_early), failed
+# where it was late; else error 4328.
 proc lithe::proc::min_pulse_width::outcome {ctx arc it tag state ref} {
     lassign [lithe::latchprobe::output $state $tag] raw values
     set v [dict get $it v]
     set what [lithe::latchprobe::what $ctx "[dict get $arc related_pin] (min_pulse_width)" \
         "([dict get $it i1])" "data $v"]
-    set q [lithe::measure::value [lithe::latchprobe::settled ${tag}_q [dict get $arc latch output] 0 $what] $values $raw]
+    # the run's end, which every run has
+    lithe::measure::value [lithe::measure::extreme ${tag}_t max time 0 0 1e9 $what] $values $raw
+    set q [lithe::measure::optional [lithe::latchprobe::settled ${tag}_q [dict get $arc latch output] 0 $what] $values]
     set d [lithe::measure::optional [lithe::measure::trig_targ ${tag}_d {} {} 1e9 $what] $values]
     set f [lithe::measure::optional [lithe::measure::trig_targ ${tag}_f {} {} 1e9 $what] $values]
-    if {$ref eq ""} {
-        return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && $d ne "" && $f ne ""}] [list $d $f]]
+    # late: failed, whether or not the run went on
+    if {$ref ne "" && (![lithe::latchprobe::in_time $d [lindex $ref 0]] || ![lithe::latchprobe::in_time $f [lindex $ref 1]])} {
+        return [list 0 [list $d $f]]
     }
-    return [list [expr {[lithe::latchprobe::holds $ctx $q $v] && [lithe::latchprobe::in_time $d [lindex $ref 0]]
-        && [lithe::latchprobe::in_time $f [lindex $ref 1]]}] [list $d $f]]
+    set ok [expr {$ref ne "" || ($d ne "" && $f ne "")}]
+    if {$q ne ""} { return [list [expr {$ok && [lithe::latchprobe::holds $ctx $q $v]}] [list $d $f]] }
+    set levels [lindex [dict get $state levels] [dict get $it ai]]
+    if {[lithe::latchprobe::passed_early $ctx $values $tag $levels $v] eq "pass"} { return [list $ok [list $d $f]] }
+    lithe::latchprobe::unended [describe $ctx $arc $it] $tag
 }
 
 proc lithe::proc::min_pulse_width::collect {ctx state} {

@@ -63,6 +63,7 @@ proc lithe_verify::check::caps::jobs {V infos} {
             set kgrid [lithe_verify::kitref::grid $V $cellname]
             foreach pin [dict get $cell inputs] {
                 if {![dict exists $cell caps $pin rise_capacitance] || ![dict exists $cell caps $pin fall_capacitance]} continue
+                if {![lithe_verify::plant::in_scope $info pin $cellname $pin]} continue
                 if {$kgrid eq {}} continue
                 set mode [dict get $V cells $cellname mode]
                 set r 0
@@ -165,12 +166,14 @@ proc lithe_verify::check::caps::markdown {R libs} {
 }
 
 # Each input pin's capacitance, rise_capacitance and fall_capacitance
-# against the constant-current runs averaged over the pin's grid.
+# against the constant-current runs averaged over the pin's grid (of a
+# planted copy, its target pin's alone).
 proc lithe_verify::check::caps::cap_check {info spice} {
     set cap_bound $lithe_verify::gates::cap_bound
     set out {}
     dict for {cellname cell} [dict get $info cells] {
         foreach pin [dict get $cell inputs] {
+            if {![lithe_verify::plant::in_scope $info pin $cellname $pin]} continue
             if {![dict exists $spice cap $cellname $pin]} {
                 if {[dict exists $cell caps $pin]} {
                     dict set out $cellname $pin capacitance [list 0 "" "" missing]

@@ -13,9 +13,10 @@
 # tables never saw, in one round (every midpoint between adjacent
 # indices, the value there the table's bilinear interpolation, which is
 # what OpenSTA uses; value - margin failing at one of the loads that rule
-# the entries around it, value + margin passing at every load of the delay
-# tables and at those): whether the grid is fine enough, a figure apart
-# from the entries'.
+# the entries around it, value + margin passing at each of those loads:
+# where each entry peaks over Q's load is the entries' runs' to
+# establish): whether the grid is fine enough, a figure apart from the
+# entries'.
 # Its planted faults: setup and hold swapped, setup's rise and fall
 # swapped, min_pulse_width halved, one setup entry moved by 1.5 times its
 # margin toward passing (optimistic), one away from it (pessimistic), and
@@ -26,6 +27,7 @@ package require lithe_verify::registry
 package require lithe_verify::gates
 package require lithe_verify::latchstim
 package require lithe_verify::probes
+package require lithe_verify::probedecks
 package require lithe_verify::probeloads
 package require lithe_verify::plant
 package require lithe_verify::conreport
@@ -46,10 +48,11 @@ lithe_verify::registry::register constraints {
     markdown lithe_verify::conreport::markdown
     faults lithe_verify::check::constraints::faults
     points lithe_verify::check::constraints::points
+    reuse lithe_verify::probedecks::counts
 }
 
 proc lithe_verify::check::constraints::jobs {V infos} {
-    set vs [lithe_verify::probes::jobs $V $infos]
+    set vs [lithe_verify::probedecks::jobs $V $infos]
     return [dict create jobs [dict get $vs jobs] plan $vs]
 }
 
@@ -158,6 +161,8 @@ proc lithe_verify::check::constraints::check {info spice} {
     dict for {cellname cell} [dict get $info cells] {
         set ci 0
         foreach con [dict get $cell constraints] {
+            # a planted copy: its target's groups alone
+            if {![in_scope $info $cellname $con]} { incr ci; continue }
             # how many entries and midpoints the library's tables hold
             lassign [table_points $con] nentries nunseen
             if {![dict exists $spice constraints $cellname $ci]} {

@@ -92,7 +92,8 @@ proc lithe_verify::check::entries::markdown {R libs} {
     return $o
 }
 
-# The table entries that were run against the runs at their indices.
+# The table entries that were run against the runs at their indices (of a
+# planted copy, its target arc's alone).
 proc lithe_verify::check::entries::entry_check {info spice} {
     set entry_bound $lithe_verify::gates::entry_bound
     set entry_floor $lithe_verify::gates::entry_floor
@@ -102,6 +103,7 @@ proc lithe_verify::check::entries::entry_check {info spice} {
     dict for {cellname cell} [dict get $info cells] {
         set ai 0
         foreach arc [dict get $cell arcs] {
+            if {![lithe_verify::plant::in_scope $info arc $cellname $ai]} { incr ai; continue }
             set worst {}
             set fails {}
             set n 0

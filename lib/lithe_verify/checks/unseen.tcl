@@ -11,6 +11,7 @@ package require lithe_verify::sample
 package require lithe_verify::delays
 package require lithe_verify::libinfo
 package require lithe_verify::sta_query
+package require lithe_verify::plant
 package require lithe_verify::fmt
 
 namespace eval lithe_verify::check::unseen {
@@ -101,6 +102,8 @@ proc lithe_verify::check::unseen::queries {info} {
     dict for {cellname cell} [dict get $info cells] {
         set ai 0
         foreach arc [dict get $cell arcs] {
+            # a planted copy's target arc alone, as its decks
+            if {![lithe_verify::plant::in_scope $info arc $cellname $ai]} { incr ai; continue }
             set pts {}
             foreach row [concat [lithe_verify::sample::mids $arc] [lithe_verify::sample::random $info $cellname $ai $arc]] {
                 foreach pt $row {

@@ -142,6 +142,7 @@ Messages in `$name` form show what the message fills in.
 | 4325 | lib/lithe/char.tcl | characterize: $waiting search(es) wait for results no other search will give (the order of the conditions they start from is circular) |
 | 4326 | lib/lithe/latchsearch.tcl | $tag of [describe]: no relaxed run at its load to compare with |
 | 4327 | lib/lithe/latchsearch.tcl | [describe], load $load: the relaxed run ([format %.4g $hi] ns) fails the criterion; no search of its entries can bracket |
+| 4328 | lib/lithe/latchprobe.tcl | $what: probe $tag ended before its settled level, neither failed early nor with the latch resolved to the value it must end at |
 | 4330 | lib/lithe/latchstate.tcl | cell [dict get $ctx cell]: its netlist ([dict get $net netlist]) has [llength $found] feedback loop(s) among its transistors (...); a latch's stored value needs exactly one |
 | 4331 | lib/lithe/latchstate.tcl | cell [dict get $ctx cell]: storing $v with the latch transparent, [dict get $m what edge] is at [format %.4f $x] V, not at a rail: [dict get $m what cond] |
 | 4332 | lib/lithe/latchstate.tcl | cell [dict get $ctx cell]: transient [dict get $m name] starts with [dict get $m what edge] at [format %.4f $x] V, not [lithe::deck::num $want] V (the operating point is not the stored value its .nodeset asks for): [dict get $m what cond] |
