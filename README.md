@@ -28,7 +28,12 @@ is not there), from the repository root:
 `bin/lithe SCRIPT.tcl` runs any script written in the LITHE command set;
 `bin/lithe -debug SCRIPT.tcl` adds Tcl's stack trace to an error.
 
-`tclsh tests/all.tcl [FILE.test ...]` runs each test file in a tclsh of its own and
+`tclsh tests/all.tcl [FILE.test ...]` runs each test file in a tclsh of its own, the
+files side by side over the cores it has (`LITHE_JOBS`, else `nproc`): each file
+that runs ngspice gets its share of them as its `LITHE_JOBS`, never more at once
+than there are cores; the CI sample starts first with most of them, the files that
+read its run (signoff_latch.test, monitor.test) after it; each file's output is
+shown whole, in the files' order. It
 ends with tcltest's `all.tcl: Total N Passed N Skipped N Failed N`; it exits
 non-zero when a test fails, is skipped, or a file fails to load (which counts as a
 failed test). It works in a fresh `/tmp/lithe-test-PID` (or `$LITHE_WORK`), kept
@@ -268,13 +273,19 @@ lists every number; each is raised at one place.
   pulse width when new data gets through within the setup criterion
   (doc/latch-criterion.md, and the library's header). Where a search starts: of a
   sweep's temperatures the middle one is searched cold (the entries at even positions
-  of a table from the full bracket, the others from a bracket around their
-  neighbours' results), every other temperature from the one or two next to it
-  already done, level by level: each entry from a bracket around the line through its
-  values there, bisected at the load that ruled it there, the loads it started from
-  and those next to the ruling one run at the passing end once it has converged (one
-  that fails there is climbed to). A bracket that does not hold is widened by
-  doubling, by count; a setup entry's relaxed runs are shared by its table's column.
+  of a table from the full bracket, their first six halvings at one load, the others
+  from a bracket around their neighbours' results), every other temperature from the
+  one or two next to it already done, level by level: each entry from a bracket
+  around the line through its values there, bisected at the load that ruled it
+  there, the loads it started from and the ends of the ruling ones there with their
+  nearest neighbours run at the passing end once it has converged (one that fails
+  there is climbed to, one final bracket first). A bracket that does not hold is
+  widened by doubling, by count; a setup entry's relaxed runs are shared by its
+  table's column. Each probe's run ends where its verdict is known: a hold probe
+  whose output leaves its band, a setup or pulse-width probe not crossed in time, any
+  probe whose latch has resolved to its end value 0.3 ns after its last edge
+  (doc/latch-criterion.md, "When a probe's run ends"; a run that ends otherwise
+  before its settled level is error 4328).
   The passing end is written; a bisection that does not bracket is error 4320/4321
   (4327 where a relaxed run fails, 4324 where a bracket near a prediction passes
   below and fails above) naming cell, arc, point and temperature.
@@ -330,8 +341,10 @@ prints what is not understood, is a failure naming it, never a pass:
    criterion at the load the library says rules the entry, and plus it, which must
    pass at every load of the delay grid and the ruling one, then, in a second round,
    at the midpoints between the load closest to failing (the largest share) and its
-   grid neighbours (doc/latch-criterion.md). The report gives, per arc, the points
-   checked beside the points the tables hold.
+   grid neighbours; a midpoint runs both at the loads ruling the entries around it
+   (doc/latch-criterion.md). Each run ends where its verdict is known, as the
+   characteriser's do. The report gives, per arc, the points checked beside the
+   points the tables hold.
 12. `faults`: the faults each check plants, in copies of the 25 C library (rise/fall
    swapped, a table off by 1000, a timing sense flipped, a pin capacitance doubled,
    the latch's rising_edge cell_rise/cell_fall swapped, its setup and hold tables
@@ -339,7 +352,9 @@ prints what is not understood, is a failure naming it, never a pass:
    just past and just inside the tolerances, one where the 0.01 ps floor rules) and
    of every other library (one entry 1.5 times the entry tolerance off, on
    alternating sides), each caught by value on its own arc, entry or pin alone, on
-   points the check simulates.
+   points the check simulates: each copy verified on its target by the check that
+   planted it (the checks that run no simulator on the whole copy), no probe of the
+   libraries' rounds run again (the report says how many it simulated and took).
 13. `signoff`: the libraries verify signs off, what a user takes, in `DIR/signoff/`:
    each library as verified, less every cell whose model misses an accuracy gate
    (the kit figures, the interpolation at unseen points) in any library of the run;
@@ -413,7 +428,8 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   `manifest.tcl` (the run record, read through lib/lithe/record.tcl), `libinfo.tcl` (what a written Liberty says), `sample.tcl` (the
   points: entries, midpoints, seeded random points), `vdeck*.tcl` + `templates/` (its
   own delay and capacitance decks), `delays.tcl` (an arc's delay runs),
-  `latchstim.tcl`, `probes.tcl` and `probeloads.tcl` (the latch's constraints, the
+  `latchstim.tcl`, `probes.tcl`, `probedecks.tcl` (the probes' decks, and a planted
+  copy's reuse of the libraries' runs) and `probeloads.tcl` (the latch's constraints, the
   probes by the criterion and the loads on Q they run at, in two rounds), `kitref.tcl` (the kit's tables), `table.tcl` (OpenSTA's interpolation),
   `sta_query.tcl` (OpenSTA asked at points), `tools.tcl`, `plant.tcl` (the text
   edits faults are planted with), `report.tcl`, `fmt.tcl`; `diff_entries.tcl`,

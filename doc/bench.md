@@ -11,6 +11,187 @@ DIR/results.dict.
 
 ## CI's hour: where it stands
 
+What the levers below make of the CI sample and of CI, at lib/ tree
+`4a0682735a03ce2a95b5af0f37a86939312c38a7` against commit 1f98d79 (lib/ tree
+`4d0beae84da39dfbeb1cecea9934878494e1838d`), every figure from runs on one machine
+of 8 cores, 2026-12-21.
+
+### The CI sample, side by side
+
+`bin/lithe tests/cases/ci_sample.tcl`, cold, 1f98d79 and after each in a fresh work
+folder, started together, 3 ngspice processes each pinned to 3 cores of their own
+(`LITHE_JOBS=3 taskset -c 0-2` and `3-5`), the profiles by `tclsh
+bench/characterize.tcl -from`. Twice: the first at lib/ tree `9d98ae40` (the
+verifier's step limit still 5 ps; the main job on the other two cores, then the
+full sweep's first minutes), the second at lib/ tree `4a068273` with the full sweep
+on all eight cores beside it throughout (load average 15 to 19), which slowed
+either side by up to twice, unevenly over the hour: the decks that did not change
+(comb_delay, latch_delay, pin_cap; entries, unseen, caps, kit) took 1.02 and 0.97
+times before's in the first run, 1.0 in the second's characterisation but 1.9 in
+its verification, which ran while the sweep characterised. Core-seconds of ngspice:
+
+| core-s | 1f98d79, run 1 | `9d98ae40`, run 1 | ratio | 1f98d79, run 2 | `4a068273`, run 2 | ratio |
+|---|---|---|---|---|---|---|
+| latch_constraint | 2033.7 | 1186.2 | 0.58 | 3239.4 | 1726.5 | 0.53 |
+| min_pulse_width | 366.0 | 197.4 | 0.54 | 507.6 | 253.4 | 0.50 |
+| comb_delay, latch_delay, pin_cap (the same decks) | 709.7 | 725.2 | 1.02 | 577.1 | 609.0 | 1.06 |
+| **characterisation** | **3109.4** | **2108.8** | **0.68** | **4324.0** | **2588.9** | **0.60** |
+| constraints, libraries' rounds | 1519.7 | 974.5 | 0.64 | 2906.8 | 1082.2 | 0.37 |
+| constraints, planted faults' round | 658.0 | 200.5 | 0.30 | 702.5 | 260.4 | 0.37 |
+| entries, unseen, caps, kit (the same decks; planted round too) | 844.5 | 804.6 | 0.95 | 846.4 | 1576.6 | 1.86 |
+| **verification** | **3022.7** | **1980.1** | **0.66** | **4456.4** | **2920.1** | **0.66** |
+| **the CI sample** | **6132.1** | **4088.9** | **0.67** | **8780.4** | **5509.0** | **0.63** |
+| wall time on 3 cores | 40.3 min | 26.4 min | 0.66 | 56.9 min | 36.0 min | 0.63 |
+
+Probes: the characteriser's 31166 against 23809 (0.76), the verifier's constraint
+probes 29568 against 20279 (0.69: the libraries' two rounds 21989 against 16248,
+the planted faults' round 7579 against 4031, taking 5704 more from the first
+rounds). At the ratio of the unchanged decks (1.0 in the first run's every phase),
+the CI sample stands at about 0.6 of 1f98d79's core-seconds at lib/ tree `4a068273`
+(the first run's, with the verifier's constraint probes at the 0.62 its step limit
+doubled measured: 974.5 + 200.5 becoming some 730): past the 0.5 asked, a row of
+tests/unmet.tsv. What is left: the latch's searches are 0.53 to 0.58 of before's
+(the probes 0.76, each 0.70 to 0.76 as long), the delay decks a sixth of the whole,
+unchanged, and the verifier's other checks a fifth, unchanged; the cold
+temperature (25 C) is still 29% of the searches' probes. The verifier's hold runs
+that fail no longer end where they fail (lib/ tree `7df0a626`, its report's shares;
+"When a probe's run ends" in doc/latch-criterion.md): some 3% of its constraint
+probes' time more than the runs above.
+
+### The levers, each measured before it was kept
+
+Probes are counted from the cache's entries (one per probe: its `_q`, `_t`, `_te`
+or `_tq` measure); they do not move with the machine's load, the core-seconds do
+(up to 1.3 times on the same decks between a quiet and a busy hour of this
+machine), so each lever's core-seconds come from two runs side by side or one
+after the other on the same cores, as stated.
+
+**1. The pulse width and hold searches as cheap as setup's**
+(lib/lithe/latchsearch.tcl; doc/latch-criterion.md, "Where a search starts"). A
+search that starts from another temperature's or entry's result set aside, beside
+the coarse loads, every load that result ran within 0.3 of a ruling one on the
+logarithm of the load: at every warm temperature of the CI sample 7 loads at the
+passing end of every hold entry and 13 to 15 of every setup entry, and not one hold
+entry's failed there. It now sets aside the lightest and the heaviest of that
+result's ruling loads and the nearest load it ran either side of each (a plateau
+of ties stands by its ends); a load that fails at the passing end climbs one final
+bracket first (most pass there: of the searches that climbed at 100 and 125 C, 38
+of 43 and 19 of 19 rose by one final bracket at most, each paying a climb of 8 and
+three halvings back); the refinement refines around the lightest and the heaviest
+of the ruling loads only (around every tie of a plateau it took more probes than
+the bisection, a setup entry at 150 C 43 events); next to a ruling load of the
+result it started from, one finest step at a time. The CI sample's searches,
+probes (every probe of every round, the relaxed runs included), at 1f98d79 and
+after:
+
+| probes | -40 C | 25 C | 100 C | 125 C | 150 C | all |
+|---|---|---|---|---|---|---|
+| setup, 1f98d79 | 3077 | 4928 | 3350 | 2756 | 4287 | 18398 |
+| setup, after | 2360 | 3996 | 2546 | 2104 | 3230 | 14236 |
+| hold, 1f98d79 | 1620 | 2800 | 1317 | 1184 | 1678 | 8599 |
+| hold, after | 1371 | 2130 | 1071 | 914 | 1432 | 6918 |
+| pulse width, 1f98d79 | 650 | 954 | 863 | 668 | 1034 | 4169 |
+| pulse width, after | 477 | 704 | 474 | 390 | 610 | 2655 |
+| all, 1f98d79 | 5347 | 8682 | 5530 | 4608 | 6999 | 31166 |
+| all, after | 4208 | 6830 | 4091 | 3408 | 5272 | 23809 |
+
+Per search at a warm temperature: hold 9.3 to 14.6 probes an entry (12.1 to 17.1
+before), the pulse width 28 to 44 a search (46 to 74), setup 21 to 33 (28 to 44).
+
+**2. A cold temperature that is not cold.** At 25 C, searched first, the entries
+at even positions of each table start from the full bracket at four loads, and in
+their first five halvings every one of the four was still in the search (3.9 of 4
+on average, every round probing each): the first six halvings now run at the
+middle load alone and the others join at the passing end of that bracket (1/64 of
+the full one), widening upward where one fails there. 25 C took 6830 probes where
+it took 8682 (0.79).
+
+**3. Each probe no longer than its verdict needs** (doc/latch-criterion.md, "When a
+probe's run ends"). Measured:
+- the failures' ends alone (a hold probe out of its band, a setup or pulse-width
+  probe not crossed in time), the CI sample's latch at 25 C, side by side on one
+  core each: 469 core-seconds against 501 (0.94), every entry the same within 0.52
+  final brackets;
+- with the passes' ends (the latch resolved 0.3 ns after the last edge), a setup,
+  hold and pulse-width job on a 2x2 grid at 25 and 150 C, one after the other on 2
+  cores: 151 against 198 core-seconds (0.76), every entry the same but one within
+  0.53 final brackets (the same within the resolution: a pause moves ngspice's
+  later time points by under a femtosecond);
+- tests/early_end.test holds a job's every entry within one final bracket of the
+  same job with every run held to its settled end, and its runs' simulated time
+  under 0.8 of that one's;
+- the characteriser's step limit doubled (10 ps and 120 ps per pF): 0.62 of the
+  core-seconds on the CI sample's latch at 25 C, but 40 of its 203 entries more
+  than one final bracket from the 5 ps runs', hold's at the fastest enable
+  transition up to 4 (1.9 ps lower, the optimistic side): not kept;
+- the verifier's own probes: their runs' ends, on the CI sample's five libraries of
+  1f98d79 verified one after the other on 3 cores, 1128.6 against 1600.0
+  core-seconds of the constraints check (0.71), every run's verdict, every load of
+  both rounds and every passing share (within 0.01) the same; its step limit
+  doubled (10 ps and 100 ps per pF), 694.0 against 1128.6 (0.62), the same verdict
+  on all 13558 runs the two share (17 and 20 runs of the second round at other
+  loads, the load closest to failing having moved with the shares, by up to 0.13):
+  kept.
+
+**4. The verifier's constraint probes at fewer loads.** A midpoint of a
+constraint table runs value - margin and value + margin at the loads ruling the
+entries around it, no longer value + margin at every load of the delay grid as
+well: on the CI sample's libraries of 1f98d79, verified one after the other on 3
+cores, the first two rounds' probes 21989 against 16116 and 1699.0 against 1342.2
+core-seconds (0.79), every verdict and every arc's worst share the same. The
+entries keep their schedule (the grid's loads and the ruling one, then the midpoint
+either side of the load closest to failing): its largest miss against the scan of
+Q's load range stays the 4.7 ps measured at 25 and 150 C at lib/ tree `eeafaaa7`
+(doc/latch-criterion.md, "The verifier's loads, measured"), and
+tests/latch_load.test's planted three-load rule, its single entry optimistic at a
+middle load and its entry optimistic by the margin, 4.7 ps and one final bracket at
+the scan's peak are caught as before.
+
+**5. Planted faults where they tell.** Each planted copy is verified by the check
+that planted the fault, on its target arc or pin alone (the checks that run no
+simulator on the whole copy), and a probe the rounds on the libraries ran is taken
+from them: on the CI sample's libraries of 1f98d79, the planted round simulated
+4016 probes and took 5704 where it simulated 7579 (3254 of them repeats of the first
+rounds'), 258.5 against 568.1 core-seconds (0.46, with lever 4); every fault caught
+on its own arc, entry or pin alone as before (tests/planted.test: no repeat, no run
+off the target).
+
+**6. Test files side by side** (tests/all.tcl): the files run side by side over the
+cores tests/all.tcl has, the CI sample first with most of them, the files that read
+its run after it, each file's output whole in file order. Measured one after the
+other on 3 cores: 22 of the test files 239 s with the files one after another, 151
+s side by side; tests/interp.test 172 s to 46 s (the parsed kit cells and
+libraries kept, the plots of the audits no test reads left to a stand-in);
+tests/signoff_latch.test 86 s to 4 s (it reads the CI sample's run folder, its
+latch the same); the CI sample's rerun from the cache 135 to 162 s of processor
+time to 101 to 115 s (each deck's output parsed once, the kit's cells once).
+tests/latch_load.test stays at 130 C: its grids (two enable transitions, the
+kit's seven loads) share no deck with the CI sample at any temperature.
+
+**The values.** Every setup, hold and pulse-width entry of the CI sample's five
+libraries, which are the main job's (the latch's definition and temperatures are
+the same), against 1f98d79's, in final brackets (bench/constraint_diff.tcl): 1013
+of 1015 within one final bracket. At the other two, direct runs (a single-load
+search, cold from the full bracket, at 1f98d79, at seven loads around both runs'
+ruling loads):
+
+| entry | 1f98d79 | after | largest of the direct runs (at load, pF) |
+|---|---|---|---|
+| -40 C setup fall (0.01, 1.0) | 0.6876926 (0.04859) | 0.6885274 (0.05481) | 0.6886841 (0.05481) |
+| 125 C setup rise (1.5, 0.13) | -0.2629182 (0.01078) | -0.2639290 (0.00798) | -0.2628947 (0.01078) |
+
+At the first, before's value lies 0.99 ps below the direct runs' largest (its own
+error) and after's within a final bracket of it. At the second, the direct runs
+give -0.2638753 at every load from 7.5 to 11.5 fF but one, 10.78 fF, where the
+threshold crosses the next final bracket (-0.2628947): after's search no longer
+reaches that load, and its value lies 1.03 ps (1.05 final brackets) below the
+direct runs' largest: an optimistic miss at the resolution's scale, a fifth of the
+verifier's 5 ps margin; it stands in tests/unmet.tsv.
+
+CIRUN
+
+## CI's hour at lib/ tree 0f636dbc: where it stood
+
 Where the time went at lib/ tree `eeafaaa763bdc389f4539d42897b477241ab8d89` (the sections
 below, from "The constraints over Q's whole load range"): of the CI sample's 5602.8
 core-seconds the latch's constraint searches took 2926.7 and the verifier's constraint

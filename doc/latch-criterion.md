@@ -95,18 +95,25 @@ in the search (the load set per probe by `alter`), in the same deck and round: i
 passes where it passes at all of them, so the search finds the largest threshold
 over the loads. A load that passes at a value that fails at another load has its
 threshold below the largest: it leaves that entry's search. Once its bracket is
-down to the resolution, the search refines the loads around those still in it: a
-load between each of them and each of its neighbours among the loads searched (a
-load of the delay grid where one lies between, else their geometric midpoint to
-four digits) runs at both ends of the bracket, with its relaxed run where the
-criterion needs one. A new load that fails at the passing end lies above every
-load before it: the search climbs from the passing end with it alone, by 8 final
-brackets and doubling each round until it passes, then halves back to the
-resolution. One that fails at the failing end and passes at the other ties the
-loads in the search within the resolution and joins them, so that the next pass
-refines around it too: where the value has two humps of nearly one height (the
-pulse width's, below), the higher is not lost behind the first one found. The
-refinement goes on until the loads next to each ruling one lie a thirty-second
+down to the resolution, the search refines the loads around the lightest and
+the heaviest of those still in it: a load between each of the two and each of
+its neighbours among the loads searched (a load of the delay grid where one lies
+between, else their geometric midpoint to four digits; next to a load that ruled
+the result the search started from, one finest step toward the neighbour) runs at
+both ends of the bracket, with its relaxed run where the criterion needs one. A
+new load that fails at the passing end lies above every load before it: the
+search climbs from the passing end with it alone, by one final bracket and
+doubling each round until it passes, then halves back to the resolution (most
+such loads pass one final bracket up: ties of the criterion at that scale, where
+the first climb of 8 final brackets cost a climb and three halvings each). One
+that fails at the failing end and passes at the other ties the loads in the
+search within the resolution and joins them, so that the next pass refines
+around it too where it is the lightest or the heaviest of them: where the value
+has two humps of nearly one height (the pulse width's, below), the higher is not
+lost behind the first one found; where it is flat within the resolution over a
+plateau, every load on it ties, and refining around every tie (as the search did
+before) took more probes on the CI sample's setup tables at 150 C than the
+bisection itself. The refinement goes on until the loads next to each ruling one lie a thirty-second
 of the coarse spacing from it on the logarithm of the load (2^-5: 0.06 of a
 natural unit, 6%, what five halvings of the spacing of the loads a search starts
 from leave): with the largest curvature the scan below measures (160 ps per
@@ -134,23 +141,39 @@ Where a search starts, and from which loads:
   temperature alone its value, 5% of it each side and at least 10 ps).
 - At the cold temperature, the entries at even positions of a table (its
   corners and every other entry between) start from the full bracket: both ends
-  in the first round, then 12 halvings. Every other entry waits for them and
-  starts from a bracket around the mean of its neighbours at even positions (the
-  two next to it in each index where its own position is odd), a quarter of
-  their spread each side and at least 5 ps.
+  in the first round, then 12 halvings. The first six halvings run at one load
+  alone, the middle one of the loads a search starts from (the heavier of the two
+  middle ones: 23.6 fF on the kit's grid): so far from every load's threshold each
+  value passes or fails at all of them alike (on the CI sample's latch at 25 C all
+  four loads were still in every such search after five halvings, each probed in
+  every round). Then the other loads join at the passing end of that bracket, 1/64
+  of the full one: where every one passes there, the halvings go on at all of
+  them; where one fails, the value lies above the bracket, at the loads that
+  failed (those that passed lie below it and leave), and the search widens upward
+  from there, by the bracket's width and doubling. Every other entry waits for
+  them and starts from a bracket around the mean of its neighbours at even
+  positions (the two next to it in each index where its own position is odd), a
+  quarter of their spread each side and at least 5 ps.
 - A search that starts from other results (neighbouring temperatures, or
   neighbouring entries) bisects from the first round only at the load that ruled
   each of them (the lightest of its ruling loads). The loads a cold search starts
-  from, the others that ruled and every load of theirs within 0.3 of a ruling one
-  on the logarithm of the load (the last three refinements' loads on the kit's
-  grid: a second hump a few finest steps off) are set aside and run once the
-  bracket has converged, at its passing end: one that fails there lies above the
-  others, and the search climbs from there with it alone, then refines around it;
-  one that passes there holds the value (a load that ties passes within the
-  resolution). Probing them all from the first round costs the most where the
-  value is flat over the loads, where most of them stay in the search to the
-  end: measured on the main job's latch at five temperatures, every load in every
-  round took as many probes at a warm temperature as a cold search.
+  from, and around the ruling loads of each result it starts from their lightest
+  and heaviest and the nearest load that result ran on either side of each (a
+  plateau of ties stands by its two ends; two humps of nearly one height by one
+  load each) are set aside and run once the bracket has converged, at its passing
+  end: one that fails there lies above the others, and the search climbs from
+  there with it alone, then refines around it, one finest step at a time where it
+  lies next to a ruling load of the result it started from (the peak moved by a
+  step), else as the refinement does; one that passes there holds the value (a
+  load that ties passes within the resolution). Probing them all from the first
+  round costs the most where the value is flat over the loads, where most of them
+  stay in the search to the end: measured on the main job's latch at five
+  temperatures, every load in every round took as many probes at a warm
+  temperature as a cold search. Setting aside every load within 0.3 of a ruling
+  one on the logarithm of the load (the last three refinements' loads), as the
+  search did before, ran 7 loads at the passing end of every hold entry at every
+  warm temperature of the CI sample, 13 to 15 of every setup entry, and not one
+  hold entry's of those failed there.
 - A bracket around a prediction whose upper end fails is widened upward (twice
   its width past it, doubling each round, at most to the relaxed end); one whose
   lower end passes, downward (at most to the full bracket's failing end): by
@@ -190,13 +213,17 @@ bracket fails at one of them (tests/latch_load.test plants one with its ruling
 load stated as the lightest). At every midpoint between adjacent indices the same
 runs around the table's bilinear interpolation there, which is what OpenSTA
 computes, in one round: value - margin failing at one of the loads that rule the
-entries around it, value + margin passing at every load of the delay tables and
-at those. The unseen points keep one round: their figure is the grid's
-interpolation between entries, and the loads they run include where the entries
-around them peak; the second round checks the ruling loads, which the entries
-carry and are checked at. Every round's decks go in one batch for every check
-that plans one (the check registry's `more` step), the planted faults' copies
-included; a probe whose measure is missing is an error, never a pass.
+entries around it, value + margin passing at each of those loads. The midpoint
+check judges the grid's interpolation between entries; where each entry's value
+peaks over Q's load is the entries' check's to establish, in its two rounds, and
+the loads a midpoint runs are where the entries around it peak (before, it ran
+value + margin at every load of the delay tables as well: on the CI sample's
+libraries 9533 midpoint probes where these loads run 3660, every verdict and
+every arc's worst share the same). Every round's decks go in one batch for every
+check that plans one (the check registry's `more` step), the planted faults'
+copies included: on a planted copy only the faulty group's probes run, and those
+the rounds on the libraries ran (the same block in a deck of the same context)
+are taken from them; a probe whose measure is missing is an error, never a pass.
 The two rounds against the thirteen loads, on the same libraries, cold, each with
 one ngspice process, side by side on this machine, 2026-12-20 (before: lib/ tree
 `eeafaaa763bdc389f4539d42897b477241ab8d89`; after: `606b645be6b638c3198c305867d690146396309a`):
@@ -216,14 +243,69 @@ one per load (setup's per data transition and load: the enable falls after Q has
 settled). Its pulse-width probes start from the settled
 state as the characteriser's do, its own way (`.ic` without `uic` on the loop nodes
 it finds itself, lib/lithe_verify/loops.tcl), each checking its starting levels when
-its first edge starts. The verifier's probes step at most 5 ps, as the
-characteriser's: against 2 ps they give the same verdict on all 706 probes of every
-entry and midpoint at -40 and at 150 C (shares within 0.08 wherever one is below 2).
-With a load on Q they step at most 50 ps per pF more (13.1 ps at 0.162 pF): on
-every run of every entry and midpoint of the kit's 3x3 setup, hold and pulse-width
-tables at -40, 130 and 150 C (204, 211 and 211 runs, at all three loads), the same
-verdict as at 5 ps, shares within 0.08 (0.04 wherever one is below 2), at 0.74 of
-the core-seconds (93 against 127).
+its first edge starts. The verifier's probes step at most 10 ps, and 100 ps per pF
+more with a load on Q (26 ps at 0.162 pF): its verdicts come at value and margin,
+picoseconds from the criterion's edge, where the characteriser's bisect onto it.
+Measured step by step: 5 ps gave the same verdict as 2 ps on all 706 probes of
+every entry and midpoint at -40 and at 150 C (shares within 0.08 wherever one is
+below 2), and 50 ps per pF more with a load the same as 5 ps alone on every run of
+every entry and midpoint of the kit's 3x3 setup, hold and pulse-width tables at -40,
+130 and 150 C (204, 211 and 211 runs); 10 ps and 100 ps per pF gave the same verdict
+as 5 ps and 50 ps per pF on all 13558 runs the two share of the CI sample's five
+libraries (every entry and midpoint; the second round ran 17 runs of the one and 20
+of the other at other loads, the load closest to failing having moved with the
+shares, which moved by up to 0.13), at 0.62 of the core-seconds.
+
+## When a probe's run ends
+Each probe's transient runs to its settled level (1 ns after its last ramp, 20 ps
+more per fF on Q) unless its verdict is known before then; it then ends there, and
+the verdict is the one the settled run gives:
+- A failure: a hold probe whose output leaves the band around the level it holds
+  (after the earlier of its two edges starts): its excursion already exceeds the
+  band, whatever follows. A setup or pulse-width probe whose relaxed run at its
+  load has run (an earlier round's) pauses at the latest time its output may cross
+  its delay trip point for the delay to lie within the pushout (the data's, or the
+  opening edge's, crossing plus 1.10 times the relaxed delay); where the output
+  has not crossed it by then (its extreme so far short of it), the delay fails the
+  pushout, and the run ends; else it goes on.
+- A pass: 0.3 ns after its last input edge has ended, the moment both of the
+  latch's loop nodes and its output lie within the band of the rails of the value
+  the probe must end storing (the new value for setup and pulse width, the held
+  one for hold): its inputs still, a latch resolved to that value holds it, and
+  its output, where the delay is measured, has crossed in time. The 0.3 ns is for
+  the cell's own gates, which lag its pins (the enable's inverters): without it the
+  first such runs ended hold probes as passes at the end of the enable's ramp,
+  while the latch inside was still transparent, and a hold entry came out 52 ps
+  lower (25 C, both ramps 0.01 ns).
+Each run prints where it ended (its output and loop nodes there, and the time); a
+run that ended before its settled level for no reason its verdict knows is error
+4328, never a verdict. The verifier ends its own probes its own way: a pass 0.3 ns
+after the last edge where its loop nodes lie within the band of their rails and
+its output within 0.1% of VDD of its level (so that a passing run's share of the
+level stays under 0.01, as settled, and the load closest to failing that its
+second round refines around is the same). Its failing runs go on to their settled
+level: a run at value - margin must fail, and the report gives its share, how far
+past the criterion it lies (a hold run's largest excursion over the band), which a
+run ended where it left the band would cut to just above 1.
+
+Measured (doc/bench.md, "CI's hour: where it stands", has the runs): the same job
+with every run held to its settled end writes the same tables within one final
+bracket (tests/early_end.test, which plants that reference with a patch on a copy
+of lib/); on the CI sample's latch at 25 C the failures' ends alone took 0.94 of
+the core-seconds, and the passes' brought a setup, hold and pulse-width job on the
+2x2 grid (0.01 and 1.5 ns) at 25 and 150 C to 0.76 (151 against 198 core-seconds); on the CI sample's libraries the
+verifier's constraint probes took 0.71 of the core-seconds (1128.6 against 1600.0,
+one after the other on 3 cores of this machine, its hold runs then ending where they
+failed too), every run's verdict the same, each passing run's share within 0.01 and
+every load of both rounds the same. A pause and its
+resume move ngspice's later time points by less than a femtosecond (the stop
+breakpoints), so that a probe within the resolution of its threshold can come out
+the other way: entries move within a final bracket, never by more.
+
+Measured and not kept: the step limit doubled (10 ps and 120 ps per pF), at 0.62 of
+the core-seconds on the CI sample's latch at 25 C, moved 40 of its 203 entries by
+more than one final bracket, hold's at the fastest enable transition up to 4 final
+brackets (1.9 ps) lower, the optimistic side.
 
 ## Resolution and time step (measured)
 - Every search ends in a bracket no wider than its full bracket over 2^12: full

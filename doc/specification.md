@@ -143,24 +143,35 @@ output is within the band of its level when settled and, where an output edge
 is timed, its delay is at most the pushout times the relaxed run's (a pulse
 width's both to the output's delay trip point and to its slew trip point at
 the new rail); hold passes when the output never leaves the band around the
-held level.  Where a run starts with the latch holding a value while the data
+held level.  A run ends at its settled level, or where its verdict is
+known before then: a hold run whose output leaves the band (a failure), a
+setup or pulse-width run whose output has not crossed its delay trip point
+by the latest time the pushout allows (a failure), any run 0.3 ns after
+its last input edge where the latch's loop nodes and its output lie at
+the rails of the value it must end storing (a pass: the latch holds it).
+Where a run starts with the latch holding a value while the data
 is at another, the state is the settled one: the data held long before the
 edge (the DC operating point of the closed latch).  Liberty's constraint
 tables have no load index, so every written value holds at every load the
 output may drive, up to its max_capacitance: each search starts at every
 load_step-th index_2 of the output's delay tables and the largest (the
-max_capacitance), then refines the loads around those that rule it (a
-load of the delay grid, else the geometric midpoint, between each and its
-neighbours, run at both ends of the bracket: a load that fails at the
-passing end climbs from there, one that ties joins those that rule) until
-the loads next to each lie 2^-load_refine of the coarse spacing from it;
-a search that starts from a neighbouring temperature's or entry's result
-starts at the load that ruled it there and runs the others it set aside
-at the passing end once converged; the load that rules each entry is named in the library
+max_capacitance; from the full bracket, at the middle one of them alone
+for its first six halvings), then refines the loads around the lightest
+and the heaviest of those that rule it (a load of the delay grid, else
+the geometric midpoint, between each and its neighbours, run at both ends
+of the bracket: a load that fails at the passing end climbs from there,
+one that ties joins those that rule) until the loads next to each lie
+2^-load_refine of the coarse spacing from it; a search that starts from a
+neighbouring temperature's or entry's result starts at the load that
+ruled it there and runs the others it set aside (the coarse loads, the
+ends of that result's ruling loads and their nearest neighbours) at the
+passing end once converged; the load that rules each entry is named in the library
 (lithe_ruling_load_rise/_fall).  The verifier runs value + margin
 at every index_2 of the delay tables up to the max_capacitance and at the
 ruling load, then at the geometric midpoint either side of the load closest
-to failing, value - margin at the ruling one.
+to failing, value - margin at the ruling one; at a midpoint between
+entries (the tables' bilinear interpolation), value - margin and value +
+margin at the loads ruling the entries around it.
 
 | id | value |
 |---|---|
@@ -170,7 +181,7 @@ to failing, value - margin at the ruling one.
 | settle_load | 20 ps more per fF of load on the output (2e4 s/F): a heavy load's output still moves after the latch has resolved |
 | load_step | 2 (every other index_2 of the delay grid from the smallest, and the largest) |
 | load_refine | 5 halvings of the spacing (on the logarithm of the load) around the ruling loads |
-| load_climb | 8 final brackets above the passing end for the first climb, doubled each round |
+| load_climb | 1 final bracket above the passing end for the first climb (most loads that fail there tie within it), doubled each round |
 | iterations | 12 halvings' resolution, by count: every search halves until its bracket is no wider than its full bracket over 2^12 (those that start near a neighbouring entry's or temperature's results too), the passing end written |
 
 ## Limits by count
@@ -326,7 +337,17 @@ floors are the verifier's (figures entry and pin_cap).
 ## Planted faults
 
 Each must be caught by a value outside its tolerance on the faulty item alone,
-on a point the check simulates, never by a simulator error:
+on a point the check simulates (or takes from a run the verifier simulated on
+the library itself), never by a simulator error. A fault is a text edit confined
+to one arc's timing group or one pin: on its copy the check that planted it runs
+on that arc or pin alone, every other arc's and pin's results being the
+library's own, and the checks that run no simulator (OpenSTA's read, the lint,
+the coverage, Yosys, the latch path) run on the whole copy, a verdict of theirs
+that the library passes and the copy fails counting as a failure elsewhere. No
+run of the planted faults' round repeats one of the rounds on the libraries: a
+probe whose deck block (stimulus, load, temperature, netlist, models, options and
+starting state) those rounds ran takes their values, and the report says how
+many probes the round simulated and how many it took. The faults:
 
 - cell_rise and cell_fall swapped where they differ most; the same on the
   latch's rising_edge arc;
