@@ -395,12 +395,11 @@ proc core_count {} {
 }
 set cores [core_count]
 
-# The files that read the CI sample's run start after ci_sample.test has
-# ended: signoff_latch.test reads its run folder ($LITHE_WORK/ci_sample)
-# and takes the latch's decks from the cache it filled; monitor.test takes
-# from that cache the decks the sample ran (the pin capacitances), which
-# would run again, at the same time, if the two ran side by side.
-set waits_for {signoff_latch.test ci_sample.test monitor.test ci_sample.test}
+# The file that reads the CI sample's run starts after ci_sample.test has
+# ended: signoff_latch.test reads its run folder ($LITHE_WORK/ci_sample).
+# The sample runs in a work folder of its own, so that its first run is
+# cold however the other files' decks come and go in the shared cache.
+set waits_for {signoff_latch.test ci_sample.test}
 
 # The ngspice processes a file starts at once, at the least: none for the
 # files that run no simulator (their LITHE_JOBS is 1 all the same), two

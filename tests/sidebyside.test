@@ -2,7 +2,7 @@
 # tests/ holds only small test files written here (no simulator): each
 # file's output shown whole and in the files' order, followed by its time;
 # the counts line, the failures and the exit as they are when the files
-# run one after another; the files that read the CI sample's run started
+# run one after another; the file that reads the CI sample's run started
 # only once ci_sample.test has ended; the LITHE_JOBS given to the files
 # running at once never more than the cores all.tcl has, the CI sample's
 # share most of them, the files that run no simulator beside it.  Each
@@ -155,17 +155,16 @@ test side-3 {all green: exit 0, every test counted passed} -body {
     list [dict get $r rc] [lsearch -inline -regexp [split [dict get $r out] \n] "^all\\.tcl:\tTotal\t"]
 } -result [list 0 "all.tcl:\tTotal\t6\tPassed\t6\tSkipped\t0\tFailed\t0"]
 
-test side-4 {signoff_latch.test and monitor.test start after ci_sample.test has ended (ms between its end and their start >= 0), on 4 cores and on 2} -body {
+test side-4 {signoff_latch.test starts after ci_sample.test has ended (ms between its end and its start >= 0), on 4 cores and on 2; monitor.test, which reads nothing of the sample's, starts before it ends on 4} -body {
     set r {}
     foreach tag {mixed two} {
         set tl [dict get [side $tag] timeline]
         set end [lindex [span $tl ci_sample.test] 1]
-        foreach n {signoff_latch.test monitor.test} {
-            lappend r [expr {[lindex [span $tl $n] 0] - $end >= 0}]
-        }
+        lappend r [expr {[lindex [span $tl signoff_latch.test] 0] - $end >= 0}]
+        if {$tag eq "mixed"} { lappend r [expr {[lindex [span $tl monitor.test] 0] < $end}] }
     }
     set r
-} -result {1 1 1 1}
+} -result {1 1 1}
 
 test side-5 {the files run side by side: the most running at once at least 2 and at most the cores; the LITHE_JOBS of those that run a simulator never more than the cores at once} -body {
     set r {}

@@ -8,9 +8,10 @@ isolation cells' rise tables are 15-20% slower than the kit's and isobufsrc_8's
 21-23% faster. This page says why, by measurement: each table below is checked by
 a test against LITHE's own runs or the kit's files (tests/kit_evidence.test for
 sections 1 and 2, tests/longform.test for section 4 against the two long-form
-reports, both made from lib/ tree `4d0beae84da39dfbeb1cecea9934878494e1838d`, every deck
-from the cache of their runs at lib/ tree `0f636dbc`, whose decks it leaves as they were; the
-wiring's effect in section 4 was taken from their libraries).
+reports, both made from lib/ tree `7df0a626d39d00220f603b1a7330d05066240ec8`, whose delay
+and capacitance decks are those of lib/ tree `0f636dbc` (only the latch's constraint
+searches and probes changed since, which this page does not use); the wiring's effect in
+section 4 was taken from their libraries).
 
 LITHE's own entries are not in question: the verifier's independent decks agree
 with every entry of every library within max(0.1%, 0.01 ps) (each report's

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `4d0beae84da39dfbeb1cecea9934878494e1838d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `8e0576ac2127b080b95048f88e04c755eb6242bd31f45ee5c3fa1642c8e396d8`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
+Made from: lib/ tree `7df0a626d39d00220f603b1a7330d05066240ec8` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `bb4b420b4dd873f4572cee0dd4f544f107bd2445be132318e84b9385b1f0b35a`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -87,9 +87,9 @@ Setup and hold at the latch's data pin: OpenSTA's library time against the libra
 |---|---|---|---|
 | lithe_sky130_fd_sc_hd__tt_n40C_1v80 | latch_path | setup_rise -0.14967 / -0.14967 (0.00 of the bound); setup_fall 0.25973 / 0.25973 (0.00 of the bound); hold_rise 0.17822 / 0.17822 (0.00 of the bound); hold_fall -0.08342 / -0.08342 (0.00 of the bound) | pass |
 | lithe_sky130_fd_sc_hd__tt_025C_1v80 | latch_path | setup_rise -0.12131 / -0.12131 (0.00 of the bound); setup_fall 0.26595 / 0.26595 (0.00 of the bound); hold_rise 0.15269 / 0.15269 (0.00 of the bound); hold_fall -0.09140 / -0.09140 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.09322 / -0.09322 (0.00 of the bound); setup_fall 0.26608 / 0.26608 (0.00 of the bound); hold_rise 0.12529 / 0.12529 (0.00 of the bound); hold_fall -0.09806 / -0.09806 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_125C_1v80 | latch_path | setup_rise -0.08531 / -0.08531 (0.00 of the bound); setup_fall 0.26443 / 0.26443 (0.00 of the bound); hold_rise 0.11760 / 0.11760 (0.00 of the bound); hold_fall -0.09939 / -0.09939 (0.00 of the bound) | pass |
-| lithe_sky130_fd_sc_hd__tt_150C_1v80 | latch_path | setup_rise -0.07805 / -0.07805 (0.00 of the bound); setup_fall 0.26238 / 0.26237 (0.00 of the bound); hold_rise 0.11059 / 0.11059 (0.00 of the bound); hold_fall -0.10053 / -0.10053 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_100C_1v80 | latch_path | setup_rise -0.09326 / -0.09326 (0.00 of the bound); setup_fall 0.26608 / 0.26608 (0.00 of the bound); hold_rise 0.12529 / 0.12529 (0.00 of the bound); hold_fall -0.09806 / -0.09806 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_125C_1v80 | latch_path | setup_rise -0.08539 / -0.08539 (0.00 of the bound); setup_fall 0.26443 / 0.26443 (0.00 of the bound); hold_rise 0.11760 / 0.11760 (0.00 of the bound); hold_fall -0.09939 / -0.09939 (0.00 of the bound) | pass |
+| lithe_sky130_fd_sc_hd__tt_150C_1v80 | latch_path | setup_rise -0.07835 / -0.07835 (0.00 of the bound); setup_fall 0.26238 / 0.26237 (0.00 of the bound); hold_rise 0.11059 / 0.11059 (0.00 of the bound); hold_fall -0.10053 / -0.10053 (0.00 of the bound) | pass |
 
 ## 7. Against the kit's tables and pin capacitances
 
@@ -189,7 +189,7 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.3289 | -0.2474 | -0.0814 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.2652 | -0.1652 | -0.1000 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3350 | 0.3035 | +0.0315 | entry |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4759 | 0.4360 | +0.0400 | entry |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4762 | 0.4360 | +0.0402 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.6976 | 0.6097 | +0.0879 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2279 | 0.2187 | +0.0092 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3777 | 0.3621 | +0.0156 | entry |
@@ -219,16 +219,16 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3259 | 0.8333 | -0.5074 | entry |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3625 | 2.5000 | -2.1375 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0019 | 0.0105 | -0.0086 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1011 | 0.1173 | -0.0163 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1010 | 0.1173 | -0.0164 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1629 | 0.1995 | -0.0366 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1520 | -0.1280 | -0.0240 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0659 | -0.0334 | -0.0325 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0102 | 0.0451 | -0.0553 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.3155 | -0.2541 | -0.0614 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2408 | -0.1730 | -0.0679 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2420 | -0.1730 | -0.0690 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.1971 | -0.1042 | -0.0929 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3141 | 0.2950 | +0.0191 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4248 | 0.3993 | +0.0255 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4245 | 0.3993 | +0.0252 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5791 | 0.5157 | +0.0634 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2403 | 0.2419 | -0.0016 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3559 | 0.3536 | +0.0024 | entry |
@@ -254,9 +254,9 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.0349 | -0.0678 | +0.1027 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | -0.0780 | -0.1770 | +0.0991 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | -0.2390 | -0.3300 | +0.0910 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.3168 | 0.3049 | +0.0119 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.01 | 0.3170 | 0.3049 | +0.0121 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 0.5 | 0.3316 | 0.8333 | -0.5017 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3631 | 2.5000 | -2.1369 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3620 | 2.5000 | -2.1380 | entry |
 
 ## 8. Table entries against the verifier's own runs at their indices
 
@@ -471,112 +471,114 @@ The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per 
 
 | temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.05 (fall at (1.5, 0.01)) | 0.92 (fall at (1, 0.01)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.36 (rise at (0.25, 1.5)) | 0.70 (fall at (0.25, 0.01)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.19 (rise at (0.13)) | 0.82 (rise at (0.13)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.07 (fall at (1.5, 0.01)) | 0.92 (fall at (1.5, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.31 (rise at (0.25, 1.5)) | 0.71 (fall at (0.25, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.84 (rise at (0.13)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.10 (fall at (1.5, 0.01)) | 0.89 (fall at (1.5, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.23 (fall at (1.5, 0.5)) | 0.78 (fall at (1.5, 0.5)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.15 (rise at (0.13)) | 0.85 (rise at (0.13)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.06 (fall at (1.5, 0.01)) | 0.92 (fall at (1.5, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.34 (rise at (0.25, 1.5)) | 0.74 (fall at (0.75, 0.01)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.18 (rise at (0.01)) | 0.83 (rise at (0.13)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.09 (fall at (1.5, 0.01)) | 0.92 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.30 (rise at (0.25, 1.5)) | 0.74 (fall at (1, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.01)) | 0.85 (rise at (0.13)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.10 (fall at (1.5, 0.01)) | 0.90 (fall at (1.5, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.23 (fall at (1.5, 0.5)) | 0.79 (fall at (0.75, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.16 (rise at (0.13)) | 0.85 (rise at (0.13)) | pass |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.11 (fall at (1.5, 0.01)) | 0.90 (fall at (1.5, 0.01)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.20 (fall at (1.5, 0.5)) | 0.80 (fall at (1.5, 0.75)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.16 (rise at (0.01)) | 0.85 (rise at (0.01)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.11 (fall at (1.5, 0.01)) | 0.89 (fall at (1.5, 0.01)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.20 (fall at (1.5, 0.5)) | 0.83 (fall at (1.5, 0.5)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.16 (rise at (0.01)) | 0.86 (rise at (0.01)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.20 (fall at (1.5, 0.5)) | 0.81 (fall at (1.5, 0.01)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.16 (rise at (0.01)) | 0.86 (rise at (0.13)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.11 (fall at (1.5, 0.01)) | 0.90 (fall at (1.5, 0.01)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.19 (rise at (0.01, 1.5)) | 0.82 (fall at (1.5, 0.5)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.15 (rise at (0.01)) | 0.86 (rise at (0.13)) | pass |
 
 The load that rules each entry (the library's lithe_ruling_load_rise/_fall: where value - margin runs), by table: the count of entries per load, and the entries row by row (index_1), one letter per entry: the loads of the delay grid a 0.0005, b 0.00131045, c 0.00343455, d 0.00900162, e 0.0235923, f 0.0618331, g 0.162058 (library units); an upper-case letter a load between that one and the next, where the value peaks between them (the range of those loads in brackets).
 
 | temperature | cell | constraint | table | entries per ruling load | entries (rows by index_1) |
 |---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | C 49 (0.003648-0.008475) | CCCCCCC CCCCCCC CCCCCCC CCCCCCC CCCCCCC CCCCCCC CCCCCCC |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 7 (0.02661-0.05822), f 3, F 39 (0.06567-0.1437) | FFFfEEE FFFfEEE FFFFfFE FFFFFFF FFFFFFF FFFFFFF FFFFFFF |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 1 (0.003045), C 48 (0.003648-0.00798) | CCCCCCC CCCCCCC CCCCCCB CCCCCCC CCCCCCC CCCCCCC CCCCCCC |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 8 (0.02661-0.05822), f 3, F 38 (0.06567-0.1437) | FFFfEEE FFFfEEE FFFFfEE FFFFFFF FFFFFFF FFFFFFF FFFFFFF |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 48, A 1 (0.000564) | aaAaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | a 1, E 4 (0.03819-0.05161), F 2 (0.06567-0.07867) | EEEEFFa |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 1 (0.003045), C 48 (0.003648-0.008475) | CCCCCCC CCCCCCC CCCCCCB CCCCCCC CCCCCCC CCCCCCC CCCCCCC |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 11 (0.02661-0.05822), f 2, F 36 (0.06567-0.1199) | FFfEEEE FFfEEEE FFFFEEE FFFFFFF FFFFFFF FFFFFFF FFFFFFF |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | a 1, E 4 (0.03819-0.05161), F 2 (0.06567-0.0778) | EEEEFFa |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 1 (0.003045), C 48 (0.003648-0.00798) | CCCCCCC CCCCCCC CCCCCCB CCCCCCC CCCCCCC CCCCCCC CCCCCCC |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 10 (0.02661-0.05822), f 4, F 35 (0.06567-0.1199) | FfffEEE FFfEEEE FFFFEEE FFFFFFF FFFFFFF FFFFFFF FFFFFFF |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 5 (0.03819-0.05481), F 2 (0.06567-0.07408) | EEEEEFF |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 1 (0.003045), C 48 (0.003648-0.008475) | CCCCCCC CCCCCCC CCCCCCB CCCCCCC CCCCCCC CCCCCCC CCCCCCC |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 14 (0.02661-0.05822), f 3, F 32 (0.06567-0.1001) | FEEEEEE FffEEEE FFFfEEE FFFFFFE FFFFFFF FFFFFFF FFFFFFF |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 47 (0.003648-0.008224), d 1 | CCCCCCC CCCCCCC CCCCCCc CCCCCCC CCCCCCC CCCCCCC CCdCCCC |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 13 (0.02661-0.05822), f 4, F 32 (0.06567-0.1063) | FfEEEEE FffEEEE FFFfEEE FFFFFFE FFFFFFF FFFFFFF FFFFFFF |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03188-0.04915), f 1 | EEEEEEf |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 1 (0.003045), C 46 (0.003648-0.008475), d 1, D 1 (0.01078) | CCCCCCC CCCCCCC CCCCCCB CCCCCCC CCCCCCC CCCCCCC CDdCCCC |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 17 (0.02661-0.05822), f 1, F 31 (0.06567-0.1001) | EEEEEEE FEEEEEE FFFfEEE FFFFFFE FFFFFFF FFFFFFF FFFFFFF |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03236-0.04915), F 1 (0.07408) | EEEEEEF |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 47 (0.003648-0.008476), d 1 | CCCCCCC CCCCCCC CCCCCCc CCCCCCC CCCCCCC CCCCCCC CCdCCCC |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 17 (0.02661-0.05822), f 1, F 31 (0.06567-0.09934) | EEEEEEE FEEEEEE FFFfEEE FFFFFFE FFFFFFF FFFFFFF FFFFFFF |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03188-0.05161), f 1 | EEEEEEf |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | C 48 (0.003648-0.008475), d 1 | CCCCCCC CCCCCCC CCCCCCC CCCCCCC CCCCCCC dCCCCCC CCCCCCC |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 19 (0.02661-0.05822), f 3, F 27 (0.06567-0.08874) | EEEEEEE EEEEEEE FEFfEEE FFFFfFE FFFFFFF FFFFFFf FFFFFFF |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03093-0.052), F 1 (0.1001) | EEEEEEF |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 1 (0.003045), C 46 (0.003648-0.008476), d 2 | CCCCCCC CCCCCCC CCCCCCB CCCCCCC CCCCCCC dCCCCCC CCdCCCC |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 18 (0.02622-0.05822), f 3, F 28 (0.06567-0.09283) | EEEEEEE FEEEEEE FEFfEEE FFFFfFE FFFFFFF FFFFFFf FFFFFFF |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 7 (0.03002-0.04859) | EEEEEEE |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03093-0.04439), F 1 (0.08355) | EEEEEEF |
 
 The second round, by table: the count of entries whose run at value + margin came closest to failing (the largest share) at each load of the first round (letters as above), and the loads the second round ran, between that load and its neighbours among the delay tables' loads (library units).
 
 | temperature | cell | constraint | table | entries per load closest to failing | second round's loads |
 |---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | C 21, d 18, e 2, g 8 | 0.00354, 0.003759, 0.003874, 0.003992, 0.00437, 0.004641, 0.00556, 0.00573, 0.006086, 0.006272, 0.006463, 0.007075, 0.007514, 0.01457, 0.03819, 0.1001 |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 10, F 26, g 13 | 0.03819, 0.06372, 0.06567, 0.06768, 0.07188, 0.07407, 0.07867, 0.08107, 0.08355, 0.0861, 0.08876, 0.09426, 0.1001, 0.1032, 0.1063, 0.1096, 0.1164, 0.1199, 0.1274, 0.1313, 0.1353, 0.1394, 0.1437, 0.1526 |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 22, d 16, e 2, g 8 | 0.002122, 0.00354, 0.003759, 0.003874, 0.003992, 0.00424, 0.00437, 0.004503, 0.004641, 0.00556, 0.00573, 0.006086, 0.006272, 0.006463, 0.006865, 0.007075, 0.007291, 0.007514, 0.01457, 0.03819, 0.1001 |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 11, F 26, g 12 | 0.03819, 0.06372, 0.06567, 0.06768, 0.07188, 0.07407, 0.07634, 0.07867, 0.08107, 0.08355, 0.0861, 0.08872, 0.09426, 0.1001, 0.1032, 0.1063, 0.1096, 0.1164, 0.1199, 0.1236, 0.1274, 0.1313, 0.1353, 0.1394, 0.1436, 0.1526 |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 46, b 3 | 0.0008095, 0.002122 |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
 | -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | a 1, f 4, g 2 | 0.0008095, 0.03819, 0.1001 |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 15, d 25, e 6, g 2 | 0.002122, 0.00354, 0.003759, 0.003874, 0.003992, 0.00437, 0.004641, 0.00556, 0.00573, 0.006086, 0.006272, 0.006463, 0.007075, 0.007514, 0.01457, 0.03819, 0.1001 |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 13, F 34, g 2 | 0.03819, 0.06372, 0.06567, 0.06768, 0.06975, 0.07188, 0.07407, 0.07634, 0.07867, 0.08107, 0.08355, 0.0861, 0.1001, 0.1032, 0.1063, 0.1096, 0.1129, 0.1164, 0.1199, 0.1236, 0.1274, 0.1313, 0.1353, 0.1394 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 14, F 33, g 2 | 0.03819, 0.06372, 0.06567, 0.06768, 0.06975, 0.07188, 0.07407, 0.07634, 0.07867, 0.08107, 0.08355, 0.0861, 0.1001, 0.1032, 0.1063, 0.1096, 0.1129, 0.1164, 0.1199, 0.1236, 0.1274, 0.1313, 0.1353, 0.1394 |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 2, f 3, F 1, g 1 | 0.03002, 0.03819, 0.04859, 0.06372, 0.1001, 0.1032 |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 13, d 29, e 6 | 0.002122, 0.00354, 0.003759, 0.003874, 0.00424, 0.00437, 0.004641, 0.00556, 0.00573, 0.006086, 0.006272, 0.006865, 0.007075, 0.007514, 0.01457, 0.03819 |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 17, F 32 | 0.03819, 0.06372, 0.06567, 0.06617, 0.06768, 0.06975, 0.0708, 0.07188, 0.07242, 0.07407, 0.07634, 0.07867, 0.1001, 0.1032, 0.1063, 0.1071, 0.1096, 0.1129, 0.1146, 0.1164, 0.1172, 0.1199, 0.1236, 0.1274 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 12, d 30, e 6 | 0.002122, 0.00354, 0.003759, 0.003874, 0.00424, 0.004641, 0.00556, 0.00573, 0.006086, 0.006272, 0.006865, 0.007514, 0.01457, 0.03819 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 17, F 32 | 0.03819, 0.06372, 0.06567, 0.06667, 0.06768, 0.06922, 0.06975, 0.07054, 0.0708, 0.07188, 0.07242, 0.07407, 0.07435, 0.07576, 0.07634, 0.07837, 0.07867, 0.08107, 0.1001, 0.1032, 0.1063, 0.1079, 0.1096, 0.1121, 0.1129, 0.1142, 0.1146, 0.1164, 0.1172, 0.1199, 0.1204, 0.1227, 0.1236, 0.1269, 0.1274, 0.1313 |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 3, f 4 | 0.02742, 0.03002, 0.03819, 0.0444, 0.04859, 0.1001 |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 11, d 31, e 6 | 0.002122, 0.00354, 0.003874, 0.003992, 0.004114, 0.00424, 0.00556, 0.00573, 0.006272, 0.006463, 0.006661, 0.006865, 0.01457, 0.03819 |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 18, F 31 | 0.03819, 0.06372, 0.06567, 0.06617, 0.06768, 0.06975, 0.0708, 0.07188, 0.07242, 0.07407, 0.07634, 0.07867, 0.1001, 0.1032, 0.1063, 0.1071, 0.1096, 0.1129, 0.1146, 0.1164, 0.1172, 0.1199, 0.1236, 0.1274 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 3, f 3, F 1 | 0.02763, 0.03002, 0.03819, 0.04473, 0.04859, 0.06768, 0.1001, 0.1096 |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 9, d 33, e 6 | 0.002122, 0.00354, 0.003759, 0.003874, 0.00556, 0.00573, 0.006086, 0.006272, 0.01457, 0.03819 |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 18, F 31 | 0.03819, 0.06372, 0.06567, 0.06667, 0.06768, 0.0687, 0.06922, 0.0708, 0.07188, 0.07324, 0.07407, 0.07435, 0.07576, 0.07634, 0.07837, 0.1001, 0.1032, 0.1063, 0.1079, 0.1096, 0.1112, 0.1121, 0.1146, 0.1164, 0.1186, 0.1199, 0.1204, 0.1227, 0.1236, 0.1269 |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
 | 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 4, f 3 | 0.02742, 0.02826, 0.03188, 0.03819, 0.0444, 0.04576, 0.05161, 0.1001 |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | C 11, d 32, e 6 | 0.00354, 0.003648, 0.003759, 0.003874, 0.004114, 0.004929, 0.00556, 0.00573, 0.005905, 0.006086, 0.006272, 0.006661, 0.00798, 0.01457, 0.03819 |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 22, F 27 | 0.03819, 0.06372, 0.06469, 0.06567, 0.06617, 0.06768, 0.06975, 0.0708, 0.07188, 0.07242, 0.07407, 0.1001, 0.1032, 0.1047, 0.1063, 0.1071, 0.1096, 0.1129, 0.1146, 0.1164, 0.1172, 0.1199 |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 3, f 4 | 0.02701, 0.03002, 0.03188, 0.03819, 0.04373, 0.04859, 0.05161, 0.1001 |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 8, d 34, e 6 | 0.002122, 0.00354, 0.003759, 0.003874, 0.00556, 0.00573, 0.006086, 0.006272, 0.01457, 0.03819 |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 21, F 28 | 0.03819, 0.06372, 0.06469, 0.06567, 0.06667, 0.06768, 0.0687, 0.06922, 0.06975, 0.0708, 0.07188, 0.07324, 0.07407, 0.07576, 0.1001, 0.1032, 0.1047, 0.1063, 0.1079, 0.1096, 0.1112, 0.1121, 0.1129, 0.1146, 0.1164, 0.1186, 0.1199, 0.1227 |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 2, f 5 | 0.02826, 0.03002, 0.03819, 0.04576, 0.04859, 0.1001 |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 3, f 4 | 0.02701, 0.02826, 0.0307, 0.03819, 0.04373, 0.04576, 0.04971, 0.1001 |
 
-Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value + margin at every load of the delay tables and at the loads that rule the entries around it. It measures whether the grid is fine enough for the criterion between its entries.
+Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value - margin and value + margin at the loads that rule the entries around it (where each entry's value peaks over Q's load is the entries' runs' to establish). It measures whether the grid is fine enough for the criterion between its entries.
 
 | temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.92 (fall at (1.25, 0.07)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.18 (fall at (0.625, 0.07)) | 0.73 (rise at (0.375, 0.875)) | pass |
-| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.17 (rise at (0.07)) | 0.83 (rise at (0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (rise at (0.375, 0.875)) | 0.91 (fall at (1.25, 0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.12 (rise at (0.07, 1.25)) | 0.76 (rise at (0.375, 0.875)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.08 (fall at (1.25, 0.07)) | 0.91 (fall at (1.25, 0.07)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.15 (rise at (0.07, 1.25)) | 0.71 (fall at (0.375, 0.19)) | pass |
+| -40 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.18 (rise at (0.07)) | 0.82 (rise at (0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (rise at (0.375, 0.875)) | 0.90 (fall at (1.25, 0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.08 (rise at (0.07, 1.25)) | 0.73 (rise at (0.375, 0.875)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.15 (rise at (0.07)) | 0.83 (rise at (0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.91 (fall at (1.25, 0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.80 (rise at (0.375, 0.875)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (fall at (0.07, 0.19)) | 0.91 (fall at (1.25, 0.07)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (fall at (1.25, 0.07)) | 0.78 (rise at (0.375, 0.875)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.14 (rise at (0.07)) | 0.84 (rise at (0.07)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.91 (fall at (1.25, 0.07)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.07)) | 0.82 (rise at (0.375, 0.875)) | pass |
-| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.13 (rise at (0.07)) | 0.83 (rise at (0.19)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.90 (fall at (1.25, 0.07)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.08 (rise at (0.07, 1.25)) | 0.80 (rise at (0.375, 0.875)) | pass |
+| 125 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.14 (rise at (0.07)) | 0.84 (rise at (0.19)) | pass |
 | 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (fall at (0.07, 0.19)) | 0.90 (fall at (1.25, 0.07)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.09 (fall at (1.25, 0.07)) | 0.84 (rise at (0.375, 0.875)) | pass |
-| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.13 (rise at (0.07)) | 0.83 (rise at (0.19)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.05 (rise at (0.07, 1.25)) | 0.82 (rise at (0.375, 0.875)) | pass |
+| 150 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.13 (rise at (0.07)) | 0.84 (rise at (0.19)) | pass |
 
 ## 12. Planted faults
 
-Copies of a library, each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy): the full set in lithe_sky130_fd_sc_hd__tt_025C_1v80, and in every other library one table entry just past the entry tolerance, on alternating sides. A fault is caught by failures its library itself does not have, on the planted arc, entry or pin; a failure anywhere else is a false report. Faults planted inside a tolerance must raise nothing. Every point a fault touches is one the check simulates (points: touched / simulated).
+Copies of a library, each with one fault: the full set in lithe_sky130_fd_sc_hd__tt_025C_1v80, and in every other library one table entry just past the entry tolerance, on alternating sides. A fault is a text edit confined to one arc's timing group or one pin: the check that planted it runs on that arc or pin of the copy alone, with the verifier's own decks from the copy (every other arc's and pin's results are the library's own), and the checks that run no deck (OpenSTA's read, the lint, the coverage, Yosys, the latch path) on the whole copy. A fault is caught by failures its library itself does not have, on the planted arc, entry or pin; a failure anywhere else, or a verdict of the whole copy's checks that the library passes and the copy fails, is a false report. Faults planted inside a tolerance must raise nothing. Every point a fault touches is one the check simulates (points: touched / simulated, a probe taken from the library's own runs counted as simulated).
+
+The copies' constraint probes: 4019 simulated, 5709 taken from the runs on the libraries (the same probe in a deck of the same context: stimulus, load, temperature, netlist, models, options and starting state).
 
 | fault | check | library | change | expected | failures on the target | failures elsewhere | points | verdict |
 |---|---|---|---|---|---|---|---|---|
-| swap_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 642 | 0 | 169 / 169 | pass |
-| swap_edge_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 186 | 0 | 49 / 49 | pass |
-| unit_1000 | entries | 25 C | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 321 | 0 | 169 / 169 | pass |
-| sense_flipped | entries | 25 C | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 1250 | 0 | 169 / 169 | pass |
+| swap_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 338 | 0 | 169 / 169 | pass |
+| swap_edge_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 98 | 0 | 49 / 49 | pass |
+| unit_1000 | entries | 25 C | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 169 | 0 | 169 / 169 | pass |
+| sense_flipped | entries | 25 C | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 674 | 0 | 169 / 169 | pass |
 | near_entry | entries | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5730074000 -> 0.573867 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
 | inside_entry | entries | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5730074000 -> 0.573294 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
 | near_entry_floor | entries | 25 C | cell_fall (10,1) of sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP->X (negative_unate) at 25.0 C: -0.0014861990 -> -0.0015012 (-1.5 x the allowed error, the floor ruling) | caught | 1 | 0 | 1 / 1 | pass |
@@ -612,4 +614,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 10675 deck(s): 0 ngspice run(s) (0 core-s), 10675 from the cache. A rerun of the same script makes none.
+This verify asked for 2514 deck(s): 0 ngspice run(s) (0 core-s), 2514 from the cache. A rerun of the same script makes none.
