@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `4d0beae84da39dfbeb1cecea9934878494e1838d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `8e0576ac2127b080b95048f88e04c755eb6242bd31f45ee5c3fa1642c8e396d8`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
+Made from: lib/ tree `7df0a626d39d00220f603b1a7330d05066240ec8` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `bb4b420b4dd873f4572cee0dd4f544f107bd2445be132318e84b9385b1f0b35a`), job `tests/cases/lpflow_rc.tcl` (sha256 `b4c03cc22826f6539981ae2381bf136ae98dc9427555ae4fcde9c5f4acb2639d`).
 
 Libraries in `out/lpflow_rc`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_inputiso1n_1, sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -199,20 +199,20 @@ Beside the kit's tables at the kit's indices (LITHE's entry where the kit's inde
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width SLEEP_B->SLEEP_B | rise_constraint | 1.5 | 0.3647 | 2.5000 | -2.1353 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0026 | 0.0105 | -0.0080 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 0.5 | 0.1011 | 0.1173 | -0.0162 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1644 | 0.1995 | -0.0351 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.01, 1.5 | 0.1635 | 0.1995 | -0.0361 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.01 | -0.1518 | -0.1280 | -0.0238 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 0.5 | -0.0655 | -0.0334 | -0.0321 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 0.5, 1.5 | -0.0095 | 0.0451 | -0.0546 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.01 | -0.3153 | -0.2541 | -0.0611 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 0.5 | -0.2416 | -0.1730 | -0.0687 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | rise_constraint | 1.5, 1.5 | -0.1957 | -0.1042 | -0.0915 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3142 | 0.2950 | +0.0192 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.01 | 0.3138 | 0.2950 | +0.0189 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 0.5 | 0.4240 | 0.3993 | +0.0246 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5802 | 0.5157 | +0.0645 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.01, 1.5 | 0.5793 | 0.5157 | +0.0636 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.01 | 0.2392 | 0.2419 | -0.0027 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 0.5 | 0.3552 | 0.3536 | +0.0016 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 0.5, 1.5 | 0.5343 | 0.5139 | +0.0204 | entry |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1801 | 0.2085 | -0.0284 | entry |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.01 | 0.1792 | 0.2085 | -0.0294 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 0.5 | 0.2896 | 0.3141 | -0.0245 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling SLEEP_B->D | fall_constraint | 1.5, 1.5 | 0.4727 | 0.4805 | -0.0078 | entry |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling SLEEP_B->D | rise_constraint | 0.01, 0.01 | 0.0287 | 0.0032 | +0.0254 | entry |
@@ -342,24 +342,24 @@ The criterion of doc/latch-criterion.md, on the verifier's own decks (a PWL per 
 
 | temperature | cell | constraint | arc | entries checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.07 (fall at (1.5, 0.01)) | 0.91 (fall at (1.5, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.35 (fall at (1.5, 0.13)) | 0.72 (fall at (1.5, 0.01)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.18 (rise at (0.13)) | 0.85 (rise at (0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.09 (fall at (1.5, 0.01)) | 0.89 (fall at (1.5, 0.01)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.24 (fall at (1.5, 0.5)) | 0.79 (fall at (1.5, 0.75)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.16 (rise at (0.13)) | 0.85 (rise at (0.13)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.09 (fall at (1.5, 0.01)) | 0.92 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.33 (rise at (0.13, 1.5)) | 0.76 (fall at (1.5, 0.01)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.18 (rise at (0.01)) | 0.85 (rise at (0.13)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.11 (fall at (1.5, 0.01)) | 0.90 (fall at (1.5, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 98 / 98 | 98/98 | 98/98 | 1.23 (fall at (1.5, 0.5)) | 0.80 (fall at (1, 0.01)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 7 / 7 | 7/7 | 7/7 | 1.17 (rise at (0.13)) | 0.85 (rise at (0.13)) | pass |
 
 The load that rules each entry (the library's lithe_ruling_load_rise/_fall: where value - margin runs), by table: the count of entries per load, and the entries row by row (index_1), one letter per entry: the loads of the delay grid a 0.0005, b 0.00131045, c 0.00343455, d 0.00900162, e 0.0235923, f 0.0618331, g 0.162058 (library units); an upper-case letter a load between that one and the next, where the value peaks between them (the range of those loads in brackets).
 
 | temperature | cell | constraint | table | entries per ruling load | entries (rows by index_1) |
 |---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 3 (0.003234), c 2, C 43 (0.003648-0.00798), D 1 (0.009559) | CCCCCCB CCCCCCB CCCCCCc CCCCCCc CCCCCCB CCCCCCC DCCCCCC |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | e 1, E 9 (0.03386-0.05822), f 4, F 35 (0.06567-0.1199) | FFffEEe FFfEEEE FFFFEEE FFFFFFf FFFFFFF FFFFFFF FFFFFFF |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 3 (0.003234), c 2, C 43 (0.003648-0.007075), D 1 (0.009559) | CCCCCCB CCCCCCB CCCCCCc CCCCCCc CCCCCCB CCCCCCC DCCCCCC |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | e 1, E 9 (0.03188-0.05822), f 4, F 35 (0.06567-0.1199) | FFffEEe FFfEEEE FFFFEEE FFFFFFf FFFFFFF FFFFFFF FFFFFFF |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 6 (0.03596-0.05822), F 1 (0.07867) | EEEEEEF |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 47 (0.003648-0.008475), D 1 (0.009559) | CCCCCCC CCCCCCC CCCCCCC CCCCCCc CCCCCCC CCCCCCC DCCCCCC |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | E 12 (0.02661-0.05822), f 6, F 31 (0.06567-0.1063) | EEffEEE FffEEEE FFFfEEE FFFFFFf FFFFFFF FFFFFFF FFFFFFF |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | B 2 (0.003234), c 1, C 45 (0.003648-0.008476), D 1 (0.009559) | CCCCCCB CCCCCCC CCCCCCC CCCCCCc CCCCCCB CCCCCCC DCCCCCC |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | e 1, E 11 (0.03188-0.06183), f 5, F 32 (0.06567-0.1063) | FEffEEe FffEEEE FFFEEEE FFFFFFf FFFFFFF FFFFFFF FFFFFFF |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa aaaaaaa |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 7 (0.03188-0.05481) | EEEEEEE |
@@ -368,38 +368,40 @@ The second round, by table: the count of entries whose run at value + margin cam
 
 | temperature | cell | constraint | table | entries per load closest to failing | second round's loads |
 |---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 5, C 9, d 27, e 6, g 2 | 0.002122, 0.00354, 0.003759, 0.003992, 0.004114, 0.00556, 0.00573, 0.006086, 0.006463, 0.006661, 0.01457, 0.03819, 0.1001 |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 14, F 34, g 1 | 0.03819, 0.06372, 0.06567, 0.06975, 0.07407, 0.07634, 0.07867, 0.08107, 0.0861, 0.1001, 0.1032, 0.1063, 0.1129, 0.1199, 0.1236, 0.1274, 0.1313, 0.1394 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 5, C 9, d 27, e 7, g 1 | 0.002122, 0.00354, 0.003759, 0.003992, 0.004053, 0.004114, 0.00556, 0.00573, 0.006086, 0.006463, 0.006562, 0.006661, 0.01457, 0.03819, 0.1001 |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 14, F 33, g 2 | 0.03819, 0.06372, 0.06567, 0.06975, 0.07407, 0.07634, 0.07867, 0.08107, 0.0861, 0.1001, 0.1032, 0.1063, 0.1129, 0.1199, 0.1236, 0.1274, 0.1313, 0.1394 |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 3, f 2, g 2 | 0.02913, 0.03093, 0.03819, 0.04715, 0.05008, 0.1001 |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 1, C 12, d 30, e 6 | 0.002122, 0.00354, 0.003648, 0.003759, 0.003992, 0.004114, 0.00424, 0.004641, 0.00556, 0.00573, 0.005905, 0.006086, 0.006463, 0.006661, 0.006865, 0.007514, 0.01457, 0.03819 |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 18, F 31 | 0.03819, 0.06372, 0.06567, 0.06768, 0.06922, 0.06975, 0.07188, 0.07242, 0.07407, 0.07634, 0.07867, 0.08107, 0.1001, 0.1032, 0.1063, 0.1096, 0.1121, 0.1129, 0.1164, 0.1172, 0.1199, 0.1236, 0.1274, 0.1313 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | rise_constraint | c 3, C 8, d 32, e 6 | 0.002122, 0.00354, 0.003992, 0.004114, 0.00424, 0.00556, 0.00573, 0.006463, 0.006661, 0.006865, 0.01457, 0.03819 |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | fall_constraint | f 17, F 32 | 0.03819, 0.06372, 0.06567, 0.06768, 0.06922, 0.06975, 0.07054, 0.0708, 0.07188, 0.07242, 0.07324, 0.07407, 0.07576, 0.07634, 0.07837, 0.08107, 0.1001, 0.1032, 0.1063, 0.1096, 0.1121, 0.1129, 0.1142, 0.1146, 0.1164, 0.1172, 0.1186, 0.1199, 0.1227, 0.1236, 0.1269, 0.1313 |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | rise_constraint | a 49 | 0.0008095 |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | fall_constraint | a 49 | 0.0008095 |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | rise_constraint | E 3, f 4 | 0.02742, 0.02913, 0.03093, 0.03819, 0.0444, 0.04715, 0.05008, 0.1001 |
 
-Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value + margin at every load of the delay tables and at the loads that rule the entries around it. It measures whether the grid is fine enough for the criterion between its entries.
+Unseen points: every midpoint between adjacent indices of each table (both indices; index_1 alone for min_pulse_width), the value there the table's bilinear interpolation on its indices, as OpenSTA computes it; the same two runs at every one of them in every library, value - margin and value + margin at the loads that rule the entries around it (where each entry's value peaks over Q's load is the entries' runs' to establish). It measures whether the grid is fine enough for the criterion between its entries.
 
 | temperature | cell | constraint | arc | midpoints checked / in the tables | fail at - margin | pass at + margin | worst at - margin | worst at + margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.12 (rise at (0.375, 0.875)) | 0.91 (fall at (1.25, 0.07)) | pass |
-| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.15 (rise at (0.07, 1.25)) | 0.75 (rise at (0.375, 0.875)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.13 (rise at (0.375, 0.875)) | 0.91 (fall at (1.25, 0.07)) | pass |
+| 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.11 (rise at (0.07, 1.25)) | 0.73 (rise at (0.375, 0.875)) | pass |
 | 25 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.15 (rise at (0.07)) | 0.82 (rise at (0.07)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | setup_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.14 (fall at (0.07, 0.19)) | 0.91 (fall at (1.25, 0.07)) | pass |
-| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.12 (fall at (1.25, 0.07)) | 0.81 (rise at (0.375, 0.875)) | pass |
+| 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | hold_falling | SLEEP_B->D | 72 / 72 | 72/72 | 72/72 | 1.10 (rise at (0.07, 1.25)) | 0.78 (rise at (0.375, 0.875)) | pass |
 | 100 C | sky130_fd_sc_hd__lpflow_inputisolatch_1 | min_pulse_width | SLEEP_B->SLEEP_B | 6 / 6 | 6/6 | 6/6 | 1.14 (rise at (0.07)) | 0.84 (rise at (0.19)) | pass |
 
 ## 12. Planted faults
 
-Copies of a library, each with one fault, verified as any library is (the verifier's own decks from the copy; OpenSTA on the copy): the full set in lithe_sky130_fd_sc_hd__tt_025C_1v80, and in every other library one table entry just past the entry tolerance, on alternating sides. A fault is caught by failures its library itself does not have, on the planted arc, entry or pin; a failure anywhere else is a false report. Faults planted inside a tolerance must raise nothing. Every point a fault touches is one the check simulates (points: touched / simulated).
+Copies of a library, each with one fault: the full set in lithe_sky130_fd_sc_hd__tt_025C_1v80, and in every other library one table entry just past the entry tolerance, on alternating sides. A fault is a text edit confined to one arc's timing group or one pin: the check that planted it runs on that arc or pin of the copy alone, with the verifier's own decks from the copy (every other arc's and pin's results are the library's own), and the checks that run no deck (OpenSTA's read, the lint, the coverage, Yosys, the latch path) on the whole copy. A fault is caught by failures its library itself does not have, on the planted arc, entry or pin; a failure anywhere else, or a verdict of the whole copy's checks that the library passes and the copy fails, is a false report. Faults planted inside a tolerance must raise nothing. Every point a fault touches is one the check simulates (points: touched / simulated, a probe taken from the library's own runs counted as simulated).
+
+The copies' constraint probes: 4011 simulated, 5695 taken from the runs on the libraries (the same probe in a deck of the same context: stimulus, load, temperature, netlist, models, options and starting state).
 
 | fault | check | library | change | expected | failures on the target | failures elsewhere | points | verdict |
 |---|---|---|---|---|---|---|---|---|
-| swap_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 642 | 0 | 169 / 169 | pass |
-| swap_edge_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 342 | 0 | 91 / 91 | pass |
-| unit_1000 | entries | 25 C | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 321 | 0 | 169 / 169 | pass |
-| sense_flipped | entries | 25 C | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 1248 | 0 | 169 / 169 | pass |
+| swap_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_isobufsrc_1 SLEEP->X (negative_unate) | caught | 338 | 0 | 169 / 169 | pass |
+| swap_edge_rise_fall | entries | 25 C | cell_rise and cell_fall swapped on sky130_fd_sc_hd__lpflow_inputisolatch_1 SLEEP_B->Q (rising_edge non_unate) | caught | 182 | 0 | 91 / 91 | pass |
+| unit_1000 | entries | 25 C | cell_rise of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) multiplied by 1000 | caught | 169 | 0 | 169 / 169 | pass |
+| sense_flipped | entries | 25 C | timing_sense of sky130_fd_sc_hd__lpflow_inputiso0p_1 A->X (positive_unate) flipped to negative_unate | caught | 672 | 0 | 169 / 169 | pass |
 | near_entry | entries | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5788418000 -> 0.57971 (1.5 x the allowed error) | caught | 1 | 0 | 1 / 1 | pass |
 | inside_entry | entries | 25 C | fall_transition (11,11) of sky130_fd_sc_hd__lpflow_clkbufkapwr_2 A->X (positive_unate) at 25.0 C: 0.5788418000 -> 0.579131 (0.5 x the allowed error) | clean | 0 | 0 | 1 / 1 | pass |
 | near_entry_floor | entries | 25 C | cell_fall (11,2) of sky130_fd_sc_hd__lpflow_isobufsrc_8 SLEEP->X (negative_unate) at 25.0 C: 0.0012382700 -> 0.00122327 (-1.5 x the allowed error, the floor ruling) | caught | 1 | 0 | 1 / 1 | pass |
@@ -430,4 +432,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 9315 deck(s): 0 ngspice run(s) (0 core-s), 9315 from the cache. A rerun of the same script makes none.
+This verify asked for 1397 deck(s): 1293 ngspice run(s) (1559 core-s), 104 from the cache. A rerun of the same script makes none.
