@@ -31,9 +31,9 @@ is not there), from the repository root:
 `tclsh tests/all.tcl [FILE.test ...]` runs each test file in a tclsh of its own, the
 files side by side over the cores it has (`LITHE_JOBS`, else `nproc`): each file
 that runs ngspice gets its share of them as its `LITHE_JOBS`, never more at once
-than there are cores; the CI sample starts first with most of them, the files that
-read its run (signoff_latch.test, monitor.test) after it; each file's output is
-shown whole, in the files' order. It
+than there are cores; the CI sample starts first with most of them, in a work
+folder of its own, and the file that reads its run (signoff_latch.test) after it;
+each file's output is shown whole, in the files' order. It
 ends with tcltest's `all.tcl: Total N Passed N Skipped N Failed N`; it exits
 non-zero when a test fails, is skipped, or a file fails to load (which counts as a
 failed test). It works in a fresh `/tmp/lithe-test-PID` (or `$LITHE_WORK`), kept
@@ -69,11 +69,13 @@ bend (doc/grid-refinement.md). The specification's budget for all of CI is 25
 minutes on 2 cores (`taskset -c 0,1`) of a host of the usual speed, the rest of CI's
 hour left for the parts still to land, and the CI sample's core-seconds 0.35 of those
 at lib/ tree `eeafaaa7`; both are rows of tests/unmet.tsv. Side by side on one machine
-the sample's characterisation takes 0.59 of those core-seconds at lib/ tree
-`0f636dbc` (the latch's constraint searches 0.48: each temperature's search starts from
-its neighbours' results), the verifier's constraint probes 0.86 on the latch alone at 25 C (doc/bench.md,
-"CI's hour: where it stands"); all of CI took 108.6 minutes on 2 cores of an otherwise
-idle machine (lib/ tree `8d62fa57`, 2026-12-21), the CI sample 82 of them.
+with commit 1f98d79, the sample's core-seconds, characterisation and verification,
+are 0.63 and 0.67 of its own in two runs at lib/ trees `4a068273` and `9d98ae40`
+(the latch's searches 0.53 and 0.58, the verifier's constraint probes 0.37 and 0.54:
+doc/bench.md, "CI's hour: where it stands"); all of CI took 31.6 minutes on 2 cores
+of a machine whose other six ran the full sweep (commit d3c58f6, lib/ tree `7df0a626`,
+2026-12-21; the reference deck 5.15 s, wall / deck 368, some 59 minutes on a host of
+the usual speed).
 Beside it CI runs
 small cases of its own, each signed off by verify: the kit's netlist as shipped
 (plain.tcl), negative delays at the 1.5 ns row (negative_delay.tcl), the rc netlist
@@ -91,35 +93,37 @@ tests/cases/lpflow_rc.tcl` (the same cells on the rc netlist at the kit's 25 and
 doc/kit-agreement.md). Each report names the Git tree hash of lib/, the sha256 of
 its job script and of spec/bounds.tcl it was made from; tests/longform.test fails
 when any differs from the checkout, so a change to the characteriser or the
-verifier lands with fresh long-form runs and reports. On 8 cores
-the long form took 15 minutes (2026-12-17, a fresh work folder: characterize 2731 and
-verify 3272 core-seconds of ngspice), before the latch's constraints held over Q's
-whole load range; it has not been timed cold on its own since. Its reports of lib/
-tree `0f636dbc` were made in one work folder at the lowest priority beside a cold full
-sweep (2026-12-20): the main job's characterisation from the cache of an earlier run
-at the same tree, its verify 2324 ngspice runs; the rc job's in full. The reports
-committed now are of lib/ tree `4d0beae8`, which adds the run record and diff_run and
-leaves every deck as it was: both jobs again in the same work folder, every deck from
-the cache, every figure the same (2026-12-21). Against the
-reports of lib/ tree `eeafaaa7` the latch's setup, hold and pulse-width entries moved
-by at most 1.15 ps, within one final bracket of the search at 1011 of 1015 entries
-and at most 0.96 ps lower at the other four (the searches start from the
-neighbouring temperatures now: doc/bench.md, "CI's hour: where it stands"), every other
-figure the same.
+verifier lands with fresh long-form runs and reports. The main job took 23 minutes
+cold (lib/ tree `4a068273`, 2026-12-21, 2 ngspice processes on 2 cores of a machine
+whose other six ran the CI sample's benchmarks: characterize 2658, verify 2451
+core-seconds of ngspice); its committed report is of lib/ tree `7df0a626`, whose decks
+are those of `4a068273` but the verifier's hold runs that fail (they go on to their
+settled level again): the job again in the same work folder, every other deck from
+the cache. The rc job's report is a cold run at lib/ tree `7df0a626` (2026-12-21, 2
+ngspice processes on 2 cores while the full sweep ran on the other six): 12.0 minutes
+to characterise and 13.6 to verify (1323 and 1559 core-seconds of ngspice). Against the
+reports of lib/ tree `4d0beae8` (commit 1f98d79) the main job's setup, hold and
+pulse-width entries lie within one final bracket of the search at 1013 of 1015
+entries; of the other two, one lay 0.99 ps below the largest of direct runs before,
+and one, 125 C setup_falling rise_constraint at (1.5, 0.13), lies 1.03 ps (1.05 final
+brackets) below it now, a row of tests/unmet.tsv (doc/bench.md, "The values"); every
+other figure the same but the verifier's constraint shares, whose runs step and end
+otherwise.
 
 The full sweep, `bin/lithe tests/cases/lpflow_full.tcl`, is the main job's cells,
 arcs and grids at every 5 C from -40 to 150 C: 39 libraries, those at or above 125 C
 marked as extrapolating the models, verified in full outside CI. Its short report,
 `doc/lpflow-full-report.md` (the summary.md every verify writes beside its report.md:
 a row per temperature, the time of each phase with its cores and the machine's load),
-is tied to the checkout by tests/fullsweep.test. Cold on 8 cores (lib/ tree `0f636dbc`, 2026-12-20) it took 84.8 minutes
-to characterise and 100.8 to verify, against the specification's 15 and 30 (rows of
-tests/unmet.tsv), on a machine shared with other runs where the decks that did not
-change took 2.3 to 3.1 times the core-seconds they took at lib/ tree `12b275df` on the
-machine of 2026-12-18 (77.0 and 47.7 minutes there); doc/bench.md says where the time
-goes. A rerun makes no ngspice run and writes the same bytes. Long work prints a line per finished batch of decks on
-stderr: decks done of the step's total, from the cache, failed, elapsed, the time left
-and the phase so far, plain text whether stderr is a terminal or not.
+is tied to the checkout by tests/fullsweep.test. Cold (lib/ tree `7df0a626`, 2026-12-21,
+8 ngspice processes pinned to 6 of the machine's 8 cores) it took 34.9 minutes to
+characterise and 37.6 to verify, against the specification's 15 and 30 on 8 cores (rows
+of tests/unmet.tsv); at lib/ tree `0f636dbc` it had taken 84.8 and 100.8 on 8 cores of a
+machine shared with other runs. doc/bench.md says where the time goes. A rerun makes
+no ngspice run and writes the same bytes (5.4 minutes). Long work prints a line per
+finished batch of decks on stderr: decks done of the step's total, from the cache,
+failed, elapsed, the time left and the phase so far, plain text whether stderr is a
+terminal or not.
 
 The main job, the full sweep and the CI sample end with `report_interpolation`, the
 interpolation audit: each entry of every library against the line through the same
@@ -129,7 +133,7 @@ runs it on the CI sample's five temperatures: tests/ci_sample.test recomputes it
 figures from the written libraries and plants on them a 60 C library on that line
 (zero error there; one entry 8% off it named first between the corners), and
 tests/interp.test plants runs whose every error has a closed form. Its long form, on
-the full sweep, is committed in `doc/interpolation-audit/` (lib/ tree `0f636dbc`).
+the full sweep, is committed in `doc/interpolation-audit/` (lib/ tree `7df0a626`).
 Between 25 and 100 C the line misses LITHE's direct runs by a median of at most 0.22%
 at any temperature (95th percentile 0.90%), mostly over-predicting; outside them it
 under-predicts: at 150 C a median of 0.84% (95th percentile 4.0%), at -40 C 1.59%
@@ -160,7 +164,7 @@ cut to the paths' operating points) in tests/monitor.test, with planted librarie
 (clkbufkapwr_2's tables scaled by 1.15 fail on the clock path's falling input naming
 the cell, by 1.05 pass), the gate's edges at 10.1% and 9.9% each way on one item among
 twenty, and the ring against a deck written in the test. Its report is committed in
-`doc/monitor/`, the full sweep's in `doc/monitor-full/` (lib/ tree `4d0beae8`): OpenSTA's
+`doc/monitor/`, the full sweep's in `doc/monitor-full/` (lib/ tree `7df0a626`): OpenSTA's
 path delay from LITHE's libraries is within -3.20% (the clock path's rising input at 15
 and 25 C) to +0.41% of the transistor-level run at all 39 temperatures, both paths and
 both edges (the gate is 10%); the kit's own 25 and 100 C libraries time the same paths

@@ -157,8 +157,10 @@ on its own arc, entry or pin alone as before (tests/planted.test: no repeat, no 
 off the target).
 
 **6. Test files side by side** (tests/all.tcl): the files run side by side over the
-cores tests/all.tcl has, the CI sample first with most of them, the files that read
-its run after it, each file's output whole in file order. Measured one after the
+cores tests/all.tcl has, the CI sample first with most of them and in a work folder
+of its own (its first run cold whatever the others put in the shared cache), the
+file that reads its run (signoff_latch) after it, each file's output whole in file
+order. Measured one after the
 other on 3 cores: 22 of the test files 239 s with the files one after another, 151
 s side by side; tests/interp.test 172 s to 46 s (the parsed kit cells and
 libraries kept, the plots of the audits no test reads left to a stand-in);
@@ -188,7 +190,60 @@ reaches that load, and its value lies 1.03 ps (1.05 final brackets) below the
 direct runs' largest: an optimistic miss at the resolution's scale, a fifth of the
 verifier's 5 ps margin; it stands in tests/unmet.tsv.
 
-CIRUN
+### All of CI
+
+`.ci/run` on a clean clone with an empty HOME (its cost line; 2026-12-21, lib/ tree
+`7df0a626`):
+
+| run | cores | wall | reference deck | wall / deck | the CI sample's file |
+|---|---|---|---|---|---|
+| commit 786583a (lib/ tree `8d62fa57`), an otherwise idle machine | 2 | 108.6 min | 9.59 s | 680 | 4940 s |
+| commit d3c58f6, `taskset -c 0,1`, the full sweep on the other six cores | 2 | 31.6 min | 5.15 s | 368 | 1347 s |
+| CI's own run of the last submission (lib/ tree `7df0a626`; its CI sample took decks from the cache the other files share, since given a work folder of its own) | 8 | 18.1 min | 6.68 s | 162 | not in the part of its log kept |
+
+On 2 cores the files beside the CI sample took, each on its own clock: monitor 203 s,
+plain 123, planted 120, diff_run 91, latch_load 79, kit_evidence 75, early_end 58,
+cache 50, interp 49, rc 41, negative_delay 37, the rest under 20 each; the run of
+d3c58f6 failed the three checks of the full sweep's reports (not yet made again at
+that tree), and nothing else. Wall / deck 368 is past the 310 asked (some 59 minutes
+at the usual speed's 9.59 s, against 50), and past the specification's 25 minutes on 2
+cores: rows of tests/unmet.tsv.
+On 8 cores wall / deck 162 is some 26 minutes at the usual speed, past the 25 asked,
+and that run's CI sample was not wholly cold.
+
+### The full sweep, cold, at lib/ tree 7df0a626
+
+`bin/lithe tests/cases/lpflow_full.tcl`, a fresh work folder, 8 ngspice processes
+pinned to 6 of the machine's 8 cores (`LITHE_JOBS=8 taskset -c 2-7`), 2026-12-21
+(doc/lpflow-full-report.md), the other two running the rc job and then CI; the
+profile by `tclsh bench/characterize.tcl -from` on its output. Beside the run of lib/
+tree `0f636dbc` (below, "The full sweep, cold, on 8 cores": 8 cores of a machine shared
+with other runs):
+
+| core-s | `0f636dbc`, 2026-12-20 | `7df0a626`, 2026-12-21 | ratio |
+|---|---|---|---|
+| characterize: comb_delay (the same decks) | 16533.2 | 7101.2 | 0.43 |
+| characterize: latch_delay (the same decks) | 1042.2 | 586.6 | 0.56 |
+| characterize: pin_cap (the same decks) | 1202.5 | 609.7 | 0.51 |
+| characterize: latch_constraint | 13713.8 | 5089.9 | 0.37 |
+| characterize: min_pulse_width | 2194.0 | 711.1 | 0.32 |
+| verify: entries (the same decks; with the planted round) | 13901.9 | 7404.0 | 0.53 |
+| verify: unseen (the same decks) | 5952.4 | 3513.3 | 0.59 |
+| verify: caps (the same decks) | 1996.1 | 1228.9 | 0.62 |
+| verify: constraints (with the planted round) | 18442.5 | 3962.2 | 0.21 |
+| characterize, wall | 84.8 min | 34.9 min | 0.41 |
+| verify, wall | 100.8 min | 37.6 min | 0.37 |
+
+The decks that did not change took 0.43 to 0.62 of the core-seconds of 2026-12-20:
+that run's machine, with eight ngspice processes on eight cores and the runs beside
+them, was that much slower per deck. At that ratio the latch's searches
+(latch_constraint and min_pulse_width, 5801.0 core-s against 15907.8) cost 0.59 to
+0.85 of what they cost at lib/ tree `0f636dbc`, and the verifier's constraint probes
+0.35 to 0.50. Characterisation ran 8102 decks (8484 before) in 141 rounds, 114 of them
+under 32 decks, so that cores idle at each round's end. The rerun in the same folders
+made no ngspice run, wrote the 39 libraries byte for byte and took 5.4 minutes (23.4
+at lib/ tree `4d0beae8`). Both phases stay past the specification's 15 and 30 minutes
+on 8 cores: rows of tests/unmet.tsv.
 
 ## CI's hour at lib/ tree 0f636dbc: where it stood
 

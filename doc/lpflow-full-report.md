@@ -1,24 +1,18 @@
 # LITHE run summary
 
 The full sweep's short report: `bin/lithe tests/cases/lpflow_full.tcl`, 8 ngspice
-processes on the 8 cores of one machine. Its cold run, from a fresh work folder at lib/
-tree `0f636dbc` (2026-12-20), gives the time per phase below (its summary.md; every
-section in full in its report.md, not committed: 39 libraries' tables). The lib/ tree
-named below adds the run record and diff_run and leaves every deck as it was: the job
-again at this tree in the same folders (section "Rerun", 2026-12-21) made no ngspice
-run and wrote the same libraries, and its figures and tables are the ones below. Its last two commands
-are the interpolation audit (doc/interpolation-audit/) and the monitor against the
-timed paths (doc/monitor-full/). The cold run's machine was not the sweep's alone: the
-main job and the rc job ran beside it at the lowest priority in a work folder of their
-own throughout, CI on a clean clone pinned to 2 of the cores through the last hour of
-verify, and two benchmark runs of the CI sample on the other six through its last ten
-minutes (the load average column shows it); the decks that did not change since lib/
-tree `12b275df` took 2.3 to 3.1 times the core-seconds they took on the machine of
-2026-12-18 (doc/bench.md). The budget (doc/specification.md, "Full sweep budget") is 15
-minutes to characterise and 30 to verify on 8 cores: both missed, rows of
-tests/unmet.tsv; doc/bench.md says where the time goes.
+processes at once pinned to 6 of the 8 cores of one machine (`LITHE_JOBS=8 taskset -c
+2-7`). Its cold run, from a fresh work folder at the lib/ tree named below
+(2026-12-21), gives the time per phase below (its summary.md; every section in full in
+its report.md, not committed: 39 libraries' tables). Its last two commands are the
+interpolation audit (doc/interpolation-audit/) and the monitor against the timed paths
+(doc/monitor-full/). The other two cores ran the rc job (its first 26 minutes) and then
+CI on a clean clone (the next 32); the six the sweep had it did not share. The budget
+(doc/specification.md, "Full sweep budget") is 15 minutes to characterise and 30 to
+verify on 8 cores: both missed, on 6, rows of tests/unmet.tsv; doc/bench.md says where
+the time goes.
 
-Made from: lib/ tree `4d0beae84da39dfbeb1cecea9934878494e1838d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `8e0576ac2127b080b95048f88e04c755eb6242bd31f45ee5c3fa1642c8e396d8`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
+Made from: lib/ tree `7df0a626d39d00220f603b1a7330d05066240ec8` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `bb4b420b4dd873f4572cee0dd4f544f107bd2445be132318e84b9385b1f0b35a`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
 
 Libraries in `out/lpflow_full`: 39, -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125 130 135 140 145 150 C. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8). Every section in full: `out/lpflow_full/report.md`.
 
@@ -28,15 +22,15 @@ Signed-off libraries: `out/lpflow_full/signoff`.
 
 ## Time per phase
 
-The cold run (lib/ tree `0f636dbc`, 2026-12-20). 
+The cold run (lib/ tree `7df0a626`, 2026-12-21). 
 Each phase of the job in this process: its wall time, the ngspice runs it made and their core-seconds, the decks the cache answered, the ngspice processes it ran at once (cores) and the machine's 1-minute load average (at its start, its end, and the highest at any of its progress lines).
 
 | phase | wall | ngspice runs | decks from the cache | ngspice core-s | cores | load average at start / end / highest |
 |---|---|---|---|---|---|---|
-| characterize | 5085.9 s (84.8 min) | 8484 | 0 | 34685.7 | 8 | 0.61 / 14.57 / 23.99 |
-| write_liberty | 0.5 s (0.0 min) | 0 | 0 | 0.0 | 8 | 14.57 / 14.57 / 14.57 |
-| verify | 6049.6 s (100.8 min) | 16657 | 22358 | 40497.7 | 8 | 14.57 / 8.76 / 18.12 |
-| all | 11136.1 s (185.6 min) | 25141 | 22358 | 75183.4 | | |
+| characterize | 2092.8 s (34.9 min) | 8102 | 0 | 14098.6 | 8 | 0.82 / 8.01 / 10.16 |
+| write_liberty | 0.6 s (0.0 min) | 0 | 0 | 0.0 | 8 | 8.01 / 8.01 / 8.01 |
+| verify | 2254.1 s (37.6 min) | 16194 | 505 | 16239.9 | 8 | 8.01 / 2.66 / 10.54 |
+| all | 4347.5 s (72.5 min) | 24296 | 505 | 30338.5 | | |
 
 ## Temperatures
 
@@ -44,65 +38,62 @@ Per library: whether it extrapolates the models (>= 125 C) and says so; the tabl
 
 | temperature | library | extrapolation of the models | marked in the library | entries checked / in the tables | worst entry share | midpoints checked / in the tables | worst midpoint share | constraint entries checked / in the tables | constraint midpoints checked / in the tables | worst constraint share at - margin / + margin | OpenSTA reads it | OpenSTA reads the signed-off library | figures passed / all | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| -40 C | lithe_sky130_fd_sc_hd__tt_n40C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.90 | 203 / 203 | 150 / 150 | 1.05 / 0.92 | pass | pass | 76 / 76 | pass |
+| -40 C | lithe_sky130_fd_sc_hd__tt_n40C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.90 | 203 / 203 | 150 / 150 | 1.06 / 0.92 | pass | pass | 76 / 76 | pass |
 | -35 C | lithe_sky130_fd_sc_hd__tt_n35C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.90 | 203 / 203 | 150 / 150 | 1.06 / 0.92 | pass | pass | 76 / 76 | pass |
-| -30 C | lithe_sky130_fd_sc_hd__tt_n30C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.89 | 203 / 203 | 150 / 150 | 1.06 / 0.92 | pass | pass | 76 / 76 | pass |
-| -25 C | lithe_sky130_fd_sc_hd__tt_n25C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.88 | 203 / 203 | 150 / 150 | 1.06 / 0.93 | pass | pass | 76 / 76 | pass |
-| -20 C | lithe_sky130_fd_sc_hd__tt_n20C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.86 | 203 / 203 | 150 / 150 | 1.06 / 0.93 | pass | pass | 76 / 76 | pass |
-| -15 C | lithe_sky130_fd_sc_hd__tt_n15C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.85 | 203 / 203 | 150 / 150 | 1.06 / 0.92 | pass | pass | 76 / 76 | pass |
-| -10 C | lithe_sky130_fd_sc_hd__tt_n10C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.83 | 203 / 203 | 150 / 150 | 1.05 / 0.93 | pass | pass | 76 / 76 | pass |
-| -5 C | lithe_sky130_fd_sc_hd__tt_n05C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.82 | 203 / 203 | 150 / 150 | 1.06 / 0.93 | pass | pass | 76 / 76 | pass |
-| 0 C | lithe_sky130_fd_sc_hd__tt_000C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.80 | 203 / 203 | 150 / 150 | 1.05 / 0.92 | pass | pass | 76 / 76 | pass |
-| 5 C | lithe_sky130_fd_sc_hd__tt_005C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.79 | 203 / 203 | 150 / 150 | 1.06 / 0.92 | pass | pass | 76 / 76 | pass |
-| 10 C | lithe_sky130_fd_sc_hd__tt_010C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.78 | 203 / 203 | 150 / 150 | 1.06 / 0.91 | pass | pass | 76 / 76 | pass |
-| 15 C | lithe_sky130_fd_sc_hd__tt_015C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.77 | 203 / 203 | 150 / 150 | 1.07 / 0.91 | pass | pass | 76 / 76 | pass |
-| 20 C | lithe_sky130_fd_sc_hd__tt_020C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.77 | 203 / 203 | 150 / 150 | 1.07 / 0.91 | pass | pass | 76 / 76 | pass |
-| 25 C | lithe_sky130_fd_sc_hd__tt_025C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.76 | 203 / 203 | 150 / 150 | 1.07 / 0.92 | pass | pass | 122 / 124 (2 missed by the cells left out) | pass |
+| -30 C | lithe_sky130_fd_sc_hd__tt_n30C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.89 | 203 / 203 | 150 / 150 | 1.07 / 0.93 | pass | pass | 76 / 76 | pass |
+| -25 C | lithe_sky130_fd_sc_hd__tt_n25C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.88 | 203 / 203 | 150 / 150 | 1.07 / 0.93 | pass | pass | 76 / 76 | pass |
+| -20 C | lithe_sky130_fd_sc_hd__tt_n20C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.86 | 203 / 203 | 150 / 150 | 1.07 / 0.94 | pass | pass | 76 / 76 | pass |
+| -15 C | lithe_sky130_fd_sc_hd__tt_n15C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.85 | 203 / 203 | 150 / 150 | 1.06 / 0.93 | pass | pass | 76 / 76 | pass |
+| -10 C | lithe_sky130_fd_sc_hd__tt_n10C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.83 | 203 / 203 | 150 / 150 | 1.06 / 0.93 | pass | pass | 76 / 76 | pass |
+| -5 C | lithe_sky130_fd_sc_hd__tt_n05C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.82 | 203 / 203 | 150 / 150 | 1.07 / 0.94 | pass | pass | 76 / 76 | pass |
+| 0 C | lithe_sky130_fd_sc_hd__tt_000C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.80 | 203 / 203 | 150 / 150 | 1.07 / 0.93 | pass | pass | 76 / 76 | pass |
+| 5 C | lithe_sky130_fd_sc_hd__tt_005C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.79 | 203 / 203 | 150 / 150 | 1.06 / 0.93 | pass | pass | 76 / 76 | pass |
+| 10 C | lithe_sky130_fd_sc_hd__tt_010C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.78 | 203 / 203 | 150 / 150 | 1.07 / 0.91 | pass | pass | 76 / 76 | pass |
+| 15 C | lithe_sky130_fd_sc_hd__tt_015C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.77 | 203 / 203 | 150 / 150 | 1.05 / 0.92 | pass | pass | 76 / 76 | pass |
+| 20 C | lithe_sky130_fd_sc_hd__tt_020C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.77 | 203 / 203 | 150 / 150 | 1.08 / 0.92 | pass | pass | 76 / 76 | pass |
+| 25 C | lithe_sky130_fd_sc_hd__tt_025C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.76 | 203 / 203 | 150 / 150 | 1.08 / 0.92 | pass | pass | 122 / 124 (2 missed by the cells left out) | pass |
 | 30 C | lithe_sky130_fd_sc_hd__tt_030C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.76 | 203 / 203 | 150 / 150 | 1.07 / 0.91 | pass | pass | 76 / 76 | pass |
-| 35 C | lithe_sky130_fd_sc_hd__tt_035C_1v80 | no | no pass | 5816 / 5816 | 0.05 | 1304 / 1304 | 0.76 | 203 / 203 | 150 / 150 | 1.07 / 0.91 | pass | pass | 76 / 76 | pass |
-| 40 C | lithe_sky130_fd_sc_hd__tt_040C_1v80 | no | no pass | 5816 / 5816 | 0.02 | 1304 / 1304 | 0.76 | 203 / 203 | 150 / 150 | 1.08 / 0.91 | pass | pass | 76 / 76 | pass |
-| 45 C | lithe_sky130_fd_sc_hd__tt_045C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.75 | 203 / 203 | 150 / 150 | 1.08 / 0.91 | pass | pass | 76 / 76 | pass |
-| 50 C | lithe_sky130_fd_sc_hd__tt_050C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.75 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
-| 55 C | lithe_sky130_fd_sc_hd__tt_055C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.74 | 203 / 203 | 150 / 150 | 1.08 / 0.91 | pass | pass | 76 / 76 | pass |
-| 60 C | lithe_sky130_fd_sc_hd__tt_060C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.73 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
-| 65 C | lithe_sky130_fd_sc_hd__tt_065C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.72 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
-| 70 C | lithe_sky130_fd_sc_hd__tt_070C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.71 | 203 / 203 | 150 / 150 | 1.07 / 0.90 | pass | pass | 76 / 76 | pass |
-| 75 C | lithe_sky130_fd_sc_hd__tt_075C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.71 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
+| 35 C | lithe_sky130_fd_sc_hd__tt_035C_1v80 | no | no pass | 5816 / 5816 | 0.05 | 1304 / 1304 | 0.76 | 203 / 203 | 150 / 150 | 1.08 / 0.91 | pass | pass | 76 / 76 | pass |
+| 40 C | lithe_sky130_fd_sc_hd__tt_040C_1v80 | no | no pass | 5816 / 5816 | 0.02 | 1304 / 1304 | 0.76 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
+| 45 C | lithe_sky130_fd_sc_hd__tt_045C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.75 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
+| 50 C | lithe_sky130_fd_sc_hd__tt_050C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.75 | 203 / 203 | 150 / 150 | 1.10 / 0.91 | pass | pass | 76 / 76 | pass |
+| 55 C | lithe_sky130_fd_sc_hd__tt_055C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.74 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
+| 60 C | lithe_sky130_fd_sc_hd__tt_060C_1v80 | no | no pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.73 | 203 / 203 | 150 / 150 | 1.09 / 0.92 | pass | pass | 76 / 76 | pass |
+| 65 C | lithe_sky130_fd_sc_hd__tt_065C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.72 | 203 / 203 | 150 / 150 | 1.09 / 0.92 | pass | pass | 76 / 76 | pass |
+| 70 C | lithe_sky130_fd_sc_hd__tt_070C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.71 | 203 / 203 | 150 / 150 | 1.08 / 0.90 | pass | pass | 76 / 76 | pass |
+| 75 C | lithe_sky130_fd_sc_hd__tt_075C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.71 | 203 / 203 | 150 / 150 | 1.08 / 0.90 | pass | pass | 76 / 76 | pass |
 | 80 C | lithe_sky130_fd_sc_hd__tt_080C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.70 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
 | 85 C | lithe_sky130_fd_sc_hd__tt_085C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.69 | 203 / 203 | 150 / 150 | 1.09 / 0.90 | pass | pass | 76 / 76 | pass |
-| 90 C | lithe_sky130_fd_sc_hd__tt_090C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.68 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
+| 90 C | lithe_sky130_fd_sc_hd__tt_090C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.68 | 203 / 203 | 150 / 150 | 1.07 / 0.90 | pass | pass | 76 / 76 | pass |
 | 95 C | lithe_sky130_fd_sc_hd__tt_095C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.67 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
 | 100 C | lithe_sky130_fd_sc_hd__tt_100C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.66 | 203 / 203 | 150 / 150 | 1.10 / 0.91 | pass | pass | 122 / 124 (2 missed by the cells left out) | pass |
 | 105 C | lithe_sky130_fd_sc_hd__tt_105C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.64 | 203 / 203 | 150 / 150 | 1.10 / 0.91 | pass | pass | 76 / 76 | pass |
-| 110 C | lithe_sky130_fd_sc_hd__tt_110C_1v80 | no | no pass | 5816 / 5816 | 0.02 | 1304 / 1304 | 0.63 | 203 / 203 | 150 / 150 | 1.10 / 0.91 | pass | pass | 76 / 76 | pass |
-| 115 C | lithe_sky130_fd_sc_hd__tt_115C_1v80 | no | no pass | 5816 / 5816 | 0.02 | 1304 / 1304 | 0.62 | 203 / 203 | 150 / 150 | 1.10 / 0.91 | pass | pass | 76 / 76 | pass |
-| 120 C | lithe_sky130_fd_sc_hd__tt_120C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.61 | 203 / 203 | 150 / 150 | 1.10 / 0.91 | pass | pass | 76 / 76 | pass |
-| 125 C | lithe_sky130_fd_sc_hd__tt_125C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.60 | 203 / 203 | 150 / 150 | 1.10 / 0.91 | pass | pass | 76 / 76 | pass |
-| 130 C | lithe_sky130_fd_sc_hd__tt_130C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.59 | 203 / 203 | 150 / 150 | 1.11 / 0.91 | pass | pass | 76 / 76 | pass |
-| 135 C | lithe_sky130_fd_sc_hd__tt_135C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.58 | 203 / 203 | 150 / 150 | 1.10 / 0.91 | pass | pass | 76 / 76 | pass |
-| 140 C | lithe_sky130_fd_sc_hd__tt_140C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.57 | 203 / 203 | 150 / 150 | 1.10 / 0.90 | pass | pass | 76 / 76 | pass |
-| 145 C | lithe_sky130_fd_sc_hd__tt_145C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.56 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
-| 150 C | lithe_sky130_fd_sc_hd__tt_150C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.56 | 203 / 203 | 150 / 150 | 1.09 / 0.90 | pass | pass | 76 / 76 | pass |
+| 110 C | lithe_sky130_fd_sc_hd__tt_110C_1v80 | no | no pass | 5816 / 5816 | 0.02 | 1304 / 1304 | 0.63 | 203 / 203 | 150 / 150 | 1.09 / 0.91 | pass | pass | 76 / 76 | pass |
+| 115 C | lithe_sky130_fd_sc_hd__tt_115C_1v80 | no | no pass | 5816 / 5816 | 0.02 | 1304 / 1304 | 0.62 | 203 / 203 | 150 / 150 | 1.08 / 0.90 | pass | pass | 76 / 76 | pass |
+| 120 C | lithe_sky130_fd_sc_hd__tt_120C_1v80 | no | no pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.61 | 203 / 203 | 150 / 150 | 1.09 / 0.90 | pass | pass | 76 / 76 | pass |
+| 125 C | lithe_sky130_fd_sc_hd__tt_125C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.60 | 203 / 203 | 150 / 150 | 1.09 / 0.90 | pass | pass | 76 / 76 | pass |
+| 130 C | lithe_sky130_fd_sc_hd__tt_130C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.59 | 203 / 203 | 150 / 150 | 1.08 / 0.90 | pass | pass | 76 / 76 | pass |
+| 135 C | lithe_sky130_fd_sc_hd__tt_135C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.58 | 203 / 203 | 150 / 150 | 1.08 / 0.91 | pass | pass | 76 / 76 | pass |
+| 140 C | lithe_sky130_fd_sc_hd__tt_140C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.03 | 1304 / 1304 | 0.57 | 203 / 203 | 150 / 150 | 1.07 / 0.90 | pass | pass | 76 / 76 | pass |
+| 145 C | lithe_sky130_fd_sc_hd__tt_145C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.56 | 203 / 203 | 150 / 150 | 1.06 / 0.91 | pass | pass | 76 / 76 | pass |
+| 150 C | lithe_sky130_fd_sc_hd__tt_150C_1v80 | yes (>= 125 C) | yes pass | 5816 / 5816 | 0.04 | 1304 / 1304 | 0.56 | 203 / 203 | 150 / 150 | 1.05 / 0.90 | pass | pass | 76 / 76 | pass |
 
 Figures of the run as a whole (LVS, netlists, models, planted faults): 70 / 70 passed.
 
 ## Cache
 
-The cold run's verify asked for 39015 deck(s): 16657 ngspice run(s) (40498 core-s), 22358 from the cache.
+The cold run's verify asked for 16699 deck(s): 16194 ngspice run(s) (16240 core-s), 505 from the cache.
 
 ## Rerun
 
-The same command at the lib/ tree named above (2026-12-21), in the folders and work
-folder of the cold run, the machine otherwise idle but for the main job's and the rc
-job's reruns on the same tree through its first twenty minutes: no ngspice run in
-characterize or verify, every deck from the cache, and
-39 of 39 libraries byte-identical to the cold run's, as are the 39 signed-off libraries (cmp of each
-against those of the rerun at lib/ tree `8d62fa57`, which were the cold run's byte for
-byte); the interpolation audit's and the monitor's reports differ from that rerun's in
-their Made-from lines alone: 156 of 156 path delays within 10% (doc/monitor-full/).
-The audit and the monitor after verify are in no phase. The run record beside the
-libraries (manifest.dict) names the 8484 decks behind the 39 libraries' tables, every
-one from the cache.
+The same command at the same lib/ tree (2026-12-21), in the folders and work folder of
+the cold run, the machine otherwise idle: no ngspice run in characterize or verify,
+every deck from the cache, and 39 of 39 libraries byte-identical to the cold run's, as
+are the 39 signed-off libraries (cmp of each), the interpolation audit's report and the
+monitor's: 156 of 156 path delays within 10% (doc/monitor-full/). The audit and the
+monitor after verify are in no phase. The run record beside the libraries
+(manifest.dict) names the same 8102 decks behind the 39 libraries' tables as the cold
+run's, with the same hashes, each now marked from the cache.
 
 ## Time per phase, rerun
 
@@ -110,7 +101,7 @@ Each phase of the job in this process: its wall time, the ngspice runs it made a
 
 | phase | wall | ngspice runs | decks from the cache | ngspice core-s | cores | load average at start / end / highest |
 |---|---|---|---|---|---|---|
-| characterize | 221.2 s (3.7 min) | 0 | 8484 | 0.0 | 8 | 2.04 / 2.13 / 3.38 |
-| write_liberty | 1.4 s (0.0 min) | 0 | 0 | 0.0 | 8 | 2.13 / 2.13 / 2.13 |
-| verify | 1179.1 s (19.7 min) | 0 | 39015 | 0.0 | 8 | 2.13 / 1.04 / 2.13 |
-| all | 1401.8 s (23.4 min) | 0 | 47499 | 0.0 | | |
+| characterize | 107.5 s (1.8 min) | 0 | 8102 | 0.0 | 8 | 4.2 / 1.55 / 4.2 |
+| write_liberty | 0.6 s (0.0 min) | 0 | 0 | 0.0 | 8 | 1.55 / 1.55 / 1.55 |
+| verify | 217.5 s (3.6 min) | 0 | 16699 | 0.0 | 8 | 1.55 / 1.08 / 1.55 |
+| all | 325.6 s (5.4 min) | 0 | 24801 | 0.0 | | |

@@ -2,7 +2,7 @@
 
 How far a table entry predicted at a temperature by linear interpolation in temperature between the 25 and 100 C libraries (linear extrapolation outside them) lies from LITHE's direct run at that temperature: every entry of every delay, transition and constraint table of every arc of every library of the run in `out/lpflow_full`, at every temperature but the two corners. A report, not a pass mark: nothing here is judged.
 
-Made from: lib/ tree `4d0beae84da39dfbeb1cecea9934878494e1838d` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `8e0576ac2127b080b95048f88e04c755eb6242bd31f45ee5c3fa1642c8e396d8`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
+Made from: lib/ tree `7df0a626d39d00220f603b1a7330d05066240ec8` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `bb4b420b4dd873f4572cee0dd4f544f107bd2445be132318e84b9385b1f0b35a`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
 
 Libraries: 39, at -40, -35, -30, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75, 80, 85, 90, 95, 100, 105, 110, 115, 120, 125, 130, 135, 140, 145, 150 C. Corners: 25 and 100 C. Points compared: 222703.
 
@@ -26,7 +26,7 @@ Each library: LITHE's prediction's error (least .. greatest, and the median of i
 | -25 | extrapolated below | 6019 | -476.08% .. +100.90% | 1.09% | -340.31% .. +544.87% | 7.16% | -340.31% .. +544.87% | 9.43% |
 | -20 | extrapolated below | 6019 | -400.77% .. +88.64% | 0.94% | -296.81% .. +552.83% | 7.04% | -296.81% .. +552.83% | 8.42% |
 | -15 | extrapolated below | 6019 | -390.64% .. +76.38% | 0.80% | -261.94% .. +558.13% | 6.87% | -261.94% .. +558.13% | 7.43% |
-| -10 | extrapolated below | 6019 | -409.68% .. +64.13% | 0.67% | -233.36% .. +563.51% | 6.76% | -233.36% .. +563.51% | 6.45% |
+| -10 | extrapolated below | 6019 | -409.68% .. +64.13% | 0.66% | -233.36% .. +563.51% | 6.76% | -233.36% .. +563.51% | 6.45% |
 | -5 | extrapolated below | 6019 | -326.25% .. +54.97% | 0.55% | -215.51% .. +569.73% | 6.67% | -215.51% .. +569.73% | 5.48% |
 | 0 | extrapolated below | 6019 | -251.97% .. +45.81% | 0.43% | -199.84% .. +573.07% | 6.65% | -199.84% .. +573.07% | 4.53% |
 | 5 | extrapolated below | 6019 | -143.92% .. +36.64% | 0.33% | -185.97% .. +576.44% | 6.60% | -185.97% .. +576.44% | 3.60% |
@@ -36,8 +36,8 @@ Each library: LITHE's prediction's error (least .. greatest, and the median of i
 | 25 | corner | 0 | 0 by construction | - | -154.27% .. +589.56% | 6.28% | -154.27% .. +589.56% | 0.00% |
 | 30 | interpolated | 6019 | -2.93% .. +20.07% | 0.06% | -149.82% .. +591.63% | 6.22% | -149.82% .. +591.63% | 0.87% |
 | 35 | interpolated | 6019 | -4.85% .. +36.34% | 0.11% | -145.63% .. +593.71% | 6.15% | -145.63% .. +593.71% | 1.72% |
-| 40 | interpolated | 6019 | -7.30% .. +54.18% | 0.15% | -141.66% .. +595.80% | 6.10% | -141.66% .. +595.80% | 2.56% |
-| 45 | interpolated | 6019 | -13.00% .. +58.54% | 0.18% | -138.70% .. +596.48% | 6.04% | -138.70% .. +596.48% | 3.39% |
+| 40 | interpolated | 6019 | -7.30% .. +54.18% | 0.15% | -141.66% .. +595.80% | 6.09% | -141.66% .. +595.80% | 2.56% |
+| 45 | interpolated | 6019 | -11.32% .. +58.54% | 0.18% | -138.70% .. +596.48% | 6.04% | -138.70% .. +596.48% | 3.39% |
 | 50 | interpolated | 6019 | -11.54% .. +64.93% | 0.20% | -142.26% .. +597.16% | 6.01% | -142.26% .. +597.16% | 4.21% |
 | 55 | interpolated | 6019 | -17.24% .. +68.48% | 0.21% | -150.67% .. +597.84% | 5.98% | -150.67% .. +597.84% | 5.01% |
 | 60 | interpolated | 6019 | -13.45% .. +69.39% | 0.22% | -159.78% .. +597.10% | 6.00% | -159.78% .. +597.10% | 5.81% |
@@ -82,18 +82,18 @@ Each library: LITHE's prediction's error (least .. greatest, and the median of i
 | fall transition | extrapolated below | 18902 | -6.95% | 0.24% | 2.35% | +10.14% | 48.79% |
 | fall transition | extrapolated above | 5816 | -1.29% | 0.04% | 0.37% | +0.89% | 48.62% |
 | fall transition | models extrapolated | 8724 | -3.84% | 0.15% | 1.23% | +2.44% | 48.53% |
-| setup | interpolated | 1372 | -20.86% | 0.40% | 1.91% | +7.26% | 71.72% |
-| setup | extrapolated below | 1274 | -35.67% | 1.30% | 9.47% | +55.95% | 26.61% |
-| setup | extrapolated above | 392 | -21.13% | 0.48% | 2.91% | +16.83% | 28.83% |
-| setup | models extrapolated | 588 | -61.54% | 2.06% | 9.39% | +38.83% | 33.16% |
+| setup | interpolated | 1372 | -20.86% | 0.40% | 1.88% | +7.26% | 71.79% |
+| setup | extrapolated below | 1274 | -35.67% | 1.27% | 9.35% | +57.70% | 25.67% |
+| setup | extrapolated above | 392 | -21.13% | 0.50% | 3.01% | +16.83% | 28.06% |
+| setup | models extrapolated | 588 | -61.54% | 2.05% | 9.75% | +38.83% | 32.48% |
 | hold | interpolated | 1372 | -13.85% | 0.53% | 6.80% | +57.70% | 32.22% |
 | hold | extrapolated below | 1274 | -148.28% | 1.37% | 27.48% | +137.67% | 57.46% |
 | hold | extrapolated above | 392 | -38.65% | 0.60% | 6.00% | +10.26% | 65.82% |
 | hold | models extrapolated | 588 | -194.38% | 2.94% | 19.87% | +25.64% | 65.48% |
-| pulse width | interpolated | 98 | -0.21% | 0.12% | 1.05% | +1.27% | 50.00% |
-| pulse width | extrapolated below | 91 | -10.31% | 0.53% | 5.43% | +1.40% | 41.76% |
-| pulse width | extrapolated above | 28 | -1.01% | 0.16% | 0.69% | +0.44% | 53.57% |
-| pulse width | models extrapolated | 42 | -2.88% | 0.45% | 2.26% | +0.87% | 42.86% |
+| pulse width | interpolated | 98 | -0.21% | 0.12% | 1.05% | +1.27% | 54.08% |
+| pulse width | extrapolated below | 91 | -10.31% | 0.54% | 5.43% | +1.40% | 41.76% |
+| pulse width | extrapolated above | 28 | -1.01% | 0.16% | 0.69% | +0.44% | 46.43% |
+| pulse width | models extrapolated | 42 | -2.88% | 0.45% | 2.26% | +0.87% | 47.62% |
 
 ![error histograms, per arc class](hist_class.png)
 
@@ -109,10 +109,10 @@ Each library: LITHE's prediction's error (least .. greatest, and the median of i
 | always-on buffer/inverter | extrapolated below | 15080 | -142.19% | 0.42% | 3.55% | +9.48% | 66.98% |
 | always-on buffer/inverter | extrapolated above | 4640 | -4.37% | 0.12% | 0.90% | +0.95% | 67.07% |
 | always-on buffer/inverter | models extrapolated | 6960 | -14.73% | 0.58% | 3.32% | +2.72% | 66.88% |
-| latch | interpolated | 8330 | -20.86% | 0.15% | 1.29% | +57.70% | 28.34% |
-| latch | extrapolated below | 7735 | -148.28% | 0.55% | 5.34% | +137.67% | 67.19% |
-| latch | extrapolated above | 2380 | -38.65% | 0.16% | 1.77% | +16.83% | 69.71% |
-| latch | models extrapolated | 3570 | -194.38% | 0.68% | 6.30% | +38.83% | 70.34% |
+| latch | interpolated | 8330 | -20.86% | 0.15% | 1.29% | +57.70% | 28.40% |
+| latch | extrapolated below | 7735 | -148.28% | 0.56% | 5.32% | +137.67% | 67.03% |
+| latch | extrapolated above | 2380 | -38.65% | 0.16% | 1.81% | +16.83% | 69.50% |
+| latch | models extrapolated | 3570 | -194.38% | 0.68% | 6.42% | +38.83% | 70.28% |
 
 ![error histograms, per cell kind](hist_kind.png)
 
@@ -154,8 +154,8 @@ The slope: how many of the table's entries rise and fall from 25 to 100 C in LIT
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | cell_fall | mixed (13 rise, 36 fall) | +0.00% .. +0.77% | -4.57% .. +0.03% | -0.93% .. -0.00% | -2.85% .. -0.02% |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | rise_transition | mixed (21 rise, 28 fall) | -0.02% .. +0.39% | -2.74% .. -0.02% | -0.51% .. +0.10% | -1.63% .. +0.39% |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->Q (rising_edge) | fall_transition | mixed (36 rise, 13 fall) | -0.19% .. +0.23% | -0.60% .. +2.72% | -0.47% .. +0.17% | -1.66% .. +0.46% |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | mixed (40 rise, 9 fall) | -20.86% .. +7.26% | -35.67% .. +55.95% | -21.13% .. +16.83% | -61.54% .. +38.83% |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | mixed (12 rise, 37 fall) | -2.04% .. +0.92% | -3.29% .. +36.86% | -1.36% .. +1.78% | -4.44% .. +4.04% |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | mixed (40 rise, 9 fall) | -20.86% .. +7.26% | -35.67% .. +57.70% | -21.13% .. +16.83% | -61.54% .. +38.83% |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | mixed (12 rise, 37 fall) | -1.96% .. +0.89% | -3.29% .. +36.53% | -1.39% .. +1.78% | -4.51% .. +4.04% |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | mixed (8 rise, 41 fall) | -13.85% .. +7.44% | -15.99% .. +137.67% | -15.25% .. +10.26% | -48.72% .. +25.64% |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | mixed (34 rise, 15 fall) | -1.32% .. +57.70% | -148.28% .. +5.11% | -38.65% .. +2.15% | -194.38% .. +6.42% |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->SLEEP_B (min_pulse_width) | rise_constraint | mixed (4 rise, 3 fall) | -0.21% .. +1.27% | -10.31% .. +1.40% | -1.01% .. +0.44% | -2.88% .. +0.87% |
@@ -203,13 +203,13 @@ Each table entry once, at its worst temperature; "models" marks a temperature at
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1 ns | -40 | extrapolated below | 3.637 | -3.246 | +137.67% | +6.883 | - |
 | 2 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 0.987985 ns | 0.001536 pF | 60 | interpolated | -0.157 | -1.545 | +69.39% | +1.388 | - |
-| 3 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.25 ns | 50 | interpolated | -2.201 | -5.202 | +57.70% | +3.001 | - |
-| 4 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.25 ns | -30 | extrapolated below | -2.338 | -5.308 | +55.95% | +2.970 | - |
+| 3 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.25 ns | -30 | extrapolated below | -2.245 | -5.308 | +57.70% | +3.063 | - |
+| 4 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.25 ns | 50 | interpolated | -2.201 | -5.202 | +57.70% | +3.001 | - |
 | 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | fall_constraint | SLEEP_B 1 ns | D 0.01 ns | 70 | interpolated | 5.373 | 2.957 | +48.33% | +2.417 | - |
 | 6 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 1.5 ns | 0.00827032 pF | 75 | interpolated | -2.239 | -3.969 | +43.58% | +1.729 | - |
 | 7 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1.5 ns | -40 | extrapolated below | -23.787 | -39.764 | +40.18% | +15.977 | - |
 | 8 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.01 ns | D 0.01 ns | 150 | models | 8.767 | 6.315 | +38.83% | +2.452 | +170.07% |
-| 9 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.01 ns | -40 | extrapolated below | 86.910 | 63.503 | +36.86% | +23.407 | +59.70% |
+| 9 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.01 ns | -40 | extrapolated below | 86.700 | 63.503 | +36.53% | +23.196 | +59.70% |
 | 10 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.13 ns | 150 | models | -4.850 | -7.515 | +35.46% | +2.665 | - |
 
 ## The 10 worst under-guardbanding points between the corners
@@ -221,13 +221,13 @@ Each table entry once, at its worst temperature, among the interpolated temperat
 | 1 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.01 ns | D 0.01 ns | 70 | interpolated | -2.219 | -1.176 | -20.86% | -1.043 | +156.29% |
 | 2 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1 ns | 55 | interpolated | 2.712 | 3.404 | -13.85% | -0.692 | - |
 | 3 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.25 ns | D 1.5 ns | 55 | interpolated | -16.080 | -14.655 | -9.73% | -1.425 | - |
-| 4 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.25 ns | D 0.5 ns | 85 | interpolated | 3.235 | 3.667 | -8.64% | -0.432 | - |
-| 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.25 ns | 55 | interpolated | 8.344 | 8.923 | -6.49% | -0.579 | - |
-| 6 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.13 ns | 55 | interpolated | -20.735 | -19.880 | -4.30% | -0.854 | - |
+| 4 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.25 ns | 75 | interpolated | 10.772 | 11.651 | -7.54% | -0.879 | - |
+| 5 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.13 ns | D 0.13 ns | 55 | interpolated | -20.735 | -19.880 | -4.30% | -0.854 | - |
+| 6 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.25 ns | D 0.5 ns | 85 | interpolated | 3.061 | 3.245 | -3.69% | -0.185 | - |
 | 7 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.01 ns | D 0.13 ns | 60 | interpolated | 28.542 | 29.459 | -3.11% | -0.917 | - |
 | 8 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (hold_falling) | rise_constraint | SLEEP_B 0.13 ns | D 1.5 ns | 60 | interpolated | -68.221 | -66.316 | -2.87% | -1.905 | - |
-| 9 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.01 ns | 70 | interpolated | 159.991 | 163.331 | -2.04% | -3.340 | +13.61% |
-| 10 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 1.5 ns | D 1 ns | 70 | interpolated | -242.243 | -237.676 | -1.92% | -4.567 | - |
+| 9 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | rise_constraint | SLEEP_B 0.5 ns | D 0.75 ns | 60 | interpolated | -56.961 | -55.698 | -2.27% | -1.264 | - |
+| 10 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B->D (setup_falling) | fall_constraint | SLEEP_B 1.5 ns | D 0.01 ns | 55 | interpolated | 150.123 | 153.118 | -1.96% | -2.996 | +13.69% |
 
 ## The 10 worst over-guardbanding points between the corners
 
@@ -254,7 +254,7 @@ That paper (section V(c), Fig. 7) found interpolation errors of -6.00% to +10.00
 |---|---|---|---|---|---|---|
 | the paper's | 25 and 125 | | -6.00% | | | +10.00% |
 | LITHE, as the paper | 25 and 125 | 6019 | -26.03% | 0.35% | 1.48% | +105.62% |
-| LITHE, the run's corners | 25 and 100 | 6019 | -17.15% | 0.22% | 0.89% | +67.82% |
+| LITHE, the run's corners | 25 and 100 | 6019 | -17.15% | 0.22% | 0.90% | +67.82% |
 | the kit's tables, the run's corners | 25 and 100 | 2391 | -170.13% | 6.01% | 27.54% | +596.36% |
 
 ## Files
