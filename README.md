@@ -75,7 +75,8 @@ are 0.63 and 0.67 of its own in two runs at lib/ trees `4a068273` and `9d98ae40`
 doc/bench.md, "CI's hour: where it stands"); all of CI took 31.6 minutes on 2 cores
 of a machine whose other six ran the full sweep (commit d3c58f6, lib/ tree `7df0a626`,
 2026-12-21; the reference deck 5.15 s, wall / deck 368, some 59 minutes on a host of
-the usual speed).
+the usual speed), and 12.3 minutes on 8 cores of an otherwise idle machine (commit
+a91984c, wall / deck 105, some 17 minutes at the usual speed).
 Beside it CI runs
 small cases of its own, each signed off by verify: the kit's netlist as shipped
 (plain.tcl), negative delays at the 1.5 ns row (negative_delay.tcl), the rc netlist
