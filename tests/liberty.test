@@ -63,4 +63,40 @@ test liberty-3 {reading a cell of the 13 MB kit Liberty finds its timing arc} -b
         [llength [lithe::liberty::table_values [lithe::liberty::group $t cell_rise]]]
 } -result {A negative_unate 7}
 
+# The parse and the verifier's reading are kept per file while its text
+# stays the same: a rewrite of the same size within the second is read
+# anew, a hit hands out what was kept, and only the latest files stay.
+test liberty-4 {a library rewritten in place at the same size is read anew, by the parser and by the verifier; the same text again hands out the kept reading (parses and readings counted)} -body {
+    set p [file join $dir memo.lib]
+    set r {}
+    set ::parses 0
+    set ::readings 0
+    rename ::lithe::liberty::parse ::lithe::liberty::parse_counted
+    proc ::lithe::liberty::parse {args} { incr ::parses; tailcall ::lithe::liberty::parse_counted {*}$args }
+    rename ::lithe_verify::libinfo::read_anew ::lithe_verify::libinfo::read_anew_counted
+    proc ::lithe_verify::libinfo::read_anew {args} { incr ::readings; tailcall ::lithe_verify::libinfo::read_anew_counted {*}$args }
+    try {
+        foreach t {150 151 151} {
+            set f [open $p w]
+            puts -nonewline $f [string map [list "temperature : 150.0" "temperature : $t.0"] $text]
+            close $f
+            lappend r [lithe::liberty::attr [lithe::liberty::read_file $p] nom_temperature] [dict get [lithe_verify::libinfo::read $p] temp]
+        }
+    } finally {
+        rename ::lithe::liberty::parse {}
+        rename ::lithe::liberty::parse_counted ::lithe::liberty::parse
+        rename ::lithe_verify::libinfo::read_anew {}
+        rename ::lithe_verify::libinfo::read_anew_counted ::lithe_verify::libinfo::read_anew
+    }
+    list $r $::parses $::readings
+} -result {{150.0000000000 150.0 151.0000000000 151.0 151.0000000000 151.0} 2 2}
+
+test liberty-5 {lithe::memo keeps the n latest paths, a hit the latest; another text for a path is a miss} -body {
+    set store {}
+    foreach k {a b c} { lithe::memo::put store $k "text $k" "value $k" 2 }
+    set r [list [lsort [dict keys $store]] [lithe::memo::get store b "text b" v] $v]
+    lithe::memo::put store d "text d" "value d" 2
+    lappend r [lsort [dict keys $store]] [lithe::memo::get store c "text c" v] [lithe::memo::get store d "other" v]
+} -result {{b c} 1 {value b} {b d} 0 0}
+
 cleanupTests

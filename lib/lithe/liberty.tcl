@@ -7,10 +7,11 @@
 # {simple NAME VALUE} | {complex NAME ARGS} | {group GROUP}), file, line.
 package provide lithe::liberty 0.1
 package require lithe::cmdargs
+package require lithe::memo
 
 namespace eval lithe::liberty {
     namespace import ::lithe::cmdargs::lithe_error
-    # whole files read (read_file): path -> {text library}, the last 8
+    # whole files read (read_file): a lithe::memo store
     variable parsed {}
     # parts of large files read (read_header, read_cell): key -> group
     variable memo {}
@@ -238,10 +239,7 @@ proc lithe::liberty::table_values {tg} {
 }
 
 # --- reading a whole file or parts of a large one -------------------------
-# A verify, an audit or a test reads the same libraries many times: the
-# parse is kept per path for the last few files read while the text stays
-# the same (compared whole: a library rewritten within the second at the
-# same size is read anew).
+# The parse is kept for the last few files read (lithe::memo).
 proc lithe::liberty::read_file {path} {
     variable parsed
     if {![file readable $path]} {
@@ -250,23 +248,11 @@ proc lithe::liberty::read_file {path} {
     set f [open $path r]
     set text [read $f]
     close $f
-    if {[dict exists $parsed $path] && [lindex [dict get $parsed $path] 0] eq $text} {
-        set lib [lindex [dict get $parsed $path] 1]
-        # the latest read last
-        set parsed [dict remove $parsed $path]
-        dict set parsed $path [list $text $lib]
-        return $lib
-    }
+    if {[lithe::memo::get parsed $path $text lib]} { return $lib }
     set items [parse $text $path]
     foreach it $items {
         if {[lindex $it 0] eq "group" && [dict get [lindex $it 1] type] eq "library"} {
-            set lib [lindex $it 1]
-            set parsed [dict remove $parsed $path]
-            dict set parsed $path [list $text $lib]
-            while {[dict size $parsed] > 8} {
-                set parsed [dict remove $parsed [lindex [dict keys $parsed] 0]]
-            }
-            return $lib
+            return [lithe::memo::put parsed $path $text [lindex $it 1]]
         }
     }
     lithe_error 5006 "Liberty $path: no library group"

@@ -6,35 +6,24 @@ package provide lithe_verify::libinfo 0.1
 package require lithe::cmdargs
 package require lithe::liberty
 package require lithe::work
+package require lithe::memo
 package require lithe::thresholds
 
 namespace eval lithe_verify::libinfo {
     namespace import ::lithe::cmdargs::lithe_error
     variable quantities {cell_rise cell_fall rise_transition fall_transition}
-    # path -> {text info} of the last files read
+    # what was read of the last files (a lithe::memo store)
     variable kept {}
 }
 
 # -> dict path name lib temp vdd units {time cap} thr cells extrapolated
-# A verify or an audit reads the same libraries again: what was read is
-# kept per path for the last few files while the text stays the same.
+# What was read is kept for the last few files (lithe::memo).
 proc lithe_verify::libinfo::read {path} {
     variable kept
-    if {[file readable $path]} {
-        set text [lithe::work::read_file $path]
-        if {[dict exists $kept $path] && [lindex [dict get $kept $path] 0] eq $text} {
-            return [lindex [dict get $kept $path] 1]
-        }
-    }
-    set info [read_anew $path]
-    if {[info exists text]} {
-        set kept [dict remove $kept $path]
-        dict set kept $path [list $text $info]
-        while {[dict size $kept] > 8} {
-            set kept [dict remove $kept [lindex [dict keys $kept] 0]]
-        }
-    }
-    return $info
+    if {![file readable $path]} { return [read_anew $path] }
+    set text [lithe::work::read_file $path]
+    if {[lithe::memo::get kept $path $text info]} { return $info }
+    return [lithe::memo::put kept $path $text [read_anew $path]]
 }
 
 proc lithe_verify::libinfo::read_anew {path} {

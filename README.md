@@ -415,7 +415,8 @@ checks, keyed by one operating condition record `{corner vdd temp}` (`cond.tcl`)
   tables side by side), `pullup.tcl` (an output's pull-up paths, the single-finger
   class, the drive per micron of a rise_transition table); `magic/extresist_fixup.tcl`
   (run inside Magic: the rc netlist's capacitance put right)
-- shared mechanics: `template.tcl` (template fill, number format), `thresholds.tcl`
+- shared mechanics: `template.tcl` (template fill, number format), `memo.tcl` (what
+  was read of a file kept while its text is the same), `thresholds.tcl`
   (one trip-point record), `func.tcl`, `liberty.tcl`, `spec.tcl` (reads
   spec/bounds.tcl: every bound and criterion both sides use), `provenance.tcl` (what a
   report was made from: the tree hash of lib/, the job script, the specification)
