@@ -101,18 +101,21 @@ proc lithe_verify::interp::median {sorted} {
     return [expr {([lindex $sorted [expr {$n / 2 - 1}]] + [lindex $sorted [expr {$n / 2}]]) / 2.0}]
 }
 
+# Whether error e is worse on its side than the point worst (a dict entry
+# -> point) keeps for entry: side under keeps the most negative error,
+# over the most positive; an error of the other sign is never kept.
+proc lithe_verify::interp::worse {worst side entry e} {
+    if {$side eq "under" ? $e >= 0 : $e <= 0} { return 0 }
+    if {![dict exists $worst $entry]} { return 1 }
+    set old [dict get $worst $entry error]
+    return [expr {$side eq "under" ? $e < $old : $e > $old}]
+}
+
 # Keep in worst (a dict entry -> point) each entry's point with the
-# largest error on its side: side under keeps the most negative error,
-# over the most positive; errors of the other sign are not kept.
+# largest error on its side (worse).
 proc lithe_verify::interp::keep_worst {worst_var side entry point} {
     upvar 1 $worst_var worst
-    set e [dict get $point error]
-    if {$side eq "under" ? $e >= 0 : $e <= 0} return
-    if {[dict exists $worst $entry]} {
-        set old [dict get [dict get $worst $entry] error]
-        if {$side eq "under" ? $e >= $old : $e <= $old} return
-    }
-    dict set worst $entry $point
+    if {[worse $worst $side $entry [dict get $point error]]} { dict set worst $entry $point }
 }
 
 # The n points of worst (as keep_worst keeps them) with the largest error

@@ -170,10 +170,8 @@ proc lithe_verify::interp::audit {dir corners out} {
                                 [expr {$kerr_i eq "" ? "" : [format %.6g $kerr_i]}]] \t]
                         }
                         if {!$corner} {
-                            # predict and rel_error, written out: 35 000 points a run
-                            set v0 [lindex $r0 $i $j]
-                            set p [expr {$v0 + ($t - $t0) * ([lindex $r1 $i $j] - $v0) / double($t1 - $t0)}]
-                            set e [expr {($p - $d) / max(abs($d), $fl)}]
+                            set p [predict $t $t0 [lindex $r0 $i $j] $t1 [lindex $r1 $i $j]]
+                            set e [rel_error $p $d $fl]
                             incr npoints
                             dict lappend S $kT $e
                             dict lappend S $kC $e
@@ -186,8 +184,8 @@ proc lithe_verify::interp::audit {dir corners out} {
                                 set lo [expr {min($lo, $e)}]
                                 set hi [expr {max($hi, $e)}]
                             }
-                            # the point, made only where an entry's worst so
-                            # far is (keep_worst)
+                            # the point, made only where it is an entry's worst
+                            # so far (keep_worst's rule)
                             if {$e != 0} {
                                 set side [expr {$e < 0 ? "under" : "over"}]
                                 set entry "$ti $i $j"
@@ -195,10 +193,7 @@ proc lithe_verify::interp::audit {dir corners out} {
                                 if {$reg eq "interpolated"} { lappend sides ${side}_interp }
                                 set pt ""
                                 foreach w $sides {
-                                    if {[dict exists $W($w) $entry]} {
-                                        set old [dict get $W($w) $entry error]
-                                        if {$side eq "under" ? $e >= $old : $e <= $old} continue
-                                    }
+                                    if {![worse $W($w) $side $entry $e]} continue
                                     if {$pt eq ""} {
                                         set pt [dict create cell $cell kind $kind class $class \
                                             arc $arc when $when table $table \
