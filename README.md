@@ -94,15 +94,16 @@ tests/cases/lpflow_rc.tcl` (the same cells on the rc netlist at the kit's 25 and
 doc/kit-agreement.md). Each report names the Git tree hash of lib/, the sha256 of
 its job script and of spec/bounds.tcl it was made from; tests/longform.test fails
 when any differs from the checkout, so a change to the characteriser or the
-verifier lands with fresh long-form runs and reports. The main job took 23 minutes
-cold (lib/ tree `4a068273`, 2026-12-21, 2 ngspice processes on 2 cores of a machine
-whose other six ran the CI sample's benchmarks: characterize 2658, verify 2451
-core-seconds of ngspice); its committed report is of lib/ tree `7df0a626`, whose decks
-are those of `4a068273` but the verifier's hold runs that fail (they go on to their
-settled level again): the job again in the same work folder, every other deck from
-the cache. The rc job's report is a cold run at lib/ tree `7df0a626` (2026-12-21, 2
-ngspice processes on 2 cores while the full sweep ran on the other six): 12.0 minutes
-to characterise and 13.6 to verify (1323 and 1559 core-seconds of ngspice). Against the
+verifier lands with fresh long-form runs and reports. The main job's committed report
+is a cold run at lib/ tree `fd80f4b1` (2026-12-21, a fresh work folder, 4 ngspice
+processes on 6 cores shared with the monitor's job and the full sweep's rerun): 9.3
+minutes to characterise and 7.8 to verify (1688 and 1709 core-seconds of ngspice); every
+figure is that of the report it replaces, of lib/ tree `7df0a626`, made from the cache
+of earlier runs. The rc job's ran cold at lib/ tree `7df0a626` (2026-12-21, 2 ngspice
+processes on 2 cores while the full sweep ran on the other six: 12.0 minutes to
+characterise and 13.6 to verify, 1323 and 1559 core-seconds of ngspice); its committed
+report is the same job again at lib/ tree `fd80f4b1`, which changes no deck, every deck
+from the cache, every figure the same. Against the
 reports of lib/ tree `4d0beae8` (commit 1f98d79) the main job's setup, hold and
 pulse-width entries lie within one final bracket of the search at 1013 of 1015
 entries; of the other two, one lay 0.99 ps below the largest of direct runs before,
@@ -121,7 +122,8 @@ is tied to the checkout by tests/fullsweep.test. Cold (lib/ tree `7df0a626`, 202
 characterise and 37.6 to verify, against the specification's 15 and 30 on 8 cores (rows
 of tests/unmet.tsv); at lib/ tree `0f636dbc` it had taken 84.8 and 100.8 on 8 cores of a
 machine shared with other runs. doc/bench.md says where the time goes. A rerun makes
-no ngspice run and writes the same bytes (5.4 minutes). Long work prints a line per
+no ngspice run and writes the same bytes (5.4 minutes); the committed report is such a
+rerun at lib/ tree `fd80f4b1`, which changes no deck. Long work prints a line per
 finished batch of decks on stderr: decks done of the step's total, from the cache,
 failed, elapsed, the time left and the phase so far, plain text whether stderr is a
 terminal or not.
@@ -134,7 +136,7 @@ runs it on the CI sample's five temperatures: tests/ci_sample.test recomputes it
 figures from the written libraries and plants on them a 60 C library on that line
 (zero error there; one entry 8% off it named first between the corners), and
 tests/interp.test plants runs whose every error has a closed form. Its long form, on
-the full sweep, is committed in `doc/interpolation-audit/` (lib/ tree `7df0a626`).
+the full sweep, is committed in `doc/interpolation-audit/` (lib/ tree `fd80f4b1`).
 Between 25 and 100 C the line misses LITHE's direct runs by a median of at most 0.22%
 at any temperature (95th percentile 0.90%), mostly over-predicting; outside them it
 under-predicts: at 150 C a median of 0.84% (95th percentile 4.0%), at -40 C 1.59%
@@ -165,7 +167,7 @@ cut to the paths' operating points) in tests/monitor.test, with planted librarie
 (clkbufkapwr_2's tables scaled by 1.15 fail on the clock path's falling input naming
 the cell, by 1.05 pass), the gate's edges at 10.1% and 9.9% each way on one item among
 twenty, and the ring against a deck written in the test. Its report is committed in
-`doc/monitor/`, the full sweep's in `doc/monitor-full/` (lib/ tree `7df0a626`): OpenSTA's
+`doc/monitor/`, the full sweep's in `doc/monitor-full/` (lib/ tree `fd80f4b1`): OpenSTA's
 path delay from LITHE's libraries is within -3.20% (the clock path's rising input at 15
 and 25 C) to +0.41% of the transistor-level run at all 39 temperatures, both paths and
 both edges (the gate is 10%); the kit's own 25 and 100 C libraries time the same paths

@@ -8,7 +8,7 @@ isolation cells' rise tables are 15-20% slower than the kit's and isobufsrc_8's
 21-23% faster. This page says why, by measurement: each table below is checked by
 a test against LITHE's own runs or the kit's files (tests/kit_evidence.test for
 sections 1 and 2, tests/longform.test for section 4 against the two long-form
-reports, both made from lib/ tree `7df0a626d39d00220f603b1a7330d05066240ec8`, whose delay
+reports, both made from lib/ tree `fd80f4b15f067dc7e4c6d162d3faa0cc39222c96`, whose delay
 and capacitance decks are those of lib/ tree `0f636dbc` (only the latch's constraint
 searches and probes changed since, which this page does not use); the wiring's effect in
 section 4 was taken from their libraries).

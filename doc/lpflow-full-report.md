@@ -2,9 +2,13 @@
 
 The full sweep's short report: `bin/lithe tests/cases/lpflow_full.tcl`, 8 ngspice
 processes at once pinned to 6 of the 8 cores of one machine (`LITHE_JOBS=8 taskset -c
-2-7`). Its cold run, from a fresh work folder at the lib/ tree named below
-(2026-12-21), gives the time per phase below (its summary.md; every section in full in
-its report.md, not committed: 39 libraries' tables). Its last two commands are the
+2-7`). Its cold run, from a fresh work folder at lib/ tree `7df0a626` (2026-12-21),
+gives the time per phase below (its summary.md; every section in full in its
+report.md, not committed: 39 libraries' tables). The lib/ tree named below keeps
+what was read of a file in one store and the interpolation audit's arithmetic in one
+place, and leaves every deck as it was: the job again at this tree in the same folders
+(section "Rerun") made no ngspice run and wrote the same files, and its figures and
+tables are the ones below. Its last two commands are the
 interpolation audit (doc/interpolation-audit/) and the monitor against the timed paths
 (doc/monitor-full/). The other two cores ran the rc job (its first 26 minutes) and then
 CI on a clean clone (the next 32); the six the sweep had it did not share. The budget
@@ -12,7 +16,7 @@ CI on a clean clone (the next 32); the six the sweep had it did not share. The b
 verify on 8 cores: both missed, on 6, rows of tests/unmet.tsv; doc/bench.md says where
 the time goes.
 
-Made from: lib/ tree `7df0a626d39d00220f603b1a7330d05066240ec8` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `bb4b420b4dd873f4572cee0dd4f544f107bd2445be132318e84b9385b1f0b35a`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
+Made from: lib/ tree `fd80f4b15f067dc7e4c6d162d3faa0cc39222c96` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `bb4b420b4dd873f4572cee0dd4f544f107bd2445be132318e84b9385b1f0b35a`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
 
 Libraries in `out/lpflow_full`: 39, -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125 130 135 140 145 150 C. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8). Every section in full: `out/lpflow_full/report.md`.
 
@@ -86,12 +90,13 @@ The cold run's verify asked for 16699 deck(s): 16194 ngspice run(s) (16240 core-
 
 ## Rerun
 
-The same command at the same lib/ tree (2026-12-21), in the folders and work folder of
-the cold run, the machine otherwise idle: no ngspice run in characterize or verify,
-every deck from the cache, and 39 of 39 libraries byte-identical to the cold run's, as
-are the 39 signed-off libraries (cmp of each), the interpolation audit's report and the
-monitor's: 156 of 156 path delays within 10% (doc/monitor-full/). The audit and the
-monitor after verify are in no phase. The run record beside the libraries
+The same command at the lib/ tree named above (2026-12-21), in the folders and work
+folder of the cold run, beside the main job's and the monitor's runs on the same cores:
+no ngspice run in characterize or verify, every deck from the cache, and
+39 of 39 libraries byte-identical to the cold run's, as are the 39 signed-off libraries (cmp of
+each), the interpolation audit's points and plots, and its report and the monitor's but
+for their Made-from lines: 156 of 156 path delays within 10% (doc/monitor-full/). The
+audit and the monitor after verify are in no phase. The run record beside the libraries
 (manifest.dict) names the same 8102 decks behind the 39 libraries' tables as the cold
 run's, with the same hashes, each now marked from the cache.
 
@@ -101,7 +106,7 @@ Each phase of the job in this process: its wall time, the ngspice runs it made a
 
 | phase | wall | ngspice runs | decks from the cache | ngspice core-s | cores | load average at start / end / highest |
 |---|---|---|---|---|---|---|
-| characterize | 107.5 s (1.8 min) | 0 | 8102 | 0.0 | 8 | 4.2 / 1.55 / 4.2 |
-| write_liberty | 0.6 s (0.0 min) | 0 | 0 | 0.0 | 8 | 1.55 / 1.55 / 1.55 |
-| verify | 217.5 s (3.6 min) | 0 | 16699 | 0.0 | 8 | 1.55 / 1.08 / 1.55 |
-| all | 325.6 s (5.4 min) | 0 | 24801 | 0.0 | | |
+| characterize | 113.0 s (1.9 min) | 0 | 8102 | 0.0 | 8 | 3.04 / 5.54 / 5.89 |
+| write_liberty | 0.6 s (0.0 min) | 0 | 0 | 0.0 | 8 | 5.54 / 5.54 / 5.54 |
+| verify | 191.8 s (3.2 min) | 0 | 16699 | 0.0 | 8 | 5.54 / 3.87 / 5.54 |
+| all | 305.3 s (5.1 min) | 0 | 24801 | 0.0 | | |

@@ -1,6 +1,6 @@
 # LITHE sign-off report
 
-Made from: lib/ tree `7df0a626d39d00220f603b1a7330d05066240ec8` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `bb4b420b4dd873f4572cee0dd4f544f107bd2445be132318e84b9385b1f0b35a`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
+Made from: lib/ tree `fd80f4b15f067dc7e4c6d162d3faa0cc39222c96` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `bb4b420b4dd873f4572cee0dd4f544f107bd2445be132318e84b9385b1f0b35a`), job `tests/cases/lpflow.tcl` (sha256 `e89b788658cfe68f640c0a3ff8760141a0c4494a7310f852bddabaf89c44e062`).
 
 Libraries in `out/lpflow`. Verdict: every figure within its bound but the accuracy gates missed by the cells left out of the signed-off libraries (sky130_fd_sc_hd__lpflow_isobufsrc_8; section "Signed-off libraries").
 
@@ -614,4 +614,4 @@ Left out, each with the accuracy gates its model misses (figure id, measured err
 
 ## 14. Cache
 
-This verify asked for 2514 deck(s): 0 ngspice run(s) (0 core-s), 2514 from the cache. A rerun of the same script makes none.
+This verify asked for 2514 deck(s): 2390 ngspice run(s) (1709 core-s), 124 from the cache. A rerun of the same script makes none.

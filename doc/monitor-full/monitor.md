@@ -2,7 +2,7 @@
 
 A ring oscillator of 15 sky130_fd_sc_hd__lpflow_clkinvkapwr_4 stages (0.002 pF of wiring per stage), the monitor a guardband is set from, against the timed paths of `paths.v` (iso_path and clk_path), each at transistor level (every instance on its cell's netlist, side inputs tied, the wiring and loads of `paths.spec` as capacitors) and in OpenSTA with the run's library at the same temperature. The gate: OpenSTA's path delay within 10% of the transistor-level delay (path_delay) for every path, input edge and temperature of the run. The growth of each from 50 C to every temperature up to 150 C is reported, not judged.
 
-Made from: lib/ tree `7df0a626d39d00220f603b1a7330d05066240ec8` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `bb4b420b4dd873f4572cee0dd4f544f107bd2445be132318e84b9385b1f0b35a`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
+Made from: lib/ tree `fd80f4b15f067dc7e4c6d162d3faa0cc39222c96` (as `git rev-parse HEAD:lib` names it), specification `spec/bounds.tcl` (sha256 `bb4b420b4dd873f4572cee0dd4f544f107bd2445be132318e84b9385b1f0b35a`), job `tests/cases/lpflow_full.tcl` (sha256 `4f4ceb05b9dcf136287169fef7fd8b35064c94b275c852a20a329804d825eb7d`).
 
 Run: `out/lpflow_full`, libraries at -40, -35, -30, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75, 80, 85, 90, 95, 100, 105, 110, 115, 120, 125, 130, 135, 140, 145, 150 C; transistor-level runs at -40, -35, -30, -25, -20, -15, -10, -5, 0, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75, 80, 85, 90, 95, 100, 105, 110, 115, 120, 125, 130, 135, 140, 145, 150 C. At or above 125 C every figure extrapolates the models.
 
