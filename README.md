@@ -72,10 +72,10 @@ at lib/ tree `eeafaaa7`; both are rows of tests/unmet.tsv. Side by side on one m
 with commit 1f98d79, the sample's core-seconds, characterisation and verification,
 are 0.63 and 0.67 of its own in two runs at lib/ trees `4a068273` and `9d98ae40`
 (the latch's searches 0.53 and 0.58, the verifier's constraint probes 0.37 and 0.54:
-doc/bench.md, "CI's hour: where it stands"); all of CI took 31.6 minutes on 2 cores
-of a machine whose other six ran the full sweep (commit d3c58f6, lib/ tree `7df0a626`,
-2026-12-21; the reference deck 5.15 s, wall / deck 368, some 59 minutes on a host of
-the usual speed), and 12.3 minutes on 8 cores of an otherwise idle machine (commit
+doc/bench.md, "CI's hour: where it stands"); all of CI took 30.2 minutes on 2 cores
+of an otherwise idle machine (commit ab89fda, lib/ tree `fd80f4b1`, 2026-12-21; the
+reference deck 5.06 s, wall / deck 357, some 57 minutes on a host of the usual speed),
+and 12.3 minutes on 8 cores of an otherwise idle machine (commit
 a91984c, wall / deck 105, some 17 minutes at the usual speed).
 Beside it CI runs
 small cases of its own, each signed off by verify: the kit's netlist as shipped

@@ -192,22 +192,24 @@ verifier's 5 ps margin; it stands in tests/unmet.tsv.
 
 ### All of CI
 
-`.ci/run` on a clean clone with an empty HOME (its cost line; 2026-12-21, lib/ tree
-`7df0a626`):
+`.ci/run` on a clean clone with an empty HOME (its cost line; 2026-12-21; commits
+d3c58f6 and a91984c at lib/ tree `7df0a626`):
 
 | run | cores | wall | reference deck | wall / deck | the CI sample's file |
 |---|---|---|---|---|---|
 | commit 786583a (lib/ tree `8d62fa57`), an otherwise idle machine | 2 | 108.6 min | 9.59 s | 680 | 4940 s |
 | commit d3c58f6, `taskset -c 0,1`, the full sweep on the other six cores | 2 | 31.6 min | 5.15 s | 368 | 1347 s |
+| commit ab89fda (lib/ tree `fd80f4b1`), `taskset -c 0,1`, the machine otherwise idle: 726 passed, 0 failed | 2 | 30.2 min | 5.06 s | 357 | 1307 s |
 | CI's own run of the last submission (lib/ tree `7df0a626`; its CI sample took decks from the cache the other files share, since given a work folder of its own) | 8 | 18.1 min | 6.68 s | 162 | not in the part of its log kept |
 | commit a91984c, all 8 cores, the machine otherwise idle: 724 passed, 0 failed | 8 | 12.3 min | 7.03 s | 105 | 719 s |
 
-On 2 cores the files beside the CI sample took, each on its own clock: monitor 203 s,
+In the 2-core run of d3c58f6 the files beside the CI sample took, each on its own
+clock: monitor 203 s,
 plain 123, planted 120, diff_run 91, latch_load 79, kit_evidence 75, early_end 58,
 cache 50, interp 49, rc 41, negative_delay 37, the rest under 20 each; the run of
 d3c58f6 failed the three checks of the full sweep's reports (not yet made again at
-that tree), and nothing else. Wall / deck 368 is past the 310 asked (some 59 minutes
-at the usual speed's 9.59 s, against 50), and past the specification's 25 minutes on 2
+that tree), and nothing else. Wall / deck 357 and 368 are past the 310 asked (some 57 and 59
+minutes at the usual speed's 9.59 s, against 50), and past the specification's 25 minutes on 2
 cores: rows of tests/unmet.tsv.
 On 8 cores, with the CI sample cold in a work folder of its own, wall / deck 105 is
 some 17 minutes at the usual speed, within the 25 asked (the run of the last
